@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again later from the requirements alone. Each finding below is stated as the case that failed, with its severity, the change made, and the test or run that covers it. Where that test does not exist yet, the entry says which part will carry it, and the row or part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At tt, N.f = 12.8 and a DTC gain 10 % low, a sampler decision that reached the LMS through a ref_clk synchroniser met the residue of edge k+1 or k+2. The gradient was then zero or of the wrong sign, the gain ran to zero and the spur reached -24.8 dBc.
+     - high
+     - The sampler (``bbpd``) is clocked by fb_clk and samples ref_clk, so its decision has a fixed latency in the fb_clk domain. A shift register of sign(acc - 1/2) gives each decision the residue that set its code. cal_fail fires at either end of the gain range.
+     - Not built yet: the logic bench with LMS convergence from +10 % and -10 % gain at N.f = 9.6, 10.4, 11.733 and 12.8, with the sampler latency and offset fitted from the ``bbpd`` bench.
+   * - DR2
+     - A 10 ps offset between the sampler's decision point and the PFD's lock point left the gain 7 % low at N.f = 12.04, with a -31 dBc spur.
+     - medium
+     - The sampler looks at the PFD's own input nets, and the static phase offset there is budgeted at 2 ps or less.
+     - The pump bench prints the sampler offset, the UP/DN mismatch and the static offset at tt. The spur row with the fitted offset is not built yet (model).
+   * - DR3
+     - With ideal unit capacitors following cap_scale and a bank ratio of 3.2, the top of band 0 at ss over the bottom of band 31 at ff is 1.53, short of 4.0/2.4. The DTC span at ss grows to about 1.25 ns.
+     - high
+     - Bank ratio of 3.6 or more, every ideal capacitor (wire loads too) follows cap_scale, and the DTC's whole delay is capped at 0.8 ns with a range bit.
+     - Ring bench prints the bank ratio at tt. The rows band_low, band_high and band_overlap at ss and ff, and the DTC at every corner, are pending.
+   * - DR4
+     - At ss with band 0 preset at 3.80 GHz, band 1 at 3.50 GHz and a 3.55 GHz target, band 1 counted 63.1 of 64, was rejected, and band 0 could not tune down to the target.
+     - high
+     - Four settle cycles a step, 32-cycle counts for three bits and 64 for two, then the nearer of the chosen band and its neighbour is kept. Each band tunes about +-6.5 % about vpreset.
+     - Not built yet: logic bench band-search cases just inside and just outside a band's preset, on the tt and ss fits.
+   * - DR5
+     - At ss with loop gain 0.7 and a 4 % residual error, search (1.6 us) plus the overdamped tail (2.06 us) gave 4.12 us to lock.
+     - high
+     - Gear shift during acquisition (four times Icp, half R) and the faster search, about 2.7 us at ss.
+     - Not built yet: model.lock_time_us at every corner.
+   * - DR6
+     - The filter assumed Kvco/f = 0.48 /V. A symmetric-load ring has 1.3 to 10 /V, which gives 30 to 45 MHz bandwidth and 4 to 11 dB of peaking.
+     - high
+     - Replica-biased stages whose frequency follows the tail current, and a V2I with a fixed bias share that sets Kvco/f near 0.45 /V. The filter is sized from the measured Kvco.
+     - Ring bench prints Kvco at tt, and the loop filter is sized from it. Bandwidth and peaking rows need the model and are pending.
+   * - DR7
+     - At tt with 5 mV ripple and a ring at normalised sensitivity 0.08, the timing error between the filter zero and the crossover is epsilon/omega_c, which gave 41 ps at tt and about 60 ps at ss.
+     - high
+     - Ring sensitivity 0.04 or less from 1 to 50 MHz, loop gain held at 0.85 or more by the pump trim, DTC delay capped at 0.8 ns.
+     - Not built yet: ring and DTC supply sensitivity, model.supply_jitter_pp_ps, and the supply bench.
+   * - DR8
+     - A buffer input pair with one device a side has 14.1 mV of offset, 1.6 ps of spacing error, and a median worst pair of 6.5 ps over 20 seeds.
+     - high
+     - The offset-critical devices of the ring and buffers are repeated instances.
+     - Not built yet: the spacing bench (20 fixed seeds at 10 mV sigma, worst pair at the buffer outputs).
+   * - DR9
+     - At ff 255 codes of 1.6 ps span 408 ps, short of 417 ps, and the gain needed at 2.4 GHz (260 codes) overflowed an 8-bit word.
+     - high
+     - LSB of 1.75 ps or more at ff, a gain word of 9 integer and 6 fraction bits, LMS frozen at zero fraction, cal_fail decided on the averaged gain.
+     - DTC bench prints LSB and span at tt. The ff figure and the logic cases are pending.
+   * - DR10
+     - A 300 ns run of the transistor loop at one point per ps would take 45 to 65 minutes, and a preset vctrl 5 mV off needs over 500 ns to settle.
+     - medium
+     - The tt run starts from the transistor ring's vctrl for 3.2 GHz with C1 charged to it and the modulator state known, applies a 60 ps phase step and runs about 200 ns. Corner runs come later as twin runs scored by the sign of their vctrl difference.
+     - Loop bench at tt (the README gives its CPU time). The cornerloop bench is not built yet.
+   * - DR11
+     - A divider bench that holds one modulus never exercises a modulus change across 15/16 or into the range extension.
+     - note
+     - The divider bench changes modulus every output cycle through sequences that cross every boundary of 8 to 31, at 5.5 GHz.
+     - Divider bench at tt; the other corners are pending.

@@ -1,0 +1,1 @@
+"""nutiq bench and budget code."""

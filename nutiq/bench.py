@@ -1,0 +1,58 @@
+"""Corner, run folder and include lines shared by the command benches."""
+
+import os
+from pathlib import Path
+
+from nutiq import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# leaf cells in the order the decks need them
+CELLS = [
+    "ring_stage", "band_cap", "ring_bias", "phase_buffer",
+    "pfd", "bbpd", "charge_pump", "loop_filter",
+    "dtc", "div23_tspc", "div23", "bias", "logic_driver",
+]
+
+PARENTS = ["ring", "mmd", "nutiq"]
+
+
+class Corner:
+    """The corner signoff gives through the environment, tt when run alone."""
+
+    def __init__(self):
+        env = os.environ
+        self.name = env.get("SIGNOFF_CORNER", "tt")
+        self.process = env.get("SIGNOFF_PROCESS", self.name)
+        self.vdd = float(env.get("SIGNOFF_VDD", 0.70))
+        self.temp = float(env.get("SIGNOFF_TEMP", 25))
+        self.res_scale = float(env.get("SIGNOFF_RES_SCALE", 1.0))
+        self.cap_scale = float(env.get("SIGNOFF_CAP_SCALE", 1.0))
+        self.under_signoff = "SIGNOFF_HEADER" in env
+
+    def __str__(self):
+        return f"{self.name} ({self.process}, {self.vdd} V, {self.temp} C)"
+
+
+def run_folder(bench, corner):
+    """$SIGNOFF_DIR under signoff, else build/BENCH/CORNER."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    path = Path(folder) if folder else ROOT / "build" / bench / corner.name
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def includes(corner, workdir, parents=()):
+    """Models, corner parameters, leaf cells and the named parent cells."""
+    if corner.under_signoff:
+        text = spice.signoff_includes()
+    else:
+        header = spice.standalone_header(
+            corner.process, corner.vdd, corner.temp, corner.res_scale, corner.cap_scale)
+        header_path = Path(workdir) / "header.spice"
+        header_path.write_text(header)
+        text = f".include {header_path}\n"
+        text += "".join(f".include {ROOT / 'spice' / cell}.sp\n" for cell in CELLS
+                        if (ROOT / "spice" / f"{cell}.sp").is_file())
+    text += "".join(f".include {ROOT / 'spice' / parent}.sp\n" for parent in parents)
+    return text + ".param wire_scale=1\n"
