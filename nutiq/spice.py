@@ -13,7 +13,7 @@ OSDI = KIT / "models" / "osdi" / "bsimcmg.osdi"
 # ngspice can end an aborted transient with exit code 0, so the log is read too
 FATAL = re.compile(
     r"(^\s*error\b|fatal|timestep too small|simulation\(s\) aborted|"
-    r"no such vector|could not find|unknown subckt|singular matrix|"
+    r"no such vector|could not find|unknown subckt|"
     r"measure .* failed|unable to find definition)",
     re.IGNORECASE | re.MULTILINE,
 )

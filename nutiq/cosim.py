@@ -1,0 +1,105 @@
+"""The modulator RTL built for Icarus and hooked into ngspice through d_cosim."""
+
+import math
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = [ROOT / "rtl" / "nutiq_dsm.sv", ROOT / "rtl" / "nutiq_dsm_cosim.sv"]
+TOP = "nutiq_dsm_cosim"
+
+FRAC_BITS = 16
+GAIN_FRACTION_BITS = 6
+GAIN_MAX = (1 << 15) - 1
+
+RATIO_NODES = [f"div_ratio{bit}" for bit in range(4, -1, -1)]
+CODE_NODES = [f"dtc_code{bit}" for bit in range(7, -1, -1)]
+
+
+class CosimError(RuntimeError):
+    pass
+
+
+def nf_words(nf):
+    """Integer and 16-bit fraction words for a division ratio N.f."""
+    if not 8 <= nf < 32:
+        raise CosimError(f"N.f {nf} outside the divider's 8 to 31")
+    integer = math.floor(nf)
+    fraction = round((nf - integer) * (1 << FRAC_BITS))
+    if fraction == 1 << FRAC_BITS:
+        integer, fraction = integer + 1, 0
+    return integer, fraction
+
+
+def gain_word(t_vco, lsb):
+    """DTC gain T_vco / LSB as 9 integer and 6 fraction bits."""
+    if t_vco <= 0 or lsb <= 0:
+        raise CosimError("period and LSB must be positive")
+    word = round(t_vco / lsb * (1 << GAIN_FRACTION_BITS))
+    if word > GAIN_MAX:
+        raise CosimError(f"gain {t_vco / lsb:.1f} codes does not fit the 9.6 word")
+    return word
+
+
+def build(workdir, nf_int, nf_frac, gain, frac_en=True, name="nutiq_dsm"):
+    """Compile the wrapper with its static words into workdir/<name>.vvp."""
+    for label, value, top in (("nf_int", nf_int, 31), ("nf_frac", nf_frac, 65535), ("gain", gain, GAIN_MAX)):
+        if not 0 <= value <= top:
+            raise CosimError(f"{label} {value} outside 0..{top}")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    vvp = workdir / f"{name}.vvp"
+    command = [
+        "iverilog", "-g2012", "-s", TOP, "-o", str(vvp),
+        "-P", f"{TOP}.NF_INT={nf_int}",
+        "-P", f"{TOP}.NF_FRAC={nf_frac}",
+        "-P", f"{TOP}.GAIN={gain}",
+        "-P", f"{TOP}.FRAC_EN={1 if frac_en else 0}",
+        *map(str, RTL),
+    ]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not vvp.is_file():
+        raise CosimError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    return vvp
+
+
+def deck_lines(vvp, clock_to_out=30e-12, edge=20e-12):
+    """d_cosim instance, bridges and logic drivers between the analog nodes and the modulator.
+
+    Analog side: fb_clk and rst_n in, div_ratio4..0 and dtc_code7..0 out, each output through
+    its own logic_driver. The deck must define vdd (node and .param) and vss, and include
+    the logic_driver cell.
+    """
+    ratio_digital = [f"dsm_{node}" for node in RATIO_NODES]
+    code_digital = [f"dsm_{node}" for node in CODE_NODES]
+    bridged = ratio_digital + code_digital
+    lines = [
+        "* modulator in Icarus",
+        "Adsm_in [fb_clk rst_n] [dsm_fb_clk dsm_rst_n] dsm_adc",
+        f"Adsm [dsm_fb_clk dsm_rst_n] [{' '.join(bridged)} dsm_acc_msb dsm_code_clipped] dsm_rtl",
+        f"Adsm_out [{' '.join(bridged)}] [{' '.join(name + '_a' for name in bridged)}] dsm_dac",
+        ".model dsm_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        f'.model dsm_rtl d_cosim simulation="ivlng" sim_args=["{Path(vvp).resolve()}"] delay={clock_to_out:g}',
+        f".model dsm_dac dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise={edge:g} t_fall={edge:g}",
+        "",
+        "* drivers into the analog side",
+    ]
+    # The 2 kOhm ahead of each driver stands for the logic's own output impedance. Without
+    # it the bridge's ramp corners made trap integration ring at the driver's first stage
+    # and stop the run with a timestep too small.
+    for node in RATIO_NODES + CODE_NODES:
+        lines.append(f"Rdrive_{node} dsm_{node}_a dsm_{node}_r 2k")
+        lines.append(f"Xdrive_{node} dsm_{node}_r {node} vdd vss logic_driver")
+    return "\n".join(lines) + "\n"
+
+
+def write_fragment(workdir, nf, gain, frac_en=True, name="dsm_cosim"):
+    """Build the .vvp and write a deck fragment, workdir/<name>.sp, that a loop deck can include."""
+    nf_int, nf_frac = nf_words(nf)
+    if not frac_en:
+        nf_frac = 0
+    vvp = build(workdir, nf_int, nf_frac, gain, frac_en)
+    text = f"* nutiq_dsm at N.f = {nf}, gain word {gain}, frac_en {int(frac_en)}\n" + deck_lines(vvp)
+    path = Path(workdir) / f"{name}.sp"
+    path.write_text(text)
+    return path
