@@ -1,0 +1,363 @@
+"""Charge pump, PFD, sampler, filter and bias bench at one corner."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from nutiq import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["pfd", "bbpd", "charge_pump", "loop_filter", "bias"]
+
+PERIOD = 4e-9
+EDGE = 20e-12
+VCTRL_POINTS = (0.20, 0.35, 0.50)
+TRIM = {"trim1": 0, "trim0": 1}
+
+# fb skew of each reference cycle; the first cycle settles and is not used
+SKEW_CYCLES = (0.0, 0.0, -15e-12, 15e-12, 0.0)
+BISECT_STEPS = 8
+BISECT_SPAN = 32e-12
+
+
+def corner():
+    env = os.environ
+    return {
+        "name": env.get("SIGNOFF_CORNER", "tt"),
+        "vdd": float(env.get("SIGNOFF_VDD", 0.70)),
+        "temp": float(env.get("SIGNOFF_TEMP", 25)),
+        "res_scale": float(env.get("SIGNOFF_RES_SCALE", 1.0)),
+        "cap_scale": float(env.get("SIGNOFF_CAP_SCALE", 1.0)),
+    }
+
+
+def header(c):
+    if os.environ.get("SIGNOFF_HEADER"):
+        return spice.signoff_includes()
+    cells = "".join(f".include {ROOT / 'spice' / (cell + '.sp')}\n" for cell in CELLS)
+    return spice.standalone_header(c["name"], c["vdd"], c["temp"], c["res_scale"], c["cap_scale"]) + cells
+
+
+def workdir(c):
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    return ROOT / "build" / "pump" / c["name"]
+
+
+# measurement helpers
+
+def cycle_charges(t, current, bounds):
+    """Charge of current between each pair of neighbouring times in bounds."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.ndim != 1 or t.shape != current.shape or t.size < 2 or np.any(np.diff(t) <= 0):
+        raise measure.MeasureError("time must rise strictly, with one current value a point")
+    if not np.all(np.isfinite(current)):
+        raise measure.MeasureError("current holds a non-finite value")
+    bounds = np.asarray(bounds, dtype=float)
+    if bounds.ndim != 1 or bounds.size < 2 or np.any(np.diff(bounds) <= 0):
+        raise measure.MeasureError("bounds must be two or more rising times")
+    if bounds[0] < t[0] or bounds[-1] > t[-1]:
+        raise measure.MeasureError(f"bounds {bounds[0]}..{bounds[-1]} outside {t[0]}..{t[-1]}")
+    grid = np.union1d(t[(t > bounds[0]) & (t < bounds[-1])], bounds)
+    values = np.interp(grid, t, current)
+    running = np.concatenate(([0.0], np.cumsum(np.diff(grid) * (values[1:] + values[:-1]) / 2)))
+    at_bounds = running[np.searchsorted(grid, bounds)]
+    return np.diff(at_bounds)
+
+
+def zero_skew(skews, charges):
+    """Skew at which a straight line through (skew, charge) crosses zero; its slope must be positive."""
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if skews.shape != charges.shape or skews.ndim != 1 or np.unique(skews).size < 2:
+        raise measure.MeasureError("need charges at two different skews at least")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
+        raise measure.MeasureError("non-finite skew or charge")
+    slope, offset = np.polyfit(skews, charges, 1)
+    if slope <= 0:
+        raise measure.MeasureError(f"charge falls as fb gets later (slope {slope:.3g}), up and dn swapped?")
+    return float(-offset / slope)
+
+
+def bisect_flip(decide, low, high, steps):
+    """Point where decide turns from False to True, narrowed over a count of steps."""
+    if steps < 1 or not low < high:
+        raise measure.MeasureError("need low < high and one step at least")
+    if decide(low) or not decide(high):
+        raise measure.MeasureError(f"decision does not flip between {low:.3g} and {high:.3g}")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if decide(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def worst_mismatch_pct(up, dn):
+    """Largest |up - dn| over the points, in percent of their mean."""
+    up = np.asarray(up, dtype=float)
+    dn = np.asarray(dn, dtype=float)
+    if up.shape != dn.shape or up.size < 1:
+        raise measure.MeasureError("up and dn currents must be equal non-empty lists")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(dn))) or np.any(up <= 0) or np.any(dn <= 0):
+        raise measure.MeasureError("currents must be finite and positive")
+    return float(np.max(np.abs(up - dn) / ((up + dn) / 2)) * 100)
+
+
+# decks
+
+def driver(name, source, net):
+    """Two of our own inverters between a source and a net."""
+    return (
+        f"N{name}1 {name}m {source} vdd_drv vdd_drv pmos_rvt l=20n nfin=2\n"
+        f"N{name}2 {name}m {source} 0 0 nmos_rvt l=20n nfin=2\n"
+        f"N{name}3 {net} {name}m vdd_drv vdd_drv pmos_rvt l=20n nfin=4\n"
+        f"N{name}4 {net} {name}m 0 0 nmos_rvt l=20n nfin=4\n"
+        f"Cw{name} {name}m 0 {{0.15f*cap_scale}}\n"
+    )
+
+
+def level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def held_pump(case, up, gear, out, preset):
+    """Bias and pump with up or dn held through one inverter, which inverts the source level."""
+    up_source, dn_source = ("0", "vdd_drv") if up else ("vdd_drv", "0")
+    lines = [
+        f"* {case}",
+        f"Nu{case}1 u{case} {up_source} vdd_drv vdd_drv pmos_rvt l=20n nfin=4",
+        f"Nu{case}2 u{case} {up_source} 0 0 nmos_rvt l=20n nfin=3",
+        f"Nd{case}1 d{case} {dn_source} vdd_drv vdd_drv pmos_rvt l=20n nfin=4",
+        f"Nd{case}2 d{case} {dn_source} 0 0 nmos_rvt l=20n nfin=3",
+        f"Xbias{case} ib{case} vp{case} vdd 0 bias",
+        f"Vib{case} ib{case} ibp{case} 0",
+        f"Xcp{case} u{case} d{case} o{case} ibp{case} {gear} t1 t0 vdd 0 charge_pump",
+    ]
+    if preset:
+        lines.append(f"Xf{case} o{case} vdd vp{case} 0 vdd 0 loop_filter")
+    else:
+        lines.append(f"Vam{case} o{case} {out} 0")
+    return "\n".join(lines) + "\n\n"
+
+
+def dc_deck(c):
+    """Held currents over the vctrl range, and the preset switch holding against the pump."""
+    step = VCTRL_POINTS[1] - VCTRL_POINTS[0]
+    cases = "".join([
+        held_pump("up0", True, "0", "ctl", False),
+        held_pump("dn0", False, "0", "ctl", False),
+        held_pump("up1", True, "vdd", "ctl", False),
+        held_pump("dn1", False, "vdd", "ctl", False),
+        held_pump("hup", True, "0", None, True),
+        held_pump("hdn", False, "0", None, True),
+    ])
+    return f"""* pump currents with up or dn held, {c['name']}
+{header(c)}Vdd vdd 0 {{vdd}}
+Vdrv vdd_drv 0 {{vdd}}
+Vctl ctl 0 0.35
+Vt1 t1 0 {level(TRIM['trim1'])}
+Vt0 t0 0 {level(TRIM['trim0'])}
+
+{cases}.control
+set wr_singlescale
+set wr_vecnames
+op
+let vpreset_v = v(vpup0)
+let ibias_ua = i(vibup0) * 1e6
+let hold_up_mv = (v(ohup) - v(vphup)) * 1e3
+let hold_dn_mv = (v(ohdn) - v(vphdn)) * 1e3
+print vpreset_v ibias_ua hold_up_mv hold_dn_mv
+dc Vctl {VCTRL_POINTS[0]:g} {VCTRL_POINTS[-1] + step / 10:g} {step:g}
+wrdata dc.txt i(vamup0) i(vamdn0) i(vamup1) i(vamdn1)
+.endc
+.end
+"""
+
+
+def read_dc(path):
+    data = spice.read_wrdata(path)
+    sweep = next(iter(data.values()))
+    if sweep.size != len(VCTRL_POINTS) or not np.allclose(sweep, VCTRL_POINTS, atol=1e-6):
+        raise spice.SpiceError(f"dc points at {sweep}, not {VCTRL_POINTS}")
+    # sourced into out is positive
+    return {
+        "up0": data["i(vamup0)"], "dn0": -data["i(vamdn0)"],
+        "up1": data["i(vamup1)"], "dn1": -data["i(vamdn1)"],
+    }
+
+
+def clock_pwl(rises, period):
+    points = ["0 0"]
+    for rise in rises:
+        fall = rise + period / 2
+        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}", f"{fall + EDGE:.6e} 0"]
+    return " ".join(points)
+
+
+def tran_deck(c, skews, first, stop):
+    ref = clock_pwl([first + k * PERIOD for k in range(len(skews))], PERIOD)
+    fb = clock_pwl([first + k * PERIOD + skew for k, skew in enumerate(skews)], PERIOD)
+    return f"""* pfd, pump, filter and bias over cycles of fixed skew, {c['name']}
+{header(c)}Vdrv vdd_drv 0 {{vdd}}
+Vpfd vdd_pfd 0 {{vdd}}
+Vcp vdd_cp 0 {{vdd}}
+Vbias vdd_bias 0 {{vdd}}
+Vbb vdd_bb 0 {{vdd}}
+Vt1 t1 0 {level(TRIM['trim1'])}
+Vt0 t0 0 {level(TRIM['trim0'])}
+
+* clocks
+Vref refs 0 pwl({ref})
+Vfb fbs 0 pwl({fb})
+{driver('dr', 'refs', 'ref')}{driver('df', 'fbs', 'fb')}
+* blocks
+Xpfd ref fb up dn vdd_pfd 0 pfd
+Xbb ref fb late vdd_bb 0 bbpd
+Xcp up dn out ibias 0 t1 t0 vdd_cp 0 charge_pump
+Vam out vctrl 0
+Xf vctrl 0 vpreset 0 vdd_cp 0 loop_filter
+Xbias ibias vpreset vdd_bias 0 bias
+.ic v(vctrl)=0.35 v(xf.vc1)=0.35
+
+* A 2 ps step limit stopped with "timestep too small" on a shared ref and fb edge.
+.option method=trap
+.tran 1p {stop:.6e} 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata tran.txt v(up) v(dn) i(vam) i(vpfd) i(vcp) i(vbias)
+.endc
+.end
+"""
+
+
+def bbpd_deck(c, skew):
+    """One fb edge well ahead of ref to clear the output, then one at the skew under test."""
+    first, period = 0.2e-9, 1e-9
+    ref = clock_pwl([first, first + period], period)
+    fb = clock_pwl([first - 100e-12, first + period + skew], period)
+    stop = first + period + 0.3e-9
+    return f"""* bbpd decision at {skew * 1e12:.4f} ps, {c['name']}
+{header(c)}Vdrv vdd_drv 0 {{vdd}}
+Vdd vdd 0 {{vdd}}
+Vref refs 0 pwl({ref})
+Vfb fbs 0 pwl({fb})
+{driver('dr', 'refs', 'ref')}{driver('df', 'fbs', 'fb')}
+Xpfd ref fb up dn vdd 0 pfd
+Xbb ref fb late vdd 0 bbpd
+Cup up 0 {{1.5f*cap_scale}}
+Cdn dn 0 {{1.5f*cap_scale}}
+
+.option method=trap
+.tran 1p {stop:.6e} 0 1p
+.control
+run
+meas tran cleared find v(late) at={first + 0.4e-9:.6e}
+meas tran decided find v(late) at={stop:.6e}
+.endc
+.end
+"""
+
+
+# runs
+
+def run_dc(c, folder):
+    log = spice.run(dc_deck(c), folder, "dc")
+    fixed = spice.read_values(log, ["vpreset_v", "ibias_ua", "hold_up_mv", "hold_dn_mv"])
+    fixed["preset_hold_mv"] = max(abs(fixed["hold_up_mv"]), abs(fixed["hold_dn_mv"]))
+    return fixed, read_dc(folder / "dc.txt")
+
+
+def run_tran(c, folder):
+    first = 1e-9
+    bounds = [first - 0.5e-9 + k * PERIOD for k in range(len(SKEW_CYCLES) + 1)]
+    spice.run(tran_deck(c, SKEW_CYCLES, first, bounds[-1]), folder, "tran")
+    wave = spice.read_wrdata(folder / "tran.txt")
+    t = wave["time"]
+
+    charges = cycle_charges(t, wave["i(vam)"], bounds)
+    static_offset = zero_skew(SKEW_CYCLES[1:], charges[1:])
+
+    locked = [k for k, skew in enumerate(SKEW_CYCLES) if skew == 0 and k > 0]
+    power = {}
+    for block, supply in (("pfd", "i(vpfd)"), ("pump", "i(vcp)"), ("bias", "i(vbias)")):
+        power[block] = np.mean([
+            measure.average_power(t, wave[supply], c["vdd"], bounds[k], bounds[k + 1]) for k in locked
+        ])
+
+    # up and dn pulse widths in the first locked cycle
+    widths = []
+    for name in ("v(up)", "v(dn)"):
+        rise = measure.crossings(t, wave[name], c["vdd"] / 2, "rise")
+        fall = measure.crossings(t, wave[name], c["vdd"] / 2, "fall")
+        window = locked[0]
+        rise = rise[(rise > bounds[window]) & (rise < bounds[window + 1])]
+        fall = fall[(fall > bounds[window]) & (fall < bounds[window + 1])]
+        if rise.size != 1 or fall.size != 1 or fall[0] < rise[0]:
+            raise measure.MeasureError(f"expected one {name} pulse in a locked cycle")
+        widths.append(fall[0] - rise[0])
+    return static_offset, power, min(widths)
+
+
+def bbpd_late(c, folder, skew):
+    log = spice.run(bbpd_deck(c, skew), folder, "bbpd")
+    values = spice.read_values(log, ["cleared", "decided"])
+    vdd = c["vdd"]
+    if values["cleared"] > 0.2 * vdd:
+        raise spice.SpiceError(f"bbpd did not clear on an early fb edge ({values['cleared']:.3f} V)")
+    if 0.2 * vdd < values["decided"] < 0.8 * vdd:
+        raise spice.SpiceError(f"bbpd left undecided at {skew * 1e12:.3f} ps ({values['decided']:.3f} V)")
+    return values["decided"] > vdd / 2
+
+
+def run_bbpd(c, folder):
+    return bisect_flip(lambda skew: bbpd_late(c, folder, skew), -BISECT_SPAN, BISECT_SPAN, BISECT_STEPS)
+
+
+def main():
+    c = corner()
+    folder = workdir(c)
+
+    # two ngspice runs at a time: the long transient beside the short ones
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tran = pool.submit(run_tran, c, folder / "tran")
+        fixed, dc = run_dc(c, folder / "dc")
+        bbpd_offset = run_bbpd(c, folder / "bbpd")
+        static_offset, power, reset_width = tran.result()
+
+    middle = VCTRL_POINTS.index(0.35)
+    figures = {
+        "icp_up_ua": dc["up0"][middle] * 1e6,
+        "icp_dn_ua": dc["dn0"][middle] * 1e6,
+        "mismatch_pct": worst_mismatch_pct(dc["up0"], dc["dn0"]),
+        "gear_ratio": (dc["up1"][middle] + dc["dn1"][middle]) / (dc["up0"][middle] + dc["dn0"][middle]),
+        "gear_mismatch_pct": worst_mismatch_pct(dc["up1"], dc["dn1"]),
+        "bbpd_offset_ps": bbpd_offset * 1e12,
+        "static_offset_ps": static_offset * 1e12,
+        "reset_width_ps": reset_width * 1e12,
+        "vpreset_v": fixed["vpreset_v"],
+        "ibias_ua": fixed["ibias_ua"],
+        "preset_hold_mv": fixed["preset_hold_mv"],
+        "power_pfd_uw": power["pfd"] * 1e6,
+        "power_pump_uw": power["pump"] * 1e6,
+        "power_bias_uw": power["bias"] * 1e6,
+        "power_uw": sum(power.values()) * 1e6,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, measure.MeasureError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

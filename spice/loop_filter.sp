@@ -1,0 +1,30 @@
+* passive loop filter with gear and preset switches
+.subckt loop_filter vctrl preset vpreset gear vdd vss
+
+* R in two halves, C1 and C2
+* First values, to be resized from the ring's measured Kvco.
+Ra vctrl mid {8.5k*res_scale}
+Rb mid vc1 {8.5k*res_scale}
+C1 vc1 vss {18p*cap_scale}
+C2 vctrl vss {0.45p*cap_scale}
+
+* control inverters
+Ngi1 gearb gear vdd vdd pmos_rvt l=20n nfin=1 ; static controls
+Ngi2 gearb gear vss vss nmos_rvt l=20n nfin=1
+Npi1 presetb preset vdd vdd pmos_rvt l=20n nfin=2 ; 96-fin gate, slow edge is fine
+Npi2 presetb preset vss vss nmos_rvt l=20n nfin=2
+
+* gear shorts Rb
+Ngn mid gear vc1 vss nmos_slvt l=20n nfin=24 ; 220 to 280 ohm over the vctrl range, 3 % of Rb
+Ngp mid gearb vc1 vdd pmos_slvt l=20n nfin=24
+
+* preset switch
+* RVT rather than SLVT because its off-state leakage lands on vctrl and would move the lock point.
+Npn vctrl preset vpreset vss nmos_rvt l=20n nfin=96 ; about 170 ohm, under 0.3 nA off
+Npp vctrl presetb vpreset vdd pmos_rvt l=20n nfin=96
+
+* wire loads
+Cw1 mid vss {0.15f*cap_scale}
+Cw2 gearb vss {0.15f*cap_scale}
+Cw3 presetb vss {0.15f*cap_scale}
+.ends loop_filter

@@ -1,0 +1,115 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nutiq import measure, pump, spice
+
+HERE = Path(__file__).parent
+
+
+def pulses(widths, period=4e-9, current=20e-6, points=40001):
+    """Square current pulses of the given widths, one a period, starting 1 ns into each."""
+    t = np.linspace(0.0, period * len(widths), points)
+    i = np.zeros_like(t)
+    for k, width in enumerate(widths):
+        start = k * period + 1e-9
+        i[(t >= start) & (t < start + width)] = current
+    return t, i
+
+
+def test_cycle_charges_known_pulses():
+    t, i = pulses([100e-12, 200e-12, 0.0])
+    charges = pump.cycle_charges(t, i, [0.0, 4e-9, 8e-9, 12e-9])
+    assert charges == pytest.approx([2e-15, 4e-15, 0.0], abs=2e-17)
+
+
+def test_cycle_charges_sign_follows_current():
+    t, i = pulses([100e-12])
+    assert pump.cycle_charges(t, -i, [0.0, 4e-9])[0] == pytest.approx(-2e-15, abs=2e-17)
+
+
+def test_cycle_charges_rejects_bad_bounds():
+    t, i = pulses([100e-12])
+    with pytest.raises(measure.MeasureError):
+        pump.cycle_charges(t, i, [0.0])
+    with pytest.raises(measure.MeasureError):
+        pump.cycle_charges(t, i, [2e-9, 1e-9])
+    with pytest.raises(measure.MeasureError):
+        pump.cycle_charges(t, i, [0.0, 5e-9])
+    with pytest.raises(measure.MeasureError):
+        pump.cycle_charges(t, np.full_like(i, np.nan), [0.0, 4e-9])
+
+
+def test_zero_skew_finds_the_crossing():
+    skews = np.array([-15e-12, 0.0, 15e-12])
+    charges = 20e-6 * (skews - 3e-12)
+    assert pump.zero_skew(skews, charges) == pytest.approx(3e-12, abs=1e-15)
+    assert pump.zero_skew(skews[::-1], charges[::-1]) == pytest.approx(3e-12, abs=1e-15)
+    doubled = 20e-6 * (skews + 6e-12)
+    assert pump.zero_skew(skews, doubled) == pytest.approx(-6e-12, abs=1e-15)
+
+
+def test_zero_skew_rejects_flipped_sign_and_garbage():
+    skews = np.array([-15e-12, 15e-12])
+    with pytest.raises(measure.MeasureError):
+        pump.zero_skew(skews, -20e-6 * skews)
+    with pytest.raises(measure.MeasureError):
+        pump.zero_skew([1e-12, 1e-12], [1e-18, 2e-18])
+    with pytest.raises(measure.MeasureError):
+        pump.zero_skew(skews, [np.nan, 1e-18])
+    with pytest.raises(measure.MeasureError):
+        pump.zero_skew(skews, [1e-18])
+
+
+def test_bisect_flip_converges_in_its_steps():
+    calls = []
+
+    def decide(x):
+        calls.append(x)
+        return x > -1.3e-12
+
+    found = pump.bisect_flip(decide, -32e-12, 32e-12, 8)
+    assert found == pytest.approx(-1.3e-12, abs=0.25e-12)
+    assert len(calls) == 10
+
+
+def test_bisect_flip_needs_a_flip():
+    with pytest.raises(measure.MeasureError):
+        pump.bisect_flip(lambda x: True, -1.0, 1.0, 4)
+    with pytest.raises(measure.MeasureError):
+        pump.bisect_flip(lambda x: x < 0, -1.0, 1.0, 4)
+    with pytest.raises(measure.MeasureError):
+        pump.bisect_flip(lambda x: x > 0, 1.0, -1.0, 4)
+
+
+def test_worst_mismatch_picks_the_largest_in_either_order():
+    up = [20e-6, 20e-6, 20e-6]
+    dn = [20e-6, 19e-6, 20.2e-6]
+    assert pump.worst_mismatch_pct(up, dn) == pytest.approx(100 / 19.5, rel=1e-9)
+    assert pump.worst_mismatch_pct(dn, up) == pytest.approx(100 / 19.5, rel=1e-9)
+    assert pump.worst_mismatch_pct(up[::-1], dn[::-1]) == pytest.approx(100 / 19.5, rel=1e-9)
+
+
+def test_worst_mismatch_rejects_bad_currents():
+    with pytest.raises(measure.MeasureError):
+        pump.worst_mismatch_pct([20e-6], [-20e-6])
+    with pytest.raises(measure.MeasureError):
+        pump.worst_mismatch_pct([20e-6, 1e-6], [20e-6])
+    with pytest.raises(measure.MeasureError):
+        pump.worst_mismatch_pct([], [])
+
+
+def test_read_dc_signs_and_points(tmp_path):
+    path = HERE / "cases" / "pump_dc.txt"
+    currents = pump.read_dc(path)
+    assert currents["up0"][1] == pytest.approx(19.7e-6)
+    assert currents["dn0"][1] == pytest.approx(19.6e-6)
+    assert currents["up1"][0] == pytest.approx(75e-6)
+    assert currents["dn1"][2] == pytest.approx(81e-6)
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(path.read_text().splitlines()[:3]) + "\n")
+    with pytest.raises(spice.SpiceError):
+        pump.read_dc(short)
+    with pytest.raises(spice.SpiceError):
+        pump.read_dc(HERE / "cases" / "wrdata_garbled.txt")
