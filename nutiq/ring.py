@@ -1,0 +1,357 @@
+"""Ring oscillator bench: band tuning, Kvco and power with the phase buffers loaded as in the loop."""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from nutiq import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAF_CELLS = ("band_cap", "ring_stage", "ring_bias", "phase_buffer")
+
+BANDS = 32
+VCTRL_LOW = 0.20
+VCTRL_HIGH = 0.50
+RANGE_LOW_HZ = 2.4e9
+RANGE_HIGH_HZ = 4.0e9
+TARGET_HZ = 3.2e9
+
+START_CYCLES = 3
+SETTLE_CYCLES = 2
+MULTIBIT_SETTLE_CYCLES = 5
+COUNT_CYCLES = 2
+SWEEP_STEPS = 32
+FINE_STEPS = 150
+GROUPS = 4
+
+# Longer steps stall the transient (timestep too small near vctrl), seen at 12 ps.
+MAX_STEP = 8e-12
+KVCO_STEP_V = 0.025
+
+# Nominal fastest band at tt and the bank's unit step, used only to lay out the
+# first sweep. Segments carry slack, and a band left with too few cycles fails.
+NOMINAL_FASTEST_HZ = 6.2e9
+NOMINAL_UNIT_RATIO = 0.1
+FIRST_MARGIN = 0.75
+MARGIN = 0.85
+
+
+CPU_LOG = []
+
+
+class Corner:
+    def __init__(self):
+        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", 0.70))
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", 25))
+        self.res_scale = float(os.environ.get("SIGNOFF_RES_SCALE", 1.0))
+        self.cap_scale = float(os.environ.get("SIGNOFF_CAP_SCALE", 1.0))
+
+    @property
+    def vpreset(self):
+        return self.vdd / 2
+
+
+def includes(corner):
+    """Header and cell includes for the corner, from signoff when it runs us."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        text = spice.signoff_includes()
+    else:
+        text = spice.standalone_header(corner.name, corner.vdd, corner.temp,
+                                       corner.res_scale, corner.cap_scale)
+        text += "".join(f".include {ROOT / 'spice' / cell}.sp\n" for cell in LEAF_CELLS)
+    return text + f".include {ROOT / 'spice' / 'ring.sp'}\n"
+
+
+def run_folder(corner):
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    return ROOT / "build" / "ring" / corner.name
+
+
+def band_sources(schedule, vdd, edge=20e-12):
+    """PWL sources for the band bits, one segment per (start time, code)."""
+    lines = []
+    for bit in range(4, -1, -1):
+        points = []
+        level = None
+        for start, code in schedule:
+            # the driver inverts, so the source carries the complement
+            new = 0.0 if (code >> bit) & 1 else vdd
+            if level is None:
+                points.append((0.0, new))
+            elif new != level:
+                points.append((start, level))
+                points.append((start + edge, new))
+            level = new
+        text = " ".join(f"{t:.4e} {v:g}" for t, v in points)
+        lines.append(f"Vband{bit} bandin{bit} 0 pwl({text})")
+    return "\n".join(lines)
+
+
+def deck(includes_text, corner, vctrl, schedule, tstop, max_step):
+    """Ring, buffers, loads and band drivers for one transient."""
+    body = (ROOT / "benches" / "ring_load.sp").read_text()
+    return (
+        "* ring bench\n" + includes_text + ".param wire_scale=1\n"
+        + f".param vsupply={corner.vdd} vctrl_set={vctrl}\n"
+        + body + band_sources(schedule, corner.vdd) + "\n"
+        + ".option method=trap reltol=3e-3 vntol=1e-5 abstol=1e-10\n"
+        + f".tran {max_step:.3e} {tstop:.4e} 0 {max_step:.3e}\n"
+        + ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+        + "wrdata wave.txt v(out0) i(vring) i(vbuffer)\n.endc\n.end\n"
+    )
+
+
+def segment_frequencies(edges, starts, stop, settle, count):
+    """Frequency in each segment [starts[k], next start) from its edges after settle[k] edges.
+
+    settle is one count for every segment or one for each. Every segment must keep
+    count + 1 edges or more after settling, and all of them are used.
+    """
+    edges = np.asarray(edges, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    if starts.ndim != 1 or starts.size < 1 or np.any(np.diff(starts) <= 0) or stop <= starts[-1]:
+        raise measure.MeasureError("segment starts must rise and end before stop")
+    if edges.ndim != 1 or np.any(~np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("edges must be finite and rising")
+    settle = np.broadcast_to(np.asarray(settle, dtype=int), starts.shape)
+    bounds = np.append(starts, stop)
+    result = []
+    for k in range(starts.size):
+        inside = edges[(edges >= bounds[k]) & (edges < bounds[k + 1])][settle[k]:]
+        if inside.size < count + 1:
+            raise measure.MeasureError(
+                f"segment {k} keeps {inside.size} edges after settling, needs {count + 1}")
+        result.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(result)
+
+
+def worst_overlap(low, high, range_low=RANGE_LOW_HZ, range_high=RANGE_HIGH_HZ):
+    """Worst overlap of adjacent bands that reach the range, as a share of the smaller band's range.
+
+    low[k] and high[k] are band k's frequencies at the ends of vctrl. The bands may be
+    in either order of speed. Returns (percent, k) for the pair k, k + 1.
+    """
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    if low.shape != high.shape or low.ndim != 1 or low.size < 2:
+        raise measure.MeasureError("need two bands or more with a low and a high each")
+    if np.any(high <= low):
+        raise measure.MeasureError("every band must tune upwards")
+    reach = (high >= range_low) & (low <= range_high)
+    worst = None
+    for k in range(low.size - 1):
+        if not (reach[k] or reach[k + 1]):
+            continue
+        shared = min(high[k], high[k + 1]) - max(low[k], low[k + 1])
+        span = min(high[k] - low[k], high[k + 1] - low[k + 1])
+        share = 100.0 * shared / span
+        if worst is None or share < worst[0]:
+            worst = (share, k)
+    if worst is None:
+        raise measure.MeasureError("no band reaches the range")
+    return worst
+
+
+def simulate(includes_text, corner, vctrl, schedule, tstop, max_step, folder, name):
+    """Run one transient and return its waveforms and the rising edges of out0."""
+    before = os.times()
+    spice.run(deck(includes_text, corner, vctrl, schedule, tstop, max_step), folder, name)
+    after = os.times()
+    CPU_LOG.append((f"{Path(folder).name}/{name}", after.children_user - before.children_user))
+    wave = spice.read_wrdata(Path(folder) / "wave.txt")
+    for key in ("time", "v(out0)", "i(vring)", "i(vbuffer)"):
+        if key not in wave:
+            raise spice.SpiceError(f"{name}: {key} missing from the waveforms")
+    edges = measure.crossings(wave["time"], wave["v(out0)"], corner.vdd / 2, "rise")
+    return wave, edges
+
+
+def nominal_estimate(corner):
+    scale = corner.res_scale * corner.cap_scale
+    codes = np.arange(BANDS)
+    return NOMINAL_FASTEST_HZ / scale / (1 + NOMINAL_UNIT_RATIO * (BANDS - 1 - codes))
+
+
+def sweep(includes_text, corner, vctrl, codes, estimate_hz, margin, folder, name):
+    """Frequencies of the given bands at one vctrl, from GROUPS transients of similar speed.
+
+    Each group after the first has its estimates rescaled by what the groups before it
+    measured, so only the first needs a wide margin. The ring's amplitude takes a few
+    cycles to settle after a band change, and several more when three bits or more
+    change at once (15 to 16), so those segments wait longer.
+    """
+    codes = sorted(codes, key=lambda code: -estimate_hz[code])
+    result = {}
+    scale = 1.0
+    for index, group in enumerate(np.array_split(codes, min(GROUPS, len(codes)))):
+        estimate = {int(code): scale * estimate_hz[code] for code in group}
+        group_margin = margin if index == 0 else MARGIN
+        schedule = []
+        settle = []
+        start = 0.0
+        previous = None
+        for code in estimate:
+            if previous is None:
+                wait = START_CYCLES + SETTLE_CYCLES
+            elif bin(previous ^ code).count("1") >= 3:
+                wait = MULTIBIT_SETTLE_CYCLES
+            else:
+                wait = SETTLE_CYCLES
+            schedule.append((start, code))
+            settle.append(wait)
+            start += (wait + COUNT_CYCLES + 1) / (group_margin * estimate[code])
+            previous = code
+        max_step = min(group_margin / (SWEEP_STEPS * max(estimate.values())), MAX_STEP)
+        _, edges = simulate(includes_text, corner, vctrl, schedule, start, max_step,
+                            folder, f"{name}{index}")
+        try:
+            found = segment_frequencies(edges, [s[0] for s in schedule], start, settle, COUNT_CYCLES)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{Path(folder).name}/{name}{index}: {error}") from None
+        result.update(zip(estimate, found))
+        scale = np.median([result[code] / estimate_hz[code] for code in result])
+    return result
+
+
+def single(includes_text, corner, code, vctrl, estimate_hz, folder, name):
+    """One band at one vctrl at a fine step; returns (frequency, ring power, buffer power)."""
+    tstop = (START_CYCLES + COUNT_CYCLES + 1) / (MARGIN * estimate_hz)
+    wave, edges = simulate(includes_text, corner, vctrl, [(0.0, code)], tstop,
+                           1 / (FINE_STEPS * estimate_hz), folder, name)
+    hz = segment_frequencies(edges, [0.0], tstop, START_CYCLES, COUNT_CYCLES)[0]
+    kept = edges[START_CYCLES:]
+    t = wave["time"]
+    ring = measure.average_power(t, wave["i(vring)"], corner.vdd, kept[0], kept[-1])
+    buffers = measure.average_power(t, wave["i(vbuffer)"], corner.vdd, kept[0], kept[-1])
+    return hz, ring, buffers
+
+
+def find_band_vctrl(target_hz, includes_text, workdir, corner=None, preset_hz=None,
+                    tolerance_v=1e-3, max_steps=5):
+    """Band whose vpreset frequency is nearest the target, and the vctrl that hits it.
+
+    preset_hz maps band codes to their frequency at vpreset. Without it the band is
+    found by bisection over the codes at vpreset. Returns a dict with band, vctrl_v,
+    hz, ring_w and buffer_w (the supply powers of the last run) and runs.
+    """
+    corner = corner or Corner()
+    folder = Path(workdir)
+    estimate = nominal_estimate(corner)
+    runs = 0
+    if preset_hz is None:
+        preset_hz = {}
+        low, high = 0, BANDS - 1
+        while high - low > 1:
+            middle = (low + high) // 2
+            preset_hz[middle] = single(includes_text, corner, middle, corner.vpreset,
+                                       estimate[middle], folder, f"band{middle}")[0]
+            runs += 1
+            if preset_hz[middle] < target_hz:
+                low = middle
+            else:
+                high = middle
+        for code in (low, high):
+            if code not in preset_hz:
+                preset_hz[code] = single(includes_text, corner, code, corner.vpreset,
+                                         estimate[code], folder, f"band{code}")[0]
+                runs += 1
+    band = min(preset_hz, key=lambda code: abs(preset_hz[code] - target_hz))
+
+    # secant on vctrl, first step along a Kvco/f of 0.45 /V from the preset point
+    points = [(corner.vpreset, preset_hz[band])]
+    vctrl = corner.vpreset + (target_hz / preset_hz[band] - 1) / 0.45
+    for step in range(max_steps):
+        vctrl = float(np.clip(vctrl, VCTRL_LOW - 0.05, VCTRL_HIGH + 0.05))
+        hz, ring, buffers = single(includes_text, corner, band, vctrl, target_hz, folder, f"vctrl{step}")
+        runs += 1
+        points.append((vctrl, hz))
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        if f1 == f0:
+            raise measure.MeasureError("secant stalled on equal frequencies")
+        following = v1 + (target_hz - f1) * (v1 - v0) / (f1 - f0)
+        if abs(following - v1) < tolerance_v:
+            return {"band": band, "vctrl_v": v1, "hz": hz, "ring_w": ring, "buffer_w": buffers,
+                    "runs": runs}
+        vctrl = following
+    raise measure.MeasureError(f"no vctrl for {target_hz / 1e9:.3f} GHz in {max_steps} steps")
+
+
+def tuning_span(preset_hz):
+    """First and last band of the run of bands whose tuning may reach the range, with neighbours."""
+    near = [code for code, hz in preset_hz.items()
+            if hz * 1.12 >= RANGE_LOW_HZ and hz * 0.88 <= RANGE_HIGH_HZ]
+    if not near:
+        raise measure.MeasureError("no band comes near the range at vpreset")
+    return max(min(near) - 1, 0), min(max(near) + 1, BANDS - 1)
+
+
+def main():
+    corner = Corner()
+    folder = run_folder(corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = includes(corner)
+
+    try:
+        estimate = dict(enumerate(nominal_estimate(corner)))
+        preset = sweep(text, corner, corner.vpreset, range(BANDS), estimate, FIRST_MARGIN,
+                       folder / "preset", "group")
+        preset_list = np.array([preset[code] for code in range(BANDS)])
+        if np.any(np.diff(preset_list) <= 0):
+            raise measure.MeasureError("preset frequency must rise with the band code")
+
+        first, last = tuning_span(preset)
+        span = list(range(first, last + 1))
+        codes = sorted(set(span) | {0, BANDS - 1})
+        low = sweep(text, corner, VCTRL_LOW, codes, {c: 0.92 * preset[c] for c in codes}, MARGIN,
+                    folder / "low", "group")
+        high = sweep(text, corner, VCTRL_HIGH, codes, {c: 1.08 * preset[c] for c in codes}, MARGIN,
+                     folder / "high", "group")
+        for code in (first, last):
+            if code not in (0, BANDS - 1) and high[code] >= RANGE_LOW_HZ and low[code] <= RANGE_HIGH_HZ:
+                raise measure.MeasureError(f"band {code} reaches the range but its outer neighbour was not measured")
+        overlap, pair = worst_overlap([low[c] for c in span], [high[c] for c in span])
+
+        found = find_band_vctrl(TARGET_HZ, text, folder / "find", corner, preset_hz=preset)
+        band = found["band"]
+        below = single(text, corner, band, found["vctrl_v"] - KVCO_STEP_V, TARGET_HZ, folder / "kvco", "below")[0]
+        above = single(text, corner, band, found["vctrl_v"] + KVCO_STEP_V, TARGET_HZ, folder / "kvco", "above")[0]
+    except (spice.SpiceError, measure.MeasureError) as error:
+        print(f"ring bench failed: {error}", file=sys.stderr)
+        return 1
+
+    kvco = (above - below) / (2 * KVCO_STEP_V)
+    figures = {
+        "f_low_ghz": low[0] / 1e9,
+        "f_high_ghz": high[BANDS - 1] / 1e9,
+        "overlap_pct": overlap,
+        "kvco_ghz_per_v": kvco / 1e9,
+        "kvco_norm_per_v": kvco / found["hz"],
+        "bank_ratio": preset[BANDS - 1] / preset[0],
+        "band_3g2": band,
+        "vctrl_3g2_v": found["vctrl_v"],
+        "power_mw": found["ring_w"] * 1e3,
+        "buffer_power_mw": found["buffer_w"] * 1e3,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    usage = os.times()
+    table = folder / "bands.txt"
+    with open(table, "w") as handle:
+        handle.write("band preset_ghz low_ghz high_ghz\n")
+        for code in range(BANDS):
+            handle.write(f"{code} {preset[code] / 1e9:.4f} {low.get(code, np.nan) / 1e9:.4f} "
+                         f"{high.get(code, np.nan) / 1e9:.4f}\n")
+    print(f"worst overlap between bands {span[pair]} and {span[pair + 1]}, table in {table}, "
+          f"simulator cpu {usage.children_user + usage.children_system:.0f} s", file=sys.stderr)
+    print(" ".join(f"{name} {seconds:.0f}" for name, seconds in CPU_LOG), file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,91 @@
+import numpy as np
+import pytest
+
+from nutiq.measure import MeasureError
+from nutiq.ring import band_sources, segment_frequencies, worst_overlap
+
+
+def two_segments():
+    # 1 GHz from 0 to 10 ns, then 2.5 GHz from 10 ns to 14 ns
+    slow = 0.3e-9 + np.arange(10) * 1e-9
+    fast = 10.1e-9 + np.arange(10) * 0.4e-9
+    return np.concatenate([slow, fast])
+
+
+def test_segment_frequencies_known_answer():
+    found = segment_frequencies(two_segments(), [0.0, 10e-9], 14e-9, 2, 3)
+    assert found == pytest.approx([1e9, 2.5e9], rel=1e-9)
+
+
+def test_segment_frequencies_skips_settling_edges():
+    # the first two periods of the second segment are stretched
+    edges = np.concatenate([0.3e-9 + np.arange(10) * 1e-9,
+                            [10.1e-9, 10.9e-9], 11.6e-9 + np.arange(6) * 0.4e-9])
+    found = segment_frequencies(edges, [0.0, 10e-9], 14e-9, [1, 2], 3)
+    assert found[1] == pytest.approx(2.5e9, rel=1e-9)
+    unsettled = segment_frequencies(edges, [0.0, 10e-9], 14e-9, 0, 3)
+    assert unsettled[1] < 2.2e9
+
+
+def test_segment_frequencies_needs_enough_edges():
+    with pytest.raises(MeasureError):
+        segment_frequencies(two_segments(), [0.0, 10e-9], 14e-9, 8, 3)
+
+
+@pytest.mark.parametrize("edges", [
+    np.array([1e-9, 3e-9, 2e-9, 4e-9, 5e-9]),
+    np.array([1e-9, 2e-9, np.nan, 4e-9, 5e-9]),
+    np.array([]),
+])
+def test_segment_frequencies_rejects_garbled_edges(edges):
+    with pytest.raises(MeasureError):
+        segment_frequencies(edges, [0.0], 6e-9, 0, 2)
+
+
+def test_segment_frequencies_rejects_bad_segments():
+    with pytest.raises(MeasureError):
+        segment_frequencies(two_segments(), [10e-9, 0.0], 14e-9, 0, 3)
+    with pytest.raises(MeasureError):
+        segment_frequencies(two_segments(), [0.0, 10e-9], 9e-9, 0, 3)
+
+
+def test_worst_overlap_known_answer_both_orders():
+    low = [2.5e9, 2.6e9, 2.75e9]
+    high = [2.7e9, 2.8e9, 2.95e9]
+    # pair 0 shares 0.1 of 0.2 GHz, pair 1 shares 0.05 of 0.2 GHz
+    assert worst_overlap(low, high) == pytest.approx((25.0, 1))
+    assert worst_overlap(low[::-1], high[::-1]) == pytest.approx((25.0, 0))
+
+
+def test_worst_overlap_ignores_bands_outside_the_range():
+    low = [1.00e9, 1.19e9, 1.30e9, 2.30e9]
+    high = [1.20e9, 1.39e9, 2.45e9, 2.60e9]
+    # the first pair shares only 5 % but neither of its bands reaches 2.4 GHz
+    assert worst_overlap(low, high) == pytest.approx((45.0, 1))
+    assert worst_overlap(low, high, range_low=1.0e9) == pytest.approx((5.0, 0))
+
+
+def test_worst_overlap_reports_a_gap_as_negative():
+    share, pair = worst_overlap([2.5e9, 2.8e9], [2.7e9, 3.0e9])
+    assert share == pytest.approx(-50.0)
+    assert pair == 0
+
+
+@pytest.mark.parametrize("low, high", [
+    ([2.5e9, 2.6e9], [2.7e9]),
+    ([2.5e9, 2.9e9], [2.7e9, 2.8e9]),
+    ([2.5e9], [2.7e9]),
+    ([1.0e9, 1.1e9], [1.2e9, 1.3e9]),
+])
+def test_worst_overlap_rejects_bad_input(low, high):
+    with pytest.raises(MeasureError):
+        worst_overlap(low, high)
+
+
+def test_band_sources_drive_the_complement():
+    text = band_sources([(0.0, 0b10110), (1e-9, 0b00111)], 0.7)
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    # bit 4 goes from 1 to 0, so its inverter input rises after 1 ns
+    assert "pwl(0.0000e+00 0 1.0000e-09 0 1.0200e-09 0.7)" in lines["Vband4"]
+    assert "pwl(0.0000e+00 0.7 1.0000e-09 0.7 1.0200e-09 0)" in lines["Vband0"]
+    assert lines["Vband2"].endswith("pwl(0.0000e+00 0)")
