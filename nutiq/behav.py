@@ -61,7 +61,7 @@ def deck(case, corner, workdir):
     nf_int, _ = cosim.nf_words(case.nf)
     frequency = case.nf / REF_PERIOD
     gain = cosim.gain_word(1 / frequency, LSB) if case.dtc_on else 0
-    fragment = cosim.write_fragment(workdir, case.nf, gain, case.frac_en)
+    fragment = cosim.write_fragment(workdir, case.nf, gain, case.frac_en, in_lock=True)
     ref_edge = first_fb_edge(nf_int, frequency) + case.step - REF_DRIVER_DELAY
 
     cells = "".join(f".include {BEHAV / (cell + '.sp')}\n" for cell in CELLS)

@@ -30,6 +30,10 @@ class Corner:
         self.cap_scale = float(env.get("SIGNOFF_CAP_SCALE", 1.0))
         self.under_signoff = "SIGNOFF_HEADER" in env
 
+    @property
+    def vpreset(self):
+        return self.vdd / 2
+
     def __str__(self):
         return f"{self.name} ({self.process}, {self.vdd} V, {self.temp} C)"
 

@@ -41,9 +41,10 @@ def gain_word(t_vco, lsb):
     return word
 
 
-def build(workdir, nf_int, nf_frac, gain, frac_en=True, name="nutiq_dsm"):
+def build(workdir, nf_int, nf_frac, gain, frac_en=True, acc_reset=0, name="nutiq_dsm"):
     """Compile the wrapper with its static words into workdir/<name>.vvp."""
-    for label, value, top in (("nf_int", nf_int, 31), ("nf_frac", nf_frac, 65535), ("gain", gain, GAIN_MAX)):
+    for label, value, top in (("nf_int", nf_int, 31), ("nf_frac", nf_frac, 65535), ("gain", gain, GAIN_MAX),
+                              ("acc_reset", acc_reset, 65535)):
         if not 0 <= value <= top:
             raise CosimError(f"{label} {value} outside 0..{top}")
     workdir = Path(workdir)
@@ -55,6 +56,7 @@ def build(workdir, nf_int, nf_frac, gain, frac_en=True, name="nutiq_dsm"):
         "-P", f"{TOP}.NF_FRAC={nf_frac}",
         "-P", f"{TOP}.GAIN={gain}",
         "-P", f"{TOP}.FRAC_EN={1 if frac_en else 0}",
+        "-P", f"{TOP}.ACC_RESET={acc_reset}",
         *map(str, RTL),
     ]
     result = subprocess.run(command, capture_output=True, text=True)
@@ -93,13 +95,19 @@ def deck_lines(vvp, clock_to_out=30e-12, edge=20e-12):
     return "\n".join(lines) + "\n"
 
 
-def write_fragment(workdir, nf, gain, frac_en=True, name="dsm_cosim"):
-    """Build the .vvp and write a deck fragment, workdir/<name>.sp, that a loop deck can include."""
+def write_fragment(workdir, nf, gain, frac_en=True, in_lock=False, name="dsm_cosim"):
+    """Build the .vvp and write a deck fragment, workdir/<name>.sp, that a loop deck can include.
+
+    in_lock starts the accumulator at the fraction, the state in which the divider's first
+    interval after reset and every later fb_clk edge fall on one grid, as in a running loop.
+    """
     nf_int, nf_frac = nf_words(nf)
     if not frac_en:
         nf_frac = 0
-    vvp = build(workdir, nf_int, nf_frac, gain, frac_en)
-    text = f"* nutiq_dsm at N.f = {nf}, gain word {gain}, frac_en {int(frac_en)}\n" + deck_lines(vvp)
+    acc_reset = nf_frac if in_lock else 0
+    vvp = build(workdir, nf_int, nf_frac, gain, frac_en, acc_reset)
+    text = (f"* nutiq_dsm at N.f = {nf}, gain word {gain}, frac_en {int(frac_en)}, "
+            f"accumulator from {acc_reset}\n" + deck_lines(vvp))
     path = Path(workdir) / f"{name}.sp"
     path.write_text(text)
     return path

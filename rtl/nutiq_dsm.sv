@@ -6,7 +6,10 @@
 // carry written after edge k shapes the interval from edge k+1 to k+2, and edge k+1 is early
 // by the residue held before this update. That residue, scaled by the gain word, is the code
 // registered here for edge k+1.
-module nutiq_dsm (
+module nutiq_dsm #(
+    // accumulator after reset; a testbench that starts the loop in lock sets it to nf_frac
+    parameter logic [15:0] ACC_RESET = '0
+) (
     input  logic        fb_clk,
     input  logic        rst_n,
     input  logic [4:0]  nf_int,
@@ -37,7 +40,7 @@ module nutiq_dsm (
     // output glitches.
     always_ff @(negedge fb_clk or negedge rst_n) begin
         if (!rst_n) begin
-            acc          <= '0;
+            acc          <= ACC_RESET;
             carry        <= 1'b0;
             dtc_code     <= '0;
             code_clipped <= 1'b0;

@@ -5,7 +5,8 @@ module nutiq_dsm_cosim #(
     parameter int NF_INT  = 12,
     parameter int NF_FRAC = 0,
     parameter int GAIN    = 0,
-    parameter int FRAC_EN = 1
+    parameter int FRAC_EN = 1,
+    parameter int ACC_RESET = 0
 ) (
     input  wire [1:0]  in,
     output wire [14:0] out
@@ -18,7 +19,7 @@ module nutiq_dsm_cosim #(
     logic       acc_msb;
     logic       code_clipped;
 
-    nutiq_dsm dsm (
+    nutiq_dsm #(.ACC_RESET(16'(ACC_RESET))) dsm (
         .fb_clk      (in[1]),
         .rst_n       (in[0]),
         .nf_int      (5'(NF_INT)),

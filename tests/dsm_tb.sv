@@ -8,6 +8,7 @@ module dsm_tb;
     parameter int GAIN    = 11765;
     parameter int FRAC_EN = 1;
     parameter int EDGES   = 200;
+    parameter int ACC_RESET = 0;
 
     logic       fb_clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -16,7 +17,7 @@ module dsm_tb;
     logic       acc_msb;
     logic       code_clipped;
 
-    nutiq_dsm dut (
+    nutiq_dsm #(.ACC_RESET(16'(ACC_RESET))) dut (
         .fb_clk      (fb_clk),
         .rst_n       (rst_n),
         .nf_int      (5'(NF_INT)),
@@ -39,7 +40,7 @@ module dsm_tb;
     endtask
 
     // cycle model
-    longint acc_model = 0;
+    longint acc_model = ACC_RESET;
     longint sum, code_full;
     int carry_model, ratio_model, code_model, clipped_model, msb_model;
 

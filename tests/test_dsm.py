@@ -40,6 +40,7 @@ def run_testbench(tmp_path, **parameters):
     dict(NF_INT=31, NF_FRAC=30000, GAIN=32767),
     dict(NF_INT=16, NF_FRAC=0, GAIN=9000),
     dict(NF_INT=13, NF_FRAC=52429, GAIN=11765, FRAC_EN=0),
+    dict(NF_INT=12, NF_FRAC=52429, GAIN=11765, ACC_RESET=52429),
 ])
 def test_rtl_matches_model(tmp_path, parameters):
     output, edges = run_testbench(tmp_path, **parameters)
@@ -76,6 +77,26 @@ def test_code_cancels_divider_error(tmp_path):
     residue = np.mod((k - 1) * nf_frac / 65536, 1.0)
     assert np.all(np.abs(codes - residue * gain / 64) <= 0.5 + 1e-9)
     assert np.all(edges[:, 2] == (residue >= 0.5))
+
+
+def test_start_in_lock_puts_the_first_edge_on_the_grid(tmp_path):
+    nf = 12.8
+    t_vco = T_REF / nf
+    gain = cosim.gain_word(t_vco, LSB)
+    nf_int, nf_frac = cosim.nf_words(nf)
+    word_nf = nf_int + nf_frac / 65536
+    quantisation = LSB / 2 + abs(gain / 64 * LSB - t_vco)
+    spread = {}
+    for acc_reset in (0, nf_frac):
+        _, edges = run_testbench(tmp_path, NF_INT=nf_int, NF_FRAC=nf_frac, GAIN=gain, ACC_RESET=acc_reset)
+        ratios, codes = edges[:, 0], edges[:, 1]
+        intervals = np.concatenate(([nf_int], ratios[:-1]))
+        k = np.arange(1, len(ratios) + 1)
+        # edge 0 sits at time 0 with code 0
+        error = np.cumsum(intervals) * t_vco + codes * LSB - k * word_nf * t_vco
+        spread[acc_reset] = np.max(np.abs(error))
+    assert spread[nf_frac] <= quantisation
+    assert spread[0] > 0.5 * t_vco
 
 
 def test_modulus_average_is_the_fraction(tmp_path):
