@@ -1,0 +1,24 @@
+* dtc bench body: edge source, code drivers, DTC and the PFD-side load
+
+Vsupply vdd 0 {vdd}
+
+* input edge through the MMD-like output stage
+Xdrive edge din vdd 0 logic_driver
+Xdtc din dout c7 c6 c5 c4 c3 c2 c1 c0 crange vdd 0 dtc
+
+* PFD and sampler clock inputs
+Nl1p l1 dout vdd vdd pmos_rvt l=20n nfin=2
+Nl1n l1 dout 0 0 nmos_rvt l=20n nfin=2
+Nl2p l2 dout vdd vdd pmos_rvt l=20n nfin=2
+Nl2n l2 dout 0 0 nmos_rvt l=20n nfin=2
+
+* code and range bits, written by the logic through two inverters
+Xc7 s7 c7 vdd 0 logic_driver
+Xc6 s6 c6 vdd 0 logic_driver
+Xc5 s5 c5 vdd 0 logic_driver
+Xc4 s4 c4 vdd 0 logic_driver
+Xc3 s3 c3 vdd 0 logic_driver
+Xc2 s2 c2 vdd 0 logic_driver
+Xc1 s1 c1 vdd 0 logic_driver
+Xc0 s0 c0 vdd 0 logic_driver
+Xcr srange crange vdd 0 logic_driver

@@ -1,0 +1,129 @@
+"""Divider bench: every modulus and every kind of modulus change at the fastest input."""
+
+import resource
+import sys
+
+import numpy as np
+
+from nutiq import bench, measure, spice
+
+F_IN = 5.5e9
+WARM_MODULUS = 8
+WARM_EDGES = 3
+WRITE_DELAY = 0.95e-9    # ratio written this long after each output edge, as in the loop
+EDGE = 20e-12
+MAX_STEP = 1e-12          # with 2 ps the timestep collapsed at tt and ff
+TOLERANCE = 0.25         # input periods
+
+# every modulus, 15/16 both ways, into and out of the range extension, 8 to 31 and back
+SEQUENCE = (31, 8, 9, 10, 11, 12, 13, 14, 15, 16, 15, 16, 17, 18, 19, 20, 21, 22,
+            23, 24, 25, 26, 27, 28, 29, 30, 31, 8)
+
+OPTIONS = ".option method=gear rshunt=1e9 gmin=1e-13 abstol=1e-11\n"
+
+
+class DividerError(RuntimeError):
+    pass
+
+
+def expected_intervals(sequence, warm=WARM_MODULUS):
+    """Counts from the reference edge on. A ratio written after edge k sets the count from k+1 to k+2."""
+    return [warm] + list(sequence)
+
+
+def write_times(reference, sequence, period, delay=WRITE_DELAY, warm=WARM_MODULUS):
+    """Time at which each ratio of the sequence is written, a fixed delay after its expected edge."""
+    edges = reference + period * np.cumsum([0] + expected_intervals(sequence, warm))
+    return edges[:len(sequence)] + delay
+
+
+def sources(sequence, times, vdd, warm=WARM_MODULUS):
+    """Clock and ratio sources. The drivers are two inverters, so each source carries its bit."""
+    lines = [f"Vclk sclk 0 sin({vdd / 2} {vdd / 2 + 0.05} {F_IN:.4e} 0 0 -90)"]
+    for bit in range(5):
+        level = vdd if (warm >> bit) & 1 else 0.0
+        points = [(0.0, level)]
+        for at, ratio in zip(times, sequence):
+            new = vdd if (ratio >> bit) & 1 else 0.0
+            if new != level:
+                points += [(at, level), (at + EDGE, new)]
+                level = new
+        text = " ".join(f"{t:.5e} {v:g}" for t, v in points)
+        lines.append(f"Vs{bit} s{bit} 0 pwl({text})")
+    return "\n".join(lines) + "\n"
+
+
+def deck(include_text, sequence, times, vdd, stop):
+    body = (bench.ROOT / "benches" / "divider_load.sp").read_text()
+    return (
+        "* divider bench\n" + include_text + body + sources(sequence, times, vdd)
+        + OPTIONS + f".tran {MAX_STEP:.1e} {stop:.5e} 0 {MAX_STEP:.1e} uic\n"
+        + ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+        + "wrdata wave.txt v(div)\n.endc\n.end\n"
+    )
+
+
+def count_errors(edges, period, expected, tolerance=TOLERANCE):
+    """Intervals between successive edges, in input periods, that miss the expected count.
+
+    edges start at the reference edge. An interval that is missing, or off an integer
+    by more than tolerance, counts as an error. Returns (errors, checked).
+    """
+    edges = np.asarray(edges, dtype=float)
+    expected = np.asarray(expected, dtype=float)
+    if edges.ndim != 1 or expected.ndim != 1 or expected.size == 0:
+        raise DividerError("edges and expected counts must be 1-D, with one count or more")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(expected))) or period <= 0:
+        raise DividerError("non-finite edge, count or period")
+    if np.any(np.diff(edges) <= 0):
+        raise DividerError("edges must rise")
+    counts = np.diff(edges)[:expected.size] / period
+    wrong = np.abs(counts - expected[:counts.size]) > tolerance
+    return int(np.count_nonzero(wrong)) + (expected.size - counts.size), int(expected.size)
+
+
+def output_edges(include_text, sequence, times, corner, workdir, name, stop):
+    spice.run(deck(include_text, sequence, times, corner.vdd, stop), workdir, name)
+    wave = spice.read_wrdata(workdir / "wave.txt")
+    return measure.crossings(wave["time"], wave["v(div)"], corner.vdd / 2, "rise")
+
+
+def main():
+    corner = bench.Corner()
+    workdir = bench.run_folder("divider", corner)
+    include_text = bench.includes(corner, workdir, parents=("mmd",))
+    period = 1 / F_IN
+
+    # warm-up at one modulus finds the output phase; the main run repeats it exactly
+    warm_stop = 0.3e-9 + (WARM_EDGES + 2) * WARM_MODULUS * period
+    warm = output_edges(include_text, (), [], corner, workdir, "warm", warm_stop)
+    if warm.size < WARM_EDGES:
+        raise DividerError(f"warm-up gave {warm.size} output edges")
+    tail = np.diff(warm[-WARM_EDGES:]) / period
+    if np.any(np.abs(tail - WARM_MODULUS) > TOLERANCE):
+        raise DividerError(f"warm-up counts {np.round(tail, 2)} are not {WARM_MODULUS}")
+    reference = warm[-1]
+
+    expected = expected_intervals(SEQUENCE)
+    times = write_times(reference, SEQUENCE, period)
+    stop = reference + (sum(expected) + 2) * period
+    edges = output_edges(include_text, SEQUENCE, times, corner, workdir, "sequence", stop)
+    edges = edges[edges > reference - period / 4]
+    if edges.size == 0 or abs(edges[0] - reference) > period / 4:
+        raise DividerError("reference edge moved between the warm-up and the main run")
+    errors, checked = count_errors(edges, period, expected)
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"count_errors = {errors}")
+    print(f"count_checked = {checked}")
+    counts = np.round(np.diff(edges) / period, 2)
+    print(f"divider corner {corner}, counts {counts.tolist()}, ngspice CPU {cpu:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, measure.MeasureError, DividerError) as exc:
+        print(f"divider bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)
