@@ -1,21 +1,15 @@
 # nutiq build, benches and tests
 
-PYTHON_BASE ?= /usr/bin/python3
-VENV := .venv
-BIN := $(CURDIR)/$(VENV)/bin
+BIN := $(CURDIR)/.venv/bin
 RUN := PATH=$(BIN):$$PATH
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv rtl test pytest signoff lock-plot clean
+.PHONY: all setup rtl test pytest signoff lock-plot clean
 
-all: venv rtl
+all: setup rtl
 
-venv: $(VENV)/.done
-
-$(VENV)/.done: requirements.txt
-	$(PYTHON_BASE) -m venv $(VENV)
-	$(BIN)/pip install --quiet -r requirements.txt
-	touch $@
+setup:
+	bash scripts/setup.sh
 
 # every RTL file must elaborate in Icarus
 rtl: build/rtl/nutiq_dsm.vvp
@@ -26,14 +20,14 @@ build/rtl/nutiq_dsm.vvp: $(RTL)
 
 test: pytest signoff
 
-pytest: venv rtl
+pytest: setup rtl
 	$(RUN) python -m pytest -q tests
 
-signoff: venv rtl
+signoff: setup rtl
 	$(RUN) signoff run signoff/nutiq.toml
 
 # tt lock run and its plot
-lock-plot: venv rtl
+lock-plot: setup rtl
 	$(RUN) python -m nutiq.loop --plot doc/plots/lock_tt.png
 
 clean:

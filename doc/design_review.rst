@@ -67,3 +67,40 @@ The plan was reviewed before any circuit was drawn, and again later from the req
      - note
      - The divider bench changes modulus every output cycle through sequences that cross every boundary of 8 to 31, at 5.5 GHz.
      - Divider bench at tt; the other corners are pending.
+
+A second reading of the plan and the requirements gave five more cases. They were read, not simulated, when they were raised. Each is kept below with what was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - At N.f = 12 + 1/1024 with the DTC gain 20 ps a period high, the residue ramps over 1024 cycles. fb_clk is early for about 18 cycles after each wrap and then late by up to 1.2 ps for about 280 ns, all where acc < 1/2. Sign-sign LMS then sees more wrong decisions than right ones and moves the gain further up.
+     - high
+     - The LMS updates only in equal windows of about eight cycles before and after each accumulator wrap when the residue moves slowly.
+     - Not built yet (``nutiq_lms``): logic bench cases near an integer N.f, starting from a high and from a low gain.
+   * - R2-2
+     - Lock needs 64 reference cycles within +-100 ps, but the logic only sees ref_clk, fb_clk and bb_late, which cannot resolve 100 ps. A model would compute the window from its own edge times and pass with no hardware behind it.
+     - high
+     - A transistor phase-window detector at the PFD inputs, brought out of ``nutiq`` to ``nutiq_lock``, with its model fitted to a bench at every corner.
+     - Not built yet (``nutiq_lock`` and the window detector).
+   * - R2-3
+     - A DTC spanning 400 ps (LSB 1.57 ps) at 2.4 GHz needs a gain of 266 codes. With the code clipped at 255 the LMS settles near 266, inside the 9-bit gain range, so cal_fail stays low while edges are up to 17 ps early.
+     - medium
+     - ``nutiq_dsm`` saturates the code at 255 and flags ``code_clipped`` (tested). cal_fail must also be raised when the averaged gain calls for a code above 255.
+     - Saturation and flag by the modulator's pytest cases. cal_fail and a logic case with a DTC about 4 % short are not built yet.
+   * - R2-4
+     - No N.f is named for the spur row. At 12.8 the spur sits at 50 MHz and the loop removes about 26 dB, while at 12 + 1/64 a 5 ps residual gives about -26 dBc at 3.9 MHz.
+     - high
+     - The spur is measured at several near-integer settings that put it inside the loop bandwidth, near both ends and the middle of the output range, and the worst is reported.
+     - Not built yet (model spur run).
+   * - R2-5
+     - If the DTC range bit were set per corner in the benches, the product would need to know its corner, and a fixed setting either fails to span 417 ps at ff or exceeds 0.8 ns at ss.
+     - medium
+     - The logic starts in the short range and selects the long one when the gain needs a code above 255. The loop bench applies the same rule to the measured LSB.
+     - Loop bench at tt (short range, 190 codes a period). The selection in the logic is not built yet.

@@ -1,9 +1,10 @@
 """Corner, run folder and include lines shared by the command benches."""
 
 import os
+import sys
 from pathlib import Path
 
-from nutiq import spice
+from nutiq import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -46,17 +47,24 @@ def run_folder(bench, corner):
     return path
 
 
-def includes(corner, workdir, parents=()):
+def includes(corner, parents=()):
     """Models, corner parameters, leaf cells and the named parent cells."""
     if corner.under_signoff:
         text = spice.signoff_includes()
     else:
-        header = spice.standalone_header(
+        text = spice.standalone_header(
             corner.process, corner.vdd, corner.temp, corner.res_scale, corner.cap_scale)
-        header_path = Path(workdir) / "header.spice"
-        header_path.write_text(header)
-        text = f".include {header_path}\n"
         text += "".join(f".include {ROOT / 'spice' / cell}.sp\n" for cell in CELLS
                         if (ROOT / "spice" / f"{cell}.sp").is_file())
     text += "".join(f".include {ROOT / 'spice' / parent}.sp\n" for parent in parents)
     return text + ".param wire_scale=1\n"
+
+
+def command(main, name, *errors):
+    """Run a bench's main(); a failed simulation or measure ends it with a message and exit 1."""
+    try:
+        code = main()
+    except (spice.SpiceError, measure.MeasureError, *errors) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        code = 1
+    sys.exit(code)

@@ -91,7 +91,7 @@ def output_edges(include_text, sequence, times, corner, workdir, name, stop):
 def main():
     corner = bench.Corner()
     workdir = bench.run_folder("divider", corner)
-    include_text = bench.includes(corner, workdir, parents=("mmd",))
+    include_text = bench.includes(corner, ("mmd",))
     period = 1 / F_IN
 
     # warm-up at one modulus finds the output phase; the main run repeats it exactly
@@ -122,8 +122,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SpiceError, measure.MeasureError, DividerError) as exc:
-        print(f"divider bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench.command(main, "divider", DividerError)

@@ -133,7 +133,7 @@ def dtc_gain(period_s, includes, workdir, corner=None):
 def main():
     corner = bench.Corner()
     workdir = bench.run_folder("dtc", corner)
-    include_text = bench.includes(corner, workdir)
+    include_text = bench.includes(corner)
 
     results = {}
     for range_bit in (0, 1):
@@ -159,8 +159,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SpiceError, measure.MeasureError, DtcError) as exc:
-        print(f"dtc bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench.command(main, "dtc", DtcError)

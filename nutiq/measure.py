@@ -42,11 +42,19 @@ def frequency(edges, count):
 
 
 def pair_edges(reference, feedback):
-    """Pair each feedback edge with the nearest reference edge; returns fb - ref for each pair."""
+    """Pair each feedback edge with the nearest reference edge; returns fb - ref for each pair.
+
+    Feedback edges more than half a reference period outside the reference edges have no
+    partner and are dropped.
+    """
     reference = np.asarray(reference, dtype=float)
     feedback = np.asarray(feedback, dtype=float)
-    if reference.size < 2 or feedback.size < 1:
+    if reference.size < 2:
         raise MeasureError("too few edges to pair")
+    half = np.median(np.diff(reference)) / 2
+    feedback = feedback[(feedback > reference[0] - half) & (feedback < reference[-1] + half)]
+    if feedback.size < 1:
+        raise MeasureError("no feedback edge near the reference edges")
     index = np.clip(np.searchsorted(reference, feedback), 1, reference.size - 1)
     left, right = reference[index - 1], reference[index]
     nearest = np.where(feedback - left < right - feedback, left, right)

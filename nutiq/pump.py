@@ -1,16 +1,11 @@
 """Charge pump, PFD, sampler, filter and bias bench at one corner."""
 
-import os
-import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
-from nutiq import measure, spice
+from nutiq import bench, measure, spice
 
-ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["pfd", "bbpd", "charge_pump", "loop_filter", "bias"]
 
 PERIOD = 4e-9
 EDGE = 20e-12
@@ -21,30 +16,6 @@ TRIM = {"trim1": 0, "trim0": 1}
 SKEW_CYCLES = (0.0, 0.0, -15e-12, 15e-12, 0.0)
 BISECT_STEPS = 8
 BISECT_SPAN = 32e-12
-
-
-def corner():
-    env = os.environ
-    return {
-        "name": env.get("SIGNOFF_CORNER", "tt"),
-        "vdd": float(env.get("SIGNOFF_VDD", 0.70)),
-        "temp": float(env.get("SIGNOFF_TEMP", 25)),
-        "res_scale": float(env.get("SIGNOFF_RES_SCALE", 1.0)),
-        "cap_scale": float(env.get("SIGNOFF_CAP_SCALE", 1.0)),
-    }
-
-
-def header(c):
-    if os.environ.get("SIGNOFF_HEADER"):
-        return spice.signoff_includes()
-    cells = "".join(f".include {ROOT / 'spice' / (cell + '.sp')}\n" for cell in CELLS)
-    return spice.standalone_header(c["name"], c["vdd"], c["temp"], c["res_scale"], c["cap_scale"]) + cells
-
-
-def workdir(c):
-    if os.environ.get("SIGNOFF_DIR"):
-        return Path(os.environ["SIGNOFF_DIR"])
-    return ROOT / "build" / "pump" / c["name"]
 
 
 # measurement helpers
@@ -158,7 +129,7 @@ def dc_deck(c):
         held_pump("hdn", False, "0", None, True),
     ])
     return f"""* pump currents with up or dn held, {c['name']}
-{header(c)}Vdd vdd 0 {{vdd}}
+{bench.includes(c)}Vdd vdd 0 {{vdd}}
 Vdrv vdd_drv 0 {{vdd}}
 Vctl ctl 0 0.35
 Vt1 t1 0 {level(TRIM['trim1'])}
@@ -204,7 +175,7 @@ def tran_deck(c, skews, first, stop):
     ref = clock_pwl([first + k * PERIOD for k in range(len(skews))], PERIOD)
     fb = clock_pwl([first + k * PERIOD + skew for k, skew in enumerate(skews)], PERIOD)
     return f"""* pfd, pump, filter and bias over cycles of fixed skew, {c['name']}
-{header(c)}Vdrv vdd_drv 0 {{vdd}}
+{bench.includes(c)}Vdrv vdd_drv 0 {{vdd}}
 Vpfd vdd_pfd 0 {{vdd}}
 Vcp vdd_cp 0 {{vdd}}
 Vbias vdd_bias 0 {{vdd}}
@@ -245,7 +216,7 @@ def bbpd_deck(c, skew):
     fb = clock_pwl([first - 100e-12, first + period + skew], period)
     stop = first + period + 0.3e-9
     return f"""* bbpd decision at {skew * 1e12:.4f} ps, {c['name']}
-{header(c)}Vdrv vdd_drv 0 {{vdd}}
+{bench.includes(c)}Vdrv vdd_drv 0 {{vdd}}
 Vdd vdd 0 {{vdd}}
 Vref refs 0 pwl({ref})
 Vfb fbs 0 pwl({fb})
@@ -289,14 +260,14 @@ def run_tran(c, folder):
     power = {}
     for block, supply in (("pfd", "i(vpfd)"), ("pump", "i(vcp)"), ("bias", "i(vbias)")):
         power[block] = np.mean([
-            measure.average_power(t, wave[supply], c["vdd"], bounds[k], bounds[k + 1]) for k in locked
+            measure.average_power(t, wave[supply], c.vdd, bounds[k], bounds[k + 1]) for k in locked
         ])
 
     # up and dn pulse widths in the first locked cycle
     widths = []
     for name in ("v(up)", "v(dn)"):
-        rise = measure.crossings(t, wave[name], c["vdd"] / 2, "rise")
-        fall = measure.crossings(t, wave[name], c["vdd"] / 2, "fall")
+        rise = measure.crossings(t, wave[name], c.vdd / 2, "rise")
+        fall = measure.crossings(t, wave[name], c.vdd / 2, "fall")
         window = locked[0]
         rise = rise[(rise > bounds[window]) & (rise < bounds[window + 1])]
         fall = fall[(fall > bounds[window]) & (fall < bounds[window + 1])]
@@ -309,7 +280,7 @@ def run_tran(c, folder):
 def bbpd_late(c, folder, skew):
     log = spice.run(bbpd_deck(c, skew), folder, "bbpd")
     values = spice.read_values(log, ["cleared", "decided"])
-    vdd = c["vdd"]
+    vdd = c.vdd
     if values["cleared"] > 0.2 * vdd:
         raise spice.SpiceError(f"bbpd did not clear on an early fb edge ({values['cleared']:.3f} V)")
     if 0.2 * vdd < values["decided"] < 0.8 * vdd:
@@ -322,8 +293,8 @@ def run_bbpd(c, folder):
 
 
 def main():
-    c = corner()
-    folder = workdir(c)
+    c = bench.Corner()
+    folder = bench.run_folder("pump", c)
 
     # two ngspice runs at a time: the long transient beside the short ones
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -334,11 +305,11 @@ def main():
 
     middle = VCTRL_POINTS.index(0.35)
     figures = {
-        "icp_up_ua": dc["up0"][middle] * 1e6,
-        "icp_dn_ua": dc["dn0"][middle] * 1e6,
-        "mismatch_pct": worst_mismatch_pct(dc["up0"], dc["dn0"]),
-        "gear_ratio": (dc["up1"][middle] + dc["dn1"][middle]) / (dc["up0"][middle] + dc["dn0"][middle]),
-        "gear_mismatch_pct": worst_mismatch_pct(dc["up1"], dc["dn1"]),
+        "icp_up_ua": dc.up0[middle] * 1e6,
+        "icp_dn_ua": dc.dn0[middle] * 1e6,
+        "mismatch_pct": worst_mismatch_pct(dc.up0, dc.dn0),
+        "gear_ratio": (dc.up1[middle] + dc.dn1[middle]) / (dc.up0[middle] + dc.dn0[middle]),
+        "gear_mismatch_pct": worst_mismatch_pct(dc.up1, dc.dn1),
         "bbpd_offset_ps": bbpd_offset * 1e12,
         "static_offset_ps": static_offset * 1e12,
         "reset_width_ps": reset_width * 1e12,
@@ -356,8 +327,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SpiceError, measure.MeasureError) as error:
-        print(f"pump bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.command(main, "pump")

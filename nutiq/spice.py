@@ -65,12 +65,12 @@ def run(deck, workdir, name="run"):
             cwd=workdir, stdout=log, stderr=subprocess.STDOUT,
         )
     text = log_path.read_text(errors="replace")
-    if proc.returncode != 0:
-        raise SpiceError(f"ngspice exit {proc.returncode}, see {log_path}")
     bad = FATAL.search(text)
     if bad:
-        line = text[text.rfind("\n", 0, bad.start()) + 1:].split("\n", 1)[0].strip()
+        line = text[bad.start():].split("\n", 1)[0].strip()[:200]
         raise SpiceError(f"ngspice reported '{line}', see {log_path}")
+    if proc.returncode != 0:
+        raise SpiceError(f"ngspice exit {proc.returncode}, see {log_path}")
     return text
 
 

@@ -73,3 +73,12 @@ def test_average_power_window():
     assert measure.average_power(t, current, 0.7, 0.5e-9, 4.5e-9) == pytest.approx(0.7e-3, rel=1e-6)
     with pytest.raises(measure.MeasureError):
         measure.average_power(t, current, 0.7, 5e-9, 11e-9)
+
+
+def test_pair_edges_drops_unpartnered_edges():
+    reference = np.arange(10) * 4e-9
+    feedback = np.concatenate(([-3e-9], reference + 2e-12, [39e-9]))
+    errors = measure.pair_edges(reference, feedback)
+    assert errors == pytest.approx(np.full(10, 2e-12), abs=1e-18)
+    with pytest.raises(measure.MeasureError):
+        measure.pair_edges(reference, [100e-9])

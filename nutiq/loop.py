@@ -1,0 +1,194 @@
+"""Whole transistor loop at one corner: N.f = 12.8 from a 60 ps phase step to lock."""
+
+import argparse
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from nutiq import bench, cosim, dtc, measure, ring, spice
+
+NF = 12.8
+REF_HZ = 250e6
+REF_PERIOD = 1 / REF_HZ
+TARGET_HZ = NF * REF_HZ
+STEP = 60e-12
+RUN_CYCLES = 50
+PHASE_CYCLES = 16
+FREQ_CYCLES = 32
+PROBE_STOP = 10e-9
+MAX_STEP = 5e-12
+METHOD = "gear"
+VCTRL_TOLERANCE = 0.1e-3
+LOAD = 10e-15
+
+# nominal pump trim and the short DTC range
+CONTROLS = {"dtc_range": 0, "preset": 0, "gear": 0, "cp_trim1": 0, "cp_trim0": 1}
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def tie_offs(levels):
+    """Held control bits tied to the IP's rails, as tie cells would hold them."""
+    return "".join(f"Vtie_{node} {node} {'vip' if level else '0'} 0\n" for node, level in levels.items())
+
+
+def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop):
+    band_levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4, -1, -1)}
+    phases = " ".join(f"phase{index}" for index in range(8))
+    bands = " ".join(f"band{bit}" for bit in range(4, -1, -1))
+    codes = " ".join(f"dtc_code{bit}" for bit in range(7, -1, -1))
+    ratios = " ".join(f"div_ratio{bit}" for bit in range(4, -1, -1))
+    loads = "".join(f"Cload{index} phase{index} 0 {LOAD:g}\n" for index in range(8))
+    return (
+        f"* nutiq closed loop on transistors, N.f = {NF}, {corner.name}\n"
+        + includes_text
+        + "\n* supplies: the IP apart from the bench's drivers and the logic\n"
+        + f"Vip vip 0 {corner.vdd}\nVdd vdd 0 {corner.vdd}\nVss vss 0 0\n"
+        + "\n* reference, smooth 20 ps edges through two inverters\n"
+        + f"Bref ref_source 0 V = {corner.vdd / 2}*(1 + tanh(70*sin(2*pi*{REF_HZ:g}*(time - {ref_edge:.6e}))))"
+        + f" * u(time - {ref_edge - 1e-9:.6e})\n"
+        + "Xref_driver ref_source ref_clk vdd 0 logic_driver\n"
+        + f"Vrst rst_n 0 PWL(0 0 1n 0 1.02n {corner.vdd})\n"
+        + "\n* the IP\n"
+        + f"Xnutiq ref_clk {phases} fb_clk {bands} {codes} dtc_range {ratios}\n"
+        + "+ preset gear cp_trim1 cp_trim0 bb_late vip 0 nutiq\n"
+        + loads
+        + "Cbb bb_late 0 0.5f\n"
+        + "\n* held controls\n"
+        + tie_offs({**band_levels, **CONTROLS})
+        + f"\n.include {fragment}\n"
+        + "\n* start state: vctrl and C1 at the 3.2 GHz value, pump idle, ring kicked\n"
+        + f".ic v(xnutiq.vctrl)={vctrl:.6f} v(xnutiq.xfilter.vc1)={vctrl:.6f}\n"
+        + ".ic v(xnutiq.up)=0 v(xnutiq.dn)=0\n"
+        + f".ic v(xnutiq.ph0)={corner.vdd} v(xnutiq.ph4)={corner.vdd - 0.3}\n"
+        + "\n* The dynamic nodes of the divider leave the operating point without a solution,\n"
+        + "* so every node gets a 10 GOhm shunt, far below the devices' own leakage.\n"
+        + f".option method={METHOD} reltol=3e-3 vntol=1e-5 abstol=1e-10 rshunt=1e10\n"
+        + ".control\nset wr_singlescale\nset wr_vecnames\n"
+        + f"tran 0.5p {stop:.4e} 0 {MAX_STEP:g}\n"
+        + "wrdata loop.txt v(ref_clk) v(fb_clk) v(phase0) v(xnutiq.vctrl) i(vip)\n"
+        + ".endc\n.end\n"
+    )
+
+
+def run_loop(includes_text, corner, band, vctrl, fragment, ref_edge, stop, folder, name):
+    """One run of the loop deck; returns its waveforms.
+
+    ngspice now and then stops this deck with a timestep too small where a bridge event
+    meets an fb_clk edge, and which edge it is depends only on the time grid. Such a run is
+    tried once more with its end moved by 0.41 ns, which moves the grid.
+    """
+    for extra in (0.0, 0.41e-9):
+        deck = loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop + extra)
+        try:
+            spice.run(deck, folder, name)
+            break
+        except spice.SpiceError as error:
+            if extra or "timestep too small" not in str(error).lower():
+                raise
+            print(f"{name} run: {error}; run again to {(stop + 0.41e-9) * 1e9:.2f} ns")
+    wave = spice.read_wrdata(Path(folder) / "loop.txt")
+    (Path(folder) / "loop.txt").rename(Path(folder) / f"{name}.txt")
+    return wave
+
+
+def figures(wave, vdd):
+    """Settled phase and frequency error and supply power of one loop run."""
+    time = wave["time"]
+    reference = measure.crossings(time, wave["v(ref_clk)"], vdd / 2, "rise")
+    feedback = measure.crossings(time, wave["v(fb_clk)"], vdd / 2, "rise")
+    output = measure.crossings(time, wave["v(phase0)"], vdd / 2, "rise")
+    window_start = reference[-1] - FREQ_CYCLES * REF_PERIOD
+    settled = output[output >= window_start]
+    if settled.size < 2:
+        raise measure.MeasureError("no output edges in the settled window")
+    output_hz = (settled.size - 1) / (settled[-1] - settled[0])
+    return {
+        "phase_error_ps": abs(measure.phase_error(reference, feedback, PHASE_CYCLES)) * 1e12,
+        "freq_error_ppm": abs(output_hz / TARGET_HZ - 1) * 1e6,
+        "fb_freq_error_ppm": abs(measure.freq_error_ppm(feedback, REF_PERIOD, FREQ_CYCLES)),
+        "power_mw": measure.average_power(time, wave["i(vip)"], vdd, window_start, reference[-1]) * 1e3,
+        "step_ps": measure.pair_edges(reference, feedback)[0] * 1e12,
+    }
+
+
+def plot(wave, vdd, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time = wave["time"]
+    reference = measure.crossings(time, wave["v(ref_clk)"], vdd / 2, "rise")
+    feedback = measure.crossings(time, wave["v(fb_clk)"], vdd / 2, "rise")
+    errors = measure.pair_edges(reference, feedback)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    top.plot(time * 1e9, wave["v(xnutiq.vctrl)"] * 1e3, lw=0.8)
+    top.set_ylabel("vctrl (mV)")
+    bottom.plot(feedback * 1e9, errors * 1e12, ".-", ms=3, lw=0.8)
+    bottom.axhline(0, color="grey", lw=0.5)
+    bottom.set_ylabel("fb_clk - ref_clk (ps)")
+    bottom.set_xlabel("time (ns)")
+    top.set_title(f"nutiq lock at tt, N.f = {NF}, transistor loop (made by nutiq.loop)", fontsize=9)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", help="write the lock transient to this PNG")
+    args = parser.parse_args(argv)
+
+    corner = bench.Corner()
+    folder = bench.run_folder("loop", corner)
+    text = bench.includes(corner, bench.PARENTS)
+    print(f"loop bench at {corner}, run folder {folder}")
+
+    # blocks at this corner
+    # The ring is tuned with the loop deck's own integration, because a ring run at a finer
+    # step settles about 2 mV away, which the loop then takes 300 ns to integrate out.
+    tuned = ring.find_band_vctrl(TARGET_HZ, text, folder / "ring", corner, tolerance_v=VCTRL_TOLERANCE,
+                                 max_steps=8, numerics=(METHOD, MAX_STEP))
+    print(f"ring run: band {tuned['band']} at vctrl {tuned['vctrl_v']:.4f} V gives "
+          f"{tuned['hz'] / 1e9:.4f} GHz")
+    timing = dtc.dtc_gain(1 / TARGET_HZ, text, folder / "dtc", corner)
+    gain = cosim.gain_word(1 / TARGET_HZ, timing["lsb_s"])
+    print(f"dtc run: LSB {timing['lsb_s'] * 1e12:.3f} ps, gain word {gain} ({gain / 64:.2f} codes a period)")
+    fragment = cosim.write_fragment(folder / "dsm", NF, gain, True, in_lock=True)
+
+    # probe run for the first fb_clk edge, reference held low
+    probe = run_loop(text, corner, tuned["band"], tuned["vctrl_v"], fragment, 1.0, PROBE_STOP, folder, "probe")
+    first = measure.crossings(probe["time"], probe["v(fb_clk)"], corner.vdd / 2, "rise")
+    if first.size == 0:
+        raise measure.MeasureError("no fb_clk edge in the probe run")
+    ref_edge = first[0] - STEP
+    print(f"probe run: first fb_clk edge at {first[0] * 1e9:.4f} ns, reference edge placed {STEP * 1e12:.0f} ps ahead")
+    if first.size > 1:
+        output = measure.crossings(probe["time"], probe["v(phase0)"], corner.vdd / 2, "rise")
+        count = np.sum((output > first[0]) & (output <= first[1]))
+        print(f"probe run: {count} output cycles from the first fb_clk edge to the second")
+
+    # the lock run
+    stop = ref_edge + (RUN_CYCLES + 0.5) * REF_PERIOD
+    wave = run_loop(text, corner, tuned["band"], tuned["vctrl_v"], fragment, ref_edge, stop, folder, "lock")
+    result = figures(wave, corner.vdd)
+    print(f"lock run: step {result['step_ps']:.1f} ps at the first edge, {RUN_CYCLES} reference cycles; "
+          f"phase over the last {PHASE_CYCLES}, frequency and power over the last {FREQ_CYCLES}")
+    print(f"cpu {cpu_seconds() / 60:.1f} min in ngspice")
+    errors = measure.pair_edges(measure.crossings(wave["time"], wave["v(ref_clk)"], corner.vdd / 2, "rise"),
+                                measure.crossings(wave["time"], wave["v(fb_clk)"], corner.vdd / 2, "rise"))
+    print("lock run: fb_clk - ref_clk by cycle, ps: " + " ".join(f"{error * 1e12:.1f}" for error in errors))
+    for name in ("phase_error_ps", "freq_error_ppm", "power_mw"):
+        print(f"{name} = {result[name]:.4g}")
+    print(f"fb_freq_error_ppm = {result['fb_freq_error_ppm']:.4g}")
+    if args.plot:
+        plot(wave, corner.vdd, args.plot)
+    return 0
+
+
+if __name__ == "__main__":
+    bench.command(main, "loop", cosim.CosimError)
