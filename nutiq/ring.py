@@ -2,15 +2,13 @@
 
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from nutiq import measure, spice
+from nutiq import bench, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAF_CELLS = ("band_cap", "ring_stage", "ring_bias", "phase_buffer")
 
 BANDS = 32
 VCTRL_LOW = 0.20
@@ -27,9 +25,16 @@ SWEEP_STEPS = 32
 FINE_STEPS = 150
 GROUPS = 4
 
-# Longer steps stall the transient (timestep too small near vctrl), seen at 12 ps.
+# Longer steps stall the transient (timestep too small at vctrl), seen at 12 ps.
+# At ff the slowest bands stall at 8 ps as well, and a sweep that stops this way
+# is run again once at RETRY_STEP_RATIO of its step (6 ps was clean at ff).
 MAX_STEP = 8e-12
+RETRY_STEP_RATIO = 0.75
 KVCO_STEP_V = 0.025
+
+# The ring starts balanced and the kick pulls ph4 down, so a level just above
+# zero on ph4 - ph0 keeps both the start and the kick from counting as an edge.
+EDGE_LEVEL_V = 0.02
 
 # Nominal fastest band at tt and the bank's unit step, used only to lay out the
 # first sweep. Segments carry slack, and a band left with too few cycles fails.
@@ -40,36 +45,6 @@ MARGIN = 0.85
 
 
 CPU_LOG = []
-
-
-class Corner:
-    def __init__(self):
-        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", 0.70))
-        self.temp = float(os.environ.get("SIGNOFF_TEMP", 25))
-        self.res_scale = float(os.environ.get("SIGNOFF_RES_SCALE", 1.0))
-        self.cap_scale = float(os.environ.get("SIGNOFF_CAP_SCALE", 1.0))
-
-    @property
-    def vpreset(self):
-        return self.vdd / 2
-
-
-def includes(corner):
-    """Header and cell includes for the corner, from signoff when it runs us."""
-    if os.environ.get("SIGNOFF_HEADER"):
-        text = spice.signoff_includes()
-    else:
-        text = spice.standalone_header(corner.name, corner.vdd, corner.temp,
-                                       corner.res_scale, corner.cap_scale)
-        text += "".join(f".include {ROOT / 'spice' / cell}.sp\n" for cell in LEAF_CELLS)
-    return text + f".include {ROOT / 'spice' / 'ring.sp'}\n"
-
-
-def run_folder(corner):
-    if os.environ.get("SIGNOFF_DIR"):
-        return Path(os.environ["SIGNOFF_DIR"])
-    return ROOT / "build" / "ring" / corner.name
 
 
 def band_sources(schedule, vdd, edge=20e-12):
@@ -92,17 +67,17 @@ def band_sources(schedule, vdd, edge=20e-12):
     return "\n".join(lines)
 
 
-def deck(includes_text, corner, vctrl, schedule, tstop, max_step):
+def deck(includes_text, corner, vctrl, schedule, tstop, max_step, method="trap"):
     """Ring, buffers, loads and band drivers for one transient."""
     body = (ROOT / "benches" / "ring_load.sp").read_text()
     return (
         "* ring bench\n" + includes_text + ".param wire_scale=1\n"
         + f".param vsupply={corner.vdd} vctrl_set={vctrl}\n"
         + body + band_sources(schedule, corner.vdd) + "\n"
-        + ".option method=trap reltol=3e-3 vntol=1e-5 abstol=1e-10\n"
+        + f".option method={method} reltol=3e-3 vntol=1e-5 abstol=1e-10\n"
         + f".tran {max_step:.3e} {tstop:.4e} 0 {max_step:.3e}\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-        + "wrdata wave.txt v(out0) i(vring) i(vbuffer)\n.endc\n.end\n"
+        + "wrdata wave.txt v(out0) v(ph0) v(ph4) i(vring) i(vbuffer)\n.endc\n.end\n"
     )
 
 
@@ -157,17 +132,26 @@ def worst_overlap(low, high, range_low=RANGE_LOW_HZ, range_high=RANGE_HIGH_HZ):
     return worst
 
 
-def simulate(includes_text, corner, vctrl, schedule, tstop, max_step, folder, name):
-    """Run one transient and return its waveforms and the rising edges of out0."""
+def ring_edges(time, ph0, ph4):
+    """Rising edges of ph4 against ph0.
+
+    The edges are taken on the ring itself because out0 barely crosses mid-supply
+    at ss near 3.2 GHz, and a missed edge there halves the measured frequency.
+    """
+    return measure.crossings(time, np.asarray(ph4) - np.asarray(ph0), EDGE_LEVEL_V, "rise")
+
+
+def simulate(includes_text, corner, vctrl, schedule, tstop, max_step, folder, name, method="trap"):
+    """Run one transient and return its waveforms and the ring's edges."""
     before = os.times()
-    spice.run(deck(includes_text, corner, vctrl, schedule, tstop, max_step), folder, name)
+    spice.run(deck(includes_text, corner, vctrl, schedule, tstop, max_step, method), folder, name)
     after = os.times()
     CPU_LOG.append((f"{Path(folder).name}/{name}", after.children_user - before.children_user))
     wave = spice.read_wrdata(Path(folder) / "wave.txt")
-    for key in ("time", "v(out0)", "i(vring)", "i(vbuffer)"):
+    for key in ("time", "v(out0)", "v(ph0)", "v(ph4)", "i(vring)", "i(vbuffer)"):
         if key not in wave:
             raise spice.SpiceError(f"{name}: {key} missing from the waveforms")
-    edges = measure.crossings(wave["time"], wave["v(out0)"], corner.vdd / 2, "rise")
+    edges = ring_edges(wave["time"], wave["v(ph0)"], wave["v(ph4)"])
     return wave, edges
 
 
@@ -207,8 +191,15 @@ def sweep(includes_text, corner, vctrl, codes, estimate_hz, margin, folder, name
             start += (wait + COUNT_CYCLES + 1) / (group_margin * estimate[code])
             previous = code
         max_step = min(group_margin / (SWEEP_STEPS * max(estimate.values())), MAX_STEP)
-        _, edges = simulate(includes_text, corner, vctrl, schedule, start, max_step,
-                            folder, f"{name}{index}")
+        try:
+            _, edges = simulate(includes_text, corner, vctrl, schedule, start, max_step,
+                                folder, f"{name}{index}")
+        except spice.SpiceError:
+            log = Path(folder) / f"{name}{index}.log"
+            if not (log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()):
+                raise
+            _, edges = simulate(includes_text, corner, vctrl, schedule, start,
+                                RETRY_STEP_RATIO * max_step, folder, f"{name}{index}_retry")
         try:
             found = segment_frequencies(edges, [s[0] for s in schedule], start, settle, COUNT_CYCLES)
         except measure.MeasureError as error:
@@ -218,13 +209,20 @@ def sweep(includes_text, corner, vctrl, codes, estimate_hz, margin, folder, name
     return result
 
 
-def single(includes_text, corner, code, vctrl, estimate_hz, folder, name):
-    """One band at one vctrl at a fine step; returns (frequency, ring power, buffer power)."""
+def single(includes_text, corner, code, vctrl, estimate_hz, folder, name, numerics=None):
+    """One band at one vctrl at a fine step; returns (frequency, ring power, buffer power).
+
+    numerics, a (method, max_step) pair, lets a caller match the integration of its own deck.
+    """
     tstop = (START_CYCLES + COUNT_CYCLES + 1) / (MARGIN * estimate_hz)
+    method, max_step = numerics or ("trap", 1 / (FINE_STEPS * estimate_hz))
     wave, edges = simulate(includes_text, corner, vctrl, [(0.0, code)], tstop,
-                           1 / (FINE_STEPS * estimate_hz), folder, name)
-    hz = segment_frequencies(edges, [0.0], tstop, START_CYCLES, COUNT_CYCLES)[0]
-    kept = edges[START_CYCLES:]
+                           max_step, folder, name, method)
+    # Use exactly COUNT_CYCLES periods. Taking every edge that fits makes the result
+    # jump with vctrl while the ring is still settling, which stalls the secant.
+    window = edges[:START_CYCLES + COUNT_CYCLES + 1]
+    hz = segment_frequencies(window, [0.0], tstop, START_CYCLES, COUNT_CYCLES)[0]
+    kept = window[START_CYCLES:]
     t = wave["time"]
     ring = measure.average_power(t, wave["i(vring)"], corner.vdd, kept[0], kept[-1])
     buffers = measure.average_power(t, wave["i(vbuffer)"], corner.vdd, kept[0], kept[-1])
@@ -232,14 +230,14 @@ def single(includes_text, corner, code, vctrl, estimate_hz, folder, name):
 
 
 def find_band_vctrl(target_hz, includes_text, workdir, corner=None, preset_hz=None,
-                    tolerance_v=1e-3, max_steps=5):
+                    tolerance_v=1e-3, max_steps=5, numerics=None):
     """Band whose vpreset frequency is nearest the target, and the vctrl that hits it.
 
     preset_hz maps band codes to their frequency at vpreset. Without it the band is
     found by bisection over the codes at vpreset. Returns a dict with band, vctrl_v,
     hz, ring_w and buffer_w (the supply powers of the last run) and runs.
     """
-    corner = corner or Corner()
+    corner = corner or bench.Corner()
     folder = Path(workdir)
     estimate = nominal_estimate(corner)
     runs = 0
@@ -267,7 +265,8 @@ def find_band_vctrl(target_hz, includes_text, workdir, corner=None, preset_hz=No
     vctrl = corner.vpreset + (target_hz / preset_hz[band] - 1) / 0.45
     for step in range(max_steps):
         vctrl = float(np.clip(vctrl, VCTRL_LOW - 0.05, VCTRL_HIGH + 0.05))
-        hz, ring, buffers = single(includes_text, corner, band, vctrl, target_hz, folder, f"vctrl{step}")
+        hz, ring, buffers = single(includes_text, corner, band, vctrl, target_hz, folder, f"vctrl{step}",
+                                   numerics)
         runs += 1
         points.append((vctrl, hz))
         (v0, f0), (v1, f1) = points[-2], points[-1]
@@ -291,10 +290,10 @@ def tuning_span(preset_hz):
 
 
 def main():
-    corner = Corner()
-    folder = run_folder(corner)
+    corner = bench.Corner()
+    folder = bench.run_folder("ring", corner)
     folder.mkdir(parents=True, exist_ok=True)
-    text = includes(corner)
+    text = bench.includes(corner, ("ring",))
 
     try:
         estimate = dict(enumerate(nominal_estimate(corner)))
@@ -316,7 +315,7 @@ def main():
                 raise measure.MeasureError(f"band {code} reaches the range but its outer neighbour was not measured")
         overlap, pair = worst_overlap([low[c] for c in span], [high[c] for c in span])
 
-        found = find_band_vctrl(TARGET_HZ, text, folder / "find", corner, preset_hz=preset)
+        found = find_band_vctrl(TARGET_HZ, text, folder / "find", corner, preset_hz=preset, max_steps=8)
         band = found["band"]
         below = single(text, corner, band, found["vctrl_v"] - KVCO_STEP_V, TARGET_HZ, folder / "kvco", "below")[0]
         above = single(text, corner, band, found["vctrl_v"] + KVCO_STEP_V, TARGET_HZ, folder / "kvco", "above")[0]

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from nutiq.measure import MeasureError
-from nutiq.ring import band_sources, segment_frequencies, worst_overlap
+from nutiq.ring import band_sources, ring_edges, segment_frequencies, worst_overlap
 
 
 def two_segments():
@@ -89,3 +89,41 @@ def test_band_sources_drive_the_complement():
     assert "pwl(0.0000e+00 0 1.0000e-09 0 1.0200e-09 0.7)" in lines["Vband4"]
     assert "pwl(0.0000e+00 0.7 1.0000e-09 0.7 1.0200e-09 0)" in lines["Vband0"]
     assert lines["Vband2"].endswith("pwl(0.0000e+00 0)")
+
+
+def kicked_ring(swap=False):
+    # balanced for 0.1 ns, ph4 pulled down by the kick, then 2 GHz from 0.2 ns
+    time = np.linspace(0.0, 3e-9, 3001)
+    common = np.full(time.size, 0.5)
+    swing = np.where(time < 0.2e-9, 0.0, 0.15 * np.sin(2 * np.pi * 2e9 * (time - 0.2e-9)))
+    swing = np.where((time > 0.1e-9) & (time < 0.2e-9), 0.05, swing)
+    ph0, ph4 = common + swing, common - swing
+    return (time, ph4, ph0) if swap else (time, ph0, ph4)
+
+
+def test_ring_edges_known_answer():
+    edges = ring_edges(*kicked_ring())
+    # ph4 - ph0 = -0.3 sin, so it rises through 20 mV just after each half period
+    first = 0.2e-9 + 0.25e-9 + np.arcsin(0.02 / 0.3) / (2 * np.pi * 2e9)
+    assert edges.size == 6
+    assert edges[0] == pytest.approx(first, abs=1e-13)
+    assert np.diff(edges) == pytest.approx(np.full(5, 0.5e-9), abs=1e-13)
+
+
+def test_ring_edges_swapped_phases():
+    # with the phases swapped the kick counts as an edge and the rest move by half a period
+    straight = ring_edges(*kicked_ring())
+    swapped = ring_edges(*kicked_ring(swap=True))
+    assert swapped.size == 7
+    assert swapped[0] < 0.2e-9
+    assert swapped[1:] == pytest.approx(straight - 0.25e-9, abs=1e-13)
+
+
+def test_ring_edges_rejects_garbled_waves():
+    time, ph0, ph4 = kicked_ring()
+    with pytest.raises(MeasureError):
+        ring_edges(time, ph0[:-1], ph4[:-1])
+    ph4 = ph4.copy()
+    ph4[100] = np.nan
+    with pytest.raises(MeasureError):
+        ring_edges(time, ph0, ph4)
