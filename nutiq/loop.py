@@ -20,6 +20,7 @@ PROBE_STOP = 10e-9
 MAX_STEP = 5e-12
 METHOD = "gear"
 VCTRL_TOLERANCE = 0.1e-3
+RING_CYCLES = (16, 8)
 LOAD = 10e-15
 
 # nominal pump trim and the short DTC range
@@ -149,10 +150,11 @@ def main(argv=None):
     print(f"loop bench at {corner}, run folder {folder}")
 
     # blocks at this corner
-    # The ring is tuned with the loop deck's own integration, because a ring run at a finer
-    # step settles about 2 mV away, which the loop then takes 300 ns to integrate out.
+    # The ring is tuned with the loop deck's own integration, and after its amplitude has
+    # settled, because a ring run at a finer step or read early settles about 2 mV away,
+    # which the loop then takes 300 ns to integrate out.
     tuned = ring.find_band_vctrl(TARGET_HZ, text, folder / "ring", corner, tolerance_v=VCTRL_TOLERANCE,
-                                 max_steps=8, numerics=(METHOD, MAX_STEP))
+                                 max_steps=8, numerics=(METHOD, MAX_STEP), cycles=RING_CYCLES)
     print(f"ring run: band {tuned['band']} at vctrl {tuned['vctrl_v']:.4f} V gives "
           f"{tuned['hz'] / 1e9:.4f} GHz")
     timing = dtc.dtc_gain(1 / TARGET_HZ, text, folder / "dtc", corner)

@@ -209,20 +209,22 @@ def sweep(includes_text, corner, vctrl, codes, estimate_hz, margin, folder, name
     return result
 
 
-def single(includes_text, corner, code, vctrl, estimate_hz, folder, name, numerics=None):
+def single(includes_text, corner, code, vctrl, estimate_hz, folder, name, numerics=None, cycles=None):
     """One band at one vctrl at a fine step; returns (frequency, ring power, buffer power).
 
-    numerics, a (method, max_step) pair, lets a caller match the integration of its own deck.
+    numerics, a (method, max_step) pair, lets a caller match the integration of its own deck,
+    and cycles, a (start, count) pair, lets it wait for the ring's amplitude to settle.
     """
-    tstop = (START_CYCLES + COUNT_CYCLES + 1) / (MARGIN * estimate_hz)
+    start_cycles, count_cycles = cycles or (START_CYCLES, COUNT_CYCLES)
+    tstop = (start_cycles + count_cycles + 1) / (MARGIN * estimate_hz)
     method, max_step = numerics or ("trap", 1 / (FINE_STEPS * estimate_hz))
     wave, edges = simulate(includes_text, corner, vctrl, [(0.0, code)], tstop,
                            max_step, folder, name, method)
     # Use exactly COUNT_CYCLES periods. Taking every edge that fits makes the result
     # jump with vctrl while the ring is still settling, which stalls the secant.
-    window = edges[:START_CYCLES + COUNT_CYCLES + 1]
-    hz = segment_frequencies(window, [0.0], tstop, START_CYCLES, COUNT_CYCLES)[0]
-    kept = window[START_CYCLES:]
+    window = edges[:start_cycles + count_cycles + 1]
+    hz = segment_frequencies(window, [0.0], tstop, start_cycles, count_cycles)[0]
+    kept = window[start_cycles:]
     t = wave["time"]
     ring = measure.average_power(t, wave["i(vring)"], corner.vdd, kept[0], kept[-1])
     buffers = measure.average_power(t, wave["i(vbuffer)"], corner.vdd, kept[0], kept[-1])
@@ -230,7 +232,7 @@ def single(includes_text, corner, code, vctrl, estimate_hz, folder, name, numeri
 
 
 def find_band_vctrl(target_hz, includes_text, workdir, corner=None, preset_hz=None,
-                    tolerance_v=1e-3, max_steps=5, numerics=None):
+                    tolerance_v=1e-3, max_steps=5, numerics=None, cycles=None):
     """Band whose vpreset frequency is nearest the target, and the vctrl that hits it.
 
     preset_hz maps band codes to their frequency at vpreset. Without it the band is
@@ -266,7 +268,7 @@ def find_band_vctrl(target_hz, includes_text, workdir, corner=None, preset_hz=No
     for step in range(max_steps):
         vctrl = float(np.clip(vctrl, VCTRL_LOW - 0.05, VCTRL_HIGH + 0.05))
         hz, ring, buffers = single(includes_text, corner, band, vctrl, target_hz, folder, f"vctrl{step}",
-                                   numerics)
+                                   numerics, cycles)
         runs += 1
         points.append((vctrl, hz))
         (v0, f0), (v1, f1) = points[-2], points[-1]
