@@ -15,6 +15,12 @@ Divider registers its modulus one edge later than the code map assumed
 Operating point of the whole loop failed
    gmin and source stepping both failed, because the divider's dynamic nodes have no DC path when the clock is low. Every node of the loop deck now has a 10 GOhm shunt (``rshunt``), which is far below the devices' own leakage and lets the operating point converge.
 
+Loop started 2 mV away from lock
+   The first transistor loop run settled to a 20 ps phase error that decayed with the filter's 300 ns time constant. The start vctrl came from a ring run at a finer step and trapezoidal integration, while the loop ran at a 4 ps step, and the two rings differ by about 0.1 % in frequency. A later start read the ring over cycles 3 to 5 after the kick, while its amplitude was still settling, and was 0.25 % fast. The loop bench now tunes the ring with the loop deck's own method and step, over 8 cycles after 16, to 0.1 mV.
+
+Loop run stopped with a timestep too small at an fb_clk edge
+   Runs of the loop deck stopped just ahead of an fb_clk rising edge, with ngspice giving no cause: one at 179 ns with trapezoidal integration, one at 23 ns and one at the first edge (3.34 ns) with gear. The 3.34 ns case passed when the modulator's bridge was moved behind a clock buffer, when the sampler was removed, with trapezoidal integration, or with a 4 ps step, so the stop depends on the time grid more than on the circuit. The modulator is now clocked through the logic's own clock buffer rather than from the PFD's input node, and a run that still stops this way is run once more with the modulator's reset released 13.7 ps later, which moves the grid.
+
 Timestep too small at a bridge edge
    A run stopped when the ramp of a ``dac_bridge`` output met a falling fb_clk edge. Trapezoidal integration rang at the first inverter of the logic driver. A 2 kOhm resistor now sits between each bridge and its driver, standing for the logic's output impedance.
 
@@ -53,3 +59,51 @@ Static phase offset of +3.9 ps at 0.5 V
 
 Preset buffer sinks only 40 uA
    With gear on and UP held during preset, vpreset rose to 0.62 V. This is not fixed in the circuit. The sequencer must keep gear off while preset is on.
+
+Ring, bias and buffers
+----------------------
+
+First ring did not oscillate
+   The 32-fin loads held vbp near 0.24 V and the stage gain was about 0.9. Wider input pairs (56 fins a side) and SLVT loads in deep triode give a gain of about 2.
+
+Replica lost regulation at high current
+   The load amplifier's output reached its floor near 0.10 V, so the replica sat 44 mV low at tt and 100 mV low at ss and the tuning became asymmetric. Loads of 24 fins instead of 16 put vbp near 0.23 V, and the error is now 4 mV at tt.
+
+Band bank did not cover the corners
+   With a bank ratio of 3.46, band 0 at ff bottomed at 2.79 GHz. A 5 fF unit capacitor and a 35 fF fixed load give a ratio of 4.18 with a top step of 6.6 %.
+
+Transients stalled on a bare inverter output
+   An inverter output with only its 0.15 fF wire load stopped the ring bench with a timestep too small above 4 ps. The dummy tap inverters drive 1 fF of next-stage gates, and steps are capped at 8 ps.
+
+Slow amplitude settling after a band change
+   The ring takes about four cycles to settle after a band change, and longer across 15 to 16, which gave one false reading of +11 %. The bench waits more cycles after a change.
+
+Ring bench at ss read no edges
+   At ss the phase buffer output swings only from 0 to about 0.37 V against a mid-supply of 0.33 V near 3.2 GHz, so early cycles gave no edge at out0. The bench now takes its edges on the ring (ph4 - ph0). The buffer itself is not fixed yet and is listed as open.
+
+Ring bench search wandered at ss
+   The ss ring drifts from 3.30 to 3.16 GHz over about 8 cycles after the kick, and reading every edge that fitted made the frequency jump with vctrl. The bench reads a fixed window of cycles.
+
+Ring bench stalled at ff
+   At ff some sweep transients stopped with a timestep too small at vctrl at an 8 ps step, whatever the method, kick or tolerances. Such a run is repeated once at three quarters of its step.
+
+DTC and divider
+---------------
+
+DTC low bits weak
+   The wire and junction load on an open switch's bottom plate sits in series with a small capacitor, which made the low bits up to 35 % weak. The capacitor values are compensated and the switch fins follow the bit weight.
+
+DTC ranges could not meet every limit at every corner
+   The DTC's delay spreads about 1.8 times a corner step. An SLVT ramp driver and detector, a 1.645 ps short LSB and a 3.456 ps long LSB at tt meet the span at ff (long range) and the 0.8 ns cap at ss (short range), with margins of 0.6 % and 1.5 %.
+
+DTC delay depended on the previous code
+   At ss the INL reached 77 ps because the 2-fin pull-down left the ramp node 65 mV high after 2 ns. A 12-fin pull-down fixed it.
+
+Clocked-CMOS 2/3 cell failed at 2.75 GHz
+   The cell output was a dynamic node that clocked the next cell, and charge sharing corrupted the held latches. The cells are TSPC with static outputs, and the parked cell has keepers.
+
+First count after moving into 16 to 31 came out short
+   The last cell starts, or is parked, in a random phase, so the first count after the modulus steps up was 17 instead of 31. The last cell now parks itself with its clock high once its own output is high.
+
+Ratio written mid-cycle gave mixed counts
+   The 2/3 chain reads its program bits over many input periods after an output edge, so a ratio written about 1 ns after the edge reached some cells and not others. A ratio register clocked by the divider output fixes the sampling point, at one cycle of latency.

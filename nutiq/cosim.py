@@ -76,8 +76,9 @@ def deck_lines(vvp, clock_to_out=30e-12, edge=20e-12):
     code_digital = [f"dsm_{node}" for node in CODE_NODES]
     bridged = ratio_digital + code_digital
     lines = [
-        "* modulator in Icarus",
-        "Adsm_in [fb_clk rst_n] [dsm_fb_clk dsm_rst_n] dsm_adc",
+        "* modulator in Icarus, clocked through the logic's own clock buffer",
+        "Xdrive_clock fb_clk dsm_fb_buffered vdd vss logic_driver",
+        "Adsm_in [dsm_fb_buffered rst_n] [dsm_fb_clk dsm_rst_n] dsm_adc",
         f"Adsm [dsm_fb_clk dsm_rst_n] [{' '.join(bridged)} dsm_acc_msb dsm_code_clipped] dsm_rtl",
         f"Adsm_out [{' '.join(bridged)}] [{' '.join(name + '_a' for name in bridged)}] dsm_dac",
         ".model dsm_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",

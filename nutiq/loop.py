@@ -37,7 +37,7 @@ def tie_offs(levels):
     return "".join(f"Vtie_{node} {node} {'vip' if level else '0'} 0\n" for node, level in levels.items())
 
 
-def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop):
+def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, reset=1e-9):
     band_levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4, -1, -1)}
     phases = " ".join(f"phase{index}" for index in range(8))
     bands = " ".join(f"band{bit}" for bit in range(4, -1, -1))
@@ -53,7 +53,7 @@ def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop):
         + f"Bref ref_source 0 V = {corner.vdd / 2}*(1 + tanh(70*sin(2*pi*{REF_HZ:g}*(time - {ref_edge:.6e}))))"
         + f" * u(time - {ref_edge - 1e-9:.6e})\n"
         + "Xref_driver ref_source ref_clk vdd 0 logic_driver\n"
-        + f"Vrst rst_n 0 PWL(0 0 1n 0 1.02n {corner.vdd})\n"
+        + f"Vrst rst_n 0 PWL(0 0 {reset:.5e} 0 {reset + 20e-12:.5e} {corner.vdd})\n"
         + "\n* the IP\n"
         + f"Xnutiq ref_clk {phases} fb_clk {bands} {codes} dtc_range {ratios}\n"
         + "+ preset gear cp_trim1 cp_trim0 bb_late vip 0 nutiq\n"
@@ -79,19 +79,19 @@ def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop):
 def run_loop(includes_text, corner, band, vctrl, fragment, ref_edge, stop, folder, name):
     """One run of the loop deck; returns its waveforms.
 
-    ngspice now and then stops this deck with a timestep too small where a bridge event
-    meets an fb_clk edge, and which edge it is depends only on the time grid. Such a run is
-    tried once more with its end moved by 0.41 ns, which moves the grid.
+    ngspice now and then stops this deck with a timestep too small at an fb_clk edge, and
+    which edge it is depends only on the time grid. Such a run is tried once more with the
+    modulator's reset released 13.7 ps later, which moves the grid from then on.
     """
-    for extra in (0.0, 0.41e-9):
-        deck = loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop + extra)
+    for reset in (1e-9, 1.0137e-9):
+        deck = loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, reset)
         try:
             spice.run(deck, folder, name)
             break
         except spice.SpiceError as error:
-            if extra or "timestep too small" not in str(error).lower():
+            if reset > 1e-9 or "timestep too small" not in str(error).lower():
                 raise
-            print(f"{name} run: {error}; run again to {(stop + 0.41e-9) * 1e9:.2f} ns")
+            print(f"{name} run: {error}; run again with the reset released at {reset * 1e9 + 0.0137:.4f} ns")
     wave = spice.read_wrdata(Path(folder) / "loop.txt")
     (Path(folder) / "loop.txt").rename(Path(folder) / f"{name}.txt")
     return wave
