@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, and again later from the req
      - With ideal unit capacitors following cap_scale and a bank ratio of 3.2, the top of band 0 at ss over the bottom of band 31 at ff is 1.53, short of 4.0/2.4. The DTC span at ss grows to about 1.25 ns.
      - high
      - Bank ratio of 3.6 or more, every ideal capacitor (wire loads too) follows cap_scale, and the DTC's whole delay is capped at 0.8 ns with a range bit.
-     - Ring bench prints the bank ratio at tt. The rows band_low, band_high and band_overlap at ss and ff, and the DTC at every corner, are pending.
+     - Ring bench at tt, ss and ff (bank ratio 4.18, 4.25 and 4.02, with band_low, band_high and band_overlap met at each). DTC bench at every corner (dtc_span met).
    * - DR4
      - At ss with band 0 preset at 3.80 GHz, band 1 at 3.50 GHz and a 3.55 GHz target, band 1 counted 63.1 of 64, was rejected, and band 0 could not tune down to the target.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was drawn, and again later from the req
      - The filter assumed Kvco/f = 0.48 /V. A symmetric-load ring has 1.3 to 10 /V, which gives 30 to 45 MHz bandwidth and 4 to 11 dB of peaking.
      - high
      - Replica-biased stages whose frequency follows the tail current, and a V2I with a fixed bias share that sets Kvco/f near 0.45 /V. The filter is sized from the measured Kvco.
-     - Ring bench prints Kvco at tt, and the loop filter is sized from it. Bandwidth and peaking rows need the model and are pending.
+     - Ring bench measures Kvco at 3.2 GHz (1.73 GHz/V, 0.54 /V at tt, still above the 0.45 /V aim), and the filter (15 kOhm, 20 pF, 0.5 pF) is sized from it for 9.7 MHz and 0.64 dB by the linear loop equation. The bandwidth and peaking rows need the model and are pending.
    * - DR7
      - At tt with 5 mV ripple and a ring at normalised sensitivity 0.08, the timing error between the filter zero and the crossover is epsilon/omega_c, which gave 41 ps at tt and about 60 ps at ss.
      - high
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was drawn, and again later from the req
      - At ff 255 codes of 1.6 ps span 408 ps, short of 417 ps, and the gain needed at 2.4 GHz (260 codes) overflowed an 8-bit word.
      - high
      - LSB of 1.75 ps or more at ff, a gain word of 9 integer and 6 fraction bits, LMS frozen at zero fraction, cal_fail decided on the averaged gain.
-     - DTC bench prints LSB and span at tt. The ff figure and the logic cases are pending.
+     - DTC bench at every corner: short-range LSB 1.645 ps and span 419.6 ps at tt, long-range LSB 1.897 ps and span 483.6 ps at ff. The logic cases are pending.
    * - DR10
      - A 300 ns run of the transistor loop at one point per ps would take 45 to 65 minutes, and a preset vctrl 5 mV off needs over 500 ns to settle.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was drawn, and again later from the req
      - A divider bench that holds one modulus never exercises a modulus change across 15/16 or into the range extension.
      - note
      - The divider bench changes modulus every output cycle through sequences that cross every boundary of 8 to 31, at 5.5 GHz.
-     - Divider bench at tt; the other corners are pending.
+     - Divider bench at tt, ss and ff: no wrong count over 29 intervals at 5.5 GHz.
 
 A second reading of the plan and the requirements gave five more cases. They were read, not simulated, when they were raised. Each is kept below with what was done about it.
 

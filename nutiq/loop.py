@@ -76,22 +76,27 @@ def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, rese
     )
 
 
+# modulator reset release of each attempt at a run
+RESETS = (1e-9, 1.0137e-9, 1.0291e-9)
+
+
 def run_loop(includes_text, corner, band, vctrl, fragment, ref_edge, stop, folder, name):
     """One run of the loop deck; returns its waveforms.
 
-    ngspice now and then stops this deck with a timestep too small at an fb_clk edge, and
-    which edge it is depends only on the time grid. Such a run is tried once more with the
-    modulator's reset released 13.7 ps later, which moves the grid from then on.
+    ngspice now and then stops this deck with a timestep too small at an fb_clk edge. The
+    edge moves with small changes to the deck that leave the circuit as it is, so such a run
+    is tried again with the modulator's reset released a few ps later, up to three times.
     """
-    for reset in (1e-9, 1.0137e-9):
+    for attempt, reset in enumerate(RESETS):
         deck = loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, reset)
         try:
             spice.run(deck, folder, name)
             break
         except spice.SpiceError as error:
-            if reset > 1e-9 or "timestep too small" not in str(error).lower():
+            if attempt == len(RESETS) - 1 or "timestep too small" not in str(error).lower():
                 raise
-            print(f"{name} run: {error}; run again with the reset released at {reset * 1e9 + 0.0137:.4f} ns")
+            print(f"{name} run, attempt {attempt + 1}: {error}; run again with the reset released "
+                  f"at {RESETS[attempt + 1] * 1e9:.4f} ns")
     wave = spice.read_wrdata(Path(folder) / "loop.txt")
     (Path(folder) / "loop.txt").rename(Path(folder) / f"{name}.txt")
     return wave
