@@ -17,8 +17,8 @@ RUN_CYCLES = 50
 PHASE_CYCLES = 16
 FREQ_CYCLES = 32
 PROBE_STOP = 10e-9
-MAX_STEP = 5e-12
-METHOD = "gear"
+MAX_STEP = 4e-12
+METHOD = "trap"
 VCTRL_TOLERANCE = 0.1e-3
 RING_CYCLES = (16, 8)
 LOAD = 10e-15
@@ -67,10 +67,8 @@ def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, rese
         + ".ic v(xnutiq.up)=0 v(xnutiq.dn)=0\n"
         + f".ic v(xnutiq.ph0)={corner.vdd} v(xnutiq.ph4)={corner.vdd - 0.3}\n"
         + "\n* The dynamic nodes of the divider leave the operating point without a solution,\n"
-        + "* so every node gets a 10 GOhm shunt, far below the devices' own leakage. A 0.01 fF\n"
-        + "* shunt capacitor on every node, a fifteenth of the smallest wire load, carried runs\n"
-        + "* past points where the step otherwise collapsed.\n"
-        + f".option method={METHOD} reltol=3e-3 vntol=1e-5 abstol=1e-10 rshunt=1e10 cshunt=1e-17\n"
+        + "* so every node gets a 10 GOhm shunt, far below the devices' own leakage.\n"
+        + f".option method={METHOD} rshunt=1e10\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\n"
         + f"tran 0.5p {stop:.4e} 0 {MAX_STEP:g}\n"
         + "wrdata loop.txt v(ref_clk) v(fb_clk) v(phase0) v(xnutiq.vctrl) i(vip)\n"
