@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was drawn, and again later from the req
      - A 300 ns run of the transistor loop at one point per ps would take 45 to 65 minutes, and a preset vctrl 5 mV off needs over 500 ns to settle.
      - medium
      - The tt run starts from the transistor ring's vctrl for 3.2 GHz with C1 charged to it and the modulator state known, applies a 60 ps phase step and runs about 200 ns. Corner runs come later as twin runs scored by the sign of their vctrl difference.
-     - Loop bench at tt (the README gives its CPU time). The cornerloop bench is not built yet.
+     - Loop bench at tt, run outside sign-off (``make lock-plot``) because ngspice stops it with a timestep too small before the end in most runs. The cornerloop bench is not built yet.
    * - DR11
      - A divider bench that holds one modulus never exercises a modulus change across 15/16 or into the range extension.
      - note

@@ -18,8 +18,8 @@ Operating point of the whole loop failed
 Loop started 2 mV away from lock
    The first transistor loop run settled to a 20 ps phase error that decayed with the filter's 300 ns time constant. The start vctrl came from a ring run at a finer step and trapezoidal integration, while the loop ran at a 4 ps step, and the two rings differ by about 0.1 % in frequency. A later start read the ring over cycles 3 to 5 after the kick, while its amplitude was still settling, and was 0.25 % fast. The loop bench now tunes the ring with the loop deck's own method and step, over 8 cycles after 16, to 0.1 mV.
 
-Loop run stopped with a timestep too small at an fb_clk edge
-   Runs of the loop deck stopped just ahead of an fb_clk rising edge, with the step cut by eight below ngspice's minimum and no cause given: at 179 ns with trapezoidal integration, and at 23 ns, 15 ns and the first edge (3.34 ns) with gear. The stop point is repeatable for one deck text, but the very deck that stopped at 15.3 ns ran past it when only its file paths changed, and the 3.34 ns case passed with a clock buffer ahead of the modulator's bridge, without the sampler, with trapezoidal integration or with a 4 ps step. Two decks that differed only in their tolerances stopped at the same 65.55 ns, between fb_clk edges, and the same deck with a 0.01 fF shunt capacitor on every node (``cshunt``) ran on past it. We take it for a numerical fault rather than a circuit one. The modulator is clocked through the logic's own clock buffer, every node carries the 0.01 fF shunt, and a run that still stops this way is tried again with the modulator's reset released a few ps later, up to three times. The cause inside ngspice is not found.
+Loop run stops with a timestep too small (open)
+   Runs of the 205 ns loop deck stop with the step cut below ngspice's minimum and no node named, most of them within 50 ps of an fb_clk rising edge: at 179 ns (trapezoidal, 4 ps step), at 23, 15, 31 and 65 ns (gear, 4 or 5 ps), and at the first edge (3.34 ns). The stop point repeats for one deck text, but small changes that leave the circuit alone (a file path, the modulator's reset moved by 14 ps, the stop time) move it. The same deck with the modulator replaced by fixed levels, so with no XSPICE element at all, also stopped at the first fb_clk edge, so the bridges and Icarus are not the cause. Removing the sampler, the filter's switches, or changing to trapezoidal integration, default tolerances or a 2 ps step each carried one run past a given stop, and none has carried every run through. The modulator is now clocked through the logic's own clock buffer, a stopped run is tried again with the reset moved, up to three times, and the transistor loop runs outside sign-off (``make lock-plot``) until the cause is found. Of the last two bench runs, one completed at its first attempt (gear) and one at its second (trapezoidal), and both met the loop's rows. The three rows stand open in ``signoff/pending`` because the outcome is not yet repeatable.
 
 Timestep too small at a bridge edge
    A run stopped when the ramp of a ``dac_bridge`` output met a falling fb_clk edge. Trapezoidal integration rang at the first inverter of the logic driver. A 2 kOhm resistor now sits between each bridge and its driver, standing for the logic's output impedance.
