@@ -18,7 +18,7 @@ ref_clk -->|  PFD    |------->|  CP  |------->| filter |------->| ring, replica 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn on ASAP7), at the typical corner (tt, 0.70 V, 25 °C), and names the run that made it. The full list of limits is in `signoff/nutiq.limits.toml`. Rows that are not met or not built yet are listed in `signoff/pending`.
+Every figure below is from the schematic (no layout is drawn on ASAP7) and names the run that made it. Figures without a corner are at the typical corner (tt, 0.70 V, 25 °C). The full list of limits is in `signoff/nutiq.limits.toml`. Rows that are not met or not built yet are listed in `signoff/pending`.
 
 | figure | value | limit | run | source |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ make test        # pytest, then signoff run signoff/nutiq.toml
 
 The loop bench (`python -m nutiq.loop`) first measures the blocks at its corner: it finds the band and vctrl at which the transistor ring with its buffers runs at 3.2 GHz, and the DTC's LSB, from which the modulator's gain word follows. It then builds the whole transistor loop at N.f = 12.8, with vctrl and C1 charged to that voltage, the modulator running through `d_cosim` in Icarus, and its outputs driving the analog inputs through two inverters each. A short probe run finds the first fb_clk edge, and the lock run places the reference 60 ps ahead of it and runs 50 reference cycles.
 
-The lock run has 50 reference cycles (205 ns). The reference is placed 60 ps ahead of the first fb_clk edge at its source, and 47 ps of that step reach the PFD after the reference's own driver. In the run behind the table and the plot (trapezoidal integration, 4 ps step, second attempt), vctrl starts at 333.0 mV and settles near 333.2 mV, and fb_clk ends 2 to 6 ps early with the five-cycle pattern of the modulator's residue. The phase error is the mean of fb_clk minus ref_clk over the last 16 cycles, the frequency error is that of phase 0 against 3.2 GHz over the last 32, and the power is the mean supply power of the IP over the same 32 cycles.
+The lock run lasts 205 ns. The reference is placed 60 ps ahead of the first fb_clk edge at its source, and 47 ps of that step reach the PFD after the reference's own driver. In the run behind the table and the plot (trapezoidal integration, 4 ps step, second attempt), vctrl starts at 333.0 mV and settles near 333.2 mV, and fb_clk ends 2 to 6 ps early with the five-cycle pattern of the modulator's residue. The phase error is the mean of fb_clk minus ref_clk over the last 16 cycles, the frequency error is that of phase 0 against 3.2 GHz over the last 32, and the power is the mean supply power of the IP over the same 32 cycles.
 
 ngspice stops about half the runs of this deck with a timestep too small before the end (see `doc/failures.rst`), at points that move with details of the deck that leave the circuit unchanged. A stopped run is tried again up to three times. Because the outcome is not yet repeatable, the loop bench is not part of `signoff/nutiq.toml`, and its three rows (`power`, `lock_transistor_phase`, `lock_transistor_frequency`) stand in `signoff/pending` although the two runs that completed met them.
 
