@@ -102,5 +102,5 @@ A second reading of the plan and the requirements gave five more cases. They wer
    * - R2-5
      - If the DTC range bit were set per corner in the benches, the product would need to know its corner, and a fixed setting either fails to span 417 ps at ff or exceeds 0.8 ns at ss.
      - medium
-     - The logic starts in the short range and selects the long one when the gain needs a code above 255. The loop bench applies the same rule to the measured LSB.
-     - Loop bench at tt (short range, 190 codes a period). The selection in the logic is not built yet.
+     - The logic starts in the short range and selects the long one when the gain needs a code above 255. The dtc bench reports the range that this rule picks at each corner.
+     - DTC bench at every corner (short range at tt and ss, long at ff). The loop bench at tt uses the short range (190 codes a period) and stops with an error where the short range would need more than 255. The selection in the logic is not built yet.

@@ -163,6 +163,9 @@ def main(argv=None):
     print(f"ring run: band {tuned['band']} at vctrl {tuned['vctrl_v']:.4f} V gives "
           f"{tuned['hz'] / 1e9:.4f} GHz")
     timing = dtc.dtc_gain(1 / TARGET_HZ, text, folder / "dtc", corner)
+    if timing["gain"] > 255:
+        raise measure.MeasureError(f"the short DTC range needs {timing['gain']:.0f} codes a period, and the "
+                                   "loop bench does not select the long range yet")
     gain = cosim.gain_word(1 / TARGET_HZ, timing["lsb_s"])
     print(f"dtc run: LSB {timing['lsb_s'] * 1e12:.3f} ps, gain word {gain} ({gain / 64:.2f} codes a period)")
     fragment = cosim.write_fragment(folder / "dsm", NF, gain, True, in_lock=True)
