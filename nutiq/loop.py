@@ -102,11 +102,17 @@ def run_loop(includes_text, corner, band, vctrl, fragment, ref_edge, stop, folde
     return wave
 
 
+def clock_edges(wave, vdd):
+    """Rising edges of ref_clk and fb_clk of one loop run."""
+    time = wave["time"]
+    return (measure.crossings(time, wave["v(ref_clk)"], vdd / 2, "rise"),
+            measure.crossings(time, wave["v(fb_clk)"], vdd / 2, "rise"))
+
+
 def figures(wave, vdd):
     """Settled phase and frequency error and supply power of one loop run."""
     time = wave["time"]
-    reference = measure.crossings(time, wave["v(ref_clk)"], vdd / 2, "rise")
-    feedback = measure.crossings(time, wave["v(fb_clk)"], vdd / 2, "rise")
+    reference, feedback = clock_edges(wave, vdd)
     output = measure.crossings(time, wave["v(phase0)"], vdd / 2, "rise")
     window_start = reference[-1] - FREQ_CYCLES * REF_PERIOD
     settled = output[output >= window_start]
@@ -118,7 +124,7 @@ def figures(wave, vdd):
         "freq_error_ppm": abs(output_hz / TARGET_HZ - 1) * 1e6,
         "fb_freq_error_ppm": abs(measure.freq_error_ppm(feedback, REF_PERIOD, FREQ_CYCLES)),
         "power_mw": measure.average_power(time, wave["i(vip)"], vdd, window_start, reference[-1]) * 1e3,
-        "step_ps": measure.pair_edges(reference, feedback)[0] * 1e12,
+        "errors_ps": measure.pair_edges(reference, feedback) * 1e12,
     }
 
 
@@ -128,8 +134,7 @@ def plot(wave, vdd, path):
     import matplotlib.pyplot as plt
 
     time = wave["time"]
-    reference = measure.crossings(time, wave["v(ref_clk)"], vdd / 2, "rise")
-    feedback = measure.crossings(time, wave["v(fb_clk)"], vdd / 2, "rise")
+    reference, feedback = clock_edges(wave, vdd)
     errors = measure.pair_edges(reference, feedback)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
     top.plot(time * 1e9, wave["v(xnutiq.vctrl)"] * 1e3, lw=0.8)
@@ -186,12 +191,10 @@ def main(argv=None):
     stop = ref_edge + (RUN_CYCLES + 0.5) * REF_PERIOD
     wave = run_loop(text, corner, tuned["band"], tuned["vctrl_v"], fragment, ref_edge, stop, folder, "lock")
     result = figures(wave, corner.vdd)
-    print(f"lock run: step {result['step_ps']:.1f} ps at the first edge, {RUN_CYCLES} reference cycles; "
+    print(f"lock run: step {result['errors_ps'][0]:.1f} ps at the first edge, {RUN_CYCLES} reference cycles; "
           f"phase over the last {PHASE_CYCLES}, frequency and power over the last {FREQ_CYCLES}")
     print(f"cpu {cpu_seconds() / 60:.1f} min in ngspice")
-    errors = measure.pair_edges(measure.crossings(wave["time"], wave["v(ref_clk)"], corner.vdd / 2, "rise"),
-                                measure.crossings(wave["time"], wave["v(fb_clk)"], corner.vdd / 2, "rise"))
-    print("lock run: fb_clk - ref_clk by cycle, ps: " + " ".join(f"{error * 1e12:.1f}" for error in errors))
+    print("lock run: fb_clk - ref_clk by cycle, ps: " + " ".join(f"{error:.1f}" for error in result["errors_ps"]))
     for name in ("phase_error_ps", "freq_error_ppm", "power_mw"):
         print(f"{name} = {result[name]:.4g}")
     print(f"fb_freq_error_ppm = {result['fb_freq_error_ppm']:.4g}")
