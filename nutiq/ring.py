@@ -71,7 +71,7 @@ def deck(includes_text, corner, vctrl, schedule, tstop, max_step, method="trap")
     """Ring, buffers, loads and band drivers for one transient."""
     body = (ROOT / "benches" / "ring_load.sp").read_text()
     return (
-        "* ring bench\n" + includes_text + ".param wire_scale=1\n"
+        "* ring bench\n" + includes_text
         + f".param vsupply={corner.vdd} vctrl_set={vctrl}\n"
         + body + band_sources(schedule, corner.vdd) + "\n"
         + f".option method={method} reltol=3e-3 vntol=1e-5 abstol=1e-10\n"
@@ -194,9 +194,8 @@ def sweep(includes_text, corner, vctrl, codes, estimate_hz, margin, folder, name
         try:
             _, edges = simulate(includes_text, corner, vctrl, schedule, start, max_step,
                                 folder, f"{name}{index}")
-        except spice.SpiceError:
-            log = Path(folder) / f"{name}{index}.log"
-            if not (log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()):
+        except spice.SpiceError as error:
+            if "timestep too small" not in str(error).lower():
                 raise
             _, edges = simulate(includes_text, corner, vctrl, schedule, start,
                                 RETRY_STEP_RATIO * max_step, folder, f"{name}{index}_retry")
