@@ -107,3 +107,9 @@ First count after moving into 16 to 31 came out short
 
 Ratio written mid-cycle gave mixed counts
    The 2/3 chain reads its program bits over many input periods after an output edge, so a ratio written about 1 ns after the edge reached some cells and not others. A ratio register clocked by the divider output fixes the sampling point, at one cycle of latency.
+
+Corner loop
+-----------
+
+PFD started with DN on at ss
+   In the first ss runs of the corner loop, fb_clk sat high in the operating point of both the settling deck and the transistor deck, so the PFD began with DN asserted and pulled vctrl down by about 23 mV/ns until the first reference edge. In the settling deck the behavioural divider's latched modulus started at 0, which made count 0 a terminal count while ph0 was high. In the transistor deck the divider's output latch settled high, and with only the latch held low the first cell's mod_out set it again 60 ps after the start. The behavioural divider's modulus copy now starts at 31, the twin runs start the transistor divider's output latch and the first cell's mod_out low with an ``.ic``, and the probes fail when fb_clk starts high or falls between reset release and its first rising edge, since such a fall also moves the modulator one step ahead.

@@ -28,6 +28,8 @@ Anext4 [~terminal inc4] next4 mmd_and
 * ratio written after edge k sets the interval from edge k+1 to k+2. The count compares
 * against a copy latched while the count is 6, away from the terminal window. Until the
 * first output edge the copy comes straight from the ratio inputs.
+* The copy starts at 31 so that count 0 is no terminal count at t = 0. Otherwise the output
+* starts high with ph0, and a transistor PFD behind it starts with DN on.
 Aone [vdd] [one] mmd_adc
 Agate [clk_d terminal] ratio_clk mmd_and
 Astarted one ratio_clk null null started null mmd_dff
@@ -80,7 +82,7 @@ Bout out vss V = v(vdd,vss)*(1 - (1 - v(window_a,vss)*v(clk,vss)/(v(vdd,vss)*v(v
 
 .model mmd_dff d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p ic=0
 .model mmd_latch d_dlatch data_delay=5p enable_delay=5p set_delay=5p reset_delay=5p
-+ rise_delay=1p fall_delay=1p ic=0
++ rise_delay=1p fall_delay=1p ic=1
 .model mmd_and d_and rise_delay=5p fall_delay=5p
 .model mmd_or d_or rise_delay=5p fall_delay=5p
 .model mmd_xor d_xor rise_delay=5p fall_delay=5p

@@ -1,0 +1,61 @@
+* settling run body: ring and divider as fitted models, every other block as transistors
+
+* supplies, the IP apart from the bench's drivers and the logic
+Vip vip 0 {vsupply}
+Vdd vdd 0 {vsupply}
+Vss vss 0 0
+
+* reference, smooth 20 ps edges through two inverters, held low until the trough before its first edge
+Bref ref_source 0 V = {vsupply/2}*(1 + tanh(70*sin(2*pi*250e6*(time - {ref_edge}))))
++ *u(time - {ref_edge} + 1n)
+Xref_driver ref_source ref_clk vdd 0 logic_driver
+Vrst rst_n 0 PWL(0 0 1n 0 1.02n {vsupply})
+
+* references, detectors, pump and filter
+Xbias ibias vpreset vip 0 bias
+Xpfd ref_clk fb_clk up dn vip 0 pfd
+Xbbpd ref_clk fb_clk bb_late vip 0 bbpd
+Xpump up dn vctrl ibias gear cp_trim1 cp_trim0 vip 0 charge_pump
+Xfilter vctrl preset vpreset gear vip 0 loop_filter
+
+* oscillator model, fitted at phase 0's buffer output
+Xring vctrl phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 band4 band3 band2 band1 band0
++ vip 0 ring_behav f0={ring_f0} kvco={ring_kvco} v0={ring_v0}
+
+* divider model, counted on phase 0, with its own input-to-output delay after it
+* The delay is the behavioural DTC with its code held at zero, so only t0 acts.
+Xmmd phase0 div_count div_ratio4 div_ratio3 div_ratio2 div_ratio1 div_ratio0 vip 0 mmd_behav
+Xdiv_delay div_count div_clk 0 0 0 0 0 0 0 0 0 vip 0 dtc_behav t0={div_delay} lsb=1p
+
+* DTC
+Xdtc div_clk fb_clk dtc_code7 dtc_code6 dtc_code5 dtc_code4 dtc_code3 dtc_code2 dtc_code1 dtc_code0
++ dtc_range vip 0 dtc
+
+* local wire loads, as in the analog top
+Cw_up up 0 {0.15f*cap_scale}
+Cw_dn dn 0 {0.15f*cap_scale}
+Cw_ibias ibias 0 {0.15f*cap_scale}
+Cw_vpreset vpreset 0 {0.15f*cap_scale}
+Cw_div div_clk 0 {0.15f*cap_scale}
+Cw_fb fb_clk 0 {0.15f*cap_scale}
+
+* Every logic net carries its route and the logic's clock pin its 1 fF, because a driver
+* into a bare node crosses the swing inside one step and Newton then runs away.
+Cpin_clock dsm_fb_buffered 0 {1f*cap_scale}
+Croute_late bb_late 0 {2f*cap_scale}
+Croute_r4 div_ratio4 0 {2f*cap_scale}
+Croute_r3 div_ratio3 0 {2f*cap_scale}
+Croute_r2 div_ratio2 0 {2f*cap_scale}
+Croute_r1 div_ratio1 0 {2f*cap_scale}
+Croute_r0 div_ratio0 0 {2f*cap_scale}
+Croute_c7 dtc_code7 0 {2f*cap_scale}
+Croute_c6 dtc_code6 0 {2f*cap_scale}
+Croute_c5 dtc_code5 0 {2f*cap_scale}
+Croute_c4 dtc_code4 0 {2f*cap_scale}
+Croute_c3 dtc_code3 0 {2f*cap_scale}
+Croute_c2 dtc_code2 0 {2f*cap_scale}
+Croute_c1 dtc_code1 0 {2f*cap_scale}
+Croute_c0 dtc_code0 0 {2f*cap_scale}
+
+* start state, vctrl and C1 at the fitted 3.2 GHz value with the pump idle
+.ic v(vctrl)={vctrl_start} v(xfilter.vc1)={vctrl_start} v(up)=0 v(dn)=0

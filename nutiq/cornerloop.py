@@ -1,0 +1,414 @@
+"""Loop at one corner: a settling run with the ring and divider as fitted models, and twin ten-cycle runs on transistors."""
+
+import argparse
+import resource
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from nutiq import bench, cosim, dtc, loop, measure, ring, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+BEHAV_CELLS = ["ring_behav", "mmd_behav", "dtc_behav"]
+
+NF = 12.8
+REF_HZ = 250e6
+REF_PERIOD = 1 / REF_HZ
+TARGET_HZ = NF * REF_HZ
+
+# transistor twins
+
+def twin_deck(text, corner, fit, fragment, ref_edge, stop):
+    """The loop bench's deck with the divider's output latch and its set input starting low.
+
+    At ss the operating point leaves the divider output, and with it fb_clk, high, or sets
+    it again at once from the first cell's mod_out. The PFD then starts with DN on and pulls
+    vctrl down 90 mV before the first edge.
+    """
+    deck = loop.loop_deck(text, corner, fit["band"], fit["vctrl_v"], fragment, ref_edge, stop, RESET)
+    start = ("* divider output latch low, so fb_clk and the PFD start idle\n"
+             f".ic v(xnutiq.xmmd.qs)=0 v(xnutiq.xmmd.qsb)={corner.vdd} v(xnutiq.xmmd.m1)=0\n")
+    if deck.count("\n.control\n") != 1:
+        raise CornerloopError("the loop deck has no single .control block")
+    deck = deck.replace("\n.control\n", "\n" + start + ".control\n")
+
+    # the loop deck holds the short range, so the long one is tied here where a corner needs it
+    if fit["dtc_range"]:
+        short, long = loop.tie_offs({"dtc_range": 0}), loop.tie_offs({"dtc_range": 1})
+        if deck.count(short) != 1:
+            raise CornerloopError("the loop deck has no single tie for dtc_range")
+        deck = deck.replace(short, long)
+    return deck
+
+
+def dtc_timing(text, corner, folder):
+    """Range, LSB and code-0 delay of the DTC at this corner.
+
+    The short range is kept when it spans a 3.2 GHz period, as the logic keeps it, else the
+    long range is measured and used.
+    """
+    short = dtc.dtc_gain(1 / TARGET_HZ, text, folder, corner)
+    if short["gain"] <= 255:
+        return {"range": 0, "lsb_s": short["lsb_s"], "offset_s": short["offset_s"]}
+    delays = dtc.measure_range(text, (0, 255), 1, corner, folder, "dtc_long")
+    lsb = (delays[1] - delays[0]) / 255
+    if not 0 < 1 / TARGET_HZ / lsb <= 255:
+        raise CornerloopError(f"neither DTC range spans a period (short LSB {short['lsb_s'] * 1e12:.3f} ps, "
+                              f"long {lsb * 1e12:.3f} ps)")
+    return {"range": 1, "lsb_s": float(lsb), "offset_s": float(delays[0])}
+
+
+# settling run
+SETTLE_STEP = 60e-12
+SETTLE_CYCLES = 50
+PHASE_CYCLES = 16
+FREQ_CYCLES = 32
+MAX_STEP = 4e-12
+
+# ring fit and divider delay
+KVCO_STEP_V = 0.025
+DIVIDER_MODULUS = 13
+DIVIDER_EDGES = 4
+DIVIDER_MAX_STEP = 1e-12
+DIVIDER_OPTIONS = ".option method=gear rshunt=1e9 gmin=1e-13 abstol=1e-11\n"
+
+# transistor twins
+TWIN_OFFSET = 40e-12
+TWIN_CYCLES = 10
+VCTRL_LEAD = 0.3e-9
+COUNT_TOLERANCE = 0.25
+
+# The probes let the reference in after the first fb_clk edge, late enough that the
+# edge is untouched and early enough to read the reference driver's delay.
+PROBE_REF_EDGE = 8e-9
+PROBE_STOP = 8.6e-9
+RESET = 1e-9
+
+
+class CornerloopError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def side_by_side(jobs, tasks):
+    """Run the zero-argument callables in tasks, at most jobs at once; results in order."""
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        return [future.result() for future in futures]
+
+
+# measurements
+
+def edge_delay(clock, output):
+    """Delay of each output rising edge after the last clock rising edge before it."""
+    clock = np.asarray(clock, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if clock.ndim != 1 or output.ndim != 1 or clock.size < 2 or output.size < 1:
+        raise measure.MeasureError("need two clock edges and one output edge or more")
+    if np.any(np.diff(clock) <= 0) or np.any(np.diff(output) <= 0):
+        raise measure.MeasureError("edges must rise")
+    index = np.searchsorted(clock, output, side="right") - 1
+    if np.any(index < 0):
+        raise measure.MeasureError("an output edge comes before the first clock edge")
+    return output - clock[index]
+
+
+def modulator_schedule(nf_int, nf_frac, gain, count, acc_reset=0):
+    """DTC code at fb_clk edges 1..count and the modulus of the interval after each.
+
+    Edge 1 is the first after reset and carries the reset code 0. Each falling edge then
+    registers the code from the residue held before its update, and the divider takes the
+    modulus at its own next edge, so both act one edge later than they are written.
+    """
+    if count < 1 or not 0 <= acc_reset < 1 << 16 or not 0 <= nf_frac < 1 << 16:
+        raise CornerloopError("bad modulator words or edge count")
+    acc = acc_reset
+    codes, moduli = [0], [nf_int]
+    for _ in range(count - 1):
+        total = acc + nf_frac
+        code = (gain * acc + (1 << 21)) >> 22
+        codes.append(min(code, 255))
+        moduli.append(min(nf_int + (total >> 16), 31))
+        acc = total & 0xFFFF
+    return np.array(codes), np.array(moduli)
+
+
+def count_errors(feedback, output, codes, moduli, lsb, tolerance=COUNT_TOLERANCE):
+    """fb_clk intervals whose count of output cycles is not the modulus set for them.
+
+    feedback holds fb_clk edges 1..n with codes their DTC codes, and moduli[k] is the
+    count expected from edge k to k + 1. The DTC step between two edges is taken out
+    with the measured LSB and the rest divided by the output period inside the interval.
+    Returns (errors, checked, counts).
+    """
+    feedback = np.asarray(feedback, dtype=float)
+    output = np.asarray(output, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    moduli = np.asarray(moduli, dtype=float)
+    if feedback.ndim != 1 or feedback.size < 2:
+        raise measure.MeasureError("need two fb_clk edges or more")
+    if codes.size < feedback.size or moduli.size < feedback.size - 1:
+        raise measure.MeasureError("fewer codes or moduli than fb_clk edges")
+    if not np.all(np.isfinite(feedback)) or np.any(np.diff(feedback) <= 0) or np.any(np.diff(output) <= 0):
+        raise measure.MeasureError("edges must be finite and rising")
+    if not lsb > 0:
+        raise measure.MeasureError("LSB must be positive")
+    counts = []
+    for k in range(feedback.size - 1):
+        inside = output[(output > feedback[k]) & (output <= feedback[k + 1])]
+        if inside.size < 3:
+            raise measure.MeasureError(f"interval {k + 1} holds {inside.size} output edges")
+        period = (inside[-1] - inside[0]) / (inside.size - 1)
+        corrected = feedback[k + 1] - feedback[k] - (codes[k + 1] - codes[k]) * lsb
+        counts.append(corrected / period)
+    counts = np.array(counts)
+    wrong = np.abs(counts - moduli[:counts.size]) > tolerance
+    return int(np.count_nonzero(wrong)), int(counts.size), counts
+
+
+def samples_before(time, value, edges, lead=VCTRL_LEAD):
+    """value sampled lead ahead of each edge."""
+    time, value = measure._check(time, value)
+    at = np.asarray(edges, dtype=float) - lead
+    if at.size == 0 or at[0] < time[0] or at[-1] > time[-1]:
+        raise measure.MeasureError("sample times fall outside the waveform")
+    return np.interp(at, time, value)
+
+
+def correction_sign(runs):
+    """1 when vctrl ends higher in the twin where fb_clk started late, else 0.
+
+    runs holds one (first fb - ref, vctrl change) pair for each twin. A late fb_clk must
+    raise vctrl, because UP charges the filter and frequency rises with vctrl. The twins
+    are compared with each other because any offset of the ring from its tuning moves
+    both alike, and in ten cycles at ss that common part outweighs either offset.
+    """
+    runs = [(float(error), float(change)) for error, change in runs]
+    if len(runs) != 2 or not all(np.isfinite(value) for run in runs for value in run):
+        raise measure.MeasureError("need two runs with finite figures")
+    late, early = sorted(runs, reverse=True)
+    if not late[0] > 0 > early[0]:
+        raise measure.MeasureError("the runs must start with fb_clk one early and one late")
+    return int(late[1] > early[1])
+
+
+def settle_figures(wave, vdd):
+    """Mean phase error over the last 16 reference cycles and output frequency error over the last 32."""
+    time = wave["time"]
+    reference = measure.crossings(time, wave["v(ref_clk)"], vdd / 2, "rise")
+    feedback = measure.crossings(time, wave["v(fb_clk)"], vdd / 2, "rise")
+    output = measure.crossings(time, wave["v(phase0)"], vdd / 2, "rise")
+    if reference.size < FREQ_CYCLES + 1:
+        raise measure.MeasureError(f"{reference.size} reference edges, need {FREQ_CYCLES + 1}")
+    settled = output[output >= reference[-1] - FREQ_CYCLES * REF_PERIOD]
+    settled = settled[settled <= reference[-1]]
+    if settled.size < 2:
+        raise measure.MeasureError("no output edges in the settled window")
+    output_hz = (settled.size - 1) / (settled[-1] - settled[0])
+    errors = measure.pair_edges(reference, feedback)
+    return {
+        "phase_error_ps": abs(measure.phase_error(reference, feedback, PHASE_CYCLES)) * 1e12,
+        "freq_error_ppm": abs(output_hz / TARGET_HZ - 1) * 1e6,
+        "errors_ps": errors * 1e12,
+    }
+
+
+# block fits
+
+def fit_ring(text, corner, folder, jobs):
+    """Band and vctrl for 3.2 GHz on the transistor ring with the loop deck's numerics, and Kvco there."""
+    numerics = (loop.METHOD, loop.MAX_STEP)
+    tuned = ring.find_band_vctrl(TARGET_HZ, text, folder / "ring", corner, tolerance_v=loop.VCTRL_TOLERANCE,
+                                 max_steps=8, numerics=numerics, cycles=loop.RING_CYCLES)
+    band, vctrl = tuned["band"], tuned["vctrl_v"]
+    below, above = side_by_side(jobs, [
+        lambda: ring.single(text, corner, band, vctrl - KVCO_STEP_V, TARGET_HZ, folder / "kvco_below", "below",
+                            numerics, loop.RING_CYCLES)[0],
+        lambda: ring.single(text, corner, band, vctrl + KVCO_STEP_V, TARGET_HZ, folder / "kvco_above", "above",
+                            numerics, loop.RING_CYCLES)[0],
+    ])
+    kvco = (above - below) / (2 * KVCO_STEP_V)
+    if kvco <= 0:
+        raise CornerloopError("ring frequency does not rise with vctrl")
+    return {"band": band, "vctrl_v": vctrl, "hz": tuned["hz"], "kvco": kvco}
+
+
+def divider_delay(text, corner, folder):
+    """MMD input to output delay, rising edges at mid-supply, from a short run at 3.2 GHz."""
+    body = (ROOT / "benches" / "cornerloop_mmd.sp").read_text()
+    stop = 0.3e-9 + DIVIDER_EDGES * DIVIDER_MODULUS / TARGET_HZ
+    deck = (
+        "* cornerloop divider delay\n" + text
+        + f".param vsupply={corner.vdd} clock_hz={TARGET_HZ:g}\n" + body + DIVIDER_OPTIONS
+        + f".tran {DIVIDER_MAX_STEP:.1e} {stop:.5e} 0 {DIVIDER_MAX_STEP:.1e} uic\n"
+        + ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata wave.txt v(clk) v(div)\n.endc\n.end\n"
+    )
+    spice.run(deck, folder, "divider")
+    wave = spice.read_wrdata(folder / "wave.txt")
+    clock = measure.crossings(wave["time"], wave["v(clk)"], corner.vdd / 2, "rise")
+    divided = measure.crossings(wave["time"], wave["v(div)"], corner.vdd / 2, "rise")
+    if divided.size < 3:
+        raise CornerloopError(f"divider gave {divided.size} output edges")
+    counts = np.diff(divided[-3:]) * TARGET_HZ
+    if np.any(np.abs(counts - DIVIDER_MODULUS) > COUNT_TOLERANCE):
+        raise CornerloopError(f"divider counts {np.round(counts, 2)} are not {DIVIDER_MODULUS}")
+    delays = edge_delay(clock, divided[-2:])
+    if abs(delays[1] - delays[0]) > 1e-12:
+        raise CornerloopError(f"divider delay not settled: {delays * 1e12} ps")
+    return float(np.mean(delays))
+
+
+# settling run
+
+def settle_deck(text, corner, fit, fragment, ref_edge, stop):
+    body = (ROOT / "benches" / "cornerloop_settle.sp").read_text()
+    cells = "".join(f".include {ROOT / 'benches' / 'behav' / cell}.sp\n" for cell in BEHAV_CELLS)
+    band_levels = {f"band{bit}": (fit["band"] >> bit) & 1 for bit in range(4, -1, -1)}
+    return (
+        f"* cornerloop settling run, N.f = {NF}, {corner.name}\n" + text + cells
+        + f".param vsupply={corner.vdd} ref_edge={ref_edge:.6e}\n"
+        + f".param ring_f0={fit['hz']:.6e} ring_kvco={fit['kvco']:.6e} ring_v0={fit['vctrl_v']:.6f}\n"
+        + f".param div_delay={fit['div_delay_s']:.5e} vctrl_start={fit['vctrl_start']:.6f}\n"
+        + body
+        + "\n* held controls\n" + loop.tie_offs({**band_levels, **loop.CONTROLS, "dtc_range": fit["dtc_range"]})
+        + f"\n.include {fragment}\n"
+        + ".option method=trap rshunt=1e10\n"
+        + ".control\nset wr_singlescale\nset wr_vecnames\n"
+        + f"tran 0.5p {stop:.4e} 0 {MAX_STEP:g}\n"
+        + "wrdata settle.txt v(ref_clk) v(fb_clk) v(phase0) v(vctrl) i(vip)\n"
+        + ".endc\n.end\n"
+    )
+
+
+def run_deck(deck, folder, name, written):
+    spice.run(deck, folder, name)
+    wave = spice.read_wrdata(Path(folder) / written)
+    (Path(folder) / written).rename(Path(folder) / f"{name}.txt")
+    return wave
+
+
+def probe_edges(wave, vdd, ref_edge):
+    """First fb_clk edge and the reference driver's delay, from a probe run."""
+    time = wave["time"]
+    feedback = measure.crossings(time, wave["v(fb_clk)"], vdd / 2, "rise")
+    falling = measure.crossings(time, wave["v(fb_clk)"], vdd / 2, "fall")
+    reference = measure.crossings(time, wave["v(ref_clk)"], vdd / 2, "rise")
+    if feedback.size == 0 or reference.size == 0:
+        raise measure.MeasureError("probe run holds no fb_clk or no ref_clk edge")
+    if wave["v(fb_clk)"][0] > vdd / 2:
+        raise measure.MeasureError("fb_clk starts high, so the PFD starts with DN on")
+    if feedback[0] > ref_edge - 1e-9:
+        raise measure.MeasureError(f"first fb_clk edge at {feedback[0] * 1e9:.3f} ns meets the probe reference")
+    if np.any((falling > RESET) & (falling < feedback[0])):
+        raise measure.MeasureError("fb_clk fell after reset and before its first rising edge")
+    return feedback[0], reference[0] - ref_edge
+
+
+# main
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    args = parser.parse_args(argv)
+
+    corner = bench.Corner()
+    folder = bench.run_folder("cornerloop", corner)
+    text = bench.includes(corner, bench.PARENTS)
+    print(f"cornerloop bench at {corner}, run folder {folder}")
+
+    # block fits
+    fit = fit_ring(text, corner, folder, args.jobs)
+    print(f"ring runs (transistors): band {fit['band']} at vctrl {fit['vctrl_v']:.5f} V gives "
+          f"{fit['hz'] / 1e9:.5f} GHz, Kvco {fit['kvco'] / 1e9:.4f} GHz/V over +-{KVCO_STEP_V * 1e3:.0f} mV")
+    delay, timing = side_by_side(args.jobs, [
+        lambda: divider_delay(text, corner, folder / "divider"),
+        lambda: dtc_timing(text, corner, folder / "dtc"),
+    ])
+    fit["div_delay_s"] = delay
+    fit["vctrl_start"] = fit["vctrl_v"] + (TARGET_HZ - fit["hz"]) / fit["kvco"]
+    fit["dtc_range"] = timing["range"]
+    print(f"divider run (transistors): delay {delay * 1e12:.2f} ps at modulus {DIVIDER_MODULUS}")
+    gain = cosim.gain_word(1 / TARGET_HZ, timing["lsb_s"])
+    print(f"dtc runs (transistors): {('short', 'long')[timing['range']]} range, LSB {timing['lsb_s'] * 1e12:.3f} ps, "
+          f"gain word {gain}")
+    fragment = cosim.write_fragment(folder / "dsm", NF, gain, True, in_lock=True)
+
+    # probes
+    settle_probe, twin_probe = side_by_side(args.jobs, [
+        lambda: run_deck(settle_deck(text, corner, fit, fragment, PROBE_REF_EDGE, PROBE_STOP),
+                         folder / "settle_probe", "settle_probe", "settle.txt"),
+        lambda: run_deck(twin_deck(text, corner, fit, fragment, PROBE_REF_EDGE, PROBE_STOP),
+                         folder / "twin_probe", "twin_probe", "loop.txt"),
+    ])
+    settle_first, settle_driver = probe_edges(settle_probe, corner.vdd, PROBE_REF_EDGE)
+    twin_first, twin_driver = probe_edges(twin_probe, corner.vdd, PROBE_REF_EDGE)
+    print(f"settling probe: first fb_clk edge at {settle_first * 1e9:.4f} ns, "
+          f"reference driver {settle_driver * 1e12:.2f} ps")
+    print(f"twin probe (transistors): first fb_clk edge at {twin_first * 1e9:.4f} ns, "
+          f"reference driver {twin_driver * 1e12:.2f} ps")
+
+    # settling run and transistor twins
+    settle_edge = settle_first - SETTLE_STEP - settle_driver
+    settle_stop = settle_edge + (SETTLE_CYCLES + 0.5) * REF_PERIOD
+    twins = {"late": -TWIN_OFFSET, "early": TWIN_OFFSET}
+    twin_edges = {name: twin_first + offset - twin_driver for name, offset in twins.items()}
+    twin_stop = {name: edge + TWIN_CYCLES * REF_PERIOD + 0.5e-9 for name, edge in twin_edges.items()}
+    tasks = [
+        lambda: run_deck(settle_deck(text, corner, fit, fragment, settle_edge, settle_stop),
+                         folder / "settle", "settle", "settle.txt"),
+    ] + [
+        (lambda name=name: run_deck(twin_deck(text, corner, fit, fragment, twin_edges[name], twin_stop[name]),
+                                    folder / f"twin_{name}", f"twin_{name}", "loop.txt"))
+        for name in twins
+    ]
+    settle_wave, *twin_waves = side_by_side(args.jobs, tasks)
+
+    # settling figures
+    settled = settle_figures(settle_wave, corner.vdd)
+    print(f"settling run (ring and divider as models fitted at {corner.name}, other blocks transistors): "
+          f"first error {settled['errors_ps'][0]:.1f} ps, {SETTLE_CYCLES} reference cycles, "
+          f"vctrl from {fit['vctrl_start'] * 1e3:.2f} mV")
+    print("settling run, fb_clk - ref_clk by cycle in ps: "
+          + " ".join(f"{error:.1f}" for error in settled["errors_ps"]))
+
+    # twin figures
+    nf_int, nf_frac = cosim.nf_words(NF)
+    total_errors = 0
+    signs = []
+    for name, wave in zip(twins, twin_waves):
+        time = wave["time"]
+        reference = measure.crossings(time, wave["v(ref_clk)"], corner.vdd / 2, "rise")
+        feedback = measure.crossings(time, wave["v(fb_clk)"], corner.vdd / 2, "rise")
+        output = measure.crossings(time, wave["v(phase0)"], corner.vdd / 2, "rise")
+        if reference.size < TWIN_CYCLES + 1 or feedback.size < TWIN_CYCLES + 1:
+            raise measure.MeasureError(f"twin {name}: {reference.size} ref_clk and {feedback.size} fb_clk edges")
+        if abs(feedback[0] - twin_first) > 1e-12:
+            raise measure.MeasureError(f"twin {name}: first fb_clk edge moved from the probe's")
+        codes, moduli = modulator_schedule(nf_int, nf_frac, gain, feedback.size, nf_frac)
+        errors, checked, counts = count_errors(feedback, output, codes, moduli, timing["lsb_s"])
+        vctrl = samples_before(time, wave["v(xnutiq.vctrl)"], reference[[0, TWIN_CYCLES]])
+        first_error = feedback[0] - reference[0]
+        total_errors += errors
+        signs.append((first_error, vctrl[1] - vctrl[0]))
+        print(f"twin run {name} (transistors): first fb_clk - ref_clk {first_error * 1e12:+.1f} ps, "
+              f"vctrl {vctrl[0] * 1e3:.3f} to {vctrl[1] * 1e3:.3f} mV over {TWIN_CYCLES} reference cycles, "
+              f"{errors} wrong of {checked} counts ({' '.join(f'{c:.2f}' for c in counts)})")
+    (late_error, late_change), (early_error, early_change) = sorted(signs, reverse=True)
+    print(f"twin runs (transistors): vctrl moved {(late_change - early_change) * 1e3:+.3f} mV more in the late "
+          f"run than in the early one, and {(late_change + early_change) / 2 * 1e3:+.3f} mV in both alike")
+    print(f"cpu {cpu_seconds() / 60:.1f} min in ngspice")
+
+    print(f"settle_phase_error_ps = {settled['phase_error_ps']:.4g}")
+    print(f"settle_freq_error_ppm = {settled['freq_error_ppm']:.4g}")
+    print(f"tran_count_errors = {total_errors}")
+    print(f"tran_correction_sign = {correction_sign(signs)}")
+    return 0
+
+
+if __name__ == "__main__":
+    bench.command(main, "cornerloop", CornerloopError, cosim.CosimError, dtc.DtcError)

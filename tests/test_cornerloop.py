@@ -1,0 +1,206 @@
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nutiq import bench, cornerloop, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 0.7
+T_VCO = 4e-9 / 12.8
+LSB = 1.7e-12
+
+
+# divider delay
+
+def test_edge_delay_known():
+    clock = 1e-9 + T_VCO * np.arange(40)
+    output = clock[[12, 25]] + 87e-12
+    assert cornerloop.edge_delay(clock, output) == pytest.approx([87e-12, 87e-12], abs=1e-18)
+
+
+def test_edge_delay_takes_the_clock_edge_before():
+    clock = np.array([0.0, 1e-9, 2e-9])
+    assert cornerloop.edge_delay(clock, [1.9e-9])[0] == pytest.approx(0.9e-9)
+    assert cornerloop.edge_delay(clock, [1.1e-9])[0] == pytest.approx(0.1e-9)
+
+
+def test_edge_delay_bad_input_fails():
+    clock = np.array([1e-9, 2e-9, 3e-9])
+    with pytest.raises(measure.MeasureError):
+        cornerloop.edge_delay(clock, [0.5e-9])
+    with pytest.raises(measure.MeasureError):
+        cornerloop.edge_delay(clock[::-1], [2.5e-9])
+    with pytest.raises(measure.MeasureError):
+        cornerloop.edge_delay(clock, [])
+
+
+# modulator schedule
+
+def test_schedule_known_answer():
+    codes, moduli = cornerloop.modulator_schedule(12, 52429, 11765, 7, acc_reset=52429)
+    assert codes.tolist() == [0, 147, 110, 74, 37, 0, 147]
+    assert moduli.tolist() == [12, 13, 13, 13, 13, 12, 13]
+
+
+def test_schedule_matches_the_rtl(tmp_path):
+    nf_int, nf_frac, gain = 12, 52429, 11765
+    vvp = tmp_path / "dsm_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "dsm_tb", "-o", str(vvp),
+                    "-P", f"dsm_tb.NF_INT={nf_int}", "-P", f"dsm_tb.NF_FRAC={nf_frac}",
+                    "-P", f"dsm_tb.GAIN={gain}", "-P", f"dsm_tb.ACC_RESET={nf_frac}",
+                    str(ROOT / "rtl" / "nutiq_dsm.sv"), str(ROOT / "tests" / "dsm_tb.sv")],
+                   check=True, capture_output=True, text=True)
+    output = subprocess.run(["vvp", "-n", str(vvp)], check=True, capture_output=True, text=True).stdout
+    edges = np.array([[int(ratio), int(code)] for ratio, code in
+                      re.findall(r"^edge \d+ ratio (\d+) code (\d+)", output, re.MULTILINE)])
+    assert len(edges) == 200
+
+    # the test bench prints what each edge writes, the loop uses it one edge later
+    codes, moduli = cornerloop.modulator_schedule(nf_int, nf_frac, gain, 201, acc_reset=nf_frac)
+    assert codes[1:].tolist() == edges[:, 1].tolist()
+    assert moduli[1:].tolist() == edges[:, 0].tolist()
+    assert codes[0] == 0 and moduli[0] == nf_int
+
+
+def test_schedule_bad_words_fail():
+    with pytest.raises(cornerloop.CornerloopError):
+        cornerloop.modulator_schedule(12, 70000, 11765, 10)
+    with pytest.raises(cornerloop.CornerloopError):
+        cornerloop.modulator_schedule(12, 52429, 11765, 0)
+
+
+# counts between fb_clk edges
+
+def loop_edges(moduli, codes, jitter=0.0):
+    """fb_clk and output edges of an ideal divider and DTC."""
+    divider = 2e-9 + T_VCO * np.concatenate(([0], np.cumsum(moduli[:len(codes) - 1])))
+    feedback = divider + 60e-12 + np.asarray(codes) * LSB + jitter
+    output = 2e-9 - 0.3 * T_VCO + T_VCO * np.arange(sum(moduli) + 20)
+    return feedback, output
+
+
+def test_counts_right_modulus():
+    codes, moduli = cornerloop.modulator_schedule(12, 52429, 11765, 11, acc_reset=52429)
+    feedback, output = loop_edges(moduli, codes)
+    errors, checked, counts = cornerloop.count_errors(feedback, output, codes, moduli, LSB)
+    assert (errors, checked) == (0, 10)
+    assert counts == pytest.approx(moduli[:10], abs=0.01)
+
+
+def test_counts_catch_a_wrong_modulus():
+    codes, moduli = cornerloop.modulator_schedule(12, 52429, 11765, 11, acc_reset=52429)
+    actual = moduli.copy()
+    actual[4] += 1
+    feedback, output = loop_edges(actual, codes)
+    assert cornerloop.count_errors(feedback, output, codes, moduli, LSB)[0] == 1
+
+
+def test_counts_catch_a_code_of_the_wrong_sign():
+    codes, moduli = cornerloop.modulator_schedule(12, 52429, 11765, 11, acc_reset=52429)
+    feedback, output = loop_edges(moduli, -codes)
+    assert cornerloop.count_errors(feedback, output, codes, moduli, LSB)[0] > 0
+
+
+def test_counts_garbled_input_fails():
+    codes, moduli = cornerloop.modulator_schedule(12, 52429, 11765, 11, acc_reset=52429)
+    feedback, output = loop_edges(moduli, codes)
+    with pytest.raises(measure.MeasureError):
+        cornerloop.count_errors(feedback[::-1], output, codes, moduli, LSB)
+    with pytest.raises(measure.MeasureError):
+        cornerloop.count_errors(feedback, output[:5], codes, moduli, LSB)
+    with pytest.raises(measure.MeasureError):
+        cornerloop.count_errors(feedback, output, codes[:4], moduli, LSB)
+    with pytest.raises(measure.MeasureError):
+        cornerloop.count_errors(feedback, output, codes, moduli, 0.0)
+
+
+# vctrl samples and the sign of the correction
+
+def test_samples_before_edges():
+    time = np.linspace(0, 10e-9, 1001)
+    value = 0.3 + 1e6 * time
+    samples = cornerloop.samples_before(time, value, [2e-9, 8e-9], lead=0.5e-9)
+    assert samples == pytest.approx([0.3015, 0.3075])
+    with pytest.raises(measure.MeasureError):
+        cornerloop.samples_before(time, value, [0.2e-9], lead=0.5e-9)
+
+
+def test_correction_sign_right_in_both_orders():
+    assert cornerloop.correction_sign([(40e-12, 2e-3), (-40e-12, -1e-3)]) == 1
+    assert cornerloop.correction_sign([(-40e-12, -1e-3), (40e-12, 2e-3)]) == 1
+
+
+def test_correction_sign_wrong():
+    assert cornerloop.correction_sign([(40e-12, -2e-3), (-40e-12, 1e-3)]) == 0
+    assert cornerloop.correction_sign([(-40e-12, 1e-3), (40e-12, -2e-3)]) == 0
+
+
+def test_correction_sign_ignores_a_common_drift():
+    # both runs drift up with a slow ring, and the late one drifts further
+    assert cornerloop.correction_sign([(40e-12, 4e-3), (-40e-12, 1.6e-3)]) == 1
+    assert cornerloop.correction_sign([(40e-12, 1.6e-3), (-40e-12, 4e-3)]) == 0
+
+
+def test_correction_sign_needs_both_sides():
+    with pytest.raises(measure.MeasureError):
+        cornerloop.correction_sign([(40e-12, 2e-3), (30e-12, 1e-3)])
+    with pytest.raises(measure.MeasureError):
+        cornerloop.correction_sign([(40e-12, 2e-3)])
+    with pytest.raises(measure.MeasureError):
+        cornerloop.correction_sign([(40e-12, np.nan), (-40e-12, 1e-3)])
+
+
+# settling figures
+
+def clock(time, frequency, delay=0.0):
+    return VDD / 2 * (1 + np.tanh(30 * np.sin(2 * np.pi * frequency * (time - delay))))
+
+
+def settle_wave(fb_delay, output_ppm):
+    time = np.arange(0, 40 * cornerloop.REF_PERIOD, 0.5e-12)
+    return {
+        "time": time,
+        "v(ref_clk)": clock(time, cornerloop.REF_HZ),
+        "v(fb_clk)": clock(time, cornerloop.REF_HZ, fb_delay),
+        "v(phase0)": clock(time, cornerloop.TARGET_HZ * (1 + output_ppm * 1e-6)),
+    }
+
+
+def test_settle_figures_known():
+    late = cornerloop.settle_figures(settle_wave(7e-12, 60.0), VDD)
+    early = cornerloop.settle_figures(settle_wave(-3e-12, -150.0), VDD)
+    assert late["phase_error_ps"] == pytest.approx(7.0, abs=0.05)
+    assert late["freq_error_ppm"] == pytest.approx(60.0, abs=2.0)
+    assert early["phase_error_ps"] == pytest.approx(3.0, abs=0.05)
+    assert early["freq_error_ppm"] == pytest.approx(150.0, abs=2.0)
+
+
+def test_settle_figures_missing_clock_fails():
+    wave = settle_wave(0.0, 0.0)
+    wave["v(fb_clk)"] = np.zeros_like(wave["time"])
+    with pytest.raises(measure.MeasureError):
+        cornerloop.settle_figures(wave, VDD)
+    short = {name: values[:len(values) // 4] for name, values in settle_wave(0.0, 0.0).items()}
+    with pytest.raises(measure.MeasureError):
+        cornerloop.settle_figures(short, VDD)
+
+
+# twin deck
+
+def twin_fit(dtc_range):
+    return {"band": 21, "vctrl_v": 0.333, "dtc_range": dtc_range}
+
+
+def test_twin_deck_starts_the_divider_low():
+    deck = cornerloop.twin_deck("", bench.Corner(), twin_fit(0), "dsm.sp", 3e-9, 40e-9)
+    assert ".ic v(xnutiq.xmmd.qs)=0 v(xnutiq.xmmd.qsb)=0.7 v(xnutiq.xmmd.m1)=0\n.control\n" in deck
+    assert "Vtie_dtc_range dtc_range 0 0\n" in deck
+
+
+def test_twin_deck_ties_the_long_range():
+    deck = cornerloop.twin_deck("", bench.Corner(), twin_fit(1), "dsm.sp", 3e-9, 40e-9)
+    assert "Vtie_dtc_range dtc_range vip 0\n" in deck
+    assert "Vtie_dtc_range dtc_range 0 0\n" not in deck
