@@ -78,6 +78,7 @@ def deck_lines(vvp, clock_to_out=30e-12, edge=20e-12):
     lines = [
         "* modulator in Icarus, clocked through the logic's own clock buffer",
         "Xdrive_clock fb_clk dsm_fb_buffered vdd vss logic_driver",
+        "Cclock_pin dsm_fb_buffered vss {1f*cap_scale}",
         "Adsm_in [dsm_fb_buffered rst_n] [dsm_fb_clk dsm_rst_n] dsm_adc",
         f"Adsm [dsm_fb_clk dsm_rst_n] [{' '.join(bridged)} dsm_acc_msb dsm_code_clipped] dsm_rtl",
         f"Adsm_out [{' '.join(bridged)}] [{' '.join(name + '_a' for name in bridged)}] dsm_dac",
@@ -93,6 +94,7 @@ def deck_lines(vvp, clock_to_out=30e-12, edge=20e-12):
     for node in RATIO_NODES + CODE_NODES:
         lines.append(f"Rdrive_{node} dsm_{node}_a dsm_{node}_r 2k")
         lines.append(f"Xdrive_{node} dsm_{node}_r {node} vdd vss logic_driver")
+        lines.append(f"Croute_{node} {node} vss {{2f*cap_scale}}")
     return "\n".join(lines) + "\n"
 
 

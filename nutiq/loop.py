@@ -43,7 +43,7 @@ def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, rese
     bands = " ".join(f"band{bit}" for bit in range(4, -1, -1))
     codes = " ".join(f"dtc_code{bit}" for bit in range(7, -1, -1))
     ratios = " ".join(f"div_ratio{bit}" for bit in range(4, -1, -1))
-    loads = "".join(f"Cload{index} phase{index} 0 {LOAD:g}\n" for index in range(8))
+    loads = "".join(f"Cload{index} phase{index} 0 {{{LOAD:g}*cap_scale}}\n" for index in range(8))
     return (
         f"* nutiq closed loop on transistors, N.f = {NF}, {corner.name}\n"
         + includes_text
@@ -56,9 +56,10 @@ def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, rese
         + f"Vrst rst_n 0 PWL(0 0 {reset:.5e} 0 {reset + 20e-12:.5e} {corner.vdd})\n"
         + "\n* the IP\n"
         + f"Xnutiq ref_clk {phases} fb_clk {bands} {codes} dtc_range {ratios}\n"
-        + "+ preset gear cp_trim1 cp_trim0 bb_late vip 0 nutiq\n"
+        + "+ preset gear cp_trim1 cp_trim0 bb_late in_window vip 0 nutiq\n"
         + loads
-        + "Cbb bb_late 0 0.5f\n"
+        + "\n* logic inputs, 1 fF of pin and 2 fF of route\n"
+        + "Cbb bb_late 0 {3f*cap_scale}\nCwin in_window 0 {3f*cap_scale}\n"
         + "\n* held controls\n"
         + tie_offs({**band_levels, **CONTROLS})
         + f"\n.include {fragment}\n"
@@ -76,27 +77,10 @@ def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, rese
     )
 
 
-# modulator reset release of each attempt at a run
-RESETS = (1e-9, 1.0137e-9, 1.0291e-9)
-
-
-def run_loop(includes_text, corner, band, vctrl, fragment, ref_edge, stop, folder, name):
-    """One run of the loop deck; returns its waveforms.
-
-    ngspice now and then stops this deck with a timestep too small at an fb_clk edge. The
-    edge moves with small changes to the deck that leave the circuit as it is, so such a run
-    is tried again with the modulator's reset released a few ps later, up to three times.
-    """
-    for attempt, reset in enumerate(RESETS):
-        deck = loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, reset)
-        try:
-            spice.run(deck, folder, name)
-            break
-        except spice.SpiceError as error:
-            if attempt == len(RESETS) - 1 or "timestep too small" not in str(error).lower():
-                raise
-            print(f"{name} run, attempt {attempt + 1}: {error}; run again with the reset released "
-                  f"at {RESETS[attempt + 1] * 1e9:.4f} ns")
+def run_loop(includes_text, corner, band, vctrl, fragment, ref_edge, stop, folder, name, reset=1e-9):
+    """One run of the loop deck; a run that ngspice stops is a failed run."""
+    deck = loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, reset)
+    spice.run(deck, folder, name)
     wave = spice.read_wrdata(Path(folder) / "loop.txt")
     (Path(folder) / "loop.txt").rename(Path(folder) / f"{name}.txt")
     return wave

@@ -3,7 +3,7 @@
 + band4 band3 band2 band1 band0
 + dtc_code7 dtc_code6 dtc_code5 dtc_code4 dtc_code3 dtc_code2 dtc_code1 dtc_code0 dtc_range
 + div_ratio4 div_ratio3 div_ratio2 div_ratio1 div_ratio0
-+ preset gear cp_trim1 cp_trim0 bb_late vdd vss
++ preset gear cp_trim1 cp_trim0 bb_late in_window vdd vss
 
 * references
 xbias ibias vpreset vdd vss bias
@@ -11,6 +11,7 @@ xbias ibias vpreset vdd vss bias
 * phase detection
 xpfd ref_clk fb_clk up dn vdd vss pfd
 xbbpd ref_clk fb_clk bb_late vdd vss bbpd
+xwindow ref_clk fb_clk in_window vdd vss lock_window
 
 * pump and filter
 xpump up dn vctrl ibias gear cp_trim1 cp_trim0 vdd vss charge_pump
@@ -34,7 +35,20 @@ xmmd div_in div_clk div_ratio4 div_ratio3 div_ratio2 div_ratio1 div_ratio0 vdd v
 xdtc div_clk fb_clk dtc_code7 dtc_code6 dtc_code5 dtc_code4 dtc_code3 dtc_code2 dtc_code1 dtc_code0
 + dtc_range vdd vss dtc
 
+* dummy taps
+* Each carries the divider's clock input (0.55 fF, measured at tt) and the wire that div_in
+* has. A bare tap rings at every ring edge, loads phase 0's buffer unlike the other seven
+* and let Newton run away in the loop deck.
+ctap1 tap1 vss {0.7f*cap_scale}
+ctap2 tap2 vss {0.7f*cap_scale}
+ctap3 tap3 vss {0.7f*cap_scale}
+ctap4 tap4 vss {0.7f*cap_scale}
+ctap5 tap5 vss {0.7f*cap_scale}
+ctap6 tap6 vss {0.7f*cap_scale}
+ctap7 tap7 vss {0.7f*cap_scale}
+
 * local wire loads
+cw_div_in div_in vss {0.15f*cap_scale}
 cw_up up vss {0.15f*cap_scale}
 cw_dn dn vss {0.15f*cap_scale}
 cw_ibias ibias vss {0.15f*cap_scale}

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from nutiq import loop, measure
+from nutiq import loop, measure, window
 
 VDD = 0.7
 
@@ -44,3 +44,50 @@ def test_figures_missing_or_garbled_wave_fails():
     flat["v(fb_clk)"] = np.zeros_like(flat["time"])
     with pytest.raises(measure.MeasureError):
         loop.figures(flat, VDD)
+
+
+def window_probe(early, late, offset=1.5e-12):
+    """Ideal window cell; the pins see the source skew plus an offset."""
+    def probe(skews):
+        return [(-early <= skew + offset <= late, skew + offset) for skew in skews]
+    return probe
+
+
+@pytest.mark.parametrize("early, late", [(73.4e-12, 121.7e-12), (121.7e-12, 73.4e-12)])
+def test_window_edges_known_answer(early, late):
+    edges = window.bisect_edges(window_probe(early, late))
+    assert edges["window_early_s"] == pytest.approx(early, abs=1e-12)
+    assert edges["window_late_s"] == pytest.approx(late, abs=1e-12)
+    assert edges["window_early_s"] <= early and edges["window_late_s"] <= late
+
+
+def test_window_edges_fail_without_an_edge():
+    with pytest.raises(measure.MeasureError):
+        window.bisect_edges(window_probe(500e-12, 80e-12))
+    with pytest.raises(measure.MeasureError):
+        window.bisect_edges(lambda skews: [(False, skew) for skew in skews])
+
+
+def window_wave(level, fb_edges=1):
+    t = np.arange(0, window.STOP, 0.5e-12)
+    fb = clock(t, 250e6, window.START + 20e-12)
+    if fb_edges == 0:
+        fb = np.zeros_like(t)
+    return {"time": t, "v(ref0)": clock(t, 250e6, window.START), "v(fb0)": fb,
+            "v(win0)": np.full_like(t, level)}
+
+
+def test_read_probes_levels_and_skew():
+    [(inside, skew)] = window.read_probes(window_wave(VDD), 1, VDD)
+    assert inside and skew == pytest.approx(20e-12, abs=0.1e-12)
+    [(inside, _)] = window.read_probes(window_wave(0.02), 1, VDD)
+    assert not inside
+
+
+def test_read_probes_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        window.read_probes(window_wave(VDD / 2), 1, VDD)
+    with pytest.raises(measure.MeasureError):
+        window.read_probes(window_wave(VDD, fb_edges=0), 1, VDD)
+    with pytest.raises(KeyError):
+        window.read_probes(window_wave(VDD), 2, VDD)
