@@ -12,9 +12,9 @@ setup:
 	bash scripts/setup.sh
 
 # every RTL file must elaborate in Icarus
-rtl: build/rtl/nutiq_dsm.vvp
+rtl: build/rtl/nutiq_rtl.vvp
 
-build/rtl/nutiq_dsm.vvp: $(RTL)
+build/rtl/nutiq_rtl.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
 

@@ -5,7 +5,7 @@
 // sets the next divider modulus. The divider registers a modulus at its own output edge, so a
 // carry written after edge k shapes the interval from edge k+1 to k+2, and edge k+1 is early
 // by the residue held before this update. That residue, scaled by the gain word, is the code
-// registered here for edge k+1.
+// registered here for edge k+1, together with the residue itself for the LMS.
 module nutiq_dsm #(
     // accumulator after reset; a testbench that starts the loop in lock sets it to nf_frac
     parameter logic [15:0] ACC_RESET = '0
@@ -19,6 +19,7 @@ module nutiq_dsm #(
     output logic [4:0]  div_ratio,
     output logic [7:0]  dtc_code,
     output logic        acc_msb,
+    output logic [15:0] residue,
     output logic        code_clipped
 );
 
@@ -45,18 +46,21 @@ module nutiq_dsm #(
             dtc_code     <= '0;
             code_clipped <= 1'b0;
             acc_msb      <= 1'b0;
+            residue      <= '0;
         end else if (!frac_en) begin
             acc          <= '0;
             carry        <= 1'b0;
             dtc_code     <= '0;
             code_clipped <= 1'b0;
             acc_msb      <= 1'b0;
+            residue      <= '0;
         end else begin
             acc          <= sum[15:0];
             carry        <= sum[16];
             dtc_code     <= (code_full > 10'd255) ? 8'd255 : code_full[7:0];
             code_clipped <= (code_full > 10'd255);
             acc_msb      <= acc[15];
+            residue      <= acc;
         end
     end
 

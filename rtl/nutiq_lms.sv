@@ -1,0 +1,156 @@
+`timescale 1ps / 1ps
+
+// Sign-sign LMS of the DTC gain, run on the falling edge of fb_clk.
+// Each sampler decision is paired with sign(acc - 1/2) of the edge it judged, taken from a short
+// history of the modulator's residue, and the gain steps down when late and the residue sign agree.
+// The step starts coarse and halves down to the fine one. The gain starts in the short DTC range,
+// moves to the long range when the averaged gain calls for a code above 255, and raises cal_fail
+// when the averaged gain leaves what the DTC can serve.
+module nutiq_lms #(
+    parameter logic [14:0] GAIN_RESET = 15'd12158
+) (
+    input  logic        fb_clk,
+    input  logic        rst_n,
+
+    // configuration, static while the loop runs
+    input  logic        load,
+    input  logic [14:0] gain_preset,
+    input  logic [15:0] nf_frac,
+    input  logic        frac_en,
+    input  logic [2:0]  coarse_shift,
+    input  logic [2:0]  fine_shift,
+    input  logic [2:0]  latency,
+    input  logic [7:0]  range_ratio,
+
+    // synchronised levels from the sequencer
+    input  logic        run,
+    input  logic        coarse,
+    input  logic        hold,
+
+    input  logic        bb_late,
+    input  logic [15:0] residue,
+
+    output logic [14:0] gain,
+    output logic [14:0] gain_average,
+    output logic        dtc_range,
+    output logic        cal_fail,
+    output logic        fine
+);
+
+    // A gain word above this calls for a code above 255 at the largest residue.
+    localparam logic [14:0] CODE_LIMIT = 15'd16352;
+    localparam logic [14:0] GAIN_FLOOR = 15'd64;
+    localparam logic [14:0] GAIN_MAX   = 15'h7fff;
+    localparam logic [15:0] NEAR_INTEGER_STEP = 16'd4096;
+    localparam int HISTORY = 8;
+
+    // near-integer windows
+    logic [15:0] frac_step;
+    logic        near_integer;
+    logic [15:0] window_width;
+    logic        in_window;
+    assign frac_step    = nf_frac[15] ? 16'(~nf_frac + 16'd1) : nf_frac;
+    assign near_integer = frac_step < NEAR_INTEGER_STEP;
+    assign window_width = {frac_step[12:0], 3'b000};
+    assign in_window    = !near_integer || residue < window_width
+                          || residue >= 16'(~window_width + 16'd1);
+
+    // decision pairing
+    logic [HISTORY-1:0] sign_history;
+    logic [HISTORY-1:0] window_history;
+    logic               paired_sign;
+    logic               paired_window;
+    logic [2:0]         tap;
+    assign tap           = (latency == 3'd0) ? 3'd0 : latency - 3'd1;
+    assign paired_sign   = (tap == 3'd0) ? residue[15] : sign_history[tap - 3'd1];
+    assign paired_window = (tap == 3'd0) ? in_window : window_history[tap - 3'd1];
+
+    always_ff @(negedge fb_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sign_history   <= '0;
+            window_history <= '0;
+        end else begin
+            sign_history   <= {sign_history[HISTORY-2:0], residue[15]};
+            window_history <= {window_history[HISTORY-2:0], in_window};
+        end
+    end
+
+    // step schedule
+    logic [2:0] step_shift;
+    logic [3:0] halve_count;
+    logic       frozen;
+    assign frozen = !frac_en || nf_frac == 16'd0;
+
+    always_ff @(negedge fb_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step_shift  <= 3'd0;
+            halve_count <= '0;
+            fine        <= 1'b0;
+        end else if (!run || coarse) begin
+            step_shift  <= coarse_shift;
+            halve_count <= '0;
+            fine        <= 1'b0;
+        end else begin
+            halve_count <= halve_count + 4'd1;
+            if (step_shift > fine_shift && halve_count == 4'hf)
+                step_shift <= step_shift - 3'd1;
+            fine <= frozen || step_shift <= fine_shift;
+        end
+    end
+
+    // gain update
+    logic [14:0] step;
+    logic [15:0] gain_up;
+    logic        step_down;
+    logic        update;
+    logic        long_range;
+    logic [18:0] average_sum;
+    logic [14:0] gain_scaled;
+    logic [18:0] average_scaled;
+    assign step           = 15'd1 << step_shift;
+    assign gain_up        = {1'b0, gain} + {1'b0, step};
+    assign step_down      = bb_late == paired_sign;
+    assign update         = run && !hold && !frozen && !cal_fail && paired_window;
+    assign gain_average   = average_sum[18:4];
+    assign gain_scaled    = 15'((23'(gain) * 23'(range_ratio)) >> 8);
+    assign average_scaled = 19'((27'(average_sum) * 27'(range_ratio)) >> 8);
+
+    always_ff @(negedge fb_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gain        <= GAIN_RESET;
+            average_sum <= {GAIN_RESET, 4'b0000};
+            long_range  <= 1'b0;
+            dtc_range   <= 1'b0;
+            cal_fail    <= 1'b0;
+        end else if (load) begin
+            gain        <= gain_preset;
+            average_sum <= {gain_preset, 4'b0000};
+            long_range  <= 1'b0;
+            dtc_range   <= 1'b0;
+            cal_fail    <= 1'b0;
+        end else begin
+            // The range bit follows one edge after the rescale, so that the code the modulator
+            // registers with it is already computed from the rescaled gain.
+            dtc_range <= long_range;
+
+            if (run && !long_range && gain_average > CODE_LIMIT) begin
+                long_range  <= 1'b1;
+                gain        <= gain_scaled;
+                average_sum <= average_scaled;
+            end else begin
+                if (update) begin
+                    if (step_down)
+                        gain <= (gain > step) ? gain - step : '0;
+                    else
+                        gain <= gain_up[15] ? GAIN_MAX : gain_up[14:0];
+                end
+                if (run)
+                    average_sum <= average_sum + 19'(gain) - 19'(average_sum[18:4]);
+            end
+
+            if (run && !frozen && (gain_average < GAIN_FLOOR || (long_range && gain_average > CODE_LIMIT)))
+                cal_fail <= 1'b1;
+        end
+    end
+
+endmodule

@@ -1,0 +1,122 @@
+`timescale 1ps / 1ps
+
+// Start-up sequencer in the ref_clk domain.
+// From reset or a restart it holds vctrl at the preset while the configuration is loaded and the
+// bias settles, runs the band search, then releases the preset and acquires with the gear on and
+// the LMS in its coarse mode. Once the LMS has halved down to its fine step, lock is counted, and
+// lock turns the gear off. Loss of lock goes back through a restart unless restart_hold is set.
+module nutiq_seq (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+
+    input  logic        run,
+    input  logic        restart,
+    input  logic        restart_hold,
+    input  logic        band_manual,
+    input  logic [11:0] acquire_cycles,
+
+    input  logic        config_ready,
+    input  logic        search_done,
+    input  logic        lms_fine,
+    input  logic        lock,
+    input  logic        lost,
+
+    output logic [2:0]  state,
+    output logic        config_load,
+    output logic        search_enable,
+    output logic        search_start,
+    output logic        preset,
+    output logic        gear,
+    output logic        lms_run,
+    output logic        lms_coarse,
+    output logic        lock_enable
+);
+
+    localparam logic [2:0] IDLE     = 3'd0;
+    localparam logic [2:0] START    = 3'd1;
+    localparam logic [2:0] SEARCH   = 3'd2;
+    localparam logic [2:0] ACQUIRE  = 3'd3;
+    localparam logic [2:0] LOCKED   = 3'd4;
+
+    // 0.2 us for the bias and the preset to settle
+    localparam logic [11:0] SETTLE_CYCLES = 12'd50;
+
+    logic [11:0] cycles;
+    logic        acquired;
+    assign acquired = cycles >= acquire_cycles;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= START;
+            cycles       <= '0;
+            config_load  <= 1'b1;
+            search_start <= 1'b0;
+        end else begin
+            config_load  <= 1'b0;
+            search_start <= 1'b0;
+
+            if (!run) begin
+                state  <= IDLE;
+                cycles <= '0;
+            end else if (restart || (state == LOCKED && lost && !restart_hold) || state == IDLE) begin
+                state       <= START;
+                cycles      <= '0;
+                config_load <= 1'b1;
+            end else begin
+                case (state)
+                    START: begin
+                        if (cycles < SETTLE_CYCLES) cycles <= cycles + 12'd1;
+                        if (cycles >= SETTLE_CYCLES && config_ready && !config_load) begin
+                            cycles <= '0;
+                            if (band_manual) begin
+                                state <= ACQUIRE;
+                            end else begin
+                                state        <= SEARCH;
+                                search_start <= 1'b1;
+                            end
+                        end
+                    end
+
+                    SEARCH: begin
+                        if (search_done) state <= ACQUIRE;
+                    end
+
+                    ACQUIRE: begin
+                        if (!acquired) cycles <= cycles + 12'd1;
+                        if (lock) state <= LOCKED;
+                    end
+
+                    LOCKED: ;
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+    // Preset and gear are each let through only while the other is already off, so the
+    // switches never overlap, not even for one flop's skew.
+    logic want_preset;
+    logic want_gear;
+    assign want_preset = state == IDLE || state == START || state == SEARCH;
+    assign want_gear   = state == ACQUIRE;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            preset      <= 1'b1;
+            gear        <= 1'b0;
+            lms_run     <= 1'b0;
+            lms_coarse  <= 1'b1;
+            lock_enable <= 1'b0;
+        end else begin
+            preset      <= want_preset && !gear;
+            gear        <= want_gear && !preset;
+            lms_run     <= state == ACQUIRE || state == LOCKED;
+            lms_coarse  <= !(state == LOCKED || (state == ACQUIRE && acquired));
+            lock_enable <= state == LOCKED || (state == ACQUIRE && acquired && lms_fine);
+        end
+    end
+
+    assign search_enable = state == SEARCH;
+
+endmodule

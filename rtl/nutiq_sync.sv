@@ -1,0 +1,39 @@
+`timescale 1ps / 1ps
+
+// Two-flop synchroniser, on the rising or the falling edge of its clock
+module nutiq_sync #(
+    parameter int   WIDTH    = 1,
+    parameter logic FALLING  = 1'b0,
+    parameter logic [WIDTH-1:0] RESET_VALUE = '0
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic [WIDTH-1:0] d,
+    output logic [WIDTH-1:0] q
+);
+
+    logic [WIDTH-1:0] meta;
+
+    if (FALLING) begin : falling
+        always_ff @(negedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                meta <= RESET_VALUE;
+                q    <= RESET_VALUE;
+            end else begin
+                meta <= d;
+                q    <= meta;
+            end
+        end
+    end else begin : rising
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                meta <= RESET_VALUE;
+                q    <= RESET_VALUE;
+            end else begin
+                meta <= d;
+                q    <= meta;
+            end
+        end
+    end
+
+endmodule

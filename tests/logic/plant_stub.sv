@@ -1,0 +1,54 @@
+`timescale 1ps / 1ps
+
+// Behavioural stand-in for the analog top: the oscillator runs at its band's preset frequency
+// through the divider while preset is on, and the loop is taken as locked once it is off
+module plant_stub #(
+    parameter real BAND0_HZ = 1.5e9,
+    parameter real STEP     = 1.0613,
+    parameter int  PULL_IN  = 30
+) (
+    input  logic       ref_clk,
+    input  logic [4:0] band,
+    input  logic [4:0] div_ratio,
+    input  logic       preset,
+    input  logic       disturb,
+    output logic       fb_clk,
+    output logic       in_window,
+    output logic       bb_late
+);
+
+    real half_ps;
+
+    initial begin
+        fb_clk = 1'b0;
+        forever begin
+            if (preset) begin
+                half_ps = div_ratio / (BAND0_HZ * STEP ** band) * 1e12 / 2.0;
+                fb_clk = 1'b1;
+                #(half_ps);
+                fb_clk = 1'b0;
+                #(half_ps);
+            end else begin
+                @(posedge ref_clk);
+                #10 fb_clk = 1'b1;
+                @(negedge ref_clk);
+                #10 fb_clk = 1'b0;
+            end
+        end
+    end
+
+    // window opens some cycles after the preset is released
+    int closed = 0;
+    always @(posedge ref_clk) begin
+        closed    <= preset ? 0 : closed + 1;
+        in_window <= !preset && closed >= PULL_IN && !disturb;
+    end
+
+    // sampler decisions from an LFSR
+    logic [15:0] lfsr = 16'hace1;
+    always @(posedge fb_clk) begin
+        lfsr    <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+        bb_late <= #20 lfsr[0];
+    end
+
+endmodule
