@@ -90,9 +90,7 @@ def window_edges(includes_text, corner, folder):
         runs.append(skews)
         return read_probes(wave, len(skews), corner.vdd)
 
-    edges = bisect_edges(probe)
-    edges["runs"] = len(runs)
-    return edges
+    return bisect_edges(probe)
 
 
 def main(argv=None):
@@ -101,7 +99,8 @@ def main(argv=None):
     corner = bench.Corner()
     folder = bench.run_folder("window", corner)
     edges = window_edges(bench.includes(corner), corner, folder)
-    print(f"window bench at {corner}, {edges['runs']} runs in {folder}")
+    runs = len(list(folder.glob("window*.sp")))
+    print(f"window bench at {corner}, {runs} runs in {folder}")
     print(f"window_early_ps = {edges['window_early_s'] * 1e12:.1f}")
     print(f"window_late_ps = {edges['window_late_s'] * 1e12:.1f}")
     return 0
