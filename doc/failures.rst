@@ -113,3 +113,15 @@ Control logic
 
 LMS left the short DTC range at N.f = 9.6 with a gain that fits it
    The gain needed at 9.6 in the short range at tt is 253.3 codes, 2.2 codes below the 255.5 at which the largest residue asks for code 256. With the range switched on the instantaneous gain, the coarse step's wander crossed that limit in the LMS testbench starting from 10 % low, and the loop moved to the long range with its coarser LSB. The switch now follows the averaged gain. At 9.6 the coarse wander can still carry the average over the limit, so the LMS testbench accepts either range there, and both converge.
+
+Real-number model
+-----------------
+
+Logic outputs read as unknown in Icarus
+   The model's check for unknown logic outputs, ``$isunknown`` on a concatenation of the logic's output ports, returned true in Icarus 13 while every bit was 0 or 1, and every sample was reported as an error. The check is now a reduction XOR compared with ``1'bx``, which Icarus and Verilator both evaluate correctly.
+
+Logic left out of reset under Verilator
+   In Verilator every variable starts at 0, so the outputs of the logic's reset synchronisers were already low and never fell. The fb_clk-domain flops were never reset, the modulator's integer word stayed 0, and the divider was given a modulus of 0. The model is now built with ``--x-initial unique`` and run with every variable starting at 1, and the top drives ``rst_n`` from 1 to 0 just after time 0, so every asynchronous reset sees its falling edge in both simulators.
+
+Acquisition kick drives vctrl out of range (open)
+   On the hand-made tt fit, the first PFD comparison after the preset is released can hold a pulse of up to one reference period, and with the gear on (79 uA into R/2 and C2) vctrl dips by up to about 0.36 V. At N.f = 12.8 from reset vctrl fell to 0.08 V, and at N.f = 12.01 to -0.014 V, where the model's assertion on the range 0 to vdd fired. The transistor pump would saturate at the rail instead. The model keeps the linear filter and the assertion, so the case stays visible until the release of the preset is aligned with the reference or the first pulse is limited.
