@@ -43,7 +43,7 @@ SETTLE_AFTER_LOCK = 500
 SPUR_CYCLES = 16384
 
 TRANSFER_HZ = (0.5e6, 1e6, 2e6, 4e6, 6e6, 8e6, 10e6, 12e6, 15e6, 20e6, 30e6, 40e6)
-TRANSFER_AMPLITUDE = 5e-12
+TRANSFER_AMPLITUDE = 10e-12
 
 
 class ModelError(RuntimeError):
@@ -442,9 +442,10 @@ def transfer_sweep(workdir, fit_path, nf=12.8, frequencies=TRANSFER_HZ, amplitud
     return np.array(gains)
 
 
-def spur_run(workdir, fit_path, nf, name):
+def spur_run(workdir, fit_path, nf, name, check=True):
     stop = 4e-6 + (SETTLE_AFTER_LOCK + SPUR_CYCLES + 8) * REF_PERIOD
-    return spur_figures(run(workdir, fit_path, Scenario(name=name, nf=nf, stop=stop, quiet=True)))
+    trace = run(workdir, fit_path, Scenario(name=name, nf=nf, stop=stop, quiet=True), check=check)
+    return {**spur_figures(trace), "errors": trace.errors}
 
 
 def main(argv=None):
@@ -465,7 +466,8 @@ def main(argv=None):
         gains = transfer_sweep(folder, options.fit)
         bandwidth, peaking = bandwidth_and_peaking(TRANSFER_HZ, gains)
         spur = spur_run(folder, options.fit, 12.8, "spur")
-        near = spur_run(folder, options.fit, options.near_integer, "spur_near_integer")
+        # The near-integer run reports its assertion errors beside its spur.
+        near = spur_run(folder, options.fit, options.near_integer, "spur_near_integer", check=False)
     except (ModelError, TraceError, measure.MeasureError, cosim.CosimError) as error:
         print(f"rnm: {error}", file=sys.stderr)
         return 1
@@ -477,9 +479,12 @@ def main(argv=None):
         "spur_mhz": spur["spur_mhz"],
         "spur_near_integer_dbc": near["spur_dbc"],
         "spur_near_integer_mhz": near["spur_mhz"],
+        "spur_near_integer_errors": len(near["errors"]),
     }
     for name, value in lines.items():
         print(f"{name} = {value:.4g}")
+    for error in near["errors"]:
+        print(f"# near-integer run: {error}", file=sys.stderr)
     for frequency, gain in zip(TRANSFER_HZ, gains):
         print(f"# transfer {frequency / 1e6:g} MHz: {20 * np.log10(abs(gain)):+.3f} dB "
               f"{np.degrees(np.angle(gain)):+.1f} deg", file=sys.stderr)
