@@ -217,6 +217,8 @@ module nutiq_ctrl (
     logic        run, restart, restart_hold;
     logic        config_load, config_ready;
     logic        band_manual;
+    logic        track;
+    logic        direct_request;
     logic [4:0]  band_fixed;
     logic [11:0] acquire_cycles;
     logic [2:0]  state;
@@ -251,6 +253,8 @@ module nutiq_ctrl (
         .nf_frac       (nf_frac_ref),
         .frac_en       (frac_en_ref),
         .band_manual   (band_manual),
+        .track         (track),
+        .direct_request(direct_request),
         .band_fixed    (band_fixed),
         .gain_preset   (gain_preset_ref),
         .coarse_shift  (coarse_shift_ref),
@@ -272,6 +276,8 @@ module nutiq_ctrl (
         .restart       (restart),
         .restart_hold  (restart_hold),
         .band_manual   (band_manual),
+        .track         (track),
+        .direct_request(direct_request),
         .acquire_cycles(acquire_cycles),
         .config_ready  (config_ready),
         .search_done   (search_done),

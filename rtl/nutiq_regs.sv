@@ -42,6 +42,8 @@ module nutiq_regs (
     output logic [15:0] nf_frac,
     output logic        frac_en,
     output logic        band_manual,
+    output logic        track,
+    output logic        direct_request,
     output logic [4:0]  band_fixed,
     output logic [14:0] gain_preset,
     output logic [2:0]  coarse_shift,
@@ -53,7 +55,8 @@ module nutiq_regs (
 
     // Register map
     //   0 CTRL         0 run (1), 1 int_mode (0), 2 band_manual (0), 3 restart_hold (0),
-    //                  4 lms_hold (0), 5 gain_manual (0), 7:6 cp_trim (01), 15 restart (write 1)
+    //                  4 lms_hold (0), 5 gain_manual (0), 7:6 cp_trim (01), 8 track (0),
+    //                  15 restart (write 1)
     //   1 NF_INT       4:0 integer part of N.f (12)
     //   2 NF_FRAC      15:0 fraction of N.f in 1/65536 (52429)
     //   3 BAND         4:0 band used when band_manual is set (16)
@@ -94,6 +97,7 @@ module nutiq_regs (
     logic        int_mode_reg;
     logic        band_manual_reg;
     logic        gain_manual_reg;
+    logic        track_reg;
     logic [4:0]  nf_int_reg;
     logic [15:0] nf_frac_reg;
     logic [4:0]  band_reg;
@@ -112,6 +116,7 @@ module nutiq_regs (
             restart_hold    <= 1'b0;
             lms_hold        <= 1'b0;
             gain_manual_reg <= 1'b0;
+            track_reg       <= 1'b0;
             cp_trim         <= 2'b01;
             restart         <= 1'b0;
             nf_int_reg      <= NF_INT_RESET;
@@ -137,6 +142,7 @@ module nutiq_regs (
                         lms_hold        <= reg_wdata[4];
                         gain_manual_reg <= reg_wdata[5];
                         cp_trim         <= reg_wdata[7:6];
+                        track_reg       <= reg_wdata[8];
                     end
                     NF_INT:      nf_int_reg      <= reg_wdata[4:0];
                     NF_FRAC:     nf_frac_reg     <= reg_wdata;
@@ -153,11 +159,13 @@ module nutiq_regs (
         end
     end
 
+    assign direct_request = track_reg && band_manual_reg;
+
     // read back
     always_comb begin
         case (reg_addr)
-            CTRL:        reg_rdata = {8'd0, cp_trim, gain_manual_reg, lms_hold, restart_hold,
-                                      band_manual_reg, int_mode_reg, run};
+            CTRL:        reg_rdata = {7'd0, track_reg, cp_trim, gain_manual_reg, lms_hold,
+                                      restart_hold, band_manual_reg, int_mode_reg, run};
             NF_INT:      reg_rdata = {11'd0, nf_int_reg};
             NF_FRAC:     reg_rdata = nf_frac_reg;
             BAND:        reg_rdata = {11'd0, band_reg};
@@ -195,6 +203,7 @@ module nutiq_regs (
             nf_frac        <= NF_FRAC_RESET;
             frac_en        <= 1'b1;
             band_manual    <= 1'b0;
+            track          <= 1'b0;
             band_fixed     <= BAND_RESET;
             gain_manual    <= 1'b0;
             dtc_period     <= DTC_PERIOD_RESET;
@@ -215,6 +224,7 @@ module nutiq_regs (
             nf_frac        <= nf_frac_reg;
             frac_en        <= !int_mode_reg;
             band_manual    <= band_manual_reg;
+            track          <= track_reg;
             band_fixed     <= band_reg;
             gain_manual    <= gain_manual_reg;
             dtc_period     <= dtc_period_reg;

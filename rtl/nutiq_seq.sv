@@ -5,6 +5,8 @@
 // bias settles, runs the band search, then releases the preset and acquires with the gear on and
 // the LMS in its coarse mode. Once the LMS has halved down to its fine step, lock is counted, and
 // lock turns the gear off. Loss of lock goes back through a restart unless restart_hold is set.
+// With track and band_manual set, a start goes straight to the locked state without preset or gear,
+// for runs that begin with the loop already settled.
 module nutiq_seq (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -13,6 +15,8 @@ module nutiq_seq (
     input  logic        restart,
     input  logic        restart_hold,
     input  logic        band_manual,
+    input  logic        track,
+    input  logic        direct_request,
     input  logic [11:0] acquire_cycles,
 
     input  logic        config_ready,
@@ -43,7 +47,10 @@ module nutiq_seq (
 
     logic [11:0] cycles;
     logic        acquired;
+    logic        settled;
+    logic        direct;
     assign acquired = cycles >= acquire_cycles;
+    assign settled  = cycles >= SETTLE_CYCLES || direct;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -51,6 +58,7 @@ module nutiq_seq (
             cycles       <= '0;
             config_load  <= 1'b1;
             search_start <= 1'b0;
+            direct       <= 1'b0;
         end else begin
             config_load  <= 1'b0;
             search_start <= 1'b0;
@@ -62,14 +70,17 @@ module nutiq_seq (
                 state       <= START;
                 cycles      <= '0;
                 config_load <= 1'b1;
+                // taken from the register file with the load, so that preset is right
+                // from the first cycle of the start
+                direct      <= direct_request;
             end else begin
                 case (state)
                     START: begin
                         if (cycles < SETTLE_CYCLES) cycles <= cycles + 12'd1;
-                        if (cycles >= SETTLE_CYCLES && config_ready && !config_load) begin
+                        if (settled && config_ready && !config_load) begin
                             cycles <= '0;
                             if (band_manual) begin
-                                state <= ACQUIRE;
+                                state <= track ? LOCKED : ACQUIRE;
                             end else begin
                                 state        <= SEARCH;
                                 search_start <= 1'b1;
@@ -78,7 +89,7 @@ module nutiq_seq (
                     end
 
                     SEARCH: begin
-                        if (search_done) state <= ACQUIRE;
+                        if (search_done) state <= track ? LOCKED : ACQUIRE;
                     end
 
                     ACQUIRE: begin
@@ -98,7 +109,7 @@ module nutiq_seq (
     // switches never overlap, not even for one flop's skew.
     logic want_preset;
     logic want_gear;
-    assign want_preset = state == IDLE || state == START || state == SEARCH;
+    assign want_preset = state == IDLE || (state == START && !direct) || state == SEARCH;
     assign want_gear   = state == ACQUIRE;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin

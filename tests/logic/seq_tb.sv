@@ -93,6 +93,7 @@ module seq_tb;
     realtime released, search_end, lock_time, gear_on;
     logic [15:0] data;
     int ratios_low, ratios_high;
+    int gear_seen, preset_seen;
 
     initial begin
         #100 rst_n = 1'b0;
@@ -187,6 +188,25 @@ module seq_tb;
         if (data[7:5] != 3'd0) fail("state in idle");
         write_reg(4'h0, 16'h0041);
         `WAIT_FOR(lock, 1'b1, 1500, "no lock after idle");
+
+        // a settled start on a fixed band skips preset, search and gear
+        write_reg(4'h1, 16'd12);
+        write_reg(4'h3, 16'd13);
+        write_reg(4'h0, 16'h8145);
+        gear_seen = 0;
+        preset_seen = 0;
+        repeat (44) begin
+            @(posedge ref_clk);
+            #1;
+            if (gear) gear_seen++;
+            if (preset) preset_seen++;
+        end
+        if (lock) fail("lock held through a restart");
+        read_reg(4'h9, data);
+        if (data[7:5] != 3'd4) fail($sformatf("state %0d on a settled start", data[7:5]));
+        if (band != 5'd13) fail("band on a settled start");
+        `WAIT_FOR(lock, 1'b1, 100, "no lock on a settled start");
+        if (gear || gear_seen != 0 || preset_seen != 0) fail("gear or preset on a settled start");
 
         if (cal_fail) fail("cal_fail");
         if (errors == 0) $display("PASS");
