@@ -113,3 +113,6 @@ Control logic
 
 LMS left the short DTC range at N.f = 9.6 with a gain that fits it
    The gain needed at 9.6 in the short range at tt is 253.3 codes, 2.2 codes below the 255.5 at which the largest residue asks for code 256. With the range switched on the instantaneous gain, the coarse step's wander crossed that limit in the LMS testbench starting from 10 % low, and the loop moved to the long range with its coarser LSB. The switch now follows the averaged gain. At 9.6 the coarse wander can still carry the average over the limit, so the LMS testbench accepts either range there, and both converge.
+
+Logic never left its power-up state in a two-state simulator
+   Built into the real-number model with Verilator, the modulator gave a modulus of 0 from the first picosecond. The domain resets came from synchronisers that reset to 0, and in a two-state simulator those flops already start at 0, so the domain reset never fell and no flop behind it took its reset value. The synchronisers now hold 1 while in reset and are set by rst_n, and the domain resets are their inverse, which falls with rst_n in either kind of simulator.

@@ -29,13 +29,19 @@ module nutiq_ctrl (
     output logic        cal_fail
 );
 
-    // resets, asserted at once and released on each domain's own edge
+    // Resets are asserted at once and released on each domain's own edge. The synchronisers
+    // hold 1 while in reset and are set by rst_n, so the domain resets fall with rst_n even in
+    // a two-state simulator, where every flop starts at 0 and a flop reset to 0 shows no edge.
+    logic ref_in_reset;
+    logic fb_in_reset;
     logic ref_rst_n;
     logic fb_rst_n;
-    nutiq_sync #(.WIDTH(1)) ref_reset (
-        .clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(ref_rst_n));
-    nutiq_sync #(.WIDTH(1), .FALLING(1'b1)) fb_reset (
-        .clk(fb_clk), .rst_n(rst_n), .d(1'b1), .q(fb_rst_n));
+    nutiq_sync #(.WIDTH(1), .RESET_VALUE(1'b1)) ref_reset (
+        .clk(ref_clk), .rst_n(rst_n), .d(1'b0), .q(ref_in_reset));
+    nutiq_sync #(.WIDTH(1), .FALLING(1'b1), .RESET_VALUE(1'b1)) fb_reset (
+        .clk(fb_clk), .rst_n(rst_n), .d(1'b0), .q(fb_in_reset));
+    assign ref_rst_n = !ref_in_reset;
+    assign fb_rst_n  = !fb_in_reset;
 
     // ---------------------------------------------------------------- fb_clk domain
 
