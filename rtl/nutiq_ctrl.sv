@@ -29,13 +29,19 @@ module nutiq_ctrl (
     output logic        cal_fail
 );
 
-    // resets, asserted at once and released on each domain's own edge
+    // Resets are asserted at once and released on each domain's own edge. The synchronisers
+    // hold 1 while in reset and are set by rst_n, so the domain resets fall with rst_n even in
+    // a two-state simulator, where every flop starts at 0 and a flop reset to 0 shows no edge.
+    logic ref_in_reset;
+    logic fb_in_reset;
     logic ref_rst_n;
     logic fb_rst_n;
-    nutiq_sync #(.WIDTH(1)) ref_reset (
-        .clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(ref_rst_n));
-    nutiq_sync #(.WIDTH(1), .FALLING(1'b1)) fb_reset (
-        .clk(fb_clk), .rst_n(rst_n), .d(1'b1), .q(fb_rst_n));
+    nutiq_sync #(.WIDTH(1), .RESET_VALUE(1'b1)) ref_reset (
+        .clk(ref_clk), .rst_n(rst_n), .d(1'b0), .q(ref_in_reset));
+    nutiq_sync #(.WIDTH(1), .FALLING(1'b1), .RESET_VALUE(1'b1)) fb_reset (
+        .clk(fb_clk), .rst_n(rst_n), .d(1'b0), .q(fb_in_reset));
+    assign ref_rst_n = !ref_in_reset;
+    assign fb_rst_n  = !fb_in_reset;
 
     // ---------------------------------------------------------------- fb_clk domain
 
@@ -217,6 +223,8 @@ module nutiq_ctrl (
     logic        run, restart, restart_hold;
     logic        config_load, config_ready;
     logic        band_manual;
+    logic        track;
+    logic        direct_request;
     logic [4:0]  band_fixed;
     logic [11:0] acquire_cycles;
     logic [2:0]  state;
@@ -251,6 +259,8 @@ module nutiq_ctrl (
         .nf_frac       (nf_frac_ref),
         .frac_en       (frac_en_ref),
         .band_manual   (band_manual),
+        .track         (track),
+        .direct_request(direct_request),
         .band_fixed    (band_fixed),
         .gain_preset   (gain_preset_ref),
         .coarse_shift  (coarse_shift_ref),
@@ -272,6 +282,8 @@ module nutiq_ctrl (
         .restart       (restart),
         .restart_hold  (restart_hold),
         .band_manual   (band_manual),
+        .track         (track),
+        .direct_request(direct_request),
         .acquire_cycles(acquire_cycles),
         .config_ready  (config_ready),
         .search_done   (search_done),
