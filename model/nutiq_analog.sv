@@ -34,7 +34,7 @@ module nutiq_analog (
     // scenario
     real ref_period, ref_start, step_s, pm_amp_s, pm_freq_hz, nf_step_scale;
     real ripple_amp_v, ripple_freq_hz, vctrl_start, start_error_s;
-    int  step_edge, nf_step_edge;
+    int  step_edge, nf_step_edge, step_after_lock, nf_step_after_lock;
     bit  start_locked, placed, after_lock;
 
     // fitted blocks
@@ -339,10 +339,8 @@ module nutiq_analog (
         // disturbances counted from the first reference edge after lock
         if (after_lock && lock === 1'b1) begin
             after_lock = 0;
-            if (step_edge < (1 << 30))
-                step_edge = step_edge + ref_index + 1;
-            if (nf_step_edge < (1 << 30))
-                nf_step_edge = nf_step_edge + ref_index + 1;
+            step_edge = step_after_lock + ref_index + 1;
+            nf_step_edge = nf_step_after_lock + ref_index + 1;
             $fdisplay(trace_fd, "offset %.9e %0d", now, ref_index + 1);
         end
     endtask
@@ -462,7 +460,15 @@ module nutiq_analog (
         vctrl_start = real_arg("vctrl_start_v", vpreset);
         start_locked = $test$plusargs("start_locked");
         placed = 0;
+
+        // Counted from lock, the disturbances wait until lock rises.
         after_lock = $test$plusargs("after_lock");
+        if (after_lock) begin
+            step_after_lock = step_edge;
+            nf_step_after_lock = nf_step_edge;
+            step_edge = 1 << 30;
+            nf_step_edge = 1 << 30;
+        end
         start_error_s = real_arg("start_error_s", 0.0);
 
         ref_clk = 0;

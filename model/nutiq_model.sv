@@ -153,8 +153,9 @@ module nutiq_model;
 
     bit locked_once = 0;
 
+    // Changes at time 0 are the simulator's start values, not the logic's.
     always @(lock) begin
-        if (trace_fd != 0)
+        if (trace_fd != 0 && $realtime > 0)
             $fdisplay(trace_fd, "lock %.9e %0d", now_s(), lock);
         if (lock === 1'b1 && released)
             locked_once = 1;
@@ -163,7 +164,7 @@ module nutiq_model;
     end
 
     always @(cal_fail)
-        if (trace_fd != 0)
+        if (trace_fd != 0 && $realtime > 0)
             $fdisplay(trace_fd, "cal_fail %.9e %0d", now_s(), cal_fail);
 
     // A code at full scale after lock means the map clipped, unless calibration has failed.

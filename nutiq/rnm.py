@@ -42,8 +42,11 @@ LOCK_WINDOW_CYCLES = 64
 SETTLE_AFTER_LOCK = 500
 SPUR_CYCLES = 16384
 
+SUPPLY_HZ = (1e6, 2e6, 3e6, 5e6, 10e6, 20e6, 50e6)
+SUPPLY_AMPLITUDE = 5e-3
+
 TRANSFER_HZ = (0.5e6, 1e6, 2e6, 4e6, 6e6, 8e6, 10e6, 12e6, 15e6, 20e6, 30e6, 40e6)
-TRANSFER_AMPLITUDE = 10e-12
+TRANSFER_AMPLITUDE = 20e-12
 
 
 class ModelError(RuntimeError):
@@ -423,6 +426,14 @@ def spur_figures(trace, cycles=SPUR_CYCLES, settle_cycles=SETTLE_AFTER_LOCK):
     return {"spur_dbc": level, "spur_mhz": frequency / 1e6}
 
 
+def supply_jitter(trace, frequency, settle_cycles=SETTLE_AFTER_LOCK):
+    """Peak-to-peak output timing error over at least two ripple periods and 2 us after lock."""
+    locked = trace.reset + lock_time(trace)
+    cycles = int(math.ceil(max(2 / frequency, 2e-6) / REF_PERIOD))
+    error = output_error(trace, window_after(trace, locked + settle_cycles * REF_PERIOD, cycles))
+    return float(error.max() - error.min())
+
+
 def cpu_seconds():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return used.ru_utime + used.ru_stime
@@ -430,22 +441,48 @@ def cpu_seconds():
 
 # sweeps and the command
 
-def transfer_sweep(workdir, fit_path, nf=12.8, frequencies=TRANSFER_HZ, amplitude=TRANSFER_AMPLITUDE):
-    """Closed-loop transfer from runs with the reference phase-modulated at each frequency."""
+def transfer_sweep(workdir, fit_path, nf=12.8, frequencies=TRANSFER_HZ, amplitude=TRANSFER_AMPLITUDE,
+                   errors=None):
+    """Closed-loop transfer from runs with the reference phase-modulated at each frequency.
+
+    With an errors list, runs with assertion errors go on and their errors are added to it.
+    """
     gains = []
     for frequency in frequencies:
         cycles = math.ceil(max(4, 2e-6 * frequency) / (frequency * REF_PERIOD))
         stop = 4e-6 + (SETTLE_AFTER_LOCK + cycles + 8) * REF_PERIOD
         scenario = Scenario(name=f"transfer_{frequency / 1e6:g}mhz", nf=nf, stop=stop,
                             modulation=(amplitude, frequency))
-        gains.append(transfer_point(run(workdir, fit_path, scenario), amplitude, frequency))
+        trace = run(workdir, fit_path, scenario, check=errors is None)
+        gains.append(transfer_point(trace, amplitude, frequency))
+        if errors is not None:
+            errors += [f"{scenario.name}: {error}" for error in trace.errors]
     return np.array(gains)
 
 
-def spur_run(workdir, fit_path, nf, name, check=True):
+def supply_sweep(workdir, fit_path, nf=12.8, frequencies=SUPPLY_HZ, amplitude=SUPPLY_AMPLITUDE,
+                 errors=None):
+    """Peak-to-peak output timing error for supply ripple at each frequency (errors as above)."""
+    result = []
+    for frequency in frequencies:
+        cycles = math.ceil(max(2 / frequency, 2e-6) / REF_PERIOD)
+        stop = 4e-6 + (SETTLE_AFTER_LOCK + cycles + 8) * REF_PERIOD
+        scenario = Scenario(name=f"supply_{frequency / 1e6:g}mhz", nf=nf, stop=stop,
+                            ripple=(amplitude, frequency))
+        trace = run(workdir, fit_path, scenario, check=errors is None)
+        result.append(supply_jitter(trace, frequency))
+        if errors is not None:
+            errors += [f"{scenario.name}: {error}" for error in trace.errors]
+    return np.array(result)
+
+
+def spur_run(workdir, fit_path, nf, name, errors=None):
     stop = 4e-6 + (SETTLE_AFTER_LOCK + SPUR_CYCLES + 8) * REF_PERIOD
-    trace = run(workdir, fit_path, Scenario(name=name, nf=nf, stop=stop, quiet=True), check=check)
-    return {**spur_figures(trace), "errors": trace.errors}
+    scenario = Scenario(name=name, nf=nf, stop=stop, quiet=True)
+    trace = run(workdir, fit_path, scenario, check=errors is None)
+    if errors is not None:
+        errors += [f"{name}: {error}" for error in trace.errors]
+    return spur_figures(trace)
 
 
 def main(argv=None):
@@ -463,11 +500,14 @@ def main(argv=None):
         build(folder, options.simulator)
         built = cpu_seconds()
         lock = lock_figures(run(folder, options.fit, Scenario(name="lock", stop=5e-6, quiet=True)))
-        gains = transfer_sweep(folder, options.fit)
+
+        # The sweeps carry on through assertion errors, which are counted and listed.
+        errors = []
+        gains = transfer_sweep(folder, options.fit, errors=errors)
         bandwidth, peaking = bandwidth_and_peaking(TRANSFER_HZ, gains)
-        spur = spur_run(folder, options.fit, 12.8, "spur")
-        # The near-integer run reports its assertion errors beside its spur.
-        near = spur_run(folder, options.fit, options.near_integer, "spur_near_integer", check=False)
+        supply = supply_sweep(folder, options.fit, errors=errors)
+        spur = spur_run(folder, options.fit, 12.8, "spur", errors)
+        near = spur_run(folder, options.fit, options.near_integer, "spur_near_integer", errors)
     except (ModelError, TraceError, measure.MeasureError, cosim.CosimError) as error:
         print(f"rnm: {error}", file=sys.stderr)
         return 1
@@ -475,16 +515,19 @@ def main(argv=None):
         **lock,
         "bandwidth_mhz": bandwidth / 1e6,
         "peaking_db": peaking,
+        "supply_jitter_pp_ps": supply.max() * 1e12,
         "spur_dbc": spur["spur_dbc"],
         "spur_mhz": spur["spur_mhz"],
         "spur_near_integer_dbc": near["spur_dbc"],
         "spur_near_integer_mhz": near["spur_mhz"],
-        "spur_near_integer_errors": len(near["errors"]),
+        "sweep_assertion_errors": len(errors),
     }
     for name, value in lines.items():
         print(f"{name} = {value:.4g}")
-    for error in near["errors"]:
-        print(f"# near-integer run: {error}", file=sys.stderr)
+    for error in errors:
+        print(f"# {error}", file=sys.stderr)
+    for frequency, jitter in zip(SUPPLY_HZ, supply):
+        print(f"# supply ripple {frequency / 1e6:g} MHz: {jitter * 1e12:.2f} ps pk-pk", file=sys.stderr)
     for frequency, gain in zip(TRANSFER_HZ, gains):
         print(f"# transfer {frequency / 1e6:g} MHz: {20 * np.log10(abs(gain)):+.3f} dB "
               f"{np.degrees(np.angle(gain)):+.1f} deg", file=sys.stderr)

@@ -200,18 +200,51 @@ def test_model_locks_from_reset(model, tmp_path):
     assert np.mean(settled) == pytest.approx(-0.6e-12, abs=0.1e-12)
 
 
-def test_phase_step_is_followed_with_the_right_sign(model, tmp_path):
-    step = 40e-12
-    scenario = rnm.Scenario(stop=5e-6, phase_step=(20, step), after_lock=True)
+def steps_after_lock(model, tmp_path, **step):
+    scenario = rnm.Scenario(stop=4.5e-6, after_lock=True, restart_hold=True, **step)
     trace = rnm.run(model, rnm.EXAMPLE_FIT, scenario, folder=tmp_path)
     locked = trace.reset + rnm.lock_time(trace)
     first = int(np.searchsorted(trace.ref_time, locked)) + 1
-    index = np.arange(first, trace.ref_time.size)
+    return trace, np.arange(first, trace.ref_time.size)
+
+
+def test_phase_step_is_followed_with_the_right_sign(model, tmp_path):
+    step = 40e-12
+    trace, index = steps_after_lock(model, tmp_path, phase_step=(20, step))
     error = rnm.output_error(trace, index)
     before = np.mean(error[10:18])
-    # the reference moves late at once, the ring follows within a few loop time constants
-    assert error[21] - before == pytest.approx(-step, abs=3e-12)
-    assert np.mean(error[-50:]) - before == pytest.approx(0.0, abs=1e-12)
+
+    # Edges count from the one after the lock sample, so the step lands on error[21]. The
+    # reference moves late at once, and the ring follows within a few loop time constants.
+    assert error[21] - error[20] == pytest.approx(-step, abs=2e-12)
+    assert np.mean(error[-50:]) - before == pytest.approx(0.0, abs=3e-12)
+    settled = measure.pair_edges(trace.ref_time[-60:], trace.fb_time[-50:])
+    assert np.mean(settled) == pytest.approx(-0.6e-12, abs=0.3e-12)
+    assert trace.last("lock") == 1
+
+
+def test_frequency_step_moves_the_output_by_the_new_ratio(model, tmp_path):
+    trace, index = steps_after_lock(model, tmp_path, nf_step=(20, 12.82))
+    last = index[-200:]
+    span = trace.ref_time[last[-1]] - trace.ref_time[last[0]]
+    turns = (trace.theta[last[-1]] - trace.theta[last[0]]) / span * T
+    assert turns == pytest.approx(rnm.cosim.nf_words(12.8)[0] + 52429 / 65536 + 0.02, rel=2e-5)
+    assert trace.last("lock") == 1
+
+
+def test_supply_ripple_above_the_loop_reaches_the_output(model, tmp_path):
+    amplitude, frequency = 5e-3, 50e6
+    scenario = rnm.Scenario(stop=4.5e-6, ripple=(amplitude, frequency))
+    trace = rnm.run(model, rnm.EXAMPLE_FIT, scenario, folder=tmp_path, check=False)
+    locked = trace.reset + rnm.lock_time(trace)
+    index = rnm.window_after(trace, locked + 100 * T, 250)
+    measured = abs(rnm.tone(rnm.output_error(trace, index), T, frequency))
+
+    # excess frequency f0 S A / vdd sin(wt) gives S A / (vdd w) of timing, less what the loop removes
+    open_loop = 0.21 * amplitude / (0.7 * 2 * np.pi * frequency)
+    kvco = 0.5357 * 3.2294e9
+    error_transfer = 1 - rnm.linear_transfer([frequency], 19.7e-6, 15e3, 20e-12, 0.5e-12, kvco, NF, sampling=False)
+    assert measured == pytest.approx(open_loop * abs(error_transfer[0]), rel=0.1)
 
 
 def test_transfer_matches_the_linear_loop(model, tmp_path):
