@@ -68,7 +68,6 @@ module nutiq_analog (
     real count_target;
     int  ratio_now;
     int  ref_index, fb_index;
-    real fb_rise_last, fb_fall_last;
     bit  late_pipe [0:7];
     bit  window_a, window_b, window_a_next, window_b_next, late_next;
     bit  vctrl_outside, vctrl_off_range;
@@ -433,7 +432,6 @@ module nutiq_analog (
         string fit_path, trace_path;
         real t_next, sample_next;
         int sample_slot, latched;
-        logic late;
 
         if (!$value$plusargs("fit=%s", fit_path))
             $fatal(1, "model: no +fit=PATH");
@@ -459,6 +457,7 @@ module nutiq_analog (
         ripple_freq_hz = real_arg("ripple_freq_hz", 1.0e6);
         vctrl_start = real_arg("vctrl_start_v", vpreset);
         start_locked = $test$plusargs("start_locked");
+        start_error_s = real_arg("start_error_s", 0.0);
         placed = 0;
 
         // Counted from lock, the disturbances wait until lock rises.
@@ -469,7 +468,6 @@ module nutiq_analog (
             step_edge = 1 << 30;
             nf_step_edge = 1 << 30;
         end
-        start_error_s = real_arg("start_error_s", 0.0);
 
         ref_clk = 0;
         fb_clk = 0;
@@ -482,8 +480,6 @@ module nutiq_analog (
         samples = 0;
         ref_index = 0;
         fb_index = 0;
-        fb_rise_last = -NEVER;
-        fb_fall_last = -NEVER;
         window_a = 0;
         window_b = 0;
         vctrl_outside = 0;
@@ -575,7 +571,6 @@ module nutiq_analog (
             end else if (t_next == t_fb_rise) begin
                 fb_clk = 1;
                 fb_index++;
-                fb_rise_last = now;
                 t_fb_rise = NEVER;
                 t_fb_fall = now + FB_HIGH_CYCLES / ring_frequency(0.0);
                 t_pfd_fb = now + pfd_fb_delay;
@@ -590,7 +585,6 @@ module nutiq_analog (
                 queue_sample(now + CLOCK_TO_OUT);
             end else if (t_next == t_fb_fall) begin
                 fb_clk = 0;
-                fb_fall_last = now;
                 t_fb_fall = NEVER;
                 queue_sample(now + CLOCK_TO_OUT);
             end else if (t_next == t_pfd_ref) begin

@@ -267,3 +267,16 @@ def test_transfer_matches_the_linear_loop(model, tmp_path):
     linear = rnm.linear_transfer(frequencies, 19.7e-6, 15e3, 20e-12, 0.5e-12, kvco, NF, sampling=False)
     assert 20 * np.log10(np.abs(gains)) == pytest.approx(20 * np.log10(np.abs(linear)), abs=0.5)
     assert np.degrees(np.angle(gains)) == pytest.approx(np.degrees(np.angle(linear)), abs=8)
+
+
+@pytest.mark.parametrize("quiet", [True, False])
+def test_lock_loss_fails_only_a_quiet_run(model, tmp_path, quiet):
+    # a 3 % step of the output frequency takes fb_clk out of the window for good
+    scenario = rnm.Scenario(stop=4e-6, after_lock=True, nf_step=(20, 13.2), quiet=quiet)
+    if quiet:
+        with pytest.raises(rnm.ModelError, match="lock lost"):
+            rnm.run(model, rnm.EXAMPLE_FIT, scenario, folder=tmp_path)
+    else:
+        trace = rnm.run(model, rnm.EXAMPLE_FIT, scenario, folder=tmp_path, check=False)
+        assert trace.times("lock", 0).size >= 1
+        assert not any("lock lost" in error for error in trace.errors)
