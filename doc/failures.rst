@@ -116,3 +116,6 @@ LMS left the short DTC range at N.f = 9.6 with a gain that fits it
 
 Logic never left its power-up state in a two-state simulator
    Built into the real-number model with Verilator, the modulator gave a modulus of 0 from the first picosecond. The domain resets came from synchronisers that reset to 0, and in a two-state simulator those flops already start at 0, so the domain reset never fell and no flop behind it took its reset value. The synchronisers now hold 1 while in reset and are set by rst_n, and the domain resets are their inverse, which falls with rst_n in either kind of simulator.
+
+vctrl driven past the rails when acquisition began
+   In the real-number model at tt, every case whose band search ended with the edges far apart drove vctrl to -0.09 V within two reference cycles of the preset's release. The pump started from a random phase error of up to a period with the gear on, which doubles the drop across R (4 times the current through half the resistor, about 0.6 V). The sequencer now releases the preset on a cycle whose edges lie in the lock window, with a 64-cycle limit for a band so close to the target that the phase hardly slips, and the gear comes on only after the first cycle in the window once the preset is off.

@@ -274,6 +274,7 @@ module nutiq_ctrl (
     logic       search_enable, search_start, search_done;
     logic [4:0] search_band;
     logic       lock_enable;
+    logic       window_sample;
 
     nutiq_seq seq (
         .ref_clk       (ref_clk),
@@ -290,6 +291,7 @@ module nutiq_ctrl (
         .lms_fine      (lms_fine_ref),
         .lock          (lock),
         .lost          (lost),
+        .aligned       (window_sample),
         .state         (state),
         .config_load   (config_load),
         .search_enable (search_enable),
@@ -318,7 +320,8 @@ module nutiq_ctrl (
         .in_window(in_window),
         .fb_count (fb_count),
         .lock     (lock),
-        .lost     (lost)
+        .lost     (lost),
+        .window_sample(window_sample)
     );
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin

@@ -16,11 +16,11 @@ module nutiq_lock #(
     input  logic       in_window,
     input  logic [9:0] fb_count,
     output logic       lock,
-    output logic       lost
+    output logic       lost,
+    output logic       window_sample
 );
 
     // in_window is valid around the falling edge of ref_clk
-    logic window_sample;
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) window_sample <= 1'b0;
         else        window_sample <= in_window;

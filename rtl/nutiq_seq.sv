@@ -2,8 +2,8 @@
 
 // Start-up sequencer in the ref_clk domain.
 // From reset or a restart it holds vctrl at the preset while the configuration is loaded and the
-// bias settles, runs the band search, then releases the preset and acquires with the gear on and
-// the LMS in its coarse mode. Once the LMS has halved down to its fine step, lock is counted, and
+// bias settles, and runs the band search. It releases the preset on a cycle whose edges lie in the
+// lock window and acquires with the gear on and the LMS in its coarse mode. Once the LMS has halved down to its fine step, lock is counted, and
 // lock turns the gear off. Loss of lock goes back through a restart unless restart_hold is set.
 // With track and band_manual set, a start goes straight to the locked state without preset or gear,
 // for runs that begin with the loop already settled.
@@ -24,6 +24,7 @@ module nutiq_seq (
     input  logic        lms_fine,
     input  logic        lock,
     input  logic        lost,
+    input  logic        aligned,
 
     output logic [2:0]  state,
     output logic        config_load,
@@ -41,14 +42,24 @@ module nutiq_seq (
     localparam logic [2:0] SEARCH   = 3'd2;
     localparam logic [2:0] ACQUIRE  = 3'd3;
     localparam logic [2:0] LOCKED   = 3'd4;
+    localparam logic [2:0] ALIGN    = 3'd5;
 
     // 0.2 us for the bias and the preset to settle
     localparam logic [11:0] SETTLE_CYCLES = 12'd50;
+
+    // The preset is released on a cycle with the edges in the lock window, so that the pump
+    // starts from a small phase error. Released from a random phase with the gear on, the pump
+    // current through R moved vctrl by 0.4 V, past the rail, in the model. After a band search
+    // the phase slips by at most about 170 ps a cycle, so it crosses the 200 ps window within
+    // 25 cycles, unless the band is so close that it hardly slips at all. The wait therefore
+    // ends after ALIGN_CYCLES, and the gear then waits in turn for the first cycle in the window.
+    localparam logic [11:0] ALIGN_CYCLES = 12'd64;
 
     logic [11:0] cycles;
     logic        acquired;
     logic        settled;
     logic        direct;
+    logic        gear_allowed;
     assign acquired = cycles >= acquire_cycles;
     assign settled  = cycles >= SETTLE_CYCLES || direct;
 
@@ -59,9 +70,11 @@ module nutiq_seq (
             config_load  <= 1'b1;
             search_start <= 1'b0;
             direct       <= 1'b0;
+            gear_allowed <= 1'b0;
         end else begin
             config_load  <= 1'b0;
             search_start <= 1'b0;
+            gear_allowed <= state == ACQUIRE && (gear_allowed || aligned);
 
             if (!run) begin
                 state  <= IDLE;
@@ -80,7 +93,7 @@ module nutiq_seq (
                         if (settled && config_ready && !config_load) begin
                             cycles <= '0;
                             if (band_manual) begin
-                                state <= track ? LOCKED : ACQUIRE;
+                                state <= track ? LOCKED : ALIGN;
                             end else begin
                                 state        <= SEARCH;
                                 search_start <= 1'b1;
@@ -89,7 +102,15 @@ module nutiq_seq (
                     end
 
                     SEARCH: begin
-                        if (search_done) state <= track ? LOCKED : ACQUIRE;
+                        if (search_done) state <= track ? LOCKED : ALIGN;
+                    end
+
+                    ALIGN: begin
+                        cycles <= cycles + 12'd1;
+                        if (aligned || cycles >= ALIGN_CYCLES) begin
+                            state  <= ACQUIRE;
+                            cycles <= '0;
+                        end
                     end
 
                     ACQUIRE: begin
@@ -109,8 +130,9 @@ module nutiq_seq (
     // switches never overlap, not even for one flop's skew.
     logic want_preset;
     logic want_gear;
-    assign want_preset = state == IDLE || (state == START && !direct) || state == SEARCH;
-    assign want_gear   = state == ACQUIRE;
+    assign want_preset = state == IDLE || (state == START && !direct) || state == SEARCH
+                         || state == ALIGN;
+    assign want_gear   = state == ACQUIRE && gear_allowed;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -20,7 +20,7 @@ module int_mode_tb;
 
     nutiq_ctrl dut (.*);
 
-    plant_stub #(.BAND0_HZ(BAND0_HZ), .STEP(STEP)) plant (
+    plant_stub #(.BAND0_HZ(BAND0_HZ), .STEP(STEP), .ALIGN_PERIOD(1000)) plant (
         .ref_clk(ref_clk), .band(band), .div_ratio(div_ratio), .preset(preset),
         .disturb(1'b0), .fb_clk(fb_clk), .in_window(in_window), .bb_late(bb_late));
 

@@ -1,11 +1,13 @@
 `timescale 1ps / 1ps
 
 // Behavioural stand-in for the analog top: the oscillator runs at its band's preset frequency
-// through the divider while preset is on, and the loop is taken as locked once it is off
+// through the divider while preset is on, and the loop is taken as locked once it is off. While
+// preset is on, the edges pass through the lock window once every ALIGN_PERIOD cycles.
 module plant_stub #(
     parameter real BAND0_HZ = 1.5e9,
     parameter real STEP     = 1.0613,
-    parameter int  PULL_IN  = 30
+    parameter int  PULL_IN  = 30,
+    parameter int  ALIGN_PERIOD = 23
 ) (
     input  logic       ref_clk,
     input  logic [4:0] band,
@@ -39,9 +41,11 @@ module plant_stub #(
 
     // window opens some cycles after the preset is released
     int closed = 0;
+    int slip = 0;
     always @(posedge ref_clk) begin
         closed    <= preset ? 0 : closed + 1;
-        in_window <= !preset && closed >= PULL_IN && !disturb;
+        slip      <= (slip == ALIGN_PERIOD - 1) ? 0 : slip + 1;
+        in_window <= preset ? slip == 0 : closed >= PULL_IN && !disturb;
     end
 
     // sampler decisions from an LFSR

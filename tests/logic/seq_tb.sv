@@ -33,13 +33,22 @@ module seq_tb;
         errors++;
     endtask
 
-    // gear and preset never together, and gear only a cycle after preset has gone
+    // gear and preset never together, gear only a cycle after preset has gone, and both switched
+    // within two cycles of a cycle in the lock window
     realtime preset_fell = 0;
-    always @(preset or gear) begin
-        if (preset && gear) fail("gear and preset both on");
-        if (!preset) preset_fell = $realtime;
+    realtime window_seen = -1e9;
+    int releases = 0;
+    always @(preset or gear) if (preset && gear) fail("gear and preset both on");
+    always @(posedge gear) begin
+        if ($realtime - preset_fell < 4000) fail("gear within a cycle of preset");
+        if ($realtime - window_seen > 8000) fail("gear on without a cycle in the window");
     end
-    always @(posedge gear) if ($realtime - preset_fell < 4000) fail("gear within a cycle of preset");
+    always @(negedge preset) begin
+        releases++;
+        preset_fell = $realtime;
+        if ($realtime - window_seen > 8000) fail("preset released without a cycle in the window");
+    end
+    always @(negedge ref_clk) if (in_window) window_seen = $realtime;
 
     // register port
     task automatic write_reg(logic [3:0] address, logic [15:0] data);
@@ -121,13 +130,13 @@ module seq_tb;
         search_end = $realtime;
         if (band != nearest_band(12.8)) fail($sformatf("band %0d after search", band));
         expect_reg(4'hb, 16'(gain_preset(12, 52429)), "gain preset at 12.8");
-        `WAIT_FOR(gear, 1'b1, 4, "gear not on after preset");
+        `WAIT_FOR(gear, 1'b1, 40, "gear not on after preset");
         gear_on = $realtime;
         `WAIT_FOR(lock, 1'b1, 600, "no lock");
         lock_time = $realtime;
         @(posedge ref_clk); #1;
         if (gear) fail("gear still on a cycle after lock");
-        if (lock_time - gear_on < (256 + 64 + 64) * 4000.0) fail("lock counted before the fine step");
+        if (lock_time - preset_fell < (256 + 64 + 64) * 4000.0) fail("lock counted before the fine step");
         $display("search ended %.3f us, lock %.3f us after reset release, band %0d",
                  (search_end - released) / 1e6, (lock_time - released) / 1e6, band);
         expect_reg(4'h9, {3'd0, band, 3'd4, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1}, "STATUS in lock");

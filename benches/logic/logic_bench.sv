@@ -1,0 +1,231 @@
+`timescale 1ps / 1fs
+
+// Self-checking bench: nutiq_ctrl closed around the real-number model, one case a run.
+// The case comes in plusargs, with register writes from +writes=PATH ("edge address data", decimal,
+// applied from the falling edge before that reference edge). Checks that a case asks for:
+//   +expect_band=N      band at the end of the first band search
+//   +lock_by_s=T        lock asserted by T (always required before the stop)
+//   +gain_codes=G       averaged gain at the stop within +gain_tolerance=R (relative) of G codes
+//   +expect_range=R     DTC range at the stop (0 or 1)
+//   +expect_cal_fail=C  cal_fail at the stop (0 or 1)
+//   +expect_parked      after lock, DTC code 0 and a fixed modulus
+//   +expect_restart     lock lost, a new band search, and lock again
+//   +expect_held        lock lost, no new search, and lock again
+// It prints one "check NAME ok" or "FAIL NAME ..." line a check, and PASS or FAIL at the end.
+module logic_bench;
+
+    import nutiq_model_pkg::*;
+
+    logic        ref_clk, fb_clk, bb_late, in_window;
+    logic        rst_n;
+    logic        reg_we;
+    logic [3:0]  reg_addr;
+    logic [15:0] reg_wdata, reg_rdata;
+    logic [4:0]  band, div_ratio;
+    logic [7:0]  dtc_code;
+    logic        dtc_range, preset, gear;
+    logic [1:0]  cp_trim;
+    logic        lock, cal_fail;
+
+    nutiq_analog analog (
+        .ref_clk  (ref_clk),
+        .fb_clk   (fb_clk),
+        .bb_late  (bb_late),
+        .in_window(in_window),
+        .band     (band),
+        .div_ratio(div_ratio),
+        .dtc_code (dtc_code),
+        .dtc_range(dtc_range),
+        .preset   (preset),
+        .gear     (gear),
+        .cp_trim  (cp_trim)
+    );
+
+    nutiq_ctrl ctrl (.*);
+
+    localparam logic [3:0] STATUS = 4'h9;
+    localparam logic [3:0] GAIN   = 4'ha;
+
+    function automatic real now_s();
+        return $realtime * 1.0e-12;
+    endfunction
+
+    int failures = 0;
+    task automatic check(string name, bit good, string detail);
+        if (good) $display("check %s ok: %s", name, detail);
+        else begin
+            $display("FAIL %s: %s", name, detail);
+            failures++;
+        end
+    endtask
+
+    // register writes
+
+    int  write_edge [0:31];
+    int  write_address [0:31];
+    int  write_data [0:31];
+    int  writes = 0;
+    int  write_next = 0;
+    int  ref_count = 0;
+
+    initial begin : load_writes
+        string path, line;
+        int fd, edge_index, address, data;
+        if ($value$plusargs("writes=%s", path)) begin
+            fd = $fopen(path, "r");
+            if (fd == 0) $fatal(1, "bench: cannot open %s", path);
+            while ($fgets(line, fd) != 0) begin
+                if ($sscanf(line, "%d %d %d", edge_index, address, data) == 3) begin
+                    if (writes == 32) $fatal(1, "bench: more than 32 register writes");
+                    write_edge[writes] = edge_index;
+                    write_address[writes] = address;
+                    write_data[writes] = data;
+                    writes++;
+                end else if ($sscanf(line, "%s", path) == 1) begin
+                    $fatal(1, "bench: cannot read register write %s", line);
+                end
+            end
+            $fclose(fd);
+        end
+    end
+
+    initial begin
+        reg_we = 1'b0;
+        reg_addr = STATUS;
+        reg_wdata = '0;
+    end
+
+    always @(posedge ref_clk) ref_count <= ref_count + 1;
+
+    always @(negedge ref_clk) begin
+        reg_we <= 1'b0;
+        if (write_next < writes && write_edge[write_next] == ref_count) begin
+            reg_we    <= 1'b1;
+            reg_addr  <= 4'(write_address[write_next]);
+            reg_wdata <= 16'(write_data[write_next]);
+            write_next <= write_next + 1;
+        end
+    end
+
+    // what the loop did
+
+    int  searches = 0;
+    int  first_band = -1;
+    real first_lock_s = -1.0;
+    real lock_lost_s = -1.0;
+    real relock_s = -1.0;
+    int  searches_after_loss = 0;
+    int  overlaps = 0;
+    int  codes_after_lock = 0;
+    int  nonzero_codes = 0;
+    int  modulus_changes = 0;
+    int  last_ratio = -1;
+
+    always @(gear or preset) if (gear === 1'b1 && preset === 1'b1) overlaps++;
+
+    always @(negedge preset) begin
+        searches++;
+        if (searches == 1) first_band = band;
+        if (lock_lost_s >= 0.0) searches_after_loss++;
+    end
+
+    always @(lock) begin
+        if (lock === 1'b1 && first_lock_s < 0.0) first_lock_s = now_s();
+        else if (lock === 1'b0 && first_lock_s >= 0.0 && lock_lost_s < 0.0) lock_lost_s = now_s();
+        else if (lock === 1'b1 && lock_lost_s >= 0.0 && relock_s < 0.0) relock_s = now_s();
+    end
+
+    always @(negedge fb_clk) begin
+        if (first_lock_s >= 0.0) begin
+            codes_after_lock++;
+            if (dtc_code != 8'd0) nonzero_codes++;
+            if (last_ratio >= 0 && div_ratio != last_ratio) modulus_changes++;
+            last_ratio = div_ratio;
+        end
+    end
+
+    // averaged gain every 5 us, on request
+    initial if ($test$plusargs("gain_log"))
+        forever begin
+            #5.0e6;
+            $display("gain at %.1f us: %.3f codes", now_s() * 1e6, ctrl.lms.gain_average / 64.0);
+        end
+
+    // run and judge
+
+    real stop_s, release_s, lock_by_s, gain_codes, gain_tolerance, gain_now;
+    int  expect_band, expect_range, expect_cal_fail;
+    logic [15:0] status, gain_word;
+    string case_name;
+
+    initial begin
+        rst_n = 1'b1;
+        #0.1;
+        rst_n = 1'b0;
+        if (!$value$plusargs("case=%s", case_name)) case_name = "unnamed";
+        if (!$value$plusargs("stop_s=%f", stop_s)) $fatal(1, "bench: no +stop_s=TIME");
+        if (!$value$plusargs("lock_by_s=%f", lock_by_s)) lock_by_s = stop_s;
+        release_s = 11.0e-9;
+        #(release_s * 1.0e12 - $realtime);
+        rst_n = 1'b1;
+        #((stop_s - release_s) * 1.0e12);
+
+        // read status and averaged gain on the register port
+        @(negedge ref_clk);
+        reg_addr = STATUS;
+        #1 status = reg_rdata;
+        @(negedge ref_clk);
+        reg_addr = GAIN;
+        #1 gain_word = reg_rdata;
+        gain_now = gain_word / 64.0;
+
+        $display("case %s: band %0d, lock at %.3f us, gain %.3f codes, range %0d, cal_fail %0d, lock_lost %0d",
+                 case_name, first_band, first_lock_s * 1e6, gain_now, status[3], status[1], status[2]);
+
+        check("no_model_error", error_count == 0, $sformatf("%0d model assertion errors", error_count));
+        check("gear_apart_from_preset", overlaps == 0, $sformatf("%0d overlaps", overlaps));
+        check("lock", first_lock_s >= 0.0 && first_lock_s <= lock_by_s,
+              $sformatf("first lock at %.3f us, wanted by %.3f us", first_lock_s * 1e6, lock_by_s * 1e6));
+
+        if ($value$plusargs("expect_band=%d", expect_band))
+            check("band", first_band == expect_band, $sformatf("band %0d, expected %0d", first_band, expect_band));
+
+        if ($value$plusargs("gain_codes=%f", gain_codes)) begin
+            if (!$value$plusargs("gain_tolerance=%f", gain_tolerance)) gain_tolerance = 0.02;
+            check("gain", gain_now >= gain_codes * (1.0 - gain_tolerance)
+                          && gain_now <= gain_codes * (1.0 + gain_tolerance),
+                  $sformatf("%.3f codes, needed %.3f within %.1f %%", gain_now, gain_codes,
+                            gain_tolerance * 100.0));
+        end
+
+        if ($value$plusargs("expect_range=%d", expect_range))
+            check("range", status[3] == expect_range[0], $sformatf("range %0d, expected %0d", status[3], expect_range));
+
+        if ($value$plusargs("expect_cal_fail=%d", expect_cal_fail))
+            check("cal_fail", cal_fail === expect_cal_fail[0] && status[1] == expect_cal_fail[0],
+                  $sformatf("cal_fail %0d, expected %0d", cal_fail, expect_cal_fail));
+
+        if ($test$plusargs("expect_parked"))
+            check("parked", codes_after_lock > 100 && nonzero_codes == 0 && modulus_changes == 0,
+                  $sformatf("%0d nonzero codes and %0d modulus changes in %0d cycles after lock",
+                            nonzero_codes, modulus_changes, codes_after_lock));
+
+        if ($test$plusargs("expect_restart"))
+            check("restart", lock_lost_s >= 0.0 && searches_after_loss >= 1 && relock_s > lock_lost_s
+                             && status[2],
+                  $sformatf("lost at %.3f us, %0d searches after, relock at %.3f us, sticky %0d",
+                            lock_lost_s * 1e6, searches_after_loss, relock_s * 1e6, status[2]));
+
+        if ($test$plusargs("expect_held"))
+            check("held", lock_lost_s >= 0.0 && searches_after_loss == 0 && relock_s > lock_lost_s
+                          && status[2],
+                  $sformatf("lost at %.3f us, %0d searches after, relock at %.3f us, sticky %0d",
+                            lock_lost_s * 1e6, searches_after_loss, relock_s * 1e6, status[2]));
+
+        if (failures == 0) $display("PASS");
+        else $display("FAIL %0d checks", failures);
+        if (trace_fd != 0) $fclose(trace_fd);
+        $finish;
+    end
+
+endmodule

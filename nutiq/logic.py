@@ -1,0 +1,337 @@
+"""Logic bench: nutiq_ctrl closed around the real-number model at tt, one run a case."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from nutiq import bench, cosim
+
+ROOT = bench.ROOT
+BENCH_TOP = "logic_bench"
+BENCH_SOURCE = ROOT / "benches" / "logic" / "logic_bench.sv"
+FIT_TT = ROOT / "model" / "fit_tt.txt"
+FIT_SS = ROOT / "model" / "fit_ss.txt"
+
+REF_HZ = 250e6
+T_REF = 1 / REF_HZ
+CODE_LIMIT = 255.5          # largest gain in codes that the 8-bit code serves at every residue
+GAIN_TOLERANCE = 0.03
+FIRST_WRITE_EDGE = 8        # the ref_clk domain leaves reset two edges after release at 11 ns
+
+# register map of nutiq_regs
+CTRL, NF_INT, NF_FRAC, BAND, GAIN_PRESET = 0, 1, 2, 3, 5
+RUN, INT_MODE, BAND_MANUAL, RESTART_HOLD, GAIN_MANUAL = 0x1, 0x2, 0x4, 0x8, 0x20
+CP_TRIM_NOMINAL = 0x40
+RESTART = 0x8000
+
+
+class LogicBenchError(RuntimeError):
+    pass
+
+
+# fit files
+
+def read_fit(path):
+    """Fit file as {key: value} or {key: {index: value}}; a line it cannot read is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise LogicBenchError(f"no fit file {path}")
+    fit = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        key = words[0]
+        try:
+            if key == "corner" and len(words) == 2:
+                value, index = words[1], None
+            elif len(words) == 2:
+                value, index = float(words[1]), None
+            elif len(words) == 3:
+                value, index = float(words[2]), int(words[1])
+            else:
+                raise ValueError("wrong number of fields")
+        except ValueError as error:
+            raise LogicBenchError(f"{path}:{number}: cannot read {line.strip()!r} ({error})")
+        known = fit.get(key)
+        if index is None:
+            if known is not None:
+                raise LogicBenchError(f"{path}:{number}: {key} given twice")
+            fit[key] = value
+        else:
+            if known is None:
+                known = fit[key] = {}
+            if not isinstance(known, dict) or index in known:
+                raise LogicBenchError(f"{path}:{number}: {key} {index} given twice or without an index")
+            known[index] = value
+    for key in ("corner", "ring_f_hz", "dtc_lsb_s", "dtc_inl_s"):
+        if key not in fit:
+            raise LogicBenchError(f"{path} lacks {key}")
+    if len(fit["ring_f_hz"]) != 96 or sorted(fit["dtc_lsb_s"]) != [0, 1]:
+        raise LogicBenchError(f"{path}: band table or DTC LSBs incomplete")
+    return fit
+
+
+def write_fit(fit, path, note):
+    """Write a fit back in the model's format, with a first comment line."""
+    lines = [f"# {note}"]
+    for key, value in fit.items():
+        if key == "corner":
+            lines.append(f"corner {value}")
+        elif isinstance(value, dict):
+            lines += [f"{key} {index} {entry:.9e}" for index, entry in sorted(value.items())]
+        else:
+            lines.append(f"{key} {value:.9e}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def preset_hz(fit):
+    """Ring frequency of each band at vpreset, the middle of the table's three points."""
+    return [fit["ring_f_hz"][3 * band + 1] for band in range(32)]
+
+
+def nearest_band(fit, target_hz):
+    presets = preset_hz(fit)
+    return min(range(32), key=lambda band: abs(presets[band] - target_hz))
+
+
+def dtc_scaled(fit, factor):
+    """The same fit with the DTC's LSBs and INL scaled by factor."""
+    scaled = dict(fit)
+    scaled["dtc_lsb_s"] = {index: value * factor for index, value in fit["dtc_lsb_s"].items()}
+    scaled["dtc_inl_s"] = {index: value * factor for index, value in fit["dtc_inl_s"].items()}
+    return scaled
+
+
+def needed_gain(fit, nf, range_bit):
+    """DTC gain in codes that cancels the divider error: T_vco over the LSB."""
+    return T_REF / nf / fit["dtc_lsb_s"][range_bit]
+
+
+def expected_range(fit, nf, start_codes):
+    """0 or 1 where the LMS must end in that range, -1 where either serves."""
+    short = needed_gain(fit, nf, 0)
+    if short > CODE_LIMIT or start_codes > CODE_LIMIT:
+        return 1
+    # within the coarse step's wander of the limit the average may cross it
+    return -1 if short > CODE_LIMIT - 6 else 0
+
+
+# cases
+
+@dataclass
+class Case:
+    name: str
+    nf: float = 12.8
+    stop: float = 10e-6
+    control: int = RUN | CP_TRIM_NOMINAL
+    gain_preset: int = None
+    fit: str = "tt"
+    args: dict = field(default_factory=dict)
+    flags: list = field(default_factory=list)
+    fit_data: dict = None
+
+    def writes(self):
+        nf_int, nf_frac = cosim.nf_words(self.nf)
+        control = self.control
+        words = [(NF_INT, nf_int), (NF_FRAC, nf_frac)]
+        if self.gain_preset is not None:
+            words.append((GAIN_PRESET, self.gain_preset))
+            control |= GAIN_MANUAL
+        words.append((CTRL, control | RESTART))
+        return [(FIRST_WRITE_EDGE + index, address, data) for index, (address, data) in enumerate(words)]
+
+
+def band_cases(fit, label):
+    """Targets 0.5 % above and below a band's preset, and midway to the next band.
+
+    A 64-cycle count reads within one of its true value, so the nearer of two bands is certain
+    only when their distances from the target differ by two counts (3 %). Above and below a
+    preset that holds; midway either band may be kept, and the run must lock on it.
+    """
+    presets = preset_hz(fit)
+    cases = []
+    for goal in (2.6e9, 3.6e9):
+        band = nearest_band(fit, goal)
+        for name, target, expect in (("above", presets[band] * 1.005, band),
+                                     ("below", presets[band] * 0.995, band),
+                                     ("midway", (presets[band] + presets[band + 1]) / 2, None)):
+            nf = target / REF_HZ
+            if not 9.6 <= nf <= 16.0:
+                continue
+            args = {} if expect is None else {"expect_band": nearest_band(fit, target)}
+            cases.append(Case(f"band_{label}_{band}_{name}", nf=round(nf, 6), stop=6e-6, fit=label,
+                              args=args))
+    return cases
+
+
+def lms_case(fit, name, nf, error, stop=10e-6, **args):
+    needed = needed_gain(fit, nf, 0)
+    start = needed * (1 + error)
+    range_bit = expected_range(fit, nf, start)
+    expect = {"gain_tolerance": GAIN_TOLERANCE, "expect_cal_fail": 0}
+    if range_bit >= 0:
+        expect["expect_range"] = range_bit
+        expect["gain_codes"] = needed_gain(fit, nf, range_bit)
+    else:
+        # judged after the run against the range it ended in
+        expect["gain_either"] = 1
+    expect.update(args)
+    return Case(name, nf=nf, stop=stop, gain_preset=round(start * 64), args=expect)
+
+
+def cases(fit, fit_ss=None):
+    short_factor = 0.96 * T_REF / 9.6 / (255 * fit["dtc_lsb_s"][1])
+    found = band_cases(fit, "tt")
+    if fit_ss is not None:
+        found += band_cases(fit_ss, "ss")
+    for nf in (9.6, 10.4, 11.733, 12.8):
+        for error in (+0.10, -0.10):
+            found.append(lms_case(fit, f"lms_{nf}_{'high' if error > 0 else 'low'}", nf, error))
+    # Near an integer the residue wraps every 1024 cycles (4.1 us), and the fine step moves
+    # the gain by about a quarter code a wrap, so 10 % takes some 400 us.
+    near = 12 + 1 / 1024
+    for error in (+0.10, -0.10):
+        found.append(lms_case(fit, f"near_integer_{'high' if error > 0 else 'low'}", near, error, stop=600e-6))
+    found += [
+        Case("dtc_too_short", nf=9.6, fit="short", args={"expect_cal_fail": 1, "expect_range": 1}),
+        Case("integer_mode", nf=13.0, control=RUN | INT_MODE | CP_TRIM_NOMINAL, flags=["expect_parked"]),
+        Case("loss_restart", stop=16e-6, args={"step_edge": 1500, "step_s": 2e-9},
+             flags=["expect_restart"]),
+        Case("loss_held", stop=16e-6, control=RUN | RESTART_HOLD | CP_TRIM_NOMINAL,
+             args={"step_edge": 1500, "step_s": 2e-9}, flags=["expect_held"]),
+    ]
+    return found, short_factor
+
+
+# build and run
+
+def sources():
+    model = sorted((ROOT / "model").glob("*.sv"), key=lambda path: (not path.stem.endswith("_pkg"), path.name))
+    model = [path for path in model if path.name != "nutiq_model.sv"]
+    rtl = sorted(path for path in (ROOT / "rtl").glob("*.sv") if not path.stem.endswith("_cosim"))
+    if not any(path.name == "nutiq_analog.sv" for path in model):
+        raise LogicBenchError("model/nutiq_analog.sv is missing")
+    return model + rtl + [BENCH_SOURCE]
+
+
+def build(folder):
+    """Verilator binary of the bench in folder/obj; it runs a 10 us case in well under a second."""
+    obj = folder / "obj"
+    command = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "-Wno-ZERODLY", "--top-module", BENCH_TOP, "-Mdir", str(obj), "-o", BENCH_TOP,
+               *map(str, sources())]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    (folder / "build.log").write_text(result.stdout + result.stderr)
+    binary = obj / BENCH_TOP
+    if result.returncode != 0 or not binary.is_file():
+        raise LogicBenchError(f"verilator failed, see {folder / 'build.log'}:\n{result.stderr[-2000:]}")
+    return binary
+
+
+def plusargs(case, fit_path, folder):
+    (folder / "writes.txt").write_text("".join(f"{e} {a} {d}\n" for e, a, d in case.writes()))
+    args = [f"+case={case.name}", f"+fit={fit_path}", f"+trace={folder / 'trace.txt'}",
+            f"+writes={folder / 'writes.txt'}", f"+stop_s={case.stop:.9e}"]
+    for name, value in case.args.items():
+        if name == "gain_either":
+            continue
+        args.append(f"+{name}={value:.9g}" if isinstance(value, float) else f"+{name}={value}")
+    return args + [f"+{flag}" for flag in case.flags]
+
+
+def judge(output, returncode):
+    """Failed checks of one run, and whether the simulation itself stopped.
+
+    A run that stops, or ends with no verdict, counts as one failure more than its FAIL lines.
+    """
+    lines = output.splitlines()
+    failed = [line for line in lines if line.startswith("FAIL ") and not re.match(r"FAIL \d+ checks", line)]
+    if returncode != 0:
+        return failed + [f"simulation stopped with code {returncode}"], True
+    if "PASS" in lines and failed:
+        return failed + ["PASS and FAIL in one run"], False
+    if "PASS" not in lines and not failed:
+        return ["run ended with no verdict"], True
+    return failed, False
+
+
+def run_case(binary, case, fit_path, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [str(binary), *plusargs(case, fit_path, folder)]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    output = result.stdout + result.stderr
+    (folder / "bench.log").write_text(output)
+    failed, stopped = judge(output, result.returncode)
+    summary = next((line for line in output.splitlines() if line.startswith("case ")), case.name)
+    if not failed and "gain_either" in case.args:
+        failed = either_range_gain(output, case)
+    return failed, stopped, summary
+
+
+def either_range_gain(output, case):
+    """Gain check for a case that may end in either range, from the bench's summary line."""
+    match = re.search(r"gain ([\d.]+) codes, range (\d)", output)
+    if not match:
+        return ["no gain in the summary line"]
+    gain, range_bit = float(match.group(1)), int(match.group(2))
+    needed = needed_gain(case.fit_data, case.nf, range_bit)
+    if abs(gain / needed - 1) > GAIN_TOLERANCE:
+        return [f"FAIL gain: {gain:.3f} codes in range {range_bit}, needed {needed:.3f}"]
+    return []
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--fit", type=Path, default=FIT_TT, help="tt fit file")
+    parser.add_argument("--only", help="run the cases whose name contains this")
+    options = parser.parse_args(argv)
+
+    corner = bench.Corner()
+    folder = bench.run_folder("logic", corner)
+    fit = read_fit(options.fit)
+    fit_ss = read_fit(FIT_SS) if FIT_SS.is_file() else None
+    found, short_factor = cases(fit, fit_ss)
+    if options.only:
+        found = [case for case in found if options.only in case.name]
+
+    fits = {"tt": (fit, options.fit.resolve())}
+    short_path = folder / "fit_short.txt"
+    write_fit(dtc_scaled(fit, short_factor), short_path,
+              f"{options.fit.name} with the DTC's LSB and INL times {short_factor:.4f}: "
+              "255 long-range codes span 96 % of the 2.4 GHz period")
+    fits["short"] = (read_fit(short_path), short_path)
+    if fit_ss is not None:
+        fits["ss"] = (fit_ss, FIT_SS.resolve())
+    else:
+        print("band search on the ss band table not run: model/fit_ss.txt does not exist", file=sys.stderr)
+
+    binary = build(folder)
+    failures = 0
+    stops = 0
+    for case in found:
+        case.fit_data, fit_path = fits[case.fit]
+        failed, stopped, summary = run_case(binary, case, fit_path, folder / case.name)
+        failures += len(failed)
+        stops += stopped
+        print(("ok    " if not failed else "MISS  ") + summary, file=sys.stderr)
+        for line in failed:
+            print(f"      {line}", file=sys.stderr)
+
+    usage = os.times()
+    print(f"cpu {usage.children_user + usage.children_system:.1f} s for the build and {len(found)} runs "
+          "(Verilator)", file=sys.stderr)
+    print(f"failures = {failures}")
+    print(f"cases = {len(found)}")
+    if stops:
+        print(f"{stops} runs stopped or gave no verdict", file=sys.stderr)
+    return 1 if stops else 0
+
+
+if __name__ == "__main__":
+    bench.command(main, "logic", LogicBenchError, OSError)

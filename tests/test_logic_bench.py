@@ -1,0 +1,108 @@
+from pathlib import Path
+
+import pytest
+
+from nutiq import logic
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def small_fit(step=1.05):
+    fit = {"corner": "tt", "vdd_v": 0.7}
+    fit["ring_f_hz"] = {}
+    for band in range(32):
+        preset = 1.5e9 * step ** band
+        for point, scale in enumerate((0.93, 1.0, 1.07)):
+            fit["ring_f_hz"][3 * band + point] = preset * scale
+    fit["dtc_lsb_s"] = {0: 1.645e-12, 1: 3.456e-12}
+    fit["dtc_inl_s"] = {index: 1e-13 * (index % 7) for index in range(512)}
+    return fit
+
+
+def test_fit_round_trip(tmp_path):
+    fit = small_fit()
+    path = tmp_path / "fit.txt"
+    logic.write_fit(fit, path, "test fit")
+    again = logic.read_fit(path)
+    assert again["corner"] == "tt"
+    assert again["vdd_v"] == pytest.approx(0.7)
+    assert again["ring_f_hz"][3 * 10 + 1] == pytest.approx(1.5e9 * 1.05 ** 10)
+    assert again["dtc_inl_s"][13] == pytest.approx(6e-13)
+
+
+def test_fit_missing_garbled_or_repeated_fails(tmp_path):
+    with pytest.raises(logic.LogicBenchError):
+        logic.read_fit(tmp_path / "none.txt")
+    with pytest.raises(logic.LogicBenchError, match="cannot read"):
+        logic.read_fit(CASES / "fit_garbled.txt")
+    path = tmp_path / "fit.txt"
+    logic.write_fit(small_fit(), path, "test fit")
+    text = path.read_text()
+    (tmp_path / "twice.txt").write_text(text + "dtc_lsb_s 0 1e-12\n")
+    with pytest.raises(logic.LogicBenchError, match="twice"):
+        logic.read_fit(tmp_path / "twice.txt")
+    (tmp_path / "short.txt").write_text("\n".join(line for line in text.splitlines()
+                                                  if not line.startswith("ring_f_hz 95 ")))
+    with pytest.raises(logic.LogicBenchError, match="incomplete"):
+        logic.read_fit(tmp_path / "short.txt")
+
+
+def test_nearest_band_either_side():
+    fit = small_fit()
+    preset = logic.preset_hz(fit)
+    assert logic.nearest_band(fit, preset[12] * 1.01) == 12
+    assert logic.nearest_band(fit, preset[12] * 0.99) == 12
+    assert logic.nearest_band(fit, preset[12] * 1.04) == 13
+    assert logic.nearest_band(fit, preset[12] * 0.96) == 11
+
+
+def test_needed_gain_and_range():
+    fit = small_fit()
+    assert logic.needed_gain(fit, 12.8, 0) == pytest.approx(189.97, abs=0.01)
+    assert logic.needed_gain(fit, 12.8, 1) == pytest.approx(90.42, abs=0.01)
+    assert logic.expected_range(fit, 12.8, 190) == 0
+    assert logic.expected_range(fit, 12.8, 260) == 1
+    assert logic.expected_range(fit, 9.6, 228) == -1
+    fit["dtc_lsb_s"][0] = 0.906e-12
+    assert logic.expected_range(fit, 12.8, 190) == 1
+
+
+def test_dtc_scaled_scales_lsb_and_inl_only():
+    fit = small_fit()
+    scaled = logic.dtc_scaled(fit, 0.5)
+    assert scaled["dtc_lsb_s"][1] == pytest.approx(1.728e-12)
+    assert scaled["dtc_inl_s"][6] == pytest.approx(3e-13)
+    assert scaled["ring_f_hz"] is fit["ring_f_hz"]
+    assert fit["dtc_lsb_s"][1] == pytest.approx(3.456e-12)
+
+
+def test_case_writes_restart_last():
+    case = logic.Case("x", nf=9.6, gain_preset=16210)
+    writes = case.writes()
+    assert writes[0] == (logic.FIRST_WRITE_EDGE, logic.NF_INT, 9)
+    assert writes[1][1:] == (logic.NF_FRAC, 39322)
+    assert writes[2][1:] == (logic.GAIN_PRESET, 16210)
+    assert writes[-1][1] == logic.CTRL
+    assert writes[-1][2] == logic.RUN | logic.CP_TRIM_NOMINAL | logic.GAIN_MANUAL | logic.RESTART
+    assert [edge for edge, _, _ in writes] == list(range(logic.FIRST_WRITE_EDGE, logic.FIRST_WRITE_EDGE + 4))
+
+
+def test_judge():
+    assert logic.judge("case a\ncheck lock ok: x\nPASS\n", 0) == ([], False)
+    failed, stopped = logic.judge("FAIL band: 3\nFAIL gain: 4\nFAIL 2 checks\n", 0)
+    assert failed == ["FAIL band: 3", "FAIL gain: 4"] and not stopped
+    failed, stopped = logic.judge("case a\n", 0)
+    assert len(failed) == 1 and stopped
+    failed, stopped = logic.judge("PASS\n", 1)
+    assert len(failed) == 1 and stopped
+    failed, stopped = logic.judge("PASS\nFAIL band: 3\n", 0)
+    assert len(failed) == 2
+
+
+def test_either_range_gain():
+    fit = small_fit()
+    case = logic.Case("x", nf=9.6, fit_data=fit)
+    assert logic.either_range_gain("case x: band 3, lock at 3 us, gain 252.9 codes, range 0,", case) == []
+    assert logic.either_range_gain("case x: band 3, lock at 3 us, gain 120.5 codes, range 1,", case) == []
+    assert len(logic.either_range_gain("case x: band 3, lock at 3 us, gain 240.0 codes, range 0,", case)) == 1
+    assert len(logic.either_range_gain("case x: garbled", case)) == 1
