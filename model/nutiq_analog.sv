@@ -34,7 +34,7 @@ module nutiq_analog (
     // scenario
     real ref_period, ref_start, step_s, pm_amp_s, pm_freq_hz, nf_step_scale;
     real ripple_amp_v, ripple_freq_hz, vctrl_start, start_error_s;
-    int  step_edge, nf_step_edge, step_after_lock, nf_step_after_lock;
+    int  step_edge, nf_step_edge, step_after_lock, nf_step_after_lock, start_band;
     bit  start_locked, placed, after_lock;
 
     // fitted blocks
@@ -329,7 +329,7 @@ module nutiq_analog (
         if (band !== band_now)
             $fdisplay(trace_fd, "band %.9e %0d", now, band);
         band_now = band;
-        if (start_locked && !placed && preset_on && !preset)
+        if (start_locked && !placed && !preset && band == start_band && !fb_clk && t_fb_rise == NEVER)
             place_in_lock();
         preset_on = preset;
         gear_on = gear;
@@ -344,10 +344,12 @@ module nutiq_analog (
         end
     endtask
 
-    // When the logic releases the preset, the filter is charged to the start vctrl, the
-    // divider and PFD start afresh, and the ring phase is placed so that the next fb_clk edge
-    // lands on the next reference edge plus the start error, at constant frequency.
+    // Once the logic has released the preset and set the start band, the filter is charged
+    // to the start vctrl, the PFD starts afresh, and the ring phase is placed so that the next
+    // fb_clk edge lands on a reference edge plus the start error, at constant frequency. It
+    // is done while fb_clk is low, so that the code for that edge is already in place.
     task automatic place_in_lock();
+        real target, lead;
         placed = 1;
         v_ctrl = vctrl_start;
         v_c1 = vctrl_start;
@@ -356,12 +358,14 @@ module nutiq_analog (
         t_pfd_ref = NEVER;
         t_pfd_fb = NEVER;
         t_pfd_reset = NEVER;
-        t_fb_rise = NEVER;
         p0 = band_p0[band];
         p1 = band_p1[band];
         p2 = band_p2[band];
-        theta = count_target - band_frequency(vctrl_start)
-              * (t_ref_rise + start_error_s - div_delay - dtc_delay(dtc_range, dtc_code, now) - now);
+        lead = div_delay + dtc_delay(dtc_range, dtc_code, now);
+        target = t_ref_rise + start_error_s;
+        while (target - lead < now + 0.2e-9)
+            target = target + ref_period;
+        theta = count_target - band_frequency(vctrl_start) * (target - lead - now);
         $fdisplay(trace_fd, "placed %.9e %.6f %.9f", now, v_ctrl, theta);
     endtask
 
@@ -458,6 +462,7 @@ module nutiq_analog (
         vctrl_start = real_arg("vctrl_start_v", vpreset);
         start_locked = $test$plusargs("start_locked");
         start_error_s = real_arg("start_error_s", 0.0);
+        start_band = int_arg("start_band", -1);
         placed = 0;
 
         // Counted from lock, the disturbances wait until lock rises.

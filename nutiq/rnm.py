@@ -30,6 +30,7 @@ CTRL_RESTART_HOLD = 1 << 3
 CTRL_LMS_HOLD = 1 << 4
 CTRL_GAIN_MANUAL = 1 << 5
 CTRL_TRIM_SHIFT = 6
+CTRL_TRACK = 1 << 8
 CTRL_RESTART = 1 << 15
 CTRL_RESET = CTRL_RUN | (1 << CTRL_TRIM_SHIFT)
 
@@ -69,7 +70,7 @@ def rtl_sources():
 
 def build(workdir, simulator="verilator"):
     """Compile the model with the logic into workdir; returns the command that runs it."""
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     sources = [str(path) for path in MODEL + rtl_sources()]
     if simulator == "verilator":
@@ -95,9 +96,9 @@ def build(workdir, simulator="verilator"):
 
 @dataclass
 class InLock:
-    """Start in lock: when the logic releases the preset, the filter is charged to vctrl and
-    the ring phase is placed for the next fb_clk edge to land error after its reference edge.
-    The logic runs from reset with the band and the gain set by hand."""
+    """Start in lock: the logic restarts in its tracking state with the band and gain set by
+    hand. Once the preset is off and the band set, the filter is charged to vctrl and the ring
+    phase is placed for the next fb_clk edge to land error after its reference edge."""
     vctrl: float
     band: int
     gain: int
@@ -141,10 +142,9 @@ def register_writes(scenario):
     if (nf_int, nf_frac) != cosim.nf_words(12.8):
         writes += [(REGISTERS["nf_int"], nf_int), (REGISTERS["nf_frac"], nf_frac)]
     if scenario.start is not None:
-        control |= CTRL_BAND_MANUAL | CTRL_GAIN_MANUAL
+        control |= CTRL_BAND_MANUAL | CTRL_GAIN_MANUAL | CTRL_TRACK
         writes += [(REGISTERS["band"], scenario.start.band),
-                   (REGISTERS["gain_preset"], scenario.start.gain),
-                   (REGISTERS["acquire"], 0)]
+                   (REGISTERS["gain_preset"], scenario.start.gain)]
     if writes or control != CTRL_RESET:
         writes.append((REGISTERS["ctrl"], control | CTRL_RESTART))
     lines = [(FIRST_WRITE_EDGE + index, address, data) for index, (address, data) in enumerate(writes)]
@@ -174,7 +174,8 @@ def plusargs(scenario, fit_path, folder):
         amplitude, frequency = scenario.ripple
         args += [f"+ripple_amp_v={amplitude:.12e}", f"+ripple_freq_hz={frequency:.12e}"]
     if scenario.start is not None:
-        args += ["+start_locked", f"+vctrl_start_v={scenario.start.vctrl:.9f}",
+        args += ["+start_locked", f"+start_band={scenario.start.band}",
+                 f"+vctrl_start_v={scenario.start.vctrl:.9f}",
                  f"+start_error_s={scenario.start.error:.12e}"]
     elif scenario.vctrl_start is not None:
         args.append(f"+vctrl_start_v={scenario.vctrl_start:.9f}")
@@ -187,13 +188,13 @@ def plusargs(scenario, fit_path, folder):
 
 def run(workdir, fit_path, scenario, folder=None, check=True):
     """Run one scenario with the model built in workdir; returns its Trace."""
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     command_file = workdir / "run_command"
     if not command_file.is_file():
         raise ModelError(f"no model built in {workdir}")
     if not Path(fit_path).is_file():
         raise ModelError(f"no fit file {fit_path}")
-    folder = Path(folder) if folder else workdir / scenario.name
+    folder = (Path(folder) if folder else workdir / scenario.name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     trace_path = folder / "trace.txt"
     trace_path.unlink(missing_ok=True)

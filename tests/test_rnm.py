@@ -234,8 +234,8 @@ def test_frequency_step_moves_the_output_by_the_new_ratio(model, tmp_path):
 
 def test_supply_ripple_above_the_loop_reaches_the_output(model, tmp_path):
     amplitude, frequency = 5e-3, 50e6
-    scenario = rnm.Scenario(stop=4.5e-6, ripple=(amplitude, frequency))
-    trace = rnm.run(model, rnm.EXAMPLE_FIT, scenario, folder=tmp_path, check=False)
+    scenario = rnm.Scenario(stop=5e-6, ripple=(amplitude, frequency))
+    trace = rnm.run(model, rnm.EXAMPLE_FIT, scenario, folder=tmp_path)
     locked = trace.reset + rnm.lock_time(trace)
     index = rnm.window_after(trace, locked + 100 * T, 250)
     measured = abs(rnm.tone(rnm.output_error(trace, index), T, frequency))
@@ -245,6 +245,22 @@ def test_supply_ripple_above_the_loop_reaches_the_output(model, tmp_path):
     kvco = 0.5357 * 3.2294e9
     error_transfer = 1 - rnm.linear_transfer([frequency], 19.7e-6, 15e3, 20e-12, 0.5e-12, kvco, NF, sampling=False)
     assert measured == pytest.approx(open_loop * abs(error_transfer[0]), rel=0.1)
+
+
+@pytest.mark.parametrize("error", [60e-12, -40e-12])
+def test_start_in_lock_places_the_first_edge(model, tmp_path, error):
+    start = rnm.InLock(vctrl=0.333, band=21, gain=12158, error=error)
+    trace = rnm.run(model, rnm.EXAMPLE_FIT, rnm.Scenario(stop=0.6e-6, start=start), folder=tmp_path)
+    placed = [line.split() for line in (tmp_path / "trace.txt").read_text().splitlines()
+              if line.startswith("placed")]
+    assert len(placed) == 1
+    first = int(np.searchsorted(trace.fb_time, float(placed[0][1])))
+    errors = measure.pair_edges(trace.ref_time, trace.fb_time[first:first + 8])
+    assert errors[0] == pytest.approx(error, abs=0.5e-12)
+    # the loop pulls the error towards the offset from the next edges on
+    assert abs(errors[7]) < abs(errors[1]) < abs(errors[0])
+    assert np.sign(errors[7]) == np.sign(error)
+    assert trace.times("lock", 1).size == 1
 
 
 def test_transfer_matches_the_linear_loop(model, tmp_path):
