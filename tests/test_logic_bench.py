@@ -1,3 +1,4 @@
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -106,3 +107,42 @@ def test_either_range_gain():
     assert logic.either_range_gain("case x: band 3, lock at 3 us, gain 120.5 codes, range 1,", case) == []
     assert len(logic.either_range_gain("case x: band 3, lock at 3 us, gain 240.0 codes, range 0,", case)) == 1
     assert len(logic.either_range_gain("case x: garbled", case)) == 1
+
+
+# the bench itself, in Icarus around the model on the hand-made tt fit
+
+EXAMPLE_FIT = CASES / "fit_tt_example.txt"
+
+
+@pytest.fixture(scope="module")
+def bench_vvp(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("logic_bench")
+    vvp = folder / "logic_bench.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-s", logic.BENCH_TOP, "-o", str(vvp),
+                             *map(str, logic.sources())], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return vvp
+
+
+def run_bench(vvp, folder, *args):
+    case = logic.Case("probe", stop=3.6e-6)
+    command = ["vvp", "-n", str(vvp), *logic.plusargs(case, EXAMPLE_FIT.resolve(), folder), *args]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    return logic.judge(result.stdout + result.stderr, result.returncode)
+
+
+def test_bench_passes_and_catches_a_wrong_band_or_gain(bench_vvp, tmp_path):
+    fit = logic.read_fit(EXAMPLE_FIT)
+    band = logic.nearest_band(fit, 3.2e9)
+    gain = logic.needed_gain(fit, 12.8, 0)
+    assert run_bench(bench_vvp, tmp_path, f"+expect_band={band}", f"+gain_codes={gain}",
+                     "+expect_cal_fail=0") == ([], False)
+    failed, stopped = run_bench(bench_vvp, tmp_path, f"+expect_band={band + 1}", f"+gain_codes={gain * 1.1}",
+                                "+expect_cal_fail=1")
+    assert not stopped
+    assert sorted(line.split(":")[0] for line in failed) == ["FAIL band", "FAIL cal_fail", "FAIL gain"]
+
+
+def test_bench_catches_no_lock(bench_vvp, tmp_path):
+    failed, _ = run_bench(bench_vvp, tmp_path, "+lock_by_s=2e-6")
+    assert [line.split(":")[0] for line in failed] == ["FAIL lock"]
