@@ -18,6 +18,9 @@ FIT_TT = ROOT / "model" / "fit_tt.txt"
 FIT_SS = ROOT / "model" / "fit_ss.txt"
 
 REF_HZ = 250e6
+# DTC LSBs measured at tt and ff (short, long), for the DTC of the fast corner on the tt fit
+LSB_TT = (1.645e-12, 3.456e-12)
+LSB_FF = (0.906e-12, 1.897e-12)
 T_REF = 1 / REF_HZ
 CODE_LIMIT = 255.5          # largest gain in codes that the 8-bit code serves at every residue
 GAIN_TOLERANCE = 0.03
@@ -100,11 +103,12 @@ def nearest_band(fit, target_hz):
     return min(range(32), key=lambda band: abs(presets[band] - target_hz))
 
 
-def dtc_scaled(fit, factor):
-    """The same fit with the DTC's LSBs and INL scaled by factor."""
+def dtc_scaled(fit, short, long=None):
+    """The same fit with the DTC's LSB and INL scaled, by range."""
+    factors = (short, short if long is None else long)
     scaled = dict(fit)
-    scaled["dtc_lsb_s"] = {index: value * factor for index, value in fit["dtc_lsb_s"].items()}
-    scaled["dtc_inl_s"] = {index: value * factor for index, value in fit["dtc_inl_s"].items()}
+    scaled["dtc_lsb_s"] = {index: value * factors[index] for index, value in fit["dtc_lsb_s"].items()}
+    scaled["dtc_inl_s"] = {index: value * factors[index // 256] for index, value in fit["dtc_inl_s"].items()}
     return scaled
 
 
@@ -200,6 +204,14 @@ def cases(fit, fit_ss=None):
         found.append(lms_case(fit, f"near_integer_{'high' if error > 0 else 'low'}", near, error, stop=600e-6))
     found += [
         Case("dtc_too_short", nf=9.6, fit="short", args={"expect_cal_fail": 1, "expect_range": 1}),
+        # the fast corner's DTC needs the long range at 2.4 GHz and still spans the period
+        Case("fast_dtc_9.6", nf=9.6, fit="fast", args={
+            "expect_cal_fail": 0, "expect_range": 1, "gain_tolerance": GAIN_TOLERANCE,
+            "gain_codes": needed_gain(dtc_scaled(fit, *fast_factors(fit)), 9.6, 1)}),
+        # a zero fraction in fractional mode freezes the LMS at its preset
+        Case("fraction_zero_16", nf=16.0, args={
+            "expect_cal_fail": 0, "expect_range": 0, "gain_tolerance": 0.001,
+            "gain_codes": round(T_REF / 16.0 / LSB_TT[0] * 64) / 64}),
         Case("integer_mode", nf=13.0, control=RUN | INT_MODE | CP_TRIM_NOMINAL, flags=["expect_parked"]),
         Case("loss_restart", stop=16e-6, args={"step_edge": 1500, "step_s": 2e-9},
              flags=["expect_restart"]),
@@ -207,6 +219,11 @@ def cases(fit, fit_ss=None):
              args={"step_edge": 1500, "step_s": 2e-9}, flags=["expect_held"]),
     ]
     return found, short_factor
+
+
+def fast_factors(fit):
+    """Scale factors that give the tt fit's DTC the fast corner's LSBs."""
+    return tuple(LSB_FF[index] / fit["dtc_lsb_s"][index] for index in (0, 1))
 
 
 # build and run
@@ -306,6 +323,11 @@ def main(argv=None):
               f"{options.fit.name} with the DTC's LSB and INL times {short_factor:.4f}: "
               "255 long-range codes span 96 % of the 2.4 GHz period")
     fits["short"] = (read_fit(short_path), short_path)
+    fast_path = folder / "fit_fast_dtc.txt"
+    write_fit(dtc_scaled(fit, *fast_factors(fit)), fast_path,
+              f"{options.fit.name} with the DTC's LSB and INL scaled to the fast corner's LSBs, "
+              f"{LSB_FF[0] * 1e12:.3f} and {LSB_FF[1] * 1e12:.3f} ps")
+    fits["fast"] = (read_fit(fast_path), fast_path)
     if fit_ss is not None:
         fits["ss"] = (fit_ss, FIT_SS.resolve())
     else:

@@ -75,6 +75,17 @@ def test_dtc_scaled_scales_lsb_and_inl_only():
     assert scaled["dtc_inl_s"][6] == pytest.approx(3e-13)
     assert scaled["ring_f_hz"] is fit["ring_f_hz"]
     assert fit["dtc_lsb_s"][1] == pytest.approx(3.456e-12)
+    by_range = logic.dtc_scaled(fit, 0.5, 2.0)
+    assert by_range["dtc_lsb_s"][0] == pytest.approx(0.8225e-12)
+    assert by_range["dtc_lsb_s"][1] == pytest.approx(6.912e-12)
+    assert by_range["dtc_inl_s"][255] == pytest.approx(0.5 * 1e-13 * (255 % 7))
+    assert by_range["dtc_inl_s"][256] == pytest.approx(2.0 * 1e-13 * (256 % 7))
+
+
+def test_fast_factors_give_the_fast_lsbs():
+    fit = logic.dtc_scaled(small_fit(), *logic.fast_factors(small_fit()))
+    assert fit["dtc_lsb_s"][0] == pytest.approx(0.906e-12)
+    assert fit["dtc_lsb_s"][1] == pytest.approx(1.897e-12)
 
 
 def test_case_writes_restart_last():
