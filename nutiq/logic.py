@@ -27,7 +27,8 @@ GAIN_TOLERANCE = 0.03
 FIRST_WRITE_EDGE = 8        # the ref_clk domain leaves reset two edges after release at 11 ns
 
 # register map of nutiq_regs
-CTRL, NF_INT, NF_FRAC, BAND, GAIN_PRESET = 0, 1, 2, 3, 5
+CTRL, NF_INT, NF_FRAC, BAND, GAIN_PRESET, LMS = 0, 1, 2, 3, 5, 6
+LMS_STEPS = (6 << 3) | 2    # coarse and fine step, as after reset
 RUN, INT_MODE, BAND_MANUAL, RESTART_HOLD, GAIN_MANUAL = 0x1, 0x2, 0x4, 0x8, 0x20
 CP_TRIM_NOMINAL = 0x40
 RESTART = 0x8000
@@ -72,7 +73,7 @@ def read_fit(path):
             if not isinstance(known, dict) or index in known:
                 raise LogicBenchError(f"{path}:{number}: {key} {index} given twice or without an index")
             known[index] = value
-    for key in ("corner", "ring_f_hz", "dtc_lsb_s", "dtc_inl_s"):
+    for key in ("corner", "ring_f_hz", "dtc_lsb_s", "dtc_inl_s", "bbpd_latency_cycles"):
         if key not in fit:
             raise LogicBenchError(f"{path} lacks {key}")
     if len(fit["ring_f_hz"]) != 96 or sorted(fit["dtc_lsb_s"]) != [0, 1]:
@@ -138,12 +139,13 @@ class Case:
     fit: str = "tt"
     args: dict = field(default_factory=dict)
     flags: list = field(default_factory=list)
+    latency: int = 1
     fit_data: dict = None
 
     def writes(self):
         nf_int, nf_frac = cosim.nf_words(self.nf)
         control = self.control
-        words = [(NF_INT, nf_int), (NF_FRAC, nf_frac)]
+        words = [(NF_INT, nf_int), (NF_FRAC, nf_frac), (LMS, (self.latency << 6) | LMS_STEPS)]
         if self.gain_preset is not None:
             words.append((GAIN_PRESET, self.gain_preset))
             control |= GAIN_MANUAL
@@ -203,6 +205,10 @@ def cases(fit, fit_ss=None):
     for error in (+0.10, -0.10):
         found.append(lms_case(fit, f"near_integer_{'high' if error > 0 else 'low'}", near, error, stop=600e-6))
     found += [
+        # a sampler two fb_clk cycles late, with the pairing set to match
+        Case("lms_latency_2", fit="late", latency=2, gain_preset=round(needed_gain(fit, 12.8, 0) * 1.1 * 64),
+             args={"expect_cal_fail": 0, "expect_range": 0, "gain_tolerance": GAIN_TOLERANCE,
+                   "gain_codes": needed_gain(fit, 12.8, 0)}),
         Case("dtc_too_short", nf=9.6, fit="short", args={"expect_cal_fail": 1, "expect_range": 1}),
         # the fast corner's DTC needs the long range at 2.4 GHz and still spans the period
         Case("fast_dtc_9.6", nf=9.6, fit="fast", args={
@@ -328,6 +334,10 @@ def main(argv=None):
               f"{options.fit.name} with the DTC's LSB and INL scaled to the fast corner's LSBs, "
               f"{LSB_FF[0] * 1e12:.3f} and {LSB_FF[1] * 1e12:.3f} ps")
     fits["fast"] = (read_fit(fast_path), fast_path)
+    late_path = folder / "fit_late_sampler.txt"
+    write_fit({**fit, "bbpd_latency_cycles": 2.0}, late_path,
+              f"{options.fit.name} with the sampler's decision read two fb_clk cycles after its edge")
+    fits["late"] = (read_fit(late_path), late_path)
     if fit_ss is not None:
         fits["ss"] = (fit_ss, FIT_SS.resolve())
     else:
@@ -338,6 +348,8 @@ def main(argv=None):
     stops = 0
     for case in found:
         case.fit_data, fit_path = fits[case.fit]
+        if case.fit != "late":
+            case.latency = round(case.fit_data["bbpd_latency_cycles"])
         failed, stopped, summary = run_case(binary, case, fit_path, folder / case.name)
         failures += len(failed)
         stops += stopped

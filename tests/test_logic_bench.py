@@ -17,6 +17,7 @@ def small_fit(step=1.05):
             fit["ring_f_hz"][3 * band + point] = preset * scale
     fit["dtc_lsb_s"] = {0: 1.645e-12, 1: 3.456e-12}
     fit["dtc_inl_s"] = {index: 1e-13 * (index % 7) for index in range(512)}
+    fit["bbpd_latency_cycles"] = 1.0
     return fit
 
 
@@ -89,14 +90,17 @@ def test_fast_factors_give_the_fast_lsbs():
 
 
 def test_case_writes_restart_last():
-    case = logic.Case("x", nf=9.6, gain_preset=16210)
+    case = logic.Case("x", nf=9.6, gain_preset=16210, latency=2)
     writes = case.writes()
     assert writes[0] == (logic.FIRST_WRITE_EDGE, logic.NF_INT, 9)
     assert writes[1][1:] == (logic.NF_FRAC, 39322)
-    assert writes[2][1:] == (logic.GAIN_PRESET, 16210)
+    assert writes[2][1:] == (logic.LMS, 0x00b2)
+    assert writes[3][1:] == (logic.GAIN_PRESET, 16210)
     assert writes[-1][1] == logic.CTRL
     assert writes[-1][2] == logic.RUN | logic.CP_TRIM_NOMINAL | logic.GAIN_MANUAL | logic.RESTART
-    assert [edge for edge, _, _ in writes] == list(range(logic.FIRST_WRITE_EDGE, logic.FIRST_WRITE_EDGE + 4))
+    assert [edge for edge, _, _ in writes] == list(range(logic.FIRST_WRITE_EDGE, logic.FIRST_WRITE_EDGE + 5))
+    # the LMS word for latency 1 is the register's reset value
+    assert logic.Case("y").writes()[2][2] == 0x0072
 
 
 def test_judge():

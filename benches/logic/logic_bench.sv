@@ -1,17 +1,7 @@
 `timescale 1ps / 1fs
 
-// Self-checking bench: nutiq_ctrl closed around the real-number model, one case a run.
-// The case comes in plusargs, with register writes from +writes=PATH ("edge address data", decimal,
-// applied from the falling edge before that reference edge). Checks that a case asks for:
-//   +expect_band=N      band at the end of the first band search
-//   +lock_by_s=T        lock asserted by T (always required before the stop)
-//   +gain_codes=G       averaged gain at the stop within +gain_tolerance=R (relative) of G codes
-//   +expect_range=R     DTC range at the stop (0 or 1)
-//   +expect_cal_fail=C  cal_fail at the stop (0 or 1)
-//   +expect_parked      after lock, DTC code 0 and a fixed modulus
-//   +expect_restart     lock lost, a new band search, and lock again
-//   +expect_held        lock lost, no new search, and lock again
-// It prints one "check NAME ok" or "FAIL NAME ..." line a check, and PASS or FAIL at the end.
+// Self-checking logic bench: nutiq_ctrl closed around the real-number model, one case a run.
+// nutiq/logic.py gives each case its register writes and the checks it needs as plusargs.
 module logic_bench;
 
     import nutiq_model_pkg::*;
@@ -59,7 +49,7 @@ module logic_bench;
         end
     endtask
 
-    // register writes
+    // register writes, "edge address data" lines applied from the falling edge before that edge
 
     int  write_edge [0:31];
     int  write_address [0:31];
@@ -151,7 +141,7 @@ module logic_bench;
             $display("gain at %.1f us: %.3f codes", now_s() * 1e6, ctrl.lms.gain_average / 64.0);
         end
 
-    // run and judge
+    // run and judge: every check is asked for by a plusarg, except the first three
 
     real stop_s, release_s, lock_by_s, gain_codes, gain_tolerance, gain_now;
     int  expect_band, expect_range, expect_cal_fail;

@@ -109,6 +109,8 @@ module seq_tb;
         #1000;
         if (preset !== 1'b1 || gear !== 1'b0 || lock !== 1'b0 || cal_fail !== 1'b0)
             fail("outputs in reset");
+        if ((^{reg_rdata, band, div_ratio, dtc_code, dtc_range, cp_trim}) === 1'bx)
+            fail("unknown output in reset");
         repeat (4) @(posedge ref_clk);
         #500 rst_n = 1'b1;
         released = $realtime;
