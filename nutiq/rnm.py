@@ -1,5 +1,6 @@
 """Real-number model of the loop: build, scenarios, traces and loop figures."""
 
+import argparse
 import math
 import resource
 import subprocess
@@ -230,6 +231,12 @@ class Trace:
         """Times at which a logged signal (lock, cal_fail, band, gain...) took value."""
         return np.array([t for t, v in self.events.get(name, []) if v == value])
 
+    @property
+    def placed(self):
+        """Time at which an in-lock start placed the loop, or None."""
+        entries = self.events.get("placed", [])
+        return entries[0][0] if entries else None
+
     def last(self, name):
         entries = self.events.get(name, [])
         if not entries:
@@ -268,7 +275,9 @@ def read_trace(path):
                 reset = float(words[1])
             elif kind == "end" and len(words) == 4:
                 end = float(words[1])
-            elif kind in ("fit", "start", "placed", "offset"):
+            elif kind in ("placed", "offset") and len(words) >= 3:
+                events.setdefault(kind, []).append((float(words[1]), float(words[2])))
+            elif kind in ("fit", "start"):
                 pass
             else:
                 raise ValueError("unknown record")
@@ -487,7 +496,6 @@ def spur_run(workdir, fit_path, nf, name, errors=None):
 
 
 def main(argv=None):
-    import argparse
     parser = argparse.ArgumentParser(description="real-number model figures on one fit")
     parser.add_argument("--fit", default=str(EXAMPLE_FIT))
     parser.add_argument("--folder", default=str(ROOT / "build" / "rnm"))

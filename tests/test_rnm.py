@@ -251,10 +251,8 @@ def test_supply_ripple_above_the_loop_reaches_the_output(model, tmp_path):
 def test_start_in_lock_places_the_first_edge(model, tmp_path, error):
     start = rnm.InLock(vctrl=0.333, band=21, gain=12158, error=error)
     trace = rnm.run(model, rnm.EXAMPLE_FIT, rnm.Scenario(stop=0.6e-6, start=start), folder=tmp_path)
-    placed = [line.split() for line in (tmp_path / "trace.txt").read_text().splitlines()
-              if line.startswith("placed")]
-    assert len(placed) == 1
-    first = int(np.searchsorted(trace.fb_time, float(placed[0][1])))
+    assert len(trace.events["placed"]) == 1
+    first = int(np.searchsorted(trace.fb_time, trace.placed))
     errors = measure.pair_edges(trace.ref_time, trace.fb_time[first:first + 8])
     assert errors[0] == pytest.approx(error, abs=0.5e-12)
     # the loop pulls the error towards the offset from the next edges on
