@@ -131,3 +131,6 @@ Logic left out of reset under Verilator
 
 Acquisition kick drove vctrl out of range
    When the preset was released, fb_clk could lie anywhere within a reference period of ref_clk, and with the gear on (79 uA into R/2 and C2) the first few PFD pulses moved vctrl by several hundred mV. On the hand-made tt fit from reset, vctrl stayed within 0.15 to 0.55 V at N.f = 12.8, 9.6 and 15.9, but at N.f = 12.01 it fell from 0.347 V to -0.034 V within 8 ns of the gear coming on, and with 5 mV of supply ripple at 1 or 3 MHz it rose to 0.79 V. The model's assertion on the range 0 to vdd fired in each of these runs (the transistor pump would have saturated at the rail). The logic now releases the preset on a cycle whose edges lie in the lock window and turns the gear on after the first such cycle, and the same runs complete without an assertion.
+
+A cycle in the lock window was not enough to release the preset
+   With the preset released on the first cycle in the lock window, one band-search case at tt (band 23, target 0.5 % below its preset) still drove vctrl to -0.14 V. The PFD runs while the preset holds vctrl, and with the phase slipping it follows a sawtooth. There the fb_clk edge lagged ref_clk by 65 ps, just past the PFD's reset pulse, so every fb_clk edge was taken as the next cycle's and DN stayed on for nearly a whole period. The sequencer now also waits for the sampler to change its decision, which happens where fb_clk crosses ref_clk and leaves the PFD with short pulses, and for a cycle in the window within four cycles of that crossing, which rules out the sampler's other crossing half a period away. The gear waits for the same condition after the preset is released. In the logic bench on the example tt fit, vctrl then stayed between 0.15 and 0.42 V in every case apart from the phase steps.

@@ -170,6 +170,19 @@ module nutiq_ctrl (
     );
     assign dtc_range = dtc_range_fb;
 
+    // sampler crossings: bb_late changes where fb_clk passes ref_clk, and at half a period
+    logic bb_late_last;
+    logic crossing_toggle;
+    always_ff @(negedge fb_clk or negedge fb_rst_n) begin
+        if (!fb_rst_n) begin
+            bb_late_last    <= 1'b0;
+            crossing_toggle <= 1'b0;
+        end else begin
+            bb_late_last <= bb_late;
+            if (bb_late != bb_late_last) crossing_toggle <= !crossing_toggle;
+        end
+    end
+
     // gain snapshot for the register port
     logic        snapshot_request_fb;
     logic        snapshot_ack;
@@ -203,10 +216,12 @@ module nutiq_ctrl (
 
     // fb_clk domain status
     logic lms_fine_ref, dtc_range_ref, config_ack_ref, snapshot_ack_ref;
-    nutiq_sync #(.WIDTH(5)) status_sync (
+    logic crossing_toggle_ref;
+    nutiq_sync #(.WIDTH(6)) status_sync (
         .clk(ref_clk), .rst_n(ref_rst_n),
-        .d({lms_fine_fb, cal_fail_fb, dtc_range_fb, config_ack, snapshot_ack}),
-        .q({lms_fine_ref, cal_fail, dtc_range_ref, config_ack_ref, snapshot_ack_ref}));
+        .d({lms_fine_fb, cal_fail_fb, dtc_range_fb, config_ack, snapshot_ack, crossing_toggle}),
+        .q({lms_fine_ref, cal_fail, dtc_range_ref, config_ack_ref, snapshot_ack_ref,
+            crossing_toggle_ref}));
 
     logic [29:0] snapshot_ref;
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
@@ -276,6 +291,25 @@ module nutiq_ctrl (
     logic       lock_enable;
     logic       window_sample;
 
+    // Edges aligned: a sampler crossing and a cycle in the lock window, each within the last
+    // four cycles. The window tells the crossing at zero phase from the one at half a period.
+    logic       crossing_seen;
+    logic [3:0] crossing_recent;
+    logic [3:0] window_recent;
+    logic       aligned;
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            crossing_seen   <= 1'b0;
+            crossing_recent <= '0;
+            window_recent   <= '0;
+        end else begin
+            crossing_seen   <= crossing_toggle_ref;
+            crossing_recent <= {crossing_recent[2:0], crossing_toggle_ref != crossing_seen};
+            window_recent   <= {window_recent[2:0], window_sample};
+        end
+    end
+    assign aligned = |crossing_recent && |window_recent;
+
     nutiq_seq seq (
         .ref_clk       (ref_clk),
         .rst_n         (ref_rst_n),
@@ -291,7 +325,7 @@ module nutiq_ctrl (
         .lms_fine      (lms_fine_ref),
         .lock          (lock),
         .lost          (lost),
-        .aligned       (window_sample),
+        .aligned       (aligned),
         .state         (state),
         .config_load   (config_load),
         .search_enable (search_enable),

@@ -2,8 +2,8 @@
 
 // Start-up sequencer in the ref_clk domain.
 // From reset or a restart it holds vctrl at the preset while the configuration is loaded and the
-// bias settles, and runs the band search. It releases the preset on a cycle whose edges lie in the
-// lock window and acquires with the gear on and the LMS in its coarse mode. Once the LMS has halved down to its fine step, lock is counted, and
+// bias settles, and runs the band search. It releases the preset once the edges are aligned and
+// acquires with the gear on and the LMS in its coarse mode. Once the LMS has halved down to its fine step, lock is counted, and
 // lock turns the gear off. Loss of lock goes back through a restart unless restart_hold is set.
 // With track and band_manual set, a start goes straight to the locked state without preset or gear,
 // for runs that begin with the loop already settled.
@@ -47,12 +47,13 @@ module nutiq_seq (
     // 0.2 us for the bias and the preset to settle
     localparam logic [11:0] SETTLE_CYCLES = 12'd50;
 
-    // The preset is released on a cycle with the edges in the lock window, so that the pump
-    // starts from a small phase error. Released from a random phase with the gear on, the pump
-    // current through R moved vctrl by 0.4 V, past the rail, in the model. After a band search
-    // the phase slips by at most about 170 ps a cycle, so it crosses the 200 ps window within
-    // 25 cycles, unless the band is so close that it hardly slips at all. The wait therefore
-    // ends after ALIGN_CYCLES, and the gear then waits in turn for the first cycle in the window.
+    // The preset is released, and the gear turned on, only when the edges are aligned (a
+    // sampler crossing next to a cycle in the lock window). The PFD keeps running under the
+    // preset and follows the slipping phase as a sawtooth, so at a random moment it may hold
+    // a pulse of nearly a full period. Released that way with the gear on, the pump moved vctrl
+    // past the rail in the model. Right after a crossing at zero phase the PFD's pulses are
+    // small. The wait ends after ALIGN_CYCLES for a band so close to the target that the phase
+    // hardly slips, and the gear then waits for the loop to bring the edges together.
     localparam logic [11:0] ALIGN_CYCLES = 12'd64;
 
     logic [11:0] cycles;

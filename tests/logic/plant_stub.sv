@@ -48,11 +48,11 @@ module plant_stub #(
         in_window <= preset ? slip == 0 : closed >= PULL_IN && !disturb;
     end
 
-    // sampler decisions from an LFSR
+    // sampler decisions: from the slipping phase under preset, from an LFSR once locked
     logic [15:0] lfsr = 16'hace1;
     always @(posedge fb_clk) begin
         lfsr    <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
-        bb_late <= #20 lfsr[0];
+        bb_late <= #20 preset ? slip < ALIGN_PERIOD / 2 : lfsr[0];
     end
 
 endmodule

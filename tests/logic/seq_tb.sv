@@ -34,19 +34,19 @@ module seq_tb;
     endtask
 
     // gear and preset never together, gear only a cycle after preset has gone, and both switched
-    // within two cycles of a cycle in the lock window
+    // within seven cycles of a cycle in the lock window
     realtime preset_fell = 0;
     realtime window_seen = -1e9;
     int releases = 0;
     always @(preset or gear) if (preset && gear) fail("gear and preset both on");
     always @(posedge gear) begin
         if ($realtime - preset_fell < 4000) fail("gear within a cycle of preset");
-        if ($realtime - window_seen > 8000) fail("gear on without a cycle in the window");
+        if ($realtime - window_seen > 28000) fail("gear on without a cycle in the window");
     end
     always @(negedge preset) begin
         releases++;
         preset_fell = $realtime;
-        if ($realtime - window_seen > 8000) fail("preset released without a cycle in the window");
+        if ($realtime - window_seen > 28000) fail("preset released without a cycle in the window");
     end
     always @(negedge ref_clk) if (in_window) window_seen = $realtime;
 
