@@ -2,9 +2,12 @@
 
 Vsupply vdd 0 {vdd}
 
+* the DTC on its own supply, moved by supply_step for the sensitivity runs
+Vdtc vdtc 0 {vdd+supply_step}
+
 * input edge through the MMD-like output stage
 Xdrive edge din vdd 0 logic_driver
-Xdtc din dout c7 c6 c5 c4 c3 c2 c1 c0 crange vdd 0 dtc
+Xdtc din dout c7 c6 c5 c4 c3 c2 c1 c0 crange vdtc 0 dtc
 
 * PFD and sampler clock inputs
 Nl1p l1 dout vdd vdd pmos_rvt l=20n nfin=2

@@ -107,3 +107,15 @@ First count after moving into 16 to 31 came out short
 
 Ratio written mid-cycle gave mixed counts
    The 2/3 chain reads its program bits over many input periods after an output edge, so a ratio written about 1 ns after the edge reached some cells and not others. A ratio register clocked by the divider output fixes the sampling point, at one cycle of latency.
+
+DTC INL bowed by the threshold detector
+   The short range had an INL of +3.0 ps at tt and +4.4 ps at ss, a smooth bow peaking near code 128 with a fundamental of 1.3 and 1.9 ps. A bow of that size puts the near-integer spur at about -35 dBc. The cause is the detector: on a slow ramp its own delay grows about as the square root of the ramp time, so the delay rises less than linearly with the switched capacitance. We tried the following, each at ten codes of the short range:
+
+   - Switches with four times the fins made it worse (+4.2 ps at tt, 17 ps more offset). The switches' resistance bows the INL the other way and was hiding part of the detector's bow.
+   - LVT and SLVT switches, with the larger detector below, gave +1.2 and +1.4 ps at tt but +2.5 and +5.4 ps at ss, where the SLVT switches leak at 125 C.
+   - A skewed detector (one PMOS fin, four or six NMOS fins) moved the threshold and cut the LSB to 1.17 ps, and left the INL at 2.6 to 2.9 ps.
+   - A 4-fin pull-down or a stronger input buffer changed nothing (2.85 and 2.96 ps).
+   - Detectors of 4, 8 and 12 fins a side gave +1.9, +1.1 and +0.8 ps at tt.
+   - With the 8-fin detector, twice the fins on the switches of bits 0 to 5 removed the dip at the low codes, but bits 4 and 5 then came out heavy (+1.3 ps at code 32 at ss), and the worst INL went from 1.87 to 1.94 ps at ss and from 1.11 to 1.43 ps at tt. Their caps would need trimming again, for a fundamental about 0.4 ps lower, so we kept the switches.
+
+   The detector now has 8 fins a side, and the bank is 2 % larger to win back the span that its gate load cost. Over 37 codes the dtc bench gives 1.11 ps at tt and 1.87 ps at ss in the short range, with fundamentals of 0.60 and 1.00 ps, and 1.65 ps (0.68 ps) at ff in the long range. The whole delay at ss is 791 ps, and the long range spans 486 ps at ff.

@@ -1,7 +1,11 @@
 """Divider bench: every modulus and every kind of modulus change at the fastest input."""
 
+import argparse
+import os
 import resource
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -15,9 +19,15 @@ EDGE = 20e-12
 MAX_STEP = 1e-12          # with 2 ps the timestep collapsed at tt and ff
 TOLERANCE = 0.25         # input periods
 
-# every modulus, 15/16 both ways, into and out of the range extension, 8 to 31 and back
-SEQUENCE = (31, 8, 9, 10, 11, 12, 13, 14, 15, 16, 15, 16, 17, 18, 19, 20, 21, 22,
-            23, 24, 25, 26, 27, 28, 29, 30, 31, 8)
+# Every modulus, 15/16 both ways, into and out of the range extension, 8 to 31 and back.
+# Each deck repeats the last modulus of the one before, so every change of the whole
+# sequence is still made once, and each starts from its own warm-up at 8.
+DECKS = (
+    (31, 8, 9, 10, 11, 12, 13, 14, 15, 16, 15),
+    (15, 16, 17, 18, 19, 20, 21, 22),
+    (22, 23, 24, 25, 26, 27),
+    (27, 28, 29, 30, 31, 8),
+)
 
 OPTIONS = ".option method=gear rshunt=1e9 gmin=1e-13 abstol=1e-11\n"
 
@@ -88,36 +98,63 @@ def output_edges(include_text, sequence, times, corner, workdir, name, stop):
     return measure.crossings(wave["time"], wave["v(div)"], corner.vdd / 2, "rise")
 
 
-def main():
-    corner = bench.Corner()
-    workdir = bench.run_folder("divider", corner)
-    include_text = bench.includes(corner, ("mmd",))
-    period = 1 / F_IN
-
-    # warm-up at one modulus finds the output phase; the main run repeats it exactly
-    warm_stop = 0.3e-9 + (WARM_EDGES + 2) * WARM_MODULUS * period
-    warm = output_edges(include_text, (), [], corner, workdir, "warm", warm_stop)
+def find_reference(include_text, corner, workdir, period):
+    """Last output edge of a run held at the warm-up modulus."""
+    stop = 0.3e-9 + (WARM_EDGES + 2) * WARM_MODULUS * period
+    warm = output_edges(include_text, (), [], corner, workdir, "warm", stop)
     if warm.size < WARM_EDGES:
         raise DividerError(f"warm-up gave {warm.size} output edges")
     tail = np.diff(warm[-WARM_EDGES:]) / period
     if np.any(np.abs(tail - WARM_MODULUS) > TOLERANCE):
         raise DividerError(f"warm-up counts {np.round(tail, 2)} are not {WARM_MODULUS}")
-    reference = warm[-1]
+    return warm[-1]
 
-    expected = expected_intervals(SEQUENCE)
-    times = write_times(reference, SEQUENCE, period)
+
+def check_sequence(include_text, sequence, reference, corner, workdir, period):
+    """Counts of one deck: the warm-up repeated exactly up to the reference edge, then the sequence."""
+    expected = expected_intervals(sequence)
+    times = write_times(reference, sequence, period)
     stop = reference + (sum(expected) + 2) * period
-    edges = output_edges(include_text, SEQUENCE, times, corner, workdir, "sequence", stop)
+    edges = output_edges(include_text, sequence, times, corner, workdir, "sequence", stop)
     edges = edges[edges > reference - period / 4]
     if edges.size == 0 or abs(edges[0] - reference) > period / 4:
-        raise DividerError("reference edge moved between the warm-up and the main run")
+        raise DividerError(f"reference edge moved between the warm-up and the run in {workdir}")
     errors, checked = count_errors(edges, period, expected)
+    return errors, checked, np.round(np.diff(edges) / period, 2).tolist()
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m nutiq.divider")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("NUTIQ_JOBS", len(DECKS))),
+                        help="ngspice runs at once (NUTIQ_JOBS)")
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        raise DividerError("--jobs must be 1 or more")
+
+    corner = bench.Corner()
+    workdir = bench.run_folder("divider", corner)
+    include_text = bench.includes(corner, ("mmd",))
+    period = 1 / F_IN
+    wall = time.monotonic()
+
+    # Every deck shares the warm-up's text up to its first ratio write, so one warm-up
+    # run finds the reference edge for all of them.
+    reference = find_reference(include_text, corner, workdir / "warm", period)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        runs = [pool.submit(check_sequence, include_text, sequence, reference, corner,
+                            workdir / f"deck{index}", period)
+                for index, sequence in enumerate(DECKS)]
+        results = [run.result() for run in runs]
+
+    errors = sum(result[0] for result in results)
+    checked = sum(result[1] for result in results)
     print(f"count_errors = {errors}")
     print(f"count_checked = {checked}")
-    counts = np.round(np.diff(edges) / period, 2)
-    print(f"divider corner {corner}, counts {counts.tolist()}, ngspice CPU {cpu:.0f} s", file=sys.stderr)
+    for index, (deck_errors, _, counts) in enumerate(results):
+        print(f"divider deck {index}: {deck_errors} wrong, counts {counts}", file=sys.stderr)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"divider corner {corner}, {len(DECKS)} decks, {args.jobs} at once, "
+          f"wall {time.monotonic() - wall:.0f} s, ngspice CPU {cpu:.0f} s", file=sys.stderr)
     return 0
 
 

@@ -51,3 +51,26 @@ def test_write_times_follow_expected_edges():
     times = divider.write_times(1e-9, (31, 8), PERIOD, delay=0.95e-9)
     assert times == pytest.approx([1.95e-9, 1.95e-9 + 8 * PERIOD])
     assert len(divider.write_times(1e-9, (31, 8, 9), PERIOD)) == 3
+
+
+def changes(sequence):
+    counts = divider.expected_intervals(sequence)
+    return set(zip(counts[:-1], counts[1:]))
+
+
+def test_decks_cover_every_modulus_and_boundary():
+    moduli = set().union(*(set(divider.expected_intervals(deck)) for deck in divider.DECKS))
+    assert moduli == set(range(8, 32))
+    made = set().union(*(changes(deck) for deck in divider.DECKS))
+    assert {(15, 16), (16, 15), (8, 31), (31, 8)} <= made
+
+
+def test_decks_make_every_change_of_the_whole_sequence():
+    whole = [modulus for index, deck in enumerate(divider.DECKS) for modulus in deck[(index > 0):]]
+    assert set(zip(whole[:-1], whole[1:])) <= set().union(*(changes(deck) for deck in divider.DECKS))
+    assert set(whole) == set(range(8, 32))
+
+
+def test_main_refuses_no_jobs():
+    with pytest.raises(divider.DividerError):
+        divider.main(["--jobs", "0"])
