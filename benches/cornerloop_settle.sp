@@ -15,6 +15,7 @@ Vrst rst_n 0 PWL(0 0 1n 0 1.02n {vsupply})
 Xbias ibias vpreset vip 0 bias
 Xpfd ref_clk fb_clk up dn vip 0 pfd
 Xbbpd ref_clk fb_clk bb_late vip 0 bbpd
+Xwindow ref_clk fb_clk in_window vip 0 lock_window
 Xpump up dn vctrl ibias gear cp_trim1 cp_trim0 vip 0 charge_pump
 Xfilter vctrl preset vpreset gear vip 0 loop_filter
 
@@ -39,23 +40,9 @@ Cw_vpreset vpreset 0 {0.15f*cap_scale}
 Cw_div div_clk 0 {0.15f*cap_scale}
 Cw_fb fb_clk 0 {0.15f*cap_scale}
 
-* Every logic net carries its route and the logic's clock pin its 1 fF, because a driver
-* into a bare node crosses the swing inside one step and Newton then runs away.
-Cpin_clock dsm_fb_buffered 0 {1f*cap_scale}
-Croute_late bb_late 0 {2f*cap_scale}
-Croute_r4 div_ratio4 0 {2f*cap_scale}
-Croute_r3 div_ratio3 0 {2f*cap_scale}
-Croute_r2 div_ratio2 0 {2f*cap_scale}
-Croute_r1 div_ratio1 0 {2f*cap_scale}
-Croute_r0 div_ratio0 0 {2f*cap_scale}
-Croute_c7 dtc_code7 0 {2f*cap_scale}
-Croute_c6 dtc_code6 0 {2f*cap_scale}
-Croute_c5 dtc_code5 0 {2f*cap_scale}
-Croute_c4 dtc_code4 0 {2f*cap_scale}
-Croute_c3 dtc_code3 0 {2f*cap_scale}
-Croute_c2 dtc_code2 0 {2f*cap_scale}
-Croute_c1 dtc_code1 0 {2f*cap_scale}
-Croute_c0 dtc_code0 0 {2f*cap_scale}
+* logic inputs, 1 fF of pin and 2 fF of route
+Cbb bb_late 0 {3f*cap_scale}
+Cwin in_window 0 {3f*cap_scale}
 
 * start state, vctrl and C1 at the fitted 3.2 GHz value with the pump idle
 .ic v(vctrl)={vctrl_start} v(xfilter.vc1)={vctrl_start} v(up)=0 v(dn)=0

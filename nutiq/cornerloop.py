@@ -60,8 +60,10 @@ def dtc_timing(text, corner, folder):
 
 
 # settling run
+# The filter zero leaves a slow tail (about 220 ns at ss), which still moved the 16-cycle
+# mean by 0.5 ps a window at 200 ns, so the run lasts 600 ns to be settled at every corner.
 SETTLE_STEP = 60e-12
-SETTLE_CYCLES = 50
+SETTLE_CYCLES = 150
 PHASE_CYCLES = 16
 FREQ_CYCLES = 32
 MAX_STEP = 4e-12
@@ -211,9 +213,12 @@ def settle_figures(wave, vdd):
         raise measure.MeasureError("no output edges in the settled window")
     output_hz = (settled.size - 1) / (settled[-1] - settled[0])
     errors = measure.pair_edges(reference, feedback)
+    if errors.size < 2 * PHASE_CYCLES:
+        raise measure.MeasureError(f"{errors.size} fb_clk edges, need {2 * PHASE_CYCLES}")
     return {
         "phase_error_ps": abs(measure.phase_error(reference, feedback, PHASE_CYCLES)) * 1e12,
         "freq_error_ppm": abs(output_hz / TARGET_HZ - 1) * 1e6,
+        "drift_ps": float(np.mean(errors[-PHASE_CYCLES:]) - np.mean(errors[-2 * PHASE_CYCLES:-PHASE_CYCLES])) * 1e12,
         "errors_ps": errors * 1e12,
     }
 
@@ -372,7 +377,8 @@ def main(argv=None):
     settled = settle_figures(settle_wave, corner.vdd)
     print(f"settling run (ring and divider as models fitted at {corner.name}, other blocks transistors): "
           f"first error {settled['errors_ps'][0]:.1f} ps, {SETTLE_CYCLES} reference cycles, "
-          f"vctrl from {fit['vctrl_start'] * 1e3:.2f} mV")
+          f"vctrl from {fit['vctrl_start'] * 1e3:.2f} mV, the last 16-cycle mean {settled['drift_ps']:+.2f} ps "
+          f"from the one before")
     print("settling run, fb_clk - ref_clk by cycle in ps: "
           + " ".join(f"{error:.1f}" for error in settled["errors_ps"]))
 

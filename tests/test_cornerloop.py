@@ -176,6 +176,18 @@ def test_settle_figures_known():
     assert late["freq_error_ppm"] == pytest.approx(60.0, abs=2.0)
     assert early["phase_error_ps"] == pytest.approx(3.0, abs=0.05)
     assert early["freq_error_ppm"] == pytest.approx(150.0, abs=2.0)
+    assert late["drift_ps"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_settle_drift_between_windows():
+    wave = settle_wave(0.0, 0.0)
+    time = wave["time"]
+    # fb_clk 2 ps later over the last 16 cycles than before them
+    shift = np.where(time > 40 * cornerloop.REF_PERIOD - 16.5 * cornerloop.REF_PERIOD, 2e-12, 0.0)
+    wave["v(fb_clk)"] = clock(time - shift, cornerloop.REF_HZ)
+    figures = cornerloop.settle_figures(wave, VDD)
+    assert figures["drift_ps"] == pytest.approx(2.0, abs=0.05)
+    assert figures["phase_error_ps"] == pytest.approx(2.0, abs=0.05)
 
 
 def test_settle_figures_missing_clock_fails():
