@@ -81,10 +81,11 @@ TWIN_CYCLES = 10
 VCTRL_LEAD = 0.3e-9
 COUNT_TOLERANCE = 0.25
 
-# The probes let the reference in after the first fb_clk edge, late enough that the
-# edge is untouched and early enough to read the reference driver's delay.
-PROBE_REF_EDGE = 8e-9
-PROBE_STOP = 8.6e-9
+# The probes let one reference edge in after the first fb_clk edge, which reads the
+# reference driver's delay and ends the DN pulse before the second fb_clk edge. A probe that
+# ran on to a second fb_clk edge with DN still on stopped there at ff.
+PROBE_REF_EDGE = 6.3e-9
+PROBE_STOP = 6.6e-9
 RESET = 1e-9
 
 
@@ -97,11 +98,16 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def side_by_side(jobs, tasks):
-    """Run the zero-argument callables in tasks, at most jobs at once; results in order."""
+def side_by_side(jobs, tasks, keep_errors=False):
+    """Run the zero-argument callables in tasks, at most jobs at once; results in order.
+
+    With keep_errors a task that raises gives its exception in place of a result.
+    """
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = [pool.submit(task) for task in tasks]
-        return [future.result() for future in futures]
+        if not keep_errors:
+            return [future.result() for future in futures]
+        return [future.exception() or future.result() for future in futures]
 
 
 # measurements
@@ -344,34 +350,46 @@ def main(argv=None):
     fragment = cosim.write_fragment(folder / "dsm", NF, gain, True, in_lock=True)
 
     # probes
+    # A failed twin leaves the settling run to finish and print before the bench fails.
     settle_probe, twin_probe = side_by_side(args.jobs, [
         lambda: run_deck(settle_deck(text, corner, fit, fragment, PROBE_REF_EDGE, PROBE_STOP),
                          folder / "settle_probe", "settle_probe", "settle.txt"),
         lambda: run_deck(twin_deck(text, corner, fit, fragment, PROBE_REF_EDGE, PROBE_STOP),
                          folder / "twin_probe", "twin_probe", "loop.txt"),
-    ])
+    ], keep_errors=True)
+    if isinstance(settle_probe, Exception):
+        raise settle_probe
     settle_first, settle_driver = probe_edges(settle_probe, corner.vdd, PROBE_REF_EDGE)
-    twin_first, twin_driver = probe_edges(twin_probe, corner.vdd, PROBE_REF_EDGE)
     print(f"settling probe: first fb_clk edge at {settle_first * 1e9:.4f} ns, "
           f"reference driver {settle_driver * 1e12:.2f} ps")
-    print(f"twin probe (transistors): first fb_clk edge at {twin_first * 1e9:.4f} ns, "
-          f"reference driver {twin_driver * 1e12:.2f} ps")
+    twin_error = twin_probe if isinstance(twin_probe, Exception) else None
+    if twin_error is None:
+        try:
+            twin_first, twin_driver = probe_edges(twin_probe, corner.vdd, PROBE_REF_EDGE)
+            print(f"twin probe (transistors): first fb_clk edge at {twin_first * 1e9:.4f} ns, "
+                  f"reference driver {twin_driver * 1e12:.2f} ps")
+        except measure.MeasureError as error:
+            twin_error = error
 
     # settling run and transistor twins
     settle_edge = settle_first - SETTLE_STEP - settle_driver
     settle_stop = settle_edge + (SETTLE_CYCLES + 0.5) * REF_PERIOD
-    twins = {"late": -TWIN_OFFSET, "early": TWIN_OFFSET}
-    twin_edges = {name: twin_first + offset - twin_driver for name, offset in twins.items()}
-    twin_stop = {name: edge + TWIN_CYCLES * REF_PERIOD + 0.5e-9 for name, edge in twin_edges.items()}
     tasks = [
         lambda: run_deck(settle_deck(text, corner, fit, fragment, settle_edge, settle_stop),
                          folder / "settle", "settle", "settle.txt"),
-    ] + [
-        (lambda name=name: run_deck(twin_deck(text, corner, fit, fragment, twin_edges[name], twin_stop[name]),
-                                    folder / f"twin_{name}", f"twin_{name}", "loop.txt"))
-        for name in twins
     ]
-    settle_wave, *twin_waves = side_by_side(args.jobs, tasks)
+    twins = {"late": -TWIN_OFFSET, "early": TWIN_OFFSET}
+    if twin_error is None:
+        twin_edges = {name: twin_first + offset - twin_driver for name, offset in twins.items()}
+        twin_stop = {name: edge + TWIN_CYCLES * REF_PERIOD + 0.5e-9 for name, edge in twin_edges.items()}
+        tasks += [
+            (lambda name=name: run_deck(twin_deck(text, corner, fit, fragment, twin_edges[name], twin_stop[name]),
+                                        folder / f"twin_{name}", f"twin_{name}", "loop.txt"))
+            for name in twins
+        ]
+    settle_wave, *twin_waves = side_by_side(args.jobs, tasks, keep_errors=True)
+    if isinstance(settle_wave, Exception):
+        raise settle_wave
 
     # settling figures
     settled = settle_figures(settle_wave, corner.vdd)
@@ -381,6 +399,12 @@ def main(argv=None):
           f"from the one before")
     print("settling run, fb_clk - ref_clk by cycle in ps: "
           + " ".join(f"{error:.1f}" for error in settled["errors_ps"]))
+    print(f"settle_phase_error_ps = {settled['phase_error_ps']:.4g}")
+    print(f"settle_freq_error_ppm = {settled['freq_error_ppm']:.4g}")
+    twin_error = twin_error or next((wave for wave in twin_waves if isinstance(wave, Exception)), None)
+    if twin_error is not None:
+        print(f"cpu {cpu_seconds() / 60:.1f} min in ngspice")
+        raise twin_error
 
     # twin figures
     nf_int, nf_frac = cosim.nf_words(NF)
@@ -409,8 +433,6 @@ def main(argv=None):
           f"run than in the early one, and {(late_change + early_change) / 2 * 1e3:+.3f} mV in both alike")
     print(f"cpu {cpu_seconds() / 60:.1f} min in ngspice")
 
-    print(f"settle_phase_error_ps = {settled['phase_error_ps']:.4g}")
-    print(f"settle_freq_error_ppm = {settled['freq_error_ppm']:.4g}")
     print(f"tran_count_errors = {total_errors}")
     print(f"tran_correction_sign = {correction_sign(signs)}")
     return 0
