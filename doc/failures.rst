@@ -152,5 +152,5 @@ Corner loop
 PFD started with DN on at ss
    In the first ss runs of the corner loop, fb_clk sat high in the operating point of both the settling deck and the transistor deck, so the PFD began with DN asserted and pulled vctrl down by about 23 mV/ns until the first reference edge. In the settling deck the behavioural divider's latched modulus started at 0, which made count 0 a terminal count while ph0 was high. In the transistor deck the divider's output latch settled high, and with only the latch held low the first cell's mod_out set it again 60 ps after the start. The behavioural divider's modulus copy now starts at 31, the twin runs start the transistor divider's output latch and the first cell's mod_out low with an ``.ic``, and the probes fail when fb_clk starts high or falls between reset release and its first rising edge, since such a fall also moves the modulator one step ahead.
 
-Settling probe stopped at ff
-   The probe that finds the first fb_clk edge held the reference off until 8 ns, so DN stayed on from the first fb_clk edge and the PFD's fb side sat in a state it never reaches in lock. At ff the run stopped with a timestep too small at the second fb_clk edge (7.904 ns). In the last accepted steps the PFD's dynamic nodes fx and fy had been pushed 42 mV above the supply and 56 mV below ground by that edge, while the sampler and the lock window resolved on it. The probes now let one reference edge in at 6.3 ns, after the first fb_clk edge, and stop at 6.6 ns, before the second, which keeps the PFD out of that state. The node whose Newton iterates ran away was not identified.
+Decks stopped at fb_clk edges at ff
+   At ff every deck of the corner loop stopped with a timestep too small at an fb_clk edge: the settling probe at its second edge (7.904 ns), the settling run at its second edge (7.736 ns) and, with the lock window left out, at its first (3.734 ns), and the transistor probe at 3.486 ns inside the divider's first cell. In the last accepted steps the PFD's fx node had been kicked 46 mV above the supply, and the lock window's sampler nodes (sah, rd5) up to 90 mV above it, as the edge arrived. These nodes carry 0.12 fF at ff, so a fast device crosses the whole swing inside one 4 ps step, which is the runaway described for the first loop deck. With a 2 ps step the same settling deck ran through 20 ns without a stop, so the ff decks, and the ring runs that tune them, now use 2 ps, and tt and ss keep 4 ps. The node whose Newton iterates ran away was not logged. The probes were also shortened to stop before the second fb_clk edge, with one reference edge at 6.3 ns to end the DN pulse and read the reference driver's delay.

@@ -33,6 +33,14 @@ def twin_deck(text, corner, fit, fragment, ref_edge, stop):
         raise CornerloopError("the loop deck has no single .control block")
     deck = deck.replace("\n.control\n", "\n" + start + ".control\n")
 
+    # the loop deck's step, cut where the corner needs it
+    step = max_step(corner)
+    if step != loop.MAX_STEP:
+        line = f" 0 {loop.MAX_STEP:g}\n"
+        if deck.count(line) != 1:
+            raise CornerloopError("the loop deck has no single transient line with its step")
+        deck = deck.replace(line, f" 0 {step:g}\n")
+
     # the loop deck holds the short range, so the long one is tied here where a corner needs it
     if fit["dtc_range"]:
         short, long = loop.tie_offs({"dtc_range": 0}), loop.tie_offs({"dtc_range": 1})
@@ -67,6 +75,10 @@ SETTLE_CYCLES = 150
 PHASE_CYCLES = 16
 FREQ_CYCLES = 32
 MAX_STEP = 4e-12
+
+# At ff the PFD's and the lock window's 0.12 fF nodes cross their swing inside a 4 ps step
+# and Newton runs away at fb_clk edges, so ff decks and the ring tuned for them use 2 ps.
+MAX_STEP_BY_PROCESS = {"ff": 2e-12}
 
 # ring fit and divider delay
 KVCO_STEP_V = 0.025
@@ -231,9 +243,13 @@ def settle_figures(wave, vdd):
 
 # block fits
 
+def max_step(corner):
+    return MAX_STEP_BY_PROCESS.get(corner.process, MAX_STEP)
+
+
 def fit_ring(text, corner, folder, jobs):
     """Band and vctrl for 3.2 GHz on the transistor ring with the loop deck's numerics, and Kvco there."""
-    numerics = (loop.METHOD, loop.MAX_STEP)
+    numerics = (loop.METHOD, max_step(corner))
     tuned = ring.find_band_vctrl(TARGET_HZ, text, folder / "ring", corner, tolerance_v=loop.VCTRL_TOLERANCE,
                                  max_steps=8, numerics=numerics, cycles=loop.RING_CYCLES)
     band, vctrl = tuned["band"], tuned["vctrl_v"]
@@ -290,7 +306,7 @@ def settle_deck(text, corner, fit, fragment, ref_edge, stop):
         + f"\n.include {fragment}\n"
         + ".option method=trap rshunt=1e10\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\n"
-        + f"tran 0.5p {stop:.4e} 0 {MAX_STEP:g}\n"
+        + f"tran 0.5p {stop:.4e} 0 {max_step(corner):g}\n"
         + "wrdata settle.txt v(ref_clk) v(fb_clk) v(phase0) v(vctrl) i(vip)\n"
         + ".endc\n.end\n"
     )

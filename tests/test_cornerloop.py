@@ -216,3 +216,12 @@ def test_twin_deck_ties_the_long_range():
     deck = cornerloop.twin_deck("", bench.Corner(), twin_fit(1), "dsm.sp", 3e-9, 40e-9)
     assert "Vtie_dtc_range dtc_range vip 0\n" in deck
     assert "Vtie_dtc_range dtc_range 0 0\n" not in deck
+
+
+def test_twin_deck_step_follows_the_corner():
+    corner = bench.Corner()
+    assert "tran 0.5p 4.0000e-08 0 4e-12\n" in cornerloop.twin_deck("", corner, twin_fit(0), "dsm.sp", 3e-9, 40e-9)
+    corner.process = "ff"
+    deck = cornerloop.twin_deck("", corner, twin_fit(0), "dsm.sp", 3e-9, 40e-9)
+    assert "tran 0.5p 4.0000e-08 0 2e-12\n" in deck
+    assert " 0 4e-12\n" not in deck
