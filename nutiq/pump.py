@@ -1,6 +1,7 @@
 """Charge pump, PFD, sampler, filter and bias bench at one corner."""
 
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -10,7 +11,13 @@ from nutiq import bench, measure, spice
 PERIOD = 4e-9
 EDGE = 20e-12
 VCTRL_POINTS = (0.20, 0.35, 0.50)
-TRIM = {"trim1": 0, "trim0": 1}
+NOMINAL_TRIM = 1
+TRIM = {"trim1": NOMINAL_TRIM >> 1, "trim0": NOMINAL_TRIM & 1}
+TRIMS = 4
+
+# fastest fb_clk the logic sees (N = 15 at 4.0 GHz) and the setup of its input flop
+FB_PERIOD_MIN = 1 / 260e6
+LOGIC_SETUP = 20e-12
 
 # fb skew of each reference cycle; the first cycle settles and is not used
 SKEW_CYCLES = (0.0, 0.0, -15e-12, 15e-12, 0.0)
@@ -117,8 +124,12 @@ def held_pump(case, up, gear, out, preset):
     return "\n".join(lines) + "\n\n"
 
 
-def dc_deck(c):
-    """Held currents over the vctrl range, and the preset switch holding against the pump."""
+def dc_deck(c, includes_text=None):
+    """Held currents over the vctrl range and at each trim, and the preset switch holding against the pump.
+
+    The trims are stepped by altering the trim sources between operating points, because a
+    deck with a pump for every trim found no operating point. vctrl sits at half the supply.
+    """
     step = VCTRL_POINTS[1] - VCTRL_POINTS[0]
     cases = "".join([
         held_pump("up0", True, "0", "ctl", False),
@@ -128,14 +139,22 @@ def dc_deck(c):
         held_pump("hup", True, "0", None, True),
         held_pump("hdn", False, "0", None, True),
     ])
-    return f"""* pump currents with up or dn held, {c['name']}
-{bench.includes(c)}Vdd vdd 0 {{vdd}}
+    trims = ""
+    for trim in range(TRIMS):
+        trims += (f"alter vt1 = {c.vdd * (trim >> 1):g}\nalter vt0 = {c.vdd * (trim & 1):g}\nop\n"
+                  f"let cp_up_t{trim} = i(vamup0)\nlet cp_dn_t{trim} = -i(vamdn0)\n"
+                  f"print cp_up_t{trim} cp_dn_t{trim}\n")
+    trims += (f"alter vt1 = {c.vdd * TRIM['trim1']:g}\nalter vt0 = {c.vdd * TRIM['trim0']:g}\n")
+    return f"""* pump currents with up or dn held, {c.name}
+{includes_text or bench.includes(c)}Vdd vdd 0 {{vdd}}
 Vdrv vdd_drv 0 {{vdd}}
-Vctl ctl 0 0.35
+Vctl ctl 0 {c.vdd / 2:g}
 Vt1 t1 0 {level(TRIM['trim1'])}
 Vt0 t0 0 {level(TRIM['trim0'])}
 
-{cases}.control
+{cases}* Trim 00 found no operating point without a 10 GOhm shunt on every node (35 pA at mid-supply).
+.option rshunt=1e10
+.control
 set wr_singlescale
 set wr_vecnames
 op
@@ -144,7 +163,7 @@ let ibias_ua = i(vibup0) * 1e6
 let hold_up_mv = (v(ohup) - v(vphup)) * 1e3
 let hold_dn_mv = (v(ohdn) - v(vphdn)) * 1e3
 print vpreset_v ibias_ua hold_up_mv hold_dn_mv
-dc Vctl {VCTRL_POINTS[0]:g} {VCTRL_POINTS[-1] + step / 10:g} {step:g}
+{trims}dc Vctl {VCTRL_POINTS[0]:g} {VCTRL_POINTS[-1] + step / 10:g} {step:g}
 wrdata dc.txt i(vamup0) i(vamdn0) i(vamup1) i(vamdn1)
 .endc
 .end
@@ -171,11 +190,11 @@ def clock_pwl(rises, period):
     return " ".join(points)
 
 
-def tran_deck(c, skews, first, stop):
+def tran_deck(c, skews, first, stop, includes_text=None):
     ref = clock_pwl([first + k * PERIOD for k in range(len(skews))], PERIOD)
     fb = clock_pwl([first + k * PERIOD + skew for k, skew in enumerate(skews)], PERIOD)
-    return f"""* pfd, pump, filter and bias over cycles of fixed skew, {c['name']}
-{bench.includes(c)}Vdrv vdd_drv 0 {{vdd}}
+    return f"""* pfd, pump, filter and bias over cycles of fixed skew, {c.name}
+{includes_text or bench.includes(c)}Vdrv vdd_drv 0 {{vdd}}
 Vpfd vdd_pfd 0 {{vdd}}
 Vcp vdd_cp 0 {{vdd}}
 Vbias vdd_bias 0 {{vdd}}
@@ -209,14 +228,19 @@ wrdata tran.txt v(up) v(dn) i(vam) i(vpfd) i(vcp) i(vbias)
 """
 
 
-def bbpd_deck(c, skew):
-    """One fb edge well ahead of ref to clear the output, then one at the skew under test."""
+def bbpd_deck(c, skew, includes_text=None, timed=False):
+    """One fb edge well ahead of ref to clear the output, then one at the skew under test.
+
+    timed adds the times of the second fb edge and of the output's last crossing.
+    """
     first, period = 0.2e-9, 1e-9
     ref = clock_pwl([first, first + period], period)
     fb = clock_pwl([first - 100e-12, first + period + skew], period)
     stop = first + period + 0.3e-9
-    return f"""* bbpd decision at {skew * 1e12:.4f} ps, {c['name']}
-{bench.includes(c)}Vdrv vdd_drv 0 {{vdd}}
+    timing = (f"meas tran fb_at when v(fb)={c.vdd / 2:g} rise=2\n"
+              f"meas tran late_at when v(late)={c.vdd / 2:g} cross=LAST\n") if timed else ""
+    return f"""* bbpd decision at {skew * 1e12:.4f} ps, {c.name}
+{includes_text or bench.includes(c)}Vdrv vdd_drv 0 {{vdd}}
 Vdd vdd 0 {{vdd}}
 Vref refs 0 pwl({ref})
 Vfb fbs 0 pwl({fb})
@@ -232,24 +256,52 @@ Cdn dn 0 {{1.5f*cap_scale}}
 run
 meas tran cleared find v(late) at={first + 0.4e-9:.6e}
 meas tran decided find v(late) at={stop:.6e}
-.endc
+{timing}.endc
 .end
 """
 
 
+def latency_cycles(delay, fb_period=FB_PERIOD_MIN, setup=LOGIC_SETUP):
+    """Which fb_clk falling edge after the sampled rising edge first reads the decision (1 for the first)."""
+    if not (np.isfinite(delay) and delay > 0 and fb_period > 0):
+        raise measure.MeasureError(f"sampler delay {delay!r} and fb_clk period must be positive")
+    return int(np.ceil((delay + setup) / fb_period + 0.5))
+
+
+def preset_resistance(hold_up, hold_dn, up, dn):
+    """Source resistance of the preset path from vctrl's shift with the pump held up, then down."""
+    values = np.array([hold_up, hold_dn, up, dn], dtype=float)
+    if not np.all(np.isfinite(values)) or up <= 0 or dn <= 0:
+        raise measure.MeasureError("preset holds must be finite and the pump currents positive")
+    if hold_up <= hold_dn:
+        raise measure.MeasureError(f"vctrl moved {hold_up:.3g} V with UP and {hold_dn:.3g} V with DN, "
+                                   "so UP does not raise it")
+    return float((hold_up - hold_dn) / (up + dn))
+
+
 # runs
 
-def run_dc(c, folder):
-    log = spice.run(dc_deck(c), folder, "dc")
-    fixed = spice.read_values(log, ["vpreset_v", "ibias_ua", "hold_up_mv", "hold_dn_mv"])
+def run_dc(c, folder, includes_text=None):
+    log = spice.run(dc_deck(c, includes_text), folder, "dc")
+    names = ["vpreset_v", "ibias_ua", "hold_up_mv", "hold_dn_mv"]
+    names += [f"cp_{side}_t{trim}" for trim in range(TRIMS) for side in ("up", "dn")]
+    fixed = spice.read_values(log, names)
     fixed["preset_hold_mv"] = max(abs(fixed["hold_up_mv"]), abs(fixed["hold_dn_mv"]))
-    return fixed, read_dc(folder / "dc.txt")
+    fixed["cp_up_a"] = [fixed[f"cp_up_t{trim}"] for trim in range(TRIMS)]
+    fixed["cp_dn_a"] = [fixed[f"cp_dn_t{trim}"] for trim in range(TRIMS)]
+    if min(fixed["cp_up_a"] + fixed["cp_dn_a"]) <= 0:
+        raise measure.MeasureError("a held pump current flows the wrong way")
+    fixed["preset_r_ohm"] = preset_resistance(
+        fixed["hold_up_mv"] * 1e-3, fixed["hold_dn_mv"] * 1e-3,
+        fixed["cp_up_a"][NOMINAL_TRIM], fixed["cp_dn_a"][NOMINAL_TRIM])
+    return fixed, read_dc(Path(folder) / "dc.txt")
 
 
-def run_tran(c, folder):
+def run_tran(c, folder, includes_text=None):
+    folder = Path(folder)
     first = 1e-9
     bounds = [first - 0.5e-9 + k * PERIOD for k in range(len(SKEW_CYCLES) + 1)]
-    spice.run(tran_deck(c, SKEW_CYCLES, first, bounds[-1]), folder, "tran")
+    spice.run(tran_deck(c, SKEW_CYCLES, first, bounds[-1], includes_text), folder, "tran")
     wave = spice.read_wrdata(folder / "tran.txt")
     t = wave["time"]
 
@@ -277,19 +329,34 @@ def run_tran(c, folder):
     return static_offset, power, min(widths)
 
 
-def bbpd_late(c, folder, skew):
-    log = spice.run(bbpd_deck(c, skew), folder, "bbpd")
-    values = spice.read_values(log, ["cleared", "decided"])
+def bbpd_run(c, folder, skew, includes_text=None, timed=False):
+    """Decision (True when late), and when timed the delay from the fb edge to the output's last crossing."""
+    log = spice.run(bbpd_deck(c, skew, includes_text, timed), folder, "bbpd")
+    values = spice.read_values(log, ["cleared", "decided"] + (["fb_at", "late_at"] if timed else []))
     vdd = c.vdd
     if values["cleared"] > 0.2 * vdd:
         raise spice.SpiceError(f"bbpd did not clear on an early fb edge ({values['cleared']:.3f} V)")
     if 0.2 * vdd < values["decided"] < 0.8 * vdd:
         raise spice.SpiceError(f"bbpd left undecided at {skew * 1e12:.3f} ps ({values['decided']:.3f} V)")
-    return values["decided"] > vdd / 2
+    late = values["decided"] > vdd / 2
+    return (late, values["late_at"] - values["fb_at"]) if timed else (late, None)
 
 
-def run_bbpd(c, folder):
-    return bisect_flip(lambda skew: bbpd_late(c, folder, skew), -BISECT_SPAN, BISECT_SPAN, BISECT_STEPS)
+def bbpd_late(c, folder, skew, includes_text=None):
+    return bbpd_run(c, folder, skew, includes_text)[0]
+
+
+def run_bbpd(c, folder, includes_text=None):
+    return bisect_flip(lambda skew: bbpd_late(c, folder, skew, includes_text),
+                       -BISECT_SPAN, BISECT_SPAN, BISECT_STEPS)
+
+
+def bbpd_delay(c, folder, includes_text=None):
+    """fb edge to a settled late output, for an fb edge clearly late."""
+    late, delay = bbpd_run(c, folder, BISECT_SPAN, includes_text, timed=True)
+    if not late:
+        raise measure.MeasureError(f"bbpd reads early with fb {BISECT_SPAN * 1e12:.0f} ps late")
+    return delay
 
 
 def main():
@@ -301,26 +368,32 @@ def main():
         tran = pool.submit(run_tran, c, folder / "tran")
         fixed, dc = run_dc(c, folder / "dc")
         bbpd_offset = run_bbpd(c, folder / "bbpd")
+        delay = bbpd_delay(c, folder / "bbpd_delay")
         static_offset, power, reset_width = tran.result()
 
     middle = VCTRL_POINTS.index(0.35)
     figures = {
-        "icp_up_ua": dc.up0[middle] * 1e6,
-        "icp_dn_ua": dc.dn0[middle] * 1e6,
-        "mismatch_pct": worst_mismatch_pct(dc.up0, dc.dn0),
-        "gear_ratio": (dc.up1[middle] + dc.dn1[middle]) / (dc.up0[middle] + dc.dn0[middle]),
-        "gear_mismatch_pct": worst_mismatch_pct(dc.up1, dc.dn1),
+        "icp_up_ua": dc["up0"][middle] * 1e6,
+        "icp_dn_ua": dc["dn0"][middle] * 1e6,
+        "mismatch_pct": worst_mismatch_pct(dc["up0"], dc["dn0"]),
+        "gear_ratio": (dc["up1"][middle] + dc["dn1"][middle]) / (dc["up0"][middle] + dc["dn0"][middle]),
+        "gear_mismatch_pct": worst_mismatch_pct(dc["up1"], dc["dn1"]),
         "bbpd_offset_ps": bbpd_offset * 1e12,
+        "bbpd_delay_ps": delay * 1e12,
         "static_offset_ps": static_offset * 1e12,
         "reset_width_ps": reset_width * 1e12,
         "vpreset_v": fixed["vpreset_v"],
         "ibias_ua": fixed["ibias_ua"],
         "preset_hold_mv": fixed["preset_hold_mv"],
+        "preset_r_ohm": fixed["preset_r_ohm"],
         "power_pfd_uw": power["pfd"] * 1e6,
         "power_pump_uw": power["pump"] * 1e6,
         "power_bias_uw": power["bias"] * 1e6,
         "power_uw": sum(power.values()) * 1e6,
     }
+    for trim in range(TRIMS):
+        figures[f"icp_up_trim{trim}_ua"] = fixed["cp_up_a"][trim] * 1e6
+        figures[f"icp_dn_trim{trim}_ua"] = fixed["cp_dn_a"][trim] * 1e6
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -113,3 +113,23 @@ def test_read_dc_signs_and_points(tmp_path):
         pump.read_dc(short)
     with pytest.raises(spice.SpiceError):
         pump.read_dc(HERE / "cases" / "wrdata_garbled.txt")
+
+
+def test_latency_counts_falling_edges_after_the_sampled_edge():
+    period = 4e-9
+    assert pump.latency_cycles(22e-12, period) == 1
+    assert pump.latency_cycles(1.99e-9, period, setup=0.0) == 1
+    assert pump.latency_cycles(2.01e-9, period, setup=0.0) == 2
+    assert pump.latency_cycles(6.5e-9, period, setup=0.0) == 3
+    with pytest.raises(measure.MeasureError):
+        pump.latency_cycles(-1e-12, period)
+    with pytest.raises(measure.MeasureError):
+        pump.latency_cycles(float("nan"), period)
+
+
+def test_preset_resistance_from_both_holds():
+    assert pump.preset_resistance(3.4e-3, -3.3e-3, 20e-6, 19.6e-6) == pytest.approx(6.7e-3 / 39.6e-6)
+    with pytest.raises(measure.MeasureError):
+        pump.preset_resistance(-3.3e-3, 3.4e-3, 20e-6, 19.6e-6)
+    with pytest.raises(measure.MeasureError):
+        pump.preset_resistance(3.4e-3, -3.3e-3, -20e-6, 19.6e-6)

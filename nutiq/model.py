@@ -1,0 +1,508 @@
+"""Model bench: the blocks measured on transistors at one corner, then the real-number model's rows."""
+
+import argparse
+import copy
+import os
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from nutiq import bench, cosim, divider, dtc, measure, pump, ring, rnm, spice, window
+
+REF_HZ = 250e6
+TARGET_HZ = 3.2e9
+BANDS = ring.BANDS
+RING_POINTS = (ring.VCTRL_LOW, None, ring.VCTRL_HIGH)   # the middle point is the measured vpreset
+SUPPLY_STEP = 5e-3
+
+DIV_INPUT_HZ = 3.2e9
+DIV_RATIO = 13
+DIV_EDGES = 3            # output edges timed after the first, which is the divider's start-up
+DIV_SPREAD = 2e-12       # largest spread of the timed delays
+DIV_MAX_STEP = 1e-12
+
+# keys of the fit file and their number of indexed entries (1: a plain key)
+FIT_KEYS = {
+    "corner": 1, "vdd_v": 1, "vpreset_v": 1,
+    "ring_vctrl_v": 3, "ring_f_hz": 3 * BANDS, "ring_supply_sens": 1,
+    "div_delay_s": 1,
+    "dtc_offset_s": 2, "dtc_lsb_s": 2, "dtc_inl_s": 512, "dtc_supply_s_per_v": 1,
+    "cp_up_a": 4, "cp_dn_a": 4, "cp_gear_ratio": 1,
+    "pfd_reset_s": 1, "pfd_offset_s": 1,
+    "filter_r_ohm": 1, "filter_c1_f": 1, "filter_c2_f": 1, "preset_r_ohm": 1,
+    "bbpd_offset_s": 1, "bbpd_latency_cycles": 1,
+    "window_early_s": 1, "window_late_s": 1,
+}
+
+# model runs: lock from reset, transfer, and spurs in the loop bandwidth near both ends and the middle
+LOCK_NF = (9.6, 12.8, 16.0, 12 + 1 / 64)
+TRANSFER_NF = 12.8
+TRANSFER_CHECK_NF = (9.6, 16.0)
+SPUR_NF = (9.6 + 1 / 64, 12 + 1 / 64, 15 + 1 / 64)
+LOCK_STOP = 5e-6
+
+
+class FitError(RuntimeError):
+    pass
+
+
+# fit file
+
+def write_fit(fit, path, header=""):
+    """Write the fit as 'name value' and 'name index value' lines, keys in table order."""
+    missing = [key for key in FIT_KEYS if key not in fit]
+    unknown = [key for key in fit if key not in FIT_KEYS]
+    if missing or unknown:
+        raise FitError(f"fit has missing keys {missing} and unknown keys {unknown}")
+    lines = [f"# {line}".rstrip() for line in header.splitlines()]
+    for key, size in FIT_KEYS.items():
+        value = fit[key]
+        if key == "corner":
+            if not re.fullmatch(r"[a-z]+", str(value)):
+                raise FitError(f"corner {value!r} is not one word")
+            lines.append(f"corner {value}")
+            continue
+        values = np.atleast_1d(np.asarray(value, dtype=float))
+        if values.size != size or not np.all(np.isfinite(values)):
+            raise FitError(f"{key} needs {size} finite values, has {values.size}")
+        if size == 1:
+            lines.append(f"{key} {values[0]:.9e}")
+        else:
+            lines += [f"{key} {index} {entry:.9e}" for index, entry in enumerate(values)]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_fit(path):
+    """Read a fit file back; a missing, repeated or unknown entry fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"no fit file {path}")
+    fit = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        key = words[0]
+        if key not in FIT_KEYS:
+            raise FitError(f"{path} line {number}: unknown key {key}")
+        try:
+            if key == "corner" and len(words) == 2:
+                value, index = words[1], None
+            elif FIT_KEYS[key] == 1 and len(words) == 2:
+                value, index = float(words[1]), None
+            elif FIT_KEYS[key] > 1 and len(words) == 3:
+                value, index = float(words[2]), int(words[1])
+            else:
+                raise ValueError("wrong number of fields")
+        except ValueError as error:
+            raise FitError(f"{path} line {number}: cannot read {line!r} ({error})") from None
+        if index is None:
+            if key in fit:
+                raise FitError(f"{path} line {number}: {key} repeated")
+            fit[key] = value
+        else:
+            entries = fit.setdefault(key, {})
+            if not 0 <= index < FIT_KEYS[key] or index in entries:
+                raise FitError(f"{path} line {number}: {key} index {index} out of range or repeated")
+            entries[index] = value
+    for key, size in FIT_KEYS.items():
+        if key not in fit or (size > 1 and len(fit[key]) != size):
+            raise FitError(f"{path}: {key} missing or incomplete")
+        if size > 1:
+            fit[key] = [fit[key][index] for index in range(size)]
+    return fit
+
+
+# measurement helpers
+
+def band_table(points, sweeps):
+    """ring_f_hz entries (band * 3 + point) from one {band: hz} sweep for each vctrl point."""
+    if len(points) != 3 or len(sweeps) != 3 or not points[0] < points[1] < points[2]:
+        raise measure.MeasureError("need three rising vctrl points, each with its sweep")
+    table = np.empty((BANDS, 3))
+    for point, found in enumerate(sweeps):
+        if sorted(found) != list(range(BANDS)):
+            raise measure.MeasureError(f"sweep at {points[point]:.3f} V lacks bands")
+        table[:, point] = [found[band] for band in range(BANDS)]
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise measure.MeasureError("band table holds a non-positive frequency")
+    if np.any(np.diff(table, axis=1) <= 0):
+        raise measure.MeasureError("a band does not tune upwards with vctrl")
+    return table.ravel()
+
+
+def tuning_point(points, table, target_hz):
+    """Band, vctrl and Kvco (Hz/V) at which the band table reaches target_hz.
+
+    Each band is the parabola through its three points. The band is the one whose middle
+    point lies nearest the target, as the band search picks it.
+    """
+    points = np.asarray(points, dtype=float)
+    table = np.asarray(table, dtype=float).reshape(-1, 3)
+    band = int(np.argmin(np.abs(table[:, 1] - target_hz)))
+    a, b, c = np.polyfit(points, table[band], 2)
+    roots = np.roots([a, b, c - target_hz])
+    roots = roots[np.isreal(roots)].real
+    roots = roots[(roots >= points[0] - 0.1) & (roots <= points[2] + 0.1)]
+    if roots.size == 0:
+        raise measure.MeasureError(f"band {band} does not reach {target_hz / 1e9:.3f} GHz near its vctrl range")
+    vctrl = float(roots[np.argmin(np.abs(roots - points[1]))])
+    return band, vctrl, float(2 * a * vctrl + b)
+
+
+def normalised_sensitivity(f_low, f_high, v_low, v_high):
+    """(df/f) / (dV/V) between two supply points, at their means."""
+    values = np.array([f_low, f_high, v_low, v_high], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0) or v_high <= v_low:
+        raise measure.MeasureError("need positive frequencies and two rising supplies")
+    return float((f_high - f_low) / ((f_high + f_low) / 2) / ((v_high - v_low) / ((v_high + v_low) / 2)))
+
+
+def divider_delay(clock_rises, output_rises, edges=DIV_EDGES, spread=DIV_SPREAD):
+    """Delay from the divider's input rising edge to each output rising edge, over the last edges.
+
+    The first output edge comes out of the divider's start-up and is not used. The delays
+    must agree within spread, which also catches an output edge that follows a falling edge.
+    """
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    output_rises = np.asarray(output_rises, dtype=float)
+    if output_rises.size < edges + 1:
+        raise measure.MeasureError(f"{output_rises.size} divider output edges, need {edges + 1}")
+    delays = []
+    for edge in output_rises[-edges:]:
+        before = clock_rises[clock_rises < edge]
+        if before.size == 0:
+            raise measure.MeasureError("divider output edge before any input edge")
+        delays.append(edge - before[-1])
+    delays = np.array(delays)
+    if np.ptp(delays) > spread:
+        raise measure.MeasureError(f"divider delays {np.round(delays * 1e12, 2)} ps disagree")
+    return float(np.mean(delays))
+
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise measure.MeasureError(f"cannot read {text!r} as a number")
+    return float(match.group(1)) * _SUFFIX.get(match.group(2), 1.0)
+
+
+def subckt_text(name, texts):
+    """Body of .subckt name from the first of texts that defines it."""
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\b(.*?)^\.ends", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    for text in texts:
+        found = pattern.search(text)
+        if found:
+            return found.group(1)
+    raise measure.MeasureError(f"no .subckt {name} found")
+
+
+def filter_values(body, res_scale, cap_scale, top="vctrl"):
+    """R, C1 and C2 of the loop filter from its subcircuit text.
+
+    R is the chain of resistors from the top node to C1. Each value must be written as
+    {VALUE*res_scale} or {VALUE*cap_scale}, so the corner's spread is applied here.
+    """
+    resistors, capacitors = [], {}
+    for line in body.splitlines():
+        words = line.split(";")[0].split()
+        if len(words) < 4 or words[0][0].upper() not in "RC":
+            continue
+        match = re.fullmatch(r"\{([^*]+)\*(res_scale|cap_scale)\}", words[3])
+        if not match:
+            raise measure.MeasureError(f"{words[0]} value {words[3]} does not follow the corner's scale")
+        scale = res_scale if match.group(2) == "res_scale" else cap_scale
+        value = spice_number(match.group(1)) * scale
+        if words[0][0].upper() == "R":
+            resistors.append((words[1].lower(), words[2].lower(), value))
+        else:
+            capacitors[words[0].upper()] = (words[1].lower(), value)
+    if "C1" not in capacitors or "C2" not in capacitors:
+        raise measure.MeasureError("loop filter has no C1 or no C2")
+    if capacitors["C2"][0] != top:
+        raise measure.MeasureError(f"C2 does not sit on {top}")
+
+    # walk the series chain from the top node to C1's node
+    node, total, left = top, 0.0, list(resistors)
+    while node != capacitors["C1"][0]:
+        step = [item for item in left if node in item[:2]]
+        if len(step) != 1:
+            raise measure.MeasureError(f"{len(step)} resistors leave node {node}, the chain to C1 is not simple")
+        left.remove(step[0])
+        node = step[0][1] if step[0][0] == node else step[0][0]
+        total += step[0][2]
+    if total <= 0:
+        raise measure.MeasureError("no resistor between vctrl and C1")
+    return {"filter_r_ohm": total, "filter_c1_f": capacitors["C1"][1], "filter_c2_f": capacitors["C2"][1]}
+
+
+def included_texts(includes_text, skip=(spice.KIT,)):
+    """The text of every file that the include lines name, followed one level, kit models left out."""
+    texts = [includes_text]
+    for path in re.findall(r"^\.include\s+(\S+)", includes_text, re.MULTILINE | re.IGNORECASE):
+        path = Path(path.strip("'\""))
+        if any(str(path).startswith(str(root)) for root in skip):
+            continue
+        if not path.is_file():
+            raise measure.MeasureError(f"included file {path} is missing")
+        text = path.read_text(errors="replace")
+        texts.append(text)
+        for inner in re.findall(r"^\.include\s+(\S+)", text, re.MULTILINE | re.IGNORECASE):
+            inner = Path(inner.strip("'\""))
+            if inner.is_file() and not any(str(inner).startswith(str(root)) for root in skip):
+                texts.append(inner.read_text(errors="replace"))
+    return texts
+
+
+# transistor runs
+
+def shifted(corner, step):
+    moved = copy.copy(corner)
+    moved.vdd = corner.vdd + step
+    return moved
+
+
+def ring_sweep(includes_text, corner, vctrl, folder):
+    """Every band at one vctrl, from the ring bench's sweep."""
+    estimate = dict(enumerate(ring.nominal_estimate(corner)))
+    return ring.sweep(includes_text, corner, vctrl, range(BANDS), estimate, ring.FIRST_MARGIN, folder, "group")
+
+
+def ring_supply(includes_text, corner, band, vctrl, folder):
+    """Normalised supply sensitivity of ring, bias and buffers at one band and vctrl.
+
+    The supply of the ring deck is stepped by SUPPLY_STEP each way. The ring is read over
+    8 cycles after 16, as the loop bench does, so that its amplitude has settled.
+    """
+    found = []
+    for index, step in enumerate((-SUPPLY_STEP, SUPPLY_STEP)):
+        hz = ring.single(includes_text, shifted(corner, step), band, vctrl, TARGET_HZ, folder,
+                         f"supply{index}", cycles=(16, 8))[0]
+        found.append(hz)
+    return normalised_sensitivity(found[0], found[1], corner.vdd - SUPPLY_STEP, corner.vdd + SUPPLY_STEP)
+
+
+def divider_deck(includes_text, corner, stop):
+    body = (bench.ROOT / "benches" / "divider_load.sp").read_text()
+    ratio = "".join(f"Vs{bit} s{bit} 0 {corner.vdd if (DIV_RATIO >> bit) & 1 else 0:g}\n" for bit in range(5))
+    return (
+        "* divider delay, input edge to div_clk\n" + includes_text + body
+        + f"Vclk sclk 0 sin({corner.vdd / 2:g} {corner.vdd / 2 + 0.05:g} {DIV_INPUT_HZ:.4e} 0 0 -90)\n"
+        + ratio + divider.OPTIONS
+        + f".tran {DIV_MAX_STEP:.1e} {stop:.5e} 0 {DIV_MAX_STEP:.1e} uic\n"
+        + ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata wave.txt v(clk) v(div)\n.endc\n.end\n"
+    )
+
+
+def run_divider(includes_text, corner, folder):
+    folder = Path(folder)
+    stop = 0.3e-9 + (DIV_EDGES + 1.5) * DIV_RATIO / DIV_INPUT_HZ
+    spice.run(divider_deck(includes_text, corner, stop), folder, "divider")
+    wave = spice.read_wrdata(folder / "wave.txt")
+    level = corner.vdd / 2
+    return divider_delay(measure.crossings(wave["time"], wave["v(clk)"], level, "rise"),
+                         measure.crossings(wave["time"], wave["v(div)"], level, "rise"))
+
+
+def characterise(corner, includes_text, folder, jobs):
+    """Measure every block of the fit at this corner and return the fit as a dict.
+
+    includes_text must hold the leaf cells and the ring and mmd parents. The decks run
+    side by side, at most jobs ngspice processes at once.
+    """
+    if jobs < 1:
+        raise FitError("jobs must be 1 or more")
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        dc = pool.submit(pump.run_dc, corner, folder / "pump_dc", includes_text)
+        sweeps = {point: pool.submit(ring_sweep, includes_text, corner, RING_POINTS[point], folder / f"ring{point}")
+                  for point in (0, 2)}
+        tasks = {
+            "tran": pool.submit(pump.run_tran, corner, folder / "pump_tran", includes_text),
+            "dtc0": pool.submit(dtc.inl_table, includes_text, corner, folder / "dtc", 0, 1),
+            "dtc1": pool.submit(dtc.inl_table, includes_text, corner, folder / "dtc", 1, 1),
+            "dtc_supply": pool.submit(dtc.supply_sensitivity, includes_text, corner, folder / "dtc", 1),
+            "divider": pool.submit(run_divider, includes_text, corner, folder / "divider"),
+            "window": pool.submit(window.window_edges, includes_text, corner, folder / "window"),
+            "bbpd_offset": pool.submit(pump.run_bbpd, corner, folder / "bbpd", includes_text),
+            "bbpd_delay": pool.submit(pump.bbpd_delay, corner, folder / "bbpd_delay", includes_text),
+        }
+        fixed, currents = dc.result()
+        vpreset = fixed["vpreset_v"]
+        points = (RING_POINTS[0], vpreset, RING_POINTS[2])
+        sweeps[1] = pool.submit(ring_sweep, includes_text, corner, vpreset, folder / "ring1")
+        table = band_table(points, [sweeps[point].result() for point in range(3)])
+        band, vctrl, _ = tuning_point(points, table, TARGET_HZ)
+        supply = pool.submit(ring_supply, includes_text, corner, band, vctrl, folder / "ring_supply")
+        results = {name: task.result() for name, task in tasks.items()}
+        sensitivity = supply.result()
+
+    static_offset, _, reset_width = results["tran"]
+    middle = pump.VCTRL_POINTS.index(0.35)
+    gear_ratio = ((currents["up1"][middle] + currents["dn1"][middle])
+                  / (currents["up0"][middle] + currents["dn0"][middle]))
+    filter_fit = filter_values(subckt_text("loop_filter", included_texts(includes_text)),
+                               corner.res_scale, corner.cap_scale)
+    short, long = results["dtc0"], results["dtc1"]
+    return {
+        "corner": corner.name,
+        "vdd_v": corner.vdd,
+        "vpreset_v": vpreset,
+        "ring_vctrl_v": list(points),
+        "ring_f_hz": list(table),
+        "ring_supply_sens": sensitivity,
+        "div_delay_s": results["divider"],
+        "dtc_offset_s": [short["offset_s"], long["offset_s"]],
+        "dtc_lsb_s": [short["lsb_s"], long["lsb_s"]],
+        "dtc_inl_s": list(short["inl_s"]) + list(long["inl_s"]),
+        "dtc_supply_s_per_v": results["dtc_supply"]["s_per_v"],
+        "cp_up_a": fixed["cp_up_a"],
+        "cp_dn_a": fixed["cp_dn_a"],
+        "cp_gear_ratio": gear_ratio,
+        "pfd_reset_s": reset_width,
+        "pfd_offset_s": static_offset,
+        **filter_fit,
+        "preset_r_ohm": fixed["preset_r_ohm"],
+        "bbpd_offset_s": results["bbpd_offset"],
+        "bbpd_latency_cycles": pump.latency_cycles(results["bbpd_delay"]),
+        **results["window"],
+    }
+
+
+def fit_header(corner, cpu_s):
+    return (f"Generated by nutiq.model (python -m nutiq.model --fit-only PATH), do not edit.\n"
+            f"Block runs on the schematic at {corner} with res_scale {corner.res_scale:g} and "
+            f"cap_scale {corner.cap_scale:g},\n{cpu_s / 60:.1f} CPU minutes of ngspice. SI units.")
+
+
+def fitted_figures(fit):
+    """Kvco at 3.2 GHz, LSBs, pump current and window from a fit."""
+    _, _, kvco = tuning_point(fit["ring_vctrl_v"], fit["ring_f_hz"], TARGET_HZ)
+    return {
+        "kvco_ghz_per_v": kvco / 1e9,
+        "lsb_ps": fit["dtc_lsb_s"][0] * 1e12,
+        "lsb_long_ps": fit["dtc_lsb_s"][1] * 1e12,
+        "icp_ua": (fit["cp_up_a"][pump.NOMINAL_TRIM] + fit["cp_dn_a"][pump.NOMINAL_TRIM]) / 2 * 1e6,
+        "window_early_ps": fit["window_early_s"] * 1e12,
+        "window_late_ps": fit["window_late_s"] * 1e12,
+        "ring_supply_sens": fit["ring_supply_sens"],
+    }
+
+
+# model runs
+
+def worst(values, key):
+    """Entry of largest value under key, with its name: (name, value)."""
+    if not values:
+        raise measure.MeasureError("no runs to take a worst from")
+    name = max(values, key=lambda item: values[item][key])
+    return name, values[name][key]
+
+
+def nf_name(nf):
+    whole = int(np.floor(nf + 1e-9))
+    rest = nf - whole
+    for denominator in (64, 1024):
+        if abs(rest * denominator - 1) < 1e-9:
+            return f"{whole}+1/{denominator}"
+    return f"{nf:g}"
+
+
+def model_rows(fit_path, workdir, corner_name):
+    """Lock, transfer and spur figures of the model on one fit; returns (rows, log lines)."""
+    workdir = Path(workdir)
+    rnm.build(workdir)
+    log = []
+    source = f"model at {corner_name}"
+
+    lock = {}
+    for nf in LOCK_NF:
+        name = nf_name(nf)
+        trace = rnm.run(workdir, fit_path, rnm.Scenario(name=f"lock_{name}", nf=nf, stop=LOCK_STOP, quiet=True))
+        lock[name] = rnm.lock_figures(trace)
+        log.append(f"{source}, lock from reset, N.f = {name}: " + ", ".join(
+            f"{key} {value:.4g}" for key, value in lock[name].items()))
+
+    transfer = {}
+    for nf in (TRANSFER_NF,) + TRANSFER_CHECK_NF:
+        gains = rnm.transfer_sweep(workdir, fit_path, nf)
+        transfer[nf] = dict(zip(("bandwidth_hz", "peaking_db"), rnm.bandwidth_and_peaking(rnm.TRANSFER_HZ, gains)))
+        log.append(f"{source}, closed-loop phase transfer, N.f = {nf:g}: bandwidth "
+                   f"{transfer[nf]['bandwidth_hz'] / 1e6:.3f} MHz, peaking {transfer[nf]['peaking_db']:.3f} dB")
+
+    spurs = {}
+    for nf in SPUR_NF:
+        name = nf_name(nf)
+        spurs[name] = rnm.spur_run(workdir, fit_path, nf, f"spur_{name.replace('/', '_')}")
+        log.append(f"{source}, spur after LMS convergence, N.f = {name}: {spurs[name]['spur_dbc']:.2f} dBc "
+                   f"at {spurs[name]['spur_mhz']:.3f} MHz")
+
+    rows = {}
+    for key, row in (("lock_time_us", "lock_time_us"), ("freq_error_ppm", "lock_freq_error_ppm"),
+                     ("phase_error_ps", "lock_phase_error_ps")):
+        name, value = worst(lock, key)
+        rows[row] = value
+        log.append(f"{row} = {value:.4g} from the {source}, worst at N.f = {name}")
+    rows["bandwidth_mhz"] = transfer[TRANSFER_NF]["bandwidth_hz"] / 1e6
+    rows["peaking_db"] = transfer[TRANSFER_NF]["peaking_db"]
+    narrowest = min(transfer, key=lambda nf: transfer[nf]["bandwidth_hz"])
+    widest = max(transfer, key=lambda nf: transfer[nf]["bandwidth_hz"])
+    peakiest = max(transfer, key=lambda nf: transfer[nf]["peaking_db"])
+    log.append(f"bandwidth_mhz and peaking_db from the {source}, N.f = {TRANSFER_NF:g}; over N.f = "
+               f"{', '.join(f'{nf:g}' for nf in transfer)} the bandwidth spans "
+               f"{transfer[narrowest]['bandwidth_hz'] / 1e6:.3f} to {transfer[widest]['bandwidth_hz'] / 1e6:.3f} MHz "
+               f"and the worst peaking is {transfer[peakiest]['peaking_db']:.3f} dB at N.f = {peakiest:g}")
+    name, value = worst(spurs, "spur_dbc")
+    rows["spur_dbc"] = value
+    log.append(f"spur_dbc = {value:.4g} from the {source}, worst at N.f = {name}")
+    return rows, log
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="block fit on transistors, then the real-number model's rows")
+    parser.add_argument("--fit-only", metavar="PATH", help="write the fit to PATH and stop")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
+    args = parser.parse_args(argv)
+
+    corner = bench.Corner()
+    folder = bench.run_folder("model", corner)
+    includes_text = bench.includes(corner, bench.PARENTS)
+    started = time.time()
+    fit = characterise(corner, includes_text, folder / "fit", args.jobs)
+    spice_cpu = cpu_seconds()
+    fit_path = Path(args.fit_only) if args.fit_only else folder / f"fit_{corner.name}.txt"
+    write_fit(fit, fit_path, fit_header(corner, spice_cpu))
+    print(f"model bench at {corner}: fit written to {fit_path}, {spice_cpu / 60:.1f} CPU min of ngspice, "
+          f"{(time.time() - started) / 60:.1f} min wall with {args.jobs} at once", file=sys.stderr)
+    if args.fit_only:
+        return 0
+
+    for name, value in fitted_figures(fit).items():
+        print(f"{name} = {value:.4g}")
+    rows, log = model_rows(fit_path, folder / "rnm", corner.name)
+    for line in log:
+        print(line, file=sys.stderr)
+    for name, value in rows.items():
+        shown = abs(value) if name in ("lock_freq_error_ppm", "lock_phase_error_ps") else value
+        print(f"{name} = {shown:.4g}")
+    print(f"model bench at {corner}: {cpu_seconds() / 60:.1f} CPU min in all, "
+          f"{(time.time() - started) / 60:.1f} min wall", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    bench.command(main, "model", FitError, rnm.ModelError, rnm.TraceError, dtc.DtcError, cosim.CosimError)

@@ -1,0 +1,213 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nutiq import measure, model
+
+HERE = Path(__file__).parent
+FILTER = (HERE / "cases" / "loop_filter_example.sp").read_text()
+
+
+def example_fit():
+    points = [0.2, 0.35, 0.5]
+    table = [1e9 * (1.5 + 0.1 * band) * (1 + 0.5 * (v - 0.35)) for band in range(32) for v in points]
+    return {
+        "corner": "tt", "vdd_v": 0.7, "vpreset_v": 0.35,
+        "ring_vctrl_v": points, "ring_f_hz": table, "ring_supply_sens": 0.2,
+        "div_delay_s": 31e-12,
+        "dtc_offset_s": [60e-12, 80e-12], "dtc_lsb_s": [1.645e-12, 3.456e-12],
+        "dtc_inl_s": list(np.linspace(0, 1e-12, 512)), "dtc_supply_s_per_v": -1e-10,
+        "cp_up_a": [17e-6, 20e-6, 23e-6, 26e-6], "cp_dn_a": [17.1e-6, 20.1e-6, 23.1e-6, 26.1e-6],
+        "cp_gear_ratio": 4.0, "pfd_reset_s": 65e-12, "pfd_offset_s": -0.6e-12,
+        "filter_r_ohm": 15e3, "filter_c1_f": 20e-12, "filter_c2_f": 0.5e-12, "preset_r_ohm": 170.0,
+        "bbpd_offset_s": 0.13e-12, "bbpd_latency_cycles": 1,
+        "window_early_s": 97e-12, "window_late_s": 98e-12,
+    }
+
+
+# fit file
+
+def test_fit_round_trip(tmp_path):
+    fit = example_fit()
+    path = tmp_path / "fit.txt"
+    model.write_fit(fit, path, "made by a test\nsecond line")
+    text = path.read_text()
+    assert text.startswith("# made by a test\n# second line\ncorner tt\n")
+    assert "ring_f_hz 95 " in text and "dtc_inl_s 511 " in text
+    back = model.read_fit(path)
+    assert back["corner"] == "tt"
+    assert back["cp_up_a"][3] == pytest.approx(26e-6)
+    assert back["ring_f_hz"][4] == pytest.approx(fit["ring_f_hz"][4])
+    assert back["dtc_inl_s"][511] == pytest.approx(1e-12)
+
+
+def test_write_fit_refuses_missing_short_and_unknown(tmp_path):
+    fit = example_fit()
+    del fit["window_late_s"]
+    with pytest.raises(model.FitError):
+        model.write_fit(fit, tmp_path / "a.txt")
+    fit = example_fit()
+    fit["cp_up_a"] = fit["cp_up_a"][:3]
+    with pytest.raises(model.FitError):
+        model.write_fit(fit, tmp_path / "b.txt")
+    fit = example_fit()
+    fit["extra"] = 1.0
+    with pytest.raises(model.FitError):
+        model.write_fit(fit, tmp_path / "c.txt")
+    fit = example_fit()
+    fit["pfd_reset_s"] = float("nan")
+    with pytest.raises(model.FitError):
+        model.write_fit(fit, tmp_path / "d.txt")
+
+
+def test_read_fit_refuses_garbled_files(tmp_path):
+    path = tmp_path / "fit.txt"
+    model.write_fit(example_fit(), path)
+    lines = path.read_text().splitlines()
+    cases = {
+        "missing": [line for line in lines if not line.startswith("cp_dn_a 2 ")],
+        "unknown": lines + ["cp_mid_a 1e-6"],
+        "repeated": lines + ["vdd_v 0.7"],
+        "garbled": [line.replace("filter_c1_f 2", "filter_c1_f x2") for line in lines],
+        "index": lines + ["cp_up_a 4 1e-6"],
+    }
+    for name, text in cases.items():
+        path.write_text("\n".join(text) + "\n")
+        with pytest.raises(model.FitError):
+            model.read_fit(path)
+    with pytest.raises(model.FitError):
+        model.read_fit(tmp_path / "none.txt")
+
+
+# band table and tuning
+
+def test_band_table_order_and_checks():
+    points = (0.2, 0.35, 0.5)
+    sweeps = [{band: 1e9 * (band + 1) * (1 + point) for band in range(32)} for point in range(3)]
+    table = model.band_table(points, sweeps)
+    assert table[0:3] == pytest.approx([1e9, 2e9, 3e9])
+    assert table[3 * 5 + 2] == pytest.approx(18e9)
+    with pytest.raises(measure.MeasureError):
+        model.band_table(points, sweeps[::-1])
+    short = [dict(sweep) for sweep in sweeps]
+    del short[1][7]
+    with pytest.raises(measure.MeasureError):
+        model.band_table(points, short)
+    with pytest.raises(measure.MeasureError):
+        model.band_table((0.35, 0.2, 0.5), sweeps)
+
+
+def test_tuning_point_finds_band_vctrl_and_slope():
+    points = [0.2, 0.35, 0.5]
+    # band k: f = (2.6 + 0.1 k) GHz + 1.7 GHz/V (v - 0.35) + 2 GHz/V^2 (v - 0.35)^2
+    table = [1e9 * (2.6 + 0.1 * band + 1.7 * (v - 0.35) + 2 * (v - 0.35) ** 2)
+             for band in range(32) for v in points]
+    band, vctrl, kvco = model.tuning_point(points, table, 3.2e9)
+    assert band == 6
+    assert 1.7 * (vctrl - 0.35) + 2 * (vctrl - 0.35) ** 2 == pytest.approx(0.0, abs=1e-9)
+    assert kvco == pytest.approx(1.7e9, rel=1e-6)
+    band, vctrl, kvco = model.tuning_point(points, table, 3.23e9)
+    x = vctrl - 0.35
+    assert band == 6 and 1.7 * x + 2 * x * x == pytest.approx(0.03, abs=1e-9)
+    assert kvco == pytest.approx(1e9 * (1.7 + 4 * x), rel=1e-6)
+
+
+def test_tuning_point_refuses_an_unreachable_target():
+    points = [0.2, 0.35, 0.5]
+    table = [1e9 * (1.0 + 0.01 * v) for _ in range(32) for v in points]
+    with pytest.raises(measure.MeasureError):
+        model.tuning_point(points, table, 3.2e9)
+
+
+def test_normalised_sensitivity():
+    # 0.2 % of frequency for 10 mV at 0.7 V is a normalised 0.14
+    assert model.normalised_sensitivity(3.1968e9, 3.2032e9, 0.695, 0.705) == pytest.approx(0.14, rel=1e-3)
+    assert model.normalised_sensitivity(3.2032e9, 3.1968e9, 0.695, 0.705) == pytest.approx(-0.14, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        model.normalised_sensitivity(3.2e9, 3.2e9, 0.705, 0.695)
+    with pytest.raises(measure.MeasureError):
+        model.normalised_sensitivity(float("nan"), 3.2e9, 0.695, 0.705)
+
+
+# divider delay
+
+def test_divider_delay_from_the_last_rising_input_edge():
+    period = 1 / 3.2e9
+    clock = np.arange(60) * period
+    outputs = clock[[2, 15, 28, 41]] + 31e-12
+    assert model.divider_delay(clock, outputs) == pytest.approx(31e-12, abs=1e-15)
+    late = clock[[2, 15, 28, 41]] + period / 2 + 20e-12
+    assert model.divider_delay(clock, late) == pytest.approx(period / 2 + 20e-12, abs=1e-15)
+
+
+def test_divider_delay_refuses_few_or_scattered_edges():
+    period = 1 / 3.2e9
+    clock = np.arange(60) * period
+    with pytest.raises(measure.MeasureError):
+        model.divider_delay(clock, clock[[2, 15]] + 31e-12)
+    scattered = clock[[2, 15, 28, 41]] + np.array([31e-12, 31e-12, 36e-12, 31e-12])
+    with pytest.raises(measure.MeasureError):
+        model.divider_delay(clock, scattered)
+    with pytest.raises(measure.MeasureError):
+        model.divider_delay(clock + 1e-9, clock[[0, 1, 2, 3]])
+
+
+# filter values
+
+def test_spice_numbers():
+    assert model.spice_number("7.5k") == pytest.approx(7500)
+    assert model.spice_number("20p") == pytest.approx(20e-12)
+    assert model.spice_number("1.2meg") == pytest.approx(1.2e6)
+    assert model.spice_number("0.5pF") == pytest.approx(0.5e-12)
+    with pytest.raises(measure.MeasureError):
+        model.spice_number("k7")
+
+
+def test_filter_values_follow_the_scales():
+    body = model.subckt_text("loop_filter", ["* other\n", FILTER])
+    values = model.filter_values(body, 1.0, 1.0)
+    assert values["filter_r_ohm"] == pytest.approx(15e3)
+    assert values["filter_c1_f"] == pytest.approx(20e-12)
+    assert values["filter_c2_f"] == pytest.approx(0.5e-12)
+    spread = model.filter_values(body, 1.2, 0.8)
+    assert spread["filter_r_ohm"] == pytest.approx(18e3)
+    assert spread["filter_c1_f"] == pytest.approx(16e-12)
+
+
+def test_filter_values_refuse_garbled_netlists():
+    body = model.subckt_text("loop_filter", [FILTER])
+    with pytest.raises(measure.MeasureError):
+        model.filter_values(body.replace("{20p*cap_scale}", "20p"), 1.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        model.filter_values(body.replace("C2 vctrl", "Cx vctrl"), 1.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        model.filter_values(body.replace("Rb mid vc1", "Rb mid vc9"), 1.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        model.subckt_text("loop_filter", ["* nothing here\n"])
+
+
+# model figures
+
+def test_worst_picks_the_largest_in_either_order():
+    runs = {"9.6": {"lock_time_us": 2.1}, "12.8": {"lock_time_us": 3.4}, "16": {"lock_time_us": 1.0}}
+    assert model.worst(runs, "lock_time_us") == ("12.8", 3.4)
+    assert model.worst(dict(reversed(list(runs.items()))), "lock_time_us") == ("12.8", 3.4)
+    spurs = {"a": {"spur_dbc": -50.0}, "b": {"spur_dbc": -38.5}}
+    assert model.worst(spurs, "spur_dbc") == ("b", -38.5)
+    with pytest.raises(measure.MeasureError):
+        model.worst({}, "spur_dbc")
+
+
+def test_nf_names():
+    assert model.nf_name(12 + 1 / 64) == "12+1/64"
+    assert model.nf_name(12.8) == "12.8"
+    assert model.nf_name(16.0) == "16"
+
+
+def test_fitted_figures_from_a_fit():
+    figures = model.fitted_figures(example_fit())
+    # band 17 is 3.2 GHz at 0.35 V, with a slope of 0.5 /V
+    assert figures["kvco_ghz_per_v"] == pytest.approx(1.6, rel=1e-6)
+    assert figures["icp_ua"] == pytest.approx(20.05)
+    assert figures["lsb_ps"] == pytest.approx(1.645)
