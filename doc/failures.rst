@@ -116,3 +116,18 @@ LMS left the short DTC range at N.f = 9.6 with a gain that fits it
 
 Logic never left its power-up state in a two-state simulator
    Built into the real-number model with Verilator, the modulator gave a modulus of 0 from the first picosecond. The domain resets came from synchronisers that reset to 0, and in a two-state simulator those flops already start at 0, so the domain reset never fell and no flop behind it took its reset value. The synchronisers now hold 1 while in reset and are set by rst_n, and the domain resets are their inverse, which falls with rst_n in either kind of simulator.
+
+vctrl driven past the rails when acquisition began
+   In the real-number model at tt, every case whose band search ended with the edges far apart drove vctrl to -0.09 V within two reference cycles of the preset's release. The pump started from a random phase error of up to a period with the gear on, which doubles the drop across R (4 times the current through half the resistor, about 0.6 V). The sequencer now releases the preset on a cycle whose edges lie in the lock window, with a 64-cycle limit for a band so close to the target that the phase hardly slips, and the gear comes on only after the first cycle in the window once the preset is off.
+
+Real-number model
+-----------------
+
+Logic outputs read as unknown in Icarus
+   The model's check for unknown logic outputs, ``$isunknown`` on a concatenation of the logic's output ports, returned true in Icarus 13 while every bit was 0 or 1, and every sample was reported as an error. The check is now a reduction XOR compared with ``1'bx``, which Icarus and Verilator both evaluate correctly.
+
+Logic left out of reset under Verilator
+   In Verilator every variable starts at 0, so the outputs of the logic's reset synchronisers were already low and never fell. The fb_clk-domain flops were never reset, the modulator's integer word stayed 0, and the divider was given a modulus of 0. The model is now built with ``--x-initial unique`` and run with every variable starting at 1, and the top drives ``rst_n`` from 1 to 0 just after time 0, so every asynchronous reset sees its falling edge in both simulators.
+
+Acquisition kick drives vctrl out of range (open)
+   When the preset is released, fb_clk can lie anywhere within a reference period of ref_clk, and with the gear on (79 uA into R/2 and C2) the first few PFD pulses move vctrl by several hundred mV. On the hand-made tt fit from reset, vctrl stayed within 0.15 to 0.55 V at N.f = 12.8, 9.6 and 15.9, but at N.f = 12.01 it fell from 0.347 V to -0.034 V within 8 ns of the gear coming on, and with 5 mV of supply ripple at 1 or 3 MHz it rose to 0.79 V. The model's assertion on the range 0 to vdd fired in each of these runs. The transistor pump would saturate at the rail instead. The model keeps the linear filter and the assertion, so the case stays visible until the release of the preset is aligned with the reference or the first pulses are limited.
