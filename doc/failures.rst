@@ -131,3 +131,12 @@ Logic left out of reset under Verilator
 
 Acquisition kick drives vctrl out of range (open)
    When the preset is released, fb_clk can lie anywhere within a reference period of ref_clk, and with the gear on (79 uA into R/2 and C2) the first few PFD pulses move vctrl by several hundred mV. On the hand-made tt fit from reset, vctrl stayed within 0.15 to 0.55 V at N.f = 12.8, 9.6 and 15.9, but at N.f = 12.01 it fell from 0.347 V to -0.034 V within 8 ns of the gear coming on, and with 5 mV of supply ripple at 1 or 3 MHz it rose to 0.79 V. The model's assertion on the range 0 to vdd fired in each of these runs. The transistor pump would saturate at the rail instead. The model keeps the linear filter and the assertion, so the case stays visible until the release of the preset is aligned with the reference or the first pulses are limited.
+
+Model bench
+-----------
+
+Pump operating point failed at trim 00
+   The pump bench's DC deck found no operating point (gmin and source stepping both failed) once the trims were stepped and the trim bits were 00. With gear off and both trim bits low, the series switches that gate the gear's trim devices are both off, so their middle nodes (``xpgt0``, ``xngt0``, ``xpgt1``, ``xngt1``) have no DC path but leakage. A copy of the pump with 10 GOhm from those four nodes to vss converged, which confirms the cause. The nodes float harmlessly in a transient, so the circuit is unchanged, and the DC deck now sets ``rshunt=1e10`` on every node (35 pA at mid-supply against 20 uA).
+
+Band table misses the ring's S-shaped tuning near vpreset (open)
+   The fit gives each band as a parabola through vctrl = 0.20 V, vpreset and 0.50 V. At tt the ring's band 21 runs at 3.002, 3.146, 3.230, 3.317 and 3.460 GHz at 0.20, 0.30, 0.35, 0.40 and 0.50 V (settled runs, 20 cycles after 16), so the slope is 1.71 GHz/V between 0.30 and 0.40 V but 1.44 GHz/V on either side. The parabola gives 1.53 GHz/V at 3.2 GHz, 11 % below the local Kvco, and the model's bandwidth comes out low by about that share. The three points are kept as they are agreed with the model. A closer fit needs more points a band or a point pair near the lock voltage.

@@ -40,10 +40,11 @@ FIT_KEYS = {
 }
 
 # model runs: lock from reset, transfer, and spurs in the loop bandwidth near both ends and the middle
-LOCK_NF = (9.6, 12.8, 16.0, 12 + 1 / 64)
+# The spur settings put the accumulator's slow beat inside the loop bandwidth (0.8 to 3.9 MHz).
+LOCK_NF = {"9.6": 9.6, "12.8": 12.8, "16.0": 16.0, "12+1/64": 12 + 1 / 64}
 TRANSFER_NF = 12.8
 TRANSFER_CHECK_NF = (9.6, 16.0)
-SPUR_NF = (9.6 + 1 / 64, 12 + 1 / 64, 15 + 1 / 64)
+SPUR_NF = {"9.6+1/64": 9.6 + 1 / 64, "12+1/64": 12 + 1 / 64, "15+1/64": 15 + 1 / 64, "16-1/64": 16 - 1 / 64}
 LOCK_STOP = 5e-6
 
 
@@ -408,41 +409,39 @@ def worst(values, key):
     return name, values[name][key]
 
 
-def nf_name(nf):
-    whole = int(np.floor(nf + 1e-9))
-    rest = nf - whole
-    for denominator in (64, 1024):
-        if abs(rest * denominator - 1) < 1e-9:
-            return f"{whole}+1/{denominator}"
-    return f"{nf:g}"
-
-
 def model_rows(fit_path, workdir, corner_name):
-    """Lock, transfer and spur figures of the model on one fit; returns (rows, log lines)."""
-    workdir = Path(workdir)
+    """Lock, transfer, supply and spur figures of the model on one fit; returns (rows, log lines).
+
+    Runs with assertion errors go on, and their errors are logged and counted as a row.
+    """
+    workdir = Path(workdir).resolve()
     rnm.build(workdir)
-    log = []
+    log, errors = [], []
     source = f"model at {corner_name}"
 
     lock = {}
-    for nf in LOCK_NF:
-        name = nf_name(nf)
-        trace = rnm.run(workdir, fit_path, rnm.Scenario(name=f"lock_{name}", nf=nf, stop=LOCK_STOP, quiet=True))
+    for name, nf in LOCK_NF.items():
+        scenario = rnm.Scenario(name=f"lock_{name.replace('/', '_')}", nf=nf, stop=LOCK_STOP, quiet=True)
+        trace = rnm.run(workdir, fit_path, scenario, check=False)
+        errors += [f"{scenario.name}: {error}" for error in trace.errors]
         lock[name] = rnm.lock_figures(trace)
-        log.append(f"{source}, lock from reset, N.f = {name}: " + ", ".join(
+        log.append(f"{source}, lock from reset with the preset DTC gain, N.f = {name}: " + ", ".join(
             f"{key} {value:.4g}" for key, value in lock[name].items()))
 
     transfer = {}
     for nf in (TRANSFER_NF,) + TRANSFER_CHECK_NF:
-        gains = rnm.transfer_sweep(workdir, fit_path, nf)
+        gains = rnm.transfer_sweep(workdir, fit_path, nf, errors=errors)
         transfer[nf] = dict(zip(("bandwidth_hz", "peaking_db"), rnm.bandwidth_and_peaking(rnm.TRANSFER_HZ, gains)))
         log.append(f"{source}, closed-loop phase transfer, N.f = {nf:g}: bandwidth "
                    f"{transfer[nf]['bandwidth_hz'] / 1e6:.3f} MHz, peaking {transfer[nf]['peaking_db']:.3f} dB")
 
+    ripple = rnm.supply_sweep(workdir, fit_path, TRANSFER_NF, errors=errors)
+    log.append(f"{source}, {rnm.SUPPLY_AMPLITUDE * 1e3:g} mV supply ripple, N.f = {TRANSFER_NF:g}: " + ", ".join(
+        f"{frequency / 1e6:g} MHz {jitter * 1e12:.2f} ps" for frequency, jitter in zip(rnm.SUPPLY_HZ, ripple)))
+
     spurs = {}
-    for nf in SPUR_NF:
-        name = nf_name(nf)
-        spurs[name] = rnm.spur_run(workdir, fit_path, nf, f"spur_{name.replace('/', '_')}")
+    for name, nf in SPUR_NF.items():
+        spurs[name] = rnm.spur_run(workdir, fit_path, nf, f"spur_{name.replace('/', '_')}", errors)
         log.append(f"{source}, spur after LMS convergence, N.f = {name}: {spurs[name]['spur_dbc']:.2f} dBc "
                    f"at {spurs[name]['spur_mhz']:.3f} MHz")
 
@@ -461,9 +460,14 @@ def model_rows(fit_path, workdir, corner_name):
                f"{', '.join(f'{nf:g}' for nf in transfer)} the bandwidth spans "
                f"{transfer[narrowest]['bandwidth_hz'] / 1e6:.3f} to {transfer[widest]['bandwidth_hz'] / 1e6:.3f} MHz "
                f"and the worst peaking is {transfer[peakiest]['peaking_db']:.3f} dB at N.f = {peakiest:g}")
+    rows["supply_jitter_pp_ps"] = float(np.max(ripple)) * 1e12
+    log.append(f"supply_jitter_pp_ps = {rows['supply_jitter_pp_ps']:.4g} from the {source}, N.f = {TRANSFER_NF:g}, "
+               f"worst at {rnm.SUPPLY_HZ[int(np.argmax(ripple))] / 1e6:g} MHz")
     name, value = worst(spurs, "spur_dbc")
     rows["spur_dbc"] = value
     log.append(f"spur_dbc = {value:.4g} from the {source}, worst at N.f = {name}")
+    rows["assertion_errors"] = len(errors)
+    log += [f"{source}, assertion: {error}" for error in errors]
     return rows, log
 
 

@@ -199,12 +199,6 @@ def test_worst_picks_the_largest_in_either_order():
         model.worst({}, "spur_dbc")
 
 
-def test_nf_names():
-    assert model.nf_name(12 + 1 / 64) == "12+1/64"
-    assert model.nf_name(12.8) == "12.8"
-    assert model.nf_name(16.0) == "16"
-
-
 def test_fitted_figures_from_a_fit():
     figures = model.fitted_figures(example_fit())
     # band 17 is 3.2 GHz at 0.35 V, with a slope of 0.5 /V
