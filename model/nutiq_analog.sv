@@ -34,7 +34,7 @@ module nutiq_analog (
     // scenario
     real ref_period, ref_start, step_s, pm_amp_s, pm_freq_hz, nf_step_scale;
     real ripple_amp_v, ripple_freq_hz, vctrl_start, start_error_s;
-    int  step_edge, nf_step_edge, step_after_lock, nf_step_after_lock;
+    int  step_edge, nf_step_edge, step_after_lock, nf_step_after_lock, start_band;
     bit  start_locked, placed, after_lock;
 
     // fitted blocks
@@ -68,7 +68,6 @@ module nutiq_analog (
     real count_target;
     int  ratio_now;
     int  ref_index, fb_index;
-    real fb_rise_last, fb_fall_last;
     bit  late_pipe [0:7];
     bit  window_a, window_b, window_a_next, window_b_next, late_next;
     bit  vctrl_outside, vctrl_off_range;
@@ -330,7 +329,7 @@ module nutiq_analog (
         if (band !== band_now)
             $fdisplay(trace_fd, "band %.9e %0d", now, band);
         band_now = band;
-        if (start_locked && !placed && preset_on && !preset)
+        if (start_locked && !placed && !preset && band == start_band && !fb_clk && t_fb_rise == NEVER)
             place_in_lock();
         preset_on = preset;
         gear_on = gear;
@@ -345,10 +344,12 @@ module nutiq_analog (
         end
     endtask
 
-    // When the logic releases the preset, the filter is charged to the start vctrl, the
-    // divider and PFD start afresh, and the ring phase is placed so that the next fb_clk edge
-    // lands on the next reference edge plus the start error, at constant frequency.
+    // Once the logic has released the preset and set the start band, the filter is charged
+    // to the start vctrl, the PFD starts afresh, and the ring phase is placed so that the next
+    // fb_clk edge lands on a reference edge plus the start error, at constant frequency. It
+    // is done while fb_clk is low, so that the code for that edge is already in place.
     task automatic place_in_lock();
+        real target, lead;
         placed = 1;
         v_ctrl = vctrl_start;
         v_c1 = vctrl_start;
@@ -357,12 +358,14 @@ module nutiq_analog (
         t_pfd_ref = NEVER;
         t_pfd_fb = NEVER;
         t_pfd_reset = NEVER;
-        t_fb_rise = NEVER;
         p0 = band_p0[band];
         p1 = band_p1[band];
         p2 = band_p2[band];
-        theta = count_target - band_frequency(vctrl_start)
-              * (t_ref_rise + start_error_s - div_delay - dtc_delay(dtc_range, dtc_code, now) - now);
+        lead = div_delay + dtc_delay(dtc_range, dtc_code, now);
+        target = t_ref_rise + start_error_s;
+        while (target - lead < now + 0.2e-9)
+            target = target + ref_period;
+        theta = count_target - band_frequency(vctrl_start) * (target - lead - now);
         $fdisplay(trace_fd, "placed %.9e %.6f %.9f", now, v_ctrl, theta);
     endtask
 
@@ -433,7 +436,6 @@ module nutiq_analog (
         string fit_path, trace_path;
         real t_next, sample_next;
         int sample_slot, latched;
-        logic late;
 
         if (!$value$plusargs("fit=%s", fit_path))
             $fatal(1, "model: no +fit=PATH");
@@ -459,6 +461,8 @@ module nutiq_analog (
         ripple_freq_hz = real_arg("ripple_freq_hz", 1.0e6);
         vctrl_start = real_arg("vctrl_start_v", vpreset);
         start_locked = $test$plusargs("start_locked");
+        start_error_s = real_arg("start_error_s", 0.0);
+        start_band = int_arg("start_band", -1);
         placed = 0;
 
         // Counted from lock, the disturbances wait until lock rises.
@@ -469,7 +473,6 @@ module nutiq_analog (
             step_edge = 1 << 30;
             nf_step_edge = 1 << 30;
         end
-        start_error_s = real_arg("start_error_s", 0.0);
 
         ref_clk = 0;
         fb_clk = 0;
@@ -482,8 +485,6 @@ module nutiq_analog (
         samples = 0;
         ref_index = 0;
         fb_index = 0;
-        fb_rise_last = -NEVER;
-        fb_fall_last = -NEVER;
         window_a = 0;
         window_b = 0;
         vctrl_outside = 0;
@@ -575,7 +576,6 @@ module nutiq_analog (
             end else if (t_next == t_fb_rise) begin
                 fb_clk = 1;
                 fb_index++;
-                fb_rise_last = now;
                 t_fb_rise = NEVER;
                 t_fb_fall = now + FB_HIGH_CYCLES / ring_frequency(0.0);
                 t_pfd_fb = now + pfd_fb_delay;
@@ -590,7 +590,6 @@ module nutiq_analog (
                 queue_sample(now + CLOCK_TO_OUT);
             end else if (t_next == t_fb_fall) begin
                 fb_clk = 0;
-                fb_fall_last = now;
                 t_fb_fall = NEVER;
                 queue_sample(now + CLOCK_TO_OUT);
             end else if (t_next == t_pfd_ref) begin

@@ -1,5 +1,6 @@
 """Real-number model of the loop: build, scenarios, traces and loop figures."""
 
+import argparse
 import math
 import resource
 import subprocess
@@ -30,6 +31,7 @@ CTRL_RESTART_HOLD = 1 << 3
 CTRL_LMS_HOLD = 1 << 4
 CTRL_GAIN_MANUAL = 1 << 5
 CTRL_TRIM_SHIFT = 6
+CTRL_TRACK = 1 << 8
 CTRL_RESTART = 1 << 15
 CTRL_RESET = CTRL_RUN | (1 << CTRL_TRIM_SHIFT)
 
@@ -69,7 +71,7 @@ def rtl_sources():
 
 def build(workdir, simulator="verilator"):
     """Compile the model with the logic into workdir; returns the command that runs it."""
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     sources = [str(path) for path in MODEL + rtl_sources()]
     if simulator == "verilator":
@@ -95,9 +97,9 @@ def build(workdir, simulator="verilator"):
 
 @dataclass
 class InLock:
-    """Start in lock: when the logic releases the preset, the filter is charged to vctrl and
-    the ring phase is placed for the next fb_clk edge to land error after its reference edge.
-    The logic runs from reset with the band and the gain set by hand."""
+    """Start in lock: the logic restarts in its tracking state with the band and gain set by
+    hand. Once the preset is off and the band set, the filter is charged to vctrl and the ring
+    phase is placed for the next fb_clk edge to land error after its reference edge."""
     vctrl: float
     band: int
     gain: int
@@ -141,10 +143,9 @@ def register_writes(scenario):
     if (nf_int, nf_frac) != cosim.nf_words(12.8):
         writes += [(REGISTERS["nf_int"], nf_int), (REGISTERS["nf_frac"], nf_frac)]
     if scenario.start is not None:
-        control |= CTRL_BAND_MANUAL | CTRL_GAIN_MANUAL
+        control |= CTRL_BAND_MANUAL | CTRL_GAIN_MANUAL | CTRL_TRACK
         writes += [(REGISTERS["band"], scenario.start.band),
-                   (REGISTERS["gain_preset"], scenario.start.gain),
-                   (REGISTERS["acquire"], 0)]
+                   (REGISTERS["gain_preset"], scenario.start.gain)]
     if writes or control != CTRL_RESET:
         writes.append((REGISTERS["ctrl"], control | CTRL_RESTART))
     lines = [(FIRST_WRITE_EDGE + index, address, data) for index, (address, data) in enumerate(writes)]
@@ -174,7 +175,8 @@ def plusargs(scenario, fit_path, folder):
         amplitude, frequency = scenario.ripple
         args += [f"+ripple_amp_v={amplitude:.12e}", f"+ripple_freq_hz={frequency:.12e}"]
     if scenario.start is not None:
-        args += ["+start_locked", f"+vctrl_start_v={scenario.start.vctrl:.9f}",
+        args += ["+start_locked", f"+start_band={scenario.start.band}",
+                 f"+vctrl_start_v={scenario.start.vctrl:.9f}",
                  f"+start_error_s={scenario.start.error:.12e}"]
     elif scenario.vctrl_start is not None:
         args.append(f"+vctrl_start_v={scenario.vctrl_start:.9f}")
@@ -187,13 +189,13 @@ def plusargs(scenario, fit_path, folder):
 
 def run(workdir, fit_path, scenario, folder=None, check=True):
     """Run one scenario with the model built in workdir; returns its Trace."""
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     command_file = workdir / "run_command"
     if not command_file.is_file():
         raise ModelError(f"no model built in {workdir}")
     if not Path(fit_path).is_file():
         raise ModelError(f"no fit file {fit_path}")
-    folder = Path(folder) if folder else workdir / scenario.name
+    folder = (Path(folder) if folder else workdir / scenario.name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     trace_path = folder / "trace.txt"
     trace_path.unlink(missing_ok=True)
@@ -228,6 +230,12 @@ class Trace:
     def times(self, name, value=1):
         """Times at which a logged signal (lock, cal_fail, band, gain...) took value."""
         return np.array([t for t, v in self.events.get(name, []) if v == value])
+
+    @property
+    def placed(self):
+        """Time at which an in-lock start placed the loop, or None."""
+        entries = self.events.get("placed", [])
+        return entries[0][0] if entries else None
 
     def last(self, name):
         entries = self.events.get(name, [])
@@ -267,7 +275,9 @@ def read_trace(path):
                 reset = float(words[1])
             elif kind == "end" and len(words) == 4:
                 end = float(words[1])
-            elif kind in ("fit", "start", "placed", "offset"):
+            elif kind in ("placed", "offset") and len(words) >= 3:
+                events.setdefault(kind, []).append((float(words[1]), float(words[2])))
+            elif kind in ("fit", "start"):
                 pass
             else:
                 raise ValueError("unknown record")
@@ -486,7 +496,6 @@ def spur_run(workdir, fit_path, nf, name, errors=None):
 
 
 def main(argv=None):
-    import argparse
     parser = argparse.ArgumentParser(description="real-number model figures on one fit")
     parser.add_argument("--fit", default=str(EXAMPLE_FIT))
     parser.add_argument("--folder", default=str(ROOT / "build" / "rnm"))
