@@ -107,3 +107,15 @@ First count after moving into 16 to 31 came out short
 
 Ratio written mid-cycle gave mixed counts
    The 2/3 chain reads its program bits over many input periods after an output edge, so a ratio written about 1 ns after the edge reached some cells and not others. A ratio register clocked by the divider output fixes the sampling point, at one cycle of latency.
+
+Phase buffer
+------------
+
+Phase outputs stopped short of vdd at ss
+   The first buffer (an NMOS pair with a mirror load, then one inverter into 10 fF) swung only 0 to 0.40 V at ss near 3.0 GHz. The ring's single-ended swing there is about 90 mV, not the 0.3 V the buffer was sized for, and the pair's 60 uA could not slew the mirror node and the large inverter gate in half a period. The same buffer reached 40 % duty at tt. It was replaced by AC-coupled inverters that bias themselves at their own threshold, followed by a second inverter on each side and a weak keeper, which reach both rails at every corner from 2.4 to 4.0 GHz.
+
+Keeper on the first inverters latched
+   With a 1-fin cross-coupled keeper on the outputs of 2-fin self-biased inverters, the pair held its state until the input reached its peak, which put 100 to 135 ps of delay and amplitude-dependent duty into the buffer. The same netlist failed its transient operating point at ff. The keeper now sits on the second inverters, where the edges are already steep, at a quarter of their size.
+
+Buffer mismatch spread the phases
+   With delvtrand at 10 mV on the buffer devices alone (tt, 4.0 GHz, ring without mismatch), single first and second inverters and a single output driver gave a 3.6 ps worst adjacent-pair error on one seed. A self-biased inverter that saturates only cancels about a fifth of its threshold offset, because its bias servo settles where the output's mean equals the input's. Four 1-fin repeats of every first- and second-inverter device and a repeated output driver brought the median worst pair over six seeds to 1.5 ps. The old buffer gave 16 ps in the same run.
