@@ -74,5 +74,4 @@ Cw3 firstp vss {0.15f*cap_scale}
 Cw4 firstn vss {0.15f*cap_scale}
 Cw5 secondp vss {0.15f*cap_scale}
 Cw6 secondn vss {0.15f*cap_scale}
-Cwtap tap vss {1f*cap_scale} ; route to the divider, and on a dummy tap a 6-fin driver with no load stalls the transient
 .ends phase_buffer
