@@ -116,6 +116,7 @@ DTC INL bowed by the threshold detector
    - A skewed detector (one PMOS fin, four or six NMOS fins) moved the threshold and cut the LSB to 1.17 ps, and left the INL at 2.6 to 2.9 ps.
    - A 4-fin pull-down or a stronger input buffer changed nothing (2.85 and 2.96 ps).
    - Detectors of 4, 8 and 12 fins a side gave +1.9, +1.1 and +0.8 ps at tt.
+   - As a check of the bottom plates, a run with their wire loads removed gave -1.5 ps at tt and -2.8 ps at ss, with the upper bits heavy. The bank's compensation cancels those loads at both corners, so they add no bow of their own.
    - With the 8-fin detector, twice the fins on the switches of bits 0 to 5 removed the dip at the low codes, but bits 4 and 5 then came out heavy (+1.3 ps at code 32 at ss), and the worst INL went from 1.87 to 1.94 ps at ss and from 1.11 to 1.43 ps at tt. Their caps would need trimming again, for a fundamental about 0.4 ps lower, so we kept the switches.
 
    The detector now has 8 fins a side, and the bank is 2 % larger to win back the span that its gate load cost. Over 37 codes the dtc bench gives 1.11 ps at tt and 1.87 ps at ss in the short range, with fundamentals of 0.60 and 1.00 ps, and 1.65 ps (0.68 ps) at ff in the long range. The whole delay at ss is 791 ps, and the long range spans 486 ps at ff.
@@ -146,6 +147,18 @@ Acquisition kick drove vctrl out of range
 
 A cycle in the lock window was not enough to release the preset
    With the preset released on the first cycle in the lock window, one band-search case at tt (band 23, target 0.5 % below its preset) still drove vctrl to -0.14 V. The PFD runs while the preset holds vctrl, and with the phase slipping it follows a sawtooth. There the fb_clk edge lagged ref_clk by 65 ps, just past the PFD's reset pulse, so every fb_clk edge was taken as the next cycle's and DN stayed on for nearly a whole period. The sequencer now also waits for the sampler to change its decision, which happens where fb_clk crosses ref_clk and leaves the PFD with short pulses, and for a cycle in the window within four cycles of that crossing, which rules out the sampler's other crossing half a period away. The gear waits for the same condition after the preset is released. In the logic bench on the example tt fit, vctrl then stayed between 0.15 and 0.42 V in every case apart from the phase steps.
+
+Phase buffer
+------------
+
+Phase outputs stopped short of vdd at ss
+   The first buffer (an NMOS pair with a mirror load, then one inverter into 10 fF) swung only 0 to 0.40 V at ss near 3.0 GHz. The ring's single-ended swing there is about 90 mV, not the 0.3 V the buffer was sized for, and the pair's 60 uA could not slew the mirror node and the large inverter gate in half a period. At tt the same buffer gave 40 % duty. It was replaced by AC-coupled inverters that bias themselves at their own threshold, followed by a second inverter on each side and a weak keeper, which reach both rails at every corner from 2.4 to 4.0 GHz.
+
+Keeper on the first inverters latched
+   With a 1-fin cross-coupled keeper on the outputs of 2-fin self-biased inverters, the pair held its state until the input reached its peak, which put 100 to 135 ps of delay and amplitude-dependent duty into the buffer. The same netlist failed its transient operating point at ff. The keeper now sits on the second inverters, where the edges are already steep, at a quarter of their size.
+
+Buffer mismatch spread the phases
+   With delvtrand at 10 mV on the buffer devices alone (tt, 4.0 GHz, ring without mismatch), single first and second inverters and a single output driver gave a 3.6 ps worst adjacent-pair error on one seed. A self-biased inverter that saturates only cancels about a fifth of its threshold offset, because its bias servo settles where the output's mean equals the input's. Four 1-fin repeats of every first- and second-inverter device and a repeated output driver brought the median worst pair over six seeds to 1.5 ps. The old buffer gave 16 ps in the same run.
 
 Model bench
 -----------
