@@ -159,3 +159,12 @@ Keeper on the first inverters latched
 
 Buffer mismatch spread the phases
    With delvtrand at 10 mV on the buffer devices alone (tt, 4.0 GHz, ring without mismatch), single first and second inverters and a single output driver gave a 3.6 ps worst adjacent-pair error on one seed. A self-biased inverter that saturates only cancels about a fifth of its threshold offset, because its bias servo settles where the output's mean equals the input's. Four 1-fin repeats of every first- and second-inverter device and a repeated output driver brought the median worst pair over six seeds to 1.5 ps. The old buffer gave 16 ps in the same run.
+
+Model bench
+-----------
+
+Pump operating point failed at trim 00
+   The pump bench's DC deck found no operating point (gmin and source stepping both failed) once the trims were stepped and the trim bits were 00. With gear off and both trim bits low, the series switches that gate the gear's trim devices are both off, so their middle nodes (``xpgt0``, ``xngt0``, ``xpgt1``, ``xngt1``) have no DC path but leakage. A copy of the pump with 10 GOhm from those four nodes to vss converged, which confirms the cause. The nodes float harmlessly in a transient, so the circuit is unchanged, and the DC deck now sets ``rshunt=1e10`` on every node (35 pA at mid-supply against 20 uA).
+
+Band table misses the ring's S-shaped tuning near vpreset (open)
+   The fit gives each band as a parabola through vctrl = 0.20 V, vpreset and 0.50 V. At tt the ring's band 21 runs at 3.002, 3.146, 3.230, 3.317 and 3.460 GHz at 0.20, 0.30, 0.35, 0.40 and 0.50 V (settled runs, 20 cycles after 16), so the slope is 1.71 GHz/V between 0.30 and 0.40 V but 1.44 GHz/V on either side. The parabola gives 1.53 GHz/V at 3.2 GHz, 11 % below the local Kvco, and the model's bandwidth comes out low by about that share. The three points are kept as they are agreed with the model. A closer fit needs more points a band or a point pair near the lock voltage.
