@@ -1,7 +1,7 @@
 * ring with its eight phase buffers, loaded as in the loop
 
-* supplies, ring and buffers apart for power
-Vring vring 0 {vsupply}
+* supplies, ring and buffers apart for power and supply steps
+Vring vring 0 {vsupply+ring_step}
 Vbuffer vbuffer 0 {vsupply}
 Vlogic vlogic 0 {vsupply}
 

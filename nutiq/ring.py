@@ -1,7 +1,10 @@
-"""Ring oscillator bench: band tuning, Kvco and power with the phase buffers loaded as in the loop."""
+"""Ring oscillator bench: band tuning at out0, Kvco, supply sensitivity and power, buffers loaded as in the loop."""
 
+import argparse
 import os
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -44,7 +47,23 @@ FIRST_MARGIN = 0.75
 MARGIN = 0.85
 
 
-CPU_LOG = []
+# supply step on the ring and its bias, and the cycles it is read over
+SUPPLY_STEP_V = 0.005
+SUPPLY_CYCLES = (10, 20)
+
+# tap0 must reach within this share of both rails in every counted window
+TAP_MARGIN = 0.10
+
+DEFAULT_JOBS = 2
+_slots = threading.BoundedSemaphore(1)
+
+
+def set_jobs(jobs):
+    """Allow this many ngspice runs at once."""
+    global _slots
+    if jobs < 1:
+        raise ValueError("jobs must be 1 or more")
+    _slots = threading.BoundedSemaphore(jobs)
 
 
 def band_sources(schedule, vdd, edge=20e-12):
@@ -67,17 +86,17 @@ def band_sources(schedule, vdd, edge=20e-12):
     return "\n".join(lines)
 
 
-def deck(includes_text, corner, vctrl, schedule, tstop, max_step, method="trap"):
+def deck(includes_text, corner, vctrl, schedule, tstop, max_step, method="trap", ring_step=0.0):
     """Ring, buffers, loads and band drivers for one transient."""
     body = (ROOT / "benches" / "ring_load.sp").read_text()
     return (
         "* ring bench\n" + includes_text
-        + f".param vsupply={corner.vdd} vctrl_set={vctrl}\n"
+        + f".param vsupply={corner.vdd} vctrl_set={vctrl} ring_step={ring_step}\n"
         + body + band_sources(schedule, corner.vdd) + "\n"
         + f".option method={method} reltol=3e-3 vntol=1e-5 abstol=1e-10\n"
         + f".tran {max_step:.3e} {tstop:.4e} 0 {max_step:.3e}\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-        + "wrdata wave.txt v(out0) v(ph0) v(ph4) i(vring) i(vbuffer)\n.endc\n.end\n"
+        + "wrdata wave.txt v(out0) v(tap0) v(ph0) v(ph4) i(vring) i(vbuffer)\n.endc\n.end\n"
     )
 
 
@@ -141,18 +160,45 @@ def ring_edges(time, ph0, ph4):
     return measure.crossings(time, np.asarray(ph4) - np.asarray(ph0), EDGE_LEVEL_V, "rise")
 
 
-def simulate(includes_text, corner, vctrl, schedule, tstop, max_step, folder, name, method="trap"):
+def simulate(includes_text, corner, vctrl, schedule, tstop, max_step, folder, name, method="trap",
+             ring_step=0.0):
     """Run one transient and return its waveforms and the ring's edges."""
-    before = os.times()
-    spice.run(deck(includes_text, corner, vctrl, schedule, tstop, max_step, method), folder, name)
-    after = os.times()
-    CPU_LOG.append((f"{Path(folder).name}/{name}", after.children_user - before.children_user))
-    wave = spice.read_wrdata(Path(folder) / "wave.txt")
-    for key in ("time", "v(out0)", "v(ph0)", "v(ph4)", "i(vring)", "i(vbuffer)"):
+    text = deck(includes_text, corner, vctrl, schedule, tstop, max_step, method, ring_step)
+    run_folder = Path(folder) / name
+    with _slots:
+        spice.run(text, run_folder, name)
+    wave = spice.read_wrdata(run_folder / "wave.txt")
+    for key in ("time", "v(out0)", "v(tap0)", "v(ph0)", "v(ph4)", "i(vring)", "i(vbuffer)"):
         if key not in wave:
             raise spice.SpiceError(f"{name}: {key} missing from the waveforms")
     edges = ring_edges(wave["time"], wave["v(ph0)"], wave["v(ph4)"])
     return wave, edges
+
+
+def tap_swing(time, tap, windows, vdd):
+    """Highest low and lowest high level of tap over the windows, as shares of vdd."""
+    time = np.asarray(time, dtype=float)
+    tap = np.asarray(tap, dtype=float)
+    if time.shape != tap.shape or time.size < 2 or not np.all(np.isfinite(tap)):
+        raise measure.MeasureError("tap waveform is garbled")
+    if vdd <= 0 or not windows:
+        raise measure.MeasureError("need a supply and one window or more")
+    low, high = 0.0, 1.0
+    for start, stop in windows:
+        inside = tap[(time >= start) & (time <= stop)]
+        if stop <= start or inside.size < 2:
+            raise measure.MeasureError(f"tap window {start:.4g} to {stop:.4g} s holds no samples")
+        low = max(low, inside.min() / vdd)
+        high = min(high, inside.max() / vdd)
+    return low, high
+
+
+def supply_sensitivity(hz_low_supply, hz_high_supply, step_v, vdd):
+    """Normalised (df/f)/(dV/V) from runs at vdd - step_v and vdd + step_v."""
+    if step_v <= 0 or vdd <= 0 or hz_low_supply <= 0 or hz_high_supply <= 0:
+        raise measure.MeasureError("supply step, supply and frequencies must be positive")
+    mean = (hz_low_supply + hz_high_supply) / 2
+    return (hz_high_supply - hz_low_supply) / mean / (2 * step_v / vdd)
 
 
 def nominal_estimate(corner):
@@ -162,19 +208,20 @@ def nominal_estimate(corner):
 
 
 def sweep(includes_text, corner, vctrl, codes, estimate_hz, margin, folder, name):
-    """Frequencies of the given bands at one vctrl, from GROUPS transients of similar speed.
+    """Frequencies of the given bands at one vctrl at out0, with tap0's swing checked.
 
-    Each group after the first has its estimates rescaled by what the groups before it
-    measured, so only the first needs a wide margin. The ring's amplitude takes a few
-    cycles to settle after a band change, and several more when three bits or more
-    change at once (15 to 16), so those segments wait longer.
+    The bands are split into GROUPS transients of similar speed. The first runs alone
+    with a wide margin, and the others run side by side with their estimates rescaled
+    by what it measured. The ring's amplitude takes a few cycles to settle after a band
+    change, and several more when three bits or more change at once (15 to 16), so those
+    segments wait longer. Returns {code: hz} and {code: (tap low, tap high)}, the tap's
+    levels as shares of vdd over each band's counted cycles.
     """
     codes = sorted(codes, key=lambda code: -estimate_hz[code])
-    result = {}
-    scale = 1.0
-    for index, group in enumerate(np.array_split(codes, min(GROUPS, len(codes)))):
+    groups = np.array_split(codes, min(GROUPS, len(codes)))
+
+    def run_group(index, group, scale, group_margin):
         estimate = {int(code): scale * estimate_hz[code] for code in group}
-        group_margin = margin if index == 0 else MARGIN
         schedule = []
         settle = []
         start = 0.0
@@ -192,23 +239,57 @@ def sweep(includes_text, corner, vctrl, codes, estimate_hz, margin, folder, name
             previous = code
         max_step = min(group_margin / (SWEEP_STEPS * max(estimate.values())), MAX_STEP)
         try:
-            _, edges = simulate(includes_text, corner, vctrl, schedule, start, max_step,
-                                folder, f"{name}{index}")
+            wave, _ = simulate(includes_text, corner, vctrl, schedule, start, max_step,
+                               folder, f"{name}{index}")
         except spice.SpiceError as error:
             if "timestep too small" not in str(error).lower():
                 raise
-            _, edges = simulate(includes_text, corner, vctrl, schedule, start,
-                                RETRY_STEP_RATIO * max_step, folder, f"{name}{index}_retry")
+            wave, _ = simulate(includes_text, corner, vctrl, schedule, start,
+                               RETRY_STEP_RATIO * max_step, folder, f"{name}{index}_retry")
+        edges = measure.crossings(wave["time"], wave["v(out0)"], corner.vdd / 2, "rise")
+        starts = [s[0] for s in schedule]
         try:
-            found = segment_frequencies(edges, [s[0] for s in schedule], start, settle, COUNT_CYCLES)
+            found = segment_frequencies(edges, starts, start, settle, COUNT_CYCLES)
+            bounds = np.append(starts, start)
+            swing = {}
+            for k, code in enumerate(estimate):
+                inside = edges[(edges >= bounds[k]) & (edges < bounds[k + 1])][settle[k]:]
+                swing[code] = tap_swing(wave["time"], wave["v(tap0)"], [(inside[0], inside[-1])], corner.vdd)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"{Path(folder).name}/{name}{index}: {error}") from None
-        result.update(zip(estimate, found))
-        scale = np.median([result[code] / estimate_hz[code] for code in result])
-    return result
+        return dict(zip(estimate, found)), swing
+
+    result, swing = run_group(0, groups[0], 1.0, margin)
+    scale = np.median([result[code] / estimate_hz[code] for code in result])
+    with ThreadPoolExecutor(max(len(groups) - 1, 1)) as pool:
+        rest = [pool.submit(run_group, index, group, scale, MARGIN)
+                for index, group in enumerate(groups) if index > 0]
+        for future in rest:
+            found, group_swing = future.result()
+            result.update(found)
+            swing.update(group_swing)
+    return result, swing
 
 
-def single(includes_text, corner, code, vctrl, estimate_hz, folder, name, numerics=None, cycles=None):
+def worst_tap_swing(sweeps, range_low=RANGE_LOW_HZ, range_high=RANGE_HIGH_HZ):
+    """Worst tap0 levels over the segments that run inside the range.
+
+    sweeps holds ({code: hz}, {code: (low, high)}) pairs, one for each sweep.
+    """
+    low, high, count = 0.0, 1.0, 0
+    for found, swing in sweeps:
+        for code, hz in found.items():
+            if range_low <= hz <= range_high:
+                low = max(low, swing[code][0])
+                high = min(high, swing[code][1])
+                count += 1
+    if count == 0:
+        raise measure.MeasureError("no band runs inside the range, so tap0 was not checked")
+    return low, high
+
+
+def single(includes_text, corner, code, vctrl, estimate_hz, folder, name, numerics=None, cycles=None,
+           ring_step=0.0):
     """One band at one vctrl at a fine step; returns (frequency, ring power, buffer power).
 
     numerics, a (method, max_step) pair, lets a caller match the integration of its own deck,
@@ -218,7 +299,7 @@ def single(includes_text, corner, code, vctrl, estimate_hz, folder, name, numeri
     tstop = (start_cycles + count_cycles + 1) / (MARGIN * estimate_hz)
     method, max_step = numerics or ("trap", 1 / (FINE_STEPS * estimate_hz))
     wave, edges = simulate(includes_text, corner, vctrl, [(0.0, code)], tstop,
-                           max_step, folder, name, method)
+                           max_step, folder, name, method, ring_step)
     # Use exactly COUNT_CYCLES periods. Taking every edge that fits makes the result
     # jump with vctrl while the ring is still settling, which stalls the secant.
     window = edges[:start_cycles + count_cycles + 1]
@@ -290,7 +371,13 @@ def tuning_span(preset_hz):
     return max(min(near) - 1, 0), min(max(near) + 1, BANDS - 1)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="ring bench")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("NUTIQ_JOBS", DEFAULT_JOBS)),
+                        help="ngspice runs at once")
+    args = parser.parse_args(argv)
+    set_jobs(args.jobs)
+
     corner = bench.Corner()
     folder = bench.run_folder("ring", corner)
     folder.mkdir(parents=True, exist_ok=True)
@@ -298,28 +385,45 @@ def main():
 
     try:
         estimate = dict(enumerate(nominal_estimate(corner)))
-        preset = sweep(text, corner, corner.vpreset, range(BANDS), estimate, FIRST_MARGIN,
-                       folder / "preset", "group")
+        preset, swing = sweep(text, corner, corner.vpreset, range(BANDS), estimate, FIRST_MARGIN,
+                              folder / "preset", "group")
         preset_list = np.array([preset[code] for code in range(BANDS)])
         if np.any(np.diff(preset_list) <= 0):
             raise measure.MeasureError("preset frequency must rise with the band code")
 
+        # tuning ends and the 3.2 GHz point side by side
         first, last = tuning_span(preset)
         span = list(range(first, last + 1))
         codes = sorted(set(span) | {0, BANDS - 1})
-        low = sweep(text, corner, VCTRL_LOW, codes, {c: 0.92 * preset[c] for c in codes}, MARGIN,
-                    folder / "low", "group")
-        high = sweep(text, corner, VCTRL_HIGH, codes, {c: 1.08 * preset[c] for c in codes}, MARGIN,
-                     folder / "high", "group")
+        with ThreadPoolExecutor(3) as pool:
+            low_job = pool.submit(sweep, text, corner, VCTRL_LOW, codes,
+                                  {c: 0.92 * preset[c] for c in codes}, MARGIN, folder / "low", "group")
+            high_job = pool.submit(sweep, text, corner, VCTRL_HIGH, codes,
+                                   {c: 1.08 * preset[c] for c in codes}, MARGIN, folder / "high", "group")
+            find_job = pool.submit(find_band_vctrl, TARGET_HZ, text, folder / "find", corner,
+                                   preset_hz=preset, max_steps=8)
+            low, low_swing = low_job.result()
+            high, high_swing = high_job.result()
+            found = find_job.result()
+        swing = worst_tap_swing([(preset, swing), (low, low_swing), (high, high_swing)])
         for code in (first, last):
             if code not in (0, BANDS - 1) and high[code] >= RANGE_LOW_HZ and low[code] <= RANGE_HIGH_HZ:
                 raise measure.MeasureError(f"band {code} reaches the range but its outer neighbour was not measured")
         overlap, pair = worst_overlap([low[c] for c in span], [high[c] for c in span])
 
-        found = find_band_vctrl(TARGET_HZ, text, folder / "find", corner, preset_hz=preset, max_steps=8)
-        band = found["band"]
-        below = single(text, corner, band, found["vctrl_v"] - KVCO_STEP_V, TARGET_HZ, folder / "kvco", "below")[0]
-        above = single(text, corner, band, found["vctrl_v"] + KVCO_STEP_V, TARGET_HZ, folder / "kvco", "above")[0]
+        # Kvco and supply steps at the 3.2 GHz point
+        band, vctrl = found["band"], found["vctrl_v"]
+        with ThreadPoolExecutor(4) as pool:
+            below = pool.submit(single, text, corner, band, vctrl - KVCO_STEP_V, TARGET_HZ,
+                                folder / "kvco", "below")
+            above = pool.submit(single, text, corner, band, vctrl + KVCO_STEP_V, TARGET_HZ,
+                                folder / "kvco", "above")
+            supply = [pool.submit(single, text, corner, band, vctrl, TARGET_HZ, folder / "supply", name,
+                                  cycles=SUPPLY_CYCLES, ring_step=step)
+                      for name, step in (("minus", -SUPPLY_STEP_V), ("plus", SUPPLY_STEP_V))]
+            below, above = below.result()[0], above.result()[0]
+            supply_low, supply_high = (job.result()[0] for job in supply)
+        sensitivity = supply_sensitivity(supply_low, supply_high, SUPPLY_STEP_V, corner.vdd)
     except (spice.SpiceError, measure.MeasureError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         return 1
@@ -333,23 +437,30 @@ def main():
         "kvco_norm_per_v": kvco / found["hz"],
         "bank_ratio": preset[BANDS - 1] / preset[0],
         "band_3g2": band,
-        "vctrl_3g2_v": found["vctrl_v"],
+        "vctrl_3g2_v": vctrl,
+        "supply_sens": sensitivity,
+        "supply_sens_mag": abs(sensitivity),
+        "tap_low_pct": 100 * swing[0],
+        "tap_high_pct": 100 * swing[1],
         "power_mw": found["ring_w"] * 1e3,
         "buffer_power_mw": found["buffer_w"] * 1e3,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
-    usage = os.times()
     table = folder / "bands.txt"
     with open(table, "w") as handle:
         handle.write("band preset_ghz low_ghz high_ghz\n")
         for code in range(BANDS):
             handle.write(f"{code} {preset[code] / 1e9:.4f} {low.get(code, np.nan) / 1e9:.4f} "
                          f"{high.get(code, np.nan) / 1e9:.4f}\n")
+    usage = os.times()
     print(f"worst overlap between bands {span[pair]} and {span[pair + 1]}, table in {table}, "
           f"simulator cpu {usage.children_user + usage.children_system:.0f} s", file=sys.stderr)
-    print(" ".join(f"{name} {seconds:.0f}" for name, seconds in CPU_LOG), file=sys.stderr)
+    if swing[0] > TAP_MARGIN or swing[1] < 1 - TAP_MARGIN:
+        print(f"ring bench failed: tap0 swings from {100 * swing[0]:.1f} to {100 * swing[1]:.1f} % of vdd, "
+              f"not within {100 * TAP_MARGIN:.0f} % of both rails", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,35 +1,75 @@
-* ring_bias: tail current from vctrl plus a fixed share, replica loop for vbp
+* ring_bias: supply-independent tail current and swing for the ring
 .subckt ring_bias vctrl vbp vtail vdd vss
 
-* fixed share and swing reference
-* vtail is also the replica's target, so the swing (vdd - vtail) and the fixed
-* share (vdd - vtail)/Rfix move together and f follows 1/(Rfix C).
-Rfix vdd vtail {7k*res_scale} ; 45 uA fixed share, 0.31 V swing at tt
-Nmaster vtail vtail vss vss nmos_lvt l=40n nfin=8 ; one eighth of a ring tail
+* reference, Vgs of Nref1 across Rref
+* Near 0.25 V the SLVT current hardly moves over process and temperature, so the
+* swing (Iref times Rsw) stays near 0.31 V at every corner.
+Nref1 refb refa vss vss nmos_slvt l=40n nfin=4 ; 10 uA at 0.25 V
+Nref2 refp refb refa vss nmos_slvt l=40n nfin=16 ; wide, so refb leaves Nrefp2 room against vdd
+Rref refa vss {25k*res_scale}
+Nrefp1 refp refp vdd vdd pmos_slvt l=40n nfin=8 ; SLVT leaves Nref2 out of triode at ss
+Nrefp2 refb refp vdd vdd pmos_slvt l=40n nfin=8
+Cref refb vss {20f*cap_scale}
 
-* V2I
+* start-up, pulls refp low while no current flows
+Rsu vdd su {500k*res_scale} ; 1.4 uA at most
+Nsu1 su refa vss vss nmos_slvt l=40n nfin=4 ; sinks 10 uA once running
+Nsu2 refp su vss vss nmos_rvt l=20n nfin=1
+
+* swing reference, Isw times Rsw below vdd
+* Nsw copies Nref2 and its resistor, so the copy is degenerated against the
+* drain voltage, which follows vdd.
+Rsw vdd swref {32k*res_scale} ; 0.33 V at 10 uA
+Nsw swref refb swdeg vss nmos_slvt l=40n nfin=16
+Rswdeg swdeg vss {25k*res_scale}
+
+* fixed share and V2I, summed into the tail replica
+* Every source here sees vdd - n2, which the tail amplifier holds at the swing.
+Nfix n2 refp vdd vdd pmos_slvt l=40n nfin=36 ; 45 uA
 Nv2i mir vctrl deg vss nmos_slvt l=20n nfin=3 ; slvt still conducts at vctrl 0.2 V
-Rdeg deg vss {19k*res_scale} ; sets Kvco/f near 0.45 /V
+Rdeg deg vss {19k*res_scale} ; sets Kvco/f near 0.5 /V
 Nmirin mir mir vdd vdd pmos_rvt l=40n nfin=4
-Nmirout vtail mir vdd vdd pmos_rvt l=40n nfin=4
+Nmirout n2 mir vdd vdd pmos_rvt l=40n nfin=4
 
-* replica half stage, one eighth of a ring stage
-Nrepin rep vdd reptail vss nmos_lvt l=20n nfin=7
-Nrepload rep vbp vdd vdd pmos_slvt l=20n nfin=3
+* tail replica, one eighth of a ring stage
+* Its source follows vdd like a ring tail, so vtail cancels the tails' output conductance.
+Nrtin n2 vdd rttail vss nmos_lvt l=20n nfin=10
+Nrttail rttail vtail vss vss nmos_lvt l=40n nfin=8
+
+* tail amplifier, raises vtail while n2 sits above swref
+Ntaa tamid n2 tas vss nmos_lvt l=20n nfin=4
+Ntab vtail swref tas vss nmos_lvt l=20n nfin=4
+Ntala tamid tamid vdd vdd pmos_rvt l=20n nfin=2
+Ntalb vtail tamid vdd vdd pmos_rvt l=20n nfin=2
+Ntatail tas refa vss vss nmos_slvt l=40n nfin=4
+Cvtail vtail vss {0.5p*cap_scale} ; dominant pole, with n2 as the fast node
+
+* load replica, one eighth of a ring stage
+Nrepin rep vdd reptail vss nmos_lvt l=20n nfin=10
+Nrepload rep vbp vdd vdd pmos_slvt l=20n nfin=4
 Nreptail reptail vtail vss vss nmos_lvt l=40n nfin=8
 
 * load amplifier
 Nampa amid rep amps vss nmos_lvt l=20n nfin=4 ; lvt leaves the output room down to 0.15 V
-Nampb vbp vtail amps vss nmos_lvt l=20n nfin=4
+Nampb vbp swref amps vss nmos_lvt l=20n nfin=4
 Nampla amid amid vdd vdd pmos_rvt l=20n nfin=2
 Namplb vbp amid vdd vdd pmos_rvt l=20n nfin=2
-Namptail amps vtail vss vss nmos_lvt l=40n nfin=4 ; in triode at 0.09 V, about 10 uA
+Namptail amps refa vss vss nmos_slvt l=40n nfin=4
 
 * wire loads
-Cw1 mir vss {0.15f*cap_scale*wire_scale}
-Cw2 deg vss {0.15f*cap_scale*wire_scale}
-Cw3 rep vss {0.15f*cap_scale*wire_scale}
-Cw4 reptail vss {0.15f*cap_scale*wire_scale}
-Cw5 amid vss {0.15f*cap_scale*wire_scale}
-Cw6 amps vss {0.15f*cap_scale*wire_scale}
+Cw1 refa vss {0.15f*cap_scale*wire_scale}
+Cw2 refp vss {0.15f*cap_scale*wire_scale}
+Cw3 su vss {0.15f*cap_scale*wire_scale}
+Cw4 swref vss {0.15f*cap_scale*wire_scale}
+Cw5 swdeg vss {0.15f*cap_scale*wire_scale}
+Cw6 n2 vss {0.15f*cap_scale*wire_scale}
+Cw7 mir vss {0.15f*cap_scale*wire_scale}
+Cw8 deg vss {0.15f*cap_scale*wire_scale}
+Cw9 rttail vss {0.15f*cap_scale*wire_scale}
+Cw10 tamid vss {0.15f*cap_scale*wire_scale}
+Cw11 tas vss {0.15f*cap_scale*wire_scale}
+Cw12 rep vss {0.15f*cap_scale*wire_scale}
+Cw13 reptail vss {0.15f*cap_scale*wire_scale}
+Cw14 amid vss {0.15f*cap_scale*wire_scale}
+Cw15 amps vss {0.15f*cap_scale*wire_scale}
 .ends ring_bias

@@ -2,24 +2,24 @@
 .subckt ring_stage inp inn outp outn vbp vtail band4 band3 band2 band1 band0 vdd vss
 
 * input pair
-Ninp1 outn inp tail vss nmos_lvt l=20n nfin=8 ; 7 repeats average the offset to 3.8 mV, and 56 fins give a gain near 2 at 0.3 V swing
-Ninp2 outn inp tail vss nmos_lvt l=20n nfin=8
-Ninp3 outn inp tail vss nmos_lvt l=20n nfin=8
-Ninp4 outn inp tail vss nmos_lvt l=20n nfin=8
-Ninp5 outn inp tail vss nmos_lvt l=20n nfin=8
-Ninp6 outn inp tail vss nmos_lvt l=20n nfin=8
-Ninp7 outn inp tail vss nmos_lvt l=20n nfin=8
-Ninn1 outp inn tail vss nmos_lvt l=20n nfin=8
-Ninn2 outp inn tail vss nmos_lvt l=20n nfin=8
-Ninn3 outp inn tail vss nmos_lvt l=20n nfin=8
-Ninn4 outp inn tail vss nmos_lvt l=20n nfin=8
-Ninn5 outp inn tail vss nmos_lvt l=20n nfin=8
-Ninn6 outp inn tail vss nmos_lvt l=20n nfin=8
-Ninn7 outp inn tail vss nmos_lvt l=20n nfin=8
+Ninp1 outn inp tail vss nmos_lvt l=20n nfin=12 ; 7 repeats average the offset to 3.8 mV, and 84 fins keep the stage gain near 1.85 at ss
+Ninp2 outn inp tail vss nmos_lvt l=20n nfin=12
+Ninp3 outn inp tail vss nmos_lvt l=20n nfin=12
+Ninp4 outn inp tail vss nmos_lvt l=20n nfin=12
+Ninp5 outn inp tail vss nmos_lvt l=20n nfin=12
+Ninp6 outn inp tail vss nmos_lvt l=20n nfin=12
+Ninp7 outn inp tail vss nmos_lvt l=20n nfin=12
+Ninn1 outp inn tail vss nmos_lvt l=20n nfin=12
+Ninn2 outp inn tail vss nmos_lvt l=20n nfin=12
+Ninn3 outp inn tail vss nmos_lvt l=20n nfin=12
+Ninn4 outp inn tail vss nmos_lvt l=20n nfin=12
+Ninn5 outp inn tail vss nmos_lvt l=20n nfin=12
+Ninn6 outp inn tail vss nmos_lvt l=20n nfin=12
+Ninn7 outp inn tail vss nmos_lvt l=20n nfin=12
 
 * loads
-Nloadp outp vbp vdd vdd pmos_slvt l=20n nfin=24 ; slvt puts vbp near 0.23 V, inside the load amplifier's range, with the load in deep triode
-Nloadn outn vbp vdd vdd pmos_slvt l=20n nfin=24
+Nloadp outp vbp vdd vdd pmos_slvt l=20n nfin=32 ; slvt and 32 fins keep vbp above the load amplifier's floor at ss, with the load in deep triode
+Nloadn outn vbp vdd vdd pmos_slvt l=20n nfin=32
 
 * tail
 Ntail tail vtail vss vss nmos_lvt l=40n nfin=64 ; 0.4 mA at vpreset, twice minimum length against supply-driven current

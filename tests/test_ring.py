@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from nutiq.measure import MeasureError
-from nutiq.ring import band_sources, ring_edges, segment_frequencies, worst_overlap
+from nutiq.ring import (band_sources, ring_edges, segment_frequencies, supply_sensitivity, tap_swing,
+                        worst_overlap)
 
 
 def two_segments():
@@ -127,3 +128,51 @@ def test_ring_edges_rejects_garbled_waves():
     ph4[100] = np.nan
     with pytest.raises(MeasureError):
         ring_edges(time, ph0, ph4)
+
+
+def tap_wave():
+    # full swing over 0 to 2 ns, then 0.1 to 0.6 V over 2 to 4 ns
+    time = np.linspace(0.0, 4e-9, 4001)
+    square = np.sin(2 * np.pi * 3e9 * time) > 0
+    tap = np.where(time < 2e-9, np.where(square, 0.68, 0.02), np.where(square, 0.6, 0.1))
+    return time, tap
+
+
+def test_tap_swing_known_answer_both_orders():
+    time, tap = tap_wave()
+    full, weak = (0.1e-9, 1.9e-9), (2.1e-9, 3.9e-9)
+    assert tap_swing(time, tap, [full], 0.7) == pytest.approx((0.02 / 0.7, 0.68 / 0.7))
+    assert tap_swing(time, tap, [full, weak], 0.7) == pytest.approx((0.1 / 0.7, 0.6 / 0.7))
+    assert tap_swing(time, tap, [weak, full], 0.7) == pytest.approx((0.1 / 0.7, 0.6 / 0.7))
+
+
+def test_tap_swing_rejects_garbled_input():
+    time, tap = tap_wave()
+    with pytest.raises(MeasureError):
+        tap_swing(time, tap, [], 0.7)
+    with pytest.raises(MeasureError):
+        tap_swing(time, tap, [(5e-9, 6e-9)], 0.7)
+    with pytest.raises(MeasureError):
+        tap_swing(time[:-1], tap, [(0.1e-9, 1.9e-9)], 0.7)
+    tap = tap.copy()
+    tap[10] = np.nan
+    with pytest.raises(MeasureError):
+        tap_swing(time, tap, [(0.1e-9, 1.9e-9)], 0.7)
+
+
+def test_supply_sensitivity_known_answer():
+    # the first ring at tt: 3.1965 and 3.2062 GHz at 0.695 and 0.705 V
+    assert supply_sensitivity(3.1965e9, 3.2062e9, 0.005, 0.7) == pytest.approx(0.2121, abs=1e-4)
+    assert supply_sensitivity(3.2062e9, 3.1965e9, 0.005, 0.7) == pytest.approx(-0.2121, abs=1e-4)
+    # the step is the half difference, so a full 10 mV step would read half as large
+    assert supply_sensitivity(3.1965e9, 3.2062e9, 0.010, 0.7) == pytest.approx(0.1061, abs=1e-4)
+
+
+@pytest.mark.parametrize("args", [
+    (3.2e9, 3.2e9, 0.0, 0.7),
+    (3.2e9, 3.2e9, 0.005, 0.0),
+    (0.0, 3.2e9, 0.005, 0.7),
+])
+def test_supply_sensitivity_rejects_bad_input(args):
+    with pytest.raises(MeasureError):
+        supply_sensitivity(*args)
