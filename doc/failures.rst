@@ -119,3 +119,55 @@ First count after moving into 16 to 31 came out short
 
 Ratio written mid-cycle gave mixed counts
    The 2/3 chain reads its program bits over many input periods after an output edge, so a ratio written about 1 ns after the edge reached some cells and not others. A ratio register clocked by the divider output fixes the sampling point, at one cycle of latency.
+
+DTC INL bowed by the threshold detector
+   The short range had an INL of +3.0 ps at tt and +4.4 ps at ss, a smooth bow peaking near code 128 with a fundamental of 1.3 and 1.9 ps. A bow of that size puts the near-integer spur at about -35 dBc. The cause is the detector: on a slow ramp its own delay grows about as the square root of the ramp time, so the delay rises less than linearly with the switched capacitance. We tried the following, each at ten codes of the short range:
+
+   - Switches with four times the fins made it worse (+4.2 ps at tt, 17 ps more offset). The switches' resistance bows the INL the other way and was hiding part of the detector's bow.
+   - LVT and SLVT switches, with the larger detector below, gave +1.2 and +1.4 ps at tt but +2.5 and +5.4 ps at ss, where the SLVT switches leak at 125 C.
+   - A skewed detector (one PMOS fin, four or six NMOS fins) moved the threshold and cut the LSB to 1.17 ps, and left the INL at 2.6 to 2.9 ps.
+   - A 4-fin pull-down or a stronger input buffer changed nothing (2.85 and 2.96 ps).
+   - Detectors of 4, 8 and 12 fins a side gave +1.9, +1.1 and +0.8 ps at tt.
+   - As a check of the bottom plates, a run with their wire loads removed gave -1.5 ps at tt and -2.8 ps at ss, with the upper bits heavy. The bank's compensation cancels those loads at both corners, so they add no bow of their own.
+   - With the 8-fin detector, twice the fins on the switches of bits 0 to 5 removed the dip at the low codes, but bits 4 and 5 then came out heavy (+1.3 ps at code 32 at ss), and the worst INL went from 1.87 to 1.94 ps at ss and from 1.11 to 1.43 ps at tt. Their caps would need trimming again, for a fundamental about 0.4 ps lower, so we kept the switches.
+
+   The detector now has 8 fins a side, and the bank is 2 % larger to win back the span that its gate load cost. Over 37 codes the dtc bench gives 1.11 ps at tt and 1.87 ps at ss in the short range, with fundamentals of 0.60 and 1.00 ps, and 1.65 ps (0.68 ps) at ff in the long range. The whole delay at ss is 791 ps, and the long range spans 486 ps at ff.
+
+Control logic
+-------------
+
+LMS left the short DTC range at N.f = 9.6 with a gain that fits it
+   The gain needed at 9.6 in the short range at tt is 253.3 codes, 2.2 codes below the 255.5 at which the largest residue asks for code 256. With the range switched on the instantaneous gain, the coarse step's wander crossed that limit in the LMS testbench starting from 10 % low, and the loop moved to the long range with its coarser LSB. The switch now follows the averaged gain. At 9.6 the coarse wander can still carry the average over the limit, so the LMS testbench accepts either range there, and both converge.
+
+Logic never left its power-up state in a two-state simulator
+   Built into the real-number model with Verilator, the modulator gave a modulus of 0 from the first picosecond. The domain resets came from synchronisers that reset to 0, and in a two-state simulator those flops already start at 0, so the domain reset never fell and no flop behind it took its reset value. The synchronisers now hold 1 while in reset and are set by rst_n, and the domain resets are their inverse, which falls with rst_n in either kind of simulator.
+
+vctrl driven past the rails when acquisition began
+   In the real-number model at tt, every case whose band search ended with the edges far apart drove vctrl to -0.09 V within two reference cycles of the preset's release. The pump started from a random phase error of up to a period with the gear on, which doubles the drop across R (4 times the current through half the resistor, about 0.6 V). The sequencer now releases the preset on a cycle whose edges lie in the lock window, with a 64-cycle limit for a band so close to the target that the phase hardly slips, and the gear comes on only after the first cycle in the window once the preset is off.
+
+Real-number model
+-----------------
+
+Logic outputs read as unknown in Icarus
+   The model's check for unknown logic outputs, ``$isunknown`` on a concatenation of the logic's output ports, returned true in Icarus 13 while every bit was 0 or 1, and every sample was reported as an error. The check is now a reduction XOR compared with ``1'bx``, which Icarus and Verilator both evaluate correctly.
+
+Logic left out of reset under Verilator
+   In Verilator every variable starts at 0, so the outputs of the logic's reset synchronisers were already low and never fell. The fb_clk-domain flops were never reset, the modulator's integer word stayed 0, and the divider was given a modulus of 0. The model is now built with ``--x-initial unique`` and run with every variable starting at 1, and the top drives ``rst_n`` from 1 to 0 just after time 0, so every asynchronous reset sees its falling edge in both simulators.
+
+Acquisition kick drove vctrl out of range
+   When the preset was released, fb_clk could lie anywhere within a reference period of ref_clk, and with the gear on (79 uA into R/2 and C2) the first few PFD pulses moved vctrl by several hundred mV. On the hand-made tt fit from reset, vctrl stayed within 0.15 to 0.55 V at N.f = 12.8, 9.6 and 15.9, but at N.f = 12.01 it fell from 0.347 V to -0.034 V within 8 ns of the gear coming on, and with 5 mV of supply ripple at 1 or 3 MHz it rose to 0.79 V. The model's assertion on the range 0 to vdd fired in each of these runs (the transistor pump would have saturated at the rail). The logic now releases the preset on a cycle whose edges lie in the lock window and turns the gear on after the first such cycle, and the same runs complete without an assertion.
+
+A cycle in the lock window was not enough to release the preset
+   With the preset released on the first cycle in the lock window, one band-search case at tt (band 23, target 0.5 % below its preset) still drove vctrl to -0.14 V. The PFD runs while the preset holds vctrl, and with the phase slipping it follows a sawtooth. There the fb_clk edge lagged ref_clk by 65 ps, just past the PFD's reset pulse, so every fb_clk edge was taken as the next cycle's and DN stayed on for nearly a whole period. The sequencer now also waits for the sampler to change its decision, which happens where fb_clk crosses ref_clk and leaves the PFD with short pulses, and for a cycle in the window within four cycles of that crossing, which rules out the sampler's other crossing half a period away. The gear waits for the same condition after the preset is released. In the logic bench on the example tt fit, vctrl then stayed between 0.15 and 0.42 V in every case apart from the phase steps.
+
+Phase buffer
+------------
+
+Phase outputs stopped short of vdd at ss
+   The first buffer (an NMOS pair with a mirror load, then one inverter into 10 fF) swung only 0 to 0.40 V at ss near 3.0 GHz. The ring's single-ended swing there is about 90 mV, not the 0.3 V the buffer was sized for, and the pair's 60 uA could not slew the mirror node and the large inverter gate in half a period. At tt the same buffer gave 40 % duty. It was replaced by AC-coupled inverters that bias themselves at their own threshold, followed by a second inverter on each side and a weak keeper, which reach both rails at every corner from 2.4 to 4.0 GHz.
+
+Keeper on the first inverters latched
+   With a 1-fin cross-coupled keeper on the outputs of 2-fin self-biased inverters, the pair held its state until the input reached its peak, which put 100 to 135 ps of delay and amplitude-dependent duty into the buffer. The same netlist failed its transient operating point at ff. The keeper now sits on the second inverters, where the edges are already steep, at a quarter of their size.
+
+Buffer mismatch spread the phases
+   With delvtrand at 10 mV on the buffer devices alone (tt, 4.0 GHz, ring without mismatch), single first and second inverters and a single output driver gave a 3.6 ps worst adjacent-pair error on one seed. A self-biased inverter that saturates only cancels about a fifth of its threshold offset, because its bias servo settles where the output's mean equals the input's. Four 1-fin repeats of every first- and second-inverter device and a repeated output driver brought the median worst pair over six seeds to 1.5 ps. The old buffer gave 16 ps in the same run.
