@@ -87,7 +87,7 @@ Ring bench search wandered at ss
 Ring bench stalled at ff
    At ff some sweep transients stopped with a timestep too small at vctrl at an 8 ps step, whatever the method, kick or tolerances. Such a run is repeated once at three quarters of its step.
 
-Ring frequency follows the supply (open)
+Ring frequency followed the supply
    With the ring and its bias on their own supply at tt (band 21, vctrl 0.333 V against vss), the ring ran at 3.1965, 3.2013 and 3.2062 GHz at 0.695, 0.700 and 0.705 V, a normalised sensitivity S = (df/f)/(dV/V) of 0.21. Three paths were found, each measured as the frequency change over a ring supply of the corner's vdd +-5 mV. First, the fixed share through Rfix raises the tail current with vdd while the replica's target (vdd - vtail) raises the swing, and 0.21 is what is left of those two large terms. Second, the tails' output conductance: with vtail and vdd - vbp held by ideal sources, the tail current still rose with a normalised 0.26, and in this kit the NMOS output conductance hardly depends on length (about 0.24 /V of Id at 40, 80, 200 and 500 nm), so a longer tail does not help (with 80 nm tails S rose from 0.075 to 0.12). Third, the band switches: the on switches are PMOS with their gates at vss, so their resistance falls as the ring supply rises and more of the bank capacitance is seen. With ideal current and swing references and ideal tails, this alone gave S = -0.13 at band 21, and 0.009 once the band drivers' low level was moved with the supply in the same run.
 
 Supply sensitivity, first attempt
@@ -97,7 +97,10 @@ Supply sensitivity, second attempt
    SLVT reference mirrors fixed the reference (refa moves 0.05 V/V). The swing current was a plain copy of Nref1, whose PMOS feed sees vdd - refb, and it rose 1 % for 10 mV, giving S = -0.37 at tt. A copy of Nref2 with its own degeneration resistor (gate at refb) brought S to -0.13 at tt, which is the band-switch term above.
 
 Supply sensitivity, third attempt
-   Nref2 and the swing copy were widened to 16 fins, Rsw set for a 0.33 V swing, and the band switches made SLVT with 1.25 times the fins, which cut the switch term to about a fifth. S was -0.012 at tt. At ss the load amplifier hit its floor (vbp 0.16 V, replica 23 mV low), so the loads were widened to 32 fins (4 in the replica). That gave S = -0.017 at tt (3.44 GHz, band 21) and -0.014 at ff (3.84 GHz, band 13), all at vctrl 0.333 V. At ss the ring then stopped oscillating: at band 25 the kick rang down within 10 ns, and band 31 ran only weakly (4.7 GHz, 0.13 V peak to peak, S of about 1). The stage gain at ss is too low with this bias, so this design is not in use and the first ring stays in place until the ss gain is restored.
+   Nref2 and the swing copy were widened to 16 fins, Rsw set for a 0.33 V swing, and the band switches made SLVT with 1.25 times the fins. S was -0.012 at tt. At ss the load amplifier hit its floor (vbp 0.16 V, replica 23 mV low), so the loads were widened to 32 fins (4 in the replica), which gave S = -0.017 at tt (band 21) and -0.014 at ff (band 13). At ss the ring then stopped oscillating at band 25, because the wider loads sit nearer saturation and the stage's small-signal gain at the balance point fell from 1.64 to 1.53, against the 1.41 that four stages need. Input pairs of 84 fins (12 a device) raised it to 1.85 at ss and 2.08 at tt. The ring then ran at ss but S was 0.69 there (band 27), and with the phase buffer's new AC-coupled input it stayed at 0.69. Holding the band drivers' supply to the ring's in the same run brought it to -0.06, so the cause was the off switches: with SLVT at 125 C their gates sat at the logic supply and their leakage followed the few mV between the two supplies.
+
+Supply sensitivity, fourth attempt (in use)
+   The band bits now pass through two inverters inside the ring, on the ring's supply, so an off switch's gate is always at its source. That left the on switches, whose gates sit at vss (S = -0.036 at tt and -0.060 at ss, band 21 and 27). SLVT switches at twice the fins that settling needs brought the ring to 0.003 at tt, -0.008 at ss and 0.019 at ff at vctrl 0.333 V, and the ring bench at the 3.2 GHz point reads 0.0038 at tt (band 20) and -0.0175 at ss (band 26). The wider switches cost about 5 % of speed in a band, which the larger tail current more than returns (band 31 reaches 4.93 GHz at ss at out0).
 
 DTC and divider
 ---------------

@@ -3,7 +3,7 @@
 
 * reference, Vgs of Nref1 across Rref
 * Near 0.25 V the SLVT current hardly moves over process and temperature, so the
-* swing (Iref times Rsw) stays near 0.31 V at every corner.
+* swing (Iref times Rsw) stays between 0.31 and 0.34 V over the corners.
 Nref1 refb refa vss vss nmos_slvt l=40n nfin=4 ; 10 uA at 0.25 V
 Nref2 refp refb refa vss nmos_slvt l=40n nfin=16 ; wide, so refb leaves Nrefp2 room against vdd
 Rref refa vss {25k*res_scale}

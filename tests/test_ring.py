@@ -3,7 +3,7 @@ import pytest
 
 from nutiq.measure import MeasureError
 from nutiq.ring import (band_sources, ring_edges, segment_frequencies, supply_sensitivity, tap_swing,
-                        worst_overlap)
+                        worst_overlap, worst_tap_swing)
 
 
 def two_segments():
@@ -176,3 +176,16 @@ def test_supply_sensitivity_known_answer():
 def test_supply_sensitivity_rejects_bad_input(args):
     with pytest.raises(MeasureError):
         supply_sensitivity(*args)
+
+
+def test_worst_tap_swing_counts_bands_in_range_only():
+    preset = ({0: 1.5e9, 1: 3.0e9}, {0: (0.40, 0.50), 1: (0.02, 0.97)})
+    high = ({1: 3.5e9, 2: 6.0e9}, {1: (0.05, 0.93), 2: (0.30, 0.60)})
+    # band 0 at 1.5 GHz and band 2 at 6 GHz lie outside 2.4 to 4.0 GHz
+    assert worst_tap_swing([preset, high]) == pytest.approx((0.05, 0.93))
+    assert worst_tap_swing([high, preset]) == pytest.approx((0.05, 0.93))
+
+
+def test_worst_tap_swing_fails_with_no_band_in_range():
+    with pytest.raises(MeasureError):
+        worst_tap_swing([({0: 1.5e9}, {0: (0.0, 1.0)})])
