@@ -1,7 +1,7 @@
 * ring with its eight phase buffers, loaded as in the loop
 
 * supplies, ring and buffers apart for power and supply steps
-Vring vring 0 {vsupply+ring_step}
+Vring vring 0 {vsupply}
 Vbuffer vbuffer 0 {vsupply}
 Vlogic vlogic 0 {vsupply}
 

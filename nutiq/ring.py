@@ -49,6 +49,7 @@ MARGIN = 0.85
 
 # supply step on the ring and its bias, and the cycles it is read over
 SUPPLY_STEP_V = 0.005
+RING_SUPPLY = "Vring vring 0 {vsupply}"
 SUPPLY_CYCLES = (10, 20)
 
 # tap0 must reach within this share of both rails in every counted window
@@ -89,9 +90,12 @@ def band_sources(schedule, vdd, edge=20e-12):
 def deck(includes_text, corner, vctrl, schedule, tstop, max_step, method="trap", ring_step=0.0):
     """Ring, buffers, loads and band drivers for one transient."""
     body = (ROOT / "benches" / "ring_load.sp").read_text()
+    if body.count(RING_SUPPLY) != 1:
+        raise measure.MeasureError(f"ring_load.sp must hold exactly one '{RING_SUPPLY}'")
+    body = body.replace(RING_SUPPLY, f"Vring vring 0 {{vsupply{ring_step:+g}}}")
     return (
         "* ring bench\n" + includes_text
-        + f".param vsupply={corner.vdd} vctrl_set={vctrl} ring_step={ring_step}\n"
+        + f".param vsupply={corner.vdd} vctrl_set={vctrl}\n"
         + body + band_sources(schedule, corner.vdd) + "\n"
         + f".option method={method} reltol=3e-3 vntol=1e-5 abstol=1e-10\n"
         + f".tran {max_step:.3e} {tstop:.4e} 0 {max_step:.3e}\n"
@@ -208,7 +212,12 @@ def nominal_estimate(corner):
 
 
 def sweep(includes_text, corner, vctrl, codes, estimate_hz, margin, folder, name):
-    """Frequencies of the given bands at one vctrl at out0, with tap0's swing checked.
+    """Frequencies of the given bands at one vctrl at out0, as {code: hz}."""
+    return sweep_with_tap(includes_text, corner, vctrl, codes, estimate_hz, margin, folder, name)[0]
+
+
+def sweep_with_tap(includes_text, corner, vctrl, codes, estimate_hz, margin, folder, name):
+    """Frequencies of the given bands at one vctrl at out0, with tap0's swing.
 
     The bands are split into GROUPS transients of similar speed. The first runs alone
     with a wide margin, and the others run side by side with their estimates rescaled
@@ -385,8 +394,8 @@ def main(argv=None):
 
     try:
         estimate = dict(enumerate(nominal_estimate(corner)))
-        preset, swing = sweep(text, corner, corner.vpreset, range(BANDS), estimate, FIRST_MARGIN,
-                              folder / "preset", "group")
+        preset, swing = sweep_with_tap(text, corner, corner.vpreset, range(BANDS), estimate, FIRST_MARGIN,
+                                       folder / "preset", "group")
         preset_list = np.array([preset[code] for code in range(BANDS)])
         if np.any(np.diff(preset_list) <= 0):
             raise measure.MeasureError("preset frequency must rise with the band code")
@@ -396,9 +405,9 @@ def main(argv=None):
         span = list(range(first, last + 1))
         codes = sorted(set(span) | {0, BANDS - 1})
         with ThreadPoolExecutor(3) as pool:
-            low_job = pool.submit(sweep, text, corner, VCTRL_LOW, codes,
+            low_job = pool.submit(sweep_with_tap, text, corner, VCTRL_LOW, codes,
                                   {c: 0.92 * preset[c] for c in codes}, MARGIN, folder / "low", "group")
-            high_job = pool.submit(sweep, text, corner, VCTRL_HIGH, codes,
+            high_job = pool.submit(sweep_with_tap, text, corner, VCTRL_HIGH, codes,
                                    {c: 1.08 * preset[c] for c in codes}, MARGIN, folder / "high", "group")
             find_job = pool.submit(find_band_vctrl, TARGET_HZ, text, folder / "find", corner,
                                    preset_hz=preset, max_steps=8)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from nutiq.measure import MeasureError
-from nutiq.ring import (band_sources, ring_edges, segment_frequencies, supply_sensitivity, tap_swing,
+from nutiq.ring import (band_sources, deck, ring_edges, segment_frequencies, supply_sensitivity, tap_swing,
                         worst_overlap, worst_tap_swing)
 
 
@@ -189,3 +189,15 @@ def test_worst_tap_swing_counts_bands_in_range_only():
 def test_worst_tap_swing_fails_with_no_band_in_range():
     with pytest.raises(MeasureError):
         worst_tap_swing([({0: 1.5e9}, {0: (0.0, 1.0)})])
+
+
+class TinyCorner:
+    vdd = 0.7
+
+
+def test_deck_steps_the_ring_supply_alone():
+    plus = deck("", TinyCorner(), 0.35, [(0.0, 21)], 1e-9, 4e-12, ring_step=0.005)
+    minus = deck("", TinyCorner(), 0.35, [(0.0, 21)], 1e-9, 4e-12, ring_step=-0.005)
+    assert "Vring vring 0 {vsupply+0.005}" in plus
+    assert "Vring vring 0 {vsupply-0.005}" in minus
+    assert "Vbuffer vbuffer 0 {vsupply}" in plus and "Vlogic vlogic 0 {vsupply}" in minus
