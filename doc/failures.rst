@@ -87,6 +87,21 @@ Ring bench search wandered at ss
 Ring bench stalled at ff
    At ff some sweep transients stopped with a timestep too small at vctrl at an 8 ps step, whatever the method, kick or tolerances. Such a run is repeated once at three quarters of its step.
 
+Ring frequency followed the supply
+   With the ring and its bias on their own supply at tt (band 21, vctrl 0.333 V against vss), the ring ran at 3.1965, 3.2013 and 3.2062 GHz at 0.695, 0.700 and 0.705 V, a normalised sensitivity S = (df/f)/(dV/V) of 0.21. Three paths were found, each measured as the frequency change over a ring supply of the corner's vdd +-5 mV. First, the fixed share through Rfix raises the tail current with vdd while the replica's target (vdd - vtail) raises the swing, and 0.21 is what is left of those two large terms. Second, the tails' output conductance: with vtail and vdd - vbp held by ideal sources, the tail current still rose with a normalised 0.26, and in this kit the NMOS output conductance hardly depends on length (about 0.24 /V of Id at 40, 80, 200 and 500 nm), so a longer tail does not help (with 80 nm tails S rose from 0.075 to 0.12). Third, the band switches: the on switches are PMOS with their gates at vss, so their resistance falls as the ring supply rises and more of the bank capacitance is seen. With ideal current and swing references and ideal tails, this alone gave S = -0.13 at band 21, and 0.009 once the band drivers' low level was moved with the supply in the same run.
+
+Supply sensitivity, first attempt
+   The bias was rebuilt around a Vgs/R reference (Nref1 across Rref) with start-up. The fixed share is a PMOS copy of the reference into the tail replica, whose source follows vdd like a ring tail, and a second amplifier sets vtail so that this replica carries exactly the reference and the V2I current. The swing target is vdd less a copy of the reference across Rsw. With RVT reference mirrors the reference's Nref2 sat in triode (refp at 0.28 V) and S was -0.76 at tt.
+
+Supply sensitivity, second attempt
+   SLVT reference mirrors fixed the reference (refa moves 0.05 V/V). The swing current was a plain copy of Nref1, whose PMOS feed sees vdd - refb, and it rose 1 % for 10 mV, giving S = -0.37 at tt. A copy of Nref2 with its own degeneration resistor (gate at refb) brought S to -0.13 at tt, which is the band-switch term above.
+
+Supply sensitivity, third attempt
+   Nref2 and the swing copy were widened to 16 fins, Rsw set for a 0.33 V swing, and the band switches made SLVT with 1.25 times the fins. S was -0.012 at tt. At ss the load amplifier hit its floor (vbp 0.16 V, replica 23 mV low), so the loads were widened to 32 fins (4 in the replica), which gave S = -0.017 at tt (band 21) and -0.014 at ff (band 13). At ss the ring then stopped oscillating at band 25, because the wider loads sit nearer saturation and the stage's small-signal gain at the balance point fell from 1.64 to 1.53, against the 1.41 that four stages need. Input pairs of 84 fins (12 a device) raised it to 1.85 at ss and 2.08 at tt. The ring then ran at ss but S was 0.69 there (band 27), and with the phase buffer's new AC-coupled input it stayed at 0.69. Holding the band drivers' supply to the ring's in the same run brought it to -0.06, so the cause was the off switches: with SLVT at 125 C their gates sat at the logic supply and their leakage followed the few mV between the two supplies.
+
+Supply sensitivity, fourth attempt (in use)
+   The band bits now pass through two inverters inside the ring, on the ring's supply, so an off switch's gate is always at its source. That left the on switches, whose gates sit at vss (S = -0.036 at tt and -0.060 at ss, band 21 and 27). SLVT switches at twice the fins that settling needs brought the ring to 0.003 at tt, -0.008 at ss and 0.019 at ff at vctrl 0.333 V, and the ring bench at the 3.2 GHz point reads 0.0038 at tt (band 20) and -0.0175 at ss (band 26). The wider switches cost about 5 % of speed in a band, which the larger tail current more than returns (band 31 reaches 4.93 GHz at ss at out0).
+
 DTC and divider
 ---------------
 
@@ -116,6 +131,7 @@ DTC INL bowed by the threshold detector
    - A skewed detector (one PMOS fin, four or six NMOS fins) moved the threshold and cut the LSB to 1.17 ps, and left the INL at 2.6 to 2.9 ps.
    - A 4-fin pull-down or a stronger input buffer changed nothing (2.85 and 2.96 ps).
    - Detectors of 4, 8 and 12 fins a side gave +1.9, +1.1 and +0.8 ps at tt.
+   - As a check of the bottom plates, a run with their wire loads removed gave -1.5 ps at tt and -2.8 ps at ss, with the upper bits heavy. The bank's compensation cancels those loads at both corners, so they add no bow of their own.
    - With the 8-fin detector, twice the fins on the switches of bits 0 to 5 removed the dip at the low codes, but bits 4 and 5 then came out heavy (+1.3 ps at code 32 at ss), and the worst INL went from 1.87 to 1.94 ps at ss and from 1.11 to 1.43 ps at tt. Their caps would need trimming again, for a fundamental about 0.4 ps lower, so we kept the switches.
 
    The detector now has 8 fins a side, and the bank is 2 % larger to win back the span that its gate load cost. Over 37 codes the dtc bench gives 1.11 ps at tt and 1.87 ps at ss in the short range, with fundamentals of 0.60 and 1.00 ps, and 1.65 ps (0.68 ps) at ff in the long range. The whole delay at ss is 791 ps, and the long range spans 486 ps at ff.
@@ -146,6 +162,28 @@ Acquisition kick drove vctrl out of range
 
 A cycle in the lock window was not enough to release the preset
    With the preset released on the first cycle in the lock window, one band-search case at tt (band 23, target 0.5 % below its preset) still drove vctrl to -0.14 V. The PFD runs while the preset holds vctrl, and with the phase slipping it follows a sawtooth. There the fb_clk edge lagged ref_clk by 65 ps, just past the PFD's reset pulse, so every fb_clk edge was taken as the next cycle's and DN stayed on for nearly a whole period. The sequencer now also waits for the sampler to change its decision, which happens where fb_clk crosses ref_clk and leaves the PFD with short pulses, and for a cycle in the window within four cycles of that crossing, which rules out the sampler's other crossing half a period away. The gear waits for the same condition after the preset is released. In the logic bench on the example tt fit, vctrl then stayed between 0.15 and 0.42 V in every case apart from the phase steps.
+
+Phase buffer
+------------
+
+Phase outputs stopped short of vdd at ss
+   The first buffer (an NMOS pair with a mirror load, then one inverter into 10 fF) swung only 0 to 0.40 V at ss near 3.0 GHz. The ring's single-ended swing there is about 90 mV, not the 0.3 V the buffer was sized for, and the pair's 60 uA could not slew the mirror node and the large inverter gate in half a period. At tt the same buffer gave 40 % duty. It was replaced by AC-coupled inverters that bias themselves at their own threshold, followed by a second inverter on each side and a weak keeper, which reach both rails at every corner from 2.4 to 4.0 GHz.
+
+Keeper on the first inverters latched
+   With a 1-fin cross-coupled keeper on the outputs of 2-fin self-biased inverters, the pair held its state until the input reached its peak, which put 100 to 135 ps of delay and amplitude-dependent duty into the buffer. The same netlist failed its transient operating point at ff. The keeper now sits on the second inverters, where the edges are already steep, at a quarter of their size.
+
+Buffer mismatch spread the phases
+   With delvtrand at 10 mV on the buffer devices alone (tt, 4.0 GHz, ring without mismatch), single first and second inverters and a single output driver gave a 3.6 ps worst adjacent-pair error on one seed. A self-biased inverter that saturates only cancels about a fifth of its threshold offset, because its bias servo settles where the output's mean equals the input's. Four 1-fin repeats of every first- and second-inverter device and a repeated output driver brought the median worst pair over six seeds to 1.5 ps. The old buffer gave 16 ps in the same run.
+
+Model bench
+-----------
+
+Pump operating point failed at trim 00
+   The pump bench's DC deck found no operating point (gmin and source stepping both failed) once the trims were stepped and the trim bits were 00. With gear off and both trim bits low, the series switches that gate the gear's trim devices are both off, so their middle nodes (``xpgt0``, ``xngt0``, ``xpgt1``, ``xngt1``) have no DC path but leakage. A copy of the pump with 10 GOhm from those four nodes to vss converged, which confirms the cause. The nodes float harmlessly in a transient, so the circuit is unchanged, and the DC deck now sets ``rshunt=1e10`` on every node (35 pA at mid-supply against 20 uA).
+
+Band table misses the ring's S-shaped tuning near vpreset (open)
+   The fit gives each band as a parabola through vctrl = 0.20 V, vpreset and 0.50 V. At tt the ring's band 21 runs at 3.002, 3.146, 3.230, 3.317 and 3.460 GHz at 0.20, 0.30, 0.35, 0.40 and 0.50 V (settled runs, 20 cycles after 16), so the slope is 1.71 GHz/V between 0.30 and 0.40 V but 1.44 GHz/V on either side. The parabola gives 1.53 GHz/V at 3.2 GHz, 11 % below the local Kvco, and the model's bandwidth comes out low by about that share. The three points are kept as they are agreed with the model. A closer fit needs more points a band or a point pair near the lock voltage.
+
 Corner loop
 -----------
 
