@@ -17,56 +17,6 @@ REF_HZ = 250e6
 REF_PERIOD = 1 / REF_HZ
 TARGET_HZ = NF * REF_HZ
 
-# transistor twins
-
-def twin_deck(text, corner, fit, fragment, ref_edge, stop):
-    """The loop bench's deck with the divider's output latch and its set input starting low.
-
-    At ss the operating point leaves the divider output, and with it fb_clk, high, or sets
-    it again at once from the first cell's mod_out. The PFD then starts with DN on and pulls
-    vctrl down 90 mV before the first edge.
-    """
-    deck = loop.loop_deck(text, corner, fit["band"], fit["vctrl_v"], fragment, ref_edge, stop, RESET)
-    start = ("* divider output latch low, so fb_clk and the PFD start idle\n"
-             f".ic v(xnutiq.xmmd.qs)=0 v(xnutiq.xmmd.qsb)={corner.vdd} v(xnutiq.xmmd.m1)=0\n")
-    if deck.count("\n.control\n") != 1:
-        raise CornerloopError("the loop deck has no single .control block")
-    deck = deck.replace("\n.control\n", "\n" + start + ".control\n")
-
-    # the loop deck's step, cut where the corner needs it
-    step = max_step(corner)
-    if step != loop.MAX_STEP:
-        line = f" 0 {loop.MAX_STEP:g}\n"
-        if deck.count(line) != 1:
-            raise CornerloopError("the loop deck has no single transient line with its step")
-        deck = deck.replace(line, f" 0 {step:g}\n")
-
-    # the loop deck holds the short range, so the long one is tied here where a corner needs it
-    if fit["dtc_range"]:
-        short, long = loop.tie_offs({"dtc_range": 0}), loop.tie_offs({"dtc_range": 1})
-        if deck.count(short) != 1:
-            raise CornerloopError("the loop deck has no single tie for dtc_range")
-        deck = deck.replace(short, long)
-    return deck
-
-
-def dtc_timing(text, corner, folder):
-    """Range, LSB and code-0 delay of the DTC at this corner.
-
-    The short range is kept when it spans a 3.2 GHz period, as the logic keeps it, else the
-    long range is measured and used.
-    """
-    short = dtc.dtc_gain(1 / TARGET_HZ, text, folder, corner)
-    if short["gain"] <= 255:
-        return {"range": 0, "lsb_s": short["lsb_s"], "offset_s": short["offset_s"]}
-    delays = dtc.measure_range(text, (0, 255), 1, corner, folder, "dtc_long")
-    lsb = (delays[1] - delays[0]) / 255
-    if not 0 < 1 / TARGET_HZ / lsb <= 255:
-        raise CornerloopError(f"neither DTC range spans a period (short LSB {short['lsb_s'] * 1e12:.3f} ps, "
-                              f"long {lsb * 1e12:.3f} ps)")
-    return {"range": 1, "lsb_s": float(lsb), "offset_s": float(delays[0])}
-
-
 # settling run
 # The filter zero leaves a slow tail (about 220 ns at ss), which still moved the 16-cycle
 # mean by 0.5 ps a window at 200 ns, so the run lasts 600 ns to be settled at every corner.
@@ -94,8 +44,7 @@ VCTRL_LEAD = 0.3e-9
 COUNT_TOLERANCE = 0.25
 
 # The probes let one reference edge in after the first fb_clk edge, which reads the
-# reference driver's delay and ends the DN pulse before the second fb_clk edge. A probe that
-# ran on to a second fb_clk edge with DN still on stopped there at ff.
+# reference driver's delay, and stop before the second, so DN never stays on over an edge.
 PROBE_REF_EDGE = 6.3e-9
 PROBE_STOP = 6.6e-9
 RESET = 1e-9
@@ -290,6 +239,23 @@ def divider_delay(text, corner, folder):
     return float(np.mean(delays))
 
 
+def dtc_timing(text, corner, folder):
+    """Range, LSB and code-0 delay of the DTC at this corner.
+
+    The short range is kept when it spans a 3.2 GHz period, as the logic keeps it, else the
+    long range is measured and used.
+    """
+    short = dtc.dtc_gain(1 / TARGET_HZ, text, folder, corner)
+    if short["gain"] <= 255:
+        return {"range": 0, "lsb_s": short["lsb_s"], "offset_s": short["offset_s"]}
+    delays = dtc.measure_range(text, (0, 255), 1, corner, folder, "dtc_long")
+    lsb = (delays[1] - delays[0]) / 255
+    if not 0 < 1 / TARGET_HZ / lsb <= 255:
+        raise CornerloopError(f"neither DTC range spans a period (short LSB {short['lsb_s'] * 1e12:.3f} ps, "
+                              f"long {lsb * 1e12:.3f} ps)")
+    return {"range": 1, "lsb_s": float(lsb), "offset_s": float(delays[0])}
+
+
 # settling run
 
 def settle_deck(text, corner, fit, fragment, ref_edge, stop):
@@ -334,6 +300,39 @@ def probe_edges(wave, vdd, ref_edge):
     if np.any((falling > RESET) & (falling < feedback[0])):
         raise measure.MeasureError("fb_clk fell after reset and before its first rising edge")
     return feedback[0], reference[0] - ref_edge
+
+
+# transistor twins
+
+def twin_deck(text, corner, fit, fragment, ref_edge, stop):
+    """The loop bench's deck with the divider's output latch and its set input starting low.
+
+    At ss the operating point leaves the divider output, and with it fb_clk, high, or sets
+    it again at once from the first cell's mod_out. The PFD then starts with DN on and pulls
+    vctrl down 90 mV before the first edge.
+    """
+    deck = loop.loop_deck(text, corner, fit["band"], fit["vctrl_v"], fragment, ref_edge, stop, RESET)
+    start = ("* divider output latch low, so fb_clk and the PFD start idle\n"
+             f".ic v(xnutiq.xmmd.qs)=0 v(xnutiq.xmmd.qsb)={corner.vdd} v(xnutiq.xmmd.m1)=0\n")
+    if deck.count("\n.control\n") != 1:
+        raise CornerloopError("the loop deck has no single .control block")
+    deck = deck.replace("\n.control\n", "\n" + start + ".control\n")
+
+    # the loop deck's step, cut where the corner needs it
+    step = max_step(corner)
+    if step != loop.MAX_STEP:
+        line = f" 0 {loop.MAX_STEP:g}\n"
+        if deck.count(line) != 1:
+            raise CornerloopError("the loop deck has no single transient line with its step")
+        deck = deck.replace(line, f" 0 {step:g}\n")
+
+    # the loop deck holds the short range, so the long one is tied here where a corner needs it
+    if fit["dtc_range"]:
+        short, long = loop.tie_offs({"dtc_range": 0}), loop.tie_offs({"dtc_range": 1})
+        if deck.count(short) != 1:
+            raise CornerloopError("the loop deck has no single tie for dtc_range")
+        deck = deck.replace(short, long)
+    return deck
 
 
 # main
