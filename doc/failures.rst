@@ -197,4 +197,4 @@ Whole transistor loop had no operating point after the ring redesign (open)
    With the redesigned ring and band drivers merged, the transistor loop deck (the loop bench's own deck, as the twins use it) failed its operating point at tt, band 20 and vctrl 0.34691 V: the transient's initial point did not converge. It failed in the same way without the twins' ``.ic`` lines and without the ring kick, so neither is the cause. The settling run, whose ring is the fitted model, is not affected. The twin figures in the corner results come from runs made before the ring redesign landed.
 
 Settling run stopped at ff (open)
-   With the 2 ps step, the ff settling run passed the fb_clk edges that stopped it at 4 ps but stopped at 479.4 ns with a timestep too small, naming the branch of the reference source (``bref``). The run had locked by then. The cause has not been found yet, so the ff settling figures stand open.
+   With the 2 ps step, the ff settling run passed the fb_clk edges that stopped it at 4 ps but stopped at 479.4 ns with a timestep too small, naming the branch of the reference source (``bref``). No waveform was written, and the cause has not been found yet, so the ff settling figures stand open.
