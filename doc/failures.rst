@@ -157,4 +157,7 @@ Keeper on the first inverters latched
    With a 1-fin cross-coupled keeper on the outputs of 2-fin self-biased inverters, the pair held its state until the input reached its peak, which put 100 to 135 ps of delay and amplitude-dependent duty into the buffer. The same netlist failed its transient operating point at ff. The keeper now sits on the second inverters, where the edges are already steep, at a quarter of their size.
 
 Buffer mismatch spread the phases
-   With delvtrand at 10 mV on the buffer devices alone (tt, 4.0 GHz, ring without mismatch), single first and second inverters and a single output driver gave a 3.6 ps worst adjacent-pair error on one seed. A self-biased inverter that saturates only cancels about a fifth of its threshold offset, because its bias servo settles where the output's mean equals the input's. Four 1-fin repeats of every first- and second-inverter device and a repeated output driver brought the median worst pair over six seeds to 1.5 ps. The old buffer gave 16 ps in the same run.
+   With delvtrand at 10 mV on the buffer devices alone (tt, 4.0 GHz, ring without mismatch), single first and second inverters and a single output driver gave a 3.6 ps worst adjacent-pair error on one seed. A self-biased inverter that saturates keeps about a fifth of its threshold offset, because its bias servo settles where the output's mean equals the input's, and at its input the ring's slope is only about 1.5 mV/ps. Four 1-fin repeats of every first- and second-inverter device and a repeated output driver brought the worst pair to a median of 1.5 ps over ten seeds (2.8 ps at most). The old buffer gave 16 ps in the same run.
+
+Operating point failed with a coupled second stage (open)
+   Coupling the second inverters through 3 fF and biasing them through 200 kOhm, with the output driver in 1-fin repeats, halved the buffer's share of the phase spread (median worst pair 0.86 ps over ten seeds, 1.28 ps at most). The ff bench then stopped at its 2.4 GHz point (band 0, vctrl 0.3156 V): direct Newton, gmin stepping, source stepping and the transient operating point all failed, with every node NaN. The same deck converged directly when vctrl was rounded to six digits, when the include path changed, with 1 MOhm in place of 200 kOhm, without the keeper, or with a 10 GOhm shunt on every node, and 19 other points at tt and ff converged directly. So it behaves like the Newton runaway of the loop deck, which the kit's model does not limit, but no node was found that starts it. The buffer stays with one coupled stage until the cause is known.

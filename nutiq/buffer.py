@@ -149,7 +149,7 @@ def point(includes_text, corner, band, vctrl, hz, folder, name):
     return {
         "band": band,
         "vctrl_v": vctrl,
-        "hz": (COUNT_CYCLES) / (stop - start),
+        "hz": COUNT_CYCLES / (stop - start),
         "out_low_v": out_low,
         "out_high_v": out_high,
         "tap_low_v": tap_low,

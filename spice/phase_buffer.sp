@@ -3,10 +3,10 @@
 
 * coupling and self-bias
 * Each ring phase is AC-coupled into an inverter that Rbias holds at its own
-* threshold, so a threshold offset moves the bias and not the crossing, and the
-* ring's smallest swing (about 90 mV at ss) still reaches the rails in two stages.
-* A differential pair would need a load that sets its output at the next
-* inverter's threshold over every corner.
+* threshold, so most of a threshold offset moves the bias rather than the
+* crossing, and the ring's smallest swing (about 90 mV at ss) still reaches the
+* rails in two stages. A differential pair would need a load that sets its
+* output at the next inverter's threshold over every corner.
 Ccouplep inp gatep {3f*cap_scale} ; passes about three quarters of the ring swing at 4 GHz
 Ccouplen inn gaten {3f*cap_scale}
 Rbiasp gatep firstp {1meg*res_scale} ; keeps the bias servo well below 2.4 GHz
