@@ -194,8 +194,11 @@ def main():
     for hz in POINTS_HZ:
         label = f"{hz / 1e9:.1f}".replace(".", "g")
         bracket = preset_bracket(hz, text, corner, folder / "preset", cache)
-        found = ring.find_band_vctrl(hz, text, folder / f"find{label}", corner, preset_hz=bracket,
-                                     tolerance_v=VCTRL_TOLERANCE, max_steps=8)
+        try:
+            found = ring.find_band_vctrl(hz, text, folder / f"find{label}", corner, preset_hz=bracket,
+                                         tolerance_v=VCTRL_TOLERANCE, max_steps=8)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"the ring found no vctrl for {hz / 1e9:.1f} GHz: {error}") from None
         results[label] = point(text, corner, found["band"], found["vctrl_v"], hz,
                                folder / f"point{label}", "swing")
 
