@@ -4,7 +4,7 @@ BIN := $(CURDIR)/.venv/bin
 RUN := PATH=$(BIN):$$PATH
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup rtl test pytest signoff lock-plot clean
+.PHONY: all setup rtl test pytest signoff lock-plot loop-variants clean
 
 all: setup rtl
 
@@ -29,6 +29,10 @@ signoff: setup rtl
 # tt lock run and its plot
 lock-plot: setup rtl
 	$(RUN) python -m nutiq.loop --plot doc/plots/lock_tt.png
+
+# loop deck variants at tt, run for completion only; the count is in build/loop/tt/variants.txt
+loop-variants: setup rtl
+	$(RUN) python -m nutiq.loop --variants
 
 clean:
 	rm -rf build

@@ -41,10 +41,12 @@ def gain_word(t_vco, lsb):
     return word
 
 
-def build(workdir, nf_int, nf_frac, gain, frac_en=True, acc_reset=0, name="nutiq_dsm"):
+def build(workdir, nf_int, nf_frac, gain, frac_en=True, acc_reset=0, name="nutiq_dsm", nf_frac_step=None):
     """Compile the wrapper with its static words into workdir/<name>.vvp."""
+    if nf_frac_step is None:
+        nf_frac_step = nf_frac
     for label, value, top in (("nf_int", nf_int, 31), ("nf_frac", nf_frac, 65535), ("gain", gain, GAIN_MAX),
-                              ("acc_reset", acc_reset, 65535)):
+                              ("acc_reset", acc_reset, 65535), ("nf_frac_step", nf_frac_step, 65535)):
         if not 0 <= value <= top:
             raise CosimError(f"{label} {value} outside 0..{top}")
     workdir = Path(workdir)
@@ -57,6 +59,7 @@ def build(workdir, nf_int, nf_frac, gain, frac_en=True, acc_reset=0, name="nutiq
         "-P", f"{TOP}.GAIN={gain}",
         "-P", f"{TOP}.FRAC_EN={1 if frac_en else 0}",
         "-P", f"{TOP}.ACC_RESET={acc_reset}",
+        "-P", f"{TOP}.NF_FRAC_STEP={nf_frac_step}",
         *map(str, RTL),
     ]
     result = subprocess.run(command, capture_output=True, text=True)
@@ -68,8 +71,8 @@ def build(workdir, nf_int, nf_frac, gain, frac_en=True, acc_reset=0, name="nutiq
 def deck_lines(vvp, clock_to_out=30e-12, edge=20e-12):
     """d_cosim instance, bridges and logic drivers between the analog nodes and the modulator.
 
-    Analog side: fb_clk and rst_n in, div_ratio4..0 and dtc_code7..0 out, each output through
-    its own logic_driver. The deck must define vdd (node and .param) and vss, and include
+    Analog side: fb_clk, rst_n and nf_step in, div_ratio4..0 and dtc_code7..0 out, each output
+    through its own logic_driver. The deck must define vdd (node and .param) and vss, and include
     the logic_driver cell.
     """
     ratio_digital = [f"dsm_{node}" for node in RATIO_NODES]
@@ -79,8 +82,8 @@ def deck_lines(vvp, clock_to_out=30e-12, edge=20e-12):
         "* modulator in Icarus, clocked through the logic's own clock buffer",
         "Xdrive_clock fb_clk dsm_fb_buffered vdd vss logic_driver",
         "Cclock_pin dsm_fb_buffered vss {1f*cap_scale}",
-        "Adsm_in [dsm_fb_buffered rst_n] [dsm_fb_clk dsm_rst_n] dsm_adc",
-        f"Adsm [dsm_fb_clk dsm_rst_n] [{' '.join(bridged)} dsm_acc_msb dsm_code_clipped] dsm_rtl",
+        "Adsm_in [nf_step dsm_fb_buffered rst_n] [dsm_nf_step dsm_fb_clk dsm_rst_n] dsm_adc",
+        f"Adsm [dsm_nf_step dsm_fb_clk dsm_rst_n] [{' '.join(bridged)} dsm_acc_msb dsm_code_clipped] dsm_rtl",
         f"Adsm_out [{' '.join(bridged)}] [{' '.join(name + '_a' for name in bridged)}] dsm_dac",
         ".model dsm_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
         f'.model dsm_rtl d_cosim simulation="ivlng" sim_args=["{Path(vvp).resolve()}"] delay={clock_to_out:g}',
@@ -98,19 +101,32 @@ def deck_lines(vvp, clock_to_out=30e-12, edge=20e-12):
     return "\n".join(lines) + "\n"
 
 
-def write_fragment(workdir, nf, gain, frac_en=True, in_lock=False, name="dsm_cosim"):
+def write_fragment(workdir, nf, gain, frac_en=True, in_lock=False, name="dsm_cosim", step_nf=None, step_at=None):
     """Build the .vvp and write a deck fragment, workdir/<name>.sp, that a loop deck can include.
 
     in_lock starts the accumulator at the fraction, the state in which the divider's first
     interval after reset and every later fb_clk edge fall on one grid, as in a running loop.
+    With step_nf and step_at, the fraction moves to that of step_nf at time step_at; the
+    modulator takes it at its next falling fb_clk edge.
     """
     nf_int, nf_frac = nf_words(nf)
     if not frac_en:
         nf_frac = 0
+    nf_frac_step = nf_frac
+    if step_nf is not None:
+        step_int, nf_frac_step = nf_words(step_nf)
+        if step_int != nf_int or not frac_en or step_at is None or step_at <= 0:
+            raise CosimError(f"a step from {nf} to {step_nf} needs the same integer, frac_en and a time")
     acc_reset = nf_frac if in_lock else 0
-    vvp = build(workdir, nf_int, nf_frac, gain, frac_en, acc_reset)
-    text = (f"* nutiq_dsm at N.f = {nf}, gain word {gain}, frac_en {int(frac_en)}, "
-            f"accumulator from {acc_reset}\n" + deck_lines(vvp))
+    vvp = build(workdir, nf_int, nf_frac, gain, frac_en, acc_reset, nf_frac_step=nf_frac_step)
+    if step_nf is None:
+        step = "Vnf_step nf_step 0 0\n"
+        label = ""
+    else:
+        step = f"Vnf_step nf_step 0 PWL(0 0 {step_at:.6e} 0 {step_at + 20e-12:.6e} {{vdd}})\n"
+        label = f", to {step_nf} at {step_at * 1e9:.4f} ns"
+    text = (f"* nutiq_dsm at N.f = {nf}{label}, gain word {gain}, frac_en {int(frac_en)}, "
+            f"accumulator from {acc_reset}\n" + step + deck_lines(vvp))
     path = Path(workdir) / f"{name}.sp"
     path.write_text(text)
     return path

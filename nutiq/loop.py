@@ -1,7 +1,8 @@
-"""Whole transistor loop at one corner: N.f = 12.8 from a 60 ps phase step to lock."""
+"""Whole transistor loop at one corner: a 60 ps phase step and a 0.02 step of N.f, both in lock."""
 
 import argparse
 import resource
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +14,11 @@ REF_HZ = 250e6
 REF_PERIOD = 1 / REF_HZ
 TARGET_HZ = NF * REF_HZ
 STEP = 60e-12
+NF_STEP = 12.82
+NF_STEP_EDGE = 5
 RUN_CYCLES = 50
+RESET = 1e-9
+REF_DRIVER_DELAY = 13e-12
 PHASE_CYCLES = 16
 FREQ_CYCLES = 32
 PROBE_STOP = 10e-9
@@ -77,13 +82,25 @@ def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, rese
     )
 
 
-def run_loop(includes_text, corner, band, vctrl, fragment, ref_edge, stop, folder, name, reset=1e-9):
-    """One run of the loop deck; a run that ngspice stops is a failed run."""
-    deck = loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, reset)
-    spice.run(deck, folder, name)
-    wave = spice.read_wrdata(Path(folder) / "loop.txt")
-    (Path(folder) / "loop.txt").rename(Path(folder) / f"{name}.txt")
-    return wave
+def run_loop(includes_text, corner, start, fragment, ref_edge, stop, folder, reset=RESET):
+    """One run of the loop deck in its own folder; a run that ngspice stops is a failed run."""
+    folder = Path(folder)
+    deck = loop_deck(includes_text, corner, start["band"], start["vctrl_v"], fragment, ref_edge, stop, reset)
+    spice.run(deck, folder, "loop")
+    return spice.read_wrdata(folder / "loop.txt")
+
+
+def side_by_side(jobs, workers=2):
+    """Run (function, arguments) pairs at most workers at a time; returns their results or errors."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        results = []
+        for future in futures:
+            try:
+                results.append(future.result())
+            except (spice.SpiceError, measure.MeasureError, cosim.CosimError) as error:
+                results.append(error)
+    return results
 
 
 def clock_edges(wave, vdd):
@@ -133,9 +150,101 @@ def plot(wave, vdd, path):
     figure.savefig(path, dpi=100)
 
 
+def prepare(text, corner, folder):
+    """Band, start vctrl and the modulator's gain word for this corner, from the ring and the DTC."""
+    # The ring is tuned with the loop deck's own integration, and after its amplitude has
+    # settled, because a ring run at a finer step or read early settles about 2 mV away,
+    # which the loop then takes 300 ns to integrate out.
+    tuned, timing = side_by_side([
+        (ring.find_band_vctrl, (TARGET_HZ, text, folder / "ring", corner, None, VCTRL_TOLERANCE, 8,
+                                (METHOD, MAX_STEP), RING_CYCLES)),
+        (dtc.dtc_gain, (1 / TARGET_HZ, text, folder / "dtc", corner)),
+    ])
+    for result in (tuned, timing):
+        if isinstance(result, Exception):
+            raise result
+    print(f"ring run: band {tuned['band']} at vctrl {tuned['vctrl_v']:.4f} V gives {tuned['hz'] / 1e9:.4f} GHz")
+    if timing["gain"] > 255:
+        raise measure.MeasureError(f"the short DTC range needs {timing['gain']:.0f} codes a period, and the "
+                                   "loop bench does not select the long range yet")
+    gain = cosim.gain_word(1 / TARGET_HZ, timing["lsb_s"])
+    print(f"dtc run: LSB {timing['lsb_s'] * 1e12:.3f} ps, gain word {gain} ({gain / 64:.2f} codes a period)")
+    return {"band": tuned["band"], "vctrl_v": tuned["vctrl_v"], "gain": gain, "lsb_s": timing["lsb_s"]}
+
+
+def first_edge(text, corner, start, folder):
+    """First fb_clk edge of the loop deck with the reference held low."""
+    folder = Path(folder)
+    fragment = cosim.write_fragment(folder / "dsm", NF, start["gain"], True, in_lock=True)
+    wave = run_loop(text, corner, start, fragment, 1.0, PROBE_STOP, folder)
+    edges = measure.crossings(wave["time"], wave["v(fb_clk)"], corner.vdd / 2, "rise")
+    if edges.size == 0:
+        raise measure.MeasureError("no fb_clk edge in the probe run")
+    print(f"probe run: first fb_clk edge at {edges[0] * 1e9:.4f} ns")
+    return float(edges[0])
+
+
+def phase_step_run(text, corner, start, first, folder, stop=None, reset=RESET):
+    """Reference placed STEP ahead of the first fb_clk edge at its source."""
+    folder = Path(folder)
+    ref_edge = first - STEP
+    stop = stop or ref_edge + (RUN_CYCLES + 0.5) * REF_PERIOD
+    fragment = cosim.write_fragment(folder / "dsm", NF, start["gain"], True, in_lock=True)
+    return run_loop(text, corner, start, fragment, ref_edge, stop, folder, reset)
+
+
+def freq_step_time(first):
+    """Reference edge at which N.f steps, NF_STEP_EDGE edges into the run."""
+    return first - REF_DRIVER_DELAY + NF_STEP_EDGE * REF_PERIOD
+
+
+def freq_step_run(text, corner, start, first, folder):
+    """Started in lock, N.f moves from NF to NF_STEP at a reference edge."""
+    folder = Path(folder)
+    ref_edge = first - REF_DRIVER_DELAY
+    stop = ref_edge + (RUN_CYCLES + 0.5) * REF_PERIOD
+    fragment = cosim.write_fragment(folder / "dsm", NF, start["gain"], True, in_lock=True,
+                                    step_nf=NF_STEP, step_at=freq_step_time(first))
+    return run_loop(text, corner, start, fragment, ref_edge, stop, folder)
+
+
+def vctrl_per_cycle(wave, vdd, before=0.5e-9):
+    """Reference edges and vctrl sampled before each of them, when the pump is idle."""
+    reference, _ = clock_edges(wave, vdd)
+    return reference, np.interp(reference - before, wave["time"], wave["v(xnutiq.vctrl)"])
+
+
+# modulator reset and stop time of each deck variant, ns
+VARIANTS = ((1.0, 25), (1.0137, 27), (1.0291, 29), (1.05, 31), (1.1, 33), (1.2, 36), (1.3, 40), (1.5, 45))
+
+
+def variants(text, corner, start, first, folder):
+    """Phase-step decks that differ only in reset and stop time; returns how many completed."""
+    jobs = [(phase_step_run, (text, corner, start, first, folder / f"variant{index}", stop * 1e-9, reset * 1e-9))
+            for index, (reset, stop) in enumerate(VARIANTS)]
+    lines = []
+    completed = 0
+    for (reset, stop), result in zip(VARIANTS, side_by_side(jobs)):
+        if isinstance(result, Exception):
+            outcome = f"stopped: {result}"
+        else:
+            reference, feedback = clock_edges(result, corner.vdd)
+            errors = measure.pair_edges(reference, feedback)
+            outcome = (f"completed, {errors.size} fb_clk edges, last fb - ref {errors[-1] * 1e12:.2f} ps, "
+                       f"vctrl at the end {result['v(xnutiq.vctrl)'][-1] * 1e3:.3f} mV")
+            completed += 1
+        lines.append(f"reset {reset:.4f} ns, stop {stop} ns: {outcome}")
+    summary = "\n".join(lines) + f"\n{completed} of {len(VARIANTS)} variants completed at the first attempt\n"
+    (folder / "variants.txt").write_text(summary)
+    print(summary, end="")
+    return completed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--plot", help="write the lock transient to this PNG")
+    parser.add_argument("--plot", help="write the phase-step transient to this PNG")
+    parser.add_argument("--variants", action="store_true",
+                        help="run the deck variants for completion only, not the bench")
     args = parser.parse_args(argv)
 
     corner = bench.Corner()
@@ -144,46 +253,45 @@ def main(argv=None):
     print(f"loop bench at {corner}, run folder {folder}")
 
     # blocks at this corner
-    # The ring is tuned with the loop deck's own integration, and after its amplitude has
-    # settled, because a ring run at a finer step or read early settles about 2 mV away,
-    # which the loop then takes 300 ns to integrate out.
-    tuned = ring.find_band_vctrl(TARGET_HZ, text, folder / "ring", corner, tolerance_v=VCTRL_TOLERANCE,
-                                 max_steps=8, numerics=(METHOD, MAX_STEP), cycles=RING_CYCLES)
-    print(f"ring run: band {tuned['band']} at vctrl {tuned['vctrl_v']:.4f} V gives "
-          f"{tuned['hz'] / 1e9:.4f} GHz")
-    timing = dtc.dtc_gain(1 / TARGET_HZ, text, folder / "dtc", corner)
-    if timing["gain"] > 255:
-        raise measure.MeasureError(f"the short DTC range needs {timing['gain']:.0f} codes a period, and the "
-                                   "loop bench does not select the long range yet")
-    gain = cosim.gain_word(1 / TARGET_HZ, timing["lsb_s"])
-    print(f"dtc run: LSB {timing['lsb_s'] * 1e12:.3f} ps, gain word {gain} ({gain / 64:.2f} codes a period)")
-    fragment = cosim.write_fragment(folder / "dsm", NF, gain, True, in_lock=True)
+    start = prepare(text, corner, folder)
+    first = first_edge(text, corner, start, folder / "probe")
 
-    # probe run for the first fb_clk edge, reference held low
-    probe = run_loop(text, corner, tuned["band"], tuned["vctrl_v"], fragment, 1.0, PROBE_STOP, folder, "probe")
-    first = measure.crossings(probe["time"], probe["v(fb_clk)"], corner.vdd / 2, "rise")
-    if first.size == 0:
-        raise measure.MeasureError("no fb_clk edge in the probe run")
-    ref_edge = first[0] - STEP
-    print(f"probe run: first fb_clk edge at {first[0] * 1e9:.4f} ns, reference edge placed {STEP * 1e12:.0f} ps ahead")
-    if first.size > 1:
-        output = measure.crossings(probe["time"], probe["v(phase0)"], corner.vdd / 2, "rise")
-        count = np.sum((output > first[0]) & (output <= first[1]))
-        print(f"probe run: {count} output cycles from the first fb_clk edge to the second")
+    if args.variants:
+        completed = variants(text, corner, start, first, folder)
+        print(f"variants_completed = {completed}")
+        print(f"cpu {cpu_seconds() / 60:.1f} min in ngspice")
+        return 0 if completed == len(VARIANTS) else 1
 
-    # the lock run
-    stop = ref_edge + (RUN_CYCLES + 0.5) * REF_PERIOD
-    wave = run_loop(text, corner, tuned["band"], tuned["vctrl_v"], fragment, ref_edge, stop, folder, "lock")
-    result = figures(wave, corner.vdd)
-    print(f"lock run: step {result['errors_ps'][0]:.1f} ps at the first edge, {RUN_CYCLES} reference cycles; "
+    # the two step runs
+    phase, freq = side_by_side([
+        (phase_step_run, (text, corner, start, first, folder / "phase")),
+        (freq_step_run, (text, corner, start, first, folder / "freq")),
+    ])
+    for name, result in (("phase-step", phase), ("frequency-step", freq)):
+        if isinstance(result, Exception):
+            raise type(result)(f"{name} run: {result}")
+
+    result = figures(phase, corner.vdd)
+    print(f"phase-step run: {result['errors_ps'][0]:.1f} ps at the first edge, {RUN_CYCLES} reference cycles; "
           f"phase over the last {PHASE_CYCLES}, frequency and power over the last {FREQ_CYCLES}")
+    print("phase-step run: fb_clk - ref_clk by cycle, ps: " + " ".join(f"{error:.1f}" for error in result["errors_ps"]))
+
+    reference, feedback = clock_edges(freq, corner.vdd)
+    errors = measure.pair_edges(reference, feedback) * 1e12
+    _, vctrl = vctrl_per_cycle(freq, corner.vdd)
+    print(f"frequency-step run: N.f from {NF} to {NF_STEP} at {freq_step_time(first) * 1e9:.3f} ns, "
+          f"reference edge {NF_STEP_EDGE}")
+    print("frequency-step run: fb_clk - ref_clk by cycle, ps: " + " ".join(f"{error:.1f}" for error in errors))
+    print("frequency-step run: vctrl before each reference edge, mV: "
+          + " ".join(f"{value * 1e3:.2f}" for value in vctrl))
+
     print(f"cpu {cpu_seconds() / 60:.1f} min in ngspice")
-    print("lock run: fb_clk - ref_clk by cycle, ps: " + " ".join(f"{error:.1f}" for error in result["errors_ps"]))
+    print("phase_error_ps, freq_error_ppm and power_mw come from the phase-step run")
     for name in ("phase_error_ps", "freq_error_ppm", "power_mw"):
         print(f"{name} = {result[name]:.4g}")
     print(f"fb_freq_error_ppm = {result['fb_freq_error_ppm']:.4g}")
     if args.plot:
-        plot(wave, corner.vdd, args.plot)
+        plot(phase, corner.vdd, args.plot)
     return 0
 
 

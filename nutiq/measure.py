@@ -93,3 +93,17 @@ def phase_error_pp(reference, feedback, count):
         raise MeasureError(f"need {count} feedback edges, have {errors.size}")
     window = errors[-count:]
     return float(np.max(window) - np.min(window))
+
+
+def response_difference_pct(first, second, scale):
+    """Largest difference of two sampled responses over their common length, in percent of scale."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    count = min(first.size, second.size)
+    if first.ndim != 1 or second.ndim != 1 or count < 2:
+        raise MeasureError("responses must be 1-D with two samples or more")
+    if not (np.all(np.isfinite(first[:count])) and np.all(np.isfinite(second[:count]))):
+        raise MeasureError("response holds a non-finite value")
+    if not np.isfinite(scale) or scale == 0:
+        raise MeasureError(f"scale must be finite and non-zero, not {scale}")
+    return float(np.max(np.abs(first[:count] - second[:count])) / abs(scale) * 100)

@@ -6,9 +6,10 @@ module nutiq_dsm_cosim #(
     parameter int NF_FRAC = 0,
     parameter int GAIN    = 0,
     parameter int FRAC_EN = 1,
-    parameter int ACC_RESET = 0
+    parameter int ACC_RESET = 0,
+    parameter int NF_FRAC_STEP = NF_FRAC
 ) (
-    input  wire [1:0]  in,
+    input  wire [2:0]  in,
     output wire [14:0] out
 );
 
@@ -19,11 +20,15 @@ module nutiq_dsm_cosim #(
     logic       acc_msb;
     logic       code_clipped;
 
+    // in[2] moves the fraction to NF_FRAC_STEP for a frequency step
+    logic [15:0] nf_frac;
+    assign nf_frac = in[2] ? 16'(NF_FRAC_STEP) : 16'(NF_FRAC);
+
     nutiq_dsm #(.ACC_RESET(16'(ACC_RESET))) dsm (
         .fb_clk      (in[1]),
         .rst_n       (in[0]),
         .nf_int      (5'(NF_INT)),
-        .nf_frac     (16'(NF_FRAC)),
+        .nf_frac     (nf_frac),
         .gain        (15'(GAIN)),
         .frac_en     (FRAC_EN != 0),
         .div_ratio   (div_ratio),

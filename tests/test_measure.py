@@ -82,3 +82,28 @@ def test_pair_edges_drops_unpartnered_edges():
     assert errors == pytest.approx(np.full(10, 2e-12), abs=1e-18)
     with pytest.raises(measure.MeasureError):
         measure.pair_edges(reference, [100e-9])
+
+
+def test_response_difference_known_answer_either_order():
+    cycles = np.arange(40)
+    transistor = 60e-12 * np.exp(-cycles / 8)
+    model = transistor.copy()
+    model[7] += 6e-12
+    model[20] -= 3e-12
+    assert measure.response_difference_pct(transistor, model, 60e-12) == pytest.approx(10.0, rel=1e-9)
+    assert measure.response_difference_pct(model, transistor, 60e-12) == pytest.approx(10.0, rel=1e-9)
+    assert measure.response_difference_pct(transistor, model, -30e-12) == pytest.approx(20.0, rel=1e-9)
+
+
+def test_response_difference_uses_the_common_length():
+    assert measure.response_difference_pct([0, 1, 2, 9], [0, 1, 2], 10.0) == pytest.approx(0.0)
+    assert measure.response_difference_pct([0, 1, 2], [0, 1.5, 2, 9], 10.0) == pytest.approx(5.0)
+
+
+def test_response_difference_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.response_difference_pct([1.0], [1.0], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.response_difference_pct([1.0, np.nan], [1.0, 2.0], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.response_difference_pct([1.0, 2.0], [1.0, 2.0], 0.0)
