@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nutiq import bench, cosim, dtc, measure, ring, spice
+from nutiq import bench, cosim, dtc, measure, ring, rnm, spice
 
 NF = 12.8
 REF_HZ = 250e6
@@ -28,13 +28,18 @@ VCTRL_TOLERANCE = 0.1e-3
 RING_CYCLES = (16, 8)
 LOAD = 10e-15
 
+# nutiq_ctrl's CTRL bit that starts straight into the locked state, with neither preset nor gear
+CTRL_TRACK = 1 << 8
+MODEL_MARGIN_CYCLES = 4
+
 # nominal pump trim and the short DTC range
 CONTROLS = {"dtc_range": 0, "preset": 0, "gear": 0, "cp_trim1": 0, "cp_trim0": 1}
 
 
 def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    """CPU time of this process and every child it waited for (ngspice, the compilers, the model)."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 def tie_offs(levels):
@@ -214,6 +219,86 @@ def vctrl_per_cycle(wave, vdd, before=0.5e-9):
     return reference, np.interp(reference - before, wave["time"], wave["v(xnutiq.vctrl)"])
 
 
+def output_frequency(reference, output):
+    """Output frequency over each reference cycle, from the output edges around it."""
+    reference = np.asarray(reference, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if output.size < 2 or reference[0] < output[0] or reference[-1] > output[-1]:
+        raise measure.MeasureError("output edges do not cover the reference edges")
+    phase = np.interp(reference, output, np.arange(output.size))
+    return np.diff(phase) / np.diff(reference)
+
+
+def freq_step_response(frequency, before=NF_STEP_EDGE, step=NF_STEP / NF - 1):
+    """Relative change of the output frequency per cycle, as a share of its settled change."""
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.size <= before:
+        raise measure.MeasureError(f"need more than {before} cycles, have {frequency.size}")
+    return (frequency / np.mean(frequency[:before]) - 1) / step
+
+
+def transistor_responses(phase, freq, vdd):
+    """fb - ref of the phase-step run and the output frequency response of the frequency-step run."""
+    reference, feedback = clock_edges(phase, vdd)
+    phase_errors = measure.pair_edges(reference, feedback)
+    reference, feedback = clock_edges(freq, vdd)
+    output = measure.crossings(freq["time"], freq["v(phase0)"], vdd / 2, "rise")
+    return {
+        "phase": phase_errors,
+        "freq": freq_step_response(output_frequency(reference, output)),
+        "freq_first_error": float(measure.pair_edges(reference, feedback)[0]),
+    }
+
+
+def placed_edge(trace):
+    """Index of the model's first reference edge after it placed the loop in lock."""
+    releases = [time for time, value in trace.events.get("preset", []) if value == 0]
+    if not releases:
+        raise measure.MeasureError("the model never released the preset, so it was never placed")
+    index = int(np.searchsorted(trace.ref_time, releases[-1]))
+    if index >= trace.ref_time.size - RUN_CYCLES:
+        raise measure.MeasureError("the model run ends too soon after it was placed")
+    return index
+
+
+def model_responses(workdir, fit_path, start, phase_error, freq_error):
+    """The same two steps on the real-number model, from the transistor runs' start state."""
+    def scenario(name, error, **extra):
+        base = rnm.Scenario(name=name, nf=NF, start=rnm.InLock(vctrl=start["vctrl_v"], band=start["band"],
+                                                               gain=start["gain"], error=error),
+                            lms_hold=True, quiet=True, **extra)
+        # the transistor deck holds its gain and runs without gear, so the logic starts tracking
+        control = (rnm.CTRL_RUN | (1 << rnm.CTRL_TRIM_SHIFT) | rnm.CTRL_BAND_MANUAL | rnm.CTRL_GAIN_MANUAL
+                   | rnm.CTRL_LMS_HOLD | CTRL_TRACK | rnm.CTRL_RESTART)
+        base.writes = [(rnm.FIRST_WRITE_EDGE + len(rnm.register_writes(base)), rnm.REGISTERS["ctrl"], control)]
+        return base
+
+    rnm.build(workdir)
+    stop = rnm.REF_START + (rnm.FIRST_WRITE_EDGE + 2 * RUN_CYCLES) * REF_PERIOD
+    phase = rnm.run(workdir, fit_path, scenario("phase", phase_error, stop=stop))
+    first = placed_edge(phase)
+    freq = rnm.run(workdir, fit_path, scenario("freq", freq_error, stop=stop,
+                                               nf_step=(first + NF_STEP_EDGE + 1, NF_STEP)))
+    if placed_edge(freq) != first:
+        raise measure.MeasureError("the model's two runs were placed at different reference edges")
+    count = RUN_CYCLES + MODEL_MARGIN_CYCLES
+    reference = phase.ref_time[first:first + count]
+    errors = measure.pair_edges(reference, phase.fb_time[phase.fb_time > reference[0] - REF_PERIOD / 2])
+    frequency = np.diff(freq.theta[first:first + count]) / np.diff(freq.ref_time[first:first + count])
+    return {"phase": errors, "freq": freq_step_response(frequency), "placed_edge": first}
+
+
+def agreement(transistor, model):
+    """Largest model-to-transistor difference of each step response, in percent of its step."""
+    count = RUN_CYCLES
+    return {
+        "phase_step_error_pct": measure.response_difference_pct(transistor["phase"][:count],
+                                                                model["phase"][:count], STEP),
+        "freq_step_error_pct": measure.response_difference_pct(transistor["freq"][:count],
+                                                               model["freq"][:count], 1.0),
+    }
+
+
 # modulator reset and stop time of each deck variant, ns
 VARIANTS = ((1.0, 25), (1.0137, 27), (1.0291, 29), (1.05, 31), (1.1, 33), (1.2, 36), (1.3, 40), (1.5, 45))
 
@@ -243,6 +328,7 @@ def variants(text, corner, start, first, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", help="write the phase-step transient to this PNG")
+    parser.add_argument("--fit", help="use this model fit file instead of characterising the blocks")
     parser.add_argument("--variants", action="store_true",
                         help="run the deck variants for completion only, not the bench")
     args = parser.parse_args(argv)
@@ -259,8 +345,18 @@ def main(argv=None):
     if args.variants:
         completed = variants(text, corner, start, first, folder)
         print(f"variants_completed = {completed}")
-        print(f"cpu {cpu_seconds() / 60:.1f} min in ngspice")
+        print(f"cpu {cpu_seconds() / 60:.1f} min")
         return 0 if completed == len(VARIANTS) else 1
+
+    # fit of the blocks for the model
+    if args.fit:
+        fit_path = Path(args.fit).resolve()
+        print(f"model fit: {fit_path}, given on the command line")
+    else:
+        from nutiq import model
+        fit_path = folder / "fit.txt"
+        model.write_fit(model.characterise(corner, text, folder / "fit", 2), fit_path)
+        print(f"model fit: characterised at {corner.name} into {fit_path}")
 
     # the two step runs
     phase, freq = side_by_side([
@@ -276,19 +372,33 @@ def main(argv=None):
           f"phase over the last {PHASE_CYCLES}, frequency and power over the last {FREQ_CYCLES}")
     print("phase-step run: fb_clk - ref_clk by cycle, ps: " + " ".join(f"{error:.1f}" for error in result["errors_ps"]))
 
+    transistor = transistor_responses(phase, freq, corner.vdd)
     reference, feedback = clock_edges(freq, corner.vdd)
     errors = measure.pair_edges(reference, feedback) * 1e12
-    _, vctrl = vctrl_per_cycle(freq, corner.vdd)
     print(f"frequency-step run: N.f from {NF} to {NF_STEP} at {freq_step_time(first) * 1e9:.3f} ns, "
           f"reference edge {NF_STEP_EDGE}")
     print("frequency-step run: fb_clk - ref_clk by cycle, ps: " + " ".join(f"{error:.1f}" for error in errors))
-    print("frequency-step run: vctrl before each reference edge, mV: "
-          + " ".join(f"{value * 1e3:.2f}" for value in vctrl))
 
-    print(f"cpu {cpu_seconds() / 60:.1f} min in ngspice")
-    print("phase_error_ps, freq_error_ppm and power_mw come from the phase-step run")
+    # the model on both steps
+    model_result = model_responses(folder / "model", fit_path, start, transistor["phase"][0],
+                                   transistor["freq_first_error"])
+    print(f"model runs: placed in lock before reference edge {model_result['placed_edge']}, same vctrl, band "
+          "and gain word, and the first fb_clk - ref_clk of each transistor run")
+    print("model phase step: fb_clk - ref_clk by cycle, ps: "
+          + " ".join(f"{error * 1e12:.1f}" for error in model_result["phase"][:RUN_CYCLES]))
+    for label, values in (("transistor", transistor["freq"]), ("model", model_result["freq"])):
+        print(f"{label} frequency step: output frequency change by cycle, share of {NF_STEP / NF - 1:.3e}: "
+              + " ".join(f"{value:.3f}" for value in values[:RUN_CYCLES]))
+    match = agreement(transistor, model_result)
+
+    print(f"cpu {cpu_seconds() / 60:.1f} min, this process and its children")
+    print("phase_error_ps, freq_error_ppm and power_mw come from the phase-step run on transistors")
     for name in ("phase_error_ps", "freq_error_ppm", "power_mw"):
         print(f"{name} = {result[name]:.4g}")
+    print(f"model against transistors over {RUN_CYCLES} cycles: fb_clk - ref_clk against {STEP * 1e12:.0f} ps "
+          "for the phase step, output frequency against its settled change for the frequency step")
+    for name, value in match.items():
+        print(f"{name} = {value:.4g}")
     print(f"fb_freq_error_ppm = {result['fb_freq_error_ppm']:.4g}")
     if args.plot:
         plot(phase, corner.vdd, args.plot)
@@ -296,4 +406,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    bench.command(main, "loop", cosim.CosimError)
+    bench.command(main, "loop", cosim.CosimError, rnm.ModelError, rnm.TraceError)

@@ -91,3 +91,52 @@ def test_read_probes_garbled_fails():
         window.read_probes(window_wave(VDD, fb_edges=0), 1, VDD)
     with pytest.raises(KeyError):
         window.read_probes(window_wave(VDD), 2, VDD)
+
+
+def test_output_frequency_per_reference_cycle():
+    reference = np.arange(12) * loop.REF_PERIOD + 1e-9
+    period = np.where(np.arange(600) < 100, 1 / 3.2e9, 1 / 3.205e9)
+    output = np.cumsum(period)
+    frequency = loop.output_frequency(reference, output)
+    assert frequency[0] == pytest.approx(3.2e9, rel=1e-9)
+    assert frequency[-1] == pytest.approx(3.205e9, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.output_frequency(reference, output[5:])
+
+
+def test_freq_step_response_known_answer():
+    frequency = np.concatenate((np.full(5, 3.2e9), np.full(5, 3.2e9 * (1 + 0.5 * (12.82 / 12.8 - 1)))))
+    response = loop.freq_step_response(frequency)
+    assert response[:5] == pytest.approx(np.zeros(5), abs=1e-9)
+    assert response[5:] == pytest.approx(np.full(5, 0.5), rel=1e-6)
+    falling = loop.freq_step_response(frequency[::-1])
+    assert falling[5:] == pytest.approx(np.full(5, -0.5), rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        loop.freq_step_response(frequency[:4])
+
+
+def test_agreement_either_order():
+    cycles = np.arange(loop.RUN_CYCLES + 3)
+    transistor = {"phase": 47e-12 * np.exp(-cycles / 6), "freq": 1 - np.exp(-cycles / 9)}
+    model = {"phase": transistor["phase"] + 6e-12 * (cycles == 3), "freq": transistor["freq"] - 0.25 * (cycles == 9)}
+    forward = loop.agreement(transistor, model)
+    assert forward["phase_step_error_pct"] == pytest.approx(10.0)
+    assert forward["freq_step_error_pct"] == pytest.approx(25.0)
+    assert loop.agreement(model, transistor) == forward
+    # a difference past the compared cycles does not count
+    late = {"phase": transistor["phase"] + 30e-12 * (cycles == loop.RUN_CYCLES + 1), "freq": transistor["freq"]}
+    assert loop.agreement(transistor, late)["phase_step_error_pct"] == pytest.approx(0.0)
+
+
+class FakeTrace:
+    def __init__(self, events):
+        self.events = events
+        self.ref_time = 1e-9 + np.arange(120) * loop.REF_PERIOD
+
+
+def test_placed_edge_and_missing_placement():
+    assert loop.placed_edge(FakeTrace({"preset": [(1e-9, 1), (49.03e-9, 0)]})) == 13
+    with pytest.raises(measure.MeasureError):
+        loop.placed_edge(FakeTrace({"preset": [(1e-9, 1)]}))
+    with pytest.raises(measure.MeasureError):
+        loop.placed_edge(FakeTrace({"preset": [(460e-9, 0)]}))
