@@ -18,8 +18,8 @@ Operating point of the whole loop failed
 Loop started 2 mV away from lock
    The first transistor loop run settled to a 20 ps phase error that decayed with the filter's 300 ns time constant. The start vctrl came from a ring run at a finer step and trapezoidal integration, while the loop ran at a 4 ps step, and the two rings differ by about 0.1 % in frequency. A later start read the ring over cycles 3 to 5 after the kick, while its amplitude was still settling, and was 0.25 % fast. The loop bench now tunes the ring with the loop deck's own method and step, over 8 cycles after 16, to 0.1 mV.
 
-Loop run stops with a timestep too small (open)
-   Runs of the 205 ns loop deck stop with the step cut below ngspice's minimum and no node named, most of them within 50 ps of an fb_clk rising edge: at 179 ns (trapezoidal, 4 ps step), at 23, 15, 31 and 65 ns (gear, 4 or 5 ps), and at the first edge (3.34 ns). The stop point repeats for one deck text, but small changes that leave the circuit alone (a file path, the modulator's reset moved by 14 ps, the stop time) move it. The same deck with the modulator replaced by fixed levels, so with no XSPICE element at all, also stopped at the first fb_clk edge, so the bridges and Icarus are not the cause. Removing the sampler, the filter's switches, or changing to trapezoidal integration, default tolerances or a 2 ps step each carried one run past a given stop, and none has carried every run through. The modulator is now clocked through the logic's own clock buffer, a stopped run is tried again with the reset moved, up to three times, and the transistor loop runs outside sign-off (``make lock-plot``) until the cause is found. Of the last two bench runs, one completed at its first attempt (gear) and one at its second (trapezoidal), and both met the loop's rows. The three rows stand open in ``signoff/pending`` because the outcome is not yet repeatable.
+Loop run stopped with a timestep too small
+   Runs of the 205 ns loop deck stopped in about half the attempts with the step cut below ngspice's minimum and no node named, most of them within 50 ps of an fb_clk edge, at points that moved when the deck text changed without changing the circuit. The stop was a Newton runaway on nodes that a strong driver switched with almost no load. The modulator's clock buffer output carried only its 0.15 fF wire and the seven dummy taps of the phase buffers carried nothing, so a 4-fin driver crossed the whole swing inside one 4 ps step. The kit's model has no voltage limiting and the default charge tolerance is far above the charge of such a node, so the iterates left the rails and every smaller step restarted from NaN. Every driven node now carries its real load. Each dummy tap has the divider's clock input (0.55 fF, measured from its charge at tt) and the wire that div_in has, the modulator's clock buffer has the logic's clock pin (1 fF), each logic net into the IP has 2 fF of route, and bb_late and in_window each have a logic input with its route (3 fF). The retry with a moved reset is gone, so a stopped run fails the bench. Eight deck variants (``make loop-variants``, modulator reset from 1.0 to 1.5 ns and stop from 25 to 45 ns, two at a time) all completed at the first attempt.
 
 Timestep too small at a bridge edge
    A run stopped when the ramp of a ``dac_bridge`` output met a falling fb_clk edge. Trapezoidal integration rang at the first inverter of the logic driver. A 2 kOhm resistor now sits between each bridge and its driver, standing for the logic's output impedance.
@@ -128,3 +128,9 @@ Logic left out of reset under Verilator
 
 Acquisition kick drives vctrl out of range (open)
    When the preset is released, fb_clk can lie anywhere within a reference period of ref_clk, and with the gear on (79 uA into R/2 and C2) the first few PFD pulses move vctrl by several hundred mV. On the hand-made tt fit from reset, vctrl stayed within 0.15 to 0.55 V at N.f = 12.8, 9.6 and 15.9, but at N.f = 12.01 it fell from 0.347 V to -0.014 V within 8 ns of the gear coming on, and the model's assertion on the range 0 to vdd fired. The transistor pump would saturate at the rail instead. The model keeps the linear filter and the assertion, so the case stays visible until the release of the preset is aligned with the reference or the first pulses are limited.
+
+Lock window
+-----------
+
+Window probes read mirrored skews
+   The first window bench found fb_clk minus ref_clk at the cell's pins to be the negative of the skew that was asked for. The probe wrote ``time - {start + skew}`` in a B-source, and ngspice pasted the parameter expression without its parentheses, so the skew entered with the wrong sign. The expression is now ``time - ({start} + {skew})``, and the bench takes the skew from the edges at the pins rather than from the sources.

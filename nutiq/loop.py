@@ -1,4 +1,4 @@
-"""Whole transistor loop at one corner: a 60 ps phase step and a 0.02 step of N.f, both in lock."""
+"""Whole transistor loop at one corner: a 60 ps phase step and a 0.02 step of N.f, on transistors and on the model."""
 
 import argparse
 import resource
@@ -17,6 +17,7 @@ STEP = 60e-12
 NF_STEP = 12.82
 NF_STEP_EDGE = 5
 RUN_CYCLES = 50
+COMPARE_CYCLES = 32
 RESET = 1e-9
 REF_DRIVER_DELAY = 13e-12
 PHASE_CYCLES = 16
@@ -203,20 +204,14 @@ def freq_step_time(first):
     return first - REF_DRIVER_DELAY + NF_STEP_EDGE * REF_PERIOD
 
 
-def freq_step_run(text, corner, start, first, folder):
-    """Started in lock, N.f moves from NF to NF_STEP at a reference edge."""
+def in_lock_run(text, corner, start, first, folder, step=False):
+    """Reference on the first fb_clk edge at the PFD, N.f stepping at NF_STEP_EDGE or not at all."""
     folder = Path(folder)
     ref_edge = first - REF_DRIVER_DELAY
-    stop = ref_edge + (RUN_CYCLES + 0.5) * REF_PERIOD
-    fragment = cosim.write_fragment(folder / "dsm", NF, start["gain"], True, in_lock=True,
-                                    step_nf=NF_STEP, step_at=freq_step_time(first))
+    stop = ref_edge + (COMPARE_CYCLES + 1.5) * REF_PERIOD
+    extra = {"step_nf": NF_STEP, "step_at": freq_step_time(first)} if step else {}
+    fragment = cosim.write_fragment(folder / "dsm", NF, start["gain"], True, in_lock=True, **extra)
     return run_loop(text, corner, start, fragment, ref_edge, stop, folder)
-
-
-def vctrl_per_cycle(wave, vdd, before=0.5e-9):
-    """Reference edges and vctrl sampled before each of them, when the pump is idle."""
-    reference, _ = clock_edges(wave, vdd)
-    return reference, np.interp(reference - before, wave["time"], wave["v(xnutiq.vctrl)"])
 
 
 def output_frequency(reference, output):
@@ -229,24 +224,41 @@ def output_frequency(reference, output):
     return np.diff(phase) / np.diff(reference)
 
 
-def freq_step_response(frequency, before=NF_STEP_EDGE, step=NF_STEP / NF - 1):
-    """Relative change of the output frequency per cycle, as a share of its settled change."""
-    frequency = np.asarray(frequency, dtype=float)
-    if frequency.size <= before:
-        raise measure.MeasureError(f"need more than {before} cycles, have {frequency.size}")
-    return (frequency / np.mean(frequency[:before]) - 1) / step
+def freq_step_response(frequency, baseline, step=NF_STEP / NF - 1):
+    """Output frequency against the run without the step, cycle by cycle, as a share of the step."""
+    count = min(len(frequency), len(baseline))
+    if count < 2:
+        raise measure.MeasureError("need two cycles or more of both runs")
+    return (np.asarray(frequency[:count], dtype=float) / np.asarray(baseline[:count], dtype=float) - 1) / step
 
 
-def transistor_responses(phase, freq, vdd):
-    """fb - ref of the phase-step run and the output frequency response of the frequency-step run."""
-    reference, feedback = clock_edges(phase, vdd)
-    phase_errors = measure.pair_edges(reference, feedback)
-    reference, feedback = clock_edges(freq, vdd)
-    output = measure.crossings(freq["time"], freq["v(phase0)"], vdd / 2, "rise")
+def phase_step_response(errors, baseline):
+    """fb - ref of the stepped run less that of the run without the step, cycle by cycle."""
+    count = min(len(errors), len(baseline))
+    if count < 2:
+        raise measure.MeasureError("need two cycles or more of both runs")
+    return np.asarray(errors[:count], dtype=float) - np.asarray(baseline[:count], dtype=float)
+
+
+def transistor_responses(phase, freq, baseline, vdd):
+    """Both step responses, each less the run started the same way without a step.
+
+    The ring leaves its kick about 0.3 % fast and takes some five reference cycles to settle,
+    which moves fb_clk by about 20 ps in every run. Subtracting the run without a step takes
+    that start out, so what is left is the response to the step alone.
+    """
+    def edges(wave):
+        reference, feedback = clock_edges(wave, vdd)
+        output = measure.crossings(wave["time"], wave["v(phase0)"], vdd / 2, "rise")
+        return measure.pair_edges(reference, feedback), output_frequency(reference, output)
+
+    phase_errors, _ = edges(phase)
+    freq_errors, freq_frequency = edges(freq)
+    base_errors, base_frequency = edges(baseline)
     return {
-        "phase": phase_errors,
-        "freq": freq_step_response(output_frequency(reference, output)),
-        "freq_first_error": float(measure.pair_edges(reference, feedback)[0]),
+        "phase": phase_step_response(phase_errors, base_errors),
+        "freq": freq_step_response(freq_frequency, base_frequency),
+        "phase_start_error": float(phase_errors[0] - base_errors[0]),
     }
 
 
@@ -256,41 +268,48 @@ def placed_edge(trace):
     if not releases:
         raise measure.MeasureError("the model never released the preset, so it was never placed")
     index = int(np.searchsorted(trace.ref_time, releases[-1]))
-    if index >= trace.ref_time.size - RUN_CYCLES:
+    if index >= trace.ref_time.size - COMPARE_CYCLES - MODEL_MARGIN_CYCLES:
         raise measure.MeasureError("the model run ends too soon after it was placed")
     return index
 
 
-def model_responses(workdir, fit_path, start, phase_error, freq_error):
-    """The same two steps on the real-number model, from the transistor runs' start state."""
+def model_responses(workdir, fit_path, start, phase_error):
+    """The same two steps on the real-number model, placed in lock with the transistor runs' start state."""
     def scenario(name, error, **extra):
         base = rnm.Scenario(name=name, nf=NF, start=rnm.InLock(vctrl=start["vctrl_v"], band=start["band"],
                                                                gain=start["gain"], error=error),
-                            lms_hold=True, quiet=True, **extra)
+                            lms_hold=True, quiet=True, stop=stop, **extra)
         # the transistor deck holds its gain and runs without gear, so the logic starts tracking
         control = (rnm.CTRL_RUN | (1 << rnm.CTRL_TRIM_SHIFT) | rnm.CTRL_BAND_MANUAL | rnm.CTRL_GAIN_MANUAL
                    | rnm.CTRL_LMS_HOLD | CTRL_TRACK | rnm.CTRL_RESTART)
         base.writes = [(rnm.FIRST_WRITE_EDGE + len(rnm.register_writes(base)), rnm.REGISTERS["ctrl"], control)]
         return base
 
+    def cycles(trace, first):
+        count = COMPARE_CYCLES + MODEL_MARGIN_CYCLES
+        reference = trace.ref_time[first:first + count]
+        errors = measure.pair_edges(reference, trace.fb_time[trace.fb_time > reference[0] - REF_PERIOD / 2])
+        frequency = np.diff(trace.theta[first:first + count]) / np.diff(reference)
+        return errors, frequency
+
     rnm.build(workdir)
-    stop = rnm.REF_START + (rnm.FIRST_WRITE_EDGE + 2 * RUN_CYCLES) * REF_PERIOD
-    phase = rnm.run(workdir, fit_path, scenario("phase", phase_error, stop=stop))
-    first = placed_edge(phase)
-    freq = rnm.run(workdir, fit_path, scenario("freq", freq_error, stop=stop,
-                                               nf_step=(first + NF_STEP_EDGE + 1, NF_STEP)))
-    if placed_edge(freq) != first:
-        raise measure.MeasureError("the model's two runs were placed at different reference edges")
-    count = RUN_CYCLES + MODEL_MARGIN_CYCLES
-    reference = phase.ref_time[first:first + count]
-    errors = measure.pair_edges(reference, phase.fb_time[phase.fb_time > reference[0] - REF_PERIOD / 2])
-    frequency = np.diff(freq.theta[first:first + count]) / np.diff(freq.ref_time[first:first + count])
-    return {"phase": errors, "freq": freq_step_response(frequency), "placed_edge": first}
+    stop = rnm.REF_START + (rnm.FIRST_WRITE_EDGE + 3 * COMPARE_CYCLES) * REF_PERIOD
+    baseline = rnm.run(workdir, fit_path, scenario("baseline", 0.0))
+    first = placed_edge(baseline)
+    phase = rnm.run(workdir, fit_path, scenario("phase", phase_error))
+    freq = rnm.run(workdir, fit_path, scenario("freq", 0.0, nf_step=(first + NF_STEP_EDGE + 1, NF_STEP)))
+    if placed_edge(phase) != first or placed_edge(freq) != first:
+        raise measure.MeasureError("the model's runs were placed at different reference edges")
+    base_errors, base_frequency = cycles(baseline, first)
+    phase_errors, _ = cycles(phase, first)
+    _, freq_frequency = cycles(freq, first)
+    return {"phase": phase_step_response(phase_errors, base_errors),
+            "freq": freq_step_response(freq_frequency, base_frequency), "placed_edge": first}
 
 
 def agreement(transistor, model):
     """Largest model-to-transistor difference of each step response, in percent of its step."""
-    count = RUN_CYCLES
+    count = COMPARE_CYCLES
     return {
         "phase_step_error_pct": measure.response_difference_pct(transistor["phase"][:count],
                                                                 model["phase"][:count], STEP),
@@ -358,12 +377,14 @@ def main(argv=None):
         model.write_fit(model.characterise(corner, text, folder / "fit", 2), fit_path)
         print(f"model fit: characterised at {corner.name} into {fit_path}")
 
-    # the two step runs
-    phase, freq = side_by_side([
+    # Three runs, two at a time: the phase step, then N.f stepping in lock, then the same start
+    # without a step. The phase-step run is the longest, so it goes beside the two others.
+    phase, freq, baseline = side_by_side([
         (phase_step_run, (text, corner, start, first, folder / "phase")),
-        (freq_step_run, (text, corner, start, first, folder / "freq")),
+        (in_lock_run, (text, corner, start, first, folder / "freq", True)),
+        (in_lock_run, (text, corner, start, first, folder / "baseline", False)),
     ])
-    for name, result in (("phase-step", phase), ("frequency-step", freq)):
+    for name, result in (("phase-step", phase), ("frequency-step", freq), ("no-step", baseline)):
         if isinstance(result, Exception):
             raise type(result)(f"{name} run: {result}")
 
@@ -371,31 +392,31 @@ def main(argv=None):
     print(f"phase-step run: {result['errors_ps'][0]:.1f} ps at the first edge, {RUN_CYCLES} reference cycles; "
           f"phase over the last {PHASE_CYCLES}, frequency and power over the last {FREQ_CYCLES}")
     print("phase-step run: fb_clk - ref_clk by cycle, ps: " + " ".join(f"{error:.1f}" for error in result["errors_ps"]))
-
-    transistor = transistor_responses(phase, freq, corner.vdd)
-    reference, feedback = clock_edges(freq, corner.vdd)
-    errors = measure.pair_edges(reference, feedback) * 1e12
     print(f"frequency-step run: N.f from {NF} to {NF_STEP} at {freq_step_time(first) * 1e9:.3f} ns, "
-          f"reference edge {NF_STEP_EDGE}")
-    print("frequency-step run: fb_clk - ref_clk by cycle, ps: " + " ".join(f"{error:.1f}" for error in errors))
+          f"reference edge {NF_STEP_EDGE}, {COMPARE_CYCLES + 1} reference cycles")
+    for name, wave in (("frequency-step", freq), ("no-step", baseline)):
+        reference, feedback = clock_edges(wave, corner.vdd)
+        print(f"{name} run: fb_clk - ref_clk by cycle, ps: "
+              + " ".join(f"{error * 1e12:.1f}" for error in measure.pair_edges(reference, feedback)))
+    transistor = transistor_responses(phase, freq, baseline, corner.vdd)
 
     # the model on both steps
-    model_result = model_responses(folder / "model", fit_path, start, transistor["phase"][0],
-                                   transistor["freq_first_error"])
-    print(f"model runs: placed in lock before reference edge {model_result['placed_edge']}, same vctrl, band "
-          "and gain word, and the first fb_clk - ref_clk of each transistor run")
-    print("model phase step: fb_clk - ref_clk by cycle, ps: "
-          + " ".join(f"{error * 1e12:.1f}" for error in model_result["phase"][:RUN_CYCLES]))
+    model_result = model_responses(folder / "model", fit_path, start, transistor["phase_start_error"])
+    print(f"model runs: placed in lock before reference edge {model_result['placed_edge']} with the transistor "
+          f"runs' vctrl, band and gain word, phase step {transistor['phase_start_error'] * 1e12:.1f} ps")
+    for label, values in (("transistor", transistor["phase"]), ("model", model_result["phase"])):
+        print(f"{label} phase step, fb_clk - ref_clk less the no-step run, ps: "
+              + " ".join(f"{value * 1e12:.1f}" for value in values[:COMPARE_CYCLES]))
     for label, values in (("transistor", transistor["freq"]), ("model", model_result["freq"])):
-        print(f"{label} frequency step: output frequency change by cycle, share of {NF_STEP / NF - 1:.3e}: "
-              + " ".join(f"{value:.3f}" for value in values[:RUN_CYCLES]))
+        print(f"{label} frequency step, output frequency against the no-step run, share of "
+              f"{NF_STEP / NF - 1:.3e}: " + " ".join(f"{value:.3f}" for value in values[:COMPARE_CYCLES]))
     match = agreement(transistor, model_result)
 
     print(f"cpu {cpu_seconds() / 60:.1f} min, this process and its children")
     print("phase_error_ps, freq_error_ppm and power_mw come from the phase-step run on transistors")
     for name in ("phase_error_ps", "freq_error_ppm", "power_mw"):
         print(f"{name} = {result[name]:.4g}")
-    print(f"model against transistors over {RUN_CYCLES} cycles: fb_clk - ref_clk against {STEP * 1e12:.0f} ps "
+    print(f"model against transistors over {COMPARE_CYCLES} cycles: fb_clk - ref_clk against {STEP * 1e12:.0f} ps "
           "for the phase step, output frequency against its settled change for the frequency step")
     for name, value in match.items():
         print(f"{name} = {value:.4g}")

@@ -105,18 +105,30 @@ def test_output_frequency_per_reference_cycle():
 
 
 def test_freq_step_response_known_answer():
-    frequency = np.concatenate((np.full(5, 3.2e9), np.full(5, 3.2e9 * (1 + 0.5 * (12.82 / 12.8 - 1)))))
-    response = loop.freq_step_response(frequency)
+    baseline = 3.2e9 * (1 + 2e-3 * np.exp(-np.arange(10) / 2))
+    half = 0.5 * (12.82 / 12.8 - 1)
+    stepped = baseline * np.concatenate((np.ones(5), np.full(5, 1 + half)))
+    response = loop.freq_step_response(stepped, baseline)
     assert response[:5] == pytest.approx(np.zeros(5), abs=1e-9)
-    assert response[5:] == pytest.approx(np.full(5, 0.5), rel=1e-6)
-    falling = loop.freq_step_response(frequency[::-1])
-    assert falling[5:] == pytest.approx(np.full(5, -0.5), rel=1e-3)
+    assert response[5:] == pytest.approx(np.full(5, 0.5), rel=1e-9)
+    swapped = loop.freq_step_response(baseline, stepped)
+    assert swapped[5:] == pytest.approx(np.full(5, -0.5), rel=1e-3)
+    assert loop.freq_step_response(stepped, baseline[:7]).size == 7
     with pytest.raises(measure.MeasureError):
-        loop.freq_step_response(frequency[:4])
+        loop.freq_step_response(stepped[:1], baseline)
+
+
+def test_phase_step_response_takes_out_the_start():
+    start = -20e-12 * (1 - np.exp(-np.arange(12) / 3))
+    step = 47e-12 * np.exp(-np.arange(12) / 5)
+    assert loop.phase_step_response(start + step, start) == pytest.approx(step, abs=1e-18)
+    assert loop.phase_step_response(start, start + step) == pytest.approx(-step, abs=1e-18)
+    with pytest.raises(measure.MeasureError):
+        loop.phase_step_response([1e-12], start)
 
 
 def test_agreement_either_order():
-    cycles = np.arange(loop.RUN_CYCLES + 3)
+    cycles = np.arange(loop.COMPARE_CYCLES + 3)
     transistor = {"phase": 47e-12 * np.exp(-cycles / 6), "freq": 1 - np.exp(-cycles / 9)}
     model = {"phase": transistor["phase"] + 6e-12 * (cycles == 3), "freq": transistor["freq"] - 0.25 * (cycles == 9)}
     forward = loop.agreement(transistor, model)
@@ -124,7 +136,7 @@ def test_agreement_either_order():
     assert forward["freq_step_error_pct"] == pytest.approx(25.0)
     assert loop.agreement(model, transistor) == forward
     # a difference past the compared cycles does not count
-    late = {"phase": transistor["phase"] + 30e-12 * (cycles == loop.RUN_CYCLES + 1), "freq": transistor["freq"]}
+    late = {"phase": transistor["phase"] + 30e-12 * (cycles == loop.COMPARE_CYCLES + 1), "freq": transistor["freq"]}
     assert loop.agreement(transistor, late)["phase_step_error_pct"] == pytest.approx(0.0)
 
 
@@ -139,4 +151,4 @@ def test_placed_edge_and_missing_placement():
     with pytest.raises(measure.MeasureError):
         loop.placed_edge(FakeTrace({"preset": [(1e-9, 1)]}))
     with pytest.raises(measure.MeasureError):
-        loop.placed_edge(FakeTrace({"preset": [(460e-9, 0)]}))
+        loop.placed_edge(FakeTrace({"preset": [(360e-9, 0)]}))
