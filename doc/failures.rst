@@ -19,7 +19,7 @@ Loop started 2 mV away from lock
    The first transistor loop run settled to a 20 ps phase error that decayed with the filter's 300 ns time constant. The start vctrl came from a ring run at a finer step and trapezoidal integration, while the loop ran at a 4 ps step, and the two rings differ by about 0.1 % in frequency. A later start read the ring over cycles 3 to 5 after the kick, while its amplitude was still settling, and was 0.25 % fast. The loop bench now tunes the ring with the loop deck's own method and step, over 8 cycles after 16, to 0.1 mV.
 
 Loop run stopped with a timestep too small
-   Runs of the 205 ns loop deck stopped in about half the attempts with the step cut below ngspice's minimum and no node named, most of them within 50 ps of an fb_clk edge, at points that moved when the deck text changed without changing the circuit. The stop was a Newton runaway on nodes that a strong driver switched with almost no load. The modulator's clock buffer output carried only its 0.15 fF wire and the seven dummy taps of the phase buffers carried nothing, so a 4-fin driver crossed the whole swing inside one 4 ps step. The kit's model has no voltage limiting and the default charge tolerance is far above the charge of such a node, so the iterates left the rails and every smaller step restarted from NaN. Every driven node now carries its real load. Each dummy tap has the divider's clock input (0.55 fF, measured from its charge at tt) and the wire that div_in has, the modulator's clock buffer has the logic's clock pin (1 fF), each logic net into the IP has 2 fF of route, and bb_late and in_window each have a logic input with its route (3 fF). The retry with a moved reset is gone, so a stopped run fails the bench. Eight deck variants (``make loop-variants``, modulator reset from 1.0 to 1.5 ns and stop from 25 to 45 ns, two at a time) all completed at the first attempt.
+   Runs of the 205 ns loop deck stopped in about half the attempts with the step cut below ngspice's minimum and no node named, most of them within 50 ps of an fb_clk edge, at points that moved when the deck text changed without changing the circuit. The stop was a Newton runaway on nodes that a strong driver switched with almost no load. The modulator's clock buffer output carried only its 0.15 fF wire and the seven dummy taps of the phase buffers carried nothing, so a 4-fin driver crossed the whole swing inside one 4 ps step. The kit's model has no voltage limiting and the default charge tolerance is far above the charge of such a node, so the iterates left the rails and every smaller step restarted from NaN. Every driven node now carries its real load. Each dummy tap has the divider's clock input (0.55 fF, measured from its charge at tt) and the wire that div_in has, the modulator's clock buffer has the logic's clock pin (1 fF), each logic net into the IP has 2 fF of route, and bb_late and in_window each have a logic input with its route (3 fF). The retry with a moved reset is gone, so a stopped run fails the bench. Eight deck variants (``make loop-variants``, modulator reset from 1.0 to 1.5 ns and stop from 25 to 45 ns, two at a time) all completed at the first attempt with the earlier, differential phase buffers.
 
 Timestep too small at a bridge edge
    A run stopped when the ramp of a ``dac_bridge`` output met a falling fb_clk edge. Trapezoidal integration rang at the first inverter of the logic driver. A 2 kOhm resistor now sits between each bridge and its driver, standing for the logic's output impedance.
@@ -169,8 +169,14 @@ Pump operating point failed at trim 00
 Band table misses the ring's S-shaped tuning near vpreset (open)
    The fit gives each band as a parabola through vctrl = 0.20 V, vpreset and 0.50 V. At tt the ring's band 21 runs at 3.002, 3.146, 3.230, 3.317 and 3.460 GHz at 0.20, 0.30, 0.35, 0.40 and 0.50 V (settled runs, 20 cycles after 16), so the slope is 1.71 GHz/V between 0.30 and 0.40 V but 1.44 GHz/V on either side. The parabola gives 1.53 GHz/V at 3.2 GHz, 11 % below the local Kvco, and the model's bandwidth comes out low by about that share. The three points are kept as they are agreed with the model. A closer fit needs more points a band or a point pair near the lock voltage.
 
-Lock window
------------
+Loop bench and lock window
+--------------------------
 
 Window probes read mirrored skews
    The first window bench found fb_clk minus ref_clk at the cell's pins to be the negative of the skew that was asked for. The probe wrote ``time - {start + skew}`` in a B-source, and ngspice pasted the parameter expression without its parentheses, so the skew entered with the wrong sign. The expression is now ``time - ({start} + {skew})``, and the bench takes the skew from the edges at the pins rather than from the sources.
+
+Loop deck operating point failed with the self-biased phase buffers
+   With the AC-coupled phase buffers, every operating-point method failed on the loop deck and all nodes went to NaN, while the ring bench with the same buffers and the loop deck with the old buffers converged. At DC each buffer's first and second inverters sit at their own thresholds, so the buffer outputs, the taps and the divider's clock all rest near mid-rail. Holding div_in alone at 0 V did not help, nor did ``.nodeset`` at mid-rail, the ring bench's tolerances or dropping ``rshunt``, and the node that Newton loses first was not isolated. Starting each buffer's second inverters at the rails with ``.ic`` converges, and it leaves the first inverters at their self-bias point, so the loop deck does that.
+
+Every loop run began with the ring settling
+   After its kick the ring runs about 1.5 % fast for the first output cycles and is still 0.3 % fast over the first reference cycle, so fb_clk drifted about 20 ps early over five cycles in a run started in lock. Compared directly, the model was off by 33 % of the phase step and by more than the whole frequency step, although subtracting the drift brought the phase-step responses within 2 ps. The bench now runs the same start without a step beside the two step runs and takes each step response against it.
