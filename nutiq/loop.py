@@ -1,19 +1,25 @@
-"""Whole transistor loop at one corner: N.f = 12.8 from a 60 ps phase step to lock."""
+"""Whole transistor loop at one corner: a 60 ps phase step and a 0.02 step of N.f, on transistors and on the model."""
 
 import argparse
 import resource
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from nutiq import bench, cosim, dtc, measure, ring, spice
+from nutiq import bench, cosim, dtc, measure, ring, rnm, spice
 
 NF = 12.8
 REF_HZ = 250e6
 REF_PERIOD = 1 / REF_HZ
 TARGET_HZ = NF * REF_HZ
 STEP = 60e-12
+NF_STEP = 12.82
+NF_STEP_EDGE = 5
 RUN_CYCLES = 50
+COMPARE_CYCLES = 32
+RESET = 1e-9
+REF_DRIVER_DELAY = 13e-12
 PHASE_CYCLES = 16
 FREQ_CYCLES = 32
 PROBE_STOP = 10e-9
@@ -23,13 +29,18 @@ VCTRL_TOLERANCE = 0.1e-3
 RING_CYCLES = (16, 8)
 LOAD = 10e-15
 
+# nutiq_ctrl's CTRL bit that starts straight into the locked state, with neither preset nor gear
+CTRL_TRACK = 1 << 8
+MODEL_MARGIN_CYCLES = 4
+
 # nominal pump trim and the short DTC range
 CONTROLS = {"dtc_range": 0, "preset": 0, "gear": 0, "cp_trim1": 0, "cp_trim0": 1}
 
 
 def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    """CPU time of this process and every child it waited for (ngspice, the compilers, the model)."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 def tie_offs(levels):
@@ -67,6 +78,11 @@ def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, rese
         + f".ic v(xnutiq.vctrl)={vctrl:.6f} v(xnutiq.xfilter.vc1)={vctrl:.6f}\n"
         + ".ic v(xnutiq.up)=0 v(xnutiq.dn)=0\n"
         + f".ic v(xnutiq.ph0)={corner.vdd} v(xnutiq.ph4)={corner.vdd - 0.3}\n"
+        + "\n* The buffers' self-biased inverters sit at their thresholds at DC, which leaves the\n"
+        + "* divider clocked at mid-rail and the operating point without a solution, so each\n"
+        + "* buffer's second inverters start at the rails.\n"
+        + ".ic " + " ".join(f"v(xnutiq.xbuf{index}.secondp)={corner.vdd} v(xnutiq.xbuf{index}.secondn)=0"
+                            for index in range(8)) + "\n"
         + "\n* The dynamic nodes of the divider leave the operating point without a solution,\n"
         + "* so every node gets a 10 GOhm shunt, far below the devices' own leakage.\n"
         + f".option method={METHOD} rshunt=1e10\n"
@@ -77,13 +93,25 @@ def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, rese
     )
 
 
-def run_loop(includes_text, corner, band, vctrl, fragment, ref_edge, stop, folder, name, reset=1e-9):
-    """One run of the loop deck; a run that ngspice stops is a failed run."""
-    deck = loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, reset)
-    spice.run(deck, folder, name)
-    wave = spice.read_wrdata(Path(folder) / "loop.txt")
-    (Path(folder) / "loop.txt").rename(Path(folder) / f"{name}.txt")
-    return wave
+def run_loop(includes_text, corner, start, fragment, ref_edge, stop, folder, reset=RESET):
+    """One run of the loop deck in its own folder; a run that ngspice stops is a failed run."""
+    folder = Path(folder)
+    deck = loop_deck(includes_text, corner, start["band"], start["vctrl_v"], fragment, ref_edge, stop, reset)
+    spice.run(deck, folder, "loop")
+    return spice.read_wrdata(folder / "loop.txt")
+
+
+def side_by_side(jobs, workers=2):
+    """Run (function, arguments) pairs at most workers at a time; returns their results or errors."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        results = []
+        for future in futures:
+            try:
+                results.append(future.result())
+            except (spice.SpiceError, measure.MeasureError, cosim.CosimError) as error:
+                results.append(error)
+    return results
 
 
 def clock_edges(wave, vdd):
@@ -133,9 +161,200 @@ def plot(wave, vdd, path):
     figure.savefig(path, dpi=100)
 
 
+def prepare(text, corner, folder):
+    """Band, start vctrl and the modulator's gain word for this corner, from the ring and the DTC."""
+    # The ring is tuned with the loop deck's own integration, and after its amplitude has
+    # settled, because a ring run at a finer step or read early settles about 2 mV away,
+    # which the loop then takes 300 ns to integrate out.
+    tuned, timing = side_by_side([
+        (ring.find_band_vctrl, (TARGET_HZ, text, folder / "ring", corner, None, VCTRL_TOLERANCE, 8,
+                                (METHOD, MAX_STEP), RING_CYCLES)),
+        (dtc.dtc_gain, (1 / TARGET_HZ, text, folder / "dtc", corner)),
+    ])
+    for result in (tuned, timing):
+        if isinstance(result, Exception):
+            raise result
+    print(f"ring run: band {tuned['band']} at vctrl {tuned['vctrl_v']:.4f} V gives {tuned['hz'] / 1e9:.4f} GHz")
+    if timing["gain"] > 255:
+        raise measure.MeasureError(f"the short DTC range needs {timing['gain']:.0f} codes a period, and the "
+                                   "loop bench does not select the long range yet")
+    gain = cosim.gain_word(1 / TARGET_HZ, timing["lsb_s"])
+    print(f"dtc run: LSB {timing['lsb_s'] * 1e12:.3f} ps, gain word {gain} ({gain / 64:.2f} codes a period)")
+    return {"band": tuned["band"], "vctrl_v": tuned["vctrl_v"], "gain": gain, "lsb_s": timing["lsb_s"]}
+
+
+def first_edge(text, corner, start, folder):
+    """First fb_clk edge of the loop deck with the reference held low."""
+    folder = Path(folder)
+    fragment = cosim.write_fragment(folder / "dsm", NF, start["gain"], True, in_lock=True)
+    wave = run_loop(text, corner, start, fragment, 1.0, PROBE_STOP, folder)
+    edges = measure.crossings(wave["time"], wave["v(fb_clk)"], corner.vdd / 2, "rise")
+    if edges.size == 0:
+        raise measure.MeasureError("no fb_clk edge in the probe run")
+    print(f"probe run: first fb_clk edge at {edges[0] * 1e9:.4f} ns")
+    return float(edges[0])
+
+
+def phase_step_run(text, corner, start, first, folder, stop=None, reset=RESET):
+    """Reference placed STEP ahead of the first fb_clk edge at its source."""
+    folder = Path(folder)
+    ref_edge = first - STEP
+    stop = stop or ref_edge + (RUN_CYCLES + 0.5) * REF_PERIOD
+    fragment = cosim.write_fragment(folder / "dsm", NF, start["gain"], True, in_lock=True)
+    return run_loop(text, corner, start, fragment, ref_edge, stop, folder, reset)
+
+
+def freq_step_time(first):
+    """Reference edge at which N.f steps, NF_STEP_EDGE edges into the run."""
+    return first - REF_DRIVER_DELAY + NF_STEP_EDGE * REF_PERIOD
+
+
+def in_lock_run(text, corner, start, first, folder, step=False):
+    """Reference on the first fb_clk edge at the PFD, N.f stepping at NF_STEP_EDGE or not at all."""
+    folder = Path(folder)
+    ref_edge = first - REF_DRIVER_DELAY
+    stop = ref_edge + (COMPARE_CYCLES + 1.5) * REF_PERIOD
+    extra = {"step_nf": NF_STEP, "step_at": freq_step_time(first)} if step else {}
+    fragment = cosim.write_fragment(folder / "dsm", NF, start["gain"], True, in_lock=True, **extra)
+    return run_loop(text, corner, start, fragment, ref_edge, stop, folder)
+
+
+def output_frequency(reference, output):
+    """Output frequency over each reference cycle, from the output edges around it."""
+    reference = np.asarray(reference, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if output.size < 2 or reference[0] < output[0] or reference[-1] > output[-1]:
+        raise measure.MeasureError("output edges do not cover the reference edges")
+    phase = np.interp(reference, output, np.arange(output.size))
+    return np.diff(phase) / np.diff(reference)
+
+
+def freq_step_response(frequency, baseline, step=NF_STEP / NF - 1):
+    """Output frequency against the run without the step, cycle by cycle, as a share of the step."""
+    count = min(len(frequency), len(baseline))
+    if count < 2:
+        raise measure.MeasureError("need two cycles or more of both runs")
+    return (np.asarray(frequency[:count], dtype=float) / np.asarray(baseline[:count], dtype=float) - 1) / step
+
+
+def phase_step_response(errors, baseline):
+    """fb - ref of the stepped run less that of the run without the step, cycle by cycle."""
+    count = min(len(errors), len(baseline))
+    if count < 2:
+        raise measure.MeasureError("need two cycles or more of both runs")
+    return np.asarray(errors[:count], dtype=float) - np.asarray(baseline[:count], dtype=float)
+
+
+def transistor_responses(phase, freq, baseline, vdd):
+    """Both step responses, each less the run started the same way without a step.
+
+    The ring leaves its kick about 0.3 % fast and takes some five reference cycles to settle,
+    which moves fb_clk by about 20 ps in every run. Subtracting the run without a step takes
+    that start out, so what is left is the response to the step alone.
+    """
+    def edges(wave):
+        reference, feedback = clock_edges(wave, vdd)
+        output = measure.crossings(wave["time"], wave["v(phase0)"], vdd / 2, "rise")
+        return measure.pair_edges(reference, feedback), output_frequency(reference, output)
+
+    phase_errors, _ = edges(phase)
+    freq_errors, freq_frequency = edges(freq)
+    base_errors, base_frequency = edges(baseline)
+    return {
+        "phase": phase_step_response(phase_errors, base_errors),
+        "freq": freq_step_response(freq_frequency, base_frequency),
+        "phase_start_error": float(phase_errors[0] - base_errors[0]),
+    }
+
+
+def placed_edge(trace):
+    """Index of the model's first reference edge after it placed the loop in lock."""
+    releases = [time for time, value in trace.events.get("preset", []) if value == 0]
+    if not releases:
+        raise measure.MeasureError("the model never released the preset, so it was never placed")
+    index = int(np.searchsorted(trace.ref_time, releases[-1]))
+    if index >= trace.ref_time.size - COMPARE_CYCLES - MODEL_MARGIN_CYCLES:
+        raise measure.MeasureError("the model run ends too soon after it was placed")
+    return index
+
+
+def model_responses(workdir, fit_path, start, phase_error):
+    """The same two steps on the real-number model, placed in lock with the transistor runs' start state."""
+    def scenario(name, error, **extra):
+        base = rnm.Scenario(name=name, nf=NF, start=rnm.InLock(vctrl=start["vctrl_v"], band=start["band"],
+                                                               gain=start["gain"], error=error),
+                            lms_hold=True, quiet=True, stop=stop, **extra)
+        # the transistor deck holds its gain and runs without gear, so the logic starts tracking
+        control = (rnm.CTRL_RUN | (1 << rnm.CTRL_TRIM_SHIFT) | rnm.CTRL_BAND_MANUAL | rnm.CTRL_GAIN_MANUAL
+                   | rnm.CTRL_LMS_HOLD | CTRL_TRACK | rnm.CTRL_RESTART)
+        base.writes = [(rnm.FIRST_WRITE_EDGE + len(rnm.register_writes(base)), rnm.REGISTERS["ctrl"], control)]
+        return base
+
+    def cycles(trace, first):
+        count = COMPARE_CYCLES + MODEL_MARGIN_CYCLES
+        reference = trace.ref_time[first:first + count]
+        errors = measure.pair_edges(reference, trace.fb_time[trace.fb_time > reference[0] - REF_PERIOD / 2])
+        frequency = np.diff(trace.theta[first:first + count]) / np.diff(reference)
+        return errors, frequency
+
+    rnm.build(workdir)
+    stop = rnm.REF_START + (rnm.FIRST_WRITE_EDGE + 3 * COMPARE_CYCLES) * REF_PERIOD
+    baseline = rnm.run(workdir, fit_path, scenario("baseline", 0.0))
+    first = placed_edge(baseline)
+    phase = rnm.run(workdir, fit_path, scenario("phase", phase_error))
+    freq = rnm.run(workdir, fit_path, scenario("freq", 0.0, nf_step=(first + NF_STEP_EDGE + 1, NF_STEP)))
+    if placed_edge(phase) != first or placed_edge(freq) != first:
+        raise measure.MeasureError("the model's runs were placed at different reference edges")
+    base_errors, base_frequency = cycles(baseline, first)
+    phase_errors, _ = cycles(phase, first)
+    _, freq_frequency = cycles(freq, first)
+    return {"phase": phase_step_response(phase_errors, base_errors),
+            "freq": freq_step_response(freq_frequency, base_frequency), "placed_edge": first}
+
+
+def agreement(transistor, model):
+    """Largest model-to-transistor difference of each step response, in percent of its step."""
+    count = COMPARE_CYCLES
+    return {
+        "phase_step_error_pct": measure.response_difference_pct(transistor["phase"][:count],
+                                                                model["phase"][:count], STEP),
+        "freq_step_error_pct": measure.response_difference_pct(transistor["freq"][:count],
+                                                               model["freq"][:count], 1.0),
+    }
+
+
+# modulator reset and stop time of each deck variant, ns
+VARIANTS = ((1.0, 25), (1.0137, 27), (1.0291, 29), (1.05, 31), (1.1, 33), (1.2, 36), (1.3, 40), (1.5, 45))
+
+
+def variants(text, corner, start, first, folder):
+    """Phase-step decks that differ only in reset and stop time; returns how many completed."""
+    jobs = [(phase_step_run, (text, corner, start, first, folder / f"variant{index}", stop * 1e-9, reset * 1e-9))
+            for index, (reset, stop) in enumerate(VARIANTS)]
+    lines = []
+    completed = 0
+    for (reset, stop), result in zip(VARIANTS, side_by_side(jobs)):
+        if isinstance(result, Exception):
+            outcome = f"stopped: {result}"
+        else:
+            reference, feedback = clock_edges(result, corner.vdd)
+            errors = measure.pair_edges(reference, feedback)
+            outcome = (f"completed, {errors.size} fb_clk edges, last fb - ref {errors[-1] * 1e12:.2f} ps, "
+                       f"vctrl at the end {result['v(xnutiq.vctrl)'][-1] * 1e3:.3f} mV")
+            completed += 1
+        lines.append(f"reset {reset:.4f} ns, stop {stop} ns: {outcome}")
+    summary = "\n".join(lines) + f"\n{completed} of {len(VARIANTS)} variants completed at the first attempt\n"
+    (folder / "variants.txt").write_text(summary)
+    print(summary, end="")
+    return completed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--plot", help="write the lock transient to this PNG")
+    parser.add_argument("--plot", help="write the phase-step transient to this PNG")
+    parser.add_argument("--fit", help="use this model fit file instead of characterising the blocks")
+    parser.add_argument("--variants", action="store_true",
+                        help="run the deck variants for completion only, not the bench")
     args = parser.parse_args(argv)
 
     corner = bench.Corner()
@@ -144,48 +363,73 @@ def main(argv=None):
     print(f"loop bench at {corner}, run folder {folder}")
 
     # blocks at this corner
-    # The ring is tuned with the loop deck's own integration, and after its amplitude has
-    # settled, because a ring run at a finer step or read early settles about 2 mV away,
-    # which the loop then takes 300 ns to integrate out.
-    tuned = ring.find_band_vctrl(TARGET_HZ, text, folder / "ring", corner, tolerance_v=VCTRL_TOLERANCE,
-                                 max_steps=8, numerics=(METHOD, MAX_STEP), cycles=RING_CYCLES)
-    print(f"ring run: band {tuned['band']} at vctrl {tuned['vctrl_v']:.4f} V gives "
-          f"{tuned['hz'] / 1e9:.4f} GHz")
-    timing = dtc.dtc_gain(1 / TARGET_HZ, text, folder / "dtc", corner)
-    if timing["gain"] > 255:
-        raise measure.MeasureError(f"the short DTC range needs {timing['gain']:.0f} codes a period, and the "
-                                   "loop bench does not select the long range yet")
-    gain = cosim.gain_word(1 / TARGET_HZ, timing["lsb_s"])
-    print(f"dtc run: LSB {timing['lsb_s'] * 1e12:.3f} ps, gain word {gain} ({gain / 64:.2f} codes a period)")
-    fragment = cosim.write_fragment(folder / "dsm", NF, gain, True, in_lock=True)
+    start = prepare(text, corner, folder)
+    first = first_edge(text, corner, start, folder / "probe")
 
-    # probe run for the first fb_clk edge, reference held low
-    probe = run_loop(text, corner, tuned["band"], tuned["vctrl_v"], fragment, 1.0, PROBE_STOP, folder, "probe")
-    first = measure.crossings(probe["time"], probe["v(fb_clk)"], corner.vdd / 2, "rise")
-    if first.size == 0:
-        raise measure.MeasureError("no fb_clk edge in the probe run")
-    ref_edge = first[0] - STEP
-    print(f"probe run: first fb_clk edge at {first[0] * 1e9:.4f} ns, reference edge placed {STEP * 1e12:.0f} ps ahead")
-    if first.size > 1:
-        output = measure.crossings(probe["time"], probe["v(phase0)"], corner.vdd / 2, "rise")
-        count = np.sum((output > first[0]) & (output <= first[1]))
-        print(f"probe run: {count} output cycles from the first fb_clk edge to the second")
+    if args.variants:
+        completed = variants(text, corner, start, first, folder)
+        print(f"variants_completed = {completed}")
+        print(f"cpu {cpu_seconds() / 60:.1f} min")
+        return 0 if completed == len(VARIANTS) else 1
 
-    # the lock run
-    stop = ref_edge + (RUN_CYCLES + 0.5) * REF_PERIOD
-    wave = run_loop(text, corner, tuned["band"], tuned["vctrl_v"], fragment, ref_edge, stop, folder, "lock")
-    result = figures(wave, corner.vdd)
-    print(f"lock run: step {result['errors_ps'][0]:.1f} ps at the first edge, {RUN_CYCLES} reference cycles; "
+    # fit of the blocks for the model
+    if args.fit:
+        fit_path = Path(args.fit).resolve()
+        print(f"model fit: {fit_path}, given on the command line")
+    else:
+        from nutiq import model
+        fit_path = folder / "fit.txt"
+        model.write_fit(model.characterise(corner, text, folder / "fit", 2), fit_path)
+        print(f"model fit: characterised at {corner.name} into {fit_path}")
+
+    # Three runs, two at a time: the phase step, then N.f stepping in lock, then the same start
+    # without a step. The phase-step run is the longest, so it goes beside the two others.
+    phase, freq, baseline = side_by_side([
+        (phase_step_run, (text, corner, start, first, folder / "phase")),
+        (in_lock_run, (text, corner, start, first, folder / "freq", True)),
+        (in_lock_run, (text, corner, start, first, folder / "baseline", False)),
+    ])
+    for name, result in (("phase-step", phase), ("frequency-step", freq), ("no-step", baseline)):
+        if isinstance(result, Exception):
+            raise type(result)(f"{name} run: {result}")
+
+    result = figures(phase, corner.vdd)
+    print(f"phase-step run: {result['errors_ps'][0]:.1f} ps at the first edge, {RUN_CYCLES} reference cycles; "
           f"phase over the last {PHASE_CYCLES}, frequency and power over the last {FREQ_CYCLES}")
-    print(f"cpu {cpu_seconds() / 60:.1f} min in ngspice")
-    print("lock run: fb_clk - ref_clk by cycle, ps: " + " ".join(f"{error:.1f}" for error in result["errors_ps"]))
+    print("phase-step run: fb_clk - ref_clk by cycle, ps: " + " ".join(f"{error:.1f}" for error in result["errors_ps"]))
+    print(f"frequency-step run: N.f from {NF} to {NF_STEP} at {freq_step_time(first) * 1e9:.3f} ns, "
+          f"reference edge {NF_STEP_EDGE}, {COMPARE_CYCLES + 1} reference cycles")
+    for name, wave in (("frequency-step", freq), ("no-step", baseline)):
+        reference, feedback = clock_edges(wave, corner.vdd)
+        print(f"{name} run: fb_clk - ref_clk by cycle, ps: "
+              + " ".join(f"{error * 1e12:.1f}" for error in measure.pair_edges(reference, feedback)))
+    transistor = transistor_responses(phase, freq, baseline, corner.vdd)
+
+    # the model on both steps
+    model_result = model_responses(folder / "model", fit_path, start, transistor["phase_start_error"])
+    print(f"model runs: placed in lock before reference edge {model_result['placed_edge']} with the transistor "
+          f"runs' vctrl, band and gain word, phase step {transistor['phase_start_error'] * 1e12:.1f} ps")
+    for label, values in (("transistor", transistor["phase"]), ("model", model_result["phase"])):
+        print(f"{label} phase step, fb_clk - ref_clk less the no-step run, ps: "
+              + " ".join(f"{value * 1e12:.1f}" for value in values[:COMPARE_CYCLES]))
+    for label, values in (("transistor", transistor["freq"]), ("model", model_result["freq"])):
+        print(f"{label} frequency step, output frequency against the no-step run, share of "
+              f"{NF_STEP / NF - 1:.3e}: " + " ".join(f"{value:.3f}" for value in values[:COMPARE_CYCLES]))
+    match = agreement(transistor, model_result)
+
+    print(f"cpu {cpu_seconds() / 60:.1f} min, this process and its children")
+    print("phase_error_ps, freq_error_ppm and power_mw come from the phase-step run on transistors")
     for name in ("phase_error_ps", "freq_error_ppm", "power_mw"):
         print(f"{name} = {result[name]:.4g}")
+    print(f"model against transistors over {COMPARE_CYCLES} cycles: fb_clk - ref_clk against {STEP * 1e12:.0f} ps "
+          "for the phase step, output frequency against its settled change for the frequency step")
+    for name, value in match.items():
+        print(f"{name} = {value:.4g}")
     print(f"fb_freq_error_ppm = {result['fb_freq_error_ppm']:.4g}")
     if args.plot:
-        plot(wave, corner.vdd, args.plot)
+        plot(phase, corner.vdd, args.plot)
     return 0
 
 
 if __name__ == "__main__":
-    bench.command(main, "loop", cosim.CosimError)
+    bench.command(main, "loop", cosim.CosimError, rnm.ModelError, rnm.TraceError)
