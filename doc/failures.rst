@@ -18,8 +18,8 @@ Operating point of the whole loop failed
 Loop started 2 mV away from lock
    The first transistor loop run settled to a 20 ps phase error that decayed with the filter's 300 ns time constant. The start vctrl came from a ring run at a finer step and trapezoidal integration, while the loop ran at a 4 ps step, and the two rings differ by about 0.1 % in frequency. A later start read the ring over cycles 3 to 5 after the kick, while its amplitude was still settling, and was 0.25 % fast. The loop bench now tunes the ring with the loop deck's own method and step, over 8 cycles after 16, to 0.1 mV.
 
-Loop run stops with a timestep too small (open)
-   Runs of the 205 ns loop deck stop with the step cut below ngspice's minimum and no node named, most of them within 50 ps of an fb_clk rising edge: at 179 ns (trapezoidal, 4 ps step), at 23, 15, 31 and 65 ns (gear, 4 or 5 ps), and at the first edge (3.34 ns). The stop point repeats for one deck text, but small changes that leave the circuit alone (a file path, the modulator's reset moved by 14 ps, the stop time) move it. The same deck with the modulator replaced by fixed levels, so with no XSPICE element at all, also stopped at the first fb_clk edge, so the bridges and Icarus are not the cause. Removing the sampler, the filter's switches, or changing to trapezoidal integration, default tolerances or a 2 ps step each carried one run past a given stop, and none has carried every run through. The modulator is now clocked through the logic's own clock buffer, a stopped run is tried again with the reset moved, up to three times, and the transistor loop runs outside sign-off (``make lock-plot``) until the cause is found. Of the last two bench runs, one completed at its first attempt (gear) and one at its second (trapezoidal), and both met the loop's rows. The three rows stand open in ``signoff/pending`` because the outcome is not yet repeatable.
+Loop run stopped with a timestep too small
+   Runs of the 205 ns loop deck stopped in about half the attempts with the step cut below ngspice's minimum and no node named, most of them within 50 ps of an fb_clk edge, at points that moved when the deck text changed without changing the circuit. The stop was a Newton runaway on nodes that a strong driver switched with almost no load. The modulator's clock buffer output carried only its 0.15 fF wire and the seven dummy taps of the phase buffers carried nothing, so a 4-fin driver crossed the whole swing inside one 4 ps step. The kit's model has no voltage limiting and the default charge tolerance is far above the charge of such a node, so the iterates left the rails and every smaller step restarted from NaN. Every driven node now carries its real load. Each dummy tap has the divider's clock input (0.55 fF, measured from its charge at tt) and the wire that div_in has, the modulator's clock buffer has the logic's clock pin (1 fF), each logic net into the IP has 2 fF of route, and bb_late and in_window each have a logic input with its route (3 fF). The retry with a moved reset is gone, so a stopped run fails the bench. Eight deck variants (``make loop-variants``, modulator reset from 1.0 to 1.5 ns and stop from 25 to 45 ns, two at a time) all completed at the first attempt with the earlier, differential phase buffers.
 
 Timestep too small at a bridge edge
    A run stopped when the ramp of a ``dac_bridge`` output met a falling fb_clk edge. Trapezoidal integration rang at the first inverter of the logic driver. A 2 kOhm resistor now sits between each bridge and its driver, standing for the logic's output impedance.
@@ -195,3 +195,18 @@ PFD started with DN on at ss
 
 Decks stopped at fb_clk edges at ff
    At ff every deck of the corner loop stopped with a timestep too small at an fb_clk edge: the settling probe at its second edge (7.904 ns), the settling run at its second edge (7.736 ns) and, with the lock window left out, at its first (3.734 ns), and the transistor probe at 3.486 ns inside the divider's first cell. In the last accepted steps the PFD's fx node had been kicked 46 mV above the supply, and the lock window's sampler nodes (sah, rd5) up to 90 mV above it, as the edge arrived. These nodes carry 0.12 fF at ff, so a fast device crosses the whole swing inside one 4 ps step, which is the runaway described for the first loop deck. With a 2 ps step the same settling deck ran through 20 ns without a stop, so the ff decks, and the ring runs that tune them, now use 2 ps, and tt and ss keep 4 ps. The node whose Newton iterates ran away was not logged. The probes were also shortened to stop before the second fb_clk edge, with one reference edge at 6.3 ns to end the DN pulse and read the reference driver's delay.
+
+Whole transistor loop had no operating point after the ring redesign (open)
+   With the redesigned ring and band drivers merged, the transistor loop deck (the loop bench's own deck, as the twins use it) failed its operating point at tt, band 20 and vctrl 0.34691 V: the transient's initial point did not converge. It failed in the same way without the twins' ``.ic`` lines and without the ring kick, so neither is the cause. The settling run, whose ring is the fitted model, is not affected. The twin figures in the corner results come from runs made before the ring redesign landed.
+
+Loop bench and lock window
+--------------------------
+
+Window probes read mirrored skews
+   The first window bench found fb_clk minus ref_clk at the cell's pins to be the negative of the skew that was asked for. The probe wrote ``time - {start + skew}`` in a B-source, and ngspice pasted the parameter expression without its parentheses, so the skew entered with the wrong sign. The expression is now ``time - ({start} + {skew})``, and the bench takes the skew from the edges at the pins rather than from the sources.
+
+Loop deck operating point failed with the self-biased phase buffers
+   With the AC-coupled phase buffers, every operating-point method failed on the loop deck and all nodes went to NaN, while the ring bench with the same buffers and the loop deck with the old buffers converged. At DC each buffer's first and second inverters sit at their own thresholds, so the buffer outputs, the taps and the divider's clock all rest near mid-rail. Holding div_in alone at 0 V did not help, nor did ``.nodeset`` at mid-rail, the ring bench's tolerances or dropping ``rshunt``, and the node that Newton loses first was not isolated. Starting each buffer's second inverters at the rails with ``.ic`` converges, and it leaves the first inverters at their self-bias point, so the loop deck does that.
+
+Every loop run began with the ring settling
+   After its kick the ring runs about 1.5 % fast for the first output cycles and is still 0.3 % fast over the first reference cycle, so fb_clk drifted about 20 ps early over five cycles in a run started in lock. Compared directly, the model was off by 33 % of the phase step and by more than the whole frequency step, although subtracting the drift brought the phase-step responses within 2 ps. The bench now runs the same start without a step beside the two step runs and takes each step response against it.
