@@ -102,6 +102,12 @@ Supply sensitivity, third attempt
 Supply sensitivity, fourth attempt (in use)
    The band bits now pass through two inverters inside the ring, on the ring's supply, so an off switch's gate is always at its source. That left the on switches, whose gates sit at vss (S = -0.036 at tt and -0.060 at ss, band 21 and 27). SLVT switches at twice the fins that settling needs brought the ring to 0.003 at tt, -0.008 at ss and 0.019 at ff at vctrl 0.333 V, and the ring bench at the 3.2 GHz point reads 0.0038 at tt (band 20) and -0.0175 at ss (band 26). The wider switches cost about 5 % of speed in a band, which the larger tail current more than returns (band 31 reaches 4.93 GHz at ss at out0).
 
+Ring bench stops at ff with the new ring (open)
+   With the fourth ring, the ff bench first failed its operating point in a preset sweep (every node NaN, gmin and source stepping both failed). A nodeset on the reference's three nodes (refa, refb, refp) fixed it, and a 10 GOhm rshunt did not. The sweeps then stop with a timestep too small, named at vctrl shortly after the kick or at a band source a few ns in, at 8 ps and at the 6 ps retry. A 4 ps cap carried ff through the preset sweep but stopped the low-vctrl sweep at a band-1 edge (12.50 ns), and the same cap stopped tt at 14.56 ns in the same sweep, where 8 ps had passed. Band routes of 2 fF, 1 fF on the internal band nets and larger band drivers left the tt stop at exactly the same time. The node that runs away has not been found, so the bench keeps 8 ps with its single retry, which completes at tt and ss, and ff has no figures from this ring.
+
+Repeated time stamps in the waveforms
+   An ff sweep failed its edge search with "time must rise strictly". The step had been cut to a few attoseconds at a band edge, and with ten printed digits those points carry the same time. The bench now drops a sample whose time repeats the one before, and a time that falls still fails.
+
 DTC and divider
 ---------------
 

@@ -97,6 +97,9 @@ def deck(includes_text, corner, vctrl, schedule, tstop, max_step, method="trap",
         "* ring bench\n" + includes_text
         + f".param vsupply={corner.vdd} vctrl_set={vctrl}\n"
         + body + band_sources(schedule, corner.vdd) + "\n"
+        + "* Newton from zero volts can run the ring bias's self-biased reference away, which\n"
+        + "* failed the operating point at ff, so its nodes start near their running values.\n"
+        + f".nodeset v(xring.xbias.refa)=0.26 v(xring.xbias.refb)=0.46 v(xring.xbias.refp)={corner.vdd - 0.25:.3f}\n"
         + f".option method={method} reltol=3e-3 vntol=1e-5 abstol=1e-10\n"
         + f".tran {max_step:.3e} {tstop:.4e} 0 {max_step:.3e}\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
@@ -172,11 +175,24 @@ def simulate(includes_text, corner, vctrl, schedule, tstop, max_step, folder, na
     with _slots:
         spice.run(text, run_folder, name)
     wave = spice.read_wrdata(run_folder / "wave.txt")
+    wave = drop_repeated_times(wave)
     for key in ("time", "v(out0)", "v(tap0)", "v(ph0)", "v(ph4)", "i(vring)", "i(vbuffer)"):
         if key not in wave:
             raise spice.SpiceError(f"{name}: {key} missing from the waveforms")
     edges = ring_edges(wave["time"], wave["v(ph0)"], wave["v(ph4)"])
     return wave, edges
+
+
+def drop_repeated_times(wave):
+    """Drop samples whose printed time repeats the one before.
+
+    Steps cut to a few attoseconds at a band edge print as repeated times. A time that
+    falls is left in, so that the edge finder rejects the waveform.
+    """
+    if "time" not in wave:
+        return wave
+    keep = np.concatenate([[True], np.diff(wave["time"]) != 0])
+    return {key: values[keep] for key, values in wave.items()}
 
 
 def tap_swing(time, tap, windows, vdd):

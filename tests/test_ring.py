@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from nutiq.measure import MeasureError
-from nutiq.ring import (band_sources, deck, ring_edges, segment_frequencies, supply_sensitivity, tap_swing,
+from nutiq.ring import (band_sources, deck, drop_repeated_times, ring_edges, segment_frequencies, supply_sensitivity, tap_swing,
                         worst_overlap, worst_tap_swing)
 
 
@@ -201,3 +201,13 @@ def test_deck_steps_the_ring_supply_alone():
     assert "Vring vring 0 {vsupply+0.005}" in plus
     assert "Vring vring 0 {vsupply-0.005}" in minus
     assert "Vbuffer vbuffer 0 {vsupply}" in plus and "Vlogic vlogic 0 {vsupply}" in minus
+
+
+def test_drop_repeated_times_keeps_a_falling_time():
+    wave = {"time": np.array([0.0, 1.0, 1.0, 1.0, 2.0]), "v(x)": np.array([0.0, 0.1, 0.2, 0.3, 0.4])}
+    kept = drop_repeated_times(wave)
+    assert kept["time"].tolist() == [0.0, 1.0, 2.0]
+    assert kept["v(x)"].tolist() == [0.0, 0.1, 0.4]
+    garbled = drop_repeated_times({"time": np.array([0.0, 2.0, 1.0]), "v(x)": np.zeros(3)})
+    with pytest.raises(MeasureError):
+        ring_edges(garbled["time"], garbled["v(x)"], garbled["v(x)"])
