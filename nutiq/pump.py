@@ -12,6 +12,8 @@ PERIOD = 4e-9
 EDGE = 20e-12
 VCTRL_POINTS = (0.20, 0.35, 0.50)
 NOMINAL_TRIM = 1
+TRIM_WALK = (1, 0, 2, 3)     # trim at each integer point of the DC walk
+WALK_STEPS = 20              # sweep points per trim step
 TRIM = {"trim1": NOMINAL_TRIM >> 1, "trim0": NOMINAL_TRIM & 1}
 TRIMS = 4
 
@@ -127,8 +129,8 @@ def held_pump(case, up, gear, out, preset):
 def dc_deck(c, includes_text=None):
     """Held currents over the vctrl range and at each trim, and the preset switch holding against the pump.
 
-    The trims are stepped by altering the trim sources between operating points, because a
-    deck with a pump for every trim found no operating point. vctrl sits at half the supply.
+    vctrl sits at half the supply. The trims are walked by one DC sweep of a control
+    voltage, which ramps the trim bits from 01 to 00, 10 and 11 in turn.
     """
     step = VCTRL_POINTS[1] - VCTRL_POINTS[0]
     cases = "".join([
@@ -139,21 +141,20 @@ def dc_deck(c, includes_text=None):
         held_pump("hup", True, "0", None, True),
         held_pump("hdn", False, "0", None, True),
     ])
-    trims = ""
-    for trim in range(TRIMS):
-        trims += (f"alter vt1 = {c.vdd * (trim >> 1):g}\nalter vt0 = {c.vdd * (trim & 1):g}\nop\n"
-                  f"let cp_up_t{trim} = i(vamup0)\nlet cp_dn_t{trim} = -i(vamdn0)\n"
-                  f"print cp_up_t{trim} cp_dn_t{trim}\n")
-    trims += (f"alter vt1 = {c.vdd * TRIM['trim1']:g}\nalter vt0 = {c.vdd * TRIM['trim0']:g}\n")
     return f"""* pump currents with up or dn held, {c.name}
 {includes_text or bench.includes(c)}Vdd vdd 0 {{vdd}}
 Vdrv vdd_drv 0 {{vdd}}
 Vctl ctl 0 {c.vdd / 2:g}
-Vt1 t1 0 {level(TRIM['trim1'])}
-Vt0 t0 0 {level(TRIM['trim0'])}
 
-{cases}* Trim 00 found no operating point without a 10 GOhm shunt on every node (35 pA at mid-supply).
-.option rshunt=1e10
+* trim bits as a function of the walk, at its integer points the trims of TRIM_WALK
+Vwalk walk 0 0
+Bt1 t1 0 V = pwl(v(walk), 0, 0, 1, 0, 2, {c.vdd:g}, 3, {c.vdd:g})
+Bt0 t0 0 V = pwl(v(walk), 0, {c.vdd:g}, 1, 0, 2, 0, 3, {c.vdd:g})
+
+* An operating point computed afresh at trim 00 failed at ff even with the shunts below, so
+* the trims are reached by continuation from the nominal one. Trim 00 also found no operating
+* point at tt without a 10 GOhm shunt on every node (35 pA at mid-supply).
+{cases}.option rshunt=1e10
 .control
 set wr_singlescale
 set wr_vecnames
@@ -163,11 +164,27 @@ let ibias_ua = i(vibup0) * 1e6
 let hold_up_mv = (v(ohup) - v(vphup)) * 1e3
 let hold_dn_mv = (v(ohdn) - v(vphdn)) * 1e3
 print vpreset_v ibias_ua hold_up_mv hold_dn_mv
-{trims}dc Vctl {VCTRL_POINTS[0]:g} {VCTRL_POINTS[-1] + step / 10:g} {step:g}
+dc Vwalk 0 {TRIMS - 1} {1 / WALK_STEPS:g}
+wrdata trims.txt i(vamup0) i(vamdn0)
+dc Vctl {VCTRL_POINTS[0]:g} {VCTRL_POINTS[-1] + step / 10:g} {step:g}
 wrdata dc.txt i(vamup0) i(vamdn0) i(vamup1) i(vamdn1)
 .endc
 .end
 """
+
+
+def read_trims(path):
+    """UP and DN currents at each trim, from the walk's integer points; indexed by trim."""
+    data = spice.read_wrdata(path)
+    walk = next(iter(data.values()))
+    up, dn = [None] * TRIMS, [None] * TRIMS
+    for point, trim in enumerate(TRIM_WALK):
+        found = np.nonzero(np.abs(walk - point) < 1e-6)[0]
+        if found.size != 1:
+            raise spice.SpiceError(f"trim walk has no single point at {point}")
+        up[trim] = float(data["i(vamup0)"][found[0]])
+        dn[trim] = float(-data["i(vamdn0)"][found[0]])
+    return up, dn
 
 
 def read_dc(path):
@@ -283,12 +300,9 @@ def preset_resistance(hold_up, hold_dn, up, dn):
 
 def run_dc(c, folder, includes_text=None):
     log = spice.run(dc_deck(c, includes_text), folder, "dc")
-    names = ["vpreset_v", "ibias_ua", "hold_up_mv", "hold_dn_mv"]
-    names += [f"cp_{side}_t{trim}" for trim in range(TRIMS) for side in ("up", "dn")]
-    fixed = spice.read_values(log, names)
+    fixed = spice.read_values(log, ["vpreset_v", "ibias_ua", "hold_up_mv", "hold_dn_mv"])
     fixed["preset_hold_mv"] = max(abs(fixed["hold_up_mv"]), abs(fixed["hold_dn_mv"]))
-    fixed["cp_up_a"] = [fixed[f"cp_up_t{trim}"] for trim in range(TRIMS)]
-    fixed["cp_dn_a"] = [fixed[f"cp_dn_t{trim}"] for trim in range(TRIMS)]
+    fixed["cp_up_a"], fixed["cp_dn_a"] = read_trims(Path(folder) / "trims.txt")
     if min(fixed["cp_up_a"] + fixed["cp_dn_a"]) <= 0:
         raise measure.MeasureError("a held pump current flows the wrong way")
     fixed["preset_r_ohm"] = preset_resistance(

@@ -133,3 +133,16 @@ def test_preset_resistance_from_both_holds():
         pump.preset_resistance(-3.3e-3, 3.4e-3, 20e-6, 19.6e-6)
     with pytest.raises(measure.MeasureError):
         pump.preset_resistance(3.4e-3, -3.3e-3, -20e-6, 19.6e-6)
+
+
+def test_read_trims_orders_the_walk_by_trim(tmp_path):
+    path = HERE / "cases" / "pump_trims.txt"
+    up, dn = pump.read_trims(path)
+    assert up == pytest.approx([16.75e-6, 19.7e-6, 22.65e-6, 25.6e-6])
+    assert dn == pytest.approx([16.74e-6, 19.69e-6, 22.64e-6, 25.59e-6])
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(path.read_text().splitlines()[:25]) + "\n")
+    with pytest.raises(spice.SpiceError):
+        pump.read_trims(short)
+    with pytest.raises(spice.SpiceError):
+        pump.read_trims(HERE / "cases" / "wrdata_garbled.txt")
