@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from nutiq.measure import MeasureError
-from nutiq.ring import band_sources, ring_edges, segment_frequencies, worst_overlap
+from nutiq.ring import (band_sources, deck, ring_edges, segment_frequencies, supply_sensitivity, tap_swing,
+                        worst_overlap, worst_tap_swing)
 
 
 def two_segments():
@@ -127,3 +128,76 @@ def test_ring_edges_rejects_garbled_waves():
     ph4[100] = np.nan
     with pytest.raises(MeasureError):
         ring_edges(time, ph0, ph4)
+
+
+def tap_wave():
+    # full swing over 0 to 2 ns, then 0.1 to 0.6 V over 2 to 4 ns
+    time = np.linspace(0.0, 4e-9, 4001)
+    square = np.sin(2 * np.pi * 3e9 * time) > 0
+    tap = np.where(time < 2e-9, np.where(square, 0.68, 0.02), np.where(square, 0.6, 0.1))
+    return time, tap
+
+
+def test_tap_swing_known_answer_both_orders():
+    time, tap = tap_wave()
+    full, weak = (0.1e-9, 1.9e-9), (2.1e-9, 3.9e-9)
+    assert tap_swing(time, tap, [full], 0.7) == pytest.approx((0.02 / 0.7, 0.68 / 0.7))
+    assert tap_swing(time, tap, [full, weak], 0.7) == pytest.approx((0.1 / 0.7, 0.6 / 0.7))
+    assert tap_swing(time, tap, [weak, full], 0.7) == pytest.approx((0.1 / 0.7, 0.6 / 0.7))
+
+
+def test_tap_swing_rejects_garbled_input():
+    time, tap = tap_wave()
+    with pytest.raises(MeasureError):
+        tap_swing(time, tap, [], 0.7)
+    with pytest.raises(MeasureError):
+        tap_swing(time, tap, [(5e-9, 6e-9)], 0.7)
+    with pytest.raises(MeasureError):
+        tap_swing(time[:-1], tap, [(0.1e-9, 1.9e-9)], 0.7)
+    tap = tap.copy()
+    tap[10] = np.nan
+    with pytest.raises(MeasureError):
+        tap_swing(time, tap, [(0.1e-9, 1.9e-9)], 0.7)
+
+
+def test_supply_sensitivity_known_answer():
+    # the first ring at tt: 3.1965 and 3.2062 GHz at 0.695 and 0.705 V
+    assert supply_sensitivity(3.1965e9, 3.2062e9, 0.005, 0.7) == pytest.approx(0.2121, abs=1e-4)
+    assert supply_sensitivity(3.2062e9, 3.1965e9, 0.005, 0.7) == pytest.approx(-0.2121, abs=1e-4)
+    # the step is the half difference, so a full 10 mV step would read half as large
+    assert supply_sensitivity(3.1965e9, 3.2062e9, 0.010, 0.7) == pytest.approx(0.1061, abs=1e-4)
+
+
+@pytest.mark.parametrize("args", [
+    (3.2e9, 3.2e9, 0.0, 0.7),
+    (3.2e9, 3.2e9, 0.005, 0.0),
+    (0.0, 3.2e9, 0.005, 0.7),
+])
+def test_supply_sensitivity_rejects_bad_input(args):
+    with pytest.raises(MeasureError):
+        supply_sensitivity(*args)
+
+
+def test_worst_tap_swing_counts_bands_in_range_only():
+    preset = ({0: 1.5e9, 1: 3.0e9}, {0: (0.40, 0.50), 1: (0.02, 0.97)})
+    high = ({1: 3.5e9, 2: 6.0e9}, {1: (0.05, 0.93), 2: (0.30, 0.60)})
+    # band 0 at 1.5 GHz and band 2 at 6 GHz lie outside 2.4 to 4.0 GHz
+    assert worst_tap_swing([preset, high]) == pytest.approx((0.05, 0.93))
+    assert worst_tap_swing([high, preset]) == pytest.approx((0.05, 0.93))
+
+
+def test_worst_tap_swing_fails_with_no_band_in_range():
+    with pytest.raises(MeasureError):
+        worst_tap_swing([({0: 1.5e9}, {0: (0.0, 1.0)})])
+
+
+class TinyCorner:
+    vdd = 0.7
+
+
+def test_deck_steps_the_ring_supply_alone():
+    plus = deck("", TinyCorner(), 0.35, [(0.0, 21)], 1e-9, 4e-12, ring_step=0.005)
+    minus = deck("", TinyCorner(), 0.35, [(0.0, 21)], 1e-9, 4e-12, ring_step=-0.005)
+    assert "Vring vring 0 {vsupply+0.005}" in plus
+    assert "Vring vring 0 {vsupply-0.005}" in minus
+    assert "Vbuffer vbuffer 0 {vsupply}" in plus and "Vlogic vlogic 0 {vsupply}" in minus
