@@ -1,7 +1,6 @@
 """Model bench: the blocks measured on transistors at one corner, then the real-number model's rows."""
 
 import argparse
-import copy
 import os
 import re
 import resource
@@ -18,7 +17,6 @@ REF_HZ = 250e6
 TARGET_HZ = 3.2e9
 BANDS = ring.BANDS
 RING_POINTS = (ring.VCTRL_LOW, None, ring.VCTRL_HIGH)   # the middle point is the measured vpreset
-SUPPLY_STEP = 5e-3
 
 DIV_INPUT_HZ = 3.2e9
 DIV_RATIO = 13
@@ -157,14 +155,6 @@ def tuning_point(points, table, target_hz):
     return band, vctrl, float(2 * a * vctrl + b)
 
 
-def normalised_sensitivity(f_low, f_high, v_low, v_high):
-    """(df/f) / (dV/V) between two supply points, at their means."""
-    values = np.array([f_low, f_high, v_low, v_high], dtype=float)
-    if not np.all(np.isfinite(values)) or np.any(values <= 0) or v_high <= v_low:
-        raise measure.MeasureError("need positive frequencies and two rising supplies")
-    return float((f_high - f_low) / ((f_high + f_low) / 2) / ((v_high - v_low) / ((v_high + v_low) / 2)))
-
-
 def divider_delay(clock_rises, output_rises, edges=DIV_EDGES, spread=DIV_SPREAD):
     """Delay from the divider's input rising edge to each output rising edge, over the last edges.
 
@@ -266,30 +256,18 @@ def included_texts(includes_text, skip=(spice.KIT,)):
 
 # transistor runs
 
-def shifted(corner, step):
-    moved = copy.copy(corner)
-    moved.vdd = corner.vdd + step
-    return moved
-
-
 def ring_sweep(includes_text, corner, vctrl, folder):
-    """Every band at one vctrl, from the ring bench's sweep."""
+    """Every band at one vctrl at phase 0's buffer output, from the ring bench's sweep."""
     estimate = dict(enumerate(ring.nominal_estimate(corner)))
     return ring.sweep(includes_text, corner, vctrl, range(BANDS), estimate, ring.FIRST_MARGIN, folder, "group")
 
 
 def ring_supply(includes_text, corner, band, vctrl, folder):
-    """Normalised supply sensitivity of ring, bias and buffers at one band and vctrl.
-
-    The supply of the ring deck is stepped by SUPPLY_STEP each way. The ring is read over
-    8 cycles after 16, as the loop bench does, so that its amplitude has settled.
-    """
-    found = []
-    for index, step in enumerate((-SUPPLY_STEP, SUPPLY_STEP)):
-        hz = ring.single(includes_text, shifted(corner, step), band, vctrl, TARGET_HZ, folder,
-                         f"supply{index}", cycles=(16, 8))[0]
-        found.append(hz)
-    return normalised_sensitivity(found[0], found[1], corner.vdd - SUPPLY_STEP, corner.vdd + SUPPLY_STEP)
+    """Normalised supply sensitivity of the ring and its bias at one band and vctrl, as the ring bench takes it."""
+    found = [ring.single(includes_text, corner, band, vctrl, TARGET_HZ, folder, name,
+                         cycles=ring.SUPPLY_CYCLES, ring_step=step)[0]
+             for name, step in (("minus", -ring.SUPPLY_STEP_V), ("plus", ring.SUPPLY_STEP_V))]
+    return ring.supply_sensitivity(found[0], found[1], ring.SUPPLY_STEP_V, corner.vdd)
 
 
 def divider_deck(includes_text, corner, stop):
@@ -323,7 +301,13 @@ def characterise(corner, includes_text, folder, jobs):
     if jobs < 1:
         raise FitError("jobs must be 1 or more")
     folder = Path(folder)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+
+    # The ring module runs its sweep groups side by side under its own limit, and a pool
+    # thread busy with a ring task runs its ngspice under that limit too, so at most jobs
+    # runs are under way in all.
+    ring_jobs = max(1, jobs // 2)
+    ring.set_jobs(ring_jobs)
+    with ThreadPoolExecutor(max_workers=jobs - ring_jobs + 1) as pool:
         dc = pool.submit(pump.run_dc, corner, folder / "pump_dc", includes_text)
         sweeps = {point: pool.submit(ring_sweep, includes_text, corner, RING_POINTS[point], folder / f"ring{point}")
                   for point in (0, 2)}

@@ -120,16 +120,6 @@ def test_tuning_point_refuses_an_unreachable_target():
         model.tuning_point(points, table, 3.2e9)
 
 
-def test_normalised_sensitivity():
-    # 0.2 % of frequency for 10 mV at 0.7 V is a normalised 0.14
-    assert model.normalised_sensitivity(3.1968e9, 3.2032e9, 0.695, 0.705) == pytest.approx(0.14, rel=1e-3)
-    assert model.normalised_sensitivity(3.2032e9, 3.1968e9, 0.695, 0.705) == pytest.approx(-0.14, rel=1e-3)
-    with pytest.raises(measure.MeasureError):
-        model.normalised_sensitivity(3.2e9, 3.2e9, 0.705, 0.695)
-    with pytest.raises(measure.MeasureError):
-        model.normalised_sensitivity(float("nan"), 3.2e9, 0.695, 0.705)
-
-
 # divider delay
 
 def test_divider_delay_from_the_last_rising_input_edge():
