@@ -184,6 +184,12 @@ Pump operating point failed at trim 00
 Band table misses the ring's S-shaped tuning near vpreset (open)
    The fit gives each band as a parabola through vctrl = 0.20 V, vpreset and 0.50 V. At tt the ring's band 21 runs at 3.002, 3.146, 3.230, 3.317 and 3.460 GHz at 0.20, 0.30, 0.35, 0.40 and 0.50 V (settled runs, 20 cycles after 16), so the slope is 1.71 GHz/V between 0.30 and 0.40 V but 1.44 GHz/V on either side. The parabola gives 1.53 GHz/V at 3.2 GHz, 11 % below the local Kvco, and the model's bandwidth comes out low by about that share. The three points are kept as they are agreed with the model. A closer fit needs more points a band or a point pair near the lock voltage.
 
+Pump operating point at trim 00 failed at ff
+   With the shunts in place, the DC deck still found no operating point at ff once the trim sources were altered to 00 and the operating point computed afresh. The trims are now reached by continuation: one DC sweep of a control voltage ramps the trim bits from 01 through 00 and 10 to 11, and the currents are read at the four end points. The deck then solves at tt, ss and ff, and the tt currents are unchanged.
+
+Ring supply step found no operating point at band 20 (open)
+   With the new ring at tt, the model bench's supply step at band 20 and vctrl = 0.3502 V (the 3.2 GHz point of its band table) stopped in the operating point with the ring's supply 5 mV high (gmin and source stepping failed, then "trouble with node vctrl"). The run 5 mV low completed. The cause was not found in the time left, and the tt fit in the repository still comes from the ring before this change.
+
 Corner loop
 -----------
 
@@ -192,6 +198,3 @@ PFD started with DN on at ss
 
 Decks stopped at fb_clk edges at ff
    At ff every deck of the corner loop stopped with a timestep too small at an fb_clk edge: the settling probe at its second edge (7.904 ns), the settling run at its second edge (7.736 ns) and, with the lock window left out, at its first (3.734 ns), and the transistor probe at 3.486 ns inside the divider's first cell. In the last accepted steps the PFD's fx node had been kicked 46 mV above the supply, and the lock window's sampler nodes (sah, rd5) up to 90 mV above it, as the edge arrived. These nodes carry 0.12 fF at ff, so a fast device crosses the whole swing inside one 4 ps step, which is the runaway described for the first loop deck. With a 2 ps step the same settling deck ran through 20 ns without a stop, so the ff decks, and the ring runs that tune them, now use 2 ps, and tt and ss keep 4 ps. The node whose Newton iterates ran away was not logged. The probes were also shortened to stop before the second fb_clk edge, with one reference edge at 6.3 ns to end the DN pulse and read the reference driver's delay.
-
-Pump operating point at trim 00 failed at ff
-   With the shunts in place, the DC deck still found no operating point at ff once the trim sources were altered to 00 and the operating point computed afresh. The trims are now reached by continuation: one DC sweep of a control voltage ramps the trim bits from 01 through 00 and 10 to 11, and the currents are read at the four end points. The deck then solves at tt, ss and ff, and the tt currents are unchanged.
