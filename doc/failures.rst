@@ -222,3 +222,6 @@ Loop deck operating point failed with the self-biased phase buffers
 
 Every loop run began with the ring settling
    After its kick the ring runs about 1.5 % fast for the first output cycles and is still 0.3 % fast over the first reference cycle, so fb_clk drifted about 20 ps early over five cycles in a run started in lock. Compared directly, the model was off by 33 % of the phase step and by more than the whole frequency step, although subtracting the drift brought the phase-step responses within 2 ps. The bench now runs the same start without a step beside the two step runs and takes each step response against it.
+
+Settling run stopped at ff (open)
+   With the 2 ps step, the ff settling run passed the fb_clk edges that stopped it at 4 ps but stopped at 479.4 ns with a timestep too small, naming the branch of the reference source (``bref``). No waveform was written, and the cause has not been found yet, so the ff settling figures stand open.
