@@ -199,6 +199,12 @@ Pump operating point at trim 00 failed at ff
 Ring supply step found no operating point at band 20 (open)
    With the new ring at tt, the model bench's supply step at band 20 and vctrl = 0.3502 V (the 3.2 GHz point of its band table) stopped in the operating point with the ring's supply 5 mV high (gmin and source stepping failed, then "trouble with node vctrl"). The run 5 mV low completed. The cause was not found in the time left, and the tt fit in the repository still comes from the ring before this change.
 
+Lock window edge read as neither high nor low at ss
+   The window bisection stopped at ss because the probe at a skew of +-150.8 ps read 0.067 V at the reference's falling edge, just above the 10 % limit (0.0665 V). That skew lies on the window's edge, where the cell's sampling flops go metastable and have not resolved 2 ns later. The read time is where the logic samples in_window, so it stays, and an undecided probe now closes its edge at its own skew. The ss window is +-150.8 ps on both sides, against about +-100 ps at tt.
+
+Cause of the ring supply step's operating-point stop at band 20
+   The stop came from Newton starting at zero volts on the ring bias's self-biased reference, the same runaway that failed the ring bench at ff. The deck that stopped (band 20, vctrl 0.3502 V, ring supply 5 mV high) completed once the ring bench's ``.nodeset`` on ``xring.xbias.refa``, ``refb`` and ``refp`` was added to it, with nothing else changed. The model bench builds its supply runs with the ring bench's own deck, so it has carried the nodeset since that landed, and the same point now gives 3.20686 GHz against 3.20676 GHz at the nominal supply.
+
 Corner loop
 -----------
 

@@ -34,27 +34,38 @@ def probe_deck(includes_text, skews):
     )
 
 
-def read_probes(wave, count, vdd):
-    """For each probe: whether in_window reads high at the ref falling edge, and the skew at the cell's pins."""
+def probe_states(wave, count, vdd):
+    """For each probe: in_window at the ref falling edge (True, False, or None while the flops
+    are still resolving), and the skew at the cell's pins."""
     time = wave["time"]
     results = []
     for index in range(count):
         level = float(np.interp(READ_AT, time, wave[f"v(win{index})"]))
-        if vdd * 0.1 < level < vdd * 0.9:
-            raise measure.MeasureError(f"probe {index}: in_window at {level:.3f} V, neither high nor low")
         ref = measure.crossings(time, wave[f"v(ref{index})"], vdd / 2, "rise")
         fb = measure.crossings(time, wave[f"v(fb{index})"], vdd / 2, "rise")
         if ref.size != 1 or fb.size != 1:
             raise measure.MeasureError(f"probe {index}: {ref.size} ref and {fb.size} fb edges, expected one each")
-        results.append((level > vdd / 2, float(fb[0] - ref[0])))
+        state = None if vdd * 0.1 < level < vdd * 0.9 else level > vdd / 2
+        results.append((state, float(fb[0] - ref[0])))
+    return results
+
+
+def read_probes(wave, count, vdd):
+    """Like probe_states, but a probe that reads neither high nor low fails."""
+    results = probe_states(wave, count, vdd)
+    for index, (state, _) in enumerate(results):
+        if state is None:
+            level = float(np.interp(READ_AT, wave["time"], wave[f"v(win{index})"]))
+            raise measure.MeasureError(f"probe {index}: in_window at {level:.3f} V, neither high nor low")
     return results
 
 
 def bisect_edges(probe, outside=OUTSIDE, resolution=RESOLUTION):
     """Largest early and late skews that read in the window, both positive.
 
-    probe(skews) returns (inside, pin_skew) for each skew. Both edges are bisected together
-    between zero, which must read inside, and +-outside, which must read outside.
+    probe(skews) returns (inside, pin_skew) for each skew, inside being None where the
+    window's flops have not resolved by the read. Both edges are bisected together between
+    zero, which must read inside, and +-outside, which must read outside.
     """
     checks = probe([-outside, 0.0, outside])
     if [inside for inside, _ in checks] != [False, True, False]:
@@ -67,7 +78,11 @@ def bisect_edges(probe, outside=OUTSIDE, resolution=RESOLUTION):
         middle = [(early[0] + early[1]) / 2, (late[0] + late[1]) / 2]
         for edge, (inside, pin) in zip((early, late), probe(middle)):
             middle_skew = (edge[0] + edge[1]) / 2
-            if inside:
+            # A flop still undecided at the read sits on the edge itself, where the decision
+            # flips, so that skew closes the edge.
+            if inside is None:
+                edge[:] = [middle_skew, middle_skew, pin]
+            elif inside:
                 edge[0], edge[2] = middle_skew, pin
             else:
                 edge[1] = middle_skew
@@ -88,7 +103,7 @@ def window_edges(includes_text, corner, folder):
         wave = spice.read_wrdata(path)
         path.rename(folder / f"{name}.txt")
         runs.append(skews)
-        return read_probes(wave, len(skews), corner.vdd)
+        return probe_states(wave, len(skews), corner.vdd)
 
     return bisect_edges(probe)
 
