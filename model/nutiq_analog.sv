@@ -39,9 +39,9 @@ module nutiq_analog (
 
     // fitted blocks
     real vdd, vpreset, c1, c2, r_filter, g_preset, supply_sens;
-    real band_p0 [0:BANDS-1];
-    real band_p1 [0:BANDS-1];
-    real band_p2 [0:BANDS-1];
+    real ring_v [0:RING_POINTS-1];
+    real ring_f [0:BANDS-1][0:RING_POINTS-1];
+    real ring_m [0:BANDS-1][0:RING_POINTS-1];
     real pfd_ref_delay, pfd_fb_delay, pfd_reset, div_delay;
     real cp_up [0:3];
     real cp_dn [0:3];
@@ -195,6 +195,95 @@ module nutiq_analog (
 
     // ring
 
+    function automatic real magnitude(input real x);
+        return (x < 0.0) ? -x : x;
+    endfunction
+
+    // Not-a-knot cubic spline through the band's measured points, held as the second
+    // derivative at each point.
+    task automatic spline_moments(input int b);
+        real a [0:RING_POINTS-1][0:RING_POINTS-1];
+        real rhs [0:RING_POINTS-1];
+        real h [0:RING_POINTS-2];
+        real factor, swap;
+        int n, pivot;
+        n = RING_POINTS;
+        for (int i = 0; i < n - 1; i++)
+            h[i] = ring_v[i + 1] - ring_v[i];
+        for (int i = 0; i < n; i++) begin
+            for (int j = 0; j < n; j++)
+                a[i][j] = 0.0;
+            rhs[i] = 0.0;
+        end
+        a[0][0] = h[1];
+        a[0][1] = -(h[0] + h[1]);
+        a[0][2] = h[0];
+        for (int i = 1; i < n - 1; i++) begin
+            a[i][i - 1] = h[i - 1];
+            a[i][i] = 2.0 * (h[i - 1] + h[i]);
+            a[i][i + 1] = h[i];
+            rhs[i] = 6.0 * ((ring_f[b][i + 1] - ring_f[b][i]) / h[i]
+                          - (ring_f[b][i] - ring_f[b][i - 1]) / h[i - 1]);
+        end
+        a[n - 1][n - 3] = h[n - 2];
+        a[n - 1][n - 2] = -(h[n - 3] + h[n - 2]);
+        a[n - 1][n - 1] = h[n - 3];
+
+        // elimination with partial pivoting
+        for (int col = 0; col < n; col++) begin
+            pivot = col;
+            for (int i = col + 1; i < n; i++)
+                if (magnitude(a[i][col]) > magnitude(a[pivot][col]))
+                    pivot = i;
+            for (int j = 0; j < n; j++) begin
+                swap = a[col][j];
+                a[col][j] = a[pivot][j];
+                a[pivot][j] = swap;
+            end
+            swap = rhs[col];
+            rhs[col] = rhs[pivot];
+            rhs[pivot] = swap;
+            if (a[col][col] == 0.0)
+                $fatal(1, "fit: band %0d spline is singular", b);
+            for (int i = col + 1; i < n; i++) begin
+                factor = a[i][col] / a[col][col];
+                for (int j = col; j < n; j++)
+                    a[i][j] = a[i][j] - factor * a[col][j];
+                rhs[i] = rhs[i] - factor * rhs[col];
+            end
+        end
+        for (int i = n - 1; i >= 0; i--) begin
+            swap = rhs[i];
+            for (int j = i + 1; j < n; j++)
+                swap = swap - a[i][j] * ring_m[b][j];
+            ring_m[b][i] = swap / a[i][i];
+        end
+    endtask
+
+    // Quadratic in vctrl that matches the band's spline in value, slope and curvature at v,
+    // used until the next event. Outside the measured points it is the end point's quadratic.
+    task automatic local_band(input int b, input real v);
+        real x, h, left, right, mk, mn, yk, yn, value, slope, curve;
+        int k;
+        x = (v < ring_v[0]) ? ring_v[0] : (v > ring_v[RING_POINTS - 1]) ? ring_v[RING_POINTS - 1] : v;
+        k = 0;
+        while (k < RING_POINTS - 2 && x >= ring_v[k + 1])
+            k++;
+        h = ring_v[k + 1] - ring_v[k];
+        left = ring_v[k + 1] - x;
+        right = x - ring_v[k];
+        mk = ring_m[b][k];
+        mn = ring_m[b][k + 1];
+        yk = ring_f[b][k] / h - mk * h / 6.0;
+        yn = ring_f[b][k + 1] / h - mn * h / 6.0;
+        value = (mk * left * left * left + mn * right * right * right) / (6.0 * h) + yk * left + yn * right;
+        slope = (mn * right * right - mk * left * left) / (2.0 * h) - yk + yn;
+        curve = (mk * left + mn * right) / h;
+        p2 = curve / 2.0;
+        p1 = slope - curve * x;
+        p0 = value - p1 * x - p2 * x * x;
+    endtask
+
     function automatic real band_frequency(input real v);
         return p0 + p1 * v + p2 * v * v;
     endfunction
@@ -290,9 +379,7 @@ module nutiq_analog (
     task automatic replan();
         set_pump();
         r_filter = r_nominal / (gear_on ? 2.0 : 1.0);
-        p0 = band_p0[band];
-        p1 = band_p1[band];
-        p2 = band_p2[band];
+        local_band(band, v_ctrl);
         plan_filter();
         t_div = seg_start + time_to_count();
     endtask
@@ -358,9 +445,7 @@ module nutiq_analog (
         t_pfd_ref = NEVER;
         t_pfd_fb = NEVER;
         t_pfd_reset = NEVER;
-        p0 = band_p0[band];
-        p1 = band_p1[band];
-        p2 = band_p2[band];
+        local_band(band, vctrl_start);
         lead = div_delay + dtc_delay(dtc_range, dtc_code, now);
         target = t_ref_rise + start_error_s;
         while (target - lead < now + 0.2e-9)
@@ -372,7 +457,7 @@ module nutiq_analog (
     // fit into the model's own figures
 
     task automatic load_blocks();
-        real x0, x1, x2, y0, y1, y2, d01, d02, d12, intrinsic, skew, up_current, dn_current;
+        real intrinsic, skew, up_current, dn_current;
         vdd = fit("vdd_v");
         vpreset = fit("vpreset_v");
         c1 = fit("filter_c1_f");
@@ -401,22 +486,20 @@ module nutiq_analog (
         if (bb_latency < 1 || bb_latency > 8)
             $fatal(1, "fit: bbpd_latency_cycles %0d outside 1 to 8", bb_latency);
 
-        // quadratic through the three vctrl points of each band
-        x0 = fit("ring_vctrl_v", 0);
-        x1 = fit("ring_vctrl_v", 1);
-        x2 = fit("ring_vctrl_v", 2);
-        if (!(x0 < x1 && x1 < x2))
-            $fatal(1, "fit: ring_vctrl_v points must rise");
-        d01 = x0 - x1;
-        d02 = x0 - x2;
-        d12 = x1 - x2;
+        // five vctrl points of each band, the outer three with their inner two between
+        for (int i = 0; i < 3; i++)
+            ring_v[2 * i] = fit("ring_vctrl_v", i);
+        for (int i = 0; i < 2; i++)
+            ring_v[2 * i + 1] = fit("ring_vctrl_inner_v", i);
+        for (int i = 0; i < RING_POINTS - 1; i++)
+            if (!(ring_v[i] < ring_v[i + 1]))
+                $fatal(1, "fit: ring_vctrl_v and ring_vctrl_inner_v points must interleave and rise");
         for (int b = 0; b < BANDS; b++) begin
-            y0 = fit("ring_f_hz", 3 * b) / (d01 * d02);
-            y1 = -fit("ring_f_hz", 3 * b + 1) / (d01 * d12);
-            y2 = fit("ring_f_hz", 3 * b + 2) / (d02 * d12);
-            band_p2[b] = y0 + y1 + y2;
-            band_p1[b] = -(y0 * (x1 + x2) + y1 * (x0 + x2) + y2 * (x0 + x1));
-            band_p0[b] = y0 * x1 * x2 + y1 * x0 * x2 + y2 * x0 * x1;
+            for (int i = 0; i < 3; i++)
+                ring_f[b][2 * i] = fit("ring_f_hz", 3 * b + i);
+            for (int i = 0; i < 2; i++)
+                ring_f[b][2 * i + 1] = fit("ring_f_inner_hz", 2 * b + i);
+            spline_moments(b);
         end
 
         // The PFD and pump settle where the charge of the reset overlap balances, which the

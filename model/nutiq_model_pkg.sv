@@ -4,10 +4,11 @@
 package nutiq_model_pkg;
 
     localparam int BANDS = 32;
+    localparam int RING_POINTS = 5;
     localparam int DTC_CODES = 256;
 
     // keys of the fit file, each with its number of indexed entries (1 for a plain key)
-    localparam int KEYS = 23;
+    localparam int KEYS = 25;
 
     function automatic string key_name(input int key);
         case (key)
@@ -34,6 +35,8 @@ package nutiq_model_pkg;
             20: return "bbpd_latency_cycles";
             21: return "window_early_s";
             22: return "window_late_s";
+            23: return "ring_vctrl_inner_v";
+            24: return "ring_f_inner_hz";
             default: return "";
         endcase
     endfunction
@@ -47,11 +50,13 @@ package nutiq_model_pkg;
             8: return 2 * DTC_CODES;
             10: return 4;
             11: return 4;
+            23: return 2;
+            24: return BANDS * 2;
             default: return 1;
         endcase
     endfunction
 
-    localparam int ENTRIES = 639;
+    localparam int ENTRIES = 705;
 
     string corner;
     real   entry [0:ENTRIES-1];

@@ -17,6 +17,9 @@ REF_HZ = 250e6
 TARGET_HZ = 3.2e9
 BANDS = ring.BANDS
 RING_POINTS = (ring.VCTRL_LOW, None, ring.VCTRL_HIGH)   # the middle point is the measured vpreset
+# The ring's tuning is S-shaped around vpreset, which a parabola through the outer three
+# points reads about 11 % low in slope, so each band also gets these two inner points.
+INNER_POINTS = (0.275, 0.425)
 
 DIV_INPUT_HZ = 3.2e9
 DIV_RATIO = 13
@@ -27,7 +30,8 @@ DIV_MAX_STEP = 1e-12
 # keys of the fit file and their number of indexed entries (1: a plain key)
 FIT_KEYS = {
     "corner": 1, "vdd_v": 1, "vpreset_v": 1,
-    "ring_vctrl_v": 3, "ring_f_hz": 3 * BANDS, "ring_supply_sens": 1,
+    "ring_vctrl_v": 3, "ring_f_hz": 3 * BANDS,
+    "ring_vctrl_inner_v": 2, "ring_f_inner_hz": 2 * BANDS, "ring_supply_sens": 1,
     "div_delay_s": 1,
     "dtc_offset_s": 2, "dtc_lsb_s": 2, "dtc_inl_s": 512, "dtc_supply_s_per_v": 1,
     "cp_up_a": 4, "cp_dn_a": 4, "cp_gear_ratio": 1,
@@ -121,10 +125,11 @@ def read_fit(path):
 # measurement helpers
 
 def band_table(points, sweeps):
-    """ring_f_hz entries (band * 3 + point) from one {band: hz} sweep for each vctrl point."""
-    if len(points) != 3 or len(sweeps) != 3 or not points[0] < points[1] < points[2]:
-        raise measure.MeasureError("need three rising vctrl points, each with its sweep")
-    table = np.empty((BANDS, 3))
+    """Band table as a (band, point) array from one {band: hz} sweep for each vctrl point."""
+    points = np.asarray(points, dtype=float)
+    if points.size < 3 or len(sweeps) != points.size or np.any(np.diff(points) <= 0):
+        raise measure.MeasureError("need three rising vctrl points or more, each with its sweep")
+    table = np.empty((BANDS, points.size))
     for point, found in enumerate(sweeps):
         if sorted(found) != list(range(BANDS)):
             raise measure.MeasureError(f"sweep at {points[point]:.3f} V lacks bands")
@@ -133,26 +138,99 @@ def band_table(points, sweeps):
         raise measure.MeasureError("band table holds a non-positive frequency")
     if np.any(np.diff(table, axis=1) <= 0):
         raise measure.MeasureError("a band does not tune upwards with vctrl")
-    return table.ravel()
+    return table
 
 
-def tuning_point(points, table, target_hz):
+def split_table(points, table):
+    """Fit entries of a five-point band table: the outer three points and the inner two."""
+    table = np.asarray(table, dtype=float).reshape(BANDS, 5)
+    return {
+        "ring_vctrl_v": [points[0], points[2], points[4]],
+        "ring_f_hz": list(table[:, [0, 2, 4]].ravel()),
+        "ring_vctrl_inner_v": [points[1], points[3]],
+        "ring_f_inner_hz": list(table[:, [1, 3]].ravel()),
+    }
+
+
+def ring_points(fit):
+    """The five vctrl points of a fit and its (band, point) frequency table, as the model merges them."""
+    outer = np.asarray(fit["ring_vctrl_v"], dtype=float)
+    inner = np.asarray(fit["ring_vctrl_inner_v"], dtype=float)
+    points = np.array([outer[0], inner[0], outer[1], inner[1], outer[2]])
+    if np.any(np.diff(points) <= 0):
+        raise measure.MeasureError("ring_vctrl_v and ring_vctrl_inner_v points must interleave and rise")
+    table = np.empty((BANDS, 5))
+    table[:, [0, 2, 4]] = np.asarray(fit["ring_f_hz"], dtype=float).reshape(BANDS, 3)
+    table[:, [1, 3]] = np.asarray(fit["ring_f_inner_hz"], dtype=float).reshape(BANDS, 2)
+    return points, table
+
+
+def spline_moments(points, values):
+    """Second derivatives at the points of the not-a-knot cubic spline through them."""
+    x = np.asarray(points, dtype=float)
+    y = np.asarray(values, dtype=float)
+    n = x.size
+    if n < 4 or y.size != n or np.any(np.diff(x) <= 0):
+        raise measure.MeasureError("a spline needs four rising points or more, each with a value")
+    h = np.diff(x)
+    matrix = np.zeros((n, n))
+    rhs = np.zeros(n)
+    matrix[0, :3] = [h[1], -(h[0] + h[1]), h[0]]
+    for i in range(1, n - 1):
+        matrix[i, i - 1:i + 2] = [h[i - 1], 2 * (h[i - 1] + h[i]), h[i]]
+        rhs[i] = 6 * ((y[i + 1] - y[i]) / h[i] - (y[i] - y[i - 1]) / h[i - 1])
+    matrix[-1, -3:] = [h[-1], -(h[-2] + h[-1]), h[-2]]
+    return np.linalg.solve(matrix, rhs)
+
+
+def band_curve(points, values, vctrl):
+    """Frequency and slope of one band at vctrl, as the model takes them.
+
+    Inside the points this is the not-a-knot spline. Outside, the model carries on with the
+    end point's quadratic (value, slope and curvature), and so does this.
+    """
+    x = np.asarray(points, dtype=float)
+    y = np.asarray(values, dtype=float)
+    moments = spline_moments(x, y)
+    at = float(np.clip(vctrl, x[0], x[-1]))
+    k = int(np.clip(np.searchsorted(x, at, side="right") - 1, 0, x.size - 2))
+    h = x[k + 1] - x[k]
+    left, right = x[k + 1] - at, at - x[k]
+    low = y[k] / h - moments[k] * h / 6
+    high = y[k + 1] / h - moments[k + 1] * h / 6
+    value = (moments[k] * left ** 3 + moments[k + 1] * right ** 3) / (6 * h) + low * left + high * right
+    slope = (moments[k + 1] * right ** 2 - moments[k] * left ** 2) / (2 * h) - low + high
+    curve = (moments[k] * left + moments[k + 1] * right) / h
+    offset = vctrl - at
+    return value + slope * offset + curve / 2 * offset ** 2, slope + curve * offset
+
+
+def tuning_point(points, table, target_hz, search=0.1, steps=601):
     """Band, vctrl and Kvco (Hz/V) at which the band table reaches target_hz.
 
-    Each band is the parabola through its three points. The band is the one whose middle
-    point lies nearest the target, as the band search picks it.
+    The band is the one whose middle point (vpreset) lies nearest the target, as the band
+    search picks it. The vctrl is the crossing of its curve nearest vpreset, searched up to
+    search volts beyond the outer points.
     """
     points = np.asarray(points, dtype=float)
-    table = np.asarray(table, dtype=float).reshape(-1, 3)
-    band = int(np.argmin(np.abs(table[:, 1] - target_hz)))
-    a, b, c = np.polyfit(points, table[band], 2)
-    roots = np.roots([a, b, c - target_hz])
-    roots = roots[np.isreal(roots)].real
-    roots = roots[(roots >= points[0] - 0.1) & (roots <= points[2] + 0.1)]
-    if roots.size == 0:
+    table = np.asarray(table, dtype=float).reshape(BANDS, points.size)
+    middle = points.size // 2
+    band = int(np.argmin(np.abs(table[:, middle] - target_hz)))
+    grid = np.linspace(points[0] - search, points[-1] + search, steps)
+    error = np.array([band_curve(points, table[band], v)[0] for v in grid]) - target_hz
+    crossings = np.flatnonzero(np.sign(error[:-1]) != np.sign(error[1:]))
+    if crossings.size == 0:
         raise measure.MeasureError(f"band {band} does not reach {target_hz / 1e9:.3f} GHz near its vctrl range")
-    vctrl = float(roots[np.argmin(np.abs(roots - points[1]))])
-    return band, vctrl, float(2 * a * vctrl + b)
+    index = crossings[np.argmin(np.abs(grid[crossings] - points[middle]))]
+    low, high = grid[index], grid[index + 1]
+    for _ in range(60):
+        centre = (low + high) / 2
+        if np.sign(band_curve(points, table[band], centre)[0] - target_hz) == np.sign(error[index]):
+            low = centre
+        else:
+            high = centre
+    vctrl = (low + high) / 2
+    return band, float(vctrl), float(band_curve(points, table[band], vctrl)[1])
 
 
 def divider_delay(clock_rises, output_rises, edges=DIV_EDGES, spread=DIV_SPREAD):
@@ -292,6 +370,23 @@ def run_divider(includes_text, corner, folder):
                          measure.crossings(wave["time"], wave["v(div)"], level, "rise"))
 
 
+def ring_runs(includes_text, corner, dc, folder):
+    """Band table at the five vctrl points and the supply sensitivity at its 3.2 GHz point.
+
+    dc is the pump's DC run (a future), which gives vpreset, the middle point.
+    Returns (points, table, sensitivity).
+    """
+    fixed = {0: RING_POINTS[0], 1: INNER_POINTS[0], 3: INNER_POINTS[1], 4: RING_POINTS[2]}
+    sweeps = {index: ring_sweep(includes_text, corner, vctrl, folder / f"ring{index}")
+              for index, vctrl in fixed.items()}
+    vpreset = dc.result()[0]["vpreset_v"]
+    sweeps[2] = ring_sweep(includes_text, corner, vpreset, folder / "ring2")
+    points = (RING_POINTS[0], INNER_POINTS[0], vpreset, INNER_POINTS[1], RING_POINTS[2])
+    table = band_table(points, [sweeps[index] for index in range(5)])
+    band, vctrl, _ = tuning_point(points, table, TARGET_HZ)
+    return points, table, ring_supply(includes_text, corner, band, vctrl, folder / "ring_supply")
+
+
 def characterise(corner, includes_text, folder, jobs):
     """Measure every block of the fit at this corner and return the fit as a dict.
 
@@ -302,15 +397,14 @@ def characterise(corner, includes_text, folder, jobs):
         raise FitError("jobs must be 1 or more")
     folder = Path(folder)
 
-    # The ring module runs its sweep groups side by side under its own limit, and a pool
-    # thread busy with a ring task runs its ngspice under that limit too, so at most jobs
-    # runs are under way in all.
+    # The ring module runs its sweep groups side by side under its own limit. Every ring run
+    # goes through one pool thread, and the other threads run one ngspice each, so at most
+    # jobs runs are under way in all.
     ring_jobs = max(1, jobs // 2)
     ring.set_jobs(ring_jobs)
     with ThreadPoolExecutor(max_workers=jobs - ring_jobs + 1) as pool:
         dc = pool.submit(pump.run_dc, corner, folder / "pump_dc", includes_text)
-        sweeps = {point: pool.submit(ring_sweep, includes_text, corner, RING_POINTS[point], folder / f"ring{point}")
-                  for point in (0, 2)}
+        ring_task = pool.submit(ring_runs, includes_text, corner, dc, folder)
         tasks = {
             "tran": pool.submit(pump.run_tran, corner, folder / "pump_tran", includes_text),
             "dtc0": pool.submit(dtc.inl_table, includes_text, corner, folder / "dtc", 0, 1),
@@ -322,14 +416,8 @@ def characterise(corner, includes_text, folder, jobs):
             "bbpd_delay": pool.submit(pump.bbpd_delay, corner, folder / "bbpd_delay", includes_text),
         }
         fixed, currents = dc.result()
-        vpreset = fixed["vpreset_v"]
-        points = (RING_POINTS[0], vpreset, RING_POINTS[2])
-        sweeps[1] = pool.submit(ring_sweep, includes_text, corner, vpreset, folder / "ring1")
-        table = band_table(points, [sweeps[point].result() for point in range(3)])
-        band, vctrl, _ = tuning_point(points, table, TARGET_HZ)
-        supply = pool.submit(ring_supply, includes_text, corner, band, vctrl, folder / "ring_supply")
+        points, table, sensitivity = ring_task.result()
         results = {name: task.result() for name, task in tasks.items()}
-        sensitivity = supply.result()
 
     static_offset, _, reset_width = results["tran"]
     middle = pump.VCTRL_POINTS.index(0.35)
@@ -341,9 +429,8 @@ def characterise(corner, includes_text, folder, jobs):
     return {
         "corner": corner.name,
         "vdd_v": corner.vdd,
-        "vpreset_v": vpreset,
-        "ring_vctrl_v": list(points),
-        "ring_f_hz": list(table),
+        "vpreset_v": fixed["vpreset_v"],
+        **split_table(points, table),
         "ring_supply_sens": sensitivity,
         "div_delay_s": results["divider"],
         "dtc_offset_s": [short["offset_s"], long["offset_s"]],
@@ -371,7 +458,7 @@ def fit_header(corner, cpu_s):
 
 def fitted_figures(fit):
     """Kvco at 3.2 GHz, LSBs, pump current and window from a fit."""
-    _, _, kvco = tuning_point(fit["ring_vctrl_v"], fit["ring_f_hz"], TARGET_HZ)
+    _, _, kvco = tuning_point(*ring_points(fit), TARGET_HZ)
     return {
         "kvco_ghz_per_v": kvco / 1e9,
         "lsb_ps": fit["dtc_lsb_s"][0] * 1e12,

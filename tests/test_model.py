@@ -10,11 +10,13 @@ FILTER = (HERE / "cases" / "loop_filter_example.sp").read_text()
 
 
 def example_fit():
-    points = [0.2, 0.35, 0.5]
+    points, inner = [0.2, 0.35, 0.5], [0.275, 0.425]
     table = [1e9 * (1.5 + 0.1 * band) * (1 + 0.5 * (v - 0.35)) for band in range(32) for v in points]
+    inner_table = [1e9 * (1.5 + 0.1 * band) * (1 + 0.5 * (v - 0.35)) for band in range(32) for v in inner]
     return {
         "corner": "tt", "vdd_v": 0.7, "vpreset_v": 0.35,
-        "ring_vctrl_v": points, "ring_f_hz": table, "ring_supply_sens": 0.2,
+        "ring_vctrl_v": points, "ring_f_hz": table,
+        "ring_vctrl_inner_v": inner, "ring_f_inner_hz": inner_table, "ring_supply_sens": 0.2,
         "div_delay_s": 31e-12,
         "dtc_offset_s": [60e-12, 80e-12], "dtc_lsb_s": [1.645e-12, 3.456e-12],
         "dtc_inl_s": list(np.linspace(0, 1e-12, 512)), "dtc_supply_s_per_v": -1e-10,
@@ -34,7 +36,7 @@ def test_fit_round_trip(tmp_path):
     model.write_fit(fit, path, "made by a test\nsecond line")
     text = path.read_text()
     assert text.startswith("# made by a test\n# second line\ncorner tt\n")
-    assert "ring_f_hz 95 " in text and "dtc_inl_s 511 " in text
+    assert "ring_f_hz 95 " in text and "ring_f_inner_hz 63 " in text and "dtc_inl_s 511 " in text
     back = model.read_fit(path)
     assert back["corner"] == "tt"
     assert back["cp_up_a"][3] == pytest.approx(26e-6)
@@ -82,42 +84,84 @@ def test_read_fit_refuses_garbled_files(tmp_path):
 
 # band table and tuning
 
+POINTS = (0.2, 0.275, 0.35, 0.425, 0.5)
+
+
+def s_curve(band, v):
+    """Band k: (2.6 + 0.1 k) GHz at 0.35 V, 1.75 GHz/V there, flattening on both sides."""
+    x = v - 0.35
+    return 1e9 * (2.6 + 0.1 * band + 1.75 * x + 1.5 * x * x - 12 * x ** 3)
+
+
 def test_band_table_order_and_checks():
-    points = (0.2, 0.35, 0.5)
-    sweeps = [{band: 1e9 * (band + 1) * (1 + point) for band in range(32)} for point in range(3)]
-    table = model.band_table(points, sweeps)
-    assert table[0:3] == pytest.approx([1e9, 2e9, 3e9])
-    assert table[3 * 5 + 2] == pytest.approx(18e9)
+    sweeps = [{band: 1e9 * (band + 1) * (1 + point) for band in range(32)} for point in range(5)]
+    table = model.band_table(POINTS, sweeps)
+    assert table.shape == (32, 5)
+    assert table[0] == pytest.approx([1e9, 2e9, 3e9, 4e9, 5e9])
+    assert table[5, 2] == pytest.approx(18e9)
     with pytest.raises(measure.MeasureError):
-        model.band_table(points, sweeps[::-1])
+        model.band_table(POINTS, sweeps[::-1])
     short = [dict(sweep) for sweep in sweeps]
     del short[1][7]
     with pytest.raises(measure.MeasureError):
-        model.band_table(points, short)
+        model.band_table(POINTS, short)
     with pytest.raises(measure.MeasureError):
-        model.band_table((0.35, 0.2, 0.5), sweeps)
+        model.band_table((0.275, 0.2, 0.35, 0.425, 0.5), sweeps)
+    with pytest.raises(measure.MeasureError):
+        model.band_table(POINTS, sweeps[:4])
+
+
+def test_split_table_and_ring_points_round_trip():
+    table = np.array([[s_curve(band, v) for v in POINTS] for band in range(32)])
+    entries = model.split_table(POINTS, table)
+    assert entries["ring_vctrl_v"] == [0.2, 0.35, 0.5]
+    assert entries["ring_vctrl_inner_v"] == [0.275, 0.425]
+    assert entries["ring_f_hz"][3 * 4 + 1] == pytest.approx(s_curve(4, 0.35))
+    assert entries["ring_f_inner_hz"][2 * 4 + 1] == pytest.approx(s_curve(4, 0.425))
+    points, again = model.ring_points(entries)
+    assert points == pytest.approx(POINTS)
+    assert again == pytest.approx(table)
+    entries["ring_vctrl_inner_v"] = [0.425, 0.275]
+    with pytest.raises(measure.MeasureError):
+        model.ring_points(entries)
+
+
+def test_spline_is_exact_on_a_cubic_and_quadratic_outside():
+    values = [s_curve(3, v) for v in POINTS]
+    for v in (0.21, 0.33, 0.35, 0.4, 0.49):
+        hz, slope = model.band_curve(POINTS, values, v)
+        x = v - 0.35
+        assert hz == pytest.approx(s_curve(3, v), rel=1e-12)
+        assert slope == pytest.approx(1e9 * (1.75 + 3 * x - 36 * x * x), rel=1e-9)
+    # beyond 0.5 V the end point's quadratic, without the cubic term
+    x0 = 0.15
+    hz, slope = model.band_curve(POINTS, values, 0.55)
+    at_end = s_curve(3, 0.5)
+    slope_end = 1e9 * (1.75 + 3 * x0 - 36 * x0 * x0)
+    curve_end = 1e9 * (3 - 72 * x0)
+    assert hz == pytest.approx(at_end + slope_end * 0.05 + curve_end / 2 * 0.05 ** 2, rel=1e-12)
+    assert slope == pytest.approx(slope_end + curve_end * 0.05, rel=1e-9)
 
 
 def test_tuning_point_finds_band_vctrl_and_slope():
-    points = [0.2, 0.35, 0.5]
-    # band k: f = (2.6 + 0.1 k) GHz + 1.7 GHz/V (v - 0.35) + 2 GHz/V^2 (v - 0.35)^2
-    table = [1e9 * (2.6 + 0.1 * band + 1.7 * (v - 0.35) + 2 * (v - 0.35) ** 2)
-             for band in range(32) for v in points]
-    band, vctrl, kvco = model.tuning_point(points, table, 3.2e9)
+    table = [s_curve(band, v) for band in range(32) for v in POINTS]
+    band, vctrl, kvco = model.tuning_point(POINTS, table, 3.2e9)
     assert band == 6
-    assert 1.7 * (vctrl - 0.35) + 2 * (vctrl - 0.35) ** 2 == pytest.approx(0.0, abs=1e-9)
-    assert kvco == pytest.approx(1.7e9, rel=1e-6)
-    band, vctrl, kvco = model.tuning_point(points, table, 3.23e9)
+    assert vctrl == pytest.approx(0.35, abs=1e-9)
+    assert kvco == pytest.approx(1.75e9, rel=1e-6)
+    band, vctrl, kvco = model.tuning_point(POINTS, table, 3.24e9)
     x = vctrl - 0.35
-    assert band == 6 and 1.7 * x + 2 * x * x == pytest.approx(0.03, abs=1e-9)
-    assert kvco == pytest.approx(1e9 * (1.7 + 4 * x), rel=1e-6)
+    assert band == 6 and s_curve(6, vctrl) == pytest.approx(3.24e9, rel=1e-9)
+    assert kvco == pytest.approx(1e9 * (1.75 + 3 * x - 36 * x * x), rel=1e-6)
+    # the outer three points alone, as a parabola, read the slope over 10 % low
+    a, b, _ = np.polyfit([0.2, 0.35, 0.5], [s_curve(6, v) for v in (0.2, 0.35, 0.5)], 2)
+    assert (2 * a * 0.35 + b) / 1.75e9 < 0.9
 
 
 def test_tuning_point_refuses_an_unreachable_target():
-    points = [0.2, 0.35, 0.5]
-    table = [1e9 * (1.0 + 0.01 * v) for _ in range(32) for v in points]
+    table = [1e9 * (1.0 + 0.01 * v) for _ in range(32) for v in POINTS]
     with pytest.raises(measure.MeasureError):
-        model.tuning_point(points, table, 3.2e9)
+        model.tuning_point(POINTS, table, 3.2e9)
 
 
 # divider delay

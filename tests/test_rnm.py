@@ -294,3 +294,34 @@ def test_lock_loss_fails_only_a_quiet_run(model, tmp_path, quiet):
         trace = rnm.run(model, rnm.EXAMPLE_FIT, scenario, folder=tmp_path, check=False)
         assert trace.times("lock", 0).size >= 1
         assert not any("lock lost" in error for error in trace.errors)
+
+
+def s_curve_fit(path, band, lock_v):
+    """The example fit with one band bent into an S, reaching 3.2 GHz at lock_v."""
+    def hz(v):
+        x = v - 0.35
+        return 1.75e9 * x + 1.5e9 * x * x - 12e9 * x ** 3
+    base = 3.2e9 - hz(lock_v)
+    outer, inner = (0.2, 0.35, 0.5), (0.275, 0.425)
+    lines = []
+    for line in rnm.EXAMPLE_FIT.read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] in ("ring_f_hz", "ring_f_inner_hz"):
+            points = outer if words[0] == "ring_f_hz" else inner
+            owner, point = divmod(int(words[1]), len(points))
+            if owner == band:
+                line = f"{words[0]} {words[1]} {base + hz(points[point]):.9e}"
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_locked_vctrl_follows_the_band_spline(model, tmp_path):
+    # At 0.425 V the parabola through the outer points alone is about 15 MHz off the
+    # curve, which would move the locked vctrl by some 9 mV.
+    fit = s_curve_fit(tmp_path / "fit.txt", 21, 0.425)
+    start = rnm.InLock(vctrl=0.425, band=21, gain=12158)
+    trace = rnm.run(model, fit, rnm.Scenario(stop=1.5e-6, start=start), folder=tmp_path)
+    settled = trace.vctrl[trace.ref_time > 1.0e-6]
+    assert settled.size > 100
+    assert np.mean(settled) == pytest.approx(0.425, abs=1e-3)

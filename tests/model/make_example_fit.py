@@ -8,6 +8,7 @@ TARGET = ROOT / "tests" / "cases" / "fit_tt_example.txt"
 
 VPRESET = 0.35
 VCTRL_POINTS = (0.20, VPRESET, 0.50)
+INNER_POINTS = (0.275, 0.425)
 
 # Band 21 runs at 3.2 GHz at vctrl 0.333 V with Kvco 1.73 GHz/V, so at vpreset it runs at
 # 3.2 + 1.73 * 0.017 GHz. The bands are geometric on either side of band 21, up to 6.2 GHz
@@ -35,10 +36,13 @@ def lines():
         f"vpreset_v {VPRESET}",
     ]
     out += [f"ring_vctrl_v {i} {v}" for i, v in enumerate(VCTRL_POINTS)]
-    for band in range(32):
-        centre = band_at_preset(band)
-        for point, v in enumerate(VCTRL_POINTS):
-            out.append(f"ring_f_hz {3 * band + point} {centre * (1 + KVCO_NORM * (v - VPRESET)):.6e}")
+    out += [f"ring_vctrl_inner_v {i} {v}" for i, v in enumerate(INNER_POINTS)]
+    for key, points in (("ring_f_hz", VCTRL_POINTS), ("ring_f_inner_hz", INNER_POINTS)):
+        for band in range(32):
+            centre = band_at_preset(band)
+            for point, v in enumerate(points):
+                hz = centre * (1 + KVCO_NORM * (v - VPRESET))
+                out.append(f"{key} {len(points) * band + point} {hz:.6e}")
     mid_delay = 60e-12 + 128 * 1.645e-12
     out += [
         "ring_supply_sens 0.21",
