@@ -28,54 +28,29 @@ Xring vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band4 band3 band2 band1 band0 vring 
 Ikick ph4 0 pulse(0 150u 5p 10p 10p 40p 1)
 
 * phase buffers and PHY loads
-* Every tap drives one inverter of twice the divider's input size. Its output
-* carries 1 fF of next-stage gates, because an output with only 0.15 fF
-* stalled the transient at steps above 4 ps.
+* Every tap carries the divider's clock input (0.55 fF) and its wire, like the dummy
+* taps of the top level.
 Xbuffer0 ph0 ph4 out0 tap0 vbuffer 0 phase_buffer
 Cload0 out0 0 {10f*cap_scale}
-Cwtap0 tap0 0 {0.15f*cap_scale}
-Ntapn0 tapout0 tap0 0 0 nmos_rvt l=20n nfin=4
-Ntapp0 tapout0 tap0 vbuffer vbuffer pmos_rvt l=20n nfin=6
-Ctapout0 tapout0 0 {1f*cap_scale}
+Ctap0 tap0 0 {0.7f*cap_scale}
 Xbuffer1 ph1 ph5 out1 tap1 vbuffer 0 phase_buffer
 Cload1 out1 0 {10f*cap_scale}
-Cwtap1 tap1 0 {0.15f*cap_scale}
-Ntapn1 tapout1 tap1 0 0 nmos_rvt l=20n nfin=4
-Ntapp1 tapout1 tap1 vbuffer vbuffer pmos_rvt l=20n nfin=6
-Ctapout1 tapout1 0 {1f*cap_scale}
+Ctap1 tap1 0 {0.7f*cap_scale}
 Xbuffer2 ph2 ph6 out2 tap2 vbuffer 0 phase_buffer
 Cload2 out2 0 {10f*cap_scale}
-Cwtap2 tap2 0 {0.15f*cap_scale}
-Ntapn2 tapout2 tap2 0 0 nmos_rvt l=20n nfin=4
-Ntapp2 tapout2 tap2 vbuffer vbuffer pmos_rvt l=20n nfin=6
-Ctapout2 tapout2 0 {1f*cap_scale}
+Ctap2 tap2 0 {0.7f*cap_scale}
 Xbuffer3 ph3 ph7 out3 tap3 vbuffer 0 phase_buffer
 Cload3 out3 0 {10f*cap_scale}
-Cwtap3 tap3 0 {0.15f*cap_scale}
-Ntapn3 tapout3 tap3 0 0 nmos_rvt l=20n nfin=4
-Ntapp3 tapout3 tap3 vbuffer vbuffer pmos_rvt l=20n nfin=6
-Ctapout3 tapout3 0 {1f*cap_scale}
+Ctap3 tap3 0 {0.7f*cap_scale}
 Xbuffer4 ph4 ph0 out4 tap4 vbuffer 0 phase_buffer
 Cload4 out4 0 {10f*cap_scale}
-Cwtap4 tap4 0 {0.15f*cap_scale}
-Ntapn4 tapout4 tap4 0 0 nmos_rvt l=20n nfin=4
-Ntapp4 tapout4 tap4 vbuffer vbuffer pmos_rvt l=20n nfin=6
-Ctapout4 tapout4 0 {1f*cap_scale}
+Ctap4 tap4 0 {0.7f*cap_scale}
 Xbuffer5 ph5 ph1 out5 tap5 vbuffer 0 phase_buffer
 Cload5 out5 0 {10f*cap_scale}
-Cwtap5 tap5 0 {0.15f*cap_scale}
-Ntapn5 tapout5 tap5 0 0 nmos_rvt l=20n nfin=4
-Ntapp5 tapout5 tap5 vbuffer vbuffer pmos_rvt l=20n nfin=6
-Ctapout5 tapout5 0 {1f*cap_scale}
+Ctap5 tap5 0 {0.7f*cap_scale}
 Xbuffer6 ph6 ph2 out6 tap6 vbuffer 0 phase_buffer
 Cload6 out6 0 {10f*cap_scale}
-Cwtap6 tap6 0 {0.15f*cap_scale}
-Ntapn6 tapout6 tap6 0 0 nmos_rvt l=20n nfin=4
-Ntapp6 tapout6 tap6 vbuffer vbuffer pmos_rvt l=20n nfin=6
-Ctapout6 tapout6 0 {1f*cap_scale}
+Ctap6 tap6 0 {0.7f*cap_scale}
 Xbuffer7 ph7 ph3 out7 tap7 vbuffer 0 phase_buffer
 Cload7 out7 0 {10f*cap_scale}
-Cwtap7 tap7 0 {0.15f*cap_scale}
-Ntapn7 tapout7 tap7 0 0 nmos_rvt l=20n nfin=4
-Ntapp7 tapout7 tap7 vbuffer vbuffer pmos_rvt l=20n nfin=6
-Ctapout7 tapout7 0 {1f*cap_scale}
+Ctap7 tap7 0 {0.7f*cap_scale}

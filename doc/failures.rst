@@ -216,3 +216,15 @@ Loop deck operating point failed with the self-biased phase buffers
 
 Every loop run began with the ring settling
    After its kick the ring runs about 1.5 % fast for the first output cycles and is still 0.3 % fast over the first reference cycle, so fb_clk drifted about 20 ps early over five cycles in a run started in lock. Compared directly, the model was off by 33 % of the phase step and by more than the whole frequency step, although subtracting the drift brought the phase-step responses within 2 ps. The bench now runs the same start without a step beside the two step runs and takes each step response against it.
+
+Ring at ff
+----------
+
+Ring bench ran away on the buffer taps
+   The ff stops named vctrl or a band source, but that is only the first node ngspice checks once every node is NaN. We logged the node voltages that each BSIM-CMG evaluation saw, through a pass-through copy of the kit's OSDI library, on a 3 ns ff deck at an 8 ps step that stopped at 0.28 ns. The first iterates to leave the rails were on tap3 and tapout3, the tap driver's output and the dummy inverter it drove, which went to -1.6, +4.1 and then -104 V within four iterations. tap0 and tap4 did the same at the next edge. Each tap carried 0.15 fF of wire and that inverter, whose own output had 1 fF. The taps now carry what the top level gives its dummy taps (the divider's clock input and its wire, 0.7 fF), and the dummy inverters are gone. With that load tap4 still ran away at 8 ps (+77 V in 24 iterations). At their steepest slope the taps cross the supply in 4.9 ps at tt, 8.6 ps at ss and 3.0 ps at ff, so a longer step lets the iterate overshoot and the kit's model does not limit it. The ring bench now caps its step at 4 ps, and 2 ps at ff, as the loop decks do, and the retry at three quarters of the step is gone. The buffer bench uses the same cap.
+
+Ring bench stopped on a band edge
+   With the taps loaded, the ff preset sweep still stopped at 17.968 ns, exactly on a band-0 edge, with the trouble named at vband0's branch and no node outside the rails. The last accepted point lay 1.2e-21 s short of the edge. The band edges fall on whole picoseconds and the run had taken 2 ps steps, whose sum carries round-off. ngspice takes a breakpoint as reached only within ten minimum steps (2e-22 s here), so it forced a step of 1.2e-21 s. At that step the round-off in the device charges, divided by the step, is far above abstol, and Newton converged at no smaller step either. The ring decks now set ``minbreak=1e-15``, so a corner that close counts as reached, and the same deck then ran to its end. The attosecond steps behind the repeated time stamps came from the same near-miss.
+
+Band 0 stayed above 2.4 GHz at ff
+   At ff and -40 C the V2I device hardly conducts at vctrl 0.2 V, so the fixed share alone sets band 0's lowest frequency, and it read 2.46 GHz at 0.20 V. The fixed share was cut from 36 to 31 fins (45 to 39 uA in the replica) and Rdeg raised from 19 to 21 kOhm, which puts band 22 at 3.2 GHz near vpreset at tt. Band 0 at ff now reads 2.22 GHz at 0.20 V, and the Kvco at 3.2 GHz at tt rose from 1.53 to 1.61 GHz/V.

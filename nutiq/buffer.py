@@ -16,7 +16,6 @@ PHASES = 8
 SETTLE_CYCLES = 10
 COUNT_CYCLES = 6
 STEPS_PER_CYCLE = 150
-MAX_STEP = 4e-12
 VCTRL_TOLERANCE = 2e-3
 PERIOD_SPREAD = 0.1
 
@@ -103,7 +102,7 @@ def deck(includes_text, corner, band, vctrl, hz):
     if body.count(PROBED) != 1:
         raise measure.MeasureError(f"ring_load.sp must hold exactly one '{PROBED.strip()}'")
     body = body.replace(PROBED, "Xbuffer0 probe0p probe0n ")
-    step = min(1 / (STEPS_PER_CYCLE * hz), MAX_STEP)
+    step = min(1 / (STEPS_PER_CYCLE * hz), ring.max_step_for(corner))
     stop = (SETTLE_CYCLES + COUNT_CYCLES + 1) / hz
     tail = string.Template((ROOT / "benches" / "buffer_swing.sp").read_text())
     return (

@@ -28,11 +28,19 @@ SWEEP_STEPS = 32
 FINE_STEPS = 150
 GROUPS = 4
 
-# Longer steps stall the transient (timestep too small at vctrl), seen at 12 ps.
-# At ff the slowest bands stall at 8 ps as well, and a sweep that stops this way
-# is run again once at RETRY_STEP_RATIO of its step (6 ps was clean at ff).
-MAX_STEP = 8e-12
-RETRY_STEP_RATIO = 0.75
+# The kit's model has no voltage limiting, so Newton runs away on the buffer taps when
+# a step is longer than their edge. With their 0.7 fF load the taps cross the supply in
+# 4.9 ps at tt, 8.6 ps at ss and 3.0 ps at ff (at their steepest slope), so the step
+# stays below that at each process, as in the loop decks.
+MAX_STEP = 4e-12
+MAX_STEP_BY_PROCESS = {"ff": 2e-12}
+
+# The band edges are written to four digits, which puts them on the step grid, and a
+# run of fixed steps can end a few zeptoseconds short of one. ngspice then forces a
+# step of that length, where the charges' round-off divided by the step is far above
+# abstol and Newton never converges. A corner this close counts as reached.
+MIN_BREAK = 1e-15
+
 KVCO_STEP_V = 0.025
 
 # The ring starts balanced and the kick pulls ph4 down, so a level just above
@@ -65,6 +73,11 @@ def set_jobs(jobs):
     if jobs < 1:
         raise ValueError("jobs must be 1 or more")
     _slots = threading.BoundedSemaphore(jobs)
+
+
+def max_step_for(corner):
+    """Longest time step that the taps' edges allow at the corner's process."""
+    return MAX_STEP_BY_PROCESS.get(corner.process.lower(), MAX_STEP)
 
 
 def band_sources(schedule, vdd, edge=20e-12):
@@ -100,7 +113,7 @@ def deck(includes_text, corner, vctrl, schedule, tstop, max_step, method="trap",
         + "* Newton from zero volts can run the ring bias's self-biased reference away, which\n"
         + "* failed the operating point at ff, so its nodes start near their running values.\n"
         + f".nodeset v(xring.xbias.refa)=0.26 v(xring.xbias.refb)=0.46 v(xring.xbias.refp)={corner.vdd - 0.25:.3f}\n"
-        + f".option method={method} reltol=3e-3 vntol=1e-5 abstol=1e-10\n"
+        + f".option method={method} reltol=3e-3 vntol=1e-5 abstol=1e-10 minbreak={MIN_BREAK:g}\n"
         + f".tran {max_step:.3e} {tstop:.4e} 0 {max_step:.3e}\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
         + "wrdata wave.txt v(out0) v(tap0) v(ph0) v(ph4) i(vring) i(vbuffer)\n.endc\n.end\n"
@@ -262,15 +275,8 @@ def sweep_with_tap(includes_text, corner, vctrl, codes, estimate_hz, margin, fol
             settle.append(wait)
             start += (wait + COUNT_CYCLES + 1) / (group_margin * estimate[code])
             previous = code
-        max_step = min(group_margin / (SWEEP_STEPS * max(estimate.values())), MAX_STEP)
-        try:
-            wave, _ = simulate(includes_text, corner, vctrl, schedule, start, max_step,
-                               folder, f"{name}{index}")
-        except spice.SpiceError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            wave, _ = simulate(includes_text, corner, vctrl, schedule, start,
-                               RETRY_STEP_RATIO * max_step, folder, f"{name}{index}_retry")
+        max_step = min(group_margin / (SWEEP_STEPS * max(estimate.values())), max_step_for(corner))
+        wave, _ = simulate(includes_text, corner, vctrl, schedule, start, max_step, folder, f"{name}{index}")
         edges = measure.crossings(wave["time"], wave["v(out0)"], corner.vdd / 2, "rise")
         starts = [s[0] for s in schedule]
         try:
@@ -322,7 +328,7 @@ def single(includes_text, corner, code, vctrl, estimate_hz, folder, name, numeri
     """
     start_cycles, count_cycles = cycles or (START_CYCLES, COUNT_CYCLES)
     tstop = (start_cycles + count_cycles + 1) / (MARGIN * estimate_hz)
-    method, max_step = numerics or ("trap", 1 / (FINE_STEPS * estimate_hz))
+    method, max_step = numerics or ("trap", min(1 / (FINE_STEPS * estimate_hz), max_step_for(corner)))
     wave, edges = simulate(includes_text, corner, vctrl, [(0.0, code)], tstop,
                            max_step, folder, name, method, ring_step)
     # Use exactly COUNT_CYCLES periods. Taking every edge that fits makes the result

@@ -25,9 +25,13 @@ Rswdeg swdeg vss {25k*res_scale}
 
 * fixed share and V2I, summed into the tail replica
 * Every source here sees vdd - n2, which the tail amplifier holds at the swing.
-Nfix n2 refp vdd vdd pmos_slvt l=40n nfin=36 ; 45 uA
+* At ff and -40 C the V2I hardly conducts at vctrl 0.2 V, so the fixed share alone
+* sets band 0's lowest frequency there. 31 fins put it near 2.22 GHz (36 fins gave
+* 2.46 GHz, above the range's bottom), and Rdeg trims the V2I so that band 22 still
+* runs at 3.2 GHz near vpreset at tt.
+Nfix n2 refp vdd vdd pmos_slvt l=40n nfin=31 ; 39 uA
 Nv2i mir vctrl deg vss nmos_slvt l=20n nfin=3 ; slvt still conducts at vctrl 0.2 V
-Rdeg deg vss {19k*res_scale} ; sets Kvco/f near 0.5 /V
+Rdeg deg vss {21k*res_scale} ; Kvco/f near 0.5 /V at 3.2 GHz
 Nmirin mir mir vdd vdd pmos_rvt l=40n nfin=4
 Nmirout n2 mir vdd vdd pmos_rvt l=40n nfin=4
 

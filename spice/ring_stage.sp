@@ -26,7 +26,7 @@ Ntail tail vtail vss vss nmos_lvt l=40n nfin=64 ; 0.4 mA at vpreset, twice minim
 Cwtail tail vss {0.15f*cap_scale*wire_scale}
 
 * fixed load
-Cfixp outp vdd {35f*cap_scale} ; puts the fastest band near 6.5 GHz at tt so that ss still reaches 4.0 GHz
+Cfixp outp vdd {35f*cap_scale} ; puts the fastest band near 6.4 GHz at tt so that ss still reaches 4.0 GHz
 Cfixn outn vdd {35f*cap_scale}
 
 * band banks

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from nutiq.measure import MeasureError
-from nutiq.ring import (band_sources, deck, drop_repeated_times, ring_edges, segment_frequencies, supply_sensitivity, tap_swing,
-                        worst_overlap, worst_tap_swing)
+from nutiq.ring import (band_sources, deck, drop_repeated_times, max_step_for, ring_edges, segment_frequencies,
+                        supply_sensitivity, tap_swing, worst_overlap, worst_tap_swing)
 
 
 def two_segments():
@@ -193,6 +193,23 @@ def test_worst_tap_swing_fails_with_no_band_in_range():
 
 class TinyCorner:
     vdd = 0.7
+
+    def __init__(self, process="tt"):
+        self.process = process
+
+
+def test_max_step_follows_the_process():
+    assert max_step_for(TinyCorner("tt")) == pytest.approx(4e-12)
+    assert max_step_for(TinyCorner("ss")) == pytest.approx(4e-12)
+    assert max_step_for(TinyCorner("ff")) == pytest.approx(2e-12)
+    assert max_step_for(TinyCorner("FF")) == pytest.approx(2e-12)
+
+
+def test_deck_takes_near_corners_as_reached():
+    text = deck("", TinyCorner(), 0.35, [(0.0, 21), (1e-9, 22)], 2e-9, 2e-12)
+    options = [line for line in text.splitlines() if line.startswith(".option method=")]
+    assert len(options) == 1 and "minbreak=1e-15" in options[0].split()
+    assert ".tran 2.000e-12 2.0000e-09 0 2.000e-12" in text
 
 
 def test_deck_steps_the_ring_supply_alone():
