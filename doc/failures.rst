@@ -102,6 +102,12 @@ Supply sensitivity, third attempt
 Supply sensitivity, fourth attempt (in use)
    The band bits now pass through two inverters inside the ring, on the ring's supply, so an off switch's gate is always at its source. That left the on switches, whose gates sit at vss (S = -0.036 at tt and -0.060 at ss, band 21 and 27). SLVT switches at twice the fins that settling needs brought the ring to 0.003 at tt, -0.008 at ss and 0.019 at ff at vctrl 0.333 V, and the ring bench at the 3.2 GHz point reads 0.0038 at tt (band 20) and -0.0175 at ss (band 26). The wider switches cost about 5 % of speed in a band, which the larger tail current more than returns (band 31 reaches 4.93 GHz at ss at out0).
 
+Ring bench stops at ff with the new ring (open)
+   With the fourth ring, the ff bench first failed its operating point in a preset sweep (every node NaN, gmin and source stepping both failed). A nodeset on the reference's three nodes (refa, refb, refp) fixed it, and a 10 GOhm rshunt did not. The sweeps then stop with a timestep too small, named at vctrl shortly after the kick or at a band source a few ns in, at 8 ps and at the 6 ps retry. A 4 ps cap carried ff through the preset sweep but stopped the low-vctrl sweep at a band-1 edge (12.50 ns), and the same cap stopped tt at 14.56 ns in the same sweep, where 8 ps had passed. Band routes of 2 fF, 1 fF on the internal band nets and larger band drivers left the tt stop at exactly the same time. The node that runs away has not been found, so the bench keeps 8 ps with its single retry, which completes at tt and ss, and ff has no figures from this ring.
+
+Repeated time stamps in the waveforms
+   An ff sweep failed its edge search with "time must rise strictly". The step had been cut to a few attoseconds at a band edge, and with ten printed digits those points carry the same time. The bench now drops a sample whose time repeats the one before, and a time that falls still fails.
+
 DTC and divider
 ---------------
 
@@ -173,7 +179,10 @@ Keeper on the first inverters latched
    With a 1-fin cross-coupled keeper on the outputs of 2-fin self-biased inverters, the pair held its state until the input reached its peak, which put 100 to 135 ps of delay and amplitude-dependent duty into the buffer. The same netlist failed its transient operating point at ff. The keeper now sits on the second inverters, where the edges are already steep, at a quarter of their size.
 
 Buffer mismatch spread the phases
-   With delvtrand at 10 mV on the buffer devices alone (tt, 4.0 GHz, ring without mismatch), single first and second inverters and a single output driver gave a 3.6 ps worst adjacent-pair error on one seed. A self-biased inverter that saturates only cancels about a fifth of its threshold offset, because its bias servo settles where the output's mean equals the input's. Four 1-fin repeats of every first- and second-inverter device and a repeated output driver brought the median worst pair over six seeds to 1.5 ps. The old buffer gave 16 ps in the same run.
+   With delvtrand at 10 mV on the buffer devices alone (tt, 4.0 GHz, ring without mismatch), single first and second inverters and a single output driver gave a 3.6 ps worst adjacent-pair error on one seed. A self-biased inverter that saturates keeps about a fifth of its threshold offset, because its bias servo settles where the output's mean equals the input's, and at its input the ring's slope is only about 1.5 mV/ps. Four 1-fin repeats of every first- and second-inverter device and a repeated output driver brought the worst pair to a median of 1.5 ps over ten seeds (2.8 ps at most). The old buffer gave 16 ps in the same run.
+
+Operating point failed with a coupled second stage (open)
+   Coupling the second inverters through 3 fF and biasing them through 200 kOhm, with the output driver in 1-fin repeats, halved the buffer's share of the phase spread (median worst pair 0.86 ps over ten seeds, 1.28 ps at most). The ff bench then stopped at its 2.4 GHz point (band 0, vctrl 0.3156 V): direct Newton, gmin stepping, source stepping and the transient operating point all failed, with every node NaN. The same deck converged directly when vctrl was rounded to six digits, when the include path changed, with 1 MOhm in place of 200 kOhm, without the keeper, or with a 10 GOhm shunt on every node, and 19 other points at tt and ff converged directly. So it behaves like the Newton runaway of the loop deck, which the kit's model does not limit, but no node was found that starts it. The buffer stays with one coupled stage until the cause is known.
 
 Model bench
 -----------
@@ -183,6 +192,12 @@ Pump operating point failed at trim 00
 
 Band table misses the ring's S-shaped tuning near vpreset (open)
    The fit gives each band as a parabola through vctrl = 0.20 V, vpreset and 0.50 V. At tt the ring's band 21 runs at 3.002, 3.146, 3.230, 3.317 and 3.460 GHz at 0.20, 0.30, 0.35, 0.40 and 0.50 V (settled runs, 20 cycles after 16), so the slope is 1.71 GHz/V between 0.30 and 0.40 V but 1.44 GHz/V on either side. The parabola gives 1.53 GHz/V at 3.2 GHz, 11 % below the local Kvco, and the model's bandwidth comes out low by about that share. The three points are kept as they are agreed with the model. A closer fit needs more points a band or a point pair near the lock voltage.
+
+Pump operating point at trim 00 failed at ff
+   With the shunts in place, the DC deck still found no operating point at ff once the trim sources were altered to 00 and the operating point computed afresh. The trims are now reached by continuation: one DC sweep of a control voltage ramps the trim bits from 01 through 00 and 10 to 11, and the currents are read at the four end points. The deck then solves at tt, ss and ff, and the tt currents are unchanged.
+
+Ring supply step found no operating point at band 20 (open)
+   With the new ring at tt, the model bench's supply step at band 20 and vctrl = 0.3502 V (the 3.2 GHz point of its band table) stopped in the operating point with the ring's supply 5 mV high (gmin and source stepping failed, then "trouble with node vctrl"). The run 5 mV low completed. The cause was not found in the time left, and the tt fit in the repository still comes from the ring before this change.
 
 Corner loop
 -----------
@@ -207,3 +222,6 @@ Loop deck operating point failed with the self-biased phase buffers
 
 Every loop run began with the ring settling
    After its kick the ring runs about 1.5 % fast for the first output cycles and is still 0.3 % fast over the first reference cycle, so fb_clk drifted about 20 ps early over five cycles in a run started in lock. Compared directly, the model was off by 33 % of the phase step and by more than the whole frequency step, although subtracting the drift brought the phase-step responses within 2 ps. The bench now runs the same start without a step beside the two step runs and takes each step response against it.
+
+Settling run stopped at ff (open)
+   With the 2 ps step, the ff settling run passed the fb_clk edges that stopped it at 4 ps but stopped at 479.4 ns with a timestep too small, naming the branch of the reference source (``bref``). No waveform was written, and the cause has not been found yet, so the ff settling figures stand open.
