@@ -9,6 +9,7 @@ Xmmd clk div ratio4 ratio3 ratio2 ratio1 ratio0 vdd 0 mmd
 * DTC input stage
 Nl1p l1 div vdd vdd pmos_rvt l=20n nfin=2
 Nl1n l1 div 0 0 nmos_rvt l=20n nfin=2
+Cl1 l1 0 {0.7f*cap_scale} ; next gates and route
 
 Xr4 s4 ratio4 vdd 0 logic_driver
 Xr3 s3 ratio3 vdd 0 logic_driver

@@ -14,6 +14,9 @@ Nl1p l1 dout vdd vdd pmos_rvt l=20n nfin=2
 Nl1n l1 dout 0 0 nmos_rvt l=20n nfin=2
 Nl2p l2 dout vdd vdd pmos_rvt l=20n nfin=2
 Nl2n l2 dout 0 0 nmos_rvt l=20n nfin=2
+* next gates and route on the input stages' outputs, so no driven node is bare
+Cl1 l1 0 {0.7f*cap_scale}
+Cl2 l2 0 {0.7f*cap_scale}
 
 * code and range bits, written by the logic through two inverters
 Xc7 s7 c7 vdd 0 logic_driver
