@@ -19,7 +19,7 @@ Loop started 2 mV away from lock
    The first transistor loop run settled to a 20 ps phase error that decayed with the filter's 300 ns time constant. The start vctrl came from a ring run at a finer step and trapezoidal integration, while the loop ran at a 4 ps step, and the two rings differ by about 0.1 % in frequency. A later start read the ring over cycles 3 to 5 after the kick, while its amplitude was still settling, and was 0.25 % fast. The loop bench now tunes the ring with the loop deck's own method and step, over 8 cycles after 16, to 0.1 mV.
 
 Loop run stopped with a timestep too small
-   Runs of the 205 ns loop deck stopped in about half the attempts with the step cut below ngspice's minimum and no node named, most of them within 50 ps of an fb_clk edge, at points that moved when the deck text changed without changing the circuit. The stop was a Newton runaway on nodes that a strong driver switched with almost no load. The modulator's clock buffer output carried only its 0.15 fF wire and the seven dummy taps of the phase buffers carried nothing, so a 4-fin driver crossed the whole swing inside one 4 ps step. The kit's model has no voltage limiting and the default charge tolerance is far above the charge of such a node, so the iterates left the rails and every smaller step restarted from NaN. Every driven node now carries its real load. Each dummy tap has the divider's clock input (0.55 fF, measured from its charge at tt) and the wire that div_in has, the modulator's clock buffer has the logic's clock pin (1 fF), each logic net into the IP has 2 fF of route, and bb_late and in_window each have a logic input with its route (3 fF). The retry with a moved reset is gone, so a stopped run fails the bench. Eight deck variants (``make loop-variants``, modulator reset from 1.0 to 1.5 ns and stop from 25 to 45 ns, two at a time) all completed at the first attempt with the earlier, differential phase buffers.
+   Runs of the 205 ns loop deck stopped in about half the attempts with the step cut below ngspice's minimum and no node named, most of them within 50 ps of an fb_clk edge, at points that moved when the deck text changed without changing the circuit. The stop was a Newton runaway on nodes that a strong driver switched with almost no load. The modulator's clock buffer output carried only its 0.15 fF wire and the seven dummy taps of the phase buffers carried nothing, so a 4-fin driver crossed the whole swing inside one 4 ps step. The kit's model has no voltage limiting and the default charge tolerance is far above the charge of such a node, so the iterates left the rails and every smaller step restarted from NaN. Every driven node now carries its real load. Each dummy tap has the divider's clock input (0.55 fF, measured from its charge at tt) and the wire that div_in has, the modulator's clock buffer has the logic's clock pin (1 fF), each logic net into the IP has 2 fF of route, and bb_late and in_window each have a logic input with its route (3 fF). The retry with a moved reset is gone, so a stopped run fails the bench. Eight deck variants (``make loop-variants``, modulator reset from 1.0 to 1.5 ns and stop from 25 to 45 ns, two at a time) all completed at the first attempt, both with the earlier differential phase buffers and with the self-biased buffers and the reworked ring bias (8 of 8 each time).
 
 Timestep too small at a bridge edge
    A run stopped when the ramp of a ``dac_bridge`` output met a falling fb_clk edge. Trapezoidal integration rang at the first inverter of the logic driver. A 2 kOhm resistor now sits between each bridge and its driver, standing for the logic's output impedance.
@@ -193,6 +193,18 @@ Pump operating point failed at trim 00
 Band table misses the ring's S-shaped tuning near vpreset (open)
    The fit gives each band as a parabola through vctrl = 0.20 V, vpreset and 0.50 V. At tt the ring's band 21 runs at 3.002, 3.146, 3.230, 3.317 and 3.460 GHz at 0.20, 0.30, 0.35, 0.40 and 0.50 V (settled runs, 20 cycles after 16), so the slope is 1.71 GHz/V between 0.30 and 0.40 V but 1.44 GHz/V on either side. The parabola gives 1.53 GHz/V at 3.2 GHz, 11 % below the local Kvco, and the model's bandwidth comes out low by about that share. The three points are kept as they are agreed with the model. A closer fit needs more points a band or a point pair near the lock voltage.
 
+Pump operating point at trim 00 failed at ff
+   With the shunts in place, the DC deck still found no operating point at ff once the trim sources were altered to 00 and the operating point computed afresh. The trims are now reached by continuation: one DC sweep of a control voltage ramps the trim bits from 01 through 00 and 10 to 11, and the currents are read at the four end points. The deck then solves at tt, ss and ff, and the tt currents are unchanged.
+
+Ring supply step found no operating point at band 20 (open)
+   With the new ring at tt, the model bench's supply step at band 20 and vctrl = 0.3502 V (the 3.2 GHz point of its band table) stopped in the operating point with the ring's supply 5 mV high (gmin and source stepping failed, then "trouble with node vctrl"). The run 5 mV low completed. The cause was not found in the time left, and the tt fit in the repository still comes from the ring before this change.
+
+Lock window edge read as neither high nor low at ss
+   The window bisection stopped at ss because the probe at a skew of +-150.8 ps read 0.067 V at the reference's falling edge, just above the 10 % limit (0.0665 V). That skew lies on the window's edge, where the cell's sampling flops go metastable and have not resolved 2 ns later. The read time is where the logic samples in_window, so it stays, and an undecided probe now closes its edge at its own skew. The ss window is +-150.8 ps on both sides, against about +-100 ps at tt.
+
+Cause of the ring supply step's operating-point stop at band 20
+   The stop came from Newton starting at zero volts on the ring bias's self-biased reference, the same runaway that failed the ring bench at ff. The deck that stopped (band 20, vctrl 0.3502 V, ring supply 5 mV high) completed once the ring bench's ``.nodeset`` on ``xring.xbias.refa``, ``refb`` and ``refp`` was added to it, with nothing else changed. The model bench builds its supply runs with the ring bench's own deck, so it has carried the nodeset since that landed, and the same point now gives 3.20686 GHz against 3.20676 GHz at the nominal supply.
+
 Corner loop
 -----------
 
@@ -202,8 +214,11 @@ PFD started with DN on at ss
 Decks stopped at fb_clk edges at ff
    At ff every deck of the corner loop stopped with a timestep too small at an fb_clk edge: the settling probe at its second edge (7.904 ns), the settling run at its second edge (7.736 ns) and, with the lock window left out, at its first (3.734 ns), and the transistor probe at 3.486 ns inside the divider's first cell. In the last accepted steps the PFD's fx node had been kicked 46 mV above the supply, and the lock window's sampler nodes (sah, rd5) up to 90 mV above it, as the edge arrived. These nodes carry 0.12 fF at ff, so a fast device crosses the whole swing inside one 4 ps step, which is the runaway described for the first loop deck. With a 2 ps step the same settling deck ran through 20 ns without a stop, so the ff decks, and the ring runs that tune them, now use 2 ps, and tt and ss keep 4 ps. The node whose Newton iterates ran away was not logged. The probes were also shortened to stop before the second fb_clk edge, with one reference edge at 6.3 ns to end the DN pulse and read the reference driver's delay.
 
-Whole transistor loop had no operating point after the ring redesign (open)
-   With the redesigned ring and band drivers merged, the transistor loop deck (the loop bench's own deck, as the twins use it) failed its operating point at tt, band 20 and vctrl 0.34691 V: the transient's initial point did not converge. It failed in the same way without the twins' ``.ic`` lines and without the ring kick, so neither is the cause. The settling run, whose ring is the fitted model, is not affected. The twin figures in the corner results come from runs made before the ring redesign landed.
+Whole transistor loop had no operating point after the ring redesign
+   With the redesigned ring and band drivers merged, the transistor loop deck (the loop bench's own deck, as the twins use it) failed its operating point at tt, band 20 and vctrl 0.34691 V: the transient's initial point did not converge. It failed in the same way without the twins' ``.ic`` lines and without the ring kick, so neither is the cause. The settling run, whose ring is the fitted model, was not affected. The loop deck now starts the phase buffers' second inverters at the rails, and with that the twin probe at tt found its operating point.
+
+Settling run stopped at ff (open)
+   With the 2 ps step, the ff settling run passed the fb_clk edges that stopped it at 4 ps but stopped at 479.4 ns with a timestep too small, naming the branch of the reference source (``bref``). No waveform was written, and the cause has not been found yet, so the ff settling figures stand open.
 
 Loop bench and lock window
 --------------------------
