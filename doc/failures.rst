@@ -19,7 +19,7 @@ Loop started 2 mV away from lock
    The first transistor loop run settled to a 20 ps phase error that decayed with the filter's 300 ns time constant. The start vctrl came from a ring run at a finer step and trapezoidal integration, while the loop ran at a 4 ps step, and the two rings differ by about 0.1 % in frequency. A later start read the ring over cycles 3 to 5 after the kick, while its amplitude was still settling, and was 0.25 % fast. The loop bench now tunes the ring with the loop deck's own method and step, over 8 cycles after 16, to 0.1 mV.
 
 Loop run stopped with a timestep too small
-   Runs of the 205 ns loop deck stopped in about half the attempts with the step cut below ngspice's minimum and no node named, most of them within 50 ps of an fb_clk edge, at points that moved when the deck text changed without changing the circuit. The stop was a Newton runaway on nodes that a strong driver switched with almost no load. The modulator's clock buffer output carried only its 0.15 fF wire and the seven dummy taps of the phase buffers carried nothing, so a 4-fin driver crossed the whole swing inside one 4 ps step. The kit's model has no voltage limiting and the default charge tolerance is far above the charge of such a node, so the iterates left the rails and every smaller step restarted from NaN. Every driven node now carries its real load. Each dummy tap has the divider's clock input (0.55 fF, measured from its charge at tt) and the wire that div_in has, the modulator's clock buffer has the logic's clock pin (1 fF), each logic net into the IP has 2 fF of route, and bb_late and in_window each have a logic input with its route (3 fF). The retry with a moved reset is gone, so a stopped run fails the bench. Eight deck variants (``make loop-variants``, modulator reset from 1.0 to 1.5 ns and stop from 25 to 45 ns, two at a time) all completed at the first attempt with the earlier, differential phase buffers.
+   Runs of the 205 ns loop deck stopped in about half the attempts with the step cut below ngspice's minimum and no node named, most of them within 50 ps of an fb_clk edge, at points that moved when the deck text changed without changing the circuit. The stop was a Newton runaway on nodes that a strong driver switched with almost no load. The modulator's clock buffer output carried only its 0.15 fF wire and the seven dummy taps of the phase buffers carried nothing, so a 4-fin driver crossed the whole swing inside one 4 ps step. The kit's model has no voltage limiting and the default charge tolerance is far above the charge of such a node, so the iterates left the rails and every smaller step restarted from NaN. Every driven node now carries its real load. Each dummy tap has the divider's clock input (0.55 fF, measured from its charge at tt) and the wire that div_in has, the modulator's clock buffer has the logic's clock pin (1 fF), each logic net into the IP has 2 fF of route, and bb_late and in_window each have a logic input with its route (3 fF). The retry with a moved reset is gone, so a stopped run fails the bench. Eight deck variants (``make loop-variants``, modulator reset from 1.0 to 1.5 ns and stop from 25 to 45 ns, two at a time) all completed at the first attempt, both with the earlier differential phase buffers and with the self-biased buffers and the reworked ring bias (8 of 8 each time).
 
 Timestep too small at a bridge edge
    A run stopped when the ramp of a ``dac_bridge`` output met a falling fb_clk edge. Trapezoidal integration rang at the first inverter of the logic driver. A 2 kOhm resistor now sits between each bridge and its driver, standing for the logic's output impedance.
@@ -214,8 +214,11 @@ PFD started with DN on at ss
 Decks stopped at fb_clk edges at ff
    At ff every deck of the corner loop stopped with a timestep too small at an fb_clk edge: the settling probe at its second edge (7.904 ns), the settling run at its second edge (7.736 ns) and, with the lock window left out, at its first (3.734 ns), and the transistor probe at 3.486 ns inside the divider's first cell. In the last accepted steps the PFD's fx node had been kicked 46 mV above the supply, and the lock window's sampler nodes (sah, rd5) up to 90 mV above it, as the edge arrived. These nodes carry 0.12 fF at ff, so a fast device crosses the whole swing inside one 4 ps step, which is the runaway described for the first loop deck. With a 2 ps step the same settling deck ran through 20 ns without a stop, so the ff decks, and the ring runs that tune them, now use 2 ps, and tt and ss keep 4 ps. The node whose Newton iterates ran away was not logged. The probes were also shortened to stop before the second fb_clk edge, with one reference edge at 6.3 ns to end the DN pulse and read the reference driver's delay.
 
-Whole transistor loop had no operating point after the ring redesign (open)
-   With the redesigned ring and band drivers merged, the transistor loop deck (the loop bench's own deck, as the twins use it) failed its operating point at tt, band 20 and vctrl 0.34691 V: the transient's initial point did not converge. It failed in the same way without the twins' ``.ic`` lines and without the ring kick, so neither is the cause. The settling run, whose ring is the fitted model, is not affected. The twin figures in the corner results come from runs made before the ring redesign landed.
+Whole transistor loop had no operating point after the ring redesign
+   With the redesigned ring and band drivers merged, the transistor loop deck (the loop bench's own deck, as the twins use it) failed its operating point at tt, band 20 and vctrl 0.34691 V: the transient's initial point did not converge. It failed in the same way without the twins' ``.ic`` lines and without the ring kick, so neither is the cause. The settling run, whose ring is the fitted model, was not affected. The loop deck now starts the phase buffers' second inverters at the rails, and with that the twin probe at tt found its operating point.
+
+Settling run stopped at ff (open)
+   With the 2 ps step, the ff settling run passed the fb_clk edges that stopped it at 4 ps but stopped at 479.4 ns with a timestep too small, naming the branch of the reference source (``bref``). No waveform was written, and the cause has not been found yet, so the ff settling figures stand open.
 
 Loop bench and lock window
 --------------------------
@@ -229,5 +232,14 @@ Loop deck operating point failed with the self-biased phase buffers
 Every loop run began with the ring settling
    After its kick the ring runs about 1.5 % fast for the first output cycles and is still 0.3 % fast over the first reference cycle, so fb_clk drifted about 20 ps early over five cycles in a run started in lock. Compared directly, the model was off by 33 % of the phase step and by more than the whole frequency step, although subtracting the drift brought the phase-step responses within 2 ps. The bench now runs the same start without a step beside the two step runs and takes each step response against it.
 
-Settling run stopped at ff (open)
-   With the 2 ps step, the ff settling run passed the fb_clk edges that stopped it at 4 ps but stopped at 479.4 ns with a timestep too small, naming the branch of the reference source (``bref``). No waveform was written, and the cause has not been found yet, so the ff settling figures stand open.
+Ring at ff
+----------
+
+Ring bench ran away on the buffer taps
+   The ff stops named vctrl or a band source, but that is only the first node ngspice checks once every node is NaN. We logged the node voltages that each BSIM-CMG evaluation saw, through a pass-through copy of the kit's OSDI library, on a 3 ns ff deck at an 8 ps step that stopped at 0.28 ns. The first iterates to leave the rails were on tap3 and tapout3, the tap driver's output and the dummy inverter it drove, which went to -1.6, +4.1 and then -104 V within four iterations. tap0 and tap4 did the same at the next edge. Each tap carried 0.15 fF of wire and that inverter, whose own output had 1 fF. The taps now carry what the top level gives its dummy taps (the divider's clock input and its wire, 0.7 fF), and the dummy inverters are gone. With that load tap4 still ran away at 8 ps (+77 V in 24 iterations). At their steepest slope the taps cross the supply in 4.9 ps at tt, 8.6 ps at ss and 3.0 ps at ff, so a longer step lets the iterate overshoot and the kit's model does not limit it. The ring bench now caps its step at 4 ps, and 2 ps at ff, as the loop decks do, and the retry at three quarters of the step is gone. The buffer bench uses the same cap.
+
+Ring bench stopped on a band edge
+   With the taps loaded, the ff preset sweep still stopped at 17.968 ns, exactly on a band-0 edge, with the trouble named at vband0's branch and no node outside the rails. The last accepted point lay 1.2e-21 s short of the edge. The band edges fall on whole picoseconds and the run had taken 2 ps steps, whose sum carries round-off. ngspice takes a breakpoint as reached only within ten minimum steps (2e-22 s here), so it forced a step of 1.2e-21 s. At that step the round-off in the device charges, divided by the step, is far above abstol, and Newton converged at no smaller step either. The ring decks now set ``minbreak=1e-15``, so a corner that close counts as reached, and the same deck then ran to its end. The attosecond steps behind the repeated time stamps came from the same near-miss.
+
+Band 0 stayed above 2.4 GHz at ff
+   At ff and -40 C the V2I device hardly conducts at vctrl 0.2 V, so the fixed share alone sets band 0's lowest frequency, and it read 2.46 GHz at 0.20 V. The fixed share was cut from 36 to 31 fins (45 to 39 uA in the replica) and Rdeg raised from 19 to 21 kOhm, which puts band 22 at 3.2 GHz near vpreset at tt. Band 0 at ff now reads 2.22 GHz at 0.20 V, and the Kvco at 3.2 GHz at tt rose from 1.53 to 1.61 GHz/V.
