@@ -397,23 +397,27 @@ def characterise(corner, includes_text, folder, jobs):
         raise FitError("jobs must be 1 or more")
     folder = Path(folder)
 
-    # The ring module runs its sweep groups side by side under its own limit. Every ring run
-    # goes through one pool thread, and the other threads run one ngspice each, so at most
-    # jobs runs are under way in all.
-    ring_jobs = max(1, jobs // 2)
-    ring.set_jobs(ring_jobs)
-    with ThreadPoolExecutor(max_workers=jobs - ring_jobs + 1) as pool:
-        dc = pool.submit(pump.run_dc, corner, folder / "pump_dc", includes_text)
+    # Every ngspice run takes a slot of the ring module's limit: each ring run while it
+    # runs, and each other task, which runs one deck at a time, for its whole length. The
+    # ring sweeps' groups then fill whatever slots the short benches leave.
+    ring.set_jobs(jobs)
+
+    def limited(function, *args):
+        with ring._slots:
+            return function(*args)
+
+    with ThreadPoolExecutor(max_workers=jobs + 1) as pool:
+        dc = pool.submit(limited, pump.run_dc, corner, folder / "pump_dc", includes_text)
         ring_task = pool.submit(ring_runs, includes_text, corner, dc, folder)
         tasks = {
-            "tran": pool.submit(pump.run_tran, corner, folder / "pump_tran", includes_text),
-            "dtc0": pool.submit(dtc.inl_table, includes_text, corner, folder / "dtc", 0, 1),
-            "dtc1": pool.submit(dtc.inl_table, includes_text, corner, folder / "dtc", 1, 1),
-            "dtc_supply": pool.submit(dtc.supply_sensitivity, includes_text, corner, folder / "dtc", 1),
-            "divider": pool.submit(run_divider, includes_text, corner, folder / "divider"),
-            "window": pool.submit(window.window_edges, includes_text, corner, folder / "window"),
-            "bbpd_offset": pool.submit(pump.run_bbpd, corner, folder / "bbpd", includes_text),
-            "bbpd_delay": pool.submit(pump.bbpd_delay, corner, folder / "bbpd_delay", includes_text),
+            "tran": pool.submit(limited, pump.run_tran, corner, folder / "pump_tran", includes_text),
+            "dtc0": pool.submit(limited, dtc.inl_table, includes_text, corner, folder / "dtc", 0, 1),
+            "dtc1": pool.submit(limited, dtc.inl_table, includes_text, corner, folder / "dtc", 1, 1),
+            "dtc_supply": pool.submit(limited, dtc.supply_sensitivity, includes_text, corner, folder / "dtc", 1),
+            "divider": pool.submit(limited, run_divider, includes_text, corner, folder / "divider"),
+            "window": pool.submit(limited, window.window_edges, includes_text, corner, folder / "window"),
+            "bbpd_offset": pool.submit(limited, pump.run_bbpd, corner, folder / "bbpd", includes_text),
+            "bbpd_delay": pool.submit(limited, pump.bbpd_delay, corner, folder / "bbpd_delay", includes_text),
         }
         fixed, currents = dc.result()
         points, table, sensitivity = ring_task.result()
