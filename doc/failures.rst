@@ -205,6 +205,12 @@ Lock window edge read as neither high nor low at ss
 Cause of the ring supply step's operating-point stop at band 20
    The stop came from Newton starting at zero volts on the ring bias's self-biased reference, the same runaway that failed the ring bench at ff. The deck that stopped (band 20, vctrl 0.3502 V, ring supply 5 mV high) completed once the ring bench's ``.nodeset`` on ``xring.xbias.refa``, ``refb`` and ``refp`` was added to it, with nothing else changed. The model bench builds its supply runs with the ring bench's own deck, so it has carried the nodeset since that landed, and the same point now gives 3.20686 GHz against 3.20676 GHz at the nominal supply.
 
+Band table's S-shaped tuning, closed
+   Each band is now measured at five vctrl points (0.20, 0.275 V, vpreset, 0.425 and 0.50 V), and the model runs it on the not-a-knot cubic spline through them. Between events the model takes the spline's value, slope and curvature at the present vctrl as a quadratic, which it integrates exactly as before. On the tt fit of the current ring, the model's Kvco at 3.2 GHz (band 22, 0.3464 V) is 1.625 GHz/V, against 1.610 GHz/V from two direct ring runs at +-25 mV around the same point, so it is 0.9 % high. The parabola through the outer three points gives 1.442 GHz/V there, 10.4 % low.
+
+Ring operating point failed at a Kvco check point (old ring)
+   On the ring before its tap loads were changed, a single run at band 21 and vctrl 0.3254 V at tt found no operating point (singular matrix at ``xring.nb4`` and the ring supply's branch, then gmin and source stepping failed), with the bias reference's nodeset in place. The same check on the current ring completed at band 22, so the cause was not looked for further.
+
 Corner loop
 -----------
 
