@@ -485,13 +485,15 @@ def worst(values, key):
 
 
 def model_rows(fit_path, workdir, corner_name):
-    """Lock, transfer, supply and spur figures of the model on one fit; returns (rows, log lines).
+    """Lock, transfer, supply and spur figures of the model on one fit.
 
-    Runs with assertion errors go on, and their errors are logged and counted as a row.
+    Returns (rows, log lines, failures). Runs with assertion errors go on, and their errors
+    are logged and counted as a row. A lock or spur run that gives no figure (no lock before
+    its stop) is a failure, and the rows taken as a worst over its group are left out.
     """
     workdir = Path(workdir).resolve()
     rnm.build(workdir)
-    log, errors = [], []
+    log, errors, failures = [], [], []
     source = f"model at {corner_name}"
 
     lock = {}
@@ -499,7 +501,11 @@ def model_rows(fit_path, workdir, corner_name):
         scenario = rnm.Scenario(name=f"lock_{name.replace('/', '_')}", nf=nf, stop=LOCK_STOP, quiet=True)
         trace = rnm.run(workdir, fit_path, scenario, check=False)
         errors += [f"{scenario.name}: {error}" for error in trace.errors]
-        lock[name] = rnm.lock_figures(trace)
+        try:
+            lock[name] = rnm.lock_figures(trace)
+        except measure.MeasureError as error:
+            failures.append(f"{source}, lock from reset, N.f = {name}, stop {LOCK_STOP * 1e6:g} us: {error}")
+            continue
         log.append(f"{source}, lock from reset with the preset DTC gain, N.f = {name}: " + ", ".join(
             f"{key} {value:.4g}" for key, value in lock[name].items()))
 
@@ -516,16 +522,21 @@ def model_rows(fit_path, workdir, corner_name):
 
     spurs = {}
     for name, nf in SPUR_NF.items():
-        spurs[name] = rnm.spur_run(workdir, fit_path, nf, f"spur_{name.replace('/', '_')}", errors)
+        try:
+            spurs[name] = rnm.spur_run(workdir, fit_path, nf, f"spur_{name.replace('/', '_')}", errors)
+        except measure.MeasureError as error:
+            failures.append(f"{source}, spur run, N.f = {name}: {error}")
+            continue
         log.append(f"{source}, spur after LMS convergence, N.f = {name}: {spurs[name]['spur_dbc']:.2f} dBc "
                    f"at {spurs[name]['spur_mhz']:.3f} MHz")
 
     rows = {}
-    for key, row in (("lock_time_us", "lock_time_us"), ("freq_error_ppm", "lock_freq_error_ppm"),
-                     ("phase_error_ps", "lock_phase_error_ps")):
-        name, value = worst(lock, key)
-        rows[row] = value
-        log.append(f"{row} = {value:.4g} from the {source}, worst at N.f = {name}")
+    if len(lock) == len(LOCK_NF):
+        for key, row in (("lock_time_us", "lock_time_us"), ("freq_error_ppm", "lock_freq_error_ppm"),
+                         ("phase_error_ps", "lock_phase_error_ps")):
+            name, value = worst(lock, key)
+            rows[row] = value
+            log.append(f"{row} = {value:.4g} from the {source}, worst at N.f = {name}")
     rows["bandwidth_mhz"] = transfer[TRANSFER_NF]["bandwidth_hz"] / 1e6
     rows["peaking_db"] = transfer[TRANSFER_NF]["peaking_db"]
     narrowest = min(transfer, key=lambda nf: transfer[nf]["bandwidth_hz"])
@@ -538,12 +549,13 @@ def model_rows(fit_path, workdir, corner_name):
     rows["supply_jitter_pp_ps"] = float(np.max(ripple)) * 1e12
     log.append(f"supply_jitter_pp_ps = {rows['supply_jitter_pp_ps']:.4g} from the {source}, N.f = {TRANSFER_NF:g}, "
                f"worst at {rnm.SUPPLY_HZ[int(np.argmax(ripple))] / 1e6:g} MHz")
-    name, value = worst(spurs, "spur_dbc")
-    rows["spur_dbc"] = value
-    log.append(f"spur_dbc = {value:.4g} from the {source}, worst at N.f = {name}")
+    if len(spurs) == len(SPUR_NF):
+        name, value = worst(spurs, "spur_dbc")
+        rows["spur_dbc"] = value
+        log.append(f"spur_dbc = {value:.4g} from the {source}, worst at N.f = {name}")
     rows["assertion_errors"] = len(errors)
     log += [f"{source}, assertion: {error}" for error in errors]
-    return rows, log
+    return rows, log, failures
 
 
 def cpu_seconds():
@@ -572,7 +584,7 @@ def main(argv=None):
 
     for name, value in fitted_figures(fit).items():
         print(f"{name} = {value:.4g}")
-    rows, log = model_rows(fit_path, folder / "rnm", corner.name)
+    rows, log, failures = model_rows(fit_path, folder / "rnm", corner.name)
     for line in log:
         print(line, file=sys.stderr)
     for name, value in rows.items():
@@ -580,7 +592,9 @@ def main(argv=None):
         print(f"{name} = {shown:.4g}")
     print(f"model bench at {corner}: {cpu_seconds() / 60:.1f} CPU min in all, "
           f"{(time.time() - started) / 60:.1f} min wall", file=sys.stderr)
-    return 0
+    for failure in failures:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

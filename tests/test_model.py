@@ -239,3 +239,49 @@ def test_fitted_figures_from_a_fit():
     assert figures["kvco_ghz_per_v"] == pytest.approx(1.6, rel=1e-6)
     assert figures["icp_ua"] == pytest.approx(20.05)
     assert figures["lsb_ps"] == pytest.approx(1.645)
+
+
+class FakeTrace:
+    def __init__(self, name):
+        self.name = name
+        self.errors = []
+
+
+def fake_model(monkeypatch, unlocked):
+    """Replace the model runs; the named lock and spur runs never lock."""
+    def lock_figures(trace):
+        if trace.name in unlocked:
+            raise measure.MeasureError("lock was never asserted")
+        return {"lock_time_us": 3.0, "freq_error_ppm": 1.0, "phase_error_ps": 0.5}
+
+    def spur_run(workdir, fit_path, nf, name, errors):
+        if name in unlocked:
+            raise measure.MeasureError("lock was never asserted")
+        return {"spur_dbc": -50.0, "spur_mhz": 3.9}
+
+    monkeypatch.setattr(model.rnm, "build", lambda workdir: None)
+    monkeypatch.setattr(model.rnm, "run", lambda workdir, fit, scenario, check: FakeTrace(scenario.name))
+    monkeypatch.setattr(model.rnm, "lock_figures", lock_figures)
+    monkeypatch.setattr(model.rnm, "spur_run", spur_run)
+    monkeypatch.setattr(model.rnm, "transfer_sweep",
+                        lambda workdir, fit, nf, errors: np.ones(len(model.rnm.TRANSFER_HZ)))
+    monkeypatch.setattr(model.rnm, "bandwidth_and_peaking", lambda frequencies, gains: (8e6, 0.8))
+    monkeypatch.setattr(model.rnm, "supply_sweep",
+                        lambda workdir, fit, nf, errors: np.full(len(model.rnm.SUPPLY_HZ), 3e-12))
+
+
+def test_model_rows_all_locked(monkeypatch, tmp_path):
+    fake_model(monkeypatch, set())
+    rows, _, failures = model.model_rows("fit.txt", tmp_path, "tt")
+    assert failures == []
+    assert rows["lock_time_us"] == 3.0 and rows["spur_dbc"] == -50.0
+    assert rows["supply_jitter_pp_ps"] == pytest.approx(3.0)
+
+
+def test_model_rows_leave_out_a_group_with_an_unlocked_run(monkeypatch, tmp_path):
+    fake_model(monkeypatch, {"lock_12+1_64", "spur_15+1_64"})
+    rows, _, failures = model.model_rows("fit.txt", tmp_path, "ss")
+    assert len(failures) == 2
+    assert "N.f = 12+1/64" in failures[0] and "N.f = 15+1/64" in failures[1]
+    assert "lock_time_us" not in rows and "spur_dbc" not in rows
+    assert rows["bandwidth_mhz"] == pytest.approx(8.0)
