@@ -233,7 +233,8 @@ Xbias ibias vpreset vdd_bias 0 bias
 .ic v(vctrl)=0.35 v(xf.vc1)=0.35
 
 * A 2 ps step limit stopped with "timestep too small" on a shared ref and fb edge.
-.option method=trap
+* At ff the operating point failed without the 10 GOhm shunts that the DC deck also needs.
+.option method=trap rshunt=1e10
 .tran 1p {stop:.6e} 0 1p
 .control
 set wr_singlescale
