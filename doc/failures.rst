@@ -211,6 +211,12 @@ Band table's S-shaped tuning, closed
 Ring operating point failed at a Kvco check point (old ring)
    On the ring before its tap loads were changed, a single run at band 21 and vctrl 0.3254 V at tt found no operating point (singular matrix at ``xring.nb4`` and the ring supply's branch, then gmin and source stepping failed), with the bias reference's nodeset in place. The same check on the current ring completed at band 22, so the cause was not looked for further.
 
+Pump transient found no operating point at ff
+   With the current ring and the pump unchanged, the model bench's pump transient (trim 01, gear off) stopped at ff in its initial point, with gmin and source stepping failing and every node NaN. The bit-1 trim switches are off at trim 01, so their middle nodes have no DC path but leakage, which at -40 C is almost nothing. The DC deck already shunts every node with 10 GOhm for this reason, and the transient deck now does the same, after which the ff deck converged through gmin stepping.
+
+Lock from reset too slow at ss for N.f = 12+1/64 (open)
+   On the ss fit (short LSB 2.92 ps, 1.78 times the typical LSB behind the reset value of DTC_PERIOD), the model from reset did not assert lock within 5 us at N.f = 12+1/64. The loop settles in frequency by 2 us, but every 64 cycles, at the accumulator's wrap, fb_clk lands 160 to 280 ps early, outside the ss window of +-150.8 ps, because the LMS gain word is still 1.5 to 1.7 times the 7300 or so that the ss LSB needs (T_vco over the LSB, with 6 fraction bits) and falls by only about 100 LSBs in 400 ns once the fine step is on. Run to 20 us, lock came at 6.12 us (12+1/64) and 4.12 us (15+1/64), against 3.13 us at 9.6+1/64 and 3.11 us at 16-1/64. The spur runs at those two settings end before their window for the same reason. The cure lies in the logic's gain acquisition, and nothing in the model or the fit was changed for it.
+
 Corner loop
 -----------
 
