@@ -1,4 +1,4 @@
-"""Loop at one corner: a settling run with the ring and divider as fitted models, and twin ten-cycle runs on transistors."""
+"""Loop at one corner: a settling run with the ring and divider as fitted models, and three ten-cycle runs on transistors."""
 
 import argparse
 import resource
@@ -30,16 +30,32 @@ MAX_STEP = 4e-12
 # and Newton runs away at fb_clk edges, so ff decks and the ring tuned for them use 2 ps.
 MAX_STEP_BY_PROCESS = {"ff": 2e-12}
 
+# The settling deck stopped the same way at tt, at an fb_clk edge 35.7 ns in, with the
+# sampler's ap node 74 mV and the PFD's fx node 44 mV above the supply, so it uses 2 ps at
+# every corner. Its ring is a model, so the tuning runs keep the loop deck's step.
+SETTLE_MAX_STEP = 2e-12
+
+# The XSPICE gates and bridges fire a whole number of picoseconds after an accepted time
+# point, so on a run of fixed 2 or 4 ps steps their breakpoints can fall a few zeptoseconds
+# after a point. ngspice then forces a step that short, where charge round-off over the
+# step swamps abstol, so a breakpoint within 1 fs counts as reached.
+MIN_BREAK = 1e-15
+
 # ring fit and divider delay
+# After its kick the transistor ring still slows by about 900 ppm over 40 ns (3.2000 GHz
+# over cycles 16 to 24, 3.1972 GHz over cycles 100 to 140 at tt), so it is tuned on its
+# mean over the transistor runs, from the first fb_clk edge near cycle 11 to ten
+# reference periods later.
+TUNE_CYCLES = (11, 128)
 KVCO_STEP_V = 0.025
 DIVIDER_MODULUS = 13
 DIVIDER_EDGES = 4
 DIVIDER_MAX_STEP = 1e-12
 DIVIDER_OPTIONS = ".option method=gear rshunt=1e9 gmin=1e-13 abstol=1e-11\n"
 
-# transistor twins
-TWIN_OFFSET = 40e-12
-TWIN_CYCLES = 10
+# transistor runs
+TRAN_OFFSET = 40e-12
+TRAN_CYCLES = 10
 VCTRL_LEAD = 0.3e-9
 COUNT_TOLERANCE = 0.25
 
@@ -150,20 +166,22 @@ def samples_before(time, value, edges, lead=VCTRL_LEAD):
 
 
 def correction_sign(runs):
-    """1 when vctrl ends higher in the twin where fb_clk started late, else 0.
+    """1 when vctrl rises further in the late run and less far in the early run than in the centre run.
 
-    runs holds one (first fb - ref, vctrl change) pair for each twin. A late fb_clk must
-    raise vctrl, because UP charges the filter and frequency rises with vctrl. The twins
-    are compared with each other because any offset of the ring from its tuning moves
-    both alike, and in ten cycles at ss that common part outweighs either offset.
+    runs holds one (first fb - ref, vctrl change) pair for each of the three runs. A late
+    fb_clk must raise vctrl, because UP charges the filter and frequency rises with vctrl.
+    Each offset run is scored against the run without an offset, because any offset of the
+    ring from its tuning moves all three alike and in ten cycles can outweigh either offset.
     """
     runs = [(float(error), float(change)) for error, change in runs]
-    if len(runs) != 2 or not all(np.isfinite(value) for run in runs for value in run):
-        raise measure.MeasureError("need two runs with finite figures")
-    late, early = sorted(runs, reverse=True)
+    if len(runs) != 3 or not all(np.isfinite(value) for run in runs for value in run):
+        raise measure.MeasureError("need three runs with finite figures")
+    late, centre, early = sorted(runs, reverse=True)
     if not late[0] > 0 > early[0]:
         raise measure.MeasureError("the runs must start with fb_clk one early and one late")
-    return int(late[1] > early[1])
+    if not late[0] > centre[0] > early[0]:
+        raise measure.MeasureError("the centre run must start between the early and the late run")
+    return int(late[1] > centre[1] and early[1] < centre[1])
 
 
 def settle_figures(wave, vdd):
@@ -200,13 +218,13 @@ def fit_ring(text, corner, folder, jobs):
     """Band and vctrl for 3.2 GHz on the transistor ring with the loop deck's numerics, and Kvco there."""
     numerics = (loop.METHOD, max_step(corner))
     tuned = ring.find_band_vctrl(TARGET_HZ, text, folder / "ring", corner, tolerance_v=loop.VCTRL_TOLERANCE,
-                                 max_steps=8, numerics=numerics, cycles=loop.RING_CYCLES)
+                                 max_steps=8, numerics=numerics, cycles=TUNE_CYCLES)
     band, vctrl = tuned["band"], tuned["vctrl_v"]
     below, above = side_by_side(jobs, [
         lambda: ring.single(text, corner, band, vctrl - KVCO_STEP_V, TARGET_HZ, folder / "kvco_below", "below",
-                            numerics, loop.RING_CYCLES)[0],
+                            numerics, TUNE_CYCLES)[0],
         lambda: ring.single(text, corner, band, vctrl + KVCO_STEP_V, TARGET_HZ, folder / "kvco_above", "above",
-                            numerics, loop.RING_CYCLES)[0],
+                            numerics, TUNE_CYCLES)[0],
     ])
     kvco = (above - below) / (2 * KVCO_STEP_V)
     if kvco <= 0:
@@ -270,9 +288,9 @@ def settle_deck(text, corner, fit, fragment, ref_edge, stop):
         + body
         + "\n* held controls\n" + loop.tie_offs({**band_levels, **loop.CONTROLS, "dtc_range": fit["dtc_range"]})
         + f"\n.include {fragment}\n"
-        + ".option method=trap rshunt=1e10\n"
+        + f".option method=trap rshunt=1e10 minbreak={MIN_BREAK:g}\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\n"
-        + f"tran 0.5p {stop:.4e} 0 {max_step(corner):g}\n"
+        + f"tran 0.5p {stop:.4e} 0 {SETTLE_MAX_STEP:g}\n"
         + "wrdata settle.txt v(ref_clk) v(fb_clk) v(phase0) v(vctrl) i(vip)\n"
         + ".endc\n.end\n"
     )
@@ -302,9 +320,9 @@ def probe_edges(wave, vdd, ref_edge):
     return feedback[0], reference[0] - ref_edge
 
 
-# transistor twins
+# transistor runs
 
-def twin_deck(text, corner, fit, fragment, ref_edge, stop):
+def transistor_deck(text, corner, fit, fragment, ref_edge, stop):
     """The loop bench's deck with the divider's output latch and its set input starting low.
 
     At ss the operating point leaves the divider output, and with it fb_clk, high, or sets
@@ -317,6 +335,12 @@ def twin_deck(text, corner, fit, fragment, ref_edge, stop):
     if deck.count("\n.control\n") != 1:
         raise CornerloopError("the loop deck has no single .control block")
     deck = deck.replace("\n.control\n", "\n" + start + ".control\n")
+
+    # breakpoints as in the settling deck
+    options = f".option method={loop.METHOD} rshunt=1e10"
+    if deck.count(options + "\n") != 1:
+        raise CornerloopError("the loop deck has no single option line")
+    deck = deck.replace(options + "\n", f"{options} minbreak={MIN_BREAK:g}\n")
 
     # the loop deck's step, cut where the corner needs it
     step = max_step(corner)
@@ -365,44 +389,45 @@ def main(argv=None):
     fragment = cosim.write_fragment(folder / "dsm", NF, gain, True, in_lock=True)
 
     # probes
-    # A failed twin leaves the settling run to finish and print before the bench fails.
-    settle_probe, twin_probe = side_by_side(args.jobs, [
+    # A failed transistor run leaves the settling run to finish and print before the bench fails.
+    settle_probe, tran_probe = side_by_side(args.jobs, [
         lambda: run_deck(settle_deck(text, corner, fit, fragment, PROBE_REF_EDGE, PROBE_STOP),
                          folder / "settle_probe", "settle_probe", "settle.txt"),
-        lambda: run_deck(twin_deck(text, corner, fit, fragment, PROBE_REF_EDGE, PROBE_STOP),
-                         folder / "twin_probe", "twin_probe", "loop.txt"),
+        lambda: run_deck(transistor_deck(text, corner, fit, fragment, PROBE_REF_EDGE, PROBE_STOP),
+                         folder / "tran_probe", "tran_probe", "loop.txt"),
     ], keep_errors=True)
     if isinstance(settle_probe, Exception):
         raise settle_probe
     settle_first, settle_driver = probe_edges(settle_probe, corner.vdd, PROBE_REF_EDGE)
     print(f"settling probe: first fb_clk edge at {settle_first * 1e9:.4f} ns, "
           f"reference driver {settle_driver * 1e12:.2f} ps")
-    twin_error = twin_probe if isinstance(twin_probe, Exception) else None
-    if twin_error is None:
+    tran_error = tran_probe if isinstance(tran_probe, Exception) else None
+    if tran_error is None:
         try:
-            twin_first, twin_driver = probe_edges(twin_probe, corner.vdd, PROBE_REF_EDGE)
-            print(f"twin probe (transistors): first fb_clk edge at {twin_first * 1e9:.4f} ns, "
-                  f"reference driver {twin_driver * 1e12:.2f} ps")
+            tran_first, tran_driver = probe_edges(tran_probe, corner.vdd, PROBE_REF_EDGE)
+            print(f"transistor probe: first fb_clk edge at {tran_first * 1e9:.4f} ns, "
+                  f"reference driver {tran_driver * 1e12:.2f} ps")
         except measure.MeasureError as error:
-            twin_error = error
+            tran_error = error
 
-    # settling run and transistor twins
+    # settling run and transistor runs
     settle_edge = settle_first - SETTLE_STEP - settle_driver
     settle_stop = settle_edge + (SETTLE_CYCLES + 0.5) * REF_PERIOD
     tasks = [
         lambda: run_deck(settle_deck(text, corner, fit, fragment, settle_edge, settle_stop),
                          folder / "settle", "settle", "settle.txt"),
     ]
-    twins = {"late": -TWIN_OFFSET, "early": TWIN_OFFSET}
-    if twin_error is None:
-        twin_edges = {name: twin_first + offset - twin_driver for name, offset in twins.items()}
-        twin_stop = {name: edge + TWIN_CYCLES * REF_PERIOD + 0.5e-9 for name, edge in twin_edges.items()}
+    offsets = {"late": -TRAN_OFFSET, "centre": 0.0, "early": TRAN_OFFSET}
+    if tran_error is None:
+        tran_edges = {name: tran_first + offset - tran_driver for name, offset in offsets.items()}
+        tran_stop = {name: edge + TRAN_CYCLES * REF_PERIOD + 0.5e-9 for name, edge in tran_edges.items()}
         tasks += [
-            (lambda name=name: run_deck(twin_deck(text, corner, fit, fragment, twin_edges[name], twin_stop[name]),
-                                        folder / f"twin_{name}", f"twin_{name}", "loop.txt"))
-            for name in twins
+            (lambda name=name: run_deck(transistor_deck(text, corner, fit, fragment, tran_edges[name],
+                                                        tran_stop[name]),
+                                        folder / f"tran_{name}", f"tran_{name}", "loop.txt"))
+            for name in offsets
         ]
-    settle_wave, *twin_waves = side_by_side(args.jobs, tasks, keep_errors=True)
+    settle_wave, *tran_waves = side_by_side(args.jobs, tasks, keep_errors=True)
     if isinstance(settle_wave, Exception):
         raise settle_wave
 
@@ -416,40 +441,41 @@ def main(argv=None):
           + " ".join(f"{error:.1f}" for error in settled["errors_ps"]))
     print(f"settle_phase_error_ps = {settled['phase_error_ps']:.4g}")
     print(f"settle_freq_error_ppm = {settled['freq_error_ppm']:.4g}")
-    twin_error = twin_error or next((wave for wave in twin_waves if isinstance(wave, Exception)), None)
-    if twin_error is not None:
+    tran_error = tran_error or next((wave for wave in tran_waves if isinstance(wave, Exception)), None)
+    if tran_error is not None:
         print(f"cpu {cpu_seconds() / 60:.1f} min in ngspice")
-        raise twin_error
+        raise tran_error
 
-    # twin figures
+    # transistor figures
     nf_int, nf_frac = cosim.nf_words(NF)
     total_errors = 0
-    signs = []
-    for name, wave in zip(twins, twin_waves):
+    changes = {}
+    for name, wave in zip(offsets, tran_waves):
         time = wave["time"]
         reference = measure.crossings(time, wave["v(ref_clk)"], corner.vdd / 2, "rise")
         feedback = measure.crossings(time, wave["v(fb_clk)"], corner.vdd / 2, "rise")
         output = measure.crossings(time, wave["v(phase0)"], corner.vdd / 2, "rise")
-        if reference.size < TWIN_CYCLES + 1 or feedback.size < TWIN_CYCLES + 1:
-            raise measure.MeasureError(f"twin {name}: {reference.size} ref_clk and {feedback.size} fb_clk edges")
-        if abs(feedback[0] - twin_first) > 1e-12:
-            raise measure.MeasureError(f"twin {name}: first fb_clk edge moved from the probe's")
+        if reference.size < TRAN_CYCLES + 1 or feedback.size < TRAN_CYCLES + 1:
+            raise measure.MeasureError(f"{name} run: {reference.size} ref_clk and {feedback.size} fb_clk edges")
+        if abs(feedback[0] - tran_first) > 1e-12:
+            raise measure.MeasureError(f"{name} run: first fb_clk edge moved from the probe's")
         codes, moduli = modulator_schedule(nf_int, nf_frac, gain, feedback.size, nf_frac)
         errors, checked, counts = count_errors(feedback, output, codes, moduli, timing["lsb_s"])
-        vctrl = samples_before(time, wave["v(xnutiq.vctrl)"], reference[[0, TWIN_CYCLES]])
-        first_error = feedback[0] - reference[0]
+        vctrl = samples_before(time, wave["v(xnutiq.vctrl)"], reference[[0, TRAN_CYCLES]])
         total_errors += errors
-        signs.append((first_error, vctrl[1] - vctrl[0]))
-        print(f"twin run {name} (transistors): first fb_clk - ref_clk {first_error * 1e12:+.1f} ps, "
-              f"vctrl {vctrl[0] * 1e3:.3f} to {vctrl[1] * 1e3:.3f} mV over {TWIN_CYCLES} reference cycles, "
+        changes[name] = (feedback[0] - reference[0], vctrl[1] - vctrl[0])
+        print(f"{name} run (transistors): fb_clk - ref_clk by cycle "
+              + " ".join(f"{error * 1e12:+.1f}" for error in measure.pair_edges(reference, feedback))
+              + f" ps, vctrl {vctrl[0] * 1e3:.3f} to {vctrl[1] * 1e3:.3f} mV over {TRAN_CYCLES} reference cycles, "
               f"{errors} wrong of {checked} counts ({' '.join(f'{c:.2f}' for c in counts)})")
-    (late_error, late_change), (early_error, early_change) = sorted(signs, reverse=True)
-    print(f"twin runs (transistors): vctrl moved {(late_change - early_change) * 1e3:+.3f} mV more in the late "
-          f"run than in the early one, and {(late_change + early_change) / 2 * 1e3:+.3f} mV in both alike")
+    centre = changes["centre"][1]
+    print(f"transistor runs: vctrl moved {centre * 1e3:+.3f} mV in the centre run, and against it "
+          f"{(changes['late'][1] - centre) * 1e3:+.3f} mV in the late run and "
+          f"{(changes['early'][1] - centre) * 1e3:+.3f} mV in the early run")
     print(f"cpu {cpu_seconds() / 60:.1f} min in ngspice")
 
     print(f"tran_count_errors = {total_errors}")
-    print(f"tran_correction_sign = {correction_sign(signs)}")
+    print(f"tran_correction_sign = {correction_sign(list(changes.values()))}")
     return 0
 
 

@@ -128,29 +128,38 @@ def test_samples_before_edges():
         cornerloop.samples_before(time, value, [0.2e-9], lead=0.5e-9)
 
 
-def test_correction_sign_right_in_both_orders():
-    assert cornerloop.correction_sign([(40e-12, 2e-3), (-40e-12, -1e-3)]) == 1
-    assert cornerloop.correction_sign([(-40e-12, -1e-3), (40e-12, 2e-3)]) == 1
+def test_correction_sign_right_in_every_order():
+    late, centre, early = (40e-12, 2e-3), (0.0, 0.5e-3), (-40e-12, -1e-3)
+    assert cornerloop.correction_sign([late, centre, early]) == 1
+    assert cornerloop.correction_sign([early, late, centre]) == 1
+    assert cornerloop.correction_sign([centre, early, late]) == 1
 
 
 def test_correction_sign_wrong():
-    assert cornerloop.correction_sign([(40e-12, -2e-3), (-40e-12, 1e-3)]) == 0
-    assert cornerloop.correction_sign([(-40e-12, 1e-3), (40e-12, -2e-3)]) == 0
+    assert cornerloop.correction_sign([(40e-12, -2e-3), (0.0, 0.0), (-40e-12, 1e-3)]) == 0
+    assert cornerloop.correction_sign([(-40e-12, 1e-3), (0.0, 0.0), (40e-12, -2e-3)]) == 0
 
 
-def test_correction_sign_ignores_a_common_drift():
-    # both runs drift up with a slow ring, and the late one drifts further
-    assert cornerloop.correction_sign([(40e-12, 4e-3), (-40e-12, 1.6e-3)]) == 1
-    assert cornerloop.correction_sign([(40e-12, 1.6e-3), (-40e-12, 4e-3)]) == 0
+def test_correction_sign_scores_each_run_against_the_centre():
+    # every run drifts up with a slow ring, and only the centre run shows by how much
+    assert cornerloop.correction_sign([(40e-12, 4e-3), (0.0, 2.5e-3), (-40e-12, 1.6e-3)]) == 1
+    # late above the early run but below the centre run
+    assert cornerloop.correction_sign([(40e-12, 2.0e-3), (0.0, 2.5e-3), (-40e-12, 1.6e-3)]) == 0
+    assert cornerloop.correction_sign([(-40e-12, 1.6e-3), (40e-12, 2.0e-3), (0.0, 2.5e-3)]) == 0
+    # early below the late run but above the centre run
+    assert cornerloop.correction_sign([(40e-12, 4e-3), (0.0, 1.2e-3), (-40e-12, 1.6e-3)]) == 0
+    assert cornerloop.correction_sign([(0.0, 1.2e-3), (-40e-12, 1.6e-3), (40e-12, 4e-3)]) == 0
 
 
-def test_correction_sign_needs_both_sides():
+def test_correction_sign_needs_three_runs_on_both_sides():
     with pytest.raises(measure.MeasureError):
-        cornerloop.correction_sign([(40e-12, 2e-3), (30e-12, 1e-3)])
+        cornerloop.correction_sign([(40e-12, 2e-3), (30e-12, 1e-3), (10e-12, 0.0)])
     with pytest.raises(measure.MeasureError):
-        cornerloop.correction_sign([(40e-12, 2e-3)])
+        cornerloop.correction_sign([(40e-12, 2e-3), (-40e-12, 1e-3)])
     with pytest.raises(measure.MeasureError):
-        cornerloop.correction_sign([(40e-12, np.nan), (-40e-12, 1e-3)])
+        cornerloop.correction_sign([(40e-12, 2e-3), (-40e-12, -1e-3), (-40e-12, 0.0)])
+    with pytest.raises(measure.MeasureError):
+        cornerloop.correction_sign([(40e-12, np.nan), (0.0, 0.0), (-40e-12, 1e-3)])
 
 
 # settling figures
@@ -200,28 +209,39 @@ def test_settle_figures_missing_clock_fails():
         cornerloop.settle_figures(short, VDD)
 
 
-# twin deck
+# transistor deck
 
-def twin_fit(dtc_range):
+def tran_fit(dtc_range):
     return {"band": 21, "vctrl_v": 0.333, "dtc_range": dtc_range}
 
 
-def test_twin_deck_starts_the_divider_low():
-    deck = cornerloop.twin_deck("", bench.Corner(), twin_fit(0), "dsm.sp", 3e-9, 40e-9)
+def test_transistor_deck_starts_the_divider_low():
+    deck = cornerloop.transistor_deck("", bench.Corner(), tran_fit(0), "dsm.sp", 3e-9, 40e-9)
     assert ".ic v(xnutiq.xmmd.qs)=0 v(xnutiq.xmmd.qsb)=0.7 v(xnutiq.xmmd.m1)=0\n.control\n" in deck
     assert "Vtie_dtc_range dtc_range 0 0\n" in deck
+    assert ".option method=trap rshunt=1e10 minbreak=1e-15\n" in deck
 
 
-def test_twin_deck_ties_the_long_range():
-    deck = cornerloop.twin_deck("", bench.Corner(), twin_fit(1), "dsm.sp", 3e-9, 40e-9)
+def test_transistor_deck_ties_the_long_range():
+    deck = cornerloop.transistor_deck("", bench.Corner(), tran_fit(1), "dsm.sp", 3e-9, 40e-9)
     assert "Vtie_dtc_range dtc_range vip 0\n" in deck
     assert "Vtie_dtc_range dtc_range 0 0\n" not in deck
 
 
-def test_twin_deck_step_follows_the_corner():
+def test_transistor_deck_step_follows_the_corner():
     corner = bench.Corner()
-    assert "tran 0.5p 4.0000e-08 0 4e-12\n" in cornerloop.twin_deck("", corner, twin_fit(0), "dsm.sp", 3e-9, 40e-9)
+    assert "tran 0.5p 4.0000e-08 0 4e-12\n" in cornerloop.transistor_deck("", corner, tran_fit(0), "dsm.sp", 3e-9, 40e-9)
     corner.process = "ff"
-    deck = cornerloop.twin_deck("", corner, twin_fit(0), "dsm.sp", 3e-9, 40e-9)
+    deck = cornerloop.transistor_deck("", corner, tran_fit(0), "dsm.sp", 3e-9, 40e-9)
     assert "tran 0.5p 4.0000e-08 0 2e-12\n" in deck
     assert " 0 4e-12\n" not in deck
+
+
+# settling deck
+
+def test_settle_deck_takes_near_breakpoints_as_reached():
+    fit = {"band": 22, "hz": 3.2e9, "kvco": 1.6e9, "vctrl_v": 0.35, "div_delay_s": 30e-12,
+           "vctrl_start": 0.35, "dtc_range": 0}
+    deck = cornerloop.settle_deck("", bench.Corner(), fit, "dsm.sp", 3e-9, 600e-9)
+    assert ".option method=trap rshunt=1e10 minbreak=1e-15\n" in deck
+    assert "tran 0.5p 6.0000e-07 0 2e-12\n" in deck
