@@ -220,14 +220,14 @@ Whole transistor loop had no operating point after the ring redesign
 Settling run stopped at ff (open)
    With the 2 ps step, the ff settling run passed the fb_clk edges that stopped it at 4 ps but stopped at 479.4 ns with a timestep too small, naming the branch of the reference source (``bref``). No waveform was written, and the cause has not been found yet, so the ff settling figures stand open.
 
-Cause of the ff settling stop at 479.4 ns
-   We reran the same ff deck to 479.45 ns with every vector saved over its last 0.5 ns. It stopped again at 479.41 ns, naming bref's branch, with a step of 2.5e-24 s and no node outside the rails. Every accepted step in the window was exactly 2 ps, and the last one lay 22 ps after the point at which phase0 fell through mid-supply. That is when the behavioural divider's second level of gates fires (1 ps in the bridge, 11 ps in the counter flops and two gates of 5 ps), so its breakpoint sat on the 2 ps grid, off only by the round-off of the summed steps. This is the near miss found on the ring bench's band edges, where ngspice forces a step a few zeptoseconds long and Newton never converges. Under trap the reference source's branch current rings by 1.08 uA from step to step, which is why it is the first unknown to fail at such a step, but that ringing stayed level through the whole window, so the tanh source was kept. The settling deck and the transistor runs now set ``minbreak=1e-15``.
+The ff settling stop at 479.4 ns, traced further (open)
+   We reran the same ff deck to 479.45 ns with every vector saved over its last 0.5 ns. It stopped again at 479.41 ns, naming bref's branch, with a step of 2.5e-24 s and no node outside the rails. Every accepted step in the window was exactly 2 ps, nothing in the IP moved over the last 30 ps, and the last point lay 22 ps after the point at which phase0 fell through mid-supply. That is when the behavioural divider's second level of gates fires (1 ps in the bridge, 11 ps in the counter flops and two gates of 5 ps), so an event breakpoint may have landed on the 2 ps grid a few zeptoseconds after the last point, as the band edges did in the ring bench. Under trap the reference source's branch current rings by 1.08 uA from step to step, which would make it the first unknown to fail at such a step, but that ringing stayed level through the whole window, so the source was not changed. The same deck with ``minbreak=1e-15`` stopped at the same time, step and node, so the option was not kept, and the stop stays open. XSPICE backs the analog step up to its own breakpoints directly, which may bypass ``minbreak``. The next check is to print the divider's event nodes in that run, or to make the behavioural delays fall off the step grid.
 
 Transistor runs drifted alike because the ring was tuned too early
    In the tt twins vctrl moved 1.92 mV more in the late run than in the early one, but both rose by 1.19 mV in common, enough for a twin's own change to take the wrong sign. The tuning runs measured the ring over cycles 16 to 24 after its kick, and a 45 ns run of the tuned ring at tt (band 22, 0.34678 V) read 3.2000 GHz there, 3.1985 GHz over cycles 30 to 60 and 3.1972 GHz over cycles 100 to 140. The slower ring makes fb_clk late, so UP raises vctrl in every run. Running the same deck with the loop deck's tolerances moved each figure by 20 ppm at most, so the options are not the cause. The ring is now tuned on its mean over cycles 11 to 139, which the transistor runs span, and a third run without an offset goes beside the two. Each offset run is scored against it. At tt the run without an offset then rose by 0.43 mV, the late run 0.94 mV above it and the early run 0.89 mV below it.
 
 Settling run stopped at an fb_clk edge at tt
-   With the ring tuned over the longer window, the tt settling run stopped at 35.70 ns with a timestep too small and the cause unrecorded, and it stopped at the same time without ``minbreak``. In the last accepted points the reference had just risen and fb_clk was rising through mid-supply, while the sampler's ap node stood 74 mV and the PFD's fx node 44 mV above the supply and still rising. This is the runaway that stopped the ff decks at 4 ps. The same deck at a 2 ps step ran through 60 ns, so the settling deck now uses 2 ps at every corner. The transistor runs keep the loop deck's step at tt and ss, where they completed.
+   With the ring tuned over the longer window, the tt settling run stopped at 35.70 ns with a timestep too small and the cause unrecorded. It stopped at the same time with and without ``minbreak=1e-15``. In the last accepted points the reference had just risen and fb_clk was rising through mid-supply, while the sampler's ap node stood 74 mV and the PFD's fx node 44 mV above the supply and still rising. This is the runaway that stopped the ff decks at 4 ps. The same deck at a 2 ps step ran through 60 ns, so the settling deck now uses 2 ps at every corner. The transistor runs keep the loop deck's step, 4 ps at tt and ss, and completed at tt.
 
 Kvco run without an operating point at tt
    After the ring change for ff, the ring run at band 22 and vctrl 0.32178 V (the tt tuning point less 25 mV) failed every operating-point method with the ring bench's deck. The same deck converged without its ``.nodeset``, at 0.31 or 0.33 V, with ``rshunt=1e10`` added, and with the loop deck's options in place of its own. The nodeset values were within 2 mV of the converged ones. The ring bench's options carry no ``rshunt`` while the loop deck's do, and this is open in the ring bench. With the longer tuning window the tt point moved to 0.34800 V, and both Kvco runs converged.

@@ -35,12 +35,6 @@ MAX_STEP_BY_PROCESS = {"ff": 2e-12}
 # every corner. Its ring is a model, so the tuning runs keep the loop deck's step.
 SETTLE_MAX_STEP = 2e-12
 
-# The XSPICE gates and bridges fire a whole number of picoseconds after an accepted time
-# point, so on a run of fixed 2 or 4 ps steps their breakpoints can fall a few zeptoseconds
-# after a point. ngspice then forces a step that short, where charge round-off over the
-# step swamps abstol, so a breakpoint within 1 fs counts as reached.
-MIN_BREAK = 1e-15
-
 # ring fit and divider delay
 # After its kick the transistor ring still slows by about 900 ppm over 40 ns (3.2000 GHz
 # over cycles 16 to 24, 3.1972 GHz over cycles 100 to 140 at tt), so it is tuned on its
@@ -288,7 +282,7 @@ def settle_deck(text, corner, fit, fragment, ref_edge, stop):
         + body
         + "\n* held controls\n" + loop.tie_offs({**band_levels, **loop.CONTROLS, "dtc_range": fit["dtc_range"]})
         + f"\n.include {fragment}\n"
-        + f".option method=trap rshunt=1e10 minbreak={MIN_BREAK:g}\n"
+        + ".option method=trap rshunt=1e10\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\n"
         + f"tran 0.5p {stop:.4e} 0 {SETTLE_MAX_STEP:g}\n"
         + "wrdata settle.txt v(ref_clk) v(fb_clk) v(phase0) v(vctrl) i(vip)\n"
@@ -335,12 +329,6 @@ def transistor_deck(text, corner, fit, fragment, ref_edge, stop):
     if deck.count("\n.control\n") != 1:
         raise CornerloopError("the loop deck has no single .control block")
     deck = deck.replace("\n.control\n", "\n" + start + ".control\n")
-
-    # breakpoints as in the settling deck
-    options = f".option method={loop.METHOD} rshunt=1e10"
-    if deck.count(options + "\n") != 1:
-        raise CornerloopError("the loop deck has no single option line")
-    deck = deck.replace(options + "\n", f"{options} minbreak={MIN_BREAK:g}\n")
 
     # the loop deck's step, cut where the corner needs it
     step = max_step(corner)

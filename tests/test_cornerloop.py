@@ -219,7 +219,6 @@ def test_transistor_deck_starts_the_divider_low():
     deck = cornerloop.transistor_deck("", bench.Corner(), tran_fit(0), "dsm.sp", 3e-9, 40e-9)
     assert ".ic v(xnutiq.xmmd.qs)=0 v(xnutiq.xmmd.qsb)=0.7 v(xnutiq.xmmd.m1)=0\n.control\n" in deck
     assert "Vtie_dtc_range dtc_range 0 0\n" in deck
-    assert ".option method=trap rshunt=1e10 minbreak=1e-15\n" in deck
 
 
 def test_transistor_deck_ties_the_long_range():
@@ -239,9 +238,8 @@ def test_transistor_deck_step_follows_the_corner():
 
 # settling deck
 
-def test_settle_deck_takes_near_breakpoints_as_reached():
+def test_settle_deck_step():
     fit = {"band": 22, "hz": 3.2e9, "kvco": 1.6e9, "vctrl_v": 0.35, "div_delay_s": 30e-12,
            "vctrl_start": 0.35, "dtc_range": 0}
     deck = cornerloop.settle_deck("", bench.Corner(), fit, "dsm.sp", 3e-9, 600e-9)
-    assert ".option method=trap rshunt=1e10 minbreak=1e-15\n" in deck
     assert "tran 0.5p 6.0000e-07 0 2e-12\n" in deck
