@@ -229,6 +229,9 @@ Transistor runs drifted alike because the ring was tuned too early
 Settling run stopped at an fb_clk edge at tt
    With the ring tuned over the longer window, the tt settling run stopped at 35.70 ns with a timestep too small and the cause unrecorded. It stopped at the same time with and without ``minbreak=1e-15``. In the last accepted points the reference had just risen and fb_clk was rising through mid-supply, while the sampler's ap node stood 74 mV and the PFD's fx node 44 mV above the supply and still rising. This is the runaway that stopped the ff decks at 4 ps. The same deck at a 2 ps step ran through 60 ns, so the settling deck now uses 2 ps at every corner. The transistor runs keep the loop deck's step, 4 ps at tt and ss, and completed at tt.
 
+Settling run at 2 ps stopped at 479.41 ns at tt as well (open)
+   At 2 ps the tt settling run passed 35.7 ns but stopped at 479.409 ns with a step of 2.5e-24 s, naming the branch of the divider model's delay output (``b.xdiv_delay.bout``). That is within 2 ps of the ff stop, at the same place in the fractional pattern (22 ps after a phase0 fall, about 255 ps before a reference edge). The earlier tt and ss settling runs at 4 ps passed this time, and 22 ps is a whole number of 2 ps steps but not of 4 ps steps. The time also lies just past 2^-21 s (476.8 ns), where the spacing of double-precision times doubles to 1.1e-22 s. Both facts point at an event breakpoint that misses a grid point by one rounding step, but this was not confirmed and no fix was tried, so the settling figures stand open at tt and ff.
+
 Kvco run without an operating point at tt
    After the ring change for ff, the ring run at band 22 and vctrl 0.32178 V (the tt tuning point less 25 mV) failed every operating-point method with the ring bench's deck. The same deck converged without its ``.nodeset``, at 0.31 or 0.33 V, with ``rshunt=1e10`` added, and with the loop deck's options in place of its own. The nodeset values were within 2 mV of the converged ones. The ring bench's options carry no ``rshunt`` while the loop deck's do, and this is open in the ring bench. With the longer tuning window the tt point moved to 0.34800 V, and both Kvco runs converged.
 
