@@ -27,6 +27,9 @@ MAX_STEP = 4e-12
 METHOD = "trap"
 VCTRL_TOLERANCE = 0.1e-3
 RING_CYCLES = (16, 8)
+SETTLED_CYCLES = (144, 32)
+SETTLED_OFFSET_V = 2e-3
+SETTLED_STEPS = 3
 LOAD = 10e-15
 
 # nutiq_ctrl's CTRL bit that starts straight into the locked state, with neither preset nor gear
@@ -78,6 +81,10 @@ def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, rese
         + f".ic v(xnutiq.vctrl)={vctrl:.6f} v(xnutiq.xfilter.vc1)={vctrl:.6f}\n"
         + ".ic v(xnutiq.up)=0 v(xnutiq.dn)=0\n"
         + f".ic v(xnutiq.ph0)={corner.vdd} v(xnutiq.ph4)={corner.vdd - 0.3}\n"
+        + "\n* The divider's output latch has no DC state of its own. Left free it can settle set,\n"
+        + "* which holds fb_clk high, floats the PFD's fx node and fails the operating point\n"
+        + "* at some vctrl values, so it starts cleared, with the first cell's mod_out low.\n"
+        + f".ic v(xnutiq.xmmd.qs)=0 v(xnutiq.xmmd.qsb)={corner.vdd} v(xnutiq.xmmd.m1)=0\n"
         + "\n* The buffers' self-biased inverters sit at their thresholds at DC, which leaves the\n"
         + "* divider clocked at mid-rail and the operating point without a solution, so each\n"
         + "* buffer's second inverters start at the rails.\n"
@@ -163,9 +170,9 @@ def plot(wave, vdd, path):
 
 def prepare(text, corner, folder):
     """Band, start vctrl and the modulator's gain word for this corner, from the ring and the DTC."""
-    # The ring is tuned with the loop deck's own integration, and after its amplitude has
-    # settled, because a ring run at a finer step or read early settles about 2 mV away,
-    # which the loop then takes 300 ns to integrate out.
+    # The ring is tuned with the loop deck's own integration, because a ring run at a finer
+    # step or read early settles about 2 mV away, which the loop then takes 300 ns to
+    # integrate out. Short runs find the band and get close, and settled runs finish.
     tuned, timing = side_by_side([
         (ring.find_band_vctrl, (TARGET_HZ, text, folder / "ring", corner, None, VCTRL_TOLERANCE, 8,
                                 (METHOD, MAX_STEP), RING_CYCLES)),
@@ -174,13 +181,47 @@ def prepare(text, corner, folder):
     for result in (tuned, timing):
         if isinstance(result, Exception):
             raise result
-    print(f"ring run: band {tuned['band']} at vctrl {tuned['vctrl_v']:.4f} V gives {tuned['hz'] / 1e9:.4f} GHz")
+    print(f"ring run: band {tuned['band']} at vctrl {tuned['vctrl_v']:.4f} V gives {tuned['hz'] / 1e9:.4f} GHz "
+          f"over ring cycles {RING_CYCLES[0]} to {sum(RING_CYCLES)}")
+    vctrl, hz = settled_vctrl(text, corner, tuned["band"], tuned["vctrl_v"], folder / "ring")
+    print(f"settled ring runs: vctrl {vctrl:.5f} V gives {hz / 1e9:.5f} GHz "
+          f"over ring cycles {SETTLED_CYCLES[0]} to {sum(SETTLED_CYCLES)}")
     if timing["gain"] > 255:
         raise measure.MeasureError(f"the short DTC range needs {timing['gain']:.0f} codes a period, and the "
                                    "loop bench does not select the long range yet")
     gain = cosim.gain_word(1 / TARGET_HZ, timing["lsb_s"])
     print(f"dtc run: LSB {timing['lsb_s'] * 1e12:.3f} ps, gain word {gain} ({gain / 64:.2f} codes a period)")
-    return {"band": tuned["band"], "vctrl_v": tuned["vctrl_v"], "gain": gain, "lsb_s": timing["lsb_s"]}
+    return {"band": tuned["band"], "vctrl_v": vctrl, "gain": gain, "lsb_s": timing["lsb_s"]}
+
+
+def settled_vctrl(text, corner, band, vctrl, folder):
+    """vctrl for 3.2 GHz once the band bank's off capacitors have settled; returns (vctrl, hz).
+
+    The off capacitors float behind their switches, and the ring swing pumps them down over
+    some 50 ns after the kick while the ring slows by about 0.09 %. Read early, the start
+    vctrl comes out 2 mV low and the loop spends its whole run integrating that out. Two
+    settled runs a little apart go side by side, and a secant continues from them.
+    """
+    def read(value, name):
+        return ring.single(text, corner, band, value, TARGET_HZ, folder, name, (METHOD, MAX_STEP),
+                           SETTLED_CYCLES)[0]
+
+    ring.set_jobs(2)
+    values = (vctrl, vctrl + SETTLED_OFFSET_V)
+    results = side_by_side([(read, (value, f"settled{index}")) for index, value in enumerate(values)])
+    for result in results:
+        if isinstance(result, Exception):
+            raise result
+    points = list(zip(values, results))
+    for step in range(SETTLED_STEPS):
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        if f1 == f0:
+            raise measure.MeasureError("settled ring runs gave equal frequencies")
+        following = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
+        if abs(following - v1) < VCTRL_TOLERANCE:
+            return v1, f1
+        points.append((following, read(following, f"settled{step + 2}")))
+    raise measure.MeasureError(f"settled ring runs found no vctrl for {TARGET_HZ / 1e9:.3f} GHz")
 
 
 def first_edge(text, corner, start, folder):

@@ -2,10 +2,10 @@
 .subckt loop_filter vctrl preset vpreset gear vdd vss
 
 * R in two halves, C1 and C2
-* Sized for the ring's measured Kvco of 1.71 GHz/V at 3.2 GHz (band 21, tt): 9.7 MHz
-* closed-loop bandwidth and 0.64 dB peaking with the 20 uA pump at N = 12.8.
-Ra vctrl mid {7.5k*res_scale}
-Rb mid vc1 {7.5k*res_scale}
+* Sized for the ring's measured Kvco of 1.53 GHz/V at 3.2 GHz (band 20, tt): 10.2 MHz
+* closed-loop bandwidth and 0.47 dB peaking with the 20 uA pump at N = 12.8.
+Ra vctrl mid {9.5k*res_scale}
+Rb mid vc1 {9.5k*res_scale}
 C1 vc1 vss {20p*cap_scale}
 C2 vctrl vss {0.5p*cap_scale}
 

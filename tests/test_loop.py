@@ -152,3 +152,47 @@ def test_placed_edge_and_missing_placement():
         loop.placed_edge(FakeTrace({"preset": [(1e-9, 1)]}))
     with pytest.raises(measure.MeasureError):
         loop.placed_edge(FakeTrace({"preset": [(360e-9, 0)]}))
+
+
+def fake_ring(tuning, calls, failing=None):
+    """Stand-in for ring.single with a linear tuning curve, recording each vctrl."""
+    def single(text, corner, band, vctrl, target, folder, name, numerics, cycles):
+        calls.append((vctrl, cycles))
+        if failing is not None and name == failing:
+            raise loop.spice.SpiceError("ngspice stopped")
+        return tuning(vctrl), 1e-3, 1e-3
+    return single
+
+
+def test_settled_vctrl_finds_the_settled_point(monkeypatch):
+    calls = []
+    # slope 1.5 GHz/V, 3.2 GHz at 0.3488 V, so the short tuning's 0.3470 is 1.8 mV low
+    monkeypatch.setattr(loop.ring, "single", fake_ring(lambda v: 3.2e9 + 1.5e9 * (v - 0.3488), calls))
+    vctrl, hz = loop.settled_vctrl("", None, 20, 0.3470, "unused")
+    assert vctrl == pytest.approx(0.3488, abs=2e-6)
+    assert hz == pytest.approx(3.2e9, rel=1e-6)
+    assert all(cycles == loop.SETTLED_CYCLES for _, cycles in calls)
+    assert len(calls) == 3
+
+
+def test_settled_vctrl_from_above(monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop.ring, "single", fake_ring(lambda v: 3.2e9 + 1.2e9 * (v - 0.3400), calls))
+    vctrl, _ = loop.settled_vctrl("", None, 20, 0.3470, "unused")
+    assert vctrl == pytest.approx(0.3400, abs=2e-6)
+
+
+def test_settled_vctrl_failed_run_or_flat_tuning_fails(monkeypatch):
+    monkeypatch.setattr(loop.ring, "single", fake_ring(lambda v: 3.2e9, [], failing="settled1"))
+    with pytest.raises(loop.spice.SpiceError):
+        loop.settled_vctrl("", None, 20, 0.3470, "unused")
+    monkeypatch.setattr(loop.ring, "single", fake_ring(lambda v: 3.1e9, []))
+    with pytest.raises(measure.MeasureError):
+        loop.settled_vctrl("", None, 20, 0.3470, "unused")
+
+
+def test_settled_vctrl_that_does_not_converge_fails(monkeypatch):
+    # a cube-root tuning curve throws the secant from side to side of its root
+    monkeypatch.setattr(loop.ring, "single", fake_ring(lambda v: 3.2e9 + 1e8 * np.cbrt(v - 0.3475), []))
+    with pytest.raises(measure.MeasureError):
+        loop.settled_vctrl("", None, 20, 0.3470, "unused")
