@@ -308,6 +308,15 @@ def transistor_responses(phase, freq, baseline, vdd):
     }
 
 
+def step_onset(response, step, latest=1):
+    """Index of the first cycle at which a phase-step response reaches half its step."""
+    response = np.asarray(response, dtype=float)
+    reached = np.flatnonzero(np.abs(response) >= abs(step) / 2)
+    if reached.size == 0 or reached[0] > latest:
+        raise measure.MeasureError(f"the phase step does not show within {latest + 1} cycles")
+    return int(reached[0])
+
+
 def placed_edge(trace):
     """Index of the model's first reference edge after it placed the loop in lock."""
     releases = [time for time, value in trace.events.get("preset", []) if value == 0]
@@ -349,7 +358,13 @@ def model_responses(workdir, fit_path, start, phase_error):
     base_errors, base_frequency = cycles(baseline, first)
     phase_errors, _ = cycles(phase, first)
     _, freq_frequency = cycles(freq, first)
-    return {"phase": phase_step_response(phase_errors, base_errors),
+
+    # The model moves the ring's phase for the first fb_clk edge after its placement, which
+    # can be the edge after the placed reference edge, so its response starts where the
+    # step shows, as the transistor run's does by construction.
+    phase_response = phase_step_response(phase_errors, base_errors)
+    phase_response = phase_response[step_onset(phase_response, phase_error):]
+    return {"phase": phase_response,
             "freq": freq_step_response(freq_frequency, base_frequency), "placed_edge": first}
 
 

@@ -196,3 +196,15 @@ def test_settled_vctrl_that_does_not_converge_fails(monkeypatch):
     monkeypatch.setattr(loop.ring, "single", fake_ring(lambda v: 3.2e9 + 1e8 * np.cbrt(v - 0.3475), []))
     with pytest.raises(measure.MeasureError):
         loop.settled_vctrl("", None, 20, 0.3470, "unused")
+
+
+@pytest.mark.parametrize("response, onset", [([46e-12, 40e-12], 0), ([0.0, 46e-12, 40e-12], 1),
+                                             ([0.0, -46e-12, -40e-12], 1), ([20e-12, 46e-12], 1)])
+def test_step_onset(response, onset):
+    assert loop.step_onset(response, 46e-12) == onset
+
+
+@pytest.mark.parametrize("response", [[], [0.0, 0.0, 46e-12], [0.0, 10e-12, 20e-12]])
+def test_step_onset_late_or_missing_fails(response):
+    with pytest.raises(measure.MeasureError):
+        loop.step_onset(response, 46e-12)
