@@ -199,6 +199,12 @@ Pump operating point at trim 00 failed at ff
 Ring supply step found no operating point at band 20 (open)
    With the new ring at tt, the model bench's supply step at band 20 and vctrl = 0.3502 V (the 3.2 GHz point of its band table) stopped in the operating point with the ring's supply 5 mV high (gmin and source stepping failed, then "trouble with node vctrl"). The run 5 mV low completed. The cause was not found in the time left, and the tt fit in the repository still comes from the ring before this change.
 
+Lock window edge read as neither high nor low at ss
+   The window bisection stopped at ss because the probe at a skew of +-150.8 ps read 0.067 V at the reference's falling edge, just above the 10 % limit (0.0665 V). That skew lies on the window's edge, where the cell's sampling flops go metastable and have not resolved 2 ns later. The read time is where the logic samples in_window, so it stays, and an undecided probe now closes its edge at its own skew. The ss window is +-150.8 ps on both sides, against about +-100 ps at tt.
+
+Cause of the ring supply step's operating-point stop at band 20
+   The stop came from Newton starting at zero volts on the ring bias's self-biased reference, the same runaway that failed the ring bench at ff. The deck that stopped (band 20, vctrl 0.3502 V, ring supply 5 mV high) completed once the ring bench's ``.nodeset`` on ``xring.xbias.refa``, ``refb`` and ``refp`` was added to it, with nothing else changed. The model bench builds its supply runs with the ring bench's own deck, so it has carried the nodeset since that landed, and the same point now gives 3.20686 GHz against 3.20676 GHz at the nominal supply.
+
 Corner loop
 -----------
 
@@ -208,8 +214,23 @@ PFD started with DN on at ss
 Decks stopped at fb_clk edges at ff
    At ff every deck of the corner loop stopped with a timestep too small at an fb_clk edge: the settling probe at its second edge (7.904 ns), the settling run at its second edge (7.736 ns) and, with the lock window left out, at its first (3.734 ns), and the transistor probe at 3.486 ns inside the divider's first cell. In the last accepted steps the PFD's fx node had been kicked 46 mV above the supply, and the lock window's sampler nodes (sah, rd5) up to 90 mV above it, as the edge arrived. These nodes carry 0.12 fF at ff, so a fast device crosses the whole swing inside one 4 ps step, which is the runaway described for the first loop deck. With a 2 ps step the same settling deck ran through 20 ns without a stop, so the ff decks, and the ring runs that tune them, now use 2 ps, and tt and ss keep 4 ps. The node whose Newton iterates ran away was not logged. The probes were also shortened to stop before the second fb_clk edge, with one reference edge at 6.3 ns to end the DN pulse and read the reference driver's delay.
 
-Whole transistor loop had no operating point after the ring redesign (open)
-   With the redesigned ring and band drivers merged, the transistor loop deck (the loop bench's own deck, as the twins use it) failed its operating point at tt, band 20 and vctrl 0.34691 V: the transient's initial point did not converge. It failed in the same way without the twins' ``.ic`` lines and without the ring kick, so neither is the cause. The settling run, whose ring is the fitted model, is not affected. The twin figures in the corner results come from runs made before the ring redesign landed.
+Whole transistor loop had no operating point after the ring redesign
+   With the redesigned ring and band drivers merged, the transistor loop deck (the loop bench's own deck, as the twins use it) failed its operating point at tt, band 20 and vctrl 0.34691 V: the transient's initial point did not converge. It failed in the same way without the twins' ``.ic`` lines and without the ring kick, so neither is the cause. The settling run, whose ring is the fitted model, was not affected. The loop deck now starts the phase buffers' second inverters at the rails, and with that the twin probe at tt found its operating point.
+
+Settling run stopped at ff (open)
+   With the 2 ps step, the ff settling run passed the fb_clk edges that stopped it at 4 ps but stopped at 479.4 ns with a timestep too small, naming the branch of the reference source (``bref``). No waveform was written, and the cause has not been found yet, so the ff settling figures stand open.
+
+The ff settling stop at 479.4 ns, traced further (open)
+   We reran the same ff deck to 479.45 ns with every vector saved over its last 0.5 ns. It stopped again at 479.41 ns, naming bref's branch, with a step of 2.5e-24 s and no node outside the rails. Every accepted step in the window was exactly 2 ps, nothing in the IP moved over the last 30 ps, and the last point lay 22 ps after the point at which phase0 fell through mid-supply. That is when the behavioural divider's second level of gates fires (1 ps in the bridge, 11 ps in the counter flops and two gates of 5 ps), so an event breakpoint may have landed on the 2 ps grid a few zeptoseconds after the last point, as the band edges did in the ring bench. Under trap the reference source's branch current rings by 1.08 uA from step to step, which would make it the first unknown to fail at such a step, but that ringing stayed level through the whole window, so the source was not changed. The same deck with ``minbreak=1e-15`` stopped at the same time, step and node, so the option was not kept, and the stop stays open. XSPICE backs the analog step up to its own breakpoints directly, which may bypass ``minbreak``. The next check is to print the divider's event nodes in that run, or to make the behavioural delays fall off the step grid.
+
+Transistor runs drifted alike because the ring was tuned too early
+   In the tt twins vctrl moved 1.92 mV more in the late run than in the early one, but both rose by 1.19 mV in common, enough for a twin's own change to take the wrong sign. The tuning runs measured the ring over cycles 16 to 24 after its kick, and a 45 ns run of the tuned ring at tt (band 22, 0.34678 V) read 3.2000 GHz there, 3.1985 GHz over cycles 30 to 60 and 3.1972 GHz over cycles 100 to 140. The slower ring makes fb_clk late, so UP raises vctrl in every run. Running the same deck with the loop deck's tolerances moved each figure by 20 ppm at most, so the options are not the cause. The ring is now tuned on its mean over cycles 11 to 139, which the transistor runs span, and a third run without an offset goes beside the two. Each offset run is scored against it. At tt the run without an offset then rose by 0.43 mV, the late run 0.94 mV above it and the early run 0.89 mV below it.
+
+Settling run stopped at an fb_clk edge at tt
+   With the ring tuned over the longer window, the tt settling run stopped at 35.70 ns with a timestep too small and the cause unrecorded. It stopped at the same time with and without ``minbreak=1e-15``. In the last accepted points the reference had just risen and fb_clk was rising through mid-supply, while the sampler's ap node stood 74 mV and the PFD's fx node 44 mV above the supply and still rising. This is the runaway that stopped the ff decks at 4 ps. The same deck at a 2 ps step ran through 60 ns, so the settling deck now uses 2 ps at every corner. The transistor runs keep the loop deck's step, 4 ps at tt and ss, and completed at tt.
+
+Kvco run without an operating point at tt
+   After the ring change for ff, the ring run at band 22 and vctrl 0.32178 V (the tt tuning point less 25 mV) failed every operating-point method with the ring bench's deck. The same deck converged without its ``.nodeset``, at 0.31 or 0.33 V, with ``rshunt=1e10`` added, and with the loop deck's options in place of its own. The nodeset values were within 2 mV of the converged ones. The ring bench's options carry no ``rshunt`` while the loop deck's do, and this is open in the ring bench. With the longer tuning window the tt point moved to 0.34800 V, and both Kvco runs converged.
 
 Loop bench and lock window
 --------------------------
@@ -223,8 +244,17 @@ Loop deck operating point failed with the self-biased phase buffers
 Every loop run began with the ring settling
    After its kick the ring runs about 1.5 % fast for the first output cycles and is still 0.3 % fast over the first reference cycle, so fb_clk drifted about 20 ps early over five cycles in a run started in lock. Compared directly, the model was off by 33 % of the phase step and by more than the whole frequency step, although subtracting the drift brought the phase-step responses within 2 ps. The bench now runs the same start without a step beside the two step runs and takes each step response against it.
 
-Settling run stopped at ff (open)
-   With the 2 ps step, the ff settling run passed the fb_clk edges that stopped it at 4 ps but stopped at 479.4 ns with a timestep too small, naming the branch of the reference source (``bref``). No waveform was written, and the cause has not been found yet, so the ff settling figures stand open.
+Ring at ff
+----------
+
+Ring bench ran away on the buffer taps
+   The ff stops named vctrl or a band source, but that is only the first node ngspice checks once every node is NaN. We logged the node voltages that each BSIM-CMG evaluation saw, through a pass-through copy of the kit's OSDI library, on a 3 ns ff deck at an 8 ps step that stopped at 0.28 ns. The first iterates to leave the rails were on tap3 and tapout3, the tap driver's output and the dummy inverter it drove, which went to -1.6, +4.1 and then -104 V within four iterations. tap0 and tap4 did the same at the next edge. Each tap carried 0.15 fF of wire and that inverter, whose own output had 1 fF. The taps now carry what the top level gives its dummy taps (the divider's clock input and its wire, 0.7 fF), and the dummy inverters are gone. With that load tap4 still ran away at 8 ps (+77 V in 24 iterations). At their steepest slope the taps cross the supply in 4.9 ps at tt, 8.6 ps at ss and 3.0 ps at ff, so a longer step lets the iterate overshoot and the kit's model does not limit it. The ring bench now caps its step at 4 ps, and 2 ps at ff, as the loop decks do, and the retry at three quarters of the step is gone. The buffer bench uses the same cap.
+
+Ring bench stopped on a band edge
+   With the taps loaded, the ff preset sweep still stopped at 17.968 ns, exactly on a band-0 edge, with the trouble named at vband0's branch and no node outside the rails. The last accepted point lay 1.2e-21 s short of the edge. The band edges fall on whole picoseconds and the run had taken 2 ps steps, whose sum carries round-off. ngspice takes a breakpoint as reached only within ten minimum steps (2e-22 s here), so it forced a step of 1.2e-21 s. At that step the round-off in the device charges, divided by the step, is far above abstol, and Newton converged at no smaller step either. The ring decks now set ``minbreak=1e-15``, so a corner that close counts as reached, and the same deck then ran to its end. The attosecond steps behind the repeated time stamps came from the same near-miss.
+
+Band 0 stayed above 2.4 GHz at ff
+   At ff and -40 C the V2I device hardly conducts at vctrl 0.2 V, so the fixed share alone sets band 0's lowest frequency, and it read 2.46 GHz at 0.20 V. The fixed share was cut from 36 to 31 fins (45 to 39 uA in the replica) and Rdeg raised from 19 to 21 kOhm, which puts band 22 at 3.2 GHz near vpreset at tt. Band 0 at ff now reads 2.22 GHz at 0.20 V, and the Kvco at 3.2 GHz at tt rose from 1.53 to 1.61 GHz/V.
 
 Loop bench on the reworked ring
 -------------------------------
