@@ -217,6 +217,9 @@ Pump transient found no operating point at ff
 Lock from reset too slow at ss for N.f = 12+1/64 (open)
    On the ss fit (short LSB 2.92 ps, 1.78 times the typical LSB behind the reset value of DTC_PERIOD), the model from reset did not assert lock within 5 us at N.f = 12+1/64. The loop settles in frequency by 2 us, but every 64 cycles, at the accumulator's wrap, fb_clk lands 160 to 280 ps early, outside the ss window of +-150.8 ps, because the LMS gain word is still 1.5 to 1.7 times the 7300 or so that the ss LSB needs (T_vco over the LSB, with 6 fraction bits) and falls by only about 100 LSBs in 400 ns once the fine step is on. Run to 20 us, lock came at 6.12 us (12+1/64) and 4.12 us (15+1/64), against 3.13 us at 9.6+1/64 and 3.11 us at 16-1/64. The spur runs at those two settings end before their window for the same reason. The cure lies in the logic's gain acquisition, and nothing in the model or the fit was changed for it.
 
+Sampler decks found no operating point at ff
+   Every bbpd deck of the model bench stopped at ff in its initial point, with the trouble named at the reference driver's middle node. With the sampler removed the deck still failed, and with the PFD removed it converged, so the PFD is the cause, and 10 GOhm shunts did not help. Its two flops with the reset loop have more than one DC state, and Newton found none of them from zero volts. The decks now hold up and dn at 0 V for the operating point with an ``.ic`` (the idle state, 1 ns before the first edge), which converges at ff and leaves the tt sampler offset (0.125 ps) and latency (1 cycle) unchanged.
+
 Corner loop
 -----------
 

@@ -268,6 +268,8 @@ Xbb ref fb late vdd 0 bbpd
 Cup up 0 {{1.5f*cap_scale}}
 Cdn dn 0 {{1.5f*cap_scale}}
 
+* At ff Newton found none of the PFD's idle states without a hint, and the operating point failed.
+.ic v(up)=0 v(dn)=0
 .option method=trap
 .tran 1p {stop:.6e} 0 1p
 .control
