@@ -2,6 +2,7 @@
 
 import argparse
 import resource
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -349,6 +350,37 @@ def transistor_deck(text, corner, fit, fragment, ref_edge, stop):
 
 # main
 
+RUN_ERRORS = (spice.SpiceError, measure.MeasureError, CornerloopError, cosim.CosimError)
+
+
+def outcome(result):
+    """A run's result, raising the error a run or measure gave in its place."""
+    if isinstance(result, Exception):
+        raise result
+    return result
+
+
+def transistor_figures(name, wave, vdd, first_edge, gain, lsb):
+    """Count errors and the vctrl change of one ten-cycle transistor run."""
+    time = wave["time"]
+    reference = measure.crossings(time, wave["v(ref_clk)"], vdd / 2, "rise")
+    feedback = measure.crossings(time, wave["v(fb_clk)"], vdd / 2, "rise")
+    output = measure.crossings(time, wave["v(phase0)"], vdd / 2, "rise")
+    if reference.size < TRAN_CYCLES + 1 or feedback.size < TRAN_CYCLES + 1:
+        raise measure.MeasureError(f"{name} run: {reference.size} ref_clk and {feedback.size} fb_clk edges")
+    if abs(feedback[0] - first_edge) > 1e-12:
+        raise measure.MeasureError(f"{name} run: first fb_clk edge moved from the probe's")
+    nf_int, nf_frac = cosim.nf_words(NF)
+    codes, moduli = modulator_schedule(nf_int, nf_frac, gain, feedback.size, nf_frac)
+    errors, checked, counts = count_errors(feedback, output, codes, moduli, lsb)
+    vctrl = samples_before(time, wave["v(xnutiq.vctrl)"], reference[[0, TRAN_CYCLES]])
+    print(f"{name} run (transistors): fb_clk - ref_clk by cycle "
+          + " ".join(f"{error * 1e12:+.1f}" for error in measure.pair_edges(reference, feedback))
+          + f" ps, vctrl {vctrl[0] * 1e3:.3f} to {vctrl[1] * 1e3:.3f} mV over {TRAN_CYCLES} reference cycles, "
+          f"{errors} wrong of {checked} counts ({' '.join(f'{c:.2f}' for c in counts)})")
+    return errors, (feedback[0] - reference[0], vctrl[1] - vctrl[0])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
@@ -376,94 +408,99 @@ def main(argv=None):
           f"gain word {gain}")
     fragment = cosim.write_fragment(folder / "dsm", NF, gain, True, in_lock=True)
 
+    # A failed run or measure is noted and the other runs go on, so that every figure
+    # that can be measured is printed before the bench fails.
+    failures = []
+
+    def note(part, error):
+        if not isinstance(error, RUN_ERRORS):
+            raise error
+        failures.append(f"{part}: {error}")
+        print(f"{part} failed: {error}", file=sys.stderr)
+
     # probes
-    # A failed transistor run leaves the settling run to finish and print before the bench fails.
-    settle_probe, tran_probe = side_by_side(args.jobs, [
+    probes = side_by_side(args.jobs, [
         lambda: run_deck(settle_deck(text, corner, fit, fragment, PROBE_REF_EDGE, PROBE_STOP),
                          folder / "settle_probe", "settle_probe", "settle.txt"),
         lambda: run_deck(transistor_deck(text, corner, fit, fragment, PROBE_REF_EDGE, PROBE_STOP),
                          folder / "tran_probe", "tran_probe", "loop.txt"),
     ], keep_errors=True)
-    if isinstance(settle_probe, Exception):
-        raise settle_probe
-    settle_first, settle_driver = probe_edges(settle_probe, corner.vdd, PROBE_REF_EDGE)
-    print(f"settling probe: first fb_clk edge at {settle_first * 1e9:.4f} ns, "
-          f"reference driver {settle_driver * 1e12:.2f} ps")
-    tran_error = tran_probe if isinstance(tran_probe, Exception) else None
-    if tran_error is None:
+    edges = {}
+    for name, probe in zip(("settling", "transistor"), probes):
         try:
-            tran_first, tran_driver = probe_edges(tran_probe, corner.vdd, PROBE_REF_EDGE)
-            print(f"transistor probe: first fb_clk edge at {tran_first * 1e9:.4f} ns, "
-                  f"reference driver {tran_driver * 1e12:.2f} ps")
-        except measure.MeasureError as error:
-            tran_error = error
+            edges[name] = probe_edges(outcome(probe), corner.vdd, PROBE_REF_EDGE)
+        except Exception as error:
+            note(f"{name} probe", error)
+            continue
+        print(f"{name} probe: first fb_clk edge at {edges[name][0] * 1e9:.4f} ns, "
+              f"reference driver {edges[name][1] * 1e12:.2f} ps")
 
-    # settling run and transistor runs
-    settle_edge = settle_first - SETTLE_STEP - settle_driver
-    settle_stop = settle_edge + (SETTLE_CYCLES + 0.5) * REF_PERIOD
-    tasks = [
-        lambda: run_deck(settle_deck(text, corner, fit, fragment, settle_edge, settle_stop),
-                         folder / "settle", "settle", "settle.txt"),
-    ]
+    # settling run and transistor runs, the long settling run first
+    tasks = {}
+    if "settling" in edges:
+        first, driver = edges["settling"]
+        settle_edge = first - SETTLE_STEP - driver
+        settle_stop = settle_edge + (SETTLE_CYCLES + 0.5) * REF_PERIOD
+        tasks["settle"] = lambda: run_deck(settle_deck(text, corner, fit, fragment, settle_edge, settle_stop),
+                                           folder / "settle", "settle", "settle.txt")
     offsets = {"late": -TRAN_OFFSET, "centre": 0.0, "early": TRAN_OFFSET}
-    if tran_error is None:
-        tran_edges = {name: tran_first + offset - tran_driver for name, offset in offsets.items()}
-        tran_stop = {name: edge + TRAN_CYCLES * REF_PERIOD + 0.5e-9 for name, edge in tran_edges.items()}
-        tasks += [
-            (lambda name=name: run_deck(transistor_deck(text, corner, fit, fragment, tran_edges[name],
-                                                        tran_stop[name]),
-                                        folder / f"tran_{name}", f"tran_{name}", "loop.txt"))
-            for name in offsets
-        ]
-    settle_wave, *tran_waves = side_by_side(args.jobs, tasks, keep_errors=True)
-    if isinstance(settle_wave, Exception):
-        raise settle_wave
+    if "transistor" in edges:
+        first, driver = edges["transistor"]
+        for name, offset in offsets.items():
+            edge = first + offset - driver
+            stop = edge + TRAN_CYCLES * REF_PERIOD + 0.5e-9
+            tasks[name] = (lambda name=name, edge=edge, stop=stop:
+                           run_deck(transistor_deck(text, corner, fit, fragment, edge, stop),
+                                    folder / f"tran_{name}", f"tran_{name}", "loop.txt"))
+    waves = dict(zip(tasks, side_by_side(args.jobs, list(tasks.values()), keep_errors=True)))
 
     # settling figures
-    settled = settle_figures(settle_wave, corner.vdd)
-    print(f"settling run (ring and divider as models fitted at {corner.name}, other blocks transistors): "
-          f"first error {settled['errors_ps'][0]:.1f} ps, {SETTLE_CYCLES} reference cycles, "
-          f"vctrl from {fit['vctrl_start'] * 1e3:.2f} mV, the last 16-cycle mean {settled['drift_ps']:+.2f} ps "
-          f"from the one before")
-    print("settling run, fb_clk - ref_clk by cycle in ps: "
-          + " ".join(f"{error:.1f}" for error in settled["errors_ps"]))
-    print(f"settle_phase_error_ps = {settled['phase_error_ps']:.4g}")
-    print(f"settle_freq_error_ppm = {settled['freq_error_ppm']:.4g}")
-    tran_error = tran_error or next((wave for wave in tran_waves if isinstance(wave, Exception)), None)
-    if tran_error is not None:
-        print(f"cpu {cpu_seconds() / 60:.1f} min in ngspice")
-        raise tran_error
+    settled = None
+    if "settle" in waves:
+        try:
+            settled = settle_figures(outcome(waves["settle"]), corner.vdd)
+        except Exception as error:
+            note("settling run", error)
+    if settled is not None:
+        print(f"settling run (ring and divider as models fitted at {corner.name}, other blocks transistors): "
+              f"first error {settled['errors_ps'][0]:.1f} ps, {SETTLE_CYCLES} reference cycles, "
+              f"vctrl from {fit['vctrl_start'] * 1e3:.2f} mV, the last 16-cycle mean {settled['drift_ps']:+.2f} ps "
+              f"from the one before")
+        print("settling run, fb_clk - ref_clk by cycle in ps: "
+              + " ".join(f"{error:.1f}" for error in settled["errors_ps"]))
 
     # transistor figures
-    nf_int, nf_frac = cosim.nf_words(NF)
-    total_errors = 0
-    changes = {}
-    for name, wave in zip(offsets, tran_waves):
-        time = wave["time"]
-        reference = measure.crossings(time, wave["v(ref_clk)"], corner.vdd / 2, "rise")
-        feedback = measure.crossings(time, wave["v(fb_clk)"], corner.vdd / 2, "rise")
-        output = measure.crossings(time, wave["v(phase0)"], corner.vdd / 2, "rise")
-        if reference.size < TRAN_CYCLES + 1 or feedback.size < TRAN_CYCLES + 1:
-            raise measure.MeasureError(f"{name} run: {reference.size} ref_clk and {feedback.size} fb_clk edges")
-        if abs(feedback[0] - tran_first) > 1e-12:
-            raise measure.MeasureError(f"{name} run: first fb_clk edge moved from the probe's")
-        codes, moduli = modulator_schedule(nf_int, nf_frac, gain, feedback.size, nf_frac)
-        errors, checked, counts = count_errors(feedback, output, codes, moduli, timing["lsb_s"])
-        vctrl = samples_before(time, wave["v(xnutiq.vctrl)"], reference[[0, TRAN_CYCLES]])
-        total_errors += errors
-        changes[name] = (feedback[0] - reference[0], vctrl[1] - vctrl[0])
-        print(f"{name} run (transistors): fb_clk - ref_clk by cycle "
-              + " ".join(f"{error * 1e12:+.1f}" for error in measure.pair_edges(reference, feedback))
-              + f" ps, vctrl {vctrl[0] * 1e3:.3f} to {vctrl[1] * 1e3:.3f} mV over {TRAN_CYCLES} reference cycles, "
-              f"{errors} wrong of {checked} counts ({' '.join(f'{c:.2f}' for c in counts)})")
-    centre = changes["centre"][1]
-    print(f"transistor runs: vctrl moved {centre * 1e3:+.3f} mV in the centre run, and against it "
-          f"{(changes['late'][1] - centre) * 1e3:+.3f} mV in the late run and "
-          f"{(changes['early'][1] - centre) * 1e3:+.3f} mV in the early run")
+    errors, changes = {}, {}
+    for name in offsets:
+        if name not in waves:
+            continue
+        try:
+            errors[name], changes[name] = transistor_figures(name, outcome(waves[name]), corner.vdd,
+                                                             edges["transistor"][0], gain, timing["lsb_s"])
+        except Exception as error:
+            note(f"{name} run", error)
+    sign = None
+    if len(changes) == len(offsets):
+        centre = changes["centre"][1]
+        print(f"transistor runs: vctrl moved {centre * 1e3:+.3f} mV in the centre run, and against it "
+              f"{(changes['late'][1] - centre) * 1e3:+.3f} mV in the late run and "
+              f"{(changes['early'][1] - centre) * 1e3:+.3f} mV in the early run")
+        try:
+            sign = correction_sign(list(changes.values()))
+        except Exception as error:
+            note("transistor runs", error)
     print(f"cpu {cpu_seconds() / 60:.1f} min in ngspice")
 
-    print(f"tran_count_errors = {total_errors}")
-    print(f"tran_correction_sign = {correction_sign(list(changes.values()))}")
+    # figures, each only when every run behind it was measured
+    if settled is not None:
+        print(f"settle_phase_error_ps = {settled['phase_error_ps']:.4g}")
+        print(f"settle_freq_error_ppm = {settled['freq_error_ppm']:.4g}")
+    if len(errors) == len(offsets):
+        print(f"tran_count_errors = {sum(errors.values())}")
+    if sign is not None:
+        print(f"tran_correction_sign = {sign}")
+    if failures:
+        raise CornerloopError(f"{len(failures)} part(s) failed: " + "; ".join(failures))
     return 0
 
 

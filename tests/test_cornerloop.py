@@ -243,3 +243,78 @@ def test_settle_deck_step():
            "vctrl_start": 0.35, "dtc_range": 0}
     deck = cornerloop.settle_deck("", bench.Corner(), fit, "dsm.sp", 3e-9, 600e-9)
     assert "tran 0.5p 6.0000e-07 0 2e-12\n" in deck
+
+
+# failed runs
+
+def stub_bench(monkeypatch, tmp_path, failing):
+    """main() with every simulation stubbed out, and the runs named in failing stopping."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr(bench, "includes", lambda corner, parents=(): "")
+    monkeypatch.setattr(cornerloop, "fit_ring",
+                        lambda *args: {"band": 22, "vctrl_v": 0.348, "hz": 3.2e9, "kvco": 1.6e9})
+    monkeypatch.setattr(cornerloop, "divider_delay", lambda *args: 32.6e-12)
+    monkeypatch.setattr(cornerloop, "dtc_timing", lambda *args: {"range": 0, "lsb_s": LSB, "offset_s": 60e-12})
+    monkeypatch.setattr(cornerloop.cosim, "write_fragment", lambda *args, **kwargs: tmp_path / "dsm.sp")
+    monkeypatch.setattr(cornerloop, "settle_deck", lambda *args: "settle deck")
+    monkeypatch.setattr(cornerloop, "transistor_deck", lambda *args: "transistor deck")
+
+    def run_deck(deck, folder, name, written):
+        if name in failing:
+            raise cornerloop.spice.SpiceError(f"{name} stopped")
+        return {"name": name}
+
+    monkeypatch.setattr(cornerloop, "run_deck", run_deck)
+    monkeypatch.setattr(cornerloop, "probe_edges", lambda wave, vdd, ref_edge: (3.7e-9, 13e-12))
+    monkeypatch.setattr(cornerloop, "settle_figures", lambda wave, vdd: {
+        "phase_error_ps": 2.5, "freq_error_ppm": 12.0, "drift_ps": 0.1, "errors_ps": np.array([60.0, 2.5])})
+    changes = {"tran_late": (40e-12, 1.4e-3), "tran_centre": (0.0, 0.4e-3), "tran_early": (-40e-12, -0.5e-3)}
+    monkeypatch.setattr(cornerloop, "transistor_figures",
+                        lambda name, wave, *args: (0, changes[wave["name"]]))
+
+
+def test_all_runs_give_every_figure(monkeypatch, tmp_path, capsys):
+    stub_bench(monkeypatch, tmp_path, failing=())
+    assert cornerloop.main(["--jobs", "3"]) == 0
+    out = capsys.readouterr().out
+    for line in ("settle_phase_error_ps = 2.5", "settle_freq_error_ppm = 12", "tran_count_errors = 0",
+                 "tran_correction_sign = 1"):
+        assert line in out
+
+
+def test_stopped_settling_run_keeps_the_transistor_figures(monkeypatch, tmp_path, capsys):
+    stub_bench(monkeypatch, tmp_path, failing=("settle",))
+    with pytest.raises(cornerloop.CornerloopError, match="settling run"):
+        cornerloop.main(["--jobs", "3"])
+    out = capsys.readouterr().out
+    assert "tran_count_errors = 0" in out
+    assert "tran_correction_sign = 1" in out
+    assert "settle_phase_error_ps" not in out
+    assert "settle_freq_error_ppm" not in out
+
+
+def test_stopped_transistor_run_keeps_the_settling_figures(monkeypatch, tmp_path, capsys):
+    stub_bench(monkeypatch, tmp_path, failing=("tran_centre",))
+    with pytest.raises(cornerloop.CornerloopError, match="centre run"):
+        cornerloop.main(["--jobs", "3"])
+    out = capsys.readouterr().out
+    assert "settle_phase_error_ps = 2.5" in out
+    assert "tran_count_errors" not in out
+    assert "tran_correction_sign" not in out
+
+
+def test_failed_transistor_probe_keeps_the_settling_figures(monkeypatch, tmp_path, capsys):
+    stub_bench(monkeypatch, tmp_path, failing=("tran_probe",))
+    with pytest.raises(cornerloop.CornerloopError, match="transistor probe"):
+        cornerloop.main(["--jobs", "3"])
+    out = capsys.readouterr().out
+    assert "settle_freq_error_ppm = 12" in out
+    assert "tran_count_errors" not in out
+
+
+def test_bench_exits_non_zero_when_a_run_stops(monkeypatch, tmp_path):
+    stub_bench(monkeypatch, tmp_path, failing=("settle",))
+    with pytest.raises(SystemExit) as stop:
+        bench.command(lambda: cornerloop.main(["--jobs", "1"]), "cornerloop", cornerloop.CornerloopError)
+    assert stop.value.code == 1
