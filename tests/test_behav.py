@@ -138,3 +138,50 @@ def test_dtc_delay(code):
     rising_out = measure.crossings(waves["time"], waves["v(out)"], VDD / 2, "rise")
     delay = rising_out[-1] - rising_in[-1]
     assert delay == pytest.approx(60e-12 + code * 1.7e-12, abs=0.3e-12)
+
+
+# divider event timing
+
+def model_delays(text):
+    """Delays in seconds of every .model line in a deck, keyed by model and parameter."""
+    delays = {}
+    for line in text.replace("\n+", " ").splitlines():
+        fields = line.split()
+        if len(fields) < 3 or fields[0].lower() != ".model":
+            continue
+        for field in fields[3:]:
+            key, _, value = field.partition("=")
+            if key.endswith("delay"):
+                if not value.endswith("p"):
+                    raise ValueError(f"{fields[1]} {key}={value} is not in ps")
+                delays[fields[1], key] = float(value[:-1]) * 1e-12
+    return delays
+
+
+def grid_distance(delay, step):
+    return abs(delay - step * round(delay / step))
+
+
+def test_model_delays_parsed():
+    text = ".model a d_and rise_delay=5p fall_delay=4.5p\n.model b d_dff clk_delay=9.3p\n+ rise_delay=1p\n"
+    assert model_delays(text) == pytest.approx({("a", "rise_delay"): 5e-12, ("a", "fall_delay"): 4.5e-12,
+                                                ("b", "clk_delay"): 9.3e-12, ("b", "rise_delay"): 1e-12},
+                                               abs=1e-18)
+    with pytest.raises(ValueError):
+        model_delays(".model a d_and rise_delay=5e-12\n")
+
+
+def test_grid_distance_catches_a_whole_step():
+    assert grid_distance(22e-12, 2e-12) < 1e-18
+    assert grid_distance(21.3e-12, 2e-12) == pytest.approx(0.7e-12)
+
+
+def test_mmd_output_events_miss_the_step_grid():
+    delays = model_delays((behav.BEHAV / "mmd_behav.sp").read_text())
+    bridge = max(delays["mmd_adc", "rise_delay"], delays["mmd_adc", "fall_delay"])
+    flop = delays["mmd_dff", "clk_delay"] + max(delays["mmd_dff", "rise_delay"], delays["mmd_dff", "fall_delay"])
+    gate = delays["mmd_xnor", "rise_delay"] + delays["mmd_and", "rise_delay"]
+    # hold flop straight into the bridge, counter flop through the compare and the AND
+    for path in (bridge + flop, bridge + flop + gate):
+        for step in (1e-12, 2e-12, 4e-12):
+            assert grid_distance(path, step) > 0.2e-12, (path, step)

@@ -80,7 +80,11 @@ Adac [terminal hold] [window_a hold_a] mmd_dac
 Bout out vss V = v(vdd,vss)*(1 - (1 - v(window_a,vss)*v(clk,vss)/(v(vdd,vss)*v(vdd,vss)))
 + *(1 - v(hold_a,vss)/v(vdd,vss)))
 
-.model mmd_dff d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p ic=0
+* The flops take 9.3 ps so that the events reaching the output bridge come 11.3 and 21.3 ps
+* after the clk bridge samples, off the grid of 1, 2 or 4 ps steps. On that grid an event
+* lands a few rounding units after an accepted point, and its breakpoint forces a step too
+* short for Newton, which stopped long runs with a timestep too small.
+.model mmd_dff d_dff clk_delay=9.3p set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p ic=0
 .model mmd_latch d_dlatch data_delay=5p enable_delay=5p set_delay=5p reset_delay=5p
 + rise_delay=1p fall_delay=1p ic=1
 .model mmd_and d_and rise_delay=5p fall_delay=5p
