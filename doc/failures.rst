@@ -220,6 +220,9 @@ Lock from reset too slow at ss for N.f = 12+1/64 (open)
 Sampler decks found no operating point at ff
    Every bbpd deck of the model bench stopped at ff in its initial point, with the trouble named at the reference driver's middle node. With the sampler removed the deck still failed, and with the PFD removed it converged, so the PFD is the cause, and 10 GOhm shunts did not help. Its two flops with the reset loop have more than one DC state, and Newton found none of them from zero volts. The decks now hold up and dn at 0 V for the operating point with an ``.ic`` (the idle state, 1 ns before the first edge), which converges at ff and leaves the tt sampler offset (0.125 ps) and latency (1 cycle) unchanged.
 
+Lock from reset too slow at ff for N.f = 12+1/64 and 15+1/64 (open)
+   The ff fit (short LSB 0.903 ps, window +-64.9 ps) shows the same miss from the other side, with the preset gain word about 1.8 times too small. Lock was not asserted within 5 us at 12+1/64, and the spur runs at 12+1/64 and 15+1/64 ran out of trace, which puts lock near 16 us and 12 us. The other lock runs locked by 3.31 us.
+
 Corner loop
 -----------
 
