@@ -238,7 +238,7 @@ Kvco run without an operating point at tt
 Settling run stop at 479.41 ns traced to divider events on the step grid
    We reran the tt settling deck to the stop with accepted times and event times written to 17 digits. Through the quiet stretch every step was exactly 2 ps, counted from the point at which the divider model's clk bridge saw phase0 fall. The compare gates then fired 1 + 11 + 5 + 5 = 22 ps later, which is eleven steps, but the event time and the step grid are sums rounded in different orders, so the events landed a few rounding units after accepted points (the compare output 5.0e-22 s after its point, 5 ps before the stop). In a reduced deck (pump, filter and detectors left out, vctrl held) that stopped the same way at 491.35 ns, the terminal event came 6.4e-22 s after the accepted point. Its bridge set a breakpoint there, and ngspice stepped 6.4e-22 s, then 2.1e-22 s, then less than one rounding unit, so the time stood still (the modulator's d_cosim reported "XSPICE time is behind vtime"). At such a step the trapezoidal conductance of a femtofarad is about 1e7 S, Newton failed on the branch current of the source driving the next gate (the divider model's delay output at tt, the reference source at ff), and the step fell to delmin. Both full-deck stops came just past 2^-21 s, where the spacing of doubles grows to 1.1e-22 s. With ``minbreak=1e-15`` the reduced deck took the same 6.4e-22 s step and stopped at the same time, so the option does not reach these breakpoints.
 
-   The divider model's flops now take 9.3 ps in place of 10 ps, so its events reach the output bridge 11.3 and 21.3 ps after the clk bridge samples, which is no whole number of 1, 2 or 4 ps steps. A test in the behavioural suite holds both paths off that grid. The model's output edge follows the analog clock, so its timing is unchanged. With the change the reduced deck ran to 605 ns without a stop.
+   The divider model's flops now take 9.3 ps in place of 10 ps, so its events reach the output bridge 11.3 and 21.3 ps after the clk bridge samples, which is no whole number of 1, 2 or 4 ps steps. A test in the behavioural suite holds both paths off that grid. The model's output edge follows the analog clock, so its timing is unchanged. With the change the reduced deck ran to 605 ns without a stop, and the tt settling run of the cornerloop bench completed its 150 reference cycles (5.87 ps, 4.3 ppm).
 
 Loop bench and lock window
 --------------------------
