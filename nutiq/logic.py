@@ -18,9 +18,10 @@ FIT_TT = ROOT / "model" / "fit_tt.txt"
 FIT_SS = ROOT / "model" / "fit_ss.txt"
 
 REF_HZ = 250e6
-# DTC LSBs measured at tt and ff (short, long), for the DTC of the fast corner on the tt fit
+# DTC LSBs (short, long): tt as behind the DTC_PERIOD reset value, ff from the dtc bench, for
+# the DTC of the fast corner on the tt fit
 LSB_TT = (1.645e-12, 3.456e-12)
-LSB_FF = (0.906e-12, 1.897e-12)
+LSB_FF = (0.903e-12, 1.907e-12)
 T_REF = 1 / REF_HZ
 CODE_LIMIT = 255.5          # largest gain in codes that the 8-bit code serves at every residue
 GAIN_TOLERANCE = 0.03
@@ -28,7 +29,7 @@ FIRST_WRITE_EDGE = 8        # the ref_clk domain leaves reset two edges after re
 
 # register map of nutiq_regs
 CTRL, NF_INT, NF_FRAC, BAND, GAIN_PRESET, LMS = 0, 1, 2, 3, 5, 6
-LMS_STEPS = (6 << 3) | 2    # coarse and fine step, as after reset
+LMS_STEPS = (7 << 3) | 2    # coarse and fine step, as after reset
 RUN, INT_MODE, BAND_MANUAL, RESTART_HOLD, GAIN_MANUAL = 0x1, 0x2, 0x4, 0x8, 0x20
 CP_TRIM_NOMINAL = 0x40
 RESTART = 0x8000

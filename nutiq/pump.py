@@ -153,8 +153,10 @@ Bt0 t0 0 V = pwl(v(walk), 0, {c.vdd:g}, 1, 0, 2, 0, 3, {c.vdd:g})
 
 * An operating point computed afresh at trim 00 failed at ff even with the shunts below, so
 * the trims are reached by continuation from the nominal one. Trim 00 also found no operating
-* point at tt without a 10 GOhm shunt on every node (35 pA at mid-supply).
-{cases}.option rshunt=1e10
+* point at tt without a shunt on every node. With 10 GOhm the ff operating point converged or
+* not depending on the order of the included cells, so the shunt is 1 GOhm (350 pA at
+* mid-supply, 0.002 % of the pump current).
+{cases}.option rshunt=1e9
 .control
 set wr_singlescale
 set wr_vecnames

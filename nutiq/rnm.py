@@ -43,8 +43,15 @@ FIRST_WRITE_EDGE = 6
 LOCK_WINDOW_CYCLES = 64
 SETTLE_AFTER_LOCK = 500
 SPUR_CYCLES = 16384
+# The spur is read once the LMS has converged: its step schedule ends 1 us or so after lock,
+# and at a near-integer N.f its windows pass few updates, so the spur window starts 20 us after
+# lock. A spur run allows 8 us for lock, twice the limit, so that a slow lock still gives a spur.
+SPUR_SETTLE_CYCLES = 5000
+LOCK_LIMIT = 8e-6
 
-SUPPLY_HZ = (1e6, 2e6, 3e6, 5e6, 10e6, 20e6, 50e6)
+# 13 ripple frequencies spaced evenly on a log scale from 1 to 50 MHz, so that the peak of the
+# supply-to-output response between the filter's zero and the crossover falls near one of them
+SUPPLY_HZ = tuple(float(f) for f in np.geomspace(1e6, 50e6, 13))
 SUPPLY_AMPLITUDE = 5e-3
 
 TRANSFER_HZ = (0.5e6, 1e6, 2e6, 4e6, 6e6, 8e6, 10e6, 12e6, 15e6, 20e6, 30e6, 40e6)
@@ -428,7 +435,7 @@ def spur_dbc(values, period, carrier_hz, skip_bins=6):
     return float(20 * np.log10(spectrum[peak] / 2)), float(frequencies[peak])
 
 
-def spur_figures(trace, cycles=SPUR_CYCLES, settle_cycles=SETTLE_AFTER_LOCK):
+def spur_figures(trace, cycles=SPUR_CYCLES, settle_cycles=SPUR_SETTLE_CYCLES):
     """Largest fractional spur over a window that starts settle_cycles after lock."""
     locked = trace.reset + lock_time(trace)
     index = window_after(trace, locked + settle_cycles * REF_PERIOD, cycles)
@@ -487,7 +494,7 @@ def supply_sweep(workdir, fit_path, nf=12.8, frequencies=SUPPLY_HZ, amplitude=SU
 
 
 def spur_run(workdir, fit_path, nf, name, errors=None):
-    stop = 4e-6 + (SETTLE_AFTER_LOCK + SPUR_CYCLES + 8) * REF_PERIOD
+    stop = LOCK_LIMIT + (SPUR_SETTLE_CYCLES + SPUR_CYCLES + 8) * REF_PERIOD
     scenario = Scenario(name=name, nf=nf, stop=stop, quiet=True)
     trace = run(workdir, fit_path, scenario, check=errors is None)
     if errors is not None:

@@ -96,7 +96,7 @@ module nutiq_ctrl (
             nf_frac_fb      <= 16'd52429;
             frac_en_fb      <= 1'b1;
             gain_preset_fb  <= 15'd12158;
-            coarse_shift_fb <= 3'd6;
+            coarse_shift_fb <= 3'd7;
             fine_shift_fb   <= 3'd2;
             latency_fb      <= 3'd1;
             range_ratio_fb  <= 8'd122;

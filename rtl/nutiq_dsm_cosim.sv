@@ -34,6 +34,7 @@ module nutiq_dsm_cosim #(
         .div_ratio   (div_ratio),
         .dtc_code    (dtc_code),
         .acc_msb     (acc_msb),
+        .residue     (),
         .code_clipped(code_clipped)
     );
 

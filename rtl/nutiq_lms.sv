@@ -75,18 +75,24 @@ module nutiq_lms #(
         end
     end
 
-    // step schedule
-    logic [2:0] step_shift;
-    logic [3:0] halve_count;
-    logic       frozen;
-    assign frozen = !frac_en || nf_frac == 16'd0;
+    // step schedule; a switch to the long range rescales the gain by the ranges' ratio, which
+    // leaves it off by the ratio's error, so the schedule starts again from the coarse step
+    logic [2:0]  step_shift;
+    logic [3:0]  halve_count;
+    logic        frozen;
+    logic        range_switch;
+    logic        long_range;
+    logic        update;
+    assign frozen       = !frac_en || nf_frac == 16'd0;
+    assign range_switch = run && !long_range && gain_average > CODE_LIMIT;
+    assign update       = run && !hold && !frozen && !cal_fail && paired_window;
 
     always_ff @(negedge fb_clk or negedge rst_n) begin
         if (!rst_n) begin
             step_shift  <= 3'd0;
             halve_count <= '0;
             fine        <= 1'b0;
-        end else if (!run || coarse) begin
+        end else if (!run || coarse || range_switch) begin
             step_shift  <= coarse_shift;
             halve_count <= '0;
             fine        <= 1'b0;
@@ -102,15 +108,12 @@ module nutiq_lms #(
     logic [14:0] step;
     logic [15:0] gain_up;
     logic        step_down;
-    logic        update;
-    logic        long_range;
     logic [18:0] average_sum;
     logic [14:0] gain_scaled;
     logic [18:0] average_scaled;
     assign step           = 15'd1 << step_shift;
     assign gain_up        = {1'b0, gain} + {1'b0, step};
     assign step_down      = bb_late == paired_sign;
-    assign update         = run && !hold && !frozen && !cal_fail && paired_window;
     assign gain_average   = average_sum[18:4];
     assign gain_scaled    = 15'((23'(gain) * 23'(range_ratio)) >> 8);
     assign average_scaled = 19'((27'(average_sum) * 27'(range_ratio)) >> 8);
@@ -133,7 +136,7 @@ module nutiq_lms #(
             // registers with it is already computed from the rescaled gain.
             dtc_range <= long_range;
 
-            if (run && !long_range && gain_average > CODE_LIMIT) begin
+            if (range_switch) begin
                 long_range  <= 1'b1;
                 gain        <= gain_scaled;
                 average_sum <= average_scaled;

@@ -62,7 +62,7 @@ module nutiq_regs (
     //   3 BAND         4:0 band used when band_manual is set (16)
     //   4 DTC_PERIOD   15:0 reference period over the typical short-range LSB, 4 fraction bits (38906)
     //   5 GAIN_PRESET  14:0 gain preset used when gain_manual is set, 6 fraction bits (12158)
-    //   6 LMS          2:0 fine step, 5:3 coarse step, as log2 of the gain word's LSBs (2, 6),
+    //   6 LMS          2:0 fine step, 5:3 coarse step, as log2 of the gain word's LSBs (2, 7),
     //                  8:6 sampler latency in fb_clk cycles (1)
     //   7 RANGE_RATIO  7:0 short over long LSB, 8 fraction bits (122)
     //   8 ACQUIRE      11:0 reference cycles of coarse LMS with the gear on (256)
@@ -89,7 +89,7 @@ module nutiq_regs (
     localparam logic [4:0]  BAND_RESET        = 5'd16;
     localparam logic [15:0] DTC_PERIOD_RESET  = 16'd38906;
     localparam logic [14:0] GAIN_RESET        = 15'd12158;
-    localparam logic [8:0]  LMS_RESET         = {3'd1, 3'd6, 3'd2};
+    localparam logic [8:0]  LMS_RESET         = {3'd1, 3'd7, 3'd2};
     localparam logic [7:0]  RANGE_RATIO_RESET = 8'd122;
     localparam logic [11:0] ACQUIRE_RESET     = 12'd256;
 

@@ -13,8 +13,8 @@ if [ ${#missing[@]} -gt 0 ]; then
     apt-get install -y -qq --no-install-recommends "${missing[@]}" >/dev/null
 fi
 
-# ngspice 45 with the Icarus d_cosim shim, Icarus and signoff come with the machine
-for tool in ngspice iverilog vvp signoff; do
+# ngspice 45 with the Icarus d_cosim shim, Icarus, Verilator, Yosys and signoff come with the machine
+for tool in ngspice iverilog vvp verilator yosys signoff; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
 [ -f /usr/local/lib/ngspice/ivlng.vpi ] || { echo "missing ngspice's Icarus shim ivlng.vpi" >&2; exit 1; }

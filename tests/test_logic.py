@@ -233,7 +233,5 @@ def test_synthesis_has_no_latch(tmp_path):
     assert "Latch inferred" not in log
 
 
-@pytest.mark.xfail(reason="the d_cosim wrapper leaves the modulator's residue output unconnected",
-                   strict=False)
 def test_synthesis_has_no_warning(tmp_path):
     assert warnings(synthesise(tmp_path)) == []

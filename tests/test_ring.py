@@ -209,7 +209,17 @@ def test_deck_takes_near_corners_as_reached():
     text = deck("", TinyCorner(), 0.35, [(0.0, 21), (1e-9, 22)], 2e-9, 2e-12)
     options = [line for line in text.splitlines() if line.startswith(".option method=")]
     assert len(options) == 1 and "minbreak=1e-15" in options[0].split()
-    assert ".tran 2.000e-12 2.0000e-09 0 2.000e-12" in text
+    assert ".tran 2.000e-12 2.0010012346e-09 0 2.000e-12" in text
+
+
+def test_deck_stop_lies_off_the_edge_lattice():
+    for stop, step in ((1.6026e-8, 2e-12), (1.7301e-8, 2e-12), (2e-9, 4e-12), (1.2345e-9, 1.7e-12)):
+        text = deck("", TinyCorner(), 0.35, [(0.0, 21)], stop, step)
+        line = next(line for line in text.splitlines() if line.startswith(".tran "))
+        tstop = float(line.split()[2])
+        assert stop < tstop < stop + 1.5 * step
+        assert (tstop / step) % 1 == pytest.approx(0.5, abs=1e-2)
+        assert min(tstop % 1e-13, 1e-13 - tstop % 1e-13) > 1e-15
 
 
 def test_deck_steps_the_ring_supply_alone():

@@ -122,7 +122,7 @@ module seq_tb;
         expect_reg(4'h3, 16'd16, "BAND");
         expect_reg(4'h4, 16'd38906, "DTC_PERIOD");
         expect_reg(4'h5, 16'd12158, "GAIN_PRESET");
-        expect_reg(4'h6, 16'h0072, "LMS");
+        expect_reg(4'h6, 16'h007a, "LMS");
         expect_reg(4'h7, 16'd122, "RANGE_RATIO");
         expect_reg(4'h8, 16'd256, "ACQUIRE");
         if (cp_trim !== 2'b01) fail("cp_trim after reset");
