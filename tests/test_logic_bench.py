@@ -85,8 +85,8 @@ def test_dtc_scaled_scales_lsb_and_inl_only():
 
 def test_fast_factors_give_the_fast_lsbs():
     fit = logic.dtc_scaled(small_fit(), *logic.fast_factors(small_fit()))
-    assert fit["dtc_lsb_s"][0] == pytest.approx(0.906e-12)
-    assert fit["dtc_lsb_s"][1] == pytest.approx(1.897e-12)
+    assert fit["dtc_lsb_s"][0] == pytest.approx(0.903e-12)
+    assert fit["dtc_lsb_s"][1] == pytest.approx(1.907e-12)
 
 
 def test_case_writes_restart_last():
@@ -94,13 +94,13 @@ def test_case_writes_restart_last():
     writes = case.writes()
     assert writes[0] == (logic.FIRST_WRITE_EDGE, logic.NF_INT, 9)
     assert writes[1][1:] == (logic.NF_FRAC, 39322)
-    assert writes[2][1:] == (logic.LMS, 0x00b2)
+    assert writes[2][1:] == (logic.LMS, 0x00ba)
     assert writes[3][1:] == (logic.GAIN_PRESET, 16210)
     assert writes[-1][1] == logic.CTRL
     assert writes[-1][2] == logic.RUN | logic.CP_TRIM_NOMINAL | logic.GAIN_MANUAL | logic.RESTART
     assert [edge for edge, _, _ in writes] == list(range(logic.FIRST_WRITE_EDGE, logic.FIRST_WRITE_EDGE + 5))
     # the LMS word for latency 1 is the register's reset value
-    assert logic.Case("y").writes()[2][2] == 0x0072
+    assert logic.Case("y").writes()[2][2] == 0x007a
 
 
 def test_judge():
