@@ -109,7 +109,7 @@ def deck(includes_text, corner, band, vctrl, hz):
         "* phase buffer bench\n" + includes_text
         + f".param vsupply={corner.vdd} vctrl_set={vctrl}\n"
         + body + ring.band_sources([(0.0, band)], corner.vdd) + "\n"
-        + tail.substitute(step=f"{step:.3e}", stop=f"{stop:.4e}")
+        + tail.substitute(step=f"{step:.3e}", stop=f"{spice.stop_time(stop, step):.10e}")
     )
 
 

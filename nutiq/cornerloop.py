@@ -234,7 +234,7 @@ def divider_delay(text, corner, folder):
     deck = (
         "* cornerloop divider delay\n" + text
         + f".param vsupply={corner.vdd} clock_hz={TARGET_HZ:g}\n" + body + DIVIDER_OPTIONS
-        + f".tran {DIVIDER_MAX_STEP:.1e} {stop:.5e} 0 {DIVIDER_MAX_STEP:.1e} uic\n"
+        + f".tran {DIVIDER_MAX_STEP:.1e} {spice.stop_time(stop, DIVIDER_MAX_STEP):.10e} 0 {DIVIDER_MAX_STEP:.1e} uic\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata wave.txt v(clk) v(div)\n.endc\n.end\n"
     )
     spice.run(deck, folder, "divider")
@@ -285,7 +285,7 @@ def settle_deck(text, corner, fit, fragment, ref_edge, stop):
         + f"\n.include {fragment}\n"
         + ".option method=trap rshunt=1e10\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\n"
-        + f"tran 0.5p {stop:.4e} 0 {SETTLE_MAX_STEP:g}\n"
+        + f"tran 0.5p {spice.stop_time(stop, SETTLE_MAX_STEP):.10e} 0 {SETTLE_MAX_STEP:g}\n"
         + "wrdata settle.txt v(ref_clk) v(fb_clk) v(phase0) v(vctrl) i(vip)\n"
         + ".endc\n.end\n"
     )

@@ -67,7 +67,7 @@ def deck(include_text, sequence, times, vdd, stop):
     body = (bench.ROOT / "benches" / "divider_load.sp").read_text()
     return (
         "* divider bench\n" + include_text + body + sources(sequence, times, vdd)
-        + OPTIONS + f".tran {MAX_STEP:.1e} {stop:.5e} 0 {MAX_STEP:.1e} uic\n"
+        + OPTIONS + f".tran {MAX_STEP:.1e} {spice.stop_time(stop, MAX_STEP):.10e} 0 {MAX_STEP:.1e} uic\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
         + "wrdata wave.txt v(div)\n.endc\n.end\n"
     )

@@ -58,7 +58,7 @@ def deck(include_text, codes, range_bit, vdd, period=PERIOD, supply_step=0.0):
         "* dtc bench\n" + include_text + f".param supply_step={supply_step:g}\n"
         + body + sources(codes, range_bit, vdd, period)
         + ".option method=gear rshunt=1e9\n"
-        + f".tran {MAX_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}\n"
+        + f".tran {MAX_STEP:.1e} {spice.stop_time(stop, MAX_STEP):.10e} 0 {MAX_STEP:.1e}\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
         + "wrdata wave.txt v(din) v(dout)\n.endc\n.end\n"
     )

@@ -94,7 +94,7 @@ def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, rese
         + "* so every node gets a 10 GOhm shunt, far below the devices' own leakage.\n"
         + f".option method={METHOD} rshunt=1e10\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\n"
-        + f"tran 0.5p {stop:.4e} 0 {MAX_STEP:g}\n"
+        + f"tran 0.5p {spice.stop_time(stop, MAX_STEP):.10e} 0 {MAX_STEP:g}\n"
         + "wrdata loop.txt v(ref_clk) v(fb_clk) v(phase0) v(xnutiq.vctrl) i(vip)\n"
         + ".endc\n.end\n"
     )

@@ -355,7 +355,7 @@ def divider_deck(includes_text, corner, stop):
         "* divider delay, input edge to div_clk\n" + includes_text + body
         + f"Vclk sclk 0 sin({corner.vdd / 2:g} {corner.vdd / 2 + 0.05:g} {DIV_INPUT_HZ:.4e} 0 0 -90)\n"
         + ratio + divider.OPTIONS
-        + f".tran {DIV_MAX_STEP:.1e} {stop:.5e} 0 {DIV_MAX_STEP:.1e} uic\n"
+        + f".tran {DIV_MAX_STEP:.1e} {spice.stop_time(stop, DIV_MAX_STEP):.10e} 0 {DIV_MAX_STEP:.1e} uic\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata wave.txt v(clk) v(div)\n.endc\n.end\n"
     )
 

@@ -237,7 +237,7 @@ Xbias ibias vpreset vdd_bias 0 bias
 * A 2 ps step limit stopped with "timestep too small" on a shared ref and fb edge.
 * At ff the operating point failed without the 10 GOhm shunts that the DC deck also needs.
 .option method=trap rshunt=1e10
-.tran 1p {stop:.6e} 0 1p
+.tran 1p {spice.stop_time(stop, 1e-12):.10e} 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -273,7 +273,7 @@ Cdn dn 0 {{1.5f*cap_scale}}
 * At ff Newton found none of the PFD's idle states without a hint, and the operating point failed.
 .ic v(up)=0 v(dn)=0
 .option method=trap
-.tran 1p {stop:.6e} 0 1p
+.tran 1p {spice.stop_time(stop, 1e-12):.10e} 0 1p
 .control
 run
 meas tran cleared find v(late) at={first + 0.4e-9:.6e}

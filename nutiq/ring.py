@@ -40,7 +40,6 @@ MAX_STEP_BY_PROCESS = {"ff": 2e-12}
 # step of that length, where the charges' round-off divided by the step is far above
 # abstol and Newton never converges. A corner this close counts as reached.
 MIN_BREAK = 1e-15
-STOP_OFFSET = 1.23457e-15
 
 KVCO_STEP_V = 0.025
 
@@ -108,13 +107,7 @@ def deck(includes_text, corner, vctrl, schedule, tstop, max_step, method="trap",
         raise measure.MeasureError(f"ring_load.sp must hold exactly one '{RING_SUPPLY}'")
     body = body.replace(RING_SUPPLY, f"Vring vring 0 {{vsupply{ring_step:+g}}}")
 
-    # The stop is the last breakpoint. The band edges lie on a 0.1 ps grid and whole steps
-    # follow them, so a stop on that lattice can be reached short by a few zeptoseconds, and
-    # the forced last step then fails as at a band edge (minbreak does not cover the stop).
-    # The stop is moved off the lattice by half a step and an odd femtosecond remainder.
-    max_step = float(f"{max_step:.3e}")
-    tstop = (np.ceil(tstop / max_step - 1e-6) + 0.5) * max_step + STOP_OFFSET
-
+    tstop = spice.stop_time(tstop, max_step)
     return (
         "* ring bench\n" + includes_text
         + f".param vsupply={corner.vdd} vctrl_set={vctrl}\n"

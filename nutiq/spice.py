@@ -19,8 +19,23 @@ FATAL = re.compile(
 )
 
 
+# A fixed-step transient can reach a point a few zeptoseconds short of a stop that lies on
+# the lattice of its source corners (0.1 ps) and whole steps, and the forced last step then
+# fails with a timestep too small. Stops are moved off that lattice by half a step and an odd
+# femtosecond remainder.
+STOP_OFFSET = 1.23457e-15
+
+
 class SpiceError(RuntimeError):
     pass
+
+
+def stop_time(stop, step):
+    """A transient's stop at or after stop, off the lattice of 0.1 ps corners and whole steps."""
+    if stop <= 0 or step <= 0:
+        raise SpiceError("stop and step must be positive")
+    step = float(f"{step:.3e}")
+    return (np.ceil(stop / step - 1e-6) + 0.5) * step + STOP_OFFSET
 
 
 def standalone_header(corner="tt", vdd=0.7, temp=25, res_scale=1.0, cap_scale=1.0):

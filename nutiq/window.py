@@ -28,7 +28,7 @@ def probe_deck(includes_text, skews):
         + "\n* the flip-flops' dynamic nodes need a DC path for the operating point\n"
         + ".option method=trap rshunt=1e10\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\n"
-        + f"tran 0.5p {STOP:.4e} 0 {MAX_STEP:g}\n"
+        + f"tran 0.5p {spice.stop_time(STOP, MAX_STEP):.10e} 0 {MAX_STEP:g}\n"
         + f"wrdata window.txt {vectors}\n"
         + ".endc\n.end\n"
     )

@@ -229,10 +229,10 @@ def test_transistor_deck_ties_the_long_range():
 
 def test_transistor_deck_step_follows_the_corner():
     corner = bench.Corner()
-    assert "tran 0.5p 4.0000e-08 0 4e-12\n" in cornerloop.transistor_deck("", corner, tran_fit(0), "dsm.sp", 3e-9, 40e-9)
+    assert "tran 0.5p 4.0002001235e-08 0 4e-12\n" in cornerloop.transistor_deck("", corner, tran_fit(0), "dsm.sp", 3e-9, 40e-9)
     corner.process = "ff"
     deck = cornerloop.transistor_deck("", corner, tran_fit(0), "dsm.sp", 3e-9, 40e-9)
-    assert "tran 0.5p 4.0000e-08 0 2e-12\n" in deck
+    assert "tran 0.5p 4.0002001235e-08 0 2e-12\n" in deck
     assert " 0 4e-12\n" not in deck
 
 
@@ -242,7 +242,7 @@ def test_settle_deck_step():
     fit = {"band": 22, "hz": 3.2e9, "kvco": 1.6e9, "vctrl_v": 0.35, "div_delay_s": 30e-12,
            "vctrl_start": 0.35, "dtc_range": 0}
     deck = cornerloop.settle_deck("", bench.Corner(), fit, "dsm.sp", 3e-9, 600e-9)
-    assert "tran 0.5p 6.0000e-07 0 2e-12\n" in deck
+    assert "tran 0.5p 6.0000100123e-07 0 2e-12\n" in deck
 
 
 # failed runs

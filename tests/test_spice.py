@@ -53,3 +53,12 @@ def test_run_reads_the_log_when_ngspice_exits_zero(tmp_path):
     )
     with pytest.raises(spice.SpiceError, match="timestep too small"):
         spice.run(deck, tmp_path, "quiet")
+
+
+def test_stop_time_lies_off_the_lattice():
+    for stop, step in ((1.6026e-8, 2e-12), (1.7301e-8, 2e-12), (4.3252e-8, 4e-12), (2e-9, 1e-12)):
+        moved = spice.stop_time(stop, step)
+        assert stop < moved < stop + 1.5 * step
+        assert min(moved % 1e-13, 1e-13 - moved % 1e-13) > 1e-15
+    with pytest.raises(spice.SpiceError):
+        spice.stop_time(0.0, 1e-12)
