@@ -78,28 +78,43 @@ module nutiq_lms #(
     // step schedule; a switch to the long range rescales the gain by the ranges' ratio, which
     // leaves it off by the ratio's error, so the schedule starts again from the coarse step
     logic [2:0]  step_shift;
-    logic [3:0]  halve_count;
+    logic [5:0]  halve_count;
+    logic        last_down;
     logic        frozen;
     logic        range_switch;
     logic        long_range;
     logic        update;
+    logic        step_down;
     assign frozen       = !frac_en || nf_frac == 16'd0;
     assign range_switch = run && !long_range && gain_average > CODE_LIMIT;
     assign update       = run && !hold && !frozen && !cal_fail && paired_window;
+    assign step_down    = bb_late == paired_sign;
 
+    // The step halves when an update reverses the last one's direction, which happens once the
+    // gain has crossed its target, so a gain far off keeps its coarse step however few updates
+    // a near-integer N.f lets through. A step that sees no reversal halves after 64 cycles.
     always_ff @(negedge fb_clk or negedge rst_n) begin
         if (!rst_n) begin
             step_shift  <= 3'd0;
             halve_count <= '0;
+            last_down   <= 1'b0;
             fine        <= 1'b0;
         end else if (!run || coarse || range_switch) begin
             step_shift  <= coarse_shift;
             halve_count <= '0;
             fine        <= 1'b0;
+            if (update)
+                last_down <= step_down;
         end else begin
-            halve_count <= halve_count + 4'd1;
-            if (step_shift > fine_shift && halve_count == 4'hf)
-                step_shift <= step_shift - 3'd1;
+            if (update)
+                last_down <= step_down;
+            if ((update && step_down != last_down) || halve_count == 6'h3f) begin
+                halve_count <= '0;
+                if (step_shift > fine_shift)
+                    step_shift <= step_shift - 3'd1;
+            end else begin
+                halve_count <= halve_count + 6'd1;
+            end
             fine <= frozen || step_shift <= fine_shift;
         end
     end
@@ -107,13 +122,11 @@ module nutiq_lms #(
     // gain update
     logic [14:0] step;
     logic [15:0] gain_up;
-    logic        step_down;
     logic [18:0] average_sum;
     logic [14:0] gain_scaled;
     logic [18:0] average_scaled;
     assign step           = 15'd1 << step_shift;
     assign gain_up        = {1'b0, gain} + {1'b0, step};
-    assign step_down      = bb_late == paired_sign;
     assign gain_average   = average_sum[18:4];
     assign gain_scaled    = 15'((23'(gain) * 23'(range_ratio)) >> 8);
     assign average_scaled = 19'((27'(average_sum) * 27'(range_ratio)) >> 8);

@@ -50,6 +50,10 @@ module seq_tb;
     end
     always @(negedge ref_clk) if (in_window) window_seen = $realtime;
 
+    // last time the LMS reached its fine step, as the ref_clk domain sees it
+    realtime fine_reached = -1;
+    always @(posedge dut.lms_fine_ref) fine_reached = $realtime;
+
     // register port
     task automatic write_reg(logic [3:0] address, logic [15:0] data);
         @(negedge ref_clk);
@@ -138,7 +142,9 @@ module seq_tb;
         lock_time = $realtime;
         @(posedge ref_clk); #1;
         if (gear) fail("gear still on a cycle after lock");
-        if (lock_time - preset_fell < (256 + 64 + 64) * 4000.0) fail("lock counted before the fine step");
+        if (lock_time - preset_fell < (256 + 64) * 4000.0) fail("lock counted within the acquisition");
+        if (fine_reached < preset_fell || lock_time - fine_reached < 64 * 4000.0)
+            fail("lock counted before the fine step");
         $display("search ended %.3f us, lock %.3f us after reset release, band %0d",
                  (search_end - released) / 1e6, (lock_time - released) / 1e6, band);
         expect_reg(4'h9, {3'd0, band, 3'd4, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1}, "STATUS in lock");
