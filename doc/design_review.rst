@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and again later from the requirements alone. Each finding below is stated as the case that failed, with its severity, the change made, and the test or run that covers it. Where that test does not exist yet, the entry says which part will carry it, and the row or part stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, again later from the requirements alone, and a third time once the first transistor loop had run. Each finding below is stated as the case that failed, with its severity, the change made, and the test or run that covers it. Block bench figures come from the schematic at the corner named, model figures are marked as such, and loop figures come from the whole loop on transistors. Where a test does not exist yet, the entry says so, and its row or part stands in ``signoff/pending``.
+
+The logic is checked in two places. The Icarus testbenches in ``tests/logic`` drive one module, or ``nutiq_ctrl`` with a plant stub, and run under pytest from ``tests/test_logic.py`` (cases are given below as file and function, for example ``test_logic.py::test_lock_detector``). The logic bench (``python -m nutiq.logic``, part of sign-off) closes ``nutiq_ctrl`` around the real-number model on the committed tt fit (and on the ss fit for the band search), one run a case, and checks in every case that the loop locks, that the model raises no assertion and that gear and preset are never on together. Its result is 0 failures in 29 cases.
 
 .. list-table::
    :header-rows: 1
@@ -16,57 +18,57 @@ The plan was reviewed before any circuit was drawn, and again later from the req
      - At tt, N.f = 12.8 and a DTC gain 10 % low, a sampler decision that reached the LMS through a ref_clk synchroniser met the residue of edge k+1 or k+2. The gradient was then zero or of the wrong sign, the gain ran to zero and the spur reached -24.8 dBc.
      - high
      - The sampler (``bbpd``) is clocked by fb_clk and samples ref_clk, so its decision has a fixed latency in the fb_clk domain. A shift register of sign(acc - 1/2) gives each decision the residue that set its code. cal_fail fires at either end of the gain range.
-     - Not built yet: the logic bench with LMS convergence from +10 % and -10 % gain at N.f = 9.6, 10.4, 11.733 and 12.8, with the sampler latency and offset fitted from the ``bbpd`` bench.
+     - Testbench ``lms_tb`` (``nutiq_lms`` and ``nutiq_dsm`` around a cycle model) through ``test_logic.py::test_lms_converges_from_ten_percent`` at N.f = 9.6, 10.4, 11.733 and 12.8 from +10 % and -10 % gain. ``test_lms_pairs_with_the_sampler_latency`` converges with the sampler 2 and 3 cycles late, and ``test_lms_with_the_wrong_pairing_does_not_converge`` reproduces the fault. ``test_lms_wrong_sign_fails_at_the_low_end`` and ``test_lms_wrong_sign_fails_at_the_high_end`` raise cal_fail at either end. The logic bench runs the same eight settings (``lms_9.6_high`` to ``lms_12.8_low``) with the sampler latency (one fb_clk cycle) and offset of the tt fit, and ``lms_latency_2`` with a sampler two cycles late.
    * - DR2
      - A 10 ps offset between the sampler's decision point and the PFD's lock point left the gain 7 % low at N.f = 12.04, with a -31 dBc spur.
      - medium
      - The sampler looks at the PFD's own input nets, and the static phase offset there is budgeted at 2 ps or less.
-     - The pump bench prints the sampler offset, the UP/DN mismatch and the static offset at tt. The spur row with the fitted offset is not built yet (model).
+     - The pump bench (``python -m nutiq.pump``, outside sign-off) prints the sampler offset, the static phase offset and the UP/DN mismatch. The model bench measures both offsets at each corner for its fit, and the model shifts the sampler's decision and the PFD by them, so the spur rows of R2-4 run with the fitted offsets. No limit row holds the 2 ps budget. The model bench's fits give a static offset of -0.60 ps at tt, -2.61 ps at ss and +0.92 ps at ff, so ss is over the budget, and at ss and N.f = 12 + 1/64 the gain settles 9 % high with a -19.5 dBc spur (model). The same ss fit with the tt offset gives -53.6 dBc, so the failing case of this finding occurs at ss, and the fix must go into the PFD and pump (open).
    * - DR3
      - With ideal unit capacitors following cap_scale and a bank ratio of 3.2, the top of band 0 at ss over the bottom of band 31 at ff is 1.53, short of 4.0/2.4. The DTC span at ss grows to about 1.25 ns.
      - high
      - Bank ratio of 3.6 or more, every ideal capacitor (wire loads too) follows cap_scale, and the DTC's whole delay is capped at 0.8 ns with a range bit.
-     - Ring bench at tt, ss and ff (bank ratio 4.18, 4.25 and 4.02, with band_low, band_high and band_overlap met at each). DTC bench at every corner (dtc_span met).
+     - Ring bench at tt, ss and ff, read at phase 0's buffer output with its 10 fF. The slowest band reaches 1.334, 0.866 and 2.221 GHz, the fastest 6.372, 4.514 and 10.09 GHz, the worst adjacent overlap is 51.0, 22.0 and 69.4 % and the bank ratio 4.19, 4.62 and 3.97 (rows band_low, band_high and band_overlap). The dtc bench covers the span at every corner (figures under DR9) and prints the whole delay beside it.
    * - DR4
      - At ss with band 0 preset at 3.80 GHz, band 1 at 3.50 GHz and a 3.55 GHz target, band 1 counted 63.1 of 64, was rejected, and band 0 could not tune down to the target.
      - high
-     - Four settle cycles a step, 32-cycle counts for three bits and 64 for two, then the nearer of the chosen band and its neighbour is kept. Each band tunes about +-6.5 % about vpreset.
-     - Not built yet: logic bench band-search cases just inside and just outside a band's preset, on the tt and ss fits.
+     - Four settle cycles a step, 32-cycle counts for three bits and 64 for two, then the nearer of the chosen band and its neighbour is kept. Each band tunes about ±6.5 % around vpreset.
+     - Testbench ``band_search_tb`` against a counter model. ``test_band_search_just_inside_and_outside_a_preset`` puts targets 1.5 % above and below the presets of bands 3, 13, 21 and 28 at three start phases, ``test_band_search_keeps_the_band_that_counts_short`` is the failing case above, and ``test_band_search_ends_of_the_range`` covers bands 0 and 31. Each checks the band and the length of the search, 312 reference cycles (1.25 us) where the neighbour is counted. The logic bench's ``band_tt`` cases put targets 0.5 % above and below a preset, and midway to the next band, at the bands nearest 2.6 and 3.6 GHz on the tt fit. The same cases run on the ss band table from the committed ss fit, and the bench skips them with a note when that fit is missing.
    * - DR5
      - At ss with loop gain 0.7 and a 4 % residual error, search (1.6 us) plus the overdamped tail (2.06 us) gave 4.12 us to lock.
      - high
-     - Gear shift during acquisition (four times Icp, half R) and the faster search, about 2.7 us at ss.
-     - Not built yet: model.lock_time_us at every corner.
+     - Gear shift during acquisition (four times Icp, half R, the same damping and twice the crossover) and the faster search of DR4, about 2.7 us at ss.
+     - Model bench at tt, ss and ff, lock from reset release with the preset DTC gain at N.f = 9.6, 12.8, 16.0 and 12 + 1/64. The worst, ``model.lock_time_us``, is 3.25 us at tt and 4.07 us at ss, and at ff N.f = 12 + 1/64 does not lock within 5 us (model). The ss and ff misses stand in ``signoff/pending``, and the design failures document gives their causes and the four LMS schedules tried. The model takes the gear's current ratio from the pump at each corner. ``test_logic.py::test_sequencer`` checks that the gear goes off a cycle after lock.
    * - DR6
      - The filter assumed Kvco/f = 0.48 /V. A symmetric-load ring has 1.3 to 10 /V, which gives 30 to 45 MHz bandwidth and 4 to 11 dB of peaking.
      - high
      - Replica-biased stages whose frequency follows the tail current, and a V2I with a fixed bias share that sets Kvco/f near 0.45 /V. The filter is sized from the measured Kvco.
-     - Ring bench measures Kvco at 3.2 GHz (1.73 GHz/V, 0.54 /V at tt, still above the 0.45 /V aim), and the filter (15 kOhm, 20 pF, 0.5 pF) is sized from it for 9.7 MHz and 0.64 dB by the linear loop equation. The bandwidth and peaking rows need the model and are pending.
+     - Ring bench at the 3.2 GHz point: Kvco 1.61, 1.42 and 1.59 GHz/V at tt, ss and ff (0.50, 0.44 and 0.50 /V). The ring bench measures Kvco at that point only. The model bench measures every band at five vctrl points, and the model takes each band's slope from them. The filter (18 kOhm, 20 pF, 0.5 pF) is sized from the tt Kvco. At N.f = 12.8 ``model.bandwidth_mhz`` is 10.30, 6.71 and 10.39 MHz and ``model.peaking_db`` is 0.63, 0.85 and 0.75 dB at tt, ss and ff (model).
    * - DR7
      - At tt with 5 mV ripple and a ring at normalised sensitivity 0.08, the timing error between the filter zero and the crossover is epsilon/omega_c, which gave 41 ps at tt and about 60 ps at ss.
      - high
-     - Ring sensitivity 0.04 or less from 1 to 50 MHz, loop gain held at 0.85 or more by the pump trim, DTC delay capped at 0.8 ns.
-     - Not built yet: ring and DTC supply sensitivity, model.supply_jitter_pp_ps, and the supply bench.
+     - Ring sensitivity 0.04 or less from 1 to 50 MHz, loop gain held at 0.85 or more by the pump trim, DTC delay capped at 0.8 ns, and the ripple stated as 5 mV amplitude.
+     - The ring bench steps the ring's supply by ±5 mV (figures under DR18), and the dtc bench steps the supply at mid code, giving 0.368, 0.710 and 0.179 ps/mV at tt, ss and ff. Both are static steps, and the dependence on frequency comes from the loop in the model. The model bench applies 5 mV of ripple at 13 frequencies from 1 to 50 MHz at N.f = 12.8 with both fitted sensitivities, and ``model.supply_jitter_pp_ps`` is 3.99, 12.7 and 6.31 ps at tt, ss and ff (model). No case checks the loop gain that the pump trim sets at each corner. The supply bench is not built yet (``bench-supply``).
    * - DR8
      - A buffer input pair with one device a side has 14.1 mV of offset, 1.6 ps of spacing error, and a median worst pair of 6.5 ps over 20 seeds.
      - high
-     - The offset-critical devices of the ring and buffers are repeated instances.
-     - Not built yet: the spacing bench (20 fixed seeds at 10 mV sigma, worst pair at the buffer outputs).
+     - The offset-critical devices of the ring and buffers are repeated instances (seven a device in the ring's input pairs, four in the buffer's inverters).
+     - Not built yet: the spacing bench (20 fixed seeds at 10 mV sigma, worst pair at the buffer outputs), ``bench-spacing``.
    * - DR9
      - At ff 255 codes of 1.6 ps span 408 ps, short of 417 ps, and the gain needed at 2.4 GHz (260 codes) overflowed an 8-bit word.
      - high
      - LSB of 1.75 ps or more at ff, a gain word of 9 integer and 6 fraction bits, LMS frozen at zero fraction, cal_fail decided on the averaged gain.
-     - DTC bench at every corner: short-range LSB 1.645 ps and span 419.6 ps at tt, long-range LSB 1.897 ps and span 483.6 ps at ff. The logic cases are pending.
+     - The dtc bench gives a span of 419.8 and 745.8 ps in the short range at tt and ss and 486.4 ps in the long range at ff. The short LSB is 1.646, 2.925 and 0.903 ps and the long LSB 3.485, 6.209 and 1.907 ps at tt, ss and ff. In the logic bench, ``fast_dtc_9.6`` runs the tt fit with the DTC scaled to fast-corner LSBs (0.906 and 1.897 ps as set in the bench) and must end in the long range without cal_fail. ``fraction_zero_16`` must hold its gain and ``dtc_too_short`` must raise cal_fail. ``test_logic.py::test_lms_switches_to_the_long_range``, ``test_lms_frozen`` and ``test_lms_dtc_too_short_raises_cal_fail`` cover the same in ``lms_tb``.
    * - DR10
      - A 300 ns run of the transistor loop at one point per ps would take 45 to 65 minutes, and a preset vctrl 5 mV off needs over 500 ns to settle.
      - medium
-     - The tt run starts from the transistor ring's vctrl for 3.2 GHz with C1 charged to it and the modulator state known, applies a 60 ps phase step and runs about 200 ns. Corner runs come later as twin runs scored by the sign of their vctrl difference.
-     - Loop bench at tt, run outside sign-off (``make lock-plot``) because ngspice stops it with a timestep too small before the end in most runs. The cornerloop bench is not built yet.
+     - The tt run starts from the transistor ring's vctrl for 3.2 GHz with C1 charged to it and the modulator started in lock, applies a 60 ps phase step and runs 50 reference cycles, with the frequency step run beside it. Corner runs start from a vctrl found on the transistor ring at that corner, as a centre run and twins at +40 and -40 ps scored by the sign of their vctrl difference, beside a 600 ns settling run with the ring and divider as models fitted at that corner.
+     - Loop bench at tt on transistors: phase error 6.443 ps, frequency error 2.862 ppm and power 1.593 mW. The cornerloop bench runs in sign-off at every corner, with a settling error of 5.87 ps at tt, 8.66 ps at ss and 2.94 ps at ff, and at ff no wrong count and the right correction sign in the transistor runs. Sign-off allows 110 minutes for each bench, and their run times stand in the README's CPU table.
    * - DR11
      - A divider bench that holds one modulus never exercises a modulus change across 15/16 or into the range extension.
      - note
      - The divider bench changes modulus every output cycle through sequences that cross every boundary of 8 to 31, at 5.5 GHz.
-     - Divider bench at tt, ss and ff: no wrong count over 29 intervals at 5.5 GHz.
+     - Divider bench at tt, ss and ff with no wrong count. ``test_divider.py::test_decks_cover_every_modulus_and_boundary`` and ``test_decks_make_every_change_of_the_whole_sequence`` check that its four decks make every change of the sequence from 8 to 31 and back, 15/16 and 31/8 both ways included.
 
 A second reading of the plan and the requirements gave five more cases. They were read, not simulated, when they were raised. Each is kept below with what was done about it.
 
@@ -82,25 +84,77 @@ A second reading of the plan and the requirements gave five more cases. They wer
    * - R2-1
      - At N.f = 12 + 1/1024 with the DTC gain 20 ps a period high, the residue ramps over 1024 cycles. fb_clk is early for about 18 cycles after each wrap and then late by up to 1.2 ps for about 280 ns, all where acc < 1/2. Sign-sign LMS then sees more wrong decisions than right ones and moves the gain further up.
      - high
-     - The LMS updates only in equal windows of about eight cycles before and after each accumulator wrap when the residue moves slowly.
-     - Not built yet (``nutiq_lms``): logic bench cases near an integer N.f, starting from a high and from a low gain.
+     - When the fraction step is below 1/16, the LMS updates only in equal windows of about eight cycles before and after each accumulator wrap.
+     - ``test_logic.py::test_lms_near_integer_updates_only_in_windows`` at 12 + 1/64 and 13 - 1/64 from +10 % and -10 % gain. The gain must converge, no update may fall outside a window, and 1900 to 2100 of 8000 edges update. The logic bench runs ``near_integer_high`` and ``near_integer_low`` at 12 + 1/1024 from +10 % and -10 % for 600 us each.
    * - R2-2
-     - Lock needs 64 reference cycles within +-100 ps, but the logic only sees ref_clk, fb_clk and bb_late, which cannot resolve 100 ps. A model would compute the window from its own edge times and pass with no hardware behind it.
+     - Lock needs 64 reference cycles within ±100 ps, but the logic only sees ref_clk, fb_clk and bb_late, which cannot resolve 100 ps. A model would compute the window from its own edge times and pass with no hardware behind it.
      - high
      - A transistor phase-window detector at the PFD inputs, brought out of ``nutiq`` to ``nutiq_lock``, with its model fitted to a bench at every corner.
-     - Not built yet (``nutiq_lock`` and the window detector).
+     - The ``lock_window`` cell and its measurement are under DR17. ``test_logic.py::test_lock_detector`` (testbench ``lock_tb``) checks that 63 cycles in a row do not lock and 64 do, that bursts of 15 out are ridden through, and that 16 out in a row or a count slip clears lock.
    * - R2-3
      - A DTC spanning 400 ps (LSB 1.57 ps) at 2.4 GHz needs a gain of 266 codes. With the code clipped at 255 the LMS settles near 266, inside the 9-bit gain range, so cal_fail stays low while edges are up to 17 ps early.
      - medium
-     - ``nutiq_dsm`` saturates the code at 255 and flags ``code_clipped`` (tested). cal_fail must also be raised when the averaged gain calls for a code above 255.
-     - Saturation and flag by the modulator's pytest cases. cal_fail and a logic case with a DTC about 4 % short are not built yet.
+     - ``nutiq_dsm`` saturates the code at 255 and flags ``code_clipped``. ``nutiq_lms`` moves to the long range when the averaged gain calls for a code above 255, and raises cal_fail when it does so in the long range too.
+     - ``test_dsm.py::test_clipping_flags`` for the saturation and the flag. ``test_logic.py::test_lms_dtc_too_short_raises_cal_fail`` (long range 4 % short at N.f = 9.6, 265.6 codes needed) and the logic bench's ``dtc_too_short`` for cal_fail.
    * - R2-4
      - No N.f is named for the spur row. At 12.8 the spur sits at 50 MHz and the loop removes about 26 dB, while at 12 + 1/64 a 5 ps residual gives about -26 dBc at 3.9 MHz.
      - high
      - The spur is measured at several near-integer settings that put it inside the loop bandwidth, near both ends and the middle of the output range, and the worst is reported.
-     - Not built yet (model spur run).
+     - Model bench at tt, ss and ff, spur after LMS convergence at N.f = 9.6 + 1/64, 12 + 1/64, 15 + 1/64 and 16 - 1/64, read over 16384 cycles from 20 us after lock. The worst, ``model.spur_dbc``, is -44.0 dBc at tt and -19.5 dBc at ss, and at ff the runs at 12 + 1/64 and 15 + 1/64 lock too late for their window (model). The ss miss comes from the static offset of the PFD and pump, -2.6 ps (DR2). With the tt offset the same fit gives -50.8 dBc.
    * - R2-5
      - If the DTC range bit were set per corner in the benches, the product would need to know its corner, and a fixed setting either fails to span 417 ps at ff or exceeds 0.8 ns at ss.
      - medium
-     - The logic starts in the short range and selects the long one when the gain needs a code above 255. The dtc bench reports the range that this rule picks at each corner.
-     - DTC bench at every corner (short range at tt and ss, long at ff). The loop bench at tt uses the short range (190 codes a period) and stops with an error where the short range would need more than 255. The selection in the logic is not built yet.
+     - The logic starts in the short range and selects the long one when the averaged gain calls for a code above 255. The dtc bench reports the range that this rule picks at each corner.
+     - The dtc bench picks the short range at tt and ss and the long range at ff (spans under DR9). ``test_logic.py::test_lms_switches_to_the_long_range`` covers the switch in ``nutiq_lms``, and the logic bench's ``fast_dtc_9.6`` and LMS cases check the range they end in. The loop bench at tt ties the short range, and the cornerloop bench ties whichever range spans a 3.2 GHz period at its corner.
+
+The first transistor loop was then read as a designer would read it (netlists, the lock transient and the block benches' logs), with one new ring measurement, and the updated plan and the next work were read against the requirements. This gave eight more findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - The 205 ns loop deck at tt (trapezoidal, 4 ps step) stopped with a timestep too small near an fb_clk edge in about half the runs, at points that moved when the deck text changed without changing the circuit. The loop rows then stood outside sign-off, and every transistor loop run after it would have inherited the fault.
+     - high
+     - The stop was a Newton runaway on driven nodes with almost no load. Every driven node now carries its real load (the buffers' dummy taps, the modulator's clock buffer, the logic nets into the IP, bb_late and in_window), the step stays at 4 ps, and the retry with a moved reset is gone, so a stopped run fails the bench.
+     - The loop bench is part of the sign-off configuration, with its rows held at tt (figures under DR10). ``make loop-variants`` runs eight phase-step decks that differ only in the modulator's reset (1.0 to 1.5 ns) and stop time (25 to 45 ns), and 8 of 8 completed at the first attempt. The reduction is recorded in the design failures (Loop and modulator, Loop run stopped with a timestep too small).
+   * - DR13
+     - At ss near 3.2 GHz the buffer output swung only 0 to 0.37 V, so the ring bench read its band rows on the ring. The top of band 31 at ss was 4.19 GHz on the ring, 4.8 % above the limit before any buffer or doubled wire load.
+     - high
+     - AC-coupled inverters that bias themselves at their own threshold, followed by a second inverter and a keeper, replace the differential buffer. The ring bench reads its band rows at phase 0's buffer output.
+     - Buffer bench at tt, ss and ff at 2.4, 3.2 and 4.0 GHz. The outputs come within 1.3 % and the divider tap within 3.5 % of both rails, and the duty error stays under 0.9 % (rows buffer_out_low, buffer_out_high, buffer_tap_low and buffer_tap_high). At the buffer output the fastest band at ss lies 12.9 % above 4.0 GHz (figures under DR3). The study with doubled wire loads is not run yet (``study-wire-loads``).
+   * - DR14
+     - The dtc bench gave an INL of 3.0 ps at tt and 4.4 ps at ss in the short range. At a near-integer N.f the code pattern is slow and passes the loop, and a 1.5 ps fundamental gives about -36 dBc at 3.2 GHz and -34.6 dBc at 4.0 GHz, against -35 dBc.
+     - medium
+     - The DTC's threshold detector was widened to 8 fins a side, which removed most of the bow (the design failures, DTC and divider, DTC INL bowed by the threshold detector). The model carries each corner's INL table.
+     - The dtc bench gives an INL of 1.11, 1.87 and 1.65 ps at tt, ss and ff in the range in use, with fundamentals of 0.60, 1.01 and 0.68 ps. The model bench fits the INL table at each corner, and its spur row runs at the near-integer settings of R2-4 (figures there).
+   * - DR15
+     - A step of N.f from 12.8 to 12.9 in lock gave a phase error near 180 ps at tt (242 ps at loop gain 0.7) that stayed above 100 ps for 54 cycles. The model's lock detector then restarted band search, while the transistor deck, which has no logic, simply settled.
+     - high
+     - The agreement run steps N.f by 0.02, from 12.80 to 12.82, and the restart_hold bit of CTRL holds off the automatic restart.
+     - Loop bench at tt, the same two steps on transistors and on the model compared over 32 cycles. ``loop.freq_step_error_pct`` is 8.856 % and ``loop.phase_step_error_pct`` is 4.813 %. ``test_logic.py::test_sequencer`` and the logic bench's ``loss_held`` case check that with restart_hold set a loss of lock leaves the loop running and lock returns without a search, and ``loss_restart`` checks the restart without it.
+   * - DR16
+     - The short-range LSB is 0.906 ps at ff, 1.645 ps at tt and 2.911 ps at ss, so a preset right at tt is 77 % high at ss. At N.f = 12 + 1/1024 the LMS learns only around wraps, the first after 4.1 us, and each wrap with an uncalibrated gain moves fb_clk by about 250 ps for 5 to 7 cycles, which a 4-in-16 loss rule turns into a restart at every wrap.
+     - high
+     - The LMS starts in a coarse mode with large steps during acquisition and halves to the fine step before lock is counted. Loss of lock needs 16 out-of-window cycles in a row or a count slip. The lock rows start from the reset preset at every corner.
+     - The model's lock rows start from reset with the preset gain at tt, ss and ff, 12 + 1/64 included (figures under DR5). ``test_logic.py::test_lock_detector`` covers the loss rule and ``test_sequencer`` checks that lock is counted only after the fine step. ``test_lms_slow_corner_from_the_typical_preset`` (short LSB 2.911 ps) and ``test_lms_switches_to_the_long_range`` (fast-corner LSBs) converge from the reset preset. In the logic bench the ``band_tt`` cases and ``fast_dtc_9.6`` start from the reset preset. The design failures still record lock from reset at 12 + 1/64 as too slow at ss and ff, with the preset gain 1.5 to 1.8 times off, and both entries are open (Model bench, Lock from reset too slow at ss and at ff).
+   * - DR17
+     - The plan's lock detection needed a transistor window cell, but no work order asked for the cell, its measurement at every corner, its port on the ``nutiq`` parent or its load on ref_clk and fb_clk in the loop deck, so the lock rows would have rested on the model's own edge times.
+     - high
+     - The ``lock_window`` cell samples each clock with the other delayed by about 100 ps and gives in_window as the AND of the two. It sits inside the ``nutiq`` parent on ref_clk and fb_clk, in_window is a port of the parent, and the model takes its measured edges.
+     - The model bench measures the window on the cell's schematic at each corner (``window_early_ps`` and ``window_late_ps``). It is ±97.7 ps at tt, ±150.8 ps at ss and ±64.9 ps at ff, following the speed of its delay lines. ``test_window.py`` covers the edge search. The loop and cornerloop decks use the ``nutiq`` parent, so they contain the cell and its load on both clocks, with a logic input on in_window.
+   * - DR18
+     - With the ring and its bias on their own supply at tt (band 21, vctrl 0.333 V against vss), 0.695, 0.700 and 0.705 V gave 3.1965, 3.2013 and 3.2062 GHz, a normalised sensitivity of 0.21 against 0.04 (0.27 at ss and 0.25 at ff). Near the crossover 5 mV of ripple then gives about 80 ps peak to peak from the ring alone, against 40 ps. The 0.21 is what was left of two large terms that both rose with vdd, the tail current and the swing.
+     - high
+     - The bias was rebuilt around a Vgs/R reference, so the tail current and the swing no longer follow vdd, and the band bits pass through two inverters on the ring's own supply to SLVT switches (the design failures, Ring, bias and buffers, Supply sensitivity, fourth attempt).
+     - Ring bench at the 3.2 GHz point with the ring and bias supply stepped by ±5 mV. The normalised sensitivity is +0.0062, -0.0029 and +0.0234 at tt, ss and ff. The model bench measures the same figure for its fit, and ``model.supply_jitter_pp_ps`` comes from it (figures under DR7). The supply bench is not built yet (``bench-supply``).
+   * - DR19
+     - Measured per corner, the divider bench took 18.5 CPU minutes in one deck and the ring bench 10 to 15. With jitter at three frequencies, the corner runs, the supply bench and four faults, the total came to about 400 CPU minutes, at least 45 minutes of CI on eight cores.
+     - medium
+     - The plan's CPU table holds measured figures, and long benches are split into runs side by side. The supply bench's transistor case may be the ring, bias and aggressor alone where the bounce lies above the loop bandwidth.
+     - In sign-off the ring and model benches run three ngspice runs at a time, the cornerloop bench four, and the divider its four decks at once. Each bench has its own time limit (110 minutes for the loop and cornerloop benches, 90 for the model). The README's CPU table has a row for each bench and one for the whole CI on eight cores.

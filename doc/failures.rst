@@ -1,8 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the loop at tt, with its cause and the fix that went in.
-
+Each entry is a failure met while building the loop, its blocks, the logic and the model, with its cause and the fix that went in. An entry marked open has no fix yet, and one marked closed is fixed by a later entry.
 Loop and modulator
 ------------------
 
@@ -60,6 +59,9 @@ Static phase offset of +3.9 ps at 0.5 V
 Preset buffer sinks only 40 uA
    With gear on and UP held during preset, vpreset rose to 0.62 V. This is not fixed in the circuit. The sequencer must keep gear off while preset is on.
 
+Static phase offset of -2.6 ps at ss (open)
+   The pump bench gives a static offset of -0.60 ps at tt, -2.61 ps at ss and +0.92 ps at ff at vctrl = 0.35 V, and the sampler decides at +0.13, +0.13 and +0.63 ps, so the loop rests 2.7 ps from the sampler's decision point at ss, over the plan's 2 ps. Removing one cause at a time in copies of the bench's transient deck split the ss offset into three parts of similar size: the sampler's 8-fin input on fb, against 2 fins on ref, delays fb at the PFD by 1.0 ps (-2.23 ps with the sampler left out, but the sampler sees the same delay), the dummy-node buffer sits 5.0 mV above the output at ss (-1.39 ps, and the offset falls by about 40 mV/V with vctrl to cross zero near 0.45 V), and the UP switch is driven by an inverter while the DN switch is driven by a transmission gate (-1.22 ps at ss, +1.25 ps at ff). At 0.43 V, where the ss loop locks at 3.2 GHz, the offset is -1.03 ps. The pump's UP/DN mismatch times the reset pulse is not the cause: with both sides on the currents differ by 0.32 % at 0.35 V, and the bench's 1.4 % comes from the off switch's leakage with one side held. A 3-fin load on ref moved the offset to +0.41 ps but moved the sampler's point to +2.88 ps, which leaves the gap between them as it was, so it was rejected. Larger switch drivers, buffered pump inputs and matched drivers on both sides each fixed one corner and broke another, the last leaving a common offset near -4 ps. The fix needs the matched drivers together with a dummy buffer of higher gain. Many of those variants also failed their transient operating point at ff (every node NaN), which an ``.ic`` holding up and dn at 0 V cured, as in the sampler decks, so a changed PFD will need it in the pump's transient deck too. The model's fit takes the offset at 0.35 V only, so at ss it overstates the offset at the 3.2 GHz point (0.43 V), and a fit that carries the offset against vctrl is the next step for the model.
+
 Ring, bias and buffers
 ----------------------
 
@@ -102,7 +104,7 @@ Supply sensitivity, third attempt
 Supply sensitivity, fourth attempt (in use)
    The band bits now pass through two inverters inside the ring, on the ring's supply, so an off switch's gate is always at its source. That left the on switches, whose gates sit at vss (S = -0.036 at tt and -0.060 at ss, band 21 and 27). SLVT switches at twice the fins that settling needs brought the ring to 0.003 at tt, -0.008 at ss and 0.019 at ff at vctrl 0.333 V, and the ring bench at the 3.2 GHz point reads 0.0038 at tt (band 20) and -0.0175 at ss (band 26). The wider switches cost about 5 % of speed in a band, which the larger tail current more than returns (band 31 reaches 4.93 GHz at ss at out0).
 
-Ring bench stops at ff with the new ring (open)
+Ring bench stops at ff with the new ring (closed under Ring at ff)
    With the fourth ring, the ff bench first failed its operating point in a preset sweep (every node NaN, gmin and source stepping both failed). A nodeset on the reference's three nodes (refa, refb, refp) fixed it, and a 10 GOhm rshunt did not. The sweeps then stop with a timestep too small, named at vctrl shortly after the kick or at a band source a few ns in, at 8 ps and at the 6 ps retry. A 4 ps cap carried ff through the preset sweep but stopped the low-vctrl sweep at a band-1 edge (12.50 ns), and the same cap stopped tt at 14.56 ns in the same sweep, where 8 ps had passed. Band routes of 2 fF, 1 fF on the internal band nets and larger band drivers left the tt stop at exactly the same time. The node that runs away has not been found, so the bench keeps 8 ps with its single retry, which completes at tt and ss, and ff has no figures from this ring.
 
 Repeated time stamps in the waveforms
@@ -154,6 +156,16 @@ Logic never left its power-up state in a two-state simulator
 vctrl driven past the rails when acquisition began
    In the real-number model at tt, every case whose band search ended with the edges far apart drove vctrl to -0.09 V within two reference cycles of the preset's release. The pump started from a random phase error of up to a period with the gear on, which doubles the drop across R (4 times the current through half the resistor, about 0.6 V). The sequencer now releases the preset on a cycle whose edges lie in the lock window, with a 64-cycle limit for a band so close to the target that the phase hardly slips, and the gear comes on only after the first cycle in the window once the preset is off.
 
+Lock and spur at N.f = 12 + 1/64 off the typical corner (open)
+   The model bench locks from reset with the preset DTC gain, which is right for the typical short-range LSB (1.645 ps). At ss the LSB is 2.92 ps and at ff 0.903 ps, and at 12 + 1/64 the near-integer windows let the LMS update on about a quarter of the cycles. Four schedules were run on the fits of the model bench at each corner.
+
+   - First schedule (coarse step of 2^6 gain LSBs during the 256 acquisition cycles, then halving every 16 cycles). At ss lock came at 6.12 us (run to 20 us), and at ff not within 5 us.
+   - Coarse step of 2^7, and the schedule restarts from the coarse step when the gain moves to the long range, since the rescale by the ranges' ratio leaves it off by the ratio's error. At ss lock came at 4.07 us with 10.29 ps at lock and the spur was -19.5 dBc; at ff 12 + 1/64 did not lock within 5 us. tt locked by 3.37 us.
+   - Halving every 16 updates rather than 16 cycles. The ff spurs were met (-38.1 dBc worst), but lock at 12 + 1/64 came later at every corner (4.28 us at tt), so it was dropped.
+   - Halving when an update reverses the last one's direction, or after 64 cycles without a reversal (in use). tt locks by 3.25 us with a -44.0 dBc spur, ss is unchanged (4.07 us, 10.14 ps, -19.5 dBc), and at ff 12 + 1/64 locks at 11.2 us, after the gain moved to the long range at 6.35 us.
+
+   At ss the cause is not the schedule. The LMS settled at a gain word of 7962 at 12 + 1/64, where 7289 is right (9.2 % high). The fitted static offset of the PFD and pump is -2.61 ps at ss against -0.60 ps at tt, while the sampler decides within 0.13 ps of the PFD's inputs, so the loop rests where the sampler sees one sign. The windows after a wrap see the fresh step of the gain error and those before it see the error the loop has already tracked, so the constant sign drives the gain off until the fresh steps outweigh it. With the offset set to the tt value in a copy of the ss fit and nothing else changed, the gain settled 1.2 % low, the spur at 12 + 1/64 fell to -53.6 dBc, and with the schedule in use every ss lock and spur row was met (3.09 us, 79.5 ppm, 3.24 ps, -50.8 dBc worst). The fix belongs in the PFD and pump, whose static offset the plan budgets at 2 ps or less. At ff the preset is 1.8 times too small and the gain must cross the short range's limit before it can move to the long range, which takes 6.35 us with so few updates. That needs a preset closer to the corner's LSB, which the logic cannot know today.
+
 Real-number model
 -----------------
 
@@ -190,13 +202,13 @@ Model bench
 Pump operating point failed at trim 00
    The pump bench's DC deck found no operating point (gmin and source stepping both failed) once the trims were stepped and the trim bits were 00. With gear off and both trim bits low, the series switches that gate the gear's trim devices are both off, so their middle nodes (``xpgt0``, ``xngt0``, ``xpgt1``, ``xngt1``) have no DC path but leakage. A copy of the pump with 10 GOhm from those four nodes to vss converged, which confirms the cause. The nodes float harmlessly in a transient, so the circuit is unchanged, and the DC deck now sets ``rshunt=1e10`` on every node (35 pA at mid-supply against 20 uA).
 
-Band table misses the ring's S-shaped tuning near vpreset (open)
+Band table misses the ring's S-shaped tuning near vpreset (closed below)
    The fit gives each band as a parabola through vctrl = 0.20 V, vpreset and 0.50 V. At tt the ring's band 21 runs at 3.002, 3.146, 3.230, 3.317 and 3.460 GHz at 0.20, 0.30, 0.35, 0.40 and 0.50 V (settled runs, 20 cycles after 16), so the slope is 1.71 GHz/V between 0.30 and 0.40 V but 1.44 GHz/V on either side. The parabola gives 1.53 GHz/V at 3.2 GHz, 11 % below the local Kvco, and the model's bandwidth comes out low by about that share. The three points are kept as they are agreed with the model. A closer fit needs more points a band or a point pair near the lock voltage.
 
 Pump operating point at trim 00 failed at ff
    With the shunts in place, the DC deck still found no operating point at ff once the trim sources were altered to 00 and the operating point computed afresh. The trims are now reached by continuation: one DC sweep of a control voltage ramps the trim bits from 01 through 00 and 10 to 11, and the currents are read at the four end points. The deck then solves at tt, ss and ff, and the tt currents are unchanged.
 
-Ring supply step found no operating point at band 20 (open)
+Ring supply step found no operating point at band 20 (closed below)
    With the new ring at tt, the model bench's supply step at band 20 and vctrl = 0.3502 V (the 3.2 GHz point of its band table) stopped in the operating point with the ring's supply 5 mV high (gmin and source stepping failed, then "trouble with node vctrl"). The run 5 mV low completed. The cause was not found in the time left, and the tt fit in the repository still comes from the ring before this change.
 
 Lock window edge read as neither high nor low at ss
@@ -214,13 +226,16 @@ Ring operating point failed at a Kvco check point (old ring)
 Pump transient found no operating point at ff
    With the current ring and the pump unchanged, the model bench's pump transient (trim 01, gear off) stopped at ff in its initial point, with gmin and source stepping failing and every node NaN. The bit-1 trim switches are off at trim 01, so their middle nodes have no DC path but leakage, which at -40 C is almost nothing. The DC deck already shunts every node with 10 GOhm for this reason, and the transient deck now does the same, after which the ff deck converged through gmin stepping.
 
-Lock from reset too slow at ss for N.f = 12+1/64 (open)
+Lock from reset too slow at ss for N.f = 12+1/64 (open, continued under Control logic)
    On the ss fit (short LSB 2.92 ps, 1.78 times the typical LSB behind the reset value of DTC_PERIOD), the model from reset did not assert lock within 5 us at N.f = 12+1/64. The loop settles in frequency by 2 us, but every 64 cycles, at the accumulator's wrap, fb_clk lands 160 to 280 ps early, outside the ss window of +-150.8 ps, because the LMS gain word is still 1.5 to 1.7 times the 7300 or so that the ss LSB needs (T_vco over the LSB, with 6 fraction bits) and falls by only about 100 LSBs in 400 ns once the fine step is on. Run to 20 us, lock came at 6.12 us (12+1/64) and 4.12 us (15+1/64), against 3.13 us at 9.6+1/64 and 3.11 us at 16-1/64. The spur runs at those two settings end before their window for the same reason. The cure lies in the logic's gain acquisition, and nothing in the model or the fit was changed for it.
 
 Sampler decks found no operating point at ff
    Every bbpd deck of the model bench stopped at ff in its initial point, with the trouble named at the reference driver's middle node. With the sampler removed the deck still failed, and with the PFD removed it converged, so the PFD is the cause, and 10 GOhm shunts did not help. Its two flops with the reset loop have more than one DC state, and Newton found none of them from zero volts. The decks now hold up and dn at 0 V for the operating point with an ``.ic`` (the idle state, 1 ns before the first edge), which converges at ff and leaves the tt sampler offset (0.125 ps) and latency (1 cycle) unchanged.
 
-Lock from reset too slow at ff for N.f = 12+1/64 and 15+1/64 (open)
+Pump DC deck found no operating point at ff, depending on the include path
+   The pump bench's DC deck converged at ff when the cells were included from one checkout of the project and failed its operating point (gmin and source stepping included) when the same files were included from another, with nothing else changed. The 10 GOhm shunts carry 35 pA at mid-supply, which at -40 C is of the order of the off trim switches' leakage, so the floating nodes they are meant to pin were barely held and Newton's outcome turned on details as small as the order of the parsed text. The DC deck now uses 1 GOhm (350 pA, 0.002 % of the pump current). Against the earlier tt fit the pump currents moved by 0.04 % at most.
+
+Lock from reset too slow at ff for N.f = 12+1/64 and 15+1/64 (open, continued under Control logic)
    The ff fit (short LSB 0.903 ps, window +-64.9 ps) shows the same miss from the other side, with the preset gain word about 1.8 times too small. Lock was not asserted within 5 us at 12+1/64, and the spur runs at 12+1/64 and 15+1/64 ran out of trace, which puts lock near 16 us and 12 us. The other lock runs locked by 3.31 us.
 
 Corner loop
@@ -235,10 +250,10 @@ Decks stopped at fb_clk edges at ff
 Whole transistor loop had no operating point after the ring redesign
    With the redesigned ring and band drivers merged, the transistor loop deck (the loop bench's own deck, as the twins use it) failed its operating point at tt, band 20 and vctrl 0.34691 V: the transient's initial point did not converge. It failed in the same way without the twins' ``.ic`` lines and without the ring kick, so neither is the cause. The settling run, whose ring is the fitted model, was not affected. The loop deck now starts the phase buffers' second inverters at the rails, and with that the twin probe at tt found its operating point.
 
-Settling run stopped at ff (open)
+Settling run stopped at ff (closed below)
    With the 2 ps step, the ff settling run passed the fb_clk edges that stopped it at 4 ps but stopped at 479.4 ns with a timestep too small, naming the branch of the reference source (``bref``). No waveform was written, and the cause has not been found yet, so the ff settling figures stand open.
 
-The ff settling stop at 479.4 ns, traced further (open)
+The ff settling stop at 479.4 ns, traced further (closed below)
    We reran the same ff deck to 479.45 ns with every vector saved over its last 0.5 ns. It stopped again at 479.41 ns, naming bref's branch, with a step of 2.5e-24 s and no node outside the rails. Every accepted step in the window was exactly 2 ps, nothing in the IP moved over the last 30 ps, and the last point lay 22 ps after the point at which phase0 fell through mid-supply. That is when the behavioural divider's second level of gates fires (1 ps in the bridge, 11 ps in the counter flops and two gates of 5 ps), so an event breakpoint may have landed on the 2 ps grid a few zeptoseconds after the last point, as the band edges did in the ring bench. Under trap the reference source's branch current rings by 1.08 uA from step to step, which would make it the first unknown to fail at such a step, but that ringing stayed level through the whole window, so the source was not changed. The same deck with ``minbreak=1e-15`` stopped at the same time, step and node, so the option was not kept, and the stop stays open. XSPICE backs the analog step up to its own breakpoints directly, which may bypass ``minbreak``. The next check is to print the divider's event nodes in that run, or to make the behavioural delays fall off the step grid.
 
 Transistor runs drifted alike because the ring was tuned too early
@@ -247,7 +262,7 @@ Transistor runs drifted alike because the ring was tuned too early
 Settling run stopped at an fb_clk edge at tt
    With the ring tuned over the longer window, the tt settling run stopped at 35.70 ns with a timestep too small and the cause unrecorded. It stopped at the same time with and without ``minbreak=1e-15``. In the last accepted points the reference had just risen and fb_clk was rising through mid-supply, while the sampler's ap node stood 74 mV and the PFD's fx node 44 mV above the supply and still rising. This is the runaway that stopped the ff decks at 4 ps. The same deck at a 2 ps step ran through 60 ns, so the settling deck now uses 2 ps at every corner. The transistor runs keep the loop deck's step, 4 ps at tt and ss, and completed at tt.
 
-Settling run at 2 ps stopped at 479.41 ns at tt as well (open)
+Settling run at 2 ps stopped at 479.41 ns at tt as well (closed below)
    At 2 ps the tt settling run passed 35.7 ns but stopped at 479.409 ns with a step of 2.5e-24 s, naming the branch of the divider model's delay output (``b.xdiv_delay.bout``). That is within 2 ps of the ff stop, at the same place in the fractional pattern (22 ps after a phase0 fall, about 255 ps before a reference edge). The earlier tt and ss settling runs at 4 ps passed this time, and 22 ps is a whole number of 2 ps steps but not of 4 ps steps. The time also lies just past 2^-21 s (476.8 ns), where the spacing of double-precision times doubles to 1.1e-22 s. Both facts point at an event breakpoint that misses a grid point by one rounding step, but this was not confirmed and no fix was tried, so the settling figures stand open at tt and ff.
 
 Kvco run without an operating point at tt
@@ -281,6 +296,9 @@ Ring bench stopped on a band edge
 
 Band 0 stayed above 2.4 GHz at ff
    At ff and -40 C the V2I device hardly conducts at vctrl 0.2 V, so the fixed share alone sets band 0's lowest frequency, and it read 2.46 GHz at 0.20 V. The fixed share was cut from 36 to 31 fins (45 to 39 uA in the replica) and Rdeg raised from 19 to 21 kOhm, which puts band 22 at 3.2 GHz near vpreset at tt. Band 0 at ff now reads 2.22 GHz at 0.20 V, and the Kvco at 3.2 GHz at tt rose from 1.53 to 1.61 GHz/V.
+
+Ring sweep stopped at its own stop time at ff
+   In the model bench at ff two ring sweeps (2 ps steps) stopped with a timestep too small of 2.5e-24 s exactly at their stop times, 16.026 ns and then 17.301 ns, naming a band source's branch. Each stopped again when run alone, and the last written point lay on the stop time to ten digits. The band edges lie on a 0.1 ps grid and whole 2 ps steps follow them, so a run can reach a point a few zeptoseconds short of a stop on that lattice, and the forced last step fails as at a band edge (``minbreak`` does not cover the stop). Moving the first stop by 1 fs let it complete. Half a step off the grid of whole steps from zero was not enough, since 17.301 ns is such a point. The ring deck's stop now also carries an odd 1.23457 fs, and the deck that stopped at 17.301 ns completed with it. The three transistor runs of the cornerloop bench at ss then stopped in the same way at their stop times (43.252, 43.292 and 43.332 ns, 4 ps steps), so every fixed-step transient of the benches now takes its stop from one function that applies the same rule.
 
 Loop bench on the reworked ring
 -------------------------------

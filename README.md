@@ -1,42 +1,65 @@
 # nutiq
 
-nutiq is a fractional-N clock PLL for the DRAM PHY of a low-power SoC. It multiplies a 250 MHz reference by N.f = 9.6 to 16.0 and delivers 2.4 to 4.0 GHz in eight phases 45 degrees apart, from a four-stage differential ring. It targets the ASAP7 FinFET PDK at 0.7 V ±5 % over -40 to 125 °C, as a pre-layout design on the kit's predictive BSIM-CMG models. A first-order delta-sigma modulator dithers the divider between floor(N.f) and floor(N.f) + 1, and a digital-to-time converter (DTC) in the feedback path delays each divider edge by the modulator's residue, so the phase detector sees almost none of the quantisation error.
+nutiq is a fractional-N clock PLL for the DRAM PHY of a low-power SoC. It multiplies a 250 MHz reference by N.f = 9.6 to 16.0 and delivers 2.4 to 4.0 GHz in eight phases 45 degrees apart, from a four-stage differential ring with a 5-bit band bank. It targets the ASAP7 FinFET PDK at 0.7 V ±5 % over -40 to 125 °C, as a pre-layout design on the kit's predictive BSIM-CMG models. A first-order delta-sigma modulator dithers the divider between floor(N.f) and floor(N.f) + 1, and a digital-to-time converter (DTC) in the feedback path delays each divider edge by the modulator's residue, so the phase detector sees almost none of the quantisation error. The control logic searches the band, presets the loop filter, learns the DTC gain with a sign-sign LMS on a bang-bang sampler's decisions, picks the DTC's range and reports lock from a transistor phase-window detector.
 
 ```
-           +---------+ up/dn  +------+        +--------+ vctrl  +----------------------+
-ref_clk -->|  PFD    |------->|  CP  |------->| filter |------->| ring, replica bias,  |==> phase[7:0]
-     +---->|  BBPD   |        +------+        +--------+        | V2I, 5-bit band bank |    8 buffers,
-     |     +---------+ bb_late  ^ gear, trim    ^ preset, gear  +----------------------+    10 fF each
-     |                                                                 | phase 0 tap
-  fb_clk                                                               v
-     |     +--------------------------------------------+      +-----------------+
-     +-----| DTC, 8-bit, range bit  <-- div_clk --------|------| MMD, 2/3 cells, |
-           +--------------------------------------------+      | 8 to 31         |
-                ^ dtc_code                                     +-----------------+
-                +--- nutiq_dsm: first-order modulator and DTC code map --- ^ div_ratio
+             +--------+ up/dn  +------+      +---------+ vctrl  +---------------------+
+ref_clk ---->|  PFD   |------->|  CP  |----->| filter  |------->| ring, replica bias, |==> phase[7:0]
+       +---->| window |        +------+      +---------+        | V2I, 5-bit bands    |    8 buffers,
+       |     |  BBPD  |   gear, trim ^   preset, gear ^         +---------------------+    10 fF each
+       |     +--------+              |                ^ band              | phase 0 tap
+    fb_clk   bb_late | in_window     |                |                   v
+       |             v               |                |           +----------------+
+       |     +-----------------------+----------------+--+        | MMD, 2/3 cells |
+       |     | nutiq_ctrl: registers, sequencer, band    |        | 8 to 31        |
+       |     | search, lock, modulator, LMS, DTC code    |------->|                |
+       |     +-------------------------------------------+ ratio  +----------------+
+       |                       | dtc_code, dtc_range                       | div_clk
+       |                       v                                           |
+       |     +-------------------------------------------+                 |
+       +-----| DTC, 8-bit, range bit                     |<----------------+
+             +-------------------------------------------+
 ```
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn on ASAP7) and names the run that made it. Figures without a corner are at the typical corner (tt, 0.70 V, 25 °C). The full list of limits is in `signoff/nutiq.limits.toml`. Rows that are not met or not built yet are listed in `signoff/pending`.
+Every figure is from the schematic (no layout is drawn on ASAP7) or from the real-number model fitted to the schematic's block benches at the same corner, as the table says, and names the run that made it. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %). The limits are in `signoff/nutiq.limits.toml`, and rows not met or not built yet stand in `signoff/pending` with their best figure.
 
-| figure | value | limit | run | source |
-|---|---|---|---|---|
-| lowest frequency, slowest band (`ring.f_low_ghz`) | 1.360 GHz at tt, 0.892 at ss, 2.272 at ff | at most 2.4 GHz | ring bench | schematic |
-| highest frequency, fastest band (`ring.f_high_ghz`) | 6.456 GHz at tt, 4.193 at ss, 10.29 at ff | at least 4.0 GHz | ring bench | schematic |
-| worst adjacent band overlap (`ring.overlap_pct`) | 54.5 % at tt, 48.1 at ss, 64.9 at ff | at least 20 % | ring bench | schematic |
-| Kvco at 3.2 GHz (band 21) | 1.73 GHz/V (0.54 /V) at tt | | ring bench | schematic |
-| DTC span (`dtc.span_ps`) | 419.6 ps at tt and 742.4 ps at ss (short range), 483.6 ps at ff (long range) | at least 417 ps | dtc bench | schematic |
-| DTC LSB, short and long range | 1.645 ps and 3.456 ps at tt | | dtc bench | schematic |
-| wrong divider counts at 5.5 GHz (`divider.count_errors`) | 0 of 29 intervals at tt, ss and ff | 0 | divider bench | schematic |
-| pump UP and DN current, worst mismatch | 19.7 and 19.7 uA, 0.35 % over 0.2 to 0.5 V, at tt | | pump bench | schematic |
-| static phase offset, sampler offset | -0.62 ps and +0.13 ps at tt | | pump bench | schematic |
-| settled phase error (`loop.phase_error_ps`) | 3.6 ps (3.0 ps in a second run with gear integration) | at most 10 ps | loop bench, lock run at tt, outside sign-off | schematic, whole transistor loop |
-| settled frequency error (`loop.freq_error_ppm`) | 37 ppm | at most 100 ppm | loop bench, lock run at tt, outside sign-off | schematic, whole transistor loop |
-| supply power at 3.2 GHz (`loop.power_mw`) | 1.73 mW | at most 32 mW (stretch 20 mW) | loop bench, lock run at tt, outside sign-off | schematic, whole transistor loop |
-| phase error over 32 cycles, DTC working and parked | 2.5 ps and 262 ps peak to peak | | behavioural loop at tt | behavioural blocks with the modulator RTL |
+| figure | tt | ss | ff | limit | run | source |
+|---|---|---|---|---|---|---|
+| lowest frequency, slowest band (`ring.f_low_ghz`) | 1.334 GHz | 0.866 | 2.221 | at most 2.4 | ring bench | schematic, phase 0 output |
+| highest frequency, fastest band (`ring.f_high_ghz`) | 6.372 GHz | 4.514 | 10.09 | at least 4.0 | ring bench | schematic, phase 0 output |
+| worst adjacent band overlap (`ring.overlap_pct`) | 51.0 % | 22.0 | 69.4 | at least 20 | ring bench | schematic |
+| Kvco at 3.2 GHz | 1.61 GHz/V | 1.42 | 1.59 | | ring bench | schematic |
+| ring supply sensitivity, (Δf/f)/(ΔV/V) at 3.2 GHz | +0.0062 | -0.0029 | +0.0234 | 0.04 (architecture) | ring bench | schematic |
+| phase output and tap, worst distance from a rail | 1.3 % and 3.5 % | | | at most 10 % | buffer bench, 2.4, 3.2 and 4.0 GHz | schematic |
+| DTC span (`dtc.span_ps`) | 419.8 ps | 745.8 | 486.4 (long range) | at least 417 | dtc bench | schematic |
+| DTC INL, and its fundamental | 1.11 ps, 0.60 | 1.87, 1.01 | 1.65, 0.68 | | dtc bench | schematic |
+| DTC delay change for a supply step, mid code | 0.368 ps/mV | 0.710 | 0.179 | | dtc bench | schematic |
+| wrong divider counts (`divider.count_errors`) | 0 | 0 | 0 | 0 | divider bench | schematic |
+| lock time from reset (`model.lock_time_us`) | 3.25 µs | 4.07 (missed) | no lock by 5 µs at 12 + 1/64 (missed) | at most 4 | model bench, worst of four N.f | model |
+| frequency error at lock (`model.lock_freq_error_ppm`) | 3.61 ppm | 18.8 | no value (12 + 1/64 did not lock) | at most 100 | model bench | model |
+| phase error at lock (`model.lock_phase_error_ps`) | 0.74 ps | 10.14 (missed) | no value | at most 10 | model bench | model |
+| closed-loop bandwidth (`model.bandwidth_mhz`) | 10.30 MHz | 6.71 | 10.39 | 6 to 15 | model bench, N.f = 12.8 | model |
+| peaking (`model.peaking_db`) | 0.63 dB | 0.85 | 0.75 | at most 1.5 | model bench | model |
+| largest fractional spur (`model.spur_dbc`) | -44.0 dBc | -19.5 (missed) | no value at 12 + 1/64 and 15 + 1/64 | at most -35 | model bench, worst of four near-integer N.f | model |
+| jitter for 5 mV supply ripple (`model.supply_jitter_pp_ps`) | 3.99 ps | 12.7 | 6.31 | at most 40 | model bench, 13 frequencies 1 to 50 MHz | model |
+| lock window of the detector | ±97.7 ps | ±150.8 | ±64.9 | | model bench, window runs | schematic |
+| settled phase error (`loop.phase_error_ps`) | 6.443 ps | | | at most 10 | loop bench, phase-step run | schematic, whole loop |
+| settled frequency error (`loop.freq_error_ppm`) | 2.862 ppm | | | at most 100 | loop bench, phase-step run | schematic, whole loop |
+| supply power at 3.2 GHz (`loop.power_mw`) | 1.593 mW | | | at most 32 (stretch 20) | loop bench, phase-step run | schematic, whole loop |
+| model against transistors, phase step (`loop.phase_step_error_pct`) | 4.813 % | | | at most 20 | loop bench | schematic and model |
+| model against transistors, frequency step (`loop.freq_step_error_pct`) | 8.856 % | | | at most 20 | loop bench | schematic and model |
+| settling with fitted ring and divider (`cornerloop.settle_phase_error_ps`) | 5.87 ps | 8.66 | 2.94 | at most 10 | cornerloop bench, settling run | schematic, behavioural ring and divider |
+| same run, frequency (`cornerloop.settle_freq_error_ppm`) | 4.26 ppm | 3.61 | 1.89 | at most 100 | cornerloop bench, settling run | same |
+| ten cycles on transistors, wrong counts and correction sign | 0, 1 | 0, 1 | 0, 1 | 0 and 1 | cornerloop bench, three runs at +40, 0 and -40 ps | schematic, whole loop |
+| logic bench (`logic.failures`, `logic.cases`) | 0 failures of 29 cases | | | 0 failures, 4 or more cases | logic bench on the committed tt and ss fits | RTL with the model |
 
-The ring, dtc and divider figures come from `signoff run signoff/nutiq.toml` at its three corners (tt: 0.70 V, 25 °C; ss: 0.665 V, 125 °C, passives +20 %; ff: 0.735 V, -40 °C, passives -20 %). The pump bench (`python -m nutiq.pump`) and the behavioural loop (`python -m nutiq.behav`) were run at tt only and carry no row of their own. The model, the control logic, jitter, spurs, supply sensitivity, phase spacing, the corner loop runs and the logic's flow are not built yet, and `signoff/pending` lists each of them.
+The model rows come from the model bench's block fit at each corner, with the model and the logic run again on that fit after the last change to the LMS's step schedule. The cornerloop figures at ss and ff come from runs of the cornerloop bench at those corners, and the tt figures of the loop and cornerloop benches from runs before the decks' stop times were moved off the step lattice (see `doc/failures.rst`), a change that only lengthens each run by less than two steps past the cycles it measures.
+
+The lock and spur rows of the model miss at ss and ff. At ss the PFD and pump lock 2.6 ps away from the bang-bang sampler's decision point (-0.6 ps at tt), and at N.f = 12 + 1/64 the sign-sign LMS then settles 9 % away from the right DTC gain: the spur is -19.5 dBc and lock takes 4.07 µs. The same ss fit with the tt offset gives -50.8 dBc and 3.09 µs, so the offset is the cause. At ff the preset DTC gain is 1.8 times too small (short-range LSB 0.903 ps against the 1.645 ps behind the preset), and at 12 + 1/64 the near-integer windows let the LMS learn on a quarter of the cycles, so the gain crosses into the long range only after 6.3 µs and lock comes at 11.2 µs (spur run at 12 + 1/64). Both spur runs at 12 + 1/64 and 15 + 1/64 lock too late for their 16384-cycle window. These rows stand in `signoff/pending` with their attempts in `doc/failures.rst`.
+
+The lock transient of the loop bench's phase-step run at tt is below.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
@@ -44,36 +67,53 @@ The plot is written by `make lock-plot` (the generator is `nutiq/loop.py`).
 
 ## Getting started
 
-On a fresh machine of the project's kind (ngspice 45 with its Icarus shim, Icarus Verilog and `signoff` installed), each of these commands does its own set-up (Debian packages and a Python environment in `.venv`):
+On a fresh machine of the project's kind (ngspice 45 with its Icarus shim, Icarus Verilog, Verilator, Yosys and `signoff` installed), each of these commands does its own set-up (Debian packages and a Python environment in `.venv`):
 
 ```
 make lock-plot   # whole transistor loop at tt, writes doc/plots/lock_tt.png
 make test        # pytest, then signoff run signoff/nutiq.toml
 ```
 
-`signoff` is a tool the project needs, not part of it. It runs the project's benches at the corners of the locked limits and holds each figure to its row. Only a last line of `SIGNOFF PASS` is signed off. While open rows remain it ends in `SIGNOFF OPEN`.
+`signoff` is a tool the project needs, not part of it. It runs the project's benches at the corners of the locked limits and holds each figure to its row. Only a last line of `SIGNOFF PASS` is signed off. While open rows remain it ends in `SIGNOFF OPEN`, and it prints every row of `signoff/pending`.
 
-## How the loop is built
+## How the design is built and checked
 
 | directory | contents |
 |---|---|
-| `spice/` | one hand-written subcircuit per cell, plus the parents `ring`, `mmd` and `nutiq` |
-| `rtl/` | `nutiq_dsm` (modulator and DTC code map) and its d_cosim wrapper |
-| `nutiq/` | benches (`ring`, `dtc`, `divider`, `pump`, `behav`, `loop`), ngspice runner and measurements |
-| `benches/` | deck bodies, and the behavioural loop in `benches/behav/` |
-| `tests/` | pytest cases, and the modulator's Icarus testbench |
+| `spice/` | one hand-written subcircuit per cell, and the parents `ring`, `mmd` and `nutiq` |
+| `rtl/` | the control logic `nutiq_ctrl` and its modules, and the modulator's d_cosim wrapper |
+| `model/` | the real-number model of the analog blocks, and the tt and ss fits that the logic bench uses |
+| `nutiq/` | the benches, the ngspice runner and the measurements |
+| `benches/` | deck bodies, the logic bench, and the behavioural loop in `benches/behav/` |
+| `tests/` | pytest cases and the logic testbenches |
 | `doc/` | design review, design failures and plots |
 
-The loop bench (`python -m nutiq.loop`) first measures the blocks at its corner: it finds the band and vctrl at which the transistor ring with its buffers runs at 3.2 GHz, and the DTC's LSB, from which the modulator's gain word follows. It then builds the whole transistor loop at N.f = 12.8, with vctrl and C1 charged to that voltage, the modulator running through `d_cosim` in Icarus, and its outputs driving the analog inputs through two inverters each. A short probe run finds the first fb_clk edge, and the lock run places the reference 60 ps ahead of it and runs 50 reference cycles.
-
-The lock run lasts 205 ns. The reference is placed 60 ps ahead of the first fb_clk edge at its source, and 47 ps of that step reach the PFD after the reference's own driver. In the run behind the table and the plot (trapezoidal integration, 4 ps step, second attempt), vctrl starts at 333.0 mV and settles near 333.2 mV, and fb_clk ends 2 to 6 ps early with the five-cycle pattern of the modulator's residue. The phase error is the mean of fb_clk minus ref_clk over the last 16 cycles, the frequency error is that of phase 0 against 3.2 GHz over the last 32, and the power is the mean supply power of the IP over the same 32 cycles.
-
-ngspice stops about half the runs of this deck with a timestep too small before the end (see `doc/failures.rst`), at points that move with details of the deck that leave the circuit unchanged. A stopped run is tried again up to three times. Because the outcome is not yet repeatable, the loop bench is not part of `signoff/nutiq.toml`, and its three rows (`power`, `lock_transistor_phase`, `lock_transistor_frequency`) stand in `signoff/pending` although the two runs that completed met them.
-
-| run | CPU time (one core) |
+| bench | what it runs |
 |---|---|
-| ring bench, per corner | 6 to 9 min |
-| dtc bench, per corner | about 2 min |
-| divider bench, per corner | 11 to 16 min |
-| loop bench at tt, with the ring and DTC runs, the probe and one lock run | about 27 min |
-| whole `signoff run` on 8 cores, without the loop | about 12 min of wall time |
+| `ring` | the ring with its buffers over every band at five vctrl points, Kvco and the supply sensitivity at 3.2 GHz |
+| `buffer` | the phase buffers at 2.4, 3.2 and 4.0 GHz: swing of every output and of the divider tap, duty, delay, power |
+| `dtc` | 37 codes in each range, span, LSB, INL, and a supply step at mid code |
+| `divider` | modulus sequences crossing every boundary of 8 to 31 at 5.5 GHz, four decks side by side |
+| `model` | the block fit at its corner (ring table, DTC, pump, detectors, lock window, divider), then the model with the logic: lock from reset, transfer, supply ripple and spurs |
+| `logic` | `nutiq_ctrl` around the model, one run a case: band search, LMS from high and low gain, near-integer N.f, short DTC, range switch, integer mode, loss of lock |
+| `loop` | the whole transistor loop at tt: a 60 ps phase step and a step of N.f from 12.80 to 12.82, a run without a step beside them, and the model on the same start |
+| `cornerloop` | a settling run with the fitted ring and divider, and three ten-cycle runs on transistors at +40, 0 and -40 ps |
+
+The loop bench first tunes the transistor ring to 3.2 GHz and measures the DTC's LSB at its corner. It then builds the whole transistor loop at N.f = 12.8, with vctrl and C1 charged to the tuned voltage and the modulator running in Icarus through `d_cosim`, and runs its three decks side by side. The phase error is the mean of fb_clk minus ref_clk over the last 16 reference cycles, the frequency error that of phase 0 over the last 32, and the power the mean supply power of the IP over the same 32 cycles. `make loop-variants` runs eight variants of the deck with other reset and stop times, and all eight completed at the first attempt.
+
+The model bench fits the model to transistor runs of every block at its corner and writes the fit, then runs the logic with the model in Verilator. The lock rows are the worst over N.f = 9.6, 12.8, 16.0 and 12 + 1/64, each from reset with the preset DTC gain. The spur is the worst over 9.6 + 1/64, 12 + 1/64, 15 + 1/64 and 16 - 1/64, read over 16384 reference cycles that start 20 µs after lock, which gives the LMS time to converge.
+
+## CPU time
+
+| run | CPU time | wall time |
+|---|---|---|
+| ring bench, per corner | 9 to 12 min | with 3 runs at once |
+| buffer bench, per corner | about 4 min | |
+| dtc bench, per corner | about 3.3 min | |
+| divider bench, per corner | 7.3 to 7.8 min | four decks at once |
+| model bench, per corner | 35 to 43 min, 1 to 2 min of it in Verilator | 23 to 29 min with 2 runs at once |
+| logic bench | about 1 min | |
+| loop bench at tt | 76.5 min | 52 min |
+| cornerloop bench, per corner | 47 min at tt, 66 min at ss, 85 min at ff | 33 min at tt and 54 min at ss with 3 runs at once, 55 min at ff with 2 |
+| `pytest`, 325 cases | about 1.5 min | |
+| whole `signoff run` | about 480 min in all | at least an hour on 8 cores, over the 30 minutes that CI aims at |
