@@ -48,7 +48,7 @@ The logic is checked in two places. The Icarus testbenches in ``tests/logic`` dr
      - At tt with 5 mV ripple and a ring at normalised sensitivity 0.08, the timing error between the filter zero and the crossover is epsilon/omega_c, which gave 41 ps at tt and about 60 ps at ss.
      - high
      - Ring sensitivity 0.04 or less from 1 to 50 MHz, loop gain held at 0.85 or more by the pump trim, DTC delay capped at 0.8 ns, and the ripple stated as 5 mV amplitude.
-     - The ring bench steps the ring's supply by ±5 mV (figures under DR18), and the dtc bench steps the supply at mid code, giving 0.368, 0.710 and 0.179 ps/mV at tt, ss and ff. Both are static steps, and the dependence on frequency comes from the loop in the model. The model bench applies 5 mV of ripple at 13 frequencies from 1 to 50 MHz at N.f = 12.8 with both fitted sensitivities, and ``model.supply_jitter_pp_ps`` is 3.99, 12.7 and 6.31 ps at tt, ss and ff (model). No case checks the loop gain that the pump trim sets at each corner. The supply bench is not built yet (``bench-supply``).
+     - The ring bench steps the ring's supply by ±5 mV (figures under DR18), and the dtc bench steps the supply at mid code, giving 0.366, 0.709 and 0.181 ps/mV at tt, ss and ff. Both are static steps, and the dependence on frequency comes from the loop in the model. The model bench applies 5 mV of ripple at 13 frequencies from 1 to 50 MHz at N.f = 12.8 with both fitted sensitivities, and ``model.supply_jitter_pp_ps`` is 3.99, 12.7 and 6.31 ps at tt, ss and ff (model). No case checks the loop gain that the pump trim sets at each corner. The supply bench is not built yet (``bench-supply``).
    * - DR8
      - A buffer input pair with one device a side has 14.1 mV of offset, 1.6 ps of spacing error, and a median worst pair of 6.5 ps over 20 seeds.
      - high
@@ -58,12 +58,12 @@ The logic is checked in two places. The Icarus testbenches in ``tests/logic`` dr
      - At ff 255 codes of 1.6 ps span 408 ps, short of 417 ps, and the gain needed at 2.4 GHz (260 codes) overflowed an 8-bit word.
      - high
      - LSB of 1.75 ps or more at ff, a gain word of 9 integer and 6 fraction bits, LMS frozen at zero fraction, cal_fail decided on the averaged gain.
-     - The dtc bench gives a span of 419.8 and 745.8 ps in the short range at tt and ss and 486.4 ps in the long range at ff. The short LSB is 1.646, 2.925 and 0.903 ps and the long LSB 3.485, 6.209 and 1.907 ps at tt, ss and ff. In the logic bench, ``fast_dtc_9.6`` runs the tt fit with the DTC scaled to fast-corner LSBs (0.906 and 1.897 ps as set in the bench) and must end in the long range without cal_fail. ``fraction_zero_16`` must hold its gain and ``dtc_too_short`` must raise cal_fail. ``test_logic.py::test_lms_switches_to_the_long_range``, ``test_lms_frozen`` and ``test_lms_dtc_too_short_raises_cal_fail`` cover the same in ``lms_tb``.
+     - The dtc bench gives a span of 419.6 and 745.4 ps in the short range at tt and ss and 486.2 ps in the long range at ff. The short LSB is 1.646, 2.923 and 0.903 ps and the long LSB 3.483, 6.206 and 1.907 ps at tt, ss and ff. In the logic bench, ``fast_dtc_9.6`` runs the tt fit with the DTC scaled to fast-corner LSBs (0.903 and 1.907 ps as set in the bench) and must end in the long range without cal_fail. ``fraction_zero_16`` must hold its gain and ``dtc_too_short`` must raise cal_fail. ``test_logic.py::test_lms_switches_to_the_long_range``, ``test_lms_frozen`` and ``test_lms_dtc_too_short_raises_cal_fail`` cover the same in ``lms_tb``.
    * - DR10
      - A 300 ns run of the transistor loop at one point per ps would take 45 to 65 minutes, and a preset vctrl 5 mV off needs over 500 ns to settle.
      - medium
      - The tt run starts from the transistor ring's vctrl for 3.2 GHz with C1 charged to it and the modulator started in lock, applies a 60 ps phase step and runs 50 reference cycles, with the frequency step run beside it. Corner runs start from a vctrl found on the transistor ring at that corner, as a centre run and twins at +40 and -40 ps scored by the sign of their vctrl difference, beside a 600 ns settling run with the ring and divider as models fitted at that corner.
-     - Loop bench at tt on transistors: phase error 6.443 ps, frequency error 2.862 ppm and power 1.593 mW. The cornerloop bench runs in sign-off at every corner, with a settling error of 5.87 ps at tt, 8.66 ps at ss and 2.94 ps at ff, and at ff no wrong count and the right correction sign in the transistor runs. Sign-off allows 110 minutes for each bench, and their run times stand in the README's CPU table.
+     - Loop bench at tt on transistors: phase error 6.443 ps, frequency error 2.862 ppm and power 1.593 mW. The cornerloop bench runs in sign-off at every corner, with a settling error of 5.80 ps at tt, 8.66 ps at ss and 2.94 ps at ff, and at ff no wrong count and the right correction sign in the transistor runs. Sign-off allows 110 minutes for each bench, and their run times stand in the README's CPU table.
    * - DR11
      - A divider bench that holds one modulus never exercises a modulus change across 15/16 or into the range extension.
      - note
@@ -132,17 +132,17 @@ The first transistor loop was then read as a designer would read it (netlists, t
      - The dtc bench gave an INL of 3.0 ps at tt and 4.4 ps at ss in the short range. At a near-integer N.f the code pattern is slow and passes the loop, and a 1.5 ps fundamental gives about -36 dBc at 3.2 GHz and -34.6 dBc at 4.0 GHz, against -35 dBc.
      - medium
      - The DTC's threshold detector was widened to 8 fins a side, which removed most of the bow (the design failures, DTC and divider, DTC INL bowed by the threshold detector). The model carries each corner's INL table.
-     - The dtc bench gives an INL of 1.11, 1.87 and 1.65 ps at tt, ss and ff in the range in use, with fundamentals of 0.60, 1.01 and 0.68 ps. The model bench fits the INL table at each corner, and its spur row runs at the near-integer settings of R2-4 (figures there).
+     - The dtc bench gives an INL of 1.09, 1.88 and 1.68 ps at tt, ss and ff in the range in use, with fundamentals of 0.60, 1.00 and 0.68 ps. The model bench fits the INL table at each corner, and its spur row runs at the near-integer settings of R2-4 (figures there).
    * - DR15
      - A step of N.f from 12.8 to 12.9 in lock gave a phase error near 180 ps at tt (242 ps at loop gain 0.7) that stayed above 100 ps for 54 cycles. The model's lock detector then restarted band search, while the transistor deck, which has no logic, simply settled.
      - high
      - The agreement run steps N.f by 0.02, from 12.80 to 12.82, and the restart_hold bit of CTRL holds off the automatic restart.
-     - Loop bench at tt, the same two steps on transistors and on the model compared over 32 cycles. ``loop.freq_step_error_pct`` is 8.856 % and ``loop.phase_step_error_pct`` is 4.813 %. ``test_logic.py::test_sequencer`` and the logic bench's ``loss_held`` case check that with restart_hold set a loss of lock leaves the loop running and lock returns without a search, and ``loss_restart`` checks the restart without it.
+     - Loop bench at tt, the same two steps on transistors and on the model compared over 32 cycles. ``loop.freq_step_error_pct`` is 7.512 % and ``loop.phase_step_error_pct`` is 2.936 %. ``test_logic.py::test_sequencer`` and the logic bench's ``loss_held`` case check that with restart_hold set a loss of lock leaves the loop running and lock returns without a search, and ``loss_restart`` checks the restart without it.
    * - DR16
      - The short-range LSB is 0.906 ps at ff, 1.645 ps at tt and 2.911 ps at ss, so a preset right at tt is 77 % high at ss. At N.f = 12 + 1/1024 the LMS learns only around wraps, the first after 4.1 us, and each wrap with an uncalibrated gain moves fb_clk by about 250 ps for 5 to 7 cycles, which a 4-in-16 loss rule turns into a restart at every wrap.
      - high
      - The LMS starts in a coarse mode with large steps during acquisition and halves to the fine step before lock is counted. Loss of lock needs 16 out-of-window cycles in a row or a count slip. The lock rows start from the reset preset at every corner.
-     - The model's lock rows start from reset with the preset gain at tt, ss and ff, 12 + 1/64 included (figures under DR5). ``test_logic.py::test_lock_detector`` covers the loss rule and ``test_sequencer`` checks that lock is counted only after the fine step. ``test_lms_slow_corner_from_the_typical_preset`` (short LSB 2.911 ps) and ``test_lms_switches_to_the_long_range`` (fast-corner LSBs) converge from the reset preset. In the logic bench the ``band_tt`` cases and ``fast_dtc_9.6`` start from the reset preset. The design failures still record lock from reset at 12 + 1/64 as too slow at ss and ff, with the preset gain 1.5 to 1.8 times off, and both entries are open (Model bench, Lock from reset too slow at ss and at ff).
+     - The model's lock rows start from reset with the preset gain at tt, ss and ff, 12 + 1/64 included (figures under DR5). ``test_logic.py::test_lock_detector`` covers the loss rule and ``test_sequencer`` checks that lock is counted only after the fine step. ``test_lms_slow_corner_from_the_typical_preset`` (short LSB 2.911 ps) and ``test_lms_switches_to_the_long_range`` (fast-corner LSBs) converge from the reset preset. In the logic bench the ``band_tt`` cases and ``fast_dtc_9.6`` start from the reset preset. Lock from reset at 12 + 1/64 still misses at ss and ff (open). Four step schedules were run, and the design failures record them (Control logic, Lock and spur at N.f = 12 + 1/64 off the typical corner). At ss the miss comes from the static offset of DR2, and at ff from a preset 1.8 times too small, with which the gain moves to the long range only after 6.35 us.
    * - DR17
      - The plan's lock detection needed a transistor window cell, but no work order asked for the cell, its measurement at every corner, its port on the ``nutiq`` parent or its load on ref_clk and fb_clk in the loop deck, so the lock rows would have rested on the model's own edge times.
      - high
@@ -157,4 +157,4 @@ The first transistor loop was then read as a designer would read it (netlists, t
      - Measured per corner, the divider bench took 18.5 CPU minutes in one deck and the ring bench 10 to 15. With jitter at three frequencies, the corner runs, the supply bench and four faults, the total came to about 400 CPU minutes, at least 45 minutes of CI on eight cores.
      - medium
      - The plan's CPU table holds measured figures, and long benches are split into runs side by side. The supply bench's transistor case may be the ring, bias and aggressor alone where the bounce lies above the loop bandwidth.
-     - In sign-off the ring and model benches run three ngspice runs at a time, the cornerloop bench four, and the divider its four decks at once. Each bench has its own time limit (110 minutes for the loop and cornerloop benches, 90 for the model). The README's CPU table has a row for each bench and one for the whole CI on eight cores.
+     - In sign-off the ring and model benches run three ngspice runs at a time, the cornerloop bench four, and the divider its four decks at once. Each bench has its own time limit (110 minutes for the loop, cornerloop and model benches). The README's CPU table has a row for each bench and one for the whole sign-off run, which at about 480 CPU minutes is over the 30 minutes that CI aims at.

@@ -33,9 +33,9 @@ Every figure is from the schematic (no layout is drawn on ASAP7) or from the rea
 | Kvco at 3.2 GHz | 1.61 GHz/V | 1.42 | 1.59 | | ring bench | schematic |
 | ring supply sensitivity, (Δf/f)/(ΔV/V) at 3.2 GHz | +0.0062 | -0.0029 | +0.0234 | 0.04 (architecture) | ring bench | schematic |
 | phase output and tap, worst distance from a rail | 1.3 % and 3.5 % | | | at most 10 % | buffer bench, 2.4, 3.2 and 4.0 GHz | schematic |
-| DTC span (`dtc.span_ps`) | 419.8 ps | 745.8 | 486.4 (long range) | at least 417 | dtc bench | schematic |
-| DTC INL, and its fundamental | 1.11 ps, 0.60 | 1.87, 1.01 | 1.65, 0.68 | | dtc bench | schematic |
-| DTC delay change for a supply step, mid code | 0.368 ps/mV | 0.710 | 0.179 | | dtc bench | schematic |
+| DTC span (`dtc.span_ps`) | 419.6 ps | 745.4 | 486.2 (long range) | at least 417 | dtc bench | schematic |
+| DTC INL, and its fundamental | 1.09 ps, 0.60 | 1.88, 1.00 | 1.68, 0.68 | | dtc bench | schematic |
+| DTC delay change for a supply step, mid code | 0.366 ps/mV | 0.709 | 0.181 | | dtc bench | schematic |
 | wrong divider counts (`divider.count_errors`) | 0 | 0 | 0 | 0 | divider bench | schematic |
 | lock time from reset (`model.lock_time_us`) | 3.25 µs | 4.07 (missed) | no lock by 5 µs at 12 + 1/64 (missed) | at most 4 | model bench, worst of four N.f | model |
 | frequency error at lock (`model.lock_freq_error_ppm`) | 3.61 ppm | 18.8 | no value (12 + 1/64 did not lock) | at most 100 | model bench | model |
@@ -48,14 +48,14 @@ Every figure is from the schematic (no layout is drawn on ASAP7) or from the rea
 | settled phase error (`loop.phase_error_ps`) | 6.443 ps | | | at most 10 | loop bench, phase-step run | schematic, whole loop |
 | settled frequency error (`loop.freq_error_ppm`) | 2.862 ppm | | | at most 100 | loop bench, phase-step run | schematic, whole loop |
 | supply power at 3.2 GHz (`loop.power_mw`) | 1.593 mW | | | at most 32 (stretch 20) | loop bench, phase-step run | schematic, whole loop |
-| model against transistors, phase step (`loop.phase_step_error_pct`) | 4.813 % | | | at most 20 | loop bench | schematic and model |
-| model against transistors, frequency step (`loop.freq_step_error_pct`) | 8.856 % | | | at most 20 | loop bench | schematic and model |
-| settling with fitted ring and divider (`cornerloop.settle_phase_error_ps`) | 5.87 ps | 8.66 | 2.94 | at most 10 | cornerloop bench, settling run | schematic, behavioural ring and divider |
-| same run, frequency (`cornerloop.settle_freq_error_ppm`) | 4.26 ppm | 3.61 | 1.89 | at most 100 | cornerloop bench, settling run | same |
+| model against transistors, phase step (`loop.phase_step_error_pct`) | 2.936 % | | | at most 20 | loop bench | schematic and model |
+| model against transistors, frequency step (`loop.freq_step_error_pct`) | 7.512 % | | | at most 20 | loop bench | schematic and model |
+| settling with fitted ring and divider (`cornerloop.settle_phase_error_ps`) | 5.80 ps | 8.66 | 2.94 | at most 10 | cornerloop bench, settling run | schematic, behavioural ring and divider |
+| same run, frequency (`cornerloop.settle_freq_error_ppm`) | 2.96 ppm | 3.61 | 1.89 | at most 100 | cornerloop bench, settling run | same |
 | ten cycles on transistors, wrong counts and correction sign | 0, 1 | 0, 1 | 0, 1 | 0 and 1 | cornerloop bench, three runs at +40, 0 and -40 ps | schematic, whole loop |
 | logic bench (`logic.failures`, `logic.cases`) | 0 failures of 29 cases | | | 0 failures, 4 or more cases | logic bench on the committed tt and ss fits | RTL with the model |
 
-The model rows come from the model bench's block fit at each corner, with the model and the logic run again on that fit after the last change to the LMS's step schedule. The cornerloop figures at ss and ff come from runs of the cornerloop bench at those corners, and the tt figures of the loop and cornerloop benches from runs before the decks' stop times were moved off the step lattice (see `doc/failures.rst`), a change that only lengthens each run by less than two steps past the cycles it measures.
+Every figure in the table comes from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it, on a clean clone at 8 cores (91 minutes of wall time for the benches). The model rows come from the model bench's own block fit at each corner.
 
 The lock and spur rows of the model miss at ss and ff. At ss the PFD and pump lock 2.6 ps away from the bang-bang sampler's decision point (-0.6 ps at tt), and at N.f = 12 + 1/64 the sign-sign LMS then settles 9 % away from the right DTC gain: the spur is -19.5 dBc and lock takes 4.07 µs. The same ss fit with the tt offset gives -50.8 dBc and 3.09 µs, so the offset is the cause. At ff the preset DTC gain is 1.8 times too small (short-range LSB 0.903 ps against the 1.645 ps behind the preset), and at 12 + 1/64 the near-integer windows let the LMS learn on a quarter of the cycles, so the gain crosses into the long range only after 6.3 µs and lock comes at 11.2 µs (spur run at 12 + 1/64). Both spur runs at 12 + 1/64 and 15 + 1/64 lock too late for their 16384-cycle window. These rows stand in `signoff/pending` with their attempts in `doc/failures.rst`.
 
@@ -99,7 +99,7 @@ make test        # pytest, then signoff run signoff/nutiq.toml
 | `loop` | the whole transistor loop at tt: a 60 ps phase step and a step of N.f from 12.80 to 12.82, a run without a step beside them, and the model on the same start |
 | `cornerloop` | a settling run with the fitted ring and divider, and three ten-cycle runs on transistors at +40, 0 and -40 ps |
 
-The loop bench first tunes the transistor ring to 3.2 GHz and measures the DTC's LSB at its corner. It then builds the whole transistor loop at N.f = 12.8, with vctrl and C1 charged to the tuned voltage and the modulator running in Icarus through `d_cosim`, and runs its three decks side by side. The phase error is the mean of fb_clk minus ref_clk over the last 16 reference cycles, the frequency error that of phase 0 over the last 32, and the power the mean supply power of the IP over the same 32 cycles. `make loop-variants` runs eight variants of the deck with other reset and stop times, and all eight completed at the first attempt.
+The loop bench first tunes the transistor ring to 3.2 GHz and measures the DTC's LSB at its corner. It then builds the whole transistor loop at N.f = 12.8, with vctrl and C1 charged to the tuned voltage and the modulator running in Icarus through `d_cosim`, and runs its three decks side by side. The phase error is the mean of fb_clk minus ref_clk over the last 16 reference cycles, the frequency error that of phase 0 over the last 32, and the power the mean supply power of the IP over the same 32 cycles. `make loop-variants` runs eight variants of the deck with other reset and stop times, and all eight completed at the first attempt (run before the decks' stop times were moved off the step lattice).
 
 The model bench fits the model to transistor runs of every block at its corner and writes the fit, then runs the logic with the model in Verilator. The lock rows are the worst over N.f = 9.6, 12.8, 16.0 and 12 + 1/64, each from reset with the preset DTC gain. The spur is the worst over 9.6 + 1/64, 12 + 1/64, 15 + 1/64 and 16 - 1/64, read over 16384 reference cycles that start 20 µs after lock, which gives the LMS time to converge.
 
@@ -114,6 +114,6 @@ The model bench fits the model to transistor runs of every block at its corner a
 | model bench, per corner | 35 to 43 min, 1 to 2 min of it in Verilator | 23 to 29 min with 2 runs at once |
 | logic bench | about 1 min | |
 | loop bench at tt | 76.5 min | 52 min |
-| cornerloop bench, per corner | 47 min at tt, 66 min at ss, 85 min at ff | 33 min at tt and 54 min at ss with 3 runs at once, 55 min at ff with 2 |
+| cornerloop bench, per corner | 47 min at tt, 66 min at ss, 85 min at ff | 54 min at ss with 3 runs at once, 55 min at ff with 2, each alone |
 | `pytest`, 325 cases | about 1.5 min | |
-| whole `signoff run` | about 480 min in all | at least an hour on 8 cores, over the 30 minutes that CI aims at |
+| whole `signoff run` | about 480 min in all | 91 min on 8 cores, over the 30 minutes that CI aims at |
