@@ -103,6 +103,29 @@ The loop bench first tunes the transistor ring to 3.2 GHz and measures the DTC's
 
 The model bench fits the model to transistor runs of every block at its corner and writes the fit, then runs the logic with the model in Verilator. The lock rows are the worst over N.f = 9.6, 12.8, 16.0 and 12 + 1/64, each from reset with the preset DTC gain. The spur is the worst over 9.6 + 1/64, 12 + 1/64, 15 + 1/64 and 16 - 1/64, read over 16384 reference cycles that start 20 µs after lock, which gives the LMS time to converge.
 
+## Control logic
+
+`nutiq_ctrl` runs in two clock domains. The ref_clk domain holds the registers, the sequencer, the band search and the lock detector, and the fb_clk domain, on the falling edge of fb_clk, holds the modulator and the LMS. From reset the sequencer holds vctrl at the preset and searches the band by successive approximation from band 16, counting fb_clk edges against the reference. It releases the preset on a cycle whose edges lie in the lock window, then acquires with the gear on (four times the pump current, half the resistor) and the LMS in its coarse mode for 256 reference cycles. Lock is counted once the LMS has reached its fine step, and needs 64 cycles in a row inside the window. Lock turns the gear off. Loss of lock is 16 cycles in a row outside the window or a count slip, and it restarts the search unless restart_hold is set. In integer mode the DTC is parked at code 0 and the modulator's fraction is off.
+
+The LMS pairs each sampler decision with the sign of the residue that set that edge's code, through a history matched to the sampler's latency. Its step starts at 2^7 gain LSBs and halves when an update reverses the last one's direction, or after 64 cycles without a reversal, down to 2^2. It starts in the short DTC range, moves to the long range when the averaged gain needs a code above 255, and raises cal_fail when the averaged gain leaves what the DTC can serve. At a near-integer N.f it updates only in windows around each accumulator wrap.
+
+| address | register | bits (reset value) |
+|---|---|---|
+| 0 | CTRL | 0 run (1), 1 int_mode (0), 2 band_manual (0), 3 restart_hold (0), 4 lms_hold (0), 5 gain_manual (0), 7:6 cp_trim (01), 8 track (0), 15 restart (write 1) |
+| 1 | NF_INT | 4:0 integer part of N.f (12) |
+| 2 | NF_FRAC | 15:0 fraction of N.f in 1/65536 (52429) |
+| 3 | BAND | 4:0 band used when band_manual is set (16) |
+| 4 | DTC_PERIOD | 15:0 reference period over the typical short-range LSB, 4 fraction bits (38906) |
+| 5 | GAIN_PRESET | 14:0 gain preset used when gain_manual is set, 6 fraction bits (12158) |
+| 6 | LMS | 2:0 fine step (2), 5:3 coarse step (7), as log2 of the gain word's LSBs, 8:6 sampler latency in fb_clk cycles (1) |
+| 7 | RANGE_RATIO | 7:0 short over long LSB, 8 fraction bits (122) |
+| 8 | ACQUIRE | 11:0 reference cycles of coarse LMS with the gear on (256) |
+| 9 | STATUS | 0 lock, 1 cal_fail, 2 lock_lost (sticky, write 1 to clear), 3 dtc_range, 4 lms_fine, 7:5 state, 12:8 band, read only otherwise |
+| a | GAIN | 14:0 averaged gain, read only |
+| b | GAIN_NOW | 14:0 gain, read only |
+
+The model and the logic bench run in Verilator, which is the faster of the two here: a 5 µs lock run on the tt fit took 0.02 s of CPU in Verilator and 2.4 s in Icarus.
+
 ## CPU time
 
 | run | CPU time | wall time |
