@@ -235,7 +235,8 @@ Xbias ibias vpreset vdd_bias 0 bias
 .ic v(vctrl)=0.35 v(xf.vc1)=0.35
 
 * A 2 ps step limit stopped with "timestep too small" on a shared ref and fb edge.
-* At ff the operating point failed without the 10 GOhm shunts that the DC deck also needs.
+* At ff the operating point failed without a 10 GOhm shunt on every node (the DC deck
+* carries 1 GOhm for the same reason).
 .option method=trap rshunt=1e10
 .tran 1p {spice.stop_time(stop, 1e-12):.10e} 0 1p
 .control

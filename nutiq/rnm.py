@@ -43,9 +43,8 @@ FIRST_WRITE_EDGE = 6
 LOCK_WINDOW_CYCLES = 64
 SETTLE_AFTER_LOCK = 500
 SPUR_CYCLES = 16384
-# The spur is read once the LMS has converged: its step schedule ends 1 us or so after lock,
-# and at a near-integer N.f its windows pass few updates, so the spur window starts 20 us after
-# lock. A spur run allows 8 us for lock, twice the limit, so that a slow lock still gives a spur.
+# The spur is read once the LMS has converged. At a near-integer N.f its windows pass few
+# updates and the gain still moves after lock, so the spur window starts 20 us after lock. A spur run allows 8 us for lock, twice the limit, so that a slow lock still gives a spur.
 SPUR_SETTLE_CYCLES = 5000
 LOCK_LIMIT = 8e-6
 

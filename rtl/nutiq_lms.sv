@@ -99,23 +99,23 @@ module nutiq_lms #(
             halve_count <= '0;
             last_down   <= 1'b0;
             fine        <= 1'b0;
-        end else if (!run || coarse || range_switch) begin
-            step_shift  <= coarse_shift;
-            halve_count <= '0;
-            fine        <= 1'b0;
-            if (update)
-                last_down <= step_down;
         end else begin
             if (update)
                 last_down <= step_down;
-            if ((update && step_down != last_down) || halve_count == 6'h3f) begin
+            if (!run || coarse || range_switch) begin
+                step_shift  <= coarse_shift;
                 halve_count <= '0;
-                if (step_shift > fine_shift)
-                    step_shift <= step_shift - 3'd1;
+                fine        <= 1'b0;
             end else begin
-                halve_count <= halve_count + 6'd1;
+                if ((update && step_down != last_down) || halve_count == 6'h3f) begin
+                    halve_count <= '0;
+                    if (step_shift > fine_shift)
+                        step_shift <= step_shift - 3'd1;
+                end else begin
+                    halve_count <= halve_count + 6'd1;
+                end
+                fine <= frozen || step_shift <= fine_shift;
             end
-            fine <= frozen || step_shift <= fine_shift;
         end
     end
 
