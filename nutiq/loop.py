@@ -418,6 +418,14 @@ def main(argv=None):
     text = bench.includes(corner, bench.PARENTS)
     print(f"loop bench at {corner}, run folder {folder}")
 
+    # The block fit for the model goes beside the ring and DTC runs, since neither needs the other.
+    fitting = None
+    if not (args.fit or args.variants):
+        from nutiq import model
+        fit_path = folder / "fit.txt"
+        fit_pool = ThreadPoolExecutor(max_workers=1)
+        fitting = fit_pool.submit(model.characterise, corner, text, folder / "fit", 2)
+
     # blocks at this corner
     start = prepare(text, corner, folder)
     first = first_edge(text, corner, start, folder / "probe")
@@ -433,18 +441,16 @@ def main(argv=None):
         fit_path = Path(args.fit).resolve()
         print(f"model fit: {fit_path}, given on the command line")
     else:
-        from nutiq import model
-        fit_path = folder / "fit.txt"
-        model.write_fit(model.characterise(corner, text, folder / "fit", 2), fit_path)
+        model.write_fit(fitting.result(), fit_path)
+        fit_pool.shutdown()
         print(f"model fit: characterised at {corner.name} into {fit_path}")
 
-    # Three runs, two at a time: the phase step, then N.f stepping in lock, then the same start
-    # without a step. The phase-step run is the longest, so it goes beside the two others.
+    # the phase step, N.f stepping in lock, and the same start without a step, side by side
     phase, freq, baseline = side_by_side([
         (phase_step_run, (text, corner, start, first, folder / "phase")),
         (in_lock_run, (text, corner, start, first, folder / "freq", True)),
         (in_lock_run, (text, corner, start, first, folder / "baseline", False)),
-    ])
+    ], workers=3)
     for name, result in (("phase-step", phase), ("frequency-step", freq), ("no-step", baseline)):
         if isinstance(result, Exception):
             raise type(result)(f"{name} run: {result}")
