@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nutiq import bench, cosim, divider, dtc, measure, pump, ring, rnm, spice, window
+from nutiq import bench, budget, cosim, divider, dtc, measure, pump, ring, rnm, spice, window
 
 REF_HZ = 250e6
 TARGET_HZ = 3.2e9
@@ -517,9 +517,13 @@ def model_rows(fit_path, workdir, corner_name):
         log.append(f"{source}, closed-loop phase transfer, N.f = {nf:g}: bandwidth "
                    f"{transfer[nf]['bandwidth_hz'] / 1e6:.3f} MHz, peaking {transfer[nf]['peaking_db']:.3f} dB")
 
-    ripple = rnm.supply_sweep(workdir, fit_path, TRANSFER_NF, errors=errors)
-    log.append(f"{source}, {rnm.SUPPLY_AMPLITUDE * 1e3:g} mV supply ripple, N.f = {TRANSFER_NF:g}: " + ", ".join(
-        f"{frequency / 1e6:g} MHz {jitter * 1e12:.2f} ps" for frequency, jitter in zip(rnm.SUPPLY_HZ, ripple)))
+    # The ring's share of the ripple peaks near the loop's crossover, so the sweep also runs there.
+    crossover = budget.loop_from_fit(read_fit(fit_path), TRANSFER_NF).crossover_hz()
+    ripple_hz = tuple(sorted(rnm.SUPPLY_HZ + (crossover,)))
+    ripple = rnm.supply_sweep(workdir, fit_path, TRANSFER_NF, frequencies=ripple_hz, errors=errors)
+    log.append(f"{source}, {rnm.SUPPLY_AMPLITUDE * 1e3:g} mV supply ripple, N.f = {TRANSFER_NF:g}, "
+               f"loop crossover {crossover / 1e6:.3f} MHz: " + ", ".join(
+                   f"{frequency / 1e6:.4g} MHz {jitter * 1e12:.2f} ps" for frequency, jitter in zip(ripple_hz, ripple)))
 
     spurs = {}
     for name, nf in SPUR_NF.items():
@@ -549,7 +553,7 @@ def model_rows(fit_path, workdir, corner_name):
                f"and the worst peaking is {transfer[peakiest]['peaking_db']:.3f} dB at N.f = {peakiest:g}")
     rows["supply_jitter_pp_ps"] = float(np.max(ripple)) * 1e12
     log.append(f"supply_jitter_pp_ps = {rows['supply_jitter_pp_ps']:.4g} from the {source}, N.f = {TRANSFER_NF:g}, "
-               f"worst at {rnm.SUPPLY_HZ[int(np.argmax(ripple))] / 1e6:g} MHz")
+               f"worst at {ripple_hz[int(np.argmax(ripple))] / 1e6:.4g} MHz")
     if len(spurs) == len(SPUR_NF):
         name, value = worst(spurs, "spur_dbc")
         rows["spur_dbc"] = value
@@ -601,4 +605,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    bench.command(main, "model", FitError, rnm.ModelError, rnm.TraceError, dtc.DtcError, cosim.CosimError)
+    bench.command(main, "model", FitError, rnm.ModelError, rnm.TraceError, dtc.DtcError, cosim.CosimError,
+                  budget.BudgetError)

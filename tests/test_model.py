@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nutiq import measure, model
+from nutiq import budget, measure, model
 
 HERE = Path(__file__).parent
 FILTER = (HERE / "cases" / "loop_filter_example.sp").read_text()
@@ -266,21 +266,41 @@ def fake_model(monkeypatch, unlocked):
     monkeypatch.setattr(model.rnm, "transfer_sweep",
                         lambda workdir, fit, nf, errors: np.ones(len(model.rnm.TRANSFER_HZ)))
     monkeypatch.setattr(model.rnm, "bandwidth_and_peaking", lambda frequencies, gains: (8e6, 0.8))
-    monkeypatch.setattr(model.rnm, "supply_sweep",
-                        lambda workdir, fit, nf, errors: np.full(len(model.rnm.SUPPLY_HZ), 3e-12))
+    swept = []
+
+    def supply_sweep(workdir, fit, nf, frequencies, errors):
+        swept.extend(frequencies)
+        return np.where(np.isin(frequencies, model.rnm.SUPPLY_HZ), 3e-12, 3.5e-12)
+
+    monkeypatch.setattr(model.rnm, "supply_sweep", supply_sweep)
+    return swept
+
+
+def example_fit_file(folder):
+    path = folder / "fit.txt"
+    model.write_fit(example_fit(), path)
+    return path
 
 
 def test_model_rows_all_locked(monkeypatch, tmp_path):
-    fake_model(monkeypatch, set())
-    rows, _, failures = model.model_rows("fit.txt", tmp_path, "tt")
+    swept = fake_model(monkeypatch, set())
+    rows, log, failures = model.model_rows(example_fit_file(tmp_path), tmp_path, "tt")
+    assert len(swept) == 14
     assert failures == []
     assert rows["lock_time_us"] == 3.0 and rows["spur_dbc"] == -50.0
-    assert rows["supply_jitter_pp_ps"] == pytest.approx(3.0)
+
+    # the 13 log-spaced frequencies and the loop's crossover, in order, with the worst named
+    path = example_fit_file(tmp_path)
+    crossover = budget.loop_from_fit(model.read_fit(path), model.TRANSFER_NF).crossover_hz()
+    assert swept == sorted(model.rnm.SUPPLY_HZ + (crossover,))
+    assert rows["supply_jitter_pp_ps"] == pytest.approx(3.5)
+    assert any(f"loop crossover {crossover / 1e6:.3f} MHz" in line for line in log)
+    assert any(f"worst at {crossover / 1e6:.4g} MHz" in line for line in log)
 
 
 def test_model_rows_leave_out_a_group_with_an_unlocked_run(monkeypatch, tmp_path):
     fake_model(monkeypatch, {"lock_12+1_64", "spur_15+1_64"})
-    rows, _, failures = model.model_rows("fit.txt", tmp_path, "ss")
+    rows, _, failures = model.model_rows(example_fit_file(tmp_path), tmp_path, "ss")
     assert len(failures) == 2
     assert "N.f = 12+1/64" in failures[0] and "N.f = 15+1/64" in failures[1]
     assert "lock_time_us" not in rows and "spur_dbc" not in rows
