@@ -283,12 +283,10 @@ PLOT_PER_DECADE = 25
 
 
 def write_sources_json(path, corner, f_out_hz, loop, sources, temp_c, f_low=F_LOW, f_high=F_HIGH):
-    """Every source's output phase PSD and RMS jitter as JSON, for scripts/plot_phase_noise.py.
+    """Write the sources file that scripts/plot_phase_noise.py reads (format in its docstring).
 
-    Keys: corner, f_out_hz, temp_c, f_low_hz and f_high_hz (the integration band), loop (the
-    Loop's fields), offset_hz, sources ({name: rad^2/Hz at the output, single-sided}, the
-    filter resistor included), total, and rms_s ({name: s}, total included). The PSDs are
-    written on a coarse grid for the plot, and rms_s comes from the budget's own grid.
+    The PSDs go on a coarse grid for the plot, and rms_s comes from the budget's own grid.
+    Returns the budget's rows.
     """
     positive("f_out_hz", f_out_hz)
     rows = budget(loop, sources, f_out_hz, temp_c, f_low, f_high)

@@ -1,5 +1,20 @@
 #!/usr/bin/env python3
-"""Output phase noise by source, from a jitter bench's sources_<corner>.json."""
+"""Output phase noise by source, from a jitter bench's sources_<corner>.json.
+
+The file is written by nutiq.budget.write_sources_json and holds one JSON object:
+
+    corner       corner name ("tt")
+    f_out_hz     output frequency
+    temp_c       temperature of the filter resistor's noise
+    f_low_hz, f_high_hz   integration band of the jitter figures
+    loop         the budget's Loop fields
+    offset_hz    ascending offsets of every PSD below
+    sources      {name: output phase PSD in rad^2/Hz, single-sided}, filter resistor included
+    total        sum of the sources' PSDs
+    rms_s        {name: integrated jitter in seconds}, with "total"
+
+The plot shows L = S_phi / 2 in dBc/Hz and names each source's jitter in the legend.
+"""
 
 import argparse
 import json
