@@ -271,12 +271,12 @@ def check_sparse(log):
         raise NoiseError(f"noise run used {solvers or 'no reported'} solver, not SPARSE")
 
 
-def held_node_noise(deck, folder, name):
+def held_node_noise(deck, held, folder):
     """DC current into the held node and its noise current PSD, from one held deck."""
-    log = spice.run(deck, folder, name)
+    log = spice.run(deck, folder, "noise")
     check_sparse(log)
-    hold = re.search(r"^Hsense sense 0 (\S+) 1$", deck, re.MULTILINE).group(1).lower()
-    current = spice.read_values(log, [f"i({hold})"])[f"i({hold})"]
+    probe = f"i({source_name(held).lower()})"
+    current = spice.read_values(log, [probe])[probe]
     f, psd, contributions = noise_spectrum(read_raw(Path(folder) / "noise.raw"))
     return current, f, psd, contributions
 
@@ -295,8 +295,8 @@ def edge_timing(point, current, f, psd, f_ref=REF_HZ):
     return timing_psd(ramp_voltage_psd(f, psd, window, capacitance, f_ref), slew), capacitance, window
 
 
-def edge_source(name, body, tran_tail, path, forced, corner, folder, start, noise_body=None):
-    """Reference source of an edge through its path: each node's held noise, summed.
+def edge_source(name, body, tran_tail, paths, forced, corner, folder, start, noise_body=None):
+    """Reference source of edges through their paths: each node's held noise, summed.
 
     start is the time of the input edge, or a function that finds it in the transient.
     """
@@ -306,13 +306,14 @@ def edge_source(name, body, tran_tail, path, forced, corner, folder, start, nois
               ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
               f"wrdata wave.txt {saved}\n.endc\n.end\n", folder / "tran", "tran")
     wave = spice.read_wrdata(folder / "tran" / "wave.txt")
-    points = edge_points(wave, path, forced, corner.vdd, start(wave) if callable(start) else start)
+    at = start(wave) if callable(start) else start
+    points = [point for path in paths for point in edge_points(wave, path, forced, corner.vdd, at)]
 
     total = 0.0
     for index, point in enumerate(points):
         deck = held_noise_deck(f"{name} noise at {point['node']}", noise_body or body, point["voltages"],
                                point["node"])
-        current, f, psd, contributions = held_node_noise(deck, folder / f"node{index}", "noise")
+        current, f, psd, contributions = held_node_noise(deck, point["node"], folder / f"node{index}")
         psd_t, capacitance, window = edge_timing(point, current, f, psd)
         total = total + psd_t
         point.update(current=current, capacitance=capacitance, window=window, psd_s2=at_offsets(f, psd_t),
@@ -332,15 +333,15 @@ def dtc_source(includes_text, corner, folder, code=dtc.MID_CODE, range_bit=0, de
 
     Each node of the edge path is held at the threshold with the nodes that drive its gates
     at their voltages at that crossing, and its noise current is integrated over its ramp and
-    divided by the slew (noise voltage at the threshold over the slew). The ramp node, with
-    the whole bank on it, dominates.
+    divided by the slew (noise voltage at the threshold over the slew). The detector's output
+    node carries most of it, because the slow ramp keeps the detector long between its rails.
     """
     body = (includes_text + ".param supply_step=0\n" + (bench.ROOT / "benches" / "dtc_load.sp").read_text()
             + dtc.sources((code, code), range_bit, corner.vdd))
     path = [("xdtc.n1", "fall"), ("xdtc.x", "rise"), ("xdtc.n3", "fall"), ("dout", "rise")]
     forced = ["din"] + [node for node, _ in path]
     second_edge = dtc.START + dtc.PERIOD
-    source, points = edge_source("DTC", body, tran_options(dtc.START + 1.5 * dtc.PERIOD), path, forced,
+    source, points = edge_source("DTC", body, tran_options(dtc.START + 1.5 * dtc.PERIOD), [path], forced,
                                  corner, folder, second_edge)
     return (source, points) if details else source
 
@@ -379,7 +380,7 @@ def divider_source(includes_text, corner, folder, details=False):
             raise NoiseError("no clock edge ahead of the divider output edge")
         return clock[-1]
 
-    source, points = edge_source("divider", body, tail, path, forced, corner, folder, clock_edge, noise_body)
+    source, points = edge_source("divider", body, tail, [path], forced, corner, folder, clock_edge, noise_body)
     return (source, points) if details else source
 
 
@@ -411,18 +412,15 @@ def pfd_source(includes_text, corner, folder, details=False):
     """
     first, period = 0.5e-9, pump.PERIOD
     body = pfd_body(includes_text, corner, first, period)
-    sides = {
-        "up": [("xpfd.ry", "fall"), ("up", "rise"), ("xcp.upb", "fall")],
-        "dn": [("xpfd.fy", "fall"), ("dn", "rise"), ("xcp.dnd", "rise")],
-    }
+    paths = [
+        [("xpfd.ry", "fall"), ("up", "rise"), ("xcp.upb", "fall")],
+        [("xpfd.fy", "fall"), ("dn", "rise"), ("xcp.dnd", "rise")],
+    ]
     forced = ["ref", "fb", "xpfd.rx", "xpfd.ry", "up", "xpfd.fx", "xpfd.fy", "dn", "xpfd.rst",
               "xcp.upb", "xcp.upd", "xcp.dnb", "xcp.dnd"]
-    tail = tran_options(first + period + 0.5e-9)
-    folder = Path(folder)
-    results = [edge_source(f"PFD {side}", body, tail, path, forced, corner, folder / side, first + period)
-               for side, path in sides.items()]
-    source = Source("PFD", "reference", OFFSETS_HZ, sum(result[0].psd for result in results))
-    return (source, results[0][1] + results[1][1]) if details else source
+    source, points = edge_source("PFD", body, tran_options(first + period + 0.5e-9), paths, forced, corner,
+                                 folder, first + period)
+    return (source, points) if details else source
 
 
 def pump_source(includes_text, corner, folder, icp_a, details=False):
@@ -443,7 +441,7 @@ Xbias ibias vpreset vdd 0 bias
 Xcp up dn out ibias gear t1 t0 vdd 0 charge_pump
 """
     deck = held_noise_deck("pump current noise, UP and DN on", body, {"out": corner.vpreset}, "out")
-    current, f, psd, contributions = held_node_noise(deck, folder / "noise", "noise")
+    current, f, psd, contributions = held_node_noise(deck, "out", folder / "noise")
     gated = gated_current_psd(f, psd, on_time)
     source = Source("pump", "reference", OFFSETS_HZ, at_offsets(f, pump_timing_psd(gated, icp_a)))
     info = {"on_time": on_time, "mismatch_a": current, "current_psd": at_offsets(f, psd),
@@ -522,6 +520,22 @@ def loop_parameters(includes_text, corner, folder):
 
 # bench
 
+def describe(name, info):
+    """Lines on what set a source: each edge node, or the pump's and the bias's own figures."""
+    if isinstance(info, list):
+        for point in info:
+            device, share = point["dominant"]
+            yield (f"{name} {point['node']} {point['edge']} at {point['level']:.3f} V: "
+                   f"slew {point['slew'] / 1e9:+.2f} mV/ps, {point['current'] * 1e6:+.2f} uA, "
+                   f"{point['capacitance'] * 1e15:.2f} fF, ramp {point['window'] * 1e12:.1f} ps, "
+                   f"{point['psd_s2'][2]:.3g} and {point['psd_s2'][6]:.3g} s^2/Hz at 100 kHz and 10 MHz, "
+                   f"{device} {share * 100:.0f} % at 1 MHz")
+    else:
+        device, share = info.pop("dominant")
+        figures = ", ".join(f"{key} {np.array2string(np.asarray(value), precision=3)}" for key, value in info.items())
+        yield f"{name}: {figures}, {device} {share * 100:.0f} % at 1 MHz"
+
+
 def label(hz):
     """2.4e9 -> 2g4"""
     return f"{hz / 1e9:.1f}".replace(".", "g")
@@ -556,7 +570,8 @@ def main(argv=None):
         start = cpu_seconds()
         sources[name], info = run()
         cpu[name] = cpu_seconds() - start
-        print(f"{name}: {info}", file=sys.stderr)
+        for line in describe(name, info):
+            print(line, file=sys.stderr)
     for target in TARGETS_HZ:
         sources[f"quant_{label(target)}"] = dtc_quantisation_source(loop["dtc_lsb_s"][target])
 
