@@ -128,19 +128,26 @@ def at_offsets(f, psd, offsets=OFFSETS_HZ):
     return np.exp(np.interp(np.log(offsets), np.log(f), np.log(psd)))
 
 
-def ramp_voltage_psd(f, current_psd, window_s, capacitance_f, f_ref=REF_HZ):
+def ramp_voltage_psd(f, current_psd, window_s, capacitance_f, f_ref=REF_HZ, conductance_s=0.0):
     """Noise voltage that a node collects on its capacitance while it ramps to the threshold.
 
-    The current noise is integrated over the ramp, window_s long, and sampled once a reference
-    cycle. Its white part aliases into the reference band as S_w T / (C^2 f_ref), and its
-    flicker part, slow against the ramp, comes through as (T / C)^2 S_fl(f).
+    The current noise is integrated over the ramp, window_s long, with the node's own conductance
+    as a leak (tau = C / g), and sampled once a reference cycle. Without a leak the white part
+    aliases into the reference band as S_w T / (C^2 f_ref) and the flicker part, slow against the
+    ramp, comes through as (T / C)^2 S_fl. A node that tracks a slow input (tau well below T)
+    settles at S_w tau / (2 C^2 f_ref) and S_fl / g^2 instead.
     """
     current_psd = np.asarray(current_psd, dtype=float)
-    if window_s <= 0 or capacitance_f <= 0 or f_ref <= 0:
-        raise NoiseError("window, capacitance and reference frequency must be positive")
+    if window_s <= 0 or capacitance_f <= 0 or f_ref <= 0 or conductance_s < 0:
+        raise NoiseError("window, capacitance and reference frequency must be positive, conductance not negative")
     white = white_floor(f, current_psd)
-    return ((window_s / capacitance_f) ** 2 * (current_psd - white)
-            + window_s * white / (capacitance_f ** 2 * f_ref))
+    if conductance_s > 0:
+        tau = capacitance_f / conductance_s
+        slow = tau * -np.expm1(-window_s / tau)
+        fast = tau * -np.expm1(-2 * window_s / tau) / 2
+    else:
+        slow = fast = window_s
+    return (slow / capacitance_f) ** 2 * (current_psd - white) + fast * white / (capacitance_f ** 2 * f_ref)
 
 
 def timing_psd(voltage_psd, slew_v_per_s):
@@ -272,16 +279,24 @@ def check_sparse(log):
 
 
 def held_node_noise(deck, held, folder):
-    """DC current into the held node and its noise current PSD, from one held deck."""
+    """One held deck's DC current into the node, its conductance, and its noise current PSD.
+
+    The held source carries the AC input, so the noise run's gain is the node's admittance, and
+    at the lowest frequency that is its conductance.
+    """
     log = spice.run(deck, folder, "noise")
     check_sparse(log)
     probe = f"i({source_name(held).lower()})"
     current = spice.read_values(log, [probe])[probe]
-    f, psd, contributions = noise_spectrum(read_raw(Path(folder) / "noise.raw"))
-    return current, f, psd, contributions
+    vectors = read_raw(Path(folder) / "noise.raw")
+    f, psd, contributions = noise_spectrum(vectors)
+    if "inoise_spectrum" not in vectors or not vectors["inoise_spectrum"][0] > 0:
+        raise NoiseError(f"no input noise to read the conductance of {held}")
+    conductance = float(vectors["onoise_spectrum"][0] / vectors["inoise_spectrum"][0])
+    return current, conductance, f, psd, contributions
 
 
-def edge_timing(point, current, f, psd, f_ref=REF_HZ):
+def edge_timing(point, current, conductance, f, psd, f_ref=REF_HZ):
     """Timing PSD of one node's crossing from its held noise current.
 
     The node's capacitance is its charging current over the transient's slew, and its ramp
@@ -292,7 +307,8 @@ def edge_timing(point, current, f, psd, f_ref=REF_HZ):
         raise NoiseError(f"{point['node']}: held current {current:.3g} A against a {point['edge']} edge")
     capacitance = current / slew
     window = point["swing"] / abs(slew)
-    return timing_psd(ramp_voltage_psd(f, psd, window, capacitance, f_ref), slew), capacitance, window
+    voltage = ramp_voltage_psd(f, psd, window, capacitance, f_ref, conductance)
+    return timing_psd(voltage, slew), capacitance, window
 
 
 def edge_source(name, body, tran_tail, paths, forced, corner, folder, start, noise_body=None):
@@ -313,11 +329,11 @@ def edge_source(name, body, tran_tail, paths, forced, corner, folder, start, noi
     for index, point in enumerate(points):
         deck = held_noise_deck(f"{name} noise at {point['node']}", noise_body or body, point["voltages"],
                                point["node"])
-        current, f, psd, contributions = held_node_noise(deck, point["node"], folder / f"node{index}")
-        psd_t, capacitance, window = edge_timing(point, current, f, psd)
+        current, conductance, f, psd, contributions = held_node_noise(deck, point["node"], folder / f"node{index}")
+        psd_t, capacitance, window = edge_timing(point, current, conductance, f, psd)
         total = total + psd_t
-        point.update(current=current, capacitance=capacitance, window=window, psd_s2=at_offsets(f, psd_t),
-                     dominant=dominant(contributions, f, 1e6))
+        point.update(current=current, conductance=conductance, capacitance=capacitance, window=window,
+                     psd_s2=at_offsets(f, psd_t), dominant=dominant(contributions, f, 1e6))
     return Source(name, "reference", OFFSETS_HZ, at_offsets(f, total)), points
 
 
@@ -441,7 +457,7 @@ Xbias ibias vpreset vdd 0 bias
 Xcp up dn out ibias gear t1 t0 vdd 0 charge_pump
 """
     deck = held_noise_deck("pump current noise, UP and DN on", body, {"out": corner.vpreset}, "out")
-    current, f, psd, contributions = held_node_noise(deck, "out", folder / "noise")
+    current, _, f, psd, contributions = held_node_noise(deck, "out", folder / "noise")
     gated = gated_current_psd(f, psd, on_time)
     source = Source("pump", "reference", OFFSETS_HZ, at_offsets(f, pump_timing_psd(gated, icp_a)))
     info = {"on_time": on_time, "mismatch_a": current, "current_psd": at_offsets(f, psd),
@@ -528,6 +544,7 @@ def describe(name, info):
             yield (f"{name} {point['node']} {point['edge']} at {point['level']:.3f} V: "
                    f"slew {point['slew'] / 1e9:+.2f} mV/ps, {point['current'] * 1e6:+.2f} uA, "
                    f"{point['capacitance'] * 1e15:.2f} fF, ramp {point['window'] * 1e12:.1f} ps, "
+                   f"tau {point['capacitance'] / point['conductance'] * 1e12:.1f} ps, "
                    f"{point['psd_s2'][2]:.3g} and {point['psd_s2'][6]:.3g} s^2/Hz at 100 kHz and 10 MHz, "
                    f"{device} {share * 100:.0f} % at 1 MHz")
     else:

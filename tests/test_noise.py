@@ -65,6 +65,18 @@ def test_flicker_current_on_a_ramp_is_held_over_the_ramp():
     assert psd[0] == pytest.approx(1e-12, rel=1e-2)
 
 
+def test_leaky_node_settles_at_its_static_noise():
+    # tau = 1 ps against a 100 ps ramp: the node tracks, white at S tau / (2 C^2 f_ref), flicker at S / g^2
+    white, corner = 1e-24, 1e8
+    current = white * (1 + corner / F)
+    psd = noise.ramp_voltage_psd(F, current, 100e-12, 1e-15, conductance_s=1e-3)
+    expected = white * corner / F / 1e-6 + 1e-12 * white / (2 * (1e-15) ** 2 * noise.REF_HZ)
+    assert psd == pytest.approx(expected, rel=1e-6)
+    # a tiny leak changes nothing
+    assert noise.ramp_voltage_psd(F, current, 100e-12, 1e-15, conductance_s=1e-12) == pytest.approx(
+        noise.ramp_voltage_psd(F, current, 100e-12, 1e-15), rel=1e-6)
+
+
 def test_white_floor_needs_the_high_sweep():
     assert noise.white_floor(F, 2e-24 * (1 + 1e6 / F)) == pytest.approx(2e-24, rel=1e-3)
     with pytest.raises(noise.NoiseError):
@@ -199,9 +211,9 @@ def test_edge_points_reject_a_swapped_edge():
 def test_edge_timing_of_a_ramp_and_its_sign_check():
     point = {"node": "x", "edge": "rise", "slew": 1e9, "swing": 0.35}
     white = 4 * K * T / 10e3
-    psd, capacitance, window = noise.edge_timing(point, 10e-6, F, np.full_like(F, white))
+    psd, capacitance, window = noise.edge_timing(point, 10e-6, 0.0, F, np.full_like(F, white))
     assert capacitance == pytest.approx(10e-15)
     assert window == pytest.approx(350e-12)
     assert psd == pytest.approx(np.full_like(F, window * white / ((10e-6) ** 2 * noise.REF_HZ)), rel=1e-9)
     with pytest.raises(noise.NoiseError):
-        noise.edge_timing(point, -10e-6, F, np.full_like(F, white))
+        noise.edge_timing(point, -10e-6, 0.0, F, np.full_like(F, white))
