@@ -85,13 +85,14 @@ def noise_spectrum(vectors):
     names = [name[len("onoise_"):] for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
     devices = [name for name in names if not any(other != name and name.startswith(other + "_") for other in names)]
     contributions = {name: vectors["onoise_" + name] ** 2 for name in devices}
-    if contributions:
-        bad = [name for name, value in contributions.items() if not np.all(np.isfinite(value))]
-        if bad:
-            raise NoiseError(f"non-finite noise from {', '.join(bad)}")
-        total = sum(contributions.values())
-        if np.max(np.abs(total / psd - 1)) > 1e-3:
-            raise NoiseError("output noise differs from the sum of the devices, a contribution is negative")
+    if not contributions:
+        raise NoiseError("noise output lists no device contributions")
+    bad = [name for name, value in contributions.items() if not np.all(np.isfinite(value))]
+    if bad:
+        raise NoiseError(f"non-finite noise from {', '.join(bad)}")
+    total = sum(contributions.values())
+    if np.max(np.abs(total / psd - 1)) > 1e-3:
+        raise NoiseError("output noise differs from the sum of the devices, a contribution is negative")
     return f, psd, contributions
 
 
@@ -147,7 +148,8 @@ def ramp_voltage_psd(f, current_psd, window_s, capacitance_f, f_ref=REF_HZ, cond
         fast = tau * -np.expm1(-2 * window_s / tau) / 2
     else:
         slow = fast = window_s
-    return (slow / capacitance_f) ** 2 * (current_psd - white) + fast * white / (capacitance_f ** 2 * f_ref)
+    flicker = np.maximum(current_psd - white, 0.0)
+    return (slow / capacitance_f) ** 2 * flicker + fast * white / (capacitance_f ** 2 * f_ref)
 
 
 def timing_psd(voltage_psd, slew_v_per_s):
@@ -168,7 +170,7 @@ def gated_current_psd(f, current_psd, on_time_s, f_ref=REF_HZ):
         raise NoiseError(f"on-time {on_time_s!r} s is not a duty between 0 and 1")
     current_psd = np.asarray(current_psd, dtype=float)
     white = white_floor(f, current_psd)
-    return duty ** 2 * (current_psd - white) + duty * white
+    return duty ** 2 * np.maximum(current_psd - white, 0.0) + duty * white
 
 
 def pump_timing_psd(gated_psd, icp_a, f_ref=REF_HZ):

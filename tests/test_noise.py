@@ -163,6 +163,9 @@ def test_missing_or_garbled_output_fails(tmp_path):
     path.write_text(path.read_text().replace("1.000000000000e+04", "1.0x0e+04", 1))
     with pytest.raises(noise.NoiseError):
         noise.read_raw(path)
+    columns = {"frequency": F, "onoise_spectrum": np.full_like(F, 1e-12)}
+    with pytest.raises(noise.NoiseError, match="no device"):
+        noise.noise_spectrum(noise.read_raw(write_raw(tmp_path / "bare.raw", columns)))
     columns = two_devices()
     del columns["onoise_spectrum"]
     with pytest.raises(noise.NoiseError):
