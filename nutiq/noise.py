@@ -236,31 +236,36 @@ def edge_points(wave, path, forced, vdd, start):
     threshold is then its voltage when the next node crosses.
     """
     t = wave["time"]
-    halves = [crossing(t, wave[f"v({node})"], vdd / 2, edge, start, start + EDGE_SPAN) for node, edge in path]
+    halves = [crossing(t, wave[node], vdd / 2, edge, start, start + EDGE_SPAN) for node, edge in path]
     points = []
     for index, (node, edge) in enumerate(path):
-        v = wave[f"v({node})"]
+        v = wave[node]
         at = halves[index]
         if index + 1 < len(path) and halves[index + 1] < at:
             at = halves[index + 1]
         level = float(np.interp(at, t, v))
         if not 0.1 * vdd < level < 0.9 * vdd:
             raise NoiseError(f"{node} is at {level:.3f} V when the next stage switches, outside its edge")
-        voltages = {name: float(np.interp(at, t, wave[f"v({name})"])) for name in forced}
+        voltages = {name: float(np.interp(at, t, wave[name])) for name in forced}
+        hints = {name: float(np.interp(at, t, value)) for name, value in wave.items()
+                 if name != "time" and "#" not in name and name not in voltages}
         voltages[node] = level
         rail = 0.0 if edge == "rise" else vdd
         points.append({"node": node, "edge": edge, "time": at, "level": level, "slew": slope(t, v, at),
-                       "swing": abs(level - rail), "voltages": voltages})
+                       "swing": abs(level - rail), "voltages": voltages, "hints": hints})
     return points
 
 
-def held_noise_deck(title, body, voltages, held):
+def held_noise_deck(title, body, voltages, held, hints=None):
     """DC deck with the nodes at their voltages, the held one through a source whose current is sensed.
 
     The held node's noise current is read as a voltage through a 1-ohm CCVS, which is noiseless.
+    hints are the other nodes' transient voltages, given as nodesets because at ff the latches
+    of the sampler and the window found no operating point on their own.
     """
     forcing = "".join(f"{source_name(node)} {node} 0 dc {value:.6f}\n"
                       for node, value in voltages.items() if node != held)
+    forcing += "".join(f".nodeset v({node})={value:.6f}\n" for node, value in (hints or {}).items())
     hold = source_name(held)
     return (
         f"* {title}\n{body}{forcing}{hold} {held} 0 dc {voltages[held]:.6f} ac 1\n"
@@ -319,10 +324,9 @@ def edge_source(name, body, tran_tail, paths, forced, corner, folder, start, noi
     start is the time of the input edge, or a function that finds it in the transient.
     """
     folder = Path(folder)
-    saved = " ".join(f"v({node})" for node in forced)
     spice.run(f"* {name} edge\n{body}{tran_tail}"
               ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-              f"wrdata wave.txt {saved}\n.endc\n.end\n", folder / "tran", "tran")
+              "wrdata wave.txt all\n.endc\n.end\n", folder / "tran", "tran")
     wave = spice.read_wrdata(folder / "tran" / "wave.txt")
     at = start(wave) if callable(start) else start
     points = [point for path in paths for point in edge_points(wave, path, forced, corner.vdd, at)]
@@ -330,7 +334,7 @@ def edge_source(name, body, tran_tail, paths, forced, corner, folder, start, noi
     total = 0.0
     for index, point in enumerate(points):
         deck = held_noise_deck(f"{name} noise at {point['node']}", noise_body or body, point["voltages"],
-                               point["node"])
+                               point["node"], point["hints"])
         current, conductance, f, psd, contributions = held_node_noise(deck, point["node"], folder / f"node{index}")
         psd_t, capacitance, window = edge_timing(point, current, conductance, f, psd)
         total = total + psd_t
@@ -391,8 +395,8 @@ def divider_source(includes_text, corner, folder, details=False):
     def clock_edge(wave):
         """The clock edge that the second output edge follows; the first is the divider's start-up."""
         level = corner.vdd / 2
-        output = crossing(wave["time"], wave["v(div)"], level, "rise", wave_start, wave_start + cycle)
-        clock = measure.crossings(wave["time"], wave["v(clk)"], level, "rise")
+        output = crossing(wave["time"], wave["div"], level, "rise", wave_start, wave_start + cycle)
+        clock = measure.crossings(wave["time"], wave["clk"], level, "rise")
         clock = clock[clock < output]
         if clock.size == 0:
             raise NoiseError("no clock edge ahead of the divider output edge")
@@ -436,8 +440,9 @@ def pfd_source(includes_text, corner, folder, details=False):
     ]
     forced = ["ref", "fb", "xpfd.rx", "xpfd.ry", "up", "xpfd.fx", "xpfd.fy", "dn", "xpfd.rst",
               "xcp.upb", "xcp.upd", "xcp.dnb", "xcp.dnd"]
-    source, points = edge_source("PFD", body, tran_options(first + period + 0.5e-9), paths, forced, corner,
-                                 folder, first + period)
+    # Newton finds none of the PFD's idle states at ff without a hint, as in the pump bench.
+    tail = ".ic v(up)=0 v(dn)=0\n" + tran_options(first + period + 0.5e-9)
+    source, points = edge_source("PFD", body, tail, paths, forced, corner, folder, first + period)
     return (source, points) if details else source
 
 

@@ -189,7 +189,7 @@ def ramps(vdd=0.7):
     ramp = np.clip((t - 1e-9) * 1e9, 0, vdd)
     flip = 1e-9 + 0.3e-9
     detector = np.clip(vdd - (t - flip) / 20e-12 * vdd, 0, vdd)
-    return {"time": t, "v(a)": first, "v(x)": ramp, "v(y)": detector}
+    return {"time": t, "a": first, "x": ramp, "y": detector, "z": np.full_like(t, 0.2), "n.m1#di": ramp}
 
 
 def test_edge_points_time_each_node_at_the_next_stage_threshold():
@@ -203,6 +203,7 @@ def test_edge_points_time_each_node_at_the_next_stage_threshold():
     assert points[1]["swing"] == pytest.approx(0.31, abs=1e-3)
     assert points[1]["slew"] == pytest.approx(1e9, rel=1e-6)
     assert points[1]["voltages"]["a"] == pytest.approx(0.0)
+    assert points[1]["hints"] == {"z": pytest.approx(0.2)}
     assert points[2]["level"] == pytest.approx(0.35, abs=1e-9)
 
 
