@@ -571,7 +571,8 @@ def cpu_seconds():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m nutiq.noise")
-    parser.add_argument("--code", type=int, default=dtc.MID_CODE, help="DTC code of the delay noise run")
+    parser.add_argument("--code", type=int, default=dtc.MID_CODE,
+                        help="DTC code of the delay noise run, in the range used at 3.2 GHz")
     args = parser.parse_args(argv)
 
     corner = bench.Corner()
@@ -583,7 +584,8 @@ def main(argv=None):
     loop = loop_parameters(includes_text, corner, folder / "loop")
     cpu = {"loop": cpu_seconds() - start}
     runs = {
-        "dtc": lambda: dtc_source(includes_text, corner, folder / "dtc", args.code, details=True),
+        "dtc": lambda: dtc_source(includes_text, corner, folder / "dtc", args.code, loop["dtc_range"][F_OUT_HZ],
+                                  details=True),
         "divider": lambda: divider_source(includes_text, corner, folder / "divider", details=True),
         "pfd": lambda: pfd_source(includes_text, corner, folder / "pfd", details=True),
         "pump": lambda: pump_source(includes_text, corner, folder / "pump", loop["icp_a"], details=True),
@@ -605,6 +607,7 @@ def main(argv=None):
     print(f"c2_pf = {loop['c2_f'] * 1e12:.4g}")
     for target in TARGETS_HZ:
         print(f"dtc_lsb_{label(target)}_ps = {loop['dtc_lsb_s'][target] * 1e12:.4g}")
+        print(f"dtc_range_{label(target)} = {loop['dtc_range'][target]}")
     for name, source in sources.items():
         unit = "v2_per_hz" if source.kind == "control" else "s2_per_hz"
         print(f"{name}_100k_{unit} = {source.at(1e5):.4g}")
