@@ -107,6 +107,9 @@ Supply sensitivity, fourth attempt (in use)
 Ring bench stops at ff with the new ring (closed under Ring at ff)
    With the fourth ring, the ff bench first failed its operating point in a preset sweep (every node NaN, gmin and source stepping both failed). A nodeset on the reference's three nodes (refa, refb, refp) fixed it, and a 10 GOhm rshunt did not. The sweeps then stop with a timestep too small, named at vctrl shortly after the kick or at a band source a few ns in, at 8 ps and at the 6 ps retry. A 4 ps cap carried ff through the preset sweep but stopped the low-vctrl sweep at a band-1 edge (12.50 ns), and the same cap stopped tt at 14.56 ns in the same sweep, where 8 ps had passed. Band routes of 2 fF, 1 fF on the internal band nets and larger band drivers left the tt stop at exactly the same time. The node that runs away has not been found, so the bench keeps 8 ps with its single retry, which completes at tt and ss, and ff has no figures from this ring.
 
+Ring bias noise set 13 ps of jitter
+   The bias noise source of the jitter budget (``noise.bias_source``, vtail referred to vctrl through the V2I's gain of 0.061) read 290 nV/rtHz at tt, which the budget turns into 13.2 ps at 3.2 GHz (17.7 ps at ss, 10.9 ps at ff), against a 5 ps limit for the whole loop. Over half of it was the reference's diode (``Nrefp1``) mirrored 31 times into the fixed share, and most of the rest the tail replica, which at one eighth of a stage reached the four tails eightfold and in common. The fixed share's gate now sits behind 1 MOhm and 20 pF to vdd (a pole near 8 kHz, where the loop suppresses what the resistor adds), and the tail replica, the fixed share, the V2I and its mirror are eight times larger with the same current density, so every bias voltage stays where it was. The same run then reads 2.53 ps at tt, 3.48 ps at ss and 2.21 ps at ff, with the replica tail, the fixed share's own drain noise and the swing resistors left. The ring runs 0.10 % slower at tt (band 22, 0.35 V), 0.17 % at ss and 0.05 % at ff, and its supply power rises by 0.26 mW. Noise on vbp, which moves the swing, is not part of this source.
+
 Repeated time stamps in the waveforms
    An ff sweep failed its edge search with "time must rise strictly". The step had been cut to a few attoseconds at a band edge, and with ten printed digits those points carry the same time. The bench now drops a sample whose time repeats the one before, and a time that falls still fails.
 

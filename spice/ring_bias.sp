@@ -26,19 +26,24 @@ Rswdeg swdeg vss {25k*res_scale}
 * fixed share and V2I, summed into the tail replica
 * Every source here sees vdd - n2, which the tail amplifier holds at the swing.
 * At ff and -40 C the V2I hardly conducts at vctrl 0.2 V, so the fixed share alone
-* sets band 0's lowest frequency there. 31 fins put it near 2.22 GHz (36 fins gave
-* 2.46 GHz, above the range's bottom), and Rdeg trims the V2I so that band 22 still
-* runs at 3.2 GHz near vpreset at tt.
-Nfix n2 refp vdd vdd pmos_slvt l=40n nfin=31 ; 39 uA
-Nv2i mir vctrl deg vss nmos_slvt l=20n nfin=3 ; slvt still conducts at vctrl 0.2 V
-Rdeg deg vss {21k*res_scale} ; Kvco/f near 0.5 /V at 3.2 GHz
-Nmirin mir mir vdd vdd pmos_rvt l=40n nfin=4
-Nmirout n2 mir vdd vdd pmos_rvt l=40n nfin=4
+* sets band 0's lowest frequency there. 31 fins for each eighth of a stage put it near
+* 2.22 GHz (36 gave 2.46 GHz, above the range's bottom), and Rdeg trims the V2I so that
+* band 22 still runs at 3.2 GHz near vpreset at tt.
+* The reference's noise, mirrored into the fixed share, and the noise of a replica one
+* eighth of a stage each set several ps of jitter, so the fixed share's gate is filtered
+* and the replica, both shares and the mirror are a whole stage's size.
+Nfix n2 refpf vdd vdd pmos_slvt l=40n nfin=248 ; 312 uA
+Rfilt refp refpf {1meg*res_scale} ; with Cfilt a pole near 8 kHz, far below the loop bandwidth
+Cfilt refpf vdd {20p*cap_scale} ; to vdd, so the gate follows the source under ripple
+Nv2i mir vctrl deg vss nmos_slvt l=20n nfin=24 ; slvt still conducts at vctrl 0.2 V
+Rdeg deg vss {2.625k*res_scale} ; Kvco/f near 0.5 /V at 3.2 GHz
+Nmirin mir mir vdd vdd pmos_rvt l=40n nfin=32
+Nmirout n2 mir vdd vdd pmos_rvt l=40n nfin=32
 
-* tail replica, one eighth of a ring stage
+* tail replica, one whole ring stage
 * Its source follows vdd like a ring tail, so vtail cancels the tails' output conductance.
-Nrtin n2 vdd rttail vss nmos_lvt l=20n nfin=10
-Nrttail rttail vtail vss vss nmos_lvt l=40n nfin=8
+Nrtin n2 vdd rttail vss nmos_lvt l=20n nfin=80
+Nrttail rttail vtail vss vss nmos_lvt l=40n nfin=64 ; as large as a ring tail, so its noise reaches the tails at 1:1
 
 * tail amplifier, raises vtail while n2 sits above swref
 Ntaa tamid n2 tas vss nmos_lvt l=20n nfin=4
@@ -63,6 +68,7 @@ Namptail amps refa vss vss nmos_slvt l=40n nfin=4
 * wire loads
 Cw1 refa vss {0.15f*cap_scale*wire_scale}
 Cw2 refp vss {0.15f*cap_scale*wire_scale}
+Cw16 refpf vss {0.15f*cap_scale*wire_scale}
 Cw3 su vss {0.15f*cap_scale*wire_scale}
 Cw4 swref vss {0.15f*cap_scale*wire_scale}
 Cw5 swdeg vss {0.15f*cap_scale*wire_scale}
