@@ -1,0 +1,286 @@
+"""Supply bench: the ring's jitter from a switching aggressor's bounce, on transistors and from the budget.
+
+Ten tapered buffers driving 1 pF share the ring's supply and ground pins through package
+RLC, after the aggressor of Heydari, "Analysis of the PLL Jitter Due to Power/Ground and
+Substrate Noise", Section III. The ring with its bias, its eight phase buffers and the loop
+filter's capacitors sit on the same die rails, at the band and vctrl that give 3.2 GHz. The
+pump is left out and the loop is open over the run, which design review DR19 allows because
+the bounce lies far above the loop's 10 MHz bandwidth. The bench checks that from the
+bounce's spectrum and fails when the dominant frequency comes too low.
+
+The transistor figure is the peak-to-peak difference between phase 0's output edges with
+the aggressor and without it, from the same start. The budget figure applies the bounce of
+the same run through the ring's normalised supply sensitivity, measured here by the ring
+bench's method, as open-loop excess phase. Both are schematic figures of a noiseless
+transient and estimate deterministic supply-induced jitter, not random jitter.
+"""
+
+import argparse
+import resource
+import string
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from nutiq import bench, measure, ring, spice
+
+TARGET_HZ = 3.2e9
+STEP = 1e-12
+
+AGGRESSORS = 10
+AGGRESSOR_HZ = 1e9
+AGGRESSOR_START = 2e-9
+AGGRESSOR_EDGE = 20e-12
+TOGGLE_SHARE = 0.5
+SEED = 2004
+
+START_CYCLES = 16
+MEASURED_CYCLES = 80
+
+LOOP_BANDWIDTH_HZ = 10e6
+OPEN_LOOP_FACTOR = 10
+LOW_BAND_HZ = 5 * LOOP_BANDWIDTH_HZ
+
+TEMPLATE = bench.ROOT / "benches" / "supply.sp"
+WAVES = ("time", "v(out0)", "v(vdd_die)", "v(vss_die)", "v(vctrl)")
+
+
+class SupplyError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
+def aggressor_sources(vdd, cycles, active=True, seed=SEED):
+    """Input sources of the aggressors from a seeded pattern.
+
+    Each buffer gets a fixed skew inside the aggressor's cycle (its place on the die) and
+    toggles in each cycle with probability TOGGLE_SHARE. The quiet run draws the same numbers
+    and holds every input at its first level, so both runs start from the same state.
+    """
+    if cycles < 1 or vdd <= 0:
+        raise SupplyError("need one cycle or more and a positive supply")
+    rng = np.random.default_rng(seed)
+    period = 1 / AGGRESSOR_HZ
+    lines = []
+    for index in range(AGGRESSORS):
+        skew = rng.uniform(0, period - AGGRESSOR_EDGE)
+        level = int(rng.integers(2))
+        toggles = np.nonzero(rng.random(cycles) < TOGGLE_SHARE)[0]
+        if not active or toggles.size == 0:
+            lines.append(f"Vpattern{index} pattern{index} vss_die {level * vdd:g}")
+            continue
+        points = [(0.0, level)]
+        for cycle in toggles:
+            at = AGGRESSOR_START + cycle * period + skew
+            points += [(at, level), (at + AGGRESSOR_EDGE, 1 - level)]
+            level = 1 - level
+        text = " ".join(f"{t:.6e} {value * vdd:g}" for t, value in points)
+        lines.append(f"Vpattern{index} pattern{index} vss_die pwl({text})")
+    return "\n".join(lines)
+
+
+def band_nodes(band):
+    """Band bits tied to the die rails, bit 4 first."""
+    if not 0 <= band < ring.BANDS:
+        raise SupplyError(f"band {band} outside 0 to {ring.BANDS - 1}")
+    return " ".join("vdd_die" if (band >> bit) & 1 else "vss_die" for bit in range(4, -1, -1))
+
+
+def stop_for(hz):
+    return (START_CYCLES + MEASURED_CYCLES + 2) / hz
+
+
+def deck(includes_text, corner, band, vctrl, active, stop, step=STEP):
+    cycles = int(np.ceil((stop - AGGRESSOR_START) * AGGRESSOR_HZ))
+    return string.Template(TEMPLATE.read_text()).substitute(
+        includes=includes_text.rstrip("\n"),
+        vdd=f"{corner.vdd:g}",
+        vctrl=f"{vctrl:.6f}",
+        refp=f"{corner.vdd - 0.25:.3f}",
+        band_nodes=band_nodes(band),
+        aggressor_sources=aggressor_sources(corner.vdd, cycles, active),
+        step=f"{step:.3e}",
+        stop=f"{spice.stop_time(stop, step):.10e}",
+    )
+
+
+def read_run(folder):
+    """Waveforms of one run; a missing file or column fails."""
+    wave = spice.read_wrdata(Path(folder) / "wave.txt")
+    missing = [key for key in WAVES if key not in wave]
+    if missing:
+        raise spice.SpiceError(f"{folder}: {', '.join(missing)} missing from the waveforms")
+    return ring.drop_repeated_times(wave)
+
+
+def simulate(includes_text, corner, band, vctrl, active, stop, folder):
+    spice.run(deck(includes_text, corner, band, vctrl, active, stop), folder, "supply")
+    return read_run(folder)
+
+
+def output_edges(wave):
+    """Rising edges of out0 through the middle of the die's own rails."""
+    middle = (wave["v(vdd_die)"] + wave["v(vss_die)"]) / 2
+    return measure.crossings(wave["time"], wave["v(out0)"] - middle, 0.0, "rise")
+
+
+def _edges(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError(f"{name} edges must be finite and rising")
+    return edges
+
+
+def edge_difference(edges, reference, skip, count):
+    """Edge k of a run less edge k of its reference run, for the count edges after skip.
+
+    Both runs start alike, so their edges pair by index. A difference of half a period or
+    more means a missing or extra edge, and fails.
+    """
+    edges = _edges(edges, "aggressor")
+    reference = _edges(reference, "reference")
+    if skip < 0 or count < 2:
+        raise measure.MeasureError("need skip >= 0 and two edges or more")
+    for name, found in (("aggressor", edges), ("reference", reference)):
+        if found.size < skip + count:
+            raise measure.MeasureError(f"the {name} run has {found.size} edges, needs {skip + count}")
+    difference = edges[skip:skip + count] - reference[skip:skip + count]
+    half = np.median(np.diff(reference[skip:skip + count])) / 2
+    if np.any(np.abs(difference) >= half):
+        raise measure.MeasureError("edges differ by half a period or more, so an edge slipped")
+    return difference
+
+
+def supply_difference(wave, quiet):
+    """The aggressor run's die supply less the quiet run's, on the aggressor run's time grid."""
+    time = np.asarray(wave["time"], dtype=float)
+    quiet_time = np.asarray(quiet["time"], dtype=float)
+    if time[0] < quiet_time[0] or time[-1] > quiet_time[-1]:
+        raise measure.MeasureError("the quiet run does not cover the aggressor run")
+    supply = wave["v(vdd_die)"] - wave["v(vss_die)"]
+    quiet_supply = np.interp(time, quiet_time, quiet["v(vdd_die)"] - quiet["v(vss_die)"])
+    return time, supply - quiet_supply
+
+
+def excess_time(time, bounce, sensitivity, vdd):
+    """Open-loop edge-time shift for a supply deviation, -(S / vdd) times its integral.
+
+    A positive sensitivity makes the ring fast while the supply is high, and its edges then
+    come early, so the shift is negative.
+    """
+    time, bounce = measure._check(time, bounce)
+    if not np.isfinite(sensitivity) or vdd <= 0:
+        raise measure.MeasureError("sensitivity must be finite and the supply positive")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (bounce[1:] + bounce[:-1]) / 2)])
+    return -sensitivity / vdd * area
+
+
+def budget_shift(time, bounce, sensitivity, vdd, edges):
+    """The excess time of excess_time at the given edges."""
+    edges = _edges(edges, "budget")
+    shift = excess_time(time, bounce, sensitivity, vdd)
+    if edges.size < 2 or edges[0] < time[0] or edges[-1] > time[-1]:
+        raise measure.MeasureError("budget edges lie outside the bounce record")
+    return np.interp(edges, time, shift)
+
+
+def spectrum_peak(time, bounce, start, stop, low_hz=LOW_BAND_HZ):
+    """Dominant frequency of the bounce in [start, stop], and the share of its power below low_hz.
+
+    The record is resampled on a uniform grid, its mean removed and a Hann window applied.
+    The share counts every bin from the first above DC up to low_hz.
+    """
+    time, bounce = measure._check(time, bounce)
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.MeasureError(f"window {start}..{stop} outside {time[0]}..{time[-1]}")
+    count = int(np.floor((stop - start) / np.median(np.diff(time))))
+    if count < 16:
+        raise measure.MeasureError("too few samples for a spectrum")
+    grid = np.linspace(start, stop, count)
+    values = np.interp(grid, time, bounce)
+    values = (values - values.mean()) * np.hanning(count)
+    power = np.abs(np.fft.rfft(values)) ** 2
+    frequency = np.fft.rfftfreq(count, grid[1] - grid[0])
+    total = power[1:].sum()
+    if total <= 0:
+        raise measure.MeasureError("the bounce is flat")
+    peak = frequency[1 + np.argmax(power[1:])]
+    low = power[1:][frequency[1:] <= low_hz].sum() / total
+    return float(peak), float(low)
+
+
+def peak_to_peak(values):
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("need two finite values or more")
+    return float(np.ptp(values))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="supply bench")
+    parser.parse_args(argv)
+
+    corner = bench.Corner()
+    folder = bench.run_folder("supply", corner)
+    text = bench.includes(corner, ("ring",))
+
+    # 3.2 GHz point and the ring's sensitivity there
+    found = ring.find_band_vctrl(TARGET_HZ, text, folder / "find", corner)
+    band, vctrl = found["band"], found["vctrl_v"]
+    print(f"ring runs: band {band} at vctrl {vctrl:.4f} V gives {found['hz'] / 1e9:.4f} GHz", file=sys.stderr)
+    steps = {}
+    for name, step in (("minus", -ring.SUPPLY_STEP_V), ("plus", ring.SUPPLY_STEP_V)):
+        steps[name] = ring.single(text, corner, band, vctrl, TARGET_HZ, folder / "sensitivity", name,
+                                  cycles=ring.SUPPLY_CYCLES, ring_step=step)[0]
+    sensitivity = ring.supply_sensitivity(steps["minus"], steps["plus"], ring.SUPPLY_STEP_V, corner.vdd)
+
+    # quiet and aggressor runs from the same start
+    stop = stop_for(found["hz"])
+    quiet = simulate(text, corner, band, vctrl, False, stop, folder / "quiet")
+    loud = simulate(text, corner, band, vctrl, True, stop, folder / "aggressor")
+    reference = output_edges(quiet)
+    difference = edge_difference(output_edges(loud), reference, START_CYCLES, MEASURED_CYCLES)
+    measured = reference[START_CYCLES:START_CYCLES + MEASURED_CYCLES]
+    start, end = measured[0], measured[-1]
+
+    # bounce, its spectrum and the budget over the same cycles
+    time, bounce = supply_difference(loud, quiet)
+    inside = (time >= start) & (time <= end)
+    peak_hz, low_share = spectrum_peak(time, bounce, start, end)
+    budget = budget_shift(time, bounce, sensitivity, corner.vdd, measured)
+
+    figures = {
+        "transistor_pp_ps": peak_to_peak(difference) * 1e12,
+        "budget_pp_ps": peak_to_peak(budget) * 1e12,
+        "bounce_pp_mv": peak_to_peak(bounce[inside]) * 1e3,
+        "bounce_mean_mv": float(np.mean(bounce[inside])) * 1e3,
+        "bounce_peak_mhz": peak_hz / 1e6,
+        "bounce_low_share_pct": 100 * low_share,
+        "supply_sens": sensitivity,
+        "band": band,
+        "vctrl_v": vctrl,
+        "ring_ghz": (MEASURED_CYCLES - 1) / (end - start) / 1e9,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    table = folder / "edges.txt"
+    with open(table, "w") as handle:
+        handle.write("quiet_edge_ns transistor_ps budget_ps\n")
+        for edge, shift, estimate in zip(measured, difference, budget):
+            handle.write(f"{edge * 1e9:.6f} {shift * 1e12:.4f} {estimate * 1e12:.4f}\n")
+    print(f"supply corner {corner}, edge table in {table}, cpu {cpu_seconds() / 60:.1f} min", file=sys.stderr)
+
+    if peak_hz < OPEN_LOOP_FACTOR * LOOP_BANDWIDTH_HZ:
+        raise SupplyError(f"the bounce peaks at {peak_hz / 1e6:.1f} MHz, within {OPEN_LOOP_FACTOR} times the "
+                          "loop bandwidth, so the open-loop run does not stand for the closed loop")
+    return 0
+
+
+if __name__ == "__main__":
+    bench.command(main, "supply", SupplyError)
