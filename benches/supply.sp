@@ -110,6 +110,6 @@ Ctap7 tap7 vss_die {0.7f*cap_scale}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata wave.txt v(out0) v(vdd_die) v(vss_die) v(vctrl) i(vboard)
+wrdata wave.txt v(out0) v(ph0) v(ph4) v(vdd_die) v(vss_die) v(vctrl) i(vboard)
 .endc
 .end

@@ -43,7 +43,7 @@ OPEN_LOOP_FACTOR = 10
 LOW_BAND_HZ = 5 * LOOP_BANDWIDTH_HZ
 
 TEMPLATE = bench.ROOT / "benches" / "supply.sp"
-WAVES = ("time", "v(out0)", "v(vdd_die)", "v(vss_die)", "v(vctrl)")
+WAVES = ("time", "v(out0)", "v(ph0)", "v(ph4)", "v(vdd_die)", "v(vss_die)", "v(vctrl)")
 
 
 class SupplyError(RuntimeError):
@@ -214,6 +214,35 @@ def spectrum_peak(time, bounce, start, stop, low_hz=LOW_BAND_HZ):
     return float(peak), float(low)
 
 
+def tone_sensitivity(time, bounce, edges, shift, hz, vdd):
+    """Normalised sensitivity that turns the bounce's tone at hz into the edge shift's tone.
+
+    Both records are taken over the edges' span under the same Hann window, the shift
+    without its mean. The result is the part in phase with excess_time's integral, so it
+    has the sign of a static sensitivity, and a pure delay change gives about zero.
+    """
+    time, bounce = measure._check(time, bounce)
+    edges = _edges(edges, "tone")
+    shift = np.asarray(shift, dtype=float)
+    if shift.shape != edges.shape or edges.size < 8 or not np.all(np.isfinite(shift)):
+        raise measure.MeasureError("need eight finite shifts or more, one for each edge")
+    if hz <= 0 or vdd <= 0 or edges[0] < time[0] or edges[-1] > time[-1]:
+        raise measure.MeasureError("tone, supply or edges out of range")
+    start, span = edges[0], edges[-1] - edges[0]
+    inside = (time >= start) & (time <= edges[-1])
+
+    def tone(at, values, integrate):
+        weight = np.sin(np.pi * (at - start) / span) ** 2
+        product = values * weight * np.exp(-2j * np.pi * hz * at)
+        return np.trapezoid(product, at) if integrate else np.sum(product * np.gradient(at))
+
+    supply_tone = tone(time[inside], bounce[inside], True)
+    if abs(supply_tone) == 0:
+        raise measure.MeasureError(f"the bounce has no tone at {hz / 1e6:.1f} MHz")
+    shift_tone = tone(edges, shift - shift.mean(), False)
+    return float(np.real(-2j * np.pi * hz * vdd * shift_tone / supply_tone))
+
+
 def peak_to_peak(values):
     values = np.asarray(values, dtype=float)
     if values.size < 2 or not np.all(np.isfinite(values)):
@@ -245,6 +274,9 @@ def main(argv=None):
     loud = simulate(text, corner, band, vctrl, True, stop, folder / "aggressor")
     reference = output_edges(quiet)
     difference = edge_difference(output_edges(loud), reference, START_CYCLES, MEASURED_CYCLES)
+    ring_difference = edge_difference(ring.ring_edges(loud["time"], loud["v(ph0)"], loud["v(ph4)"]),
+                                      ring.ring_edges(quiet["time"], quiet["v(ph0)"], quiet["v(ph4)"]),
+                                      START_CYCLES, MEASURED_CYCLES)
     measured = reference[START_CYCLES:START_CYCLES + MEASURED_CYCLES]
     start, end = measured[0], measured[-1]
 
@@ -257,11 +289,13 @@ def main(argv=None):
     figures = {
         "transistor_pp_ps": peak_to_peak(difference) * 1e12,
         "budget_pp_ps": peak_to_peak(budget) * 1e12,
+        "ring_pp_ps": peak_to_peak(ring_difference) * 1e12,
         "bounce_pp_mv": peak_to_peak(bounce[inside]) * 1e3,
         "bounce_mean_mv": float(np.mean(bounce[inside])) * 1e3,
         "bounce_peak_mhz": peak_hz / 1e6,
         "bounce_low_share_pct": 100 * low_share,
         "supply_sens": sensitivity,
+        "sens_at_peak": tone_sensitivity(time, bounce, measured, difference, peak_hz, corner.vdd),
         "band": band,
         "vctrl_v": vctrl,
         "ring_ghz": (MEASURED_CYCLES - 1) / (end - start) / 1e9,

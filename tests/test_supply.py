@@ -137,6 +137,34 @@ def test_edge_difference_fails_on_garbled_edges(damage):
         supply.edge_difference(edges, reference, 16, 80)
 
 
+# sensitivity at the bounce's tone
+
+@pytest.mark.parametrize("sensitivity", [0.1, -0.03])
+def test_tone_sensitivity_recovers_an_integrating_ring(sensitivity):
+    time, bounce = sine_bounce(15e-3, 243e6, stop=40e-9)
+    edges = 5e-9 + np.arange(100) * PERIOD
+    shift = supply.budget_shift(time, bounce, sensitivity, VDD, edges) + 3e-12
+    found = supply.tone_sensitivity(time, bounce, edges, shift, 243e6, VDD)
+    assert found == pytest.approx(sensitivity, rel=0.03)
+
+
+def test_tone_sensitivity_ignores_a_pure_delay():
+    # a delay of 0.1 ps/mV in phase with the bounce is no frequency change
+    time, bounce = sine_bounce(15e-3, 243e6, stop=40e-9)
+    edges = 5e-9 + np.arange(100) * PERIOD
+    shift = -0.1e-12 / 1e-3 * np.interp(edges, time, bounce)
+    assert abs(supply.tone_sensitivity(time, bounce, edges, shift, 243e6, VDD)) < 0.01
+
+
+def test_tone_sensitivity_rejects_mismatched_shifts():
+    time, bounce = sine_bounce(15e-3, 243e6, stop=40e-9)
+    edges = 5e-9 + np.arange(100) * PERIOD
+    with pytest.raises(MeasureError):
+        supply.tone_sensitivity(time, bounce, edges, np.zeros(99), 243e6, VDD)
+    with pytest.raises(MeasureError):
+        supply.tone_sensitivity(time, bounce, edges + 30e-9, np.zeros(100), 243e6, VDD)
+
+
 # bounce spectrum
 
 def test_spectrum_finds_the_dominant_line_and_the_low_share():
