@@ -295,6 +295,7 @@ def main(argv=None):
         "bounce_peak_mhz": peak_hz / 1e6,
         "bounce_low_share_pct": 100 * low_share,
         "supply_sens": sensitivity,
+        # ring and buffer together, as phase 0's output shows them
         "sens_at_peak": tone_sensitivity(time, bounce, measured, difference, peak_hz, corner.vdd),
         "band": band,
         "vctrl_v": vctrl,
