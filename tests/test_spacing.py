@@ -1,0 +1,253 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nutiq import spacing, spice
+from nutiq.measure import MeasureError
+
+HERE = Path(__file__).parent
+PERIOD = 250e-12
+KIT_MODEL = spice.KIT / "models" / "ngspice" / "7nm_TT.pm"
+
+
+def edge_lists(offsets, cycles=6, start=100e-12):
+    """Rising edges of the eight phases, phase k late by offsets[k] against the ideal grid."""
+    base = start + np.arange(cycles + 1) * PERIOD
+    return [base + k * PERIOD / 8 + offsets[k] for k in range(8)]
+
+
+def table_for(offsets, cycles=6):
+    return spacing.cycle_edges(edge_lists(offsets, cycles), 0.0, cycles - 1)
+
+
+# spacing of known edges
+
+def test_spacing_known_offsets():
+    offsets = np.array([0.0, 1.0, -0.5, 0.0, 0.3, 0.0, 0.0, -0.8]) * 1e-12
+    pairs, phases, period = spacing.spacing(table_for(offsets))
+    expected = np.append(np.diff(offsets), offsets[0] - offsets[7])
+    assert pairs == pytest.approx(expected, abs=1e-16)
+    assert phases == pytest.approx(offsets - offsets.mean(), abs=1e-16)
+    assert period == pytest.approx(PERIOD, rel=1e-12)
+
+
+def test_spacing_catches_the_wrap_pair():
+    # only phase 7 is late, so pair 6 is long and the wrap pair 7 to 0 is short by as much
+    offsets = np.zeros(8)
+    offsets[7] = 2e-12
+    pairs = spacing.spacing(table_for(offsets))[0]
+    assert pairs[6] == pytest.approx(2e-12, abs=1e-16)
+    assert pairs[7] == pytest.approx(-2e-12, abs=1e-16)
+    assert np.count_nonzero(np.abs(pairs) > 1e-15) == 2
+
+
+def test_spacing_against_the_own_period():
+    # a ring 1 % slow with perfect phases reads no error
+    base = 100e-12 + np.arange(7) * 1.01 * PERIOD
+    edges = [base + k * 1.01 * PERIOD / 8 for k in range(8)]
+    pairs, phases, period = spacing.spacing(spacing.cycle_edges(edges, 0.0, 6))
+    assert np.max(np.abs(pairs)) < 1e-16
+    assert period == pytest.approx(1.01 * PERIOD)
+
+
+def test_summary_picks_the_largest_magnitude_in_either_order():
+    small = table_for(np.array([0, 1.0, 0, 0, 0, 0, 0, 0]) * 1e-12)
+    large = table_for(np.array([0, 0, 0, 0, -2.5, 0, 0, 0]) * 1e-12)
+    for tables in ({1: small, 2: large}, {2: large, 1: small}):
+        figures, rows = spacing.summary(tables)
+        assert figures["worst_pair_ps"] == pytest.approx(2.5, abs=1e-6)
+        assert figures["worst_seed"] == 2
+        assert figures["seeds"] == 2
+    # phase errors 0.875, -0.125 x 7 and 2.1875, -0.3125 x 7 ps
+    expected = np.sqrt((0.875 ** 2 + 7 * 0.125 ** 2 + (2.5 * 0.875) ** 2 + 7 * (2.5 * 0.125) ** 2) / 16)
+    assert figures["sigma_phase_ps"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_spacing_reads_a_phase_at_twice_its_offset():
+    single = spacing.spacing(table_for(np.array([0, 0, 0, 1.0, 0, 0, 0, 0]) * 1e-12))[0]
+    double = spacing.spacing(table_for(np.array([0, 0, 0, 2.0, 0, 0, 0, 0]) * 1e-12))[0]
+    assert np.max(np.abs(single)) == pytest.approx(1e-12, rel=1e-6)
+    assert np.max(np.abs(double)) == pytest.approx(2e-12, rel=1e-6)
+
+
+def test_drift_sees_a_pair_that_moves():
+    offsets = np.zeros(8)
+    steady = table_for(offsets, cycles=8)
+    moving = steady.copy()
+    moving[4:, 3] += 0.4e-12
+    assert spacing.drift(steady) < 1e-16
+    assert spacing.drift(moving) == pytest.approx(0.4e-12, rel=1e-6)
+
+
+# edge tables that must fail
+
+def test_cycle_edges_rejects_a_missing_edge():
+    edges = edge_lists(np.zeros(8))
+    edges[5] = np.delete(edges[5], 2)
+    with pytest.raises(MeasureError, match="phase 5"):
+        spacing.cycle_edges(edges, 0.0, 5)
+
+
+def test_cycle_edges_rejects_swapped_phases():
+    edges = edge_lists(np.zeros(8))
+    edges[2], edges[3] = edges[3], edges[2]
+    with pytest.raises(MeasureError, match="order"):
+        spacing.cycle_edges(edges, 0.0, 5)
+
+
+def test_cycle_edges_needs_every_cycle():
+    with pytest.raises(MeasureError):
+        spacing.cycle_edges(edge_lists(np.zeros(8), cycles=3), 0.0, 5)
+    with pytest.raises(MeasureError):
+        spacing.cycle_edges(edge_lists(np.zeros(8))[:7], 0.0, 5)
+
+
+# waveform files of one seed
+
+def write_waves(path, offsets, stuck=None, cycles=8, step=0.5e-12):
+    """Trapezoidal 0 to 0.7 V outputs with 20 ps edges, written as wrdata writes them."""
+    t = np.arange(0, cycles * PERIOD, step)
+    columns = [t]
+    for k in range(8):
+        phase = np.mod(t - 50e-12 - k * PERIOD / 8 - offsets[k], PERIOD)
+        v = np.clip(np.minimum(phase / 20e-12, (PERIOD / 2 - phase) / 20e-12 + 1), 0, 1)
+        columns.append(np.full_like(t, 0.1) if k == stuck else 0.7 * v)
+    names = ["time"] + [f"v(out{k})" for k in range(8)]
+    path.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path / "wave.txt", np.column_stack(columns), header=" ".join(names), comments="")
+
+
+def test_read_seed_known_offsets(tmp_path):
+    offsets = np.array([0, 0.6, 0, -1.4, 0, 0, 0.2, 0]) * 1e-12
+    write_waves(tmp_path, offsets)
+    pairs, phases, period = spacing.spacing(spacing.read_seed(tmp_path, 0.7, 0.2e-9, 5))
+    expected = np.append(np.diff(offsets), offsets[0] - offsets[7])
+    assert pairs == pytest.approx(expected, abs=2e-15)
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+
+
+def test_read_seed_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(spice.SpiceError, match="missing"):
+        spacing.read_seed(tmp_path / "seed07", 0.7, 0.2e-9, 5)
+
+
+def test_read_seed_fails_on_a_garbled_file(tmp_path):
+    shutil.copy(HERE / "cases" / "wrdata_garbled.txt", tmp_path / "wave.txt")
+    with pytest.raises(spice.SpiceError):
+        spacing.read_seed(tmp_path, 0.7, 0.2e-9, 5)
+
+
+def test_read_seed_fails_on_a_missing_output(tmp_path):
+    write_waves(tmp_path, np.zeros(8))
+    text = (tmp_path / "wave.txt").read_text().replace("v(out6)", "v(out9)", 1)
+    (tmp_path / "wave.txt").write_text(text)
+    with pytest.raises(spice.SpiceError, match="out6"):
+        spacing.read_seed(tmp_path, 0.7, 0.2e-9, 5)
+
+
+def test_read_seed_fails_on_a_stuck_output(tmp_path):
+    write_waves(tmp_path, np.zeros(8), stuck=4)
+    with pytest.raises(MeasureError, match="phase 4"):
+        spacing.read_seed(tmp_path, 0.7, 0.2e-9, 5)
+
+
+def test_a_failed_seed_fails_the_bench(tmp_path, monkeypatch):
+    good = table_for(np.zeros(8))
+    ran = []
+
+    def run_seed(corner, seed, *args):
+        ran.append(seed)
+        if seed == 3:
+            raise spice.SpiceError("ngspice reported 'timestep too small'")
+        return good, 400
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(spacing, "run_seed", run_seed)
+    with pytest.raises(spice.SpiceError):
+        spacing.main(["--jobs", "1", "--seeds", "1", "2", "3", "4", "--vctrl", "26", "0.30"])
+    assert sorted(ran) == [1, 2, 3, 4]
+
+
+# threshold offsets drawn by ngspice
+
+SMALL_DECK = """* delvtrand draw
+{header}.subckt quad d g vdd vss
+Na d g vss vss nmos_lvt l=20n nfin=1
+Nb d g vss vss nmos_lvt l=20n nfin=1
+Nc d g vdd vdd pmos_lvt l=20n nfin=1
+Nd d g vdd vdd pmos_lvt l=20n nfin=1
+.ends quad
+Vdd vdd 0 0.7
+Vd d 0 0.35
+Vg g 0 0.35
+Vgup gup 0 0.36
+{instances}
+Nfixed vdd g 0 0 nmos_lvt l=20n nfin=1 delvtrand=10m
+Nraised vdd gup 0 0 nmos_lvt l=20n nfin=1
+.control
+op
+{prints}
+print @nfixed[ids] @nraised[ids]
+.endc
+.end
+"""
+
+INSTANCES = 25
+DEVICES = [f"n.x{i}.n{letter}" for i in range(INSTANCES) for letter in "abcd"]
+
+
+def drawn_offsets(folder, seed):
+    header = f".include {KIT_MODEL}\n.option seed=1\n"
+    text = SMALL_DECK.format(
+        header=spacing.with_seed(header, seed),
+        instances="\n".join(f"X{i} d g vdd 0 quad" for i in range(INSTANCES)),
+        prints="\n".join(f"print @{name}[delvtrand]" for name in DEVICES))
+    text, count = spacing.with_mismatch(text, 0.01, group=("quad", "N"))
+    assert count == 4
+    log = spice.run(text, folder, "draw")
+    names = [f"@{name}[delvtrand]" for name in DEVICES] + ["@nfixed[ids]", "@nraised[ids]"]
+    found = spice.read_values(log, names)
+    return np.array([found[name] for name in names[:-2]]), found["@nfixed[ids]"], found["@nraised[ids]"]
+
+
+def test_every_device_draws_its_own_offset(tmp_path):
+    first, fixed, raised = drawn_offsets(tmp_path / "first", 5)
+    again = drawn_offsets(tmp_path / "again", 5)[0]
+    other = drawn_offsets(tmp_path / "other", 6)[0]
+
+    # one value for every expanded device, at the stated sigma
+    assert np.unique(first).size == len(DEVICES)
+    assert np.std(first) == pytest.approx(0.01, rel=0.2)
+    assert abs(np.mean(first)) < 3 * 0.01 / np.sqrt(len(DEVICES))
+
+    # the same seed repeats, another does not
+    assert np.array_equal(first, again)
+    assert np.count_nonzero(first == other) == 0
+
+    # the model reads delvtrand in volts at the gate
+    assert fixed == pytest.approx(raised, rel=1e-6)
+
+
+def test_with_seed_replaces_the_one_seed():
+    assert spacing.with_seed(".include m.pm\n.option seed=1 reltol=1e-4\n", 17) == \
+        ".include m.pm\n.option seed=17 reltol=1e-4\n"
+    with pytest.raises(MeasureError):
+        spacing.with_seed(".include m.pm\n", 3)
+    with pytest.raises(MeasureError):
+        spacing.with_seed(".option seed=1\n.option seed=2\n", 3)
+
+
+def test_with_mismatch_rewrites_devices_only():
+    text = (".subckt cell a b vss\nNone a b vss vss nmos_lvt nfin=2 ; reason\nR1 a b 1k\n.ends cell\n"
+            "Ntop a b 0 0 nmos_lvt nfin=1\n.control\nnoise v(a) v1 dec 10 1 1g\n.endc\n")
+    found, count = spacing.with_mismatch(text, 0.01)
+    assert count == 2
+    assert "nfin=2 delvtrand={agauss(0,0.01,1)} ; reason" in found
+    assert "nfin=1 delvtrand={agauss(0,0.01,1)}" in found
+    assert "noise v(a) v1 dec 10 1 1g\n" in found
+    only, count = spacing.with_mismatch(text, 0.01, group=("cell", "N"))
+    assert count == 1 and "Ntop a b 0 0 nmos_lvt nfin=1\n" in only
+    with pytest.raises(MeasureError):
+        spacing.with_mismatch(text + ".include other.sp\n", 0.01)
