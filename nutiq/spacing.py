@@ -19,8 +19,14 @@ PHASES = 8
 SEEDS = tuple(range(1, 21))
 SIGMA_V = 0.01
 STEP = 1e-12
-SETTLE_CYCLES = 40
-COUNT_CYCLES = 16
+COUNT_CYCLES = 6
+
+# The pair errors settle with the ring bias and the buffers' self-bias, to 0.01 ps
+# about 24 cycles after the kick, so the settling is given as time. Offsets in the
+# ring bias move a seed's frequency at the nominal vctrl a long way (seed 1 ran at
+# 3.26 GHz), and the stop leaves room for a ring down to SLOWEST times the target.
+SETTLE_TIME = 8e-9
+SLOWEST = 0.4
 FIND_CYCLES = (16, 8)
 VCTRL_TOLERANCE = 1e-3
 DEFAULT_JOBS = 2
@@ -226,11 +232,10 @@ def read_seed(folder, vdd, start, count):
         raise measure.MeasureError(f"{Path(folder).name}: {error}") from None
 
 
-def run_seed(corner, seed, band, vctrl, folder, step=STEP, cycles=(SETTLE_CYCLES, COUNT_CYCLES), group=None):
+def run_seed(corner, seed, band, vctrl, folder, step=STEP, settle=SETTLE_TIME, count=COUNT_CYCLES, group=None):
     """One seed's run, measured; returns its edge table and the devices given offsets."""
-    settle, count = cycles
-    start = settle / TARGET_HZ
-    text, devices = deck(corner, seed, band, vctrl, step, (settle + count + 3) / TARGET_HZ, group)
+    start = settle
+    text, devices = deck(corner, seed, band, vctrl, step, start + (count + 2) / (SLOWEST * TARGET_HZ), group)
     # write only the measured stretch, which keeps the waveform files small
     text, found = re.subn(r"^(\.tran \S+ \S+) 0 ", rf"\g<1> {start - 1 / TARGET_HZ:.4e} ", text, flags=re.MULTILINE)
     if found != 1:
@@ -253,8 +258,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=DEFAULT_JOBS, help="ngspice runs at once")
     parser.add_argument("--seeds", type=int, nargs="+", default=SEEDS, help="seeds to run")
     parser.add_argument("--step", type=float, default=STEP, help="time step in seconds")
-    parser.add_argument("--cycles", type=int, nargs=2, default=(SETTLE_CYCLES, COUNT_CYCLES),
-                        metavar=("SETTLE", "COUNT"), help="cycles before and inside the measure")
+    parser.add_argument("--settle", type=float, default=SETTLE_TIME, help="time before the measure in seconds")
+    parser.add_argument("--count", type=int, default=COUNT_CYCLES, help="cycles measured")
     parser.add_argument("--group", choices=sorted(GROUPS), help="offsets on this device group only")
     parser.add_argument("--vctrl", type=float, nargs=2, metavar=("BAND", "VCTRL"),
                         help="skip the nominal search and use this band and vctrl")
@@ -274,7 +279,7 @@ def main(argv=None):
 
     with ThreadPoolExecutor(args.jobs) as pool:
         jobs = {seed: pool.submit(run_seed, corner, seed, band, vctrl, folder / f"seed{seed:02d}",
-                                  args.step, args.cycles, group)
+                                  args.step, args.settle, args.count, group)
                 for seed in args.seeds}
         results = {seed: job.result() for seed, job in jobs.items()}
 
