@@ -290,7 +290,7 @@ def main(argv=None):
 
     table = folder / "seeds.txt"
     with open(table, "w") as handle:
-        handle.write("seed ghz worst_pair_ps drift_ps devices " + " ".join(f"pair{k}_ps" for k in range(PHASES))
+        handle.write("seed ghz worst_pair_ps drift_ps device_lines " + " ".join(f"pair{k}_ps" for k in range(PHASES))
                      + " " + " ".join(f"phase{k}_ps" for k in range(PHASES)) + "\n")
         for seed, pairs, phases, period, change in rows:
             devices = results[seed][1]
