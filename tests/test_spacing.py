@@ -172,8 +172,7 @@ def test_a_failed_seed_fails_the_bench(tmp_path, monkeypatch):
 
 # threshold offsets drawn by ngspice
 
-SMALL_DECK = """* delvtrand draw
-{header}.subckt quad d g vdd vss
+SMALL_DECK = """.subckt quad d g vdd vss
 Na d g vss vss nmos_lvt l=20n nfin=1
 Nb d g vss vss nmos_lvt l=20n nfin=1
 Nc d g vdd vdd pmos_lvt l=20n nfin=1
@@ -201,12 +200,11 @@ DEVICES = [f"n.x{i}.n{letter}" for i in range(INSTANCES) for letter in "abcd"]
 def drawn_offsets(folder, seed):
     header = f".include {KIT_MODEL}\n.option seed=1\n"
     text = SMALL_DECK.format(
-        header=spacing.with_seed(header, seed),
         instances="\n".join(f"X{i} d g vdd 0 quad" for i in range(INSTANCES)),
         prints="\n".join(f"print @{name}[delvtrand]" for name in DEVICES))
     text, count = spacing.with_mismatch(text, 0.01, group=("quad", "N"))
     assert count == 4
-    log = spice.run(text, folder, "draw")
+    log = spice.run("* delvtrand draw\n" + spacing.with_seed(header, seed) + text, folder, "draw")
     names = [f"@{name}[delvtrand]" for name in DEVICES] + ["@nfixed[ids]", "@nraised[ids]"]
     found = spice.read_values(log, names)
     return np.array([found[name] for name in names[:-2]]), found["@nfixed[ids]"], found["@nraised[ids]"]
