@@ -133,8 +133,7 @@ def deck(corner, seed, band, vctrl, step, stop, group=None):
     text, replaced = RING_WRDATA.subn(f"wrdata wave.txt {WAVES}", text)
     if replaced != 1:
         raise measure.MeasureError("the ring deck must write its waveforms in exactly one wrdata line")
-    title, _, body = text.partition("\n")
-    body, count = with_mismatch(body, SIGMA_V, group)
+    body, count = with_mismatch(text.split("\n", 1)[1], SIGMA_V, group)
     if count == 0:
         raise measure.MeasureError("no device was given an offset")
     return f"* spacing seed {seed}\n" + models + body, count
