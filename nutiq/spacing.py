@@ -280,12 +280,24 @@ def main(argv=None):
         jobs = {seed: pool.submit(run_seed, corner, seed, band, vctrl, folder / f"seed{seed:02d}",
                                   args.step, args.settle, args.count, group)
                 for seed in args.seeds}
-        results = {seed: job.result() for seed, job in jobs.items()}
+        results, failures = {}, {}
+        for seed, job in jobs.items():
+            try:
+                results[seed] = job.result()
+            except (spice.SpiceError, measure.MeasureError) as error:
+                failures[seed] = error
 
-    figures, rows = summary({seed: table for seed, (table, _) in results.items()})
-    figures.update({"band": band, "vctrl_v": vctrl})
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    # A failed seed fails the bench, and the seeds that ran are still written out for the
+    # diagnosis. No figure is printed then, so that no partial worst can pass for the row.
+    if not failures:
+        figures, rows = summary({seed: table for seed, (table, _) in results.items()})
+        figures.update({"band": band, "vctrl_v": vctrl})
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+    elif results:
+        rows = summary({seed: table for seed, (table, _) in results.items()})[1]
+    else:
+        rows = []
 
     table = folder / "seeds.txt"
     with open(table, "w") as handle:
@@ -300,6 +312,9 @@ def main(argv=None):
     print(table.read_text() + f"spacing corner {corner}, group {args.group or 'all'}, "
           f"simulator cpu {usage.children_user + usage.children_system:.0f} s, "
           f"wall {time.time() - started:.0f} s", file=sys.stderr)
+    if failures:
+        raise measure.MeasureError(f"{len(failures)} of {len(jobs)} seeds failed: "
+                                   + "; ".join(str(error) for error in failures.values()))
     return 0
 
 

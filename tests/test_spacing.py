@@ -153,7 +153,7 @@ def test_read_seed_fails_on_a_stuck_output(tmp_path):
         spacing.read_seed(tmp_path, 0.7, 0.2e-9, 5)
 
 
-def test_a_failed_seed_fails_the_bench(tmp_path, monkeypatch):
+def test_a_failed_seed_fails_the_bench(tmp_path, monkeypatch, capsys):
     good = table_for(np.zeros(8))
     ran = []
 
@@ -165,9 +165,11 @@ def test_a_failed_seed_fails_the_bench(tmp_path, monkeypatch):
 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(spacing, "run_seed", run_seed)
-    with pytest.raises(spice.SpiceError):
+    with pytest.raises(MeasureError, match="1 of 4 seeds failed"):
         spacing.main(["--jobs", "1", "--seeds", "1", "2", "3", "4", "--vctrl", "26", "0.30"])
     assert sorted(ran) == [1, 2, 3, 4]
+    assert "worst_pair_ps" not in capsys.readouterr().out
+    assert len((tmp_path / "seeds.txt").read_text().splitlines()) == 4
 
 
 # threshold offsets drawn by ngspice
@@ -249,3 +251,14 @@ def test_with_mismatch_rewrites_devices_only():
     assert count == 1 and "Ntop a b 0 0 nmos_lvt nfin=1\n" in only
     with pytest.raises(MeasureError):
         spacing.with_mismatch(text + ".include other.sp\n", 0.01)
+
+
+def test_the_bench_prints_its_figures(tmp_path, monkeypatch, capsys):
+    tables = {1: table_for(np.array([0, 0.5, 0, 0, 0, 0, 0, 0]) * 1e-12),
+              2: table_for(np.array([0, 0, 0, 0, 0, 0, -1.5, 0]) * 1e-12)}
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(spacing, "run_seed", lambda corner, seed, *args: (tables[seed], 400))
+    assert spacing.main(["--jobs", "2", "--seeds", "1", "2", "--vctrl", "26", "0.30"]) == 0
+    printed = spice.read_values(capsys.readouterr().out, ["worst_pair_ps", "sigma_phase_ps", "seeds"])
+    assert printed["worst_pair_ps"] == pytest.approx(1.5, abs=1e-5)
+    assert printed["seeds"] == 2
