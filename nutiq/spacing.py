@@ -23,8 +23,8 @@ COUNT_CYCLES = 6
 
 # The pair errors settle with the ring bias and the buffers' self-bias, to 0.01 ps
 # about 24 cycles after the kick, so the settling is given as time. Offsets in the
-# ring bias move a seed's frequency at the nominal vctrl a long way (seed 1 ran at
-# 3.26 GHz), and the stop leaves room for a ring down to SLOWEST times the target.
+# ring bias move a seed's frequency at the nominal vctrl a long way (2.05 to 6.34 GHz
+# over the 20 seeds), and the stop leaves room for a ring down to SLOWEST times the target.
 SETTLE_TIME = 8e-9
 SLOWEST = 0.4
 FIND_CYCLES = (16, 8)
@@ -232,15 +232,14 @@ def read_seed(folder, vdd, start, count):
 
 
 def run_seed(corner, seed, band, vctrl, folder, step=STEP, settle=SETTLE_TIME, count=COUNT_CYCLES, group=None):
-    """One seed's run, measured; returns its edge table and the devices given offsets."""
-    start = settle
-    text, devices = deck(corner, seed, band, vctrl, step, start + (count + 2) / (SLOWEST * TARGET_HZ), group)
+    """One seed's run, measured; returns its edge table and the number of device lines given offsets."""
+    text, devices = deck(corner, seed, band, vctrl, step, settle + (count + 2) / (SLOWEST * TARGET_HZ), group)
     # write only the measured stretch, which keeps the waveform files small
-    text, found = re.subn(r"^(\.tran \S+ \S+) 0 ", rf"\g<1> {start - 1 / TARGET_HZ:.4e} ", text, flags=re.MULTILINE)
+    text, found = re.subn(r"^(\.tran \S+ \S+) 0 ", rf"\g<1> {settle - 1 / TARGET_HZ:.4e} ", text, flags=re.MULTILINE)
     if found != 1:
         raise measure.MeasureError("the ring deck must hold exactly one .tran line")
     spice.run(text, folder, "seed")
-    return read_seed(folder, corner.vdd, start, count), devices
+    return read_seed(folder, corner.vdd, settle, count), devices
 
 
 def nominal_point(corner, folder, step):
