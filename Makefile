@@ -4,7 +4,7 @@ BIN := $(CURDIR)/.venv/bin
 RUN := PATH=$(BIN):$$PATH
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup rtl test pytest signoff lock-plot loop-variants clean
+.PHONY: all setup rtl test pytest signoff lock-plot loop-variants crossings clean
 
 all: setup rtl
 
@@ -33,6 +33,12 @@ lock-plot: setup rtl
 # loop deck variants at tt, run for completion only; the count is in build/loop/tt/variants.txt
 loop-variants: setup rtl
 	$(RUN) python -m nutiq.loop --variants
+
+# each block's shortest bench at the four range crossings, CORES ngspice runs at once;
+# run folders and the table in build/crossings
+CORES ?= 2
+crossings: setup rtl
+	$(RUN) python scripts/crossings.py run --cores $(CORES)
 
 clean:
 	rm -rf build
