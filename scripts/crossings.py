@@ -41,6 +41,7 @@ EXTRA_ROWS = {
     "pump.offset_to_sampler_ps": {"max": 2, "magnitude": True,
                                   "about": "architecture budget, static offset at the sampler"},
     "pump.sampler_latency_cycles": {"min": 1, "max": 1, "about": "LMS register's sampler latency"},
+    "divider.input_margin_ghz": {"min": 0, "about": "input against the band search's fastest trial"},
 }
 
 LIMIT_FILES = (ROOT / "signoff" / "nutiq.limits.toml", ROOT / "signoff" / "nutiq.toml")
@@ -111,8 +112,20 @@ def read_figures(text):
     return figures
 
 
-def derived_figures(block, figures):
-    """Figures the rows need that a bench does not print itself."""
+def derived_figures(block, figures, ring_table=None):
+    """Figures the rows need that a bench does not print itself.
+
+    ring_table is the ring's bands.txt at the same crossing, whose presets give the fastest
+    input that the band search applies to the divider.
+    """
+    if block == "divider":
+        if ring_table is None:
+            raise CrossingError("no ring band table to compare the divider's input with")
+        presets = read_presets(ring_table)
+        if "input_ghz" not in figures:
+            raise CrossingError("divider figure input_ghz missing")
+        fastest = search_fastest_hz(presets) / 1e9
+        return {"search_fastest_ghz": fastest, "input_margin_ghz": figures["input_ghz"] - fastest}
     if block != "pump":
         return {}
     for name in ("static_offset_ps", "bbpd_offset_ps", "bbpd_delay_ps"):
@@ -157,7 +170,7 @@ def block_rows(block, rows):
     return {name[len(prefix):]: row for name, row in rows.items() if name.startswith(prefix)}
 
 
-def outcome(block, record, rows):
+def outcome(block, record, rows, ring_table=None):
     """(status, figures, misses) of one run: status is failed, miss or pass.
 
     A run that exited non-zero, lacks a figure that a row needs, or has nothing to judge fails.
@@ -166,7 +179,7 @@ def outcome(block, record, rows):
     if record.get("exit") != 0:
         return "failed", figures, []
     try:
-        figures.update(derived_figures(block, figures))
+        figures.update(derived_figures(block, figures, ring_table))
     except CrossingError as error:
         return "failed", figures, [str(error)]
     wanted = block_rows(block, rows)
@@ -177,6 +190,58 @@ def outcome(block, record, rows):
         return "failed", figures, ["no figure printed"]
     misses = [name for name, row in wanted.items() if not judge(figures[name], row)]
     return ("miss" if misses else "pass"), figures, misses
+
+
+# divider input during the band search
+
+def read_presets(path):
+    """Band code to vpreset frequency in Hz from a bands.txt table of the ring runs."""
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingError(f"missing ring table {path}")
+    lines = path.read_text().split("\n")
+    if lines[0].split()[:2] != ["band", "preset_ghz"]:
+        raise CrossingError(f"{path} does not start with the band table's header")
+    presets = {}
+    for line in filter(str.strip, lines[1:]):
+        fields = line.split()
+        try:
+            code, hz = int(fields[0]), float(fields[1]) * 1e9
+        except (IndexError, ValueError):
+            raise CrossingError(f"garbled line in {path}: {line!r}") from None
+        if not np.isfinite(hz) or hz <= 0:
+            raise CrossingError(f"band {code} has no preset frequency in {path}")
+        presets[code] = hz
+    if sorted(presets) != list(range(ring.BANDS)):
+        raise CrossingError(f"{path} must hold every band from 0 to {ring.BANDS - 1} once")
+    return presets
+
+
+def search_trials(presets, target_hz):
+    """Bands counted by the band search for a target, in order, as nutiq_band_search steps.
+
+    A trial is kept when its frequency is at or below the target. The last trial is always
+    odd, and its neighbour is the band above it when kept and the one below when rejected.
+    """
+    band, trials = 16, []
+    for bit in range(4, -1, -1):
+        trials.append(band)
+        keep = presets[band] <= target_hz
+        if bit > 0:
+            band |= 1 << (bit - 1)
+            if not keep:
+                band &= ~(1 << bit)
+        elif keep and band == ring.BANDS - 1:
+            return trials
+        else:
+            trials.append(band + 1 if keep else band - 1)
+    return trials
+
+
+def search_fastest_hz(presets, low_hz=ring.RANGE_LOW_HZ, high_hz=ring.RANGE_HIGH_HZ, steps=1601):
+    """Fastest band frequency that the search applies to the divider for any target in the range."""
+    targets = np.linspace(low_hz, high_hz, steps)
+    return max(presets[band] for target in targets for band in search_trials(presets, target))
 
 
 # runs
@@ -266,7 +331,8 @@ def collect(out, rows):
             if not path.is_file():
                 continue
             record = json.loads(path.read_text())
-            status, figures, misses = outcome(block, record, rows)
+            ring_table = Path(out) / crossing / "ring" / "bands.txt"
+            status, figures, misses = outcome(block, record, rows, ring_table)
             table[(crossing, block)] = {"status": status, "figures": figures, "misses": misses,
                                         "cpu_s": record.get("cpu_s", 0.0), "folder": str(path.parent)}
     return table

@@ -122,15 +122,71 @@ def test_schedule_runs_a_heavy_job_alone():
     assert order == ["pump", "window"]
 
 
-def test_collect_reads_records_and_a_bad_exit_is_failed(tmp_path):
+def geometric(first_hz, ratio):
+    return {code: first_hz * ratio ** code for code in range(32)}
+
+
+def write_bands(path, presets):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("band preset_ghz low_ghz high_ghz\n" + "".join(
+        f"{code} {hz / 1e9:.4f} nan nan\n" for code, hz in presets.items()))
+
+
+def test_search_trials_follow_the_successive_approximation():
+    presets = geometric(1.0e9, 1.06)
+    target = (presets[20] + presets[21]) / 2
+    assert crossings.search_trials(presets, target) == [16, 24, 20, 22, 21, 20]
+    assert crossings.search_trials(presets, 20e9) == [16, 24, 28, 30, 31]
+    assert crossings.search_trials(presets, 0.5e9) == [16, 8, 4, 2, 1, 0]
+
+
+def test_search_fastest_from_the_first_trial_or_a_later_one():
+    # band 16 runs above the range, so the first trial is the fastest
+    fast = geometric(2.0e9, 1.06)
+    assert crossings.search_fastest_hz(fast) == pytest.approx(fast[16])
+    # band 16 runs inside it, and for a 4.0 GHz target band 24 is tried
+    slow = geometric(1.0e9, 1.06)
+    assert slow[24] > 4.0e9 > slow[23]
+    assert crossings.search_fastest_hz(slow) == pytest.approx(slow[24])
+
+
+def test_read_presets_round_trip_and_garbled_tables(tmp_path):
+    presets = geometric(1.0e9, 1.06)
+    path = tmp_path / "bands.txt"
+    write_bands(path, presets)
+    assert crossings.read_presets(path)[31] == pytest.approx(presets[31], rel=1e-4)
+    text = path.read_text()
+    path.write_text(text.replace("\n5 ", "\nfive "))
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_presets(path)
+    path.write_text("\n".join(text.splitlines()[:-1]) + "\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_presets(path)
+    path.write_text(text.replace("\n7 ", "\n7 nan ", 1))
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_presets(path)
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_presets(tmp_path / "none.txt")
+
+
+def test_collect_judges_the_divider_against_the_search(tmp_path):
     rows = crossings.load_rows()
-    folder = tmp_path / "x1" / "divider"
-    folder.mkdir(parents=True)
-    (folder / "run.json").write_text(json.dumps({"exit": 0, "cpu_s": 60, "figures": {"count_errors": 1}}))
-    folder = tmp_path / "x3" / "divider"
-    folder.mkdir(parents=True)
-    (folder / "run.json").write_text(json.dumps({"exit": 2, "cpu_s": 60, "figures": {}}))
+    for crossing, figures, exit_code in (
+            ("x1", {"count_errors": 1, "input_ghz": 5.5}, 0),
+            ("x2", {"count_errors": 0, "input_ghz": 5.5}, 0),
+            ("x3", {}, 2),
+            ("x4", {"count_errors": 0, "input_ghz": 5.5}, 0)):
+        folder = tmp_path / crossing / "divider"
+        folder.mkdir(parents=True)
+        (folder / "run.json").write_text(json.dumps({"exit": exit_code, "cpu_s": 60, "figures": figures}))
+    write_bands(tmp_path / "x1" / "ring" / "bands.txt", geometric(1.0e9, 1.06))
+    write_bands(tmp_path / "x2" / "ring" / "bands.txt", geometric(2.0e9, 1.06))
     table = crossings.collect(tmp_path, rows)
     assert table[("x1", "divider")]["status"] == "miss"
+    assert table[("x1", "divider")]["misses"] == ["count_errors"]
+    assert table[("x2", "divider")]["status"] == "pass"
+    assert table[("x2", "divider")]["figures"]["search_fastest_ghz"] == pytest.approx(5.08, abs=0.01)
     assert table[("x3", "divider")]["status"] == "failed"
-    assert ("x2", "divider") not in table
+    # no ring table, so the input cannot be judged
+    assert table[("x4", "divider")]["status"] == "failed"
+    assert ("x1", "ring") not in table
