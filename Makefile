@@ -34,8 +34,8 @@ lock-plot: setup rtl
 loop-variants: setup rtl
 	$(RUN) python -m nutiq.loop --variants
 
-# each block's shortest bench at the four range crossings, CORES ngspice runs at once;
-# run folders and the table in build/crossings
+# each block's shortest bench at the four range crossings, CORES ngspice runs at once,
+# with run folders and the table in build/crossings
 CORES ?= 2
 crossings: setup rtl
 	$(RUN) python scripts/crossings.py run --cores $(CORES)

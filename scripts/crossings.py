@@ -1,4 +1,4 @@
-"""Each block's shortest bench at the crossings of the specification's ranges."""
+"""Each block's shortest bench at the crossings of the supply, temperature and passive ranges."""
 
 import argparse
 import json
@@ -31,9 +31,8 @@ BLOCKS = ("ring", "divider", "buffer", "dtc", "pump", "window")
 # first cell swallowing alone, and the range extension's boundary both ways.
 DIVIDER_SEQUENCE = (31, 8, 9, 16, 15)
 
-# rows the limits files do not hold: the ring bench's own tap check and two budgets of
-# the architecture (DTC whole delay, static offset at the sampler), and the LMS register's
-# reset latency of one fb_clk cycle
+# Rows the limits files do not hold. The DTC's 0.8 ns whole delay and the 2 ps offset at the
+# sampler are budgets of the architecture, and the LMS register's sampler latency resets to 1.
 EXTRA_ROWS = {
     "ring.tap_low_pct": {"max": 100 * ring.TAP_MARGIN, "about": "ring bench's tap0 check"},
     "ring.tap_high_pct": {"min": 100 * (1 - ring.TAP_MARGIN), "about": "ring bench's tap0 check"},
@@ -188,7 +187,10 @@ def outcome(block, record, rows, ring_table=None):
         return "failed", figures, [f"{name} not printed" for name in missing]
     if not wanted and not figures:
         return "failed", figures, ["no figure printed"]
-    misses = [name for name, row in wanted.items() if not judge(figures[name], row)]
+    try:
+        misses = [name for name, row in wanted.items() if not judge(figures[name], row)]
+    except CrossingError as error:
+        return "failed", figures, [str(error)]
     return ("miss" if misses else "pass"), figures, misses
 
 
@@ -333,9 +335,16 @@ def collect(out, rows):
             record = json.loads(path.read_text())
             ring_table = Path(out) / crossing / "ring" / "bands.txt"
             status, figures, misses = outcome(block, record, rows, ring_table)
+            if status == "failed" and not misses:
+                misses = [last_line(path.parent / "stderr.txt")]
             table[(crossing, block)] = {"status": status, "figures": figures, "misses": misses,
                                         "cpu_s": record.get("cpu_s", 0.0), "folder": str(path.parent)}
     return table
+
+
+def last_line(path):
+    lines = Path(path).read_text(errors="replace").strip().splitlines() if Path(path).is_file() else []
+    return lines[-1][:200] if lines else f"nothing in {path}"
 
 
 def format_table(table, rows):

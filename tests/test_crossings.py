@@ -79,6 +79,9 @@ def test_outcome_pass_miss_and_failure():
     assert crossings.outcome("dtc", silent, rows)[0] == "failed"
     nothing = {"exit": 0, "figures": {}}
     assert crossings.outcome("window", nothing, rows)[0] == "failed"
+    garbled = {"exit": 0, "figures": {"span_ps": float("nan"), "delay_max_ps": 620.0}}
+    assert crossings.outcome("dtc", garbled, rows)[0] == "failed"
+    assert crossings.outcome("window", nothing, rows)[0] == "failed"
 
 
 def test_environment_of_a_crossing():
