@@ -327,7 +327,7 @@ The DTC at x3 uses 770 ps of its 800 ps delay budget, the closest any block came
 Pump and PFD
 ------------
 
-The pump bench failed at x1 and its offset at the sampler misses the 2 ps budget at x1, x3 and x4. At the sign-off corners the same figure is -0.7 ps at tt, -2.7 ps at ss (already over the budget, see the design failures) and +0.3 ps at ff.
+The pump bench failed at x1. The offset at the sampler misses the 2 ps budget at x3 and x4, and at x1 once the bench runs there. At the sign-off corners the same figure is -0.7 ps at tt, -2.7 ps at ss (already over the budget, as the design failures record) and +0.3 ps at ff.
 
 Operating point at x1
 ~~~~~~~~~~~~~~~~~~~~~
@@ -339,7 +339,7 @@ Proposed fix: the pump bench's transient deck gets ``.ic v(up)=0 v(dn)=0`` and t
 Static offset against the pump current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-x3 differs from ff only in its passives, yet the static offset moves from +0.92 ps to +5.30 ps. We ran the bench's transient deck at x3 with one group of resistors held at 0.8 and everything else at 1.2:
+x3 differs from ff only in its passives, yet the static offset moves from +0.92 ps to +5.30 ps. We ran the bench's transient deck at x3 and x4 with one group of passives changed and everything else at the crossing's value:
 
 .. list-table::
    :header-rows: 1
