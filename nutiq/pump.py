@@ -232,7 +232,9 @@ Xcp up dn out ibias 0 t1 t0 vdd_cp 0 charge_pump
 Vam out vctrl 0
 Xf vctrl 0 vpreset 0 vdd_cp 0 loop_filter
 Xbias ibias vpreset vdd_bias 0 bias
-.ic v(vctrl)=0.35 v(xf.vc1)=0.35
+* Slow transistors at -40 C and 0.665 V found no operating point without the PFD's
+* idle state as a hint.
+.ic v(vctrl)=0.35 v(xf.vc1)=0.35 v(up)=0 v(dn)=0
 
 * A 2 ps step limit stopped with "timestep too small" on a shared ref and fb edge.
 * At ff the operating point failed without a 10 GOhm shunt on every node (the DC deck
@@ -272,8 +274,9 @@ Cup up 0 {{1.5f*cap_scale}}
 Cdn dn 0 {{1.5f*cap_scale}}
 
 * At ff Newton found none of the PFD's idle states without a hint, and the operating point failed.
+* Slow transistors at -40 C and 0.665 V also needed a 10 GOhm shunt on every node.
 .ic v(up)=0 v(dn)=0
-.option method=trap
+.option method=trap rshunt=1e10
 .tran 1p {spice.stop_time(stop, 1e-12):.10e} 0 1p
 .control
 run
