@@ -4,7 +4,7 @@ BIN := $(CURDIR)/.venv/bin
 RUN := PATH=$(BIN):$$PATH
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup rtl test pytest signoff lock-plot loop-variants clean
+.PHONY: all setup rtl test pytest signoff lock-plot loop-variants wire-study clean
 
 all: setup rtl
 
@@ -33,6 +33,13 @@ lock-plot: setup rtl
 # loop deck variants at tt, run for completion only; the count is in build/loop/tt/variants.txt
 loop-variants: setup rtl
 	$(RUN) python -m nutiq.loop --variants
+
+# ring, buffer, DTC, model (and jitter and spacing once present) with doubled wire loads at
+# tt, ss and ff; table in build/wire_study, for doc/wire_loads.rst
+CORES ?= 3
+STUDY_FLAGS ?=
+wire-study: setup rtl
+	$(RUN) python scripts/wire_study.py --cores $(CORES) $(STUDY_FLAGS)
 
 clean:
 	rm -rf build

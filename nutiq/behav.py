@@ -76,7 +76,7 @@ def deck(case, corner, workdir):
         f"* nutiq behavioural loop, {case.name}\n"
         f"{includes}"
         f"{cells}"
-        ".param wire_scale=1\n"
+        f".param wire_scale={bench.wire_scale():g}\n"
         f".param f0={F0:g} kvco={KVCO:g} v0={V0:g} t0={T0:g} lsb={LSB:g} icp={ICP:g}\n"
         f".param vctrl0={vctrl_for(frequency):.6f} ref_edge={ref_edge:.6e}\n"
         f".include {BEHAV / 'loop.sp'}\n"

@@ -1,5 +1,6 @@
 """Corner, run folder and include lines shared by the command benches."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -47,6 +48,18 @@ def run_folder(bench, corner):
     return path
 
 
+def wire_scale():
+    """Wire load multiplier on the ring and the DTC, from NUTIQ_WIRE_SCALE (1 when unset)."""
+    text = os.environ.get("NUTIQ_WIRE_SCALE", "1")
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"NUTIQ_WIRE_SCALE must be a number, not {text!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"NUTIQ_WIRE_SCALE must be a positive number, not {text!r}")
+    return value
+
+
 def includes(corner, parents=()):
     """Models, corner parameters, leaf cells and the named parent cells."""
     if corner.under_signoff:
@@ -57,7 +70,7 @@ def includes(corner, parents=()):
         text += "".join(f".include {ROOT / 'spice' / cell}.sp\n" for cell in CELLS
                         if (ROOT / "spice" / f"{cell}.sp").is_file())
     text += "".join(f".include {ROOT / 'spice' / parent}.sp\n" for parent in parents)
-    return text + ".param wire_scale=1\n"
+    return text + f".param wire_scale={wire_scale():g}\n"
 
 
 def command(main, name, *errors):
