@@ -31,12 +31,12 @@ class Bench:
 # Wall minutes a corner at one job set the start order only. The spacing row is drawn at
 # tt alone, so its bench runs there alone. Divider and logic carry no wire-scaled device.
 BENCHES = [
-    Bench("model", 35),
+    Bench("model", 75),
     Bench("ring", 20),
     Bench("jitter", 15),
     Bench("spacing", 15, corners=("tt",)),
-    Bench("dtc", 5),
-    Bench("buffer", 4, takes_jobs=False),
+    Bench("dtc", 6),
+    Bench("buffer", 5, takes_jobs=False),
 ]
 
 
