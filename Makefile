@@ -4,7 +4,7 @@ BIN := $(CURDIR)/.venv/bin
 RUN := PATH=$(BIN):$$PATH
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup rtl test pytest signoff lock-plot loop-variants crossings clean
+.PHONY: all setup rtl test pytest signoff lock-plot loop-variants crossings wire-study clean
 
 all: setup rtl
 
@@ -39,6 +39,12 @@ loop-variants: setup rtl
 CORES ?= 2
 crossings: setup rtl
 	$(RUN) python scripts/crossings.py run --cores $(CORES)
+
+# ring, buffer, DTC, model (and jitter and spacing once present) with doubled wire loads at
+# tt, ss and ff, CORES ngspice runs at once; table in build/wire_study, for doc/wire_loads.rst
+STUDY_FLAGS ?=
+wire-study: setup rtl
+	$(RUN) python scripts/wire_study.py --cores $(CORES) $(STUDY_FLAGS)
 
 clean:
 	rm -rf build
