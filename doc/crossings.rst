@@ -334,7 +334,7 @@ Operating point at x1
 
 At x1 neither of the bench's PFD decks finds an operating point. Dynamic and true gmin stepping, source stepping and the transient operating point all fail, every node ends at NaN and ngspice stops with "timestep too small". The sampler deck failed first (``x1/pump/bbpd``), and the transient deck failed in the same way. Small runs of copies of the sampler deck showed that it converges at 25 °C, at 0.70 V or with ``rshunt=1e10``, but not with the passives at 1.0, so cold silicon at low supply is the cause. The leakage that gives the PFD's idle state its operating point is then smallest. The transient deck already carries ``rshunt=1e10`` (1e9 does not help), and it converges once ``.ic v(up)=0 v(dn)=0`` is added, which is the hint that the sampler deck has carried since the same failure at ff.
 
-Proposed fix: the pump bench's transient deck gets ``.ic v(up)=0 v(dn)=0`` and the sampler deck gets ``rshunt=1e10``. These are deck options and leave the circuit as it is. The model bench calls the same two decks for its fit, so it would stop at x1 too. With both changes applied to a copy of the bench, the pump bench completed at x1 and gave the figures in brackets in the table above.
+Fix: the pump bench's transient deck now carries ``.ic v(up)=0 v(dn)=0`` and the sampler deck ``rshunt=1e10``. These are deck options and leave the circuit as it is. The model bench calls the same two decks for its fit, so it gets the fix too. The table's x1 figures in brackets came from a copy of the bench with both changes. The bench itself then ran at x1 (-4.43 ps static offset, -0.875 ps at the sampler's decision) and at tt, where the static offset, -0.6005 ps, is the model fit's figure to the last digit.
 
 Static offset against the pump current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -382,7 +382,7 @@ Proposed fix: the offset must stop depending on the pump current, because Rref s
 Divider input at the ff corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every crossing's fastest trial band lies below the divider bench's 5.5 GHz. At the ff sign-off corner it does not. On the ring table of the model bench's fit at ff (band presets at the measured vpreset, 0.368 V), band 16 runs at 3.99 GHz, so for targets between 3.99 and 4.0 GHz it is kept and the search tries band 24 at 5.88 GHz next. A divider check at ff at 5.88 GHz (``divider-check --input-ghz 5.88``, a small run of 2.7 CPU minutes) counted all six intervals right. The divider keeps up, but the divider bench's 5.5 GHz is not the fastest input that the band search can apply at ff, which is what the divider_counts row asks for. The bench's input should be raised to 6.0 GHz, or taken from the ring's preset table at each corner as the driver does.
+Every crossing's fastest trial band lies below the divider bench's 5.5 GHz. At the ff sign-off corner it does not. On the ring table of the model bench's fit at ff (band presets at the measured vpreset, 0.368 V), band 16 runs at 3.99 GHz, so for targets between 3.99 and 4.0 GHz it is kept and the search tries band 24 at 5.88 GHz next. A divider check at ff at 5.88 GHz (``divider-check --input-ghz 5.88``, a small run of 2.7 CPU minutes) counted all six intervals right. The divider keeps up, but the divider bench's 5.5 GHz was not the fastest input that the band search can apply at ff, which is what the divider_counts row asks for. The bench now takes its input from the process corner, 5.5 GHz at tt and ss (fastest trials 4.72 and 4.27 GHz on the committed fits) and 6.5 GHz at ff.
 
 CPU time
 --------
