@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nutiq import bench, measure, model, ring, spice
+from nutiq import bench, budget, measure, model, ring, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -26,7 +26,7 @@ TARGETS_HZ = (2.4e9, 3.2e9, 4.0e9)
 TARGET_NAMES = {2.4e9: "2g4", 3.2e9: "3g2", 4.0e9: "4g0"}
 
 # band search and Kvco
-SAMPLE_BANDS = (0, 6, 12, 18, 24, 31)
+CALIBRATION_BAND = 16
 FREQUENCY_STEPS = 50
 KVCO_GUESS_PER_V = 0.45
 KVCO_STEP_V = 0.025
@@ -178,6 +178,9 @@ def pair_crossings(wave):
 
     Kind 2k is pair k rising (ph_k above ph_k+4) and 2k + 1 the same pair falling.
     """
+    missing = [name for name in ["time"] + [f"v(ph{k})" for k in range(2 * PAIRS)] if name not in wave]
+    if missing:
+        raise measure.MeasureError(f"waveforms lack {missing}")
     times, kinds = [], []
     for pair in range(PAIRS):
         difference = wave[f"v(ph{pair})"] - wave[f"v(ph{pair + 4})"]
@@ -467,28 +470,21 @@ def isf_from_steps(steps, period, charge):
 
 # band and vctrl
 
-def preset_estimate(measured):
-    """Every band's vpreset frequency from a few measured ones, with 1/f quadratic in the code.
-
-    The bank adds capacitance in proportion to the code's complement, so the period is
-    nearly linear in the code, and the quadratic takes up the switches' share.
-    """
-    codes = np.array(sorted(measured), dtype=float)
-    if codes.size < 3:
-        raise measure.MeasureError("need three measured bands or more")
-    periods = 1 / np.array([measured[int(code)] for code in codes])
-    fit = np.polyfit(codes, periods, 2)
-    estimate = 1 / np.polyval(fit, np.arange(ring.BANDS))
-    if np.any(estimate <= 0) or np.any(np.diff(estimate) <= 0):
-        raise measure.MeasureError("preset frequencies do not rise with the band code")
-    return dict(enumerate(estimate))
+def preset_estimate(corner, band, hz):
+    """Every band's vpreset frequency from one measured band, scaled from the nominal bank."""
+    if not 0 <= band < ring.BANDS or hz <= 0:
+        raise measure.MeasureError(f"cannot scale the bank from band {band} at {hz} Hz")
+    nominal = ring.nominal_estimate(corner)
+    return dict(enumerate(nominal * hz / nominal[band]))
 
 
 def measure_presets(includes_text, corner, folder):
-    """vpreset frequencies of the sample bands, measured at a buffer output."""
-    estimate = dict(enumerate(ring.nominal_estimate(corner)))
-    return ring.sweep(includes_text, corner, corner.vpreset, SAMPLE_BANDS, estimate, ring.FIRST_MARGIN,
-                      folder, "group")
+    """vpreset frequencies of every band, from one run of the middle band."""
+    estimate = ring.nominal_estimate(corner)[CALIBRATION_BAND]
+    numerics = ("trap", min(1 / (FREQUENCY_STEPS * estimate), ring.max_step_for(corner)))
+    hz = ring.single(includes_text, corner, CALIBRATION_BAND, corner.vpreset, estimate, folder, "preset",
+                     numerics)[0]
+    return preset_estimate(corner, CALIBRATION_BAND, hz)
 
 
 def find_point(includes_text, corner, target_hz, preset_hz, folder):
@@ -527,11 +523,9 @@ def ring_source(includes_text, corner, folder, target_hz, preset_hz=None):
     Returns (Source, dict(band, vctrl_v, hz, kvco_hz_per_v, shares)), shares being each
     device's (white, flicker) phase PSD summed over the stages.
     """
-    from nutiq import budget
-
     folder = Path(folder)
     if preset_hz is None:
-        preset_hz = preset_estimate(measure_presets(includes_text, corner, folder / "preset"))
+        preset_hz = measure_presets(includes_text, corner, folder / "preset")
     point = find_point(includes_text, corner, target_hz, preset_hz, folder / "find")
 
     # kicks against the unkicked twin
@@ -603,19 +597,20 @@ def block_sources(includes_text, corner, folder):
 
 
 def make_loop(parameters, kvco_hz_per_v, target_hz):
-    from nutiq import budget
+    """The loop at one target from the re-measured block entries and the ring's own Kvco.
 
+    As in budget.loop_from_fit, the pump's charge lands at the reference edge, so there is no
+    delay in front of the pump.
+    """
     return budget.Loop(icp_a=parameters["icp_a"], r_ohm=parameters["r_ohm"], c1_f=parameters["c1_f"],
                        c2_f=parameters["c2_f"], kvco_hz_per_v=kvco_hz_per_v, n=target_hz / REF_HZ,
-                       f_ref_hz=REF_HZ)
+                       f_ref_hz=REF_HZ, delay_s=0.0)
 
 
-def ring_alone_s(source, target_hz, f_low=10e3, f_high=125e6):
-    """Free-running ring jitter over the band, without the loop."""
-    from nutiq import budget
-
-    f = np.logspace(np.log10(f_low), np.log10(f_high), 1200)
-    return budget.rms_jitter_s(f, source.at(f), target_hz, f_low, f_high)
+def ring_alone_s(source, target_hz):
+    """Free-running ring jitter over the budget's band, without the loop."""
+    f = budget.frequency_grid()
+    return budget.rms_jitter_s(f, source.at(f), target_hz)
 
 
 def figures(results):
@@ -635,9 +630,23 @@ def set_jobs(jobs):
     ring.set_jobs(jobs)
 
 
-def main(argv=None):
-    from nutiq import budget
+def report(name, point, source, loop, rows, free_s):
+    """Per-source lines of one target for stderr."""
+    f = NOISE_FREQUENCIES_HZ
+    lines = [f"{name}: band {point['band']}, vctrl {point['vctrl_v']:.4f} V, {point['hz'] / 1e9:.4f} GHz, "
+             f"Kvco {point['kvco_hz_per_v'] / 1e9:.3f} GHz/V, loop bandwidth {loop.bandwidth_hz() / 1e6:.2f} MHz, "
+             f"peaking {loop.peaking_db():.2f} dB",
+             f"{name}: ring L(1 MHz) {10 * np.log10(psd_at(f, source.psd, 1e6) / 2):.1f} dBc/Hz, "
+             f"L(10 MHz) {10 * np.log10(psd_at(f, source.psd, 10e6) / 2):.1f} dBc/Hz, "
+             f"free-running {free_s * 1e12:.2f} ps"]
+    for device, (white, flicker) in point["shares"].items():
+        lines.append(f"{name}: ring {device} S_phi(1 MHz) white {psd_at(f, white, 1e6):.3e}, "
+                     f"flicker {psd_at(f, flicker, 1e6):.3e} rad^2/Hz")
+    lines += [f"{name}: {row} {value * 1e12:.3f} ps" for row, value in rows]
+    return "\n".join(lines)
 
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description="jitter bench")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("NUTIQ_JOBS", 2)), help="ngspice runs at once")
     args = parser.parse_args(argv)
@@ -647,7 +656,7 @@ def main(argv=None):
     folder = bench.run_folder("jitter", corner)
     text = bench.includes(corner, bench.PARENTS)
 
-    preset = preset_estimate(measure_presets(text, corner, folder / "preset"))
+    preset = measure_presets(text, corner, folder / "preset")
     with ThreadPoolExecutor(len(TARGETS_HZ) + 1) as pool:
         blocks = pool.submit(block_sources, text, corner, folder / "blocks")
         rings = {hz: pool.submit(ring_source, text, corner, folder / TARGET_NAMES[hz], hz, preset)
@@ -656,36 +665,27 @@ def main(argv=None):
         rings = {hz: job.result() for hz, job in rings.items()}
 
     results = {}
-    written = {}
     for hz in TARGETS_HZ:
         source, point = rings[hz]
-        loop = make_loop(parameters, point["kvco_hz_per_v"], hz)
-        rows = budget.budget(loop, [source] + sources, hz, corner.temp)
-        total = dict(rows)["total"]
-        results[hz] = {"total_s": total, "ring_s": dict(rows)["ring"]}
-        written[TARGET_NAMES[hz]] = (loop, [source] + sources)
-
-        free = ring_alone_s(source, hz)
         name = TARGET_NAMES[hz]
-        f = NOISE_FREQUENCIES_HZ
-        print(f"{name}: band {point['band']} vctrl {point['vctrl_v']:.4f} V at {point['hz'] / 1e9:.4f} GHz, "
-              f"Kvco {point['kvco_hz_per_v'] / 1e9:.3f} GHz/V, loop {loop.bandwidth_hz() / 1e6:.2f} MHz", file=sys.stderr)
-        print(f"{name}: ring L(1 MHz) {10 * np.log10(psd_at(f, source.psd, 1e6) / 2):.1f} dBc/Hz, "
-              f"L(10 MHz) {10 * np.log10(psd_at(f, source.psd, 10e6) / 2):.1f} dBc/Hz, "
-              f"free-running {free * 1e12:.3f} ps", file=sys.stderr)
-        for device, (white, flicker) in point["shares"].items():
-            print(f"{name}: ring {device} at 1 MHz white {psd_at(f, white, 1e6):.3e} flicker "
-                  f"{psd_at(f, flicker, 1e6):.3e} rad^2/Hz", file=sys.stderr)
-        for row, value in rows:
-            print(f"{name}: {row} {value * 1e12:.3f} ps", file=sys.stderr)
+        loop = make_loop(parameters, point["kvco_hz_per_v"], hz)
+        rows = budget.write_sources_json(folder / f"sources_{corner.name}_{name}.json", corner.name, hz, loop,
+                                         [source] + sources, corner.temp)
+        found = dict(rows)
+        results[hz] = {"total_s": found[budget.TOTAL], "ring_s": found["ring"], "loop": loop,
+                       "sources": [source] + sources}
+        print(report(name, point, source, loop, rows, ring_alone_s(source, hz)), file=sys.stderr)
 
-    budget.write_sources_json(folder / f"sources_{corner.name}.json", written, corner.temp)
+    # the plot's file holds the worst target
+    worst = max(TARGETS_HZ, key=lambda hz: results[hz]["total_s"])
+    budget.write_sources_json(folder / f"sources_{corner.name}.json", corner.name, worst, results[worst]["loop"],
+                              results[worst]["sources"], corner.temp)
     for key, value in figures(results).items():
         print(f"{key} = {value:.6g}")
     usage = os.times()
-    print(f"simulator cpu {usage.children_user + usage.children_system:.0f} s", file=sys.stderr)
+    print(f"jitter bench: simulator cpu {usage.children_user + usage.children_system:.0f} s", file=sys.stderr)
     return 0
 
 
 if __name__ == "__main__":
-    bench.command(main, "jitter", JitterError)
+    bench.command(main, "jitter", JitterError, budget.BudgetError)

@@ -1,7 +1,9 @@
+import json
+
 import numpy as np
 import pytest
 
-from nutiq import jitter, spice
+from nutiq import bench, budget, jitter, spice
 from nutiq.measure import MeasureError
 
 PERIOD = 300e-12
@@ -157,3 +159,124 @@ def test_read_noise_missing_and_garbled(tmp_path):
     good = tmp_path / "good.txt"
     good.write_text("".join(f"{f:.8e} 2e-11\n" for f in FREQUENCIES))
     assert jitter.read_noise(good) == pytest.approx(np.full(FREQUENCIES.size, 4e-22))
+
+
+# bench glue against fake block and ring sources
+
+LOOP_PARAMETERS = {"icp_a": 20e-6, "r_ohm": 17e3, "c1_f": 18e-12, "c2_f": 0.45e-12, "dtc_lsb_s": 2e-12}
+
+
+def fake_bench(monkeypatch, tmp_path, ring_levels):
+    """main() with the simulations replaced: the ring's level at 1 MHz for each target."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(jitter, "measure_presets", lambda *args: {0: 2e9, 16: 3e9, 31: 6e9})
+
+    def ring_source(includes_text, corner, folder, target_hz, preset_hz=None):
+        f = jitter.NOISE_FREQUENCIES_HZ
+        psd = ring_levels[target_hz] * (1e6 / f) ** 2
+        shares = {"Nloadp": (psd, np.zeros(f.size))}
+        point = {"band": 16, "vctrl_v": 0.35, "hz": target_hz, "kvco_hz_per_v": 1.5e9, "shares": shares}
+        return budget.Source("ring", "oscillator", f, psd), point
+
+    def block_sources(includes_text, corner, folder):
+        return dict(LOOP_PARAMETERS), [budget.Source("PFD", "reference", [1e6], [1e-30])]
+
+    monkeypatch.setattr(jitter, "ring_source", ring_source)
+    monkeypatch.setattr(jitter, "block_sources", block_sources)
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+@pytest.mark.parametrize("levels, worst", [
+    ({2.4e9: 1e-9, 3.2e9: 2e-8, 4.0e9: 2e-9}, "3g2"),
+    ({2.4e9: 2e-8, 3.2e9: 1e-9, 4.0e9: 2e-9}, "2g4"),
+])
+def test_main_prints_the_worst_target(monkeypatch, tmp_path, capsys, levels, worst):
+    fake_bench(monkeypatch, tmp_path, levels)
+    assert jitter.main([]) == 0
+    found = printed(capsys.readouterr().out)
+    assert found["rms_ps"] == pytest.approx(found[f"rms_{worst}_ps"])
+    assert found["rms_ps"] == pytest.approx(max(found[f"rms_{name}_ps"] for name in ("2g4", "3g2", "4g0")))
+
+    # the ring's line is the budget's own figure for that loop
+    hz = {"2g4": 2.4e9, "3g2": 3.2e9, "4g0": 4.0e9}[worst]
+    loop = jitter.make_loop(LOOP_PARAMETERS, 1.5e9, hz)
+    f = jitter.NOISE_FREQUENCIES_HZ
+    rows = dict(budget.budget(loop, [budget.Source("ring", "oscillator", f, levels[hz] * (1e6 / f) ** 2),
+                                     budget.Source("PFD", "reference", [1e6], [1e-30])], hz, 25.0))
+    assert found[f"ring_{worst}_ps"] == pytest.approx(rows["ring"] * 1e12, rel=1e-5)
+    assert found["rms_ps"] == pytest.approx(rows["total"] * 1e12, rel=1e-5)
+
+    written = json.loads((tmp_path / "sources_tt.json").read_text())
+    assert written["f_out_hz"] == hz
+    assert (tmp_path / "sources_tt_4g0.json").is_file()
+
+
+def test_main_fails_on_a_failed_run(monkeypatch, tmp_path):
+    fake_bench(monkeypatch, tmp_path, {2.4e9: 1e-9, 3.2e9: 1e-9, 4.0e9: 1e-9})
+
+    def broken(*args, **kwargs):
+        raise spice.SpiceError("ngspice reported 'timestep too small'")
+
+    monkeypatch.setattr(jitter, "ring_source", broken)
+    with pytest.raises(SystemExit) as stop:
+        bench.command(lambda: jitter.main([]), "jitter", jitter.JitterError)
+    assert stop.value.code == 1
+
+
+def test_figures_need_every_target():
+    with pytest.raises(jitter.JitterError):
+        jitter.figures({2.4e9: {"total_s": 1e-12, "ring_s": 1e-12}})
+
+
+def test_preset_estimate_scales_the_nominal_bank():
+    corner = bench.Corner()
+    nominal = jitter.ring.nominal_estimate(corner)
+    found = jitter.preset_estimate(corner, 16, 0.8 * nominal[16])
+    assert found[31] == pytest.approx(0.8 * nominal[31])
+    assert found[0] == pytest.approx(0.8 * nominal[0])
+    with pytest.raises(MeasureError):
+        jitter.preset_estimate(corner, 32, 3e9)
+    with pytest.raises(MeasureError):
+        jitter.preset_estimate(corner, 16, -1.0)
+
+
+def ring_wave(period=300e-12, cycles=6, step=1e-12):
+    time = np.arange(0, cycles * period, step)
+    wave = {"time": time}
+    for k in range(8):
+        wave[f"v(ph{k})"] = 0.55 + 0.15 * np.sin(2 * np.pi * (time / period - k / 8))
+    return wave
+
+
+def test_pair_crossings_order_and_kinds():
+    times, kinds = jitter.pair_crossings(ring_wave())
+    # pair 0 rises where ph0 - ph4 = 0.3 sin(2 pi t / T) goes up, at whole periods
+    rises = times[kinds == 0]
+    assert rises[:3] == pytest.approx([300e-12, 600e-12, 900e-12], abs=1e-15)
+    # pair 1 lags pair 0 by an eighth of a period, and each pair falls half a period after rising
+    assert times[kinds == 2][0] == pytest.approx(37.5e-12, abs=1e-15)
+    assert times[kinds == 1][0] == pytest.approx(150e-12, abs=1e-15)
+    assert np.all(np.diff(times) > 0)
+
+
+def test_pair_crossings_missing_wave():
+    wave = ring_wave()
+    del wave["v(ph5)"]
+    with pytest.raises(MeasureError):
+        jitter.pair_crossings(wave)
+
+
+def test_bias_points_sample_one_cycle_from_the_rise():
+    wave = ring_wave()
+    for port, name in jitter.STAGE_WAVES.items():
+        if name and name not in wave:
+            wave[name] = np.full(wave["time"].size, 0.3)
+    values = jitter.bias_points(wave, 300e-12, 100e-12, points=4)
+    # ph0 at phases 0, pi/2, pi and 3 pi/2 after its rise
+    assert values["outp"] == pytest.approx([0.55, 0.70, 0.55, 0.40], abs=1e-3)
+    assert values["outn"] == pytest.approx([0.55, 0.40, 0.55, 0.70], abs=1e-3)
+    assert np.all(values["vss"] == 0)
