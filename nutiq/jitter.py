@@ -35,13 +35,13 @@ FREQUENCY_TOLERANCE = 2e-3
 
 # kick run
 STEPS_PER_CYCLE = 200
-START_CYCLES = 4
-KICK_CYCLES = 1.5
+START_CYCLES = 3
+KICK_CYCLES = 1.25
 KICKS_OUT = 14
 KICKS_TAIL = 6
 KICK_CHARGE_C = 1e-15
 KICK_STEPS = 2
-SETTLE_CYCLES = 0.75
+SETTLE_CYCLES = 0.7
 DECAY_CYCLES = (0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6)
 RUN_TOLERANCE = 0.02
 
@@ -115,17 +115,23 @@ def stage_devices(body):
 # kick run
 
 def kick_schedule(hz, start_cycles=START_CYCLES, kick_cycles=KICK_CYCLES, out=KICKS_OUT, tail=KICKS_TAIL):
-    """Kick times and nodes, kick_cycles apart, as [(node, start)] and the run's stop.
+    """Kick times and nodes, about kick_cycles apart, as [(node, start)] and the run's stop.
 
-    The out kicks spread over one period and the tail kicks over half of one, since the
-    tail runs at twice the ring's frequency. The two sets interleave in phase.
+    The out kicks spread over one period. The tail runs at twice the ring's frequency, so
+    its kicks spread over half a period, every other one moved on by half a period. Each
+    slot takes the unused phase that follows it soonest, which keeps the kicks close to
+    kick_cycles apart.
     """
     period = 1 / hz
-    shares = [("out", k / out) for k in range(out)] + [("tail", (k + 0.25) / (2 * tail)) for k in range(tail)]
-    shares.sort(key=lambda item: item[1])
-    kicks = [(node, (start_cycles + index * kick_cycles + share) * period)
-             for index, (node, share) in enumerate(shares)]
-    stop = (start_cycles + len(kicks) * kick_cycles + 1) * period
+    left = [("out", k / out) for k in range(out)]
+    left += [("tail", ((k + 0.25) / (2 * tail) + 0.5 * (k % 2)) % 1.0) for k in range(tail)]
+    kicks = []
+    for index in range(out + tail):
+        slot = start_cycles + index * kick_cycles
+        node, phase = min(left, key=lambda item: (item[1] - slot) % 1.0)
+        left.remove((node, phase))
+        kicks.append((node, (slot + (phase - slot) % 1.0) * period))
+    stop = (start_cycles + (out + tail) * kick_cycles + 1) * period
     return kicks, stop
 
 
@@ -260,6 +266,20 @@ def phase_steps(times, kinds, reference, kick_starts, kick_width, period, start,
             raise measure.MeasureError(f"kick {k} lies before the first crossing")
         phases.append(2 * np.pi * ((centre - before[-1]) / period % 1.0))
     return steps, np.array(phases)
+
+
+def paired_crossings(kicked, plain, spare=2):
+    """Crossings of the kicked run and of its twin, one for one, as (times, kinds, reference).
+
+    The kicks move the edges by a few ps, so a crossing close to the stop can fall inside
+    one run and outside the other. Up to spare such crossings at the end are dropped.
+    """
+    times, kinds = pair_crossings(kicked)
+    reference, reference_kinds = pair_crossings(plain)
+    count = min(times.size, reference.size)
+    if abs(times.size - reference.size) > spare or np.any(kinds[:count] != reference_kinds[:count]):
+        raise measure.MeasureError(f"{reference.size} unkicked crossings do not pair with {times.size} kicked ones")
+    return times[:count], kinds[:count], reference[:count]
 
 
 def reference_period(reference, kinds, start):
@@ -531,10 +551,7 @@ def ring_source(includes_text, corner, folder, target_hz, preset_hz=None):
     # kicks against the unkicked twin
     kicked, plain, kicks = run_kicks(includes_text, corner, point["band"], point["vctrl_v"], point["hz"],
                                      folder / "kicks")
-    times, kinds = pair_crossings(kicked)
-    reference, reference_kinds = pair_crossings(plain)
-    if reference.shape != times.shape or np.any(reference_kinds != kinds):
-        raise measure.MeasureError(f"{reference.size} unkicked crossings against {times.size} kicked ones")
+    times, kinds, reference = paired_crossings(kicked, plain)
     start = (START_CYCLES - 2) / point["hz"]
     period = reference_period(reference, kinds, start)
     if abs(period * target_hz - 1) > RUN_TOLERANCE:

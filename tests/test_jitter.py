@@ -280,3 +280,29 @@ def test_bias_points_sample_one_cycle_from_the_rise():
     assert values["outp"] == pytest.approx([0.55, 0.70, 0.55, 0.40], abs=1e-3)
     assert values["outn"] == pytest.approx([0.55, 0.40, 0.55, 0.70], abs=1e-3)
     assert np.all(values["vss"] == 0)
+
+
+@pytest.mark.parametrize("hz", [2.4e9, 3.2e9, 4.0e9])
+def test_kick_schedule_spreads_each_node_over_its_period(hz):
+    kicks, stop = jitter.kick_schedule(hz)
+    period = 1 / hz
+    starts = np.array([start for _, start in kicks])
+    assert len(kicks) == jitter.KICKS_OUT + jitter.KICKS_TAIL
+    assert np.all(np.diff(starts) > 1.2 * period) and np.all(np.diff(starts) < 1.6 * period)
+    assert starts[-1] + 1.2 * period < stop
+    for node, count, span in (("out", jitter.KICKS_OUT, 1.0), ("tail", jitter.KICKS_TAIL, 0.5)):
+        phases = np.sort(np.array([start / period % span for name, start in kicks if name == node]) / span)
+        assert phases.size == count
+        assert np.max(np.diff(np.append(phases, phases[0] + 1))) < 1.5 / count
+
+
+def test_paired_crossings_drop_an_extra_edge_at_the_end():
+    plain = ring_wave(cycles=6)
+    kicked = {key: value.copy() for key, value in plain.items()}
+    times, kinds, reference = jitter.paired_crossings(kicked, plain)
+    assert times.size == reference.size and np.all(times == reference)
+    shorter = {key: value[: value.size * 5 // 6] for key, value in plain.items()}
+    times, kinds, reference = jitter.paired_crossings(kicked, shorter, spare=10)
+    assert times.size == reference.size
+    with pytest.raises(MeasureError):
+        jitter.paired_crossings(kicked, shorter)
