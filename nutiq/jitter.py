@@ -597,20 +597,39 @@ def psd_at(frequencies, psd, f):
 # budget
 
 def block_sources(includes_text, corner, folder):
-    """Loop parameters and the noise sources of the blocks around the ring, one set a corner."""
+    """Loop parameters and the noise sources of the blocks around the ring, one set a corner.
+
+    The blocks' runs go one after another and hold one of the bench's ngspice slots throughout.
+    """
     from nutiq import noise
 
     folder = Path(folder)
-    parameters = noise.loop_parameters(includes_text, corner, folder / "loop")
-    sources = [
-        noise.dtc_source(includes_text, corner, folder / "dtc"),
-        noise.divider_source(includes_text, corner, folder / "divider"),
-        noise.pfd_source(includes_text, corner, folder / "pfd"),
-        noise.pump_source(includes_text, corner, folder / "pump", parameters["icp_a"]),
-        noise.bias_source(includes_text, corner, folder / "bias"),
-        noise.dtc_quantisation_source(parameters["dtc_lsb_s"], REF_HZ),
-    ]
+    with ring._slots:
+        parameters = noise.loop_parameters(includes_text, corner, folder / "loop")
+        sources = [
+            noise.dtc_source(includes_text, corner, folder / "dtc"),
+            noise.divider_source(includes_text, corner, folder / "divider"),
+            noise.pfd_source(includes_text, corner, folder / "pfd"),
+            noise.pump_source(includes_text, corner, folder / "pump", parameters["icp_a"]),
+            noise.bias_source(includes_text, corner, folder / "bias"),
+        ]
     return parameters, sources
+
+
+def quantisation_source(parameters, target_hz):
+    """DTC quantisation at the target, whose period sets the DTC range and so its LSB.
+
+    dtc_lsb_s is either one LSB or a mapping from target frequency to the LSB of the range
+    that target uses.
+    """
+    from nutiq import noise
+
+    lsb = parameters["dtc_lsb_s"]
+    if isinstance(lsb, dict):
+        if target_hz not in lsb:
+            raise JitterError(f"no DTC LSB for {target_hz / 1e9:.1f} GHz")
+        lsb = lsb[target_hz]
+    return noise.dtc_quantisation_source(lsb, REF_HZ)
 
 
 def make_loop(parameters, kvco_hz_per_v, target_hz):
@@ -686,11 +705,11 @@ def main(argv=None):
         source, point = rings[hz]
         name = TARGET_NAMES[hz]
         loop = make_loop(parameters, point["kvco_hz_per_v"], hz)
+        every = [source] + sources + [quantisation_source(parameters, hz)]
         rows = budget.write_sources_json(folder / f"sources_{corner.name}_{name}.json", corner.name, hz, loop,
-                                         [source] + sources, corner.temp)
+                                         every, corner.temp)
         found = dict(rows)
-        results[hz] = {"total_s": found[budget.TOTAL], "ring_s": found["ring"], "loop": loop,
-                       "sources": [source] + sources}
+        results[hz] = {"total_s": found[budget.TOTAL], "ring_s": found["ring"], "loop": loop, "sources": every}
         print(report(name, point, source, loop, rows, ring_alone_s(source, hz)), file=sys.stderr)
 
     # the plot's file holds the worst target

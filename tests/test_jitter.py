@@ -184,6 +184,8 @@ def fake_bench(monkeypatch, tmp_path, ring_levels):
 
     monkeypatch.setattr(jitter, "ring_source", ring_source)
     monkeypatch.setattr(jitter, "block_sources", block_sources)
+    monkeypatch.setattr(jitter, "quantisation_source",
+                        lambda parameters, hz: budget.Source("DTC quantisation", "reference", [1e4], [1e-30]))
 
 
 def printed(text):
@@ -206,7 +208,8 @@ def test_main_prints_the_worst_target(monkeypatch, tmp_path, capsys, levels, wor
     loop = jitter.make_loop(LOOP_PARAMETERS, 1.5e9, hz)
     f = jitter.NOISE_FREQUENCIES_HZ
     rows = dict(budget.budget(loop, [budget.Source("ring", "oscillator", f, levels[hz] * (1e6 / f) ** 2),
-                                     budget.Source("PFD", "reference", [1e6], [1e-30])], hz, 25.0))
+                                     budget.Source("PFD", "reference", [1e6], [1e-30]),
+                                     budget.Source("DTC quantisation", "reference", [1e4], [1e-30])], hz, 25.0))
     assert found[f"ring_{worst}_ps"] == pytest.approx(rows["ring"] * 1e12, rel=1e-5)
     assert found["rms_ps"] == pytest.approx(rows["total"] * 1e12, rel=1e-5)
 
@@ -306,3 +309,21 @@ def test_paired_crossings_drop_an_extra_edge_at_the_end():
     assert times.size == reference.size
     with pytest.raises(MeasureError):
         jitter.paired_crossings(kicked, shorter)
+
+
+def test_quantisation_source_takes_the_target_lsb(monkeypatch):
+    import sys
+    import types
+
+    import nutiq
+
+    fake = types.ModuleType("nutiq.noise")
+    fake.dtc_quantisation_source = lambda lsb, f_ref: budget.Source("DTC quantisation", "reference", [1e4],
+                                                                    [lsb ** 2 / (6 * f_ref)])
+    monkeypatch.setitem(sys.modules, "nutiq.noise", fake)
+    monkeypatch.setattr(nutiq, "noise", fake, raising=False)
+    by_target = {"dtc_lsb_s": {2.4e9: 3e-12, 3.2e9: 2e-12}}
+    assert jitter.quantisation_source(by_target, 2.4e9).psd[0] == pytest.approx(9e-24 / (6 * 250e6))
+    assert jitter.quantisation_source({"dtc_lsb_s": 2e-12}, 4.0e9).psd[0] == pytest.approx(4e-24 / (6 * 250e6))
+    with pytest.raises(jitter.JitterError):
+        jitter.quantisation_source(by_target, 4.0e9)
