@@ -29,7 +29,7 @@ TARGET_NAMES = {2.4e9: "2g4", 3.2e9: "3g2", 4.0e9: "4g0"}
 CALIBRATION_BAND = 16
 FREQUENCY_STEPS = 50
 KVCO_GUESS_PER_V = 0.45
-KVCO_STEP_V = 0.025
+BAND_STEPS = 4
 SECANT_STEPS = 5
 FREQUENCY_TOLERANCE = 2e-3
 
@@ -224,8 +224,11 @@ def phase_steps(times, kinds, reference, kick_starts, kick_width, period, start,
         raise measure.MeasureError("kicks must be given in rising time")
     if period <= 0 or kick_width <= 0:
         raise measure.MeasureError("period and kick width must be positive")
+    # The two runs agree until the first kick, and the kicks' steps add up to a few tens of
+    # ps, while a crossing paired with the wrong one is off by an eighth of a period.
     difference = times - reference
-    if np.any(np.abs(difference) > period / 16):
+    if (np.any(np.abs(difference[times < kick_starts[0]]) > period / 100)
+            or np.any(np.abs(difference) > period / 4) or np.any(np.abs(np.diff(difference)) > period / 16)):
         raise measure.MeasureError("kicked and reference crossings do not pair up, an edge is missing or extra")
 
     keep = times >= start
@@ -507,24 +510,40 @@ def measure_presets(includes_text, corner, folder):
     return preset_estimate(corner, CALIBRATION_BAND, hz)
 
 
+def nearest_band(preset_hz, target_hz):
+    return min(preset_hz, key=lambda code: abs(preset_hz[code] - target_hz))
+
+
 def find_point(includes_text, corner, target_hz, preset_hz, folder):
     """Band nearest the target at vpreset, the vctrl that hits the target and Kvco there.
 
-    Each run is one band at one vctrl at 50 steps a cycle. Kvco is the slope between the
-    last two runs, which lie in the same band.
+    As the band search does, the band is the one whose vpreset frequency lies nearest the
+    target. Each band tried is measured at vpreset and the estimate of the others is scaled
+    by what it gave. A secant on vctrl follows in that band. Every run is one band at one
+    vctrl at 50 steps a cycle, and Kvco is the slope between the last two runs.
     """
     folder = Path(folder)
-    band = min(preset_hz, key=lambda code: abs(preset_hz[code] - target_hz))
     numerics = ("trap", min(1 / (FREQUENCY_STEPS * target_hz), ring.max_step_for(corner)))
-    vctrl = corner.vpreset + (target_hz / preset_hz[band] - 1) / KVCO_GUESS_PER_V
-    points = []
+
+    def run(band, vctrl, name):
+        return ring.single(includes_text, corner, band, vctrl, target_hz, folder, name, numerics)[0]
+
+    estimate = dict(preset_hz)
+    measured = {}
+    band = nearest_band(estimate, target_hz)
+    while band not in measured:
+        if len(measured) == BAND_STEPS:
+            raise measure.MeasureError(f"band search for {target_hz / 1e9:.2f} GHz did not settle in {BAND_STEPS} runs")
+        measured[band] = run(band, corner.vpreset, f"band{band}")
+        scale = measured[band] / estimate[band]
+        estimate = {code: measured.get(code, hz * scale) for code, hz in estimate.items()}
+        band = nearest_band(estimate, target_hz)
+
+    points = [(corner.vpreset, measured[band])]
+    vctrl = corner.vpreset + (target_hz / measured[band] - 1) / KVCO_GUESS_PER_V
     for step in range(SECANT_STEPS):
         vctrl = float(np.clip(vctrl, ring.VCTRL_LOW - 0.05, ring.VCTRL_HIGH + 0.05))
-        hz = ring.single(includes_text, corner, band, vctrl, target_hz, folder, f"vctrl{step}", numerics)[0]
-        points.append((vctrl, hz))
-        if len(points) == 1:
-            vctrl += KVCO_STEP_V if hz < target_hz else -KVCO_STEP_V
-            continue
+        points.append((vctrl, run(band, vctrl, f"vctrl{step}")))
         (v0, f0), (v1, f1) = points[-2], points[-1]
         if (f1 - f0) * (v1 - v0) <= 0:
             raise measure.MeasureError(f"band {band} does not tune upwards near {v1:.3f} V")

@@ -327,3 +327,36 @@ def test_quantisation_source_takes_the_target_lsb(monkeypatch):
     assert jitter.quantisation_source({"dtc_lsb_s": 2e-12}, 4.0e9).psd[0] == pytest.approx(4e-24 / (6 * 250e6))
     with pytest.raises(jitter.JitterError):
         jitter.quantisation_source(by_target, 4.0e9)
+
+
+def test_phase_steps_take_a_large_total_shift():
+    # twenty kicks of 2 ps each move the edges by 40 ps in all, beyond a sixteenth of the period
+    steps = [2e-12] * 20
+    kicked, kinds, reference, starts, width = crossings_with_kicks(steps, np.linspace(0.2, 6.0, 20))
+    found, _ = jitter.phase_steps(kicked, kinds, reference, starts, width, PERIOD, 2 * PERIOD)
+    assert found == pytest.approx(steps, abs=1e-16)
+
+
+def test_find_point_band_vctrl_and_kvco(monkeypatch, tmp_path):
+    corner = bench.Corner()
+    true_preset = {code: 2.0e9 * 1.06 ** code for code in range(32)}
+    slope_per_v = 0.5
+
+    def single(includes_text, corner_, band, vctrl, estimate_hz, folder, name, numerics=None, cycles=None):
+        return true_preset[band] * (1 + slope_per_v * (vctrl - corner.vpreset)), 1e-3, 1e-3
+
+    monkeypatch.setattr(jitter.ring, "single", single)
+    # the estimate is 12 % fast, so its nearest band is two below the right one
+    guess = {code: 1.12 * hz for code, hz in true_preset.items()}
+    found = jitter.find_point("", corner, 3.2e9, guess, tmp_path)
+    assert found["band"] == min(true_preset, key=lambda code: abs(true_preset[code] - 3.2e9))
+    assert found["hz"] == pytest.approx(3.2e9, rel=jitter.FREQUENCY_TOLERANCE)
+    assert found["kvco_hz_per_v"] == pytest.approx(slope_per_v * true_preset[found["band"]], rel=1e-9)
+    vctrl = corner.vpreset + (found["hz"] / true_preset[found["band"]] - 1) / slope_per_v
+    assert found["vctrl_v"] == pytest.approx(vctrl, abs=1e-9)
+
+
+def test_find_point_fails_on_a_band_that_does_not_tune(monkeypatch, tmp_path):
+    monkeypatch.setattr(jitter.ring, "single", lambda *args, **kwargs: (3.0e9, 1e-3, 1e-3))
+    with pytest.raises(MeasureError):
+        jitter.find_point("", bench.Corner(), 3.2e9, {16: 3.0e9, 17: 3.3e9}, tmp_path)
