@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nutiq import bench, budget, measure, model, ring, spice
+from nutiq import bench, budget, measure, model, noise, ring, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -618,37 +618,28 @@ def psd_at(frequencies, psd, f):
 def block_sources(includes_text, corner, folder):
     """Loop parameters and the noise sources of the blocks around the ring, one set a corner.
 
-    The blocks' runs go one after another and hold one of the bench's ngspice slots throughout.
+    Returns (parameters, sources every target shares, {DTC range: DTC source}). The blocks'
+    runs go one after another and hold one of the bench's ngspice slots throughout.
     """
-    from nutiq import noise
-
     folder = Path(folder)
     with ring._slots:
         parameters = noise.loop_parameters(includes_text, corner, folder / "loop")
-        sources = [
-            noise.dtc_source(includes_text, corner, folder / "dtc"),
+        shared = [
             noise.divider_source(includes_text, corner, folder / "divider"),
             noise.pfd_source(includes_text, corner, folder / "pfd"),
             noise.pump_source(includes_text, corner, folder / "pump", parameters["icp_a"]),
             noise.bias_source(includes_text, corner, folder / "bias"),
         ]
-    return parameters, sources
+        dtc_sources = {bit: noise.dtc_source(includes_text, corner, folder / f"dtc{bit}", range_bit=bit)
+                       for bit in sorted(set(parameters["dtc_range"][hz] for hz in TARGETS_HZ))}
+    return parameters, shared, dtc_sources
 
 
-def quantisation_source(parameters, target_hz):
-    """DTC quantisation at the target, whose period sets the DTC range and so its LSB.
-
-    dtc_lsb_s is either one LSB or a mapping from target frequency to the LSB of the range
-    that target uses.
-    """
-    from nutiq import noise
-
-    lsb = parameters["dtc_lsb_s"]
-    if isinstance(lsb, dict):
-        if target_hz not in lsb:
-            raise JitterError(f"no DTC LSB for {target_hz / 1e9:.1f} GHz")
-        lsb = lsb[target_hz]
-    return noise.dtc_quantisation_source(lsb, REF_HZ)
+def target_sources(parameters, shared, dtc_sources, target_hz):
+    """The blocks' sources at one target: the DTC's noise and quantisation in the range it uses there."""
+    bit = parameters["dtc_range"][target_hz]
+    quantisation = noise.dtc_quantisation_source(parameters["dtc_lsb_s"][target_hz], REF_HZ)
+    return shared + [dtc_sources[bit], quantisation]
 
 
 def make_loop(parameters, kvco_hz_per_v, target_hz):
@@ -716,7 +707,7 @@ def main(argv=None):
         blocks = pool.submit(block_sources, text, corner, folder / "blocks")
         rings = {hz: pool.submit(ring_source, text, corner, folder / TARGET_NAMES[hz], hz, preset)
                  for hz in TARGETS_HZ}
-        parameters, sources = blocks.result()
+        parameters, shared, dtc_sources = blocks.result()
         rings = {hz: job.result() for hz, job in rings.items()}
 
     results = {}
@@ -724,7 +715,7 @@ def main(argv=None):
         source, point = rings[hz]
         name = TARGET_NAMES[hz]
         loop = make_loop(parameters, point["kvco_hz_per_v"], hz)
-        every = [source] + sources + [quantisation_source(parameters, hz)]
+        every = [source] + target_sources(parameters, shared, dtc_sources, hz)
         rows = budget.write_sources_json(folder / f"sources_{corner.name}_{name}.json", corner.name, hz, loop,
                                          every, corner.temp)
         found = dict(rows)

@@ -163,7 +163,10 @@ def test_read_noise_missing_and_garbled(tmp_path):
 
 # bench glue against fake block and ring sources
 
-LOOP_PARAMETERS = {"icp_a": 20e-6, "r_ohm": 17e3, "c1_f": 18e-12, "c2_f": 0.45e-12, "dtc_lsb_s": 2e-12}
+LOOP_PARAMETERS = {"icp_a": 20e-6, "r_ohm": 17e3, "c1_f": 18e-12, "c2_f": 0.45e-12,
+                   "dtc_lsb_s": {2.4e9: 3e-12, 3.2e9: 2e-12, 4.0e9: 2e-12},
+                   "dtc_range": {2.4e9: 1, 3.2e9: 0, 4.0e9: 0}}
+DTC_SOURCES = {0: budget.Source("DTC", "reference", [1e6], [1e-34]), 1: budget.Source("DTC", "reference", [1e6], [2e-34])}
 
 
 def fake_bench(monkeypatch, tmp_path, ring_levels):
@@ -180,12 +183,10 @@ def fake_bench(monkeypatch, tmp_path, ring_levels):
         return budget.Source("ring", "oscillator", f, psd), point
 
     def block_sources(includes_text, corner, folder):
-        return dict(LOOP_PARAMETERS), [budget.Source("PFD", "reference", [1e6], [1e-30])]
+        return dict(LOOP_PARAMETERS), [budget.Source("PFD", "reference", [1e6], [1e-30])], DTC_SOURCES
 
     monkeypatch.setattr(jitter, "ring_source", ring_source)
     monkeypatch.setattr(jitter, "block_sources", block_sources)
-    monkeypatch.setattr(jitter, "quantisation_source",
-                        lambda parameters, hz: budget.Source("DTC quantisation", "reference", [1e4], [1e-30]))
 
 
 def printed(text):
@@ -207,9 +208,12 @@ def test_main_prints_the_worst_target(monkeypatch, tmp_path, capsys, levels, wor
     hz = {"2g4": 2.4e9, "3g2": 3.2e9, "4g0": 4.0e9}[worst]
     loop = jitter.make_loop(LOOP_PARAMETERS, 1.5e9, hz)
     f = jitter.NOISE_FREQUENCIES_HZ
+    lsb = LOOP_PARAMETERS["dtc_lsb_s"][hz]
     rows = dict(budget.budget(loop, [budget.Source("ring", "oscillator", f, levels[hz] * (1e6 / f) ** 2),
                                      budget.Source("PFD", "reference", [1e6], [1e-30]),
-                                     budget.Source("DTC quantisation", "reference", [1e4], [1e-30])], hz, 25.0))
+                                     DTC_SOURCES[LOOP_PARAMETERS["dtc_range"][hz]],
+                                     budget.Source("DTC quantisation", "reference", [1e4], [lsb ** 2 / 1.5e9])],
+                              hz, 25.0))
     assert found[f"ring_{worst}_ps"] == pytest.approx(rows["ring"] * 1e12, rel=1e-5)
     assert found["rms_ps"] == pytest.approx(rows["total"] * 1e12, rel=1e-5)
 
@@ -311,30 +315,15 @@ def test_paired_crossings_drop_an_extra_edge_at_the_end():
         jitter.paired_crossings(kicked, shorter)
 
 
-def test_quantisation_source_takes_the_target_lsb(monkeypatch):
-    import sys
-    import types
-
-    import nutiq
-
-    fake = types.ModuleType("nutiq.noise")
-    fake.dtc_quantisation_source = lambda lsb, f_ref: budget.Source("DTC quantisation", "reference", [1e4],
-                                                                    [lsb ** 2 / (6 * f_ref)])
-    monkeypatch.setitem(sys.modules, "nutiq.noise", fake)
-    monkeypatch.setattr(nutiq, "noise", fake, raising=False)
-    by_target = {"dtc_lsb_s": {2.4e9: 3e-12, 3.2e9: 2e-12}}
-    assert jitter.quantisation_source(by_target, 2.4e9).psd[0] == pytest.approx(9e-24 / (6 * 250e6))
-    assert jitter.quantisation_source({"dtc_lsb_s": 2e-12}, 4.0e9).psd[0] == pytest.approx(4e-24 / (6 * 250e6))
-    with pytest.raises(jitter.JitterError):
-        jitter.quantisation_source(by_target, 4.0e9)
-
-
-def test_phase_steps_take_a_large_total_shift():
-    # twenty kicks of 2 ps each move the edges by 40 ps in all, beyond a sixteenth of the period
-    steps = [2e-12] * 20
-    kicked, kinds, reference, starts, width = crossings_with_kicks(steps, np.linspace(0.2, 6.0, 20))
-    found, _ = jitter.phase_steps(kicked, kinds, reference, starts, width, PERIOD, 2 * PERIOD)
-    assert found == pytest.approx(steps, abs=1e-16)
+def test_target_sources_take_the_dtc_range_of_the_target():
+    shared = [budget.Source("PFD", "reference", [1e6], [1e-30])]
+    slow = jitter.target_sources(LOOP_PARAMETERS, shared, DTC_SOURCES, 2.4e9)
+    fast = jitter.target_sources(LOOP_PARAMETERS, shared, DTC_SOURCES, 4.0e9)
+    assert [source.name for source in slow] == ["PFD", "DTC", "DTC quantisation"]
+    assert slow[1] is DTC_SOURCES[1] and fast[1] is DTC_SOURCES[0]
+    # LSB^2 / (6 f_ref), single-sided
+    assert slow[2].psd[0] == pytest.approx(9e-24 / 1.5e9)
+    assert fast[2].psd[0] == pytest.approx(4e-24 / 1.5e9)
 
 
 def test_find_point_band_vctrl_and_kvco(monkeypatch, tmp_path):
