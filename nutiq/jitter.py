@@ -271,14 +271,18 @@ def phase_steps(times, kinds, reference, kick_starts, kick_width, period, start,
     return steps, np.array(phases)
 
 
-def paired_crossings(kicked, plain, spare=2):
-    """Crossings of the kicked run and of its twin, one for one, as (times, kinds, reference).
+def paired_crossings(kicked, plain, start, spare=2):
+    """Crossings after start of the kicked run and of its twin, one for one, as (times, kinds, reference).
 
-    The kicks move the edges by a few ps, so a crossing close to the stop can fall inside
-    one run and outside the other. Up to spare such crossings at the end are dropped.
+    The ring starts from a balanced operating point, where the pairs' differences sit near
+    zero and can cross it a few times in either run, so the first cycle is left out. The
+    kicks move the edges by some ps, so a crossing close to the stop can fall inside one run
+    and outside the other. Up to spare such crossings at the end are dropped.
     """
     times, kinds = pair_crossings(kicked)
     reference, reference_kinds = pair_crossings(plain)
+    times, kinds = times[times >= start], kinds[times >= start]
+    reference, reference_kinds = reference[reference >= start], reference_kinds[reference >= start]
     count = min(times.size, reference.size)
     if abs(times.size - reference.size) > spare or np.any(kinds[:count] != reference_kinds[:count]):
         raise measure.MeasureError(f"{reference.size} unkicked crossings do not pair with {times.size} kicked ones")
@@ -570,8 +574,8 @@ def ring_source(includes_text, corner, folder, target_hz, preset_hz=None):
     # kicks against the unkicked twin
     kicked, plain, kicks = run_kicks(includes_text, corner, point["band"], point["vctrl_v"], point["hz"],
                                      folder / "kicks")
-    times, kinds, reference = paired_crossings(kicked, plain)
     start = (START_CYCLES - 2) / point["hz"]
+    times, kinds, reference = paired_crossings(kicked, plain, start)
     period = reference_period(reference, kinds, start)
     if abs(period * target_hz - 1) > RUN_TOLERANCE:
         raise measure.MeasureError(f"kick run at {1 / period / 1e9:.4f} GHz, too far from the target")

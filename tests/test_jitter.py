@@ -306,13 +306,22 @@ def test_kick_schedule_spreads_each_node_over_its_period(hz):
 def test_paired_crossings_drop_an_extra_edge_at_the_end():
     plain = ring_wave(cycles=6)
     kicked = {key: value.copy() for key, value in plain.items()}
-    times, kinds, reference = jitter.paired_crossings(kicked, plain)
+    times, kinds, reference = jitter.paired_crossings(kicked, plain, 0.0)
     assert times.size == reference.size and np.all(times == reference)
     shorter = {key: value[: value.size * 5 // 6] for key, value in plain.items()}
-    times, kinds, reference = jitter.paired_crossings(kicked, shorter, spare=10)
+    times, kinds, reference = jitter.paired_crossings(kicked, shorter, 0.0, spare=10)
     assert times.size == reference.size
     with pytest.raises(MeasureError):
-        jitter.paired_crossings(kicked, shorter)
+        jitter.paired_crossings(kicked, shorter, 0.0)
+
+    # a glitch in the first cycle of one run only is left out with it
+    glitch = {key: value.copy() for key, value in plain.items()}
+    early = glitch["time"] < 20e-12
+    glitch["v(ph3)"][early] = glitch["v(ph7)"][early] + 0.01 * np.sin(2 * np.pi * glitch["time"][early] / 4e-12)
+    with pytest.raises(MeasureError):
+        jitter.paired_crossings(glitch, plain, 0.0)
+    times, _, reference = jitter.paired_crossings(glitch, plain, 300e-12)
+    assert np.all(times == reference)
 
 
 def test_target_sources_take_the_dtc_range_of_the_target():
