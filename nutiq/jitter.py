@@ -115,14 +115,13 @@ def stage_devices(body):
 # kick run
 
 def kick_schedule(hz, start_cycles=START_CYCLES, kick_cycles=KICK_CYCLES, out=KICKS_OUT, tail=KICKS_TAIL):
-    """Kick times and nodes, about kick_cycles apart, as [(node, start)] and the run's stop.
+    """Kicks as [(node, cycles)], in periods from a rise of pair 0, and the runs' stop in s.
 
     The out kicks spread over one period. The tail runs at twice the ring's frequency, so
     its kicks spread over half a period, every other one moved on by half a period. Each
-    slot takes the unused phase that follows it soonest, which keeps the kicks close to
-    kick_cycles apart.
+    slot, kick_cycles after the one before, takes the unused phase that follows it soonest,
+    which keeps the kicks close to kick_cycles apart.
     """
-    period = 1 / hz
     left = [("out", k / out) for k in range(out)]
     left += [("tail", ((k + 0.25) / (2 * tail) + 0.5 * (k % 2)) % 1.0) for k in range(tail)]
     kicks = []
@@ -130,9 +129,26 @@ def kick_schedule(hz, start_cycles=START_CYCLES, kick_cycles=KICK_CYCLES, out=KI
         slot = start_cycles + index * kick_cycles
         node, phase = min(left, key=lambda item: (item[1] - slot) % 1.0)
         left.remove((node, phase))
-        kicks.append((node, (slot + (phase - slot) % 1.0) * period))
-    stop = (start_cycles + (out + tail) * kick_cycles + 1) * period
+        kicks.append((node, slot + (phase - slot) % 1.0))
+    stop = (start_cycles + (out + tail) * kick_cycles + 1) / hz
     return kicks, stop
+
+
+def kick_times(schedule, rises):
+    """Kick start times from the twin's pair 0 rises, so that each kick lands at its phase.
+
+    The schedule is made for the band search's frequency, which at 50 steps a cycle can lie
+    1 % above the kick run's. Timed from 1 / hz, the kicks then drift through the cycle and
+    bunch at a few phases, so each is placed within its own cycle of the twin instead.
+    """
+    rises = np.asarray(rises, dtype=float)
+    kicks = []
+    for node, cycles in schedule:
+        whole = int(np.floor(cycles))
+        if whole < 0 or whole + 1 >= rises.size:
+            raise measure.MeasureError(f"the unkicked run has {rises.size} rises of pair 0, too few for the kicks")
+        kicks.append((node, rises[whole] + (cycles - whole) * (rises[whole + 1] - rises[whole])))
+    return kicks
 
 
 def kick_sources(kicks, width, charge=KICK_CHARGE_C):
@@ -271,22 +287,47 @@ def phase_steps(times, kinds, reference, kick_starts, kick_width, period, start,
     return steps, np.array(phases)
 
 
-def paired_crossings(kicked, plain, start, spare=2):
-    """Crossings after start of the kicked run and of its twin, one for one, as (times, kinds, reference).
+def paired_crossings(kicked, plain, start, period, windows=()):
+    """Crossings after start of the kicked run paired with its twin's, as (times, kinds, reference).
 
-    The ring starts from a balanced operating point, where the pairs' differences sit near
-    zero and can cross it a few times in either run, so the first cycle is left out. The
-    kicks move the edges by some ps, so a crossing close to the stop can fall inside one run
-    and outside the other. Up to spare such crossings at the end are dropped.
+    Each kicked crossing is paired with the twin's crossing of the same kind nearest to it
+    once the shift of the pair before is taken off. The ring starts from a balanced operating
+    point, where the pairs' differences sit near zero and can cross it a few times, so the
+    first cycle is left out. A kick that lands on a crossing can push its pair back across
+    zero, so a crossing of either run without a partner is dropped if it lies in a kick's
+    window (begin, end), and fails the run anywhere else. So does a crossing at either end
+    of the runs, which the kicks' shift can move outside one of them.
     """
     times, kinds = pair_crossings(kicked)
     reference, reference_kinds = pair_crossings(plain)
-    times, kinds = times[times >= start], kinds[times >= start]
-    reference, reference_kinds = reference[reference >= start], reference_kinds[reference >= start]
-    count = min(times.size, reference.size)
-    if abs(times.size - reference.size) > spare or np.any(kinds[:count] != reference_kinds[:count]):
-        raise measure.MeasureError(f"{reference.size} unkicked crossings do not pair with {times.size} kicked ones")
-    return times[:count], kinds[:count], reference[:count]
+    keep, keep_reference = times >= start, reference >= start
+    times, kinds = times[keep], kinds[keep]
+    reference, reference_kinds = reference[keep_reference], reference_kinds[keep_reference]
+    if times.size == 0 or reference.size == 0:
+        raise measure.MeasureError("no crossing after the start in the kicked or unkicked run")
+    last = min(times[-1], reference[-1]) - period / 4
+
+    def in_window(time):
+        return any(begin < time < end for begin, end in windows)
+
+    used = np.zeros(reference.size, dtype=bool)
+    pairs = []
+    shift = 0.0
+    for time, kind in zip(times, kinds):
+        candidates = np.flatnonzero((reference_kinds == kind) & ~used)
+        index = candidates[np.argmin(np.abs(reference[candidates] - (time - shift)))] if candidates.size else None
+        if index is not None and abs(reference[index] - (time - shift)) < period / 16:
+            used[index] = True
+            shift = time - reference[index]
+            pairs.append((time, kind, reference[index]))
+        elif not in_window(time) and time < last:
+            raise measure.MeasureError(f"kicked crossing at {time:.5e} s has no partner in the unkicked run")
+    alone = [time for time, taken in zip(reference, used) if not taken and not in_window(time) and time < last]
+    if alone:
+        raise measure.MeasureError(f"unkicked crossing at {alone[0]:.5e} s has no partner in the kicked run")
+    pairs.sort()
+    times, kinds, reference = (np.array(column) for column in zip(*pairs))
+    return times, kinds.astype(int), reference
 
 
 def reference_period(reference, kinds, start):
@@ -298,18 +339,18 @@ def reference_period(reference, kinds, start):
 
 
 def run_kicks(includes_text, corner, band, vctrl, hz, folder):
-    """The kicked run and its unkicked twin side by side; returns both waveforms and the kicks.
+    """The unkicked run, then the kicked one timed from it; returns both waveforms and the kicks.
 
     The twin is needed because the ring's period still drifts by about 0.15 % over the run
     (3.2 GHz at tt) while the buffers' self-bias settles. A fit of one run alone cannot
     tell a common offset of every kick's step from that drift, and it missed the twin's
     steps by 200 to 500 fs, against 12 fs rms with the twin.
     """
-    kicks, stop = kick_schedule(hz)
+    schedule, stop = kick_schedule(hz)
     folder = Path(folder)
 
-    def run(name, schedule):
-        text = kick_deck(includes_text, corner, band, vctrl, hz, schedule, stop)
+    def run(name, kicks):
+        text = kick_deck(includes_text, corner, band, vctrl, hz, kicks, stop)
         with ring._slots:
             spice.run(text, folder / name, name)
         wave = ring.drop_repeated_times(spice.read_wrdata(folder / name / "wave.txt"))
@@ -318,10 +359,12 @@ def run_kicks(includes_text, corner, band, vctrl, hz, folder):
                 raise spice.SpiceError(f"{folder / name}: {key} missing from the waveforms")
         return wave
 
-    with ThreadPoolExecutor(2) as pool:
-        kicked = pool.submit(run, "kicked", kicks)
-        plain = pool.submit(run, "plain", [])
-        return kicked.result(), plain.result(), kicks
+    plain = run("plain", [])
+    rises = measure.crossings(plain["time"], plain["v(ph0)"] - plain["v(ph4)"], 0.0, "rise")
+    first = START_CYCLES - 2
+    rises = rises[rises >= first / hz]
+    kicks = kick_times([(node, cycles - first) for node, cycles in schedule], rises)
+    return run("kicked", kicks), plain, kicks
 
 
 # device noise at bias points
@@ -575,12 +618,13 @@ def ring_source(includes_text, corner, folder, target_hz, preset_hz=None):
     kicked, plain, kicks = run_kicks(includes_text, corner, point["band"], point["vctrl_v"], point["hz"],
                                      folder / "kicks")
     start = (START_CYCLES - 2) / point["hz"]
-    times, kinds, reference = paired_crossings(kicked, plain, start)
+    starts = np.array([time for _, time in kicks])
+    width = KICK_STEPS * 2 * kick_step(corner, point["hz"])
+    windows = [(begin, begin + width + SETTLE_CYCLES / point["hz"]) for begin in starts]
+    times, kinds, reference = paired_crossings(kicked, plain, start, 1 / point["hz"], windows)
     period = reference_period(reference, kinds, start)
     if abs(period * target_hz - 1) > RUN_TOLERANCE:
         raise measure.MeasureError(f"kick run at {1 / period / 1e9:.4f} GHz, too far from the target")
-    starts = np.array([time for _, time in kicks])
-    width = KICK_STEPS * 2 * kick_step(corner, point["hz"])
     steps, phases = phase_steps(times, kinds, reference, starts, width, period, start)
     isf = isf_from_steps(steps, period, KICK_CHARGE_C)
     nodes = np.array([node for node, _ in kicks])

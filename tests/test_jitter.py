@@ -289,39 +289,64 @@ def test_bias_points_sample_one_cycle_from_the_rise():
     assert np.all(values["vss"] == 0)
 
 
-@pytest.mark.parametrize("hz", [2.4e9, 3.2e9, 4.0e9])
-def test_kick_schedule_spreads_each_node_over_its_period(hz):
-    kicks, stop = jitter.kick_schedule(hz)
-    period = 1 / hz
-    starts = np.array([start for _, start in kicks])
+def test_kick_schedule_spreads_each_node_over_its_period():
+    kicks, stop = jitter.kick_schedule(3.2e9)
+    cycles = np.array([value for _, value in kicks])
     assert len(kicks) == jitter.KICKS_OUT + jitter.KICKS_TAIL
-    assert np.all(np.diff(starts) > 1.2 * period) and np.all(np.diff(starts) < 1.6 * period)
-    assert starts[-1] + 1.2 * period < stop
+    assert np.all(np.diff(cycles) > 1.2) and np.all(np.diff(cycles) < 1.6)
+    assert cycles[-1] + 1.2 < stop * 3.2e9
     for node, count, span in (("out", jitter.KICKS_OUT, 1.0), ("tail", jitter.KICKS_TAIL, 0.5)):
-        phases = np.sort(np.array([start / period % span for name, start in kicks if name == node]) / span)
+        phases = np.sort(np.array([value % span for name, value in kicks if name == node]) / span)
         assert phases.size == count
         assert np.max(np.diff(np.append(phases, phases[0] + 1))) < 1.5 / count
 
 
-def test_paired_crossings_drop_an_extra_edge_at_the_end():
-    plain = ring_wave(cycles=6)
-    kicked = {key: value.copy() for key, value in plain.items()}
-    times, kinds, reference = jitter.paired_crossings(kicked, plain, 0.0)
-    assert times.size == reference.size and np.all(times == reference)
-    shorter = {key: value[: value.size * 5 // 6] for key, value in plain.items()}
-    times, kinds, reference = jitter.paired_crossings(kicked, shorter, 0.0, spare=10)
-    assert times.size == reference.size
+def test_kick_times_follow_the_twin_rises():
+    # rises 1 % slower than the schedule's period and a little uneven
+    rises = 50e-12 + np.arange(40) * 303e-12 + 2e-12 * np.sin(np.arange(40))
+    found = jitter.kick_times([("out", 2.25), ("tail", 3.5)], rises)
+    assert found[0] == ("out", pytest.approx(rises[2] + 0.25 * (rises[3] - rises[2])))
+    assert found[1] == ("tail", pytest.approx(rises[3] + 0.5 * (rises[4] - rises[3])))
     with pytest.raises(MeasureError):
-        jitter.paired_crossings(kicked, shorter, 0.0)
+        jitter.kick_times([("out", 39.5)], rises)
 
-    # a glitch in the first cycle of one run only is left out with it
-    glitch = {key: value.copy() for key, value in plain.items()}
+
+def test_paired_crossings_follow_the_shift_and_drop_glitches_in_windows():
+    plain = ring_wave(cycles=8)
+    # the kicked run is 12 ps late from 1 ns on and 24 ps from 1.6 ns, more than a
+    # sixteenth of the period in all
+    kicked = {key: value.copy() for key, value in plain.items()}
+    delay = np.where(kicked["time"] >= 1.6e-9, 24e-12, np.where(kicked["time"] >= 1e-9, 12e-12, 0.0))
+    for k in range(8):
+        kicked[f"v(ph{k})"] = np.interp(kicked["time"] - delay, plain["time"], plain[f"v(ph{k})"])
+    times, kinds, reference = jitter.paired_crossings(kicked, plain, 300e-12, 300e-12)
+    assert np.all((times - reference)[reference > 1.65e-9] == pytest.approx(24e-12, abs=1e-13))
+    assert np.all(np.abs((times - reference)[reference < 0.95e-9]) < 1e-13)
+
+    # a glitch in the first cycle is left out with it
+    glitch = {key: value.copy() for key, value in kicked.items()}
     early = glitch["time"] < 20e-12
     glitch["v(ph3)"][early] = glitch["v(ph7)"][early] + 0.01 * np.sin(2 * np.pi * glitch["time"][early] / 4e-12)
+    found = jitter.paired_crossings(glitch, plain, 300e-12, 300e-12)
+    assert found[0].size == times.size
+
+    # a glitch after that is dropped inside a kick's window and fails the run outside one
+    inside = (glitch["time"] > 1.3e-9) & (glitch["time"] < 1.32e-9)
+    glitch["v(ph3)"][inside] = glitch["v(ph7)"][inside] + 0.01 * np.sin(2 * np.pi * glitch["time"][inside] / 4e-12)
     with pytest.raises(MeasureError):
-        jitter.paired_crossings(glitch, plain, 0.0)
-    times, _, reference = jitter.paired_crossings(glitch, plain, 300e-12)
-    assert np.all(times == reference)
+        jitter.paired_crossings(glitch, plain, 300e-12, 300e-12)
+    found = jitter.paired_crossings(glitch, plain, 300e-12, 300e-12, [(1.29e-9, 1.33e-9)])
+    assert found[0].size >= times.size - 2
+
+
+def test_paired_crossings_missing_edge_fails():
+    plain = ring_wave(cycles=8)
+    kicked = {key: value.copy() for key, value in plain.items()}
+    # ph1 - ph5 stays positive through one of its falls
+    gap = (kicked["time"] > 1.1e-9) & (kicked["time"] < 1.3e-9)
+    kicked["v(ph1)"][gap] = 0.7
+    with pytest.raises(MeasureError):
+        jitter.paired_crossings(kicked, plain, 300e-12, 300e-12)
 
 
 def test_target_sources_take_the_dtc_range_of_the_target():
