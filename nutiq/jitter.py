@@ -130,7 +130,8 @@ def kick_schedule(hz, start_cycles=START_CYCLES, kick_cycles=KICK_CYCLES, out=KI
         node, phase = min(left, key=lambda item: (item[1] - slot) % 1.0)
         left.remove((node, phase))
         kicks.append((node, slot + (phase - slot) % 1.0))
-    stop = (start_cycles + (out + tail) * kick_cycles + 1) / hz
+    # two cycles after the last slot, since the kick run's period can be 1 % longer than 1 / hz
+    stop = (start_cycles + (out + tail) * kick_cycles + 2) / hz
     return kicks, stop
 
 
