@@ -39,6 +39,8 @@ START_CYCLES = 3
 KICK_CYCLES = 1.25
 KICKS_OUT = 14
 KICKS_TAIL = 6
+# About 2 % of a ring node's charge swing. Half of it moved the ISF by 5 % rms at ss and
+# 4.0 GHz, where the swing is smallest, and kicks 3 cycles apart agreed within the same.
 KICK_CHARGE_C = 1e-15
 KICK_STEPS = 2
 SETTLE_CYCLES = 0.7
@@ -48,7 +50,7 @@ RUN_TOLERANCE = 0.02
 # bias points and noise frequencies
 BIAS_POINTS = 32
 NOISE_FREQUENCIES_HZ = np.logspace(3, 9, 25)
-WHITE_HZ = 1e9
+WHITE_HZ = 1e9          # flicker of every ring device lies below a thousandth of its white level here
 
 # probed devices of stage 1, which stand for every stage
 STAGE_DEVICES = ("Ninp1", "Ninn1", "Nloadp", "Nloadn", "Ntail")
