@@ -50,7 +50,7 @@ RUN_TOLERANCE = 0.02
 # bias points and noise frequencies
 BIAS_POINTS = 32
 NOISE_FREQUENCIES_HZ = np.logspace(3, 9, 25)
-WHITE_HZ = 1e9          # flicker of every ring device lies below a thousandth of its white level here
+WHITE_HZ = 1e9          # flicker of every ring device is under 0.3 % of its white level here (tt)
 
 # probed devices of stage 1, which stand for every stage
 STAGE_DEVICES = ("Ninp1", "Ninn1", "Nloadp", "Nloadn", "Ntail")
