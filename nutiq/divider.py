@@ -9,9 +9,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from nutiq import bench, measure, spice
+from nutiq import bench, measure, ring, spice
 
-F_IN = 5.5e9
+# The input is the fastest band that the band search can apply at the process corner, with a
+# margin: 4.72, 4.27 and 5.88 GHz from the tt, ss and ff fits' ring tables.
+F_IN = {"tt": 5.5e9, "ss": 5.5e9, "ff": 6.5e9}
 WARM_MODULUS = 8
 WARM_EDGES = 3
 WRITE_DELAY = 0.95e-9    # ratio written this long after each output edge, as in the loop
@@ -47,9 +49,9 @@ def write_times(reference, sequence, period, delay=WRITE_DELAY, warm=WARM_MODULU
     return edges[:len(sequence)] + delay
 
 
-def sources(sequence, times, vdd, warm=WARM_MODULUS):
+def sources(sequence, times, vdd, period, warm=WARM_MODULUS):
     """Clock and ratio sources. The drivers are two inverters, so each source carries its bit."""
-    lines = [f"Vclk sclk 0 sin({vdd / 2} {vdd / 2 + 0.05} {F_IN:.4e} 0 0 -90)"]
+    lines = [f"Vclk sclk 0 sin({vdd / 2} {vdd / 2 + 0.05} {1 / period:.4e} 0 0 -90)"]
     for bit in range(5):
         level = vdd if (warm >> bit) & 1 else 0.0
         points = [(0.0, level)]
@@ -63,10 +65,10 @@ def sources(sequence, times, vdd, warm=WARM_MODULUS):
     return "\n".join(lines) + "\n"
 
 
-def deck(include_text, sequence, times, vdd, stop):
+def deck(include_text, sequence, times, vdd, stop, period):
     body = (bench.ROOT / "benches" / "divider_load.sp").read_text()
     return (
-        "* divider bench\n" + include_text + body + sources(sequence, times, vdd)
+        "* divider bench\n" + include_text + body + sources(sequence, times, vdd, period)
         + OPTIONS + f".tran {MAX_STEP:.1e} {spice.stop_time(stop, MAX_STEP):.10e} 0 {MAX_STEP:.1e} uic\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
         + "wrdata wave.txt v(div)\n.endc\n.end\n"
@@ -92,16 +94,17 @@ def count_errors(edges, period, expected, tolerance=TOLERANCE):
     return int(np.count_nonzero(wrong)) + (expected.size - counts.size), int(expected.size)
 
 
-def output_edges(include_text, sequence, times, corner, workdir, name, stop):
-    spice.run(deck(include_text, sequence, times, corner.vdd, stop), workdir, name)
-    wave = spice.read_wrdata(workdir / "wave.txt")
+def output_edges(include_text, sequence, times, corner, workdir, name, stop, period):
+    spice.run(deck(include_text, sequence, times, corner.vdd, stop, period), workdir, name)
+    # steps cut to attoseconds at a ratio write print as repeated times (seen at 6.5 GHz, ff)
+    wave = ring.drop_repeated_times(spice.read_wrdata(workdir / "wave.txt"))
     return measure.crossings(wave["time"], wave["v(div)"], corner.vdd / 2, "rise")
 
 
 def find_reference(include_text, corner, workdir, period):
     """Last output edge of a run held at the warm-up modulus."""
     stop = 0.3e-9 + (WARM_EDGES + 2) * WARM_MODULUS * period
-    warm = output_edges(include_text, (), [], corner, workdir, "warm", stop)
+    warm = output_edges(include_text, (), [], corner, workdir, "warm", stop, period)
     if warm.size < WARM_EDGES:
         raise DividerError(f"warm-up gave {warm.size} output edges")
     tail = np.diff(warm[-WARM_EDGES:]) / period
@@ -115,7 +118,7 @@ def check_sequence(include_text, sequence, reference, corner, workdir, period):
     expected = expected_intervals(sequence)
     times = write_times(reference, sequence, period)
     stop = reference + (sum(expected) + 2) * period
-    edges = output_edges(include_text, sequence, times, corner, workdir, "sequence", stop)
+    edges = output_edges(include_text, sequence, times, corner, workdir, "sequence", stop, period)
     edges = edges[edges > reference - period / 4]
     if edges.size == 0 or abs(edges[0] - reference) > period / 4:
         raise DividerError(f"reference edge moved between the warm-up and the run in {workdir}")
@@ -134,7 +137,9 @@ def main(argv=None):
     corner = bench.Corner()
     workdir = bench.run_folder("divider", corner)
     include_text = bench.includes(corner, ("mmd",))
-    period = 1 / F_IN
+    if corner.process not in F_IN:
+        raise DividerError(f"no divider input for process {corner.process}")
+    period = 1 / F_IN[corner.process]
     wall = time.monotonic()
 
     # Every deck shares the warm-up's text up to its first ratio write, so one warm-up
@@ -150,6 +155,7 @@ def main(argv=None):
     checked = sum(result[1] for result in results)
     print(f"count_errors = {errors}")
     print(f"count_checked = {checked}")
+    print(f"input_ghz = {1e-9 / period:g}")
     for index, (deck_errors, _, counts) in enumerate(results):
         print(f"divider deck {index}: {deck_errors} wrong, counts {counts}", file=sys.stderr)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

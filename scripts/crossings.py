@@ -419,19 +419,16 @@ def ring_bands(jobs):
 
 def divider_check(input_hz=None):
     """Counts of the short sequence after the bench's warm-up at modulus 8, at the bench's input."""
-    if input_hz:
-        # the bench's decks read the input frequency from the module
-        divider.F_IN = input_hz
     corner = bench.Corner()
     folder = bench.run_folder("divider", corner)
     text = bench.includes(corner, ("mmd",))
-    period = 1 / divider.F_IN
+    period = 1 / (input_hz or divider.F_IN[corner.process])
     reference = divider.find_reference(text, corner, folder / "warm", period)
     errors, checked, counts = divider.check_sequence(text, DIVIDER_SEQUENCE, reference, corner,
                                                      folder / "sequence", period)
     print(f"count_errors = {errors}")
     print(f"count_checked = {checked}")
-    print(f"input_ghz = {divider.F_IN / 1e9:g}")
+    print(f"input_ghz = {1e-9 / period:g}")
     print(f"divider counts {counts} against {divider.expected_intervals(DIVIDER_SEQUENCE)}", file=sys.stderr)
     return 0
 
