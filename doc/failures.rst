@@ -110,6 +110,9 @@ Ring bench stops at ff with the new ring (closed under Ring at ff)
 Ring bias noise set 13 ps of jitter
    The bias noise source of the jitter budget (``noise.bias_source``, vtail referred to vctrl through the V2I's gain of 0.061) read 290 nV/rtHz at tt, which the budget turns into 13.2 ps at 3.2 GHz (17.7 ps at ss, 10.9 ps at ff), against a 5 ps limit for the whole loop. Over half of it was the reference's diode (``Nrefp1``) mirrored 31 times into the fixed share, and most of the rest the tail replica, which at one eighth of a stage reached the four tails eightfold and in common. The fixed share's gate now sits behind 1 MOhm and 20 pF to vdd (a pole near 8 kHz, where the loop suppresses what the resistor adds), and the tail replica, the fixed share, the V2I and its mirror are eight times larger with the same current density, so every bias voltage stays where it was. The same run then reads 2.53 ps at tt, 3.48 ps at ss and 2.21 ps at ff, with the replica tail, the fixed share's own drain noise and the swing resistors left. The ring runs 0.10 % slower at tt (band 22, 0.35 V), 0.17 % at ss and 0.05 % at ff, and its supply power rises by 0.26 mW. Noise on vbp, which moves the swing, is not part of this source.
 
+Jitter at ss over the limit (open)
+   With the bias mended (entry above), the jitter bench's budget reads 4.90 ps at tt (worst at 4.0 GHz), 7.58 ps at ss (2.4 GHz) and 3.71 ps at ff, against 5 ps. The ring's own device noise sets it, 4.09 ps at tt and 6.51 ps at ss in the loop, and it is white channel noise of the loads, the tails and the input pairs rather than flicker, because the ring's 1/f^3 corner (about 300 kHz) lies far below the loop bandwidth. The bias adds 2.53 ps at tt and 3.73 ps at ss. The bias change is the first attempt on this row. The next is a ring of four times the current at the same swing and frequency (input pairs, loads, tails, fixed and band capacitors all four times), which should halve the ring's share to about 2 ps at tt and 3.3 ps at ss and raise the ring's power from about 1.2 to 5 mW. At ss that still leaves about 5 ps with the bias's share, so the bias noise must come down further as well. Figures from ``signoff sim`` of the jitter bench at tt and standalone runs at ss and ff, schematic, budget estimates.
+
 Repeated time stamps in the waveforms
    An ff sweep failed its edge search with "time must rise strictly". The step had been cut to a few attoseconds at a band edge, and with ten printed digits those points carry the same time. The bench now drops a sample whose time repeats the one before, and a time that falls still fails.
 
