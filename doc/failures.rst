@@ -147,6 +147,101 @@ DTC INL bowed by the threshold detector
 
    The detector now has 8 fins a side, and the bank is 2 % larger to win back the span that its gate load cost. Over 37 codes the dtc bench gives 1.11 ps at tt and 1.87 ps at ss in the short range, with fundamentals of 0.60 and 1.00 ps, and 1.65 ps (0.68 ps) at ff in the long range. The whole delay at ss is 791 ps, and the long range spans 486 ps at ff.
 
+DTC bit weights moved with doubled wire loads
+   With ``wire_scale`` at 2 the model's spur at tt failed its -35 dBc limit (-32.96 dBc at N.f = 15 + 1/64). Each bank capacitor had been made larger than its weight to cancel the fixed load on an open switch's bottom plate (wire and junction, about 0.14 fF at tt). Doubling the wire took almost the same amount off every bit (up to 0.15 fF), which is about a fifth of bit 0 but almost nothing of bit 7, so the step at code 128 grew from 0.30 to 3.1 ps at tt. The LMS corrects the gain but not the bit weights. The short range also fell to 416.9 ps at tt, under the 417 ps span, and its whole delay at ss rose to 799.1 ps.
+
+   We raised the bank's impedance level four times without adding a device. The capacitors, the switch fins (so each bit keeps its R times C), the ramp driver (4, 8 and 16 fins), the pull-down (48 fins) and the detector (32 fins a side) all grew four times. The fixed bottom-plate load is then a quarter of its former share of each bit. The detector had to grow with the rest: with 8 fins a side on the larger bank, the fit of the capacitors to a table at tt predicted no better than about 1.8 ps of INL. The capacitors were then fitted with bit errors and a smooth bow taken from 37-code tables at tt (1x and 2x) and ss (1x), minimising the worst INL over all 256 codes with the tt span held at 419 ps.
+
+   The dtc bench was run on the schematic at tt, ss and ff with ``wire_scale`` 1 and 2. The 2x figures before the change are those of the wire study (Wire loads doubled). ff uses the long range, and tt at 2x fell back on it before the change.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, wire_scale
+        - Range used
+        - Span (ps)
+        - Whole delay (ps)
+        - Short LSB (ps)
+        - INL (ps)
+        - Supply (ps/mV)
+      * - tt, 1
+        - short
+        - 419.60 / 419.01
+        - 450.70 / 451.81
+        - 1.646 / 1.643
+        - 1.09 / 1.04
+        - 0.366 / 0.345
+      * - tt, 2
+        - long / short
+        - 881.70 / 418.94
+        - 944.29 / 454.67
+        - 1.635 / 1.643
+        - 5.62 / 1.24
+        - 0.462 / 0.350
+      * - ss, 1
+        - short
+        - 745.36 / 744.84
+        - 790.60 / 789.58
+        - 2.923 / 2.921
+        - 1.88 / 1.54
+        - 0.709 / 0.677
+      * - ss, 2
+        - short
+        - 740.87 / 745.15
+        - 799.07 / 795.11
+        - 2.905 / 2.922
+        - 4.30 / 1.83
+        - 0.735 / 0.690
+      * - ff, 1
+        - long
+        - 486.23 / 485.98
+        - 521.84 / 522.32
+        - 0.903 / 0.902
+        - 1.68 / 1.65
+        - 0.181 / 0.165
+      * - ff, 2
+        - long
+        - 482.47 / 485.41
+        - 524.80 / 524.14
+        - 0.896 / 0.901
+        - 3.29 / 1.78
+        - 0.187 / 0.168
+
+   Each cell gives the figure before and after the change. In the short range at tt the step at code 128 is now -0.29 ps at 1x and +0.53 ps at 2x, and the short-range INL at 2x is 1.24 ps where it was 2.59 ps. The pull-down still leaves under 1 mV on the ramp node 0.8 ns after code 255 at ss with doubled wires (0.94 mV, against 0.86 mV before). At 1x a bench run took 261 to 273 s of ngspice CPU, against 252 to 258 s before.
+
+   The model rows below come from spliced fits, not from a model bench. We took the wire study's 2x fit and the 1x sign-off fit at each corner, replaced only their DTC entries (offset, LSBs, INL tables and supply sensitivity) with those measured on the changed DTC by the same functions the fit uses, and ran the model's rows on them. The figures before are those of the model on the unspliced fits, and at tt 1x a run on the unspliced fit with today's model gave the same rows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, wire_scale
+        - Spur before (dBc)
+        - Spur after (dBc)
+        - Worst N.f after
+        - Lock time, phase error after
+      * - tt, 1
+        - -44.01
+        - -41.36
+        - 16 - 1/64
+        - 3.242 us, 0.737 ps
+      * - tt, 2
+        - -32.96
+        - -41.77
+        - 16 - 1/64
+        - 3.25 us, 0.666 ps
+      * - ss, 1
+        - -19.52
+        - -24.14
+        - 15 + 1/64
+        - 4.07 us, 10.07 ps
+      * - ss, 2
+        - -23.56
+        - -23.64
+        - 15 + 1/64
+        - 3.53 us, 36.43 ps
+
+   At tt the spur now meets its limit at both scales, though at 1x it is 2.6 dB worse than before at 16 - 1/64 (and 2.6 to 4.7 dB better at 12 + 1/64 and 15 + 1/64). At ss the spur and the lock phase error are still set by the LMS gain acquisition described under Model bench, and the DTC change does not move them.
+
 Control logic
 -------------
 
