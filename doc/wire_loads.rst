@@ -43,7 +43,7 @@ It runs ``scripts/wire_study.py``, which sets each corner's environment from ``s
 Results
 -------
 
-The 1x figures come from the whole sign-off run (``signoff run signoff/nutiq.toml``) on a clean clone of commit 8a05220, and the model's 1x figures are those of its model bench. The 2x figures come from one ``wire-study`` run on three cores, which took 205 CPU minutes and 106 minutes of wall time for the twelve bench runs, all of which completed. Margins are given in the row's unit, and a negative margin is a missed row.
+The 1x figures come from the whole sign-off run (``signoff run signoff/nutiq.toml``) on a clean clone of commit 8a05220, and the model's 1x figures are those of its model bench. The 2x figures come from one ``wire-study`` run on three cores on the circuits of that commit (before the ring bias's noise filter and the DTC's mend, which later runs cover), which took 205 CPU minutes and 106 minutes of wall time for the twelve bench runs, all of which completed. Margins are given in the row's unit, and a negative margin is a missed row.
 
 .. list-table::
    :header-rows: 1
@@ -293,7 +293,7 @@ Compared with 1x, these rows miss or keep less than half of their margin at 2x:
 Findings
 --------
 
-One row that passes at 1x fails at 2x (``spur`` at tt), and the DTC's short range no longer spans a 2.4 GHz period at tt. Both come from the DTC bank. The ring rows hold at every corner, and the Kvco that the loop filter is sized from moves by less than 10 % (-1.7 % at tt, +3.9 % at ss, -0.9 % at ff on the ring bench), so the filter stays sized from the 1x figure.
+In this run one row that passes at 1x fails at 2x (``spur`` at tt, mended since, as the section on the DTC after its mend shows), and the DTC's short range no longer spans a 2.4 GHz period at tt. Both come from the DTC bank. The ring rows hold at every corner, and the Kvco that the loop filter is sized from moves by less than 10 % (-1.7 % at tt, +3.9 % at ss, -0.9 % at ff on the ring bench), so the filter stays sized from the 1x figure.
 
 The DTC bank's bit weights move
    The bank's capacitors are each made larger than their binary weight to make up for the bottom-plate load that an open switch leaves in series with them (about 0.135 fF at tt, wire and switch junction). That compensation holds for one value of the wire only. With twice the wire the low bits come out weak again, the short-range LSB drops by 0.6 % at every corner, the INL of the short range grows from 1.09 to 2.59 ps at tt and from 1.88 to 4.30 ps at ss, and the step at code 128 of the tt fit grows from 0.30 ps to 3.1 ps (model bench fit, schematic). The LMS learns the gain but not the bit weights, so the INL reaches the output as a fractional spur. The spur row then misses at tt (-33.0 dBc at N.f = 15 + 1/64 against -48.5 dBc at 1x) and stays missed at ss (model bench).
@@ -309,12 +309,54 @@ Ring
 
 The model fit's own Kvco at ss moves from 1.155 to 1.469 GHz/V (+27 %) because its tuning point for 3.2 GHz moves from band 27 at 0.424 V to band 28 at 0.306 V, and the ss band curves flatten above 0.4 V. That is also why the ss bandwidth rises from 6.71 to 8.63 MHz. The ring bench finds 3.2 GHz at 0.381 V at 1x and 0.271 V at 2x, so both benches move to the lower half of the vctrl range at ss.
 
-Proposed fixes
---------------
+The DTC after its mend
+---------------------
 
-These are proposals. The circuits are unchanged, and a ring change, which moves every fit, is decided with the rest of the project.
+The DTC bank was mended after this study (design failures, DTC and divider, "DTC bit weights moved with doubled wire loads"). Everything on the ramp node now runs at four times the capacitance and current, so the fixed bottom-plate load is a small share of every bit, and no device was added. The dtc bench, rerun on the mended cell at both scales (schematic):
 
-- DTC bank: build bits 3 to 7 from repeated copies of one unit cell (unit capacitor, unit switch and its own bottom-plate route), so that each bit's bottom-plate load scales with its weight. A change in the wire is then a gain change, which the LMS absorbs, and only bits 0 to 2 keep a compensated value. The same cell placed with its switch at the capacitor keeps the bottom-plate route short against the 0.53 fF LSB capacitor.
-- DTC range: to get back the 1x margin, the short range needs about 0.6 % more span at tt. A bank 0.6 % larger alone would add about 4.4 ps at ss and take the whole delay there to about 803.5 ps, past 0.8 ns, so the fixed delay on the ramp node (driver, detector gate and wire) must also shrink by 4 ps or more at ss, or the range plan must give the short range more room.
+.. list-table::
+   :header-rows: 1
+
+   * - corner, wire_scale
+     - range used
+     - span, ps
+     - whole delay, ps
+     - INL, ps
+   * - tt, 1
+     - short
+     - 419.01
+     - 451.81
+     - 1.04
+   * - tt, 2
+     - short
+     - 418.94
+     - 454.67
+     - 1.24
+   * - ss, 1
+     - short
+     - 744.84
+     - 789.58
+     - 1.54
+   * - ss, 2
+     - short
+     - 745.15
+     - 795.11
+     - 1.83
+   * - ff, 1
+     - long
+     - 485.98
+     - 522.32
+     - 1.65
+   * - ff, 2
+     - long
+     - 485.41
+     - 524.14
+     - 1.78
+
+The spur row was then checked on the study's tt fits with only their DTC entries replaced by the mended cell's (``dtc.inl_table`` and ``dtc.supply_sensitivity``, as the fit takes them), so these are model figures on spliced fits, not a model bench run: -41.36 dBc at 1x and -41.77 dBc at 2x, both at N.f = 16 - 1/64, against -44.01 and -32.96 dBc before. At ss the spur stays at -24.1 and -23.6 dBc, set by the PFD and pump's static offset and the preset gain, not by the DTC. The whole sign-off run repeats the model bench on the mended DTC at every corner at 1x.
+
+Remaining proposals
+-------------------
+
 - Calibration: the preset gain should follow the corner (from a DTC period measurement or the range in use), and lock should not be asserted while the LMS gain is still moving in one direction. That belongs to the logic and is the same fault that the ff lock rows show at 1x.
 - Ring: no change is needed for the wire loads. The smallest ring margin at 2x is the top of band 31 at ss (0.34 GHz).
