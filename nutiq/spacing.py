@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nutiq import bench, buffer, measure, ring, spice
+from nutiq import bench, measure, ring, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -22,14 +22,27 @@ STEP = 1e-12
 COUNT_CYCLES = 6
 
 # The pair errors settle with the ring bias and the buffers' self-bias, to 0.01 ps
-# about 24 cycles after the kick, so the settling is given as time. Offsets in the
-# ring bias move a seed's frequency at the nominal vctrl a long way (2.05 to 6.34 GHz
-# over the 20 seeds), and the stop leaves room for a ring down to SLOWEST times the target.
+# about 24 cycles after the kick, so the settling is given as time.
 SETTLE_TIME = 8e-9
-SLOWEST = 0.4
 FIND_CYCLES = (16, 8)
 VCTRL_TOLERANCE = 1e-3
 DEFAULT_JOBS = 2
+
+# per-seed retune
+# Every seed is brought to the target as the loop would bring its part, by a band
+# step from the nominal band table and a secant on vctrl. The short runs read the
+# frequency only, and the last run of every seed is a full measurement that must
+# itself land within TUNE_TOLERANCE.
+TUNE_TOLERANCE = 2e-3
+TUNE_RUNS = 6
+TUNE_SETTLE = 2e-9
+TUNE_CYCLES = 4
+KVCO_NORM = 0.45
+
+# The first run of a seed leaves room for a ring down to SLOWEST times the target. A
+# slower part needs more than the top band's ratio and the vctrl range can give.
+SLOWEST = 0.5
+MARGIN = 0.8
 
 # device groups for the study of which offsets dominate, as (cell, device name prefix)
 GROUPS = {
@@ -231,9 +244,10 @@ def read_seed(folder, vdd, start, count):
         raise measure.MeasureError(f"{Path(folder).name}: {error}") from None
 
 
-def run_seed(corner, seed, band, vctrl, folder, step=STEP, settle=SETTLE_TIME, count=COUNT_CYCLES, group=None):
+def run_seed(corner, seed, band, vctrl, folder, step=STEP, settle=SETTLE_TIME, count=COUNT_CYCLES, group=None,
+             slowest_hz=SLOWEST * TARGET_HZ):
     """One seed's run, measured; returns its edge table and the number of device lines given offsets."""
-    text, devices = deck(corner, seed, band, vctrl, step, settle + (count + 2) / (SLOWEST * TARGET_HZ), group)
+    text, devices = deck(corner, seed, band, vctrl, step, settle + (count + 2) / slowest_hz, group)
     # write only the measured stretch, which keeps the waveform files small
     text, found = re.subn(r"^(\.tran \S+ \S+) 0 ", rf"\g<1> {settle - 1 / TARGET_HZ:.4e} ", text, flags=re.MULTILINE)
     if found != 1:
@@ -243,12 +257,124 @@ def run_seed(corner, seed, band, vctrl, folder, step=STEP, settle=SETTLE_TIME, c
 
 
 def nominal_point(corner, folder, step):
-    """Band and vctrl for 4.0 GHz on the ring without mismatch, tuned with the seeds' numerics."""
+    """Band table at vpreset and the band and vctrl for 4.0 GHz on the ring without mismatch.
+
+    The vctrl is tuned with the seeds' numerics. The table holds every band, from the
+    ring bench's coarse sweep, since only its ratios are used.
+    """
     text = bench.includes(corner, ("ring",))
-    bracket = buffer.preset_bracket(TARGET_HZ, text, corner, folder / "preset", {})
-    return ring.find_band_vctrl(TARGET_HZ, text, folder / "find", corner, preset_hz=bracket,
-                                tolerance_v=VCTRL_TOLERANCE, max_steps=8, numerics=("trap", step),
-                                cycles=FIND_CYCLES)
+    estimate = dict(enumerate(ring.nominal_estimate(corner)))
+    table = ring.sweep(text, corner, corner.vpreset, range(ring.BANDS), estimate, ring.FIRST_MARGIN,
+                       folder / "preset", "group")
+    check_table(table)
+    found = ring.find_band_vctrl(TARGET_HZ, text, folder / "find", corner, preset_hz=table,
+                                 tolerance_v=VCTRL_TOLERANCE, max_steps=8, numerics=("trap", step),
+                                 cycles=FIND_CYCLES)
+    return table, found["band"], found["vctrl_v"]
+
+
+def check_table(table):
+    """A band table must give a finite frequency to bands 0 to 31, rising with the code."""
+    codes = sorted(table)
+    if codes != list(range(ring.BANDS)):
+        raise measure.MeasureError(f"the band table must hold bands 0 to {ring.BANDS - 1}")
+    hz = np.array([table[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(hz)) or np.any(hz <= 0) or np.any(np.diff(hz) <= 0):
+        raise measure.MeasureError("the band table must be finite and rise with the band code")
+
+
+def retune(run, table, band, vctrl, target_hz=TARGET_HZ, tolerance=TUNE_TOLERANCE, runs=TUNE_RUNS,
+           vctrl_range=(ring.VCTRL_LOW, ring.VCTRL_HIGH)):
+    """Band and vctrl that bring one part to the target, starting at the nominal point.
+
+    run(band, vctrl, full, expect_hz) runs the part and returns (frequency, result).
+    A part's frequency on another band is taken as its own scaled by the table's ratio,
+    and its slope as KVCO_NORM times its frequency until two runs on one band give a
+    secant. A run is full once the next point comes from a secant or the last short
+    run is already within tolerance, and the first full run within tolerance ends the
+    search. Returns (band, vctrl, frequency, result, number of runs).
+    """
+    check_table(table)
+    low, high = vctrl_range
+    if band not in table or not low <= vctrl <= high:
+        raise measure.MeasureError(f"the start point band {band}, vctrl {vctrl:.4f} V is outside the table or range")
+    points = {}
+    full, expect = False, SLOWEST * target_hz
+    for count in range(1, runs + 1):
+        hz, result = run(band, vctrl, full, expect)
+        if not np.isfinite(hz) or hz <= 0:
+            raise measure.MeasureError(f"band {band}, vctrl {vctrl:.4f} V gave a frequency of {hz}")
+        error = hz / target_hz - 1
+        if full and abs(error) <= tolerance:
+            return band, vctrl, hz, result, count
+        # a full run at a short run's vctrl replaces its point
+        here = points.setdefault(band, [])
+        if here and here[-1][0] == vctrl:
+            here.pop()
+        here.append((vctrl, hz))
+
+        if abs(error) <= tolerance:
+            full = True
+            continue
+        if len(here) >= 2:
+            (v0, f0), (v1, f1) = here[-2:]
+            if v1 == v0 or (f1 - f0) / (v1 - v0) <= 0:
+                raise measure.MeasureError(f"band {band} does not tune upwards between vctrl {v0:.4f} and {v1:.4f} V")
+            slope = (f1 - f0) / (v1 - v0)
+        else:
+            slope = KVCO_NORM * hz
+        aim = vctrl + (target_hz - hz) / slope
+        if low <= aim <= high:
+            vctrl, full, expect = aim, len(here) >= 2, target_hz
+            continue
+
+        # band step, to the nearest band whose predicted vctrl lies in the range
+        direction = 1 if aim > high else -1
+        following = None
+        for code in range(band + direction, ring.BANDS if direction > 0 else -1, direction):
+            predicted = hz * table[code] / table[band]
+            guess = vctrl + (target_hz - predicted) / (KVCO_NORM * predicted)
+            if low <= guess <= high:
+                following = (code, guess, target_hz)
+                break
+        if following is None:
+            end = ring.BANDS - 1 if direction > 0 else 0
+            edge = high if direction > 0 else low
+            if (band, vctrl) == (end, edge):
+                side = "below" if direction > 0 else "above"
+                raise measure.MeasureError(f"at band {band} and vctrl {vctrl:.3f} V it runs at {hz / 1e9:.4f} GHz, "
+                                           f"{side} {target_hz / 1e9:.1f} GHz, so no band and vctrl reach it")
+            following = (end, edge, hz * table[end] / table[band] * (1 + KVCO_NORM * (edge - vctrl)))
+        band, vctrl, expect = following
+        full = False
+    raise measure.MeasureError(f"no band and vctrl within {100 * tolerance:.1f} % of {target_hz / 1e9:.1f} GHz "
+                               f"in {runs} runs")
+
+
+def tune_seed(corner, seed, table, band, vctrl, folder, step=STEP, settle=SETTLE_TIME, count=COUNT_CYCLES,
+              group=None):
+    """Retune one seed to the target and measure it there.
+
+    Returns the edge table of its full run, the device lines given offsets, and the
+    band, vctrl and number of runs of its 4.0 GHz point.
+    """
+    runs = []
+
+    def run(band, vctrl, full, expect_hz):
+        where = Path(folder) / f"run{len(runs) + 1}"
+        slowest = expect_hz if not runs else MARGIN * min(expect_hz, TARGET_HZ)
+        if full:
+            found = run_seed(corner, seed, band, vctrl, where, step, settle, count, group, slowest)
+        else:
+            found = run_seed(corner, seed, band, vctrl, where, step, TUNE_SETTLE, TUNE_CYCLES, group, slowest)
+        runs.append((band, vctrl, full))
+        return 1 / spacing(found[0])[2], found
+
+    try:
+        band, vctrl, _, (edges, devices), count = retune(run, table, band, vctrl)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"seed {seed}: {error}") from None
+    return edges, devices, band, vctrl, count
 
 
 def main(argv=None):
@@ -260,7 +386,8 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=COUNT_CYCLES, help="cycles measured")
     parser.add_argument("--group", choices=sorted(GROUPS), help="offsets on this device group only")
     parser.add_argument("--vctrl", type=float, nargs=2, metavar=("BAND", "VCTRL"),
-                        help="skip the nominal search and use this band and vctrl")
+                        help="skip the nominal search, start every seed here and take the band ratios "
+                             "from the ring's nominal estimate")
     args = parser.parse_args(argv)
     ring.set_jobs(args.jobs)
 
@@ -270,13 +397,13 @@ def main(argv=None):
 
     if args.vctrl:
         band, vctrl = int(args.vctrl[0]), args.vctrl[1]
+        table = dict(enumerate(ring.nominal_estimate(corner)))
     else:
-        found = nominal_point(corner, folder / "nominal", args.step)
-        band, vctrl = found["band"], found["vctrl_v"]
+        table, band, vctrl = nominal_point(corner, folder / "nominal", args.step)
     group = GROUPS[args.group] if args.group else None
 
     with ThreadPoolExecutor(args.jobs) as pool:
-        jobs = {seed: pool.submit(run_seed, corner, seed, band, vctrl, folder / f"seed{seed:02d}",
+        jobs = {seed: pool.submit(tune_seed, corner, seed, table, band, vctrl, folder / f"seed{seed:02d}",
                                   args.step, args.settle, args.count, group)
                 for seed in args.seeds}
         results, failures = {}, {}
@@ -288,27 +415,29 @@ def main(argv=None):
 
     # A failed seed fails the bench, and the seeds that ran are still written out for the
     # diagnosis. No figure is printed then, so that no partial worst can pass for the row.
+    rows = summary({seed: found[0] for seed, found in results.items()})[1] if results else []
     if not failures:
-        figures, rows = summary({seed: table for seed, (table, _) in results.items()})
-        figures.update({"band": band, "vctrl_v": vctrl})
+        figures = summary({seed: found[0] for seed, found in results.items()})[0]
+        speeds = [1e-9 / row[3] for row in rows]
+        figures.update({"ghz_low": min(speeds), "ghz_high": max(speeds),
+                        "tune_runs": sum(found[4] for found in results.values()),
+                        "nominal_band": band, "nominal_vctrl_v": vctrl})
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
-    elif results:
-        rows = summary({seed: table for seed, (table, _) in results.items()})[1]
-    else:
-        rows = []
 
-    table = folder / "seeds.txt"
-    with open(table, "w") as handle:
-        handle.write("seed ghz worst_pair_ps drift_ps device_lines " + " ".join(f"pair{k}_ps" for k in range(PHASES))
-                     + " " + " ".join(f"phase{k}_ps" for k in range(PHASES)) + "\n")
+    table_path = folder / "seeds.txt"
+    with open(table_path, "w") as handle:
+        handle.write("seed ghz band vctrl_v runs worst_pair_ps drift_ps device_lines "
+                     + " ".join(f"pair{k}_ps" for k in range(PHASES)) + " "
+                     + " ".join(f"phase{k}_ps" for k in range(PHASES)) + "\n")
         for seed, pairs, phases, period, change in rows:
-            devices = results[seed][1]
-            handle.write(f"{seed} {1e-9 / period:.4f} {1e12 * np.max(np.abs(pairs)):.3f} {1e12 * change:.3f} "
-                         f"{devices} " + " ".join(f"{1e12 * value:+.3f}" for value in pairs) + " "
+            _, devices, seed_band, seed_vctrl, count = results[seed]
+            handle.write(f"{seed} {1e-9 / period:.4f} {seed_band} {seed_vctrl:.4f} {count} "
+                         f"{1e12 * np.max(np.abs(pairs)):.3f} {1e12 * change:.3f} {devices} "
+                         + " ".join(f"{1e12 * value:+.3f}" for value in pairs) + " "
                          + " ".join(f"{1e12 * value:+.3f}" for value in phases) + "\n")
     usage = os.times()
-    print(table.read_text() + f"spacing corner {corner}, group {args.group or 'all'}, "
+    print(table_path.read_text() + f"spacing corner {corner}, group {args.group or 'all'}, "
           f"simulator cpu {usage.children_user + usage.children_system:.0f} s, "
           f"wall {time.time() - started:.0f} s", file=sys.stderr)
     if failures:

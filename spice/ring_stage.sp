@@ -18,11 +18,32 @@ Ninn6 outp inn tail vss nmos_lvt l=20n nfin=12
 Ninn7 outp inn tail vss nmos_lvt l=20n nfin=12
 
 * loads
-Nloadp outp vbp vdd vdd pmos_slvt l=20n nfin=32 ; slvt and 32 fins keep vbp above the load amplifier's floor at ss, with the load in deep triode
-Nloadn outn vbp vdd vdd pmos_slvt l=20n nfin=32
+Nloadp1 outp vbp vdd vdd pmos_slvt l=20n nfin=4 ; repeated 8 times to average the offset to 3.5 mV. slvt and 32 fins in all keep vbp above the load amplifier's floor at ss, with the load in deep triode
+Nloadp2 outp vbp vdd vdd pmos_slvt l=20n nfin=4
+Nloadp3 outp vbp vdd vdd pmos_slvt l=20n nfin=4
+Nloadp4 outp vbp vdd vdd pmos_slvt l=20n nfin=4
+Nloadp5 outp vbp vdd vdd pmos_slvt l=20n nfin=4
+Nloadp6 outp vbp vdd vdd pmos_slvt l=20n nfin=4
+Nloadp7 outp vbp vdd vdd pmos_slvt l=20n nfin=4
+Nloadp8 outp vbp vdd vdd pmos_slvt l=20n nfin=4
+Nloadn1 outn vbp vdd vdd pmos_slvt l=20n nfin=4 ; repeated and sized like Nloadp1
+Nloadn2 outn vbp vdd vdd pmos_slvt l=20n nfin=4
+Nloadn3 outn vbp vdd vdd pmos_slvt l=20n nfin=4
+Nloadn4 outn vbp vdd vdd pmos_slvt l=20n nfin=4
+Nloadn5 outn vbp vdd vdd pmos_slvt l=20n nfin=4
+Nloadn6 outn vbp vdd vdd pmos_slvt l=20n nfin=4
+Nloadn7 outn vbp vdd vdd pmos_slvt l=20n nfin=4
+Nloadn8 outn vbp vdd vdd pmos_slvt l=20n nfin=4
 
 * tail
-Ntail tail vtail vss vss nmos_lvt l=40n nfin=64 ; 0.4 mA at vpreset, twice minimum length against supply-driven current
+Ntail1 tail vtail vss vss nmos_lvt l=40n nfin=8 ; repeated 8 times to average the offset to 3.5 mV. 64 fins in all carry 0.4 mA at vpreset, at twice minimum length against supply-driven current
+Ntail2 tail vtail vss vss nmos_lvt l=40n nfin=8
+Ntail3 tail vtail vss vss nmos_lvt l=40n nfin=8
+Ntail4 tail vtail vss vss nmos_lvt l=40n nfin=8
+Ntail5 tail vtail vss vss nmos_lvt l=40n nfin=8
+Ntail6 tail vtail vss vss nmos_lvt l=40n nfin=8
+Ntail7 tail vtail vss vss nmos_lvt l=40n nfin=8
+Ntail8 tail vtail vss vss nmos_lvt l=40n nfin=8
 Cwtail tail vss {0.15f*cap_scale*wire_scale}
 
 * fixed load
