@@ -167,7 +167,7 @@ def test_a_failed_seed_fails_the_bench(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(spacing, "run_seed", run_seed)
     with pytest.raises(MeasureError, match="1 of 4 seeds failed"):
         spacing.main(["--jobs", "1", "--seeds", "1", "2", "3", "4", "--vctrl", "26", "0.30"])
-    assert sorted(ran) == [1, 2, 3, 4]
+    assert sorted(set(ran)) == [1, 2, 3, 4]
     assert "worst_pair_ps" not in capsys.readouterr().out
     assert len((tmp_path / "seeds.txt").read_text().splitlines()) == 4
 
@@ -262,3 +262,86 @@ def test_the_bench_prints_its_figures(tmp_path, monkeypatch, capsys):
     printed = spice.read_values(capsys.readouterr().out, ["worst_pair_ps", "sigma_phase_ps", "seeds"])
     assert printed["worst_pair_ps"] == pytest.approx(1.5, abs=1e-5)
     assert printed["seeds"] == 2
+
+
+# per-seed retune on known frequency tables
+
+TABLE = {code: 6.2e9 / (1 + 0.1 * (31 - code)) for code in range(32)}
+
+
+def part(scale, slope=0.5, log=None):
+    """A part that runs scale times the table, with a Kvco/f of slope about vctrl 0.35 V."""
+    def run(band, vctrl, full, expect_hz):
+        hz = scale * TABLE[band] * (1 + slope * (vctrl - 0.35) + 0.3 * (vctrl - 0.35) ** 2)
+        if log is not None:
+            log.append((band, vctrl, full))
+        return hz, (band, vctrl, full)
+    return run
+
+
+def exact_vctrl(scale, band, slope=0.5):
+    """vctrl at which the part of scale runs at 4.0 GHz on band, by bisection."""
+    low, high = 0.0, 1.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        hz = part(scale, slope)(band, middle, True, 0)[0]
+        low, high = (middle, high) if hz < 4e9 else (low, middle)
+    return low
+
+
+@pytest.mark.parametrize("scale, band", [(1.0, 26), (1.03, 26), (0.9, 27), (0.8, 28), (1.15, 24)])
+def test_retune_reaches_the_target_on_the_right_band(scale, band):
+    log = []
+    found_band, vctrl, hz, result, runs = spacing.retune(part(scale, log=log), TABLE, 26, 0.3019)
+    assert found_band == band
+    assert hz == pytest.approx(4e9, rel=2e-3)
+    assert vctrl == pytest.approx(exact_vctrl(scale, band), abs=0.008)
+    assert result == log[-1] and log[-1][2] is True
+    assert all(not full for _, _, full in log[:-1])
+    assert runs == len(log) <= spacing.TUNE_RUNS
+
+
+def test_retune_steps_the_band_either_way_and_in_either_table_order():
+    backwards = dict(sorted(TABLE.items(), reverse=True))
+    for scale, band in ((0.9, 27), (1.15, 24)):
+        for table in (TABLE, backwards):
+            assert spacing.retune(part(scale), table, 26, 0.3019)[0] == band
+
+
+def test_retune_uses_the_part_slope():
+    # a part with twice the nominal Kvco/f still ends within tolerance
+    found = spacing.retune(part(1.03, slope=1.0), TABLE, 26, 0.3019)
+    assert found[2] == pytest.approx(4e9, rel=2e-3)
+    assert found[1] == pytest.approx(exact_vctrl(1.03, 26, slope=1.0), abs=0.004)
+
+
+def test_retune_fails_a_part_that_cannot_reach():
+    log = []
+    with pytest.raises(MeasureError, match="band 31 and vctrl 0.500 V"):
+        spacing.retune(part(0.55, log=log), TABLE, 26, 0.3019)
+    assert log[-1][:2] == (31, 0.5)
+    with pytest.raises(MeasureError, match="band 0 and vctrl 0.200 V .* above"):
+        spacing.retune(part(20.0), TABLE, 26, 0.3019)
+
+
+def test_retune_rejects_garbled_input():
+    missing = dict(TABLE)
+    del missing[12]
+    falling = dict(TABLE)
+    falling[20], falling[21] = TABLE[21], TABLE[20]
+    broken = dict(TABLE)
+    broken[5] = float("nan")
+    for table in (missing, falling, broken, {}):
+        with pytest.raises(MeasureError, match="band table"):
+            spacing.retune(part(1.0), table, 26, 0.3019)
+    with pytest.raises(MeasureError, match="outside"):
+        spacing.retune(part(1.0), TABLE, 26, 0.6)
+    with pytest.raises(MeasureError, match="frequency of nan"):
+        spacing.retune(lambda *args: (float("nan"), None), TABLE, 26, 0.3019)
+    with pytest.raises(MeasureError, match="does not tune upwards"):
+        spacing.retune(part(1.03, slope=-0.5), TABLE, 26, 0.3019)
+
+
+def test_retune_gives_up_after_its_runs():
+    with pytest.raises(MeasureError, match="in 2 runs"):
+        spacing.retune(part(1.03), TABLE, 26, 0.3019, runs=2)
