@@ -113,6 +113,26 @@ Ring bias noise set 13 ps of jitter
 Repeated time stamps in the waveforms
    An ff sweep failed its edge search with "time must rise strictly". The step had been cut to a few attoseconds at a band edge, and with ten printed digits those points carry the same time. The bench now drops a sample whose time repeats the one before, and a time that falls still fails.
 
+Phase spacing over mismatch, first attempt (open)
+   The first spacing run drew 10 mV of threshold offset on every device and ran all 20 seeds at the nominal band 26 and vctrl 0.302 V. Seed 18's ring did not oscillate, the other seeds ran from 2.05 to 6.34 GHz, and the worst pair was 15.4 ps with 2.23 ps sigma a phase. A real part is tuned to 4.0 GHz by its band search and loop, so the bench now does the same for every seed. It starts at the nominal point, steps the band by the ratios of the nominal band table and runs a secant on vctrl in short runs. The last run of a seed is the full measurement, and it must itself land within 0.2 % of 4.0 GHz.
+
+   With offsets on one group at a time, seed 1 put the single-device ring loads and tails first (1.19 and 0.80 ps sigma a phase), and the ring bias alone moved it from 4.0 to 1.51 GHz. The loads and tails are now eight instances each with the same total fins. Operating points with offsets on one bias group at a time (seeds 1 to 3) showed which bias devices move the ring. The reference's PMOS mirror changed the ring supply current by up to 28 %, the fixed share by 22 %, the tail replica by 14 % and the reference's NMOS devices by 8 %. The load replica moved vbp by up to 31 mV, and the load amplifier's pair moved the replica by 30 mV. These devices are now repeated too (4 to 31 instances, fins unchanged), which leaves the bias with 103 devices instead of 26. The ring is nominally the same circuit. In the ring bench's single run at tt, band 22 at 0.35 V ran at 3.2067265 GHz before and 3.2067347 GHz after, and band 26 at 0.3019 V at 3.9954423 and 3.9954757 GHz.
+
+   With every offset drawn, the seeds now run from 3.32 to 4.75 GHz at the nominal point, and every seed oscillates and reaches 4.0 GHz (3.993 to 4.004 GHz on bands 24 to 28, after 3 to 5 runs). The spacing bench on the schematic at tt gives a worst pair of 3.35 ps (seed 13) and 0.69 ps sigma a phase, so the row is still missed. Seed 1 with offsets on one group at a time gives the following sigma a phase. The earlier figures were taken at the nominal point without a retune, and the groups whose instances changed draw new offsets.
+
+   ======================= =================== ========
+   Group                   Earlier (ps)        Now (ps)
+   ======================= =================== ========
+   Ring loads              1.19                0.24
+   Ring tails              0.80                0.19
+   Buffer first inverters  0.63                0.63
+   Buffer second inverters 0.26                0.26
+   Buffer output drivers   0.23                0.23
+   Ring bias               no value (1.51 GHz) 0.001
+   ======================= =================== ========
+
+   The buffers' first inverters now dominate. To bring them to 0.3 ps, each device would need about 18 instances instead of 4, which adds about 450 devices to the 675 of the ring and buffers, so the buffer is unchanged in this attempt. The bench took 120 CPU minutes (51 minutes on three cores), twice its budget, because a seed needs 3.6 runs on average and the ring and bias carry 161 more devices.
+
 DTC and divider
 ---------------
 

@@ -17,7 +17,7 @@ Nrefcas6 refp refb refa vss nmos_slvt l=40n nfin=2
 Nrefcas7 refp refb refa vss nmos_slvt l=40n nfin=2
 Nrefcas8 refp refb refa vss nmos_slvt l=40n nfin=2
 Rref refa vss {25k*res_scale}
-Nrefdiode1 refp refp vdd vdd pmos_slvt l=40n nfin=1 ; 8 fins in all, SLVT leaves Nrefcas out of triode at ss. Repeated because a 10 mV offset moved the ring current by up to 28 %
+Nrefdiode1 refp refp vdd vdd pmos_slvt l=40n nfin=1 ; 8 fins in all, SLVT leaves Nrefcas out of triode at ss. Repeated, since one offset on the pair moved the ring supply current by up to 28 %
 Nrefdiode2 refp refp vdd vdd pmos_slvt l=40n nfin=1
 Nrefdiode3 refp refp vdd vdd pmos_slvt l=40n nfin=1
 Nrefdiode4 refp refp vdd vdd pmos_slvt l=40n nfin=1
