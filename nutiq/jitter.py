@@ -53,7 +53,7 @@ NOISE_FREQUENCIES_HZ = np.logspace(3, 9, 25)
 WHITE_HZ = 1e9          # flicker of every ring device is under 0.3 % of its white level here (tt)
 
 # probed devices of stage 1, which stand for every stage
-STAGE_DEVICES = ("Ninp1", "Ninn1", "Nloadp", "Nloadn", "Ntail")
+STAGE_DEVICES = ("Ninp1", "Ninn1", "Nloadp1", "Nloadn1", "Ntail1")
 STAGES = 4
 PAIRS = 4
 
