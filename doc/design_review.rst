@@ -48,12 +48,12 @@ The logic is checked in two places. The Icarus testbenches in ``tests/logic`` dr
      - At tt with 5 mV ripple and a ring at normalised sensitivity 0.08, the timing error between the filter zero and the crossover is epsilon/omega_c, which gave 41 ps at tt and about 60 ps at ss.
      - high
      - Ring sensitivity 0.04 or less from 1 to 50 MHz, loop gain held at 0.85 or more by the pump trim, DTC delay capped at 0.8 ns, and the ripple stated as 5 mV amplitude.
-     - The ring bench steps the ring's supply by ±5 mV (figures under DR18), and the dtc bench steps the supply at mid code, giving 0.366, 0.709 and 0.181 ps/mV at tt, ss and ff. Both are static steps, and the dependence on frequency comes from the loop in the model. The model bench applies 5 mV of ripple at 13 frequencies from 1 to 50 MHz at N.f = 12.8 with both fitted sensitivities, and ``model.supply_jitter_pp_ps`` is 3.99, 12.7 and 6.31 ps at tt, ss and ff (model). No case checks the loop gain that the pump trim sets at each corner. The supply bench is not built yet (``bench-supply``).
+     - The ring bench steps the ring's supply by ±5 mV (figures under DR18), and the dtc bench steps the supply at mid code (0.345, 0.677 and 0.165 ps/mV at tt, ss and ff on the mended bank, dtc bench runs of the design failures). The model bench applies 5 mV of ripple at 13 frequencies from 1 to 50 MHz and at the loop's crossover (6.6 MHz at tt and 4.4 MHz at ss by the budget's loop) at N.f = 12.8 with both fitted sensitivities, and ``model.supply_jitter_pp_ps`` is 3.57 and 16.5 ps at tt and ss (model, whole sign-off run on a clean clone of 033df33; 6.31 ps at ff in the run before, and the ff model bench of 033df33 stopped at an operating point since fixed). The supply bench drives ten tapered buffers into 1 pF through package RLC onto the ring's rails with the loop open, because the bounce peaks near 240 MHz, and gives 5.50 ps peak to peak on transistors against 0.45 ps from the budget at tt for 68 mV of bounce, and 7.53 against 0.02 ps at ss for 52 mV (schematic, the same sign-off run). The budget for the same bounce falls far short because a static sensitivity describes neither the edges' response within a cycle nor the phase buffers' delay. No case checks the loop gain that the pump trim sets at each corner.
    * - DR8
      - A buffer input pair with one device a side has 14.1 mV of offset, 1.6 ps of spacing error, and a median worst pair of 6.5 ps over 20 seeds.
      - high
      - The offset-critical devices of the ring and buffers are repeated instances (seven a device in the ring's input pairs, four in the buffer's inverters).
-     - Not built yet: the spacing bench (20 fixed seeds at 10 mV sigma, worst pair at the buffer outputs), ``bench-spacing``.
+     - Spacing bench at tt: 20 fixed seeds with 10 mV sigma on every device instance, each seed retuned to 4.0 GHz by band and vctrl. The first run, with every seed at the nominal point and one device for each ring load and tail, gave a worst pair of 15.4 ps and one ring that stopped. Offsets on one group at a time put the ring's loads (1.19 ps sigma a phase) and tails (0.80 ps) first, not the input pairs (0.02 ps), so the loads, the tails and the bias devices that set the current and swing are now repeated instances. The spacing bench then gives a worst pair of 3.35 ps and 0.69 ps sigma a phase (schematic, ``signoff sim`` of the spacing bench at tt, 120 CPU minutes), against 2.5 ps. In the whole sign-off run of 033df33 the bench ran into its 60-minute time-out, which is now 110 minutes. The buffers' first inverters now lead (0.63 ps with four repeats), and about 18 repeats a device would be needed, which the row's first attempt did not add because of the CPU it costs every ring deck. The row stands in ``signoff/pending``.
    * - DR9
      - At ff 255 codes of 1.6 ps span 408 ps, short of 417 ps, and the gain needed at 2.4 GHz (260 codes) overflowed an 8-bit word.
      - high
@@ -152,9 +152,9 @@ The first transistor loop was then read as a designer would read it (netlists, t
      - With the ring and its bias on their own supply at tt (band 21, vctrl 0.333 V against vss), 0.695, 0.700 and 0.705 V gave 3.1965, 3.2013 and 3.2062 GHz, a normalised sensitivity of 0.21 against 0.04 (0.27 at ss and 0.25 at ff). Near the crossover 5 mV of ripple then gives about 80 ps peak to peak from the ring alone, against 40 ps. The 0.21 is what was left of two large terms that both rose with vdd, the tail current and the swing.
      - high
      - The bias was rebuilt around a Vgs/R reference, so the tail current and the swing no longer follow vdd, and the band bits pass through two inverters on the ring's own supply to SLVT switches (the design failures, Ring, bias and buffers, Supply sensitivity, fourth attempt).
-     - Ring bench at the 3.2 GHz point with the ring and bias supply stepped by ±5 mV. The normalised sensitivity is +0.0062, -0.0029 and +0.0234 at tt, ss and ff. The model bench measures the same figure for its fit, and ``model.supply_jitter_pp_ps`` comes from it (figures under DR7). The supply bench is not built yet (``bench-supply``).
+     - Ring bench at the 3.2 GHz point with the ring and bias supply stepped by ±5 mV. The normalised sensitivity is +0.0063 and -0.0126 at tt and ss in the whole sign-off run of 033df33 (+0.0234 at ff in the run before it). The model bench measures the same figure for its fit, and ``model.supply_jitter_pp_ps`` comes from it. The model's supply jitter and the supply bench are under DR7.
    * - DR19
      - Measured per corner, the divider bench took 18.5 CPU minutes in one deck and the ring bench 10 to 15. With jitter at three frequencies, the corner runs, the supply bench and four faults, the total came to about 400 CPU minutes, at least 45 minutes of CI on eight cores.
      - medium
      - The plan's CPU table holds measured figures, and long benches are split into runs side by side. The supply bench's transistor case may be the ring, bias and aggressor alone where the bounce lies above the loop bandwidth.
-     - In sign-off the ring and model benches run three ngspice runs at a time, the cornerloop bench four, and the divider its four decks at once. Each bench has its own time limit (110 minutes for the loop, cornerloop and model benches). The README's CPU table has a row for each bench and one for the whole sign-off run, which at about 480 CPU minutes is over the 30 minutes that CI aims at.
+     - In sign-off the ring and model benches run three ngspice runs at a time, the cornerloop bench four, and the divider its four decks at once. Each bench has its own time limit (110 minutes for the loop, cornerloop and model benches). The README's CPU table has a row for each bench and one for the whole sign-off run. With the jitter, spacing and supply benches and the repeated ring devices, the whole run of 033df33 on a clean clone had its cornerloop benches at ss and ff still running after 105 minutes on 8 cores, with up to 26 ngspice runs at once, which also inflated each run's CPU time by about half. The benches now run fewer ngspice runs at once, but the whole run is over the 120 minutes that CI allows, and cutting it is the first open item.

@@ -113,6 +113,9 @@ Ring bias noise set 13 ps of jitter
 Jitter at ss over the limit (open)
    With the bias mended (entry above), the jitter bench's budget reads 4.90 ps at tt (worst at 4.0 GHz), 7.58 ps at ss (2.4 GHz) and 3.71 ps at ff, against 5 ps. The ring's own device noise sets it, 4.09 ps at tt and 6.51 ps at ss in the loop, and it is white channel noise of the loads, the tails and the input pairs rather than flicker, because the ring's 1/f^3 corner (about 300 kHz) lies far below the loop bandwidth. The bias adds 2.53 ps at tt and 3.73 ps at ss. The bias change is the first attempt on this row. The next is a ring of four times the current at the same swing and frequency (input pairs, loads, tails, fixed and band capacitors all four times), which should halve the ring's share to about 2 ps at tt and 3.3 ps at ss and raise the ring's power from about 1.2 to 5 mW. At ss that still leaves about 5 ps with the bias's share, so the bias noise must come down further as well. Figures from ``signoff sim`` of the jitter bench at tt and standalone runs at ss and ff, schematic, budget estimates.
 
+Ring operating point failed at ff with the filtered fixed share
+   In the whole sign-off run the ring bench's preset sweep at ff, the model bench's ring table at ff and the supply bench at ff stopped with no operating point (every stepping method failed). The ring decks give Newton the reference's nodes as nodesets, and the new node behind the fixed share's 1 MOhm filter had none, so it started from zero volts with 31 gates on it. A nodeset on that node at the reference's value fixed the failed deck of the preset sweep at the first attempt, and the ring, model and supply benches were then run again at ff.
+
 Supply bench operating point depends on the deck's text (open)
    With the repeated bias devices, the supply bench's quiet run at tt found no operating point when its measured window was cut from 80 to 40 ring cycles in a standalone run of the bench (dynamic and true gmin stepping, source stepping and the transient operating point all failed), while the same bench with 80 cycles under ``signoff sim`` converged by dynamic gmin stepping at tt, ss and ff. Only the length of the aggressor's source tables and the include lines differ, so the operating point of this deck is marginal, as the whole-loop decks were before their loads were set. The bench keeps 80 cycles. The next step is to find the node that Newton loses, as the tool notes describe, and give it its real load or a nodeset.
 

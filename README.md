@@ -27,24 +27,28 @@ Every figure is from the schematic (no layout is drawn on ASAP7) or from the rea
 
 | figure | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
-| lowest frequency, slowest band (`ring.f_low_ghz`) | 1.334 GHz | 0.866 | 2.221 | at most 2.4 | ring bench | schematic, phase 0 output |
-| highest frequency, fastest band (`ring.f_high_ghz`) | 6.372 GHz | 4.514 | 10.09 | at least 4.0 | ring bench | schematic, phase 0 output |
-| worst adjacent band overlap (`ring.overlap_pct`) | 51.0 % | 22.0 | 69.4 | at least 20 | ring bench | schematic |
-| Kvco at 3.2 GHz | 1.61 GHz/V | 1.42 | 1.59 | | ring bench | schematic |
-| ring supply sensitivity, (Δf/f)/(ΔV/V) at 3.2 GHz | +0.0062 | -0.0029 | +0.0234 | 0.04 (architecture) | ring bench | schematic |
-| phase output and tap, worst distance from a rail | 1.3 % and 3.5 % | | | at most 10 % | buffer bench, 2.4, 3.2 and 4.0 GHz | schematic |
-| DTC span (`dtc.span_ps`) | 419.6 ps | 745.4 | 486.2 (long range) | at least 417 | dtc bench | schematic |
-| DTC INL, and its fundamental | 1.09 ps, 0.60 | 1.88, 1.00 | 1.68, 0.68 | | dtc bench | schematic |
-| DTC delay change for a supply step, mid code | 0.366 ps/mV | 0.709 | 0.181 | | dtc bench | schematic |
-| wrong divider counts (`divider.count_errors`) | 0 | 0 | 0 | 0 | divider bench | schematic |
-| lock time from reset (`model.lock_time_us`) | 3.25 µs | 4.07 (missed) | no lock by 5 µs at 12 + 1/64 (missed) | at most 4 | model bench, worst of four N.f | model |
-| frequency error at lock (`model.lock_freq_error_ppm`) | 3.61 ppm | 18.8 | no value (12 + 1/64 did not lock) | at most 100 | model bench | model |
-| phase error at lock (`model.lock_phase_error_ps`) | 0.74 ps | 10.14 (missed) | no value | at most 10 | model bench | model |
-| closed-loop bandwidth (`model.bandwidth_mhz`) | 10.30 MHz | 6.71 | 10.39 | 6 to 15 | model bench, N.f = 12.8 | model |
-| peaking (`model.peaking_db`) | 0.63 dB | 0.85 | 0.75 | at most 1.5 | model bench | model |
-| largest fractional spur (`model.spur_dbc`) | -44.0 dBc | -19.5 (missed) | no value at 12 + 1/64 and 15 + 1/64 | at most -35 | model bench, worst of four near-integer N.f | model |
-| jitter for 5 mV supply ripple (`model.supply_jitter_pp_ps`) | 3.99 ps | 12.7 | 6.31 | at most 40 | model bench, 13 frequencies 1 to 50 MHz | model |
-| lock window of the detector | ±97.7 ps | ±150.8 | ±64.9 | | model bench, window runs | schematic |
+| lowest frequency, slowest band (`ring.f_low_ghz`) | 1.332 GHz | 0.864 | see below | at most 2.4 | ring bench | schematic, phase 0 output |
+| highest frequency, fastest band (`ring.f_high_ghz`) | 6.368 GHz | 4.508 | see below | at least 4.0 | ring bench | schematic, phase 0 output |
+| worst adjacent band overlap (`ring.overlap_pct`) | 51.2 % | 22.1 | see below | at least 20 | ring bench | schematic |
+| Kvco at 3.2 GHz | 1.61 GHz/V | 1.34 | see below | | ring bench | schematic |
+| ring supply sensitivity, (Δf/f)/(ΔV/V) at 3.2 GHz | +0.0063 | -0.0126 | see below | 0.04 (architecture) | ring bench | schematic |
+| phase output and tap, worst distance from a rail | 1.0 % and 3.3 % (tt), 0.7 % and 2.8 % (ss); ff see below | | | at most 10 % | buffer bench, 2.4, 3.2 and 4.0 GHz | schematic |
+| DTC span (`dtc.span_ps`) | 419.0 ps | 744.8 | 486.0 (long range) | at least 417 | dtc bench | schematic |
+| DTC INL, and its fundamental | 1.04 ps, 0.50 | 1.54, 0.89 | 1.65, 0.60 | | dtc bench | schematic |
+| DTC delay change for a supply step, mid code | 0.345 ps/mV | 0.677 | 0.165 | | dtc bench | schematic |
+| wrong divider counts (`divider.count_errors`) | 0 at 5.5 GHz | 0 at 5.5 GHz | 0 at 6.5 GHz | 0 | divider bench | schematic |
+| lock time from reset (`model.lock_time_us`) | 3.25 µs | no value, 12 + 1/64 does not lock by 5 µs (missed) | see below | at most 4 | model bench, worst of four N.f | model |
+| frequency error at lock (`model.lock_freq_error_ppm`) | 3.21 ppm | no value (12 + 1/64) | see below | at most 100 | model bench | model |
+| phase error at lock (`model.lock_phase_error_ps`) | 0.73 ps | no value (12 + 1/64) | see below | at most 10 | model bench | model |
+| closed-loop bandwidth (`model.bandwidth_mhz`) | 10.31 MHz | 6.57 | see below | 6 to 15 | model bench, N.f = 12.8 | model |
+| peaking (`model.peaking_db`) | 0.63 dB | 0.88 | see below | at most 1.5 | model bench | model |
+| largest fractional spur (`model.spur_dbc`) | -40.5 dBc | -25.5 (missed) | see below | at most -35 (stretch -42) | model bench, worst of four near-integer N.f | model |
+| jitter for 5 mV supply ripple (`model.supply_jitter_pp_ps`) | 3.57 ps | 16.5 | see below | at most 40 | model bench, 13 frequencies 1 to 50 MHz and the crossover | model |
+| lock window of the detector | ±97.7 ps | ±150.8 | see below | | model bench, window runs | schematic |
+| integrated jitter, 10 kHz to 125 MHz (`jitter.rms_ps`) | 4.90 ps | 7.57 (missed) | 3.71 | at most 5 | jitter bench, worst of 2.4, 3.2 and 4.0 GHz | schematic, budget estimate from device noise |
+| the ring's share of it | 4.15 ps | 6.51 | 3.15 | 2 (architecture) | jitter bench | same |
+| worst adjacent phase spacing error (`spacing.worst_pair_ps`) | 3.35 ps (missed), 0.69 ps sigma a phase | | | at most 2.5 | spacing bench, 20 seeds at 10 mV an instance, 4.0 GHz | schematic |
+| supply bench, budget beside transistors (`supply.budget_pp_ps`, `supply.transistor_pp_ps`) | 0.45 and 5.50 ps | 0.02 and 7.53 | see below | stretch, no limit | supply bench, 68, 52 and (ff see below) mV of bounce | schematic |
 | settled phase error (`loop.phase_error_ps`) | 6.443 ps | | | at most 10 | loop bench, phase-step run | schematic, whole loop |
 | settled frequency error (`loop.freq_error_ppm`) | 2.862 ppm | | | at most 100 | loop bench, phase-step run | schematic, whole loop |
 | supply power at 3.2 GHz (`loop.power_mw`) | 1.593 mW | | | at most 32 (stretch 20) | loop bench, phase-step run | schematic, whole loop |
@@ -55,9 +59,11 @@ Every figure is from the schematic (no layout is drawn on ASAP7) or from the rea
 | ten cycles on transistors, wrong counts and correction sign | 0, 1 | 0, 1 | 0, 1 | 0 and 1 | cornerloop bench, three runs at +40, 0 and -40 ps | schematic, whole loop |
 | logic bench (`logic.failures`, `logic.cases`) | 0 failures of 29 cases | | | 0 failures, 4 or more cases | logic bench on the committed tt and ss fits | RTL with the model |
 
-Every figure in the table comes from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it, on a clean clone at 8 cores (91 minutes of wall time for the benches). The model rows come from the model bench's own block fit at each corner.
+The figures at tt and ss come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it, on a clean clone of commit 033df33 at 8 cores. In that run the ring, buffer, model and supply benches stopped at ff on an operating point of the ring's decks (a new bias node had no nodeset, design failures, "Ring operating point failed at ff with the filtered fixed share"), and the spacing bench ran into its 60-minute time-out, so the ff column of those benches and the spacing row come from single-bench runs (`signoff sim`) after the fix, as far as they had finished when this table was written. The loop and cornerloop rows are those of the whole run on commit 8a05220, before the ring bias's noise filter, the repeated ring devices and the DTC bank's rescaling, because the run of 033df33 had not finished them. The model rows come from the model bench's own block fit at each corner.
 
-The lock and spur rows of the model miss at ss and ff. At ss the PFD and pump lock 2.6 ps away from the bang-bang sampler's decision point (-0.6 ps at tt), and at N.f = 12 + 1/64 the sign-sign LMS then settles 9 % away from the right DTC gain: the spur is -19.5 dBc and lock takes 4.07 µs. The same ss fit with the tt offset gives -50.8 dBc and 3.09 µs, so the offset is the cause. At ff the preset DTC gain is 1.8 times too small (short-range LSB 0.903 ps against the 1.645 ps behind the preset), and at 12 + 1/64 the near-integer windows let the LMS learn on a quarter of the cycles, so the gain crosses into the long range only after 6.3 µs and lock comes at 11.2 µs (spur run at 12 + 1/64). Both spur runs at 12 + 1/64 and 15 + 1/64 lock too late for their 16384-cycle window. These rows stand in `signoff/pending` with their attempts in `doc/failures.rst`.
+At ff ("see below"), the ring, buffer, model and supply benches were started again with `signoff sim` on the fixed decks, and the whole sign-off run after this commit runs them all. They had not finished when this table was written, so no ff figure of those benches on the present circuits is given here.
+
+The lock and spur rows of the model miss at ss and ff. At ss the PFD and pump lock 2.6 ps away from the bang-bang sampler's decision point (-0.6 ps at tt), and at N.f = 12 + 1/64 the sign-sign LMS then settles 9 % away from the right DTC gain: the spur is -25.5 dBc and N.f = 12 + 1/64 does not lock within the 5 µs run (whole sign-off run of 033df33; -19.5 dBc and 4.07 µs before the bias and DTC changes). On the earlier ss fit, the tt offset in its place gave -50.8 dBc and 3.09 µs, so the offset is the cause. At ff the preset DTC gain is 1.8 times too small (short-range LSB 0.903 ps against the 1.645 ps behind the preset), and at 12 + 1/64 the near-integer windows let the LMS learn on a quarter of the cycles, so the gain crosses into the long range only after 6.3 µs and lock comes at 11.2 µs (spur run at 12 + 1/64). Both spur runs at 12 + 1/64 and 15 + 1/64 lock too late for their 16384-cycle window. These rows stand in `signoff/pending` with their attempts in `doc/failures.rst`.
 
 The lock transient of the loop bench's phase-step run at tt is below.
 
@@ -86,18 +92,21 @@ make test        # pytest, then signoff run signoff/nutiq.toml
 | `nutiq/` | the benches, the ngspice runner and the measurements |
 | `benches/` | deck bodies, the logic bench, and the behavioural loop in `benches/behav/` |
 | `tests/` | pytest cases and the logic testbenches |
-| `doc/` | design review, design failures and plots |
+| `doc/` | design review, design failures, the wire-load and crossing studies, and plots |
 
 | bench | what it runs |
 |---|---|
 | `ring` | the ring with its buffers over every band at five vctrl points, Kvco and the supply sensitivity at 3.2 GHz |
 | `buffer` | the phase buffers at 2.4, 3.2 and 4.0 GHz: swing of every output and of the divider tap, duty, delay, power |
 | `dtc` | 37 codes in each range, span, LSB, INL, and a supply step at mid code |
-| `divider` | modulus sequences crossing every boundary of 8 to 31 at 5.5 GHz, four decks side by side |
+| `divider` | modulus sequences crossing every boundary of 8 to 31 at the fastest band the band search applies (5.5 GHz at tt and ss, 6.5 GHz at ff), four decks side by side |
 | `model` | the block fit at its corner (ring table, DTC, pump, detectors, lock window, divider), then the model with the logic: lock from reset, transfer, supply ripple and spurs |
 | `logic` | `nutiq_ctrl` around the model, one run a case: band search, LMS from high and low gain, near-integer N.f, short DTC, range switch, integer mode, loss of lock |
 | `loop` | the whole transistor loop at tt: a 60 ps phase step and a step of N.f from 12.80 to 12.82, a run without a step beside them, and the model on the same start |
 | `cornerloop` | a settling run with the fitted ring and divider, and three ten-cycle runs on transistors at +40, 0 and -40 ps |
+| `jitter` | ring phase noise at 2.4, 3.2 and 4.0 GHz from 20 charge kicks and `.noise` of every ring device at 32 points of the cycle, the noise of the DTC, divider, PFD, pump and bias from their own held-node runs, and the loop's budget (`nutiq/budget.py`) |
+| `spacing` | the ring and its eight buffers at 4.0 GHz with a threshold offset drawn on every device (10 mV sigma an instance, 20 fixed seeds), each seed retuned to 4.0 GHz by band and vctrl |
+| `supply` | ten tapered buffers into 1 pF through package RLC onto the ring's rails, the ring, bias, buffers and filter at 3.2 GHz with the loop open, against the same run without the aggressor, and the budget for the bounce of that run |
 
 The loop bench first tunes the transistor ring to 3.2 GHz and measures the DTC's LSB at its corner. It then builds the whole transistor loop at N.f = 12.8, with vctrl and C1 charged to the tuned voltage and the modulator running in Icarus through `d_cosim`, and runs its three decks side by side. The phase error is the mean of fb_clk minus ref_clk over the last 16 reference cycles, the frequency error that of phase 0 over the last 32, and the power the mean supply power of the IP over the same 32 cycles. `make loop-variants` runs eight variants of the deck with other reset and stop times, and all eight completed at the first attempt (run before the decks' stop times were moved off the step lattice).
 
@@ -124,19 +133,32 @@ The LMS pairs each sampler decision with the sign of the residue that set that e
 | a | GAIN | 14:0 averaged gain, read only |
 | b | GAIN_NOW | 14:0 gain, read only |
 
+The committed tt and ss fits in `model/`, which only the logic bench reads, were made by `python -m nutiq.model --fit-only` on the ring bias with its noise filter and before the DTC bank was rescaled, so their DTC entries describe the earlier bank (same LSB within 0.2 %). The model bench never reads them, since it fits the blocks at its own corner.
+
+The jitter bench's figure is an estimate from simulated sensitivities and device noise. The ring's phase noise comes from its impulse sensitivity function and the noise of each ring device at points through the cycle (A. Hajimiri and T. H. Lee, "A General Theory of Phase Noise in Electrical Oscillators"), and the noise of every other block from its own small-signal runs. The budget shapes each source by the loop's transfer, built from gains that the bench measures again at its corner, and integrates from 10 kHz to 125 MHz. `scripts/plot_phase_noise.py` draws the phase noise by source from the bench's `sources_<corner>.json`, and `doc/plots/phase_noise_tt.png` is its plot of the tt run at 4.0 GHz (jitter bench under `signoff sim` at tt, before the ring's loads and tails were split into repeated instances, which leaves the circuit unchanged).
+
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
+The supply bench puts the budget beside the transistor run for the same bounce. Its aggressor rings near 240 MHz, far above the loop bandwidth, so the loop is open for it. The budget, which turns the ring's static supply sensitivity into excess phase, gives a small fraction of what the transistors show, because at that frequency the supply moves the edges within each cycle and changes the phase buffers' delay, and a static sensitivity describes neither.
+
+Two studies run outside CI as make targets, and their reports are in `doc/`. `make wire-study` reruns the ring, buffer, dtc and model benches (and jitter and spacing) with the wire capacitors of the ring and the DTC doubled at every corner, in place of a layout (`doc/wire_loads.rst`). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, such as slow transistors at -40 °C or fast transistors with the passives at +20 % (`doc/crossings.rst`).
+
 The model and the logic bench run in Verilator, which is the faster of the two here: a 5 µs lock run on the tt fit took 0.02 s of CPU in Verilator and 2.4 s in Icarus.
 
 ## CPU time
 
 | run | CPU time | wall time |
 |---|---|---|
-| ring bench, per corner | 9 to 12 min | with 3 runs at once |
-| buffer bench, per corner | about 4 min | |
-| dtc bench, per corner | about 3.3 min | |
-| divider bench, per corner | 7.3 to 7.8 min | four decks at once |
-| model bench, per corner | 35 to 43 min, 1 to 2 min of it in Verilator | 23 to 29 min with 2 runs at once |
+| ring bench, per corner | 23 to 24 min | with 3 runs at once (now 2) |
+| buffer bench, per corner | 7.4 to 7.8 min | |
+| dtc bench, per corner | about 4.5 min (runs of the mended bank) | |
+| divider bench, per corner | 12 to 14 min | four decks at once (now 2) |
+| model bench, per corner | 58 to 70 min, 1 to 2 min of it in Verilator | 53 to 65 min with 3 runs at once (now 2) |
+| jitter bench, per corner | 18.5 to 21.7 min | with 2 runs at once |
+| supply bench, per corner | about 28 min | one run at a time |
+| spacing bench at tt, 20 seeds | 120 min (`signoff sim`, loaded machine) | 51 min with 3 runs at once |
 | logic bench | about 1 min | |
-| loop bench at tt | 76.5 min | 52 min |
-| cornerloop bench, per corner | 47 min at tt, 66 min at ss, 85 min at ff | 54 min at ss with 3 runs at once, 55 min at ff with 2, each alone |
-| `pytest`, 325 cases | about 1.5 min | |
-| whole `signoff run` | about 480 min in all | 91 min on 8 cores, over the 30 minutes that CI aims at |
+| loop bench at tt | 76.5 min (run on 8a05220) | 52 min |
+| cornerloop bench, per corner | 47 min at tt, 66 min at ss, 85 min at ff (run on 8a05220) | 54 to 55 min (now 2 runs at once) |
+| `pytest`, 512 cases | about 1.7 min | |
+| whole `signoff run` on 033df33 | with up to 26 ngspice runs at once, each run's CPU time rose by about half | cornerloop at ss and ff still running after 105 minutes, over the 120 minutes that CI allows in all |
