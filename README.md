@@ -32,7 +32,7 @@ Every figure is from the schematic (no layout is drawn on ASAP7) or from the rea
 | worst adjacent band overlap (`ring.overlap_pct`) | 51.2 % | 22.1 | 69.5 | at least 20 | ring bench | schematic |
 | Kvco at 3.2 GHz | 1.61 GHz/V | 1.34 | 1.58 | | ring bench | schematic |
 | ring supply sensitivity, (Δf/f)/(ΔV/V) at 3.2 GHz | +0.0063 | -0.0126 | +0.0234 | 0.04 (architecture) | ring bench | schematic |
-| phase output and tap, worst distance from a rail | 1.0 % and 3.3 % (tt), 0.7 % and 2.8 % (ss); ff see below | | | at most 10 % | buffer bench, 2.4, 3.2 and 4.0 GHz | schematic |
+| phase output and tap, worst distance from a rail | 1.0 % and 3.3 % (tt), 0.7 % and 2.8 % (ss), 1.3 % and 3.3 % (ff) | | | at most 10 % | buffer bench, 2.4, 3.2 and 4.0 GHz | schematic |
 | DTC span (`dtc.span_ps`) | 419.0 ps | 744.8 | 486.0 (long range) | at least 417 | dtc bench | schematic |
 | DTC INL, and its fundamental | 1.04 ps, 0.50 | 1.54, 0.89 | 1.65, 0.60 | | dtc bench | schematic |
 | DTC delay change for a supply step, mid code | 0.345 ps/mV | 0.677 | 0.165 | | dtc bench | schematic |
@@ -61,7 +61,7 @@ Every figure is from the schematic (no layout is drawn on ASAP7) or from the rea
 
 The figures at tt and ss come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it, on a clean clone of commit 033df33 at 8 cores. In that run the ring, buffer, model and supply benches stopped at ff on an operating point of the ring's decks (a new bias node had no nodeset, design failures, "Ring operating point failed at ff with the filtered fixed share"), and the spacing bench ran into its 60-minute time-out, so the ff column of those benches and the spacing row come from single-bench runs (`signoff sim`) after the fix, as far as they had finished when this table was written. The loop and cornerloop rows are those of the whole run on commit 8a05220, before the ring bias's noise filter, the repeated ring devices and the DTC bank's rescaling, because the run of 033df33 had not finished them. The model rows come from the model bench's own block fit at each corner.
 
-At ff the ring, buffer, model and supply benches were started again with `signoff sim` on the fixed decks, and the whole sign-off run after this commit runs them all. The ring bench's ff figures above come from that single-bench run. The buffer, model and supply benches at ff ("see below") had not finished when this table was written, so no ff figure of theirs on the present circuits is given here.
+At ff the ring, buffer, model and supply benches were started again with `signoff sim` on the fixed decks, and the whole sign-off run after this commit runs them all. The ring and buffer benches' ff figures above come from those single-bench runs. The model and supply benches at ff ("see below") had not finished when this table was written, so no ff figure of theirs on the present circuits is given here.
 
 The lock and spur rows of the model miss at ss and ff. At ss the PFD and pump lock 2.6 ps away from the bang-bang sampler's decision point (-0.6 ps at tt), and at N.f = 12 + 1/64 the sign-sign LMS then settles 9 % away from the right DTC gain: the spur is -25.5 dBc and N.f = 12 + 1/64 does not lock within the 5 µs run (whole sign-off run of 033df33; -19.5 dBc and 4.07 µs before the bias and DTC changes). On the earlier ss fit, the tt offset in its place gave -50.8 dBc and 3.09 µs, so the offset is the cause. At ff the preset DTC gain is 1.8 times too small (short-range LSB 0.903 ps against the 1.645 ps behind the preset), and at 12 + 1/64 the near-integer windows let the LMS learn on a quarter of the cycles, so the gain crosses into the long range only after 6.3 µs and lock comes at 11.2 µs (spur run at 12 + 1/64). Both spur runs at 12 + 1/64 and 15 + 1/64 lock too late for their 16384-cycle window. These rows stand in `signoff/pending` with their attempts in `doc/failures.rst`.
 
