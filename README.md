@@ -48,7 +48,7 @@ Every figure is from the schematic (no layout is drawn on ASAP7) or from the rea
 | integrated jitter, 10 kHz to 125 MHz (`jitter.rms_ps`) | 4.90 ps | 7.57 (missed) | 3.71 | at most 5 | jitter bench, worst of 2.4, 3.2 and 4.0 GHz | schematic, budget estimate from device noise |
 | the ring's share of it | 4.15 ps | 6.51 | 3.15 | 2 (architecture) | jitter bench | same |
 | worst adjacent phase spacing error (`spacing.worst_pair_ps`) | 3.35 ps (missed), 0.69 ps sigma a phase | | | at most 2.5 | spacing bench, 20 seeds at 10 mV an instance, 4.0 GHz | schematic |
-| supply bench, budget beside transistors (`supply.budget_pp_ps`, `supply.transistor_pp_ps`) | 0.45 and 5.50 ps | 0.02 and 7.53 | see below | stretch, no limit | supply bench, 68, 52 and (ff see below) mV of bounce | schematic |
+| supply bench, budget beside transistors (`supply.budget_pp_ps`, `supply.transistor_pp_ps`) | 0.45 and 5.50 ps | 0.02 and 7.53 | 1.78 and 8.15 (single-bench run) | stretch, no limit | supply bench, 68 and 52 mV of bounce at tt and ss | schematic |
 | settled phase error (`loop.phase_error_ps`) | 6.443 ps | | | at most 10 | loop bench, phase-step run | schematic, whole loop |
 | settled frequency error (`loop.freq_error_ppm`) | 2.862 ppm | | | at most 100 | loop bench, phase-step run | schematic, whole loop |
 | supply power at 3.2 GHz (`loop.power_mw`) | 1.593 mW | | | at most 32 (stretch 20) | loop bench, phase-step run | schematic, whole loop |
@@ -61,7 +61,7 @@ Every figure is from the schematic (no layout is drawn on ASAP7) or from the rea
 
 The figures at tt and ss come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it, on a clean clone of commit 033df33 at 8 cores. In that run the ring, buffer, model and supply benches stopped at ff on an operating point of the ring's decks (a new bias node had no nodeset, design failures, "Ring operating point failed at ff with the filtered fixed share"), and the spacing bench ran into its 60-minute time-out, so the ff column of those benches and the spacing row come from single-bench runs (`signoff sim`) after the fix, as far as they had finished when this table was written. The loop and cornerloop rows are those of the whole run on commit 8a05220, before the ring bias's noise filter, the repeated ring devices and the DTC bank's rescaling, because the run of 033df33 had not finished them. The model rows come from the model bench's own block fit at each corner.
 
-At ff the ring, buffer, model and supply benches were started again with `signoff sim` on the fixed decks, and the whole sign-off run after this commit runs them all. The ring and buffer benches' ff figures above come from those single-bench runs. The model and supply benches at ff ("see below") had not finished when this table was written, so no ff figure of theirs on the present circuits is given here.
+At ff the ring, buffer, model and supply benches were started again with `signoff sim` on the fixed decks, and the whole sign-off run after this commit runs them all. The ring, buffer and supply benches' ff figures above come from those single-bench runs, and the supply bench gave the same tt figures with the fix (5.51 and 0.45 ps). The model bench at ff ("see below") had not finished when this table was written, so no ff figure of theirs on the present circuits is given here.
 
 The lock and spur rows of the model miss at ss and ff. At ss the PFD and pump lock 2.6 ps away from the bang-bang sampler's decision point (-0.6 ps at tt), and at N.f = 12 + 1/64 the sign-sign LMS then settles 9 % away from the right DTC gain: the spur is -25.5 dBc and N.f = 12 + 1/64 does not lock within the 5 µs run (whole sign-off run of 033df33; -19.5 dBc and 4.07 µs before the bias and DTC changes). On the earlier ss fit, the tt offset in its place gave -50.8 dBc and 3.09 µs, so the offset is the cause. At ff the preset DTC gain is 1.8 times too small (short-range LSB 0.903 ps against the 1.645 ps behind the preset), and at 12 + 1/64 the near-integer windows let the LMS learn on a quarter of the cycles, so the gain crosses into the long range only after 6.3 µs and lock comes at 11.2 µs (spur run at 12 + 1/64). Both spur runs at 12 + 1/64 and 15 + 1/64 lock too late for their 16384-cycle window. These rows stand in `signoff/pending` with their attempts in `doc/failures.rst`.
 
