@@ -190,8 +190,7 @@ def kick_deck(includes_text, corner, band, vctrl, hz, kicks, stop):
         + body + ring.band_sources([(0.0, band)], corner.vdd) + "\n"
         + kick_sources(kicks, KICK_STEPS * 2 * step)
         + "* Newton from zero volts can run the ring bias's reference away, so it starts near its running values.\n"
-        + f".nodeset v(xring.xbias.refa)=0.26 v(xring.xbias.refb)=0.46 v(xring.xbias.refp)={corner.vdd - 0.25:.3f} "
-        + f"v(xring.xbias.refpf)={corner.vdd - 0.25:.3f}\n"
+        + ring.bias_nodesets(corner)
         + f".option method=trap reltol=3e-3 vntol=1e-5 abstol=1e-10 minbreak={ring.MIN_BREAK:g}\n"
         + f".tran {step:.3e} {stop:.10e} 0 {step:.3e}\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"

@@ -100,6 +100,13 @@ def band_sources(schedule, vdd, edge=20e-12):
     return "\n".join(lines)
 
 
+def bias_nodesets(corner):
+    """Nodesets on the ring bias's reference nodes, near their running values."""
+    refp = f"{corner.vdd - 0.25:.3f}"
+    return (f".nodeset v(xring.xbias.refa)=0.26 v(xring.xbias.refb)=0.46 v(xring.xbias.refp)={refp} "
+            f"v(xring.xbias.refpf)={refp}\n")
+
+
 def deck(includes_text, corner, vctrl, schedule, tstop, max_step, method="trap", ring_step=0.0):
     """Ring, buffers, loads and band drivers for one transient."""
     body = (ROOT / "benches" / "ring_load.sp").read_text()
@@ -114,8 +121,7 @@ def deck(includes_text, corner, vctrl, schedule, tstop, max_step, method="trap",
         + body + band_sources(schedule, corner.vdd) + "\n"
         + "* Newton from zero volts can run the ring bias's self-biased reference away, which\n"
         + "* failed the operating point at ff, so its nodes start near their running values.\n"
-        + f".nodeset v(xring.xbias.refa)=0.26 v(xring.xbias.refb)=0.46 v(xring.xbias.refp)={corner.vdd - 0.25:.3f} "
-        + f"v(xring.xbias.refpf)={corner.vdd - 0.25:.3f}\n"
+        + bias_nodesets(corner)
         + f".option method={method} reltol=3e-3 vntol=1e-5 abstol=1e-10 minbreak={MIN_BREAK:g}\n"
         + f".tran {max_step:.3e} {tstop:.10e} 0 {max_step:.3e}\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
