@@ -4,7 +4,7 @@ BIN := $(CURDIR)/.venv/bin
 RUN := PATH=$(BIN):$$PATH
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup rtl test pytest signoff lock-plot loop-variants crossings wire-study clean
+.PHONY: all setup rtl test pytest signoff fits lock-plot loop-variants crossings wire-study clean
 
 all: setup rtl
 
@@ -25,6 +25,11 @@ pytest: setup rtl
 
 signoff: setup rtl
 	$(RUN) signoff run signoff/nutiq.toml
+
+# committed model fits, model/fit_CORNER.txt, every corner side by side with CORES ngspice runs
+# each; the model and loop benches measure the blocks afresh at a corner whose fit is stale
+fits: setup rtl
+	$(RUN) python scripts/fits.py --jobs $(CORES)
 
 # tt lock run and its plot
 lock-plot: setup rtl

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nutiq import bench, cosim, dtc, loop, measure, ring, spice
+from nutiq import bench, cosim, dtc, loop, measure, model, ring, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BEHAV_CELLS = ["ring_behav", "mmd_behav", "dtc_behav"]
@@ -212,7 +212,8 @@ def max_step(corner):
 def fit_ring(text, corner, folder, jobs):
     """Band and vctrl for 3.2 GHz on the transistor ring with the loop deck's numerics, and Kvco there."""
     numerics = (loop.METHOD, max_step(corner))
-    tuned = ring.find_band_vctrl(TARGET_HZ, text, folder / "ring", corner, tolerance_v=loop.VCTRL_TOLERANCE,
+    tuned = ring.find_band_vctrl(TARGET_HZ, text, folder / "ring", corner, model.committed_presets(corner),
+                                 tolerance_v=loop.VCTRL_TOLERANCE,
                                  max_steps=8, numerics=numerics, cycles=TUNE_CYCLES)
     band, vctrl = tuned["band"], tuned["vctrl_v"]
     below, above = side_by_side(jobs, [

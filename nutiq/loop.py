@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nutiq import bench, cosim, dtc, measure, ring, rnm, spice
+from nutiq import bench, cosim, dtc, measure, model, ring, rnm, spice
 
 NF = 12.8
 REF_HZ = 250e6
@@ -174,7 +174,8 @@ def prepare(text, corner, folder):
     # step or read early settles about 2 mV away, which the loop then takes 300 ns to
     # integrate out. Short runs find the band and get close, and settled runs finish.
     tuned, timing = side_by_side([
-        (ring.find_band_vctrl, (TARGET_HZ, text, folder / "ring", corner, None, VCTRL_TOLERANCE, 8,
+        (ring.find_band_vctrl, (TARGET_HZ, text, folder / "ring", corner, model.committed_presets(corner),
+                                VCTRL_TOLERANCE, 8,
                                 (METHOD, MAX_STEP), RING_CYCLES)),
         (dtc.dtc_gain, (1 / TARGET_HZ, text, folder / "dtc", corner)),
     ])
@@ -418,13 +419,16 @@ def main(argv=None):
     text = bench.includes(corner, bench.PARENTS)
     print(f"loop bench at {corner}, run folder {folder}")
 
-    # The block fit for the model goes beside the ring and DTC runs, since neither needs the other.
+    # The model takes the committed fit of this corner when its stamp is the present one.
+    # Otherwise the blocks are measured beside the ring and DTC runs, since neither needs the other.
     fitting = None
     if not (args.fit or args.variants):
-        from nutiq import model
-        fit_path = folder / "fit.txt"
-        fit_pool = ThreadPoolExecutor(max_workers=1)
-        fitting = fit_pool.submit(model.characterise, corner, text, folder / "fit", 2)
+        fit_path, why = model.committed_fit(corner)
+        if fit_path is None:
+            print(f"model fit: measuring the blocks, since {why}")
+            fit_path = folder / "fit.txt"
+            fit_pool = ThreadPoolExecutor(max_workers=1)
+            fitting = fit_pool.submit(model.characterise, corner, text, folder / "fit", 2)
 
     # blocks at this corner
     start = prepare(text, corner, folder)
@@ -440,6 +444,9 @@ def main(argv=None):
     if args.fit:
         fit_path = Path(args.fit).resolve()
         print(f"model fit: {fit_path}, given on the command line")
+    elif fitting is None:
+        print(f"model fit: the committed {fit_path}, whose stamp is that of the present "
+              "cells, decks, block modules, kit models and corner")
     else:
         model.write_fit(fitting.result(), fit_path)
         fit_pool.shutdown()

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nutiq import bench, measure, ring, spice
+from nutiq import bench, measure, model, ring, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -260,12 +260,15 @@ def nominal_point(corner, folder, step):
     """Band table at vpreset and the band and vctrl for 4.0 GHz on the ring without mismatch.
 
     The vctrl is tuned with the seeds' numerics. The table holds every band, from the
+    committed model fit's vpreset column when its stamp is the present one, else from the
     ring bench's coarse sweep, since only its ratios are used.
     """
     text = bench.includes(corner, ("ring",))
-    estimate = dict(enumerate(ring.nominal_estimate(corner)))
-    table = ring.sweep(text, corner, corner.vpreset, range(ring.BANDS), estimate, ring.FIRST_MARGIN,
-                       folder / "preset", "group")
+    table = model.committed_presets(corner)
+    if table is None:
+        estimate = dict(enumerate(ring.nominal_estimate(corner)))
+        table = ring.sweep(text, corner, corner.vpreset, range(ring.BANDS), estimate, ring.FIRST_MARGIN,
+                           folder / "preset", "group")
     check_table(table)
     found = ring.find_band_vctrl(TARGET_HZ, text, folder / "find", corner, preset_hz=table,
                                  tolerance_v=VCTRL_TOLERANCE, max_steps=8, numerics=("trap", step),

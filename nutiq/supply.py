@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nutiq import bench, measure, ring, spice
+from nutiq import bench, measure, model, ring, spice
 
 TARGET_HZ = 3.2e9
 STEP = 1e-12
@@ -259,7 +259,7 @@ def main(argv=None):
     text = bench.includes(corner, ("ring",))
 
     # 3.2 GHz point and the ring's sensitivity there
-    found = ring.find_band_vctrl(TARGET_HZ, text, folder / "find", corner)
+    found = ring.find_band_vctrl(TARGET_HZ, text, folder / "find", corner, preset_hz=model.committed_presets(corner))
     band, vctrl = found["band"], found["vctrl_v"]
     print(f"ring runs: band {band} at vctrl {vctrl:.4f} V gives {found['hz'] / 1e9:.4f} GHz", file=sys.stderr)
     steps = {}

@@ -305,3 +305,89 @@ def test_model_rows_leave_out_a_group_with_an_unlocked_run(monkeypatch, tmp_path
     assert "N.f = 12+1/64" in failures[0] and "N.f = 15+1/64" in failures[1]
     assert "lock_time_us" not in rows and "spur_dbc" not in rows
     assert rows["bandwidth_mhz"] == pytest.approx(8.0)
+
+
+# committed fits and their source stamp
+
+class StampCorner:
+    def __init__(self, name="tt", process="tt", vdd=0.7, temp=25.0, res_scale=1.0, cap_scale=1.0):
+        self.name, self.process, self.vdd, self.temp = name, process, vdd, temp
+        self.res_scale, self.cap_scale = res_scale, cap_scale
+
+
+def stamp_tree(root):
+    for pattern in model.STAMP_FILES:
+        folder, _, name = pattern.rpartition("/")
+        (root / folder).mkdir(parents=True, exist_ok=True)
+        if "*" not in name:
+            (root / pattern).write_text(f"# {name}\n")
+    (root / "spice" / "ring_stage.sp").write_text(".subckt ring_stage a b\n.ends\n")
+    (root / "benches" / "ring_load.sp").write_text("* load\n")
+
+
+def test_source_stamp_follows_every_source_and_setting(tmp_path, monkeypatch):
+    monkeypatch.delenv("NUTIQ_WIRE_SCALE", raising=False)
+    stamp_tree(tmp_path)
+    first = model.source_stamp(StampCorner(), tmp_path)
+    assert model.source_stamp(StampCorner(), tmp_path) == first
+    changed = []
+    (tmp_path / "spice" / "ring_stage.sp").write_text(".subckt ring_stage a b c\n.ends\n")
+    changed.append(model.source_stamp(StampCorner(), tmp_path))
+    (tmp_path / "benches" / "ring_load.sp").write_text("* load, other\n")
+    changed.append(model.source_stamp(StampCorner(), tmp_path))
+    (tmp_path / "nutiq" / "ring.py").write_text("# ring, other\n")
+    changed.append(model.source_stamp(StampCorner(), tmp_path))
+    (tmp_path / "spice" / "new_cell.sp").write_text("* a new cell\n")
+    changed.append(model.source_stamp(StampCorner(), tmp_path))
+    for corner in (StampCorner(vdd=0.665), StampCorner(temp=125), StampCorner(res_scale=1.2),
+                   StampCorner(cap_scale=0.8), StampCorner(name="ss", process="ss")):
+        changed.append(model.source_stamp(corner, tmp_path))
+    monkeypatch.setenv("NUTIQ_WIRE_SCALE", "2")
+    changed.append(model.source_stamp(StampCorner(), tmp_path))
+    assert len(set(changed + [first])) == len(changed) + 1
+
+
+def test_source_stamp_refuses_a_tree_without_sources(tmp_path):
+    with pytest.raises(model.FitError):
+        model.source_stamp(StampCorner(), tmp_path)
+
+
+def test_fit_header_carries_the_stamp_that_fit_stamp_reads(tmp_path, monkeypatch):
+    monkeypatch.delenv("NUTIQ_WIRE_SCALE", raising=False)
+    corner = StampCorner()
+    path = tmp_path / "fit.txt"
+    model.write_fit(example_fit(), path, model.fit_header(corner, 60.0))
+    assert model.fit_stamp(path) == model.source_stamp(corner)
+    model.write_fit(example_fit(), path, "no stamp here")
+    assert model.fit_stamp(path) is None
+
+
+def test_committed_fit_is_refused_when_stale_or_unstamped(tmp_path, monkeypatch):
+    monkeypatch.delenv("NUTIQ_WIRE_SCALE", raising=False)
+    monkeypatch.setattr(model, "FIT_DIR", tmp_path)
+    corner = StampCorner()
+    path, why = model.committed_fit(corner)
+    assert path is None and "no committed fit" in why
+    model.write_fit(example_fit(), tmp_path / "fit_tt.txt", "no stamp here")
+    path, why = model.committed_fit(corner)
+    assert path is None and "no source stamp" in why
+    model.write_fit(example_fit(), tmp_path / "fit_tt.txt", f"{model.STAMP_PREFIX}{'0' * 64}")
+    path, why = model.committed_fit(corner)
+    assert path is None and "other sources" in why
+    model.write_fit(example_fit(), tmp_path / "fit_tt.txt", model.fit_header(corner, 1.0))
+    path, why = model.committed_fit(corner)
+    assert path == tmp_path / "fit_tt.txt" and why is None
+
+
+def test_every_committed_fit_is_that_of_the_present_sources(monkeypatch):
+    """The model and loop benches measure the blocks afresh at a corner whose committed fit is
+    stale, which takes CI past its time; `make fits` makes them anew."""
+    monkeypatch.delenv("NUTIQ_WIRE_SCALE", raising=False)
+    import tomllib
+    limits = tomllib.loads((model.bench.ROOT / "signoff" / "nutiq.limits.toml").read_text())
+    for entry in limits["corner"]:
+        params = entry.get("params", {})
+        corner = StampCorner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                             float(params.get("res_scale", 1.0)), float(params.get("cap_scale", 1.0)))
+        path, why = model.committed_fit(corner)
+        assert path is not None, why
