@@ -19,6 +19,7 @@ import argparse
 import resource
 import string
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -262,16 +263,18 @@ def main(argv=None):
     found = ring.find_band_vctrl(TARGET_HZ, text, folder / "find", corner, preset_hz=model.committed_presets(corner))
     band, vctrl = found["band"], found["vctrl_v"]
     print(f"ring runs: band {band} at vctrl {vctrl:.4f} V gives {found['hz'] / 1e9:.4f} GHz", file=sys.stderr)
-    steps = {}
-    for name, step in (("minus", -ring.SUPPLY_STEP_V), ("plus", ring.SUPPLY_STEP_V)):
-        steps[name] = ring.single(text, corner, band, vctrl, TARGET_HZ, folder / "sensitivity", name,
-                                  cycles=ring.SUPPLY_CYCLES, ring_step=step)[0]
-    sensitivity = ring.supply_sensitivity(steps["minus"], steps["plus"], ring.SUPPLY_STEP_V, corner.vdd)
-
-    # quiet and aggressor runs from the same start
+    # quiet and aggressor runs from the same start, and the supply steps at the same point,
+    # two at a time
     stop = stop_for(found["hz"])
-    quiet = simulate(text, corner, band, vctrl, False, stop, folder / "quiet")
-    loud = simulate(text, corner, band, vctrl, True, stop, folder / "aggressor")
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(simulate, text, corner, band, vctrl, active, stop, folder / name)
+                for name, active in (("quiet", False), ("aggressor", True))]
+        steps = {name: pool.submit(ring.single, text, corner, band, vctrl, TARGET_HZ, folder / "sensitivity", name,
+                                   cycles=ring.SUPPLY_CYCLES, ring_step=step)
+                 for name, step in (("minus", -ring.SUPPLY_STEP_V), ("plus", ring.SUPPLY_STEP_V))}
+        quiet, loud = (run.result() for run in runs)
+        steps = {name: job.result()[0] for name, job in steps.items()}
+    sensitivity = ring.supply_sensitivity(steps["minus"], steps["plus"], ring.SUPPLY_STEP_V, corner.vdd)
     reference = output_edges(quiet)
     difference = edge_difference(output_edges(loud), reference, START_CYCLES, MEASURED_CYCLES)
     ring_difference = edge_difference(ring.ring_edges(loud["time"], loud["v(ph0)"], loud["v(ph4)"]),
