@@ -43,6 +43,8 @@ SETTLE_MAX_STEP = 2e-12
 # reference periods later.
 TUNE_CYCLES = (11, 128)
 KVCO_STEP_V = 0.025
+ROUGH_TOLERANCE_V = 1e-3
+FINISH_STEPS = 4
 DIVIDER_MODULUS = 13
 DIVIDER_EDGES = 4
 DIVIDER_MAX_STEP = 1e-12
@@ -210,22 +212,36 @@ def max_step(corner):
 
 
 def fit_ring(text, corner, folder, jobs):
-    """Band and vctrl for 3.2 GHz on the transistor ring with the loop deck's numerics, and Kvco there."""
+    """Band and vctrl for 3.2 GHz on the transistor ring with the loop deck's numerics, and Kvco there.
+
+    Short runs find the band and come within a few mV. Two long runs either side of that
+    point give Kvco and, between them, a first vctrl, and a secant on long runs finishes.
+    """
     numerics = (loop.METHOD, max_step(corner))
-    tuned = ring.find_band_vctrl(TARGET_HZ, text, folder / "ring", corner, model.committed_presets(corner),
-                                 tolerance_v=loop.VCTRL_TOLERANCE,
-                                 max_steps=8, numerics=numerics, cycles=TUNE_CYCLES)
-    band, vctrl = tuned["band"], tuned["vctrl_v"]
-    below, above = side_by_side(jobs, [
-        lambda: ring.single(text, corner, band, vctrl - KVCO_STEP_V, TARGET_HZ, folder / "kvco_below", "below",
-                            numerics, TUNE_CYCLES)[0],
-        lambda: ring.single(text, corner, band, vctrl + KVCO_STEP_V, TARGET_HZ, folder / "kvco_above", "above",
-                            numerics, TUNE_CYCLES)[0],
-    ])
+    rough = ring.find_band_vctrl(TARGET_HZ, text, folder / "ring", corner, model.committed_presets(corner),
+                                 tolerance_v=ROUGH_TOLERANCE_V, max_steps=8, numerics=numerics,
+                                 cycles=loop.RING_CYCLES)
+    band, centre = rough["band"], rough["vctrl_v"]
+
+    def read(vctrl, name):
+        return ring.single(text, corner, band, vctrl, TARGET_HZ, folder / name, name, numerics, TUNE_CYCLES)[0]
+
+    values = (centre - KVCO_STEP_V, centre + KVCO_STEP_V)
+    below, above = side_by_side(jobs, [lambda: read(values[0], "kvco_below"), lambda: read(values[1], "kvco_above")])
     kvco = (above - below) / (2 * KVCO_STEP_V)
     if kvco <= 0:
         raise CornerloopError("ring frequency does not rise with vctrl")
-    return {"band": band, "vctrl_v": vctrl, "hz": tuned["hz"], "kvco": kvco}
+
+    points = [(values[0], below), (values[1], above)]
+    for step in range(FINISH_STEPS):
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        if f1 == f0:
+            raise CornerloopError("long ring runs gave equal frequencies")
+        following = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
+        if step > 0 and abs(following - v1) < loop.VCTRL_TOLERANCE:
+            return {"band": band, "vctrl_v": v1, "hz": f1, "kvco": kvco}
+        points.append((following, read(following, f"tune{step}")))
+    raise CornerloopError(f"long ring runs found no vctrl for {TARGET_HZ / 1e9:.3f} GHz in {FINISH_STEPS} steps")
 
 
 def divider_delay(text, corner, folder):

@@ -318,3 +318,41 @@ def test_bench_exits_non_zero_when_a_run_stops(monkeypatch, tmp_path):
     with pytest.raises(SystemExit) as stop:
         bench.command(lambda: cornerloop.main(["--jobs", "1"]), "cornerloop", cornerloop.CornerloopError)
     assert stop.value.code == 1
+
+
+# ring fit
+
+def test_fit_ring_finishes_on_the_target_with_kvco_from_the_outer_runs(monkeypatch, tmp_path):
+    # a curved tuning law whose 3.2 GHz point lies 0.3471 V, with the rough search 3 mV off
+    target_v = 0.3471
+
+    def law(vctrl):
+        return cornerloop.TARGET_HZ + 1.5e9 * (vctrl - target_v) + 4e9 * (vctrl - target_v) ** 2
+
+    runs = []
+
+    def single(text, corner, band, vctrl, estimate, folder, name, numerics, cycles):
+        runs.append((name, cycles))
+        return law(vctrl), 0.0, 0.0
+
+    monkeypatch.setattr(cornerloop.ring, "find_band_vctrl",
+                        lambda *args, **kwargs: {"band": 22, "vctrl_v": target_v + 3e-3, "hz": law(target_v + 3e-3)})
+    monkeypatch.setattr(cornerloop.ring, "single", single)
+    monkeypatch.setattr(cornerloop.model, "committed_presets", lambda corner: None)
+    fit = cornerloop.fit_ring("", bench.Corner(), tmp_path, 2)
+    assert fit["band"] == 22
+    assert abs(fit["vctrl_v"] - target_v) < cornerloop.loop.VCTRL_TOLERANCE
+    assert abs(fit["hz"] - law(fit["vctrl_v"])) < 1
+    slope = (law(target_v + 3e-3 + 0.025) - law(target_v + 3e-3 - 0.025)) / 0.05
+    assert fit["kvco"] == pytest.approx(slope, rel=1e-9)
+    assert all(cycles == cornerloop.TUNE_CYCLES for _, cycles in runs)
+    assert len(runs) <= 2 + cornerloop.FINISH_STEPS
+
+
+def test_fit_ring_refuses_a_ring_that_does_not_tune(monkeypatch, tmp_path):
+    monkeypatch.setattr(cornerloop.ring, "find_band_vctrl",
+                        lambda *args, **kwargs: {"band": 22, "vctrl_v": 0.35, "hz": 3.2e9})
+    monkeypatch.setattr(cornerloop.ring, "single", lambda *args: (3.2e9 - 1e9 * (args[3] - 0.35), 0.0, 0.0))
+    monkeypatch.setattr(cornerloop.model, "committed_presets", lambda corner: None)
+    with pytest.raises(cornerloop.CornerloopError):
+        cornerloop.fit_ring("", bench.Corner(), tmp_path, 2)
