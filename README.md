@@ -58,6 +58,7 @@ Every figure is from the schematic (no layout is drawn on ASAP7) or from the rea
 | same run, frequency (`cornerloop.settle_freq_error_ppm`) | 2.96 ppm | 3.61 | 1.89 | at most 100 | cornerloop bench, settling run | same |
 | ten cycles on transistors, wrong counts and correction sign | 0, 1 | 0, 1 | 0, 1 | 0 and 1 | cornerloop bench, three runs at +40, 0 and -40 ps | schematic, whole loop |
 | logic bench (`logic.failures`, `logic.cases`) | 0 failures of 29 cases | | | 0 failures, 4 or more cases | logic bench on the committed tt and ss fits | RTL with the model |
+| output bits unknown after reset (`reset.unknown_outputs`) | 0 in 44 releases, and 0 in reset | | | 0 | reset bench under `signoff sim` at tt, commit 68b9fc4 | RTL in Icarus |
 
 The figures at tt and ss come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it, on a clean clone of commit 033df33 at 8 cores. In that run the ring, buffer, model and supply benches stopped at ff on an operating point of the ring's decks (a new bias node had no nodeset, design failures, "Ring operating point failed at ff with the filtered fixed share"), and the spacing bench ran into its 60-minute time-out, so the ff column of those benches and the spacing row come from single-bench runs (`signoff sim`) after the fix, as far as they had finished when this table was written. The loop and cornerloop rows are those of the whole run on commit 8a05220, before the ring bias's noise filter, the repeated ring devices and the DTC bank's rescaling, because the run of 033df33 had not finished them. The model rows come from the model bench's own block fit at each corner.
 
@@ -102,6 +103,7 @@ make test        # pytest, then signoff run signoff/nutiq.toml
 | `divider` | modulus sequences crossing every boundary of 8 to 31 at the fastest band the band search applies (5.5 GHz at tt and ss, 6.5 GHz at ff), four decks side by side |
 | `model` | the block fit at its corner (ring table, DTC, pump, detectors, lock window, divider), then the model with the logic: lock from reset, transfer, supply ripple and spurs |
 | `logic` | `nutiq_ctrl` around the model, one run a case: band search, LMS from high and low gain, near-integer N.f, short DTC, range switch, integer mode, loss of lock |
+| `reset` | `nutiq_ctrl` in Icarus through a power-up and a warm reset, released at offsets from both clocks' synchronising edges, with fb_clk near 250 MHz, at 16/9.6 of ref_clk and stopped, and every output bit checked for X or Z in reset and from 64 edges of each clock after release |
 | `loop` | the whole transistor loop at tt: a 60 ps phase step and a step of N.f from 12.80 to 12.82, a run without a step beside them, and the model on the same start |
 | `cornerloop` | a settling run with the fitted ring and divider, and three ten-cycle runs on transistors at +40, 0 and -40 ps |
 | `jitter` | ring phase noise at 2.4, 3.2 and 4.0 GHz from 20 charge kicks and `.noise` of every ring device at 32 points of the cycle, the noise of the DTC, divider, PFD, pump and bias from their own held-node runs, and the loop's budget (`nutiq/budget.py`) |
@@ -111,6 +113,10 @@ make test        # pytest, then signoff run signoff/nutiq.toml
 The loop bench first tunes the transistor ring to 3.2 GHz and measures the DTC's LSB at its corner. It then builds the whole transistor loop at N.f = 12.8, with vctrl and C1 charged to the tuned voltage and the modulator running in Icarus through `d_cosim`, and runs its three decks side by side. The phase error is the mean of fb_clk minus ref_clk over the last 16 reference cycles, the frequency error that of phase 0 over the last 32, and the power the mean supply power of the IP over the same 32 cycles. `make loop-variants` runs eight variants of the deck with other reset and stop times, and all eight completed at the first attempt (run before the decks' stop times were moved off the step lattice).
 
 The model bench fits the model to transistor runs of every block at its corner and writes the fit, then runs the logic with the model in Verilator. The lock rows are the worst over N.f = 9.6, 12.8, 16.0 and 12 + 1/64, each from reset with the preset DTC gain. The spur is the worst over 9.6 + 1/64, 12 + 1/64, 15 + 1/64 and 16 - 1/64, read over 16384 reference cycles that start 20 µs after lock, which gives the LMS time to converge.
+
+The reset bench releases rst_n at -1, 0 and +1 ps from a rising ref_clk edge and from a falling fb_clk edge, the edges that the two reset synchronisers use, and at a falling ref_clk edge. Each domain is out of reset by the third edge of its own clock, and the sequencer leaves its start state by ref_clk edge 54, so the outputs are checked from edge 64 of each clock to ref_clk edge 1024 while the register port reads every address in turn. The bench also prints the count while rst_n is low (`reset.unknown_in_reset`), which has no row of its own, and its pytest case requires it to be 0.
+
+The planted logic fault (`tests/faults/lms_sign.patch`) reverses the LMS sign, a one-character slip in `nutiq_lms`. On a scratch copy with the patch applied, the logic bench gave 53 failures in 27 of its 29 cases, all but the zero-fraction and integer-mode cases where the LMS is frozen, against 0 on the same commit without it.
 
 ## Control logic
 
@@ -158,7 +164,8 @@ The model and the logic bench run in Verilator, which is the faster of the two h
 | supply bench, per corner | about 28 min | one run at a time |
 | spacing bench at tt, 20 seeds | 120 min (`signoff sim`, loaded machine) | 51 min with 3 runs at once |
 | logic bench | about 1 min | |
+| reset bench | about 17 s, 22 Icarus runs | |
 | loop bench at tt | 76.5 min (run on 8a05220) | 52 min |
 | cornerloop bench, per corner | 47 min at tt, 66 min at ss, 85 min at ff (run on 8a05220) | 54 to 55 min (now 2 runs at once) |
-| `pytest`, 512 cases | about 1.7 min | |
+| `pytest`, 526 cases | about 1.6 min | |
 | whole `signoff run` on 033df33 | with up to 26 ngspice runs at once, each run's CPU time rose by about half | cornerloop at ss and ff still running after 105 minutes, over the 120 minutes that CI allows in all |
