@@ -37,6 +37,10 @@ TUNE_TOLERANCE = 2e-3
 TUNE_RUNS = 6
 TUNE_SETTLE = 2e-9
 TUNE_CYCLES = 4
+
+# The short runs read a frequency only, for which 2 ps (125 steps a cycle at 4 GHz) moves
+# it by about 0.02 %, a tenth of the tolerance, and halves their cost.
+TUNE_STEP = 2e-12
 KVCO_NORM = 0.45
 
 # The first run of a seed leaves room for a ring down to SLOWEST times the target. A
@@ -369,7 +373,8 @@ def tune_seed(corner, seed, table, band, vctrl, folder, step=STEP, settle=SETTLE
         if full:
             found = run_seed(corner, seed, band, vctrl, where, step, settle, count, group, slowest)
         else:
-            found = run_seed(corner, seed, band, vctrl, where, step, TUNE_SETTLE, TUNE_CYCLES, group, slowest)
+            found = run_seed(corner, seed, band, vctrl, where, max(step, TUNE_STEP), TUNE_SETTLE, TUNE_CYCLES, group,
+                             slowest)
         runs.append((band, vctrl, full))
         return 1 / spacing(found[0])[2], found
 

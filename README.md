@@ -101,7 +101,7 @@ make test        # pytest, then signoff run signoff/nutiq.toml
 | `buffer` | the phase buffers at 2.4, 3.2 and 4.0 GHz: swing of every output and of the divider tap, duty, delay, power |
 | `dtc` | 37 codes in each range, span, LSB, INL, and a supply step at mid code |
 | `divider` | modulus sequences crossing every boundary of 8 to 31 at the fastest band the band search applies (5.5 GHz at tt and ss, 6.5 GHz at ff), four decks side by side |
-| `model` | the block fit at its corner (ring table, DTC, pump, detectors, lock window, divider), then the model with the logic: lock from reset, transfer, supply ripple and spurs |
+| `model` | the committed block fit of its corner (ring table, DTC, pump, detectors, lock window, divider), measured afresh when stale, then the model with the logic: lock from reset, transfer, supply ripple and spurs |
 | `logic` | `nutiq_ctrl` around the model, one run a case: band search, LMS from high and low gain, near-integer N.f, short DTC, range switch, integer mode, loss of lock |
 | `reset` | `nutiq_ctrl` in Icarus through a power-up and a warm reset, released at offsets from both clocks' synchronising edges, with fb_clk near 250 MHz, at 16/9.6 of ref_clk and stopped, and every output bit checked for X or Z in reset and from 64 edges of each clock after release |
 | `loop` | the whole transistor loop at tt: a 60 ps phase step and a step of N.f from 12.80 to 12.82, a run without a step beside them, and the model on the same start |
@@ -112,7 +112,7 @@ make test        # pytest, then signoff run signoff/nutiq.toml
 
 The loop bench first tunes the transistor ring to 3.2 GHz and measures the DTC's LSB at its corner. It then builds the whole transistor loop at N.f = 12.8, with vctrl and C1 charged to the tuned voltage and the modulator running in Icarus through `d_cosim`, and runs its three decks side by side. The phase error is the mean of fb_clk minus ref_clk over the last 16 reference cycles, the frequency error that of phase 0 over the last 32, and the power the mean supply power of the IP over the same 32 cycles. `make loop-variants` runs eight variants of the deck with other reset and stop times, and all eight completed at the first attempt (run before the decks' stop times were moved off the step lattice).
 
-The model bench fits the model to transistor runs of every block at its corner and writes the fit, then runs the logic with the model in Verilator. The lock rows are the worst over N.f = 9.6, 12.8, 16.0 and 12 + 1/64, each from reset with the preset DTC gain. The spur is the worst over 9.6 + 1/64, 12 + 1/64, 15 + 1/64 and 16 - 1/64, read over 16384 reference cycles that start 20 µs after lock, which gives the LMS time to converge.
+The model bench takes the block fit of its corner (below), then runs the logic with the model in Verilator. The lock rows are the worst over N.f = 9.6, 12.8, 16.0 and 12 + 1/64, each from reset with the preset DTC gain. The spur is the worst over 9.6 + 1/64, 12 + 1/64, 15 + 1/64 and 16 - 1/64, read over 16384 reference cycles that start 20 µs after lock, which gives the LMS time to converge.
 
 The reset bench releases rst_n at -1, 0 and +1 ps from a rising ref_clk edge and from a falling fb_clk edge, the edges that the two reset synchronisers use, and at a falling ref_clk edge. Each domain is out of reset by the third edge of its own clock, and the sequencer leaves its start state by ref_clk edge 54, so the outputs are checked from edge 64 of each clock to ref_clk edge 1024 while the register port reads every address in turn. The bench also prints the count while rst_n is low (`reset.unknown_in_reset`), which has no row of its own, and its pytest case requires it to be 0.
 
@@ -139,7 +139,7 @@ The LMS pairs each sampler decision with the sign of the residue that set that e
 | a | GAIN | 14:0 averaged gain, read only |
 | b | GAIN_NOW | 14:0 gain, read only |
 
-The committed tt and ss fits in `model/`, which only the logic bench reads, were made by `python -m nutiq.model --fit-only` on the ring bias with its noise filter and before the DTC bank was rescaled, so their DTC entries describe the earlier bank (same LSB within 0.2 %). The model bench never reads them, since it fits the blocks at its own corner.
+The block fit of every corner is committed in `model/fit_<corner>.txt`, made by `make fits` from transistor runs of the blocks on the schematic. Its header carries a stamp, a hash of the cells, the block decks, the modules that run and measure the blocks, the kit's model file and the corner's settings. The model and loop benches take the committed fit when its stamp is that of the present sources, and otherwise measure the blocks afresh at their corner, which costs about 40 CPU minutes a corner. A pytest case fails when a committed fit is stale, so CI never pays for that. The ring searches of the loop, cornerloop, supply and spacing benches start from the fit's band table at vpreset in place of a bisection over the bands, and still find their band and vctrl on transistors. The logic bench reads the tt and ss fits too.
 
 The jitter bench's figure is an estimate from simulated sensitivities and device noise. The ring's phase noise comes from its impulse sensitivity function and the noise of each ring device at points through the cycle (A. Hajimiri and T. H. Lee, "A General Theory of Phase Noise in Electrical Oscillators"), and the noise of every other block from its own small-signal runs. The budget shapes each source by the loop's transfer, built from gains that the bench measures again at its corner, and integrates from 10 kHz to 125 MHz. `scripts/plot_phase_noise.py` draws the phase noise by source from the bench's `sources_<corner>.json`, and `doc/plots/phase_noise_tt.png` is its plot of the tt run at 4.0 GHz (jitter bench under `signoff sim` at tt, before the ring's loads and tails were split into repeated instances, which leaves the circuit unchanged).
 
