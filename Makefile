@@ -4,7 +4,7 @@ BIN := $(CURDIR)/.venv/bin
 RUN := PATH=$(BIN):$$PATH
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup rtl test pytest signoff fits lock-plot loop-variants crossings wire-study clean
+.PHONY: all setup rtl test pytest signoff fits lock-plot tuning-plot model-example loop-variants crossings wire-study clean
 
 all: setup rtl
 
@@ -34,6 +34,10 @@ fits: setup rtl
 # tt lock run and its plot
 lock-plot: setup rtl
 	$(RUN) python -m nutiq.loop --plot doc/plots/lock_tt.png
+
+# ring tuning curves at tt, ss and ff from the committed fits
+tuning-plot: setup
+	$(RUN) python scripts/plot_tuning.py
 
 # loop deck variants at tt, run for completion only; the count is in build/loop/tt/variants.txt
 loop-variants: setup rtl
