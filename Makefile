@@ -55,5 +55,24 @@ STUDY_FLAGS ?=
 wire-study: setup rtl
 	$(RUN) python scripts/wire_study.py --cores $(CORES) $(STUDY_FLAGS)
 
+# nutiq_ctrl around the real-number model on one corner's committed fit, set to N.f = 11.6
+CORNER ?= tt
+SIM ?= verilator
+EXAMPLE := build/model-example/$(SIM)_$(CORNER)
+EXAMPLE_SOURCES := model/nutiq_model_pkg.sv model/nutiq_analog.sv \
+	$(sort $(filter-out rtl/nutiq_dsm_cosim.sv,$(RTL))) model/example/nutiq_example.sv
+EXAMPLE_ARGS := +fit=$(CURDIR)/model/fit_$(CORNER).txt +trace=trace.txt
+
+model-example:
+	mkdir -p $(EXAMPLE)
+ifeq ($(SIM),icarus)
+	iverilog -g2012 -s nutiq_example -o $(EXAMPLE)/nutiq_example.vvp $(EXAMPLE_SOURCES)
+	cd $(EXAMPLE) && vvp -n nutiq_example.vvp $(EXAMPLE_ARGS)
+else
+	verilator --binary --timing -j 1 -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY \
+		--top-module nutiq_example -Mdir $(EXAMPLE)/obj -o nutiq_example $(EXAMPLE_SOURCES)
+	cd $(EXAMPLE) && obj/nutiq_example $(EXAMPLE_ARGS)
+endif
+
 clean:
 	rm -rf build
