@@ -21,6 +21,8 @@ ref_clk ---->|  PFD   |------->|  CP  |----->| filter  |------->| ring, replica 
              +-------------------------------------------+
 ```
 
+The datasheet, `doc/datasheet.rst`, gives the ports, registers, start-up and modes, and every figure with its limit and run, and the integration guide, `doc/integration.rst`, shows how to run `nutiq_ctrl` around the real-number model in a SoC testbench (`make model-example`).
+
 ## Results
 
 Every figure is from the schematic (no layout is drawn on ASAP7) or from the real-number model fitted to the schematic's block benches at the same corner, as the table says, and names the run that made it. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %). The limits are in `signoff/nutiq.limits.toml`, and rows not met or not built yet stand in `signoff/pending` with their best figure.
