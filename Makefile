@@ -4,7 +4,7 @@ BIN := $(CURDIR)/.venv/bin
 RUN := PATH=$(BIN):$$PATH
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup rtl test pytest signoff fits lock-plot loop-variants crossings wire-study clean
+.PHONY: all setup rtl test pytest signoff fits lock-plot loop-variants crossings wire-study flow layout-plot clean
 
 all: setup rtl
 
@@ -50,6 +50,15 @@ crossings: setup rtl
 STUDY_FLAGS ?=
 wire-study: setup rtl
 	$(RUN) python scripts/wire_study.py --cores $(CORES) $(STUDY_FLAGS)
+
+# nutiq_ctrl through OpenROAD-flow-scripts on asap7, run folder build/flow/tt
+flow:
+	bash flow/run.sh build/flow/tt
+
+# doc/plots/logic_layout.png from the routed GDS of make flow, in klayout's Python
+PYTHON_EXE ?= python3
+layout-plot:
+	$(PYTHON_EXE) scripts/plot_logic_layout.py
 
 clean:
 	rm -rf build

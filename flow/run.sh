@@ -1,0 +1,17 @@
+#!/usr/bin/env bash
+# nutiq_ctrl through the stock OpenROAD-flow-scripts on asap7: flow/run.sh [RUN_FOLDER [TARGET...]]
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+work=$(realpath -m "${1:-$root/build/flow/tt}")
+shift $(( $# > 0 ? 1 : 0 ))
+: "${FLOW_HOME:?FLOW_HOME must name the OpenROAD-flow-scripts flow folder}"
+
+# Make takes any stage result it finds as done, so every run starts from empty stage folders.
+mkdir -p "$work"
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
+
+# two threads at most in OpenROAD, on a machine shared with the spice benches
+make -C "$FLOW_HOME" --no-print-directory \
+    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
+    "${@:-finish}"

@@ -1,0 +1,69 @@
+from pathlib import Path
+
+import pytest
+
+from nutiq import flow
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def write(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_slack_report_read():
+    slack = flow.read_slack(CASES / "flow_slack_example.rpt")
+    assert slack[("setup", "slow")] == pytest.approx(0.1045)
+    assert slack[("hold", "fast")] == pytest.approx(0.0190)
+    assert flow.worst(slack, "setup") == pytest.approx(0.1045)
+    assert flow.worst(slack, "hold") == pytest.approx(0.0190)
+
+
+def test_worst_slack_either_corner_and_sign(tmp_path):
+    # the worse corner first, then second, and a negative slack beside a positive one
+    first = flow.read_slack(write(tmp_path / "first.rpt", [
+        "setup slow -0.2500", "hold slow 0.0300", "setup fast 0.1000", "hold fast 0.0600"]))
+    second = flow.read_slack(write(tmp_path / "second.rpt", [
+        "setup slow 0.1000", "hold slow 0.0600", "setup fast -0.2500", "hold fast 0.0300"]))
+    for slack in (first, second):
+        assert flow.worst(slack, "setup") == pytest.approx(-0.25)
+        assert flow.worst(slack, "hold") == pytest.approx(0.03)
+
+
+def test_slack_report_missing_garbled_or_incomplete_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="no slack report"):
+        flow.read_slack(tmp_path / "none.rpt")
+    with pytest.raises(flow.FlowError, match="cannot read"):
+        flow.read_slack(CASES / "flow_slack_garbled.rpt")
+    with pytest.raises(flow.FlowError, match="lacks hold at fast"):
+        flow.read_slack(write(tmp_path / "short.rpt", ["setup slow 0.1", "hold slow 0.1", "setup fast 0.1"]))
+    with pytest.raises(flow.FlowError, match="twice"):
+        flow.read_slack(write(tmp_path / "twice.rpt", [
+            "setup slow 0.1", "setup slow 0.2", "hold slow 0.1", "setup fast 0.1", "hold fast 0.1"]))
+    with pytest.raises(flow.FlowError, match="nothing was timed"):
+        flow.read_slack(write(tmp_path / "untimed.rpt", [
+            "setup slow 1e27", "hold slow 0.1", "setup fast 0.1", "hold fast 0.1"]))
+    with pytest.raises(flow.FlowError, match="lacks"):
+        flow.read_slack(write(tmp_path / "empty.rpt", ["# worst slack after routing"]))
+
+
+def test_route_violations_from_last_pass(tmp_path):
+    assert flow.read_violations(CASES / "flow_route_example.log") == 0
+    # a second router call, as after antenna repair, leaves the count that stands
+    text = (CASES / "flow_route_example.log").read_text()
+    again = tmp_path / "again.log"
+    again.write_text(text + "[INFO DRT-0195] Start 0th optimization iteration.\n"
+                     "    Completing 100% with 2 violations.\n"
+                     "[INFO DRT-0199]   Number of violations = 7.\n")
+    assert flow.read_violations(again) == 7
+
+
+def test_route_log_missing_or_unfinished_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="no detailed-route log"):
+        flow.read_violations(tmp_path / "none.log")
+    cut = tmp_path / "cut.log"
+    cut.write_text("[INFO DRT-0195] Start 0th optimization iteration.\n"
+                   "    Completing 100% with 821 violations.\n")
+    with pytest.raises(flow.FlowError, match="did not finish"):
+        flow.read_violations(cut)
