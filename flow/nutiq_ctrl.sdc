@@ -30,12 +30,13 @@ set_input_delay -clock ref_clk -min 0 $register_inputs
 set_output_delay -clock ref_clk -max 1600 [get_ports {reg_rdata[*] band[*] preset gear cp_trim[*] lock cal_fail}]
 set_output_delay -clock ref_clk -min 0 [get_ports {reg_rdata[*] band[*] preset gear cp_trim[*] lock cal_fail}]
 
-# The lock window cell settles within about 300 ps of the reference edge, and the logic
-# samples it on the falling edge of ref_clk.
+# The lock window cell's samplers fire 100 to 150 ps after the clock edges, so in_window is taken
+# as settled 400 ps after the reference edge. The logic samples it on the falling edge of ref_clk.
 set_input_delay -clock ref_clk -max 400 [get_ports in_window]
 set_input_delay -clock ref_clk -min 0 [get_ports in_window]
 
-# bb_late leaves the sampler's flop on the rising edge of fb_clk
+# bb_late leaves the sampler's flop on the rising edge of fb_clk, allowed five times the model's
+# 30 ps clock to output
 set_input_delay -clock fb_clk -max 150 [get_ports bb_late]
 set_input_delay -clock fb_clk -min 20 [get_ports bb_late]
 

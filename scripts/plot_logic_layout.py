@@ -11,7 +11,7 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "flow" / "tt" / "results" / "asap7" / "nutiq_ctrl" / "base" / "6_final.gds"
 PLOT = ROOT / "doc" / "plots" / "logic_layout.png"
-SIZE = 900
+SIZE = 600
 LARGEST_BYTES = 150_000
 
 # asap7 GDS layers of the routing, lowest first, so the upper metals are drawn over the lower ones.

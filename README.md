@@ -23,7 +23,7 @@ ref_clk ---->|  PFD   |------->|  CP  |----->| filter  |------->| ring, replica 
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn on ASAP7) or from the real-number model fitted to the schematic's block benches at the same corner, as the table says, and names the run that made it. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %). The limits are in `signoff/nutiq.limits.toml`, and rows not met or not built yet stand in `signoff/pending` with their best figure.
+Every analog figure is from the schematic (no analog layout is drawn on ASAP7) or from the real-number model fitted to the schematic's block benches at the same corner, and the flow rows come from the control logic's routed layout. The table says which, and names the run that made each figure. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %). The limits are in `signoff/nutiq.limits.toml`, and rows not met or not built yet stand in `signoff/pending` with their best figure.
 
 | figure | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
@@ -58,6 +58,9 @@ Every figure is from the schematic (no layout is drawn on ASAP7) or from the rea
 | same run, frequency (`cornerloop.settle_freq_error_ppm`) | 2.96 ppm | 3.61 | 1.89 | at most 100 | cornerloop bench, settling run | same |
 | ten cycles on transistors, wrong counts and correction sign | 0, 1 | 0, 1 | 0, 1 | 0 and 1 | cornerloop bench, three runs at +40, 0 and -40 ps | schematic, whole loop |
 | logic bench (`logic.failures`, `logic.cases`) | 0 failures of 29 cases | | | 0 failures, 4 or more cases | logic bench on the committed tt and ss fits | RTL with the model |
+| worst setup slack of the logic (`flow.setup_slack_ns`) | 0.1045 ns at the slow corner (0.4221 at fast) | | | at least 0 | flow bench, `signoff sim` on dd5dc5b | routed layout of `nutiq_ctrl`, extracted, the flow's slow and fast Liberty corners |
+| worst hold slack of the logic (`flow.hold_slack_ns`) | 0.0190 ns at the fast corner (0.0548 at slow) | | | at least 0 | same run | same |
+| detailed-route violations (`flow.route_violations`) | 0 | | | 0 | same run | routed layout of `nutiq_ctrl` |
 
 The figures at tt and ss come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it, on a clean clone of commit 033df33 at 8 cores. In that run the ring, buffer, model and supply benches stopped at ff on an operating point of the ring's decks (a new bias node had no nodeset, design failures, "Ring operating point failed at ff with the filtered fixed share"), and the spacing bench ran into its 60-minute time-out, so the ff column of those benches and the spacing row come from single-bench runs (`signoff sim`) after the fix, as far as they had finished when this table was written. The loop and cornerloop rows are those of the whole run on commit 8a05220, before the ring bias's noise filter, the repeated ring devices and the DTC bank's rescaling, because the run of 033df33 had not finished them. The model rows come from the model bench's own block fit at each corner.
 
@@ -88,6 +91,7 @@ make test        # pytest, then signoff run signoff/nutiq.toml
 |---|---|
 | `spice/` | one hand-written subcircuit per cell, and the parents `ring`, `mmd` and `nutiq` |
 | `rtl/` | the control logic `nutiq_ctrl` and its modules, and the modulator's d_cosim wrapper |
+| `flow/` | the logic's OpenROAD-flow-scripts config, its SDC and its report script |
 | `model/` | the real-number model of the analog blocks, and the tt and ss fits that the logic bench uses |
 | `nutiq/` | the benches, the ngspice runner and the measurements |
 | `benches/` | deck bodies, the logic bench, and the behavioural loop in `benches/behav/` |
@@ -106,6 +110,7 @@ make test        # pytest, then signoff run signoff/nutiq.toml
 | `cornerloop` | a settling run with the fitted ring and divider, and three ten-cycle runs on transistors at +40, 0 and -40 ps |
 | `jitter` | ring phase noise at 2.4, 3.2 and 4.0 GHz from 20 charge kicks and `.noise` of every ring device at 32 points of the cycle, the noise of the DTC, divider, PFD, pump and bias from their own held-node runs, and the loop's budget (`nutiq/budget.py`) |
 | `spacing` | the ring and its eight buffers at 4.0 GHz with a threshold offset drawn on every device (10 mV sigma an instance, 20 fixed seeds), each seed retuned to 4.0 GHz by band and vctrl |
+| `flow` | `nutiq_ctrl` through the stock OpenROAD-flow-scripts on asap7 (`flow/run.sh`), synthesis to detailed routing, then the worst setup and hold slack over the slow and fast corners after extraction and the detailed router's violation count |
 | `supply` | ten tapered buffers into 1 pF through package RLC onto the ring's rails, the ring, bias, buffers and filter at 3.2 GHz with the loop open, against the same run without the aggressor, and the budget for the bounce of that run |
 
 The loop bench first tunes the transistor ring to 3.2 GHz and measures the DTC's LSB at its corner. It then builds the whole transistor loop at N.f = 12.8, with vctrl and C1 charged to the tuned voltage and the modulator running in Icarus through `d_cosim`, and runs its three decks side by side. The phase error is the mean of fb_clk minus ref_clk over the last 16 reference cycles, the frequency error that of phase 0 over the last 32, and the power the mean supply power of the IP over the same 32 cycles. `make loop-variants` runs eight variants of the deck with other reset and stop times, and all eight completed at the first attempt (run before the decks' stop times were moved off the step lattice).
@@ -145,6 +150,43 @@ Two studies run outside CI as make targets, and their reports are in `doc/`. `ma
 
 The model and the logic bench run in Verilator, which is the faster of the two here: a 5 µs lock run on the tt fit took 0.02 s of CPU in Verilator and 2.4 s in Icarus.
 
+## Logic layout
+
+`nutiq_ctrl` is laid out by the stock OpenROAD-flow-scripts on the asap7 platform (`flow/run.sh`, or `make flow` into `build/flow/tt`). Yosys reads the SystemVerilog through its built-in slang front end and maps to the slow Liberty corner (CORNER = WC). Placement, clock tree and routing then repair timing at the slow and fast corners together (SS at 0.63 V and 100 °C, FF at 0.77 V and 0 °C, as their Liberty headers give them), with a hold margin of 20 ps. The floorplan asks for 40 % core utilisation, which gives a die of 48.4 by 48.4 µm. After repair it holds 682 flip-flops, and its 870 µm² of cells fill 44.6 % of the core. The flow bench runs the whole flow in its run folder. At the end of the flow, `flow/final_report.tcl` writes the worst setup and hold slack at each corner on the extracted parasitics (`nutiq_slack.rpt`), and the bench reads those and the detailed router's last violation count from its log.
+
+The SDC (`flow/nutiq_ctrl.sdc`) is in ps and fF, like the asap7 Liberty files. It derates every cell and net by 5 % early and late and adds 20 ps of setup and 10 ps of hold uncertainty to both clocks.
+
+| clock | period | high time | why |
+|---|---|---|---|
+| ref_clk | 4.0 ns | 2.0 ns | the 250 MHz reference |
+| fb_clk | 2.4 ns | 0.9 ns | 4.0 GHz over N.f = 9.6, the top of the range. The MMD's output pulse lasts about 3.6 ring cycles (1.135 ns at 3.2 GHz in the model bench's divider fit at ff) |
+
+| ports | clock | delay, max and min | why |
+|---|---|---|---|
+| reg_we, reg_addr, reg_wdata | ref_clk | 1.6 ns, 0 | 40 % of the period on each side of the register port |
+| reg_rdata, band, preset, gear, cp_trim, lock, cal_fail | ref_clk | 1.6 ns, 0 | the same split |
+| in_window | ref_clk | 0.4 ns, 0 | the window cell's samplers fire 100 to 150 ps after the clock edges (its delay at tt and ss), and the logic samples it on the falling edge |
+| bb_late | fb_clk | 0.15 ns, 0.02 ns | leaves the sampler's flop on the rising edge (the model takes 30 ps) and is taken on the falling edge |
+| div_ratio, dtc_code, dtc_range | fb_clk | 0.8 ns, 0 | launched on the falling edge, and must be still before the next divider edge, which comes ahead of fb_clk by the DTC's whole delay (0.8 ns at ss) |
+| rst_n | none | false path | asserted at once and released through each domain's synchroniser |
+
+Inputs are driven by a BUFx2 cell and every output carries 2 fF, for the logic_driver inputs of the analog blocks and their routes.
+
+The two clocks are declared asynchronous. To check what that hides, the report script lifts the clock groups after the slack report and lists the endpoint of every path between the clocks in `nutiq_crossings.rpt`. In the bench run named in the results table it found 105 endpoints. Of these, 21 are first flops of `nutiq_sync`, namely the fb_clk count (10 bits in Gray code) and six status bits into the ref_clk domain, and the configuration request, the snapshot request and the three sequencer levels into the fb_clk domain. The other 84 have no synchroniser of their own and rely on a handshake that holds the word still while it is taken:
+
+| endpoints | bits | from | scheme |
+|---|---|---|---|
+| nf_int_fb, nf_frac_fb, frac_en_fb, gain_preset_fb, coarse_shift_fb, fine_shift_fb, latency_fb, range_ratio_fb | 54 | the active configuration in `nutiq_regs` | taken when the synchronised configuration request toggles, which `nutiq_regs` does 18 reference cycles after config_load. The active words change only at config_load |
+| snapshot_ref | 30 | gain and averaged gain in the fb_clk domain | taken when the synchronised acknowledge equals the request. The fb_clk side writes the snapshot only on a new request |
+
+One input is asynchronous to its sampling clock without a two-flop synchroniser. in_window is sampled by a single flop on the falling edge of ref_clk (`lock_detect.window_sample`). In lock it changes near the rising edge, but before lock it can change at an fb_clk edge anywhere in the cycle. That flop then has half a reference period (2 ns) to settle before the rising-edge registers read it.
+
+Note that fb_clk runs faster than 416.7 MHz during the band search. The search can apply a band above 4.0 GHz (the divider bench's fastest, 4.27 GHz at ss and 5.88 GHz at ff), and the count can be 9, so fb_clk reaches 474 MHz at ss and 653 MHz at ff. The routed design of the same run was timed again in OpenROAD with fb_clk at those rates (high time 3.6 ring cycles). The register paths still meet, by 263 ps at the slow corner at 474 MHz and by 320 ps at the fast corner at 653 MHz. The modulus outputs miss their 0.8 ns allowance for the DTC, by 105 ps at the slow corner at 474 MHz and by 159 ps at the fast corner at 653 MHz, so during the search a modulus can reach the MMD after its sampling edge. This stands in `signoff/pending`.
+
+![Routed layout of nutiq_ctrl](doc/plots/logic_layout.png)
+
+The plot shows metals M2 to M6 of the routed GDS from the flow bench run above, with the supply grid on M5 and M6, drawn by `make layout-plot` (`scripts/plot_logic_layout.py`, klayout's Python module under `$PYTHON_EXE`).
+
 ## CPU time
 
 | run | CPU time | wall time |
@@ -158,6 +200,7 @@ The model and the logic bench run in Verilator, which is the faster of the two h
 | supply bench, per corner | about 28 min | one run at a time |
 | spacing bench at tt, 20 seeds | 120 min (`signoff sim`, loaded machine) | 51 min with 3 runs at once |
 | logic bench | about 1 min | |
+| flow bench | 25.6 min (`signoff sim` on dd5dc5b) | 14.8 min, OpenROAD on 2 threads, 9 min of it in the detailed router |
 | loop bench at tt | 76.5 min (run on 8a05220) | 52 min |
 | cornerloop bench, per corner | 47 min at tt, 66 min at ss, 85 min at ff (run on 8a05220) | 54 to 55 min (now 2 runs at once) |
 | `pytest`, 512 cases | about 1.7 min | |
