@@ -183,6 +183,8 @@ One input is asynchronous to its sampling clock without a two-flop synchroniser.
 
 Note that fb_clk runs faster than 416.7 MHz during the band search. The search can apply a band above 4.0 GHz (the divider bench's fastest, 4.27 GHz at ss and 5.88 GHz at ff), and the count can be 9, so fb_clk reaches 474 MHz at ss and 653 MHz at ff. The routed design of the same run was timed again in OpenROAD with fb_clk at those rates (high time 3.6 ring cycles). The register paths still meet, by 263 ps at the slow corner at 474 MHz and by 320 ps at the fast corner at 653 MHz. The modulus outputs miss their 0.8 ns allowance for the DTC, by 105 ps at the slow corner at 474 MHz and by 159 ps at the fast corner at 653 MHz, so during the search a modulus can reach the MMD after its sampling edge. This stands in `signoff/pending`.
 
+The planted layout fault (`tests/faults/fb_clk_high_time.patch`) types fb_clk's high time as 90 ps in place of 900 ps. In a copy of dd5dc5b with the patch applied, the flow bench under `signoff sim` gave a setup slack of -0.3062 ns, on the path from bb_late into the LMS gain register at the slow corner, so the row flow_setup fails.
+
 ![Routed layout of nutiq_ctrl](doc/plots/logic_layout.png)
 
 The plot shows metals M2 to M6 of the routed GDS from the flow bench run above, with the supply grid on M5 and M6, drawn by `make layout-plot` (`scripts/plot_logic_layout.py`, klayout's Python module under `$PYTHON_EXE`).
@@ -201,6 +203,7 @@ The plot shows metals M2 to M6 of the routed GDS from the flow bench run above, 
 | spacing bench at tt, 20 seeds | 120 min (`signoff sim`, loaded machine) | 51 min with 3 runs at once |
 | logic bench | about 1 min | |
 | flow bench | 25.6 min (`signoff sim` on dd5dc5b) | 14.8 min, OpenROAD on 2 threads, 9 min of it in the detailed router |
+| flow bench with the planted layout fault | 36.0 min (same, patched copy) | 20.8 min |
 | loop bench at tt | 76.5 min (run on 8a05220) | 52 min |
 | cornerloop bench, per corner | 47 min at tt, 66 min at ss, 85 min at ff (run on 8a05220) | 54 to 55 min (now 2 runs at once) |
 | `pytest`, 512 cases | about 1.7 min | |
