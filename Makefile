@@ -4,7 +4,7 @@ BIN := $(CURDIR)/.venv/bin
 RUN := PATH=$(BIN):$$PATH
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup rtl test pytest signoff fits lock-plot loop-variants crossings wire-study flow layout-plot clean
+.PHONY: all setup rtl test pytest signoff fits lock-plot loop-variants crossings wire-study flow flow-rates layout-plot clean
 
 all: setup rtl
 
@@ -54,6 +54,17 @@ wire-study: setup rtl
 # nutiq_ctrl through OpenROAD-flow-scripts on asap7, run folder build/flow/tt
 flow:
 	bash flow/run.sh build/flow/tt
+
+# the routed design of make flow timed again with fb_clk at the band search's fastest, 474 MHz
+# at ss and 653 MHz at ff (period:high time in ps); logs fb_rate_PERIOD.log in the run's logs
+FLOW_RUN ?= build/flow/tt
+FB_RATES ?= 2108:843 1531:612
+flow-rates:
+	for rate in $(FB_RATES); do \
+		FB_PERIOD=$${rate%:*} FB_HIGH=$${rate#*:} $(MAKE) -C $(FLOW_HOME) --no-print-directory \
+			DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(abspath $(FLOW_RUN)) NUM_CORES=2 \
+			run RUN_SCRIPT=$(CURDIR)/flow/fb_rate.tcl RUN_LOG_NAME_STEM=fb_rate_$${rate%:*} || exit 1; \
+	done
 
 # doc/plots/logic_layout.png from the routed GDS of make flow, in klayout's Python
 PYTHON_EXE ?= python3
