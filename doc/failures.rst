@@ -294,7 +294,7 @@ Lock and spur at N.f = 12 + 1/64 off the typical corner (open)
    At ss the cause is not the schedule. The LMS settled at a gain word of 7962 at 12 + 1/64, where 7289 is right (9.2 % high). The fitted static offset of the PFD and pump is -2.61 ps at ss against -0.60 ps at tt, while the sampler decides within 0.13 ps of the PFD's inputs, so the loop rests where the sampler sees one sign. The windows after a wrap see the fresh step of the gain error and those before it see the error the loop has already tracked, so the constant sign drives the gain off until the fresh steps outweigh it. With the offset set to the tt value in a copy of the ss fit and nothing else changed, the gain settled 1.2 % low, the spur at 12 + 1/64 fell to -53.6 dBc, and with the schedule in use every ss lock and spur row was met (3.09 us, 79.5 ppm, 3.24 ps, -50.8 dBc worst). The fix belongs in the PFD and pump, whose static offset the plan budgets at 2 ps or less. At ff the preset is 1.8 times too small and the gain must cross the short range's limit before it can move to the long range, which takes 6.35 us with so few updates. That needs a preset closer to the corner's LSB, which the logic cannot know today.
 
 Modulus late at the MMD during a fast band search (open)
-   The flow constrains fb_clk at 416.7 MHz, the top of the operating range. During the band search the ring can run in a band above 4.0 GHz (4.27 GHz at ss and 5.88 GHz at ff in the fits' ring tables, which set the divider bench's input) with a count of 9, which takes fb_clk to 474 and 653 MHz. The routed design of the flow bench run (``signoff sim`` on dd5dc5b) was timed again at those rates by ``make flow-rates``. The register paths meet, but div_ratio misses its 0.8 ns allowance for the DTC by 105 ps at the slow corner at 474 MHz and by 159 ps at the fast corner at 653 MHz, so the MMD can sample a modulus that is still changing. No fix has been tried yet.
+   The flow constrains fb_clk at 416.7 MHz, the top of the operating range. During the band search the ring can run in a band above 4.0 GHz (4.27 GHz at ss and 5.88 GHz at ff in the fits' ring tables, which set the divider bench's input) with a count of 9, which takes fb_clk to 474 and 653 MHz. The routed design of the flow bench run (``signoff sim`` on dd5dc5b) was timed again at those rates by ``make flow-rates``. The register paths meet, but div_ratio misses its 0.8 ns allowance for the DTC by 105 ps at the slow corner at 474 MHz and by 159 ps at the fast corner at 653 MHz (pessimistic there, since the allowance is the DTC's delay at ss), so the MMD can sample a modulus that is still changing. No fix has been tried yet.
 
 Real-number model
 -----------------

@@ -181,7 +181,7 @@ The two clocks are declared asynchronous. To check what that hides, the report s
 
 One input is asynchronous to its sampling clock without a two-flop synchroniser. in_window is sampled by a single flop on the falling edge of ref_clk (`lock_detect.window_sample`). In lock it changes near the rising edge, but before lock it can change at an fb_clk edge anywhere in the cycle. That flop then has half a reference period (2 ns) to settle before the rising-edge registers read it.
 
-Note that fb_clk runs faster than 416.7 MHz during the band search. The search can apply a band above 4.0 GHz (4.27 GHz at ss and 5.88 GHz at ff in the fits' ring tables, which set the divider bench's input), and the count can be 9, so fb_clk reaches 474 MHz at ss and 653 MHz at ff. The routed design of the same run was timed again at those rates by `make flow-rates` (`flow/fb_rate.tcl`), with a high time of 3.6 ring cycles. The register paths still meet, by 263 ps at the slow corner at 474 MHz and by 320 ps at the fast corner at 653 MHz. The modulus outputs miss their 0.8 ns allowance for the DTC, by 105 ps at the slow corner at 474 MHz and by 159 ps at the fast corner at 653 MHz, so during the search a modulus can reach the MMD after its sampling edge. This stands in `signoff/pending` and in the design failures.
+Note that fb_clk runs faster than 416.7 MHz during the band search. The search can apply a band above 4.0 GHz (4.27 GHz at ss and 5.88 GHz at ff in the fits' ring tables, which set the divider bench's input), and the count can be 9, so fb_clk reaches 474 MHz at ss and 653 MHz at ff. The routed design of the same run was timed again at those rates by `make flow-rates` (`flow/fb_rate.tcl`), with a high time of 3.6 ring cycles. The register paths still meet, by 263 ps at the slow corner at 474 MHz and by 320 ps at the fast corner at 653 MHz. The modulus outputs miss their 0.8 ns allowance for the DTC, by 105 ps at the slow corner at 474 MHz and by 159 ps at the fast corner at 653 MHz (pessimistic, since the allowance is the DTC's delay at ss), so during the search a modulus can reach the MMD after its sampling edge. This stands in `signoff/pending` and in the design failures.
 
 The planted layout fault (`tests/faults/fb_clk_high_time.patch`) types fb_clk's high time as 90 ps in place of 900 ps. In a copy of dd5dc5b with the patch applied, the flow bench under `signoff sim` gave a setup slack of -0.3062 ns, on the path from bb_late into the LMS gain register at the slow corner, so the row flow_setup fails.
 
