@@ -22,8 +22,8 @@ STEP = 1e-12
 COUNT_CYCLES = 6
 
 # The pair errors settle with the ring bias and the buffers' self-bias, to 0.01 ps
-# about 24 cycles after the kick, so the settling is given as time.
-SETTLE_TIME = 8e-9
+# about 24 cycles after the kick, so the settling is given as time (26 cycles).
+SETTLE_TIME = 6.5e-9
 FIND_CYCLES = (16, 8)
 VCTRL_TOLERANCE = 1e-3
 DEFAULT_JOBS = 2
