@@ -211,11 +211,22 @@ def max_step(corner):
     return MAX_STEP_BY_PROCESS.get(corner.process, MAX_STEP)
 
 
+def committed_kvco(corner, band, vctrl):
+    """Slope of one band at vctrl in this corner's committed fit, when its ring stamp is the present one; else None."""
+    path, stale = model.committed_fit(corner)
+    if path is None or "ring" in stale:
+        return None
+    points, table = model.ring_points(model.read_fit(path))
+    return float(model.band_curve(points, table[band], vctrl)[1])
+
+
 def fit_ring(text, corner, folder, jobs):
     """Band and vctrl for 3.2 GHz on the transistor ring with the loop deck's numerics, and Kvco there.
 
-    Short runs find the band and come within a few mV. Two long runs either side of that
-    point give Kvco and, between them, a first vctrl, and a secant on long runs finishes.
+    Short runs find the band and come within a few mV, and a secant on long runs finishes.
+    Kvco is the committed fit's slope of that band where the fit's ring is the present one.
+    Otherwise two long runs either side of the short runs' point give it, and the secant
+    starts from them.
     """
     numerics = (loop.METHOD, max_step(corner))
     rough = ring.find_band_vctrl(TARGET_HZ, text, folder / "ring", corner, model.committed_presets(corner),
@@ -226,20 +237,31 @@ def fit_ring(text, corner, folder, jobs):
     def read(vctrl, name):
         return ring.single(text, corner, band, vctrl, TARGET_HZ, folder / name, name, numerics, TUNE_CYCLES)[0]
 
-    values = (centre - KVCO_STEP_V, centre + KVCO_STEP_V)
-    below, above = side_by_side(jobs, [lambda: read(values[0], "kvco_below"), lambda: read(values[1], "kvco_above")])
-    kvco = (above - below) / (2 * KVCO_STEP_V)
+    kvco = committed_kvco(corner, band, centre)
+    if kvco is None:
+        values = (centre - KVCO_STEP_V, centre + KVCO_STEP_V)
+        below, above = side_by_side(jobs, [lambda: read(values[0], "kvco_below"),
+                                           lambda: read(values[1], "kvco_above")])
+        kvco = (above - below) / (2 * KVCO_STEP_V)
+        points = [(values[0], below), (values[1], above)]
+        source = f"over +-{KVCO_STEP_V * 1e3:.0f} mV"
+    else:
+        points = [(centre, read(centre, "tune_start"))]
+        source = "from the committed fit"
     if kvco <= 0:
         raise CornerloopError("ring frequency does not rise with vctrl")
 
-    points = [(values[0], below), (values[1], above)]
     for step in range(FINISH_STEPS):
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        if f1 == f0:
-            raise CornerloopError("long ring runs gave equal frequencies")
-        following = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
-        if step > 0 and abs(following - v1) < loop.VCTRL_TOLERANCE:
-            return {"band": band, "vctrl_v": v1, "hz": f1, "kvco": kvco}
+        v1, f1 = points[-1]
+        if len(points) == 1:
+            following = v1 + (TARGET_HZ - f1) / kvco
+        else:
+            v0, f0 = points[-2]
+            if f1 == f0:
+                raise CornerloopError("long ring runs gave equal frequencies")
+            following = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
+            if step > 0 and abs(following - v1) < loop.VCTRL_TOLERANCE:
+                return {"band": band, "vctrl_v": v1, "hz": f1, "kvco": kvco, "kvco_source": source}
         points.append((following, read(following, f"tune{step}")))
     raise CornerloopError(f"long ring runs found no vctrl for {TARGET_HZ / 1e9:.3f} GHz in {FINISH_STEPS} steps")
 
@@ -411,7 +433,7 @@ def main(argv=None):
     # block fits
     fit = fit_ring(text, corner, folder, args.jobs)
     print(f"ring runs (transistors): band {fit['band']} at vctrl {fit['vctrl_v']:.5f} V gives "
-          f"{fit['hz'] / 1e9:.5f} GHz, Kvco {fit['kvco'] / 1e9:.4f} GHz/V over +-{KVCO_STEP_V * 1e3:.0f} mV")
+          f"{fit['hz'] / 1e9:.5f} GHz, Kvco {fit['kvco'] / 1e9:.4f} GHz/V {fit['kvco_source']}")
     delay, timing = side_by_side(args.jobs, [
         lambda: divider_delay(text, corner, folder / "divider"),
         lambda: dtc_timing(text, corner, folder / "dtc"),

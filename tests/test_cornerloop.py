@@ -253,7 +253,7 @@ def stub_bench(monkeypatch, tmp_path, failing):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     monkeypatch.setattr(bench, "includes", lambda corner, parents=(): "")
     monkeypatch.setattr(cornerloop, "fit_ring",
-                        lambda *args: {"band": 22, "vctrl_v": 0.348, "hz": 3.2e9, "kvco": 1.6e9})
+                        lambda *args: {"band": 22, "vctrl_v": 0.348, "hz": 3.2e9, "kvco": 1.6e9, "kvco_source": "from the committed fit"})
     monkeypatch.setattr(cornerloop, "divider_delay", lambda *args: 32.6e-12)
     monkeypatch.setattr(cornerloop, "dtc_timing", lambda *args: {"range": 0, "lsb_s": LSB, "offset_s": 60e-12})
     monkeypatch.setattr(cornerloop.cosim, "write_fragment", lambda *args, **kwargs: tmp_path / "dsm.sp")
@@ -339,6 +339,7 @@ def test_fit_ring_finishes_on_the_target_with_kvco_from_the_outer_runs(monkeypat
                         lambda *args, **kwargs: {"band": 22, "vctrl_v": target_v + 3e-3, "hz": law(target_v + 3e-3)})
     monkeypatch.setattr(cornerloop.ring, "single", single)
     monkeypatch.setattr(cornerloop.model, "committed_presets", lambda corner: None)
+    monkeypatch.setattr(cornerloop, "committed_kvco", lambda corner, band, vctrl: None)
     fit = cornerloop.fit_ring("", bench.Corner(), tmp_path, 2)
     assert fit["band"] == 22
     assert abs(fit["vctrl_v"] - target_v) < cornerloop.loop.VCTRL_TOLERANCE
@@ -354,5 +355,32 @@ def test_fit_ring_refuses_a_ring_that_does_not_tune(monkeypatch, tmp_path):
                         lambda *args, **kwargs: {"band": 22, "vctrl_v": 0.35, "hz": 3.2e9})
     monkeypatch.setattr(cornerloop.ring, "single", lambda *args: (3.2e9 - 1e9 * (args[3] - 0.35), 0.0, 0.0))
     monkeypatch.setattr(cornerloop.model, "committed_presets", lambda corner: None)
+    monkeypatch.setattr(cornerloop, "committed_kvco", lambda corner, band, vctrl: None)
     with pytest.raises(cornerloop.CornerloopError):
         cornerloop.fit_ring("", bench.Corner(), tmp_path, 2)
+    monkeypatch.setattr(cornerloop, "committed_kvco", lambda corner, band, vctrl: -1e9)
+    with pytest.raises(cornerloop.CornerloopError):
+        cornerloop.fit_ring("", bench.Corner(), tmp_path, 2)
+
+
+def test_fit_ring_takes_kvco_from_the_committed_fit_and_finishes_on_long_runs(monkeypatch, tmp_path):
+    target_v = 0.3471
+
+    def law(vctrl):
+        return cornerloop.TARGET_HZ + 1.5e9 * (vctrl - target_v) + 4e9 * (vctrl - target_v) ** 2
+
+    runs = []
+
+    def single(text, corner, band, vctrl, estimate, folder, name, numerics, cycles):
+        runs.append(name)
+        return law(vctrl), 0.0, 0.0
+
+    monkeypatch.setattr(cornerloop.ring, "find_band_vctrl",
+                        lambda *args, **kwargs: {"band": 22, "vctrl_v": target_v + 3e-3, "hz": law(target_v + 3e-3)})
+    monkeypatch.setattr(cornerloop.ring, "single", single)
+    monkeypatch.setattr(cornerloop.model, "committed_presets", lambda corner: None)
+    monkeypatch.setattr(cornerloop, "committed_kvco", lambda corner, band, vctrl: 1.4e9)
+    fit = cornerloop.fit_ring("", bench.Corner(), tmp_path, 2)
+    assert abs(fit["vctrl_v"] - target_v) < cornerloop.loop.VCTRL_TOLERANCE
+    assert fit["kvco"] == 1.4e9 and "committed" in fit["kvco_source"]
+    assert runs[0] == "tune_start" and "kvco_below" not in runs and len(runs) <= 1 + cornerloop.FINISH_STEPS
