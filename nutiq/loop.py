@@ -81,6 +81,9 @@ def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, rese
         + f".ic v(xnutiq.vctrl)={vctrl:.6f} v(xnutiq.xfilter.vc1)={vctrl:.6f}\n"
         + ".ic v(xnutiq.up)=0 v(xnutiq.dn)=0\n"
         + f".ic v(xnutiq.ph0)={corner.vdd} v(xnutiq.ph4)={corner.vdd - 0.3}\n"
+        + "\n* Newton from zero volts runs the ring bias's self-biased reference away, which failed\n"
+        + "* the operating point at tt, so its nodes start near their running values, as in the ring decks.\n"
+        + ring.bias_nodesets(corner).replace("v(xring.", "v(xnutiq.xring.")
         + "\n* The divider's output latch has no DC state of its own. Left free it can settle set,\n"
         + "* which holds fb_clk high, floats the PFD's fx node and fails the operating point\n"
         + "* at some vctrl values, so it starts cleared, with the first cell's mod_out low.\n"

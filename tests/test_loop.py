@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from nutiq import loop, measure, window
+from nutiq import bench, loop, measure, ring, window
 
 VDD = 0.7
 
@@ -208,3 +208,12 @@ def test_step_onset(response, onset):
 def test_step_onset_late_or_missing_fails(response):
     with pytest.raises(measure.MeasureError):
         loop.step_onset(response, 46e-12)
+
+
+def test_loop_deck_starts_the_ring_bias_near_its_running_values():
+    corner = bench.Corner()
+    deck = loop.loop_deck("", corner, 22, 0.35, "frag.sp", 3e-9, 10e-9)
+    lines = [line for line in deck.splitlines() if line.startswith(".nodeset")]
+    assert lines == [ring.bias_nodesets(corner).strip().replace("v(xring.", "v(xnutiq.xring.")]
+    for node in ("refa", "refb", "refp", "refpf"):
+        assert f"v(xnutiq.xring.xbias.{node})=" in lines[0]
