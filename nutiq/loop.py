@@ -419,16 +419,11 @@ def main(argv=None):
     text = bench.includes(corner, bench.PARENTS)
     print(f"loop bench at {corner}, run folder {folder}")
 
-    # The model takes the committed fit of this corner when its stamp is the present one.
-    # Otherwise the blocks are measured beside the ring and DTC runs, since neither needs the other.
+    # The model's fit goes beside the ring and DTC runs, since neither needs the other.
     fitting = None
     if not (args.fit or args.variants):
-        fit_path, why = model.committed_fit(corner)
-        if fit_path is None:
-            print(f"model fit: measuring the blocks, since {why}")
-            fit_path = folder / "fit.txt"
-            fit_pool = ThreadPoolExecutor(max_workers=1)
-            fitting = fit_pool.submit(model.characterise, corner, text, folder / "fit", 2)
+        fit_pool = ThreadPoolExecutor(max_workers=1)
+        fitting = fit_pool.submit(model.corner_fit, corner, text, folder, 2)
 
     # blocks at this corner
     start = prepare(text, corner, folder)
@@ -444,13 +439,10 @@ def main(argv=None):
     if args.fit:
         fit_path = Path(args.fit).resolve()
         print(f"model fit: {fit_path}, given on the command line")
-    elif fitting is None:
-        print(f"model fit: the committed {fit_path}, whose stamp is that of the present "
-              "cells, decks, block modules, kit models and corner")
     else:
-        model.write_fit(fitting.result(), fit_path)
+        fit_path, source = fitting.result()
         fit_pool.shutdown()
-        print(f"model fit: characterised at {corner.name} into {fit_path}")
+        print(f"model fit: {source}")
 
     # the phase step, N.f stepping in lock, and the same start without a step, side by side
     phase, freq, baseline = side_by_side([

@@ -52,14 +52,34 @@ LOCK_STOP = 5e-6
 
 
 # Committed fits. Each corner's fit is kept in model/fit_CORNER.txt (made by `make fits`) with a
-# stamp: a hash of every file and setting that its block runs read. The model and loop benches
-# take the committed fit when its stamp is the present one, and measure the blocks afresh when
-# it is not, so that a figure always comes from the present schematic.
+# stamp for each group of its entries: a hash of the cells that the group's decks hold, the
+# decks and modules that run and measure them, the fit's own code, the kit's models and the
+# corner. The model and loop benches take the committed fit when every stamp is the present
+# one, and measure the stale groups afresh when not, so a figure always comes from the
+# present schematic.
 FIT_DIR = bench.ROOT / "model"
-STAMP_FILES = ("spice/*.sp",) + tuple(
-    f"benches/{name}.sp" for name in ("ring_load", "divider_load", "dtc_load", "loop_window")) + tuple(
-    f"nutiq/{name}.py" for name in ("bench", "divider", "dtc", "measure", "model", "pump", "ring", "spice", "window"))
+COMMON_FILES = tuple(f"nutiq/{name}.py" for name in ("bench", "measure", "model", "spice"))
+
+# group: (top cells of its decks, other files its runs read, fit entries it gives)
+FIT_GROUPS = {
+    "ring": (("ring", "phase_buffer"), ("benches/ring_load.sp", "nutiq/ring.py"),
+             ("ring_vctrl_v", "ring_f_hz", "ring_vctrl_inner_v", "ring_f_inner_hz", "ring_supply_sens")),
+    "pump": (("bias", "charge_pump", "loop_filter", "pfd", "bbpd"), ("nutiq/pump.py",),
+             ("vpreset_v", "cp_up_a", "cp_dn_a", "cp_gear_ratio", "pfd_reset_s", "pfd_offset_s", "preset_r_ohm")),
+    "bbpd": (("pfd", "bbpd"), ("nutiq/pump.py",), ("bbpd_offset_s", "bbpd_latency_cycles")),
+    "dtc": (("dtc", "logic_driver"), ("benches/dtc_load.sp", "nutiq/dtc.py"),
+            ("dtc_offset_s", "dtc_lsb_s", "dtc_inl_s", "dtc_supply_s_per_v")),
+    "divider": (("mmd", "logic_driver"), ("benches/divider_load.sp", "nutiq/divider.py", "nutiq/ring.py"),
+                ("div_delay_s",)),
+    "window": (("lock_window", "logic_driver"), ("benches/loop_window.sp", "nutiq/window.py"),
+               ("window_early_s", "window_late_s")),
+    "filter": (("loop_filter",), (), ("filter_r_ohm", "filter_c1_f", "filter_c2_f")),
+}
 STAMP_PREFIX = "source stamp "
+
+# The ring table's middle point is the pump's vpreset. A new pump run that moves it by more
+# than this also measures the ring again.
+VPRESET_TOLERANCE_V = 0.1e-3
 
 
 class FitError(RuntimeError):
@@ -132,19 +152,6 @@ def read_fit(path):
         if size > 1:
             fit[key] = [fit[key][index] for index in range(size)]
     return fit
-
-
-def committed_presets(corner):
-    """{band: Hz} at the vpreset of this corner's committed fit, when its stamp is the present one; else None.
-
-    The benches that search a band and vctrl start from it in place of a bisection over the
-    bands; the search itself still runs on transistors.
-    """
-    path, _ = committed_fit(corner)
-    if path is None:
-        return None
-    table = np.asarray(read_fit(path)["ring_f_hz"], dtype=float).reshape(BANDS, len(RING_POINTS))
-    return {band: float(table[band, 1]) for band in range(BANDS)}
 
 
 # measurement helpers
@@ -412,14 +419,29 @@ def ring_runs(includes_text, corner, dc, folder):
     return points, table, ring_supply(includes_text, corner, band, vctrl, folder / "ring_supply")
 
 
-def characterise(corner, includes_text, folder, jobs):
-    """Measure every block of the fit at this corner and return the fit as a dict.
+class Done:
+    """A finished result in the place of a future."""
 
-    includes_text must hold the leaf cells and the ring and mmd parents. The decks run
-    side by side, at most jobs ngspice processes at once.
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+def characterise(corner, includes_text, folder, jobs, groups=None, base=None):
+    """Measure the blocks of the fit at this corner and return the fit as a dict.
+
+    groups names the groups to measure (every group when None), and base gives the other
+    entries. includes_text must hold the leaf cells and the ring and mmd parents. The decks
+    run side by side, at most jobs ngspice processes at once. The dict's "measured" entry
+    names the groups that were run.
     """
     if jobs < 1:
         raise FitError("jobs must be 1 or more")
+    groups = set(FIT_GROUPS) if groups is None else set(groups)
+    if groups - set(FIT_GROUPS) or (groups != set(FIT_GROUPS) and base is None):
+        raise FitError(f"groups {sorted(groups)} must be known, and all of them unless a base fit is given")
     folder = Path(folder)
 
     # Every ngspice run takes a slot of the ring module's limit: each ring run while it
@@ -431,106 +453,209 @@ def characterise(corner, includes_text, folder, jobs):
         with ring._slots:
             return function(*args)
 
+    fit = {} if base is None else {key: value for key, value in base.items() if key in FIT_KEYS}
+    fit.update({"corner": corner.name, "vdd_v": corner.vdd})
     with ThreadPoolExecutor(max_workers=jobs + 1) as pool:
-        dc = pool.submit(limited, pump.run_dc, corner, folder / "pump_dc", includes_text)
-        ring_task = pool.submit(ring_runs, includes_text, corner, dc, folder)
-        tasks = {
-            "tran": pool.submit(limited, pump.run_tran, corner, folder / "pump_tran", includes_text),
-            "dtc0": pool.submit(limited, dtc.inl_table, includes_text, corner, folder / "dtc", 0, 1),
-            "dtc1": pool.submit(limited, dtc.inl_table, includes_text, corner, folder / "dtc", 1, 1),
-            "dtc_supply": pool.submit(limited, dtc.supply_sensitivity, includes_text, corner, folder / "dtc", 1),
-            "divider": pool.submit(limited, run_divider, includes_text, corner, folder / "divider"),
-            "window": pool.submit(limited, window.window_edges, includes_text, corner, folder / "window"),
-            "bbpd_offset": pool.submit(limited, pump.run_bbpd, corner, folder / "bbpd", includes_text),
-            "bbpd_delay": pool.submit(limited, pump.bbpd_delay, corner, folder / "bbpd_delay", includes_text),
-        }
-        fixed, currents = dc.result()
-        points, table, sensitivity = ring_task.result()
+        tasks = {}
+        if "pump" in groups:
+            tasks["dc"] = pool.submit(limited, pump.run_dc, corner, folder / "pump_dc", includes_text)
+            tasks["tran"] = pool.submit(limited, pump.run_tran, corner, folder / "pump_tran", includes_text)
+        dc = tasks.get("dc") or Done(({"vpreset_v": fit.get("vpreset_v")}, None))
+        if "ring" in groups:
+            tasks["ring"] = pool.submit(ring_runs, includes_text, corner, dc, folder)
+        if "dtc" in groups:
+            tasks["dtc0"] = pool.submit(limited, dtc.inl_table, includes_text, corner, folder / "dtc", 0, 1)
+            tasks["dtc1"] = pool.submit(limited, dtc.inl_table, includes_text, corner, folder / "dtc", 1, 1)
+            tasks["dtc_supply"] = pool.submit(limited, dtc.supply_sensitivity, includes_text, corner,
+                                              folder / "dtc", 1)
+        if "divider" in groups:
+            tasks["divider"] = pool.submit(limited, run_divider, includes_text, corner, folder / "divider")
+        if "window" in groups:
+            tasks["window"] = pool.submit(limited, window.window_edges, includes_text, corner, folder / "window")
+        if "bbpd" in groups:
+            tasks["bbpd_offset"] = pool.submit(limited, pump.run_bbpd, corner, folder / "bbpd", includes_text)
+            tasks["bbpd_delay"] = pool.submit(limited, pump.bbpd_delay, corner, folder / "bbpd_delay", includes_text)
+
+        # a moved vpreset moves the ring table's middle point
+        if "pump" in groups and "ring" not in groups:
+            if abs(dc.result()[0]["vpreset_v"] - fit["vpreset_v"]) > VPRESET_TOLERANCE_V:
+                groups.add("ring")
+                tasks["ring"] = pool.submit(ring_runs, includes_text, corner, dc, folder)
         results = {name: task.result() for name, task in tasks.items()}
 
-    static_offset, _, reset_width = results["tran"]
-    middle = pump.VCTRL_POINTS.index(0.35)
-    gear_ratio = ((currents["up1"][middle] + currents["dn1"][middle])
-                  / (currents["up0"][middle] + currents["dn0"][middle]))
-    filter_fit = filter_values(subckt_text("loop_filter", included_texts(includes_text)),
-                               corner.res_scale, corner.cap_scale)
-    short, long = results["dtc0"], results["dtc1"]
-    return {
-        "corner": corner.name,
-        "vdd_v": corner.vdd,
-        "vpreset_v": fixed["vpreset_v"],
-        **split_table(points, table),
-        "ring_supply_sens": sensitivity,
-        "div_delay_s": results["divider"],
-        "dtc_offset_s": [short["offset_s"], long["offset_s"]],
-        "dtc_lsb_s": [short["lsb_s"], long["lsb_s"]],
-        "dtc_inl_s": list(short["inl_s"]) + list(long["inl_s"]),
-        "dtc_supply_s_per_v": results["dtc_supply"]["s_per_v"],
-        "cp_up_a": fixed["cp_up_a"],
-        "cp_dn_a": fixed["cp_dn_a"],
-        "cp_gear_ratio": gear_ratio,
-        "pfd_reset_s": reset_width,
-        "pfd_offset_s": static_offset,
-        **filter_fit,
-        "preset_r_ohm": fixed["preset_r_ohm"],
-        "bbpd_offset_s": results["bbpd_offset"],
-        "bbpd_latency_cycles": pump.latency_cycles(results["bbpd_delay"]),
-        **results["window"],
-    }
+    if "pump" in groups:
+        fixed, currents = results["dc"]
+        static_offset, _, reset_width = results["tran"]
+        middle = pump.VCTRL_POINTS.index(0.35)
+        fit.update({
+            "vpreset_v": fixed["vpreset_v"],
+            "cp_up_a": fixed["cp_up_a"],
+            "cp_dn_a": fixed["cp_dn_a"],
+            "cp_gear_ratio": ((currents["up1"][middle] + currents["dn1"][middle])
+                              / (currents["up0"][middle] + currents["dn0"][middle])),
+            "pfd_reset_s": reset_width,
+            "pfd_offset_s": static_offset,
+            "preset_r_ohm": fixed["preset_r_ohm"],
+        })
+    if "ring" in groups:
+        points, table, sensitivity = results["ring"]
+        fit.update({**split_table(points, table), "ring_supply_sens": sensitivity})
+    if "dtc" in groups:
+        short, long = results["dtc0"], results["dtc1"]
+        fit.update({
+            "dtc_offset_s": [short["offset_s"], long["offset_s"]],
+            "dtc_lsb_s": [short["lsb_s"], long["lsb_s"]],
+            "dtc_inl_s": list(short["inl_s"]) + list(long["inl_s"]),
+            "dtc_supply_s_per_v": results["dtc_supply"]["s_per_v"],
+        })
+    if "divider" in groups:
+        fit["div_delay_s"] = results["divider"]
+    if "window" in groups:
+        fit.update(results["window"])
+    if "bbpd" in groups:
+        fit["bbpd_offset_s"] = results["bbpd_offset"]
+        fit["bbpd_latency_cycles"] = pump.latency_cycles(results["bbpd_delay"])
+    if "filter" in groups:
+        fit.update(filter_values(subckt_text("loop_filter", included_texts(includes_text)),
+                                 corner.res_scale, corner.cap_scale))
+    fit["measured"] = sorted(groups)
+    return fit
 
 
-def fit_header(corner, cpu_s):
-    return (f"Generated by nutiq.model (python -m nutiq.model --fit-only PATH, or make fits), do not edit.\n"
-            f"Block runs on the schematic at {corner} with res_scale {corner.res_scale:g} and "
-            f"cap_scale {corner.cap_scale:g},\n{cpu_s / 60:.1f} CPU minutes of ngspice. SI units.\n"
-            f"{STAMP_PREFIX}{source_stamp(corner)}")
+def fit_header(corner, cpu_s, measured=tuple(FIT_GROUPS)):
+    """Header of a fit file with every group's present stamp.
 
-
-def source_stamp(corner, root=bench.ROOT):
-    """Hash of the files and settings that a fit at this corner is made from.
-
-    It covers the cells, the bench decks and the modules that run and measure the blocks,
-    the kit's model file for the corner's process and the compiled BSIM-CMG, the corner's
-    supply, temperature and passive scales, and the wire-load scale.
+    measured names the groups run for this fit. The others come from a fit whose stamps
+    for them are the present ones.
     """
-    digest = hashlib.sha256()
+    stamps = source_stamps(corner)
+    lines = ["Generated by nutiq.model (python -m nutiq.model --fit-only PATH, or make fits), do not edit.",
+             f"Block runs on the schematic at {corner} with res_scale {corner.res_scale:g} and "
+             f"cap_scale {corner.cap_scale:g},",
+             f"{cpu_s / 60:.1f} CPU minutes of ngspice. SI units."]
+    if set(measured) != set(FIT_GROUPS):
+        lines.append(f"Groups measured here: {', '.join(sorted(measured))}. The others come from the committed fit.")
+    return "\n".join(lines + [f"{STAMP_PREFIX}{group} {stamps[group]}" for group in FIT_GROUPS])
+
+
+# stamps
+
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+INSTANCE = re.compile(r"^\s*x\S*\s", re.IGNORECASE)
+
+
+def netlist_lines(text):
+    """Lines of a netlist with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def instance_cell(line):
+    """Subcircuit name of an X line: its last word that is not a parameter."""
+    words = [word for word in line.split("$", 1)[0].split() if "=" not in word]
+    return words[-1].lower()
+
+
+def cell_files(tops, root=bench.ROOT):
+    """Cell files under spice/ that the named subcircuits reach, themselves included."""
+    defined, children = {}, {}
+    for path in sorted(Path(root, "spice").glob("*.sp")):
+        lines = netlist_lines(path.read_text(errors="replace"))
+        for line in lines:
+            match = SUBCKT.match(line)
+            if match:
+                defined[match.group(1).lower()] = path
+        children[path] = {instance_cell(line) for line in lines if INSTANCE.match(line)}
+    found, queue = set(), [top.lower() for top in tops]
+    while queue:
+        name = queue.pop()
+        if name not in defined:
+            raise FitError(f"no cell defines {name}")
+        path = defined[name]
+        if path in found:
+            continue
+        found.add(path)
+        queue += sorted(child for child in children[path] if child in defined)
+    return sorted(found)
+
+
+def source_stamps(corner, root=bench.ROOT):
+    """{group: hash} of the files and settings that each group of a fit at this corner is made from."""
     root = Path(root)
-    files = sorted({path for pattern in STAMP_FILES for path in root.glob(pattern)})
-    if not files:
-        raise FitError(f"no source files under {root}")
     model_file = spice.KIT / "models" / "ngspice" / f"7nm_{corner.process.upper()}.pm"
-    for path in files + [model_file, spice.OSDI]:
-        if not path.is_file():
-            raise FitError(f"stamp source {path} is missing")
-        name = path.relative_to(root) if path.is_relative_to(root) else path.name
-        digest.update(f"{name}\n".encode() + path.read_bytes() + b"\n")
     settings = (f"{corner.name} {corner.process} {corner.vdd:g} {corner.temp:g} {corner.res_scale:g} "
                 f"{corner.cap_scale:g} {bench.wire_scale():g}")
-    digest.update(settings.encode())
-    return digest.hexdigest()
+    stamps = {}
+    for group, (tops, files, _) in FIT_GROUPS.items():
+        paths = [root / name for name in COMMON_FILES + files] + cell_files(tops, root) + [model_file, spice.OSDI]
+        digest = hashlib.sha256()
+        for path in paths:
+            if not path.is_file():
+                raise FitError(f"stamp source {path} is missing")
+            name = path.relative_to(root) if path.is_relative_to(root) else path.name
+            digest.update(f"{name}\n".encode() + path.read_bytes() + b"\n")
+        digest.update(settings.encode())
+        stamps[group] = digest.hexdigest()
+    return stamps
 
 
-def fit_stamp(path):
-    """The stamp written in a fit file's header, or None when it has none."""
+def fit_stamps(path):
+    """{group: hash} written in a fit file's header. A line of another form gives nothing."""
+    stamps = {}
     for line in Path(path).read_text().splitlines():
         if line.startswith(f"# {STAMP_PREFIX}"):
-            return line[len(f"# {STAMP_PREFIX}"):].strip()
-    return None
+            words = line[len(f"# {STAMP_PREFIX}"):].split()
+            if len(words) == 2 and words[0] in FIT_GROUPS:
+                stamps[words[0]] = words[1]
+    return stamps
 
 
 def committed_fit(corner):
-    """(path, None) for the committed fit when its stamp is this corner's present one, else (None, why)."""
+    """(path, stale groups) of this corner's committed fit; path is None when there is none."""
     path = FIT_DIR / f"fit_{corner.name}.txt"
-    shown = path.relative_to(bench.ROOT) if path.is_relative_to(bench.ROOT) else path
     if not path.is_file():
-        return None, f"no committed fit {shown}"
-    stamp = fit_stamp(path)
-    if stamp is None:
-        return None, f"{shown} carries no source stamp"
-    if stamp != source_stamp(corner):
-        return None, f"{shown} was made from other sources or settings than these"
-    read_fit(path)
-    return path, None
+        return None, set(FIT_GROUPS)
+    written, present = fit_stamps(path), source_stamps(corner)
+    return path, {group for group in FIT_GROUPS if written.get(group) != present[group]}
+
+
+def committed_presets(corner):
+    """{band: Hz} at the vpreset of this corner's committed fit when its ring stamp is the present one, else None.
+
+    The benches that search a band and vctrl start from it in place of a bisection over the
+    bands. The search itself still runs on transistors.
+    """
+    path, stale = committed_fit(corner)
+    if path is None or "ring" in stale:
+        return None
+    table = np.asarray(read_fit(path)["ring_f_hz"], dtype=float).reshape(BANDS, len(RING_POINTS))
+    return {band: float(table[band, 1]) for band in range(BANDS)}
+
+
+def corner_fit(corner, includes_text, folder, jobs):
+    """Path of the fit for this corner, and a line saying where it came from.
+
+    The committed fit is taken as it is when no group is stale. Otherwise the stale groups
+    are measured afresh, the others are taken from it, and the fit is written in folder.
+    """
+    path, stale = committed_fit(corner)
+    shown = path.relative_to(bench.ROOT) if path is not None and path.is_relative_to(bench.ROOT) else path
+    if path is not None and not stale:
+        return path, f"the committed fit {shown}, whose stamps are the present ones"
+    base = read_fit(path) if path is not None and len(stale) < len(FIT_GROUPS) else None
+    started = cpu_seconds()
+    fit = characterise(corner, includes_text, Path(folder) / "fit", jobs, None if base is None else stale, base)
+    measured = fit.pop("measured")
+    written = Path(folder) / f"fit_{corner.name}.txt"
+    write_fit(fit, written, fit_header(corner, cpu_seconds() - started, measured))
+    if base is None:
+        return written, f"every group measured at {corner.name}, since no committed fit has a present stamp"
+    return written, f"groups {', '.join(measured)} measured afresh at {corner.name}, the others from {shown}"
 
 
 def fitted_figures(fit):
@@ -651,21 +776,18 @@ def main(argv=None):
     folder = bench.run_folder("model", corner)
     includes_text = bench.includes(corner, bench.PARENTS)
     started = time.time()
-    fit_path, why = (None, "a fit was asked for") if args.fit_only else committed_fit(corner)
-    if fit_path is not None:
-        fit = read_fit(fit_path)
-        print(f"model bench at {corner}: committed fit {fit_path}, whose stamp is "
-              "that of the present cells, decks, block modules, kit models and corner", file=sys.stderr)
-    else:
-        print(f"model bench at {corner}: measuring the blocks, since {why}", file=sys.stderr)
+    if args.fit_only:
         fit = characterise(corner, includes_text, folder / "fit", args.jobs)
+        fit.pop("measured")
         spice_cpu = cpu_seconds()
-        fit_path = Path(args.fit_only) if args.fit_only else folder / f"fit_{corner.name}.txt"
-        write_fit(fit, fit_path, fit_header(corner, spice_cpu))
-        print(f"model bench at {corner}: fit written to {fit_path}, {spice_cpu / 60:.1f} CPU min of ngspice, "
+        write_fit(fit, args.fit_only, fit_header(corner, spice_cpu))
+        print(f"model bench at {corner}: fit written to {args.fit_only}, {spice_cpu / 60:.1f} CPU min of ngspice, "
               f"{(time.time() - started) / 60:.1f} min wall with {args.jobs} at once", file=sys.stderr)
-        if args.fit_only:
-            return 0
+        return 0
+
+    fit_path, source = corner_fit(corner, includes_text, folder, args.jobs)
+    fit = read_fit(fit_path)
+    print(f"model bench at {corner}: {source}", file=sys.stderr)
 
     for name, value in fitted_figures(fit).items():
         print(f"{name} = {value:.4g}")

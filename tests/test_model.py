@@ -307,7 +307,7 @@ def test_model_rows_leave_out_a_group_with_an_unlocked_run(monkeypatch, tmp_path
     assert rows["bandwidth_mhz"] == pytest.approx(8.0)
 
 
-# committed fits and their source stamp
+# committed fits and their source stamps
 
 class StampCorner:
     def __init__(self, name="tt", process="tt", vdd=0.7, temp=25.0, res_scale=1.0, cap_scale=1.0):
@@ -315,73 +315,156 @@ class StampCorner:
         self.res_scale, self.cap_scale = res_scale, cap_scale
 
 
+CELLS = {
+    "ring.sp": ".subckt ring a b\nXs1 a b vdd ring_stage\n+ w=1\nXb a band_cap\n.ends\n",
+    "ring_stage.sp": ".subckt ring_stage a b c\nN1 a b c c nmos_rvt nfin=2\n.ends\n",
+    "band_cap.sp": ".subckt band_cap a\n* Xold a unused_cell\nC1 a 0 1f\n.ends\n",
+    "unused_cell.sp": ".subckt unused_cell a\n.ends\n",
+}
+
+
 def stamp_tree(root):
-    for pattern in model.STAMP_FILES:
-        folder, _, name = pattern.rpartition("/")
-        (root / folder).mkdir(parents=True, exist_ok=True)
-        if "*" not in name:
-            (root / pattern).write_text(f"# {name}\n")
-    (root / "spice" / "ring_stage.sp").write_text(".subckt ring_stage a b\n.ends\n")
-    (root / "benches" / "ring_load.sp").write_text("* load\n")
+    (root / "spice").mkdir(parents=True)
+    for name, text in CELLS.items():
+        (root / "spice" / name).write_text(text)
+    for group, (tops, files, _) in model.FIT_GROUPS.items():
+        for name in model.COMMON_FILES + files:
+            (root / name).parent.mkdir(parents=True, exist_ok=True)
+            (root / name).write_text(f"# {name}\n")
+        for top in tops:
+            if not (root / "spice" / f"{top}.sp").exists():
+                (root / "spice" / f"{top}.sp").write_text(f".subckt {top} a\n.ends\n")
 
 
-def test_source_stamp_follows_every_source_and_setting(tmp_path, monkeypatch):
+def test_cell_files_follow_the_hierarchy_through_continuations_and_not_comments(tmp_path):
+    stamp_tree(tmp_path)
+    names = [path.name for path in model.cell_files(["ring"], tmp_path)]
+    assert names == ["band_cap.sp", "ring.sp", "ring_stage.sp"]
+    with pytest.raises(model.FitError):
+        model.cell_files(["no_such_cell"], tmp_path)
+
+
+def test_source_stamps_follow_each_group_s_own_sources_and_every_setting(tmp_path, monkeypatch):
     monkeypatch.delenv("NUTIQ_WIRE_SCALE", raising=False)
     stamp_tree(tmp_path)
-    first = model.source_stamp(StampCorner(), tmp_path)
-    assert model.source_stamp(StampCorner(), tmp_path) == first
-    changed = []
-    (tmp_path / "spice" / "ring_stage.sp").write_text(".subckt ring_stage a b c\n.ends\n")
-    changed.append(model.source_stamp(StampCorner(), tmp_path))
-    (tmp_path / "benches" / "ring_load.sp").write_text("* load, other\n")
-    changed.append(model.source_stamp(StampCorner(), tmp_path))
-    (tmp_path / "nutiq" / "ring.py").write_text("# ring, other\n")
-    changed.append(model.source_stamp(StampCorner(), tmp_path))
-    (tmp_path / "spice" / "new_cell.sp").write_text("* a new cell\n")
-    changed.append(model.source_stamp(StampCorner(), tmp_path))
+    first = model.source_stamps(StampCorner(), tmp_path)
+    assert model.source_stamps(StampCorner(), tmp_path) == first
+    assert len(set(first.values())) == len(model.FIT_GROUPS)
+
+    # a ring cell moves the ring group alone, and a comment in it too
+    (tmp_path / "spice" / "ring_stage.sp").write_text(".subckt ring_stage a b c\n* wider\n.ends\n")
+    changed = model.source_stamps(StampCorner(), tmp_path)
+    assert {group for group in first if changed[group] != first[group]} == {"ring"}
+
+    # a cell that nothing reaches moves nothing
+    (tmp_path / "spice" / "unused_cell.sp").write_text(".subckt unused_cell a b\n.ends\n")
+    assert model.source_stamps(StampCorner(), tmp_path) == changed
+
+    # the pump's module moves the pump and the sampler, a common module every group
+    (tmp_path / "nutiq" / "pump.py").write_text("# other\n")
+    moved = model.source_stamps(StampCorner(), tmp_path)
+    assert {group for group in first if moved[group] != changed[group]} == {"pump", "bbpd"}
+    (tmp_path / "nutiq" / "model.py").write_text("# other\n")
+    common = model.source_stamps(StampCorner(), tmp_path)
+    assert all(common[group] != moved[group] for group in first)
+
+    # every corner setting and the wire scale
+    seen = [common]
     for corner in (StampCorner(vdd=0.665), StampCorner(temp=125), StampCorner(res_scale=1.2),
                    StampCorner(cap_scale=0.8), StampCorner(name="ss", process="ss")):
-        changed.append(model.source_stamp(corner, tmp_path))
+        seen.append(model.source_stamps(corner, tmp_path))
     monkeypatch.setenv("NUTIQ_WIRE_SCALE", "2")
-    changed.append(model.source_stamp(StampCorner(), tmp_path))
-    assert len(set(changed + [first])) == len(changed) + 1
+    seen.append(model.source_stamps(StampCorner(), tmp_path))
+    assert len({stamps["dtc"] for stamps in seen}) == len(seen)
 
 
-def test_source_stamp_refuses_a_tree_without_sources(tmp_path):
+def test_source_stamps_refuse_a_missing_source(tmp_path):
+    stamp_tree(tmp_path)
+    (tmp_path / "nutiq" / "dtc.py").unlink()
     with pytest.raises(model.FitError):
-        model.source_stamp(StampCorner(), tmp_path)
+        model.source_stamps(StampCorner(), tmp_path)
 
 
-def test_fit_header_carries_the_stamp_that_fit_stamp_reads(tmp_path, monkeypatch):
+def test_fit_header_carries_the_stamps_that_fit_stamps_reads(tmp_path, monkeypatch):
     monkeypatch.delenv("NUTIQ_WIRE_SCALE", raising=False)
     corner = StampCorner()
     path = tmp_path / "fit.txt"
     model.write_fit(example_fit(), path, model.fit_header(corner, 60.0))
-    assert model.fit_stamp(path) == model.source_stamp(corner)
-    model.write_fit(example_fit(), path, "no stamp here")
-    assert model.fit_stamp(path) is None
+    assert model.fit_stamps(path) == model.source_stamps(corner)
+    model.write_fit(example_fit(), path, f"no stamp here\n{model.STAMP_PREFIX}{'0' * 64}\n{model.STAMP_PREFIX}nogroup 12")
+    assert model.fit_stamps(path) == {}
 
 
-def test_committed_fit_is_refused_when_stale_or_unstamped(tmp_path, monkeypatch):
+def test_committed_fit_names_the_stale_groups(tmp_path, monkeypatch):
     monkeypatch.delenv("NUTIQ_WIRE_SCALE", raising=False)
     monkeypatch.setattr(model, "FIT_DIR", tmp_path)
     corner = StampCorner()
-    path, why = model.committed_fit(corner)
-    assert path is None and "no committed fit" in why
+    assert model.committed_fit(corner) == (None, set(model.FIT_GROUPS))
     model.write_fit(example_fit(), tmp_path / "fit_tt.txt", "no stamp here")
-    path, why = model.committed_fit(corner)
-    assert path is None and "no source stamp" in why
-    model.write_fit(example_fit(), tmp_path / "fit_tt.txt", f"{model.STAMP_PREFIX}{'0' * 64}")
-    path, why = model.committed_fit(corner)
-    assert path is None and "other sources" in why
-    model.write_fit(example_fit(), tmp_path / "fit_tt.txt", model.fit_header(corner, 1.0))
-    path, why = model.committed_fit(corner)
-    assert path == tmp_path / "fit_tt.txt" and why is None
+    assert model.committed_fit(corner) == (tmp_path / "fit_tt.txt", set(model.FIT_GROUPS))
+    header = model.fit_header(corner, 1.0)
+    model.write_fit(example_fit(), tmp_path / "fit_tt.txt", header)
+    assert model.committed_fit(corner) == (tmp_path / "fit_tt.txt", set())
+    stale = header.replace(model.source_stamps(corner)["dtc"], "0" * 64)
+    model.write_fit(example_fit(), tmp_path / "fit_tt.txt", stale)
+    assert model.committed_fit(corner)[1] == {"dtc"}
+
+
+def test_corner_fit_measures_only_the_stale_groups(tmp_path, monkeypatch):
+    monkeypatch.delenv("NUTIQ_WIRE_SCALE", raising=False)
+    monkeypatch.setattr(model, "FIT_DIR", tmp_path / "committed")
+    corner = StampCorner()
+    header = model.fit_header(corner, 1.0).replace(model.source_stamps(corner)["pump"], "0" * 64)
+    model.write_fit(example_fit(), tmp_path / "committed" / "fit_tt.txt", header)
+    asked = {}
+
+    def characterise(corner, includes_text, folder, jobs, groups=None, base=None):
+        asked.update(groups=groups, base=base)
+        return {**base, "cp_up_a": [1e-6, 2e-6, 3e-6, 4e-6], "measured": sorted(groups)}
+
+    monkeypatch.setattr(model, "characterise", characterise)
+    path, source = model.corner_fit(corner, "", tmp_path / "run", 1)
+    assert asked["groups"] == {"pump"} and asked["base"]["cp_dn_a"] == example_fit()["cp_dn_a"]
+    assert path == tmp_path / "run" / "fit_tt.txt" and "pump" in source
+    assert model.read_fit(path)["cp_up_a"] == [1e-6, 2e-6, 3e-6, 4e-6]
+    assert model.fit_stamps(path) == model.source_stamps(corner)
+
+
+def test_characterise_refuses_a_partial_run_without_a_base():
+    with pytest.raises(model.FitError):
+        model.characterise(StampCorner(), "", "unused", 1, {"pump"}, None)
+    with pytest.raises(model.FitError):
+        model.characterise(StampCorner(), "", "unused", 1, {"nogroup"}, example_fit())
+
+
+def test_fit_groups_cover_every_fit_entry_once():
+    entries = [key for _, _, keys in model.FIT_GROUPS.values() for key in keys]
+    assert sorted(entries) == sorted(key for key in model.FIT_KEYS if key not in ("corner", "vdd_v"))
+
+
+def deck_cells(text):
+    return {model.instance_cell(line) for line in model.netlist_lines(text) if model.INSTANCE.match(line)}
+
+
+def test_fit_groups_name_the_top_cells_of_their_decks():
+    """Each group's listed top cells are those that its decks instantiate."""
+    from nutiq import bench, dtc, pump, ring, window
+    corner = bench.Corner()
+    decks = {
+        "ring": ring.deck("", corner, 0.35, [(0.0, 16)], 1e-9, 4e-12),
+        "pump": pump.dc_deck(corner, "") + pump.tran_deck(corner, [0.0], 1e-9, 2e-9, ""),
+        "bbpd": pump.bbpd_deck(corner, 0.0, ""),
+        "dtc": (bench.ROOT / "benches" / "dtc_load.sp").read_text(),
+        "divider": model.divider_deck("", corner, 1e-9),
+        "window": (bench.ROOT / "benches" / "loop_window.sp").read_text(),
+    }
+    for group, text in decks.items():
+        assert deck_cells(text) == set(model.FIT_GROUPS[group][0]), group
 
 
 def test_every_committed_fit_is_that_of_the_present_sources(monkeypatch):
-    """The model and loop benches measure the blocks afresh at a corner whose committed fit is
-    stale, which takes CI past its time; `make fits` makes them anew."""
+    """The model and loop benches measure the stale groups of a committed fit afresh, which
+    can take CI past its time; `make fits` makes the fits anew."""
     monkeypatch.delenv("NUTIQ_WIRE_SCALE", raising=False)
     import tomllib
     limits = tomllib.loads((model.bench.ROOT / "signoff" / "nutiq.limits.toml").read_text())
@@ -389,5 +472,5 @@ def test_every_committed_fit_is_that_of_the_present_sources(monkeypatch):
         params = entry.get("params", {})
         corner = StampCorner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
                              float(params.get("res_scale", 1.0)), float(params.get("cap_scale", 1.0)))
-        path, why = model.committed_fit(corner)
-        assert path is not None, why
+        path, stale = model.committed_fit(corner)
+        assert path is not None and not stale, f"{entry['name']}: stale groups {sorted(stale)}"
