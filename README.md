@@ -141,7 +141,7 @@ The LMS pairs each sampler decision with the sign of the residue that set that e
 | a | GAIN | 14:0 averaged gain, read only |
 | b | GAIN_NOW | 14:0 gain, read only |
 
-The block fit of every corner is committed in `model/fit_<corner>.txt`, made by `make fits` from transistor runs of the blocks on the schematic. Its header carries a stamp, a hash of the cells, the block decks, the modules that run and measure the blocks, the kit's model file and the corner's settings. The model and loop benches take the committed fit when its stamp is that of the present sources, and otherwise measure the blocks afresh at their corner, which costs about 40 CPU minutes a corner. A pytest case fails when a committed fit is stale, so CI never pays for that. The ring searches of the loop, cornerloop, supply and spacing benches start from the fit's band table at vpreset in place of a bisection over the bands, and still find their band and vctrl on transistors. The logic bench reads the tt and ss fits too.
+The block fit of every corner is committed in `model/fit_<corner>.txt`, made by `make fits` from transistor runs of the blocks on the schematic. Its header carries a stamp for each group of entries (ring, pump, sampler, DTC, divider, lock window, filter), a hash of the cells that the group's decks reach, its decks and modules, the fit's own code, the kit's model file and the corner's settings. The model and loop benches take the committed fit when every stamp is that of the present sources, and otherwise measure the stale groups afresh at their corner and take the rest from it. With only the pump group stale the tt fit took 2.6 CPU minutes, against 43 to 51 for a whole fit (loaded machine). A pytest case fails when a committed fit is stale, so CI never measures a group that `make fits` should have. The ring searches of the loop, cornerloop, supply and spacing benches start from the fit's band table at vpreset in place of a bisection over the bands, and still find their band and vctrl on transistors. The logic bench reads the tt and ss fits too.
 
 The jitter bench's figure is an estimate from simulated sensitivities and device noise. The ring's phase noise comes from its impulse sensitivity function and the noise of each ring device at points through the cycle (A. Hajimiri and T. H. Lee, "A General Theory of Phase Noise in Electrical Oscillators"), and the noise of every other block from its own small-signal runs. The budget shapes each source by the loop's transfer, built from gains that the bench measures again at its corner, and integrates from 10 kHz to 125 MHz. `scripts/plot_phase_noise.py` draws the phase noise by source from the bench's `sources_<corner>.json`, and `doc/plots/phase_noise_tt.png` is its plot of the tt run at 4.0 GHz (jitter bench under `signoff sim` at tt, before the ring's loads and tails were split into repeated instances, which leaves the circuit unchanged).
 
