@@ -253,7 +253,8 @@ def stub_bench(monkeypatch, tmp_path, failing):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     monkeypatch.setattr(bench, "includes", lambda corner, parents=(): "")
     monkeypatch.setattr(cornerloop, "fit_ring",
-                        lambda *args: {"band": 22, "vctrl_v": 0.348, "hz": 3.2e9, "kvco": 1.6e9, "kvco_source": "from the committed fit"})
+                        lambda *args: {"band": 22, "vctrl_v": 0.348, "hz": 3.2e9, "kvco": 1.6e9,
+                                       "kvco_source": "from the committed fit"})
     monkeypatch.setattr(cornerloop, "divider_delay", lambda *args: 32.6e-12)
     monkeypatch.setattr(cornerloop, "dtc_timing", lambda *args: {"range": 0, "lsb_s": LSB, "offset_s": 60e-12})
     monkeypatch.setattr(cornerloop.cosim, "write_fragment", lambda *args, **kwargs: tmp_path / "dsm.sp")
