@@ -323,32 +323,50 @@ def test_bench_exits_non_zero_when_a_run_stops(monkeypatch, tmp_path):
 
 # ring fit
 
-def test_fit_ring_finishes_on_the_target_with_kvco_from_the_outer_runs(monkeypatch, tmp_path):
-    # a curved tuning law whose 3.2 GHz point lies 0.3471 V, with the rough search 3 mV off
-    target_v = 0.3471
+# a curved tuning law whose 3.2 GHz point lies at 0.3471 V, with the rough search 3 mV off
+TARGET_V = 0.3471
+ROUGH_V = TARGET_V + 3e-3
 
-    def law(vctrl):
-        return cornerloop.TARGET_HZ + 1.5e9 * (vctrl - target_v) + 4e9 * (vctrl - target_v) ** 2
 
+def curved_law(vctrl):
+    return cornerloop.TARGET_HZ + 1.5e9 * (vctrl - TARGET_V) + 4e9 * (vctrl - TARGET_V) ** 2
+
+
+def stub_ring(monkeypatch, kvco):
+    """Short and long ring runs on the curved law; returns the list of (run name, cycles) made."""
     runs = []
 
     def single(text, corner, band, vctrl, estimate, folder, name, numerics, cycles):
         runs.append((name, cycles))
-        return law(vctrl), 0.0, 0.0
+        return curved_law(vctrl), 0.0, 0.0
 
     monkeypatch.setattr(cornerloop.ring, "find_band_vctrl",
-                        lambda *args, **kwargs: {"band": 22, "vctrl_v": target_v + 3e-3, "hz": law(target_v + 3e-3)})
+                        lambda *args, **kwargs: {"band": 22, "vctrl_v": ROUGH_V, "hz": curved_law(ROUGH_V)})
     monkeypatch.setattr(cornerloop.ring, "single", single)
     monkeypatch.setattr(cornerloop.model, "committed_presets", lambda corner: None)
-    monkeypatch.setattr(cornerloop, "committed_kvco", lambda corner, band, vctrl: None)
+    monkeypatch.setattr(cornerloop, "committed_kvco", lambda corner, band, vctrl: kvco)
+    return runs
+
+
+def test_fit_ring_finishes_on_the_target_with_kvco_from_the_outer_runs(monkeypatch, tmp_path):
+    runs = stub_ring(monkeypatch, None)
     fit = cornerloop.fit_ring("", bench.Corner(), tmp_path, 2)
     assert fit["band"] == 22
-    assert abs(fit["vctrl_v"] - target_v) < cornerloop.loop.VCTRL_TOLERANCE
-    assert abs(fit["hz"] - law(fit["vctrl_v"])) < 1
-    slope = (law(target_v + 3e-3 + 0.025) - law(target_v + 3e-3 - 0.025)) / 0.05
+    assert abs(fit["vctrl_v"] - TARGET_V) < cornerloop.loop.VCTRL_TOLERANCE
+    assert abs(fit["hz"] - curved_law(fit["vctrl_v"])) < 1
+    slope = (curved_law(ROUGH_V + 0.025) - curved_law(ROUGH_V - 0.025)) / 0.05
     assert fit["kvco"] == pytest.approx(slope, rel=1e-9)
     assert all(cycles == cornerloop.TUNE_CYCLES for _, cycles in runs)
     assert len(runs) <= 2 + cornerloop.FINISH_STEPS
+
+
+def test_fit_ring_takes_kvco_from_the_committed_fit_and_finishes_on_long_runs(monkeypatch, tmp_path):
+    runs = stub_ring(monkeypatch, 1.4e9)
+    fit = cornerloop.fit_ring("", bench.Corner(), tmp_path, 2)
+    names = [name for name, _ in runs]
+    assert abs(fit["vctrl_v"] - TARGET_V) < cornerloop.loop.VCTRL_TOLERANCE
+    assert fit["kvco"] == 1.4e9 and "committed" in fit["kvco_source"]
+    assert names[0] == "tune_start" and "kvco_below" not in names and len(names) <= 1 + cornerloop.FINISH_STEPS
 
 
 def test_fit_ring_refuses_a_ring_that_does_not_tune(monkeypatch, tmp_path):
@@ -362,26 +380,3 @@ def test_fit_ring_refuses_a_ring_that_does_not_tune(monkeypatch, tmp_path):
     monkeypatch.setattr(cornerloop, "committed_kvco", lambda corner, band, vctrl: -1e9)
     with pytest.raises(cornerloop.CornerloopError):
         cornerloop.fit_ring("", bench.Corner(), tmp_path, 2)
-
-
-def test_fit_ring_takes_kvco_from_the_committed_fit_and_finishes_on_long_runs(monkeypatch, tmp_path):
-    target_v = 0.3471
-
-    def law(vctrl):
-        return cornerloop.TARGET_HZ + 1.5e9 * (vctrl - target_v) + 4e9 * (vctrl - target_v) ** 2
-
-    runs = []
-
-    def single(text, corner, band, vctrl, estimate, folder, name, numerics, cycles):
-        runs.append(name)
-        return law(vctrl), 0.0, 0.0
-
-    monkeypatch.setattr(cornerloop.ring, "find_band_vctrl",
-                        lambda *args, **kwargs: {"band": 22, "vctrl_v": target_v + 3e-3, "hz": law(target_v + 3e-3)})
-    monkeypatch.setattr(cornerloop.ring, "single", single)
-    monkeypatch.setattr(cornerloop.model, "committed_presets", lambda corner: None)
-    monkeypatch.setattr(cornerloop, "committed_kvco", lambda corner, band, vctrl: 1.4e9)
-    fit = cornerloop.fit_ring("", bench.Corner(), tmp_path, 2)
-    assert abs(fit["vctrl_v"] - target_v) < cornerloop.loop.VCTRL_TOLERANCE
-    assert fit["kvco"] == 1.4e9 and "committed" in fit["kvco_source"]
-    assert runs[0] == "tune_start" and "kvco_below" not in runs and len(runs) <= 1 + cornerloop.FINISH_STEPS
