@@ -117,7 +117,7 @@ Ring operating point failed at ff with the filtered fixed share
    In the whole sign-off run the ring bench's preset sweep at ff, the model bench's ring table at ff and the supply bench at ff stopped with no operating point (every stepping method failed). The ring decks give Newton the reference's nodes as nodesets, and the new node behind the fixed share's 1 MOhm filter had none, so it started from zero volts with 31 gates on it. A nodeset on that node at the reference's value fixed the failed deck of the preset sweep at the first attempt, and the ring, model and supply benches were then run again at ff.
 
 Supply bench operating point depends on the deck's text (open)
-   With the repeated bias devices, the supply bench's quiet run at tt found no operating point when its measured window was cut from 80 to 40 ring cycles in a standalone run of the bench (dynamic and true gmin stepping, source stepping and the transient operating point all failed), while the same bench with 80 cycles under ``signoff sim`` converged by dynamic gmin stepping at tt, ss and ff. Only the length of the aggressor's source tables and the include lines differ, so the operating point of this deck is marginal, as the whole-loop decks were before their loads were set. The bench keeps 80 cycles. The next step is to find the node that Newton loses, as the tool notes describe, and give it its real load or a nodeset.
+   With the repeated bias devices, the supply bench's quiet run at tt found no operating point when its measured window was cut from 80 to 40 ring cycles in a standalone run of the bench (dynamic and true gmin stepping, source stepping and the transient operating point all failed), while the same bench with 80 cycles under ``signoff sim`` converged by dynamic gmin stepping at tt, ss and ff. Only the length of the aggressor's source tables and the include lines differ, so the operating point of this deck is marginal, as the whole-loop decks were before their loads were set. The bench keeps 80 cycles. The next step is to find the node that Newton loses, as the tool notes describe, and give it its real load or a nodeset. Later runs at tt found the same deck, standalone with 80 cycles at band 22 and vctrl 0.3458 V, failing again, while the whole sign-off runs at 0.345832 V converged by dynamic gmin stepping. ngspice named a singular matrix at the internal drain node of an off band switch (``xring.x2.xbankp.nsw3``), whose bank capacitor has no DC path, and 1 TOhm shunts on every node removed that warning but not the failure of dynamic gmin stepping. The bench is deterministic, so sign-off meets the same converging point each run, but the cause is still open.
 
 Repeated time stamps in the waveforms
    An ff sweep failed its edge search with "time must rise strictly". The step had been cut to a few attoseconds at a band edge, and with ten printed digits those points carry the same time. The bench now drops a sample whose time repeats the one before, and a time that falls still fails.

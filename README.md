@@ -34,23 +34,23 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | worst adjacent band overlap (`ring.overlap_pct`) | 51.2 % | 22.1 | 69.5 | at least 20 | ring bench | schematic |
 | Kvco at 3.2 GHz | 1.61 GHz/V | 1.34 | 1.58 | | ring bench | schematic |
 | ring supply sensitivity, (Δf/f)/(ΔV/V) at 3.2 GHz | +0.0063 | -0.0126 | +0.0234 | 0.04 (architecture) | ring bench | schematic |
-| phase output and tap, worst distance from a rail | 1.0 % and 3.3 % (tt), 0.7 % and 2.8 % (ss), 1.3 % and 3.3 % (ff) | | | at most 10 % | buffer bench, 2.4, 3.2 and 4.0 GHz | schematic |
+| phase output and tap, worst distance from a rail | 1.0 % and 3.2 % | 0.7 and 2.8 | 1.3 and 3.3 | at most 10 % | buffer bench, 2.4, 3.2 and 4.0 GHz | schematic |
 | DTC span (`dtc.span_ps`) | 419.0 ps | 744.8 | 486.0 (long range) | at least 417 | dtc bench | schematic |
 | DTC INL, and its fundamental | 1.04 ps, 0.50 | 1.54, 0.89 | 1.65, 0.60 | | dtc bench | schematic |
 | DTC delay change for a supply step, mid code | 0.345 ps/mV | 0.677 | 0.165 | | dtc bench | schematic |
 | wrong divider counts (`divider.count_errors`) | 0 at 5.5 GHz | 0 at 5.5 GHz | 0 at 6.5 GHz | 0 | divider bench | schematic |
-| lock time from reset (`model.lock_time_us`) | 3.25 µs | no value, 12 + 1/64 does not lock by 5 µs (missed) | see below | at most 4 | model bench, worst of four N.f | model |
-| frequency error at lock (`model.lock_freq_error_ppm`) | 3.21 ppm | no value (12 + 1/64) | see below | at most 100 | model bench | model |
-| phase error at lock (`model.lock_phase_error_ps`) | 0.73 ps | no value (12 + 1/64) | see below | at most 10 | model bench | model |
-| closed-loop bandwidth (`model.bandwidth_mhz`) | 10.31 MHz | 6.57 | see below | 6 to 15 | model bench, N.f = 12.8 | model |
-| peaking (`model.peaking_db`) | 0.63 dB | 0.88 | see below | at most 1.5 | model bench | model |
-| largest fractional spur (`model.spur_dbc`) | -40.5 dBc | -25.5 (missed) | see below | at most -35 (stretch -42) | model bench, worst of four near-integer N.f | model |
-| jitter for 5 mV supply ripple (`model.supply_jitter_pp_ps`) | 3.57 ps | 16.5 | see below | at most 40 | model bench, 13 frequencies 1 to 50 MHz and the crossover | model |
-| lock window of the detector | ±97.7 ps | ±150.8 | see below | | model bench, window runs | schematic |
+| lock time from reset (`model.lock_time_us`) | 3.25 µs | no value, 12 + 1/64 does not lock by 5 µs (missed) | no value, the same (missed) | at most 4 | model bench, worst of four N.f | model |
+| frequency error at lock (`model.lock_freq_error_ppm`) | 3.22 ppm | no value (12 + 1/64) | no value (12 + 1/64) | at most 100 | model bench | model |
+| phase error at lock (`model.lock_phase_error_ps`) | 0.73 ps | no value (12 + 1/64) | no value (12 + 1/64) | at most 10 | model bench | model |
+| closed-loop bandwidth (`model.bandwidth_mhz`) | 10.31 MHz | 6.57 | 10.40 | 6 to 15 | model bench, N.f = 12.8 | model |
+| peaking (`model.peaking_db`) | 0.63 dB | 0.88 | 0.79 | at most 1.5 | model bench | model |
+| largest fractional spur (`model.spur_dbc`) | -40.5 dBc | -25.5 (missed) | no value, 12 + 1/64 locks too late for its window (missed) | at most -35 (stretch -42) | model bench, worst of four near-integer N.f | model |
+| jitter for 5 mV supply ripple (`model.supply_jitter_pp_ps`) | 3.56 ps | 16.5 | 6.51 | at most 40 | model bench, 13 frequencies 1 to 50 MHz and the crossover | model |
+| lock window of the detector | ±97.7 ps | ±150.8 | ±64.9 | | model fit, window runs | schematic |
 | integrated jitter, 10 kHz to 125 MHz (`jitter.rms_ps`) | 4.90 ps | 7.57 (missed) | 3.71 | at most 5 | jitter bench, worst of 2.4, 3.2 and 4.0 GHz | schematic, budget estimate from device noise |
 | the ring's share of it | 4.15 ps | 6.51 | 3.15 | 2 (architecture) | jitter bench | same |
 | worst adjacent phase spacing error (`spacing.worst_pair_ps`) | 3.35 ps (missed), 0.69 ps sigma a phase | | | at most 2.5 | spacing bench, 20 seeds at 10 mV an instance, 4.0 GHz | schematic |
-| supply bench, budget beside transistors (`supply.budget_pp_ps`, `supply.transistor_pp_ps`) | 0.45 and 5.50 ps | 0.02 and 7.53 | 1.78 and 8.15 (single-bench run) | stretch, no limit | supply bench, 68 and 52 mV of bounce at tt and ss | schematic |
+| supply bench, budget beside transistors (`supply.budget_pp_ps`, `supply.transistor_pp_ps`) | 0.43 and 5.55 ps | 0.66 and 8.21 | 1.78 and 8.21 | stretch, no limit | supply bench, 68, 51 and 93 mV of bounce | schematic |
 | settled phase error (`loop.phase_error_ps`) | 6.443 ps | | | at most 10 | loop bench, phase-step run | schematic, whole loop |
 | settled frequency error (`loop.freq_error_ppm`) | 2.862 ppm | | | at most 100 | loop bench, phase-step run | schematic, whole loop |
 | supply power at 3.2 GHz (`loop.power_mw`) | 1.593 mW | | | at most 32 (stretch 20) | loop bench, phase-step run | schematic, whole loop |
@@ -60,14 +60,12 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | same run, frequency (`cornerloop.settle_freq_error_ppm`) | 2.96 ppm | 3.61 | 1.89 | at most 100 | cornerloop bench, settling run | same |
 | ten cycles on transistors, wrong counts and correction sign | 0, 1 | 0, 1 | 0, 1 | 0 and 1 | cornerloop bench, three runs at +40, 0 and -40 ps | schematic, whole loop |
 | logic bench (`logic.failures`, `logic.cases`) | 0 failures of 29 cases | | | 0 failures, 4 or more cases | logic bench on the committed tt and ss fits | RTL with the model |
-| output bits unknown after reset (`reset.unknown_outputs`) | 0 in 44 releases, and 0 in reset | | | 0 | reset bench under `signoff sim` at tt, commit 68b9fc4 | RTL in Icarus |
-| worst setup slack of the logic (`flow.setup_slack_ns`) | 0.1045 ns at the slow corner (0.4221 at fast) | | | at least 0 | flow bench, `signoff sim` on dd5dc5b | routed layout of `nutiq_ctrl`, extracted, the flow's slow and fast Liberty corners |
+| output bits unknown after reset (`reset.unknown_outputs`) | 0 in 44 releases, and 0 in reset | | | 0 | reset bench | RTL in Icarus |
+| worst setup slack of the logic (`flow.setup_slack_ns`) | 0.1045 ns at the slow corner (0.4221 at fast) | | | at least 0 | flow bench, whole run of 8f8713b (4 threads) and `signoff sim` on dd5dc5b (2 threads), the same figures | routed layout of `nutiq_ctrl`, extracted, the flow's slow and fast Liberty corners |
 | worst hold slack of the logic (`flow.hold_slack_ns`) | 0.0190 ns at the fast corner (0.0548 at slow) | | | at least 0 | same run | same |
 | detailed-route violations (`flow.route_violations`) | 0 | | | 0 | same run | routed layout of `nutiq_ctrl` |
 
-The figures at tt and ss come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it, on a clean clone of commit 033df33 at 8 cores. In that run the ring, buffer, model and supply benches stopped at ff on an operating point of the ring's decks (a new bias node had no nodeset, design failures, "Ring operating point failed at ff with the filtered fixed share"), and the spacing bench ran into its 60-minute time-out, so the ff column of those benches and the spacing row come from single-bench runs (`signoff sim`) after the fix, as far as they had finished when this table was written. The loop and cornerloop rows are those of the whole run on commit 8a05220, before the ring bias's noise filter, the repeated ring devices and the DTC bank's rescaling, because the run of 033df33 had not finished them. The model rows come from the model bench's own block fit at each corner.
-
-At ff the ring, buffer, model and supply benches were started again with `signoff sim` on the fixed decks, and the whole sign-off run after this commit runs them all. The ring, buffer and supply benches' ff figures above come from those single-bench runs, and the supply bench gave the same tt figures with the fix (5.51 and 0.45 ps). The model bench at ff ("see below") had not finished when this table was written, so no ff figure of theirs on the present circuits is given here.
+The figures come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it (`.ci/run` on a clean clone of commit 8f8713b with `shared/` beside it, an empty HOME and 8 cores), except where the run column names another. The ring, dtc, divider, jitter and model figures are those of the whole run of 033df33 and of the single-bench runs after its operating point fix to the last digit shown, since none of those circuits changed. The model rows come from the committed fits, whose entries equal those of the model bench's own block runs. The loop and cornerloop benches of that run used the whole-loop deck with 10 GOhm node shunts, with which the cornerloop bench's transistor probe at tt failed its operating point (design failures, "Loop deck operating point failed after the ring bias's filter"); their rows below say which run gave them.
 
 The lock and spur rows of the model miss at ss and ff. At ss the PFD and pump lock 2.6 ps away from the bang-bang sampler's decision point (-0.6 ps at tt), and at N.f = 12 + 1/64 the sign-sign LMS then settles 9 % away from the right DTC gain: the spur is -25.5 dBc and N.f = 12 + 1/64 does not lock within the 5 µs run (whole sign-off run of 033df33; -19.5 dBc and 4.07 µs before the bias and DTC changes). On the earlier ss fit, the tt offset in its place gave -50.8 dBc and 3.09 µs, so the offset is the cause. At ff the preset DTC gain is 1.8 times too small (short-range LSB 0.903 ps against the 1.645 ps behind the preset), and at 12 + 1/64 the near-integer windows let the LMS learn on a quarter of the cycles, so the gain crosses into the long range only after 6.3 µs and lock comes at 11.2 µs (spur run at 12 + 1/64). Both spur runs at 12 + 1/64 and 15 + 1/64 lock too late for their 16384-cycle window. These rows stand in `signoff/pending` with their attempts in `doc/failures.rst`.
 
@@ -111,7 +109,7 @@ make test        # pytest, then signoff run signoff/nutiq.toml
 | `logic` | `nutiq_ctrl` around the model, one run a case: band search, LMS from high and low gain, near-integer N.f, short DTC, range switch, integer mode, loss of lock |
 | `reset` | `nutiq_ctrl` in Icarus through a power-up and a warm reset, released at offsets from both clocks' synchronising edges, with fb_clk near 250 MHz, at 16/9.6 of ref_clk and stopped, and every output bit checked for X or Z in reset and from 64 edges of each clock after release |
 | `loop` | the whole transistor loop at tt: a 60 ps phase step and a step of N.f from 12.80 to 12.82, a run without a step beside them, and the model on the same start |
-| `cornerloop` | a settling run with the fitted ring and divider, and three ten-cycle runs on transistors at +40, 0 and -40 ps |
+| `cornerloop` | the transistor ring tuned to 3.2 GHz by short runs and a secant on long runs (Kvco from the committed fit), then a settling run with the fitted ring and divider, and three ten-cycle runs on transistors at +40, 0 and -40 ps |
 | `jitter` | ring phase noise at 2.4, 3.2 and 4.0 GHz from 20 charge kicks and `.noise` of every ring device at 32 points of the cycle, the noise of the DTC, divider, PFD, pump and bias from their own held-node runs, and the loop's budget (`nutiq/budget.py`) |
 | `spacing` | the ring and its eight buffers at 4.0 GHz with a threshold offset drawn on every device (10 mV sigma an instance, 20 fixed seeds), each seed retuned to 4.0 GHz by band and vctrl |
 | `flow` | `nutiq_ctrl` through the stock OpenROAD-flow-scripts on asap7 (`flow/run.sh`), synthesis to detailed routing, then the worst setup and hold slack over the slow and fast corners after extraction and the detailed router's violation count |
@@ -199,21 +197,25 @@ The plot shows metals M2 to M6 of the routed GDS from the flow bench run above, 
 
 ## CPU time
 
+The CPU times are those of the whole sign-off run of 8f8713b (8 cores, up to about 20 runs at once), as each bench printed them, unless the row names another run.
+
 | run | CPU time | wall time |
 |---|---|---|
-| ring bench, per corner | 23 to 24 min | with 3 runs at once (now 2) |
-| buffer bench, per corner | 7.4 to 7.8 min | |
-| dtc bench, per corner | about 4.5 min (runs of the mended bank) | |
-| divider bench, per corner | 12 to 14 min | four decks at once (now 2) |
-| model bench, per corner | 58 to 70 min, 1 to 2 min of it in Verilator | 53 to 65 min with 3 runs at once (now 2) |
-| jitter bench, per corner | 18.5 to 21.7 min | with 2 runs at once |
-| supply bench, per corner | about 28 min | one run at a time |
-| spacing bench at tt, 20 seeds | 120 min (`signoff sim`, loaded machine) | 51 min with 3 runs at once |
-| logic bench | about 1 min | |
-| reset bench | about 17 s, 22 Icarus runs | |
-| flow bench | 25.6 min (`signoff sim` on dd5dc5b) | 14.8 min, OpenROAD on 2 threads, 9 min of it in the detailed router |
-| flow bench with the planted layout fault | 36.0 min (same, patched copy) | 20.8 min |
-| loop bench at tt | 76.5 min (run on 8a05220) | 52 min |
-| cornerloop bench, per corner | 47 min at tt, 66 min at ss, 85 min at ff (run on 8a05220) | 54 to 55 min (now 2 runs at once) |
-| `pytest`, 526 cases | about 1.6 min | |
-| whole `signoff run` on 033df33 | with up to 26 ngspice runs at once, each run's CPU time rose by about half | cornerloop at ss and ff still running after 105 minutes, over the 120 minutes that CI allows in all |
+| ring bench, per corner | 22 to 29 min | 2 runs at once |
+| buffer bench, per corner | 7.1 to 7.5 min at tt and ss | |
+| dtc bench, per corner | 6.2 to 6.3 min | 3.6 to 3.7 min, 4 decks at once |
+| divider bench, per corner | 11.7 to 14.5 min | 11 to 15 min, 2 decks at once |
+| model bench, per corner | 1.2 to 1.3 min on the committed fit, in Verilator | 2.1 to 2.3 min |
+| model fit (`make fits`), per corner | 43 to 55 min of ngspice | about 40 min, 2 runs at once for each corner |
+| model bench with only the pump group stale, tt | 2.6 min of ngspice | |
+| jitter bench, per corner | 17.9 to 18.9 min | 2 runs at once |
+| supply bench, per corner | 25.1 to 25.4 min | 2 runs at once |
+| spacing bench at tt, 20 seeds | SPACING_CPU | 4 runs at once |
+| logic bench | 1.3 min, Verilator | |
+| reset bench | 16 s, 22 Icarus runs | |
+| flow bench | 33.0 min (4 threads), 25.6 min (`signoff sim` on dd5dc5b, 2 threads) | 26.5 min, 14.8 min |
+| flow bench with the planted layout fault | 36.0 min (same, patched copy) | 20.8 min on 2 threads |
+| loop bench at tt | LOOP_CPU | 3 runs at once |
+| cornerloop bench, per corner | CORNERLOOP_CPU | 4 runs at once |
+| `pytest`, 548 cases | about 2 min | |
+| whole `signoff run` of 8f8713b | WHOLE_CPU | WHOLE_WALL |
