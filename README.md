@@ -49,7 +49,7 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | lock window of the detector | ±97.7 ps | ±150.8 | ±64.9 | | model fit, window runs | schematic |
 | integrated jitter, 10 kHz to 125 MHz (`jitter.rms_ps`) | 4.90 ps | 7.57 (missed) | 3.71 | at most 5 | jitter bench, worst of 2.4, 3.2 and 4.0 GHz | schematic, budget estimate from device noise |
 | the ring's share of it | 4.15 ps | 6.51 | 3.15 | 2 (architecture) | jitter bench | same |
-| worst adjacent phase spacing error (`spacing.worst_pair_ps`) | 3.35 ps (missed), 0.69 ps sigma a phase | | | at most 2.5 | spacing bench, 20 seeds at 10 mV an instance, 4.0 GHz | schematic |
+| worst adjacent phase spacing error (`spacing.worst_pair_ps`) | 3.34 ps (missed), 0.68 ps sigma a phase | | | at most 2.5 | spacing bench, 20 seeds at 10 mV an instance, each retuned to 3.993 to 4.006 GHz | schematic |
 | supply bench, budget beside transistors (`supply.budget_pp_ps`, `supply.transistor_pp_ps`) | 0.43 and 5.55 ps | 0.66 and 8.21 | 1.78 and 8.21 | stretch, no limit | supply bench, 68, 51 and 93 mV of bounce | schematic |
 | settled phase error (`loop.phase_error_ps`) | 6.443 ps | | | at most 10 | loop bench, phase-step run | schematic, whole loop |
 | settled frequency error (`loop.freq_error_ppm`) | 2.862 ppm | | | at most 100 | loop bench, phase-step run | schematic, whole loop |
@@ -210,7 +210,7 @@ The CPU times are those of the whole sign-off run of 8f8713b (8 cores, up to abo
 | model bench with only the pump group stale, tt | 2.6 min of ngspice | |
 | jitter bench, per corner | 17.9 to 18.9 min | 2 runs at once |
 | supply bench, per corner | 25.1 to 25.4 min | 2 runs at once |
-| spacing bench at tt, 20 seeds | SPACING_CPU | 4 runs at once |
+| spacing bench at tt, 20 seeds | 96 min, 70 runs | 52.5 min, 4 runs at once |
 | logic bench | 1.3 min, Verilator | |
 | reset bench | 16 s, 22 Icarus runs | |
 | flow bench | 33.0 min (4 threads), 25.6 min (`signoff sim` on dd5dc5b, 2 threads) | 26.5 min, 14.8 min |
