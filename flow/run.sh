@@ -11,7 +11,7 @@ shift $(( $# > 0 ? 1 : 0 ))
 mkdir -p "$work"
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 
-# four threads in OpenROAD: the flow and its planted fault run late in sign-off, when most spice benches are done
+# eight threads in OpenROAD: the flow and its planted fault run late in sign-off, when most spice benches are done
 make -C "$FLOW_HOME" --no-print-directory \
-    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=4 \
+    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=8 \
     "${@:-finish}"

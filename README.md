@@ -61,7 +61,7 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | ten cycles on transistors, wrong counts and correction sign | 0, 1 | 0, 1 | 0, 1 | 0 and 1 | cornerloop bench, three runs at +40, 0 and -40 ps | schematic, whole loop |
 | logic bench (`logic.failures`, `logic.cases`) | 0 failures of 29 cases | | | 0 failures, 4 or more cases | logic bench on the committed tt and ss fits | RTL with the model |
 | output bits unknown after reset (`reset.unknown_outputs`) | 0 in 44 releases, and 0 in reset | | | 0 | reset bench | RTL in Icarus |
-| worst setup slack of the logic (`flow.setup_slack_ns`) | 0.1045 ns at the slow corner (0.4221 at fast) | | | at least 0 | flow bench, whole run of 8f8713b (4 threads) and `signoff sim` on dd5dc5b (2 threads), the same figures | routed layout of `nutiq_ctrl`, extracted, the flow's slow and fast Liberty corners |
+| worst setup slack of the logic (`flow.setup_slack_ns`) | 0.1045 ns at the slow corner (0.4221 at fast) | | | at least 0 | flow bench, whole run of 8f8713b (4 threads) and `signoff sim` on dd5dc5b (2 threads), the same figures; the flow now runs on 8 threads | routed layout of `nutiq_ctrl`, extracted, the flow's slow and fast Liberty corners |
 | worst hold slack of the logic (`flow.hold_slack_ns`) | 0.0190 ns at the fast corner (0.0548 at slow) | | | at least 0 | same run | same |
 | detailed-route violations (`flow.route_violations`) | 0 | | | 0 | same run | routed layout of `nutiq_ctrl` |
 
