@@ -51,21 +51,21 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | the ring's share of it | 4.15 ps | 6.51 | 3.15 | 2 (architecture) | jitter bench | same |
 | worst adjacent phase spacing error (`spacing.worst_pair_ps`) | 3.34 ps (missed), 0.68 ps sigma a phase | | | at most 2.5 | spacing bench, 20 seeds at 10 mV an instance, each retuned to 3.993 to 4.006 GHz | schematic |
 | supply bench, budget beside transistors (`supply.budget_pp_ps`, `supply.transistor_pp_ps`) | 0.43 and 5.55 ps | 0.66 and 8.21 | 1.78 and 8.21 | stretch, no limit | supply bench, 68, 51 and 93 mV of bounce | schematic |
-| settled phase error (`loop.phase_error_ps`) | 6.443 ps | | | at most 10 | loop bench, phase-step run | schematic, whole loop |
-| settled frequency error (`loop.freq_error_ppm`) | 2.862 ppm | | | at most 100 | loop bench, phase-step run | schematic, whole loop |
-| supply power at 3.2 GHz (`loop.power_mw`) | 1.593 mW | | | at most 32 (stretch 20) | loop bench, phase-step run | schematic, whole loop |
-| model against transistors, phase step (`loop.phase_step_error_pct`) | 2.936 % | | | at most 20 | loop bench | schematic and model |
-| model against transistors, frequency step (`loop.freq_step_error_pct`) | 7.512 % | | | at most 20 | loop bench | schematic and model |
-| settling with fitted ring and divider (`cornerloop.settle_phase_error_ps`) | 5.80 ps | 8.66 | 2.94 | at most 10 | cornerloop bench, settling run | schematic, behavioural ring and divider |
+| settled phase error (`loop.phase_error_ps`) | 6.443 ps | | | at most 10 | loop bench, phase-step run, whole run of 8a05220 | schematic, whole loop |
+| settled frequency error (`loop.freq_error_ppm`) | 2.862 ppm | | | at most 100 | loop bench, phase-step run, whole run of 8a05220 | schematic, whole loop |
+| supply power at 3.2 GHz (`loop.power_mw`) | 1.593 mW | | | at most 32 (stretch 20) | loop bench, phase-step run, whole run of 8a05220 | schematic, whole loop |
+| model against transistors, phase step (`loop.phase_step_error_pct`) | 2.936 % | | | at most 20 | loop bench, whole run of 8a05220 | schematic and model |
+| model against transistors, frequency step (`loop.freq_step_error_pct`) | 7.512 % | | | at most 20 | loop bench, whole run of 8a05220 | schematic and model |
+| settling with fitted ring and divider (`cornerloop.settle_phase_error_ps`) | 5.80 ps | 8.66 | 2.94 | at most 10 | cornerloop bench, settling run, whole run of 8a05220 | schematic, behavioural ring and divider |
 | same run, frequency (`cornerloop.settle_freq_error_ppm`) | 2.96 ppm | 3.61 | 1.89 | at most 100 | cornerloop bench, settling run | same |
-| ten cycles on transistors, wrong counts and correction sign | 0, 1 | 0, 1 | 0, 1 | 0 and 1 | cornerloop bench, three runs at +40, 0 and -40 ps | schematic, whole loop |
+| ten cycles on transistors, wrong counts and correction sign | 0, 1 | 0, 1 | 0, 1 | 0 and 1 | cornerloop bench, three runs at +40, 0 and -40 ps, whole run of 8a05220 | schematic, whole loop |
 | logic bench (`logic.failures`, `logic.cases`) | 0 failures of 29 cases | | | 0 failures, 4 or more cases | logic bench on the committed tt and ss fits | RTL with the model |
 | output bits unknown after reset (`reset.unknown_outputs`) | 0 in 44 releases, and 0 in reset | | | 0 | reset bench | RTL in Icarus |
 | worst setup slack of the logic (`flow.setup_slack_ns`) | 0.1045 ns at the slow corner (0.4221 at fast) | | | at least 0 | flow bench, whole run of 8f8713b (4 threads) and `signoff sim` on dd5dc5b (2 threads), the same figures; the flow now runs on 8 threads | routed layout of `nutiq_ctrl`, extracted, the flow's slow and fast Liberty corners |
 | worst hold slack of the logic (`flow.hold_slack_ns`) | 0.0190 ns at the fast corner (0.0548 at slow) | | | at least 0 | same run | same |
 | detailed-route violations (`flow.route_violations`) | 0 | | | 0 | same run | routed layout of `nutiq_ctrl` |
 
-The figures come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it (`.ci/run` on a clean clone of commit 8f8713b with `shared/` beside it, an empty HOME and 8 cores), except where the run column names another. The ring, dtc, divider, jitter and model figures are those of the whole run of 033df33 and of the single-bench runs after its operating point fix to the last digit shown, since none of those circuits changed. The model rows come from the committed fits, whose entries equal those of the model bench's own block runs. The loop and cornerloop benches of that run used the whole-loop deck with 10 GOhm node shunts, with which the cornerloop bench's transistor probe at tt failed its operating point (design failures, "Loop deck operating point failed after the ring bias's filter"); their rows below say which run gave them.
+The figures come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it (`.ci/run` on a clean clone of commit 8f8713b with `shared/` beside it, an empty HOME and 8 cores), except where the run column names another. The ring, dtc, divider, jitter and model figures are those of the whole run of 033df33 and of the single-bench runs after its operating point fix to the last digit shown, since none of those circuits changed. The model rows come from the committed fits, whose entries equal those of the model bench's own block runs. The loop and cornerloop benches of that run used the whole-loop deck with 10 GOhm node shunts, with which the cornerloop bench's transistor probe at tt failed its operating point (design failures, "Loop deck operating point failed after the ring bias's filter"); their rows below say which run gave them. With 1 GOhm shunts in the deck (commit 09a10c3), a run of the cornerloop bench alone at tt converged in every operating point, and its three transistor runs gave 0 wrong counts of 30 and the right correction sign. In those runs fb_clk ran about 125 ps early over the ten cycles in each of the three, and vctrl fell by 6.8 to 8.7 mV, so the transistor ring in the whole-loop deck runs a little faster than in the ring deck it was tuned in; the sign is judged against the centre run, which carries the same drift.
 
 The lock and spur rows of the model miss at ss and ff. At ss the PFD and pump lock 2.6 ps away from the bang-bang sampler's decision point (-0.6 ps at tt), and at N.f = 12 + 1/64 the sign-sign LMS then settles 9 % away from the right DTC gain: the spur is -25.5 dBc and N.f = 12 + 1/64 does not lock within the 5 µs run (whole sign-off run of 033df33; -19.5 dBc and 4.07 µs before the bias and DTC changes). On the earlier ss fit, the tt offset in its place gave -50.8 dBc and 3.09 µs, so the offset is the cause. At ff the preset DTC gain is 1.8 times too small (short-range LSB 0.903 ps against the 1.645 ps behind the preset), and at 12 + 1/64 the near-integer windows let the LMS learn on a quarter of the cycles, so the gain crosses into the long range only after 6.3 µs and lock comes at 11.2 µs (spur run at 12 + 1/64). Both spur runs at 12 + 1/64 and 15 + 1/64 lock too late for their 16384-cycle window. These rows stand in `signoff/pending` with their attempts in `doc/failures.rst`.
 
