@@ -157,4 +157,4 @@ The first transistor loop was then read as a designer would read it (netlists, t
      - Measured per corner, the divider bench took 18.5 CPU minutes in one deck and the ring bench 10 to 15. With jitter at three frequencies, the corner runs, the supply bench and four faults, the total came to about 400 CPU minutes, at least 45 minutes of CI on eight cores.
      - medium
      - The plan's CPU table holds measured figures, and long benches are split into runs side by side. The supply bench's transistor case may be the ring, bias and aggressor alone where the bounce lies above the loop bandwidth.
-     - The model and loop benches take the committed block fit of their corner (``make fits``), whose stamp for each group of entries must equal the present sources' or the stale groups are measured again, so the model bench fell from 58 to 70 CPU minutes a corner to about 1.3 (whole sign-off run of 8f8713b). The ring searches start from the fit's band table, the cornerloop bench takes Kvco from the fit, and the spacing bench's short tuning runs use 2 ps. The whole run of 119c9d8, with the fits being made beside it, was stopped after 82 minutes with its cornerloop benches still running, and the whole run of 8f8713b took WHOLE_WALL on 8 cores (WHOLE_CPU). The README's CPU table has a row for each bench. A machine of 2 cores would need about four times as long, which the run does not allow.
+     - The model and loop benches take the committed block fit of their corner (``make fits``), whose stamp for each group of entries must equal the present sources' or the stale groups are measured again, so the model bench fell from 58 to 70 CPU minutes a corner to about 1.3 (whole sign-off run of 8f8713b). The ring searches start from the fit's band table, the cornerloop bench takes Kvco from the fit, and the spacing bench's short tuning runs use 2 ps. The whole run of 119c9d8, with the fits being made beside it, was stopped after 82 minutes with its cornerloop benches still running, and the whole run of 8f8713b still had its cornerloop and loop benches running at 100 minutes on 8 cores, with single-bench runs beside it from minute 58. The README's CPU table has a row for each bench. A machine of 2 cores would need about four times as long, which the run does not allow.

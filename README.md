@@ -215,7 +215,7 @@ The CPU times are those of the whole sign-off run of 8f8713b (8 cores, up to abo
 | reset bench | 16 s, 22 Icarus runs | |
 | flow bench | 33.0 min (4 threads), 25.6 min (`signoff sim` on dd5dc5b, 2 threads) | 26.5 min, 14.8 min |
 | flow bench with the planted layout fault | 36.0 min (same, patched copy) | 20.8 min on 2 threads |
-| loop bench at tt | LOOP_CPU | 3 runs at once |
-| cornerloop bench, per corner | CORNERLOOP_CPU | 4 runs at once |
+| loop bench at tt | 76.5 min with its own block fit (run on 8a05220); the fit is now committed | 3 runs at once |
+| cornerloop bench, per corner | 47 to 85 min (run on 8a05220), before the committed fit's band table and Kvco | 4 runs at once |
 | `pytest`, 548 cases | about 2 min | |
-| whole `signoff run` of 8f8713b | WHOLE_CPU | WHOLE_WALL |
+| whole `signoff run` of 8f8713b | about 550 min estimated from the rows above, with the flow and the faults | its cornerloop and loop benches were still running at 100 minutes, with single-bench runs of up to 7 ngspice processes beside it from minute 58 |
