@@ -56,9 +56,9 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | supply power at 3.2 GHz (`loop.power_mw`) | 1.593 mW | | | at most 32 (stretch 20) | loop bench, phase-step run, whole run of 8a05220 | schematic, whole loop |
 | model against transistors, phase step (`loop.phase_step_error_pct`) | 2.936 % | | | at most 20 | loop bench, whole run of 8a05220 | schematic and model |
 | model against transistors, frequency step (`loop.freq_step_error_pct`) | 7.512 % | | | at most 20 | loop bench, whole run of 8a05220 | schematic and model |
-| settling with fitted ring and divider (`cornerloop.settle_phase_error_ps`) | 5.80 ps | 8.66 | 2.94 | at most 10 | cornerloop bench, settling run, whole run of 8a05220 | schematic, behavioural ring and divider |
-| same run, frequency (`cornerloop.settle_freq_error_ppm`) | 2.96 ppm | 3.61 | 1.89 | at most 100 | cornerloop bench, settling run | same |
-| ten cycles on transistors, wrong counts and correction sign | 0, 1 | 0, 1 | 0, 1 | 0 and 1 | cornerloop bench, three runs at +40, 0 and -40 ps, whole run of 8a05220 | schematic, whole loop |
+| settling with fitted ring and divider (`cornerloop.settle_phase_error_ps`) | 5.82 ps | 10.98 (missed) | 2.94 (run of 8a05220) | at most 10 | cornerloop bench, settling run, whole run of 8f8713b | schematic, behavioural ring and divider |
+| same run, frequency (`cornerloop.settle_freq_error_ppm`) | 2.15 ppm | 3.26 | 1.89 (run of 8a05220) | at most 100 | same | same |
+| ten cycles on transistors, wrong counts and correction sign | 0, 1 (the bench alone on 09a10c3) | 0, 1 | 0, 1 (run of 8a05220) | 0 and 1 | cornerloop bench, three runs at +40, 0 and -40 ps, whole run of 8f8713b unless named | schematic, whole loop |
 | logic bench (`logic.failures`, `logic.cases`) | 0 failures of 29 cases | | | 0 failures, 4 or more cases | logic bench on the committed tt and ss fits | RTL with the model |
 | output bits unknown after reset (`reset.unknown_outputs`) | 0 in 44 releases, and 0 in reset | | | 0 | reset bench | RTL in Icarus |
 | worst setup slack of the logic (`flow.setup_slack_ns`) | 0.1045 ns at the slow corner (0.4221 at fast) | | | at least 0 | flow bench, whole run of 8f8713b (4 threads) and `signoff sim` on dd5dc5b (2 threads), the same figures; the flow now runs on 8 threads | routed layout of `nutiq_ctrl`, extracted, the flow's slow and fast Liberty corners |
