@@ -436,6 +436,9 @@ Loop bench on the reworked ring
 Loop started 2 mV below lock after the ring's bias rework
    On the reworked ring the loop pulled in about three times more slowly than before. In the deck variants, fb_clk minus ref_clk went from 46 to 26 ps over ten reference cycles, against 46 to -8 ps before, and vctrl rose from its start at 346.9 mV to about 350 mV and stayed there. The start vctrl was low. In band 20 the bits 4 and 2 are high, so their capacitors (80 and 20 fF) are switched out, and their inner nodes float behind the off switches. The ring swing pumps those nodes down from about 0.683 to 0.656 V over some 50 ns after the kick, and the ring slows by 0.09 % meanwhile (3.1997 GHz at 5 to 9 ns, 3.1972 GHz at 55 ns, vctrl 0.34691 V). Band 0, with every capacitor switched in, held 1.5836 GHz from 2.5 ns on. The tuning read the ring over cycles 16 to 24, so it came out about 1.8 mV low, and fb_clk then drifted late by about 4 ps a cycle against a correction of about 7 ps a cycle from the loop. The bias itself was not the slow part. A 10 mV vctrl step through the tuning deck's 17 kOhm and 0.5 pF moved the ring within about a nanosecond of vctrl, at 1.53 GHz/V once settled, and the tuning deck's tolerances against the loop deck's defaults made no difference in five digits. The loop bench now finishes the tuning with two settled runs side by side, read over ring cycles 144 to 176, and a secant from them. The lower Kvco (1.53 against 1.71 GHz/V) also took the linear loop from 8.8 to 7.8 MHz, so R went to 19 kOhm. With both changes the phase step on this ring came down from 46 ps to 0 in ten cycles and settled at 6.5 ps early (loop bench at tt, before the ring's ff fix). That fix raised the Kvco to 1.61 GHz/V, and R is now 18 kOhm (10.2 MHz and 0.49 dB by the linear loop equation).
 
+Settling error at ss over the limit at band 28 (open)
+   In the whole run of 8f8713b the cornerloop bench's ring search started from the committed fit's band table and took band 28 at vctrl 0.251 V at ss, the nearer of two bands 4.0 % below and 3.8 % above 3.2 GHz at vpreset. Its settling run then ended 10.98 ps from the reference against the 10 ps limit (8.66 ps in the run of 8a05220, whose search bisected the bands on transistors). The PFD and pump's static offset grows as vctrl falls, which is the likely cause and is not yet confirmed by a run at that point. The row stands in ``signoff/pending``.
+
 Loop deck operating point failed after the ring bias's filter
    In the whole sign-off run of 119c9d8 (clean clone, ``.ci/run``) the cornerloop bench's transistor probe at tt stopped in its operating point (dynamic and true gmin stepping and source stepping failed, every node NaN). The whole-loop deck gave the ring bias's reference nodes no nodeset, and the fixed share's gate now sits behind a 1 MOhm filter on a node of its own, so Newton started the self-biased reference from zero volts, the failure that the ring decks had met at ff. The same deck with the ring decks' nodesets on the reference nodes converged by dynamic gmin stepping at the first attempt, and the loop deck now carries them. In the next whole run (clean clone of 8f8713b) the probe at tt failed again with the nodesets in place, at vctrl 0.349897 V against 0.349832 V before, and ngspice named a singular matrix at the divider's output latch device Nsg. With the deck's 10 GOhm shunts, five start voltages from 0.34985 to 0.34995 V converged only two of five times by the first stepping method and failed once; with 1 GOhm shunts (0.35 nA at mid-supply against the pump's 20 uA) all five converged by the first method, and the loop deck now uses 1 GOhm. The operating point of the whole-loop deck stays close to its edge, so the remaining fix is a DC path of the circuit's own for the divider's dynamic nodes.
 
