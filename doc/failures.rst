@@ -440,7 +440,7 @@ Settling error at ss over the limit at band 28 (open)
    In the whole run of 8f8713b the cornerloop bench's ring search started from the committed fit's band table and took band 28 at vctrl 0.251 V at ss, the nearer of two bands 4.0 % below and 3.8 % above 3.2 GHz at vpreset. Its settling run then ended 10.98 ps from the reference against the 10 ps limit (8.66 ps in the run of 8a05220, whose search bisected the bands on transistors). The PFD and pump's static offset grows as vctrl falls, which is the likely cause and is not yet confirmed by a run at that point. The row stands in ``signoff/pending``.
 
 Loop deck operating point failed after the ring bias's filter
-   In the whole sign-off run of 119c9d8 (clean clone, ``.ci/run``) the cornerloop bench's transistor probe at tt stopped in its operating point (dynamic and true gmin stepping and source stepping failed, every node NaN). The whole-loop deck gave the ring bias's reference nodes no nodeset, and the fixed share's gate now sits behind a 1 MOhm filter on a node of its own, so Newton started the self-biased reference from zero volts, the failure that the ring decks had met at ff. The same deck with the ring decks' nodesets on the reference nodes converged by dynamic gmin stepping at the first attempt, and the loop deck now carries them. In the next whole run (clean clone of 8f8713b) the probe at tt failed again with the nodesets in place, at vctrl 0.349897 V against 0.349832 V before, and ngspice named a singular matrix at the divider's output latch device Nsg. With the deck's 10 GOhm shunts, five start voltages from 0.34985 to 0.34995 V converged only two of five times by the first stepping method and failed once; with 1 GOhm shunts (0.35 nA at mid-supply against the pump's 20 uA) all five converged by the first method, and the loop deck now uses 1 GOhm. The operating point of the whole-loop deck stays close to its edge, so the remaining fix is a DC path of the circuit's own for the divider's dynamic nodes.
+   In the whole sign-off run of 119c9d8 (clean clone, ``.ci/run``) the cornerloop bench's transistor probe at tt stopped in its operating point (dynamic and true gmin stepping and source stepping failed, every node NaN). The whole-loop deck gave the ring bias's reference nodes no nodeset, and the fixed share's gate now sits behind a 1 MOhm filter on a node of its own, so Newton started the self-biased reference from zero volts, the failure that the ring decks had met at ff. The same deck with the ring decks' nodesets on the reference nodes converged by dynamic gmin stepping at the first attempt, and the loop deck now carries them. In the next whole run (clean clone of 8f8713b) the probe at tt failed again with the nodesets in place, at vctrl 0.349897 V against 0.349832 V before, and ngspice named a singular matrix at the divider's output latch device Nsg. With the deck's 10 GOhm shunts, five start voltages from 0.34985 to 0.34995 V converged only two of five times by the first stepping method and failed once; with 1 GOhm shunts (0.35 nA at mid-supply against the pump's 20 uA) all five converged by the first method, and the loop deck now uses 1 GOhm. The operating point of the whole-loop deck stays close to its edge, so the remaining fix is a DC path of the circuit's own for the divider's dynamic nodes. In the same whole run the loop bench's frequency-step run, still with 10 GOhm shunts, stopped with a timestep too small at 24.15 ns, just after N.f steps at reference edge 5 (ngspice gave no cause). Run alone with 1 GOhm shunts at tt, the same run went past that point to its end. The stop was not reproduced with 10 GOhm outside the whole run, so its cause is not known.
 
 Loop deck operating point failed at some vctrl values
    With the settled start (0.34870 V) the probe stopped in its operating point, with gmin and source stepping failing and every node NaN, while 0.34691 V converged. Over eight values from 0.3460 to 0.3510 V it failed at four, in no order. It still failed with the modulator replaced by fixed levels. A nodeset or an initial condition on the ring bias reference converged at some values and failed at others. With either the divider or the DTC taken out, it converged at every value tried. The divider's output latch has no DC state of its own, and when Newton settles it set, fb_clk rests high, which floats the PFD's fx node. The loop deck now starts the latch cleared (qs low, qsb high) with the first cell's mod_out low, as the corner loop's decks do, and it converged at all eight values with fb_clk low at the start. A 1 GOhm shunt in place of 10 GOhm also converged, but it was not used because it would drain about 0.7 nA from every dynamic node.
