@@ -65,7 +65,7 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | worst hold slack of the logic (`flow.hold_slack_ns`) | 0.0190 ns at the fast corner (0.0548 at slow) | | | at least 0 | same run | same |
 | detailed-route violations (`flow.route_violations`) | 0 | | | 0 | same run | routed layout of `nutiq_ctrl` |
 
-The figures come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it (`.ci/run` on a clean clone of commit 8f8713b with `shared/` beside it, an empty HOME and 8 cores), except where the run column names another. The ring, dtc, divider, jitter and model figures are those of the whole run of 033df33 and of the single-bench runs after its operating point fix to the last digit shown, since none of those circuits changed. The model rows come from the committed fits, whose entries equal those of the model bench's own block runs. The loop and cornerloop benches of that run used the whole-loop deck with 10 GOhm node shunts, with which the cornerloop bench's transistor probe at tt failed its operating point (design failures, "Loop deck operating point failed after the ring bias's filter"); their rows below say which run gave them. With 1 GOhm shunts in the deck (commit 09a10c3), a run of the cornerloop bench alone at tt converged in every operating point, and its three transistor runs gave 0 wrong counts of 30 and the right correction sign. In those runs fb_clk ran about 125 ps early over the ten cycles in each of the three, and vctrl fell by 6.8 to 8.7 mV, so the transistor ring in the whole-loop deck runs a little faster than in the ring deck it was tuned in; the sign is judged against the centre run, which carries the same drift.
+The figures come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it (`.ci/run` on a clean clone of commit 8f8713b with `shared/` beside it, an empty HOME and 8 cores), except where the run column names another. The ring, dtc, divider, jitter and model figures are those of the whole run of 033df33 and of the single-bench runs after its operating point fix to the last digit shown, since none of those circuits changed. The model rows come from the committed fits, whose entries equal those of the model bench's own block runs. The loop and cornerloop benches of that run used the whole-loop deck with 10 GOhm node shunts, with which the cornerloop bench's transistor probe at tt failed its operating point (design failures, "Loop deck operating point failed after the ring bias's filter"); their rows below say which run gave them. With 1 GOhm shunts in the deck (commit 09a10c3), a run of the cornerloop bench alone at tt converged in every operating point, and its three transistor runs gave 0 wrong counts of 30 and the right correction sign. In those runs fb_clk ran about 125 ps early over the ten cycles in each of the three, and vctrl fell by 6.8 to 8.7 mV, so the transistor ring in the whole-loop deck runs a little faster than in the ring deck it was tuned in; the sign is judged against the centre run, which carries the same drift. In the whole run of 8f8713b the loop bench's frequency-step run also stopped, with a timestep too small at 24.15 ns (10 GOhm shunts). Run alone at tt on 09a10c3, the loop bench's frequency-step and no-step runs went to their ends, and its phase-step run had not finished when this table was written, so the loop rows are still those of 8a05220.
 
 The lock and spur rows of the model miss at ss and ff. At ss the PFD and pump lock 2.6 ps away from the bang-bang sampler's decision point (-0.6 ps at tt), and at N.f = 12 + 1/64 the sign-sign LMS then settles 9 % away from the right DTC gain: the spur is -25.5 dBc and N.f = 12 + 1/64 does not lock within the 5 µs run (whole sign-off run of 033df33; -19.5 dBc and 4.07 µs before the bias and DTC changes). On the earlier ss fit, the tt offset in its place gave -50.8 dBc and 3.09 µs, so the offset is the cause. At ff the preset DTC gain is 1.8 times too small (short-range LSB 0.903 ps against the 1.645 ps behind the preset), and at 12 + 1/64 the near-integer windows let the LMS learn on a quarter of the cycles, so the gain crosses into the long range only after 6.3 µs and lock comes at 11.2 µs (spur run at 12 + 1/64). Both spur runs at 12 + 1/64 and 15 + 1/64 lock too late for their 16384-cycle window. These rows stand in `signoff/pending` with their attempts in `doc/failures.rst`.
 
