@@ -211,9 +211,10 @@ def max_step(corner):
     return MAX_STEP_BY_PROCESS.get(corner.process, MAX_STEP)
 
 
-def committed_kvco(corner, band, vctrl):
-    """Slope of one band at vctrl in this corner's committed fit, when its ring stamp is the present one; else None."""
-    path, stale = model.committed_fit(corner)
+def committed_kvco(corner, text, band, vctrl):
+    """Slope of one band at vctrl in this corner's committed fit, when its ring stamp is that
+    of the cells in text; else None."""
+    path, stale = model.committed_fit(corner, text, ("ring",))
     if path is None or "ring" in stale:
         return None
     points, table = model.ring_points(model.read_fit(path))
@@ -229,7 +230,7 @@ def fit_ring(text, corner, folder, jobs):
     starts from them.
     """
     numerics = (loop.METHOD, max_step(corner))
-    rough = ring.find_band_vctrl(TARGET_HZ, text, folder / "ring", corner, model.committed_presets(corner),
+    rough = ring.find_band_vctrl(TARGET_HZ, text, folder / "ring", corner, model.committed_presets(corner, text),
                                  tolerance_v=ROUGH_TOLERANCE_V, max_steps=8, numerics=numerics,
                                  cycles=loop.RING_CYCLES)
     band, centre = rough["band"], rough["vctrl_v"]
@@ -237,7 +238,7 @@ def fit_ring(text, corner, folder, jobs):
     def read(vctrl, name):
         return ring.single(text, corner, band, vctrl, TARGET_HZ, folder / name, name, numerics, TUNE_CYCLES)[0]
 
-    kvco = committed_kvco(corner, band, centre)
+    kvco = committed_kvco(corner, text, band, centre)
     if kvco is None:
         values = (centre - KVCO_STEP_V, centre + KVCO_STEP_V)
         below, above = side_by_side(jobs, [lambda: read(values[0], "kvco_below"),

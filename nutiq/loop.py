@@ -178,7 +178,7 @@ def prepare(text, corner, folder):
     # step or read early settles about 2 mV away, which the loop then takes 300 ns to
     # integrate out. Short runs find the band and get close, and settled runs finish.
     tuned, timing = side_by_side([
-        (ring.find_band_vctrl, (TARGET_HZ, text, folder / "ring", corner, model.committed_presets(corner),
+        (ring.find_band_vctrl, (TARGET_HZ, text, folder / "ring", corner, model.committed_presets(corner, text),
                                 VCTRL_TOLERANCE, 8,
                                 (METHOD, MAX_STEP), RING_CYCLES)),
         (dtc.dtc_gain, (1 / TARGET_HZ, text, folder / "dtc", corner)),

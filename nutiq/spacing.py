@@ -268,7 +268,7 @@ def nominal_point(corner, folder, step):
     ring bench's coarse sweep, since only its ratios are used.
     """
     text = bench.includes(corner, ("ring",))
-    table = model.committed_presets(corner)
+    table = model.committed_presets(corner, text)
     if table is None:
         estimate = dict(enumerate(ring.nominal_estimate(corner)))
         table = ring.sweep(text, corner, corner.vpreset, range(ring.BANDS), estimate, ring.FIRST_MARGIN,

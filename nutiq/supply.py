@@ -260,7 +260,7 @@ def main(argv=None):
     text = bench.includes(corner, ("ring",))
 
     # 3.2 GHz point and the ring's sensitivity there
-    found = ring.find_band_vctrl(TARGET_HZ, text, folder / "find", corner, preset_hz=model.committed_presets(corner))
+    found = ring.find_band_vctrl(TARGET_HZ, text, folder / "find", corner, preset_hz=model.committed_presets(corner, text))
     band, vctrl = found["band"], found["vctrl_v"]
     print(f"ring runs: band {band} at vctrl {vctrl:.4f} V gives {found['hz'] / 1e9:.4f} GHz", file=sys.stderr)
     # quiet and aggressor runs from the same start, and the supply steps at the same point,

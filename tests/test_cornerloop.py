@@ -343,8 +343,8 @@ def stub_ring(monkeypatch, kvco):
     monkeypatch.setattr(cornerloop.ring, "find_band_vctrl",
                         lambda *args, **kwargs: {"band": 22, "vctrl_v": ROUGH_V, "hz": curved_law(ROUGH_V)})
     monkeypatch.setattr(cornerloop.ring, "single", single)
-    monkeypatch.setattr(cornerloop.model, "committed_presets", lambda corner: None)
-    monkeypatch.setattr(cornerloop, "committed_kvco", lambda corner, band, vctrl: kvco)
+    monkeypatch.setattr(cornerloop.model, "committed_presets", lambda corner, text: None)
+    monkeypatch.setattr(cornerloop, "committed_kvco", lambda corner, text, band, vctrl: kvco)
     return runs
 
 
@@ -373,10 +373,10 @@ def test_fit_ring_refuses_a_ring_that_does_not_tune(monkeypatch, tmp_path):
     monkeypatch.setattr(cornerloop.ring, "find_band_vctrl",
                         lambda *args, **kwargs: {"band": 22, "vctrl_v": 0.35, "hz": 3.2e9})
     monkeypatch.setattr(cornerloop.ring, "single", lambda *args: (3.2e9 - 1e9 * (args[3] - 0.35), 0.0, 0.0))
-    monkeypatch.setattr(cornerloop.model, "committed_presets", lambda corner: None)
-    monkeypatch.setattr(cornerloop, "committed_kvco", lambda corner, band, vctrl: None)
+    monkeypatch.setattr(cornerloop.model, "committed_presets", lambda corner, text: None)
+    monkeypatch.setattr(cornerloop, "committed_kvco", lambda corner, text, band, vctrl: None)
     with pytest.raises(cornerloop.CornerloopError):
         cornerloop.fit_ring("", bench.Corner(), tmp_path, 2)
-    monkeypatch.setattr(cornerloop, "committed_kvco", lambda corner, band, vctrl: -1e9)
+    monkeypatch.setattr(cornerloop, "committed_kvco", lambda corner, text, band, vctrl: -1e9)
     with pytest.raises(cornerloop.CornerloopError):
         cornerloop.fit_ring("", bench.Corner(), tmp_path, 2)

@@ -248,7 +248,8 @@ class FakeTrace:
 
 
 def fake_model(monkeypatch, unlocked):
-    """Replace the model runs; the named lock and spur runs never lock."""
+    """Replace the model runs; the named lock and spur runs, the transfer sweeps named
+    transfer_NF and the ripple sweep named supply never lock."""
     def lock_figures(trace):
         if trace.name in unlocked:
             raise measure.MeasureError("lock was never asserted")
@@ -263,12 +264,18 @@ def fake_model(monkeypatch, unlocked):
     monkeypatch.setattr(model.rnm, "run", lambda workdir, fit, scenario, check: FakeTrace(scenario.name))
     monkeypatch.setattr(model.rnm, "lock_figures", lock_figures)
     monkeypatch.setattr(model.rnm, "spur_run", spur_run)
-    monkeypatch.setattr(model.rnm, "transfer_sweep",
-                        lambda workdir, fit, nf, errors: np.ones(len(model.rnm.TRANSFER_HZ)))
+    def transfer_sweep(workdir, fit, nf, errors):
+        if f"transfer_{nf:g}" in unlocked:
+            raise measure.MeasureError("lock was never asserted")
+        return np.ones(len(model.rnm.TRANSFER_HZ))
+
+    monkeypatch.setattr(model.rnm, "transfer_sweep", transfer_sweep)
     monkeypatch.setattr(model.rnm, "bandwidth_and_peaking", lambda frequencies, gains: (8e6, 0.8))
     swept = []
 
     def supply_sweep(workdir, fit, nf, frequencies, errors):
+        if "supply" in unlocked:
+            raise measure.MeasureError("lock was never asserted")
         swept.extend(frequencies)
         return np.where(np.isin(frequencies, model.rnm.SUPPLY_HZ), 3e-12, 3.5e-12)
 
@@ -307,6 +314,18 @@ def test_model_rows_leave_out_a_group_with_an_unlocked_run(monkeypatch, tmp_path
     assert rows["bandwidth_mhz"] == pytest.approx(8.0)
 
 
+def test_model_rows_leave_out_the_rows_of_an_unlocked_transfer_or_ripple_run(monkeypatch, tmp_path):
+    fake_model(monkeypatch, {"transfer_9.6", "supply"})
+    rows, log, failures = model.model_rows(example_fit_file(tmp_path), tmp_path, "ss")
+    assert len(failures) == 2 and "N.f = 9.6" in failures[0] and "supply ripple" in failures[1]
+    assert rows["bandwidth_mhz"] == pytest.approx(8.0) and "supply_jitter_pp_ps" not in rows
+    assert not any("bandwidth spans" in line for line in log)
+    fake_model(monkeypatch, {f"transfer_{model.TRANSFER_NF:g}"})
+    rows, _, failures = model.model_rows(example_fit_file(tmp_path), tmp_path, "ss")
+    assert len(failures) == 1 and "bandwidth_mhz" not in rows and "peaking_db" not in rows
+    assert rows["supply_jitter_pp_ps"] == pytest.approx(3.5) and rows["lock_time_us"] == 3.0
+
+
 # committed fits and their source stamps
 
 class StampCorner:
@@ -336,61 +355,102 @@ def stamp_tree(root):
                 (root / "spice" / f"{top}.sp").write_text(f".subckt {top} a\n.ends\n")
 
 
-def test_cell_files_follow_the_hierarchy_through_continuations_and_not_comments(tmp_path):
+def includes(root):
+    """Include lines for every cell file of a tree, as a standalone bench writes them."""
+    return "".join(f".include {path}\n" for path in sorted((root / "spice").glob("*.sp")))
+
+
+def stamps(corner, root, groups=tuple(model.FIT_GROUPS)):
+    return model.source_stamps(corner, includes(root), groups, root)
+
+
+def test_cells_follow_the_hierarchy_through_continuations_and_not_comments(tmp_path):
     stamp_tree(tmp_path)
-    names = [path.name for path in model.cell_files(["ring"], tmp_path)]
-    assert names == ["band_cap.sp", "ring.sp", "ring_stage.sp"]
+    definitions = model.cell_definitions(model.included_texts(includes(tmp_path)))
+    assert model.reached_cells(["ring"], definitions) == ["band_cap", "ring", "ring_stage"]
     with pytest.raises(model.FitError):
-        model.cell_files(["no_such_cell"], tmp_path)
+        model.reached_cells(["no_such_cell"], definitions)
+
+
+def test_a_cell_defined_twice_must_read_the_same():
+    cell = ".subckt band_cap a\nC1 a 0 1f\n.ends\n"
+    assert model.cell_definitions([cell, "* the same\n" + cell]) == {"band_cap": [".subckt band_cap a", "C1 a 0 1f", ".ends"]}
+    with pytest.raises(model.FitError):
+        model.cell_definitions([cell, cell.replace("1f", "2f")])
+
+
+def test_stamps_of_one_netlist_equal_those_of_the_cell_files(tmp_path):
+    """Under signoff the leaf cells come in one netlist, each file after a comment line."""
+    stamp_tree(tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench model\n" + "".join(
+        f"* {path.stem}\n{path.read_text()}\n" for path in sorted((tmp_path / "spice").glob("*.sp"))))
+    handed = model.source_stamps(StampCorner(), f".include {netlist}\n", root=tmp_path)
+    assert handed == stamps(StampCorner(), tmp_path)
+    netlist.write_text(netlist.read_text().replace("nfin=2", "nfin=4"))
+    moved = model.source_stamps(StampCorner(), f".include {netlist}\n", root=tmp_path)
+    assert {group for group in handed if moved[group] != handed[group]} == {"ring"}
 
 
 def test_source_stamps_follow_each_group_s_own_sources_and_every_setting(tmp_path, monkeypatch):
     monkeypatch.delenv("NUTIQ_WIRE_SCALE", raising=False)
     stamp_tree(tmp_path)
-    first = model.source_stamps(StampCorner(), tmp_path)
-    assert model.source_stamps(StampCorner(), tmp_path) == first
+    first = stamps(StampCorner(), tmp_path)
+    assert stamps(StampCorner(), tmp_path) == first
     assert len(set(first.values())) == len(model.FIT_GROUPS)
+    assert stamps(StampCorner(), tmp_path, ("dtc",)) == {"dtc": first["dtc"]}
 
-    # a ring cell moves the ring group alone, and a comment in it too
-    (tmp_path / "spice" / "ring_stage.sp").write_text(".subckt ring_stage a b c\n* wider\n.ends\n")
-    changed = model.source_stamps(StampCorner(), tmp_path)
+    # a ring cell moves the ring group alone; a comment in it moves nothing
+    (tmp_path / "spice" / "ring_stage.sp").write_text(".subckt ring_stage a b c\n* wider\n"
+                                                      "N1 a b c c nmos_rvt nfin=2\n.ends\n")
+    assert stamps(StampCorner(), tmp_path) == first
+    (tmp_path / "spice" / "ring_stage.sp").write_text(".subckt ring_stage a b c\nN1 a b c c nmos_rvt nfin=3\n.ends\n")
+    changed = stamps(StampCorner(), tmp_path)
     assert {group for group in first if changed[group] != first[group]} == {"ring"}
 
     # a cell that nothing reaches moves nothing
-    (tmp_path / "spice" / "unused_cell.sp").write_text(".subckt unused_cell a b\n.ends\n")
-    assert model.source_stamps(StampCorner(), tmp_path) == changed
+    (tmp_path / "spice" / "other_cell.sp").write_text(".subckt other_cell a b\n.ends\n")
+    assert stamps(StampCorner(), tmp_path) == changed
 
     # the pump's module moves the pump and the sampler, a common module every group
     (tmp_path / "nutiq" / "pump.py").write_text("# other\n")
-    moved = model.source_stamps(StampCorner(), tmp_path)
+    moved = stamps(StampCorner(), tmp_path)
     assert {group for group in first if moved[group] != changed[group]} == {"pump", "bbpd"}
     (tmp_path / "nutiq" / "model.py").write_text("# other\n")
-    common = model.source_stamps(StampCorner(), tmp_path)
+    common = stamps(StampCorner(), tmp_path)
     assert all(common[group] != moved[group] for group in first)
 
     # every corner setting and the wire scale
     seen = [common]
     for corner in (StampCorner(vdd=0.665), StampCorner(temp=125), StampCorner(res_scale=1.2),
                    StampCorner(cap_scale=0.8), StampCorner(name="ss", process="ss")):
-        seen.append(model.source_stamps(corner, tmp_path))
+        seen.append(stamps(corner, tmp_path))
     monkeypatch.setenv("NUTIQ_WIRE_SCALE", "2")
-    seen.append(model.source_stamps(StampCorner(), tmp_path))
-    assert len({stamps["dtc"] for stamps in seen}) == len(seen)
+    seen.append(stamps(StampCorner(), tmp_path))
+    assert len({entry["dtc"] for entry in seen}) == len(seen)
 
 
 def test_source_stamps_refuse_a_missing_source(tmp_path):
     stamp_tree(tmp_path)
     (tmp_path / "nutiq" / "dtc.py").unlink()
     with pytest.raises(model.FitError):
-        model.source_stamps(StampCorner(), tmp_path)
+        stamps(StampCorner(), tmp_path)
+    with pytest.raises(model.FitError):
+        model.source_stamps(StampCorner(), "", root=tmp_path)
+
+
+def project_includes():
+    """Include lines for the project's cells, as the model bench writes them outside signoff."""
+    return "".join(f".include {model.bench.ROOT / 'spice' / cell}.sp\n"
+                   for cell in model.bench.CELLS + model.bench.PARENTS)
 
 
 def test_fit_header_carries_the_stamps_that_fit_stamps_reads(tmp_path, monkeypatch):
     monkeypatch.delenv("NUTIQ_WIRE_SCALE", raising=False)
-    corner = StampCorner()
+    corner, text = StampCorner(), project_includes()
     path = tmp_path / "fit.txt"
-    model.write_fit(example_fit(), path, model.fit_header(corner, 60.0))
-    assert model.fit_stamps(path) == model.source_stamps(corner)
+    model.write_fit(example_fit(), path, model.fit_header(corner, text, 60.0))
+    assert model.fit_stamps(path) == model.source_stamps(corner, text)
     model.write_fit(example_fit(), path, f"no stamp here\n{model.STAMP_PREFIX}{'0' * 64}\n{model.STAMP_PREFIX}nogroup 12")
     assert model.fit_stamps(path) == {}
 
@@ -398,23 +458,24 @@ def test_fit_header_carries_the_stamps_that_fit_stamps_reads(tmp_path, monkeypat
 def test_committed_fit_names_the_stale_groups(tmp_path, monkeypatch):
     monkeypatch.delenv("NUTIQ_WIRE_SCALE", raising=False)
     monkeypatch.setattr(model, "FIT_DIR", tmp_path)
-    corner = StampCorner()
-    assert model.committed_fit(corner) == (None, set(model.FIT_GROUPS))
+    corner, text = StampCorner(), project_includes()
+    assert model.committed_fit(corner, text) == (None, set(model.FIT_GROUPS))
     model.write_fit(example_fit(), tmp_path / "fit_tt.txt", "no stamp here")
-    assert model.committed_fit(corner) == (tmp_path / "fit_tt.txt", set(model.FIT_GROUPS))
-    header = model.fit_header(corner, 1.0)
+    assert model.committed_fit(corner, text) == (tmp_path / "fit_tt.txt", set(model.FIT_GROUPS))
+    header = model.fit_header(corner, text, 1.0)
     model.write_fit(example_fit(), tmp_path / "fit_tt.txt", header)
-    assert model.committed_fit(corner) == (tmp_path / "fit_tt.txt", set())
-    stale = header.replace(model.source_stamps(corner)["dtc"], "0" * 64)
+    assert model.committed_fit(corner, text) == (tmp_path / "fit_tt.txt", set())
+    stale = header.replace(model.source_stamps(corner, text)["dtc"], "0" * 64)
     model.write_fit(example_fit(), tmp_path / "fit_tt.txt", stale)
-    assert model.committed_fit(corner)[1] == {"dtc"}
+    assert model.committed_fit(corner, text)[1] == {"dtc"}
+    assert model.committed_fit(corner, text, ("ring",))[1] == set()
 
 
 def test_corner_fit_measures_only_the_stale_groups(tmp_path, monkeypatch):
     monkeypatch.delenv("NUTIQ_WIRE_SCALE", raising=False)
     monkeypatch.setattr(model, "FIT_DIR", tmp_path / "committed")
-    corner = StampCorner()
-    header = model.fit_header(corner, 1.0).replace(model.source_stamps(corner)["pump"], "0" * 64)
+    corner, text = StampCorner(), project_includes()
+    header = model.fit_header(corner, text, 1.0).replace(model.source_stamps(corner, text)["pump"], "0" * 64)
     model.write_fit(example_fit(), tmp_path / "committed" / "fit_tt.txt", header)
     asked = {}
 
@@ -423,11 +484,11 @@ def test_corner_fit_measures_only_the_stale_groups(tmp_path, monkeypatch):
         return {**base, "cp_up_a": [1e-6, 2e-6, 3e-6, 4e-6], "measured": sorted(groups)}
 
     monkeypatch.setattr(model, "characterise", characterise)
-    path, source = model.corner_fit(corner, "", tmp_path / "run", 1)
+    path, source = model.corner_fit(corner, text, tmp_path / "run", 1)
     assert asked["groups"] == {"pump"} and asked["base"]["cp_dn_a"] == example_fit()["cp_dn_a"]
     assert path == tmp_path / "run" / "fit_tt.txt" and "pump" in source
     assert model.read_fit(path)["cp_up_a"] == [1e-6, 2e-6, 3e-6, 4e-6]
-    assert model.fit_stamps(path) == model.source_stamps(corner)
+    assert model.fit_stamps(path) == model.source_stamps(corner, text)
 
 
 def test_characterise_refuses_a_partial_run_without_a_base():
@@ -472,5 +533,5 @@ def test_every_committed_fit_is_that_of_the_present_sources(monkeypatch):
         params = entry.get("params", {})
         corner = StampCorner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
                              float(params.get("res_scale", 1.0)), float(params.get("cap_scale", 1.0)))
-        path, stale = model.committed_fit(corner)
+        path, stale = model.committed_fit(corner, project_includes())
         assert path is not None and not stale, f"{entry['name']}: stale groups {sorted(stale)}"
