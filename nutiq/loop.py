@@ -24,7 +24,12 @@ PHASE_CYCLES = 16
 FREQ_CYCLES = 32
 PROBE_STOP = 10e-9
 MAX_STEP = 4e-12
-METHOD = "trap"
+# Gear, not trap: the whole loop holds stiff nodes, wide drivers on a few hundred aF such as
+# the DTC detector's output and the divider's latches, whose time constants lie far below
+# the 4 ps step. Trap does not damp such a mode, and at tt its ringing ended the no-step run
+# with a timestep too small at 64.0 ns, on KLU and on Sparse alike (design failures).
+# The ring is tuned with the same method, so the loop starts where the deck's own ring runs.
+METHOD = "gear"
 VCTRL_TOLERANCE = 0.1e-3
 RING_CYCLES = (16, 8)
 SETTLED_CYCLES = (144, 32)
