@@ -356,6 +356,9 @@ Ring operating point failed at a Kvco check point (old ring)
 Pump transient found no operating point at ff
    With the current ring and the pump unchanged, the model bench's pump transient (trim 01, gear off) stopped at ff in its initial point, with gmin and source stepping failing and every node NaN. The bit-1 trim switches are off at trim 01, so their middle nodes have no DC path but leakage, which at -40 C is almost nothing. The DC deck already shunts every node with 10 GOhm for this reason, and the transient deck now does the same, after which the ff deck converged through gmin stepping.
 
+Model figures refused because the bench never read its netlist
+   In the CI run of 9524b1b signoff refused every figure of the model bench ("never read $SIGNOFF_NETLIST, so its figures are not this circuit's"), and so the planted pump fault was also reported as one that could catch nothing. With every stamp of the committed fit fresh, the bench took the fit without opening the netlist that signoff hands it, and the stamps were taken from the repository's cell files rather than from that netlist. The stamps now hash the definitions of the cells that the bench's own includes bring in, which under signoff is its netlist, so a fit is taken only for the circuit the bench is handed. The fits were made again under the new stamps, and their data equal the old to the last digit at tt, ss and ff.
+
 Lock from reset too slow at ss for N.f = 12+1/64 (open, continued under Control logic)
    On the ss fit (short LSB 2.92 ps, 1.78 times the typical LSB behind the reset value of DTC_PERIOD), the model from reset did not assert lock within 5 us at N.f = 12+1/64. The loop settles in frequency by 2 us, but every 64 cycles, at the accumulator's wrap, fb_clk lands 160 to 280 ps early, outside the ss window of +-150.8 ps, because the LMS gain word is still 1.5 to 1.7 times the 7300 or so that the ss LSB needs (T_vco over the LSB, with 6 fraction bits) and falls by only about 100 LSBs in 400 ns once the fine step is on. Run to 20 us, lock came at 6.12 us (12+1/64) and 4.12 us (15+1/64), against 3.13 us at 9.6+1/64 and 3.11 us at 16-1/64. The spur runs at those two settings end before their window for the same reason. The cure lies in the logic's gain acquisition, and nothing in the model or the fit was changed for it.
 
@@ -441,6 +444,9 @@ Settling error at ss over the limit at band 28 (open)
 
 Loop deck operating point failed after the ring bias's filter
    In the whole sign-off run of 119c9d8 (clean clone, ``.ci/run``) the cornerloop bench's transistor probe at tt stopped in its operating point (dynamic and true gmin stepping and source stepping failed, every node NaN). The whole-loop deck gave the ring bias's reference nodes no nodeset, and the fixed share's gate now sits behind a 1 MOhm filter on a node of its own, so Newton started the self-biased reference from zero volts, the failure that the ring decks had met at ff. The same deck with the ring decks' nodesets on the reference nodes converged by dynamic gmin stepping at the first attempt, and the loop deck now carries them. In the next whole run (clean clone of 8f8713b) the probe at tt failed again with the nodesets in place, at vctrl 0.349897 V against 0.349832 V before, and ngspice named a singular matrix at the divider's output latch device Nsg. With the deck's 10 GOhm shunts, five start voltages from 0.34985 to 0.34995 V converged only two of five times by the first stepping method and failed once; with 1 GOhm shunts (0.35 nA at mid-supply against the pump's 20 uA) all five converged by the first method, and the loop deck now uses 1 GOhm. The operating point of the whole-loop deck stays close to its edge, so the remaining fix is a DC path of the circuit's own for the divider's dynamic nodes. In the same whole run the loop bench's frequency-step run, still with 10 GOhm shunts, stopped with a timestep too small at 24.15 ns, just after N.f steps at reference edge 5 (ngspice gave no cause). Run alone with 1 GOhm shunts at tt, the same run went past that point to its end. The stop was not reproduced with 10 GOhm outside the whole run, so its cause is not known.
+
+Loop bench's no-step run stopped with a timestep too small
+   In the CI run of 9524b1b, and in the bench run alone at tt on 09a10c3 (the same code), the loop bench's no-step run stopped at 64.0157 ns with a timestep too small (5e-24 s), naming ``xref_driver.mid``. A copy of the deck stopped at the same point on Sparse in place of KLU, so the matrix solver is not the cause. The last 54 points of the stopped deck, with every node saved, show trap holding its 4 ps maximum step through a DTC reset. The DTC's ramp node was pushed 14 mV above the rail by its input's edge, and then fell 0.45 V in three steps. The detector output, a 32-fin inverter on a few hundred aF, moved 0.41 V in one step. fb_clk left its rail by 15 mV in the last accepted point. Trap does not damp a mode whose time constant lies far below the step, and these nodes' time constants do. The same deck ran through 70 ns with gear at 4 ps, with trap at 2 ps (twice the points) and with trap damped (xmu 0.45). The whole-loop deck now uses gear at the same step, and its ring is tuned with gear too, since the loop's start comes from its own ring runs.
 
 Loop deck operating point failed at some vctrl values
    With the settled start (0.34870 V) the probe stopped in its operating point, with gmin and source stepping failing and every node NaN, while 0.34691 V converged. Over eight values from 0.3460 to 0.3510 V it failed at four, in no order. It still failed with the modulator replaced by fixed levels. A nodeset or an initial condition on the ring bias reference converged at some values and failed at others. With either the divider or the DTC taken out, it converged at every value tried. The divider's output latch has no DC state of its own, and when Newton settles it set, fb_clk rests high, which floats the PFD's fx node. The loop deck now starts the latch cleared (qs low, qsb high) with the first cell's mod_out low, as the corner loop's decks do, and it converged at all eight values with fb_clk low at the start. A 1 GOhm shunt in place of 10 GOhm also converged, but it was not used because it would drain about 0.7 nA from every dynamic node.

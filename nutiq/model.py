@@ -541,17 +541,24 @@ def fit_header(corner, includes_text, cpu_s, measured=tuple(FIT_GROUPS)):
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 INSTANCE = re.compile(r"^\s*x\S*\s", re.IGNORECASE)
+INLINE_COMMENT = re.compile(r";|\s\$")
 
 
 def netlist_lines(text):
-    """Lines of a netlist with continuations joined and comments dropped."""
+    """Lines of a netlist with comments dropped, continuations joined and white space made single.
+
+    signoff hands the cells with their in-line comments taken off, so these never count.
+    """
     lines = []
     for line in text.splitlines():
+        line = INLINE_COMMENT.split(line, 1)[0]
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
+        else:
             lines.append(line)
-    return lines
+    return [" ".join(line.split()) for line in lines]
 
 
 def instance_cell(line):

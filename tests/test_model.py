@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -336,7 +337,7 @@ class StampCorner:
 
 CELLS = {
     "ring.sp": ".subckt ring a b\nXs1 a b vdd ring_stage\n+ w=1\nXb a band_cap\n.ends\n",
-    "ring_stage.sp": ".subckt ring_stage a b c\nN1 a b c c nmos_rvt nfin=2\n.ends\n",
+    "ring_stage.sp": ".subckt ring_stage a b c\nN1 a b c c nmos_rvt nfin=2 ; two fins\n.ends\n",
     "band_cap.sp": ".subckt band_cap a\n* Xold a unused_cell\nC1 a 0 1f\n.ends\n",
     "unused_cell.sp": ".subckt unused_cell a\n.ends\n",
 }
@@ -380,11 +381,13 @@ def test_a_cell_defined_twice_must_read_the_same():
 
 
 def test_stamps_of_one_netlist_equal_those_of_the_cell_files(tmp_path):
-    """Under signoff the leaf cells come in one netlist, each file after a comment line."""
+    """Under signoff the leaf cells come in one netlist, each file after a comment line and
+    with its in-line comments taken off."""
     stamp_tree(tmp_path)
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* The cells of bench model\n" + "".join(
-        f"* {path.stem}\n{path.read_text()}\n" for path in sorted((tmp_path / "spice").glob("*.sp"))))
+        f"* {path.stem}\n{re.sub(r' *;.*', '', path.read_text())}\n"
+        for path in sorted((tmp_path / "spice").glob("*.sp"))))
     handed = model.source_stamps(StampCorner(), f".include {netlist}\n", root=tmp_path)
     assert handed == stamps(StampCorner(), tmp_path)
     netlist.write_text(netlist.read_text().replace("nfin=2", "nfin=4"))
