@@ -30,6 +30,13 @@ MAX_STEP = 4e-12
 # with a timestep too small at 64.0 ns, on KLU and on Sparse alike (design failures).
 # The ring is tuned with the same method, so the loop starts where the deck's own ring runs.
 METHOD = "gear"
+# Every node of the whole-loop deck is shunted to ground (see the deck). The ring bias's
+# filtered gate sits behind 1 MOhm, so the shunt moves it and the ring runs 0.57 % faster
+# at tt than in a ring deck without it (3.2183 against 3.2000 GHz at band 22 and 0.3547 V),
+# which the loop then took well over its 50 cycles to integrate out. The ring is therefore
+# tuned with the same shunt.
+SHUNT_OHM = 1e9
+NUMERICS = (METHOD, MAX_STEP, SHUNT_OHM)
 VCTRL_TOLERANCE = 0.1e-3
 RING_CYCLES = (16, 8)
 SETTLED_CYCLES = (144, 32)
@@ -101,7 +108,7 @@ def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, rese
         + "\n* The dynamic nodes of the divider leave the operating point without a solution,\n"
         + "* so every node gets a 1 GOhm shunt (0.35 nA at mid-supply). With 10 GOhm the tt probe\n"
         + "* still failed at some vctrl values, on a singular divider latch device.\n"
-        + f".option method={METHOD} rshunt=1e9\n"
+        + f".option method={METHOD} rshunt={SHUNT_OHM:g}\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\n"
         + f"tran 0.5p {spice.stop_time(stop, MAX_STEP):.10e} 0 {MAX_STEP:g}\n"
         + "wrdata loop.txt v(ref_clk) v(fb_clk) v(phase0) v(xnutiq.vctrl) i(vip)\n"
@@ -185,7 +192,7 @@ def prepare(text, corner, folder):
     tuned, timing = side_by_side([
         (ring.find_band_vctrl, (TARGET_HZ, text, folder / "ring", corner, model.committed_presets(corner, text),
                                 VCTRL_TOLERANCE, 8,
-                                (METHOD, MAX_STEP), RING_CYCLES)),
+                                NUMERICS, RING_CYCLES)),
         (dtc.dtc_gain, (1 / TARGET_HZ, text, folder / "dtc", corner)),
     ])
     for result in (tuned, timing):
@@ -213,7 +220,7 @@ def settled_vctrl(text, corner, band, vctrl, folder):
     settled runs a little apart go side by side, and a secant continues from them.
     """
     def read(value, name):
-        return ring.single(text, corner, band, value, TARGET_HZ, folder, name, (METHOD, MAX_STEP),
+        return ring.single(text, corner, band, value, TARGET_HZ, folder, name, NUMERICS,
                            SETTLED_CYCLES)[0]
 
     ring.set_jobs(2)

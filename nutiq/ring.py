@@ -107,8 +107,12 @@ def bias_nodesets(corner):
             f"v(xring.xbias.refpf)={refp}\n")
 
 
-def deck(includes_text, corner, vctrl, schedule, tstop, max_step, method="trap", ring_step=0.0):
-    """Ring, buffers, loads and band drivers for one transient."""
+def deck(includes_text, corner, vctrl, schedule, tstop, max_step, method="trap", ring_step=0.0, shunt_ohm=None):
+    """Ring, buffers, loads and band drivers for one transient.
+
+    shunt_ohm, when given, puts that resistance from every node to ground, as a caller's
+    own deck does, so that the ring is tuned with the same loading of its bias nodes.
+    """
     body = (ROOT / "benches" / "ring_load.sp").read_text()
     if body.count(RING_SUPPLY) != 1:
         raise measure.MeasureError(f"ring_load.sp must hold exactly one '{RING_SUPPLY}'")
@@ -122,7 +126,8 @@ def deck(includes_text, corner, vctrl, schedule, tstop, max_step, method="trap",
         + "* Newton from zero volts can run the ring bias's self-biased reference away, which\n"
         + "* failed the operating point at ff, so its nodes start near their running values.\n"
         + bias_nodesets(corner)
-        + f".option method={method} reltol=3e-3 vntol=1e-5 abstol=1e-10 minbreak={MIN_BREAK:g}\n"
+        + f".option method={method} reltol=3e-3 vntol=1e-5 abstol=1e-10 minbreak={MIN_BREAK:g}"
+        + (f" rshunt={shunt_ohm:g}" if shunt_ohm else "") + "\n"
         + f".tran {max_step:.3e} {tstop:.10e} 0 {max_step:.3e}\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
         + "wrdata wave.txt v(out0) v(tap0) v(ph0) v(ph4) i(vring) i(vbuffer)\n.endc\n.end\n"
@@ -190,9 +195,9 @@ def ring_edges(time, ph0, ph4):
 
 
 def simulate(includes_text, corner, vctrl, schedule, tstop, max_step, folder, name, method="trap",
-             ring_step=0.0):
+             ring_step=0.0, shunt_ohm=None):
     """Run one transient and return its waveforms and the ring's edges."""
-    text = deck(includes_text, corner, vctrl, schedule, tstop, max_step, method, ring_step)
+    text = deck(includes_text, corner, vctrl, schedule, tstop, max_step, method, ring_step, shunt_ohm)
     run_folder = Path(folder) / name
     with _slots:
         spice.run(text, run_folder, name)
@@ -332,14 +337,15 @@ def single(includes_text, corner, code, vctrl, estimate_hz, folder, name, numeri
            ring_step=0.0):
     """One band at one vctrl at a fine step; returns (frequency, ring power, buffer power).
 
-    numerics, a (method, max_step) pair, lets a caller match the integration of its own deck,
+    numerics, a (method, max_step) pair or a (method, max_step, shunt_ohm) triple, lets a
+    caller match the integration and the node shunts of its own deck,
     and cycles, a (start, count) pair, lets it wait for the ring's amplitude to settle.
     """
     start_cycles, count_cycles = cycles or (START_CYCLES, COUNT_CYCLES)
     tstop = (start_cycles + count_cycles + 1) / (MARGIN * estimate_hz)
-    method, max_step = numerics or ("trap", min(1 / (FINE_STEPS * estimate_hz), max_step_for(corner)))
+    method, max_step, *shunt = numerics or ("trap", min(1 / (FINE_STEPS * estimate_hz), max_step_for(corner)))
     wave, edges = simulate(includes_text, corner, vctrl, [(0.0, code)], tstop,
-                           max_step, folder, name, method, ring_step)
+                           max_step, folder, name, method, ring_step, *shunt)
     # Use exactly COUNT_CYCLES periods. Taking every edge that fits makes the result
     # jump with vctrl while the ring is still settling, which stalls the secant.
     window = edges[:start_cycles + count_cycles + 1]

@@ -238,3 +238,11 @@ def test_drop_repeated_times_keeps_a_falling_time():
     garbled = drop_repeated_times({"time": np.array([0.0, 2.0, 1.0]), "v(x)": np.zeros(3)})
     with pytest.raises(MeasureError):
         ring_edges(garbled["time"], garbled["v(x)"], garbled["v(x)"])
+
+
+def test_deck_shunts_every_node_only_when_asked():
+    plain = deck("", TinyCorner(), 0.35, [(0.0, 21)], 1e-9, 4e-12, "gear")
+    shunted = deck("", TinyCorner(), 0.35, [(0.0, 21)], 1e-9, 4e-12, "gear", shunt_ohm=1e9)
+    assert "rshunt" not in plain
+    option = [line for line in shunted.splitlines() if line.startswith(".option")]
+    assert option == [line + " rshunt=1e+09" for line in plain.splitlines() if line.startswith(".option")]
