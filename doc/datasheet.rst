@@ -421,6 +421,10 @@ Each figure below names its run and its source. The limits are the specification
      - the whole sign-off run on commit 8a05220, the loop and cornerloop benches, before the ring bias's noise filter, the repeated ring devices and the DTC bank's rescaling
    * - S4
      - the reset bench under ``signoff sim`` at tt, commit 68b9fc4
+   * - S5
+     - the whole sign-off run (``.ci/run``) on a clean clone of commit dffdc78 at 8 cores, the cornerloop bench with gear in the whole-loop deck
+   * - S6
+     - the whole sign-off run (``.ci/run``) on a clean clone of commit cbe0817 at 8 cores, in which the loop bench stopped in its frequency-step run (timestep too small at 43.37 ns); the loop figures in brackets were read from the waves of its phase-step run with the bench's own measure after the stop
    * - M1
      - the model bench (``python -m nutiq.model``) on the committed fits of commit 119c9d8, in Verilator, outside sign-off with each corner's settings in the environment. At tt and ss it gives every model row of S1 to within one unit in the last digit shown.
    * - L1
@@ -568,60 +572,60 @@ Each figure below names its run and its source. The limits are the specification
      - S2
    * - supply power at 3.2 GHz (``loop.power_mw``)
      - at most 32 mW (stretch 20), tt only
-     - 1.593
+     - no value (1.873)
      -
      -
-     - 30.4 mW
+     - none
      - schematic, whole loop
-     - S3
+     - S6
    * - settled phase error on transistors (``loop.phase_error_ps``)
      - at most 10 ps, tt only
-     - 6.443
+     - no value (7.17)
      -
      -
-     - 3.56 ps
+     - none
      - schematic, whole loop
-     - S3
+     - S6
    * - settled frequency error on transistors (``loop.freq_error_ppm``)
      - at most 100 ppm, tt only
-     - 2.862
+     - no value (1.16)
      -
      -
-     - 97.1 ppm
+     - none
      - schematic, whole loop
-     - S3
+     - S6
    * - model against transistors, phase step (``loop.phase_step_error_pct``)
      - at most 20 %, tt only
-     - 2.936
+     - no value
      -
      -
-     - 17.1 points
+     - none
      - schematic and model
-     - S3
+     - S6
    * - model against transistors, frequency step (``loop.freq_step_error_pct``)
      - at most 20 %, tt only
-     - 7.512
+     - no value
      -
      -
-     - 12.5 points
+     - none
      - schematic and model
-     - S3
+     - S6
    * - settled phase error with the fitted ring and divider (``cornerloop.settle_phase_error_ps``)
      - at most 10 ps
-     - 5.80
-     - 8.66
-     - 2.94
-     - 1.34 ps (ss)
+     - 5.79
+     - 10.97, unmet
+     - 2.97
+     - unmet by 0.97 ps (ss)
      - schematic, behavioural ring and divider
-     - S3
+     - S5
    * - settled frequency error, same run (``cornerloop.settle_freq_error_ppm``)
      - at most 100 ppm
-     - 2.96
-     - 3.61
-     - 1.89
-     - 96.4 ppm (ss)
+     - 2.21
+     - 2.91
+     - 1.43
+     - 97.1 ppm (ss)
      - schematic, behavioural ring and divider
-     - S3
+     - S5
    * - ten cycles on transistors, wrong counts and correction sign (``cornerloop.tran_*``)
      - 0 and 1
      - 0, 1
@@ -629,7 +633,7 @@ Each figure below names its run and its source. The limits are the specification
      - 0, 1
      - met
      - schematic, whole loop
-     - S3
+     - S5
    * - logic bench failures and cases (``logic.failures``, ``logic.cases``)
      - 0 failures, 4 or more cases
      - 0 of 29

@@ -63,7 +63,7 @@ The logic is checked in two places. The Icarus testbenches in ``tests/logic`` dr
      - A 300 ns run of the transistor loop at one point per ps would take 45 to 65 minutes, and a preset vctrl 5 mV off needs over 500 ns to settle.
      - medium
      - The tt run starts from the transistor ring's vctrl for 3.2 GHz with C1 charged to it and the modulator started in lock, applies a 60 ps phase step and runs 50 reference cycles, with the frequency step run beside it. Corner runs start from a vctrl found on the transistor ring at that corner, as a centre run and twins at +40 and -40 ps scored by the sign of their vctrl difference, beside a 600 ns settling run with the ring and divider as models fitted at that corner.
-     - Loop bench at tt on transistors: phase error 6.443 ps, frequency error 2.862 ppm and power 1.593 mW. The cornerloop bench runs in sign-off at every corner, with a settling error of 5.80 ps at tt, 8.66 ps at ss and 2.94 ps at ff, and at ff no wrong count and the right correction sign in the transistor runs. Sign-off allows 110 minutes for each bench, and their run times stand in the README's CPU table.
+     - Loop bench at tt on transistors: in the whole run of cbe0817 its frequency-step run stopped with a timestep too small at 43.37 ns, so the bench gave no figures (open, design failures); the waves of its phase-step run, read with the bench's own measure after the stop, give 7.17 ps, 1.16 ppm and 1.873 mW. The cornerloop bench runs in sign-off at every corner, with a settling error of 5.79 ps at tt, 10.97 ps at ss (missed) and 2.97 ps at ff, and at every corner no wrong count and the right correction sign in the transistor runs (whole run of dffdc78). Sign-off allows 110 minutes for each bench, and their run times stand in the README's CPU table.
    * - DR11
      - A divider bench that holds one modulus never exercises a modulus change across 15/16 or into the range extension.
      - note
@@ -121,7 +121,7 @@ The first transistor loop was then read as a designer would read it (netlists, t
    * - DR12
      - The 205 ns loop deck at tt (trapezoidal, 4 ps step) stopped with a timestep too small near an fb_clk edge in about half the runs, at points that moved when the deck text changed without changing the circuit. The loop rows then stood outside sign-off, and every transistor loop run after it would have inherited the fault.
      - high
-     - The stop was a Newton runaway on driven nodes with almost no load. Every driven node now carries its real load (the buffers' dummy taps, the modulator's clock buffer, the logic nets into the IP, bb_late and in_window), the step stays at 4 ps, and the retry with a moved reset is gone, so a stopped run fails the bench.
+     - The stop was a Newton runaway on driven nodes with almost no load. Every driven node now carries its real load (the buffers' dummy taps, the modulator's clock buffer, the logic nets into the IP, bb_late and in_window), the step stays at 4 ps, and the retry with a moved reset is gone, so a stopped run fails the bench. Later, with the ring's bias filtered and 1 GOhm node shunts, trap at 4 ps stopped the no-step run at 64.0 ns during a DTC reset, on stiff nodes that it does not damp, so the whole-loop deck and the ring runs that tune it now use gear at the same step (design failures, "Loop bench's no-step run stopped with a timestep too small"), and the ring is tuned with the deck's shunts.
      - The loop bench is part of the sign-off configuration, with its rows held at tt (figures under DR10). ``make loop-variants`` runs eight phase-step decks that differ only in the modulator's reset (1.0 to 1.5 ns) and stop time (25 to 45 ns), and 8 of 8 completed at the first attempt. The reduction is recorded in the design failures (Loop and modulator, Loop run stopped with a timestep too small).
    * - DR13
      - At ss near 3.2 GHz the buffer output swung only 0 to 0.37 V, so the ring bench read its band rows on the ring. The top of band 31 at ss was 4.19 GHz on the ring, 4.8 % above the limit before any buffer or doubled wire load.
@@ -137,7 +137,7 @@ The first transistor loop was then read as a designer would read it (netlists, t
      - A step of N.f from 12.8 to 12.9 in lock gave a phase error near 180 ps at tt (242 ps at loop gain 0.7) that stayed above 100 ps for 54 cycles. The model's lock detector then restarted band search, while the transistor deck, which has no logic, simply settled.
      - high
      - The agreement run steps N.f by 0.02, from 12.80 to 12.82, and the restart_hold bit of CTRL holds off the automatic restart.
-     - Loop bench at tt, the same two steps on transistors and on the model compared over 32 cycles. ``loop.freq_step_error_pct`` is 7.512 % and ``loop.phase_step_error_pct`` is 2.936 %. ``test_logic.py::test_sequencer`` and the logic bench's ``loss_held`` case check that with restart_hold set a loss of lock leaves the loop running and lock returns without a search, and ``loss_restart`` checks the restart without it.
+     - Loop bench at tt, the same two steps on transistors and on the model compared over 32 cycles. In the whole run of dffdc78, with the ring tuned without the deck's node shunts, ``loop.freq_step_error_pct`` was 4.72 % and ``loop.phase_step_error_pct`` 3.03 %; in that of cbe0817 the frequency-step run stopped, and neither has a value. ``test_logic.py::test_sequencer`` and the logic bench's ``loss_held`` case check that with restart_hold set a loss of lock leaves the loop running and lock returns without a search, and ``loss_restart`` checks the restart without it.
    * - DR16
      - The short-range LSB is 0.906 ps at ff, 1.645 ps at tt and 2.911 ps at ss, so a preset right at tt is 77 % high at ss. At N.f = 12 + 1/1024 the LMS learns only around wraps, the first after 4.1 us, and each wrap with an uncalibrated gain moves fb_clk by about 250 ps for 5 to 7 cycles, which a 4-in-16 loss rule turns into a restart at every wrap.
      - high

@@ -359,6 +359,9 @@ Pump transient found no operating point at ff
 Model figures refused because the bench never read its netlist
    In the CI run of 9524b1b signoff refused every figure of the model bench ("never read $SIGNOFF_NETLIST, so its figures are not this circuit's"), and so the planted pump fault was also reported as one that could catch nothing. With every stamp of the committed fit fresh, the bench took the fit without opening the netlist that signoff hands it, and the stamps were taken from the repository's cell files rather than from that netlist. The stamps now hash the definitions of the cells that the bench's own includes bring in, which under signoff is its netlist, so a fit is taken only for the circuit the bench is handed. The fits were made again under the new stamps, and their data equal the old to the last digit at tt, ss and ff.
 
+Planted pump trim fault stops the pump's DC deck (open)
+   The planted fault that drives the pump's trim0 switches with the complement (``tests/faults/pump_trim_inverted.patch``) gives 5.446 MHz of bandwidth at ss against the 6 MHz floor, but at tt and ff the model bench's pump DC deck finds no operating point for the faulty pump (dynamic and true gmin stepping fail, with singular matrices at ``xcpup0.gnt0`` and ``xcpup0.dnd`` at tt and at ``xcphdn.gpgt1`` at ff; whole run of dffdc78). signoff then takes the bandwidth row as one that could not run at those corners, so the fault is listed as not caught. The cause of the stop is not yet found. A second model-row fault, the loop filter's C2 typed 5p for 0.5p, gives 3.97 dB of peaking and 5.27 MHz of bandwidth at tt (``signoff sim`` with the patch applied to a copy of dffdc78).
+
 Lock from reset too slow at ss for N.f = 12+1/64 (open, continued under Control logic)
    On the ss fit (short LSB 2.92 ps, 1.78 times the typical LSB behind the reset value of DTC_PERIOD), the model from reset did not assert lock within 5 us at N.f = 12+1/64. The loop settles in frequency by 2 us, but every 64 cycles, at the accumulator's wrap, fb_clk lands 160 to 280 ps early, outside the ss window of +-150.8 ps, because the LMS gain word is still 1.5 to 1.7 times the 7300 or so that the ss LSB needs (T_vco over the LSB, with 6 fraction bits) and falls by only about 100 LSBs in 400 ns once the fine step is on. Run to 20 us, lock came at 6.12 us (12+1/64) and 4.12 us (15+1/64), against 3.13 us at 9.6+1/64 and 3.11 us at 16-1/64. The spur runs at those two settings end before their window for the same reason. The cure lies in the logic's gain acquisition, and nothing in the model or the fit was changed for it.
 
@@ -445,8 +448,14 @@ Settling error at ss over the limit at band 28 (open)
 Loop deck operating point failed after the ring bias's filter
    In the whole sign-off run of 119c9d8 (clean clone, ``.ci/run``) the cornerloop bench's transistor probe at tt stopped in its operating point (dynamic and true gmin stepping and source stepping failed, every node NaN). The whole-loop deck gave the ring bias's reference nodes no nodeset, and the fixed share's gate now sits behind a 1 MOhm filter on a node of its own, so Newton started the self-biased reference from zero volts, the failure that the ring decks had met at ff. The same deck with the ring decks' nodesets on the reference nodes converged by dynamic gmin stepping at the first attempt, and the loop deck now carries them. In the next whole run (clean clone of 8f8713b) the probe at tt failed again with the nodesets in place, at vctrl 0.349897 V against 0.349832 V before, and ngspice named a singular matrix at the divider's output latch device Nsg. With the deck's 10 GOhm shunts, five start voltages from 0.34985 to 0.34995 V converged only two of five times by the first stepping method and failed once; with 1 GOhm shunts (0.35 nA at mid-supply against the pump's 20 uA) all five converged by the first method, and the loop deck now uses 1 GOhm. The operating point of the whole-loop deck stays close to its edge, so the remaining fix is a DC path of the circuit's own for the divider's dynamic nodes. In the same whole run the loop bench's frequency-step run, still with 10 GOhm shunts, stopped with a timestep too small at 24.15 ns, just after N.f steps at reference edge 5 (ngspice gave no cause). Run alone with 1 GOhm shunts at tt, the same run went past that point to its end. The stop was not reproduced with 10 GOhm outside the whole run, so its cause is not known.
 
-Loop bench's no-step run stopped with a timestep too small
-   In the CI run of 9524b1b, and in the bench run alone at tt on 09a10c3 (the same code), the loop bench's no-step run stopped at 64.0157 ns with a timestep too small (5e-24 s), naming ``xref_driver.mid``. A copy of the deck stopped at the same point on Sparse in place of KLU, so the matrix solver is not the cause. The last 54 points of the stopped deck, with every node saved, show trap holding its 4 ps maximum step through a DTC reset. The DTC's ramp node was pushed 14 mV above the rail by its input's edge, and then fell 0.45 V in three steps. The detector output, a 32-fin inverter on a few hundred aF, moved 0.41 V in one step. fb_clk left its rail by 15 mV in the last accepted point. Trap does not damp a mode whose time constant lies far below the step, and these nodes' time constants do. The same deck ran through 70 ns with gear at 4 ps, with trap at 2 ps (twice the points) and with trap damped (xmu 0.45). The whole-loop deck now uses gear at the same step, and its ring is tuned with gear too, since the loop's start comes from its own ring runs.
+Loop bench's no-step run stopped with a timestep too small (continued below)
+   In the CI run of 9524b1b, and in the bench run alone at tt on 09a10c3 (the same code), the loop bench's no-step run stopped at 64.0157 ns with a timestep too small (5e-24 s), naming ``xref_driver.mid``. A copy of the deck stopped at the same point on Sparse in place of KLU, so the matrix solver is not the cause. The last 54 points of the stopped deck, with every node saved, show trap holding its 4 ps maximum step through a DTC reset. The DTC's ramp node was pushed 14 mV above the rail by its input's edge, and then fell 0.45 V in three steps. The detector output, a 32-fin inverter on a few hundred aF, moved 0.41 V in one step. fb_clk left its rail by 15 mV in the last accepted point. Trap does not damp a mode whose time constant lies far below the step, and these nodes' time constants do. The same deck ran through 70 ns with gear at 4 ps, with trap at 2 ps (twice the points) and with trap damped (xmu 0.45). The whole-loop deck now uses gear at the same step, and its ring is tuned with gear too, since the loop's start comes from its own ring runs. Gear later stopped the frequency-step run at another point, so the stiff nodes were not the whole cause ("Loop bench's frequency-step run stopped under gear", below).
+
+Loop bench's frequency-step run stopped under gear (open)
+   In the whole run of cbe0817 (clean clone, ``.ci/run``), with gear and the ring tuned with the deck's shunts, the no-step and phase-step runs went to their ends and settled (7.17 ps and 1.16 ppm over the phase-step run's last cycles, read from its waves with the bench's own measure after the bench stopped), but the frequency-step run stopped at 43.37 ns with a timestep too small of 5e-24 s, naming no cause. A copy of that deck stopped at the same point. With ``minbreak=1e-15``, which cured the ring decks' forced steps at band edges, the gear deck stopped at the same point, and so did the trap deck that had stopped at 64.02 ns. In both stops the last step is 5e-24 s, an eighth of the minimum step that a 4 ps maximum gives, so a forced tiny step that Newton could not take is the likely mechanism, and the breakpoint that forces it is not yet found. Gear therefore did not remove the cause found under trap, only moved the stop to another run. The loop rows stand in ``signoff/pending`` until it is found.
+
+Loop bench settled 99 ps away after the move to gear
+   In the whole run of dffdc78 (clean clone, ``.ci/run``) every loop bench run went to its end with gear, but the phase-step run ended 99.15 ps and 336.6 ppm from lock over its last cycles. In all three runs fb_clk fell 135 ps behind its start within twelve reference cycles and then came back by about 1 ps a cycle. The ring is tuned in the ring bench's deck, which has no node shunts, while the whole-loop deck shunts every node with 1 GOhm. The ring bias's filtered gate sits behind 1 MOhm with 20 pF, so the shunt pulls it off its DC value. At band 22 and 0.3547 V a ring deck with the shunt ran at 3.2183 GHz against 3.2000 GHz without it (0.57 %, gear at 4 ps). The loop then had to move vctrl by about 11 mV through C1 on small pump pulses. With 10 GOhm the loop deck stopped at 3.35 ns with a timestep too small, and with 100 GOhm its operating point failed, so the shunt stays at 1 GOhm. The loop bench now tunes the ring in a ring deck with the same shunt. The cornerloop bench still tunes without it, and its transistor runs are judged against its centre run, which carries the same drift.
 
 Loop deck operating point failed at some vctrl values
    With the settled start (0.34870 V) the probe stopped in its operating point, with gmin and source stepping failing and every node NaN, while 0.34691 V converged. Over eight values from 0.3460 to 0.3510 V it failed at four, in no order. It still failed with the modulator replaced by fixed levels. A nodeset or an initial condition on the ring bias reference converged at some values and failed at others. With either the divider or the DTC taken out, it converged at every value tried. The divider's output latch has no DC state of its own, and when Newton settles it set, fb_clk rests high, which floats the PFD's fx node. The loop deck now starts the latch cleared (qs low, qsb high) with the first cell's mod_out low, as the corner loop's decks do, and it converged at all eight values with fb_clk low at the start. A 1 GOhm shunt in place of 10 GOhm also converged, but it was not used because it would drain about 0.7 nA from every dynamic node.

@@ -24,11 +24,12 @@ PHASE_CYCLES = 16
 FREQ_CYCLES = 32
 PROBE_STOP = 10e-9
 MAX_STEP = 4e-12
-# Gear, not trap: the whole loop holds stiff nodes, wide drivers on a few hundred aF such as
-# the DTC detector's output and the divider's latches, whose time constants lie far below
-# the 4 ps step. Trap does not damp such a mode, and at tt its ringing ended the no-step run
-# with a timestep too small at 64.0 ns, on KLU and on Sparse alike (design failures).
-# The ring is tuned with the same method, so the loop starts where the deck's own ring runs.
+# Gear, not trap: the whole loop holds stiff nodes, wide drivers on small loads such as the
+# DTC detector's output, whose time constants lie far below the 4 ps step, and trap does not
+# damp such a mode. With trap the no-step run at tt stopped with a timestep too small at
+# 64.0 ns during a DTC reset, on KLU and on Sparse alike, and with gear at the same step it
+# ran through (design failures). The ring is tuned with the same method, so the loop starts
+# where the deck's own ring runs.
 METHOD = "gear"
 # Every node of the whole-loop deck is shunted to ground (see the deck). The ring bias's
 # filtered gate sits behind 1 MOhm, so the shunt moves it and the ring runs 0.57 % faster

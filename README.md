@@ -51,21 +51,21 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | the ring's share of it | 4.15 ps | 6.51 | 3.15 | 2 (architecture) | jitter bench | same |
 | worst adjacent phase spacing error (`spacing.worst_pair_ps`) | 3.34 ps (missed), 0.68 ps sigma a phase | | | at most 2.5 | spacing bench, 20 seeds at 10 mV an instance, each retuned to 3.993 to 4.006 GHz | schematic |
 | supply bench, budget beside transistors (`supply.budget_pp_ps`, `supply.transistor_pp_ps`) | 0.43 and 5.55 ps | 0.66 and 8.21 | 1.78 and 8.21 | stretch, no limit | supply bench, 68, 51 and 93 mV of bounce | schematic |
-| settled phase error (`loop.phase_error_ps`) | 6.443 ps | | | at most 10 | loop bench, phase-step run, whole run of 8a05220 | schematic, whole loop |
-| settled frequency error (`loop.freq_error_ppm`) | 2.862 ppm | | | at most 100 | loop bench, phase-step run, whole run of 8a05220 | schematic, whole loop |
-| supply power at 3.2 GHz (`loop.power_mw`) | 1.593 mW | | | at most 32 (stretch 20) | loop bench, phase-step run, whole run of 8a05220 | schematic, whole loop |
-| model against transistors, phase step (`loop.phase_step_error_pct`) | 2.936 % | | | at most 20 | loop bench, whole run of 8a05220 | schematic and model |
-| model against transistors, frequency step (`loop.freq_step_error_pct`) | 7.512 % | | | at most 20 | loop bench, whole run of 8a05220 | schematic and model |
-| settling with fitted ring and divider (`cornerloop.settle_phase_error_ps`) | 5.82 ps | 10.98 (missed) | 2.94 (run of 8a05220) | at most 10 | cornerloop bench, settling run, whole run of 8f8713b | schematic, behavioural ring and divider |
-| same run, frequency (`cornerloop.settle_freq_error_ppm`) | 2.15 ppm | 3.26 | 1.89 (run of 8a05220) | at most 100 | same | same |
-| ten cycles on transistors, wrong counts and correction sign | 0, 1 (the bench alone on 09a10c3) | 0, 1 | 0, 1 (run of 8a05220) | 0 and 1 | cornerloop bench, three runs at +40, 0 and -40 ps, whole run of 8f8713b unless named | schematic, whole loop |
+| settled phase error (`loop.phase_error_ps`) | no value, the bench stops (7.17 ps from the waves of its phase-step run, read after the stop) | | | at most 10 | loop bench, phase-step run, whole run of cbe0817 | schematic, whole loop |
+| settled frequency error (`loop.freq_error_ppm`) | no value, the bench stops (1.16 ppm, read the same way) | | | at most 100 | same run | schematic, whole loop |
+| supply power at 3.2 GHz (`loop.power_mw`) | no value, the bench stops (1.873 mW, read the same way) | | | at most 32 (stretch 20) | same run | schematic, whole loop |
+| model against transistors, phase step (`loop.phase_step_error_pct`) | no value, the bench stops (3.03 % in the whole run of dffdc78, ring tuned without the deck's shunts) | | | at most 20 | loop bench | schematic and model |
+| model against transistors, frequency step (`loop.freq_step_error_pct`) | no value, the bench stops (4.72 % in the whole run of dffdc78, the same) | | | at most 20 | loop bench | schematic and model |
+| settling with fitted ring and divider (`cornerloop.settle_phase_error_ps`) | 5.79 ps | 10.97 (missed) | 2.97 | at most 10 | cornerloop bench, settling run, whole run of dffdc78 | schematic, behavioural ring and divider |
+| same run, frequency (`cornerloop.settle_freq_error_ppm`) | 2.21 ppm | 2.91 | 1.43 | at most 100 | same | same |
+| ten cycles on transistors, wrong counts and correction sign | 0, 1 | 0, 1 | 0, 1 | 0 and 1 | cornerloop bench, three runs at +40, 0 and -40 ps, whole run of dffdc78 | schematic, whole loop |
 | logic bench (`logic.failures`, `logic.cases`) | 0 failures of 29 cases | | | 0 failures, 4 or more cases | logic bench on the committed tt and ss fits | RTL with the model |
 | output bits unknown after reset (`reset.unknown_outputs`) | 0 in 44 releases, and 0 in reset | | | 0 | reset bench | RTL in Icarus |
-| worst setup slack of the logic (`flow.setup_slack_ns`) | 0.1045 ns at the slow corner (0.4221 at fast) | | | at least 0 | flow bench, whole run of 8f8713b (4 threads) and `signoff sim` on dd5dc5b (2 threads), the same figures; the flow now runs on 8 threads | routed layout of `nutiq_ctrl`, extracted, the flow's slow and fast Liberty corners |
+| worst setup slack of the logic (`flow.setup_slack_ns`) | 0.1045 ns at the slow corner (0.4221 at fast) | | | at least 0 | flow bench, whole runs of 8f8713b (4 threads) and dffdc78 (8 threads), the same figures | routed layout of `nutiq_ctrl`, extracted, the flow's slow and fast Liberty corners |
 | worst hold slack of the logic (`flow.hold_slack_ns`) | 0.0190 ns at the fast corner (0.0548 at slow) | | | at least 0 | same run | same |
 | detailed-route violations (`flow.route_violations`) | 0 | | | 0 | same run | routed layout of `nutiq_ctrl` |
 
-The figures come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it (`.ci/run` on a clean clone of commit 8f8713b with `shared/` beside it, an empty HOME and 8 cores), except where the run column names another. The ring, dtc, divider, jitter and model figures are those of the whole run of 033df33 and of the single-bench runs after its operating point fix to the last digit shown, since none of those circuits changed. The model rows come from the committed fits, whose entries equal those of the model bench's own block runs. The loop and cornerloop benches of that run used the whole-loop deck with 10 GOhm node shunts, with which the cornerloop bench's transistor probe at tt failed its operating point (design failures, "Loop deck operating point failed after the ring bias's filter"); their rows below say which run gave them. With 1 GOhm shunts in the deck (commit 09a10c3), a run of the cornerloop bench alone at tt converged in every operating point, and its three transistor runs gave 0 wrong counts of 30 and the right correction sign. In those runs fb_clk ran about 125 ps early over the ten cycles in each of the three, and vctrl fell by 6.8 to 8.7 mV, so the transistor ring in the whole-loop deck runs a little faster than in the ring deck it was tuned in; the sign is judged against the centre run, which carries the same drift. In the whole run of 8f8713b the loop bench's frequency-step run also stopped, with a timestep too small at 24.15 ns (10 GOhm shunts). Run alone at tt on 09a10c3, the loop bench's frequency-step and no-step runs went to their ends, and its phase-step run had not finished when this table was written, so the loop rows are still those of 8a05220.
+The figures come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it (`.ci/run` on a clean clone of commit dffdc78 with `shared/` beside it, an empty HOME and 8 cores, 79 minutes in all), except where the run column names another. The ring, buffer, dtc, divider, jitter, spacing, supply, model, logic, reset and flow figures of that run equal those of the whole run of 8f8713b to the digits shown. The model rows come from the committed fits (`make fits`), whose stamps now hash the cells as signoff hands them, so the model bench takes a fit only for the netlist it is given (design failures, "Model figures refused because the bench never read its netlist"). The whole-loop deck now runs gear in place of trap (design failures, "Loop bench's no-step run stopped with a timestep too small"), and the cornerloop rows are those of dffdc78 with gear. In that run the loop bench's runs all went to their ends, but its ring had been tuned without the deck's 1 GOhm node shunts, which make the ring run 0.57 % fast, and the phase-step run ended 99.15 ps and 336.6 ppm from lock (design failures, "Loop bench settled 99 ps away after the move to gear"). In the whole run of cbe0817, with the ring tuned with the shunts, the no-step and phase-step runs settled, but the frequency-step run stopped with a timestep too small at 43.37 ns, so the bench failed and its rows have no value (design failures, "Loop bench's frequency-step run stopped under gear"). The figures in brackets in the loop rows were read from the waves of that run's phase-step run with the bench's own measure after it stopped, and are not sign-off figures. The loop rows stand in `signoff/pending`.
 
 The lock and spur rows of the model miss at ss and ff. At ss the PFD and pump lock 2.6 ps away from the bang-bang sampler's decision point (-0.6 ps at tt), and at N.f = 12 + 1/64 the sign-sign LMS then settles 9 % away from the right DTC gain: the spur is -25.5 dBc and N.f = 12 + 1/64 does not lock within the 5 µs run (whole sign-off run of 033df33; -19.5 dBc and 4.07 µs before the bias and DTC changes). On the earlier ss fit, the tt offset in its place gave -50.8 dBc and 3.09 µs, so the offset is the cause. At ff the preset DTC gain is 1.8 times too small (short-range LSB 0.903 ps against the 1.645 ps behind the preset), and at 12 + 1/64 the near-integer windows let the LMS learn on a quarter of the cycles, so the gain crosses into the long range only after 6.3 µs and lock comes at 11.2 µs (spur run at 12 + 1/64). Both spur runs at 12 + 1/64 and 15 + 1/64 lock too late for their 16384-cycle window. These rows stand in `signoff/pending` with their attempts in `doc/failures.rst`.
 
@@ -197,25 +197,25 @@ The plot shows metals M2 to M6 of the routed GDS from the flow bench run above, 
 
 ## CPU time
 
-The CPU times are those of the whole sign-off run of 8f8713b (8 cores, up to about 20 runs at once), as each bench printed them, unless the row names another run.
+The CPU times are those of the whole sign-off run of dffdc78 (8 cores, up to about 20 runs at once), as each bench printed them, unless the row names another run.
 
 | run | CPU time | wall time |
 |---|---|---|
-| ring bench, per corner | 22 to 29 min | 2 runs at once |
-| buffer bench, per corner | 7.1 to 7.5 min at tt and ss | |
-| dtc bench, per corner | 6.2 to 6.3 min | 3.6 to 3.7 min, 4 decks at once |
-| divider bench, per corner | 11.7 to 14.5 min | 11 to 15 min, 2 decks at once |
-| model bench, per corner | 1.2 to 1.3 min on the committed fit, in Verilator | 2.1 to 2.3 min |
-| model fit (`make fits`), per corner | 43 to 55 min of ngspice | about 40 min, 2 runs at once for each corner |
-| model bench with only the pump group stale, tt | 2.6 min of ngspice | |
-| jitter bench, per corner | 17.9 to 18.9 min | 2 runs at once |
-| supply bench, per corner | 25.1 to 25.4 min | 2 runs at once |
-| spacing bench at tt, 20 seeds | 96 min, 70 runs | 52.5 min, 4 runs at once |
-| logic bench | 1.3 min, Verilator | |
-| reset bench | 16 s, 22 Icarus runs | |
-| flow bench | 33.0 min (4 threads), 25.6 min (`signoff sim` on dd5dc5b, 2 threads) | 26.5 min, 14.8 min |
-| flow bench with the planted layout fault | 36.0 min (same, patched copy) | 20.8 min on 2 threads |
-| loop bench at tt | 76.5 min with its own block fit (run on 8a05220); the fit is now committed | 3 runs at once |
-| cornerloop bench, per corner | 47 to 85 min (run on 8a05220), before the committed fit's band table and Kvco | 4 runs at once |
-| `pytest`, 548 cases | about 2 min | |
-| whole `signoff run` of 8f8713b | about 550 min estimated from the rows above, with the flow and the faults | its cornerloop and loop benches were still running at 100 minutes, with single-bench runs of up to 7 ngspice processes beside it from minute 58 |
+| ring bench, per corner | 12.8 to 18.0 min | 2 runs at once |
+| buffer bench, per corner | 3.9 to 5.4 min | |
+| dtc bench, per corner | 6.2 to 6.3 min (run of 8f8713b; the bench prints none) | 3.6 to 3.7 min, 4 decks at once |
+| divider bench, per corner | 7.3 to 8.4 min | 6.7 to 8.5 min, 2 decks at once |
+| model bench, per corner | 0.8 to 0.9 min on the committed fit, in Verilator | 1.4 to 1.5 min |
+| model fit (`make fits`), per corner | 29.6 to 40.5 min of ngspice over the three fits made for this run | 15 to 21 min, 3 runs at once for each corner and the three corners side by side |
+| model bench with only the pump group stale, tt | 2.6 min of ngspice (run of 8f8713b) | |
+| jitter bench, per corner | 10.7 to 12.7 min of ngspice | 2 runs at once |
+| supply bench, per corner | 15.4 to 15.8 min | 2 runs at once |
+| spacing bench at tt, 20 seeds | 56.5 min, 70 runs | 33.6 min, 4 runs at once |
+| logic bench | 0.8 min, Verilator | |
+| reset bench | 11 s, 22 Icarus runs | |
+| flow bench | 32.0 min (8 threads) | |
+| flow bench with the planted layout fault | 36.0 min (patched copy, run of 8f8713b) | 20.8 min on 2 threads |
+| loop bench at tt | 74.0 min on the committed fit | 3 runs at once |
+| cornerloop bench, per corner | 44.7 (ss), 46.6 (tt) and 58.7 min (ff) of ngspice | 4 runs at once |
+| `pytest`, 552 cases | 1.4 min | |
+| whole `signoff run` of dffdc78 | about 79 min of wall time for `.ci/run`, pytest included, with the faults | |
