@@ -452,7 +452,7 @@ Loop bench's no-step run stopped with a timestep too small (continued below)
    In the CI run of 9524b1b, and in the bench run alone at tt on 09a10c3 (the same code), the loop bench's no-step run stopped at 64.0157 ns with a timestep too small (5e-24 s), naming ``xref_driver.mid``. A copy of the deck stopped at the same point on Sparse in place of KLU, so the matrix solver is not the cause. The last 54 points of the stopped deck, with every node saved, show trap holding its 4 ps maximum step through a DTC reset. The DTC's ramp node was pushed 14 mV above the rail by its input's edge, and then fell 0.45 V in three steps. The detector output, a 32-fin inverter on a few hundred aF, moved 0.41 V in one step. fb_clk left its rail by 15 mV in the last accepted point. Trap does not damp a mode whose time constant lies far below the step, and these nodes' time constants do. The same deck ran through 70 ns with gear at 4 ps, with trap at 2 ps (twice the points) and with trap damped (xmu 0.45). The whole-loop deck now uses gear at the same step, and its ring is tuned with gear too, since the loop's start comes from its own ring runs. Gear later stopped the frequency-step run at another point, so the stiff nodes were not the whole cause ("Loop bench's frequency-step run stopped under gear", below).
 
 Loop bench's frequency-step run stopped under gear (open)
-   In the whole run of cbe0817 (clean clone, ``.ci/run``), with gear and the ring tuned with the deck's shunts, the no-step and phase-step runs went to their ends and settled (7.17 ps and 1.16 ppm over the phase-step run's last cycles, read from its waves with the bench's own measure after the bench stopped), but the frequency-step run stopped at 43.37 ns with a timestep too small of 5e-24 s, naming no cause. A copy of that deck stopped at the same point. With ``minbreak=1e-15``, which cured the ring decks' forced steps at band edges, the gear deck stopped at the same point, and so did the trap deck that had stopped at 64.02 ns. In both stops the last step is 5e-24 s, an eighth of the minimum step that a 4 ps maximum gives, so a forced tiny step that Newton could not take is the likely mechanism, and the breakpoint that forces it is not yet found. The same frequency-step deck with gear and ``trtol=1`` stopped at the same point, and with trap at 4 ps it ran past it to its 50 ns stop; trap on the other two decks from this start was not run. Gear therefore did not remove the cause found under trap, only moved the stop to another run. The loop rows stand in ``signoff/pending`` until it is found.
+   In the whole run of cbe0817 (clean clone, ``.ci/run``), with gear and the ring tuned with the deck's shunts, the no-step and phase-step runs went to their ends and settled (7.17 ps and 1.16 ppm over the phase-step run's last cycles, read from its waves with the bench's own measure after the bench stopped), but the frequency-step run stopped at 43.37 ns with a timestep too small of 5e-24 s, naming no cause. A copy of that deck stopped at the same point. With ``minbreak=1e-15``, which cured the ring decks' forced steps at band edges, the gear deck stopped at the same point, and so did the trap deck that had stopped at 64.02 ns. In both stops the last step is 5e-24 s, an eighth of the minimum step that a 4 ps maximum gives, so a forced tiny step that Newton could not take is the likely mechanism, and the breakpoint that forces it is not yet found. The same frequency-step deck with gear and ``trtol=1`` stopped at the same point, while with trap at 4 ps and with gear at 2 ps it ran past it to its 50 ns stop; trap on the other two decks from this start was not run. Gear therefore did not remove the cause found under trap, only moved the stop to another run. The loop rows stand in ``signoff/pending`` until it is found.
 
 Loop bench settled 99 ps away after the move to gear
    In the whole run of dffdc78 (clean clone, ``.ci/run``) every loop bench run went to its end with gear, but the phase-step run ended 99.15 ps and 336.6 ppm from lock over its last cycles. In all three runs fb_clk fell 135 ps behind its start within twelve reference cycles and then came back by about 1 ps a cycle. The ring is tuned in the ring bench's deck, which has no node shunts, while the whole-loop deck shunts every node with 1 GOhm. The ring bias's filtered gate sits behind 1 MOhm with 20 pF, so the shunt pulls it off its DC value. At band 22 and 0.3547 V a ring deck with the shunt ran at 3.2183 GHz against 3.2000 GHz without it (0.57 %, gear at 4 ps). The loop then had to move vctrl by about 11 mV through C1 on small pump pulses. With 10 GOhm the loop deck stopped at 3.35 ns with a timestep too small, and with 100 GOhm its operating point failed, so the shunt stays at 1 GOhm. The loop bench now tunes the ring in a ring deck with the same shunt. The cornerloop bench still tunes without it, and its transistor runs are judged against its centre run, which carries the same drift.
