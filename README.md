@@ -65,7 +65,7 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | worst hold slack of the logic (`flow.hold_slack_ns`) | 0.0190 ns at the fast corner (0.0548 at slow) | | | at least 0 | same run | same |
 | detailed-route violations (`flow.route_violations`) | 0 | | | 0 | same run | routed layout of `nutiq_ctrl` |
 
-The figures come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it (`.ci/run` on a clean clone of commit dffdc78 with `shared/` beside it, an empty HOME and 8 cores, 79 minutes in all), except where the run column names another. The ring, buffer, dtc, divider, jitter, spacing, supply, model, logic, reset and flow figures of that run equal those of the whole run of 8f8713b to the digits shown. The model rows come from the committed fits (`make fits`), whose stamps now hash the cells as signoff hands them, so the model bench takes a fit only for the netlist it is given (design failures, "Model figures refused because the bench never read its netlist"). The whole-loop deck now runs gear in place of trap (design failures, "Loop bench's no-step run stopped with a timestep too small"), and the cornerloop rows are those of dffdc78 with gear. In that run the loop bench's runs all went to their ends, but its ring had been tuned without the deck's 1 GOhm node shunts, which make the ring run 0.57 % fast, and the phase-step run ended 99.15 ps and 336.6 ppm from lock (design failures, "Loop bench settled 99 ps away after the move to gear"). In the whole run of cbe0817, with the ring tuned with the shunts, the no-step and phase-step runs settled, but the frequency-step run stopped with a timestep too small at 43.37 ns, so the bench failed and its rows have no value (design failures, "Loop bench's frequency-step run stopped under gear"). The figures in brackets in the loop rows were read from the waves of that run's phase-step run with the bench's own measure after it stopped, and are not sign-off figures. The loop rows stand in `signoff/pending`.
+The figures come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it (`.ci/run` on a clean clone of commit dffdc78 with `shared/` beside it, an empty HOME and 8 cores, 79 minutes in all), except where the run column names another. The ring, buffer, dtc, divider, jitter, spacing, supply, model, logic, reset and flow figures of that run, checked against the table row by row, equal those that the earlier whole runs gave to the digits shown. The model rows come from the committed fits (`make fits`), whose stamps now hash the cells as signoff hands them, so the model bench takes a fit only for the netlist it is given (design failures, "Model figures refused because the bench never read its netlist"). The whole-loop deck now runs gear in place of trap (design failures, "Loop bench's no-step run stopped with a timestep too small"), and the cornerloop rows are those of dffdc78 with gear. In that run the loop bench's runs all went to their ends, but its ring had been tuned without the deck's 1 GOhm node shunts, which make the ring run 0.57 % fast, and the phase-step run ended 99.15 ps and 336.6 ppm from lock (design failures, "Loop bench settled 99 ps away after the move to gear"). In the whole run of cbe0817, with the ring tuned with the shunts, the no-step and phase-step runs settled, but the frequency-step run stopped with a timestep too small at 43.37 ns, so the bench failed and its rows have no value (design failures, "Loop bench's frequency-step run stopped under gear"). The figures in brackets in the loop rows were read from the waves of that run's phase-step run with the bench's own measure after it stopped, and are not sign-off figures. The loop rows stand in `signoff/pending`.
 
 The lock and spur rows of the model miss at ss and ff. At ss the PFD and pump lock 2.6 ps away from the bang-bang sampler's decision point (-0.6 ps at tt), and at N.f = 12 + 1/64 the sign-sign LMS then settles 9 % away from the right DTC gain: the spur is -25.5 dBc and N.f = 12 + 1/64 does not lock within the 5 µs run (whole sign-off run of 033df33; -19.5 dBc and 4.07 µs before the bias and DTC changes). On the earlier ss fit, the tt offset in its place gave -50.8 dBc and 3.09 µs, so the offset is the cause. At ff the preset DTC gain is 1.8 times too small (short-range LSB 0.903 ps against the 1.645 ps behind the preset), and at 12 + 1/64 the near-integer windows let the LMS learn on a quarter of the cycles, so the gain crosses into the long range only after 6.3 µs and lock comes at 11.2 µs (spur run at 12 + 1/64). Both spur runs at 12 + 1/64 and 15 + 1/64 lock too late for their 16384-cycle window. These rows stand in `signoff/pending` with their attempts in `doc/failures.rst`.
 
