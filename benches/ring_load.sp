@@ -22,7 +22,9 @@ Nbandp1 band1 bandin1 vlogic vlogic pmos_rvt l=20n nfin=6
 Nbandn0 band0 bandin0 0 0 nmos_rvt l=20n nfin=4
 Nbandp0 band0 bandin0 vlogic vlogic pmos_rvt l=20n nfin=6
 
-Xring vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band4 band3 band2 band1 band0 vring 0 ring
+Xring vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band4 band3 band2 band1 band0 bias_start vring 0 ring
+* start-up switch open, as after the start state
+Vstart bias_start 0 0
 
 * start-up kick
 Ikick ph4 0 pulse(0 150u 5p 10p 10p 40p 1)

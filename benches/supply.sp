@@ -64,7 +64,9 @@ Cdrive8 drive8 vss_die {1p*cap_scale}
 Cdrive9 drive9 vss_die {1p*cap_scale}
 
 * ring and bias, band bits tied to the die rails
-Xring vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ${band_nodes} vdd_die vss_die ring
+Xring vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ${band_nodes} bias_start vdd_die vss_die ring
+* start-up switch open, as after the start state
+Vstart bias_start vss_die 0
 
 * loop filter holding vctrl, pump absent, preset and gear off
 * The off preset switch goes to the die ground rather than to a copy of vpreset. Its

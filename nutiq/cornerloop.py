@@ -364,20 +364,13 @@ def transistor_deck(text, corner, fit, fragment, ref_edge, stop):
     it again at once from the first cell's mod_out. The PFD then starts with DN on and pulls
     vctrl down 90 mV before the first edge.
     """
-    deck = loop.loop_deck(text, corner, fit["band"], fit["vctrl_v"], fragment, ref_edge, stop, RESET)
+    deck = loop.loop_deck(text, corner, fit["band"], fit["vctrl_v"], fragment, ref_edge, stop, RESET,
+                          max_step(corner), MAX_STEP)
     start = ("* divider output latch low, so fb_clk and the PFD start idle\n"
              f".ic v(xnutiq.xmmd.qs)=0 v(xnutiq.xmmd.qsb)={corner.vdd} v(xnutiq.xmmd.m1)=0\n")
     if deck.count("\n.control\n") != 1:
         raise CornerloopError("the loop deck has no single .control block")
     deck = deck.replace("\n.control\n", "\n" + start + ".control\n")
-
-    # the loop deck's step, cut where the corner needs it
-    step = max_step(corner)
-    if step != loop.MAX_STEP:
-        line = f" 0 {loop.MAX_STEP:g}\n"
-        if deck.count(line) != 1:
-            raise CornerloopError("the loop deck has no single transient line with its step")
-        deck = deck.replace(line, f" 0 {step:g}\n")
 
     # the loop deck holds the short range, so the long one is tied here where a corner needs it
     if fit["dtc_range"]:

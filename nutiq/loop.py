@@ -23,9 +23,14 @@ REF_DRIVER_DELAY = 13e-12
 PHASE_CYCLES = 16
 FREQ_CYCLES = 32
 PROBE_STOP = 10e-9
-MAX_STEP = 4e-12
+# The sampler latches on near-coincident edges every cycle in lock, and at 4 ps Newton ran
+# away on its regenerating nodes: the frequency-step run at tt stopped at 43.37 ns with the
+# sampler's ap node 80 mV above vdd, at 4 ps and at 3.937 ps with every bridge delay moved,
+# and completed at 3 ps and at 3.5 ps (design failures, "Loop bench's frequency-step run
+# stopped under gear"). 3 ps leaves that margin for the other runs and the deck variants.
+MAX_STEP = 3e-12
 # Gear, not trap: the whole loop holds stiff nodes, wide drivers on small loads such as the
-# DTC detector's output, whose time constants lie far below the 4 ps step, and trap does not
+# DTC detector's output, whose time constants lie far below the step, and trap does not
 # damp such a mode. With trap the no-step run at tt stopped with a timestep too small at
 # 64.0 ns during a DTC reset, on KLU and on Sparse alike, and with gear at the same step it
 # ran through (design failures). The ring is tuned with the same method, so the loop starts
@@ -43,14 +48,17 @@ RING_CYCLES = (16, 8)
 SETTLED_CYCLES = (144, 32)
 SETTLED_OFFSET_V = 2e-3
 SETTLED_STEPS = 3
+# a run has settled from what the tuning leaves when the mean fb_clk - ref_clk over its last
+# PHASE_CYCLES moves by less than this from the PHASE_CYCLES before, a tenth of the 10 ps row
+SETTLED_DRIFT = 1e-12
 LOAD = 10e-15
 
 # nutiq_ctrl's CTRL bit that starts straight into the locked state, with neither preset nor gear
 CTRL_TRACK = 1 << 8
 MODEL_MARGIN_CYCLES = 4
 
-# nominal pump trim and the short DTC range
-CONTROLS = {"dtc_range": 0, "preset": 0, "gear": 0, "cp_trim1": 0, "cp_trim0": 1}
+# nominal pump trim, the short DTC range and the ring bias's start-up switch open
+CONTROLS = {"dtc_range": 0, "preset": 0, "gear": 0, "cp_trim1": 0, "cp_trim0": 1, "bias_start": 0}
 
 
 def cpu_seconds():
@@ -64,7 +72,9 @@ def tie_offs(levels):
     return "".join(f"Vtie_{node} {node} {'vip' if level else '0'} 0\n" for node, level in levels.items())
 
 
-def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, reset=1e-9):
+def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, reset=1e-9, max_step=MAX_STEP,
+              lattice=None):
+    """The whole-loop deck; its stop time lies on the lattice of `lattice` (the step unless given)."""
     band_levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4, -1, -1)}
     phases = " ".join(f"phase{index}" for index in range(8))
     bands = " ".join(f"band{bit}" for bit in range(4, -1, -1))
@@ -83,7 +93,7 @@ def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, rese
         + f"Vrst rst_n 0 PWL(0 0 {reset:.5e} 0 {reset + 20e-12:.5e} {corner.vdd})\n"
         + "\n* the IP\n"
         + f"Xnutiq ref_clk {phases} fb_clk {bands} {codes} dtc_range {ratios}\n"
-        + "+ preset gear cp_trim1 cp_trim0 bb_late in_window vip 0 nutiq\n"
+        + "+ preset gear cp_trim1 cp_trim0 bias_start bb_late in_window vip 0 nutiq\n"
         + loads
         + "\n* logic inputs, 1 fF of pin and 2 fF of route\n"
         + "Cbb bb_late 0 {3f*cap_scale}\nCwin in_window 0 {3f*cap_scale}\n"
@@ -111,7 +121,7 @@ def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, rese
         + "* still failed at some vctrl values, on a singular divider latch device.\n"
         + f".option method={METHOD} rshunt={SHUNT_OHM:g}\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\n"
-        + f"tran 0.5p {spice.stop_time(stop, MAX_STEP):.10e} 0 {MAX_STEP:g}\n"
+        + f"tran 0.5p {spice.stop_time(stop, lattice or max_step):.10e} 0 {max_step:g}\n"
         + "wrdata loop.txt v(ref_clk) v(fb_clk) v(phase0) v(xnutiq.vctrl) i(vip)\n"
         + ".endc\n.end\n"
     )
@@ -209,7 +219,20 @@ def prepare(text, corner, folder):
                                    "loop bench does not select the long range yet")
     gain = cosim.gain_word(1 / TARGET_HZ, timing["lsb_s"])
     print(f"dtc run: LSB {timing['lsb_s'] * 1e12:.3f} ps, gain word {gain} ({gain / 64:.2f} codes a period)")
-    return {"band": tuned["band"], "vctrl_v": vctrl, "gain": gain, "lsb_s": timing["lsb_s"]}
+    return {"band": tuned["band"], "vctrl_v": vctrl, "hz": hz, "gain": gain, "lsb_s": timing["lsb_s"]}
+
+
+def tuning_residual(hz):
+    """Frequency error of the tuned ring against 3.2 GHz, ppm, which the loop must integrate out."""
+    return (hz / TARGET_HZ - 1) * 1e6
+
+
+def window_drift(errors):
+    """Mean fb_clk - ref_clk over the last PHASE_CYCLES less that over the PHASE_CYCLES before, s."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 * PHASE_CYCLES:
+        raise measure.MeasureError(f"need {2 * PHASE_CYCLES} cycles to judge settling, the run has {errors.size}")
+    return float(errors[-PHASE_CYCLES:].mean() - errors[-2 * PHASE_CYCLES:-PHASE_CYCLES].mean())
 
 
 def settled_vctrl(text, corner, band, vctrl, folder):
@@ -444,6 +467,8 @@ def main(argv=None):
 
     # blocks at this corner
     start = prepare(text, corner, folder)
+    print(f"tuning residual: {tuning_residual(start['hz']):+.1f} ppm from {TARGET_HZ / 1e9:.1f} GHz at the start vctrl, "
+          f"with the deck's own method ({METHOD}) and maximum step ({MAX_STEP * 1e12:g} ps)")
     first = first_edge(text, corner, start, folder / "probe")
 
     if args.variants:
@@ -481,6 +506,11 @@ def main(argv=None):
         reference, feedback = clock_edges(wave, corner.vdd)
         print(f"{name} run: fb_clk - ref_clk by cycle, ps: "
               + " ".join(f"{error * 1e12:.1f}" for error in measure.pair_edges(reference, feedback)))
+    for name, wave in (("phase-step", phase), ("frequency-step", freq), ("no-step", baseline)):
+        drift = window_drift(measure.pair_edges(*clock_edges(wave, corner.vdd)))
+        state = "settled" if abs(drift) < SETTLED_DRIFT else "not settled"
+        print(f"{name} run: mean fb_clk - ref_clk over the last {PHASE_CYCLES} cycles moved {drift * 1e12:+.2f} ps "
+              f"from the {PHASE_CYCLES} before, {state} (bound {SETTLED_DRIFT * 1e12:g} ps)")
     transistor = transistor_responses(phase, freq, baseline, corner.vdd)
 
     # the model on both steps

@@ -482,7 +482,7 @@ def bias_source(includes_text, corner, folder, details=False):
     deck = f"""* ring bias noise referred to vctrl
 {includes_text}Vdd vdd 0 {{vdd}}
 Vctl vctrl 0 dc {corner.vpreset:g} ac 1
-{bits}Xring vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 vdd 0 ring
+{bits}Xring vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 0 vdd 0 ring
 .option sparse rshunt=1e10
 .control
 set filetype=ascii

@@ -3,7 +3,7 @@
 + band4 band3 band2 band1 band0
 + dtc_code7 dtc_code6 dtc_code5 dtc_code4 dtc_code3 dtc_code2 dtc_code1 dtc_code0 dtc_range
 + div_ratio4 div_ratio3 div_ratio2 div_ratio1 div_ratio0
-+ preset gear cp_trim1 cp_trim0 bb_late in_window vdd vss
++ preset gear cp_trim1 cp_trim0 bias_start bb_late in_window vdd vss
 
 * references
 xbias ibias vpreset vdd vss bias
@@ -18,7 +18,7 @@ xpump up dn vctrl ibias gear cp_trim1 cp_trim0 vdd vss charge_pump
 xfilter vctrl preset vpreset gear vdd vss loop_filter
 
 * oscillator
-xring vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band4 band3 band2 band1 band0 vdd vss ring
+xring vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band4 band3 band2 band1 band0 bias_start vdd vss ring
 
 * phase outputs
 xbuf0 ph0 ph4 phase0 div_in vdd vss phase_buffer

@@ -1,6 +1,6 @@
 * ring: four-stage differential ring with its bias
-.subckt ring vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band4 band3 band2 band1 band0 vdd vss
-Xbias vctrl vbp vtail vdd vss ring_bias
+.subckt ring vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band4 band3 band2 band1 band0 bias_start vdd vss
+Xbias vctrl vbp vtail bias_start vdd vss ring_bias
 
 * band drivers on the ring supply
 * An off switch then has its gate exactly at its source. With the gates at the

@@ -1,5 +1,5 @@
 * ring_bias: supply-independent tail current and swing for the ring
-.subckt ring_bias vctrl vbp vtail vdd vss
+.subckt ring_bias vctrl vbp vtail start vdd vss
 
 * reference, Vgs of Nvgs across Rref
 * Near 0.25 V the SLVT current hardly moves over process and temperature, so the
@@ -89,6 +89,14 @@ Nfix30 n2 refpf vdd vdd pmos_slvt l=40n nfin=8
 Nfix31 n2 refpf vdd vdd pmos_slvt l=40n nfin=8
 Rfilt refp refpf {1meg*res_scale} ; with Cfilt a pole near 8 kHz, far below the loop bandwidth
 Cfilt refpf vdd {20p*cap_scale} ; to vdd, so the gate follows the source under ripple
+* start-up switch across Rfilt, closed while start is high (rst_n low and the sequencer's
+* start state). Closed, the reference current slews Cfilt from vdd at power-up, some 0.6 us,
+* in place of the 20 us of the filter. Open, it holds no voltage at DC, so its leakage moves
+* nothing, and its channel charge (well under 1 fC) moves the 20 pF gate by microvolts.
+Nstart refp start refpf vss nmos_slvt l=20n nfin=2 ; with Nstartp a few kOhm at mid-supply, below the diode's 1/gm, so the diode and not the switch sets the slew
+Nstartp refp startb refpf vdd pmos_slvt l=20n nfin=2 ; conducts where refpf sits near vdd early in the ramp, where Nstart cannot
+Nstartinv startb start vss vss nmos_rvt l=20n nfin=1 ; local inverter for Nstartp's gate; the start net arrives from the logic
+Nstartinvp startb start vdd vdd pmos_rvt l=20n nfin=1
 Nv2i mir vctrl deg vss nmos_slvt l=20n nfin=24 ; slvt still conducts at vctrl 0.2 V
 Rdeg deg vss {2.625k*res_scale} ; Kvco/f near 0.5 /V at 3.2 GHz
 Nmirin mir mir vdd vdd pmos_rvt l=40n nfin=32
@@ -146,6 +154,8 @@ Namptail amps refa vss vss nmos_slvt l=40n nfin=4
 Cw1 refa vss {0.15f*cap_scale*wire_scale}
 Cw2 refp vss {0.15f*cap_scale*wire_scale}
 Cw16 refpf vss {0.15f*cap_scale*wire_scale}
+Cw17 start vss {0.15f*cap_scale*wire_scale}
+Cw18 startb vss {0.15f*cap_scale*wire_scale}
 Cw3 su vss {0.15f*cap_scale*wire_scale}
 Cw4 swref vss {0.15f*cap_scale*wire_scale}
 Cw5 swdeg vss {0.15f*cap_scale*wire_scale}

@@ -250,7 +250,7 @@ def test_deck_is_complete():
     assert "${" not in text and "$" not in text
     assert text.startswith("* supply bench")
     # band 22 is 10110, bit 4 first
-    assert "ph7 vdd_die vss_die vdd_die vdd_die vss_die vdd_die vss_die ring" in text
+    assert "ph7 vdd_die vss_die vdd_die vdd_die vss_die bias_start vdd_die vss_die ring" in text
     assert text.count("Xaggressor") == supply.AGGRESSORS
     for index in range(supply.AGGRESSORS):
         assert f"Vpattern{index} pattern{index} " in text
