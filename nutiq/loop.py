@@ -506,11 +506,13 @@ def main(argv=None):
         reference, feedback = clock_edges(wave, corner.vdd)
         print(f"{name} run: fb_clk - ref_clk by cycle, ps: "
               + " ".join(f"{error * 1e12:.1f}" for error in measure.pair_edges(reference, feedback)))
-    for name, wave in (("phase-step", phase), ("frequency-step", freq), ("no-step", baseline)):
+    # The frequency-step run is still answering its step at its end, and the model follows that
+    # answer, so only the other two show whether the start that the tuning left has settled.
+    for name, wave in (("phase-step", phase), ("no-step", baseline)):
         drift = window_drift(measure.pair_edges(*clock_edges(wave, corner.vdd)))
         state = "settled" if abs(drift) < SETTLED_DRIFT else "not settled"
         print(f"{name} run: mean fb_clk - ref_clk over the last {PHASE_CYCLES} cycles moved {drift * 1e12:+.2f} ps "
-              f"from the {PHASE_CYCLES} before, {state} (bound {SETTLED_DRIFT * 1e12:g} ps)")
+              f"from the {PHASE_CYCLES} before, {state} from the tuning's start (bound {SETTLED_DRIFT * 1e12:g} ps)")
     transistor = transistor_responses(phase, freq, baseline, corner.vdd)
 
     # the model on both steps
