@@ -24,6 +24,7 @@ module nutiq_ctrl (
     output logic        dtc_range,
     output logic        preset,
     output logic        gear,
+    output logic        bias_start,
     output logic [1:0]  cp_trim,
     output logic        lock,
     output logic        cal_fail
@@ -242,8 +243,10 @@ module nutiq_ctrl (
     logic        direct_request;
     logic [4:0]  band_fixed;
     logic [11:0] acquire_cycles;
+    logic [3:0]  timeout;
     logic [2:0]  state;
     logic        lost;
+    logic        timed_out;
 
     nutiq_regs regs (
         .ref_clk       (ref_clk),
@@ -254,6 +257,7 @@ module nutiq_ctrl (
         .reg_rdata     (reg_rdata),
         .lock          (lock),
         .lost          (lost),
+        .timed_out     (timed_out),
         .cal_fail      (cal_fail),
         .dtc_range     (dtc_range_ref),
         .lms_fine      (lms_fine_ref),
@@ -282,7 +286,8 @@ module nutiq_ctrl (
         .fine_shift    (fine_shift_ref),
         .latency       (latency_ref),
         .range_ratio   (range_ratio_ref),
-        .acquire_cycles(acquire_cycles)
+        .acquire_cycles(acquire_cycles),
+        .timeout       (timeout)
     );
 
     // sequencer, band search and lock
@@ -320,6 +325,7 @@ module nutiq_ctrl (
         .track         (track),
         .direct_request(direct_request),
         .acquire_cycles(acquire_cycles),
+        .timeout       (timeout),
         .config_ready  (config_ready),
         .search_done   (search_done),
         .lms_fine      (lms_fine_ref),
@@ -327,6 +333,8 @@ module nutiq_ctrl (
         .lost          (lost),
         .aligned       (aligned),
         .state         (state),
+        .timed_out     (timed_out),
+        .bias_start    (bias_start),
         .config_load   (config_load),
         .search_enable (search_enable),
         .search_start  (search_start),

@@ -18,6 +18,7 @@ module nutiq_regs (
     // status
     input  logic        lock,
     input  logic        lost,
+    input  logic        timed_out,
     input  logic        cal_fail,
     input  logic        dtc_range,
     input  logic        lms_fine,
@@ -50,7 +51,8 @@ module nutiq_regs (
     output logic [2:0]  fine_shift,
     output logic [2:0]  latency,
     output logic [7:0]  range_ratio,
-    output logic [11:0] acquire_cycles
+    output logic [11:0] acquire_cycles,
+    output logic [3:0]  timeout
 );
 
     // Register map
@@ -65,9 +67,11 @@ module nutiq_regs (
     //   6 LMS          2:0 fine step, 5:3 coarse step, as log2 of the gain word's LSBs (2, 7),
     //                  8:6 sampler latency in fb_clk cycles (1)
     //   7 RANGE_RATIO  7:0 short over long LSB, 8 fraction bits (122)
-    //   8 ACQUIRE      11:0 reference cycles of coarse LMS with the gear on (256)
+    //   8 ACQUIRE      11:0 reference cycles of coarse LMS with the gear on (256),
+    //                  15:12 time-out from the end of the search to lock, in 1024 cycles, 0 off (4)
     //   9 STATUS       0 lock, 1 cal_fail, 2 lock_lost (sticky, write 1 to clear), 3 dtc_range,
-    //                  4 lms_fine, 7:5 state, 12:8 band; read only otherwise
+    //                  4 lms_fine, 7:5 state, 12:8 band, 13 acquire_timeout (sticky, write 1
+    //                  to clear); read only otherwise
     //   a GAIN         14:0 averaged gain, read only
     //   b GAIN_NOW     14:0 gain, read only
     localparam logic [3:0] CTRL        = 4'h0;
@@ -91,7 +95,7 @@ module nutiq_regs (
     localparam logic [14:0] GAIN_RESET        = 15'd12158;
     localparam logic [8:0]  LMS_RESET         = {3'd1, 3'd7, 3'd2};
     localparam logic [7:0]  RANGE_RATIO_RESET = 8'd122;
-    localparam logic [11:0] ACQUIRE_RESET     = 12'd256;
+    localparam logic [15:0] ACQUIRE_RESET     = {4'd4, 12'd256};
 
     // register file
     logic        int_mode_reg;
@@ -105,8 +109,9 @@ module nutiq_regs (
     logic [14:0] gain_preset_reg;
     logic [8:0]  lms_reg;
     logic [7:0]  range_ratio_reg;
-    logic [11:0] acquire_reg;
+    logic [15:0] acquire_reg;
     logic        lock_lost;
+    logic        acquire_timeout;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -128,9 +133,11 @@ module nutiq_regs (
             range_ratio_reg <= RANGE_RATIO_RESET;
             acquire_reg     <= ACQUIRE_RESET;
             lock_lost       <= 1'b0;
+            acquire_timeout <= 1'b0;
         end else begin
             restart <= reg_we && reg_addr == CTRL && reg_wdata[15];
             if (lost) lock_lost <= 1'b1;
+            if (timed_out) acquire_timeout <= 1'b1;
 
             if (reg_we) begin
                 case (reg_addr)
@@ -151,8 +158,11 @@ module nutiq_regs (
                     GAIN_PRESET: gain_preset_reg <= reg_wdata[14:0];
                     LMS:         lms_reg         <= reg_wdata[8:0];
                     RANGE_RATIO: range_ratio_reg <= reg_wdata[7:0];
-                    ACQUIRE:     acquire_reg     <= reg_wdata[11:0];
-                    STATUS:      if (reg_wdata[2] && !lost) lock_lost <= 1'b0;
+                    ACQUIRE:     acquire_reg     <= reg_wdata;
+                    STATUS: begin
+                        if (reg_wdata[2] && !lost) lock_lost <= 1'b0;
+                        if (reg_wdata[13] && !timed_out) acquire_timeout <= 1'b0;
+                    end
                     default: ;
                 endcase
             end
@@ -173,8 +183,9 @@ module nutiq_regs (
             GAIN_PRESET: reg_rdata = {1'b0, gain_preset_reg};
             LMS:         reg_rdata = {7'd0, lms_reg};
             RANGE_RATIO: reg_rdata = {8'd0, range_ratio_reg};
-            ACQUIRE:     reg_rdata = {4'd0, acquire_reg};
-            STATUS:      reg_rdata = {3'd0, band, state, lms_fine, dtc_range, lock_lost, cal_fail, lock};
+            ACQUIRE:     reg_rdata = acquire_reg;
+            STATUS:      reg_rdata = {2'd0, acquire_timeout, band, state, lms_fine, dtc_range, lock_lost,
+                                      cal_fail, lock};
             GAIN:        reg_rdata = {1'b0, gain_average};
             GAIN_NOW:    reg_rdata = {1'b0, gain};
             default:     reg_rdata = '0;
@@ -212,7 +223,8 @@ module nutiq_regs (
             coarse_shift   <= LMS_RESET[5:3];
             latency        <= LMS_RESET[8:6];
             range_ratio    <= RANGE_RATIO_RESET;
-            acquire_cycles <= ACQUIRE_RESET;
+            acquire_cycles <= ACQUIRE_RESET[11:0];
+            timeout        <= ACQUIRE_RESET[15:12];
             remainder      <= '0;
             divisor        <= '0;
             quotient       <= '0;
@@ -233,7 +245,8 @@ module nutiq_regs (
             coarse_shift   <= lms_reg[5:3];
             latency        <= lms_reg[8:6];
             range_ratio    <= range_ratio_reg;
-            acquire_cycles <= acquire_reg;
+            acquire_cycles <= acquire_reg[11:0];
+            timeout        <= acquire_reg[15:12];
             divide_step    <= '0;
         end else begin
             case (load_state)

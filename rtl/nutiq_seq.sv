@@ -1,12 +1,13 @@
 `timescale 1ps / 1ps
 
 // Start-up sequencer in the ref_clk domain.
-// From reset or a restart it holds vctrl at the preset while the configuration is loaded and the
-// bias settles, and runs the band search. It releases the preset once the edges are aligned and
-// acquires with the gear on and the LMS in its coarse mode. Once the LMS has halved down to its fine step, lock is counted, and
-// lock turns the gear off. Loss of lock goes back through a restart unless restart_hold is set.
-// With track and band_manual set, a start goes straight to the locked state without preset or gear,
-// for runs that begin with the loop already settled.
+// From reset or a restart it holds vctrl at the preset and closes the bias start switch while the
+// configuration is loaded and the bias settles, and then runs the band search. It releases the
+// preset once the edges are aligned and acquires with the gear on and the LMS in its coarse mode.
+// Once the LMS has halved down to its fine step, lock is counted, and lock turns the gear off.
+// Loss of lock, or no lock within the time-out after the search, goes back through a restart
+// unless restart_hold is set. With track and band_manual set, a start goes straight to the locked
+// state without preset or gear, for runs that begin with the loop already settled.
 module nutiq_seq (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -18,6 +19,7 @@ module nutiq_seq (
     input  logic        track,
     input  logic        direct_request,
     input  logic [11:0] acquire_cycles,
+    input  logic [3:0]  timeout,
 
     input  logic        config_ready,
     input  logic        search_done,
@@ -27,6 +29,8 @@ module nutiq_seq (
     input  logic        aligned,
 
     output logic [2:0]  state,
+    output logic        timed_out,
+    output logic        bias_start,
     output logic        config_load,
     output logic        search_enable,
     output logic        search_start,
@@ -64,9 +68,26 @@ module nutiq_seq (
     assign acquired = cycles >= acquire_cycles;
     assign settled  = cycles >= SETTLE_CYCLES || direct;
 
+    // acquisition time-out, in units of 1024 cycles from the end of the search, 0 for none
+    logic [13:0] waited;
+    logic [13:0] timeout_limit;
+    logic        acquiring;
+    assign timeout_limit = {timeout, 10'd0};
+    assign acquiring     = state == ALIGN || state == ACQUIRE;
+    assign timed_out     = acquiring && timeout != 4'd0 && waited == timeout_limit - 14'd1 && !lock;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)                        waited <= '0;
+        else if (!acquiring)               waited <= '0;
+        else if (waited != timeout_limit)  waited <= waited + 14'd1;
+    end
+
+    // bias_start is a flop set with state START, so the analog switch it drives sees no glitch
+    // and is closed from the moment rst_n falls.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             state        <= START;
+            bias_start   <= 1'b1;
             cycles       <= '0;
             config_load  <= 1'b1;
             search_start <= 1'b0;
@@ -78,10 +99,13 @@ module nutiq_seq (
             gear_allowed <= state == ACQUIRE && (gear_allowed || aligned);
 
             if (!run) begin
-                state  <= IDLE;
-                cycles <= '0;
-            end else if (restart || (state == LOCKED && lost && !restart_hold) || state == IDLE) begin
+                state      <= IDLE;
+                bias_start <= 1'b0;
+                cycles     <= '0;
+            end else if (restart || (((state == LOCKED && lost) || timed_out) && !restart_hold)
+                         || state == IDLE) begin
                 state       <= START;
+                bias_start  <= 1'b1;
                 cycles      <= '0;
                 config_load <= 1'b1;
                 // taken from the register file with the load, so that preset is right
@@ -92,7 +116,8 @@ module nutiq_seq (
                     START: begin
                         if (cycles < SETTLE_CYCLES) cycles <= cycles + 12'd1;
                         if (settled && config_ready && !config_load) begin
-                            cycles <= '0;
+                            cycles     <= '0;
+                            bias_start <= 1'b0;
                             if (band_manual) begin
                                 state <= track ? LOCKED : ALIGN;
                             end else begin
@@ -121,7 +146,10 @@ module nutiq_seq (
 
                     LOCKED: ;
 
-                    default: state <= IDLE;
+                    default: begin
+                        state      <= IDLE;
+                        bias_start <= 1'b0;
+                    end
                 endcase
             end
         end

@@ -205,6 +205,11 @@ def test_integer_mode(tmp_path):
     assert verdict(output), output
 
 
+def test_acquisition_timeout_and_bias_start(tmp_path):
+    output = ctrl_testbench(tmp_path, "timeout_tb")
+    assert verdict(output), output
+
+
 # synthesis
 
 def synthesise(tmp_path):

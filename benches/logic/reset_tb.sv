@@ -24,7 +24,7 @@ module reset_tb;
     // off 250 MHz drifts through the lock window and turns the gear on.
     localparam int WINDOW_EDGES = 1024;
 
-    localparam int BITS = 41;
+    localparam int BITS = 42;
 
     // stimulus, from plusargs
     longint fb_period;
@@ -45,7 +45,7 @@ module reset_tb;
     logic        in_window = 1'b0;
     logic [4:0]  band, div_ratio;
     logic [7:0]  dtc_code;
-    logic        dtc_range, preset, gear, lock, cal_fail;
+    logic        dtc_range, preset, gear, bias_start, lock, cal_fail;
     logic [1:0]  cp_trim;
 
     nutiq_ctrl dut (.*);
@@ -60,18 +60,19 @@ module reset_tb;
     end
 
     logic [BITS-1:0] outputs;
-    assign outputs = {reg_rdata, band, div_ratio, dtc_code, dtc_range, preset, gear, cp_trim, lock,
-                      cal_fail};
+    assign outputs = {reg_rdata, band, div_ratio, dtc_code, dtc_range, preset, gear, bias_start, cp_trim,
+                      lock, cal_fail};
 
     function automatic string bit_name(int index);
-        if (index >= 25) return $sformatf("reg_rdata[%0d]", index - 25);
-        if (index >= 20) return $sformatf("band[%0d]", index - 20);
-        if (index >= 15) return $sformatf("div_ratio[%0d]", index - 15);
-        if (index >= 7)  return $sformatf("dtc_code[%0d]", index - 7);
+        if (index >= 26) return $sformatf("reg_rdata[%0d]", index - 26);
+        if (index >= 21) return $sformatf("band[%0d]", index - 21);
+        if (index >= 16) return $sformatf("div_ratio[%0d]", index - 16);
+        if (index >= 8)  return $sformatf("dtc_code[%0d]", index - 8);
         case (index)
-            6:       return "dtc_range";
-            5:       return "preset";
-            4:       return "gear";
+            7:       return "dtc_range";
+            6:       return "preset";
+            5:       return "gear";
+            4:       return "bias_start";
             3:       return "cp_trim[1]";
             2:       return "cp_trim[0]";
             1:       return "lock";

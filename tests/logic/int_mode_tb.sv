@@ -15,7 +15,7 @@ module int_mode_tb;
     logic        fb_clk, bb_late, in_window;
     logic [4:0]  band, div_ratio;
     logic [7:0]  dtc_code;
-    logic        dtc_range, preset, gear, lock, cal_fail;
+    logic        dtc_range, preset, gear, bias_start, lock, cal_fail;
     logic [1:0]  cp_trim;
 
     nutiq_ctrl dut (.*);

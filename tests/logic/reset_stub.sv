@@ -20,6 +20,7 @@ module nutiq_ctrl (
     output logic        dtc_range,
     output logic        preset,
     output logic        gear,
+    output logic        bias_start,
     output logic [1:0]  cp_trim,
     output logic        lock,
     output logic        cal_fail
@@ -40,15 +41,16 @@ module nutiq_ctrl (
             #1 glitch = 1'b0;
         end
 
-    assign reg_rdata = {10'd0, reg_addr == 4'h9 ? 1'bx : 1'b0, 5'd0};
-    assign band      = {2'b10, never_set, 2'b00};
-    assign div_ratio = {glitch ? 1'bx : 1'b0, 4'd12};
-    assign dtc_code  = {7'd0, rst_n ? 1'b0 : 1'bx};
-    assign dtc_range = 1'b0;
-    assign preset    = !rst_n;
-    assign gear      = (rst_n && edges < 70) ? 1'bx : 1'b0;
-    assign cp_trim   = 2'b01;
-    assign lock      = (!rst_n || edges < 60) ? 1'bx : 1'b0;
-    assign cal_fail  = 1'bz;
+    assign reg_rdata  = {10'd0, reg_addr == 4'h9 ? 1'bx : 1'b0, 5'd0};
+    assign band       = {2'b10, never_set, 2'b00};
+    assign div_ratio  = {glitch ? 1'bx : 1'b0, 4'd12};
+    assign dtc_code   = {7'd0, rst_n ? 1'b0 : 1'bx};
+    assign dtc_range  = 1'b0;
+    assign preset     = !rst_n;
+    assign gear       = (rst_n && edges < 70) ? 1'bx : 1'b0;
+    assign bias_start = !rst_n;
+    assign cp_trim    = 2'b01;
+    assign lock       = (!rst_n || edges < 60) ? 1'bx : 1'b0;
+    assign cal_fail   = 1'bz;
 
 endmodule

@@ -15,7 +15,7 @@ module seq_tb;
     logic        fb_clk, bb_late, in_window;
     logic [4:0]  band, div_ratio;
     logic [7:0]  dtc_code;
-    logic        dtc_range, preset, gear, lock, cal_fail;
+    logic        dtc_range, preset, gear, bias_start, lock, cal_fail;
     logic [1:0]  cp_trim;
     logic        disturb = 1'b0;
 
@@ -111,7 +111,7 @@ module seq_tb;
     initial begin
         #100 rst_n = 1'b0;
         #1000;
-        if (preset !== 1'b1 || gear !== 1'b0 || lock !== 1'b0 || cal_fail !== 1'b0)
+        if (preset !== 1'b1 || gear !== 1'b0 || bias_start !== 1'b1 || lock !== 1'b0 || cal_fail !== 1'b0)
             fail("outputs in reset");
         if ((^{reg_rdata, band, div_ratio, dtc_code, dtc_range, cp_trim}) === 1'bx)
             fail("unknown output in reset");
@@ -128,7 +128,7 @@ module seq_tb;
         expect_reg(4'h5, 16'd12158, "GAIN_PRESET");
         expect_reg(4'h6, 16'h007a, "LMS");
         expect_reg(4'h7, 16'd122, "RANGE_RATIO");
-        expect_reg(4'h8, 16'd256, "ACQUIRE");
+        expect_reg(4'h8, 16'h4100, "ACQUIRE");
         if (cp_trim !== 2'b01) fail("cp_trim after reset");
 
         // start-up from reset with no write
