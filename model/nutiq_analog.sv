@@ -16,6 +16,7 @@ module nutiq_analog (
     input  logic       dtc_range,
     input  logic       preset,
     input  logic       gear,
+    input  logic       bias_start,
     input  logic [1:0] cp_trim,
     input  logic       lock
 );
@@ -33,9 +34,9 @@ module nutiq_analog (
 
     // scenario
     real ref_period, ref_start, step_s, pm_amp_s, pm_freq_hz, nf_step_scale;
-    real ripple_amp_v, ripple_freq_hz, vctrl_start, start_error_s;
+    real ripple_amp_v, ripple_freq_hz, vctrl_start, start_error_s, hold_vctrl_v;
     int  step_edge, nf_step_edge, step_after_lock, nf_step_after_lock, start_band;
-    bit  start_locked, placed, after_lock;
+    bit  start_locked, placed, after_lock, hold_vctrl;
 
     // fitted blocks
     real vdd, vpreset, c1, c2, r_filter, g_preset, supply_sens;
@@ -62,7 +63,7 @@ module nutiq_analog (
 
     // blocks' own state
     real pump_current;
-    bit  up, dn, preset_on, gear_on;
+    bit  up, dn, preset_on, gear_on, bias_start_on;
     logic [1:0] trim_now;
     logic [4:0] band_now;
     real count_target;
@@ -339,6 +340,8 @@ module nutiq_analog (
         scale = gear_on ? gear_ratio : 1.0;
         pump_current = (up ? cp_up[trim_now] * scale : 0.0)
                      - (dn ? cp_dn[trim_now] * scale : 0.0);
+        if (hold_vctrl && !preset_on)
+            pump_current = 0.0;
     endtask
 
     // DTC
@@ -377,6 +380,11 @@ module nutiq_analog (
     endtask
 
     task automatic replan();
+        // A held vctrl stands for a loop stuck at a rail, so the preset alone can move it.
+        if (hold_vctrl && !preset_on) begin
+            v_ctrl = hold_vctrl_v;
+            v_c1 = hold_vctrl_v;
+        end
         set_pump();
         r_filter = r_nominal / (gear_on ? 2.0 : 1.0);
         local_band(band, v_ctrl);
@@ -404,15 +412,17 @@ module nutiq_analog (
 
     // logic outputs that move the analog state
     task automatic read_logic();
-        if (((^{band, preset, gear, cp_trim}) === 1'bx))
-            report_error(now, $sformatf("unknown logic output: band %b preset %b gear %b cp_trim %b",
-                                        band, preset, gear, cp_trim));
+        if (((^{band, preset, gear, bias_start, cp_trim}) === 1'bx))
+            report_error(now, $sformatf("unknown logic output: band %b preset %b gear %b bias_start %b cp_trim %b",
+                                        band, preset, gear, bias_start, cp_trim));
         if (preset && gear)
             report_error(now, "gear and preset both asserted");
         if (preset !== preset_on)
             $fdisplay(trace_fd, "preset %.9e %0d", now, preset);
         if (gear !== gear_on)
             $fdisplay(trace_fd, "gear %.9e %0d", now, gear);
+        if (bias_start !== bias_start_on)
+            $fdisplay(trace_fd, "bias_start %.9e %0d", now, bias_start);
         if (band !== band_now)
             $fdisplay(trace_fd, "band %.9e %0d", now, band);
         band_now = band;
@@ -420,6 +430,7 @@ module nutiq_analog (
             place_in_lock();
         preset_on = preset;
         gear_on = gear;
+        bias_start_on = bias_start;
         trim_now = cp_trim;
 
         // disturbances counted from the first reference edge after lock
@@ -546,6 +557,7 @@ module nutiq_analog (
         start_locked = $test$plusargs("start_locked");
         start_error_s = real_arg("start_error_s", 0.0);
         start_band = int_arg("start_band", -1);
+        hold_vctrl = $value$plusargs("hold_vctrl_v=%f", hold_vctrl_v);
         placed = 0;
 
         // Counted from lock, the disturbances wait until lock rises.
@@ -582,6 +594,7 @@ module nutiq_analog (
         theta = 0.0;
         preset_on = preset;
         gear_on = gear;
+        bias_start_on = bias_start;
         trim_now = cp_trim;
         band_now = band;
         ratio_now = div_ratio;

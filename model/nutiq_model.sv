@@ -13,44 +13,46 @@ module nutiq_model;
     logic [15:0] reg_wdata, reg_rdata;
     logic [4:0]  band, div_ratio;
     logic [7:0]  dtc_code;
-    logic        dtc_range, preset, gear;
+    logic        dtc_range, preset, gear, bias_start;
     logic [1:0]  cp_trim;
     logic        lock, cal_fail;
 
     nutiq_analog analog (
-        .ref_clk  (ref_clk),
-        .fb_clk   (fb_clk),
-        .bb_late  (bb_late),
-        .in_window(in_window),
-        .band     (band),
-        .div_ratio(div_ratio),
-        .dtc_code (dtc_code),
-        .dtc_range(dtc_range),
-        .preset   (preset),
-        .gear     (gear),
-        .cp_trim  (cp_trim),
-        .lock     (lock)
+        .ref_clk   (ref_clk),
+        .fb_clk    (fb_clk),
+        .bb_late   (bb_late),
+        .in_window (in_window),
+        .band      (band),
+        .div_ratio (div_ratio),
+        .dtc_code  (dtc_code),
+        .dtc_range (dtc_range),
+        .preset    (preset),
+        .gear      (gear),
+        .bias_start(bias_start),
+        .cp_trim   (cp_trim),
+        .lock      (lock)
     );
 
     nutiq_ctrl ctrl (
-        .ref_clk  (ref_clk),
-        .fb_clk   (fb_clk),
-        .rst_n    (rst_n),
-        .reg_we   (reg_we),
-        .reg_addr (reg_addr),
-        .reg_wdata(reg_wdata),
-        .reg_rdata(reg_rdata),
-        .bb_late  (bb_late),
-        .in_window(in_window),
-        .band     (band),
-        .div_ratio(div_ratio),
-        .dtc_code (dtc_code),
-        .dtc_range(dtc_range),
-        .preset   (preset),
-        .gear     (gear),
-        .cp_trim  (cp_trim),
-        .lock     (lock),
-        .cal_fail (cal_fail)
+        .ref_clk   (ref_clk),
+        .fb_clk    (fb_clk),
+        .rst_n     (rst_n),
+        .reg_we    (reg_we),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_rdata (reg_rdata),
+        .bb_late   (bb_late),
+        .in_window (in_window),
+        .band      (band),
+        .div_ratio (div_ratio),
+        .dtc_code  (dtc_code),
+        .dtc_range (dtc_range),
+        .preset    (preset),
+        .gear      (gear),
+        .bias_start(bias_start),
+        .cp_trim   (cp_trim),
+        .lock      (lock),
+        .cal_fail  (cal_fail)
     );
 
     function automatic real now_s();

@@ -28,8 +28,10 @@ GAIN_TOLERANCE = 0.03
 FIRST_WRITE_EDGE = 8        # the ref_clk domain leaves reset two edges after release at 11 ns
 
 # register map of nutiq_regs
-CTRL, NF_INT, NF_FRAC, BAND, GAIN_PRESET, LMS = 0, 1, 2, 3, 5, 6
+CTRL, NF_INT, NF_FRAC, BAND, GAIN_PRESET, LMS, ACQUIRE = 0, 1, 2, 3, 5, 6, 8
 LMS_STEPS = (7 << 3) | 2    # coarse and fine step, as after reset
+ACQUIRE_CYCLES = 256        # coarse LMS cycles, as after reset
+TIMEOUT_UNIT = 1024         # reference cycles of one step of ACQUIRE's time-out field
 RUN, INT_MODE, BAND_MANUAL, RESTART_HOLD, GAIN_MANUAL = 0x1, 0x2, 0x4, 0x8, 0x20
 CP_TRIM_NOMINAL = 0x40
 RESTART = 0x8000
@@ -141,12 +143,15 @@ class Case:
     args: dict = field(default_factory=dict)
     flags: list = field(default_factory=list)
     latency: int = 1
+    timeout: int = None
     fit_data: dict = None
 
     def writes(self):
         nf_int, nf_frac = cosim.nf_words(self.nf)
         control = self.control
         words = [(NF_INT, nf_int), (NF_FRAC, nf_frac), (LMS, (self.latency << 6) | LMS_STEPS)]
+        if self.timeout is not None:
+            words.append((ACQUIRE, (self.timeout << 12) | ACQUIRE_CYCLES))
         if self.gain_preset is not None:
             words.append((GAIN_PRESET, self.gain_preset))
             control |= GAIN_MANUAL
@@ -224,6 +229,11 @@ def cases(fit, fit_ss=None):
              flags=["expect_restart"]),
         Case("loss_held", stop=16e-6, control=RUN | RESTART_HOLD | CP_TRIM_NOMINAL,
              args={"step_edge": 1500, "step_s": 2e-9}, flags=["expect_held"]),
+        # vctrl stuck at the low rail once the preset is off, with the shortest time-out
+        Case("acquire_timeout", stop=22e-6, timeout=1,
+             args={"hold_vctrl_v": 0.0, "expect_timeout": TIMEOUT_UNIT}),
+        Case("acquire_timeout_held", stop=20e-6, timeout=1, control=RUN | RESTART_HOLD | CP_TRIM_NOMINAL,
+             args={"hold_vctrl_v": 0.0, "expect_timeout_held": TIMEOUT_UNIT}),
     ]
     return found, short_factor
 

@@ -13,22 +13,23 @@ module logic_bench;
     logic [15:0] reg_wdata, reg_rdata;
     logic [4:0]  band, div_ratio;
     logic [7:0]  dtc_code;
-    logic        dtc_range, preset, gear;
+    logic        dtc_range, preset, gear, bias_start;
     logic [1:0]  cp_trim;
     logic        lock, cal_fail;
 
     nutiq_analog analog (
-        .ref_clk  (ref_clk),
-        .fb_clk   (fb_clk),
-        .bb_late  (bb_late),
-        .in_window(in_window),
-        .band     (band),
-        .div_ratio(div_ratio),
-        .dtc_code (dtc_code),
-        .dtc_range(dtc_range),
-        .preset   (preset),
-        .gear     (gear),
-        .cp_trim  (cp_trim)
+        .ref_clk   (ref_clk),
+        .fb_clk    (fb_clk),
+        .bb_late   (bb_late),
+        .in_window (in_window),
+        .band      (band),
+        .div_ratio (div_ratio),
+        .dtc_code  (dtc_code),
+        .dtc_range (dtc_range),
+        .preset    (preset),
+        .gear      (gear),
+        .bias_start(bias_start),
+        .cp_trim   (cp_trim)
     );
 
     nutiq_ctrl ctrl (.*);
@@ -101,6 +102,8 @@ module logic_bench;
 
     int  searches = 0;
     int  first_band = -1;
+    real search_end_s = -1.0;
+    real restart_s = -1.0;
     real first_lock_s = -1.0;
     real lock_lost_s = -1.0;
     real relock_s = -1.0;
@@ -118,6 +121,12 @@ module logic_bench;
         if (searches == 1) first_band = band;
         if (lock_lost_s >= 0.0) searches_after_loss++;
     end
+
+    // the first search's end (state ALIGN) and the restart after it
+    always @(ctrl.state) if (ctrl.state == 3'd5 && search_end_s < 0.0) search_end_s = now_s();
+
+    always @(posedge bias_start)
+        if (search_end_s >= 0.0 && restart_s < 0.0) restart_s = now_s();
 
     always @(lock) begin
         if (lock === 1'b1 && first_lock_s < 0.0) first_lock_s = now_s();
@@ -141,10 +150,12 @@ module logic_bench;
             $display("gain at %.1f us: %.3f codes", now_s() * 1e6, ctrl.lms.gain_average / 64.0);
         end
 
-    // run and judge: every check is asked for by a plusarg, except the first three
+    // run and judge: every check is asked for by a plusarg, except the first three, and a
+    // time-out case turns the lock check round
 
-    real stop_s, release_s, lock_by_s, gain_codes, gain_tolerance, gain_now;
-    int  expect_band, expect_range, expect_cal_fail;
+    real stop_s, release_s, lock_by_s, gain_codes, gain_tolerance, gain_now, waited_cycles;
+    int  expect_band, expect_range, expect_cal_fail, timeout_cycles;
+    bit  timeout_case;
     logic [15:0] status, gain_word;
     string case_name;
 
@@ -155,6 +166,8 @@ module logic_bench;
         if (!$value$plusargs("case=%s", case_name)) case_name = "unnamed";
         if (!$value$plusargs("stop_s=%f", stop_s)) $fatal(1, "bench: no +stop_s=TIME");
         if (!$value$plusargs("lock_by_s=%f", lock_by_s)) lock_by_s = stop_s;
+        timeout_case = $value$plusargs("expect_timeout=%d", timeout_cycles)
+                       || $value$plusargs("expect_timeout_held=%d", timeout_cycles);
         release_s = 11.0e-9;
         #(release_s * 1.0e12 - $realtime);
         rst_n = 1'b1;
@@ -169,13 +182,17 @@ module logic_bench;
         #1 gain_word = reg_rdata;
         gain_now = gain_word / 64.0;
 
-        $display("case %s: band %0d, lock at %.3f us, gain %.3f codes, range %0d, cal_fail %0d, lock_lost %0d",
-                 case_name, first_band, first_lock_s * 1e6, gain_now, status[3], status[1], status[2]);
+        $display("case %s: band %0d, lock at %.3f us, gain %.3f codes, range %0d, cal_fail %0d, lock_lost %0d, acquire_timeout %0d",
+                 case_name, first_band, first_lock_s * 1e6, gain_now, status[3], status[1], status[2],
+                 status[13]);
 
         check("no_model_error", error_count == 0, $sformatf("%0d model assertion errors", error_count));
         check("gear_apart_from_preset", overlaps == 0, $sformatf("%0d overlaps", overlaps));
-        check("lock", first_lock_s >= 0.0 && first_lock_s <= lock_by_s,
-              $sformatf("first lock at %.3f us, wanted by %.3f us", first_lock_s * 1e6, lock_by_s * 1e6));
+        if (timeout_case)
+            check("no_lock", first_lock_s < 0.0, $sformatf("first lock at %.3f us", first_lock_s * 1e6));
+        else
+            check("lock", first_lock_s >= 0.0 && first_lock_s <= lock_by_s,
+                  $sformatf("first lock at %.3f us, wanted by %.3f us", first_lock_s * 1e6, lock_by_s * 1e6));
 
         if ($value$plusargs("expect_band=%d", expect_band))
             check("band", first_band == expect_band, $sformatf("band %0d, expected %0d", first_band, expect_band));
@@ -205,6 +222,19 @@ module logic_bench;
                              && status[2],
                   $sformatf("lost at %.3f us, %0d searches after, relock at %.3f us, sticky %0d",
                             lock_lost_s * 1e6, searches_after_loss, relock_s * 1e6, status[2]));
+
+        waited_cycles = (restart_s - search_end_s) / 4.0e-9;
+        if ($test$plusargs("expect_timeout="))
+            check("timeout_restart", status[13] && searches >= 2 && restart_s > 0.0
+                                     && waited_cycles > timeout_cycles - 0.01 && waited_cycles < timeout_cycles + 0.01,
+                  $sformatf("restart %.2f cycles after the search, time-out %0d, %0d searches, sticky %0d",
+                            waited_cycles, timeout_cycles, searches, status[13]));
+
+        if ($test$plusargs("expect_timeout_held="))
+            check("timeout_held", status[13] && searches == 1 && restart_s < 0.0 && status[7:5] == 3'd3
+                                  && !preset,
+                  $sformatf("%0d searches, state %0d, preset %0d, sticky %0d", searches, status[7:5], preset,
+                            status[13]));
 
         if ($test$plusargs("expect_held"))
             check("held", lock_lost_s >= 0.0 && searches_after_loss == 0 && relock_s > lock_lost_s
