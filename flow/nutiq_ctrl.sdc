@@ -27,8 +27,9 @@ set_load 2 [all_outputs]
 set register_inputs [get_ports {reg_we reg_addr[*] reg_wdata[*]}]
 set_input_delay -clock ref_clk -max 1600 $register_inputs
 set_input_delay -clock ref_clk -min 0 $register_inputs
-set_output_delay -clock ref_clk -max 1600 [get_ports {reg_rdata[*] band[*] preset gear cp_trim[*] lock cal_fail}]
-set_output_delay -clock ref_clk -min 0 [get_ports {reg_rdata[*] band[*] preset gear cp_trim[*] lock cal_fail}]
+set ref_outputs [get_ports {reg_rdata[*] band[*] preset gear bias_start cp_trim[*] lock cal_fail}]
+set_output_delay -clock ref_clk -max 1600 $ref_outputs
+set_output_delay -clock ref_clk -min 0 $ref_outputs
 
 # The lock window cell's samplers fire 100 to 150 ps after the clock edges, so in_window is taken
 # as settled 400 ps after the reference edge. The logic samples it on the falling edge of ref_clk.
