@@ -95,6 +95,9 @@ Ports of the analog top
    * - cp_trim1, cp_trim0
      - in
      - pump current trim, 01 nominal
+   * - bias_start
+     - in
+     - closes the ring bias's start-up switch across its 1 MΩ filter resistor while high
    * - bb_late
      - out
      - bang-bang sampler decision, 1 when fb_clk lags ref_clk, clocked by fb_clk
@@ -174,6 +177,10 @@ Ports of the logic
      - out
      - ref_clk
      - to the analog top, never both high
+   * - bias_start
+     - out
+     - ref_clk
+     - to the analog top, high while rst_n is low and while the sequencer is in START, from a flop that rst_n sets at once
    * - cp_trim[1:0]
      - out
      - ref_clk
@@ -190,7 +197,7 @@ Ports of the logic
 Registers
 ---------
 
-Registers are 16 bits wide and written through the register port. The fields that set N.f, the band, the mode, the gain preset and the LMS are copied into the running configuration only when the sequencer loads it, which it does from reset, from idle and at every restart. A write to these fields therefore takes effect with a restart (CTRL bit 15). run, restart_hold, lms_hold and cp_trim act at once. The reset values below are those of ``rtl/nutiq_regs.sv``, and they agree with the register table of the README.
+Registers are 16 bits wide and written through the register port. The fields that set N.f, the band, the mode, the gain preset, the LMS and the acquisition are copied into the running configuration only when the sequencer loads it, which it does from reset, from idle and at every restart. A write to these fields therefore takes effect with a restart (CTRL bit 15). run, restart_hold, lms_hold and cp_trim act at once. The reset values below are those of ``rtl/nutiq_regs.sv``, and they agree with the register table of the README.
 
 .. list-table::
    :header-rows: 1
@@ -296,6 +303,11 @@ Registers are 16 bits wide and written through the register port. The fields tha
      - 11:0
      - 256
      - reference cycles of coarse LMS with the gear on
+   * -
+     -
+     - 15:12
+     - 4
+     - timeout, reference cycles from the end of the band search to lock, in units of 1024, 0 for no time-out
    * - 9
      - STATUS
      - 0
@@ -331,6 +343,11 @@ Registers are 16 bits wide and written through the register port. The fields tha
      - 12:8
      - 16
      - band in use (read only)
+   * -
+     -
+     - 13
+     - 0
+     - acquire_timeout, sticky, write 1 to clear
    * - a
      - GAIN
      - 14:0
@@ -356,7 +373,7 @@ The reset values of NF_INT and NF_FRAC give N.f = 12.8 (3.2 GHz), and DTC_PERIOD
      - run is 0, preset on
    * - 1
      - START
-     - configuration loaded, 50 reference cycles (0.2 µs) for the bias and the preset to settle
+     - configuration loaded, bias_start high, 50 reference cycles (0.2 µs) for the bias and the preset to settle
    * - 2
      - SEARCH
      - band search, preset on
@@ -365,7 +382,7 @@ The reset values of NF_INT and NF_FRAC give N.f = 12.8 (3.2 GHz), and DTC_PERIOD
      - preset on until the edges are aligned
    * - 3
      - ACQUIRE
-     - preset off, gear on, LMS coarse then fine, lock counted
+     - preset off, gear on, LMS coarse then fine, lock counted, time-out running since the end of the search
    * - 4
      - LOCKED
      - gear off, LMS fine
@@ -376,7 +393,7 @@ Start-up and modes
 Normal start-up runs from reset without any register write and brings the loop to 3.2 GHz. To run at another frequency, software writes NF_INT and NF_FRAC and then CTRL with bit 15 set. For example, N.f = 11.6 (2.9 GHz) is NF_INT = 11 and NF_FRAC = 39322 (0.6 times 65536, rounded), followed by CTRL = 0x8041 (run, cp_trim 01, restart).
 
 Reset
-   rst_n clears both domains at once, and each domain leaves reset on the third edge of its own clock. The sequencer loads the configuration, computes the gain preset, holds vctrl at vpreset and waits 50 reference cycles.
+   rst_n clears both domains at once, and each domain leaves reset on the third edge of its own clock. bias_start goes high as soon as rst_n falls, without a clock, and closes the switch across the ring bias's filter resistor, so the bias settles quickly while the IP is held in reset during the supply ramp. rst_n should therefore be held low for some time after the supply has settled. That minimum will come from a power-up run of the bias and ring at every corner, which has not been made yet. After release the sequencer loads the configuration, computes the gain preset, holds vctrl at vpreset and waits 50 reference cycles with bias_start still high. bias_start falls as the band search begins and rises again at every restart.
 
 Band search
    The band is found by successive approximation from band 16. Each trial band settles for 4 reference cycles, and fb_clk edges are then counted over 32 reference cycles for bits 4 to 2 and over 64 for bits 1 and 0. A bit is kept when the count is at most the window length. Last, the neighbour of the result is counted over 64 cycles and the band whose count lies nearer 64 is kept (the lower one on a tie). The search takes at most 312 reference cycles (1.25 µs).
@@ -392,6 +409,9 @@ Lock
 
 Loss of lock
    16 reference cycles in a row outside the window, or a 64-cycle count of fb_clk that is not 63, 64 or 65, clears lock and sets the sticky lock_lost bit. The sequencer then restarts from the band search, unless restart_hold is set, in which case lock is counted again in place.
+
+Acquisition time-out
+   The sequencer counts reference cycles from the end of the band search, through alignment and acquisition. If lock has not come after ACQUIRE's timeout field times 1024 cycles, it sets the sticky acquire_timeout bit and restarts from START, which closes the bias start switch again and runs the search again. The reset value of 4 allows 4096 cycles (16.4 µs). That is above the slowest near-integer lock seen in the model, 11.2 µs from reset on the ff fit at N.f = 12 + 1/64, in the model bench's spur run recorded in ``doc/failures.rst``. With restart_hold set, the bit is set but acquisition goes on in place, as for loss of lock, and the bit is set at most once per acquisition. A timeout of 0 turns the time-out off. The field is taken at the configuration load, like the rest of ACQUIRE. For example, with the reset values a loop whose vctrl stays at a rail after a wrong band (a supply dip can leave the bias low during the search) restarts 16.4 µs after the search.
 
 Calibration failure
    cal_fail is raised when the averaged gain falls below one code, or exceeds 255 codes in the long range, which happens when the DTC cannot span a period or the sampler's sign is wrong. The gain is then no longer updated.
