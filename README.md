@@ -106,7 +106,7 @@ make test        # pytest, then signoff run signoff/nutiq.toml
 | `dtc` | 37 codes in each range, span, LSB, INL, and a supply step at mid code |
 | `divider` | modulus sequences crossing every boundary of 8 to 31 at the fastest band the band search applies (5.5 GHz at tt and ss, 6.5 GHz at ff), four decks side by side |
 | `model` | the committed block fit of its corner (ring table, DTC, pump, detectors, lock window, divider), measured afresh when stale, then the model with the logic: lock from reset, transfer, supply ripple and spurs |
-| `logic` | `nutiq_ctrl` around the model, one run a case: band search, LMS from high and low gain, near-integer N.f, short DTC, range switch, integer mode, loss of lock |
+| `logic` | `nutiq_ctrl` around the model, one run a case: band search, LMS from high and low gain, near-integer N.f, short DTC, range switch, integer mode, loss of lock, and vctrl held at a rail through acquisition until the time-out restarts the search |
 | `reset` | `nutiq_ctrl` in Icarus through a power-up and a warm reset, released at offsets from both clocks' synchronising edges, with fb_clk near 250 MHz, at 16/9.6 of ref_clk and stopped, and every output bit checked for X or Z in reset and from 64 edges of each clock after release |
 | `loop` | the whole transistor loop at tt: a 60 ps phase step and a step of N.f from 12.80 to 12.82, a run without a step beside them, and the model on the same start |
 | `cornerloop` | the transistor ring tuned to 3.2 GHz by short runs and a secant on long runs (Kvco from the committed fit), then a settling run with the fitted ring and divider, and three ten-cycle runs on transistors at +40, 0 and -40 ps |
@@ -125,7 +125,7 @@ The planted logic fault (`tests/faults/lms_sign.patch`) reverses the LMS sign, a
 
 ## Control logic
 
-`nutiq_ctrl` runs in two clock domains. The ref_clk domain holds the registers, the sequencer, the band search and the lock detector, and the fb_clk domain, on the falling edge of fb_clk, holds the modulator and the LMS. From reset the sequencer holds vctrl at the preset and searches the band by successive approximation from band 16, counting fb_clk edges against the reference. It releases the preset on a cycle whose edges lie in the lock window, then acquires with the gear on (four times the pump current, half the resistor) and the LMS in its coarse mode for 256 reference cycles. Lock is counted once the LMS has reached its fine step, and needs 64 cycles in a row inside the window. Lock turns the gear off. Loss of lock is 16 cycles in a row outside the window or a count slip, and it restarts the search unless restart_hold is set. In integer mode the DTC is parked at code 0 and the modulator's fraction is off.
+`nutiq_ctrl` runs in two clock domains. The ref_clk domain holds the registers, the sequencer, the band search and the lock detector, and the fb_clk domain, on the falling edge of fb_clk, holds the modulator and the LMS. From reset the sequencer holds vctrl at the preset and searches the band by successive approximation from band 16, counting fb_clk edges against the reference. It releases the preset on a cycle whose edges lie in the lock window, then acquires with the gear on (four times the pump current, half the resistor) and the LMS in its coarse mode for 256 reference cycles. Lock is counted once the LMS has reached its fine step, and needs 64 cycles in a row inside the window. Lock turns the gear off. Loss of lock is 16 cycles in a row outside the window or a count slip, and it restarts the search unless restart_hold is set. An acquisition that has not locked within ACQUIRE's time-out (4096 reference cycles from reset) restarts the search too and sets a sticky status bit. bias_start closes the switch across the ring bias's filter resistor while rst_n is low and in the start state, so the bias settles in a fraction of a microsecond in place of the filter's 20 µs. In integer mode the DTC is parked at code 0 and the modulator's fraction is off.
 
 The LMS pairs each sampler decision with the sign of the residue that set that edge's code, through a history matched to the sampler's latency. Its step starts at 2^7 gain LSBs and halves when an update reverses the last one's direction, or after 64 cycles without a reversal, down to 2^2. It starts in the short DTC range, moves to the long range when the averaged gain needs a code above 255, and raises cal_fail when the averaged gain leaves what the DTC can serve. At a near-integer N.f it updates only in windows around each accumulator wrap.
 
@@ -139,8 +139,8 @@ The LMS pairs each sampler decision with the sign of the residue that set that e
 | 5 | GAIN_PRESET | 14:0 gain preset used when gain_manual is set, 6 fraction bits (12158) |
 | 6 | LMS | 2:0 fine step (2), 5:3 coarse step (7), as log2 of the gain word's LSBs, 8:6 sampler latency in fb_clk cycles (1) |
 | 7 | RANGE_RATIO | 7:0 short over long LSB, 8 fraction bits (122) |
-| 8 | ACQUIRE | 11:0 reference cycles of coarse LMS with the gear on (256) |
-| 9 | STATUS | 0 lock, 1 cal_fail, 2 lock_lost (sticky, write 1 to clear), 3 dtc_range, 4 lms_fine, 7:5 state, 12:8 band, read only otherwise |
+| 8 | ACQUIRE | 11:0 reference cycles of coarse LMS with the gear on (256), 15:12 acquisition time-out in units of 1024 reference cycles, 0 for none (4) |
+| 9 | STATUS | 0 lock, 1 cal_fail, 2 lock_lost (sticky, write 1 to clear), 3 dtc_range, 4 lms_fine, 7:5 state, 12:8 band, 13 acquire_timeout (sticky, write 1 to clear), read only otherwise |
 | a | GAIN | 14:0 averaged gain, read only |
 | b | GAIN_NOW | 14:0 gain, read only |
 
