@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, again later from the requirements alone, and a third time once the first transistor loop had run. Each finding below is stated as the case that failed, with its severity, the change made, and the test or run that covers it. Block bench figures come from the schematic at the corner named, model figures are marked as such, and loop figures come from the whole loop on transistors. Where a test does not exist yet, the entry says so, and its row or part stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, again later from the requirements alone, and a third time once the first transistor loop had run. Findings DR20 to DR31 come from a later reading of the landed loop at every corner and of the plan for its calibration. Each finding below is stated as the case that failed, with its severity, the change made, and the test or run that covers it. Block bench figures come from the schematic at the corner named, model figures are marked as such, and loop figures come from the whole loop on transistors. Where a test does not exist yet, the entry says so, and its row or part stands in ``signoff/pending``.
 
-The logic is checked in two places. The Icarus testbenches in ``tests/logic`` drive one module, or ``nutiq_ctrl`` with a plant stub, and run under pytest from ``tests/test_logic.py`` (cases are given below as file and function, for example ``test_logic.py::test_lock_detector``). The logic bench (``python -m nutiq.logic``, part of sign-off) closes ``nutiq_ctrl`` around the real-number model on the committed tt fit (and on the ss fit for the band search), one run a case, and checks in every case that the loop locks, that the model raises no assertion and that gear and preset are never on together. Its result is 0 failures in 29 cases.
+The logic is checked in two places. The Icarus testbenches in ``tests/logic`` drive one module, or ``nutiq_ctrl`` with a plant stub, and run under pytest from ``tests/test_logic.py`` (cases are given below as file and function, for example ``test_logic.py::test_lock_detector``). The logic bench (``python -m nutiq.logic``, part of sign-off) closes ``nutiq_ctrl`` around the real-number model on the committed tt fit (and on the ss fit for the band search), one run a case, and checks in every case that the loop locks, that the model raises no assertion and that gear and preset are never on together. Its result is 0 failures in 31 cases.
 
 .. list-table::
    :header-rows: 1
@@ -158,3 +158,63 @@ The first transistor loop was then read as a designer would read it (netlists, t
      - medium
      - The plan's CPU table holds measured figures, and long benches are split into runs side by side. The supply bench's transistor case may be the ring, bias and aggressor alone where the bounce lies above the loop bandwidth.
      - The model and loop benches take the committed block fit of their corner (``make fits``), whose stamp for each group of entries must equal the present sources' or the stale groups are measured again, so the model bench fell from 58 to 70 CPU minutes a corner to about 1.3 (whole sign-off run of 8f8713b). The ring searches start from the fit's band table, the cornerloop bench takes Kvco from the fit, and the spacing bench's short tuning runs use 2 ps. The whole run of 119c9d8, with the fits being made beside it, was stopped after 82 minutes with its cornerloop benches still running, and the whole run of 8f8713b still had its cornerloop and loop benches running at 100 minutes on 8 cores, with single-bench runs beside it from minute 58. The README's CPU table has a row for each bench. A machine of 2 cores would need about four times as long, which the run does not allow.
+   * - DR20
+     - At ss and N.f = 12 + 1/64 the PFD and pump lock 2.6 ps from the sampler's zero, and the sign-sign LMS settles 9 % off the right gain, with a spur of -25.5 dBc and no lock within 5 us (model). The range crossings put the gap at -6.0 to +4.9 ps.
+     - high
+     - A lock-point trim driven by the mean of bb_late, and an LMS that correlates with a zero-mean residue sign.
+     - Not built yet. The model's lock and spur rows at ss and ff and ``pfd-static-offset`` stand in ``signoff/pending``.
+   * - DR21
+     - The preset gain is 1.8 times too small at ff and 1.78 times too large at ss, and every restart reloads it, so at ff and 12 + 1/64 lock comes only at 11.2 us (model).
+     - high
+     - A preset from a start-up measurement of the DTC's LSB (DR27), halving on a reversal over a near-integer window (DR30), and a restart that keeps the learned gain rescaled by the ratio of N.f.
+     - Not built yet. The lock rows at ss and ff and ``dtc-preset-corner`` stand in ``signoff/pending``.
+   * - DR22
+     - The fixed share's gate sits behind 1 MOhm and 20 pF (20 us at tt). In a run of the bias alone with that node starting at vdd, a stage's tail current read 47 uA at 0.1 us and 312 uA at 60 us, while the sequencer waits 0.2 us, so the band search would run on a ring far from its final current.
+     - high
+     - A switch across the filter resistor (``Nstart``, ``Nstartp`` and their inverter in ``ring_bias``), closed by ``bias_start`` from ``nutiq_ctrl``, which is high while rst_n is low and in the sequencer's start state. The datasheet gives the shortest time from a settled supply to reset release.
+     - The power-up bench (``python -m nutiq.powerup``, every corner) ramps the supply from 0 to vdd in 100 ns with the switch closed and prints the time for stage 1's tail current to come within 1 % of its final value, and the change after the switch opens. Under ``signoff sim`` on the power-up bench's own commit it gave 1.34, 2.58 and 0.68 us at tt, ss and ff (project row ``powerup_settle``, at most 3 us) and 0.100, 0.134 and 0.059 % after opening (``powerup_open_step``, at most 1 %), of which the charge injection is about 0.003 %. ``test_logic.py::test_acquisition_timeout_and_bias_start`` checks that bias_start rises at once when rst_n falls, between clock edges, and is high exactly in the start state, and the reset bench checks it for unknown values.
+   * - DR23
+     - The ring's supply sensitivity is taken from runs started at DC at three supplies, where the fixed share's gate follows the reference node. Running, the 20 pF filter capacitor to vdd makes the gate follow vdd, and at tt a 5 mV step on the running ring gave -0.045 against +0.0065 from DC (-0.09 against -0.012 at ss).
+     - high
+     - The ring bench measures the sensitivity by a step on the running ring, the model takes that figure, and the design holds it at 0.04 or less.
+     - Not built yet. The ring bench still measures from DC, so ``model.supply_jitter_pp_ps`` rests on the DC figure.
+   * - DR24
+     - The loop bench's frequency-step run at tt (gear, 4 ps) stopped at 43.37 ns with a timestep too small, at the identical time with a 3.937 ps step and with every bridge delay moved, with the sampler's ap node 80 mV above vdd and rising while it latched on edges 17 ps apart.
+     - high
+     - The loop deck runs gear at a 3 ps maximum step, and its ring is tuned with the same method, step and node shunts, so the loop starts where the deck's own ring runs.
+     - The loop bench at tt, whose three runs must each complete for it to print its figures, and ``make loop-variants``. Under ``signoff sim`` on 212da04 the bench completed all three runs at the first attempt (5.36 ps, 6.25 ppm and 1.867 mW, agreement 3.54 % and 5.83 %), and the variants completed 8 of 8 at the first attempt (design failures, Loop bench and lock window). The bench prints the tuning's residual (-1.4 ppm) and whether the phase-step and no-step runs have settled from it (their last 16-cycle means moved -0.05 and +0.67 ps).
+   * - DR25
+     - The sequencer waited in acquisition for lock with no limit, and the loss rules act only once locked, so an acquisition that ends with vctrl at a rail stays there until software writes a restart.
+     - medium
+     - ACQUIRE[15:12] sets a time-out in units of 1024 reference cycles (reset value 4, 16.4 us), counted from the end of the band search. If lock has not come when it expires, the sequencer restarts from its start state and sets the sticky ``acquire_timeout`` bit of STATUS, and with restart_hold set it only sets the bit.
+     - ``test_logic.py::test_acquisition_timeout_and_bias_start`` (testbench ``timeout_tb``) checks the expiry at exactly 4096 cycles from reset and 1024 with a field of 1, the search run again, the sticky bit and its clearing, restart_hold, no time-out once locked and none with a field of 0. The logic bench's ``acquire_timeout`` case holds the model's vctrl at 0 V through acquisition with a field of 1 and must end in a restart with the bit set, and ``acquire_timeout_held`` does the same with restart_hold set and must stay in acquisition.
+   * - DR26
+     - The whole sign-off run took 79 to 95 minutes on eight cores, so one more long bench or a loaded machine takes CI past its 120 minutes.
+     - medium
+     - CI under 80 minutes, with the power-up bench short, and the longer savings of the plan (settling run nearer lock, spacing seeds retuned in one step) left to later work.
+     - @@DR26@@
+   * - DR27
+     - The preset from the band found measures the passives, not the DTC, so at the crossings it would be 0.65 and 1.64 times the right gain.
+     - high
+     - A preset from a start-up measurement of the DTC itself.
+     - Not built yet (calibration work). ``dtc-preset-corner`` stands in ``signoff/pending``.
+   * - DR28
+     - A delay bank's step follows gate delay over 3 to 1, and a trim settled with the gear on is off once it is off.
+     - high
+     - Step at most 0.3 ps at the slowest corner and range at least ±11 ps at the fastest, converged after the gear is off.
+     - Not built yet (calibration work).
+   * - DR29
+     - With the switch closed, the reference current alone slews 20 to 24 pF from vdd, about 0.6 us at tt and 1.0 us at ss by a reading of the netlist, against a 0.2 us start wait.
+     - high
+     - The switch is closed while rst_n is low, and the datasheet gives the shortest time from a settled supply to reset release from the power-up bench. The start-up table's trim step and the LMS's own status bit belong to the calibration work.
+     - The power-up bench at every corner (figures under DR22): 1.34 us at tt and 2.58 us at ss, 2.2 and 2.6 times the reading of the netlist, because the last approach is an exponential of about 200 ns at tt and the closed switch's 1 kOhm costs 25 to 30 % of the time (0.93 and 1.93 us with an ideal short). The datasheet gives 3 us from a settled supply to reset release, which ``powerup_settle`` holds at every corner. The model's lock rows from reset at ss and ff stand in ``signoff/pending`` with the calibration work.
+   * - DR30
+     - At ss and 12 + 1/64, halving on every reversal collapses the step with the gain still 5 to 11 % off.
+     - high
+     - At near-integer N.f the step halves when the net update over a whole window reverses.
+     - Not built yet (calibration work). The spur rows at ss and ff stand in ``signoff/pending``.
+   * - DR31
+     - 560 CPU minutes were measured, and the 3 ps step and the new benches add to them, 74 to 81 minutes of CI at the last run's packing.
+     - medium
+     - The README's CPU table lists every bench with the run that gave it, and the aim is 75 minutes.
+     - @@DR31@@

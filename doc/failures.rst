@@ -451,7 +451,7 @@ Loop deck operating point failed after the ring bias's filter
 Loop bench's no-step run stopped with a timestep too small (continued below)
    In the CI run of 9524b1b, and in the bench run alone at tt on 09a10c3 (the same code), the loop bench's no-step run stopped at 64.0157 ns with a timestep too small (5e-24 s), naming ``xref_driver.mid``. A copy of the deck stopped at the same point on Sparse in place of KLU, so the matrix solver is not the cause. The last 54 points of the stopped deck, with every node saved, show trap holding its 4 ps maximum step through a DTC reset. The DTC's ramp node was pushed 14 mV above the rail by its input's edge, and then fell 0.45 V in three steps. The detector output, a 32-fin inverter on a few hundred aF, moved 0.41 V in one step. fb_clk left its rail by 15 mV in the last accepted point. Trap does not damp a mode whose time constant lies far below the step, and these nodes' time constants do. The same deck ran through 70 ns with gear at 4 ps, with trap at 2 ps (twice the points) and with trap damped (xmu 0.45). The whole-loop deck now uses gear at the same step, and its ring is tuned with gear too, since the loop's start comes from its own ring runs. Gear later stopped the frequency-step run at another point, so the stiff nodes were not the whole cause ("Loop bench's frequency-step run stopped under gear", below).
 
-Loop bench's frequency-step run stopped under gear (open)
+Loop bench's frequency-step run stopped under gear (closed below)
    In the whole run of cbe0817 (clean clone, ``.ci/run``), with gear and the ring tuned with the deck's shunts, the no-step and phase-step runs went to their ends and settled (7.17 ps and 1.16 ppm over the phase-step run's last cycles, read from its waves with the bench's own measure after the bench stopped), but the frequency-step run stopped at 43.37 ns with a timestep too small of 5e-24 s, naming no cause. A copy of that deck stopped at the same point. With ``minbreak=1e-15``, which cured the ring decks' forced steps at band edges, the gear deck stopped at the same point, and so did the trap deck that had stopped at 64.02 ns. In both stops the last step is 5e-24 s, an eighth of the minimum step that a 4 ps maximum gives, so a forced tiny step that Newton could not take is the likely mechanism, and the breakpoint that forces it is not yet found. The same frequency-step deck with gear and ``trtol=1`` stopped at the same point, while with trap at 4 ps and with gear at 2 ps it ran past it to its 50 ns stop; trap on the other two decks from this start was not run. Gear therefore did not remove the cause found under trap, only moved the stop to another run. The loop rows stand in ``signoff/pending`` until it is found.
 
 Loop bench settled 99 ps away after the move to gear
@@ -462,3 +462,21 @@ Loop deck operating point failed at some vctrl values
 
 Model phase step compared one cycle late
    With the settled start, the bench read the model's phase step as 78 % away from the transistor loop's. The model moves its ring's phase for the first fb_clk edge after its placement, and at this vctrl that edge followed the placed reference edge, so its response began with a zero and ran one cycle behind. The bench now starts the model's response at the first cycle that shows half the step, and fails if that is later than the second. With the transistor runs kept and the model run again, the two agree to 5.0 % (phase) and 8.3 % (frequency).
+
+Loop bench's frequency-step run stopped under gear, closed by a 3 ps step
+   The stop at 43.37 ns stayed at the same time with a 3.937 ps maximum step and with every bridge delay moved by about 2 %, and no event or source corner lay within 2.9 ns of it, so it was Newton failing on an ordinary step, not round-off at a breakpoint. In the last accepted point ref_clk and fb_clk crossed 17 ps apart, the sampler's tail fell from 0.552 to 0.235 V in one step and its ap node stood 80 mV above vdd and rising, with the PFD's fx node 50 mV above. The deck runs in lock, so the sampler latches on such near-coincident edges every cycle, and a 4 ps step does not resolve its regeneration. The same deck had completed under gear at 3 ps and passed the point at 3.5 ps. The loop deck now runs gear at a 3 ps maximum step, and its ring is tuned with the same method, step and node shunts (``loop.NUMERICS``). With the ring bias's start-up switch in the cell, the loop bench at tt (``signoff sim`` on 212da04) completed all three runs at the first attempt. The tuning left -1.4 ppm, the phase-step run ended 5.36 ps and 6.25 ppm from lock at 1.867 mW, its last 16-cycle mean moved -0.05 ps from the 16 before, the no-step run's moved +0.67 ps, and the model agreed to 3.54 % (phase step) and 5.83 % (frequency step). ``make loop-variants`` on the same commit completed 8 of 8 deck variants at the first attempt (57.3 CPU minutes). The bench took 114 CPU minutes, with the tt fit's ring group measured afresh, against 74 at 4 ps.
+
+Loop deck's ring runs 2 % fast with the start-up switch
+   With the start-up switch in the ring bias, the loop bench tuned its ring to 3.2 GHz at band 22 and 0.3200 V with the deck's node shunts, while the cornerloop bench, which tunes without them, found 0.3540 V on the same band, and its transistor centre run, which has the shunts, drifted 22.9 mV down. An operating point of the bias alone showed why. The deck's ``rshunt`` also shunts the internal source and drain nodes of every BSIM-CMG device, and each of the two switch devices on the filtered gate adds about 0.45 nA through the 1 MOhm filter resistor, so 1.26 mV stands across Rfilt against 0.36 mV without the switch. The 0.36 mV had made the ring 0.57 % fast (design failures, "Loop bench settled 99 ps away after the move to gear"), and 1.26 mV scales that to about 2 %, which is the 34 mV at a Kvco of 1.6 GHz/V. The kit's own leakage of an off switch at these biases is a few pA at tt, at ss (125 °C) and at ff, so the offset exists only in the shunted decks. The loop bench tunes with the deck's numerics, and the cornerloop bench judges its transistor runs against a centre run with the same shunts, and their tt rows held (loop bench above, cornerloop 5.81 ps and 2.29 ppm under ``signoff sim`` on 212da04).
+
+Start-up
+--------
+
+Power-up deck stopped with the phase buffers in it
+   The first power-up deck held the ring with its eight phase buffers, as the ring bench loads it, and stopped with a timestep too small at 42 to 54 ns and again near 85 to 95 ns at tt and ff, at every backward-Euler or gear step tried from 0.3 to 2 ns. With the ring stopped, each buffer's self-biased inverters and keeper sit at their trip points, and the keeper resolves at about 0.3 V of supply, where Newton ran away. The buffers share only the ideal supply with the bias, so they were taken out of the deck. In the one run with them that completed (with a charge tolerance too tight to use), the tail current matched the run without them within 0.05 % from 0.2 to 2.9 us.
+
+Power-up deck stopped at ff with a 1 ns step
+   With 1 and 2 ns maximum steps the ff deck stopped at 86.7 and 97.0 ns, where the ring bias's reference starts within the ramp near 0.63 V and refa rises exponentially. The deck now runs a uniform 0.5 ns maximum step. Steps of 0.49 and 0.51 ns complete at every corner with ``settle_us`` equal to five digits, and 0.25 ns at tt and ss moves it by at most 0.05 %.
+
+Ring ran from round-off in the power-up deck
+   The power-up deck holds the ring stopped, since backward Euler at a 0.5 ns step damps its oscillation and its tails then carry the bias's current at each instant. Kicked and resolved at 4 ps under gear, the running ring's tail current, averaged over its cycles, stayed within 0.15 % of the stopped ring's up to 0.4 us at tt. A version with PWL corners every 0.5 ns, to hold a fine step through the ramp, let ngspice take 10 to 80 ps steps, and the stopped ring grew from round-off to 0.5 V between ph0 and ph4 near 92 ns at tt and ff, which the bench's guard on ph0 - ph4 caught. The supply is now one linear ramp with no extra corners.

@@ -217,3 +217,29 @@ def test_loop_deck_starts_the_ring_bias_near_its_running_values():
     assert lines == [ring.bias_nodesets(corner).strip().replace("v(xring.", "v(xnutiq.xring.")]
     for node in ("refa", "refb", "refp", "refpf"):
         assert f"v(xnutiq.xring.xbias.{node})=" in lines[0]
+
+
+def test_tuning_residual_in_ppm():
+    assert loop.tuning_residual(loop.TARGET_HZ * (1 + 2e-6)) == pytest.approx(2.0)
+    assert loop.tuning_residual(loop.TARGET_HZ * (1 - 1.4e-6)) == pytest.approx(-1.4)
+
+
+def test_window_drift_of_a_settled_and_a_moving_run():
+    settled = np.tile([-4.7e-12, -4.6e-12, -4.7e-12, -5.4e-12, -6.9e-12], 10)
+    assert abs(loop.window_drift(settled[:45])) < loop.SETTLED_DRIFT
+    moving = np.linspace(0, 40e-12, 40)
+    assert loop.window_drift(moving) == pytest.approx(16 * 40e-12 / 39)
+
+
+def test_window_drift_needs_two_windows():
+    with pytest.raises(measure.MeasureError):
+        loop.window_drift(np.zeros(2 * loop.PHASE_CYCLES - 1))
+
+
+def test_loop_deck_step_and_stop_lattice():
+    corner = bench.Corner()
+    deck = loop.loop_deck("", corner, 22, 0.32, "dsm.sp", 3e-9, 40e-9)
+    assert f" 0 {loop.MAX_STEP:g}\n" in deck and ".option method=gear " in deck
+    assert "Vtie_bias_start bias_start 0 0\n" in deck
+    coarse = loop.loop_deck("", corner, 22, 0.32, "dsm.sp", 3e-9, 40e-9, max_step=2e-12, lattice=4e-12)
+    assert "tran 0.5p 4.0002001235e-08 0 2e-12\n" in coarse
