@@ -192,7 +192,7 @@ The first transistor loop was then read as a designer would read it (netlists, t
      - The whole sign-off run took 79 to 95 minutes on eight cores, so one more long bench or a loaded machine takes CI past its 120 minutes.
      - medium
      - CI under 80 minutes, with the power-up bench short, and the longer savings of the plan (settling run nearer lock, spacing seeds retuned in one step) left to later work.
-     - @@DR26@@
+     - CI's wall time and the README's CPU table, which gives each bench's CPU in the whole sign-off run named there. The power-up bench takes about 3.3 CPU minutes a corner. The settling run nearer lock and the spacing seeds retuned in one step are not built yet.
    * - DR27
      - The preset from the band found measures the passives, not the DTC, so at the crossings it would be 0.65 and 1.64 times the right gain.
      - high
@@ -217,4 +217,4 @@ The first transistor loop was then read as a designer would read it (netlists, t
      - 560 CPU minutes were measured, and the 3 ps step and the new benches add to them, 74 to 81 minutes of CI at the last run's packing.
      - medium
      - The README's CPU table lists every bench with the run that gave it, and the aim is 75 minutes.
-     - @@DR31@@
+     - The README's CPU table, from the whole sign-off run named there. The loop bench took 114 CPU minutes at 3 ps under ``signoff sim`` at tt with its fit's ring group measured afresh, against 74 at 4 ps.
