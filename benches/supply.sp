@@ -105,6 +105,7 @@ Ctap7 tap7 vss_die {0.7f*cap_scale}
 * start state
 .ic v(vctrl)=${vctrl} v(xfilter.vc1)=${vctrl}
 .nodeset v(xring.xbias.refa)=0.26 v(xring.xbias.refb)=0.46 v(xring.xbias.refp)=${refp} v(xring.xbias.refpf)=${refp}
++ v(xring.xbias.startb)=${vdd}
 
 .option method=trap reltol=3e-3 vntol=1e-5 abstol=1e-10
 .tran ${step} ${stop} 0 ${step}

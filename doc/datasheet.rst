@@ -393,7 +393,7 @@ Start-up and modes
 Normal start-up runs from reset without any register write and brings the loop to 3.2 GHz. To run at another frequency, software writes NF_INT and NF_FRAC and then CTRL with bit 15 set. For example, N.f = 11.6 (2.9 GHz) is NF_INT = 11 and NF_FRAC = 39322 (0.6 times 65536, rounded), followed by CTRL = 0x8041 (run, cp_trim 01, restart).
 
 Reset
-   rst_n clears both domains at once, and each domain leaves reset on the third edge of its own clock. bias_start goes high as soon as rst_n falls, without a clock, and closes the switch across the ring bias's filter resistor, so the bias settles quickly while the IP is held in reset during the supply ramp. rst_n must therefore be held low for at least 3 µs after the supply has settled. The power-up bench ramps the supply from 0 to vdd in 100 ns with the switch closed, and the ring's tail current came within 1 % of its final value 1.34 µs after the ramp at tt, 2.58 µs at ss and 0.68 µs at ff (schematic, ``signoff sim`` of the power-up bench). Opening the switch then moved the tail current by at most 0.13 %. A restart through CTRL or the time-out closes the switch only for the 0.2 µs of the start state, so after a supply dip the IP should be restarted through rst_n. After release the sequencer loads the configuration, computes the gain preset, holds vctrl at vpreset and waits 50 reference cycles with bias_start still high. bias_start falls as the band search begins and rises again at every restart.
+   rst_n clears both domains at once, and each domain leaves reset on the third edge of its own clock. bias_start goes high as soon as rst_n falls, without a clock, and closes the switch across the ring bias's filter resistor, so the bias settles quickly while the IP is held in reset during the supply ramp. rst_n must therefore be held low for at least 3 µs after the supply has settled. The power-up bench ramps the supply from 0 to vdd in 100 ns with the switch closed, and the ring's tail current came within 1 % of its final value 1.20 µs after the ramp at tt, 2.35 µs at ss and 0.61 µs at ff (schematic, ``signoff sim`` of the power-up bench). Opening the switch then moved the tail current by at most 0.15 %. A restart through CTRL or the time-out closes the switch only for the 0.2 µs of the start state, so after a supply dip the IP should be restarted through rst_n. After release the sequencer loads the configuration, computes the gain preset, holds vctrl at vpreset and waits 50 reference cycles with bias_start still high. bias_start falls as the band search begins and rises again at every restart.
 
 Band search
    The band is found by successive approximation from band 16. Each trial band settles for 4 reference cycles, and fb_clk edges are then counted over 32 reference cycles for bits 4 to 2 and over 64 for bits 1 and 0. A bit is kept when the count is at most the window length. Last, the neighbour of the result is counted over 64 cycles and the band whose count lies nearer 64 is kept (the lower one on a tie). The search takes at most 312 reference cycles (1.25 µs).

@@ -171,8 +171,8 @@ The first transistor loop was then read as a designer would read it (netlists, t
    * - DR22
      - The fixed share's gate sits behind 1 MOhm and 20 pF (20 us at tt). In a run of the bias alone with that node starting at vdd, a stage's tail current read 47 uA at 0.1 us and 312 uA at 60 us, while the sequencer waits 0.2 us, so the band search would run on a ring far from its final current.
      - high
-     - A switch across the filter resistor (``Nstart``, ``Nstartp`` and their inverter in ``ring_bias``), closed by ``bias_start`` from ``nutiq_ctrl``, which is high while rst_n is low and in the sequencer's start state. The datasheet gives the shortest time from a settled supply to reset release.
-     - The power-up bench (``python -m nutiq.powerup``, every corner) ramps the supply from 0 to vdd in 100 ns with the switch closed and prints the time for stage 1's tail current to come within 1 % of its final value, and the change after the switch opens. Under ``signoff sim`` on the power-up bench's own commit it gave 1.34, 2.58 and 0.68 us at tt, ss and ff (project row ``powerup_settle``, at most 3 us) and 0.100, 0.134 and 0.059 % after opening (``powerup_open_step``, at most 1 %), of which the charge injection is about 0.003 %. ``test_logic.py::test_acquisition_timeout_and_bias_start`` checks that bias_start rises at once when rst_n falls, between clock edges, and is high exactly in the start state, and the reset bench checks it for unknown values.
+     - A PMOS switch across the filter resistor (``Nstartp`` and its gate inverter in ``ring_bias``), closed by ``bias_start`` from ``nutiq_ctrl``, which is high while rst_n is low and in the sequencer's start state. The datasheet gives the shortest time from a settled supply to reset release.
+     - The power-up bench (``python -m nutiq.powerup``, every corner) ramps the supply from 0 to vdd in 100 ns with the switch closed and prints the time for stage 1's tail current to come within 1 % of its final value, and the change after the switch opens. Under ``signoff sim`` with the PMOS switch it gave 1.20, 2.35 and 0.61 us at tt, ss and ff (project row ``powerup_settle``, at most 3 us) and 0.102, 0.144 and 0.064 % after opening (``powerup_open_step``, at most 1 %). With the earlier NMOS and PMOS pair the charge injection alone was about 0.003 %, and the rest is the filter's slow drift to its own DC point. ``test_logic.py::test_acquisition_timeout_and_bias_start`` checks that bias_start rises at once when rst_n falls, between clock edges, and is high exactly in the start state, and the reset bench checks it for unknown values.
    * - DR23
      - The ring's supply sensitivity is taken from runs started at DC at three supplies, where the fixed share's gate follows the reference node. Running, the 20 pF filter capacitor to vdd makes the gate follow vdd, and at tt a 5 mV step on the running ring gave -0.045 against +0.0065 from DC (-0.09 against -0.012 at ss).
      - high
@@ -207,7 +207,7 @@ The first transistor loop was then read as a designer would read it (netlists, t
      - With the switch closed, the reference current alone slews 20 to 24 pF from vdd, about 0.6 us at tt and 1.0 us at ss by a reading of the netlist, against a 0.2 us start wait.
      - high
      - The switch is closed while rst_n is low, and the datasheet gives the shortest time from a settled supply to reset release from the power-up bench. The start-up table's trim step and the LMS's own status bit belong to the calibration work.
-     - The power-up bench at every corner (figures under DR22): 1.34 us at tt and 2.58 us at ss, 2.2 and 2.6 times the reading of the netlist, because the last approach is an exponential of about 200 ns at tt and the closed switch's 1 kOhm costs 25 to 30 % of the time (0.93 and 1.93 us with an ideal short). The datasheet gives 3 us from a settled supply to reset release, which ``powerup_settle`` holds at every corner. The model's lock rows from reset at ss and ff stand in ``signoff/pending`` with the calibration work.
+     - The power-up bench at every corner (figures under DR22): 1.20 us at tt and 2.35 us at ss, 2.0 and 2.4 times the reading of the netlist, because the last approach is an exponential of about 200 ns at tt and the closed switch's resistance adds to it (0.93 and 1.93 us with an ideal short, from runs of the bench's deck outside the bench). The datasheet gives 3 us from a settled supply to reset release, which ``powerup_settle`` holds at every corner. The model's lock rows from reset at ss and ff stand in ``signoff/pending`` with the calibration work.
    * - DR30
      - At ss and 12 + 1/64, halving on every reversal collapses the step with the gain still 5 to 11 % off.
      - high

@@ -469,6 +469,9 @@ Loop bench's frequency-step run stopped under gear, closed by a 3 ps step
 Loop deck's ring runs 2 % fast with the start-up switch
    With the start-up switch in the ring bias, the loop bench tuned its ring to 3.2 GHz at band 22 and 0.3200 V with the deck's node shunts, while the cornerloop bench, which tunes without them, found 0.3540 V on the same band, and its transistor centre run, which has the shunts, drifted 22.9 mV down. An operating point of the bias alone showed why. The deck's ``rshunt`` also shunts the internal source and drain nodes of every BSIM-CMG device, and each of the two switch devices on the filtered gate adds about 0.45 nA through the 1 MOhm filter resistor, so 1.26 mV stands across Rfilt against 0.36 mV without the switch. The 0.36 mV had made the ring 0.57 % fast (design failures, "Loop bench settled 99 ps away after the move to gear"), and 1.26 mV scales that to about 2 %, which is the 34 mV at a Kvco of 1.6 GHz/V. The kit's own leakage of an off switch at these biases is a few pA at tt, at ss (125 °C) and at ff, so the offset exists only in the shunted decks. The loop bench tunes with the deck's numerics, and the cornerloop bench judges its transistor runs against a centre run with the same shunts, and their tt rows held (loop bench above, cornerloop 5.81 ps and 2.29 ppm under ``signoff sim`` on 212da04).
 
+Ring decks' operating point failed at ff with the two-device start-up switch
+   The start-up switch was first an NMOS and a PMOS side by side across Rfilt. With it, the ring decks of the ff fit (``make fits``) found no operating point in two decks, the sweep over bands 0 to 7 at vctrl 0.368 V and at 0.425 V, with gmin and source stepping failing and every node NaN. A nodeset on the switch's inverter output carried the first point but not the second. At both points the operating point converged with either device alone and with neither, and failed only with both, so the pair, not the switch as such, was the trigger. The cause inside the model is not found. refp and refpf sit 0.25 to 0.3 V below vdd, where a PMOS with its gate at 0 conducts and the NMOS hardly does, so the switch is now one PMOS of four fins, and the decks keep the nodeset on its inverter output. Both ff points converged with it.
+
 Start-up
 --------
 

@@ -101,10 +101,14 @@ def band_sources(schedule, vdd, edge=20e-12):
 
 
 def bias_nodesets(corner):
-    """Nodesets on the ring bias's reference nodes, near their running values."""
+    """Nodesets on the ring bias's reference nodes, near their running values.
+
+    The start-up switch's gate inverter is included: Newton from zero volts starts it with the
+    switch on, and the ring bench's operating point at ff then failed with every node NaN.
+    """
     refp = f"{corner.vdd - 0.25:.3f}"
     return (f".nodeset v(xring.xbias.refa)=0.26 v(xring.xbias.refb)=0.46 v(xring.xbias.refp)={refp} "
-            f"v(xring.xbias.refpf)={refp}\n")
+            f"v(xring.xbias.refpf)={refp} v(xring.xbias.startb)={corner.vdd:g}\n")
 
 
 def deck(includes_text, corner, vctrl, schedule, tstop, max_step, method="trap", ring_step=0.0, shunt_ohm=None):

@@ -90,11 +90,12 @@ Nfix31 n2 refpf vdd vdd pmos_slvt l=40n nfin=8
 Rfilt refp refpf {1meg*res_scale} ; with Cfilt a pole near 8 kHz, far below the loop bandwidth
 Cfilt refpf vdd {20p*cap_scale} ; to vdd, so the gate follows the source under ripple
 * start-up switch across Rfilt, closed while start is high (rst_n low and the sequencer's
-* start state). Closed, the reference current slews Cfilt from vdd at power-up, some 0.6 us,
-* in place of the 20 us of the filter. Open, it holds no voltage at DC, so its leakage moves
-* nothing, and its channel charge (well under 1 fC) moves the 20 pF gate by microvolts.
-Nstart refp start refpf vss nmos_slvt l=20n nfin=2 ; with Nstartp a few kOhm at mid-supply, below the diode's 1/gm, so the diode and not the switch sets the slew
-Nstartp refp startb refpf vdd pmos_slvt l=20n nfin=2 ; conducts where refpf sits near vdd early in the ramp, where Nstart cannot
+* start state). Closed, the reference current slews Cfilt from vdd at power-up, about a
+* microsecond, in place of the 20 us of the filter. Open, it holds no voltage at DC, so its
+* leakage moves nothing, and its channel charge moves the 20 pF gate by microvolts.
+* refp and refpf sit 0.25 to 0.3 V below vdd, where a PMOS with its gate at 0 conducts and
+* an NMOS hardly does. With an NMOS beside it the ring decks' operating point failed at ff.
+Nstartp refp startb refpf vdd pmos_slvt l=20n nfin=4 ; wide enough that the reference current, not the switch, sets most of the settling
 Nstartinv startb start vss vss nmos_rvt l=20n nfin=1 ; local inverter for Nstartp's gate; the start net arrives from the logic
 Nstartinvp startb start vdd vdd pmos_rvt l=20n nfin=1
 Nv2i mir vctrl deg vss nmos_slvt l=20n nfin=24 ; slvt still conducts at vctrl 0.2 V
