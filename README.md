@@ -116,7 +116,7 @@ make test        # pytest, then signoff run signoff/nutiq.toml
 | `supply` | ten tapered buffers into 1 pF through package RLC onto the ring's rails, the ring, bias, buffers and filter at 3.2 GHz with the loop open, against the same run without the aggressor, and the budget for the bounce of that run |
 | `powerup` | the ring and its bias from a 100 ns supply ramp with the bias's start-up switch closed, vctrl at the preset and band 16: the time for the tail current to come within 1 % of its final value, and its change over 30 µs after the switch opens |
 
-The loop bench first tunes the transistor ring to 3.2 GHz and measures the DTC's LSB at its corner. It then builds the whole transistor loop at N.f = 12.8, with vctrl and C1 charged to the tuned voltage and the modulator running in Icarus through `d_cosim`, and runs its three decks side by side. The phase error is the mean of fb_clk minus ref_clk over the last 16 reference cycles, the frequency error that of phase 0 over the last 32, and the power the mean supply power of the IP over the same 32 cycles. The deck runs gear at a 3 ps maximum step, because at 4 ps Newton ran away on the sampler's latch as it resolved near-coincident edges in lock, and the ring is tuned with the same method, step and node shunts. The bench prints what the tuning leaves (-1.4 ppm at tt) and whether the phase-step and no-step runs have settled from it, their last 16-cycle mean against the 16 before. `make loop-variants` runs eight variants of the deck with other reset and stop times, and all eight completed at the first attempt at 3 ps (57.3 CPU minutes, on 212da04).
+The loop bench first tunes the transistor ring to 3.2 GHz and measures the DTC's LSB at its corner. It then builds the whole transistor loop at N.f = 12.8, with vctrl and C1 charged to the tuned voltage and the modulator running in Icarus through `d_cosim`, and runs its three decks side by side. The phase error is the mean of fb_clk minus ref_clk over the last 16 reference cycles, the frequency error that of phase 0 over the last 32, and the power the mean supply power of the IP over the same 32 cycles. The deck runs gear at a 3 ps maximum step, because at 4 ps Newton ran away on the sampler's latch as it resolved near-coincident edges in lock, and the ring is tuned with the same method, step and node shunts. The bench prints what the tuning leaves (-2.0 ppm at tt in the variants' run) and whether the phase-step and no-step runs have settled from it, their last 16-cycle mean against the 16 before. `make loop-variants` runs eight variants of the deck with other reset and stop times, and all eight completed at the first attempt at 3 ps (50.5 CPU minutes, on b467960).
 
 The model bench takes the block fit of its corner (below), then runs the logic with the model in Verilator. The lock rows are the worst over N.f = 9.6, 12.8, 16.0 and 12 + 1/64, each from reset with the preset DTC gain. The spur is the worst over 9.6 + 1/64, 12 + 1/64, 15 + 1/64 and 16 - 1/64, read over 16384 reference cycles that start 20 µs after lock, which gives the LMS time to converge.
 
