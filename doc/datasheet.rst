@@ -447,6 +447,8 @@ Each figure below names its run and its source. The limits are the specification
      - the whole sign-off run (``.ci/run``) on a clean clone of commit cbe0817 at 8 cores, in which the loop bench stopped in its frequency-step run (timestep too small at 43.37 ns); the loop figures in brackets were read from the waves of its phase-step run with the bench's own measure after the stop
    * - M1
      - the model bench (``python -m nutiq.model``) on the committed fits of commit 119c9d8, in Verilator, outside sign-off with each corner's settings in the environment. At tt and ss it gives every model row of S1 to within one unit in the last digit shown.
+   * - S7
+     - the whole sign-off run (``.ci/run``) on a clean clone of commit 5f8d82f at 8 cores, with the loop deck at a 3 ps step and the ring bias's start-up switch, which gave the loop, logic, flow and power-up figures
    * - L1
      - the logic bench (``python -m nutiq.logic``) on the committed tt and ss fits, outside sign-off, on commit c47448a
 
@@ -592,44 +594,44 @@ Each figure below names its run and its source. The limits are the specification
      - S2
    * - supply power at 3.2 GHz (``loop.power_mw``)
      - at most 32 mW (stretch 20), tt only
-     - no value (1.873)
+     - 1.869
      -
      -
-     - none
+     - 30.1 mW (stretch 18.1)
      - schematic, whole loop
-     - S6
+     - S7
    * - settled phase error on transistors (``loop.phase_error_ps``)
      - at most 10 ps, tt only
-     - no value (7.17)
+     - 5.48
      -
      -
-     - none
+     - 4.52 ps
      - schematic, whole loop
-     - S6
+     - S7
    * - settled frequency error on transistors (``loop.freq_error_ppm``)
      - at most 100 ppm, tt only
-     - no value (1.16)
+     - 5.44
      -
      -
-     - none
+     - 94.6 ppm
      - schematic, whole loop
-     - S6
+     - S7
    * - model against transistors, phase step (``loop.phase_step_error_pct``)
      - at most 20 %, tt only
-     - no value
+     - 2.90
      -
      -
-     - none
+     - 17.1 %
      - schematic and model
-     - S6
+     - S7
    * - model against transistors, frequency step (``loop.freq_step_error_pct``)
      - at most 20 %, tt only
-     - no value
+     - 5.15
      -
      -
-     - none
+     - 14.8 %
      - schematic and model
-     - S6
+     - S7
    * - settled phase error with the fitted ring and divider (``cornerloop.settle_phase_error_ps``)
      - at most 10 ps
      - 5.79
@@ -656,12 +658,12 @@ Each figure below names its run and its source. The limits are the specification
      - S5
    * - logic bench failures and cases (``logic.failures``, ``logic.cases``)
      - 0 failures, 4 or more cases
-     - 0 of 29
+     - 0 of 31
      -
      -
      - met
      - RTL with the model
-     - L1
+     - S7
    * - output bits unknown after reset (``reset.unknown_outputs``)
      - 0
      - 0 in 44 releases
@@ -672,12 +674,28 @@ Each figure below names its run and its source. The limits are the specification
      - S4
    * - setup slack, hold slack and route violations of the logic (``flow.*``)
      - no negative slack, no violation
-     - not run
+     - setup 0.1033 ns (slow), hold 0.0179 ns (fast), 0 violations
      -
      -
-     - open, the flow script is not built yet
-     - layout of the logic
-     -
+     - met
+     - routed layout of the logic, extracted
+     - S7
+   * - bias settled from a supply ramp, shortest time from a settled supply to reset release (``powerup.settle_us``)
+     - at most 3 µs (the project's own row)
+     - 1.20
+     - 2.35
+     - 0.61
+     - 0.65 µs (ss)
+     - schematic, ring held stopped
+     - S7
+   * - tail current change after the start-up switch opens (``powerup.open_step_pct``)
+     - at most 1 % (the project's own row)
+     - 0.10
+     - 0.14
+     - 0.06
+     - 0.86 % (ss)
+     - schematic
+     - S7
 
 The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter bench takes the ring's impulse sensitivity from charge kicks in a transient, the noise of each device from ``.noise`` at points through the cycle, and the noise of every other block from its own small-signal runs, and the budget shapes each source by the loop's transfer. The ring alone gives 4.15 ps at tt, 6.51 ps at ss and 3.15 ps at ff of the integrated jitter (2 ps in the architecture's budget).
 

@@ -182,7 +182,7 @@ The first transistor loop was then read as a designer would read it (netlists, t
      - The loop bench's frequency-step run at tt (gear, 4 ps) stopped at 43.37 ns with a timestep too small, at the identical time with a 3.937 ps step and with every bridge delay moved, with the sampler's ap node 80 mV above vdd and rising while it latched on edges 17 ps apart.
      - high
      - The loop deck runs gear at a 3 ps maximum step, and its ring is tuned with the same method, step and node shunts, so the loop starts where the deck's own ring runs.
-     - The loop bench at tt, whose three runs must each complete for it to print its figures, and ``make loop-variants``. Under ``signoff sim`` on 212da04 the bench completed all three runs at the first attempt (5.36 ps, 6.25 ppm and 1.867 mW, agreement 3.54 % and 5.83 %), and the variants completed 8 of 8 at the first attempt (design failures, Loop bench and lock window). The bench prints the tuning's residual (-1.4 ppm) and whether the phase-step and no-step runs have settled from it (their last 16-cycle means moved -0.05 and +0.67 ps).
+     - The loop bench at tt, whose three runs must each complete for it to print its figures, and ``make loop-variants``. In the whole sign-off run of 5f8d82f (``.ci/run``) the bench completed all three runs at the first attempt, with 5.48 ps, 5.44 ppm and 1.869 mW and agreement of 2.90 % (phase step) and 5.15 % (frequency step), and the variants completed 8 of 8 at the first attempt on b467960 (design failures, Loop bench and lock window). The bench prints the tuning's residual (-2.0 ppm) and whether the phase-step and no-step runs have settled from it (their last 16-cycle means moved -0.16 and +0.63 ps).
    * - DR25
      - The sequencer waited in acquisition for lock with no limit, and the loss rules act only once locked, so an acquisition that ends with vctrl at a rail stays there until software writes a restart.
      - medium
@@ -192,7 +192,7 @@ The first transistor loop was then read as a designer would read it (netlists, t
      - The whole sign-off run took 79 to 95 minutes on eight cores, so one more long bench or a loaded machine takes CI past its 120 minutes.
      - medium
      - CI under 80 minutes, with the power-up bench short, and the longer savings of the plan (settling run nearer lock, spacing seeds retuned in one step) left to later work.
-     - CI's wall time and the README's CPU table, which gives each bench's CPU in the whole sign-off run named there. The power-up bench takes about 3.3 CPU minutes a corner. The settling run nearer lock and the spacing seeds retuned in one step are not built yet.
+     - CI's wall time and the README's CPU table. The whole ``.ci/run`` of 5f8d82f took 86 minutes on 8 cores (with ``make loop-variants`` beside it for its first 9 minutes), over the 80 minutes asked, and the loop bench, at 83.3 CPU minutes with its 3 ps step, finished last, 75 minutes in. The power-up bench takes 3.3 to 3.8 CPU minutes a corner. Open: the loop bench's path, the settling run nearer lock and the spacing seeds retuned in one step are not shortened yet.
    * - DR27
      - The preset from the band found measures the passives, not the DTC, so at the crossings it would be 0.65 and 1.64 times the right gain.
      - high
@@ -217,4 +217,4 @@ The first transistor loop was then read as a designer would read it (netlists, t
      - 560 CPU minutes were measured, and the 3 ps step and the new benches add to them, 74 to 81 minutes of CI at the last run's packing.
      - medium
      - The README's CPU table lists every bench with the run that gave it, and the aim is 75 minutes.
-     - The README's CPU table, from the whole sign-off run named there. The loop bench took 114 CPU minutes at 3 ps under ``signoff sim`` at tt with its fit's ring group measured afresh, against 74 at 4 ps.
+     - The README's CPU table, from the whole sign-off run of 5f8d82f. The loop bench took 83.3 CPU minutes at 3 ps on the committed fit, against 74 at 4 ps. Open, as under DR26.

@@ -464,7 +464,7 @@ Model phase step compared one cycle late
    With the settled start, the bench read the model's phase step as 78 % away from the transistor loop's. The model moves its ring's phase for the first fb_clk edge after its placement, and at this vctrl that edge followed the placed reference edge, so its response began with a zero and ran one cycle behind. The bench now starts the model's response at the first cycle that shows half the step, and fails if that is later than the second. With the transistor runs kept and the model run again, the two agree to 5.0 % (phase) and 8.3 % (frequency).
 
 Loop bench's frequency-step run stopped under gear, closed by a 3 ps step
-   The stop at 43.37 ns stayed at the same time with a 3.937 ps maximum step and with every bridge delay moved by about 2 %, and no event or source corner lay within 2.9 ns of it, so it was Newton failing on an ordinary step, not round-off at a breakpoint. In the last accepted point ref_clk and fb_clk crossed 17 ps apart, the sampler's tail fell from 0.552 to 0.235 V in one step and its ap node stood 80 mV above vdd and rising, with the PFD's fx node 50 mV above. The deck runs in lock, so the sampler latches on such near-coincident edges every cycle, and a 4 ps step does not resolve its regeneration. The same deck had completed under gear at 3 ps and passed the point at 3.5 ps. The loop deck now runs gear at a 3 ps maximum step, and its ring is tuned with the same method, step and node shunts (``loop.NUMERICS``). With the ring bias's start-up switch in the cell, the loop bench at tt (``signoff sim`` on 212da04) completed all three runs at the first attempt. The tuning left -1.4 ppm, the phase-step run ended 5.36 ps and 6.25 ppm from lock at 1.867 mW, its last 16-cycle mean moved -0.05 ps from the 16 before, the no-step run's moved +0.67 ps, and the model agreed to 3.54 % (phase step) and 5.83 % (frequency step). ``make loop-variants`` on the same commit completed 8 of 8 deck variants at the first attempt (57.3 CPU minutes). Once the switch was one PMOS (b467960) they completed 8 of 8 again (50.5 CPU minutes), with the ring tuned at 0.3305 V and -2.0 ppm. The bench took 114 CPU minutes, with the tt fit's ring group measured afresh, against 74 at 4 ps.
+   The stop at 43.37 ns stayed at the same time with a 3.937 ps maximum step and with every bridge delay moved by about 2 %, and no event or source corner lay within 2.9 ns of it, so it was Newton failing on an ordinary step, not round-off at a breakpoint. In the last accepted point ref_clk and fb_clk crossed 17 ps apart, the sampler's tail fell from 0.552 to 0.235 V in one step and its ap node stood 80 mV above vdd and rising, with the PFD's fx node 50 mV above. The deck runs in lock, so the sampler latches on such near-coincident edges every cycle, and a 4 ps step does not resolve its regeneration. The same deck had completed under gear at 3 ps and passed the point at 3.5 ps. The loop deck now runs gear at a 3 ps maximum step, and its ring is tuned with the same method, step and node shunts (``loop.NUMERICS``). With the ring bias's start-up switch in the cell, the loop bench at tt (``signoff sim`` on 212da04) completed all three runs at the first attempt. The tuning left -1.4 ppm, the phase-step run ended 5.36 ps and 6.25 ppm from lock at 1.867 mW, its last 16-cycle mean moved -0.05 ps from the 16 before, the no-step run's moved +0.67 ps, and the model agreed to 3.54 % (phase step) and 5.83 % (frequency step). ``make loop-variants`` on the same commit completed 8 of 8 deck variants at the first attempt (57.3 CPU minutes). Once the switch was one PMOS (b467960) they completed 8 of 8 again (50.5 CPU minutes), with the ring tuned at 0.3305 V and -2.0 ppm. In the whole sign-off run of 5f8d82f (``.ci/run``, clean clone) the bench's three runs completed at the first attempt again, with 5.48 ps, 5.44 ppm, 1.869 mW and agreement of 2.90 and 5.15 %, in 83.3 CPU minutes on the committed fit. The bench took 114 CPU minutes, with the tt fit's ring group measured afresh, against 74 at 4 ps.
 
 Loop deck's ring runs fast with the start-up switch
    With the start-up switch in the ring bias, the loop bench tuned its ring to 3.2 GHz at band 22 and 0.3200 V with the deck's node shunts while the switch was an NMOS and PMOS pair, and at 0.3305 V once it was one PMOS, while the cornerloop bench, which tunes without the shunts, found 0.3540 V on the same band. An operating point of the bias alone showed why. The deck's ``rshunt`` also shunts the internal source and drain nodes of every BSIM-CMG device, and each switch device on the filtered gate adds about 0.45 nA through the 1 MOhm filter resistor, so 1.26 mV stood across Rfilt with the pair against 0.36 mV without a switch. The 0.36 mV had made the ring 0.57 % fast (design failures, "Loop bench settled 99 ps away after the move to gear"), and the ring's offsets scale with the voltage across Rfilt. The kit's own leakage of an off switch at these biases is a few pA at tt, at ss (125 °C) and at ff, so the offset exists only in the shunted decks. The loop bench tunes with the deck's numerics, and the cornerloop bench judges its transistor runs against a centre run with the same shunts. With the pair, the tt rows of both held under ``signoff sim`` on 212da04 (loop bench above, cornerloop 5.81 ps and 2.29 ppm).

@@ -33,8 +33,8 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | highest frequency, fastest band (`ring.f_high_ghz`) | 6.368 GHz | 4.508 | 10.09 | at least 4.0 | ring bench | schematic, phase 0 output |
 | worst adjacent band overlap (`ring.overlap_pct`) | 51.2 % | 22.1 | 69.5 | at least 20 | ring bench | schematic |
 | Kvco at 3.2 GHz | 1.61 GHz/V | 1.34 | 1.58 | | ring bench | schematic |
-| ring supply sensitivity, (Δf/f)/(ΔV/V) at 3.2 GHz | +0.0063 | -0.0126 | +0.0234 | 0.04 (architecture) | ring bench | schematic |
-| phase output and tap, worst distance from a rail | 1.0 % and 3.2 % | 0.7 and 2.8 | 1.3 and 3.3 | at most 10 % | buffer bench, 2.4, 3.2 and 4.0 GHz | schematic |
+| ring supply sensitivity, (Δf/f)/(ΔV/V) at 3.2 GHz | +0.0067 | -0.0134 | +0.0240 | 0.04 (architecture) | ring bench | schematic |
+| phase output and tap, worst distance from a rail | 1.0 % and 3.3 % | 0.7 and 2.8 | 1.3 and 3.3 | at most 10 % | buffer bench, 2.4, 3.2 and 4.0 GHz | schematic |
 | DTC span (`dtc.span_ps`) | 419.0 ps | 744.8 | 486.0 (long range) | at least 417 | dtc bench | schematic |
 | DTC INL, and its fundamental | 1.04 ps, 0.50 | 1.54, 0.89 | 1.65, 0.60 | | dtc bench | schematic |
 | DTC delay change for a supply step, mid code | 0.345 ps/mV | 0.677 | 0.165 | | dtc bench | schematic |
@@ -45,27 +45,29 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | closed-loop bandwidth (`model.bandwidth_mhz`) | 10.31 MHz | 6.57 | 10.40 | 6 to 15 | model bench, N.f = 12.8 | model |
 | peaking (`model.peaking_db`) | 0.63 dB | 0.88 | 0.79 | at most 1.5 | model bench | model |
 | largest fractional spur (`model.spur_dbc`) | -40.5 dBc | -25.5 (missed) | no value, 12 + 1/64 locks too late for its window (missed) | at most -35 (stretch -42) | model bench, worst of four near-integer N.f | model |
-| jitter for 5 mV supply ripple (`model.supply_jitter_pp_ps`) | 3.56 ps | 16.5 | 6.51 | at most 40 | model bench, 13 frequencies 1 to 50 MHz and the crossover | model |
+| jitter for 5 mV supply ripple (`model.supply_jitter_pp_ps`) | 3.58 ps | 16.9 | 6.48 | at most 40 | model bench, 13 frequencies 1 to 50 MHz and the crossover | model |
 | lock window of the detector | ±97.7 ps | ±150.8 | ±64.9 | | model fit, window runs | schematic |
 | integrated jitter, 10 kHz to 125 MHz (`jitter.rms_ps`) | 4.90 ps | 7.57 (missed) | 3.71 | at most 5 | jitter bench, worst of 2.4, 3.2 and 4.0 GHz | schematic, budget estimate from device noise |
 | the ring's share of it | 4.15 ps | 6.51 | 3.15 | 2 (architecture) | jitter bench | same |
-| worst adjacent phase spacing error (`spacing.worst_pair_ps`) | 3.34 ps (missed), 0.68 ps sigma a phase | | | at most 2.5 | spacing bench, 20 seeds at 10 mV an instance, each retuned to 3.993 to 4.006 GHz | schematic |
-| supply bench, budget beside transistors (`supply.budget_pp_ps`, `supply.transistor_pp_ps`) | 0.43 and 5.55 ps | 0.66 and 8.21 | 1.78 and 8.21 | stretch, no limit | supply bench, 68, 51 and 93 mV of bounce | schematic |
-| settled phase error (`loop.phase_error_ps`) | no value, the bench stops (7.17 ps from the waves of its phase-step run, read after the stop) | | | at most 10 | loop bench, phase-step run, whole run of cbe0817 | schematic, whole loop |
-| settled frequency error (`loop.freq_error_ppm`) | no value, the bench stops (1.16 ppm, read the same way) | | | at most 100 | same run | schematic, whole loop |
-| supply power at 3.2 GHz (`loop.power_mw`) | no value, the bench stops (1.873 mW, read the same way) | | | at most 32 (stretch 20) | same run | schematic, whole loop |
-| model against transistors, phase step (`loop.phase_step_error_pct`) | no value, the bench stops (3.03 % in the whole run of dffdc78, ring tuned without the deck's shunts) | | | at most 20 | loop bench | schematic and model |
-| model against transistors, frequency step (`loop.freq_step_error_pct`) | no value, the bench stops (4.72 % in the whole run of dffdc78, the same) | | | at most 20 | loop bench | schematic and model |
-| settling with fitted ring and divider (`cornerloop.settle_phase_error_ps`) | 5.79 ps | 10.97 (missed) | 2.97 | at most 10 | cornerloop bench, settling run, whole run of dffdc78 | schematic, behavioural ring and divider |
-| same run, frequency (`cornerloop.settle_freq_error_ppm`) | 2.21 ppm | 2.91 | 1.43 | at most 100 | same | same |
-| ten cycles on transistors, wrong counts and correction sign | 0, 1 | 0, 1 | 0, 1 | 0 and 1 | cornerloop bench, three runs at +40, 0 and -40 ps, whole run of dffdc78 | schematic, whole loop |
-| logic bench (`logic.failures`, `logic.cases`) | 0 failures of 29 cases | | | 0 failures, 4 or more cases | logic bench on the committed tt and ss fits | RTL with the model |
+| worst adjacent phase spacing error (`spacing.worst_pair_ps`) | 3.64 ps (missed), 0.80 ps sigma a phase | | | at most 2.5 | spacing bench, 20 seeds at 10 mV an instance, each retuned to 3.992 to 4.005 GHz | schematic |
+| supply bench, budget beside transistors (`supply.budget_pp_ps`, `supply.transistor_pp_ps`) | 0.45 and 5.54 ps | 0.70 and 8.22 | 1.80 and 8.21 | stretch, no limit | supply bench, 68, 51 and 93 mV of bounce | schematic |
+| settled phase error (`loop.phase_error_ps`) | 5.48 ps | | | at most 10 | loop bench, phase-step run | schematic, whole loop |
+| settled frequency error (`loop.freq_error_ppm`) | 5.44 ppm | | | at most 100 | same run | schematic, whole loop |
+| supply power at 3.2 GHz (`loop.power_mw`) | 1.869 mW | | | at most 32 (stretch 20) | same run | schematic, whole loop |
+| model against transistors, phase step (`loop.phase_step_error_pct`) | 2.90 % | | | at most 20 | loop bench | schematic and model |
+| model against transistors, frequency step (`loop.freq_step_error_pct`) | 5.15 % | | | at most 20 | loop bench | schematic and model |
+| settling with fitted ring and divider (`cornerloop.settle_phase_error_ps`) | 5.77 ps | 10.95 (missed) | 2.97 | at most 10 | cornerloop bench, settling run | schematic, behavioural ring and divider |
+| same run, frequency (`cornerloop.settle_freq_error_ppm`) | 2.27 ppm | 3.21 | 0.26 | at most 100 | same | same |
+| ten cycles on transistors, wrong counts and correction sign | 0, 1 | 0, 1 | 0, 1 | 0 and 1 | cornerloop bench, three runs at +40, 0 and -40 ps | schematic, whole loop |
+| logic bench (`logic.failures`, `logic.cases`) | 0 failures of 31 cases | | | 0 failures, 4 or more cases | logic bench on the committed tt and ss fits | RTL with the model |
 | output bits unknown after reset (`reset.unknown_outputs`) | 0 in 44 releases, and 0 in reset | | | 0 | reset bench | RTL in Icarus |
-| worst setup slack of the logic (`flow.setup_slack_ns`) | 0.1045 ns at the slow corner (0.4221 at fast) | | | at least 0 | flow bench, whole runs of 8f8713b (4 threads) and dffdc78 (8 threads), the same figures | routed layout of `nutiq_ctrl`, extracted, the flow's slow and fast Liberty corners |
-| worst hold slack of the logic (`flow.hold_slack_ns`) | 0.0190 ns at the fast corner (0.0548 at slow) | | | at least 0 | same run | same |
+| worst setup slack of the logic (`flow.setup_slack_ns`) | 0.1033 ns at the slow corner (0.4166 at fast) | | | at least 0 | flow bench (8 threads) | routed layout of `nutiq_ctrl`, extracted, the flow's slow and fast Liberty corners |
+| worst hold slack of the logic (`flow.hold_slack_ns`) | 0.0179 ns at the fast corner (0.0536 at slow) | | | at least 0 | same run | same |
 | detailed-route violations (`flow.route_violations`) | 0 | | | 0 | same run | routed layout of `nutiq_ctrl` |
+| bias settled after a supply ramp (`powerup.settle_us`) | 1.20 µs | 2.35 | 0.61 | at most 3 (the project's own row) | power-up bench | schematic, ring held stopped |
+| tail current change after the start-up switch opens (`powerup.open_step_pct`) | 0.10 % | 0.14 | 0.06 | at most 1 (the project's own row) | power-up bench | schematic |
 
-The figures come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it (`.ci/run` on a clean clone of commit dffdc78 with `shared/` beside it, an empty HOME and 8 cores, 79 minutes in all), except where the run column names another. The ring, buffer, dtc, divider, jitter, spacing, supply, model, logic, reset and flow figures of that run, checked against the table row by row, equal those that the earlier whole runs gave to the digits shown. The model rows come from the committed fits (`make fits`), whose stamps now hash the cells as signoff hands them, so the model bench takes a fit only for the netlist it is given (design failures, "Model figures refused because the bench never read its netlist"). The whole-loop deck now runs gear in place of trap (design failures, "Loop bench's no-step run stopped with a timestep too small"), and the cornerloop rows are those of dffdc78 with gear. In that run the loop bench's runs all went to their ends, but its ring had been tuned without the deck's 1 GOhm node shunts, which make the ring run 0.57 % fast, and the phase-step run ended 99.15 ps and 336.6 ppm from lock (design failures, "Loop bench settled 99 ps away after the move to gear"). In the whole run of cbe0817, with the ring tuned with the shunts, the no-step and phase-step runs settled, but the frequency-step run stopped with a timestep too small at 43.37 ns, so the bench failed and its rows have no value (design failures, "Loop bench's frequency-step run stopped under gear"). The figures in brackets in the loop rows were read from the waves of that run's phase-step run with the bench's own measure after it stopped, and are not sign-off figures. The loop rows stand in `signoff/pending`.
+The figures come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it (`.ci/run` on a clean clone of commit 5f8d82f with `shared/` beside it, an empty HOME and 8 cores, 86 minutes in all). The ring, buffer, dtc, divider, model, jitter and supply figures are close to those of the earlier whole runs, and the ring's supply sensitivity and the model's supply jitter moved in the third digit with the start-up switch in the ring bias. The loop bench now runs its deck at a 3 ps step, and its three runs completed at the first attempt, so its five rows are met again. The spacing figure moved from 3.34 to 3.64 ps, most likely because the switch adds a device to the ring bias and so changes the threshold offset drawn for every later device of each seed. No run was made to confirm that.
 
 The lock and spur rows of the model miss at ss and ff. At ss the PFD and pump lock 2.6 ps away from the bang-bang sampler's decision point (-0.6 ps at tt), and at N.f = 12 + 1/64 the sign-sign LMS then settles 9 % away from the right DTC gain: the spur is -25.5 dBc and N.f = 12 + 1/64 does not lock within the 5 µs run (whole sign-off run of 033df33; -19.5 dBc and 4.07 µs before the bias and DTC changes). On the earlier ss fit, the tt offset in its place gave -50.8 dBc and 3.09 µs, so the offset is the cause. At ff the preset DTC gain is 1.8 times too small (short-range LSB 0.903 ps against the 1.645 ps behind the preset), and at 12 + 1/64 the near-integer windows let the LMS learn on a quarter of the cycles, so the gain crosses into the long range only after 6.3 µs and lock comes at 11.2 µs (spur run at 12 + 1/64). Both spur runs at 12 + 1/64 and 15 + 1/64 lock too late for their 16384-cycle window. These rows stand in `signoff/pending` with their attempts in `doc/failures.rst`.
 
@@ -198,25 +200,28 @@ The plot shows metals M2 to M6 of the routed GDS from the flow bench run above, 
 
 ## CPU time
 
-The CPU times are those of the whole sign-off run of dffdc78 (8 cores, up to about 20 runs at once), as each bench printed them, unless the row names another run.
+The CPU times are those of the whole sign-off run of 5f8d82f (8 cores, up to about 24 runs at once), as each bench printed them, unless the row names another run.
 
 | run | CPU time | wall time |
 |---|---|---|
-| ring bench, per corner | 12.8 to 18.0 min | 2 runs at once |
-| buffer bench, per corner | 3.9 to 5.4 min | |
-| dtc bench, per corner | 6.2 to 6.3 min (run of 8f8713b; the bench prints none) | 3.6 to 3.7 min, 4 decks at once |
-| divider bench, per corner | 7.3 to 8.4 min | 6.7 to 8.5 min, 2 decks at once |
-| model bench, per corner | 0.8 to 0.9 min on the committed fit, in Verilator | 1.4 to 1.5 min |
-| model fit (`make fits`), per corner | 29.6 to 40.5 min of ngspice over the three fits made for this run | 15 to 21 min, 3 runs at once for each corner and the three corners side by side |
-| model bench with only the pump group stale, tt | 2.6 min of ngspice (run of 8f8713b) | |
-| jitter bench, per corner | 10.7 to 12.7 min of ngspice | 2 runs at once |
-| supply bench, per corner | 15.4 to 15.8 min | 2 runs at once |
-| spacing bench at tt, 20 seeds | 56.5 min, 70 runs | 33.6 min, 4 runs at once |
+| ring bench, per corner | 12.7 to 17.1 min of ngspice | 2 runs at once |
+| buffer bench, per corner | 4.4 to 6.3 min of ngspice | |
+| dtc bench, per corner | 3.2 min of ngspice | 1.9 min, 4 decks at once |
+| divider bench, per corner | 7.1 to 8.2 min of ngspice | 6.8 to 8.1 min, 2 decks at once |
+| model bench, per corner | 0.8 to 0.9 min on the committed fit, in Verilator | 1.3 to 1.5 min |
+| model fit (`make fits`), per corner | about 20 min of wall time for the ring group alone at each corner, 2 runs at once and the three corners side by side (run of b467960) | |
+| jitter bench, per corner | 10.4 to 11.8 min of ngspice | 2 runs at once |
+| supply bench, per corner | 14.3 to 15.0 min | 2 runs at once |
+| spacing bench at tt, 20 seeds | 59.3 min of ngspice, 71 runs | 37.0 min, 4 runs at once |
+| power-up bench, per corner | 3.3 to 3.8 min of ngspice | one run |
 | logic bench | 0.8 min, Verilator | |
-| reset bench | 11 s, 22 Icarus runs | |
-| flow bench | 32.0 min (8 threads) | |
-| flow bench with the planted layout fault | 36.0 min (patched copy, run of 8f8713b) | 20.8 min on 2 threads |
-| loop bench at tt | 74.0 min on the committed fit | 3 runs at once |
-| cornerloop bench, per corner | 44.7 (ss), 46.6 (tt) and 58.7 min (ff) of ngspice | 4 runs at once |
-| `pytest`, 552 cases | 1.4 min | |
-| whole `signoff run` of dffdc78 | about 79 min of wall time for `.ci/run`, pytest included, with the faults | |
+| reset bench | 9 s, 22 Icarus runs | |
+| flow bench | 40.7 min (8 threads) | |
+| loop bench at tt | 83.3 min on the committed fit, gear at 3 ps | about 75 min: 40 min of ring and DTC runs before the three loop runs started, under a load of about 24 |
+| `make loop-variants` | 50.5 min (run of b467960) | 2 runs at once |
+| cornerloop bench, per corner | 47.8 (ss), 49.7 (tt) and 59.2 min (ff) of ngspice | 4 runs at once |
+| the faults | | 9.1 min, after the benches |
+| `pytest`, 578 cases | 1.2 min | |
+| whole `.ci/run` of 5f8d82f | | 86 min, of which the benches took 75 and the faults 9; `make loop-variants` shared the machine for its first 9 minutes |
+
+The loop bench sets CI's length. It is the last bench to finish, because its ring tuning runs one after another and each waited behind the other benches' runs, and its phase-step run alone then took about 35 minutes. CI therefore runs over the 80 minutes that it should take, and shortening the loop bench's path (its tuning from the committed fit in one settled run, or its runs started ahead of the others) is the next step.
