@@ -22,7 +22,8 @@ RESET = 1e-9
 REF_DRIVER_DELAY = 13e-12
 PHASE_CYCLES = 16
 FREQ_CYCLES = 32
-PROBE_STOP = 10e-9
+# the first fb_clk edge comes near 3.3 ns at tt
+PROBE_STOP = 5e-9
 # The sampler latches on near-coincident edges every cycle in lock, and at 4 ps Newton ran
 # away on its regenerating nodes: the frequency-step run at tt stopped at 43.37 ns with the
 # sampler's ap node 80 mV above vdd, at 4 ps and at 3.937 ps with every bridge delay moved,
@@ -46,7 +47,11 @@ NUMERICS = (METHOD, MAX_STEP, SHUNT_OHM)
 VCTRL_TOLERANCE = 0.1e-3
 RING_CYCLES = (16, 8)
 SETTLED_CYCLES = (144, 32)
-SETTLED_OFFSET_V = 2e-3
+# The settled point lay 1.9 mV above the short runs' at tt, so the two settled runs go either
+# side of that, and a line through them gives the start vctrl. Within SETTLED_REACH_V of the
+# pair the line is trusted, since the band's curvature moves it by well under a ppm there.
+SETTLED_OFFSETS_V = (1e-3, 3e-3)
+SETTLED_REACH_V = 2e-3
 SETTLED_STEPS = 3
 # a run has settled from what the tuning leaves when the mean fb_clk - ref_clk over its last
 # PHASE_CYCLES moves by less than this from the PHASE_CYCLES before, a tenth of the 10 ps row
@@ -211,15 +216,16 @@ def prepare(text, corner, folder):
             raise result
     print(f"ring run: band {tuned['band']} at vctrl {tuned['vctrl_v']:.4f} V gives {tuned['hz'] / 1e9:.4f} GHz "
           f"over ring cycles {RING_CYCLES[0]} to {sum(RING_CYCLES)}")
-    vctrl, hz = settled_vctrl(text, corner, tuned["band"], tuned["vctrl_v"], folder / "ring")
-    print(f"settled ring runs: vctrl {vctrl:.5f} V gives {hz / 1e9:.5f} GHz "
-          f"over ring cycles {SETTLED_CYCLES[0]} to {sum(SETTLED_CYCLES)}")
+    vctrl, points = settled_vctrl(text, corner, tuned["band"], tuned["vctrl_v"], folder / "ring")
+    print(f"settled ring runs over ring cycles {SETTLED_CYCLES[0]} to {sum(SETTLED_CYCLES)}: "
+          + ", ".join(f"{hz / 1e9:.5f} GHz at {value:.5f} V" for value, hz in points)
+          + f", and the line through the last two gives vctrl {vctrl:.5f} V")
     if timing["gain"] > 255:
         raise measure.MeasureError(f"the short DTC range needs {timing['gain']:.0f} codes a period, and the "
                                    "loop bench does not select the long range yet")
     gain = cosim.gain_word(1 / TARGET_HZ, timing["lsb_s"])
     print(f"dtc run: LSB {timing['lsb_s'] * 1e12:.3f} ps, gain word {gain} ({gain / 64:.2f} codes a period)")
-    return {"band": tuned["band"], "vctrl_v": vctrl, "hz": hz, "gain": gain, "lsb_s": timing["lsb_s"]}
+    return {"band": tuned["band"], "vctrl_v": vctrl, "gain": gain, "lsb_s": timing["lsb_s"]}
 
 
 def tuning_residual(hz):
@@ -236,19 +242,21 @@ def window_drift(errors):
 
 
 def settled_vctrl(text, corner, band, vctrl, folder):
-    """vctrl for 3.2 GHz once the band bank's off capacitors have settled; returns (vctrl, hz).
+    """vctrl for 3.2 GHz once the band bank's off capacitors have settled; returns (vctrl, points).
 
     The off capacitors float behind their switches, and the ring swing pumps them down over
     some 50 ns after the kick while the ring slows by about 0.09 %. Read early, the start
     vctrl comes out 2 mV low and the loop spends its whole run integrating that out. Two
-    settled runs a little apart go side by side, and a secant continues from them.
+    settled runs go side by side a little above the short runs' point, and the line through
+    them gives the vctrl. Only when that lies beyond their reach does a further run follow,
+    on a secant. points holds every (vctrl, Hz) run.
     """
     def read(value, name):
         return ring.single(text, corner, band, value, TARGET_HZ, folder, name, NUMERICS,
                            SETTLED_CYCLES)[0]
 
     ring.set_jobs(2)
-    values = (vctrl, vctrl + SETTLED_OFFSET_V)
+    values = tuple(vctrl + offset for offset in SETTLED_OFFSETS_V)
     results = side_by_side([(read, (value, f"settled{index}")) for index, value in enumerate(values)])
     for result in results:
         if isinstance(result, Exception):
@@ -259,10 +267,16 @@ def settled_vctrl(text, corner, band, vctrl, folder):
         if f1 == f0:
             raise measure.MeasureError("settled ring runs gave equal frequencies")
         following = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
-        if abs(following - v1) < VCTRL_TOLERANCE:
-            return v1, f1
+        if min(v0, v1) - SETTLED_REACH_V <= following <= max(v0, v1) + SETTLED_REACH_V:
+            return following, points
         points.append((following, read(following, f"settled{step + 2}")))
     raise measure.MeasureError(f"settled ring runs found no vctrl for {TARGET_HZ / 1e9:.3f} GHz")
+
+
+def check_run(text, corner, start, folder):
+    """Frequency of the ring alone at the start vctrl, settled, for the tuning residual."""
+    return ring.single(text, corner, start["band"], start["vctrl_v"], TARGET_HZ, folder, "settled_check", NUMERICS,
+                       SETTLED_CYCLES)[0]
 
 
 def first_edge(text, corner, start, folder):
@@ -467,8 +481,6 @@ def main(argv=None):
 
     # blocks at this corner
     start = prepare(text, corner, folder)
-    print(f"tuning residual: {tuning_residual(start['hz']):+.1f} ppm from {TARGET_HZ / 1e9:.1f} GHz at the start vctrl, "
-          f"with the deck's own method ({METHOD}) and maximum step ({MAX_STEP * 1e12:g} ps)")
     first = first_edge(text, corner, start, folder / "probe")
 
     if args.variants:
@@ -486,15 +498,21 @@ def main(argv=None):
         fit_pool.shutdown()
         print(f"model fit: {source}")
 
-    # the phase step, N.f stepping in lock, and the same start without a step, side by side
-    phase, freq, baseline = side_by_side([
+    # the phase step, N.f stepping in lock, the same start without a step, and the ring alone
+    # at the start vctrl, side by side
+    phase, freq, baseline, check = side_by_side([
         (phase_step_run, (text, corner, start, first, folder / "phase")),
         (in_lock_run, (text, corner, start, first, folder / "freq", True)),
         (in_lock_run, (text, corner, start, first, folder / "baseline", False)),
-    ], workers=3)
-    for name, result in (("phase-step", phase), ("frequency-step", freq), ("no-step", baseline)):
+        (check_run, (text, corner, start, folder / "ring")),
+    ], workers=4)
+    for name, result in (("phase-step", phase), ("frequency-step", freq), ("no-step", baseline),
+                         ("settled check", check)):
         if isinstance(result, Exception):
             raise type(result)(f"{name} run: {result}")
+    print(f"tuning residual: {tuning_residual(check):+.1f} ppm from {TARGET_HZ / 1e9:.1f} GHz at the start vctrl, "
+          f"from a settled ring run there with the deck's own method ({METHOD}) and maximum step "
+          f"({MAX_STEP * 1e12:g} ps)")
 
     result = figures(phase, corner.vdd)
     print(f"phase-step run: {result['errors_ps'][0]:.1f} ps at the first edge, {RUN_CYCLES} reference cycles; "

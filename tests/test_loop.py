@@ -168,18 +168,30 @@ def test_settled_vctrl_finds_the_settled_point(monkeypatch):
     calls = []
     # slope 1.5 GHz/V, 3.2 GHz at 0.3488 V, so the short tuning's 0.3470 is 1.8 mV low
     monkeypatch.setattr(loop.ring, "single", fake_ring(lambda v: 3.2e9 + 1.5e9 * (v - 0.3488), calls))
-    vctrl, hz = loop.settled_vctrl("", None, 20, 0.3470, "unused")
+    vctrl, points = loop.settled_vctrl("", None, 20, 0.3470, "unused")
     assert vctrl == pytest.approx(0.3488, abs=2e-6)
-    assert hz == pytest.approx(3.2e9, rel=1e-6)
+    assert [value for value, _ in points] == pytest.approx([0.3480, 0.3500])
     assert all(cycles == loop.SETTLED_CYCLES for _, cycles in calls)
-    assert len(calls) == 3
+    assert len(calls) == 2
+
+
+def test_settled_vctrl_on_a_curved_band_within_reach(monkeypatch):
+    # 3 GHz/V^2 of curvature, well above a band's, leaves the line 0.1 ppm off at 0.3488 V
+    def tuning(v):
+        return 3.2e9 + 1.5e9 * (v - 0.3488) + 3e9 * (v - 0.3488) ** 2
+
+    monkeypatch.setattr(loop.ring, "single", fake_ring(tuning, []))
+    vctrl, _ = loop.settled_vctrl("", None, 20, 0.3470, "unused")
+    assert tuning(vctrl) / 3.2e9 - 1 == pytest.approx(0, abs=1e-6)
 
 
 def test_settled_vctrl_from_above(monkeypatch):
     calls = []
+    # 3.2 GHz at 0.3400 V lies 6 mV below the pair, beyond its reach, so a third run follows
     monkeypatch.setattr(loop.ring, "single", fake_ring(lambda v: 3.2e9 + 1.2e9 * (v - 0.3400), calls))
-    vctrl, _ = loop.settled_vctrl("", None, 20, 0.3470, "unused")
+    vctrl, points = loop.settled_vctrl("", None, 20, 0.3470, "unused")
     assert vctrl == pytest.approx(0.3400, abs=2e-6)
+    assert len(calls) == 3 and len(points) == 3
 
 
 def test_settled_vctrl_failed_run_or_flat_tuning_fails(monkeypatch):
@@ -192,8 +204,8 @@ def test_settled_vctrl_failed_run_or_flat_tuning_fails(monkeypatch):
 
 
 def test_settled_vctrl_that_does_not_converge_fails(monkeypatch):
-    # a cube-root tuning curve throws the secant from side to side of its root
-    monkeypatch.setattr(loop.ring, "single", fake_ring(lambda v: 3.2e9 + 1e8 * np.cbrt(v - 0.3475), []))
+    # a curve that only approaches 3.2 GHz sends every secant step beyond the reach of the last two runs
+    monkeypatch.setattr(loop.ring, "single", fake_ring(lambda v: 3.2e9 - 1e6 / (v - 0.3), []))
     with pytest.raises(measure.MeasureError):
         loop.settled_vctrl("", None, 20, 0.3470, "unused")
 
