@@ -19,10 +19,14 @@ REF_PERIOD = 1 / REF_HZ
 TARGET_HZ = NF * REF_HZ
 
 # settling run
-# The filter zero leaves a slow tail (about 220 ns at ss), which still moved the 16-cycle
-# mean by 0.5 ps a window at 200 ns, so the run lasts 600 ns to be settled at every corner.
-SETTLE_STEP = 60e-12
-SETTLE_CYCLES = 150
+# The reference meets the first fb_clk edge at the PFD, as in the centre transistor run, so
+# the filter zero's slow tail (about 220 ns at ss) is hardly excited. Run so for 96 cycles with
+# the tuning of the whole run of 5f8d82f, the 16-cycle mean moved less than loop.SETTLED_DRIFT
+# from the one before from cycle 36 at tt, 40 at ss and 33 at ff, and by at most 0.26, 0.65 and
+# 0.33 ps from cycle 48 on, so 64 cycles settle every corner with margin.
+# The window is not a whole number of the 5-cycle fractional pattern of N.f = 12.8, so its mean
+# swings by about 0.3 ps with the cycle count even when settled.
+SETTLE_CYCLES = 64
 PHASE_CYCLES = 16
 FREQ_CYCLES = 32
 MAX_STEP = 4e-12
@@ -181,8 +185,24 @@ def correction_sign(runs):
     return int(late[1] > centre[1] and early[1] < centre[1])
 
 
+def settle_start(first, driver, cycles=SETTLE_CYCLES):
+    """Reference source edge that brings ref_clk to the PFD with the first fb_clk edge, and the stop.
+
+    first is the probe's first fb_clk edge and driver the reference driver's delay.
+    """
+    if not (np.isfinite(first) and np.isfinite(driver)) or driver < 0:
+        raise CornerloopError(f"bad probe edges: fb_clk at {first} s, driver {driver} s")
+    if cycles < 2 * PHASE_CYCLES:
+        raise CornerloopError(f"{cycles} settling cycles, need {2 * PHASE_CYCLES} to judge settling")
+    edge = first - driver
+    if edge <= RESET:
+        raise CornerloopError(f"reference edge at {edge * 1e9:.3f} ns falls inside the reset")
+    return edge, edge + (cycles + 0.5) * REF_PERIOD
+
+
 def settle_figures(wave, vdd):
-    """Mean phase error over the last 16 reference cycles and output frequency error over the last 32."""
+    """Mean phase error over the last 16 reference cycles, output frequency error over the last 32,
+    and the move of the 16-cycle mean from the 16 cycles before."""
     time = wave["time"]
     reference = measure.crossings(time, wave["v(ref_clk)"], vdd / 2, "rise")
     feedback = measure.crossings(time, wave["v(fb_clk)"], vdd / 2, "rise")
@@ -195,12 +215,12 @@ def settle_figures(wave, vdd):
         raise measure.MeasureError("no output edges in the settled window")
     output_hz = (settled.size - 1) / (settled[-1] - settled[0])
     errors = measure.pair_edges(reference, feedback)
-    if errors.size < 2 * PHASE_CYCLES:
-        raise measure.MeasureError(f"{errors.size} fb_clk edges, need {2 * PHASE_CYCLES}")
+    drift = loop.window_drift(errors)
     return {
         "phase_error_ps": abs(measure.phase_error(reference, feedback, PHASE_CYCLES)) * 1e12,
         "freq_error_ppm": abs(output_hz / TARGET_HZ - 1) * 1e6,
-        "drift_ps": float(np.mean(errors[-PHASE_CYCLES:]) - np.mean(errors[-2 * PHASE_CYCLES:-PHASE_CYCLES])) * 1e12,
+        "drift_ps": drift * 1e12,
+        "settled": abs(drift) < loop.SETTLED_DRIFT,
         "errors_ps": errors * 1e12,
     }
 
@@ -471,11 +491,13 @@ def main(argv=None):
     # settling run and transistor runs, the long settling run first
     tasks = {}
     if "settling" in edges:
-        first, driver = edges["settling"]
-        settle_edge = first - SETTLE_STEP - driver
-        settle_stop = settle_edge + (SETTLE_CYCLES + 0.5) * REF_PERIOD
-        tasks["settle"] = lambda: run_deck(settle_deck(text, corner, fit, fragment, settle_edge, settle_stop),
-                                           folder / "settle", "settle", "settle.txt")
+        try:
+            settle_edge, settle_stop = settle_start(*edges["settling"])
+        except CornerloopError as error:
+            note("settling start", error)
+        else:
+            tasks["settle"] = lambda: run_deck(settle_deck(text, corner, fit, fragment, settle_edge, settle_stop),
+                                               folder / "settle", "settle", "settle.txt")
     offsets = {"late": -TRAN_OFFSET, "centre": 0.0, "early": TRAN_OFFSET}
     if "transistor" in edges:
         first, driver = edges["transistor"]
@@ -495,10 +517,13 @@ def main(argv=None):
         except Exception as error:
             note("settling run", error)
     if settled is not None:
+        state = "settled" if settled["settled"] else "not settled"
         print(f"settling run (ring and divider as models fitted at {corner.name}, other blocks transistors): "
               f"first error {settled['errors_ps'][0]:.1f} ps, {SETTLE_CYCLES} reference cycles, "
-              f"vctrl from {fit['vctrl_start'] * 1e3:.2f} mV, the last 16-cycle mean {settled['drift_ps']:+.2f} ps "
-              f"from the one before")
+              f"vctrl from {fit['vctrl_start'] * 1e3:.2f} mV")
+        print(f"settling run: mean fb_clk - ref_clk over the last {PHASE_CYCLES} cycles moved "
+              f"{settled['drift_ps']:+.2f} ps from the {PHASE_CYCLES} before, {state} "
+              f"(bound {loop.SETTLED_DRIFT * 1e12:g} ps)")
         print("settling run, fb_clk - ref_clk by cycle in ps: "
               + " ".join(f"{error:.1f}" for error in settled["errors_ps"]))
 

@@ -186,6 +186,7 @@ def test_settle_figures_known():
     assert early["phase_error_ps"] == pytest.approx(3.0, abs=0.05)
     assert early["freq_error_ppm"] == pytest.approx(150.0, abs=2.0)
     assert late["drift_ps"] == pytest.approx(0.0, abs=0.01)
+    assert late["settled"] and early["settled"]
 
 
 def test_settle_drift_between_windows():
@@ -197,6 +198,18 @@ def test_settle_drift_between_windows():
     figures = cornerloop.settle_figures(wave, VDD)
     assert figures["drift_ps"] == pytest.approx(2.0, abs=0.05)
     assert figures["phase_error_ps"] == pytest.approx(2.0, abs=0.05)
+    assert not figures["settled"]
+
+
+def test_settle_judged_against_the_loop_bound():
+    wave = settle_wave(0.0, 0.0)
+    time = wave["time"]
+    shift = np.where(time > 40 * cornerloop.REF_PERIOD - 16.5 * cornerloop.REF_PERIOD, 0.6e-12, 0.0)
+    wave["v(fb_clk)"] = clock(time - shift, cornerloop.REF_HZ)
+    figures = cornerloop.settle_figures(wave, VDD)
+    assert figures["drift_ps"] == pytest.approx(0.6, abs=0.05)
+    assert figures["settled"]
+    assert cornerloop.settle_figures(settle_wave(7e-12, 60.0), VDD)["settled"]
 
 
 def test_settle_figures_missing_clock_fails():
@@ -245,6 +258,22 @@ def test_settle_deck_step():
     assert "tran 0.5p 6.0000100123e-07 0 2e-12\n" in deck
 
 
+def test_settle_start_on_the_first_edge():
+    edge, stop = cornerloop.settle_start(3.7416e-9, 13.45e-12, 64)
+    assert edge == pytest.approx(3.72815e-9, abs=1e-18)
+    assert stop == pytest.approx(3.72815e-9 + 64.5 * 4e-9, abs=1e-18)
+    edge, stop = cornerloop.settle_start(3.7676e-9, 17.0e-12)
+    assert edge == pytest.approx(3.7506e-9, abs=1e-18)
+    assert stop - edge == pytest.approx((cornerloop.SETTLE_CYCLES + 0.5) * cornerloop.REF_PERIOD)
+
+
+def test_settle_start_bad_input_fails():
+    for first, driver, cycles in ((np.nan, 13e-12, 64), (3.7e-9, -13e-12, 64), (3.7e-9, 13e-12, 31),
+                                  (0.9e-9, 13e-12, 64)):
+        with pytest.raises(cornerloop.CornerloopError):
+            cornerloop.settle_start(first, driver, cycles)
+
+
 # failed runs
 
 def stub_bench(monkeypatch, tmp_path, failing):
@@ -269,7 +298,8 @@ def stub_bench(monkeypatch, tmp_path, failing):
     monkeypatch.setattr(cornerloop, "run_deck", run_deck)
     monkeypatch.setattr(cornerloop, "probe_edges", lambda wave, vdd, ref_edge: (3.7e-9, 13e-12))
     monkeypatch.setattr(cornerloop, "settle_figures", lambda wave, vdd: {
-        "phase_error_ps": 2.5, "freq_error_ppm": 12.0, "drift_ps": 0.1, "errors_ps": np.array([60.0, 2.5])})
+        "phase_error_ps": 2.5, "freq_error_ppm": 12.0, "drift_ps": 0.1, "settled": True,
+        "errors_ps": np.array([0.0, 2.5])})
     changes = {"tran_late": (40e-12, 1.4e-3), "tran_centre": (0.0, 0.4e-3), "tran_early": (-40e-12, -0.5e-3)}
     monkeypatch.setattr(cornerloop, "transistor_figures",
                         lambda name, wave, *args: (0, changes[wave["name"]]))
@@ -280,8 +310,18 @@ def test_all_runs_give_every_figure(monkeypatch, tmp_path, capsys):
     assert cornerloop.main(["--jobs", "3"]) == 0
     out = capsys.readouterr().out
     for line in ("settle_phase_error_ps = 2.5", "settle_freq_error_ppm = 12", "tran_count_errors = 0",
-                 "tran_correction_sign = 1"):
+                 "tran_correction_sign = 1", "moved +0.10 ps from the 16 before, settled (bound 1 ps)"):
         assert line in out
+
+
+def test_settling_run_starts_on_the_first_edge(monkeypatch, tmp_path):
+    stub_bench(monkeypatch, tmp_path, failing=())
+    placed = []
+    monkeypatch.setattr(cornerloop, "settle_deck", lambda *args: placed.append(args[-2:]) or "settle deck")
+    assert cornerloop.main(["--jobs", "3"]) == 0
+    probe, settle = placed
+    assert settle[0] == pytest.approx(3.7e-9 - 13e-12, abs=1e-18)
+    assert settle[1] - settle[0] == pytest.approx((cornerloop.SETTLE_CYCLES + 0.5) * cornerloop.REF_PERIOD)
 
 
 def test_stopped_settling_run_keeps_the_transistor_figures(monkeypatch, tmp_path, capsys):
