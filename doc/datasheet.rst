@@ -451,6 +451,8 @@ Each figure below names its run and its source. The limits are the specification
      - the whole sign-off run (``.ci/run``) on a clean clone of commit 5f8d82f at 8 cores, with the loop deck at a 3 ps step and the ring bias's start-up switch, which gave the loop, logic, flow and power-up figures
    * - L1
      - the logic bench (``python -m nutiq.logic``) on the committed tt and ss fits, outside sign-off, on commit c47448a
+   * - S8
+     - the whole sign-off run (``.ci/run``) on a clean clone of commit 7640c8c at 8 cores, with the loop bench's start vctrl from a line through two settled ring runs and the cornerloop bench's 64-cycle settling run from the first fb_clk edge; every figure but the cornerloop bench's equals that of S7
 
 .. list-table::
    :header-rows: 1
@@ -634,20 +636,20 @@ Each figure below names its run and its source. The limits are the specification
      - S7
    * - settled phase error with the fitted ring and divider (``cornerloop.settle_phase_error_ps``)
      - at most 10 ps
-     - 5.79
-     - 10.97, unmet
-     - 2.97
-     - unmet by 0.97 ps (ss)
+     - 5.01
+     - 10.01, unmet
+     - 2.47
+     - unmet by 0.01 ps (ss)
      - schematic, behavioural ring and divider
-     - S5
+     - S8
    * - settled frequency error, same run (``cornerloop.settle_freq_error_ppm``)
      - at most 100 ppm
-     - 2.21
-     - 2.91
-     - 1.43
-     - 97.1 ppm (ss)
+     - 0.70
+     - 0.90
+     - 2.45
+     - 97.6 ppm (ff)
      - schematic, behavioural ring and divider
-     - S5
+     - S8
    * - ten cycles on transistors, wrong counts and correction sign (``cornerloop.tran_*``)
      - 0 and 1
      - 0, 1
@@ -655,7 +657,7 @@ Each figure below names its run and its source. The limits are the specification
      - 0, 1
      - met
      - schematic, whole loop
-     - S5
+     - S8
    * - logic bench failures and cases (``logic.failures``, ``logic.cases``)
      - 0 failures, 4 or more cases
      - 0 of 31

@@ -62,8 +62,8 @@ The logic is checked in two places. The Icarus testbenches in ``tests/logic`` dr
    * - DR10
      - A 300 ns run of the transistor loop at one point per ps would take 45 to 65 minutes, and a preset vctrl 5 mV off needs over 500 ns to settle.
      - medium
-     - The tt run starts from the transistor ring's vctrl for 3.2 GHz with C1 charged to it and the modulator started in lock, applies a 60 ps phase step and runs 50 reference cycles, with the frequency step run beside it. Corner runs start from a vctrl found on the transistor ring at that corner, as a centre run and twins at +40 and -40 ps scored by the sign of their vctrl difference, beside a 600 ns settling run with the ring and divider as models fitted at that corner.
-     - Loop bench at tt on transistors: in the whole run of cbe0817 its frequency-step run stopped with a timestep too small at 43.37 ns, so the bench gave no figures (open, design failures); the waves of its phase-step run, read with the bench's own measure after the stop, give 7.17 ps, 1.16 ppm and 1.873 mW. The cornerloop bench runs in sign-off at every corner, with a settling error of 5.79 ps at tt, 10.97 ps at ss (missed) and 2.97 ps at ff, and at every corner no wrong count and the right correction sign in the transistor runs (whole run of dffdc78). Sign-off allows 110 minutes for each bench, and their run times stand in the README's CPU table.
+     - The tt run starts from the transistor ring's vctrl for 3.2 GHz with C1 charged to it and the modulator started in lock, applies a 60 ps phase step and runs 50 reference cycles, with the frequency step run beside it. Corner runs start from a vctrl found on the transistor ring at that corner, as a centre run and twins at +40 and -40 ps scored by the sign of their vctrl difference, beside a 64-cycle settling run, started on the first fb_clk edge, with the ring and divider as models fitted at that corner.
+     - Loop bench at tt on transistors: in the whole run of 7640c8c its three runs completed at the first attempt and gave 5.48 ps, 5.44 ppm and 1.869 mW (the stop at 43.37 ns in the run of cbe0817 is closed under DR24). The cornerloop bench runs in sign-off at every corner, with a settling error of 5.01 ps at tt, 10.01 ps at ss (missed) and 2.47 ps at ff from a 64-cycle settling run started on the first fb_clk edge, and at every corner no wrong count and the right correction sign in the transistor runs (whole run of 7640c8c). Sign-off allows 110 minutes for each bench, and their run times stand in the README's CPU table.
    * - DR11
      - A divider bench that holds one modulus never exercises a modulus change across 15/16 or into the range extension.
      - note
@@ -182,7 +182,7 @@ The first transistor loop was then read as a designer would read it (netlists, t
      - The loop bench's frequency-step run at tt (gear, 4 ps) stopped at 43.37 ns with a timestep too small, at the identical time with a 3.937 ps step and with every bridge delay moved, with the sampler's ap node 80 mV above vdd and rising while it latched on edges 17 ps apart.
      - high
      - The loop deck runs gear at a 3 ps maximum step, and its ring is tuned with the same method, step and node shunts, so the loop starts where the deck's own ring runs.
-     - The loop bench at tt, whose three runs must each complete for it to print its figures, and ``make loop-variants``. In the whole sign-off run of 5f8d82f (``.ci/run``) the bench completed all three runs at the first attempt, with 5.48 ps, 5.44 ppm and 1.869 mW and agreement of 2.90 % (phase step) and 5.15 % (frequency step), and the variants completed 8 of 8 at the first attempt on b467960 (design failures, Loop bench and lock window). The bench prints the tuning's residual (-2.0 ppm) and whether the phase-step and no-step runs have settled from it (their last 16-cycle means moved -0.16 and +0.63 ps).
+     - The loop bench at tt, whose three runs must each complete for it to print its figures, and ``make loop-variants``. In the whole sign-off run of 5f8d82f (``.ci/run``) the bench completed all three runs at the first attempt, with 5.48 ps, 5.44 ppm and 1.869 mW and agreement of 2.90 % (phase step) and 5.15 % (frequency step), and the variants completed 8 of 8 at the first attempt on b467960 (design failures, Loop bench and lock window). The bench prints the tuning's residual (-2.0 ppm) and whether the phase-step and no-step runs have settled from it (their last 16-cycle means moved -0.16 and +0.63 ps). In the whole run of 7640c8c the start vctrl came from a line through two settled ring runs in place of a third run, and the bench completed again at the first attempt with the same five figures and a residual of -1.7 ppm.
    * - DR25
      - The sequencer waited in acquisition for lock with no limit, and the loss rules act only once locked, so an acquisition that ends with vctrl at a rail stays there until software writes a restart.
      - medium
@@ -191,8 +191,8 @@ The first transistor loop was then read as a designer would read it (netlists, t
    * - DR26
      - The whole sign-off run took 79 to 95 minutes on eight cores, so one more long bench or a loaded machine takes CI past its 120 minutes.
      - medium
-     - CI under 80 minutes, with the power-up bench short, and the longer savings of the plan (settling run nearer lock, spacing seeds retuned in one step) left to later work.
-     - CI's wall time and the README's CPU table. The whole ``.ci/run`` of 5f8d82f took 86 minutes on 8 cores (with ``make loop-variants`` beside it for its first 9 minutes), over the 80 minutes asked, and the loop bench, at 83.3 CPU minutes with its 3 ps step, finished last, 75 minutes in. The power-up bench takes 3.3 to 3.8 CPU minutes a corner. Open: the loop bench's path, the settling run nearer lock and the spacing seeds retuned in one step are not shortened yet.
+     - CI under 80 minutes, with the power-up bench short. The loop bench takes its start vctrl from a line through two settled ring runs and stops its probe at 5 ns, the cornerloop bench's settling run starts on the first fb_clk edge and lasts 64 cycles in place of 150, and every bench but the loop bench runs at a lower priority, so that the loop bench's chain of runs is not stretched by the load.
+     - CI's wall time and the README's CPU table. The whole ``.ci/run`` of 7640c8c took 76 minutes on 8 cores, 64.8 for the benches and 9.5 for the faults (86 minutes for 5f8d82f before these changes). The loop bench took 37.3 minutes in place of 60, and the cornerloop bench 34 to 48 CPU minutes a corner in place of 48 to 59. The power-up bench takes 3.1 to 3.8 CPU minutes a corner. The spacing seeds retuned in one step from the fit's band curves cost more CPU, not less (design failures, Sign-off run time), so the spacing bench keeps its search.
    * - DR27
      - The preset from the band found measures the passives, not the DTC, so at the crossings it would be 0.65 and 1.64 times the right gain.
      - high
@@ -217,4 +217,4 @@ The first transistor loop was then read as a designer would read it (netlists, t
      - 560 CPU minutes were measured, and the 3 ps step and the new benches add to them, 74 to 81 minutes of CI at the last run's packing.
      - medium
      - The README's CPU table lists every bench with the run that gave it, and the aim is 75 minutes.
-     - The README's CPU table, from the whole sign-off run of 5f8d82f. The loop bench took 83.3 CPU minutes at 3 ps on the committed fit, against 74 at 4 ps. Open, as under DR26.
+     - The README's CPU table, from the whole sign-off run of 7640c8c, with about 490 CPU minutes in the benches. The loop bench took 78.8 CPU minutes at 3 ps on the committed fit (83.3 in the run of 5f8d82f, 74 at 4 ps). CI took 76 minutes, inside the 80 asked and just over the aim of 75. The cornerloop bench at ff finished last, since its tuning runs follow one another at the lower priority, and running its divider and DTC runs beside them is the next saving (open).

@@ -445,6 +445,8 @@ Loop started 2 mV below lock after the ring's bias rework
 Settling error at ss over the limit at band 28 (open)
    In the whole run of 8f8713b the cornerloop bench's ring search started from the committed fit's band table and took band 28 at vctrl 0.251 V at ss, the nearer of two bands 4.0 % below and 3.8 % above 3.2 GHz at vpreset. Its settling run then ended 10.98 ps from the reference against the 10 ps limit (8.66 ps in the run of 8a05220, whose search bisected the bands on transistors). The PFD and pump's static offset grows as vctrl falls, which is the likely cause and is not yet confirmed by a run at that point. The row stands in ``signoff/pending``.
 
+   Started on the first fb_clk edge and run for 64 cycles (cornerloop bench alone at ss, ``signoff sim`` of 2bc9a7f), the settling run ends 10.01 ps from the reference, and its 16-cycle mean moved by only 0.06 ps from the window before, so the error is the loop's static offset at this vctrl. The 16-cycle window is not a whole number of the 5-cycle pattern of N.f = 12.8, so in the same settled run the figure moves between 9.49 and 10.08 ps as the count goes from 48 to 96 cycles.
+
 Loop deck operating point failed after the ring bias's filter
    In the whole sign-off run of 119c9d8 (clean clone, ``.ci/run``) the cornerloop bench's transistor probe at tt stopped in its operating point (dynamic and true gmin stepping and source stepping failed, every node NaN). The whole-loop deck gave the ring bias's reference nodes no nodeset, and the fixed share's gate now sits behind a 1 MOhm filter on a node of its own, so Newton started the self-biased reference from zero volts, the failure that the ring decks had met at ff. The same deck with the ring decks' nodesets on the reference nodes converged by dynamic gmin stepping at the first attempt, and the loop deck now carries them. In the next whole run (clean clone of 8f8713b) the probe at tt failed again with the nodesets in place, at vctrl 0.349897 V against 0.349832 V before, and ngspice named a singular matrix at the divider's output latch device Nsg. With the deck's 10 GOhm shunts, five start voltages from 0.34985 to 0.34995 V converged only two of five times by the first stepping method and failed once; with 1 GOhm shunts (0.35 nA at mid-supply against the pump's 20 uA) all five converged by the first method, and the loop deck now uses 1 GOhm. The operating point of the whole-loop deck stays close to its edge, so the remaining fix is a DC path of the circuit's own for the divider's dynamic nodes. In the same whole run the loop bench's frequency-step run, still with 10 GOhm shunts, stopped with a timestep too small at 24.15 ns, just after N.f steps at reference edge 5 (ngspice gave no cause). Run alone with 1 GOhm shunts at tt, the same run went past that point to its end. The stop was not reproduced with 10 GOhm outside the whole run, so its cause is not known.
 
@@ -483,3 +485,15 @@ Power-up deck stopped at ff with a 1 ns step
 
 Ring ran from round-off in the power-up deck
    The power-up deck holds the ring stopped, since backward Euler at a 0.5 ns step damps its oscillation and its tails then carry the bias's current at each instant. Kicked and resolved at 4 ps under gear, the running ring's tail current, averaged over its cycles, stayed within 0.15 % of the stopped ring's up to 0.4 us at tt. A version with PWL corners every 0.5 ns, to hold a fine step through the ramp, let ngspice take 10 to 80 ps steps, and the stopped ring grew from round-off to 0.5 V between ph0 and ph4 near 92 ns at tt and ff, which the bench's guard on ph0 - ph4 caught. The supply is now one linear ramp with no extra corners.
+
+Sign-off run time
+-----------------
+
+Whole sign-off run over 80 minutes
+   The whole ``.ci/run`` of 5f8d82f took 86 minutes on eight cores. The benches used about 520 CPU minutes in 75 minutes, and the loop bench finished last. It began 15 minutes in, behind the benches of the earlier rows, and its ring tuning then ran four short runs, a pair of settled runs and a third settled run one after another, 18.6 minutes under the load of the other benches, before a 10 ns probe and its three loop runs. The third settled run was made at the point that the line through the pair gave, and only confirmed it, so the start vctrl now comes from that line (0.33047 V against 0.33046 V before), and a settled run at that vctrl goes beside the loop runs to print the residual. The probe stops at 5 ns, since the first fb_clk edge comes near 3.3 ns. Run alone at tt (``signoff sim`` of 1ac02b3), the bench gave the same five figures to four digits (5.484 ps, 5.442 ppm, 1.869 mW, 2.901 % and 5.152 %), a residual of -1.7 ppm, 77.8 CPU minutes and 36.5 minutes of wall time, of which 7.5 went to the tuning and the probe. Every other bench now runs at a lower priority (``nice``), so that the loop bench's chain of runs is not stretched by the load. In the whole ``.ci/run`` of 7640c8c, with the cornerloop bench's shorter settling run below, the loop bench took 37.3 minutes and finished 53 minutes in, and the run took 76 minutes, 64.8 for the benches and 9.5 for the faults. The cornerloop bench at ff then finished last, 64.8 minutes in, because its ring tuning runs follow one another at the lower priority (31 minutes from its start to its settling and transistor runs). Its divider and DTC runs need nothing from the tuning and can go beside it, which is not done yet.
+
+Cornerloop settling run took 600 ns
+   The settling run started with the reference 60 ps ahead of the first fb_clk edge, which excited the filter zero's slow tail (about 220 ns at ss), so it needed 150 cycles and was the largest CPU user of the bench. It now starts with the reference on the first fb_clk edge at the PFD, as the centre transistor run does. In 96-cycle runs of the settling deck alone, with each corner's tuning from the whole run of 5f8d82f, the 16-cycle mean moved by less than 1 ps from the window before from cycle 36 at tt, 40 at ss and 33 at ff, and by at most 0.26, 0.65 and 0.33 ps from cycle 48 on, so the run lasts 64 cycles. The settling deck then took 9.0 CPU minutes against about 20, and the whole bench at ss 29.1 CPU minutes against 47.8 (``signoff sim`` of 2bc9a7f, on a lighter load than the whole run's).
+
+Spacing seeds retuned in one step from the fit cost more (open)
+   Each seed of the spacing bench was retuned from the committed fit's band curves. A short run at the nominal point gave the seed's ratio to the curves, and its full run was made at the band and vctrl where the scaled curves reach 4.0 GHz. In a ``signoff sim`` run of the spacing bench at tt, that first full run landed within 0.2 % for 9 of the 20 seeds. The other 11 missed by 0.30 to 1.59 % and needed one or two more full runs, so the bench made 55 runs (20 short, 35 full) against 71 (50 short, 21 full) in the whole run of 5f8d82f, and took 61.4 CPU minutes against 59.3. The miss grows with the distance in vctrl from the nominal point (1.4 and 1.6 % for seeds 12 and 13, moved by about 0.17 V), because the offsets change each seed's Kvco/f as well as its frequency, and one ratio carries only the frequency. A full run costs about 4.6 short ones, so every miss costs more than the short runs it saves. The bench keeps its search of short runs along a Kvco/f of 0.45 /V. Not yet tried: a short run at the scaled curves' point before the full run, or the band whose vctrl lies nearest the nominal point.

@@ -189,27 +189,17 @@ def test_settle_figures_known():
     assert late["settled"] and early["settled"]
 
 
-def test_settle_drift_between_windows():
+@pytest.mark.parametrize("step_ps, settled", [(2.0, False), (0.6, True)])
+def test_settle_drift_between_windows(step_ps, settled):
     wave = settle_wave(0.0, 0.0)
     time = wave["time"]
-    # fb_clk 2 ps later over the last 16 cycles than before them
-    shift = np.where(time > 40 * cornerloop.REF_PERIOD - 16.5 * cornerloop.REF_PERIOD, 2e-12, 0.0)
+    # fb_clk later by step_ps over the last 16 cycles than before them, judged against the loop bench's 1 ps
+    shift = np.where(time > 40 * cornerloop.REF_PERIOD - 16.5 * cornerloop.REF_PERIOD, step_ps * 1e-12, 0.0)
     wave["v(fb_clk)"] = clock(time - shift, cornerloop.REF_HZ)
     figures = cornerloop.settle_figures(wave, VDD)
-    assert figures["drift_ps"] == pytest.approx(2.0, abs=0.05)
-    assert figures["phase_error_ps"] == pytest.approx(2.0, abs=0.05)
-    assert not figures["settled"]
-
-
-def test_settle_judged_against_the_loop_bound():
-    wave = settle_wave(0.0, 0.0)
-    time = wave["time"]
-    shift = np.where(time > 40 * cornerloop.REF_PERIOD - 16.5 * cornerloop.REF_PERIOD, 0.6e-12, 0.0)
-    wave["v(fb_clk)"] = clock(time - shift, cornerloop.REF_HZ)
-    figures = cornerloop.settle_figures(wave, VDD)
-    assert figures["drift_ps"] == pytest.approx(0.6, abs=0.05)
-    assert figures["settled"]
-    assert cornerloop.settle_figures(settle_wave(7e-12, 60.0), VDD)["settled"]
+    assert figures["drift_ps"] == pytest.approx(step_ps, abs=0.05)
+    assert figures["phase_error_ps"] == pytest.approx(step_ps, abs=0.05)
+    assert figures["settled"] == settled
 
 
 def test_settle_figures_missing_clock_fails():

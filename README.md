@@ -56,8 +56,8 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | supply power at 3.2 GHz (`loop.power_mw`) | 1.869 mW | | | at most 32 (stretch 20) | same run | schematic, whole loop |
 | model against transistors, phase step (`loop.phase_step_error_pct`) | 2.90 % | | | at most 20 | loop bench | schematic and model |
 | model against transistors, frequency step (`loop.freq_step_error_pct`) | 5.15 % | | | at most 20 | loop bench | schematic and model |
-| settling with fitted ring and divider (`cornerloop.settle_phase_error_ps`) | 5.77 ps | 10.95 (missed) | 2.97 | at most 10 | cornerloop bench, settling run | schematic, behavioural ring and divider |
-| same run, frequency (`cornerloop.settle_freq_error_ppm`) | 2.27 ppm | 3.21 | 0.26 | at most 100 | same | same |
+| settling with fitted ring and divider (`cornerloop.settle_phase_error_ps`) | 5.01 ps | 10.01 (missed) | 2.47 | at most 10 | cornerloop bench, 64-cycle settling run from the first fb_clk edge | schematic, behavioural ring and divider |
+| same run, frequency (`cornerloop.settle_freq_error_ppm`) | 0.70 ppm | 0.90 | 2.45 | at most 100 | same | same |
 | ten cycles on transistors, wrong counts and correction sign | 0, 1 | 0, 1 | 0, 1 | 0 and 1 | cornerloop bench, three runs at +40, 0 and -40 ps | schematic, whole loop |
 | logic bench (`logic.failures`, `logic.cases`) | 0 failures of 31 cases | | | 0 failures, 4 or more cases | logic bench on the committed tt and ss fits | RTL with the model |
 | output bits unknown after reset (`reset.unknown_outputs`) | 0 in 44 releases, and 0 in reset | | | 0 | reset bench | RTL in Icarus |
@@ -67,7 +67,7 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | bias settled after a supply ramp (`powerup.settle_us`) | 1.20 µs | 2.35 | 0.61 | at most 3 (the project's own row) | power-up bench | schematic, ring held stopped |
 | tail current change after the start-up switch opens (`powerup.open_step_pct`) | 0.10 % | 0.14 | 0.06 | at most 1 (the project's own row) | power-up bench | schematic |
 
-The figures come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it (`.ci/run` on a clean clone of commit 5f8d82f with `shared/` beside it, an empty HOME and 8 cores, 86 minutes in all). The ring, buffer, dtc, divider, model, jitter and supply figures are close to those of the earlier whole runs, and the ring's supply sensitivity and the model's supply jitter moved in the third digit with the start-up switch in the ring bias. The loop bench now runs its deck at a 3 ps step, and its three runs completed at the first attempt, so its five rows are met again. The spacing figure moved from 3.34 to 3.64 ps, most likely because the switch adds a device to the ring bias and so changes the threshold offset drawn for every later device of each seed. No run was made to confirm that.
+The figures come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it (`.ci/run` on a clean clone of commit 7640c8c with `shared/` beside it, an empty HOME and 8 cores, 76 minutes in all). Every figure but the cornerloop bench's is the same as in the whole run of 5f8d82f before it. The cornerloop bench's settling run now starts with the reference on the first fb_clk edge and lasts 64 cycles, where it started 60 ps off and lasted 150. From that start it settles within 40 cycles at every corner, and the phase error came out 0.5 to 0.9 ps smaller (5.77, 10.95 and 2.97 ps before), most likely because the 150-cycle run still carried the slow tail of its 60 ps start (its last 16-cycle window still moved by 0.16 ps at tt). The spacing figure moved from 3.34 to 3.64 ps in the run of 5f8d82f, most likely because the start-up switch adds a device to the ring bias and so changes the threshold offset drawn for every later device of each seed. No run was made to confirm that.
 
 The lock and spur rows of the model miss at ss and ff. At ss the PFD and pump lock 2.6 ps away from the bang-bang sampler's decision point (-0.6 ps at tt), and at N.f = 12 + 1/64 the sign-sign LMS then settles 9 % away from the right DTC gain: the spur is -25.5 dBc and N.f = 12 + 1/64 does not lock within the 5 µs run (whole sign-off run of 033df33; -19.5 dBc and 4.07 µs before the bias and DTC changes). On the earlier ss fit, the tt offset in its place gave -50.8 dBc and 3.09 µs, so the offset is the cause. At ff the preset DTC gain is 1.8 times too small (short-range LSB 0.903 ps against the 1.645 ps behind the preset), and at 12 + 1/64 the near-integer windows let the LMS learn on a quarter of the cycles, so the gain crosses into the long range only after 6.3 µs and lock comes at 11.2 µs (spur run at 12 + 1/64). Both spur runs at 12 + 1/64 and 15 + 1/64 lock too late for their 16384-cycle window. These rows stand in `signoff/pending` with their attempts in `doc/failures.rst`.
 
@@ -111,14 +111,14 @@ make test        # pytest, then signoff run signoff/nutiq.toml
 | `logic` | `nutiq_ctrl` around the model, one run a case: band search, LMS from high and low gain, near-integer N.f, short DTC, range switch, integer mode, loss of lock, and vctrl held at a rail through acquisition until the time-out restarts the search |
 | `reset` | `nutiq_ctrl` in Icarus through a power-up and a warm reset, released at offsets from both clocks' synchronising edges, with fb_clk near 250 MHz, at 16/9.6 of ref_clk and stopped, and every output bit checked for X or Z in reset and from 64 edges of each clock after release |
 | `loop` | the whole transistor loop at tt: a 60 ps phase step and a step of N.f from 12.80 to 12.82, a run without a step beside them, and the model on the same start |
-| `cornerloop` | the transistor ring tuned to 3.2 GHz by short runs and a secant on long runs (Kvco from the committed fit), then a settling run with the fitted ring and divider, and three ten-cycle runs on transistors at +40, 0 and -40 ps |
+| `cornerloop` | the transistor ring tuned to 3.2 GHz by short runs and a secant on long runs (Kvco from the committed fit), then a 64-cycle settling run with the fitted ring and divider, started with the reference on the first fb_clk edge, and three ten-cycle runs on transistors at +40, 0 and -40 ps |
 | `jitter` | ring phase noise at 2.4, 3.2 and 4.0 GHz from 20 charge kicks and `.noise` of every ring device at 32 points of the cycle, the noise of the DTC, divider, PFD, pump and bias from their own held-node runs, and the loop's budget (`nutiq/budget.py`) |
 | `spacing` | the ring and its eight buffers at 4.0 GHz with a threshold offset drawn on every device (10 mV sigma an instance, 20 fixed seeds), each seed retuned to 4.0 GHz by band and vctrl |
 | `flow` | `nutiq_ctrl` through the stock OpenROAD-flow-scripts on asap7 (`flow/run.sh`), synthesis to detailed routing, then the worst setup and hold slack over the slow and fast corners after extraction and the detailed router's violation count |
 | `supply` | ten tapered buffers into 1 pF through package RLC onto the ring's rails, the ring, bias, buffers and filter at 3.2 GHz with the loop open, against the same run without the aggressor, and the budget for the bounce of that run |
 | `powerup` | the ring and its bias from a 100 ns supply ramp with the bias's start-up switch closed, vctrl at the preset and band 16: the time for the tail current to come within 1 % of its final value, and its change over 30 µs after the switch opens |
 
-The loop bench first tunes the transistor ring to 3.2 GHz and measures the DTC's LSB at its corner. It then builds the whole transistor loop at N.f = 12.8, with vctrl and C1 charged to the tuned voltage and the modulator running in Icarus through `d_cosim`, and runs its three decks side by side. The phase error is the mean of fb_clk minus ref_clk over the last 16 reference cycles, the frequency error that of phase 0 over the last 32, and the power the mean supply power of the IP over the same 32 cycles. The deck runs gear at a 3 ps maximum step, because at 4 ps Newton ran away on the sampler's latch as it resolved near-coincident edges in lock, and the ring is tuned with the same method, step and node shunts. The bench prints what the tuning leaves (-2.0 ppm at tt in the variants' run) and whether the phase-step and no-step runs have settled from it, their last 16-cycle mean against the 16 before. `make loop-variants` runs eight variants of the deck with other reset and stop times, and all eight completed at the first attempt at 3 ps (50.5 CPU minutes, on b467960).
+The loop bench first tunes the transistor ring to 3.2 GHz and measures the DTC's LSB at its corner. Short ring runs find the band and come within a few mV, and the start vctrl is read from a line through two settled runs 2 mV apart, since the band bank's off capacitors slow the ring by about 0.09 % over the first 50 ns. It then builds the whole transistor loop at N.f = 12.8, with vctrl and C1 charged to the tuned voltage and the modulator running in Icarus through `d_cosim`, and runs its three decks side by side. The phase error is the mean of fb_clk minus ref_clk over the last 16 reference cycles, the frequency error that of phase 0 over the last 32, and the power the mean supply power of the IP over the same 32 cycles. The deck runs gear at a 3 ps maximum step, because at 4 ps Newton ran away on the sampler's latch as it resolved near-coincident edges in lock, and the ring is tuned with the same method, step and node shunts. The bench prints what the tuning leaves, from a settled ring run at the start vctrl beside the loop runs (-1.7 ppm at tt in the whole run of 7640c8c), and whether the phase-step and no-step runs have settled from it, their last 16-cycle mean against the 16 before. `make loop-variants` runs eight variants of the deck with other reset and stop times, and all eight completed at the first attempt at 3 ps (50.5 CPU minutes, on b467960).
 
 The model bench takes the block fit of its corner (below), then runs the logic with the model in Verilator. The lock rows are the worst over N.f = 9.6, 12.8, 16.0 and 12 + 1/64, each from reset with the preset DTC gain. The spur is the worst over 9.6 + 1/64, 12 + 1/64, 15 + 1/64 and 16 - 1/64, read over 16384 reference cycles that start 20 µs after lock, which gives the LMS time to converge.
 
@@ -200,28 +200,28 @@ The plot shows metals M2 to M6 of the routed GDS from the flow bench run above, 
 
 ## CPU time
 
-The CPU times are those of the whole sign-off run of 5f8d82f (8 cores, up to about 24 runs at once), as each bench printed them, unless the row names another run.
+The CPU times are those of the whole sign-off run of 7640c8c (8 cores, up to about 24 runs at once), as each bench printed them, and the wall times are from the start of each bench's run folder to its log's last line, unless the row names another run.
 
 | run | CPU time | wall time |
 |---|---|---|
-| ring bench, per corner | 12.7 to 17.1 min of ngspice | 2 runs at once |
-| buffer bench, per corner | 4.4 to 6.3 min of ngspice | |
-| dtc bench, per corner | 3.2 min of ngspice | 1.9 min, 4 decks at once |
-| divider bench, per corner | 7.1 to 8.2 min of ngspice | 6.8 to 8.1 min, 2 decks at once |
-| model bench, per corner | 0.8 to 0.9 min on the committed fit, in Verilator | 1.3 to 1.5 min |
+| ring bench, per corner | 13.3 to 18.3 min of ngspice | 14.7 to 19.0 min, 2 runs at once |
+| buffer bench, per corner | 4.1 to 5.5 min of ngspice | 12.0 to 15.2 min |
+| dtc bench, per corner | 3.3 to 3.4 min of ngspice | 1.9 to 2.0 min, 4 decks at once |
+| divider bench, per corner | 7.7 to 8.9 min of ngspice | 7.0 to 8.6 min, 2 decks at once |
+| model bench, per corner | 0.8 to 0.9 min on the committed fit, in Verilator | 1.3 to 1.7 min |
 | model fit (`make fits`), per corner | about 20 min of wall time for the ring group alone at each corner, 2 runs at once and the three corners side by side (run of b467960) | |
-| jitter bench, per corner | 10.4 to 11.8 min of ngspice | 2 runs at once |
-| supply bench, per corner | 14.3 to 15.0 min | 2 runs at once |
-| spacing bench at tt, 20 seeds | 59.3 min of ngspice, 71 runs | 37.0 min, 4 runs at once |
-| power-up bench, per corner | 3.3 to 3.8 min of ngspice | one run |
-| logic bench | 0.8 min, Verilator | |
-| reset bench | 9 s, 22 Icarus runs | |
-| flow bench | 40.7 min (8 threads) | |
-| loop bench at tt | 83.3 min on the committed fit, gear at 3 ps | about 75 min: 40 min of ring and DTC runs before the three loop runs started, under a load of about 24 |
+| jitter bench, per corner | 11.2 to 12.2 min of ngspice | 10.3 to 11.9 min, 2 runs at once |
+| supply bench, per corner | 15.5 to 16.0 min | 18.2 to 18.4 min, 2 runs at once |
+| spacing bench at tt, 20 seeds | 58.1 min of ngspice, 71 runs | 42.2 min, 4 runs at once |
+| power-up bench, per corner | 3.1 to 3.8 min of ngspice | 3.2 to 10.6 min, one run |
+| logic bench | 0.8 min, Verilator | 1.5 min |
+| reset bench | 9 s, 22 Icarus runs | 0.3 min |
+| flow bench | 41.8 min (8 threads) | 27.7 min |
+| loop bench at tt | 78.8 min on the committed fit, gear at 3 ps | 37.3 min: 7.3 min of ring, DTC and probe runs, then the three loop runs and a settled ring run side by side |
 | `make loop-variants` | 50.5 min (run of b467960) | 2 runs at once |
-| cornerloop bench, per corner | 47.8 (ss), 49.7 (tt) and 59.2 min (ff) of ngspice | 4 runs at once |
-| the faults | | 9.1 min, after the benches |
-| `pytest`, 578 cases | 1.2 min | |
-| whole `.ci/run` of 5f8d82f | | 86 min, of which the benches took 75 and the faults 9; `make loop-variants` shared the machine for its first 9 minutes |
+| cornerloop bench, per corner | 36.1 (tt), 34.3 (ss) and 47.6 min (ff) of ngspice | 39.1 to 44.3 min, 4 runs at once |
+| the faults | 33.4 min for the flow's run, and 18.5 min for the dtc, model and logic reruns, apart from the two model runs that stopped and printed none | 9.5 min, after the benches |
+| `pytest`, 583 cases | 1.5 min | |
+| whole `.ci/run` of 7640c8c | | 76 min, of which the benches took 64.8 and the faults 9.5 |
 
-The loop bench sets CI's length. It is the last bench to finish, because its ring tuning runs one after another and each waited behind the other benches' runs, and its phase-step run alone then took about 35 minutes. CI therefore runs over the 80 minutes that it should take, and shortening the loop bench's path (its tuning from the committed fit in one settled run, or its runs started ahead of the others) is the next step.
+Every bench but the loop bench runs at a lower priority (`nice` in `signoff/nutiq.toml`). The loop bench holds the longest chain of runs that must follow one another, and it starts 16 minutes in, behind the benches of the earlier rows, so at equal priority the load stretched that chain to 60 minutes (run of 5f8d82f, then 86 minutes in all). At the higher priority it took 37.3 minutes and finished 53 minutes in. The cornerloop bench at ff then finished last, 64.8 minutes in, because its own tuning runs follow one another at the lower priority. Its divider and DTC runs do not need the ring's tuning and could go beside it, which would shorten that chain.
