@@ -252,8 +252,7 @@ def settled_vctrl(text, corner, band, vctrl, folder):
     on a secant. points holds every (vctrl, Hz) run.
     """
     def read(value, name):
-        return ring.single(text, corner, band, value, TARGET_HZ, folder, name, NUMERICS,
-                           SETTLED_CYCLES)[0]
+        return settled_hz(text, corner, band, value, folder, name)
 
     ring.set_jobs(2)
     values = tuple(vctrl + offset for offset in SETTLED_OFFSETS_V)
@@ -273,10 +272,14 @@ def settled_vctrl(text, corner, band, vctrl, folder):
     raise measure.MeasureError(f"settled ring runs found no vctrl for {TARGET_HZ / 1e9:.3f} GHz")
 
 
+def settled_hz(text, corner, band, vctrl, folder, name):
+    """Frequency of the ring alone once its band bank has settled, with the loop deck's numerics."""
+    return ring.single(text, corner, band, vctrl, TARGET_HZ, folder, name, NUMERICS, SETTLED_CYCLES)[0]
+
+
 def check_run(text, corner, start, folder):
     """Frequency of the ring alone at the start vctrl, settled, for the tuning residual."""
-    return ring.single(text, corner, start["band"], start["vctrl_v"], TARGET_HZ, folder, "settled_check", NUMERICS,
-                       SETTLED_CYCLES)[0]
+    return settled_hz(text, corner, start["band"], start["vctrl_v"], folder, "settled_check")
 
 
 def first_edge(text, corner, start, folder):
