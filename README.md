@@ -42,7 +42,7 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | lock time from reset (`model.lock_time_us`) | 3.25 µs | no value, 12 + 1/64 does not lock by 5 µs (missed) | no value, the same (missed) | at most 4 | model bench, worst of four N.f | model |
 | frequency error at lock (`model.lock_freq_error_ppm`) | 3.22 ppm | no value (12 + 1/64) | no value (12 + 1/64) | at most 100 | model bench | model |
 | phase error at lock (`model.lock_phase_error_ps`) | 0.73 ps | no value (12 + 1/64) | no value (12 + 1/64) | at most 10 | model bench | model |
-| closed-loop bandwidth (`model.bandwidth_mhz`) | 10.31 MHz | 6.57 | 10.40 | 6 to 15 | model bench, N.f = 12.8 | model |
+| closed-loop bandwidth (`model.bandwidth_mhz`) | 10.31 MHz | 6.57 | 10.41 | 6 to 15 | model bench, N.f = 12.8 | model |
 | peaking (`model.peaking_db`) | 0.63 dB | 0.88 | 0.79 | at most 1.5 | model bench | model |
 | largest fractional spur (`model.spur_dbc`) | -40.5 dBc | -25.5 (missed) | no value, 12 + 1/64 locks too late for its window (missed) | at most -35 (stretch -42) | model bench, worst of four near-integer N.f | model |
 | jitter for 5 mV supply ripple (`model.supply_jitter_pp_ps`) | 3.58 ps | 16.9 | 6.48 | at most 40 | model bench, 13 frequencies 1 to 50 MHz and the crossover | model |
@@ -67,7 +67,7 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | bias settled after a supply ramp (`powerup.settle_us`) | 1.20 µs | 2.35 | 0.61 | at most 3 (the project's own row) | power-up bench | schematic, ring held stopped |
 | tail current change after the start-up switch opens (`powerup.open_step_pct`) | 0.10 % | 0.14 | 0.06 | at most 1 (the project's own row) | power-up bench | schematic |
 
-The figures come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it (`.ci/run` on a clean clone of commit 7640c8c with `shared/` beside it, an empty HOME and 8 cores, 76 minutes in all). Every figure but the cornerloop bench's is the same as in the whole run of 5f8d82f before it. The cornerloop bench's settling run now starts with the reference on the first fb_clk edge and lasts 64 cycles, where it started 60 ps off and lasted 150. From that start it settles within 40 cycles at every corner, and the phase error came out 0.5 to 0.9 ps smaller (5.77, 10.95 and 2.97 ps before), most likely because the 150-cycle run still carried the slow tail of its 60 ps start (its last 16-cycle window still moved by 0.16 ps at tt). The spacing figure moved from 3.34 to 3.64 ps in the run of 5f8d82f, most likely because the start-up switch adds a device to the ring bias and so changes the threshold offset drawn for every later device of each seed. No run was made to confirm that.
+The figures come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it (`.ci/run` on a clean clone of commit 7640c8c with `shared/` beside it, an empty HOME and 8 cores, 76 minutes in all). Every figure but the cornerloop bench's is the one this table gave for the whole run of 5f8d82f before it, to the digits shown, except the model's bandwidth at ff (10.41 MHz against 10.40). The cornerloop bench's settling run now starts with the reference on the first fb_clk edge and lasts 64 cycles, where it started 60 ps off and lasted 150. From that start it settles within 40 cycles at every corner, and the phase error came out 0.5 to 0.9 ps smaller (5.77, 10.95 and 2.97 ps before), most likely because the 150-cycle run still carried the slow tail of its 60 ps start (its last 16-cycle window still moved by 0.16 ps at tt). The spacing figure moved from 3.34 to 3.64 ps in the run of 5f8d82f, most likely because the start-up switch adds a device to the ring bias and so changes the threshold offset drawn for every later device of each seed. No run was made to confirm that.
 
 The lock and spur rows of the model miss at ss and ff. At ss the PFD and pump lock 2.6 ps away from the bang-bang sampler's decision point (-0.6 ps at tt), and at N.f = 12 + 1/64 the sign-sign LMS then settles 9 % away from the right DTC gain: the spur is -25.5 dBc and N.f = 12 + 1/64 does not lock within the 5 µs run (whole sign-off run of 033df33; -19.5 dBc and 4.07 µs before the bias and DTC changes). On the earlier ss fit, the tt offset in its place gave -50.8 dBc and 3.09 µs, so the offset is the cause. At ff the preset DTC gain is 1.8 times too small (short-range LSB 0.903 ps against the 1.645 ps behind the preset), and at 12 + 1/64 the near-integer windows let the LMS learn on a quarter of the cycles, so the gain crosses into the long range only after 6.3 µs and lock comes at 11.2 µs (spur run at 12 + 1/64). Both spur runs at 12 + 1/64 and 15 + 1/64 lock too late for their 16384-cycle window. These rows stand in `signoff/pending` with their attempts in `doc/failures.rst`.
 
