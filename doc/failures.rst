@@ -26,6 +26,9 @@ Timestep too small at a bridge edge
 Timestep too small at a reference edge
    In the behavioural loop, a PULSE corner of the reference met an event in the PFD's bridge. The reference is now a smooth tanh source with 20 ps edges, held low until the trough before its first edge, ahead of two inverters.
 
+Modulator never ran in a checkout folder with capitals
+   A ``.ci/run`` in a clone under ``/tmp/tmp.28UM7DCkaP`` failed ``test_dsm.py::test_cosim_in_ngspice``: every divider ratio read 0. ngspice folds the case of the whole ``d_cosim`` card, the quoted ``sim_args`` path too, so Icarus was handed ``/tmp/tmp.28um7dckap/...``, found no file, and the co-simulator came up with no ports while ngspice only warned of mismatched port counts. Every earlier run lay under folders without capitals. The card now names the ``.vvp`` relative to the folder in which ngspice runs the deck, a path of the project's own lower-case names, and the fragment refuses a relative path with capitals. A pytest case runs the d_cosim deck under a folder with capitals.
+
 Behavioural DTC with ideal delay lines
    A DTC built from ideal delay lines and multiplexers failed with the same timestep error and could make false edges when the code changed mid-line. The behavioural DTC is now a ramp compared against a threshold that is held while the input is high.
 

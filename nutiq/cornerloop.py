@@ -459,7 +459,8 @@ def main(argv=None):
     gain = cosim.gain_word(1 / TARGET_HZ, timing["lsb_s"])
     print(f"dtc runs (transistors): {('short', 'long')[timing['range']]} range, LSB {timing['lsb_s'] * 1e12:.3f} ps, "
           f"gain word {gain}")
-    fragment = cosim.write_fragment(folder / "dsm", NF, gain, True, in_lock=True)
+    # every deck that includes it runs in a folder of its own beside dsm
+    fragment = cosim.write_fragment(folder / "dsm", NF, gain, True, in_lock=True, run_folder=folder / "settle")
 
     # A failed run or measure is noted and the other runs go on, so that every figure
     # that can be measured is printed before the bench fails.

@@ -1,6 +1,7 @@
 """The modulator RTL built for Icarus and hooked into ngspice through d_cosim."""
 
 import math
+import os
 import subprocess
 from pathlib import Path
 
@@ -68,12 +69,25 @@ def build(workdir, nf_int, nf_frac, gain, frac_en=True, acc_reset=0, name="nutiq
     return vvp
 
 
-def deck_lines(vvp, clock_to_out=30e-12, edge=20e-12):
+def simulator_path(vvp, run_folder):
+    """Path of the .vvp as the d_cosim card gives it, relative to the folder ngspice runs in.
+
+    ngspice folds the case of the whole card, quoted strings too, so an absolute path through a
+    folder with capitals names a missing file, and the modulator then never runs while ngspice
+    only warns. The path below the run folder is ours and has no capitals.
+    """
+    relative = os.path.relpath(Path(vvp).resolve(), Path(run_folder).resolve())
+    if relative != relative.lower():
+        raise CosimError(f"{relative} holds capitals, which ngspice would fold in the d_cosim card")
+    return relative
+
+
+def deck_lines(vvp, run_folder, clock_to_out=30e-12, edge=20e-12):
     """d_cosim instance, bridges and logic drivers between the analog nodes and the modulator.
 
     Analog side: fb_clk, rst_n and nf_step in, div_ratio4..0 and dtc_code7..0 out, each output
     through its own logic_driver. The deck must define vdd (node and .param) and vss, and include
-    the logic_driver cell.
+    the logic_driver cell, and ngspice must run it in run_folder.
     """
     ratio_digital = [f"dsm_{node}" for node in RATIO_NODES]
     code_digital = [f"dsm_{node}" for node in CODE_NODES]
@@ -86,7 +100,8 @@ def deck_lines(vvp, clock_to_out=30e-12, edge=20e-12):
         f"Adsm [dsm_nf_step dsm_fb_clk dsm_rst_n] [{' '.join(bridged)} dsm_acc_msb dsm_code_clipped] dsm_rtl",
         f"Adsm_out [{' '.join(bridged)}] [{' '.join(name + '_a' for name in bridged)}] dsm_dac",
         ".model dsm_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-        f'.model dsm_rtl d_cosim simulation="ivlng" sim_args=["{Path(vvp).resolve()}"] delay={clock_to_out:g}',
+        f'.model dsm_rtl d_cosim simulation="ivlng" sim_args=["{simulator_path(vvp, run_folder)}"] '
+        f'delay={clock_to_out:g}',
         f".model dsm_dac dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise={edge:g} t_fall={edge:g}",
         "",
         "* drivers into the analog side",
@@ -101,8 +116,11 @@ def deck_lines(vvp, clock_to_out=30e-12, edge=20e-12):
     return "\n".join(lines) + "\n"
 
 
-def write_fragment(workdir, nf, gain, frac_en=True, in_lock=False, name="dsm_cosim", step_nf=None, step_at=None):
+def write_fragment(workdir, nf, gain, frac_en=True, in_lock=False, name="dsm_cosim", step_nf=None, step_at=None,
+                   run_folder=None):
     """Build the .vvp and write a deck fragment, workdir/<name>.sp, that a loop deck can include.
+
+    The decks that include it must run in run_folder (workdir unless given).
 
     in_lock starts the accumulator at the fraction, the state in which the divider's first
     interval after reset and every later fb_clk edge fall on one grid, as in a running loop.
@@ -126,7 +144,7 @@ def write_fragment(workdir, nf, gain, frac_en=True, in_lock=False, name="dsm_cos
         step = f"Vnf_step nf_step 0 PWL(0 0 {step_at:.6e} 0 {step_at + 20e-12:.6e} {{vdd}})\n"
         label = f", to {step_nf} at {step_at * 1e9:.4f} ns"
     text = (f"* nutiq_dsm at N.f = {nf}{label}, gain word {gain}, frac_en {int(frac_en)}, "
-            f"accumulator from {acc_reset}\n" + step + deck_lines(vvp))
+            f"accumulator from {acc_reset}\n" + step + deck_lines(vvp, workdir if run_folder is None else run_folder))
     path = Path(workdir) / f"{name}.sp"
     path.write_text(text)
     return path

@@ -285,7 +285,7 @@ def check_run(text, corner, start, folder):
 def first_edge(text, corner, start, folder):
     """First fb_clk edge of the loop deck with the reference held low."""
     folder = Path(folder)
-    fragment = cosim.write_fragment(folder / "dsm", NF, start["gain"], True, in_lock=True)
+    fragment = cosim.write_fragment(folder / "dsm", NF, start["gain"], True, in_lock=True, run_folder=folder)
     wave = run_loop(text, corner, start, fragment, 1.0, PROBE_STOP, folder)
     edges = measure.crossings(wave["time"], wave["v(fb_clk)"], corner.vdd / 2, "rise")
     if edges.size == 0:
@@ -299,7 +299,7 @@ def phase_step_run(text, corner, start, first, folder, stop=None, reset=RESET):
     folder = Path(folder)
     ref_edge = first - STEP
     stop = stop or ref_edge + (RUN_CYCLES + 0.5) * REF_PERIOD
-    fragment = cosim.write_fragment(folder / "dsm", NF, start["gain"], True, in_lock=True)
+    fragment = cosim.write_fragment(folder / "dsm", NF, start["gain"], True, in_lock=True, run_folder=folder)
     return run_loop(text, corner, start, fragment, ref_edge, stop, folder, reset)
 
 
@@ -314,7 +314,7 @@ def in_lock_run(text, corner, start, first, folder, step=False):
     ref_edge = first - REF_DRIVER_DELAY
     stop = ref_edge + (COMPARE_CYCLES + 1.5) * REF_PERIOD
     extra = {"step_nf": NF_STEP, "step_at": freq_step_time(first)} if step else {}
-    fragment = cosim.write_fragment(folder / "dsm", NF, start["gain"], True, in_lock=True, **extra)
+    fragment = cosim.write_fragment(folder / "dsm", NF, start["gain"], True, in_lock=True, run_folder=folder, **extra)
     return run_loop(text, corner, start, fragment, ref_edge, stop, folder)
 
 

@@ -164,8 +164,19 @@ def bus_value(waves, names, time, vdd):
     return value
 
 
-def test_cosim_in_ngspice():
-    workdir = RUNS / "cosim"
+def test_simulator_path_below_the_run_folder(tmp_path):
+    run_folder = tmp_path / "CheckoutWithCapitals" / "phase"
+    vvp = run_folder.parent / "dsm" / "nutiq_dsm.vvp"
+    assert cosim.simulator_path(vvp, run_folder) == "../dsm/nutiq_dsm.vvp"
+    assert cosim.simulator_path(run_folder / "nutiq_dsm.vvp", run_folder) == "nutiq_dsm.vvp"
+    with pytest.raises(cosim.CosimError):
+        cosim.simulator_path(run_folder / "Dsm" / "nutiq_dsm.vvp", run_folder)
+
+
+# a folder with capitals, as a checkout may have, which ngspice folds in the d_cosim card
+@pytest.mark.parametrize("folder", ["cosim", "CaseFolded/cosim"])
+def test_cosim_in_ngspice(folder):
+    workdir = RUNS / folder
     fragment = cosim.write_fragment(workdir, 12.8, 11765)
     names = cosim.RATIO_NODES + cosim.CODE_NODES
     deck = (
