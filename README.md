@@ -223,5 +223,6 @@ The CPU times are those of the whole sign-off run of 7640c8c (8 cores, up to abo
 | the faults | 33.4 min for the flow's run, and 18.5 min for the dtc, model and logic reruns, apart from the two model runs that stopped and printed none | 9.5 min, after the benches |
 | `pytest`, 583 cases | 1.5 min | |
 | whole `.ci/run` of 7640c8c | | 76 min, of which the benches took 64.8 and the faults 9.5 |
+| whole `.ci/run` of 070f2f2, in a clone under a folder with capitals | | 77 min, 66.3 for the benches and 9.0 for the faults, with every figure equal to that of 7640c8c |
 
 Every bench but the loop bench runs at a lower priority (`nice` in `signoff/nutiq.toml`). The loop bench holds the longest chain of runs that must follow one another, and it starts 16 minutes in, behind the benches of the earlier rows, so at equal priority the load stretched that chain to 60 minutes (run of 5f8d82f, then 86 minutes in all). At the higher priority it took 37.3 minutes and finished 53 minutes in. The cornerloop bench at ff then finished last, 64.8 minutes in, because its own tuning runs follow one another at the lower priority. Its divider and DTC runs do not need the ring's tuning and could go beside it, which would shorten that chain.
