@@ -15,6 +15,7 @@ module nutiq_lms #(
     // configuration, static while the loop runs
     input  logic        load,
     input  logic [14:0] gain_preset,
+    input  logic        range_preset = 1'b0,
     input  logic [15:0] nf_frac,
     input  logic        frac_en,
     input  logic [2:0]  coarse_shift,
@@ -34,7 +35,8 @@ module nutiq_lms #(
     output logic [14:0] gain_average,
     output logic        dtc_range,
     output logic        cal_fail,
-    output logic        fine
+    output logic        fine,
+    output logic        converged
 );
 
     // A gain word above this calls for a code above 255 at the largest residue.
@@ -119,6 +121,8 @@ module nutiq_lms #(
         end
     end
 
+    assign converged = fine;
+
     // gain update
     logic [14:0] step;
     logic [15:0] gain_up;
@@ -141,8 +145,8 @@ module nutiq_lms #(
         end else if (load) begin
             gain        <= gain_preset;
             average_sum <= {gain_preset, 4'b0000};
-            long_range  <= 1'b0;
-            dtc_range   <= 1'b0;
+            long_range  <= range_preset;
+            dtc_range   <= range_preset;
             cal_fail    <= 1'b0;
         end else begin
             // The range bit follows one edge after the rescale, so that the code the modulator
