@@ -1,7 +1,8 @@
 `timescale 1ps / 1fs
 
-// Real-number model of the analog top: reference, PFD and pump, loop filter, ring, divider,
-// DTC, bang-bang sampler and lock window, with the figures of one corner's fit. A single
+// Real-number model of the analog top: reference, lock-point trim, PFD and pump, loop filter,
+// ring, divider, DTC, bang-bang sampler, ring-tap sampler and lock window, with the figures of
+// one corner's fit. A single
 // process runs the blocks as a list of timed events. Between events the filter follows the
 // exact solution of its state equations and the ring phase is the exact integral of its
 // frequency, so no fixed step is taken and the edge times carry no step error.
@@ -9,6 +10,7 @@ module nutiq_analog (
     output logic       ref_clk,
     output logic       fb_clk,
     output logic       bb_late,
+    output logic       ring_late,
     output logic       in_window,
     input  logic [4:0] band,
     input  logic [4:0] div_ratio,
@@ -18,6 +20,7 @@ module nutiq_analog (
     input  logic       gear,
     input  logic       bias_start,
     input  logic [1:0] cp_trim,
+    input  logic [7:0] lock_trim,
     input  logic       lock
 );
 
@@ -44,6 +47,8 @@ module nutiq_analog (
     real ring_f [0:BANDS-1][0:RING_POINTS-1];
     real ring_m [0:BANDS-1][0:RING_POINTS-1];
     real pfd_ref_delay, pfd_fb_delay, pfd_reset, div_delay;
+    real pfd_intrinsic, pfd_offset, pfd_offset_gear;
+    real trim_shift [0:TRIM_CODES-1];
     real cp_up [0:3];
     real cp_dn [0:3];
     real gear_ratio, r_nominal, bbpd_offset, window_early, window_late;
@@ -65,12 +70,14 @@ module nutiq_analog (
     real pump_current;
     bit  up, dn, preset_on, gear_on, bias_start_on;
     logic [1:0] trim_now;
+    logic [7:0] lock_trim_now;
     logic [4:0] band_now;
     real count_target;
     int  ratio_now;
     int  ref_index, fb_index;
     bit  late_pipe [0:7];
-    bit  window_a, window_b, window_a_next, window_b_next, late_next;
+    bit  tap_pipe [0:7];
+    bit  window_a, window_b, window_a_next, window_b_next, late_next, tap_next;
     bit  vctrl_outside, vctrl_off_range;
     real now;
 
@@ -333,6 +340,17 @@ module nutiq_analog (
         return 0.0;
     endfunction
 
+    // Phase 2's dummy tap as the second sampler sees it, lead seconds before the present time.
+    // theta counts cycles of the divider's tap behind phase 0's buffer, and phase 2's buffer
+    // has the same delay, so the tap rises a quarter period after each whole count and stays
+    // high for half a period. The quarter period, the equal buffer delays, the even duty and
+    // the first sampler's offset standing for the second's are estimates, not fitted figures.
+    function automatic bit tap2_high_at(input real lead);
+        real phase;
+        phase = theta - lead * ring_frequency(0.0) - 0.25;
+        return (phase - $floor(phase)) < 0.5;
+    endfunction
+
     // pump
 
     task automatic set_pump();
@@ -392,6 +410,17 @@ module nutiq_analog (
         t_div = seg_start + time_to_count();
     endtask
 
+    // The PFD and pump settle where the charge of the reset overlap balances, which the
+    // nominal currents put at the intrinsic offset. The fb input is delayed (or the ref input,
+    // when negative) by the rest, so that the whole offset is the fitted one for the gear's
+    // state, moved by the trim cell's shift at the present code.
+    task automatic set_pfd_skew();
+        real skew;
+        skew = pfd_intrinsic - (gear_on ? pfd_offset_gear : pfd_offset) - trim_shift[lock_trim_now];
+        pfd_fb_delay = (skew > 0.0) ? skew : 0.0;
+        pfd_ref_delay = (skew < 0.0) ? -skew : 0.0;
+    endtask
+
     // PFD inputs, and its reset once both are up
 
     task automatic pfd_input(input bit is_ref);
@@ -412,9 +441,9 @@ module nutiq_analog (
 
     // logic outputs that move the analog state
     task automatic read_logic();
-        if (((^{band, preset, gear, bias_start, cp_trim}) === 1'bx))
-            report_error(now, $sformatf("unknown logic output: band %b preset %b gear %b bias_start %b cp_trim %b",
-                                        band, preset, gear, bias_start, cp_trim));
+        if (((^{band, preset, gear, bias_start, cp_trim, lock_trim}) === 1'bx))
+            report_error(now, $sformatf("unknown logic output: band %b preset %b gear %b bias_start %b cp_trim %b lock_trim %b",
+                                        band, preset, gear, bias_start, cp_trim, lock_trim));
         if (preset && gear)
             report_error(now, "gear and preset both asserted");
         if (preset !== preset_on)
@@ -425,6 +454,8 @@ module nutiq_analog (
             $fdisplay(trace_fd, "bias_start %.9e %0d", now, bias_start);
         if (band !== band_now)
             $fdisplay(trace_fd, "band %.9e %0d", now, band);
+        if (lock_trim !== lock_trim_now)
+            $fdisplay(trace_fd, "trim %.9e %0d", now, lock_trim);
         band_now = band;
         if (start_locked && !placed && !preset && band == start_band && !fb_clk && t_fb_rise == NEVER)
             place_in_lock();
@@ -432,6 +463,8 @@ module nutiq_analog (
         gear_on = gear;
         bias_start_on = bias_start;
         trim_now = cp_trim;
+        lock_trim_now = lock_trim;
+        set_pfd_skew();
 
         // disturbances counted from the first reference edge after lock
         if (after_lock && lock === 1'b1) begin
@@ -468,7 +501,7 @@ module nutiq_analog (
     // fit into the model's own figures
 
     task automatic load_blocks();
-        real intrinsic, skew, up_current, dn_current;
+        real up_current, dn_current;
         vdd = fit("vdd_v");
         vpreset = fit("vpreset_v");
         c1 = fit("filter_c1_f");
@@ -513,15 +546,13 @@ module nutiq_analog (
             spline_moments(b);
         end
 
-        // The PFD and pump settle where the charge of the reset overlap balances, which the
-        // nominal currents put at the intrinsic offset below. The fb input is delayed (or the
-        // ref input, when negative) by the rest, so that the whole offset is the fitted one.
         up_current = fit("cp_up_a", 1);
         dn_current = fit("cp_dn_a", 1);
-        intrinsic = fit("pfd_reset_s") * (dn_current - up_current) / up_current;
-        skew = intrinsic - fit("pfd_offset_s");
-        pfd_fb_delay = (skew > 0.0) ? skew : 0.0;
-        pfd_ref_delay = (skew < 0.0) ? -skew : 0.0;
+        pfd_intrinsic = fit("pfd_reset_s") * (dn_current - up_current) / up_current;
+        pfd_offset = fit("pfd_offset_s");
+        pfd_offset_gear = fit("pfd_offset_gear_s");
+        for (int i = 0; i < TRIM_CODES; i++)
+            trim_shift[i] = fit("trim_shift_s", i);
     endtask
 
     // the event loop
@@ -572,9 +603,12 @@ module nutiq_analog (
         ref_clk = 0;
         fb_clk = 0;
         bb_late = 0;
+        ring_late = 0;
         in_window = 0;
-        for (int i = 0; i < 8; i++)
+        for (int i = 0; i < 8; i++) begin
             late_pipe[i] = 0;
+            tap_pipe[i] = 0;
+        end
         up = 0;
         dn = 0;
         samples = 0;
@@ -596,6 +630,8 @@ module nutiq_analog (
         gear_on = gear;
         bias_start_on = bias_start;
         trim_now = cp_trim;
+        lock_trim_now = lock_trim;
+        set_pfd_skew();
         band_now = band;
         ratio_now = div_ratio;
         count_target = ratio_now;
@@ -678,10 +714,14 @@ module nutiq_analog (
                 t_window_b = now + window_early;
 
                 // sampler decision for this edge, shown after the fitted latency
-                for (int i = 7; i > 0; i--)
+                for (int i = 7; i > 0; i--) begin
                     late_pipe[i] = late_pipe[i - 1];
+                    tap_pipe[i] = tap_pipe[i - 1];
+                end
                 late_pipe[0] = ref_high_at(now - bbpd_offset);
+                tap_pipe[0] = tap2_high_at(bbpd_offset);
                 late_next = late_pipe[bb_latency - 1];
+                tap_next = tap_pipe[bb_latency - 1];
                 t_late = now + CLOCK_TO_OUT;
                 queue_sample(now + CLOCK_TO_OUT);
             end else if (t_next == t_fb_fall) begin
@@ -701,6 +741,7 @@ module nutiq_analog (
             end else if (t_next == t_late) begin
                 t_late = NEVER;
                 bb_late = late_next;
+                ring_late = tap_next;
             end else if (t_next == t_window_a) begin
                 t_window_a = NEVER;
                 window_a_next = fb_clk;

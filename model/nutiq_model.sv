@@ -6,7 +6,7 @@ module nutiq_model;
 
     import nutiq_model_pkg::*;
 
-    logic        ref_clk, fb_clk, bb_late, in_window;
+    logic        ref_clk, fb_clk, bb_late, ring_late, in_window;
     logic        rst_n;
     logic        reg_we;
     logic [3:0]  reg_addr;
@@ -15,12 +15,14 @@ module nutiq_model;
     logic [7:0]  dtc_code;
     logic        dtc_range, preset, gear, bias_start;
     logic [1:0]  cp_trim;
-    logic        lock, cal_fail;
+    logic [7:0]  lock_trim;
+    logic        lock, lms_converged, cal_fail;
 
     nutiq_analog analog (
         .ref_clk   (ref_clk),
         .fb_clk    (fb_clk),
         .bb_late   (bb_late),
+        .ring_late (ring_late),
         .in_window (in_window),
         .band      (band),
         .div_ratio (div_ratio),
@@ -30,6 +32,7 @@ module nutiq_model;
         .gear      (gear),
         .bias_start(bias_start),
         .cp_trim   (cp_trim),
+        .lock_trim (lock_trim),
         .lock      (lock)
     );
 
@@ -42,6 +45,7 @@ module nutiq_model;
         .reg_wdata (reg_wdata),
         .reg_rdata (reg_rdata),
         .bb_late   (bb_late),
+        .ring_late (ring_late),
         .in_window (in_window),
         .band      (band),
         .div_ratio (div_ratio),
@@ -51,7 +55,9 @@ module nutiq_model;
         .gear      (gear),
         .bias_start(bias_start),
         .cp_trim   (cp_trim),
+        .lock_trim (lock_trim),
         .lock      (lock),
+        .lms_converged(lms_converged),
         .cal_fail  (cal_fail)
     );
 
@@ -168,6 +174,10 @@ module nutiq_model;
     always @(cal_fail)
         if (trace_fd != 0 && $realtime > 0)
             $fdisplay(trace_fd, "cal_fail %.9e %0d", now_s(), cal_fail);
+
+    always @(lms_converged)
+        if (trace_fd != 0 && $realtime > 0)
+            $fdisplay(trace_fd, "lms_converged %.9e %0d", now_s(), lms_converged);
 
     // A code at full scale after lock means the map clipped, unless calibration has failed.
     always @(posedge fb_clk)

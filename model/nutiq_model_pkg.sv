@@ -6,9 +6,10 @@ package nutiq_model_pkg;
     localparam int BANDS = 32;
     localparam int RING_POINTS = 5;
     localparam int DTC_CODES = 256;
+    localparam int TRIM_CODES = 256;
 
     // keys of the fit file, each with its number of indexed entries (1 for a plain key)
-    localparam int KEYS = 25;
+    localparam int KEYS = 27;
 
     function automatic string key_name(input int key);
         case (key)
@@ -37,6 +38,8 @@ package nutiq_model_pkg;
             22: return "window_late_s";
             23: return "ring_vctrl_inner_v";
             24: return "ring_f_inner_hz";
+            25: return "trim_shift_s";
+            26: return "pfd_offset_gear_s";
             default: return "";
         endcase
     endfunction
@@ -52,11 +55,12 @@ package nutiq_model_pkg;
             11: return 4;
             23: return 2;
             24: return BANDS * 2;
+            25: return TRIM_CODES;
             default: return 1;
         endcase
     endfunction
 
-    localparam int ENTRIES = 705;
+    localparam int ENTRIES = 962;
 
     string corner;
     real   entry [0:ENTRIES-1];

@@ -267,7 +267,8 @@ def read_trace(path):
                 ref.append((int(words[1]), float(words[2]), float(words[3]), float(words[4])))
             elif kind == "fb" and len(words) == 6:
                 fb.append((int(words[1]), float(words[2]), int(words[4])))
-            elif kind in ("lock", "cal_fail", "band", "gain", "preset", "gear", "bias_start") and len(words) == 3:
+            elif kind in ("lock", "cal_fail", "lms_converged", "band", "gain", "trim", "preset", "gear",
+                          "bias_start") and len(words) == 3:
                 value = int(words[2]) if words[2].lstrip("-").isdigit() else None
                 if value is None:
                     raise ValueError(words[2])

@@ -2,8 +2,8 @@
 
 // Control logic of the PLL, with a ref_clk domain and an fb_clk domain.
 // The ref_clk domain holds the registers, the sequencer, the band search and the lock detector.
-// The fb_clk domain runs on the falling edge of fb_clk and holds the modulator and the LMS, which
-// work on the configuration handed over at each restart. An fb_clk edge counter crosses to the
+// The fb_clk domain runs on the falling edge of fb_clk and holds the modulator, the DTC measurement,
+// the LMS and the lock-point trim, which work on the configuration handed over at each restart. An fb_clk edge counter crosses to the
 // ref_clk domain in Gray code, and every other crossing is a two-flop synchroniser or a handshake.
 module nutiq_ctrl (
     input  logic        ref_clk,
@@ -16,6 +16,7 @@ module nutiq_ctrl (
     output logic [15:0] reg_rdata,
 
     input  logic        bb_late,
+    input  logic        ring_late,
     input  logic        in_window,
 
     output logic [4:0]  band,
@@ -26,7 +27,9 @@ module nutiq_ctrl (
     output logic        gear,
     output logic        bias_start,
     output logic [1:0]  cp_trim,
+    output logic [7:0]  lock_trim,
     output logic        lock,
+    output logic        lms_converged,
     output logic        cal_fail
 );
 
@@ -72,6 +75,7 @@ module nutiq_ctrl (
     logic [15:0] nf_frac_ref;
     logic        frac_en_ref;
     logic [14:0] gain_preset_ref;
+    logic        range_preset_ref;
     logic [2:0]  coarse_shift_ref;
     logic [2:0]  fine_shift_ref;
     logic [2:0]  latency_ref;
@@ -80,6 +84,7 @@ module nutiq_ctrl (
     logic [15:0] nf_frac_fb;
     logic        frac_en_fb;
     logic [14:0] gain_preset_fb;
+    logic        range_preset_fb;
     logic [2:0]  coarse_shift_fb;
     logic [2:0]  fine_shift_fb;
     logic [2:0]  latency_fb;
@@ -97,6 +102,7 @@ module nutiq_ctrl (
             nf_frac_fb      <= 16'd52429;
             frac_en_fb      <= 1'b1;
             gain_preset_fb  <= 15'd12158;
+            range_preset_fb <= 1'b0;
             coarse_shift_fb <= 3'd7;
             fine_shift_fb   <= 3'd2;
             latency_fb      <= 3'd1;
@@ -109,6 +115,7 @@ module nutiq_ctrl (
                 nf_frac_fb      <= nf_frac_ref;
                 frac_en_fb      <= frac_en_ref;
                 gain_preset_fb  <= gain_preset_ref;
+                range_preset_fb <= range_preset_ref;
                 coarse_shift_fb <= coarse_shift_ref;
                 fine_shift_fb   <= fine_shift_ref;
                 latency_fb      <= latency_ref;
@@ -125,13 +132,29 @@ module nutiq_ctrl (
         .d({lms_run_ref, lms_coarse_ref, lms_hold_ref}),
         .q({lms_run_fb, lms_coarse_fb, lms_hold_fb}));
 
-    // modulator and LMS
+    logic measure_ref, trim_run_ref, trim_coarse_ref, trim_hold_ref;
+    logic measure_fb, trim_run_fb, trim_coarse_fb, trim_hold_fb;
+    nutiq_sync #(.WIDTH(4), .FALLING(1'b1), .RESET_VALUE(4'b0010)) cal_level_sync (
+        .clk(fb_clk), .rst_n(fb_rst_n),
+        .d({measure_ref, trim_run_ref, trim_coarse_ref, trim_hold_ref}),
+        .q({measure_fb, trim_run_fb, trim_coarse_fb, trim_hold_fb}));
+
+    // modulator, DTC measurement, LMS and trim; the measurement runs at the integer modulus
     logic [14:0] gain;
     logic [14:0] gain_average;
     logic [15:0] residue;
+    logic [7:0]  dsm_code;
     logic        lms_fine_fb;
+    logic        lms_converged_fb;
     logic        cal_fail_fb;
     logic        dtc_range_fb;
+    logic        measure_active;
+    logic [7:0]  measure_code;
+    logic        measure_done_fb;
+    logic        measure_failed;
+    logic [14:0] measured_gain;
+    logic        trim_converged_fb;
+    logic        trim_at_rail;
 
     nutiq_dsm dsm (
         .fb_clk      (fb_clk),
@@ -139,9 +162,9 @@ module nutiq_ctrl (
         .nf_int      (nf_int_fb),
         .nf_frac     (nf_frac_fb),
         .gain        (gain),
-        .frac_en     (frac_en_fb),
+        .frac_en     (frac_en_fb && !measure_fb),
         .div_ratio   (div_ratio),
-        .dtc_code    (dtc_code),
+        .dtc_code    (dsm_code),
         .acc_msb     (),
         .residue     (residue),
         .code_clipped()
@@ -152,6 +175,7 @@ module nutiq_ctrl (
         .rst_n       (fb_rst_n),
         .load        (lms_load),
         .gain_preset (gain_preset_fb),
+        .range_preset(range_preset_fb),
         .nf_frac     (nf_frac_fb),
         .frac_en     (frac_en_fb),
         .coarse_shift(coarse_shift_fb),
@@ -167,9 +191,42 @@ module nutiq_ctrl (
         .gain_average(gain_average),
         .dtc_range   (dtc_range_fb),
         .cal_fail    (cal_fail_fb),
-        .fine        (lms_fine_fb)
+        .fine        (lms_fine_fb),
+        .converged   (lms_converged_fb)
     );
-    assign dtc_range = dtc_range_fb;
+
+    nutiq_dtc_cal dtc_cal (
+        .fb_clk   (fb_clk),
+        .rst_n    (fb_rst_n),
+        .start    (measure_fb),
+        .ring_late(ring_late),
+        .latency  (latency_fb),
+        .active   (measure_active),
+        .code     (measure_code),
+        .done     (measure_done_fb),
+        .failed   (measure_failed),
+        .gain_long(measured_gain)
+    );
+
+    nutiq_trim lock_point_trim (
+        .fb_clk   (fb_clk),
+        .rst_n    (fb_rst_n),
+        .run      (trim_run_fb),
+        .coarse   (trim_coarse_fb),
+        .hold     (trim_hold_fb),
+        .bb_late  (bb_late),
+        .residue  (residue),
+        .latency  (latency_fb),
+        .frac_en  (frac_en_fb),
+        .nf_frac  (nf_frac_fb),
+        .trim     (lock_trim),
+        .converged(trim_converged_fb),
+        .at_rail  (trim_at_rail)
+    );
+
+    // The sweep owns the DTC while it runs, in the long range.
+    assign dtc_code  = measure_active ? measure_code : dsm_code;
+    assign dtc_range = measure_active || dtc_range_fb;
 
     // sampler crossings: bb_late changes where fb_clk passes ref_clk, and at half a period
     logic bb_late_last;
@@ -184,10 +241,10 @@ module nutiq_ctrl (
         end
     end
 
-    // gain snapshot for the register port
+    // gain, range and trim snapshot for the register port and for a restart
     logic        snapshot_request_fb;
     logic        snapshot_ack;
-    logic [29:0] snapshot;
+    logic [39:0] snapshot;
     logic        snapshot_request;
 
     nutiq_sync #(.WIDTH(1), .FALLING(1'b1)) snapshot_request_sync (
@@ -199,7 +256,7 @@ module nutiq_ctrl (
             snapshot     <= '0;
         end else if (snapshot_request_fb != snapshot_ack) begin
             snapshot_ack <= snapshot_request_fb;
-            snapshot     <= {gain_average, gain};
+            snapshot     <= {dtc_range_fb, gain_average, gain, trim_at_rail, lock_trim};
         end
     end
 
@@ -217,18 +274,19 @@ module nutiq_ctrl (
 
     // fb_clk domain status
     logic lms_fine_ref, dtc_range_ref, config_ack_ref, snapshot_ack_ref;
-    logic crossing_toggle_ref;
-    nutiq_sync #(.WIDTH(6)) status_sync (
+    logic crossing_toggle_ref, trim_converged_ref, measure_done_ref;
+    nutiq_sync #(.WIDTH(9)) status_sync (
         .clk(ref_clk), .rst_n(ref_rst_n),
-        .d({lms_fine_fb, cal_fail_fb, dtc_range_fb, config_ack, snapshot_ack, crossing_toggle}),
+        .d({lms_fine_fb, cal_fail_fb, dtc_range_fb, config_ack, snapshot_ack, crossing_toggle,
+            lms_converged_fb, trim_converged_fb, measure_done_fb}),
         .q({lms_fine_ref, cal_fail, dtc_range_ref, config_ack_ref, snapshot_ack_ref,
-            crossing_toggle_ref}));
+            crossing_toggle_ref, lms_converged, trim_converged_ref, measure_done_ref}));
 
-    logic [29:0] snapshot_ref;
+    logic [39:0] snapshot_ref;
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             snapshot_request <= 1'b0;
-            snapshot_ref     <= {15'd12158, 15'd12158};
+            snapshot_ref     <= {1'b0, 15'd12158, 15'd12158, 1'b0, 8'd128};
         end else if (snapshot_ack_ref == snapshot_request) begin
             snapshot_ref     <= snapshot;
             snapshot_request <= !snapshot_request;
@@ -238,6 +296,7 @@ module nutiq_ctrl (
     // registers
     logic        run, restart, restart_hold;
     logic        config_load, config_ready;
+    logic        preset_load, preset_ready, measure_wanted;
     logic        band_manual;
     logic        track;
     logic        direct_request;
@@ -261,19 +320,31 @@ module nutiq_ctrl (
         .cal_fail      (cal_fail),
         .dtc_range     (dtc_range_ref),
         .lms_fine      (lms_fine_ref),
+        .lms_converged (lms_converged),
+        .trim_converged(trim_converged_ref),
         .state         (state),
         .band          (band),
-        .gain_average  (snapshot_ref[29:15]),
-        .gain          (snapshot_ref[14:0]),
+        .gain_average  (snapshot_ref[38:24]),
+        .gain          (snapshot_ref[23:9]),
+        .trim          (snapshot_ref[7:0]),
+        .trim_at_rail  (snapshot_ref[8]),
+        .measured_gain (measured_gain),
+        .measure_failed(measure_failed),
+        .kept_gain     (snapshot_ref[38:24]),
+        .kept_range    (snapshot_ref[39]),
         .run           (run),
         .restart       (restart),
         .restart_hold  (restart_hold),
         .lms_hold      (lms_hold_ref),
+        .trim_hold     (trim_hold_ref),
         .cp_trim       (cp_trim),
         .config_load   (config_load),
         .config_ready  (config_ready),
         .config_request(config_request),
         .config_ack    (config_ack_ref),
+        .preset_load   (preset_load),
+        .preset_ready  (preset_ready),
+        .measure_wanted(measure_wanted),
         .nf_int        (nf_int_ref),
         .nf_frac       (nf_frac_ref),
         .frac_en       (frac_en_ref),
@@ -282,6 +353,7 @@ module nutiq_ctrl (
         .direct_request(direct_request),
         .band_fixed    (band_fixed),
         .gain_preset   (gain_preset_ref),
+        .range_preset  (range_preset_ref),
         .coarse_shift  (coarse_shift_ref),
         .fine_shift    (fine_shift_ref),
         .latency       (latency_ref),
@@ -294,6 +366,7 @@ module nutiq_ctrl (
     logic       search_enable, search_start, search_done;
     logic [4:0] search_band;
     logic       lock_enable;
+    logic       lock_ready;
     logic       window_sample;
 
     // Edges aligned: a sampler crossing and a cycle in the lock window, each within the last
@@ -321,14 +394,18 @@ module nutiq_ctrl (
         .run           (run),
         .restart       (restart),
         .restart_hold  (restart_hold),
+        .trim_hold     (trim_hold_ref),
         .band_manual   (band_manual),
         .track         (track),
         .direct_request(direct_request),
+        .measure_wanted(measure_wanted),
         .acquire_cycles(acquire_cycles),
         .timeout       (timeout),
         .config_ready  (config_ready),
+        .preset_ready  (preset_ready),
         .search_done   (search_done),
-        .lms_fine      (lms_fine_ref),
+        .measure_done  (measure_done_ref),
+        .trim_converged(trim_converged_ref),
         .lock          (lock),
         .lost          (lost),
         .aligned       (aligned),
@@ -336,13 +413,18 @@ module nutiq_ctrl (
         .timed_out     (timed_out),
         .bias_start    (bias_start),
         .config_load   (config_load),
+        .preset_load   (preset_load),
         .search_enable (search_enable),
         .search_start  (search_start),
+        .measure       (measure_ref),
         .preset        (preset),
         .gear          (gear),
         .lms_run       (lms_run_ref),
         .lms_coarse    (lms_coarse_ref),
-        .lock_enable   (lock_enable)
+        .trim_run      (trim_run_ref),
+        .trim_coarse   (trim_coarse_ref),
+        .lock_enable   (lock_enable),
+        .lock_ready    (lock_ready)
     );
 
     nutiq_band_search band_search (
@@ -359,6 +441,7 @@ module nutiq_ctrl (
         .ref_clk  (ref_clk),
         .rst_n    (ref_rst_n),
         .enable   (lock_enable),
+        .ready    (lock_ready),
         .in_window(in_window),
         .fb_count (fb_count),
         .lock     (lock),

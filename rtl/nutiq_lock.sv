@@ -1,7 +1,8 @@
 `timescale 1ps / 1ps
 
 // Lock and loss-of-lock detection in the ref_clk domain.
-// lock is asserted after 64 reference cycles in a row with in_window high. Once locked, 16 cycles
+// lock is asserted after 64 reference cycles in a row with in_window high, once ready is high as
+// well (the run may be counted before ready rises). Once locked, 16 cycles
 // in a row out of the window, or a window of 64 reference cycles whose fb_clk count is not 63, 64
 // or 65, clears lock and pulses lost. The count may read one high or low without a slip, because
 // fb_clk edges sit next to the reference edges that open and close the window.
@@ -13,6 +14,7 @@ module nutiq_lock #(
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       enable,
+    input  logic       ready,
     input  logic       in_window,
     input  logic [9:0] fb_count,
     output logic       lock,
@@ -65,7 +67,7 @@ module nutiq_lock #(
             end
 
             if (!lock) begin
-                if (window_sample && in_run == 7'(LOCK_CYCLES - 1)) begin
+                if (window_sample && in_run >= 7'(LOCK_CYCLES - 1) && ready) begin
                     lock        <= 1'b1;
                     slip_cycles <= '0;
                     slip_base   <= fb_count;

@@ -2,12 +2,14 @@
 
 // Start-up sequencer in the ref_clk domain.
 // From reset or a restart it holds vctrl at the preset and closes the bias start switch while the
-// configuration is loaded and the bias settles, and then runs the band search. It releases the
-// preset once the edges are aligned and acquires with the gear on and the LMS in its coarse mode.
-// Once the LMS has halved down to its fine step, lock is counted, and lock turns the gear off.
-// Loss of lock, or no lock within the time-out after the search, goes back through a restart
-// unless restart_hold is set. With track and band_manual set, a start goes straight to the locked
-// state without preset or gear, for runs that begin with the loop already settled.
+// configuration is loaded and the bias settles, runs the band search, and then, when the
+// configuration asks for it, measures the DTC gain with the preset still on and the fraction off.
+// It releases the preset once the edges are aligned, acquires with the gear on and the LMS coarse,
+// and then turns the gear off and, after the loop has settled, runs the lock-point trim, while lock
+// is counted alongside. Loss of
+// lock, or no lock within the time-out after the search, goes back through a restart unless
+// restart_hold is set. With track set, a start goes to the locked state without measurement,
+// preset, gear or trim, for runs that begin with the loop already settled.
 module nutiq_seq (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -15,15 +17,19 @@ module nutiq_seq (
     input  logic        run,
     input  logic        restart,
     input  logic        restart_hold,
+    input  logic        trim_hold,
     input  logic        band_manual,
     input  logic        track,
     input  logic        direct_request,
+    input  logic        measure_wanted,
     input  logic [11:0] acquire_cycles,
     input  logic [3:0]  timeout,
 
     input  logic        config_ready,
+    input  logic        preset_ready,
     input  logic        search_done,
-    input  logic        lms_fine,
+    input  logic        measure_done,
+    input  logic        trim_converged,
     input  logic        lock,
     input  logic        lost,
     input  logic        aligned,
@@ -32,13 +38,18 @@ module nutiq_seq (
     output logic        timed_out,
     output logic        bias_start,
     output logic        config_load,
+    output logic        preset_load,
     output logic        search_enable,
     output logic        search_start,
+    output logic        measure,
     output logic        preset,
     output logic        gear,
     output logic        lms_run,
     output logic        lms_coarse,
-    output logic        lock_enable
+    output logic        trim_run,
+    output logic        trim_coarse,
+    output logic        lock_enable,
+    output logic        lock_ready
 );
 
     localparam logic [2:0] IDLE     = 3'd0;
@@ -47,6 +58,8 @@ module nutiq_seq (
     localparam logic [2:0] ACQUIRE  = 3'd3;
     localparam logic [2:0] LOCKED   = 3'd4;
     localparam logic [2:0] ALIGN    = 3'd5;
+    localparam logic [2:0] MEASURE  = 3'd6;
+    localparam logic [2:0] TRIM     = 3'd7;
 
     // 0.2 us for the bias and the preset to settle
     localparam logic [11:0] SETTLE_CYCLES = 12'd50;
@@ -60,11 +73,18 @@ module nutiq_seq (
     // hardly slips, and the gear then waits for the loop to bring the edges together.
     localparam logic [11:0] ALIGN_CYCLES = 12'd64;
 
+    // The loop's phase moves by several ps for about 25 cycles after the gear turns off, and a
+    // trim window that sees it steps the wrong way by the coarse step, so the trim waits.
+    localparam logic [11:0] TRIM_SETTLE_CYCLES = 12'd32;
+
     logic [11:0] cycles;
     logic        acquired;
     logic        settled;
     logic        direct;
     logic        gear_allowed;
+    logic        measuring;
+    logic        preset_asked;
+    logic        trimming;
     assign acquired = cycles >= acquire_cycles;
     assign settled  = cycles >= SETTLE_CYCLES || direct;
 
@@ -73,7 +93,7 @@ module nutiq_seq (
     logic [13:0] timeout_limit;
     logic        acquiring;
     assign timeout_limit = {timeout, 10'd0};
-    assign acquiring     = state == ALIGN || state == ACQUIRE;
+    assign acquiring     = state == ALIGN || state == ACQUIRE || state == TRIM;
     assign timed_out     = acquiring && timeout != 4'd0 && waited == timeout_limit - 14'd1 && !lock;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -90,11 +110,14 @@ module nutiq_seq (
             bias_start   <= 1'b1;
             cycles       <= '0;
             config_load  <= 1'b1;
+            preset_load  <= 1'b0;
             search_start <= 1'b0;
             direct       <= 1'b0;
             gear_allowed <= 1'b0;
+            preset_asked <= 1'b0;
         end else begin
             config_load  <= 1'b0;
+            preset_load  <= 1'b0;
             search_start <= 1'b0;
             gear_allowed <= state == ACQUIRE && (gear_allowed || aligned);
 
@@ -118,8 +141,10 @@ module nutiq_seq (
                         if (settled && config_ready && !config_load) begin
                             cycles     <= '0;
                             bias_start <= 1'b0;
-                            if (band_manual) begin
-                                state <= track ? LOCKED : ALIGN;
+                            if (band_manual && track) begin
+                                state <= LOCKED;
+                            end else if (band_manual) begin
+                                state <= measure_wanted ? MEASURE : ALIGN;
                             end else begin
                                 state        <= SEARCH;
                                 search_start <= 1'b1;
@@ -128,7 +153,19 @@ module nutiq_seq (
                     end
 
                     SEARCH: begin
-                        if (search_done) state <= track ? LOCKED : ALIGN;
+                        if (search_done)
+                            state <= track ? LOCKED : measure_wanted ? MEASURE : ALIGN;
+                    end
+
+                    // The measured preset is handed over before the preset switch opens, so
+                    // the LMS starts acquisition from it.
+                    MEASURE: begin
+                        preset_asked <= preset_asked || measure_done;
+                        preset_load  <= measure_done && !preset_asked;
+                        if (preset_asked && preset_ready) begin
+                            state        <= ALIGN;
+                            preset_asked <= 1'b0;
+                        end
                     end
 
                     ALIGN: begin
@@ -140,7 +177,15 @@ module nutiq_seq (
                     end
 
                     ACQUIRE: begin
-                        if (!acquired) cycles <= cycles + 12'd1;
+                        cycles <= cycles + 12'd1;
+                        if (acquired) begin
+                            state  <= TRIM;
+                            cycles <= '0;
+                        end
+                    end
+
+                    TRIM: begin
+                        if (cycles < TRIM_SETTLE_CYCLES) cycles <= cycles + 12'd1;
                         if (lock) state <= LOCKED;
                     end
 
@@ -160,22 +205,32 @@ module nutiq_seq (
     logic want_preset;
     logic want_gear;
     assign want_preset = state == IDLE || (state == START && !direct) || state == SEARCH
-                         || state == ALIGN;
+                         || state == MEASURE || state == ALIGN;
     assign want_gear   = state == ACQUIRE && gear_allowed;
+    assign measuring   = state == MEASURE && !(preset_asked && preset_ready);
+    assign trimming    = ((state == TRIM && cycles >= TRIM_SETTLE_CYCLES) || state == LOCKED) && !track;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             preset      <= 1'b1;
             gear        <= 1'b0;
+            measure     <= 1'b0;
             lms_run     <= 1'b0;
             lms_coarse  <= 1'b1;
+            trim_run    <= 1'b0;
+            trim_coarse <= 1'b1;
             lock_enable <= 1'b0;
+            lock_ready  <= 1'b0;
         end else begin
             preset      <= want_preset && !gear;
             gear        <= want_gear && !preset;
-            lms_run     <= state == ACQUIRE || state == LOCKED;
-            lms_coarse  <= !(state == LOCKED || (state == ACQUIRE && acquired));
-            lock_enable <= state == LOCKED || (state == ACQUIRE && acquired && lms_fine);
+            measure     <= measuring;
+            lms_run     <= state == ACQUIRE || state == TRIM || state == LOCKED;
+            lms_coarse  <= state == ACQUIRE;
+            trim_run    <= trimming;
+            trim_coarse <= !trimming;
+            lock_enable <= state == TRIM || state == LOCKED;
+            lock_ready  <= trim_converged || trim_hold || track;
         end
     end
 

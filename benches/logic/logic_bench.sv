@@ -6,7 +6,7 @@ module logic_bench;
 
     import nutiq_model_pkg::*;
 
-    logic        ref_clk, fb_clk, bb_late, in_window;
+    logic        ref_clk, fb_clk, bb_late, ring_late, in_window;
     logic        rst_n;
     logic        reg_we;
     logic [3:0]  reg_addr;
@@ -15,12 +15,14 @@ module logic_bench;
     logic [7:0]  dtc_code;
     logic        dtc_range, preset, gear, bias_start;
     logic [1:0]  cp_trim;
-    logic        lock, cal_fail;
+    logic [7:0]  lock_trim;
+    logic        lock, lms_converged, cal_fail;
 
     nutiq_analog analog (
         .ref_clk   (ref_clk),
         .fb_clk    (fb_clk),
         .bb_late   (bb_late),
+        .ring_late (ring_late),
         .in_window (in_window),
         .band      (band),
         .div_ratio (div_ratio),
@@ -29,7 +31,8 @@ module logic_bench;
         .preset    (preset),
         .gear      (gear),
         .bias_start(bias_start),
-        .cp_trim   (cp_trim)
+        .cp_trim   (cp_trim),
+        .lock_trim (lock_trim)
     );
 
     nutiq_ctrl ctrl (.*);
