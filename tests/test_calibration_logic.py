@@ -61,3 +61,61 @@ def test_trim_saturates_at_a_rail(tmp_path, offset):
 
 def test_trim_testbench_catches_a_short_budget(tmp_path):
     assert not verdict(trim(tmp_path, OFFSET_CODES=125, BUDGET=40))
+
+
+# DTC gain measurement against a synthetic tap2
+
+def dtc_cal(tmp_path, **parameters):
+    return run_testbench(tmp_path, "dtc_cal_tb",
+                         [ROOT / "rtl" / "nutiq_dtc_cal.sv", BENCHES / "dtc_cal_tb.sv"], **parameters)
+
+
+LONG_LSB_PS = {"tt": 1.643 * 2.12, "ss": 6.208, "ff": 1.906}
+
+
+def tolerance(lsb_ps, period_ps, sigma_ps=0.0):
+    # one code on each transition used, doubled when the span holds only a rising and a falling one
+    paired = period_ps / lsb_ps < 255 - 2 * 2
+    return (1.0 if paired else 2.0) + 4 * sigma_ps / lsb_ps
+
+
+@pytest.mark.parametrize("corner", sorted(LONG_LSB_PS))
+@pytest.mark.parametrize("period", [250.0, 312.5, 417.0])
+@pytest.mark.parametrize("phase", [0.0, 0.37, 0.77])
+@pytest.mark.parametrize("latency", [1, 3])
+def test_dtc_cal_period_in_long_codes(tmp_path, corner, period, phase, latency):
+    lsb = LONG_LSB_PS[corner]
+    output = dtc_cal(tmp_path, LSB_LONG_PS=lsb, PERIOD_PS=period, PHASE=phase, LATENCY=latency,
+                     TOLERANCE=tolerance(lsb, period))
+    assert verdict(output), output
+
+
+@pytest.mark.parametrize("corner", sorted(LONG_LSB_PS))
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_dtc_cal_with_jitter(tmp_path, corner, seed):
+    lsb = LONG_LSB_PS[corner]
+    output = dtc_cal(tmp_path, LSB_LONG_PS=lsb, PERIOD_PS=312.5, PHASE=0.5, SIGMA_PS=0.5, SEED=seed,
+                     LATENCY=7, TOLERANCE=tolerance(lsb, 312.5, 0.5))
+    assert verdict(output), output
+
+
+def test_dtc_cal_pair_ignores_the_duty(tmp_path):
+    output = dtc_cal(tmp_path, LSB_LONG_PS=LONG_LSB_PS["ff"], PERIOD_PS=250.0, DUTY=0.4, PHASE=0.2)
+    assert verdict(output), output
+    assert "pair" in output and "no pair" not in output
+
+
+@pytest.mark.parametrize("parameters", [
+    dict(STUCK=0),
+    dict(STUCK=1),
+    dict(LSB_LONG_PS=0.8, PERIOD_PS=417.0, PHASE=0.9),
+], ids=["stuck_low", "stuck_high", "span_short_of_half_a_period"])
+def test_dtc_cal_fails_with_fewer_than_two_transitions(tmp_path, parameters):
+    output = dtc_cal(tmp_path, EXPECT_FAILED=1, **parameters)
+    assert verdict(output), output
+
+
+def test_dtc_cal_testbench_catches_a_wrong_period(tmp_path):
+    # 3 % on 50 ss codes is 1.5 codes, beyond the pair's tolerance
+    assert not verdict(dtc_cal(tmp_path, LSB_LONG_PS=LONG_LSB_PS["ss"], PERIOD_PS=312.5,
+                               EXPECT_PERIOD_PS=312.5 * 1.03))
