@@ -22,8 +22,9 @@ REF_PERIOD = 4e-9
 REF_START = 1e-9
 
 # register map of nutiq_ctrl
-REGISTERS = {"ctrl": 0x0, "nf_int": 0x1, "nf_frac": 0x2, "band": 0x3, "gain_preset": 0x5,
-             "acquire": 0x8, "status": 0x9, "gain": 0xa}
+REGISTERS = {"ctrl": 0x0, "nf_int": 0x1, "nf_frac": 0x2, "band": 0x3, "dtc_period": 0x4, "gain_preset": 0x5,
+             "lms": 0x6, "range_ratio": 0x7, "acquire": 0x8, "status": 0x9, "gain": 0xa, "gain_now": 0xb,
+             "trim": 0xc, "dtc_gain": 0xd, "long_over_short": 0xe}
 CTRL_RUN = 1 << 0
 CTRL_INT_MODE = 1 << 1
 CTRL_BAND_MANUAL = 1 << 2
@@ -32,6 +33,8 @@ CTRL_LMS_HOLD = 1 << 4
 CTRL_GAIN_MANUAL = 1 << 5
 CTRL_TRIM_SHIFT = 6
 CTRL_TRACK = 1 << 8
+CTRL_TRIM_HOLD = 1 << 9
+CTRL_REMEASURE = 1 << 10
 CTRL_RESTART = 1 << 15
 CTRL_RESET = CTRL_RUN | (1 << CTRL_TRIM_SHIFT)
 
@@ -43,10 +46,13 @@ FIRST_WRITE_EDGE = 6
 LOCK_WINDOW_CYCLES = 64
 SETTLE_AFTER_LOCK = 500
 SPUR_CYCLES = 16384
-# The spur is read once the LMS has converged. At a near-integer N.f its windows pass few
-# updates and the gain still moves after lock, so the spur window starts 20 us after lock. A spur run allows 8 us for lock, twice the limit, so that a slow lock still gives a spur.
-SPUR_SETTLE_CYCLES = 5000
-LOCK_LIMIT = 8e-6
+# The spur is read once the LMS has converged (lms_converged), which at a near-integer N.f can
+# come several us after lock. The loop follows the last gain steps within well under 1 us at its
+# narrowest bandwidth, so the window starts 500 cycles after both lock and lms_converged have
+# risen. A spur run allows 20 us for both; a run whose LMS has not converged by then gives no
+# spur.
+SPUR_SETTLE_CYCLES = 500
+CONVERGE_LIMIT = 20e-6
 
 # 13 ripple frequencies spaced evenly on a log scale from 1 to 50 MHz, so that the peak of the
 # supply-to-output response between the filter's zero and the crossover falls near one of them
@@ -435,12 +441,29 @@ def spur_dbc(values, period, carrier_hz, skip_bins=6):
     return float(20 * np.log10(spectrum[peak] / 2)), float(frequencies[peak])
 
 
+def converged_time(trace):
+    """Time from reset release to the first rise of lms_converged."""
+    rises = trace.times("lms_converged", 1)
+    rises = rises[rises > trace.reset]
+    if rises.size == 0:
+        raise measure.MeasureError(f"the LMS never converged in the {(trace.end - trace.reset) * 1e6:.3g} us run, "
+                                   "so there is no spur figure")
+    return float(rises[0] - trace.reset)
+
+
 def spur_figures(trace, cycles=SPUR_CYCLES, settle_cycles=SPUR_SETTLE_CYCLES):
-    """Largest fractional spur over a window that starts settle_cycles after lock."""
-    locked = trace.reset + lock_time(trace)
-    index = window_after(trace, locked + settle_cycles * REF_PERIOD, cycles)
+    """Largest fractional spur over a window that starts settle_cycles after lock and after
+    the LMS has converged, whichever is later."""
+    locked = lock_time(trace)
+    converged = converged_time(trace)
+    start = trace.reset + max(locked, converged) + settle_cycles * REF_PERIOD
+    if start + (cycles + 1) * REF_PERIOD > trace.end:
+        raise measure.MeasureError(f"the LMS converged {converged * 1e6:.3g} us after reset release, too late "
+                                   f"for a {cycles}-cycle spur window in the {(trace.end - trace.reset) * 1e6:.3g} us run")
+    index = window_after(trace, start, cycles)
     level, frequency = spur_dbc(output_error(trace, index), REF_PERIOD, trace.nf / REF_PERIOD)
-    return {"spur_dbc": level, "spur_mhz": frequency / 1e6}
+    return {"spur_dbc": level, "spur_mhz": frequency / 1e6, "lock_us": locked * 1e6,
+            "lms_converged_us": converged * 1e6}
 
 
 def supply_jitter(trace, frequency, settle_cycles=SETTLE_AFTER_LOCK):
@@ -494,7 +517,7 @@ def supply_sweep(workdir, fit_path, nf=12.8, frequencies=SUPPLY_HZ, amplitude=SU
 
 
 def spur_run(workdir, fit_path, nf, name, errors=None):
-    stop = LOCK_LIMIT + (SPUR_SETTLE_CYCLES + SPUR_CYCLES + 8) * REF_PERIOD
+    stop = CONVERGE_LIMIT + (SPUR_SETTLE_CYCLES + SPUR_CYCLES + 8) * REF_PERIOD
     scenario = Scenario(name=name, nf=nf, stop=stop, quiet=True)
     trace = run(workdir, fit_path, scenario, check=errors is None)
     if errors is not None:

@@ -125,12 +125,12 @@ module nutiq_ctrl (
     end
 
     // sequencer levels
-    logic lms_run_ref, lms_coarse_ref, lms_hold_ref;
-    logic lms_run_fb, lms_coarse_fb, lms_hold_fb;
-    nutiq_sync #(.WIDTH(3), .FALLING(1'b1), .RESET_VALUE(3'b010)) lms_level_sync (
+    logic lms_run_ref, lms_hold_ref;
+    logic lms_run_fb, lms_hold_fb;
+    nutiq_sync #(.WIDTH(2), .FALLING(1'b1)) lms_level_sync (
         .clk(fb_clk), .rst_n(fb_rst_n),
-        .d({lms_run_ref, lms_coarse_ref, lms_hold_ref}),
-        .q({lms_run_fb, lms_coarse_fb, lms_hold_fb}));
+        .d({lms_run_ref, lms_hold_ref}),
+        .q({lms_run_fb, lms_hold_fb}));
 
     logic measure_ref, trim_run_ref, trim_coarse_ref, trim_hold_ref;
     logic measure_fb, trim_run_fb, trim_coarse_fb, trim_hold_fb;
@@ -139,7 +139,10 @@ module nutiq_ctrl (
         .d({measure_ref, trim_run_ref, trim_coarse_ref, trim_hold_ref}),
         .q({measure_fb, trim_run_fb, trim_coarse_fb, trim_hold_fb}));
 
-    // modulator, DTC measurement, LMS and trim; the measurement runs at the integer modulus
+    // Modulator, DTC measurement, LMS and trim. The modulator keeps its fraction during the
+    // measurement: div_clk follows a ring edge at either modulus, so the sweep reads the same
+    // period, while at the integer modulus fb_clk slipped 0.8 of a ring period a cycle at
+    // N.f = 12.8 and left the phase anywhere when the preset was released.
     logic [14:0] gain;
     logic [14:0] gain_average;
     logic [15:0] residue;
@@ -162,7 +165,7 @@ module nutiq_ctrl (
         .nf_int      (nf_int_fb),
         .nf_frac     (nf_frac_fb),
         .gain        (gain),
-        .frac_en     (frac_en_fb && !measure_fb),
+        .frac_en     (frac_en_fb),
         .div_ratio   (div_ratio),
         .dtc_code    (dsm_code),
         .acc_msb     (),
@@ -183,7 +186,8 @@ module nutiq_ctrl (
         .latency     (latency_fb),
         .range_ratio (range_ratio_fb),
         .run         (lms_run_fb),
-        .coarse      (lms_coarse_fb),
+        // the step starts coarse whenever run rises and halves from there
+        .coarse      (1'b0),
         .hold        (lms_hold_fb),
         .bb_late     (bb_late),
         .residue     (residue),
@@ -420,7 +424,6 @@ module nutiq_ctrl (
         .preset        (preset),
         .gear          (gear),
         .lms_run       (lms_run_ref),
-        .lms_coarse    (lms_coarse_ref),
         .trim_run      (trim_run_ref),
         .trim_coarse   (trim_coarse_ref),
         .lock_enable   (lock_enable),

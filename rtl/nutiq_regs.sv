@@ -119,7 +119,7 @@ module nutiq_regs (
     localparam logic [14:0] GAIN_RESET        = 15'd12158;
     localparam logic [8:0]  LMS_RESET         = {3'd1, 3'd7, 3'd2};
     localparam logic [7:0]  RANGE_RATIO_RESET = 8'd122;
-    localparam logic [15:0] ACQUIRE_RESET     = {4'd2, 12'd160};
+    localparam logic [15:0] ACQUIRE_RESET     = {4'd2, 12'd256};
     localparam logic [15:0] LONG_OVER_SHORT_RESET = 16'd543;
 
     // A measured gain that needs more than 240 short-range codes starts in the long range,

@@ -3,10 +3,10 @@
 // Start-up sequencer in the ref_clk domain.
 // From reset or a restart it holds vctrl at the preset and closes the bias start switch while the
 // configuration is loaded and the bias settles, runs the band search, and then, when the
-// configuration asks for it, measures the DTC gain with the preset still on and the fraction off.
-// It releases the preset once the edges are aligned, acquires with the gear on and the LMS coarse,
-// and then turns the gear off and, after the loop has settled, runs the lock-point trim, while lock
-// is counted alongside. Loss of
+// configuration asks for it, measures the DTC gain with the preset still on.
+// It releases the preset once the edges are aligned and acquires with the gear on, then turns the
+// gear off and, once the loop has settled, runs the lock-point trim and the LMS, while lock is
+// counted alongside. Loss of
 // lock, or no lock within the time-out after the search, goes back through a restart unless
 // restart_hold is set. With track set, a start goes to the locked state without measurement,
 // preset, gear or trim, for runs that begin with the loop already settled.
@@ -45,7 +45,6 @@ module nutiq_seq (
     output logic        preset,
     output logic        gear,
     output logic        lms_run,
-    output logic        lms_coarse,
     output logic        trim_run,
     output logic        trim_coarse,
     output logic        lock_enable,
@@ -73,8 +72,16 @@ module nutiq_seq (
     // hardly slips, and the gear then waits for the loop to bring the edges together.
     localparam logic [11:0] ALIGN_CYCLES = 12'd64;
 
+    // After a measurement the DTC leaves its sweep code a few cycles into ALIGN, and the edge
+    // history still holds crossings from the sweep, so an alignment seen in the first cycles is
+    // stale.
+    localparam logic [11:0] ALIGN_FRESH_CYCLES = 12'd12;
+
     // The loop's phase moves by several ps for about 25 cycles after the gear turns off, and a
-    // trim window that sees it steps the wrong way by the coarse step, so the trim waits.
+    // trim window that sees it steps the wrong way by the coarse step, so the trim waits. The
+    // LMS waits as well: during the pull-in the sampler's decisions keep one sign for many
+    // cycles, and the residue sign is not balanced at most fractions, so the gain ran off by
+    // 40 % at ss from a measured preset 3 % high.
     localparam logic [11:0] TRIM_SETTLE_CYCLES = 12'd32;
 
     logic [11:0] cycles;
@@ -170,7 +177,7 @@ module nutiq_seq (
 
                     ALIGN: begin
                         cycles <= cycles + 12'd1;
-                        if (aligned || cycles >= ALIGN_CYCLES) begin
+                        if ((aligned && cycles >= ALIGN_FRESH_CYCLES) || cycles >= ALIGN_CYCLES) begin
                             state  <= ACQUIRE;
                             cycles <= '0;
                         end
@@ -216,7 +223,6 @@ module nutiq_seq (
             gear        <= 1'b0;
             measure     <= 1'b0;
             lms_run     <= 1'b0;
-            lms_coarse  <= 1'b1;
             trim_run    <= 1'b0;
             trim_coarse <= 1'b1;
             lock_enable <= 1'b0;
@@ -225,8 +231,7 @@ module nutiq_seq (
             preset      <= want_preset && !gear;
             gear        <= want_gear && !preset;
             measure     <= measuring;
-            lms_run     <= state == ACQUIRE || state == TRIM || state == LOCKED;
-            lms_coarse  <= state == ACQUIRE;
+            lms_run     <= trimming || state == LOCKED;
             trim_run    <= trimming;
             trim_coarse <= !trimming;
             lock_enable <= state == TRIM || state == LOCKED;
