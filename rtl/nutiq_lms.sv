@@ -92,24 +92,81 @@ module nutiq_lms #(
     assign update       = run && !hold && !frozen && !cal_fail && paired_window;
     assign step_down    = bb_late == paired_sign;
 
-    // The step halves when an update reverses the last one's direction, which happens once the
-    // gain has crossed its target, so a gain far off keeps its coarse step however few updates
-    // a near-integer N.f lets through. A step that sees no reversal halves after 64 cycles.
+    // Near-integer windows: each holds the updates around one accumulator wrap and ends where the
+    // paired residue passes one half on its way to the next wrap.
+    logic              last_paired_sign;
+    logic              window_boundary;
+    logic signed [5:0] window_net;
+    logic signed [5:0] window_net_next;
+    logic              window_sign_valid;
+    logic              window_down;
+    logic              window_reversal;
+    assign window_boundary = near_integer && paired_sign != last_paired_sign && paired_sign != nf_frac[15];
+    assign window_net_next = !update ? window_net
+                           : step_down ? window_net - 6'sd1 : window_net + 6'sd1;
+    assign window_reversal = window_boundary
+                             && (window_net_next == 6'sd0
+                                 || window_sign_valid && (window_net_next < 6'sd0) != window_down);
+
+    // Away from near-integer N.f the step halves when an update reverses the last one's direction,
+    // and after 64 cycles without a reversal. At near-integer N.f the direction flips inside a
+    // window whatever the gain error, so only a reversal of a whole window's net update halves it
+    // there, and a gain far off keeps its coarse step until it has crossed its target. A window
+    // whose updates cancel counts as a reversal, because a gain that dithers within one step of
+    // its target gives exactly that.
+    logic halve;
+    assign halve = near_integer ? window_reversal
+                                : (update && step_down != last_down) || halve_count == 6'h3f;
+
+    // convergence: a block of updates at the fine step whose net drift stays within a few steps
+    localparam int               BLOCK_UPDATES = 64;
+    localparam logic signed [7:0] BLOCK_DRIFT  = 8'sd8;
+    logic [6:0]        block_count;
+    logic signed [7:0] block_net;
+    logic signed [7:0] block_net_next;
+    assign block_net_next = step_down ? block_net - 8'sd1 : block_net + 8'sd1;
+
     always_ff @(negedge fb_clk or negedge rst_n) begin
         if (!rst_n) begin
-            step_shift  <= 3'd0;
-            halve_count <= '0;
-            last_down   <= 1'b0;
-            fine        <= 1'b0;
+            step_shift        <= 3'd0;
+            halve_count       <= '0;
+            last_down         <= 1'b0;
+            fine              <= 1'b0;
+            last_paired_sign  <= 1'b0;
+            window_net        <= '0;
+            window_sign_valid <= 1'b0;
+            window_down       <= 1'b0;
+            converged         <= 1'b0;
+            block_count       <= '0;
+            block_net         <= '0;
         end else begin
             if (update)
                 last_down <= step_down;
-            if (!run || coarse || range_switch) begin
+            last_paired_sign <= paired_sign;
+
+            if (window_boundary) begin
+                window_net <= '0;
+                if (window_net_next != 6'sd0) begin
+                    window_sign_valid <= 1'b1;
+                    window_down       <= window_net_next < 6'sd0;
+                end
+            end else begin
+                window_net <= window_net_next;
+            end
+
+            if (!run || coarse || range_switch || load) begin
                 step_shift  <= coarse_shift;
                 halve_count <= '0;
                 fine        <= 1'b0;
+                converged   <= 1'b0;
+                block_count <= '0;
+                block_net   <= '0;
+                if (!run || range_switch || load) begin
+                    window_net        <= '0;
+                    window_sign_valid <= 1'b0;
+                end
             end else begin
-                if ((update && step_down != last_down) || halve_count == 6'h3f) begin
+                if (halve) begin
                     halve_count <= '0;
                     if (step_shift > fine_shift)
                         step_shift <= step_shift - 3'd1;
@@ -117,11 +174,22 @@ module nutiq_lms #(
                     halve_count <= halve_count + 6'd1;
                 end
                 fine <= frozen || step_shift <= fine_shift;
+
+                if (frozen)
+                    converged <= 1'b1;
+                else if (fine && update && !converged) begin
+                    if (block_count == 7'(BLOCK_UPDATES - 1)) begin
+                        block_count <= '0;
+                        block_net   <= '0;
+                        converged   <= block_net_next <= BLOCK_DRIFT && block_net_next >= -BLOCK_DRIFT;
+                    end else begin
+                        block_count <= block_count + 7'd1;
+                        block_net   <= block_net_next;
+                    end
+                end
             end
         end
     end
-
-    assign converged = fine;
 
     // gain update
     logic [14:0] step;

@@ -119,3 +119,56 @@ def test_dtc_cal_testbench_catches_a_wrong_period(tmp_path):
     # 3 % on 50 ss codes is 1.5 codes, beyond the pair's tolerance
     assert not verdict(dtc_cal(tmp_path, LSB_LONG_PS=LONG_LSB_PS["ss"], PERIOD_PS=312.5,
                                EXPECT_PERIOD_PS=312.5 * 1.03))
+
+
+# LMS step schedule on a synthetic near-integer decision stream
+
+def lms_window(tmp_path, **parameters):
+    return run_testbench(tmp_path, "lms_window_tb",
+                         [ROOT / "rtl" / "nutiq_lms.sv", BENCHES / "lms_window_tb.sv"], **parameters)
+
+
+@pytest.mark.parametrize("nf_frac", [1024, 2048, 64512, 63488], ids=["+1/64", "+1/32", "-1/64", "-1/32"])
+@pytest.mark.parametrize("lead", [4, 2, 0])
+def test_lms_halves_on_a_whole_window_reversal(tmp_path, nf_frac, lead):
+    output = lms_window(tmp_path, NF_FRAC=nf_frac, LEAD=lead)
+    assert verdict(output), output
+    assert "halvings 4" in output
+
+
+def test_lms_window_testbench_catches_the_single_reversal_rule(tmp_path):
+    # away from near-integer every reversal inside a window halves the step
+    assert not verdict(lms_window(tmp_path, NF_FRAC=13107))
+
+
+# LMS closed around the cycle model at near-integer N.f, from a measured preset
+
+def lms(tmp_path, **parameters):
+    return run_testbench(tmp_path, "lms_tb",
+                         [ROOT / "rtl" / "nutiq_dsm.sv", ROOT / "rtl" / "nutiq_lms.sv",
+                          BENCHES / "lms_tb.sv"], **parameters)
+
+
+SHORT_AND_LONG_LSB_PS = {"tt": (1.645, 3.456), "ss": (2.911, 6.208), "ff": (0.906, 1.906)}
+
+
+@pytest.mark.parametrize("corner", sorted(SHORT_AND_LONG_LSB_PS))
+@pytest.mark.parametrize("nf_frac", [1024, 64512], ids=["12+1/64", "13-1/64"])
+@pytest.mark.parametrize("error", [+0.15, -0.15])
+def test_lms_near_integer_gain_at_the_fine_step(tmp_path, corner, nf_frac, error):
+    short, long = SHORT_AND_LONG_LSB_PS[corner]
+    # ff needs more than 255 short codes, so the measured preset starts it in the long range
+    range_preset = 1 if corner == "ff" else 0
+    output = lms(tmp_path, NF_FRAC=nf_frac, GAIN_ERROR=error, LSB_SHORT_PS=short, LSB_LONG_PS=long,
+                 RANGE_PRESET=range_preset, EXPECT_RANGE=range_preset, EDGES=8000, COARSE_EDGES=600,
+                 FINE_TOLERANCE=0.01)
+    assert verdict(output), output
+
+
+def test_lms_converged_waits_for_the_fine_step(tmp_path):
+    output = lms(tmp_path, NF_FRAC=52429, GAIN_ERROR=0.15)
+    assert verdict(output), output
+    found = re.search(r"fine at edge (\d+) with relative \S+, converged at edge (\d+)", output)
+    assert found, output
+    # 64 updates at the fine step, one an edge away from near-integer N.f
+    assert int(found.group(2)) - int(found.group(1)) >= 64

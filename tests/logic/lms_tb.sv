@@ -21,6 +21,8 @@ module lms_tb;
     parameter int  EXPECT_RANGE     = 0;      // -1 for either
     parameter int  EXPECT_FROZEN    = 0;
     parameter real TOLERANCE    = 0.015;
+    parameter real FINE_TOLERANCE = -1.0;     // gain error allowed when the step reaches fine, -1 for any
+    parameter int  RANGE_PRESET = 0;
 
     localparam real T_REF_PS = 4000.0;
 
@@ -39,6 +41,7 @@ module lms_tb;
     logic        dtc_range;
     logic        cal_fail;
     logic        fine;
+    logic        converged;
 
     real nf, t_vco, needed_short, needed_long, range_ratio;
 
@@ -49,7 +52,7 @@ module lms_tb;
         needed_long  = t_vco / LSB_LONG_PS;
         range_ratio  = LSB_SHORT_PS / LSB_LONG_PS;
         gain_preset  = (GAIN_PRESET >= 0) ? 15'(GAIN_PRESET)
-                                          : 15'($rtoi(needed_short * (1.0 + GAIN_ERROR) * 64.0 + 0.5));
+                     : 15'($rtoi((RANGE_PRESET != 0 ? needed_long : needed_short) * (1.0 + GAIN_ERROR) * 64.0 + 0.5));
     end
 
     nutiq_dsm dsm (
@@ -71,6 +74,7 @@ module lms_tb;
         .rst_n       (rst_n),
         .load        (load),
         .gain_preset (gain_preset),
+        .range_preset(RANGE_PRESET != 0),
         .nf_frac     (16'(NF_FRAC)),
         .frac_en     (FRAC_EN != 0),
         .coarse_shift(3'd6),
@@ -86,7 +90,8 @@ module lms_tb;
         .gain_average(gain_average),
         .dtc_range   (dtc_range),
         .cal_fail    (cal_fail),
-        .fine        (fine)
+        .fine        (fine),
+        .converged   (converged)
     );
 
     // near-integer window, written out independently of the RTL
@@ -131,6 +136,18 @@ module lms_tb;
     always #2000 fb_clk = !fb_clk;
 
     real final_gain, needed, relative;
+
+    // gain error when the step first reaches fine, and the edge where converged rises
+    int  fine_edge = -1;
+    int  converged_edge = -1;
+    real fine_relative = 0.0;
+    always @(posedge fb_clk) if (run && !coarse) begin
+        if (fine_edge < 0 && fine) begin
+            fine_edge     = edge_index;
+            fine_relative = gain_average / 64.0 / (dtc_range ? needed_long : needed_short) - 1.0;
+        end
+        if (converged_edge < 0 && converged) converged_edge = edge_index;
+    end
 
     initial begin
         repeat (3) @(posedge fb_clk);
@@ -177,6 +194,16 @@ module lms_tb;
         if (EXPECT_CONVERGED == 0 && EXPECT_FROZEN == 0 && EXPECT_CAL_FAIL == 0
             && relative < TOLERANCE && relative > -TOLERANCE) begin
             $display("FAIL gain converged where it must not");
+            errors++;
+        end
+        $display("fine at edge %0d with relative %.4f, converged at edge %0d", fine_edge, fine_relative,
+                 converged_edge);
+        if (FINE_TOLERANCE > 0.0 && (fine_relative > FINE_TOLERANCE || fine_relative < -FINE_TOLERANCE)) begin
+            $display("FAIL gain %.4f away when the step reached fine", fine_relative);
+            errors++;
+        end
+        if (EXPECT_CONVERGED != 0 && EXPECT_FROZEN == 0 && converged_edge < 0) begin
+            $display("FAIL converged never rose");
             errors++;
         end
         if (outside != 0) begin
