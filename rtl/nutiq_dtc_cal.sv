@@ -1,12 +1,10 @@
 `timescale 1ps / 1ps
 
 // Long-range DTC gain from a code sweep against the ring's own edge, run on the falling edge of fb_clk.
-// The sweep steps the code by two each cycle and reads ring_late, which returns the sampler's view of
-// tap2 latency cycles later, so every code issued carries a tag that meets its decision on the way back.
-// A transition counts once the next sample agrees with it. The sweep stops at the third transition (or
-// at code 254), one sample at the odd code refines each transition used, and the distance between the
-// two same-direction transitions is one ring period in long-range codes. With only a rising and a
-// falling transition inside the span, twice their distance is used.
+// The code steps by two each cycle, and each code carries a tag that meets its ring_late decision
+// latency cycles later. The sweep stops at the third confirmed transition, one sample at the odd code
+// below each transition used refines it, and the distance between the same-direction pair (or twice
+// the distance between a rising and a falling transition) is one ring period in long-range codes.
 module nutiq_dtc_cal (
     input  logic        fb_clk,
     input  logic        rst_n,

@@ -3,9 +3,10 @@
 // Sign-sign LMS of the DTC gain, run on the falling edge of fb_clk.
 // Each sampler decision is paired with sign(acc - 1/2) of the edge it judged, taken from a short
 // history of the modulator's residue, and the gain steps down when late and the residue sign agree.
-// The step starts coarse and halves down to the fine one. The gain starts in the short DTC range,
-// moves to the long range when the averaged gain calls for a code above 255, and raises cal_fail
-// when the averaged gain leaves what the DTC can serve.
+// The step starts coarse and halves down to the fine one, and converged follows once the gain holds
+// still at the fine step. The gain starts in the range that load presets, moves to the long range
+// when the averaged gain calls for a code above 255, and raises cal_fail when the averaged gain
+// leaves what the DTC can serve.
 module nutiq_lms #(
     parameter logic [14:0] GAIN_RESET = 15'd12158
 ) (

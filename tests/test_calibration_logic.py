@@ -157,10 +157,12 @@ SHORT_AND_LONG_LSB_PS = {"tt": (1.645, 3.456), "ss": (2.911, 6.208), "ff": (0.90
 @pytest.mark.parametrize("error", [+0.15, -0.15])
 def test_lms_near_integer_gain_at_the_fine_step(tmp_path, corner, nf_frac, error):
     short, long = SHORT_AND_LONG_LSB_PS[corner]
-    # ff needs more than 255 short codes, so the measured preset starts it in the long range
+    # ff needs more than 255 short codes, so the measured preset starts it in the long range. A
+    # coarse phase of 30 edges leaves the gain far off, where halving on single reversals reached
+    # the fine step 1.5 to 4.8 % off at ss.
     range_preset = 1 if corner == "ff" else 0
     output = lms(tmp_path, NF_FRAC=nf_frac, GAIN_ERROR=error, LSB_SHORT_PS=short, LSB_LONG_PS=long,
-                 RANGE_PRESET=range_preset, EXPECT_RANGE=range_preset, EDGES=8000, COARSE_EDGES=600,
+                 RANGE_PRESET=range_preset, EXPECT_RANGE=range_preset, EDGES=8000, COARSE_EDGES=30,
                  FINE_TOLERANCE=0.01)
     assert verdict(output), output
 
