@@ -5,7 +5,7 @@ export DESIGN_NAME = nutiq_ctrl
 # nutiq_dsm_cosim is the modulator's d_cosim wrapper and stays out of the layout
 export VERILOG_FILES = $(addprefix $(DESIGN_DIR)/../rtl/, \
 	nutiq_ctrl.sv nutiq_sync.sv nutiq_regs.sv nutiq_seq.sv nutiq_band_search.sv \
-	nutiq_lock.sv nutiq_dsm.sv nutiq_lms.sv)
+	nutiq_lock.sv nutiq_dsm.sv nutiq_lms.sv nutiq_trim.sv nutiq_dtc_cal.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(DESIGN_DIR)/nutiq_ctrl.sdc
 

@@ -27,7 +27,7 @@ set_load 2 [all_outputs]
 set register_inputs [get_ports {reg_we reg_addr[*] reg_wdata[*]}]
 set_input_delay -clock ref_clk -max 1600 $register_inputs
 set_input_delay -clock ref_clk -min 0 $register_inputs
-set ref_outputs [get_ports {reg_rdata[*] band[*] preset gear bias_start cp_trim[*] lock cal_fail}]
+set ref_outputs [get_ports {reg_rdata[*] band[*] preset gear bias_start cp_trim[*] lock lms_converged cal_fail}]
 set_output_delay -clock ref_clk -max 1600 $ref_outputs
 set_output_delay -clock ref_clk -min 0 $ref_outputs
 
@@ -36,14 +36,15 @@ set_output_delay -clock ref_clk -min 0 $ref_outputs
 set_input_delay -clock ref_clk -max 400 [get_ports in_window]
 set_input_delay -clock ref_clk -min 0 [get_ports in_window]
 
-# bb_late leaves the sampler's flop on the rising edge of fb_clk, allowed five times the model's
-# 30 ps clock to output
-set_input_delay -clock fb_clk -max 150 [get_ports bb_late]
-set_input_delay -clock fb_clk -min 20 [get_ports bb_late]
+# bb_late and ring_late leave their samplers' flops on the rising edge of fb_clk, allowed five
+# times the model's 30 ps clock to output
+set_input_delay -clock fb_clk -max 150 [get_ports {bb_late ring_late}]
+set_input_delay -clock fb_clk -min 20 [get_ports {bb_late ring_late}]
 
-# The modulus and the DTC code change on the falling edge of fb_clk and must be still before
-# the next divider edge, which comes ahead of fb_clk by the DTC's whole delay (0.8 ns at ss).
-set fb_outputs [get_ports {div_ratio[*] dtc_code[*] dtc_range}]
+# The modulus, the DTC code and the trim word change on the falling edge of fb_clk and must be
+# still before the next divider edge, which comes ahead of fb_clk by the DTC's whole delay
+# (0.8 ns at ss).
+set fb_outputs [get_ports {div_ratio[*] dtc_code[*] dtc_range lock_trim[*]}]
 set_output_delay -clock fb_clk -max 800 $fb_outputs
 set_output_delay -clock fb_clk -min 0 $fb_outputs
 

@@ -16,6 +16,7 @@ BENCH_TOP = "logic_bench"
 BENCH_SOURCE = ROOT / "benches" / "logic" / "logic_bench.sv"
 FIT_TT = ROOT / "model" / "fit_tt.txt"
 FIT_SS = ROOT / "model" / "fit_ss.txt"
+FIT_FF = ROOT / "model" / "fit_ff.txt"
 
 REF_HZ = 250e6
 # DTC LSBs (short, long): tt as behind the DTC_PERIOD reset value, ff from the dtc bench, for
@@ -25,12 +26,29 @@ LSB_FF = (0.903e-12, 1.907e-12)
 T_REF = 1 / REF_HZ
 CODE_LIMIT = 255.5          # largest gain in codes that the 8-bit code serves at every residue
 GAIN_TOLERANCE = 0.03
+# The measured preset must lie within 15 % of the gain the LMS ends on, and the gain must be
+# within GAIN_TOLERANCE of T_vco/LSB when the LMS first reaches its fine step.
+PRESET_TOLERANCE = 0.15
+# The trim must bring the PFD and pump's lock point within this of the sampler's zero, by the
+# fit's own figures at the code it converged on.
+TRIM_TOLERANCE = 0.5e-12
+GAP_STEP = 6e-12
+# The gain read back after a restart may differ from the averaged gain sampled at the restart
+# by the few cycles the register snapshot lags and by the rounding of the rescale.
+KEPT_TOLERANCE = 0.1
+# DTC LSBs (short, long) at the range crossings of doc/crossings.rst. Where the table gives one
+# range only, the other comes from the ratio of the two LSBs in the fit of the same process
+# corner. Each crossing runs on the fit of the corner whose passives it shares, whose ring the
+# passives set, so x3 and x4 pair the ring of one corner with a DTC near the other's.
+CROSSINGS = {"x1": ("ss", 2.444e-12, None), "x2": ("ff", 1.169e-12, 621.8e-12 / 255),
+             "x3": ("ss", 1.354e-12, 730.4e-12 / 255), "x4": ("ff", 1.949e-12, None)}
+NEAR_INTEGER_NF = {"12+1/64": 12 + 1 / 64, "12+1/1024": 12 + 1 / 1024}
 FIRST_WRITE_EDGE = 8        # the ref_clk domain leaves reset two edges after release at 11 ns
 
 # register map of nutiq_regs
 CTRL, NF_INT, NF_FRAC, BAND, GAIN_PRESET, LMS, ACQUIRE = 0, 1, 2, 3, 5, 6, 8
 LMS_STEPS = (7 << 3) | 2    # coarse and fine step, as after reset
-ACQUIRE_CYCLES = 256        # coarse LMS cycles, as after reset
+ACQUIRE_CYCLES = 224        # gear cycles, as after reset
 TIMEOUT_UNIT = 1024         # reference cycles of one step of ACQUIRE's time-out field
 RUN, INT_MODE, BAND_MANUAL, RESTART_HOLD, GAIN_MANUAL = 0x1, 0x2, 0x4, 0x8, 0x20
 CP_TRIM_NOMINAL = 0x40
@@ -76,11 +94,12 @@ def read_fit(path):
             if not isinstance(known, dict) or index in known:
                 raise LogicBenchError(f"{path}:{number}: {key} {index} given twice or without an index")
             known[index] = value
-    for key in ("corner", "ring_f_hz", "dtc_lsb_s", "dtc_inl_s", "bbpd_latency_cycles"):
+    for key in ("corner", "ring_f_hz", "dtc_lsb_s", "dtc_inl_s", "bbpd_latency_cycles", "bbpd_offset_s",
+                "pfd_offset_s", "pfd_offset_gear_s", "trim_shift_s"):
         if key not in fit:
             raise LogicBenchError(f"{path} lacks {key}")
-    if len(fit["ring_f_hz"]) != 96 or sorted(fit["dtc_lsb_s"]) != [0, 1]:
-        raise LogicBenchError(f"{path}: band table or DTC LSBs incomplete")
+    if len(fit["ring_f_hz"]) != 96 or sorted(fit["dtc_lsb_s"]) != [0, 1] or len(fit["trim_shift_s"]) != 256:
+        raise LogicBenchError(f"{path}: band table, DTC LSBs or trim shifts incomplete")
     return fit
 
 
@@ -116,6 +135,23 @@ def dtc_scaled(fit, short, long=None):
     return scaled
 
 
+def dtc_lsbs(fit, short, long=None):
+    """The fit with the DTC's LSBs set to short and long, INL scaled with them; a missing long
+    LSB keeps the fit's ratio of the two."""
+    long = short * fit["dtc_lsb_s"][1] / fit["dtc_lsb_s"][0] if long is None else long
+    return dtc_scaled(fit, short / fit["dtc_lsb_s"][0], long / fit["dtc_lsb_s"][1])
+
+
+def gap_moved(fit, shift):
+    """The fit with the PFD and pump's lock point moved by shift, with the gear on and off."""
+    return {**fit, "pfd_offset_s": fit["pfd_offset_s"] + shift, "pfd_offset_gear_s": fit["pfd_offset_gear_s"] + shift}
+
+
+def trim_error(fit, code):
+    """Lock point at a trim code minus the sampler's zero, by the fit."""
+    return fit["pfd_offset_s"] + fit["trim_shift_s"][code] - fit["bbpd_offset_s"]
+
+
 def needed_gain(fit, nf, range_bit):
     """DTC gain in codes that cancels the divider error: T_vco over the LSB."""
     return T_REF / nf / fit["dtc_lsb_s"][range_bit]
@@ -145,6 +181,9 @@ class Case:
     latency: int = 1
     timeout: int = None
     fit_data: dict = None
+    # checks judged here from the bench's calibration line
+    expect: dict = field(default_factory=dict)
+    extra_writes: list = field(default_factory=list)
 
     def writes(self):
         nf_int, nf_frac = cosim.nf_words(self.nf)
@@ -156,7 +195,8 @@ class Case:
             words.append((GAIN_PRESET, self.gain_preset))
             control |= GAIN_MANUAL
         words.append((CTRL, control | RESTART))
-        return [(FIRST_WRITE_EDGE + index, address, data) for index, (address, data) in enumerate(words)]
+        return ([(FIRST_WRITE_EDGE + index, address, data) for index, (address, data) in enumerate(words)]
+                + list(self.extra_writes))
 
 
 def band_cases(fit, label):
@@ -220,15 +260,20 @@ def cases(fit, fit_ss=None):
         Case("fast_dtc_9.6", nf=9.6, fit="fast", args={
             "expect_cal_fail": 0, "expect_range": 1, "gain_tolerance": GAIN_TOLERANCE,
             "gain_codes": needed_gain(dtc_scaled(fit, *fast_factors(fit)), 9.6, 1)}),
-        # a zero fraction in fractional mode freezes the LMS at its preset
-        Case("fraction_zero_16", nf=16.0, args={
-            "expect_cal_fail": 0, "expect_range": 0, "gain_tolerance": 0.001,
-            "gain_codes": round(T_REF / 16.0 / LSB_TT[0] * 64) / 64}),
+        # a zero fraction in fractional mode freezes the LMS at its preset, the measured one
+        Case("fraction_zero_16", nf=16.0, args={"expect_cal_fail": 0, "expect_range": 0},
+             expect={"frozen": 1}),
         Case("integer_mode", nf=13.0, control=RUN | INT_MODE | CP_TRIM_NOMINAL, flags=["expect_parked"]),
         Case("loss_restart", stop=16e-6, args={"step_edge": 1500, "step_s": 2e-9},
              flags=["expect_restart"]),
         Case("loss_held", stop=16e-6, control=RUN | RESTART_HOLD | CP_TRIM_NOMINAL,
              args={"step_edge": 1500, "step_s": 2e-9}, flags=["expect_held"]),
+        # the learned gain survives a loss of lock, and follows N.f through a restart
+        Case("restart_keeps_gain", stop=16e-6, args={"step_edge": 2500, "step_s": 2e-9},
+             flags=["expect_restart"], expect={"kept": 1.0}),
+        Case("restart_new_nf", stop=16e-6, expect={"kept": 12.8 / 10.4, "final_nf": 10.4},
+             extra_writes=[(2500, NF_INT, 10), (2501, NF_FRAC, cosim.nf_words(10.4)[1]),
+                           (2502, CTRL, RUN | CP_TRIM_NOMINAL | RESTART)]),
         # vctrl stuck at the low rail once the preset is off, with the shortest time-out
         Case("acquire_timeout", stop=22e-6, timeout=1,
              args={"hold_vctrl_v": 0.0, "expect_timeout": TIMEOUT_UNIT}),
@@ -236,6 +281,24 @@ def cases(fit, fit_ss=None):
              args={"hold_vctrl_v": 0.0, "expect_timeout_held": TIMEOUT_UNIT}),
     ]
     return found, short_factor
+
+
+def gap_cases():
+    """The tt fit with its lock point moved by the gap either way, trimmed back to the sampler."""
+    return [Case(f"trim_gap_{'plus' if sign > 0 else 'minus'}_6ps", fit=f"gap_{'plus' if sign > 0 else 'minus'}",
+                 stop=8e-6, expect={"trim": 1}) for sign in (+1, -1)]
+
+
+def preset_cases(fits):
+    """Lock from the measured preset, then the LMS at near-integer N.f, on each fit named."""
+    found = []
+    for label in fits:
+        for name, nf in NEAR_INTEGER_NF.items():
+            stop = 40e-6 if nf > 12.01 else 200e-6
+            found.append(Case(f"preset_{label}_{name.replace('/', '_')}", nf=nf, fit=label, stop=stop,
+                              args={"lock_by_s": 4.0e-6 + 11e-9, "expect_cal_fail": 0},
+                              expect={"preset": 1, "fine": 1, "final": 1}))
+    return found
 
 
 def fast_factors(fit):
@@ -305,6 +368,8 @@ def run_case(binary, case, fit_path, folder):
     summary = next((line for line in output.splitlines() if line.startswith("case ")), case.name)
     if not failed and "gain_either" in case.args:
         failed = either_range_gain(output, case)
+    if case.expect and not stopped:
+        failed = failed + calibration_checks(output, case)
     return failed, stopped, summary
 
 
@@ -320,17 +385,88 @@ def either_range_gain(output, case):
     return []
 
 
+CALIBRATION = re.compile(
+    r"calibration: preset (-?\d+) range (-?\d+), measured (\d+) failed (\d), measures (\d+), "
+    r"fine gain (-?[\d.]+) range (-?\d+) at (-?[\d.]+) us, lms_converged at (-?[\d.]+) us, "
+    r"trim (\d+) converged (\d) rail (\d), kept gain (-?[\d.]+), restart gain (-?[\d.]+)")
+
+
+def calibration_checks(output, case):
+    """Checks of the measured preset, the fine step, the trim and a restart, from the bench's
+    calibration and summary lines; each miss is one FAIL line."""
+    found = CALIBRATION.search(output)
+    summary = re.search(r"gain ([\d.]+) codes, range (\d)", output)
+    if not found or not summary:
+        return ["FAIL calibration: no calibration or summary line"]
+    (preset, preset_range, measured, measure_failed, measures, fine_gain, fine_range, fine_us, converged_us,
+     trim, trim_converged, rail, kept, restart) = found.groups()
+    fit, nf = case.fit_data, case.expect.get("final_nf", case.nf)
+    final_gain, final_range = float(summary.group(1)), int(summary.group(2))
+    failed = []
+
+    def check(name, good, detail):
+        if not good:
+            failed.append(f"FAIL {name}: {detail}")
+
+    if "trim" in case.expect:
+        error = trim_error(fit, int(trim))
+        check("trim_converged", trim_converged == "1" and rail == "0",
+              f"converged {trim_converged}, at a rail {rail}, code {trim}")
+        check("trim_point", abs(error) <= TRIM_TOLERANCE,
+              f"code {trim} leaves the lock point {error * 1e12:+.2f} ps from the sampler's zero, "
+              f"allowed {TRIM_TOLERANCE * 1e12:.1f}")
+    if "preset" in case.expect:
+        check("measured", measure_failed == "0" and int(measured) > 0,
+              f"DTC_GAIN {measured}, failed {measure_failed}")
+        if int(preset_range) >= 0:
+            # the preset in the codes of the range the LMS ends in
+            seen = int(preset) / 64 * fit["dtc_lsb_s"][int(preset_range)] / fit["dtc_lsb_s"][final_range]
+            check("preset", abs(seen / final_gain - 1) <= PRESET_TOLERANCE,
+                  f"preset {int(preset) / 64:.2f} codes in range {preset_range} is {seen / final_gain - 1:+.1%} "
+                  f"of the final {final_gain:.2f} in range {final_range}, allowed {PRESET_TOLERANCE:.0%}")
+        else:
+            check("preset", False, "no ALIGN, so no preset handed over")
+    if "fine" in case.expect:
+        if float(fine_us) < 0:
+            check("fine_gain", False, "the LMS never reached its fine step")
+        else:
+            needed = needed_gain(fit, nf, int(fine_range))
+            check("fine_gain", abs(float(fine_gain) / needed - 1) <= GAIN_TOLERANCE,
+                  f"{float(fine_gain):.3f} codes in range {fine_range} at {float(fine_us):.2f} us, needed "
+                  f"{needed:.3f} within {GAIN_TOLERANCE:.0%}")
+    if "final" in case.expect or "final_nf" in case.expect:
+        needed = needed_gain(fit, nf, final_range)
+        check("gain", abs(final_gain / needed - 1) <= GAIN_TOLERANCE,
+              f"{final_gain:.3f} codes in range {final_range}, needed {needed:.3f} within {GAIN_TOLERANCE:.0%}")
+        check("lms_converged", float(converged_us) >= 0, "lms_converged never rose")
+    if "frozen" in case.expect:
+        check("frozen", int(preset_range) == final_range and abs(final_gain - int(preset) / 64) < 0.5 / 64,
+              f"final {final_gain:.3f} codes in range {final_range}, preset {int(preset) / 64:.3f} in range "
+              f"{preset_range}")
+    if "kept" in case.expect:
+        wanted = float(kept) * case.expect["kept"]
+        check("measured_once", measures == "1", f"{measures} measurements, a restart must not measure")
+        check("kept_gain", float(kept) > 0 and abs(float(restart) - wanted) <= KEPT_TOLERANCE,
+              f"read back {float(restart):.3f} codes after the restart, learned {float(kept):.3f} "
+              f"times {case.expect['kept']:.4f} is {wanted:.3f}")
+    return failed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fit", type=Path, default=FIT_TT, help="tt fit file")
+    parser.add_argument("--fit-ss", type=Path, default=FIT_SS, help="ss fit file")
+    parser.add_argument("--fit-ff", type=Path, default=FIT_FF, help="ff fit file")
     parser.add_argument("--only", help="run the cases whose name contains this")
     options = parser.parse_args(argv)
 
     corner = bench.Corner()
     folder = bench.run_folder("logic", corner)
     fit = read_fit(options.fit)
-    fit_ss = read_fit(FIT_SS) if FIT_SS.is_file() else None
+    fit_ss = read_fit(options.fit_ss)
+    fit_ff = read_fit(options.fit_ff)
     found, short_factor = cases(fit, fit_ss)
+    found += gap_cases() + preset_cases(["ss", "ff", *CROSSINGS])
     if options.only:
         found = [case for case in found if options.only in case.name]
 
@@ -349,10 +485,20 @@ def main(argv=None):
     write_fit({**fit, "bbpd_latency_cycles": 2.0}, late_path,
               f"{options.fit.name} with the sampler's decision read two fb_clk cycles after its edge")
     fits["late"] = (read_fit(late_path), late_path)
-    if fit_ss is not None:
-        fits["ss"] = (fit_ss, FIT_SS.resolve())
-    else:
-        print("band search on the ss band table not run: model/fit_ss.txt does not exist", file=sys.stderr)
+    fits["ss"] = (fit_ss, options.fit_ss.resolve())
+    fits["ff"] = (fit_ff, options.fit_ff.resolve())
+    for sign, label in ((+1, "plus"), (-1, "minus")):
+        path = folder / f"fit_gap_{label}.txt"
+        write_fit(gap_moved(fit, sign * GAP_STEP), path,
+                  f"{options.fit.name} with pfd_offset_s and pfd_offset_gear_s moved by {sign * GAP_STEP * 1e12:+g} ps")
+        fits[f"gap_{label}"] = (read_fit(path), path)
+    for name, (base, short, long) in CROSSINGS.items():
+        source = fits[base]
+        path = folder / f"fit_{name}.txt"
+        scaled = dtc_lsbs(source[0], short, long)
+        write_fit(scaled, path, f"{source[1].name} with the DTC's LSBs of crossing {name}, "
+                  f"{scaled['dtc_lsb_s'][0] * 1e12:.3f} and {scaled['dtc_lsb_s'][1] * 1e12:.3f} ps")
+        fits[name] = (read_fit(path), path)
 
     binary = build(folder)
     failures = 0

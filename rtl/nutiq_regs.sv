@@ -84,7 +84,7 @@ module nutiq_regs (
     //   6 LMS          2:0 fine step, 5:3 coarse step, as log2 of the gain word's LSBs (2, 7),
     //                  8:6 sampler latency in fb_clk cycles (1)
     //   7 RANGE_RATIO  7:0 short over long LSB, 8 fraction bits (122)
-    //   8 ACQUIRE      11:0 reference cycles of coarse LMS with the gear on (160),
+    //   8 ACQUIRE      11:0 reference cycles with the gear on (224),
     //                  15:12 time-out from the end of the search to lock, in 1024 cycles, 0 off (2)
     //   9 STATUS       0 lock, 1 cal_fail, 2 lock_lost (sticky, write 1 to clear), 3 dtc_range,
     //                  4 lms_fine, 7:5 state, 12:8 band, 13 acquire_timeout (sticky, write 1
@@ -119,7 +119,7 @@ module nutiq_regs (
     localparam logic [14:0] GAIN_RESET        = 15'd12158;
     localparam logic [8:0]  LMS_RESET         = {3'd1, 3'd7, 3'd2};
     localparam logic [7:0]  RANGE_RATIO_RESET = 8'd122;
-    localparam logic [15:0] ACQUIRE_RESET     = {4'd2, 12'd256};
+    localparam logic [15:0] ACQUIRE_RESET     = {4'd2, 12'd224};
     localparam logic [15:0] LONG_OVER_SHORT_RESET = 16'd543;
 
     // A measured gain that needs more than 240 short-range codes starts in the long range,
@@ -342,8 +342,12 @@ module nutiq_regs (
             product         <= '0;
             multiplicand    <= 36'(long_over_short_reg);
             step            <= '0;
-            load_state      <= measure_failed ? HANDSHAKE : MULTIPLY;
-            if (measure_failed) config_request <= !config_request;
+            if (measure_failed) begin
+                load_state     <= HANDSHAKE;
+                config_request <= !config_request;
+            end else begin
+                load_state     <= MULTIPLY;
+            end
         end else begin
             case (load_state)
                 MULTIPLY: begin
@@ -353,7 +357,8 @@ module nutiq_regs (
                     if (factor[0]) product <= product + multiplicand;
                     if (step == 5'd14) begin
                         step       <= '0;
-                        load_state <= measured ? CHOOSE : DIVIDE;
+                        if (measured) load_state <= CHOOSE;
+                        else          load_state <= DIVIDE;
                     end
                 end
 

@@ -82,7 +82,7 @@ module nutiq_seq (
     // LMS waits as well: during the pull-in the sampler's decisions keep one sign for many
     // cycles, and the residue sign is not balanced at most fractions, so the gain ran off by
     // 40 % at ss from a measured preset 3 % high.
-    localparam logic [11:0] TRIM_SETTLE_CYCLES = 12'd32;
+    localparam logic [11:0] TRIM_SETTLE_CYCLES = 12'd64;
 
     logic [11:0] cycles;
     logic        acquired;

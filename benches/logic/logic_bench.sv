@@ -37,8 +37,11 @@ module logic_bench;
 
     nutiq_ctrl ctrl (.*);
 
-    localparam logic [3:0] STATUS = 4'h9;
-    localparam logic [3:0] GAIN   = 4'ha;
+    localparam logic [3:0] STATUS   = 4'h9;
+    localparam logic [3:0] GAIN     = 4'ha;
+    localparam logic [3:0] GAIN_NOW = 4'hb;
+    localparam logic [3:0] TRIM     = 4'hc;
+    localparam logic [3:0] DTC_GAIN = 4'hd;
 
     function automatic real now_s();
         return $realtime * 1.0e-12;
@@ -146,6 +149,50 @@ module logic_bench;
         end
     end
 
+    // calibration: the preset handed over for the first acquisition, the gain when the LMS first
+    // reaches its fine step, the learned gain at the first restart after lock and the gain read
+    // back on the port once that restart has reached ALIGN
+
+    int  measures = 0;
+    int  aligns = 0;
+    int  preset_word = -1;
+    int  preset_range = -1;
+    real fine_gain = -1.0;
+    int  fine_range = -1;
+    real fine_s = -1.0;
+    real converged_s = -1.0;
+    real kept_gain = -1.0;
+    real restart_gain = -1.0;
+
+    always @(ctrl.state) begin
+        if (ctrl.state == 3'd6) measures++;
+        if (ctrl.state == 3'd5) begin
+            aligns++;
+            if (aligns == 1) begin
+                preset_word = ctrl.gain_preset_fb;
+                preset_range = ctrl.range_preset_fb;
+            end
+            if (kept_gain >= 0.0 && restart_gain < 0.0) begin
+                @(negedge ref_clk);
+                reg_addr = GAIN_NOW;
+                #1 restart_gain = reg_rdata[14:0] / 64.0;
+                reg_addr = STATUS;
+            end
+        end
+    end
+
+    always @(posedge ctrl.lms.fine)
+        if (fine_s < 0.0 && ctrl.lms.run) begin
+            fine_s = now_s();
+            fine_gain = ctrl.lms.gain_average / 64.0;
+            fine_range = ctrl.lms.dtc_range;
+        end
+
+    always @(posedge lms_converged) if (converged_s < 0.0) converged_s = now_s();
+
+    always @(posedge bias_start)
+        if (first_lock_s >= 0.0 && kept_gain < 0.0) kept_gain = ctrl.lms.gain_average / 64.0;
+
     // averaged gain every 5 us, on request
     initial if ($test$plusargs("gain_log"))
         forever begin
@@ -159,7 +206,7 @@ module logic_bench;
     real stop_s, release_s, lock_by_s, gain_codes, gain_tolerance, gain_now, waited_cycles;
     int  expect_band, expect_range, expect_cal_fail, timeout_cycles;
     bit  timeout_case;
-    logic [15:0] status, gain_word;
+    logic [15:0] status, gain_word, trim_word, dtc_gain_word;
     string case_name;
 
     initial begin
@@ -184,10 +231,20 @@ module logic_bench;
         reg_addr = GAIN;
         #1 gain_word = reg_rdata;
         gain_now = gain_word / 64.0;
+        @(negedge ref_clk);
+        reg_addr = TRIM;
+        #1 trim_word = reg_rdata;
+        @(negedge ref_clk);
+        reg_addr = DTC_GAIN;
+        #1 dtc_gain_word = reg_rdata;
 
         $display("case %s: band %0d, lock at %.3f us, gain %.3f codes, range %0d, cal_fail %0d, lock_lost %0d, acquire_timeout %0d",
                  case_name, first_band, first_lock_s * 1e6, gain_now, status[3], status[1], status[2],
                  status[13]);
+        $display("calibration: preset %0d range %0d, measured %0d failed %0d, measures %0d, fine gain %.3f range %0d at %.3f us, lms_converged at %.3f us, trim %0d converged %0d rail %0d, kept gain %.3f, restart gain %.3f",
+                 preset_word, preset_range, dtc_gain_word[14:0], dtc_gain_word[15], measures, fine_gain,
+                 fine_range, fine_s * 1e6, converged_s * 1e6, trim_word[7:0], status[15], trim_word[8],
+                 kept_gain, restart_gain);
 
         check("no_model_error", error_count == 0, $sformatf("%0d model assertion errors", error_count));
         check("gear_apart_from_preset", overlaps == 0, $sformatf("%0d overlaps", overlaps));

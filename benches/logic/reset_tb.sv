@@ -20,11 +20,12 @@ module reset_tb;
     localparam int CHECK_EDGES = 64;
 
     // Each window runs to ref_clk edge 1024, past the band search (at most 312 cycles after
-    // START), ALIGN (at most 65) and into ACQUIRE with the LMS running, where an fb_clk a little
-    // off 250 MHz drifts through the lock window and turns the gear on.
+    // START), the DTC measurement (at most 160 fb_clk cycles and the handover), ALIGN (at most
+    // 65) and into ACQUIRE, where an fb_clk a little off 250 MHz drifts through the lock window
+    // and turns the gear on.
     localparam int WINDOW_EDGES = 1024;
 
-    localparam int BITS = 42;
+    localparam int BITS = 51;
 
     // stimulus, from plusargs
     longint fb_period;
@@ -42,40 +43,46 @@ module reset_tb;
     logic [15:0] reg_wdata = '0;
     logic [15:0] reg_rdata;
     logic        bb_late = 1'b0;
+    logic        ring_late = 1'b0;
     logic        in_window = 1'b0;
     logic [4:0]  band, div_ratio;
     logic [7:0]  dtc_code;
-    logic        dtc_range, preset, gear, bias_start, lock, cal_fail;
+    logic        dtc_range, preset, gear, bias_start, lock, lms_converged, cal_fail;
     logic [1:0]  cp_trim;
+    logic [7:0]  lock_trim;
 
     nutiq_ctrl dut (.*);
 
-    // sampler and lock window, from the clocks themselves: bb_late is ref_clk sampled at the
-    // rising edge of fb_clk, in_window is set by an fb_clk edge within 100 ps of a ref_clk edge
+    // samplers and lock window, from the clocks themselves: bb_late is ref_clk sampled at the
+    // rising edge of fb_clk, ring_late stands for a ring period of 32 DTC codes, and in_window
+    // is set by an fb_clk edge within 100 ps of a ref_clk edge
     longint last_ref_rise = -1000000;
     always @(posedge ref_clk) last_ref_rise = $time;
     always @(posedge fb_clk) begin
         bb_late <= ref_clk;
+        ring_late <= dtc_code[4];
         in_window = $time - last_ref_rise <= 100 || last_ref_rise + REF_PERIOD - $time <= 100;
     end
 
     logic [BITS-1:0] outputs;
-    assign outputs = {reg_rdata, band, div_ratio, dtc_code, dtc_range, preset, gear, bias_start, cp_trim,
-                      lock, cal_fail};
+    assign outputs = {reg_rdata, band, div_ratio, dtc_code, lock_trim, dtc_range, preset, gear, bias_start,
+                      cp_trim, lock, lms_converged, cal_fail};
 
     function automatic string bit_name(int index);
-        if (index >= 26) return $sformatf("reg_rdata[%0d]", index - 26);
-        if (index >= 21) return $sformatf("band[%0d]", index - 21);
-        if (index >= 16) return $sformatf("div_ratio[%0d]", index - 16);
-        if (index >= 8)  return $sformatf("dtc_code[%0d]", index - 8);
+        if (index >= 35) return $sformatf("reg_rdata[%0d]", index - 35);
+        if (index >= 30) return $sformatf("band[%0d]", index - 30);
+        if (index >= 25) return $sformatf("div_ratio[%0d]", index - 25);
+        if (index >= 17) return $sformatf("dtc_code[%0d]", index - 17);
+        if (index >= 9)  return $sformatf("lock_trim[%0d]", index - 9);
         case (index)
-            7:       return "dtc_range";
-            6:       return "preset";
-            5:       return "gear";
-            4:       return "bias_start";
-            3:       return "cp_trim[1]";
-            2:       return "cp_trim[0]";
-            1:       return "lock";
+            8:       return "dtc_range";
+            7:       return "preset";
+            6:       return "gear";
+            5:       return "bias_start";
+            4:       return "cp_trim[1]";
+            3:       return "cp_trim[0]";
+            2:       return "lock";
+            1:       return "lms_converged";
             default: return "cal_fail";
         endcase
     endfunction
