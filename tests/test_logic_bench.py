@@ -18,6 +18,10 @@ def small_fit(step=1.05):
     fit["dtc_lsb_s"] = {0: 1.645e-12, 1: 3.456e-12}
     fit["dtc_inl_s"] = {index: 1e-13 * (index % 7) for index in range(512)}
     fit["bbpd_latency_cycles"] = 1.0
+    fit["bbpd_offset_s"] = 0.125e-12
+    fit["pfd_offset_s"] = -0.6e-12
+    fit["pfd_offset_gear_s"] = -4.6e-12
+    fit["trim_shift_s"] = {code: (code - 128) * 0.14e-12 for code in range(256)}
     return fit
 
 
@@ -130,6 +134,21 @@ EXAMPLE_FIT = CASES / "fit_tt_example.txt"
 
 
 @pytest.fixture(scope="module")
+def example_fit(tmp_path_factory):
+    """The example fit, with a linear trim of 0.14 ps a code and a gear offset 4 ps below
+    pfd_offset_s appended when it has no trim entries of its own."""
+    text = EXAMPLE_FIT.read_text()
+    if "trim_shift_s" in text:
+        return EXAMPLE_FIT.resolve()
+    offset = next(float(line.split()[1]) for line in text.splitlines() if line.startswith("pfd_offset_s "))
+    path = tmp_path_factory.mktemp("fit") / "fit_tt_trim.txt"
+    path.write_text(text.rstrip("\n") + "\n" + "".join(f"trim_shift_s {code} {(code - 128) * 0.14e-12:.6e}\n"
+                                                     for code in range(256))
+                    + f"pfd_offset_gear_s {offset - 4e-12:.6e}\n")
+    return path
+
+
+@pytest.fixture(scope="module")
 def bench_vvp(tmp_path_factory):
     folder = tmp_path_factory.mktemp("logic_bench")
     vvp = folder / "logic_bench.vvp"
@@ -139,25 +158,60 @@ def bench_vvp(tmp_path_factory):
     return vvp
 
 
-def run_bench(vvp, folder, *args):
-    case = logic.Case("probe", stop=3.6e-6)
-    command = ["vvp", "-n", str(vvp), *logic.plusargs(case, EXAMPLE_FIT.resolve(), folder), *args]
+def run_bench(vvp, fit, folder, *args):
+    case = logic.Case("probe", stop=4.6e-6)
+    command = ["vvp", "-n", str(vvp), *logic.plusargs(case, fit, folder), *args]
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     return logic.judge(result.stdout + result.stderr, result.returncode)
 
 
-def test_bench_passes_and_catches_a_wrong_band_or_gain(bench_vvp, tmp_path):
-    fit = logic.read_fit(EXAMPLE_FIT)
+def test_bench_passes_and_catches_a_wrong_band_or_gain(bench_vvp, example_fit, tmp_path):
+    fit = logic.read_fit(example_fit)
     band = logic.nearest_band(fit, 3.2e9)
     gain = logic.needed_gain(fit, 12.8, 0)
-    assert run_bench(bench_vvp, tmp_path, f"+expect_band={band}", f"+gain_codes={gain}",
+    assert run_bench(bench_vvp, example_fit, tmp_path, f"+expect_band={band}", f"+gain_codes={gain}",
                      "+expect_cal_fail=0") == ([], False)
-    failed, stopped = run_bench(bench_vvp, tmp_path, f"+expect_band={band + 1}", f"+gain_codes={gain * 1.1}",
+    failed, stopped = run_bench(bench_vvp, example_fit, tmp_path, f"+expect_band={band + 1}", f"+gain_codes={gain * 1.1}",
                                 "+expect_cal_fail=1")
     assert not stopped
     assert sorted(line.split(":")[0] for line in failed) == ["FAIL band", "FAIL cal_fail", "FAIL gain"]
 
 
-def test_bench_catches_no_lock(bench_vvp, tmp_path):
-    failed, _ = run_bench(bench_vvp, tmp_path, "+lock_by_s=2e-6")
+def test_bench_catches_no_lock(bench_vvp, example_fit, tmp_path):
+    failed, _ = run_bench(bench_vvp, example_fit, tmp_path, "+lock_by_s=2e-6")
     assert [line.split(":")[0] for line in failed] == ["FAIL lock"]
+
+
+def test_gap_moved_and_trim_error():
+    fit = small_fit()
+    moved = logic.gap_moved(fit, 6e-12)
+    assert moved["pfd_offset_s"] == pytest.approx(5.4e-12)
+    assert moved["pfd_offset_gear_s"] == pytest.approx(1.4e-12)
+    assert logic.trim_error(fit, 128) == pytest.approx(-0.725e-12)
+    assert logic.trim_error(fit, 133) == pytest.approx(-0.025e-12)
+
+
+def test_dtc_lsbs_keep_the_ratio_when_one_is_missing():
+    fit = small_fit()
+    crossing = logic.dtc_lsbs(fit, 1.2e-12)
+    assert crossing["dtc_lsb_s"][0] == pytest.approx(1.2e-12)
+    assert crossing["dtc_lsb_s"][1] == pytest.approx(1.2e-12 * 3.456 / 1.645)
+    both = logic.dtc_lsbs(fit, 1.2e-12, 2.5e-12)
+    assert both["dtc_lsb_s"][1] == pytest.approx(2.5e-12)
+
+
+LINE = ("case x: band 22, lock at 3.5 us, gain {gain} codes, range 0, cal_fail 0, lock_lost 1, acquire_timeout 0\n"
+        "calibration: preset {preset} range 0, measured 3300 failed 0, measures {measures}, fine gain 190.1 range 0 "
+        "at 4.2 us, lms_converged at 5.0 us, trim 133 converged 1 rail 0, kept gain 190.0, restart gain {restart}\n")
+
+
+def test_calibration_checks_pass_and_miss():
+    fit = small_fit()
+    case = logic.Case("x", nf=12.8, expect={"preset": 1, "fine": 1, "final": 1, "trim": 1, "kept": 1.0})
+    case.fit_data = fit
+    good = LINE.format(gain=190.0, preset=round(180 * 64), measures=1, restart=190.05)
+    assert logic.calibration_checks(good, case) == []
+    bad = LINE.format(gain=190.0, preset=round(150 * 64), measures=2, restart=185.0)
+    names = {line.split(":")[0] for line in logic.calibration_checks(bad, case)}
+    assert names == {"FAIL preset", "FAIL measured_once", "FAIL kept_gain"}
+    assert logic.calibration_checks("no line", case) == ["FAIL calibration: no calibration or summary line"]

@@ -291,7 +291,9 @@ module logic_bench;
                             waited_cycles, timeout_cycles, searches, status[13]));
 
         if ($test$plusargs("expect_timeout_held="))
-            check("timeout_held", status[13] && searches == 1 && restart_s < 0.0 && status[7:5] == 3'd3
+            // held in acquisition, which goes on in TRIM (7) once the gear cycles are over
+            check("timeout_held", status[13] && searches == 1 && restart_s < 0.0
+                                  && (status[7:5] == 3'd3 || status[7:5] == 3'd7)
                                   && !preset,
                   $sformatf("%0d searches, state %0d, preset %0d, sticky %0d", searches, status[7:5], preset,
                             status[13]));
