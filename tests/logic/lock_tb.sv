@@ -15,6 +15,7 @@ module lock_tb;
         .ref_clk  (ref_clk),
         .rst_n    (rst_n),
         .enable   (enable),
+        .ready    (1'b1),
         .in_window(in_window),
         .fb_count (fb_count),
         .lock     (lock),

@@ -13,6 +13,7 @@ module nutiq_ctrl (
     input  logic [15:0] reg_wdata,
     output logic [15:0] reg_rdata,
     input  logic        bb_late,
+    input  logic        ring_late,
     input  logic        in_window,
     output logic [4:0]  band,
     output logic [4:0]  div_ratio,
@@ -22,7 +23,9 @@ module nutiq_ctrl (
     output logic        gear,
     output logic        bias_start,
     output logic [1:0]  cp_trim,
+    output logic [7:0]  lock_trim,
     output logic        lock,
+    output logic        lms_converged,
     output logic        cal_fail
 );
 
@@ -50,6 +53,8 @@ module nutiq_ctrl (
     assign gear       = (rst_n && edges < 70) ? 1'bx : 1'b0;
     assign bias_start = !rst_n;
     assign cp_trim    = 2'b01;
+    assign lock_trim  = 8'd128;
+    assign lms_converged = 1'b0;
     assign lock       = (!rst_n || edges < 60) ? 1'bx : 1'b0;
     assign cal_fail   = 1'bz;
 
