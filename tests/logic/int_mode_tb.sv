@@ -13,6 +13,9 @@ module int_mode_tb;
     logic [15:0] reg_wdata = '0;
     logic [15:0] reg_rdata;
     logic        fb_clk, bb_late, in_window;
+    logic        ring_late = 1'b0;
+    logic [7:0]  lock_trim;
+    logic        lms_converged;
     logic [4:0]  band, div_ratio;
     logic [7:0]  dtc_code;
     logic        dtc_range, preset, gear, bias_start, lock, cal_fail;
@@ -55,11 +58,12 @@ module int_mode_tb;
 
         // fractional from reset, then integer mode through a restart
         cycles = 0;
-        while (!lock && cycles < 1200) begin
+        while (!lock && cycles < 2000) begin
             @(posedge ref_clk);
             cycles++;
         end
         if (!lock) fail("no lock in fractional mode");
+        $display("fractional lock %0d cycles after reset release", cycles);
         write_reg(4'h0, 16'h0043);
         moves = 0;
         repeat (40) @(posedge ref_clk) if (div_ratio == 5'd13) moves++;
@@ -70,7 +74,7 @@ module int_mode_tb;
         if (!preset || lock) fail("no restart");
 
         cycles = 0;
-        while (!lock && cycles < 1200) begin
+        while (!lock && cycles < 2000) begin
             @(posedge ref_clk);
             cycles++;
         end

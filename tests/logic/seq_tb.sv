@@ -13,6 +13,9 @@ module seq_tb;
     logic [15:0] reg_wdata = '0;
     logic [15:0] reg_rdata;
     logic        fb_clk, bb_late, in_window;
+    logic        ring_late = 1'b0;
+    logic [7:0]  lock_trim;
+    logic        lms_converged;
     logic [4:0]  band, div_ratio;
     logic [7:0]  dtc_code;
     logic        dtc_range, preset, gear, bias_start, lock, cal_fail;
@@ -50,9 +53,9 @@ module seq_tb;
     end
     always @(negedge ref_clk) if (in_window) window_seen = $realtime;
 
-    // last time the LMS reached its fine step, as the ref_clk domain sees it
-    realtime fine_reached = -1;
-    always @(posedge dut.lms_fine_ref) fine_reached = $realtime;
+    // last time the trim converged, as the ref_clk domain sees it
+    realtime trim_reached = -1;
+    always @(posedge dut.trim_converged_ref) trim_reached = $realtime;
 
     // register port
     task automatic write_reg(logic [3:0] address, logic [15:0] data);
@@ -107,6 +110,7 @@ module seq_tb;
     logic [15:0] data;
     int ratios_low, ratios_high;
     int gear_seen, preset_seen;
+    int kept_gain;
 
     initial begin
         #100 rst_n = 1'b0;
@@ -128,7 +132,7 @@ module seq_tb;
         expect_reg(4'h5, 16'd12158, "GAIN_PRESET");
         expect_reg(4'h6, 16'h007a, "LMS");
         expect_reg(4'h7, 16'd122, "RANGE_RATIO");
-        expect_reg(4'h8, 16'h4100, "ACQUIRE");
+        expect_reg(4'h8, 16'h20e0, "ACQUIRE");
         if (cp_trim !== 2'b01) fail("cp_trim after reset");
 
         // start-up from reset with no write
@@ -142,12 +146,15 @@ module seq_tb;
         lock_time = $realtime;
         @(posedge ref_clk); #1;
         if (gear) fail("gear still on a cycle after lock");
-        if (lock_time - preset_fell < (256 + 64) * 4000.0) fail("lock counted within the acquisition");
-        if (fine_reached < preset_fell || lock_time - fine_reached < 64 * 4000.0)
-            fail("lock counted before the fine step");
+        if (lock_time - preset_fell < (224 + 64) * 4000.0) fail("lock counted within the acquisition");
+        if (trim_reached < preset_fell || trim_reached > lock_time)
+            fail("lock before the trim converged");
         $display("search ended %.3f us, lock %.3f us after reset release, band %0d",
                  (search_end - released) / 1e6, (lock_time - released) / 1e6, band);
-        expect_reg(4'h9, {3'd0, band, 3'd4, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1}, "STATUS in lock");
+        // the LMS's convergence (bit 14) depends on the stub's random decisions
+        read_reg(4'h9, data);
+        if ((data & 16'hbfff) !== {1'b1, 2'd0, band, 3'd4, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1})
+            fail($sformatf("STATUS in lock reads %h", data));
 
         // a burst that must not unlock
         disturb = 1'b1;
@@ -167,7 +174,9 @@ module seq_tb;
         end
         if (!lock) fail("lock lost by a register write");
 
-        // loss of lock restarts from band search
+        // loss of lock restarts from band search, with the learned gain rescaled to 13.8
+        read_reg(4'ha, data);
+        kept_gain = data;
         disturb = 1'b1;
         `WAIT_FOR(lock, 1'b0, 20, "lock held through 20 out");
         `WAIT_FOR(preset, 1'b1, 4, "no restart after loss of lock");
@@ -176,7 +185,9 @@ module seq_tb;
         if (!data[2]) fail("lock_lost not set");
         `WAIT_FOR(preset, 1'b0, 600, "no second search");
         if (band != nearest_band(13.8)) fail($sformatf("band %0d after the second search", band));
-        expect_reg(4'hb, 16'(gain_preset(13, 52429)), "gain preset at 13.8");
+        read_reg(4'hb, data);
+        if ($abs(data - kept_gain * (12.0 + 52429 / 65536.0) / (13.0 + 52429 / 65536.0)) > 0.005 * data)
+            fail($sformatf("gain preset %0d at 13.8 from a learned %0d at 12.8", data, kept_gain));
         repeat (20) @(posedge ref_clk);
         if (div_ratio != 5'd13 && div_ratio != 5'd14) fail("div_ratio after restart");
         `WAIT_FOR(lock, 1'b1, 700, "no relock");

@@ -15,6 +15,8 @@ module timeout_tb;
     localparam logic [2:0] SEARCH  = 3'd2;
     localparam logic [2:0] ACQUIRE = 3'd3;
     localparam logic [2:0] ALIGN   = 3'd5;
+    localparam logic [2:0] MEASURE = 3'd6;
+    localparam logic [2:0] TRIM    = 3'd7;
 
     localparam logic [15:0] RUN          = 16'h0041;
     localparam logic [15:0] RESTART      = 16'h8041;
@@ -27,6 +29,9 @@ module timeout_tb;
     logic [15:0] reg_wdata = '0;
     logic [15:0] reg_rdata;
     logic        fb_clk, bb_late, in_window;
+    logic        ring_late = 1'b0;
+    logic [7:0]  lock_trim;
+    logic        lms_converged;
     logic [4:0]  band, div_ratio;
     logic [7:0]  dtc_code;
     logic        dtc_range, preset, gear, bias_start, lock, cal_fail;
@@ -64,7 +69,7 @@ module timeout_tb;
     always @(posedge ref_clk) begin
         edges++;
         #1;
-        if (dut.state == ALIGN && last_state == SEARCH) begin
+        if (dut.state == ALIGN && (last_state == SEARCH || last_state == MEASURE)) begin
             align_edge = edges;
             searches++;
         end
@@ -126,15 +131,15 @@ module timeout_tb;
         repeat (4) @(posedge ref_clk);
         #500 rst_n = 1'b1;
 
-        // START for at least its 50 settle cycles, then the reset value's time-out, 4 x 1024
+        // START for at least its 50 settle cycles, then the reset value's time-out, 2 x 1024
         start_cycles = 0;
         read_reg(ACQUIRE_REG, data);
-        if (data !== 16'h4100) fail($sformatf("ACQUIRE reads %h after reset", data));
+        if (data !== 16'h20e0) fail($sformatf("ACQUIRE reads %h after reset", data));
         `WAIT_FOR(dut.state == SEARCH, 100, "no search after reset");
         if (start_cycles < 50) fail($sformatf("bias_start high for %0d cycles after release", start_cycles));
         read_reg(STATUS_REG, data);
         if (data[13]) fail("acquire_timeout set after reset");
-        expect_timeout(4096, "reset value");
+        expect_timeout(2048, "reset value");
         read_reg(STATUS_REG, data);
         if (!data[13]) fail("acquire_timeout not set by the time-out");
         if (data[2]) fail("lock_lost set by the time-out");
@@ -143,13 +148,13 @@ module timeout_tb;
         write_reg(STATUS_REG, 16'h2000);
         read_reg(STATUS_REG, data);
         if (data[13]) fail("acquire_timeout not cleared");
-        expect_timeout(4096, "second attempt");
+        expect_timeout(2048, "second attempt");
 
         // a time-out of 1 written through ACQUIRE takes effect with the restart
-        write_reg(ACQUIRE_REG, 16'h1100);
+        write_reg(ACQUIRE_REG, 16'h10e0);
         write_reg(STATUS_REG, 16'h2000);
         read_reg(ACQUIRE_REG, data);
-        if (data !== 16'h1100) fail($sformatf("ACQUIRE reads %h", data));
+        if (data !== 16'h10e0) fail($sformatf("ACQUIRE reads %h", data));
         write_reg(CTRL_REG, RESTART);
         expect_timeout(1024, "time-out 1");
         expect_timeout(1024, "time-out 1, again");
@@ -162,7 +167,7 @@ module timeout_tb;
         repeat (1100) @(posedge ref_clk);
         read_reg(STATUS_REG, data);
         if (!data[13]) fail("acquire_timeout not set with restart held");
-        if (restart_edge >= 0 || dut.state != ACQUIRE || preset) fail("restarted with restart held");
+        if (restart_edge >= 0 || (dut.state != ACQUIRE && dut.state != TRIM) || preset) fail("restarted with restart held");
         write_reg(STATUS_REG, 16'h2000);
         repeat (2100) @(posedge ref_clk);
         read_reg(STATUS_REG, data);
@@ -174,7 +179,8 @@ module timeout_tb;
         // a lock within the time-out stops the count, and lock is kept well past it
         write_reg(CTRL_REG, RESTART);
         `WAIT_FOR(dut.state == SEARCH, 100, "no restart from lock");
-        `WAIT_FOR(lock === 1'b1, 1000, "no lock within a time-out of 1024 cycles");
+        `WAIT_FOR(dut.state == ALIGN, 700, "no search from lock");
+        `WAIT_FOR(lock === 1'b1, 1024, "no lock within a time-out of 1024 cycles");
         searches_in_lock = searches;
         repeat (3000) @(posedge ref_clk);
         read_reg(STATUS_REG, data);
@@ -182,13 +188,13 @@ module timeout_tb;
 
         // 0 turns the time-out off, so acquisition waits past the longest limit, 15 x 1024
         disturb = 1'b1;
-        write_reg(ACQUIRE_REG, 16'h0100);
+        write_reg(ACQUIRE_REG, 16'h00e0);
         write_reg(CTRL_REG, RESTART);
         `WAIT_FOR(dut.state == ALIGN, 700, "no search with the time-out off");
         restart_edge = -1;
         repeat (16 * 1024) @(posedge ref_clk);
         read_reg(STATUS_REG, data);
-        if (data[13] || restart_edge >= 0 || dut.state != ACQUIRE) fail("time-out with the field at 0");
+        if (data[13] || restart_edge >= 0 || (dut.state != ACQUIRE && dut.state != TRIM)) fail("time-out with the field at 0");
 
         // idle has bias_start low, and a restart raises it again
         write_reg(CTRL_REG, 16'h0040);
