@@ -13,8 +13,14 @@ Vrst rst_n 0 PWL(0 0 1n 0 1.02n {vsupply})
 
 * references, detectors, pump and filter
 Xbias ibias vpreset vip 0 bias
-Xpfd ref_clk fb_clk up dn vip 0 pfd
+Xtrim ref_clk fb_clk ref_pfd fb_pfd lock_trim7 lock_trim6 lock_trim5 lock_trim4 lock_trim3 lock_trim2
++ lock_trim1 lock_trim0 vip 0 lock_trim
+Xpfd ref_pfd fb_pfd up dn vip 0 pfd
 Xbbpd ref_clk fb_clk bb_late vip 0 bbpd
+* The ring sampler has no tap to sample on a model ring, so only its 8 fins on fb_clk are kept.
+Nring_bbp ring_bb fb_clk vip vip pmos_rvt l=20n nfin=4
+Nring_bbn ring_bb fb_clk 0 0 nmos_rvt l=20n nfin=4
+Cring_bb ring_bb 0 {0.7f*cap_scale}
 Xwindow ref_clk fb_clk in_window vip 0 lock_window
 Xpump up dn vctrl ibias gear cp_trim1 cp_trim0 vip 0 charge_pump
 Xfilter vctrl preset vpreset gear vip 0 loop_filter

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # leaf cells in the order the decks need them
 CELLS = [
     "ring_stage", "band_cap", "ring_bias", "phase_buffer",
-    "pfd", "bbpd", "lock_window", "charge_pump", "loop_filter",
+    "lock_trim", "pfd", "bbpd", "lock_window", "charge_pump", "loop_filter",
     "dtc", "div23_tspc", "div23", "bias", "logic_driver",
 ]
 

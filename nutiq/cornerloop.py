@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nutiq import bench, cosim, dtc, loop, measure, model, ring, spice
+from nutiq import bench, cosim, dtc, loop, measure, model, pump, ring, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BEHAV_CELLS = ["ring_behav", "mmd_behav", "dtc_behav"]
@@ -329,6 +329,37 @@ def dtc_timing(text, corner, folder):
     return {"range": 1, "lsb_s": float(lsb), "offset_s": float(delays[0])}
 
 
+# lock-point trim
+
+def trim_code(shifts, gap):
+    """Trim code whose lock-point shift lies nearest -gap, where the sampler's decisions balance.
+
+    gap is the PFD and pump's offset less the sampler's zero at the preset code, so a shift
+    of -gap moves the lock point onto the sampler's zero. A gap outside the range gives a rail.
+    """
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.size != pump.TRIM_CODES or not np.all(np.isfinite(shifts)) or not np.isfinite(gap):
+        raise measure.MeasureError(f"need {pump.TRIM_CODES} finite trim shifts and a finite gap")
+    if np.any(np.diff(shifts) <= 0):
+        raise measure.MeasureError("trim shifts do not rise with the code")
+    return int(np.argmin(np.abs(shifts + gap)))
+
+
+def trim_table(text, corner, folder):
+    """Trim shifts of the committed fit when its pump stamp is that of the cells in text, else
+    measured afresh; with a word saying which."""
+    path, stale = model.committed_fit(corner, text, ("pump",))
+    if path is not None and "pump" not in stale:
+        return np.asarray(model.read_fit(path)["trim_shift_s"], dtype=float), "the committed fit"
+    return pump.run_trim(corner, folder, text), "a fresh run, since the committed fit's pump stamp is stale"
+
+
+def lock_gap(text, corner, vctrl, folder):
+    """PFD and pump offset at vctrl with the trim at its preset code, less the sampler's zero."""
+    offset = pump.run_tran(corner, folder / "pump", text, vctrl=vctrl)[0]
+    return offset - pump.run_bbpd(corner, folder / "bbpd", text)
+
+
 # settling run
 
 def settle_deck(text, corner, fit, fragment, ref_edge, stop):
@@ -341,7 +372,9 @@ def settle_deck(text, corner, fit, fragment, ref_edge, stop):
         + f".param ring_f0={fit['hz']:.6e} ring_kvco={fit['kvco']:.6e} ring_v0={fit['vctrl_v']:.6f}\n"
         + f".param div_delay={fit['div_delay_s']:.5e} vctrl_start={fit['vctrl_start']:.6f}\n"
         + body
-        + "\n* held controls\n" + loop.tie_offs({**band_levels, **loop.CONTROLS, "dtc_range": fit["dtc_range"]})
+        + f"\n* held controls, the trim at code {fit['trim_code']}\n"
+        + loop.tie_offs({**band_levels, **loop.CONTROLS, "dtc_range": fit["dtc_range"],
+                         **loop.trim_levels(fit["trim_code"])})
         + f"\n.include {fragment}\n"
         + ".option method=trap rshunt=1e10\n"
         + ".control\nset wr_singlescale\nset wr_vecnames\n"
@@ -385,7 +418,7 @@ def transistor_deck(text, corner, fit, fragment, ref_edge, stop):
     vctrl down 90 mV before the first edge.
     """
     deck = loop.loop_deck(text, corner, fit["band"], fit["vctrl_v"], fragment, ref_edge, stop, RESET,
-                          max_step(corner), MAX_STEP)
+                          max_step(corner), MAX_STEP, fit["trim_code"])
     start = ("* divider output latch low, so fb_clk and the PFD start idle\n"
              f".ic v(xnutiq.xmmd.qs)=0 v(xnutiq.xmmd.qsb)={corner.vdd} v(xnutiq.xmmd.m1)=0\n")
     if deck.count("\n.control\n") != 1:
@@ -448,14 +481,21 @@ def main(argv=None):
     fit = fit_ring(text, corner, folder, args.jobs)
     print(f"ring runs (transistors): band {fit['band']} at vctrl {fit['vctrl_v']:.5f} V gives "
           f"{fit['hz'] / 1e9:.5f} GHz, Kvco {fit['kvco'] / 1e9:.4f} GHz/V {fit['kvco_source']}")
-    delay, timing = side_by_side(args.jobs, [
+    fit["vctrl_start"] = fit["vctrl_v"] + (TARGET_HZ - fit["hz"]) / fit["kvco"]
+    delay, timing, gap, (shifts, shifts_source) = side_by_side(args.jobs, [
         lambda: divider_delay(text, corner, folder / "divider"),
         lambda: dtc_timing(text, corner, folder / "dtc"),
+        lambda: lock_gap(text, corner, fit["vctrl_start"], folder / "gap"),
+        lambda: trim_table(text, corner, folder / "trim"),
     ])
     fit["div_delay_s"] = delay
-    fit["vctrl_start"] = fit["vctrl_v"] + (TARGET_HZ - fit["hz"]) / fit["kvco"]
     fit["dtc_range"] = timing["range"]
+    fit["trim_code"] = trim_code(shifts, gap)
     print(f"divider run (transistors): delay {delay * 1e12:.2f} ps at modulus {DIVIDER_MODULUS}")
+    print(f"gap runs (transistors): PFD and pump offset less the sampler's zero {gap * 1e12:+.3f} ps at vctrl "
+          f"{fit['vctrl_start'] * 1e3:.2f} mV with the trim at code {pump.TRIM_CENTRE}; trim code {fit['trim_code']} "
+          f"shifts the lock point {shifts[fit['trim_code']] * 1e12:+.3f} ps (table from {shifts_source}), "
+          f"{(gap + shifts[fit['trim_code']]) * 1e12:+.3f} ps left")
     gain = cosim.gain_word(1 / TARGET_HZ, timing["lsb_s"])
     print(f"dtc runs (transistors): {('short', 'long')[timing['range']]} range, LSB {timing['lsb_s'] * 1e12:.3f} ps, "
           f"gain word {gain}")

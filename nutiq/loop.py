@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nutiq import bench, cosim, dtc, measure, model, ring, rnm, spice
+from nutiq import bench, cosim, dtc, measure, model, pump, ring, rnm, spice
 
 NF = 12.8
 REF_HZ = 250e6
@@ -77,10 +77,18 @@ def tie_offs(levels):
     return "".join(f"Vtie_{node} {node} {'vip' if level else '0'} 0\n" for node, level in levels.items())
 
 
+def trim_levels(code):
+    """{lock_trim bit: level} of a trim code."""
+    if not 0 <= code < pump.TRIM_CODES:
+        raise ValueError(f"trim code {code} outside 0 to {pump.TRIM_CODES - 1}")
+    return {f"lock_trim{bit}": (code >> bit) & 1 for bit in range(pump.TRIM_BITS - 1, -1, -1)}
+
+
 def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, reset=1e-9, max_step=MAX_STEP,
-              lattice=None):
+              lattice=None, trim=pump.TRIM_CENTRE):
     """The whole-loop deck; its stop time lies on the lattice of `lattice` (the step unless given)."""
     band_levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4, -1, -1)}
+    trims = " ".join(trim_levels(trim))
     phases = " ".join(f"phase{index}" for index in range(8))
     bands = " ".join(f"band{bit}" for bit in range(4, -1, -1))
     codes = " ".join(f"dtc_code{bit}" for bit in range(7, -1, -1))
@@ -98,12 +106,12 @@ def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, rese
         + f"Vrst rst_n 0 PWL(0 0 {reset:.5e} 0 {reset + 20e-12:.5e} {corner.vdd})\n"
         + "\n* the IP\n"
         + f"Xnutiq ref_clk {phases} fb_clk {bands} {codes} dtc_range {ratios}\n"
-        + "+ preset gear cp_trim1 cp_trim0 bias_start bb_late in_window vip 0 nutiq\n"
+        + f"+ preset gear cp_trim1 cp_trim0 {trims} bias_start bb_late ring_late in_window vip 0 nutiq\n"
         + loads
         + "\n* logic inputs, 1 fF of pin and 2 fF of route\n"
-        + "Cbb bb_late 0 {3f*cap_scale}\nCwin in_window 0 {3f*cap_scale}\n"
-        + "\n* held controls\n"
-        + tie_offs({**band_levels, **CONTROLS})
+        + "Cbb bb_late 0 {3f*cap_scale}\nCring ring_late 0 {3f*cap_scale}\nCwin in_window 0 {3f*cap_scale}\n"
+        + f"\n* held controls, the trim at code {trim}\n"
+        + tie_offs({**band_levels, **CONTROLS, **trim_levels(trim)})
         + f"\n.include {fragment}\n"
         + "\n* start state: vctrl and C1 at the 3.2 GHz value, pump idle, ring kicked\n"
         + f".ic v(xnutiq.vctrl)={vctrl:.6f} v(xnutiq.xfilter.vc1)={vctrl:.6f}\n"

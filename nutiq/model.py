@@ -36,7 +36,7 @@ FIT_KEYS = {
     "div_delay_s": 1,
     "dtc_offset_s": 2, "dtc_lsb_s": 2, "dtc_inl_s": 512, "dtc_supply_s_per_v": 1,
     "cp_up_a": 4, "cp_dn_a": 4, "cp_gear_ratio": 1,
-    "pfd_reset_s": 1, "pfd_offset_s": 1,
+    "pfd_reset_s": 1, "pfd_offset_s": 1, "pfd_offset_gear_s": 1, "trim_shift_s": pump.TRIM_CODES,
     "filter_r_ohm": 1, "filter_c1_f": 1, "filter_c2_f": 1, "preset_r_ohm": 1,
     "bbpd_offset_s": 1, "bbpd_latency_cycles": 1,
     "window_early_s": 1, "window_late_s": 1,
@@ -65,9 +65,10 @@ COMMON_FILES = tuple(f"nutiq/{name}.py" for name in ("bench", "measure", "model"
 FIT_GROUPS = {
     "ring": (("ring", "phase_buffer"), ("benches/ring_load.sp", "nutiq/ring.py"),
              ("ring_vctrl_v", "ring_f_hz", "ring_vctrl_inner_v", "ring_f_inner_hz", "ring_supply_sens")),
-    "pump": (("bias", "charge_pump", "loop_filter", "pfd", "bbpd"), ("nutiq/pump.py",),
-             ("vpreset_v", "cp_up_a", "cp_dn_a", "cp_gear_ratio", "pfd_reset_s", "pfd_offset_s", "preset_r_ohm")),
-    "bbpd": (("pfd", "bbpd"), ("nutiq/pump.py",), ("bbpd_offset_s", "bbpd_latency_cycles")),
+    "pump": (("bias", "charge_pump", "loop_filter", "pfd", "bbpd", "lock_trim"), ("nutiq/pump.py",),
+             ("vpreset_v", "cp_up_a", "cp_dn_a", "cp_gear_ratio", "pfd_reset_s", "pfd_offset_s",
+              "pfd_offset_gear_s", "trim_shift_s", "preset_r_ohm")),
+    "bbpd": (("pfd", "bbpd", "lock_trim"), ("nutiq/pump.py",), ("bbpd_offset_s", "bbpd_latency_cycles")),
     "dtc": (("dtc", "logic_driver"), ("benches/dtc_load.sp", "nutiq/dtc.py"),
             ("dtc_offset_s", "dtc_lsb_s", "dtc_inl_s", "dtc_supply_s_per_v")),
     "divider": (("mmd", "logic_driver"), ("benches/divider_load.sp", "nutiq/divider.py", "nutiq/ring.py"),
@@ -458,6 +459,9 @@ def characterise(corner, includes_text, folder, jobs, groups=None, base=None):
         if "pump" in groups:
             tasks["dc"] = pool.submit(limited, pump.run_dc, corner, folder / "pump_dc", includes_text)
             tasks["tran"] = pool.submit(limited, pump.run_tran, corner, folder / "pump_tran", includes_text)
+            tasks["tran_gear"] = pool.submit(limited, pump.run_tran, corner, folder / "pump_tran_gear",
+                                             includes_text, True)
+            tasks["trim"] = pool.submit(limited, pump.run_trim, corner, folder / "trim", includes_text)
         dc = tasks.get("dc") or finished(({"vpreset_v": fit.get("vpreset_v")}, None))
         if "ring" in groups:
             tasks["ring"] = pool.submit(ring_runs, includes_text, corner, dc, folder)
@@ -493,6 +497,8 @@ def characterise(corner, includes_text, folder, jobs, groups=None, base=None):
                               / (currents["up0"][middle] + currents["dn0"][middle])),
             "pfd_reset_s": reset_width,
             "pfd_offset_s": static_offset,
+            "pfd_offset_gear_s": results["tran_gear"][0],
+            "trim_shift_s": list(results["trim"]),
             "preset_r_ohm": fixed["preset_r_ohm"],
         })
     if "ring" in groups:
@@ -703,6 +709,20 @@ def fitted_figures(fit):
     }
 
 
+def calibration_log(fit):
+    """Log lines of the lock-point gap with the gear off and on, and of the trim's table."""
+    offset = fit["bbpd_offset_s"]
+    trim = pump.trim_figures(fit["trim_shift_s"])
+    return [
+        f"lock-point gap (pfd_offset_s - bbpd_offset_s): gear off {(fit['pfd_offset_s'] - offset) * 1e12:.3f} ps, "
+        f"gear on {(fit['pfd_offset_gear_s'] - offset) * 1e12:.3f} ps",
+        f"lock trim: step {trim['step_128'] * 1e12:.4f} ps at code {pump.TRIM_CENTRE}, smallest "
+        f"{trim['step_min'] * 1e12:.4f} ps, largest {trim['step_max'] * 1e12:.4f} ps, range "
+        f"{trim['low'] * 1e12:.3f} ps at code 0 and {trim['high'] * 1e12:+.3f} ps at code {pump.TRIM_CODES - 1}, "
+        + ("monotonic" if trim["monotonic"] else "not monotonic"),
+    ]
+
+
 # model runs
 
 def worst(values, key):
@@ -836,6 +856,8 @@ def main(argv=None):
     fit = read_fit(fit_path)
     print(f"model bench at {corner}: {source}", file=sys.stderr)
 
+    for line in calibration_log(fit):
+        print(f"model bench at {corner.name}: {line}", file=sys.stderr)
     for name, value in fitted_figures(fit).items():
         print(f"{name} = {value:.4g}")
     rows, log, failures = model_rows(fit_path, folder / "rnm", corner.name)

@@ -415,7 +415,8 @@ Vt0 t0 0 {{vdd}}
 Vref refs 0 pwl({ref})
 Vfb fbs 0 pwl({ref})
 {pump.driver('dr', 'refs', 'ref')}{pump.driver('df', 'fbs', 'fb')}
-Xpfd ref fb up dn vdd 0 pfd
+{pump.trim_word(pump.TRIM_CENTRE, "lt")}Xtrim ref fb pref pfb lt7 lt6 lt5 lt4 lt3 lt2 lt1 lt0 vdd 0 lock_trim
+Xpfd pref pfb up dn vdd 0 pfd
 Xbb ref fb late vdd 0 bbpd
 Xwin ref fb in_window vdd 0 lock_window
 Cbb late 0 {{3f*cap_scale}}
@@ -427,7 +428,8 @@ Vctrl vctrl 0 {corner.vpreset:g}
 
 
 def pfd_source(includes_text, corner, folder, details=False):
-    """PFD timing noise in lock, UP and DN paths up to the pump's steering switch gates.
+    """PFD timing noise in lock, UP and DN paths from the lock trim's inputs up to the pump's
+    steering switch gates, the trim at its preset code.
 
     The conversion is the one of dtc_source. The reset ends both pulses together, so its noise
     moves no charge and is left out. The sampler and the lock window load ref and fb as in the loop.
@@ -435,10 +437,13 @@ def pfd_source(includes_text, corner, folder, details=False):
     first, period = 0.5e-9, pump.PERIOD
     body = pfd_body(includes_text, corner, first, period)
     paths = [
-        [("xpfd.ry", "fall"), ("up", "rise"), ("xcp.upb", "fall")],
-        [("xpfd.fy", "fall"), ("dn", "rise"), ("xcp.dnd", "rise")],
+        [("xtrim.ra", "fall"), ("xtrim.rx", "rise"), ("xtrim.rs", "fall"), ("pref", "rise"),
+         ("xpfd.ry", "fall"), ("up", "rise"), ("xcp.upb", "fall")],
+        [("xtrim.fa", "fall"), ("xtrim.fx", "rise"), ("xtrim.fs", "fall"), ("pfb", "rise"),
+         ("xpfd.fy", "fall"), ("dn", "rise"), ("xcp.dnd", "rise")],
     ]
-    forced = ["ref", "fb", "xpfd.rx", "xpfd.ry", "up", "xpfd.fx", "xpfd.fy", "dn", "xpfd.rst",
+    forced = ["ref", "fb", "xtrim.ra", "xtrim.rx", "xtrim.rs", "pref", "xtrim.fa", "xtrim.fx", "xtrim.fs", "pfb",
+              "xpfd.rx", "xpfd.ry", "up", "xpfd.fx", "xpfd.fy", "dn", "xpfd.rst",
               "xcp.upb", "xcp.upd", "xcp.dnb", "xcp.dnd"]
     # Newton finds none of the PFD's idle states at ff without a hint, as in the pump bench.
     tail = ".ic v(up)=0 v(dn)=0\n" + tran_options(first + period + 0.5e-9)

@@ -26,6 +26,16 @@ SKEW_CYCLES = (0.0, 0.0, -15e-12, 15e-12, 0.0)
 BISECT_STEPS = 8
 BISECT_SPAN = 32e-12
 
+# lock-point trim: one code a cycle, codes 0 to 255 after one cycle that settles
+TRIM_BITS = 8
+TRIM_CODES = 1 << TRIM_BITS
+TRIM_CENTRE = TRIM_CODES // 2
+TRIM_PERIOD = 0.8e-9
+TRIM_STEP = 1e-12
+# Source corners on the lattice of whole steps stopped the run with a timestep too small
+# after a few hundred ns, so the edges sit a fraction of a step off it.
+TRIM_FIRST = 0.2e-9 + 0.377e-12
+
 
 # measurement helpers
 
@@ -209,10 +219,17 @@ def clock_pwl(rises, period):
     return " ".join(points)
 
 
-def tran_deck(c, skews, first, stop, includes_text=None):
+def trim_word(code, prefix="t"):
+    """Trim bits held at code, as voltage sources on nodes PREFIX7 to PREFIX0."""
+    return "".join(f"V{prefix}{bit} {prefix}{bit} 0 {level((code >> bit) & 1)}\n"
+                   for bit in reversed(range(TRIM_BITS)))
+
+
+def tran_deck(c, skews, first, stop, includes_text=None, gear=False, vctrl=VCTRL_POINTS[1]):
     ref = clock_pwl([first + k * PERIOD for k in range(len(skews))], PERIOD)
     fb = clock_pwl([first + k * PERIOD + skew for k, skew in enumerate(skews)], PERIOD)
-    return f"""* pfd, pump, filter and bias over cycles of fixed skew, {c.name}
+    gear_node = "vdd_cp" if gear else "0"
+    return f"""* pfd, pump, filter and bias over cycles of fixed skew{', gear on' if gear else ''}, {c.name}
 {includes_text or bench.includes(c)}Vdrv vdd_drv 0 {{vdd}}
 Vpfd vdd_pfd 0 {{vdd}}
 Vcp vdd_cp 0 {{vdd}}
@@ -225,16 +242,17 @@ Vt0 t0 0 {level(TRIM['trim0'])}
 Vref refs 0 pwl({ref})
 Vfb fbs 0 pwl({fb})
 {driver('dr', 'refs', 'ref')}{driver('df', 'fbs', 'fb')}
-* blocks
-Xpfd ref fb up dn vdd_pfd 0 pfd
+* blocks, the trim at its preset code
+{trim_word(TRIM_CENTRE, "lt")}Xtrim ref fb pref pfb lt7 lt6 lt5 lt4 lt3 lt2 lt1 lt0 vdd_pfd 0 lock_trim
+Xpfd pref pfb up dn vdd_pfd 0 pfd
 Xbb ref fb late vdd_bb 0 bbpd
-Xcp up dn out ibias 0 t1 t0 vdd_cp 0 charge_pump
+Xcp up dn out ibias {gear_node} t1 t0 vdd_cp 0 charge_pump
 Vam out vctrl 0
-Xf vctrl 0 vpreset 0 vdd_cp 0 loop_filter
+Xf vctrl 0 vpreset {gear_node} vdd_cp 0 loop_filter
 Xbias ibias vpreset vdd_bias 0 bias
 * Slow transistors at -40 C and 0.665 V found no operating point without the PFD's
 * idle state as a hint.
-.ic v(vctrl)=0.35 v(xf.vc1)=0.35 v(up)=0 v(dn)=0
+.ic v(vctrl)={vctrl:.6f} v(xf.vc1)={vctrl:.6f} v(up)=0 v(dn)=0
 
 * A 2 ps step limit stopped with "timestep too small" on a shared ref and fb edge.
 * At ff the operating point failed without a 10 GOhm shunt on every node (the DC deck
@@ -268,7 +286,8 @@ Vdd vdd 0 {{vdd}}
 Vref refs 0 pwl({ref})
 Vfb fbs 0 pwl({fb})
 {driver('dr', 'refs', 'ref')}{driver('df', 'fbs', 'fb')}
-Xpfd ref fb up dn vdd 0 pfd
+{trim_word(TRIM_CENTRE)}Xtrim ref fb pref pfb t7 t6 t5 t4 t3 t2 t1 t0 vdd 0 lock_trim
+Xpfd pref pfb up dn vdd 0 pfd
 Xbb ref fb late vdd 0 bbpd
 Cup up 0 {{1.5f*cap_scale}}
 Cdn dn 0 {{1.5f*cap_scale}}
@@ -285,6 +304,94 @@ meas tran decided find v(late) at={stop:.6e}
 {timing}.endc
 .end
 """
+
+
+def trim_deck(c, includes_text=None, codes=range(TRIM_CODES), period=TRIM_PERIOD, step=TRIM_STEP):
+    """The trim cell behind the clock drivers, into the PFD, one code a cycle.
+
+    The first cycle repeats the first code and settles. Each code is set a quarter period
+    before its rising edges, while both banks sit empty.
+    """
+    codes = [codes[0]] + list(codes)
+    rises = [TRIM_FIRST + k * period for k in range(len(codes))]
+    bits = []
+    for bit in range(TRIM_BITS):
+        points = [f"0 {level((codes[0] >> bit) & 1)}"]
+        for k in range(1, len(codes)):
+            old, new = (codes[k - 1] >> bit) & 1, (codes[k] >> bit) & 1
+            if old != new:
+                at = rises[k] - period / 4
+                points.append(f"{at:.9e} {level(old)} {at + EDGE:.9e} {level(new)}")
+        bits.append(f"Vt{bit} t{bit} 0 pwl(" + "\n+ ".join(points) + ")")
+    clock = f"pulse(0 {{vdd}} {TRIM_FIRST:.9e} {EDGE:g} {EDGE:g} {period / 2 - EDGE:.9e} {period:.9e})"
+    stop = rises[-1] + period * 0.6
+    return f"""* lock_trim shift over codes, {c.name}
+{includes_text or bench.includes(c)}Vdd vdd 0 {{vdd}}
+Vdrv vdd_drv 0 {{vdd}}
+Vref refs 0 {clock}
+Vfb fbs 0 {clock}
+{driver('dr', 'refs', 'ref')}{driver('df', 'fbs', 'fb')}
+* trim word
+{chr(10).join(reversed(bits))}
+
+Xtrim ref fb pref pfb t7 t6 t5 t4 t3 t2 t1 t0 vdd 0 lock_trim
+Xpfd pref pfb up dn vdd 0 pfd
+Cup up 0 {{1.5f*cap_scale}}
+Cdn dn 0 {{1.5f*cap_scale}}
+
+* the PFD's idle state as a hint, as in the sampler's deck
+.ic v(up)=0 v(dn)=0
+.option method=trap rshunt=1e10
+.tran {step:.1e} {spice.stop_time(stop, step):.10e} 0 {step:.1e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata trim.txt v(pref) v(pfb)
+.endc
+.end
+"""
+
+
+def trim_shifts(t, ref_out, fb_out, level, cycles, period=TRIM_PERIOD):
+    """(ref_out - fb_out) of each cycle after the first, less its value at TRIM_CENTRE.
+
+    The rising edges must come one a period on each output.
+    """
+    ref = measure.crossings(t, ref_out, level, "rise")
+    fb = measure.crossings(t, fb_out, level, "rise")
+    if ref.size != cycles + 1 or fb.size != cycles + 1:
+        raise measure.MeasureError(f"trim outputs rose {ref.size} and {fb.size} times, not {cycles + 1}")
+    if np.any(np.abs(np.diff(ref) - period) > period / 4) or np.any(np.abs(ref - fb) > period / 4):
+        raise measure.MeasureError("trim output edges are not one a period on each side")
+    skew = (ref - fb)[1:]
+    if cycles <= TRIM_CENTRE:
+        return skew
+    return skew - skew[TRIM_CENTRE]
+
+
+def run_trim(c, folder, includes_text=None):
+    """Lock-point shift at every trim code against code 128, in seconds."""
+    folder = Path(folder)
+    spice.run(trim_deck(c, includes_text), folder, "trim")
+    wave = spice.read_wrdata(folder / "trim.txt")
+    return trim_shifts(wave["time"], wave["v(pref)"], wave["v(pfb)"], c.vdd / 2, TRIM_CODES)
+
+
+def trim_figures(shifts):
+    """Step at code 128, smallest and largest step, range at codes 0 and 255 and monotonicity."""
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.size != TRIM_CODES or not np.all(np.isfinite(shifts)):
+        raise measure.MeasureError(f"need {TRIM_CODES} finite trim shifts")
+    steps = np.diff(shifts)
+    return {
+        "step_128": float(steps[TRIM_CENTRE]),
+        "step_min": float(steps.min()),
+        "step_max": float(steps.max()),
+        "low": float(shifts[0]),
+        "high": float(shifts[-1]),
+        "monotonic": bool(np.all(steps > 0)),
+    }
 
 
 def latency_cycles(delay, fb_period=FB_PERIOD_MIN, setup=LOGIC_SETUP):
@@ -320,11 +427,11 @@ def run_dc(c, folder, includes_text=None):
     return fixed, read_dc(Path(folder) / "dc.txt")
 
 
-def run_tran(c, folder, includes_text=None):
+def run_tran(c, folder, includes_text=None, gear=False, vctrl=VCTRL_POINTS[1]):
     folder = Path(folder)
     first = 1e-9
     bounds = [first - 0.5e-9 + k * PERIOD for k in range(len(SKEW_CYCLES) + 1)]
-    spice.run(tran_deck(c, SKEW_CYCLES, first, bounds[-1], includes_text), folder, "tran")
+    spice.run(tran_deck(c, SKEW_CYCLES, first, bounds[-1], includes_text, gear, vctrl), folder, "tran")
     wave = spice.read_wrdata(folder / "tran.txt")
     t = wave["time"]
 

@@ -3,15 +3,23 @@
 + band4 band3 band2 band1 band0
 + dtc_code7 dtc_code6 dtc_code5 dtc_code4 dtc_code3 dtc_code2 dtc_code1 dtc_code0 dtc_range
 + div_ratio4 div_ratio3 div_ratio2 div_ratio1 div_ratio0
-+ preset gear cp_trim1 cp_trim0 bias_start bb_late in_window vdd vss
++ preset gear cp_trim1 cp_trim0
++ lock_trim7 lock_trim6 lock_trim5 lock_trim4 lock_trim3 lock_trim2 lock_trim1 lock_trim0
++ bias_start bb_late ring_late in_window vdd vss
 
 * references
 xbias ibias vpreset vdd vss bias
 
 * phase detection
-xpfd ref_clk fb_clk up dn vdd vss pfd
+* The trim moves only the PFD's lock point, and the samplers and the window keep the bare clocks.
+xtrim ref_clk fb_clk ref_pfd fb_pfd lock_trim7 lock_trim6 lock_trim5 lock_trim4 lock_trim3 lock_trim2
++ lock_trim1 lock_trim0 vdd vss lock_trim
+xpfd ref_pfd fb_pfd up dn vdd vss pfd
 xbbpd ref_clk fb_clk bb_late vdd vss bbpd
 xwindow ref_clk fb_clk in_window vdd vss lock_window
+
+* ring sampler for the DTC gain measurement
+xring_bb tap2 fb_clk ring_late vdd vss bbpd
 
 * pump and filter
 xpump up dn vctrl ibias gear cp_trim1 cp_trim0 vdd vss charge_pump
@@ -40,7 +48,7 @@ xdtc div_clk fb_clk dtc_code7 dtc_code6 dtc_code5 dtc_code4 dtc_code3 dtc_code2 
 * has. A bare tap rings at every ring edge, loads phase 0's buffer unlike the other seven
 * and let Newton run away in the loop deck.
 ctap1 tap1 vss {0.7f*cap_scale}
-ctap2 tap2 vss {0.7f*cap_scale}
+ctap2 tap2 vss {0.51f*cap_scale} ; less the ring sampler's input, 0.19 fF by charge at tt
 ctap3 tap3 vss {0.7f*cap_scale}
 ctap4 tap4 vss {0.7f*cap_scale}
 ctap5 tap5 vss {0.7f*cap_scale}

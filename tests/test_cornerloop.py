@@ -214,8 +214,8 @@ def test_settle_figures_missing_clock_fails():
 
 # transistor deck
 
-def tran_fit(dtc_range):
-    return {"band": 21, "vctrl_v": 0.333, "dtc_range": dtc_range}
+def tran_fit(dtc_range, trim_code=128):
+    return {"band": 21, "vctrl_v": 0.333, "dtc_range": dtc_range, "trim_code": trim_code}
 
 
 def test_transistor_deck_starts_the_divider_low():
@@ -228,6 +228,13 @@ def test_transistor_deck_ties_the_long_range():
     deck = cornerloop.transistor_deck("", bench.Corner(), tran_fit(1), "dsm.sp", 3e-9, 40e-9)
     assert "Vtie_dtc_range dtc_range vip 0\n" in deck
     assert "Vtie_dtc_range dtc_range 0 0\n" not in deck
+
+
+def test_transistor_deck_ties_the_trim_code():
+    deck = cornerloop.transistor_deck("", bench.Corner(), tran_fit(0, 0b10010110), "dsm.sp", 3e-9, 40e-9)
+    for bit, level in zip(range(7, -1, -1), "10010110"):
+        assert f"Vtie_lock_trim{bit} lock_trim{bit} {'vip' if level == '1' else '0'} 0\n" in deck
+    assert " ring_late in_window vip 0 nutiq\n" in deck
 
 
 def test_transistor_deck_step_follows_the_corner():
@@ -243,9 +250,37 @@ def test_transistor_deck_step_follows_the_corner():
 
 def test_settle_deck_step():
     fit = {"band": 22, "hz": 3.2e9, "kvco": 1.6e9, "vctrl_v": 0.35, "div_delay_s": 30e-12,
-           "vctrl_start": 0.35, "dtc_range": 0}
+           "vctrl_start": 0.35, "dtc_range": 0, "trim_code": 200}
     deck = cornerloop.settle_deck("", bench.Corner(), fit, "dsm.sp", 3e-9, 600e-9)
     assert "tran 0.5p 6.0000100123e-07 0 2e-12\n" in deck
+    assert "Vtie_lock_trim7 lock_trim7 vip 0\nVtie_lock_trim6 lock_trim6 vip 0\nVtie_lock_trim5 lock_trim5 0 0\n" in deck
+
+
+# lock-point trim
+
+def linear_shifts(step=0.28e-12):
+    return (np.arange(256) - 128) * step
+
+
+def test_trim_code_cancels_the_gap():
+    assert cornerloop.trim_code(linear_shifts(), 0.0) == 128
+    assert cornerloop.trim_code(linear_shifts(), -2.8e-12) == 138
+    assert cornerloop.trim_code(linear_shifts(), 1.0e-12) == 124
+    assert cornerloop.trim_code(linear_shifts(), 0.13e-12) == 128
+    assert cornerloop.trim_code(linear_shifts(), 0.15e-12) == 127
+
+
+def test_trim_code_goes_to_a_rail_beyond_the_range():
+    assert cornerloop.trim_code(linear_shifts(), -60e-12) == 255
+    assert cornerloop.trim_code(linear_shifts(), 60e-12) == 0
+
+
+def test_trim_code_refuses_a_bad_table():
+    shifts = linear_shifts()
+    shifts[40] = shifts[39]
+    for table, gap in ((shifts, 0.0), (linear_shifts()[:255], 0.0), (linear_shifts(), np.nan)):
+        with pytest.raises(measure.MeasureError):
+            cornerloop.trim_code(table, gap)
 
 
 def test_settle_start_on_the_first_edge():
@@ -276,6 +311,8 @@ def stub_bench(monkeypatch, tmp_path, failing):
                                        "kvco_source": "from the committed fit"})
     monkeypatch.setattr(cornerloop, "divider_delay", lambda *args: 32.6e-12)
     monkeypatch.setattr(cornerloop, "dtc_timing", lambda *args: {"range": 0, "lsb_s": LSB, "offset_s": 60e-12})
+    monkeypatch.setattr(cornerloop, "lock_gap", lambda *args: -2.8e-12)
+    monkeypatch.setattr(cornerloop, "trim_table", lambda *args: (linear_shifts(), "the committed fit"))
     monkeypatch.setattr(cornerloop.cosim, "write_fragment", lambda *args, **kwargs: tmp_path / "dsm.sp")
     monkeypatch.setattr(cornerloop, "settle_deck", lambda *args: "settle deck")
     monkeypatch.setattr(cornerloop, "transistor_deck", lambda *args: "transistor deck")

@@ -255,3 +255,15 @@ def test_loop_deck_step_and_stop_lattice():
     assert "Vtie_bias_start bias_start 0 0\n" in deck
     coarse = loop.loop_deck("", corner, 22, 0.32, "dsm.sp", 3e-9, 40e-9, max_step=2e-12, lattice=4e-12)
     assert "tran 0.5p 4.0002001235e-08 0 2e-12\n" in coarse
+
+
+def test_trim_levels_and_the_deck_ties():
+    assert loop.trim_levels(128) == {f"lock_trim{bit}": int(bit == 7) for bit in range(7, -1, -1)}
+    assert list(loop.trim_levels(5)) == [f"lock_trim{bit}" for bit in range(7, -1, -1)]
+    with pytest.raises(ValueError):
+        loop.trim_levels(256)
+    deck = loop.loop_deck("", bench.Corner(), 22, 0.35, "frag.sp", 3e-9, 10e-9)
+    assert ("+ preset gear cp_trim1 cp_trim0 lock_trim7 lock_trim6 lock_trim5 lock_trim4 lock_trim3 lock_trim2 "
+            "lock_trim1 lock_trim0 bias_start bb_late ring_late in_window vip 0 nutiq\n") in deck
+    assert "Vtie_lock_trim7 lock_trim7 vip 0\nVtie_lock_trim6 lock_trim6 0 0\n" in deck
+    assert "Cring ring_late 0 {3f*cap_scale}\n" in deck

@@ -22,7 +22,8 @@ def example_fit():
         "dtc_offset_s": [60e-12, 80e-12], "dtc_lsb_s": [1.645e-12, 3.456e-12],
         "dtc_inl_s": list(np.linspace(0, 1e-12, 512)), "dtc_supply_s_per_v": -1e-10,
         "cp_up_a": [17e-6, 20e-6, 23e-6, 26e-6], "cp_dn_a": [17.1e-6, 20.1e-6, 23.1e-6, 26.1e-6],
-        "cp_gear_ratio": 4.0, "pfd_reset_s": 65e-12, "pfd_offset_s": -0.6e-12,
+        "cp_gear_ratio": 4.0, "pfd_reset_s": 65e-12, "pfd_offset_s": -0.6e-12, "pfd_offset_gear_s": -4.6e-12,
+        "trim_shift_s": list((np.arange(256) - 128) * 0.16e-12),
         "filter_r_ohm": 15e3, "filter_c1_f": 20e-12, "filter_c2_f": 0.5e-12, "preset_r_ohm": 170.0,
         "bbpd_offset_s": 0.13e-12, "bbpd_latency_cycles": 1,
         "window_early_s": 97e-12, "window_late_s": 98e-12,
@@ -538,3 +539,19 @@ def test_every_committed_fit_is_that_of_the_present_sources(monkeypatch):
                              float(params.get("res_scale", 1.0)), float(params.get("cap_scale", 1.0)))
         path, stale = model.committed_fit(corner, project_includes())
         assert path is not None and not stale, f"{entry['name']}: stale groups {sorted(stale)}"
+
+
+# lock-point gap and trim in the log
+
+def test_calibration_log_known_answer():
+    fit = example_fit()
+    lines = model.calibration_log(fit)
+    assert lines[0] == ("lock-point gap (pfd_offset_s - bbpd_offset_s): gear off -0.730 ps, gear on -4.730 ps")
+    assert lines[1] == ("lock trim: step 0.1600 ps at code 128, smallest 0.1600 ps, largest 0.1600 ps, "
+                        "range -20.480 ps at code 0 and +20.320 ps at code 255, monotonic")
+
+
+def test_calibration_log_names_a_trim_that_steps_back():
+    fit = example_fit()
+    fit["trim_shift_s"][10] = fit["trim_shift_s"][12]
+    assert model.calibration_log(fit)[1].endswith("not monotonic")

@@ -146,3 +146,73 @@ def test_read_trims_orders_the_walk_by_trim(tmp_path):
         pump.read_trims(short)
     with pytest.raises(spice.SpiceError):
         pump.read_trims(HERE / "cases" / "wrdata_garbled.txt")
+
+
+# lock-point trim
+
+def trim_waves(skews, period=pump.TRIM_PERIOD, step=0.5e-12, edge=20e-12):
+    """ref and fb outputs rising once a period, ref later than fb by each cycle's skew."""
+    cycles = len(skews)
+    t = np.arange(0.0, cycles * period, step)
+    first = 0.2e-9
+
+    def square(delays):
+        v = np.zeros_like(t)
+        for k, delay in enumerate(delays):
+            rise = first + k * period + delay
+            v += np.clip((t - rise) / edge, 0, 1) - np.clip((t - rise - period / 2) / edge, 0, 1)
+        return v * 0.7
+
+    return t, square([50e-12 + skew for skew in skews]), square([50e-12] * cycles)
+
+
+def test_trim_shifts_against_the_centre_code():
+    codes = pump.TRIM_CODES
+    skews = [3e-12] + [(code - 128) * 0.28e-12 + 3e-12 for code in range(codes)]
+    t, ref, fb = trim_waves(skews)
+    shifts = pump.trim_shifts(t, ref, fb, 0.35, codes)
+    assert shifts.size == codes
+    assert shifts[128] == 0
+    assert shifts[0] == pytest.approx(-128 * 0.28e-12, abs=1e-16)
+    assert shifts[255] == pytest.approx(127 * 0.28e-12, abs=1e-16)
+
+
+def test_trim_shifts_refuse_a_missing_edge():
+    t, ref, fb = trim_waves([0.0] * 6)
+    ref[t > 1.9e-9] = 0.0
+    with pytest.raises(measure.MeasureError):
+        pump.trim_shifts(t, ref, fb, 0.35, 5)
+
+
+def test_trim_figures_known_table():
+    shifts = (np.arange(256) - 128) * 0.28e-12
+    shifts[200:] += 0.05e-12
+    figures = pump.trim_figures(shifts)
+    assert figures["step_128"] == pytest.approx(0.28e-12)
+    assert figures["step_min"] == pytest.approx(0.28e-12)
+    assert figures["step_max"] == pytest.approx(0.33e-12)
+    assert figures["low"] == pytest.approx(-128 * 0.28e-12)
+    assert figures["high"] == pytest.approx(127 * 0.28e-12 + 0.05e-12)
+    assert figures["monotonic"] is True
+
+
+def test_trim_figures_catch_a_step_back_and_a_short_table():
+    shifts = (np.arange(256) - 128) * 0.28e-12
+    shifts[64] -= 0.3e-12
+    assert pump.trim_figures(shifts)["monotonic"] is False
+    with pytest.raises(measure.MeasureError):
+        pump.trim_figures(shifts[:255])
+
+
+def test_trim_deck_steps_the_code_between_edges():
+    corner = type("Corner", (), {"name": "tt", "vdd": 0.7})()
+    deck = pump.trim_deck(corner, "* header\n", codes=[1, 2, 3])
+    # the first cycle repeats code 1, so bit 0 first changes before the third edge
+    third = pump.TRIM_FIRST + 2 * pump.TRIM_PERIOD - pump.TRIM_PERIOD / 4
+    assert f"Vt0 t0 0 pwl(0 {{vdd}}\n+ {third:.9e} {{vdd}} {third + pump.EDGE:.9e} 0\n" in deck
+    assert "Xtrim ref fb pref pfb t7 t6 t5 t4 t3 t2 t1 t0 vdd 0 lock_trim\n" in deck
+    assert "Xpfd pref pfb up dn vdd 0 pfd\n" in deck
+
+
+def test_trim_word_holds_the_code():
+    assert pump.trim_word(128, "lt").splitlines() == ["Vlt7 lt7 0 {vdd}"] + [f"Vlt{bit} lt{bit} 0 0" for bit in range(6, -1, -1)]

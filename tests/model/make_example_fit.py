@@ -18,6 +18,10 @@ BANK_RATIO = 4.18
 F21 = 3.2e9 + 1.73e9 * (VPRESET - 0.333)
 KVCO_NORM = 1.73e9 / F21
 
+# the lock trim's step at tt, taken as linear, and the pump's offset with the gear on
+TRIM_STEP = 0.162e-12
+PFD_OFFSET_GEAR = "-4.6e-12"
+
 
 def band_at_preset(band):
     if band >= 21:
@@ -61,6 +65,7 @@ def lines():
         "cp_gear_ratio 4",
         "pfd_reset_s 65e-12",
         "pfd_offset_s -0.6e-12",
+        f"pfd_offset_gear_s {PFD_OFFSET_GEAR}",
         "filter_r_ohm 15e3",
         "filter_c1_f 20e-12",
         "filter_c2_f 0.5e-12",
@@ -70,6 +75,7 @@ def lines():
         "window_early_s 100e-12",
         "window_late_s 100e-12",
     ]
+    out += [f"trim_shift_s {code} {(code - 128) * TRIM_STEP:.4e}" for code in range(256)]
     return out
 
 
