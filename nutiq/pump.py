@@ -32,9 +32,12 @@ TRIM_CODES = 1 << TRIM_BITS
 TRIM_CENTRE = TRIM_CODES // 2
 TRIM_PERIOD = 0.8e-9
 TRIM_STEP = 1e-12
-# Source corners on the lattice of whole steps stopped the run with a timestep too small
-# after a few hundred ns, so the edges sit a fraction of a step off it.
 TRIM_FIRST = 0.2e-9 + 0.377e-12
+# One run of all 256 codes stopped with a timestep too small at the same 242.95 ns code change
+# with two different cells. Past about 45 ns the spacing of doubles exceeds ngspice's smallest
+# step (1e-11 of the 1 ps maximum), so a breakpoint can no longer be met, and the codes run in
+# blocks short enough to stay below that.
+TRIM_BLOCK = 32
 
 
 # measurement helpers
@@ -353,8 +356,8 @@ wrdata trim.txt v(pref) v(pfb)
 """
 
 
-def trim_shifts(t, ref_out, fb_out, level, cycles, period=TRIM_PERIOD):
-    """(ref_out - fb_out) of each cycle after the first, less its value at TRIM_CENTRE.
+def trim_skews(t, ref_out, fb_out, level, cycles, period=TRIM_PERIOD):
+    """ref_out - fb_out at the rising edges of each cycle after the first.
 
     The rising edges must come one a period on each output.
     """
@@ -364,18 +367,20 @@ def trim_shifts(t, ref_out, fb_out, level, cycles, period=TRIM_PERIOD):
         raise measure.MeasureError(f"trim outputs rose {ref.size} and {fb.size} times, not {cycles + 1}")
     if np.any(np.abs(np.diff(ref) - period) > period / 4) or np.any(np.abs(ref - fb) > period / 4):
         raise measure.MeasureError("trim output edges are not one a period on each side")
-    skew = (ref - fb)[1:]
-    if cycles <= TRIM_CENTRE:
-        return skew
-    return skew - skew[TRIM_CENTRE]
+    return (ref - fb)[1:]
 
 
 def run_trim(c, folder, includes_text=None):
     """Lock-point shift at every trim code against code 128, in seconds."""
     folder = Path(folder)
-    spice.run(trim_deck(c, includes_text), folder, "trim")
-    wave = spice.read_wrdata(folder / "trim.txt")
-    return trim_shifts(wave["time"], wave["v(pref)"], wave["v(pfb)"], c.vdd / 2, TRIM_CODES)
+    skews = []
+    for first in range(0, TRIM_CODES, TRIM_BLOCK):
+        block = folder / f"codes{first}"
+        spice.run(trim_deck(c, includes_text, range(first, first + TRIM_BLOCK)), block, "trim")
+        wave = spice.read_wrdata(block / "trim.txt")
+        skews.append(trim_skews(wave["time"], wave["v(pref)"], wave["v(pfb)"], c.vdd / 2, TRIM_BLOCK))
+    skews = np.concatenate(skews)
+    return skews - skews[TRIM_CENTRE]
 
 
 def trim_figures(shifts):

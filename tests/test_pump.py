@@ -166,22 +166,41 @@ def trim_waves(skews, period=pump.TRIM_PERIOD, step=0.5e-12, edge=20e-12):
     return t, square([50e-12 + skew for skew in skews]), square([50e-12] * cycles)
 
 
-def test_trim_shifts_against_the_centre_code():
-    codes = pump.TRIM_CODES
-    skews = [3e-12] + [(code - 128) * 0.28e-12 + 3e-12 for code in range(codes)]
+def test_trim_skews_one_a_cycle_after_the_first():
+    skews = [3e-12] + [(code - 16) * 0.28e-12 + 3e-12 for code in range(32)]
     t, ref, fb = trim_waves(skews)
-    shifts = pump.trim_shifts(t, ref, fb, 0.35, codes)
-    assert shifts.size == codes
-    assert shifts[128] == 0
-    assert shifts[0] == pytest.approx(-128 * 0.28e-12, abs=1e-16)
-    assert shifts[255] == pytest.approx(127 * 0.28e-12, abs=1e-16)
+    found = pump.trim_skews(t, ref, fb, 0.35, 32)
+    assert found == pytest.approx(skews[1:], abs=1e-16)
 
 
-def test_trim_shifts_refuse_a_missing_edge():
+def test_trim_skews_refuse_a_missing_edge():
     t, ref, fb = trim_waves([0.0] * 6)
     ref[t > 1.9e-9] = 0.0
     with pytest.raises(measure.MeasureError):
-        pump.trim_shifts(t, ref, fb, 0.35, 5)
+        pump.trim_skews(t, ref, fb, 0.35, 5)
+
+
+def test_run_trim_joins_the_blocks_against_the_centre_code(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        first = int(Path(folder).name[len("codes"):])
+        skews = [(first - 128) * 0.28e-12 + 3e-12] + [(code - 128) * 0.28e-12 + 3e-12
+                                                      for code in range(first, first + pump.TRIM_BLOCK)]
+        t, ref, fb = trim_waves(skews)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        with open(Path(folder) / "trim.txt", "w") as handle:
+            handle.write("time v(pref) v(pfb)\n")
+            np.savetxt(handle, np.column_stack([t, ref, fb]))
+
+    monkeypatch.setattr(pump.spice, "run", run)
+    corner = type("Corner", (), {"name": "tt", "vdd": 0.7})()
+    shifts = pump.run_trim(corner, tmp_path, "* header\n")
+    assert len(decks) == pump.TRIM_CODES // pump.TRIM_BLOCK
+    assert shifts.size == pump.TRIM_CODES and shifts[128] == 0
+    assert shifts[0] == pytest.approx(-128 * 0.28e-12, abs=1e-16)
+    assert shifts[255] == pytest.approx(127 * 0.28e-12, abs=1e-16)
 
 
 def test_trim_figures_known_table():
