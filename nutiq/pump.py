@@ -26,7 +26,7 @@ SKEW_CYCLES = (0.0, 0.0, -15e-12, 15e-12, 0.0)
 BISECT_STEPS = 8
 BISECT_SPAN = 32e-12
 
-# lock-point trim: one code a cycle, codes 0 to 255 after one cycle that settles
+# lock-point trim: one code a cycle, each run of codes after one cycle that settles
 TRIM_BITS = 8
 TRIM_CODES = 1 << TRIM_BITS
 TRIM_CENTRE = TRIM_CODES // 2
