@@ -354,10 +354,14 @@ def trim_table(text, corner, folder):
     return pump.run_trim(corner, folder, text), "a fresh run, since the committed fit's pump stamp is stale"
 
 
-def lock_gap(text, corner, vctrl, folder):
-    """PFD and pump offset at vctrl with the trim at its preset code, less the sampler's zero."""
-    offset = pump.run_tran(corner, folder / "pump", text, vctrl=vctrl)[0]
-    return offset - pump.run_bbpd(corner, folder / "bbpd", text)
+def pump_offset(text, corner, vctrl, folder):
+    """PFD and pump offset at vctrl with the trim at its preset code."""
+    return pump.run_tran(corner, folder, text, vctrl=vctrl)[0]
+
+
+def sampler_zero(text, corner, folder):
+    """Skew at which the sampler's decision flips."""
+    return pump.run_bbpd(corner, folder, text)
 
 
 # settling run
@@ -478,16 +482,20 @@ def main(argv=None):
     print(f"cornerloop bench at {corner}, run folder {folder}")
 
     # block fits
-    fit = fit_ring(text, corner, folder, args.jobs)
-    print(f"ring runs (transistors): band {fit['band']} at vctrl {fit['vctrl_v']:.5f} V gives "
-          f"{fit['hz'] / 1e9:.5f} GHz, Kvco {fit['kvco'] / 1e9:.4f} GHz/V {fit['kvco_source']}")
-    fit["vctrl_start"] = fit["vctrl_v"] + (TARGET_HZ - fit["hz"]) / fit["kvco"]
-    delay, timing, gap, (shifts, shifts_source) = side_by_side(args.jobs, [
-        lambda: divider_delay(text, corner, folder / "divider"),
-        lambda: dtc_timing(text, corner, folder / "dtc"),
-        lambda: lock_gap(text, corner, fit["vctrl_start"], folder / "gap"),
-        lambda: trim_table(text, corner, folder / "trim"),
-    ])
+    # The divider, DTC, trim table and sampler runs need no tuned ring, so they go beside the
+    # ring's tuning, whose runs follow one another. Only the pump's offset waits for vctrl.
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs - 1)) as pool:
+        beside = [pool.submit(divider_delay, text, corner, folder / "divider"),
+                  pool.submit(dtc_timing, text, corner, folder / "dtc"),
+                  pool.submit(trim_table, text, corner, folder / "trim"),
+                  pool.submit(sampler_zero, text, corner, folder / "gap" / "bbpd")]
+        fit = fit_ring(text, corner, folder, args.jobs)
+        print(f"ring runs (transistors): band {fit['band']} at vctrl {fit['vctrl_v']:.5f} V gives "
+              f"{fit['hz'] / 1e9:.5f} GHz, Kvco {fit['kvco'] / 1e9:.4f} GHz/V {fit['kvco_source']}")
+        fit["vctrl_start"] = fit["vctrl_v"] + (TARGET_HZ - fit["hz"]) / fit["kvco"]
+        offset = pump_offset(text, corner, fit["vctrl_start"], folder / "gap" / "pump")
+        delay, timing, (shifts, shifts_source), zero = [future.result() for future in beside]
+    gap = offset - zero
     fit["div_delay_s"] = delay
     fit["dtc_range"] = timing["range"]
     fit["trim_code"] = trim_code(shifts, gap)
