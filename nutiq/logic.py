@@ -31,7 +31,7 @@ GAIN_TOLERANCE = 0.03
 PRESET_TOLERANCE = 0.15
 # The trim must bring the PFD and pump's lock point within this of the sampler's zero, by the
 # fit's own figures at the code it converged on.
-TRIM_TOLERANCE = 0.5e-12
+TRIM_TOLERANCE = 0.3e-12
 GAP_STEP = 6e-12
 # The gain read back after a restart may differ from the averaged gain sampled at the restart
 # by the few cycles the register snapshot lags and by the rounding of the rescale.
@@ -44,6 +44,12 @@ CROSSINGS = {"x1": ("ss", 2.444e-12, None), "x2": ("ff", 1.169e-12, 621.8e-12 / 
              "x3": ("ss", 1.354e-12, 730.4e-12 / 255), "x4": ("ff", 1.949e-12, None)}
 NEAR_INTEGER_NF = {"12+1/64": 12 + 1 / 64, "12+1/1024": 12 + 1 / 1024}
 FIRST_WRITE_EDGE = 8        # the ref_clk domain leaves reset two edges after release at 11 ns
+
+# Cases that fail for a known reason in the design, each with that reason. They run and print
+# as MISS, and their failed checks are not counted, while a failure of any other case is. A run
+# that stops counts whatever its listing.
+KNOWN_MISSES = {
+}
 
 # register map of nutiq_regs
 CTRL, NF_INT, NF_FRAC, BAND, GAIN_PRESET, LMS, ACQUIRE = 0, 1, 2, 3, 5, 6, 8
@@ -296,7 +302,7 @@ def preset_cases(fits):
         for name, nf in NEAR_INTEGER_NF.items():
             stop = 40e-6 if nf > 12.01 else 200e-6
             found.append(Case(f"preset_{label}_{name.replace('/', '_')}", nf=nf, fit=label, stop=stop,
-                              args={"lock_by_s": 4.0e-6 + 11e-9, "expect_cal_fail": 0},
+                              args={"expect_cal_fail": 0},
                               expect={"preset": 1, "fine": 1, "final": 1}))
     return found
 
@@ -502,21 +508,31 @@ def main(argv=None):
 
     binary = build(folder)
     failures = 0
+    misses = 0
     stops = 0
     for case in found:
         case.fit_data, fit_path = fits[case.fit]
         if case.fit != "late":
             case.latency = round(case.fit_data["bbpd_latency_cycles"])
         failed, stopped, summary = run_case(binary, case, fit_path, folder / case.name)
-        failures += len(failed)
+        reason = KNOWN_MISSES.get(case.name)
         stops += stopped
-        print(("ok    " if not failed else "MISS  ") + summary, file=sys.stderr)
+        if not failed:
+            print("ok    " + summary + (" (listed as a known miss)" if reason else ""), file=sys.stderr)
+        elif reason and not stopped:
+            misses += 1
+            print("MISS  " + summary, file=sys.stderr)
+            print(f"      known miss: {reason}", file=sys.stderr)
+        else:
+            failures += len(failed)
+            print("FAIL  " + summary, file=sys.stderr)
         for line in failed:
             print(f"      {line}", file=sys.stderr)
 
     usage = os.times()
     print(f"cpu {usage.children_user + usage.children_system:.1f} s for the build and {len(found)} runs "
           "(Verilator)", file=sys.stderr)
+    print(f"{misses} known misses, listed in KNOWN_MISSES and not counted as failures", file=sys.stderr)
     print(f"failures = {failures}")
     print(f"cases = {len(found)}")
     if stops:

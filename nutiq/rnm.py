@@ -62,6 +62,11 @@ SUPPLY_AMPLITUDE = 5e-3
 TRANSFER_HZ = (0.5e6, 1e6, 2e6, 4e6, 6e6, 8e6, 10e6, 12e6, 15e6, 20e6, 30e6, 40e6)
 TRANSFER_AMPLITUDE = 20e-12
 
+# The transfer and ripple runs start from reset and read their window 500 cycles after lock.
+# They allow 10 us for lock, well past the 4 us limit, so that they give their figures whatever
+# the lock row shows, and a late lock moves their window but not their meaning.
+SWEEP_LOCK_ALLOWANCE = 10e-6
+
 
 class ModelError(RuntimeError):
     pass
@@ -490,7 +495,7 @@ def transfer_sweep(workdir, fit_path, nf=12.8, frequencies=TRANSFER_HZ, amplitud
     gains = []
     for frequency in frequencies:
         cycles = math.ceil(max(4, 2e-6 * frequency) / (frequency * REF_PERIOD))
-        stop = 4e-6 + (SETTLE_AFTER_LOCK + cycles + 8) * REF_PERIOD
+        stop = SWEEP_LOCK_ALLOWANCE + (SETTLE_AFTER_LOCK + cycles + 8) * REF_PERIOD
         scenario = Scenario(name=f"transfer_{frequency / 1e6:g}mhz", nf=nf, stop=stop,
                             modulation=(amplitude, frequency))
         trace = run(workdir, fit_path, scenario, check=errors is None)
@@ -506,7 +511,7 @@ def supply_sweep(workdir, fit_path, nf=12.8, frequencies=SUPPLY_HZ, amplitude=SU
     result = []
     for frequency in frequencies:
         cycles = math.ceil(max(2 / frequency, 2e-6) / REF_PERIOD)
-        stop = 4e-6 + (SETTLE_AFTER_LOCK + cycles + 8) * REF_PERIOD
+        stop = SWEEP_LOCK_ALLOWANCE + (SETTLE_AFTER_LOCK + cycles + 8) * REF_PERIOD
         scenario = Scenario(name=f"supply_{frequency / 1e6:g}mhz", nf=nf, stop=stop,
                             ripple=(amplitude, frequency))
         trace = run(workdir, fit_path, scenario, check=errors is None)
