@@ -223,8 +223,9 @@ def band_cases(fit, label):
             if not 9.6 <= nf <= 16.0:
                 continue
             args = {} if expect is None else {"expect_band": nearest_band(fit, target)}
-            cases.append(Case(f"band_{label}_{band}_{name}", nf=round(nf, 6), stop=6e-6, fit=label,
-                              args=args))
+            # Midway the search may end on the farther band, from which lock comes later.
+            cases.append(Case(f"band_{label}_{band}_{name}", nf=round(nf, 6), fit=label, args=args,
+                              stop=6e-6 if expect is not None else 10e-6))
     return cases
 
 

@@ -496,7 +496,7 @@ def transfer_sweep(workdir, fit_path, nf=12.8, frequencies=TRANSFER_HZ, amplitud
     for frequency in frequencies:
         cycles = math.ceil(max(4, 2e-6 * frequency) / (frequency * REF_PERIOD))
         stop = SWEEP_LOCK_ALLOWANCE + (SETTLE_AFTER_LOCK + cycles + 8) * REF_PERIOD
-        scenario = Scenario(name=f"transfer_{frequency / 1e6:g}mhz", nf=nf, stop=stop,
+        scenario = Scenario(name=f"transfer_{nf:g}_{frequency / 1e6:g}mhz", nf=nf, stop=stop,
                             modulation=(amplitude, frequency))
         trace = run(workdir, fit_path, scenario, check=errors is None)
         gains.append(transfer_point(trace, amplitude, frequency))
@@ -512,7 +512,7 @@ def supply_sweep(workdir, fit_path, nf=12.8, frequencies=SUPPLY_HZ, amplitude=SU
     for frequency in frequencies:
         cycles = math.ceil(max(2 / frequency, 2e-6) / REF_PERIOD)
         stop = SWEEP_LOCK_ALLOWANCE + (SETTLE_AFTER_LOCK + cycles + 8) * REF_PERIOD
-        scenario = Scenario(name=f"supply_{frequency / 1e6:g}mhz", nf=nf, stop=stop,
+        scenario = Scenario(name=f"supply_{nf:g}_{frequency / 1e6:g}mhz", nf=nf, stop=stop,
                             ripple=(amplitude, frequency))
         trace = run(workdir, fit_path, scenario, check=errors is None)
         result.append(supply_jitter(trace, frequency))
