@@ -29,19 +29,27 @@ module nutiq_trim (
     localparam logic signed [7:0] TRACK_DEADBAND = 8'sd16;
     localparam int         HISTORY        = 8;
 
+    // bb_late settles 150 ps after the rising edge, too late for a path through the window sum
+    // to the falling-edge flops, so it is registered on the falling edge before any use.
+    logic late;
+    always_ff @(negedge fb_clk or negedge rst_n) begin
+        if (!rst_n) late <= 1'b0;
+        else        late <= bb_late;
+    end
+
     // qualifying decisions
     logic middle_band;
     logic all_qualify;
     assign middle_band = (residue[15] ^ residue[14]) && residue[13] == residue[14];
     assign all_qualify = !frac_en || nf_frac == 16'd0;
 
+    // The registered decision is one cycle older than bb_late, so it pairs with the residue held
+    // `latency` cycles back (latency 0 is taken as 1).
     logic [HISTORY-1:0] band_history;
-    logic [2:0]         tap;
-    logic               paired_band;
+    logic [2:0]         delay;
     logic               qualifies;
-    assign tap         = (latency == 3'd0) ? 3'd0 : latency - 3'd1;
-    assign paired_band = (tap == 3'd0) ? middle_band : band_history[tap - 3'd1];
-    assign qualifies   = all_qualify || paired_band;
+    assign delay     = (latency == 3'd0) ? 3'd1 : latency;
+    assign qualifies = all_qualify || band_history[delay - 3'd1];
 
     always_ff @(negedge fb_clk or negedge rst_n) begin
         if (!rst_n)
@@ -68,7 +76,7 @@ module nutiq_trim (
     logic [2:0]  shift_next;
 
     assign count_next = count + 7'd1;
-    assign sum_next   = bb_late ? sum + 8'sd1 : sum - 8'sd1;
+    assign sum_next   = late ? sum + 8'sd1 : sum - 8'sd1;
     assign window_end = converged ? count_next == 7'(TRACK_WINDOW)
                                   : count_next == 7'(SEARCH_WINDOW)
                                     || sum_next == SEARCH_MARGIN
@@ -84,11 +92,11 @@ module nutiq_trim (
     logic [4:0] pause_next;
     always_comb begin
         if (shift_next >= 3'd4)
-            pause_next = 5'd4 + 5'(tap);
+            pause_next = 5'd4 + 5'(delay);
         else if (shift_next >= 3'd2)
-            pause_next = 5'd2 + 5'(tap);
+            pause_next = 5'd2 + 5'(delay);
         else
-            pause_next = 5'(tap);
+            pause_next = 5'(delay);
     end
 
     // word with saturation
@@ -115,7 +123,8 @@ module nutiq_trim (
             count          <= '0;
             sum            <= '0;
         end else begin
-            if (!run || hold) begin
+            // Nothing summed before run rises or while coarse is high reaches a window.
+            if (!run || coarse || hold) begin
                 pause <= '0;
                 count <= '0;
                 sum   <= '0;
@@ -146,7 +155,7 @@ module nutiq_trim (
                 end
             end
 
-            // Coarse keeps the schedule at its start, so the word moves by the coarse step only.
+            // coarse holds the schedule at its start
             if (!run || coarse) begin
                 converged      <= 1'b0;
                 step_shift     <= COARSE_SHIFT;

@@ -15,7 +15,9 @@ module trim_tb;
     parameter int  SEED         = 1;
     parameter int  BUDGET       = 200;        // cycles from run to converged
     parameter int  TRACK_CYCLES = 1500;
-    parameter real TOLERANCE_PS = 0.3;        // final word against the balanced one
+    parameter int  TOLERANCE_CODES = 1;       // final word against the balanced one
+    parameter real TAIL_PS      = 0.0;        // settling tail at the sampler from the start of run
+    parameter real TAIL_CYCLES  = 40.0;       // its time constant
     parameter int  EXPECT_CONVERGED = 1;
     parameter int  EXPECT_RAIL  = 0;
 
@@ -65,11 +67,15 @@ module trim_tb;
         phase    = (128 - balanced) * STEP_PS;
     end
 
+    int since_run = 0;
+
     always @(posedge fb_clk) begin
         target = (int'(trim) - balanced) * STEP_PS;
         phase  = phase + (target - phase) * FOLLOW;
         seen   = phase + GAIN_ERROR * (residue / 65536.0 - 0.5) * T_VCO_PS
-                 + SIGMA_PS * $dist_normal(seed, 0, 1000) / 1000.0;
+                 + SIGMA_PS * $dist_normal(seed, 0, 1000) / 1000.0
+                 + (run ? TAIL_PS * $exp(-since_run / TAIL_CYCLES) : 0.0);
+        if (run) since_run++;
         decisions.push_back(seen > 0.0);
         if (decisions.size() >= LATENCY) bb_late <= decisions[decisions.size() - LATENCY];
     end
@@ -84,7 +90,7 @@ module trim_tb;
     int moves = 0;
     int last_trim;
     int lowest, highest;
-    real final_error;
+    int  final_error;
 
     always @(posedge fb_clk) if (run) begin
         cycle++;
@@ -135,7 +141,7 @@ module trim_tb;
             if (trim < lowest) lowest = trim;
             if (trim > highest) highest = trim;
         end
-        final_error = (int'(trim) - balanced) * STEP_PS;
+        final_error = int'(trim) - balanced;
         $display("fine at %0d, converged at %0d, word %0d (balanced %0d), tracking %0d to %0d, %0d moves, largest %0d",
                  fine_cycle, converged_cycle, trim, balanced, lowest, highest, moves, largest_move);
         if (EXPECT_RAIL != 0) begin
@@ -148,8 +154,8 @@ module trim_tb;
                 $display("FAIL at_rail with word %0d", trim);
                 errors++;
             end
-            if ((final_error < 0.0 ? -final_error : final_error) > TOLERANCE_PS) begin
-                $display("FAIL word %0d is %.3f ps from balance", trim, final_error);
+            if ((final_error < 0 ? -final_error : final_error) > TOLERANCE_CODES) begin
+                $display("FAIL word %0d is %0d codes from balance", trim, final_error);
                 errors++;
             end
             if (converged_cycle >= 0 && largest_move > 1) begin
