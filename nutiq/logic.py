@@ -9,7 +9,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from nutiq import bench, cosim
+import numpy as np
+
+from nutiq import bench, cosim, measure
 
 ROOT = bench.ROOT
 BENCH_TOP = "logic_bench"
@@ -29,9 +31,13 @@ GAIN_TOLERANCE = 0.03
 # The measured preset must lie within 15 % of the gain the LMS ends on, and the gain must be
 # within GAIN_TOLERANCE of T_vco/LSB when the LMS first reaches its fine step.
 PRESET_TOLERANCE = 0.15
-# The trim must bring the PFD and pump's lock point within this of the sampler's zero, by the
-# fit's own figures at the code it converged on.
+# After the trim, the fb_clk edges of the middle band (|residue - 1/2| < 1/8, the edges whose
+# decisions the trim takes) must lie within this of the sampler's zero, averaged over the run's
+# last 2 us. The mean over every edge sits lower by the DTC's INL at the middle codes against
+# the other codes (0.8 ps on the tt fit at 12.8), which the PFD balances and the sampler never
+# sees, so the fit's lock point at the trim code is printed beside the figure but not judged.
 TRIM_TOLERANCE = 0.3e-12
+TRIM_SPAN = 2e-6
 GAP_STEP = 6e-12
 # The gain read back after a restart may differ from the averaged gain sampled at the restart
 # by the few cycles the register snapshot lags and by the rounding of the rescale.
@@ -156,6 +162,29 @@ def gap_moved(fit, shift):
 def trim_error(fit, code):
     """Lock point at a trim code minus the sampler's zero, by the fit."""
     return fit["pfd_offset_s"] + fit["trim_shift_s"][code] - fit["bbpd_offset_s"]
+
+
+def middle_band_offset(trace_path, fit, gain_codes, span=TRIM_SPAN):
+    """Mean fb - ref of the middle-band fb_clk edges over the trace's last span, less the
+    sampler's zero."""
+    reference, feedback, codes = [], [], []
+    with open(trace_path) as lines:
+        for line in lines:
+            if line.startswith("ref "):
+                reference.append(float(line.split()[2]))
+            elif line.startswith("fb "):
+                fields = line.split()
+                feedback.append(float(fields[2]))
+                codes.append(int(fields[4]))
+    if not feedback:
+        raise measure.MeasureError(f"no fb_clk edges in {trace_path}")
+    feedback, codes = np.array(feedback), np.array(codes)
+    last = feedback > feedback[-1] - span
+    middle = np.abs(codes[last] / gain_codes - 0.5) < 0.125
+    errors = measure.pair_edges(reference, feedback[last][middle])
+    if errors.size < 20:
+        raise measure.MeasureError(f"only {errors.size} middle-band edges in the last {span * 1e6:g} us")
+    return float(np.mean(errors)) - fit["bbpd_offset_s"]
 
 
 def needed_gain(fit, nf, range_bit):
@@ -376,7 +405,7 @@ def run_case(binary, case, fit_path, folder):
     if not failed and "gain_either" in case.args:
         failed = either_range_gain(output, case)
     if case.expect and not stopped:
-        failed = failed + calibration_checks(output, case)
+        failed = failed + calibration_checks(output, case, folder / "trace.txt")
     return failed, stopped, summary
 
 
@@ -398,7 +427,7 @@ CALIBRATION = re.compile(
     r"trim (\d+) converged (\d) rail (\d), kept gain (-?[\d.]+), restart gain (-?[\d.]+)")
 
 
-def calibration_checks(output, case):
+def calibration_checks(output, case, trace_path):
     """Checks of the measured preset, the fine step, the trim and a restart, from the bench's
     calibration and summary lines; each miss is one FAIL line."""
     found = CALIBRATION.search(output)
@@ -416,12 +445,17 @@ def calibration_checks(output, case):
             failed.append(f"FAIL {name}: {detail}")
 
     if "trim" in case.expect:
-        error = trim_error(fit, int(trim))
         check("trim_converged", trim_converged == "1" and rail == "0",
               f"converged {trim_converged}, at a rail {rail}, code {trim}")
-        check("trim_point", abs(error) <= TRIM_TOLERANCE,
-              f"code {trim} leaves the lock point {error * 1e12:+.2f} ps from the sampler's zero, "
-              f"allowed {TRIM_TOLERANCE * 1e12:.1f}")
+        try:
+            offset = middle_band_offset(trace_path, fit, final_gain)
+        except (OSError, ValueError, IndexError, measure.MeasureError) as error:
+            check("trim_point", False, f"no middle-band figure: {error}")
+        else:
+            check("trim_point", abs(offset) <= TRIM_TOLERANCE,
+                  f"code {trim} leaves the middle-band edges {offset * 1e12:+.2f} ps from the sampler's zero, "
+                  f"allowed {TRIM_TOLERANCE * 1e12:.1f} (the fit's lock point at that code "
+                  f"{trim_error(fit, int(trim)) * 1e12:+.2f} ps)")
     if "preset" in case.expect:
         check("measured", measure_failed == "0" and int(measured) > 0,
               f"DTC_GAIN {measured}, failed {measure_failed}")

@@ -63,8 +63,12 @@ TRANSFER_HZ = (0.5e6, 1e6, 2e6, 4e6, 6e6, 8e6, 10e6, 12e6, 15e6, 20e6, 30e6, 40e
 TRANSFER_AMPLITUDE = 20e-12
 
 # The transfer and ripple runs start from reset and read their window 500 cycles after lock.
-# They allow 10 us for lock, well past the 4 us limit, so that they give their figures whatever
-# the lock row shows, and a late lock moves their window but not their meaning.
+# They allow 10 us for lock, well past the 4 us limit, so that a late lock moves their window
+# but not their meaning. They also run with CTRL.trim_hold set, which leaves the trim at code
+# 128 and counts lock without it. Above the loop bandwidth the 20 ps modulation reaches the
+# sampler nearly whole, and the trim walked after it for the whole 10 us at 20 and 30 MHz (ss)
+# and 40 MHz (ff), so lock never came. The PFD and pump transfer a few ps off the sampler's
+# zero as they do on it.
 SWEEP_LOCK_ALLOWANCE = 10e-6
 
 
@@ -141,6 +145,7 @@ class Scenario:
     vctrl_start: float = None
     restart_hold: bool = False
     lms_hold: bool = False
+    trim_hold: bool = False
     cp_trim: int = 1
     quiet: bool = False
 
@@ -156,6 +161,7 @@ def register_writes(scenario):
     control |= CTRL_INT_MODE if scenario.integer else 0
     control |= CTRL_RESTART_HOLD if scenario.restart_hold else 0
     control |= CTRL_LMS_HOLD if scenario.lms_hold else 0
+    control |= CTRL_TRIM_HOLD if scenario.trim_hold else 0
     writes = []
     if (nf_int, nf_frac) != cosim.nf_words(12.8):
         writes += [(REGISTERS["nf_int"], nf_int), (REGISTERS["nf_frac"], nf_frac)]
@@ -497,7 +503,7 @@ def transfer_sweep(workdir, fit_path, nf=12.8, frequencies=TRANSFER_HZ, amplitud
         cycles = math.ceil(max(4, 2e-6 * frequency) / (frequency * REF_PERIOD))
         stop = SWEEP_LOCK_ALLOWANCE + (SETTLE_AFTER_LOCK + cycles + 8) * REF_PERIOD
         scenario = Scenario(name=f"transfer_{nf:g}_{frequency / 1e6:g}mhz", nf=nf, stop=stop,
-                            modulation=(amplitude, frequency))
+                            modulation=(amplitude, frequency), trim_hold=True)
         trace = run(workdir, fit_path, scenario, check=errors is None)
         gains.append(transfer_point(trace, amplitude, frequency))
         if errors is not None:
@@ -513,7 +519,7 @@ def supply_sweep(workdir, fit_path, nf=12.8, frequencies=SUPPLY_HZ, amplitude=SU
         cycles = math.ceil(max(2 / frequency, 2e-6) / REF_PERIOD)
         stop = SWEEP_LOCK_ALLOWANCE + (SETTLE_AFTER_LOCK + cycles + 8) * REF_PERIOD
         scenario = Scenario(name=f"supply_{nf:g}_{frequency / 1e6:g}mhz", nf=nf, stop=stop,
-                            ripple=(amplitude, frequency))
+                            ripple=(amplitude, frequency), trim_hold=True)
         trace = run(workdir, fit_path, scenario, check=errors is None)
         result.append(supply_jitter(trace, frequency))
         if errors is not None:
