@@ -47,7 +47,11 @@ module nutiq_lms #(
     localparam logic [15:0] NEAR_INTEGER_STEP = 16'd4096;
     localparam int HISTORY = 8;
 
-    // near-integer windows
+    // Near-integer N.f: only the eight edges after each accumulator wrap are used. The loop
+    // follows the slow ramp of a gain error and leaves it only in the step at the wrap, and the
+    // edges before the wrap carry the tail of the last step, whose sign follows the step's. Paired
+    // with the opposite residue sign, they cancelled the edges after the wrap at any gain, and at
+    // ff and 16-1/64 the gain held 13 % low with a -17.6 dBc spur.
     logic [15:0] frac_step;
     logic        near_integer;
     logic [15:0] window_width;
@@ -55,8 +59,8 @@ module nutiq_lms #(
     assign frac_step    = nf_frac[15] ? 16'(~nf_frac + 16'd1) : nf_frac;
     assign near_integer = frac_step < NEAR_INTEGER_STEP;
     assign window_width = {frac_step[12:0], 3'b000};
-    assign in_window    = !near_integer || residue < window_width
-                          || residue >= 16'(~window_width + 16'd1);
+    assign in_window    = !near_integer || (nf_frac[15] ? residue >= 16'(~window_width + 16'd1)
+                                                        : residue < window_width);
 
     // decision pairing
     logic [HISTORY-1:0] sign_history;

@@ -144,12 +144,12 @@ def test_lms_frozen(tmp_path, parameters):
 
 @pytest.mark.parametrize("nf_frac", [1024, 64512], ids=["above_12", "below_13"])
 @pytest.mark.parametrize("error", [+0.10, -0.10])
-def test_lms_near_integer_updates_only_in_windows(tmp_path, nf_frac, error):
+def test_lms_near_integer_updates_only_after_the_wrap(tmp_path, nf_frac, error):
     output = lms(tmp_path, NF_FRAC=nf_frac, GAIN_ERROR=error, EDGES=8000, COARSE_EDGES=4000)
     assert verdict(output), output
     updates = int(re.search(r"updates (\d+)", output).group(1))
-    # 16 of every 64 edges lie in the windows
-    assert 1900 <= updates <= 2100
+    # the 8 edges after each wrap, of every 64
+    assert 950 <= updates <= 1050
 
 
 def test_lms_wrong_sign_fails_at_the_low_end(tmp_path):

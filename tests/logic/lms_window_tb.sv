@@ -57,8 +57,8 @@ module lms_window_tb;
         acc     <= acc + 16'(NF_FRAC);
     end
 
-    // windows as the stream sees them: 8 edges of residue either side of a wrap, split where the
-    // residue passes one half
+    // windows as the stream sees them: the 8 edges after a wrap, split where the residue passes
+    // one half
     int  frac_step;
     int  window = -1;
     int  position = 0;
@@ -79,7 +79,7 @@ module lms_window_tb;
             position = 0;
         end
         last_msb = residue[15];
-        in_band  = residue < 8 * frac_step || residue >= 65536 - 8 * frac_step;
+        in_band  = negative ? residue >= 65536 - 8 * frac_step : residue < 8 * frac_step;
         if (window < 0) begin
             down = DIRECTION[0];
         end else if (window < WINDOWS && in_band) begin
