@@ -2,11 +2,15 @@
 
 // Lock-point trim, run on the falling edge of fb_clk.
 // Sampler decisions are summed over a short window, and the word steps down when late wins, which
-// moves the PFD and pump's balance earlier. The search starts with a 32-code step, halves it on the
-// first reversal and at every window after it, and declares convergence after two reversals at the
+// moves the PFD and pump's balance earlier. The search starts with a step of 2^FIRST_SHIFT codes,
+// halves it on the first reversal and at every window after it, and declares convergence after two reversals at the
 // 1-code step. It then tracks with long windows and a dead band. Each step is followed by a pause that
 // lets the loop follow the new lock point before the next window starts.
-module nutiq_trim (
+module nutiq_trim #(
+    // A 16-code first step spans the corners' gaps (up to 10 codes at ss) in one or two windows
+    // without running far along the loop's settling after the gear turns off.
+    parameter logic [2:0] FIRST_SHIFT = 3'd4
+) (
     input  logic        fb_clk,
     input  logic        rst_n,
     input  logic        run,
@@ -22,7 +26,6 @@ module nutiq_trim (
     output logic        at_rail
 );
 
-    localparam logic [2:0] COARSE_SHIFT   = 3'd5;
     localparam int         SEARCH_WINDOW  = 8;
     localparam logic signed [7:0] SEARCH_MARGIN  = 8'sd3;
     localparam int                TRACK_WINDOW   = 64;
@@ -114,7 +117,7 @@ module nutiq_trim (
         if (!rst_n) begin
             trim           <= 8'd128;
             converged      <= 1'b0;
-            step_shift     <= COARSE_SHIFT;
+            step_shift     <= FIRST_SHIFT;
             bracketed      <= 1'b0;
             last_down      <= 1'b0;
             stepped        <= 1'b0;
@@ -158,7 +161,7 @@ module nutiq_trim (
             // coarse holds the schedule at its start
             if (!run || coarse) begin
                 converged      <= 1'b0;
-                step_shift     <= COARSE_SHIFT;
+                step_shift     <= FIRST_SHIFT;
                 bracketed      <= 1'b0;
                 stepped        <= 1'b0;
                 fine_reversals <= '0;
