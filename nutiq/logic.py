@@ -495,6 +495,16 @@ def calibration_checks(output, case, trace_path):
     return failed
 
 
+def outcome(name, failed, stopped, known=None):
+    """Label of one case's result, the failures it counts and a note for its summary line."""
+    reason = (KNOWN_MISSES if known is None else known).get(name)
+    if not failed:
+        return "ok", 0, " (listed as a known miss)" if reason else ""
+    if reason and not stopped:
+        return "MISS", 0, f"\n      known miss: {reason}"
+    return "FAIL", len(failed), ""
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fit", type=Path, default=FIT_TT, help="tt fit file")
@@ -552,17 +562,11 @@ def main(argv=None):
         if case.fit != "late":
             case.latency = round(case.fit_data["bbpd_latency_cycles"])
         failed, stopped, summary = run_case(binary, case, fit_path, folder / case.name)
-        reason = KNOWN_MISSES.get(case.name)
         stops += stopped
-        if not failed:
-            print("ok    " + summary + (" (listed as a known miss)" if reason else ""), file=sys.stderr)
-        elif reason and not stopped:
-            misses += 1
-            print("MISS  " + summary, file=sys.stderr)
-            print(f"      known miss: {reason}", file=sys.stderr)
-        else:
-            failures += len(failed)
-            print("FAIL  " + summary, file=sys.stderr)
+        label, counted, note = outcome(case.name, failed, stopped)
+        failures += counted
+        misses += label == "MISS"
+        print(f"{label:<6}{summary}{note}", file=sys.stderr)
         for line in failed:
             print(f"      {line}", file=sys.stderr)
 

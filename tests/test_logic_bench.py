@@ -205,13 +205,42 @@ LINE = ("case x: band 22, lock at 3.5 us, gain {gain} codes, range 0, cal_fail 0
         "at 4.2 us, lms_converged at 5.0 us, trim 133 converged 1 rail 0, kept gain 190.0, restart gain {restart}\n")
 
 
-def test_calibration_checks_pass_and_miss():
+def trim_trace(path, middle_s, other_s, gain=190.0, cycles=2000):
+    """Bench trace at 12.8 whose middle-band fb_clk edges lie middle_s after their reference
+    edges and the others other_s."""
+    lines = []
+    for index in range(cycles):
+        ref = 1e-9 + index * 4e-9
+        residue = (index * 0.8) % 1
+        code = round(gain * residue)
+        offset = middle_s if abs(residue - 0.5) < 0.125 else other_s
+        lines += [f"ref {index} {ref:.12e} 0 0.3\n", f"fb {index} {ref + offset:.12e} 12 {code} 0\n"]
+    path.write_text("".join(lines))
+    return path
+
+
+def test_calibration_checks_pass_and_miss(tmp_path):
     fit = small_fit()
     case = logic.Case("x", nf=12.8, expect={"preset": 1, "fine": 1, "final": 1, "trim": 1, "kept": 1.0})
     case.fit_data = fit
+    # the middle-band edges on the sampler's zero, the others 0.8 ps early as the DTC's INL leaves them
+    trimmed = trim_trace(tmp_path / "trimmed.txt", 0.2e-12, -0.7e-12)
     good = LINE.format(gain=190.0, preset=round(180 * 64), measures=1, restart=190.05)
-    assert logic.calibration_checks(good, case) == []
+    assert logic.calibration_checks(good, case, trimmed) == []
+    untrimmed = trim_trace(tmp_path / "untrimmed.txt", -0.3e-12, -0.3e-12)
     bad = LINE.format(gain=190.0, preset=round(150 * 64), measures=2, restart=185.0)
-    names = {line.split(":")[0] for line in logic.calibration_checks(bad, case)}
-    assert names == {"FAIL preset", "FAIL measured_once", "FAIL kept_gain"}
-    assert logic.calibration_checks("no line", case) == ["FAIL calibration: no calibration or summary line"]
+    names = {line.split(":")[0] for line in logic.calibration_checks(bad, case, untrimmed)}
+    assert names == {"FAIL preset", "FAIL measured_once", "FAIL kept_gain", "FAIL trim_point"}
+    missing = {line.split(":")[0] for line in logic.calibration_checks(good, case, tmp_path / "none.txt")}
+    assert missing == {"FAIL trim_point"}
+    assert logic.calibration_checks("no line", case, trimmed) == ["FAIL calibration: no calibration or summary line"]
+
+
+def test_a_known_miss_is_printed_but_not_counted():
+    known = {"listed": "a reason"}
+    assert logic.outcome("listed", ["FAIL a", "FAIL b"], False, known) == ("MISS", 0, "\n      known miss: a reason")
+    assert logic.outcome("other", ["FAIL a", "FAIL b"], False, known) == ("FAIL", 2, "")
+    # a run that stops counts whatever its listing
+    assert logic.outcome("listed", ["simulation stopped with code 1"], True, known)[:2] == ("FAIL", 1)
+    assert logic.outcome("listed", [], False, known)[:2] == ("ok", 0)
+    assert all(reason and "\n" not in reason for reason in logic.KNOWN_MISSES.values())
