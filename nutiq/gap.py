@@ -15,6 +15,7 @@ from nutiq import bench, measure, pump, spice
 ROOT = Path(__file__).resolve().parent.parent
 BALANCE_DECK = ROOT / "benches" / "gap_balance.sp"
 SAMPLER_DECK = ROOT / "benches" / "gap_sampler.sp"
+TRIM_DECK = ROOT / "benches" / "gap_trim.sp"
 
 SEEDS = tuple(range(1, 21))
 SIGMA_V = 0.01
@@ -37,12 +38,19 @@ LEAD = 0.2e-9
 SIMULATED = 1.5e-9
 IDLE_WINDOW = 0.5e-9
 
-# Three runs: at the sampler's zero, then one placed by a guessed slope, then one at the
-# secant's zero. The last two lie near the balance on one side of the kink where up and
-# dn start together, so their secant holds where a wide chord did not (0.14 ps at tt).
+# Runs at the sampler's zero, then one placed by a guessed slope, then at the zero of the
+# last two runs' secant until a run's charge is within BALANCE_TOLERANCE of zero. The last
+# two lie near the balance on one side of the kink where up and dn start together, so their
+# secant holds where a wide chord did not (0.14 ps at tt).
 SLOPE_GUESS = 20e-6
 MIN_SEPARATION = 0.25e-12
-BALANCE_RUNS = 3
+BALANCE_TOLERANCE = 0.05e-12
+BALANCE_RUNS = 8
+BALANCE_SPAN = 1e-9
+
+# After the trim one run at the sampler's zero is read by the slope found before it, when it
+# lies within AFTER_DIRECT of the balance (a 5 % slope error is then 0.015 ps at 0.3 ps).
+AFTER_DIRECT = 1e-12
 
 # sampler runs
 # Each decision starts from the operating point with ref and fb low and late cleared, the
@@ -52,6 +60,13 @@ SAMPLER_EDGE = 0.1e-9
 SAMPLER_WAIT = 0.3e-9
 SPAN = 16e-12
 BISECT_STEPS = 9
+
+# trim table
+# Source corners on the lattice of whole steps stopped such a run with a timestep too small
+# after a few hundred ns, so the edges sit a fraction of a step off it.
+TRIM_PERIOD = 0.5e-9
+TRIM_FIRST = 0.2e-9 + 0.377e-12
+TRIM_EDGE = 20e-12
 
 
 # threshold offsets
@@ -140,12 +155,16 @@ def trim_levels(code):
 # balance point
 
 def balance_deck(part, skew, code=MID_CODE):
-    stop = FIRST_EDGE + SIMULATED
+    """One cycle with the later of the two edges skew after the earlier, which is at FIRST_EDGE."""
+    if abs(skew) > BALANCE_SPAN:
+        raise measure.MeasureError(f"skew {skew * 1e12:.1f} ps lies outside +-{BALANCE_SPAN * 1e12:.0f} ps")
+    ref, fb = FIRST_EDGE + max(0.0, -skew), FIRST_EDGE + max(0.0, skew)
+    stop = FIRST_EDGE + abs(skew) + SIMULATED
     return part.fill(
         BALANCE_DECK, code,
         skew_ps=f"{skew * 1e12:.4f}",
-        ref=pump.clock_pwl([FIRST_EDGE], PERIOD),
-        fb=pump.clock_pwl([FIRST_EDGE + skew], PERIOD),
+        ref=pump.clock_pwl([ref], PERIOD),
+        fb=pump.clock_pwl([fb], PERIOD),
         stop=f"{spice.stop_time(stop, 1e-12):.10e}",
     )
 
@@ -207,15 +226,30 @@ def balance(points):
     return zero, float((charges[1] - charges[0]) / (skews[1] - skews[0]))
 
 
-def find_balance(part, start, folder, runs=BALANCE_RUNS):
-    """Balance point by one-cycle runs, the first at start; returns (zero, slope, points)."""
+def find_balance(part, start, folder, code=MID_CODE, slope=SLOPE_GUESS, direct=0.0):
+    """Balance point by one-cycle runs, the first at start; returns (zero, slope, points).
+
+    With direct, a first run whose charge over slope lies within direct of zero gives the
+    balance by that slope alone.
+    """
     points = []
     skew = start
-    for run in range(runs):
-        points.append((skew, cycle_charge(part, skew, Path(folder) / f"run{run + 1}")))
-        if run + 1 < runs:
-            skew = next_skew(points)
-    return (*balance(points), points)
+    for run in range(BALANCE_RUNS):
+        charge = cycle_charge(part, skew, Path(folder) / f"run{run + 1}", code)
+        points.append((skew, charge))
+        if run == 0 and abs(charge) <= slope * direct:
+            return skew - charge / slope, slope, points
+        if run > 0:
+            zero, found = balance(points)
+            if abs(charge) <= abs(found) * BALANCE_TOLERANCE:
+                return zero, found, points
+        skew = next_skew(points, slope)
+        if abs(skew) > BALANCE_SPAN:
+            raise measure.MeasureError(f"no balance point within +-{BALANCE_SPAN * 1e12:.0f} ps, the next run "
+                                       f"would be at {skew * 1e12:.1f} ps after {charge * 1e15:+.3f} fC at "
+                                       f"{points[-1][0] * 1e12:+.2f} ps")
+    raise measure.MeasureError(f"no balance point within {BALANCE_RUNS} runs, the last "
+                               f"{points[-1][1] * 1e15:+.4f} fC at {points[-1][0] * 1e12:+.3f} ps")
 
 
 # sampler zero
@@ -286,10 +320,50 @@ def sampler_zero(part, folder, low=-SPAN, high=SPAN, steps=BISECT_STEPS):
 
 # trim code
 
+def trim_deck(header, cells, codes=range(CODES)):
+    """The trim cell without offsets into the PFD, one code a cycle after one that repeats the first."""
+    codes = [codes[0], *codes]
+    rises = [TRIM_FIRST + k * TRIM_PERIOD for k in range(len(codes))]
+    sources = []
+    for bit in range(7, -1, -1):
+        points = [f"0 {trim_levels(codes[0])[f'trim{bit}']}"]
+        for k in range(1, len(codes)):
+            old, new = (trim_levels(codes[k - 1])[f"trim{bit}"], trim_levels(codes[k])[f"trim{bit}"])
+            if old != new:
+                at = rises[k] - TRIM_PERIOD / 4
+                points.append(f"{at:.9e} {old} {at + TRIM_EDGE:.9e} {new}")
+        sources.append(f"Vtrim{bit} trim{bit} 0 pwl(" + "\n+ ".join(points) + ")")
+    stop = rises[-1] + 0.6 * TRIM_PERIOD
+    return string.Template(TRIM_DECK.read_text()).substitute(
+        header=header, cells=cells, bits="\n".join(sources),
+        first=f"{TRIM_FIRST:.9e}", high=f"{TRIM_PERIOD / 2 - TRIM_EDGE:.9e}", period=f"{TRIM_PERIOD:.9e}",
+        stop=f"{spice.stop_time(stop, 1e-12):.10e}")
+
+
+def trim_shifts(t, ref_out, fb_out, level, codes=CODES, period=TRIM_PERIOD):
+    """(ref_out - fb_out) of each cycle after the first, less its value at MID_CODE.
+
+    Each output must rise once a period, and the two within a quarter period of each other.
+    """
+    ref = measure.crossings(t, ref_out, level, "rise")
+    fb = measure.crossings(t, fb_out, level, "rise")
+    if ref.size != codes + 1 or fb.size != codes + 1:
+        raise measure.MeasureError(f"the trim's outputs rose {ref.size} and {fb.size} times, not {codes + 1}")
+    if np.any(np.abs(np.diff(ref) - period) > period / 4) or np.any(np.abs(ref - fb) > period / 4):
+        raise measure.MeasureError("the trim's output edges do not come one a period on each side")
+    skew = (ref - fb)[1:]
+    return skew - skew[MID_CODE]
+
+
 def trim_table(corner, header, cells, folder):
     """Each code's lock-point shift against code 128, from the trim cell without offsets."""
-    includes_text = f"{header}\n.param wire_scale={bench.wire_scale():g}\n{cells}\n"
-    return np.asarray(pump.run_trim(corner, folder, includes_text), dtype=float)
+    header = f"{header}\n.param wire_scale={bench.wire_scale():g}"
+    spice.run(trim_deck(header, cells), folder, "trim")
+    wave = spice.read_wrdata(Path(folder) / "trim.txt")
+    for name in ("time", "v(ref_pfd)", "v(fb_pfd)"):
+        if name not in wave:
+            raise spice.SpiceError(f"{folder}: {name} missing from the waveforms")
+    return trim_shifts(wave["time"], wave["v(ref_pfd)"], wave["v(fb_pfd)"], corner.vdd / 2)
 
 
 def settled_code(table, gap):
@@ -328,13 +402,14 @@ class Result:
 
 
 def run_seed(corner, seed, header, cells, table, folder):
+    """One seed's gap before and after the trim; table is a future of the trim table."""
     part = Part(corner, seed, header, cells)
     folder = Path(folder)
     zero, _ = sampler_zero(part, folder / "sampler")
     before, slope, _ = find_balance(part, zero, folder / "before")
-    code = settled_code(table, before - zero)
-    # one run at the sampler's zero with the code in place, read by the local slope
-    after = -cycle_charge(part, zero, folder / "after", code) / slope
+    code = settled_code(table.result(), before - zero)
+    balanced, _, _ = find_balance(part, zero, folder / "after", code, slope, AFTER_DIRECT)
+    after = balanced - zero
     return Result(seed, zero, before, slope, code, after, part.offsets)
 
 
@@ -367,9 +442,10 @@ def main(argv=None):
     folder = bench.run_folder("gap", corner)
     started = time.time()
     header, cells = parts(corner)
-    table = trim_table(corner, header, cells, folder / "table")
 
+    # the table runs beside the seeds' first runs, and each seed waits for it only for its code
     with ThreadPoolExecutor(args.jobs) as pool:
+        table = pool.submit(trim_table, corner, header, cells, folder / "table")
         jobs = {seed: pool.submit(run_seed, corner, seed, header, cells, table, folder / f"seed{seed:02d}")
                 for seed in args.seeds}
         results, failures = [], {}
@@ -389,11 +465,19 @@ def main(argv=None):
         handle.write("seed zero_ps balance_ps gap_before_ps code gap_after_ps slope_ua devices\n")
         for found in results:
             handle.write(found.row() + "\n")
+        for seed, error in failures.items():
+            handle.write(f"{seed} failed: {error}\n")
     with open(folder / "offsets.txt", "w") as handle:
         handle.write("seed cell device delvtrand_v\n")
         for found in results:
             for cell, device, offset in found.offsets:
                 handle.write(f"{found.seed} {cell} {device} {offset:+.6e}\n")
+    if table.exception() is None:
+        shifts = table.result()
+        (folder / "table.txt").write_text("code shift_ps\n" + "".join(
+            f"{code} {1e12 * shift:+.4f}\n" for code, shift in enumerate(shifts)))
+        print(f"trim table at {corner.name}: code 0 {1e12 * shifts[0]:+.3f} ps, code 255 {1e12 * shifts[-1]:+.3f} ps, "
+              f"steps {1e12 * np.diff(shifts).min():.4f} to {1e12 * np.diff(shifts).max():.4f} ps", file=sys.stderr)
     usage = os.times()
     print(table_path.read_text() + f"gap corner {corner}, sigma {1e3 * SIGMA_V:g} mV, "
           f"simulator cpu {usage.children_user + usage.children_system:.0f} s, "

@@ -219,3 +219,58 @@ def test_trim_levels_of_a_code():
     for bad in (-1, 256, 1.5):
         with pytest.raises(measure.MeasureError):
             gap.trim_levels(bad)
+
+
+# balance search on a synthetic pump
+
+def synthetic_pump(monkeypatch, zero, left=17e-6, right=21e-6):
+    runs = []
+
+    def charge(part, skew, folder, code=gap.MID_CODE):
+        runs.append(skew)
+        return float(charges_of([skew], zero, left, right)[0])
+
+    monkeypatch.setattr(gap, "cycle_charge", charge)
+    return runs
+
+
+def test_find_balance_on_a_kinked_pump(monkeypatch, tmp_path):
+    runs = synthetic_pump(monkeypatch, -5.8e-12)
+    zero, slope, points = gap.find_balance(None, 0.4e-12, tmp_path)
+    assert zero == pytest.approx(-5.8e-12, abs=1e-15)
+    assert slope == pytest.approx(17e-6, rel=1e-6)
+    assert len(runs) <= 4
+
+
+def test_find_balance_reads_one_run_by_the_given_slope(monkeypatch, tmp_path):
+    runs = synthetic_pump(monkeypatch, 0.2e-12, left=20e-6, right=20e-6)
+    zero, _, _ = gap.find_balance(None, 0.0, tmp_path, slope=20e-6, direct=gap.AFTER_DIRECT)
+    assert zero == pytest.approx(0.2e-12, abs=1e-16)
+    assert len(runs) == 1
+
+
+def test_find_balance_fails_beyond_its_span(monkeypatch, tmp_path):
+    synthetic_pump(monkeypatch, 3e-9)
+    with pytest.raises(measure.MeasureError, match="no balance point"):
+        gap.find_balance(None, 0.0, tmp_path)
+
+
+def test_trim_shifts_of_synthetic_edges():
+    period, codes = gap.TRIM_PERIOD, gap.CODES
+    delays = 30e-12 + 0.2e-12 * (np.arange(codes + 1) - 1 - gap.MID_CODE)
+    delays[0] = delays[1]
+    rises = 0.2e-9 + period * np.arange(codes + 1)
+    marks = np.concatenate([rises + delays, rises + 30e-12])
+    t = np.union1d(np.arange(0.0, rises[-1] + period, 1e-12), np.concatenate([marks, marks - 1e-15]))
+
+    def edges(at):
+        wave = np.zeros_like(t)
+        for rise in at:
+            wave[(t >= rise) & (t < rise + period / 2)] = 0.7
+        return wave
+
+    shifts = gap.trim_shifts(t, edges(rises + delays), edges(rises + 30e-12), 0.35)
+    assert shifts[gap.MID_CODE] == 0.0
+    assert np.diff(shifts) == pytest.approx(np.full(codes - 1, 0.2e-12), abs=2e-15)
+    with pytest.raises(measure.MeasureError):
+        gap.trim_shifts(t, edges(rises + delays), edges(rises + 30e-12), 0.35, codes=codes - 1)
