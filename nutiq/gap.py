@@ -39,17 +39,19 @@ SIMULATED = 1.5e-9
 IDLE_WINDOW = 0.5e-9
 
 # Runs at the sampler's zero, then one placed by a guessed slope, then at the zero of the
-# last two runs' secant until a run's charge is within BALANCE_TOLERANCE of zero. The last
-# two lie near the balance on one side of the kink where up and dn start together, so their
-# secant holds where a wide chord did not (0.14 ps at tt).
+# last two runs' secant, until a run's charge is within BALANCE_TOLERANCE of zero or the last
+# two runs bracket it within two separations. The last two lie near the balance on one side
+# of the kink where up and dn start together, so their secant holds where a wide chord did
+# not (0.14 ps at tt).
 SLOPE_GUESS = 20e-6
 MIN_SEPARATION = 0.25e-12
 BALANCE_TOLERANCE = 0.05e-12
 BALANCE_RUNS = 8
 BALANCE_SPAN = 1e-9
 
-# After the trim one run at the sampler's zero is read by the slope found before it, when it
-# lies within AFTER_DIRECT of the balance (a 5 % slope error is then 0.015 ps at 0.3 ps).
+# After the trim one run at the balance that the table predicts is read by the slope found
+# before it, when it lies within AFTER_DIRECT of the balance (a 5 % slope error is then
+# 0.05 ps at most, and 0.015 ps at 0.3 ps).
 AFTER_DIRECT = 1e-12
 
 # sampler runs
@@ -241,7 +243,9 @@ def find_balance(part, start, folder, code=MID_CODE, slope=SLOPE_GUESS, direct=0
             return skew - charge / slope, slope, points
         if run > 0:
             zero, found = balance(points)
-            if abs(charge) <= abs(found) * BALANCE_TOLERANCE:
+            (near, near_charge), (last, last_charge) = points[-2:]
+            bracketed = near_charge * last_charge <= 0 and abs(last - near) <= 2 * MIN_SEPARATION
+            if abs(charge) <= abs(found) * BALANCE_TOLERANCE or bracketed:
                 return zero, found, points
         skew = next_skew(points, slope)
         if abs(skew) > BALANCE_SPAN:
@@ -407,8 +411,9 @@ def run_seed(corner, seed, header, cells, table, folder):
     folder = Path(folder)
     zero, _ = sampler_zero(part, folder / "sampler")
     before, slope, _ = find_balance(part, zero, folder / "before")
-    code = settled_code(table.result(), before - zero)
-    balanced, _, _ = find_balance(part, zero, folder / "after", code, slope, AFTER_DIRECT)
+    shifts = table.result()
+    code = settled_code(shifts, before - zero)
+    balanced, _, _ = find_balance(part, before + shifts[code], folder / "after", code, slope, AFTER_DIRECT)
     after = balanced - zero
     return Result(seed, zero, before, slope, code, after, part.offsets)
 

@@ -274,3 +274,11 @@ def test_trim_shifts_of_synthetic_edges():
     assert np.diff(shifts) == pytest.approx(np.full(codes - 1, 0.2e-12), abs=2e-15)
     with pytest.raises(measure.MeasureError):
         gap.trim_shifts(t, edges(rises + delays), edges(rises + 30e-12), 0.35, codes=codes - 1)
+
+
+def test_find_balance_stops_on_a_close_bracket(monkeypatch, tmp_path):
+    # a secant step shorter than the separation is lengthened, and the two runs then bracket the zero
+    runs = synthetic_pump(monkeypatch, -31.35e-12, left=18e-6, right=18e-6)
+    zero, _, points = gap.find_balance(None, -31.30e-12, tmp_path, slope=18e-6)
+    assert zero == pytest.approx(-31.35e-12, abs=1e-16)
+    assert len(runs) == 2
