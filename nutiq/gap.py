@@ -32,9 +32,10 @@ PERIOD = pump.PERIOD
 FIRST_EDGE = 0.3e-9
 LEAD = 0.2e-9
 
-# The run stops SIMULATED after the edge, and the rest of the cycle is taken as the mean
-# current of its last IDLE_WINDOW. That idle current is leakage of about -0.1 nA (0.02 ps
-# over the cycle), and whole-cycle runs moved by less than 0.005 ps against it.
+# The run stops SIMULATED after the later edge, and the rest of the cycle is taken as the
+# mean current of its last IDLE_WINDOW. That idle current is about 1 nA of leakage and slow
+# recovery (0.2 ps over the cycle). Whole-cycle runs of one seed differed by less than
+# 0.003 ps, and runs cut at 1 ns in place of 1.5 ns moved by 0.03 ps (median of 96).
 SIMULATED = 1.5e-9
 IDLE_WINDOW = 0.5e-9
 
@@ -42,10 +43,12 @@ IDLE_WINDOW = 0.5e-9
 # last two runs' secant, until a run's charge is within BALANCE_TOLERANCE of zero or the last
 # two runs bracket it within two separations. The last two lie near the balance on one side
 # of the kink where up and dn start together, so their secant holds where a wide chord did
-# not (0.14 ps at tt).
+# not (0.14 ps at tt). A balance far outside the trim's range needs less, so the tolerance
+# grows to BALANCE_SHARE of the distance from the first run.
 SLOPE_GUESS = 20e-6
 MIN_SEPARATION = 0.25e-12
 BALANCE_TOLERANCE = 0.05e-12
+BALANCE_SHARE = 2e-3
 BALANCE_RUNS = 8
 BALANCE_SPAN = 1e-9
 
@@ -60,8 +63,8 @@ AFTER_DIRECT = 1e-12
 # (0.34, 0.22, 0.16 and 0.09 ps at 0.25, 0.5, 1 and 2 ns, no mismatch, tt).
 SAMPLER_EDGE = 0.1e-9
 SAMPLER_WAIT = 0.3e-9
-SPAN = 16e-12
-BISECT_STEPS = 9
+SPAN = 8e-12
+BISECT_STEPS = 8
 
 # trim table
 # Source corners on the lattice of whole steps stopped such a run with a timestep too small
@@ -245,7 +248,8 @@ def find_balance(part, start, folder, code=MID_CODE, slope=SLOPE_GUESS, direct=0
             zero, found = balance(points)
             (near, near_charge), (last, last_charge) = points[-2:]
             bracketed = near_charge * last_charge <= 0 and abs(last - near) <= 2 * MIN_SEPARATION
-            if abs(charge) <= abs(found) * BALANCE_TOLERANCE or bracketed:
+            tolerance = max(BALANCE_TOLERANCE, BALANCE_SHARE * abs(zero - start))
+            if abs(charge) <= abs(found) * tolerance or bracketed:
                 return zero, found, points
         skew = next_skew(points, slope)
         if abs(skew) > BALANCE_SPAN:
