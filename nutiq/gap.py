@@ -34,9 +34,10 @@ LEAD = 0.2e-9
 
 # The run stops SIMULATED after the later edge, and the rest of the cycle is taken as the
 # mean current of its last IDLE_WINDOW. That idle current is about 1 nA of leakage and slow
-# recovery (0.2 ps over the cycle). Whole-cycle runs of one seed differed by less than
-# 0.003 ps, and runs cut at 1 ns in place of 1.5 ns moved by 0.03 ps (median of 96).
-SIMULATED = 1.5e-9
+# recovery (0.2 ps over the cycle). Runs of one seed cut at 1 ns differed from whole cycles
+# by less than 0.006 ps, and over 96 runs of the 20 seeds a cut at 1.2 ns in place of 1.5 ns
+# moved the balance by 0.02 ps (median) and 0.10 ps (most, a pump far off balance).
+SIMULATED = 1.2e-9
 IDLE_WINDOW = 0.5e-9
 
 # Runs at the sampler's zero, then one placed by a guessed slope, then at the zero of the
@@ -63,8 +64,8 @@ AFTER_DIRECT = 1e-12
 # (0.34, 0.22, 0.16 and 0.09 ps at 0.25, 0.5, 1 and 2 ns, no mismatch, tt).
 SAMPLER_EDGE = 0.1e-9
 SAMPLER_WAIT = 0.3e-9
-SPAN = 8e-12
-BISECT_STEPS = 8
+SPAN = 4e-12
+BISECT_STEPS = 7
 
 # trim table
 # Source corners on the lattice of whole steps stopped such a run with a timestep too small
