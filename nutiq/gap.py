@@ -307,24 +307,29 @@ def flip(trials):
 
 
 def sampler_zero(part, folder, low=-SPAN, high=SPAN, steps=BISECT_STEPS):
-    """The sampler's zero by bisection, ends first; returns the zero and the trials."""
+    """The sampler's zero by bisection; returns the zero and the trials.
+
+    The ends are not run, since a zero outside them leaves the trials all early or all
+    late, and flip then fails.
+    """
     folder = Path(folder)
-    trials = []
+    trials, span = [], (low, high)
 
     def decide(skew):
         log = spice.run(sampler_deck(part, skew), folder, f"trial{len(trials) + 1:02d}")
         trials.append((skew, read_decision(log, part.corner.vdd, skew)))
         return trials[-1][1]
 
-    if decide(low) or not decide(high):
-        raise measure.MeasureError(f"the sampler does not flip between {low * 1e12:.1f} and {high * 1e12:.1f} ps")
     for _ in range(steps):
         middle = (low + high) / 2
         if decide(middle):
             high = middle
         else:
             low = middle
-    return flip(trials), trials
+    try:
+        return flip(trials), trials
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"sampler between {span[0] * 1e12:.1f} and {span[1] * 1e12:.1f} ps: {error}") from None
 
 
 # trim code

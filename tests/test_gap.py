@@ -282,3 +282,22 @@ def test_find_balance_stops_on_a_close_bracket(monkeypatch, tmp_path):
     zero, _, points = gap.find_balance(None, -31.30e-12, tmp_path, slope=18e-6)
     assert zero == pytest.approx(-31.35e-12, abs=1e-16)
     assert len(runs) == 2
+
+
+def test_sampler_zero_bisects_and_fails_outside_its_span(monkeypatch, tmp_path):
+    class Corner:
+        vdd = 0.7
+
+    class Sampler:
+        corner = Corner()
+
+    monkeypatch.setattr(gap, "sampler_deck", lambda part, skew: f"{skew!r}")
+    for zero in (0.3e-12, -1.1e-12):
+        monkeypatch.setattr(gap.spice, "run", lambda deck, folder, name, zero=zero:
+                            f"cleared = 0.001\ndecided = {0.7 if float(deck) > zero else 0.0}\n")
+        found, trials = gap.sampler_zero(Sampler(), tmp_path)
+        assert found == pytest.approx(zero, abs=gap.SPAN / 2 ** gap.BISECT_STEPS)
+        assert len(trials) == gap.BISECT_STEPS
+    monkeypatch.setattr(gap.spice, "run", lambda deck, folder, name: "cleared = 0.001\ndecided = 0.7\n")
+    with pytest.raises(measure.MeasureError, match="sampler between"):
+        gap.sampler_zero(Sampler(), tmp_path)
