@@ -19,7 +19,7 @@ module nutiq_example;
     localparam int LOCK_LIMIT_CYCLES = 2500;
     localparam int MEASURE_CYCLES    = 256;
 
-    logic        ref_clk, fb_clk, bb_late, in_window;
+    logic        ref_clk, fb_clk, bb_late, ring_late, in_window;
     logic        rst_n;
     logic        reg_we;
     logic [3:0]  reg_addr;
@@ -28,12 +28,14 @@ module nutiq_example;
     logic [7:0]  dtc_code;
     logic        dtc_range, preset, gear, bias_start;
     logic [1:0]  cp_trim;
-    logic        lock, cal_fail;
+    logic [7:0]  lock_trim;
+    logic        lock, lms_converged, cal_fail;
 
     nutiq_analog analog (
         .ref_clk   (ref_clk),
         .fb_clk    (fb_clk),
         .bb_late   (bb_late),
+        .ring_late (ring_late),
         .in_window (in_window),
         .band      (band),
         .div_ratio (div_ratio),
@@ -43,6 +45,7 @@ module nutiq_example;
         .gear      (gear),
         .bias_start(bias_start),
         .cp_trim   (cp_trim),
+        .lock_trim (lock_trim),
         .lock      (lock)
     );
 
@@ -55,6 +58,7 @@ module nutiq_example;
         .reg_wdata (reg_wdata),
         .reg_rdata (reg_rdata),
         .bb_late   (bb_late),
+        .ring_late (ring_late),
         .in_window (in_window),
         .band      (band),
         .div_ratio (div_ratio),
@@ -64,7 +68,9 @@ module nutiq_example;
         .gear      (gear),
         .bias_start(bias_start),
         .cp_trim   (cp_trim),
+        .lock_trim (lock_trim),
         .lock      (lock),
+        .lms_converged(lms_converged),
         .cal_fail  (cal_fail)
     );
 
