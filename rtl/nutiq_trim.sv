@@ -3,9 +3,10 @@
 // Lock-point trim, run on the falling edge of fb_clk.
 // Sampler decisions are summed over a short window, and the word steps down when late wins, which
 // moves the PFD and pump's balance earlier. The search starts with a step of 2^FIRST_SHIFT codes,
-// halves it on the first reversal and at every window after it, and declares convergence after two reversals at the
-// 1-code step. It then tracks with long windows and a dead band. Each step is followed by a pause that
-// lets the loop follow the new lock point before the next window starts.
+// halves it on the first reversal or balanced window and at every window after it, and declares
+// convergence after two reversals or balanced windows at the 1-code step. It then tracks with long
+// windows and a dead band. Each step is followed by a pause that lets the loop follow the new lock
+// point before the next window starts.
 module nutiq_trim #(
     // A 16-code first step spans the corners' gaps (up to 10 codes at ss) in one or two windows
     // without running far along the loop's settling after the gear turns off.
@@ -137,6 +138,18 @@ module nutiq_trim #(
                 if (window_end) begin
                     count <= '0;
                     sum   <= '0;
+                    // A balanced window in the search counts as a reversal, since the word
+                    // then sits at the balance and a noiseless loop would never reverse.
+                    if (!move && !converged) begin
+                        bracketed <= 1'b1;
+                        if (step_shift != 3'd0)
+                            step_shift <= step_shift - 3'd1;
+                        else begin
+                            fine_reversals <= fine_reversals + 2'd1;
+                            if (fine_reversals == 2'd1)
+                                converged <= 1'b1;
+                        end
+                    end
                     if (move) begin
                         trim      <= trim_next;
                         last_down <= move_down;
