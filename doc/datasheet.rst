@@ -37,23 +37,25 @@ Block diagram
 ::
 
                  +--------+ up/dn  +------+      +---------+ vctrl  +---------------------+
-    ref_clk ---->|  PFD   |------->|  CP  |----->| filter  |------->| ring, replica bias, |==> phase[7:0]
-           +---->| window |        +------+      +---------+        | V2I, 5-bit bands    |    8 buffers,
-           |     |  BBPD  |   gear, trim ^   preset, gear ^         +---------------------+    10 fF each
-           |     +--------+              |                ^ band              | phase 0 tap
-        fb_clk   bb_late | in_window     |                |                   v
-           |             v               |                |           +----------------+
-           |     +-----------------------+----------------+--+        | MMD, 2/3 cells |
-           |     | nutiq_ctrl: registers, sequencer, band    |        | 8 to 31        |
-           |     | search, lock, modulator, LMS, DTC code    |------->|                |
-           |     +-------------------------------------------+ ratio  +----------------+
-           |                       | dtc_code, dtc_range                       | div_clk
-           |                       v                                           |
-           |     +-------------------------------------------+                 |
-           +-----| DTC, 8-bit, range bit                     |<----------------+
+    ref_clk ---->| trim,  |------->|  CP  |----->| filter  |------->| ring, replica bias, |==> phase[7:0]
+           +---->| PFD,   |        +------+      +---------+        | V2I, 5-bit bands    |    8 buffers,
+           |     | window,|  gear, cp_trim ^  preset, gear ^         +---------------------+    10 fF each
+           |     | BBPD   |<--+          |                ^ band          phase 2 |     | phase 0 tap
+           |     +--------+   | lock_trim|                |     ring sampler <---+     v
+        fb_clk   bb_late | in_window     |                |     ring_late |    +----------------+
+           |             v    |          |                |               |    | MMD, 2/3 cells |
+           |     +------------+----------+----------------+--+<-----------+    | 8 to 31        |
+           |     | nutiq_ctrl: registers, sequencer, band    |------------------>|                |
+           |     | search, DTC measurement, trim, lock,      | ratio             +----------------+
+           |     | modulator, LMS, DTC code                  |                           | div_clk
+           |     +-------------------------------------------+                           |
+           |                       | dtc_code, dtc_range                                 |
+           |                       v                                                     |
+           |     +-------------------------------------------+                           |
+           +-----| DTC, 8-bit, range bit                     |<--------------------------+
                  +-------------------------------------------+
 
-The IP is delivered as two parts. The analog top ``nutiq`` (``spice/nutiq.sp``) holds the bias, the PFD, the sampler, the lock window, the pump, the filter, the ring and its eight buffers, the divider and the DTC. The logic ``nutiq_ctrl`` (``rtl/nutiq_ctrl.sv`` and the modules it instantiates) connects to the analog top through the ports below.
+The IP is delivered as two parts. The analog top ``nutiq`` (``spice/nutiq.sp``) holds the bias, the lock-point trim, the PFD, the two samplers, the lock window, the pump, the filter, the ring and its eight buffers, the divider and the DTC. The logic ``nutiq_ctrl`` (``rtl/nutiq_ctrl.sv`` and the modules it instantiates) connects to the analog top through the ports below.
 
 Ports of the analog top
 -----------------------
@@ -95,12 +97,18 @@ Ports of the analog top
    * - cp_trim1, cp_trim0
      - in
      - pump current trim, 01 nominal
+   * - lock_trim7 to lock_trim0
+     - in
+     - lock-point trim, offset binary with 128 for no shift; a higher code delays the PFD's ref input, so the loop balances with fb_clk later
    * - bias_start
      - in
      - closes the ring bias's start-up switch across its 1 MΩ filter resistor while high
    * - bb_late
      - out
      - bang-bang sampler decision, 1 when fb_clk lags ref_clk, clocked by fb_clk
+   * - ring_late
+     - out
+     - the ring sampler's decision, 1 when phase 2's dummy tap is high at the fb_clk edge, with the latency of bb_late
    * - in_window
      - out
      - high when the ref_clk and fb_clk edges lie within the lock window of each other
@@ -149,7 +157,7 @@ Ports of the logic
      - out
      - ref_clk
      - read data of reg_addr, combinational from the address
-   * - bb_late
+   * - bb_late, ring_late
      - in
      - fb_clk
      - from the analog top
@@ -193,6 +201,14 @@ Ports of the logic
      - out
      - ref_clk
      - the averaged DTC gain left what the DTC can serve
+   * - lms_converged
+     - out
+     - ref_clk
+     - the LMS has converged at its fine step
+   * - lock_trim[7:0]
+     - out
+     - fb_clk
+     - to the analog top, from the lock-point trim
 
 Registers
 ---------
@@ -250,6 +266,16 @@ Registers are 16 bits wide and written through the register port. The fields tha
      - track, with band_manual a start goes straight to the locked state without preset or gear
    * -
      -
+     - 9
+     - 0
+     - trim_hold, the lock-point trim word is frozen and lock is counted without it
+   * -
+     -
+     - 10
+     - 0
+     - remeasure, a restart measures the DTC again in place of keeping the learned gain
+   * -
+     -
      - 15
      - write 1
      - restart, loads the configuration and starts again (reads 0)
@@ -272,7 +298,7 @@ Registers are 16 bits wide and written through the register port. The fields tha
      - DTC_PERIOD
      - 15:0
      - 38906
-     - reference period over the typical short-range LSB, 4 fraction bits
+     - reference period over the typical short-range LSB, 4 fraction bits, the preset when the DTC measurement fails
    * - 5
      - GAIN_PRESET
      - 14:0
@@ -301,13 +327,13 @@ Registers are 16 bits wide and written through the register port. The fields tha
    * - 8
      - ACQUIRE
      - 11:0
-     - 256
-     - reference cycles of coarse LMS with the gear on
+     - 224
+     - reference cycles with the gear on
    * -
      -
      - 15:12
-     - 4
-     - timeout, reference cycles from the end of the band search to lock, in units of 1024, 0 for no time-out
+     - 2
+     - timeout, reference cycles from the alignment to lock, in units of 1024, 0 for no time-out
    * - 9
      - STATUS
      - 0
@@ -348,6 +374,16 @@ Registers are 16 bits wide and written through the register port. The fields tha
      - 13
      - 0
      - acquire_timeout, sticky, write 1 to clear
+   * -
+     -
+     - 14
+     - 0
+     - lms_converged (read only)
+   * -
+     -
+     - 15
+     - 0
+     - trim_converged (read only)
    * - a
      - GAIN
      - 14:0
@@ -358,8 +394,23 @@ Registers are 16 bits wide and written through the register port. The fields tha
      - 14:0
      - 12158
      - present DTC gain, 6 fraction bits (read only)
+   * - c
+     - TRIM
+     - 7:0, 8
+     - 128, 0
+     - lock-point trim word, and 1 when it sits at 0 or 255 (read only)
+   * - d
+     - DTC_GAIN
+     - 14:0, 15
+     - 0, 0
+     - measured long-range DTC gain in codes a ring period with 6 fraction bits, and 1 when the measurement failed (read only)
+   * - e
+     - LONG_OVER_SHORT
+     - 15:0
+     - 543
+     - long-range over short-range LSB, 8 fraction bits, which turns the measured gain into the short-range preset
 
-The reset values of NF_INT and NF_FRAC give N.f = 12.8 (3.2 GHz), and DTC_PERIOD is 16 times 4000 ps over the typical short-range LSB of 1.645 ps. At every configuration load the logic computes the gain preset as DTC_PERIOD times 2^18 over the N.f word, rounded, which is the reference period over N.f in LSBs with 6 fraction bits. For N.f = 12.8 that is 12158, or 189.97 codes. The preset suits the typical LSB only (see the open rows). The status reads that come from the fb_clk domain (lms_fine, dtc_range, cal_fail and both gains) pass through synchronisers and lag the fb_clk domain by a few reference cycles. The reset values of STATUS, GAIN and GAIN_NOW are those read right after reset.
+The reset values of NF_INT and NF_FRAC give N.f = 12.8 (3.2 GHz). From reset the gain preset is the DTC measured against the ring (below). DTC_PERIOD is 16 times 4000 ps over the typical short-range LSB of 1.645 ps, and when the measurement fails the logic falls back to DTC_PERIOD times 2^18 over the N.f word, rounded, which is the reference period over N.f in LSBs with 6 fraction bits (12158, or 189.97 codes, at N.f = 12.8). The status reads that come from the fb_clk domain (lms_fine, dtc_range, cal_fail and both gains) pass through synchronisers and lag the fb_clk domain by a few reference cycles. The reset values of STATUS, GAIN and GAIN_NOW are those read right after reset.
 
 .. list-table::
    :header-rows: 1
@@ -377,15 +428,21 @@ The reset values of NF_INT and NF_FRAC give N.f = 12.8 (3.2 GHz), and DTC_PERIOD
    * - 2
      - SEARCH
      - band search, preset on
+   * - 6
+     - MEASURE
+     - DTC gain measured against the ring, preset on, skipped on a restart that keeps the learned gain
    * - 5
      - ALIGN
      - preset on until the edges are aligned
    * - 3
      - ACQUIRE
-     - preset off, gear on, LMS coarse then fine, lock counted, time-out running since the end of the search
+     - preset off, gear on, time-out running since the alignment
+   * - 7
+     - TRIM
+     - gear off, 64 cycles of settling, then the trim's search and the LMS, lock counted
    * - 4
      - LOCKED
-     - gear off, LMS fine
+     - lock, trim and LMS tracking
 
 Start-up and modes
 ------------------
@@ -398,20 +455,26 @@ Reset
 Band search
    The band is found by successive approximation from band 16. Each trial band settles for 4 reference cycles, and fb_clk edges are then counted over 32 reference cycles for bits 4 to 2 and over 64 for bits 1 and 0. A bit is kept when the count is at most the window length. Last, the neighbour of the result is counted over 64 cycles and the band whose count lies nearer 64 is kept (the lower one on a tie). The search takes at most 312 reference cycles (1.25 µs).
 
+DTC measurement
+   With the preset still on, the logic sweeps the DTC code in the long range from 0 up in steps of two codes while the ring sampler reads phase 2's dummy tap at each fb_clk edge. Because div_clk follows a ring edge, the code distance between two transitions of ring_late in the same direction is one ring period in long-range LSBs, which is the gain the modulator needs, with no division. Where only a rising and a falling transition fit in the span, twice their distance is taken. The sweep stops after the third confirmed transition and takes at most 160 fb_clk cycles. The measured gain, readable in DTC_GAIN, times LONG_OVER_SHORT is the short-range preset, and above 240 short-range codes the loop starts in the long range with the measured gain. A restart keeps the learned gain and range, rescaled by the old N.f over the new, and measures again only after reset or with CTRL.remeasure set.
+
+Lock-point trim
+   The PFD and pump balance where their charge cancels, which is not where the sampler decides. The trim moves the PFD's balance by delaying its ref input against its fb input, 0.28 ps a code at ss and 0.09 ps a code at ff, and leaves the samplers and the lock window on the bare clocks. Its word sums the sampler's decisions over windows of eight (at a fractional N.f only those whose residue lies within 1/8 of one half), starts with a 16-code step, and halves it on the first reversal or balanced window and at every window after that. It has converged after two reversals or balanced windows at the 1-code step, and then tracks with 64-decision windows and a dead band. trim_hold freezes the word, and TRIM reads it.
+
 Preset
    The preset switch holds vctrl at vpreset through reset, search and alignment. It is released only when a sampler crossing and a cycle inside the lock window have both occurred within the last four reference cycles, or after 64 cycles of waiting. Released at a random moment, the PFD may hold a pulse of nearly a full period, which with the gear on drove vctrl past the rail in the model.
 
 Acquisition with gear
-   With the preset off and the edges aligned, the gear switch raises the pump current four times and halves R, which keeps the damping and doubles the crossover. The LMS runs in its coarse mode (steps of 2^7 gain LSBs) for the ACQUIRE count of reference cycles. Its step then halves whenever an update reverses the last one's direction, or after 64 cycles without a reversal, down to the fine step. Lock is counted only once the LMS has reached the fine step.
+   With the preset off and the edges aligned, the gear switch raises the pump current four times and halves R, which keeps the damping and doubles the crossover, for the ACQUIRE count of reference cycles (224 from reset). The LMS and the trim wait, because the sampler's decisions keep one sign while the loop pulls in and the PFD's lock point with the gear on lies 5.7 to 6.4 ps from the one without it (pump fits of ``make fits``).
 
 Lock
-   lock is asserted after 64 reference cycles in a row with in_window high, and it turns the gear off. The LMS keeps running at its fine step. It starts in the DTC's short range and moves to the long range, rescaling the gain by RANGE_RATIO, when the averaged gain calls for a code above 255. At a near-integer N.f (fraction within 1/16 of an integer) it updates only in windows around each accumulator wrap. The LMS is frozen when the fraction is zero.
+   After the gear goes off and 64 cycles of settling, the lock-point trim searches and the LMS starts from the preset at its coarse step. lock is asserted after 64 reference cycles in a row with in_window high once the trim has converged (STATUS bit 15), and it does not wait for the LMS. lms_converged (STATUS bit 14 and a pin) rises once the LMS has made 64 updates at its fine step with a net drift within 8 gain LSBs. The LMS starts in the range that the preset asks for and moves to the long range, rescaling the gain by RANGE_RATIO, when the averaged gain calls for a code above 255. At a near-integer N.f (fraction within 1/16 of an integer) only the eight edges after each accumulator wrap update the gain, and its step halves when a whole window's net update reverses. The LMS is frozen when the fraction is zero.
 
 Loss of lock
    16 reference cycles in a row outside the window, or a 64-cycle count of fb_clk that is not 63, 64 or 65, clears lock and sets the sticky lock_lost bit. The sequencer then restarts from the band search, unless restart_hold is set, in which case lock is counted again in place.
 
 Acquisition time-out
-   The sequencer counts reference cycles from the end of the band search, through alignment and acquisition. If lock has not come after ACQUIRE's timeout field times 1024 cycles, it sets the sticky acquire_timeout bit and restarts from START, which closes the bias start switch again and runs the search again. The reset value of 4 allows 4096 cycles (16.4 µs). That is above the slowest near-integer lock seen in the model, 11.2 µs from reset on the ff fit at N.f = 12 + 1/64, in the model bench's spur run recorded in ``doc/failures.rst``. With restart_hold set, the bit is set but acquisition goes on in place, as for loss of lock, and the bit is set at most once per acquisition. A timeout of 0 turns the time-out off. The field is taken at the configuration load, like the rest of ACQUIRE. For example, with the reset values a loop whose vctrl stays at a rail after a wrong band (a supply dip can leave the bias low during the search) restarts 16.4 µs after the search.
+   The sequencer counts reference cycles from the alignment, through acquisition and the trim. If lock has not come after ACQUIRE's timeout field times 1024 cycles, it sets the sticky acquire_timeout bit and restarts from START, which closes the bias start switch again and runs the search again with the learned gain kept. The reset value of 2 allows 2048 cycles (8.2 µs). With restart_hold set, the bit is set but acquisition goes on in place, as for loss of lock, and the bit is set at most once per acquisition. A timeout of 0 turns the time-out off. The field is taken at the configuration load, like the rest of ACQUIRE.
 
 Calibration failure
    cal_fail is raised when the averaged gain falls below one code, or exceeds 255 codes in the long range, which happens when the DTC cannot span a period or the sampler's sign is wrong. The gain is then no longer updated.

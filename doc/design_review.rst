@@ -161,13 +161,13 @@ The first transistor loop was then read as a designer would read it (netlists, t
    * - DR20
      - At ss and N.f = 12 + 1/64 the PFD and pump lock 2.6 ps from the sampler's zero, and the sign-sign LMS settles 9 % off the right gain, with a spur of -25.5 dBc and no lock within 5 us (model). The range crossings put the gap at -6.0 to +4.9 ps.
      - high
-     - A lock-point trim driven by the mean of bb_late, and an LMS that correlates with a zero-mean residue sign.
-     - Not built yet. The model's lock and spur rows at ss and ff and ``pfd-static-offset`` stand in ``signoff/pending``.
+     - A lock-point trim (``lock_trim`` in the analog top, between the clocks and the PFD only) with an 8-bit switched-load bank on the PFD's ref input and the same stage at code 128 on its fb input, driven by ``nutiq_trim`` from the mean of bb_late over the middle band of the residue, and an LMS that correlates with the zero-mean sign of acc - 1/2.
+     - Model bench at every corner (``signoff sim`` of 5617ccf on the fits of ``make fits``): the spur is -49.5 dBc at tt, -46.2 at ss and -38.2 at ff, which meets -35 at every corner (-25.5 dBc at ss before), and the lock rows stand in ``signoff/pending`` (DR21). The logic bench's ``trim_gap_plus_6ps`` and ``trim_gap_minus_6ps`` move the fit's PFD offset by 6 ps either way and must converge and lock, which they do, with the middle-band edges 0.41 and 0.47 ps early of the sampler's zero against the 0.3 ps budget (listed misses). The gap bench (tt, 20 seeds, 10 mV a device on the PFD, pump and sampler) gave 830.5 ps before the trim and 809.0 ps after it (rows ``gap_before`` and ``gap_after``, pending), because the pump's dummy buffer cannot carry the difference that mismatch leaves between UP and DN (design failures). The cornerloop bench sets the trim to the code that cancels its gap on transistors at its own vctrl, and its settling error at ss fell from 10.01 to 6.01 ps (-3.74 ps of gap at 0.255 V, code 141).
    * - DR21
      - The preset gain is 1.8 times too small at ff and 1.78 times too large at ss, and every restart reloads it, so at ff and 12 + 1/64 lock comes only at 11.2 us (model).
      - high
-     - A preset from a start-up measurement of the DTC's LSB (DR27), halving on a reversal over a near-integer window (DR30), and a restart that keeps the learned gain rescaled by the ratio of N.f.
-     - Not built yet. The lock rows at ss and ff and ``dtc-preset-corner`` stand in ``signoff/pending``.
+     - A preset from a start-up measurement of the DTC (DR27), halving on the reversal of a whole near-integer window's net update (DR30), and a restart that keeps the learned gain and range, rescaled by the old N.f over the new, unless CTRL.remeasure is set.
+     - Logic bench (0 failures of 47 cases on the committed fits): ``restart_keeps_gain`` forces a loss of lock and checks that the gain read back after the restart is the learned one, and ``restart_new_nf`` changes N.f through a restart and checks the rescaled gain within 0.5 %. ``test_logic.py::test_sequencer`` checks the same rescale (12.8 to 13.8). The measured-preset cases on the ss and ff fits lock within their own runs. The model's lock rows at every corner still miss 4 us (``signoff/pending``).
    * - DR22
      - The fixed share's gate sits behind 1 MOhm and 20 pF (20 us at tt). In a run of the bias alone with that node starting at vdd, a stage's tail current read 47 uA at 0.1 us and 312 uA at 60 us, while the sequencer waits 0.2 us, so the band search would run on a ring far from its final current.
      - high
@@ -196,13 +196,13 @@ The first transistor loop was then read as a designer would read it (netlists, t
    * - DR27
      - The preset from the band found measures the passives, not the DTC, so at the crossings it would be 0.65 and 1.64 times the right gain.
      - high
-     - A preset from a start-up measurement of the DTC itself.
-     - Not built yet (calibration work). ``dtc-preset-corner`` stands in ``signoff/pending``.
+     - The DTC is measured against the ring after the band search. A second sampler clocked by fb_clk samples phase 2's dummy tap (``ring_late``), ``nutiq_dtc_cal`` sweeps the code in the long range, and the code distance between two same-direction transitions is the gain T_vco/LSB itself. LONG_OVER_SHORT turns it into the short-range preset.
+     - Logic bench cases ``preset_ss``, ``preset_ff`` and ``preset_x1`` to ``preset_x4`` (the crossings' DTC LSBs of ``doc/crossings.rst`` on the tt fit), each at N.f = 12 + 1/64 and 12 + 1/1024: the measured preset is within 15 % of the final gain, and the gain at the fine step and the final gain within 3 %, in all 12. ``test_calibration_logic.py`` runs the sweep on a synthetic sampler at the tt, ss and ff long-range LSBs and ring periods of 250, 312.5 and 417 ps (worst 147 cycles, within about 1 code without jitter).
    * - DR28
      - A delay bank's step follows gate delay over 3 to 1, and a trim settled with the gear on is off once it is off.
      - high
-     - Step at most 0.3 ps at the slowest corner and range at least ±11 ps at the fastest, converged after the gear is off.
-     - Not built yet (calibration work).
+     - Step at most 0.3 ps at ss and range at least ±11 ps at ff, from a bank of 2^k unit cells a bit with an SLVT driver, and the trim searches only after the gear is off and 64 cycles of settling.
+     - The pump group of ``make fits`` measures the trim's shift at every code at each corner (``trim_shift_s``), and the model bench prints its step and range: 0.273 to 0.288 ps a code at ss, 0.157 to 0.172 at tt, 0.086 to 0.103 at ff, -11.81 to +11.41 ps at ff, monotonic at every corner. The same group gives the gap with the gear off and on (-1.02 and -7.38 ps at tt, -2.94 and -8.63 at ss, +0.26 and -5.47 at ff), and the model applies the gear's own offset. The gap bench covers the seeds (DR20).
    * - DR29
      - With the switch closed, the reference current alone slews 20 to 24 pF from vdd, about 0.6 us at tt and 1.0 us at ss by a reading of the netlist, against a 0.2 us start wait.
      - high
@@ -211,8 +211,8 @@ The first transistor loop was then read as a designer would read it (netlists, t
    * - DR30
      - At ss and 12 + 1/64, halving on every reversal collapses the step with the gain still 5 to 11 % off.
      - high
-     - At near-integer N.f the step halves when the net update over a whole window reverses.
-     - Not built yet (calibration work). The spur rows at ss and ff stand in ``signoff/pending``.
+     - At near-integer N.f only the eight edges after each accumulator wrap update the gain, and the step halves when the net update of a whole window reverses against the last window's or is zero. Away from near-integer N.f a single reversal halves it, as before.
+     - ``test_calibration_logic.py`` (testbench ``lms_window_tb``) halves on a synthetic near-integer decision stream, and ``lms_tb`` at 12 + 1/64 and 13 - 1/64 from ±15 % at the tt, ss and ff LSBs reaches the fine step with the gain within 0.31 %. Model spur rows at 12 + 1/64 and 16 - 1/64: -50.5 and -50.3 dBc at tt, -46.2 and -50.7 at ss, -48.7 and -38.2 at ff (``signoff sim`` of 5617ccf). The logic bench's measured-preset cases check the gain at the fine step within 3 %.
    * - DR31
      - 560 CPU minutes were measured, and the 3 ps step and the new benches add to them, 74 to 81 minutes of CI at the last run's packing.
      - medium

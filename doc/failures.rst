@@ -62,8 +62,17 @@ Static phase offset of +3.9 ps at 0.5 V
 Preset buffer sinks only 40 uA
    With gear on and UP held during preset, vpreset rose to 0.62 V. This is not fixed in the circuit. The sequencer must keep gear off while preset is on.
 
-Static phase offset of -2.6 ps at ss (open)
-   The pump bench gives a static offset of -0.60 ps at tt, -2.61 ps at ss and +0.92 ps at ff at vctrl = 0.35 V, and the sampler decides at +0.13, +0.13 and +0.63 ps, so the loop rests 2.7 ps from the sampler's decision point at ss, over the plan's 2 ps. Removing one cause at a time in copies of the bench's transient deck split the ss offset into three parts of similar size: the sampler's 8-fin input on fb, against 2 fins on ref, delays fb at the PFD by 1.0 ps (-2.23 ps with the sampler left out, but the sampler sees the same delay), the dummy-node buffer sits 5.0 mV above the output at ss (-1.39 ps, and the offset falls by about 40 mV/V with vctrl to cross zero near 0.45 V), and the UP switch is driven by an inverter while the DN switch is driven by a transmission gate (-1.22 ps at ss, +1.25 ps at ff). At 0.43 V, where the ss loop locks at 3.2 GHz, the offset is -1.03 ps. The pump's UP/DN mismatch times the reset pulse is not the cause: with both sides on the currents differ by 0.32 % at 0.35 V, and the bench's 1.4 % comes from the off switch's leakage with one side held. A 3-fin load on ref moved the offset to +0.41 ps but moved the sampler's point to +2.88 ps, which leaves the gap between them as it was, so it was rejected. Larger switch drivers, buffered pump inputs and matched drivers on both sides each fixed one corner and broke another, the last leaving a common offset near -4 ps. The fix needs the matched drivers together with a dummy buffer of higher gain. Many of those variants also failed their transient operating point at ff (every node NaN), which an ``.ic`` holding up and dn at 0 V cured, as in the sampler decks, so a changed PFD will need it in the pump's transient deck too. The model's fit takes the offset at 0.35 V only, so at ss it overstates the offset at the 3.2 GHz point (0.43 V), and a fit that carries the offset against vctrl is the next step for the model.
+Static phase offset of -2.6 ps at ss
+   The pump bench gives a static offset of -0.60 ps at tt, -2.61 ps at ss and +0.92 ps at ff at vctrl = 0.35 V, and the sampler decides at +0.13, +0.13 and +0.63 ps, so the loop rests 2.7 ps from the sampler's decision point at ss, over the plan's 2 ps. Removing one cause at a time in copies of the bench's transient deck split the ss offset into three parts of similar size: the sampler's 8-fin input on fb, against 2 fins on ref, delays fb at the PFD by 1.0 ps (-2.23 ps with the sampler left out, but the sampler sees the same delay), the dummy-node buffer sits 5.0 mV above the output at ss (-1.39 ps, and the offset falls by about 40 mV/V with vctrl to cross zero near 0.45 V), and the UP switch is driven by an inverter while the DN switch is driven by a transmission gate (-1.22 ps at ss, +1.25 ps at ff). At 0.43 V, where the ss loop locks at 3.2 GHz, the offset is -1.03 ps. The pump's UP/DN mismatch times the reset pulse is not the cause: with both sides on the currents differ by 0.32 % at 0.35 V, and the bench's 1.4 % comes from the off switch's leakage with one side held. A 3-fin load on ref moved the offset to +0.41 ps but moved the sampler's point to +2.88 ps, which leaves the gap between them as it was, so it was rejected. Larger switch drivers, buffered pump inputs and matched drivers on both sides each fixed one corner and broke another, the last leaving a common offset near -4 ps. The fix needs the matched drivers together with a dummy buffer of higher gain. Many of those variants also failed their transient operating point at ff (every node NaN), which an ``.ic`` holding up and dn at 0 V cured, as in the sampler decks, so a changed PFD will need it in the pump's transient deck too. The model's fit takes the offset at 0.35 V only, so at ss it overstates the offset at the 3.2 GHz point (0.43 V), and a fit that carries the offset against vctrl is the next step for the model. The lock-point trim now moves the PFD's balance onto the sampler's zero in place of a matched pump. In the cornerloop bench at ss the gap at the loop's own vctrl (0.255 V) was -3.74 ps with the trim at code 128, code 141 left -0.07 ps, and the settling error fell from 10.01 to 6.01 ps (``signoff sim`` of ed3877c).
+
+Lock trim did not empty its bank between edges
+   The first trim cell (a 24-fin driver, a 0.53 fF unit and a 12-fin pull-down) gave steps down to -3.7 ps above code 128 at ss, and 23.5 ps at code 255 against about 35 ps, in a stepping deck at 1 ns a code. The pull-down and the 160 fF bank had a time constant of about 0.2 ns, so the ramp node still held 0.13 to 0.25 V at the next edge, and that edge came early by an amount that grew with the code. The driver is now 12 fins with a 0.31 fF unit and the pull-down 24 fins, which cuts the time constant about fourfold. A code held for three cycles then gives the same skew within 0.01 ps in its first and last cycle at ss, and the table is monotonic at every corner (steps of 0.273 to 0.288 ps at ss, 0.157 to 0.172 ps at tt and 0.086 to 0.103 ps at ff, range -11.81 to +11.41 ps at ff, from the fit runs of ``make fits`` on the trim cell).
+
+Trim table run stopped with a timestep too small
+   A single run of all 256 codes at 1 ns a code stopped at 242.95 ns on a code change, with a timestep of 1.25e-24 s. It stopped at the same time with two different cells, so the circuit was not the cause. Past about 45 ns the spacing of doubles exceeds ngspice's smallest step (1e-11 of the 1 ps maximum step), and a breakpoint can then no longer be met. The fit's table now comes from eight runs of 32 codes, each under 27 ns, which give the same table as a single 0.8 ns run that happened to complete.
+
+PFD and pump lock hundreds of ps off the sampler's zero under mismatch (open)
+   The gap bench (``signoff sim`` of 7b54458 at tt, 20 seeds with 10 mV of threshold offset on every device of the PFD, the pump and the sampler, gear off, vctrl 0.35 V) put the PFD and pump's balance point from -224 to +831 ps from the sampler's zero, while the sampler's zeros stayed within -0.72 to +1.28 ps. Only 5 of the 20 seeds lie within the trim's range of about 21 ps at tt, and those trim to 0.20 ps or less. Between pulses the pump steers its UP current into the dummy node and its DN current out of it, so the dummy buffer must carry their difference, and it can source or sink only about its 5 uA tail. With the offsets the main branches no longer follow the replica. At the operating point seed 3 had 8.7 uA of UP against 15.2 uA of DN, where 4.25 times the replica's 3.0 uA was expected for both, and the dummy node sat at 0.09 V against vctrl at 0.35 V (0.04 V in seed 12, 0.07 V in seed 5, 0.39 V in seed 1, and 0.35 V without offsets). At each pulse the switches then share the charge of their source nodes with vctrl (-178 uA for 20 ps in seed 12, in a run without the trim cell), and the balance moves by hundreds of ps. Where the dummy node holds, the UP and DN difference during the 65 ps overlap still moves the balance by several ps (seed 1, -5.5 ps with the dummy node 44 mV above vctrl). Not yet tried are sources and sinks at a higher overdrive so that an offset moves less current, main branches that the replica loop measures, a dummy buffer that can carry the worst difference, and a shorter reset overlap. The gap bench is the test.
 
 Ring, bias and buffers
 ----------------------
@@ -286,7 +295,7 @@ Logic never left its power-up state in a two-state simulator
 vctrl driven past the rails when acquisition began
    In the real-number model at tt, every case whose band search ended with the edges far apart drove vctrl to -0.09 V within two reference cycles of the preset's release. The pump started from a random phase error of up to a period with the gear on, which doubles the drop across R (4 times the current through half the resistor, about 0.6 V). The sequencer now releases the preset on a cycle whose edges lie in the lock window, with a 64-cycle limit for a band so close to the target that the phase hardly slips, and the gear comes on only after the first cycle in the window once the preset is off.
 
-Lock and spur at N.f = 12 + 1/64 off the typical corner (open)
+Lock and spur at N.f = 12 + 1/64 off the typical corner
    The model bench locks from reset with the preset DTC gain, which is right for the typical short-range LSB (1.645 ps). At ss the LSB is 2.92 ps and at ff 0.903 ps, and at 12 + 1/64 the near-integer windows let the LMS update on about a quarter of the cycles. Four schedules were run on the fits of the model bench at each corner.
 
    - First schedule (coarse step of 2^6 gain LSBs during the 256 acquisition cycles, then halving every 16 cycles). At ss lock came at 6.12 us (run to 20 us), and at ff not within 5 us.
@@ -295,6 +304,41 @@ Lock and spur at N.f = 12 + 1/64 off the typical corner (open)
    - Halving when an update reverses the last one's direction, or after 64 cycles without a reversal (in use). tt locks by 3.25 us with a -44.0 dBc spur, ss is unchanged (4.07 us, 10.14 ps, -19.5 dBc), and at ff 12 + 1/64 locks at 11.2 us, after the gain moved to the long range at 6.35 us.
 
    At ss the cause is not the schedule. The LMS settled at a gain word of 7962 at 12 + 1/64, where 7289 is right (9.2 % high). The fitted static offset of the PFD and pump is -2.61 ps at ss against -0.60 ps at tt, while the sampler decides within 0.13 ps of the PFD's inputs, so the loop rests where the sampler sees one sign. The windows after a wrap see the fresh step of the gain error and those before it see the error the loop has already tracked, so the constant sign drives the gain off until the fresh steps outweigh it. With the offset set to the tt value in a copy of the ss fit and nothing else changed, the gain settled 1.2 % low, the spur at 12 + 1/64 fell to -53.6 dBc, and with the schedule in use every ss lock and spur row was met (3.09 us, 79.5 ppm, 3.24 ps, -50.8 dBc worst). The fix belongs in the PFD and pump, whose static offset the plan budgets at 2 ps or less. At ff the preset is 1.8 times too small and the gain must cross the short range's limit before it can move to the long range, which takes 6.35 us with so few updates. That needs a preset closer to the corner's LSB, which the logic cannot know today.
+
+   The lock-point trim, the measured preset and the LMS's near-integer rules below now meet the spur at every corner (-49.5 dBc at tt, -46.2 at ss and -38.2 at ff, model bench under ``signoff sim`` of 5617ccf). The lock rows still miss (below).
+
+LMS ran off during acquisition
+   With the LMS coarse during the gear's pull-in, the sampler's decisions kept one sign, and at N.f = 12.8 the residue sign is unbalanced (2 of 5). The gain rose from a measured 110 codes to 150 at ss, where 107 were needed (model on the ss fit with a scratch trim table). The LMS now starts with the trim, after the gear is off and 64 cycles of settling.
+
+Integer-modulus measurement scrambled the phase
+   With the fraction off during the DTC measurement, fb_clk slipped 250 ps a cycle at N.f = 12.8, and the preset was released 950 ps off at ss. The fraction now stays on, since div_clk follows a ring edge at either modulus and the sweep reads the same period.
+
+Stale alignment released the preset
+   The sampler crossings from the sweep were still in the four-cycle edge history when the alignment began. An alignment now counts only after 12 cycles in ALIGN.
+
+LMS near-integer halving stalled on zero-net windows
+   At 13 - 1/64 in the LMS testbench, once the gain was within one coarse step every window's net update was exactly zero, so the step never halved and the fine step never came. A zero-net window now counts as a reversal.
+
+LMS held the DTC gain 13 % low at near-integer N.f
+   At ff and N.f = 16 - 1/64 the model's spur was -17.6 dBc, and the gain held at 113.9 long-range codes where 131.3 were needed. Within the loop bandwidth the loop follows the ramp of a gain error and leaves it only in the step at each accumulator wrap. The edges before the wrap carry the tail of the previous step, whose sign follows the step's, and paired with the opposite residue sign their updates cancelled those after the wrap at any gain. Now only the eight edges after each wrap update the gain. On the committed ff fit the gain reaches 129.5 codes and the spur -38.2 dBc, where the long range's INL steps near codes 23 to 26 and 118 to 121 (about 2 ps each) set the rest, so the -42 dBc stretch goal is missed at ff.
+
+Transfer and ripple runs gave no figure once lock waited for the trim
+   The sweeps stopped 4 us plus their window after reset, and the later lock left them short. Above the loop bandwidth the 20 ps modulation also reached the sampler nearly whole, and the trim followed it for 10 us at 20 and 30 MHz (ss) and 40 MHz (ff), so lock never came. The runs now allow 10 us for lock and set CTRL.trim_hold, which leaves the trim at code 128, since the PFD and pump transfer a few ps off the sampler's zero as they do on it.
+
+Trim cases judged on the fit's lock point
+   The logic bench's first check added the fit's trim shift to its PFD offset and missed by 0.6 to 0.85 ps in runs where the trim had done its work. That sum stands for the mean of all fb_clk edges, which the DTC's INL puts 0.8 ps below the middle-band edges on the tt fit, while the trim reads only the middle band. The check now measures the middle-band edges in the run's last 2 us against the sampler's zero.
+
+Trim settles 0.4 to 0.5 ps early (open)
+   With the fit's PFD offset moved by 6 ps either way, the trim converges and holds its code with the middle-band edges 0.41 and 0.47 ps early of the sampler's zero, against the plan's 0.3 ps after the trim. The tracking dead band of 16 out of 64 decisions is a likely reason but was not confirmed. Both cases stand in the logic bench as listed misses.
+
+Trim never converged when its windows balanced
+   In the model at tt and N.f = 15 + 1/64 the trim stopped at code 133 with windows of eight decisions that summed to zero, so it neither moved nor counted a reversal, converged never rose, and the time-out restarted the loop every 8.2 us. A balanced window in the search now counts as a reversal. The tt spur at 15 + 1/64 then came out at -49.5 dBc (model bench under ``signoff sim`` of 5617ccf).
+
+Trim stepped the wrong way after the gear (open)
+   At ss and N.f = 12.8 the loop was still 10 to 25 ps late from the gear's pull-in when the trim started, 64 cycles after the gear went off, and a 32-code first step followed that tail to code 64. Halving at every window after the first reversal then left a walk back of one code a window, and lock came at 4.89 us (model on a scratch ss fit). Registering bb_late and clearing the sum while the trim waits did not change this, since the sums were already empty. A 2-code first step that doubles while windows agree and halves only on reversals oscillated at a 4-code step, because the loop's lag behind a step reads as agreement, and doubling only from the third agreeing window ended that but took 210 to 353 cycles where the present search takes 145 to 586 in the trim's testbench. Halving only on reversals, without growth, took up to 127 cycles where 100 were asked at the ss step in the same testbench, so it was not kept.
+
+Lock misses 4 us (open)
+   Schedules tried, each on the model at tt, ss and ff (lock times at N.f = 9.6, 12.8, 16.0 and 12 + 1/64, "none" for no lock within 5 us): 224 gear cycles and a 32-code first step, tt 3.98, 4.09, 3.45 us and late, ss none, none, 3.94, none, ff 4.37, 4.21, 3.39, none (scratch fits); 288 gear cycles and a 16-code first step, tt 4.14, 4.23, 3.69, none, ss none, 4.69, 3.61, none (scratch fits); 224 gear cycles and a 16-code first step, tt 3.86, 4.01, 3.56, 4.61 (scratch fits); the same with 128 cycles of settling before the trim on the committed fits, tt 4.36, 3.99, 3.73, 4.64, ss 4.47, 4.71, 3.93, none, ff none, 4.69, 3.61, none; and 64 cycles of settling with the balanced-window rule above (in use), tt 3.80, 3.75, 3.55, 4.36, ss 4.43, none, 3.51 and 4.43, ff 4.23, 4.09, 3.35, none (``signoff sim`` of 5617ccf). At a fractional N.f the trim counts only the decisions near the middle of the residue, two of five at 12.8 and a quarter at 12 + 1/64, and it starts about 3.1 us after reset at ss, so its search ends after 4 us. Starting the trim sooner needs a gear transient that settles faster, and a search that uses more of the decisions needs a way to remove the DTC error from them.
 
 Modulus late at the MMD during a fast band search (open)
    The flow constrains fb_clk at 416.7 MHz, the top of the operating range. During the band search the ring can run in a band above 4.0 GHz (4.27 GHz at ss and 5.88 GHz at ff in the fits' ring tables, which set the divider bench's input) with a count of 9, which takes fb_clk to 474 and 653 MHz. The routed design of the flow bench run (``signoff sim`` on dd5dc5b) was timed again at those rates by ``make flow-rates``. The register paths meet, but div_ratio misses its 0.8 ns allowance for the DTC by 105 ps at the slow corner at 474 MHz and by 159 ps at the fast corner at 653 MHz (pessimistic there, since the allowance is the DTC's delay at ss), so the MMD can sample a modulus that is still changing. No fix has been tried yet.

@@ -4,20 +4,22 @@ nutiq is a fractional-N clock PLL for the DRAM PHY of a low-power SoC. It multip
 
 ```
              +--------+ up/dn  +------+      +---------+ vctrl  +---------------------+
-ref_clk ---->|  PFD   |------->|  CP  |----->| filter  |------->| ring, replica bias, |==> phase[7:0]
-       +---->| window |        +------+      +---------+        | V2I, 5-bit bands    |    8 buffers,
-       |     |  BBPD  |   gear, trim ^   preset, gear ^         +---------------------+    10 fF each
-       |     +--------+              |                ^ band              | phase 0 tap
-    fb_clk   bb_late | in_window     |                |                   v
-       |             v               |                |           +----------------+
-       |     +-----------------------+----------------+--+        | MMD, 2/3 cells |
-       |     | nutiq_ctrl: registers, sequencer, band    |        | 8 to 31        |
-       |     | search, lock, modulator, LMS, DTC code    |------->|                |
-       |     +-------------------------------------------+ ratio  +----------------+
-       |                       | dtc_code, dtc_range                       | div_clk
-       |                       v                                           |
-       |     +-------------------------------------------+                 |
-       +-----| DTC, 8-bit, range bit                     |<----------------+
+ref_clk ---->| trim,  |------->|  CP  |----->| filter  |------->| ring, replica bias, |==> phase[7:0]
+       +---->| PFD,   |        +------+      +---------+        | V2I, 5-bit bands    |    8 buffers,
+       |     | window,|  gear, cp_trim ^  preset, gear ^         +---------------------+    10 fF each
+       |     | BBPD   |<--+          |                ^ band          phase 2 |     | phase 0 tap
+       |     +--------+   | lock_trim|                |     ring sampler <---+     v
+    fb_clk   bb_late | in_window     |                |     ring_late |    +----------------+
+       |             v    |          |                |               |    | MMD, 2/3 cells |
+       |     +------------+----------+----------------+--+<-----------+    | 8 to 31        |
+       |     | nutiq_ctrl: registers, sequencer, band    |------------------>|                |
+       |     | search, DTC measurement, trim, lock,      | ratio             +----------------+
+       |     | modulator, LMS, DTC code                  |                           | div_clk
+       |     +-------------------------------------------+                           |
+       |                       | dtc_code, dtc_range                                 |
+       |                       v                                                     |
+       |     +-------------------------------------------+                           |
+       +-----| DTC, 8-bit, range bit                     |<--------------------------+
              +-------------------------------------------+
 ```
 
@@ -108,44 +110,52 @@ make test        # pytest, then signoff run signoff/nutiq.toml
 | `dtc` | 37 codes in each range, span, LSB, INL, and a supply step at mid code |
 | `divider` | modulus sequences crossing every boundary of 8 to 31 at the fastest band the band search applies (5.5 GHz at tt and ss, 6.5 GHz at ff), four decks side by side |
 | `model` | the committed block fit of its corner (ring table, DTC, pump, detectors, lock window, divider), measured afresh when stale, then the model with the logic: lock from reset, transfer, supply ripple and spurs |
-| `logic` | `nutiq_ctrl` around the model, one run a case: band search, LMS from high and low gain, near-integer N.f, short DTC, range switch, integer mode, loss of lock, and vctrl held at a rail through acquisition until the time-out restarts the search |
+| `logic` | `nutiq_ctrl` around the model, one run a case: band search, LMS from high and low gain, near-integer N.f, short DTC, range switch, integer mode, loss of lock, vctrl held at a rail through acquisition until the time-out restarts the search, the lock-point trim from a gap of +6 and -6 ps, the measured DTC preset on the ss and ff fits and on the crossings' DTC LSBs at N.f = 12 + 1/64 and 12 + 1/1024, a restart that keeps the learned gain and one that changes N.f |
 | `reset` | `nutiq_ctrl` in Icarus through a power-up and a warm reset, released at offsets from both clocks' synchronising edges, with fb_clk near 250 MHz, at 16/9.6 of ref_clk and stopped, and every output bit checked for X or Z in reset and from 64 edges of each clock after release |
 | `loop` | the whole transistor loop at tt: a 60 ps phase step and a step of N.f from 12.80 to 12.82, a run without a step beside them, and the model on the same start |
-| `cornerloop` | the transistor ring tuned to 3.2 GHz by short runs and a secant on long runs (Kvco from the committed fit), then a 64-cycle settling run with the fitted ring and divider, started with the reference on the first fb_clk edge, and three ten-cycle runs on transistors at +40, 0 and -40 ps |
+| `cornerloop` | the transistor ring tuned to 3.2 GHz by short runs and a secant on long runs (Kvco from the committed fit), with the divider, DTC, sampler and trim-table runs beside the tuning, the gap on transistors at the start vctrl and the trim code that cancels it, then a 64-cycle settling run with the fitted ring and divider, started with the reference on the first fb_clk edge, and three ten-cycle runs on transistors at +40, 0 and -40 ps |
 | `jitter` | ring phase noise at 2.4, 3.2 and 4.0 GHz from 20 charge kicks and `.noise` of every ring device at 32 points of the cycle, the noise of the DTC, divider, PFD, pump and bias from their own held-node runs, and the loop's budget (`nutiq/budget.py`) |
 | `spacing` | the ring and its eight buffers at 4.0 GHz with a threshold offset drawn on every device (10 mV sigma an instance, 20 fixed seeds), each seed retuned to 4.0 GHz by band and vctrl |
 | `flow` | `nutiq_ctrl` through the stock OpenROAD-flow-scripts on asap7 (`flow/run.sh`), synthesis to detailed routing, then the worst setup and hold slack over the slow and fast corners after extraction and the detailed router's violation count |
+| `gap` | the PFD, pump and sampler at tt over 20 fixed seeds with 10 mV of threshold offset on every device: each seed's balance point less its sampler's zero with the trim at code 128, and again with the code that cancels it |
 | `supply` | ten tapered buffers into 1 pF through package RLC onto the ring's rails, the ring, bias, buffers and filter at 3.2 GHz with the loop open, against the same run without the aggressor, and the budget for the bounce of that run |
 | `powerup` | the ring and its bias from a 100 ns supply ramp with the bias's start-up switch closed, vctrl at the preset and band 16: the time for the tail current to come within 1 % of its final value, and its change over 30 µs after the switch opens |
 
 The loop bench first tunes the transistor ring to 3.2 GHz and measures the DTC's LSB at its corner. Short ring runs find the band and come within a few mV, and the start vctrl is read from a line through two settled runs 2 mV apart, since the band bank's off capacitors slow the ring by about 0.09 % over the first 50 ns. It then builds the whole transistor loop at N.f = 12.8, with vctrl and C1 charged to the tuned voltage and the modulator running in Icarus through `d_cosim`, and runs its three decks side by side. The phase error is the mean of fb_clk minus ref_clk over the last 16 reference cycles, the frequency error that of phase 0 over the last 32, and the power the mean supply power of the IP over the same 32 cycles. The deck runs gear at a 3 ps maximum step, because at 4 ps Newton ran away on the sampler's latch as it resolved near-coincident edges in lock, and the ring is tuned with the same method, step and node shunts. The bench prints what the tuning leaves, from a settled ring run at the start vctrl beside the loop runs (-1.7 ppm at tt in the whole run of 7640c8c), and whether the phase-step and no-step runs have settled from it, their last 16-cycle mean against the 16 before. `make loop-variants` runs eight variants of the deck with other reset and stop times, and all eight completed at the first attempt at 3 ps (50.5 CPU minutes, on b467960).
 
-The model bench takes the block fit of its corner (below), then runs the logic with the model in Verilator. The lock rows are the worst over N.f = 9.6, 12.8, 16.0 and 12 + 1/64, each from reset with the preset DTC gain. The spur is the worst over 9.6 + 1/64, 12 + 1/64, 15 + 1/64 and 16 - 1/64, read over 16384 reference cycles that start 20 µs after lock, which gives the LMS time to converge.
+The model bench takes the block fit of its corner (below), then runs the logic with the model in Verilator. The lock rows are the worst over N.f = 9.6, 12.8, 16.0 and 12 + 1/64, each from reset with the preset DTC gain. The spur is the worst over 9.6 + 1/64, 12 + 1/64, 15 + 1/64 and 16 - 1/64, read over 16384 reference cycles that start 500 cycles after both lock and the LMS's own convergence (`lms_converged`), so the figure is that of the converged gain. The transfer and ripple runs hold the trim at code 128 (CTRL.trim_hold), since their modulation reaches the sampler almost whole above the loop bandwidth and the trim would follow it.
 
 The reset bench releases rst_n at -1, 0 and +1 ps from a rising ref_clk edge and from a falling fb_clk edge, the edges that the two reset synchronisers use, and at a falling ref_clk edge. Each domain is out of reset by the third edge of its own clock, and the sequencer leaves its start state by ref_clk edge 54, so the outputs are checked from edge 64 of each clock to ref_clk edge 1024 while the register port reads every address in turn. The bench also prints the count while rst_n is low (`reset.unknown_in_reset`), which has no row of its own, and its pytest case requires it to be 0.
 
-The planted logic fault (`tests/faults/lms_sign.patch`) reverses the LMS sign, a one-character slip in `nutiq_lms`. On a scratch copy with the patch applied, the logic bench gave 53 failures in 27 of its 29 cases, all but the zero-fraction and integer-mode cases where the LMS is frozen, against 0 on the same commit without it.
+The planted logic fault (`tests/faults/lms_sign.patch`) reverses the LMS sign, a one-character slip in `nutiq_lms`. On a scratch copy of the calibration branch with the patch applied, the logic bench's LMS cases gave 18 failed checks in 9 cases, against 0 failures in the whole bench without it (`signoff sim` of the logic bench on da4bf7c). The whole-run fault entry reruns every case.
 
 ## Control logic
 
-`nutiq_ctrl` runs in two clock domains. The ref_clk domain holds the registers, the sequencer, the band search and the lock detector, and the fb_clk domain, on the falling edge of fb_clk, holds the modulator and the LMS. From reset the sequencer holds vctrl at the preset and searches the band by successive approximation from band 16, counting fb_clk edges against the reference. It releases the preset on a cycle whose edges lie in the lock window, then acquires with the gear on (four times the pump current, half the resistor) and the LMS in its coarse mode for 256 reference cycles. Lock is counted once the LMS has reached its fine step, and needs 64 cycles in a row inside the window. Lock turns the gear off. Loss of lock is 16 cycles in a row outside the window or a count slip, and it restarts the search unless restart_hold is set. An acquisition that has not locked within ACQUIRE's time-out (4096 reference cycles from reset) restarts the search too and sets a sticky status bit. bias_start closes the switch across the ring bias's filter resistor while rst_n is low and in the start state, so the bias settles in a fraction of a microsecond in place of the filter's 20 µs. In integer mode the DTC is parked at code 0 and the modulator's fraction is off.
+`nutiq_ctrl` runs in two clock domains. The ref_clk domain holds the registers, the sequencer, the band search and the lock detector, and the fb_clk domain, on the falling edge of fb_clk, holds the modulator, the LMS, the DTC measurement and the lock-point trim. From reset the sequencer holds vctrl at the preset and searches the band by successive approximation from band 16, counting fb_clk edges against the reference. With the preset still on it then measures the DTC against the ring (below), waits for a cycle whose edges lie in the lock window, releases the preset and acquires with the gear on (four times the pump current, half the resistor) for 224 reference cycles. After the gear goes off and 64 cycles of settling, the lock-point trim and the LMS start together. Lock is the specification's criterion, 64 reference cycles in a row inside the window after acquisition, with the trim converged, and it does not wait for the LMS. The LMS's own convergence is a status bit and the pin `lms_converged`, and the model bench's spur window waits for it. Loss of lock is 16 cycles in a row outside the window or a count slip, and it restarts the search unless restart_hold is set. An acquisition that has not locked within ACQUIRE's time-out (2048 reference cycles from the alignment) restarts the search too and sets a sticky status bit. bias_start closes the switch across the ring bias's filter resistor while rst_n is low and in the start state, so the bias settles in a fraction of a microsecond in place of the filter's 20 µs. In integer mode the DTC is parked at code 0 and the modulator's fraction is off.
 
-The LMS pairs each sampler decision with the sign of the residue that set that edge's code, through a history matched to the sampler's latency. Its step starts at 2^7 gain LSBs and halves when an update reverses the last one's direction, or after 64 cycles without a reversal, down to 2^2. It starts in the short DTC range, moves to the long range when the averaged gain needs a code above 255, and raises cal_fail when the averaged gain leaves what the DTC can serve. At a near-integer N.f it updates only in windows around each accumulator wrap.
+The DTC gain is measured, not assumed, because the DTC's LSB follows the transistors (0.55 to 1.8 times its typical value over the corners) while the band found follows the passives. A second sampler in the analog top, clocked by fb_clk, samples the dummy tap of phase 2's buffer (`ring_late`). Since div_clk follows a ring edge, sweeping the DTC code in the long range moves the fb_clk edge across the ring's waveform, and the code distance between two transitions of ring_late in the same direction is one ring period in long-range LSBs, which is the gain itself. The sweep runs up in steps of two codes, stops after the third confirmed transition, refines each transition used by one sample between, and takes twice the high or low time where no pair fits in the span. It takes at most 147 fb_clk cycles (unit testbench, ff at 2.4 GHz). The measured gain times LONG_OVER_SHORT gives the short-range preset, and above 240 short-range codes the loop starts in the long range with the measured gain. A restart, the automatic one after loss of lock or a time-out included, keeps the learned gain and range, rescaled by the ratio of the old N.f to the new, and measures again only after reset or with CTRL.remeasure set.
+
+The lock-point trim (`lock_trim`, in the analog top) moves the PFD and pump's balance against the sampler's zero, which the sampler and the lock window never see. In the fits of `make fits` the gap between them was -1.02 ps at tt, -2.94 ps at ss and +0.26 ps at ff with the gear off, and 5.7 to 6.4 ps more negative with it on, so the trim converges only after the gear is off. `nutiq_trim` sums the sampler's decisions over windows of eight and steps its 8-bit word down when late wins. At a fractional N.f it counts only the decisions whose residue lies within 1/8 of one half, where a DTC gain error adds nothing. The search starts with a 16-code step, halves it on the first reversal or balanced window and at every window after that, and has converged after two reversals or balanced windows at the 1-code step. It then tracks with 64-decision windows and a dead band.
+
+The LMS pairs each sampler decision with the sign of the residue that set that edge's code, through a history matched to the sampler's latency. Its step starts at 2^7 gain LSBs and, away from near-integer N.f, halves when an update reverses the last one's direction or after 64 cycles without a reversal, down to 2^2. At a near-integer N.f only the eight edges after each accumulator wrap update the gain, and the step halves when the net update of a whole window between wraps reverses against the last window's, or is zero. lms_converged rises after 64 updates at the fine step whose net drift stays within 8 gain LSBs. The LMS moves to the long range when the averaged gain needs a code above 255, and raises cal_fail when the averaged gain leaves what the DTC can serve.
 
 | address | register | bits (reset value) |
 |---|---|---|
-| 0 | CTRL | 0 run (1), 1 int_mode (0), 2 band_manual (0), 3 restart_hold (0), 4 lms_hold (0), 5 gain_manual (0), 7:6 cp_trim (01), 8 track (0), 15 restart (write 1) |
+| 0 | CTRL | 0 run (1), 1 int_mode (0), 2 band_manual (0), 3 restart_hold (0), 4 lms_hold (0), 5 gain_manual (0), 7:6 cp_trim (01), 8 track (0), 9 trim_hold (0), 10 remeasure (0), 15 restart (write 1) |
 | 1 | NF_INT | 4:0 integer part of N.f (12) |
 | 2 | NF_FRAC | 15:0 fraction of N.f in 1/65536 (52429) |
 | 3 | BAND | 4:0 band used when band_manual is set (16) |
-| 4 | DTC_PERIOD | 15:0 reference period over the typical short-range LSB, 4 fraction bits (38906) |
+| 4 | DTC_PERIOD | 15:0 reference period over the typical short-range LSB, 4 fraction bits (38906), the preset when the measurement fails |
 | 5 | GAIN_PRESET | 14:0 gain preset used when gain_manual is set, 6 fraction bits (12158) |
 | 6 | LMS | 2:0 fine step (2), 5:3 coarse step (7), as log2 of the gain word's LSBs, 8:6 sampler latency in fb_clk cycles (1) |
 | 7 | RANGE_RATIO | 7:0 short over long LSB, 8 fraction bits (122) |
-| 8 | ACQUIRE | 11:0 reference cycles of coarse LMS with the gear on (256), 15:12 acquisition time-out in units of 1024 reference cycles, 0 for none (4) |
-| 9 | STATUS | 0 lock, 1 cal_fail, 2 lock_lost (sticky, write 1 to clear), 3 dtc_range, 4 lms_fine, 7:5 state, 12:8 band, 13 acquire_timeout (sticky, write 1 to clear), read only otherwise |
+| 8 | ACQUIRE | 11:0 reference cycles with the gear on (224), 15:12 acquisition time-out in units of 1024 reference cycles, 0 for none (2) |
+| 9 | STATUS | 0 lock, 1 cal_fail, 2 lock_lost (sticky, write 1 to clear), 3 dtc_range, 4 lms_fine, 7:5 state, 12:8 band, 13 acquire_timeout (sticky, write 1 to clear), 14 lms_converged, 15 trim_converged, read only otherwise |
 | a | GAIN | 14:0 averaged gain, read only |
 | b | GAIN_NOW | 14:0 gain, read only |
+| c | TRIM | 7:0 lock-point trim word, 8 word at 0 or 255, read only |
+| d | DTC_GAIN | 14:0 measured long-range gain, 6 fraction bits, 15 measurement failed, read only |
+| e | LONG_OVER_SHORT | 15:0 long over short LSB, 8 fraction bits (543) |
 
 The block fit of every corner is committed in `model/fit_<corner>.txt`, made by `make fits` from transistor runs of the blocks on the schematic. Its header carries a stamp for each group of entries (ring, pump, sampler, DTC, divider, lock window, filter), a hash of the cells that the group's decks reach, its decks and modules, the fit's own code, the kit's model file and the corner's settings. The model and loop benches take the committed fit when every stamp is that of the present sources, and otherwise measure the stale groups afresh at their corner and take the rest from it. With only the pump group stale the tt fit took 2.6 CPU minutes, against 43 to 51 for a whole fit (loaded machine). A pytest case fails when a committed fit is stale, so CI never measures a group that `make fits` should have. The ring searches of the loop, cornerloop, supply and spacing benches start from the fit's band table at vpreset in place of a bisection over the bands, and still find their band and vctrl on transistors. The logic bench reads the tt and ss fits too.
 
