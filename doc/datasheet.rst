@@ -516,6 +516,12 @@ Each figure below names its run and its source. The limits are the specification
      - the logic bench (``python -m nutiq.logic``) on the committed tt and ss fits, outside sign-off, on commit c47448a
    * - S8
      - the whole sign-off run (``.ci/run``) on a clean clone of commit 7640c8c at 8 cores, with the loop bench's start vctrl from a line through two settled ring runs and the cornerloop bench's 64-cycle settling run from the first fb_clk edge; every figure but the cornerloop bench's equals that of S7
+   * - S9
+     - single-bench ``signoff sim`` runs on commit ed3877c, with the lock-point trim and the ring sampler in the analog top and the fits of ``make fits``: the loop bench at tt and the cornerloop bench at tt, ss and ff
+   * - M2
+     - single-bench ``signoff sim`` runs on commit 5617ccf: the model bench at tt, ss and ff on the committed fits, the logic, reset and flow benches, the dtc bench at every corner and the jitter bench
+   * - G1
+     - the gap bench under ``signoff sim`` on commit 7b54458, whose trim cell, PFD, pump and sampler are those of the present design
 
 .. list-table::
    :header-rows: 1
@@ -563,12 +569,12 @@ Each figure below names its run and its source. The limits are the specification
      - S1, S2
    * - DTC span (``dtc.span_ps``)
      - at least 417 ps
-     - 419.0
-     - 744.8
-     - 486.0, long range
-     - 2.0 ps (tt)
+     - 421.7
+     - 749.8
+     - 488.8, long range
+     - 4.7 ps (tt)
      - schematic
-     - S1
+     - M2
    * - wrong divider counts over 8 to 31 (``divider.count_errors``)
      - 0
      - 0 at 5.5 GHz
@@ -579,68 +585,68 @@ Each figure below names its run and its source. The limits are the specification
      - S1
    * - lock time from reset (``model.lock_time_us``), worst of N.f = 9.6, 12.8, 16.0 and 12 + 1/64
      - at most 4 µs
-     - 3.25
+     - 4.36, unmet (12 + 1/64)
+     - unmet, 12.8 does not lock within 5 µs
      - unmet, 12 + 1/64 does not lock within 5 µs
-     - unmet, 12 + 1/64 does not lock within 5 µs (3.09 worst of the other three)
-     - 0.75 µs (tt), unmet at ss and ff
+     - unmet at every corner
      - model
-     - S1, M1
+     - M2
    * - frequency error at lock (``model.lock_freq_error_ppm``)
      - at most 100 ppm
-     - 3.21
-     - no value (12 + 1/64)
+     - 3.22
+     - no value (12.8)
      - no value (12 + 1/64)
      - unmet at ss and ff
      - model
-     - S1, M1
+     - M2
    * - phase error at lock (``model.lock_phase_error_ps``)
      - at most 10 ps
-     - 0.73
-     - no value (12 + 1/64)
+     - 0.92
+     - no value (12.8)
      - no value (12 + 1/64)
      - unmet at ss and ff
      - model
-     - S1, M1
+     - M2
    * - closed-loop bandwidth at N.f = 12.8 (``model.bandwidth_mhz``)
      - 6 to 15 MHz
-     - 10.31
-     - 6.57
-     - 10.40
-     - 0.57 MHz (ss)
+     - 10.33
+     - 6.58
+     - 10.43
+     - 0.58 MHz (ss)
      - model
-     - S1, M1
+     - M2
    * - peaking (``model.peaking_db``)
      - at most 1.5 dB
-     - 0.63
-     - 0.88
-     - 0.79
-     - 0.62 dB (ss)
+     - 0.61
+     - 0.90
+     - 0.71
+     - 0.60 dB (ss)
      - model
-     - S1, M1
+     - M2
    * - largest fractional spur, worst of four near-integer N.f (``model.spur_dbc``)
      - at most -35 dBc
-     - -40.5
-     - -25.5, unmet
-     - no value, 12 + 1/64 locks too late for its window (-36.5 worst of the other three)
-     - 5.5 dB (tt), unmet at ss and ff
+     - -49.5
+     - -46.2
+     - -38.2
+     - 3.2 dB (ff)
      - model
-     - S1, M1
+     - M2
    * - same, stretch goal
      - at most -42 dBc
-     - -40.5
-     - -25.5
-     - no value
-     - missed by 1.5 dB at tt, gates nothing
+     - -49.5
+     - -46.2
+     - -38.2
+     - missed by 3.8 dB at ff, gates nothing
      - model
-     - S1, M1
+     - M2
    * - jitter for 5 mV supply ripple at 1 to 50 MHz (``model.supply_jitter_pp_ps``)
      - at most 40 ps pk-pk
-     - 3.57
-     - 16.5
-     - 6.51
-     - 23.5 ps (ss)
+     - 3.54
+     - 17.2
+     - 6.30
+     - 22.8 ps (ss)
      - model with the ring's supply sensitivity
-     - S1, M1
+     - M2
    * - integrated jitter, 10 kHz to 125 MHz, worst of 2.4, 3.2 and 4.0 GHz (``jitter.rms_ps``)
      - at most 5 ps rms
      - 4.90
@@ -659,60 +665,60 @@ Each figure below names its run and its source. The limits are the specification
      - S2
    * - supply power at 3.2 GHz (``loop.power_mw``)
      - at most 32 mW (stretch 20), tt only
-     - 1.869
+     - 1.884
      -
      -
      - 30.1 mW (stretch 18.1)
      - schematic, whole loop
-     - S7
+     - S9
    * - settled phase error on transistors (``loop.phase_error_ps``)
      - at most 10 ps, tt only
-     - 5.48
+     - 5.25
      -
      -
-     - 4.52 ps
+     - 4.75 ps
      - schematic, whole loop
-     - S7
+     - S9
    * - settled frequency error on transistors (``loop.freq_error_ppm``)
      - at most 100 ppm, tt only
-     - 5.44
+     - 3.13
      -
      -
-     - 94.6 ppm
+     - 96.9 ppm
      - schematic, whole loop
-     - S7
+     - S9
    * - model against transistors, phase step (``loop.phase_step_error_pct``)
      - at most 20 %, tt only
-     - 2.90
+     - 3.08
      -
      -
-     - 17.1 %
+     - 16.9 %
      - schematic and model
-     - S7
+     - S9
    * - model against transistors, frequency step (``loop.freq_step_error_pct``)
      - at most 20 %, tt only
-     - 5.15
+     - 5.08
      -
      -
-     - 14.8 %
+     - 14.9 %
      - schematic and model
-     - S7
+     - S9
    * - settled phase error with the fitted ring and divider (``cornerloop.settle_phase_error_ps``)
      - at most 10 ps
-     - 5.01
-     - 10.01, unmet
-     - 2.47
-     - unmet by 0.01 ps (ss)
+     - 4.01
+     - 6.01
+     - 2.48
+     - 3.99 ps (ss)
      - schematic, behavioural ring and divider
-     - S8
+     - S9
    * - settled frequency error, same run (``cornerloop.settle_freq_error_ppm``)
      - at most 100 ppm
-     - 0.70
-     - 0.90
-     - 2.45
-     - 97.6 ppm (ff)
+     - 0.14
+     - 0.03
+     - 1.91
+     - 98.1 ppm (ff)
      - schematic, behavioural ring and divider
-     - S8
+     - S9
    * - ten cycles on transistors, wrong counts and correction sign (``cornerloop.tran_*``)
      - 0 and 1
      - 0, 1
@@ -720,15 +726,31 @@ Each figure below names its run and its source. The limits are the specification
      - 0, 1
      - met
      - schematic, whole loop
-     - S8
+     - S9
+   * - lock point against the sampler's zero before the trim, worst of 20 mismatch seeds (``gap.before_ps``)
+     - at most 11 ps (the project's own row), tt only
+     - 830.5, unmet
+     -
+     -
+     - unmet by 819.5 ps
+     - schematic
+     - G1
+   * - the same after the trim (``gap.after_ps``)
+     - at most 0.3 ps (the project's own row), tt only
+     - 809.0, unmet (0.20 or less for the 5 seeds within the trim's range)
+     -
+     -
+     - unmet
+     - schematic
+     - G1
    * - logic bench failures and cases (``logic.failures``, ``logic.cases``)
      - 0 failures, 4 or more cases
-     - 0 of 31
+     - 0 of 47, with 2 listed misses (the trim's lock point 0.41 and 0.47 ps from the sampler's zero against 0.3)
      -
      -
      - met
      - RTL with the model
-     - S7
+     - M2
    * - output bits unknown after reset (``reset.unknown_outputs``)
      - 0
      - 0 in 44 releases
@@ -736,15 +758,15 @@ Each figure below names its run and its source. The limits are the specification
      -
      - met
      - RTL in Icarus
-     - S4
+     - M2
    * - setup slack, hold slack and route violations of the logic (``flow.*``)
      - no negative slack, no violation
-     - setup 0.1033 ns (slow), hold 0.0179 ns (fast), 0 violations
+     - setup 0.0531 ns (slow), hold 0.0181 ns (fast), 0 violations
      -
      -
      - met
      - routed layout of the logic, extracted
-     - S7
+     - M2
    * - bias settled from a supply ramp, shortest time from a settled supply to reset release (``powerup.settle_us``)
      - at most 3 µs (the project's own row)
      - 1.20
@@ -764,7 +786,7 @@ Each figure below names its run and its source. The limits are the specification
 
 The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter bench takes the ring's impulse sensitivity from charge kicks in a transient, the noise of each device from ``.noise`` at points through the cycle, and the noise of every other block from its own small-signal runs, and the budget shapes each source by the loop's transfer. The ring alone gives 4.15 ps at tt, 6.51 ps at ss and 3.15 ps at ff of the integrated jitter (2 ps in the architecture's budget).
 
-The rows marked unmet stand open in ``signoff/pending`` with their causes. At ss the PFD and pump lock 2.6 ps away from the sampler's decision point, and at N.f = 12 + 1/64 the LMS then settles 9 % away from the right DTC gain, which gives the ss spur and the lock miss at that N.f. At ff the preset gain is 1.8 times too small for the fast corner's LSB (0.90 ps against the typical 1.645 ps), and at 12 + 1/64 the near-integer windows let the LMS learn too slowly to lock within 5 µs. The integrated jitter at ss is set by the ring's own channel noise. The phase spacing is set by the threshold offsets of the phase buffers' first inverters. The figures of the loop and cornerloop benches (S3) are from a commit before the ring bias's noise filter, the repeated ring devices and the DTC bank's rescaling, and have not been run again on the present circuits.
+The rows marked unmet stand open in ``signoff/pending`` with their causes. Lock waits for the lock-point trim, which starts 64 cycles after the gear goes off, at a fractional N.f counts only the decisions near the middle of the residue, and at ss is misled by the slow phase transient that the gear leaves, so lock comes after 4 µs at every corner. The gap bench's rows miss because the charge pump's dummy buffer cannot carry the UP and DN difference that 10 mV of threshold offset a device leaves, so under mismatch the PFD and pump balance up to 831 ps from the sampler's zero, far beyond the trim's range. The integrated jitter at ss is set by the ring's own channel noise. The phase spacing is set by the threshold offsets of the phase buffers' first inverters.
 
 The following figures have no limit and are given for reference.
 

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, again later from the requirements alone, and a third time once the first transistor loop had run. Findings DR20 to DR31 come from a later reading of the landed loop at every corner and of the plan for its calibration. Each finding below is stated as the case that failed, with its severity, the change made, and the test or run that covers it. Block bench figures come from the schematic at the corner named, model figures are marked as such, and loop figures come from the whole loop on transistors. Where a test does not exist yet, the entry says so, and its row or part stands in ``signoff/pending``.
 
-The logic is checked in two places. The Icarus testbenches in ``tests/logic`` drive one module, or ``nutiq_ctrl`` with a plant stub, and run under pytest from ``tests/test_logic.py`` (cases are given below as file and function, for example ``test_logic.py::test_lock_detector``). The logic bench (``python -m nutiq.logic``, part of sign-off) closes ``nutiq_ctrl`` around the real-number model on the committed tt fit (and on the ss fit for the band search), one run a case, and checks in every case that the loop locks, that the model raises no assertion and that gear and preset are never on together. Its result is 0 failures in 31 cases.
+The logic is checked in two places. The Icarus testbenches in ``tests/logic`` drive one module, or ``nutiq_ctrl`` with a plant stub, and run under pytest from ``tests/test_logic.py`` (cases are given below as file and function, for example ``test_logic.py::test_lock_detector``). The logic bench (``python -m nutiq.logic``, part of sign-off) closes ``nutiq_ctrl`` around the real-number model on the committed tt fit (and on the ss fit for the band search), one run a case, and checks in every case that the loop locks, that the model raises no assertion and that gear and preset are never on together. Its result is 0 failures in 47 cases, with 2 listed misses that run and print but do not count (``signoff sim`` of 5617ccf).
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ The logic is checked in two places. The Icarus testbenches in ``tests/logic`` dr
      - A 10 ps offset between the sampler's decision point and the PFD's lock point left the gain 7 % low at N.f = 12.04, with a -31 dBc spur.
      - medium
      - The sampler looks at the PFD's own input nets, and the static phase offset there is budgeted at 2 ps or less.
-     - The pump bench (``python -m nutiq.pump``, outside sign-off) prints the sampler offset, the static phase offset and the UP/DN mismatch. The model bench measures both offsets at each corner for its fit, and the model shifts the sampler's decision and the PFD by them, so the spur rows of R2-4 run with the fitted offsets. No limit row holds the 2 ps budget. The model bench's fits give a static offset of -0.60 ps at tt, -2.61 ps at ss and +0.92 ps at ff, so ss is over the budget, and at ss and N.f = 12 + 1/64 the gain settles 9 % high with a -19.5 dBc spur (model). The same ss fit with the tt offset gives -53.6 dBc, so the failing case of this finding occurs at ss, and the fix must go into the PFD and pump (open).
+     - The pump bench (``python -m nutiq.pump``, outside sign-off) prints the sampler offset, the static phase offset and the UP/DN mismatch. The model bench measures both offsets at each corner for its fit, and the model shifts the sampler's decision and the PFD by them, so the spur rows of R2-4 run with the fitted offsets. No limit row holds the 2 ps budget. The model bench's fits give a static offset of -0.60 ps at tt, -2.61 ps at ss and +0.92 ps at ff, so ss is over the budget, and at ss and N.f = 12 + 1/64 the gain settles 9 % high with a -19.5 dBc spur (model). The same ss fit with the tt offset gives -53.6 dBc, so the failing case of this finding occurs at ss. The lock-point trim of DR20 now moves the PFD's balance onto the sampler's zero, and the ss spur at 12 + 1/64 is -46.2 dBc (model, ``signoff sim`` of 5617ccf).
    * - DR3
      - With ideal unit capacitors following cap_scale and a bank ratio of 3.2, the top of band 0 at ss over the bottom of band 31 at ff is 1.53, short of 4.0/2.4. The DTC span at ss grows to about 1.25 ns.
      - high
@@ -38,7 +38,7 @@ The logic is checked in two places. The Icarus testbenches in ``tests/logic`` dr
      - At ss with loop gain 0.7 and a 4 % residual error, search (1.6 us) plus the overdamped tail (2.06 us) gave 4.12 us to lock.
      - high
      - Gear shift during acquisition (four times Icp, half R, the same damping and twice the crossover) and the faster search of DR4, about 2.7 us at ss.
-     - Model bench at tt, ss and ff, lock from reset release with the preset DTC gain at N.f = 9.6, 12.8, 16.0 and 12 + 1/64. The worst, ``model.lock_time_us``, is 3.25 us at tt and 4.07 us at ss, and at ff N.f = 12 + 1/64 does not lock within 5 us (model). The ss and ff misses stand in ``signoff/pending``, and the design failures document gives their causes and the four LMS schedules tried. The model takes the gear's current ratio from the pump at each corner. ``test_logic.py::test_sequencer`` checks that the gear goes off a cycle after lock.
+     - Model bench at tt, ss and ff, lock from reset release at N.f = 9.6, 12.8, 16.0 and 12 + 1/64, with the DTC gain measured at start-up. The worst, ``model.lock_time_us``, is 4.36 us at tt (12 + 1/64), and at ss 12.8 and at ff 12 + 1/64 do not lock within 5 us (model, ``signoff sim`` of 5617ccf). Lock now waits for the lock-point trim (DR20), and these misses stand in ``signoff/pending`` with the schedules tried in the design failures document. The model takes the gear's current ratio from the pump at each corner. ``test_logic.py::test_sequencer`` checks the order of the states and that lock waits for the trim.
    * - DR6
      - The filter assumed Kvco/f = 0.48 /V. A symmetric-load ring has 1.3 to 10 /V, which gives 30 to 45 MHz bandwidth and 4 to 11 dB of peaking.
      - high
@@ -217,4 +217,4 @@ The first transistor loop was then read as a designer would read it (netlists, t
      - 560 CPU minutes were measured, and the 3 ps step and the new benches add to them, 74 to 81 minutes of CI at the last run's packing.
      - medium
      - The README's CPU table lists every bench with the run that gave it, and the aim is 75 minutes.
-     - The README's CPU table, from the whole sign-off run of 7640c8c, with about 490 CPU minutes in the benches. The loop bench took 78.8 CPU minutes at 3 ps on the committed fit (83.3 in the run of 5f8d82f, 74 at 4 ps). CI took 76 minutes, inside the 80 asked and just over the aim of 75. The cornerloop bench at ff finished last, since its tuning runs follow one another at the lower priority, and running its divider and DTC runs beside them is the next saving (open).
+     - The README's CPU table, from the whole sign-off run of 7640c8c, with about 490 CPU minutes in the benches, and single-bench runs for the benches that the calibration changed. The cornerloop bench's divider, DTC, sampler and trim-table runs now go beside its ring tuning. The lock-point trim and the ring sampler add 50 devices to the whole-loop deck, and on a loaded machine the loop bench took 102.4 CPU minutes and the cornerloop bench 42 to 64 a corner (``signoff sim`` of ed3877c), against 78.8 and 34 to 48 in the whole run of 7640c8c. The gap bench takes 11.5 CPU minutes. CI's wall time with these stands in the README.

@@ -50,16 +50,18 @@ Instantiation
 ``nutiq_analog`` has the logic-facing ports of the analog top and no others. Its ``lock`` input is read only by the project's after-lock scenarios and can be tied to the logic's lock, as here. Its ``bias_start`` input is traced and checked for an unknown level, but it moves nothing, because the model's bias has no dynamics::
 
    nutiq_analog analog (
-       .ref_clk(ref_clk), .fb_clk(fb_clk), .bb_late(bb_late), .in_window(in_window),
-       .band(band), .div_ratio(div_ratio), .dtc_code(dtc_code), .dtc_range(dtc_range),
-       .preset(preset), .gear(gear), .bias_start(bias_start), .cp_trim(cp_trim), .lock(lock));
+       .ref_clk(ref_clk), .fb_clk(fb_clk), .bb_late(bb_late), .ring_late(ring_late),
+       .in_window(in_window), .band(band), .div_ratio(div_ratio), .dtc_code(dtc_code),
+       .dtc_range(dtc_range), .preset(preset), .gear(gear), .bias_start(bias_start),
+       .cp_trim(cp_trim), .lock_trim(lock_trim), .lock(lock));
 
    nutiq_ctrl ctrl (
        .ref_clk(ref_clk), .fb_clk(fb_clk), .rst_n(rst_n),
        .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-       .bb_late(bb_late), .in_window(in_window), .band(band), .div_ratio(div_ratio),
-       .dtc_code(dtc_code), .dtc_range(dtc_range), .preset(preset), .gear(gear),
-       .bias_start(bias_start), .cp_trim(cp_trim), .lock(lock), .cal_fail(cal_fail));
+       .bb_late(bb_late), .ring_late(ring_late), .in_window(in_window), .band(band),
+       .div_ratio(div_ratio), .dtc_code(dtc_code), .dtc_range(dtc_range), .preset(preset),
+       .gear(gear), .bias_start(bias_start), .cp_trim(cp_trim), .lock_trim(lock_trim),
+       .lock(lock), .lms_converged(lms_converged), .cal_fail(cal_fail));
 
 Note that ``ref_clk`` is an output of the model, which makes the reference itself (4 ns period, first rising edge at 1 ns unless set by plusargs). rst_n should fall just after time 0 (the example drops it at 0.1 ps) so that every flop of the logic sees its edge in a two-state simulator such as Verilator, and it can be released at any time after that. ``nutiq_analog`` runs until the testbench calls ``$finish``.
 
@@ -201,7 +203,7 @@ The committed fits give these loop figures (printed by the model bench on each f
 Programming
 -----------
 
-The register port is synchronous to ref_clk. A write is taken at the rising edge of ref_clk while reg_we is high, so a testbench drives reg_we, reg_addr and reg_wdata from the falling edge, as the example does. reg_rdata follows reg_addr without a clock. The first write should come no earlier than the third rising ref_clk edge after reset release, when the ref_clk domain is out of reset. N.f, the band, the mode, the gain preset, the LMS settings and the ACQUIRE register take effect only at a restart, so a new N.f is written as NF_INT, NF_FRAC and then CTRL with bit 15 set. For N.f = 11.6 the words are 11, 39322 and 0x8041. An acquisition that has not locked 4096 reference cycles after the band search (ACQUIRE bits 15:12, in units of 1024) restarts the loop and sets STATUS bit 13, so a testbench that holds the loop away from lock should expect restarts, or set restart_hold or a time-out of 0. The register map is in "nutiq datasheet", section Registers.
+The register port is synchronous to ref_clk. A write is taken at the rising edge of ref_clk while reg_we is high, so a testbench drives reg_we, reg_addr and reg_wdata from the falling edge, as the example does. reg_rdata follows reg_addr without a clock. The first write should come no earlier than the third rising ref_clk edge after reset release, when the ref_clk domain is out of reset. N.f, the band, the mode, the gain preset, the LMS settings and the ACQUIRE register take effect only at a restart, so a new N.f is written as NF_INT, NF_FRAC and then CTRL with bit 15 set. For N.f = 11.6 the words are 11, 39322 and 0x8041. An acquisition that has not locked 2048 reference cycles after the alignment (ACQUIRE bits 15:12, in units of 1024) restarts the loop and sets STATUS bit 13, so a testbench that holds the loop away from lock should expect restarts, or set restart_hold or a time-out of 0. The register map is in "nutiq datasheet", section Registers.
 
 What the model covers
 ---------------------

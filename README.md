@@ -37,41 +37,44 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | Kvco at 3.2 GHz | 1.61 GHz/V | 1.34 | 1.58 | | ring bench | schematic |
 | ring supply sensitivity, (Δf/f)/(ΔV/V) at 3.2 GHz | +0.0067 | -0.0134 | +0.0240 | 0.04 (architecture) | ring bench | schematic |
 | phase output and tap, worst distance from a rail | 1.0 % and 3.3 % | 0.7 and 2.8 | 1.3 and 3.3 | at most 10 % | buffer bench, 2.4, 3.2 and 4.0 GHz | schematic |
-| DTC span (`dtc.span_ps`) | 419.0 ps | 744.8 | 486.0 (long range) | at least 417 | dtc bench | schematic |
-| DTC INL, and its fundamental | 1.04 ps, 0.50 | 1.54, 0.89 | 1.65, 0.60 | | dtc bench | schematic |
-| DTC delay change for a supply step, mid code | 0.345 ps/mV | 0.677 | 0.165 | | dtc bench | schematic |
+| DTC span (`dtc.span_ps`) | 421.7 ps | 749.8 | 488.8 (long range) | at least 417 | dtc bench | schematic |
+| DTC INL, and its fundamental | 1.24 ps, 0.55 | 1.92, 1.02 | 1.82, 0.67 | | dtc bench | schematic |
+| DTC delay change for a supply step, mid code | 0.355 ps/mV | 0.697 | 0.171 | | dtc bench | schematic |
 | wrong divider counts (`divider.count_errors`) | 0 at 5.5 GHz | 0 at 5.5 GHz | 0 at 6.5 GHz | 0 | divider bench | schematic |
-| lock time from reset (`model.lock_time_us`) | 3.25 µs | no value, 12 + 1/64 does not lock by 5 µs (missed) | no value, the same (missed) | at most 4 | model bench, worst of four N.f | model |
-| frequency error at lock (`model.lock_freq_error_ppm`) | 3.22 ppm | no value (12 + 1/64) | no value (12 + 1/64) | at most 100 | model bench | model |
-| phase error at lock (`model.lock_phase_error_ps`) | 0.73 ps | no value (12 + 1/64) | no value (12 + 1/64) | at most 10 | model bench | model |
-| closed-loop bandwidth (`model.bandwidth_mhz`) | 10.31 MHz | 6.57 | 10.41 | 6 to 15 | model bench, N.f = 12.8 | model |
-| peaking (`model.peaking_db`) | 0.63 dB | 0.88 | 0.79 | at most 1.5 | model bench | model |
-| largest fractional spur (`model.spur_dbc`) | -40.5 dBc | -25.5 (missed) | no value, 12 + 1/64 locks too late for its window (missed) | at most -35 (stretch -42) | model bench, worst of four near-integer N.f | model |
-| jitter for 5 mV supply ripple (`model.supply_jitter_pp_ps`) | 3.58 ps | 16.9 | 6.48 | at most 40 | model bench, 13 frequencies 1 to 50 MHz and the crossover | model |
+| lock time from reset (`model.lock_time_us`) | 4.36 µs (missed), at 12 + 1/64 | no value, 12.8 does not lock by 5 µs (missed) | no value, 12 + 1/64 does not lock by 5 µs (missed) | at most 4 | model bench, worst of four N.f | model |
+| frequency error at lock (`model.lock_freq_error_ppm`) | 3.22 ppm | no value (12.8) | no value (12 + 1/64) | at most 100 | model bench | model |
+| phase error at lock (`model.lock_phase_error_ps`) | 0.92 ps | no value (12.8) | no value (12 + 1/64) | at most 10 | model bench | model |
+| closed-loop bandwidth (`model.bandwidth_mhz`) | 10.33 MHz | 6.58 | 10.43 | 6 to 15 | model bench, N.f = 12.8 | model |
+| peaking (`model.peaking_db`) | 0.61 dB | 0.90 | 0.71 | at most 1.5 | model bench | model |
+| largest fractional spur (`model.spur_dbc`) | -49.5 dBc | -46.2 | -38.2 (stretch missed) | at most -35 (stretch -42) | model bench, worst of four near-integer N.f, after the LMS has converged | model |
+| jitter for 5 mV supply ripple (`model.supply_jitter_pp_ps`) | 3.54 ps | 17.2 | 6.30 | at most 40 | model bench, 13 frequencies 1 to 50 MHz and the crossover | model |
 | lock window of the detector | ±97.7 ps | ±150.8 | ±64.9 | | model fit, window runs | schematic |
-| integrated jitter, 10 kHz to 125 MHz (`jitter.rms_ps`) | 4.90 ps | 7.57 (missed) | 3.71 | at most 5 | jitter bench, worst of 2.4, 3.2 and 4.0 GHz | schematic, budget estimate from device noise |
+| integrated jitter, 10 kHz to 125 MHz (`jitter.rms_ps`) | 4.90 ps | 7.58 (missed) | 3.71 | at most 5 | jitter bench, worst of 2.4, 3.2 and 4.0 GHz | schematic, budget estimate from device noise |
 | the ring's share of it | 4.15 ps | 6.51 | 3.15 | 2 (architecture) | jitter bench | same |
 | worst adjacent phase spacing error (`spacing.worst_pair_ps`) | 3.64 ps (missed), 0.80 ps sigma a phase | | | at most 2.5 | spacing bench, 20 seeds at 10 mV an instance, each retuned to 3.992 to 4.005 GHz | schematic |
 | supply bench, budget beside transistors (`supply.budget_pp_ps`, `supply.transistor_pp_ps`) | 0.45 and 5.54 ps | 0.70 and 8.22 | 1.80 and 8.21 | stretch, no limit | supply bench, 68, 51 and 93 mV of bounce | schematic |
-| settled phase error (`loop.phase_error_ps`) | 5.48 ps | | | at most 10 | loop bench, phase-step run | schematic, whole loop |
-| settled frequency error (`loop.freq_error_ppm`) | 5.44 ppm | | | at most 100 | same run | schematic, whole loop |
-| supply power at 3.2 GHz (`loop.power_mw`) | 1.869 mW | | | at most 32 (stretch 20) | same run | schematic, whole loop |
-| model against transistors, phase step (`loop.phase_step_error_pct`) | 2.90 % | | | at most 20 | loop bench | schematic and model |
-| model against transistors, frequency step (`loop.freq_step_error_pct`) | 5.15 % | | | at most 20 | loop bench | schematic and model |
-| settling with fitted ring and divider (`cornerloop.settle_phase_error_ps`) | 5.01 ps | 10.01 (missed) | 2.47 | at most 10 | cornerloop bench, 64-cycle settling run from the first fb_clk edge | schematic, behavioural ring and divider |
-| same run, frequency (`cornerloop.settle_freq_error_ppm`) | 0.70 ppm | 0.90 | 2.45 | at most 100 | same | same |
+| settled phase error (`loop.phase_error_ps`) | 5.25 ps | | | at most 10 | loop bench, phase-step run, trim at code 128 | schematic, whole loop |
+| settled frequency error (`loop.freq_error_ppm`) | 3.13 ppm | | | at most 100 | same run | schematic, whole loop |
+| supply power at 3.2 GHz (`loop.power_mw`) | 1.884 mW | | | at most 32 (stretch 20) | same run | schematic, whole loop |
+| model against transistors, phase step (`loop.phase_step_error_pct`) | 3.08 % | | | at most 20 | loop bench | schematic and model |
+| model against transistors, frequency step (`loop.freq_step_error_pct`) | 5.08 % | | | at most 20 | loop bench | schematic and model |
+| settling with fitted ring and divider (`cornerloop.settle_phase_error_ps`) | 4.01 ps | 6.01 | 2.48 | at most 10 | cornerloop bench, 64-cycle settling run from the first fb_clk edge, trim at the code that cancels the gap | schematic, behavioural ring and divider |
+| same run, frequency (`cornerloop.settle_freq_error_ppm`) | 0.14 ppm | 0.03 | 1.91 | at most 100 | same | same |
 | ten cycles on transistors, wrong counts and correction sign | 0, 1 | 0, 1 | 0, 1 | 0 and 1 | cornerloop bench, three runs at +40, 0 and -40 ps | schematic, whole loop |
-| logic bench (`logic.failures`, `logic.cases`) | 0 failures of 31 cases | | | 0 failures, 4 or more cases | logic bench on the committed tt and ss fits | RTL with the model |
+| lock point against the sampler's zero before the trim, worst of 20 seeds (`gap.before_ps`) | 830.5 ps (missed) | | | at most 11 (the project's own row) | gap bench, 10 mV a device on the PFD, pump and sampler | schematic |
+| the same after the trim (`gap.after_ps`) | 809.0 ps (missed), 0.20 ps or less for the 5 seeds within the trim's range | | | at most 0.3 (the project's own row) | same | schematic |
+| lock-point trim, step and range | 0.157 to 0.172 ps a code | 0.273 to 0.288 | 0.086 to 0.103, -11.81 to +11.41 ps | step at most 0.3 at ss, range at least ±11 at ff (architecture) | model fit, trim runs | schematic |
+| logic bench (`logic.failures`, `logic.cases`) | 0 failures of 47 cases, 2 listed misses | | | 0 failures, 4 or more cases | logic bench on the committed fits | RTL with the model |
 | output bits unknown after reset (`reset.unknown_outputs`) | 0 in 44 releases, and 0 in reset | | | 0 | reset bench | RTL in Icarus |
-| worst setup slack of the logic (`flow.setup_slack_ns`) | 0.1033 ns at the slow corner (0.4166 at fast) | | | at least 0 | flow bench (8 threads) | routed layout of `nutiq_ctrl`, extracted, the flow's slow and fast Liberty corners |
-| worst hold slack of the logic (`flow.hold_slack_ns`) | 0.0179 ns at the fast corner (0.0536 at slow) | | | at least 0 | same run | same |
+| worst setup slack of the logic (`flow.setup_slack_ns`) | 0.0531 ns at the slow corner (0.4099 at fast) | | | at least 0 | flow bench (8 threads) | routed layout of `nutiq_ctrl`, extracted, the flow's slow and fast Liberty corners |
+| worst hold slack of the logic (`flow.hold_slack_ns`) | 0.0181 ns at the fast corner (0.0551 at slow) | | | at least 0 | same run | same |
 | detailed-route violations (`flow.route_violations`) | 0 | | | 0 | same run | routed layout of `nutiq_ctrl` |
 | bias settled after a supply ramp (`powerup.settle_us`) | 1.20 µs | 2.35 | 0.61 | at most 3 (the project's own row) | power-up bench | schematic, ring held stopped |
 | tail current change after the start-up switch opens (`powerup.open_step_pct`) | 0.10 % | 0.14 | 0.06 | at most 1 (the project's own row) | power-up bench | schematic |
 
-The figures come from one `signoff run signoff/nutiq.toml` of the whole configuration, as CI runs it (`.ci/run` on a clean clone of commit 7640c8c with `shared/` beside it, an empty HOME and 8 cores, 76 minutes in all). Every figure but the cornerloop bench's is the one this table gave for the whole run of 5f8d82f before it, to the digits shown, except the model's bandwidth at ff (10.41 MHz against 10.40). The cornerloop bench's settling run now starts with the reference on the first fb_clk edge and lasts 64 cycles, where it started 60 ps off and lasted 150. From that start it settles within 40 cycles at every corner, and the phase error came out 0.5 to 0.9 ps smaller (5.77, 10.95 and 2.97 ps before), most likely because the 150-cycle run still carried the slow tail of its 60 ps start (its last 16-cycle window still moved by 0.16 ps at tt). The spacing figure moved from 3.34 to 3.64 ps in the run of 5f8d82f, most likely because the start-up switch adds a device to the ring bias and so changes the threshold offset drawn for every later device of each seed. No run was made to confirm that.
+The figures of the model, logic, reset and flow benches come from `signoff sim` of those benches on commit 5617ccf, those of the loop and cornerloop benches from `signoff sim` on commit ed3877c (the same circuits and decks), the dtc and jitter figures from `signoff sim` on 5617ccf (the jitter bench now carries the trim cell in the PFD's noise and gave the same figures to the digits shown), and the gap bench's from `signoff sim` on 7b54458, whose trim cell and PFD, pump and sampler are those of the present design. Every other figure is from the whole sign-off run of 7640c8c (`.ci/run` on a clean clone, 76 minutes), whose benches have not changed since. The analog top now carries the lock-point trim in front of the PFD and a second sampler on phase 2's dummy tap, which load fb_clk and ref_clk a little more, so the DTC's LSB at tt went from 1.645 to 1.654 ps and the loop bench's figures moved by a few tenths (5.48 ps, 5.44 ppm and 1.869 mW before).
 
-The lock and spur rows of the model miss at ss and ff. At ss the PFD and pump lock 2.6 ps away from the bang-bang sampler's decision point (-0.6 ps at tt), and at N.f = 12 + 1/64 the sign-sign LMS then settles 9 % away from the right DTC gain: the spur is -25.5 dBc and N.f = 12 + 1/64 does not lock within the 5 µs run (whole sign-off run of 033df33; -19.5 dBc and 4.07 µs before the bias and DTC changes). On the earlier ss fit, the tt offset in its place gave -50.8 dBc and 3.09 µs, so the offset is the cause. At ff the preset DTC gain is 1.8 times too small (short-range LSB 0.903 ps against the 1.645 ps behind the preset), and at 12 + 1/64 the near-integer windows let the LMS learn on a quarter of the cycles, so the gain crosses into the long range only after 6.3 µs and lock comes at 11.2 µs (spur run at 12 + 1/64). Both spur runs at 12 + 1/64 and 15 + 1/64 lock too late for their 16384-cycle window. These rows stand in `signoff/pending` with their attempts in `doc/failures.rst`.
+The trim moves the PFD and pump's lock point onto the sampler's zero. At ss the gap at the cornerloop bench's own vctrl was -3.74 ps, and the code that cancels it took the settling error there from 10.01 to 6.01 ps. With the DTC gain measured at start-up in place of a preset for the typical LSB, and the LMS's near-integer rules, the spur now meets -35 dBc at every corner (-25.5 dBc at ss before, and no value at ff). Lock still misses 4 µs. Lock waits for the trim, which starts 64 cycles after the gear goes off, at a fractional N.f counts only the decisions near the middle of the residue, and is misled at ss by the slow phase transient that the gear leaves. The gap bench shows a larger fault, in the charge pump. Under 10 mV of threshold offset a device, the PFD and pump balance up to 831 ps from the sampler's zero, because the pump's dummy buffer cannot carry the UP and DN difference that the offsets leave. These rows stand in `signoff/pending` with their attempts in `doc/failures.rst`.
 
 The lock transient of the loop bench's phase-step run at tt is below.
 
@@ -210,29 +213,30 @@ The plot shows metals M2 to M6 of the routed GDS from the flow bench run above, 
 
 ## CPU time
 
-The CPU times are those of the whole sign-off run of 7640c8c (8 cores, up to about 24 runs at once), as each bench printed them, and the wall times are from the start of each bench's run folder to its log's last line, unless the row names another run.
+The CPU times are those of the whole sign-off run of 7640c8c (8 cores, up to about 24 runs at once), as each bench printed them, and the wall times are from the start of each bench's run folder to its log's last line, unless the row names another run. The single-bench runs named in the rows ran side by side with other work, so their CPU times run high against a whole run's.
 
 | run | CPU time | wall time |
 |---|---|---|
 | ring bench, per corner | 13.3 to 18.3 min of ngspice | 14.7 to 19.0 min, 2 runs at once |
 | buffer bench, per corner | 4.1 to 5.5 min of ngspice | 12.0 to 15.2 min |
-| dtc bench, per corner | 3.3 to 3.4 min of ngspice | 1.9 to 2.0 min, 4 decks at once |
+| dtc bench, per corner | 3.5 to 3.6 min of ngspice (`signoff sim` of 5617ccf) | 3.2 to 3.4 min, 4 decks at once |
 | divider bench, per corner | 7.7 to 8.9 min of ngspice | 7.0 to 8.6 min, 2 decks at once |
-| model bench, per corner | 0.8 to 0.9 min on the committed fit, in Verilator | 1.3 to 1.7 min |
+| model bench, per corner | 1.0 to 1.1 min on the committed fit, in Verilator (`signoff sim` of 5617ccf) | 2.4 to 2.5 min |
 | model fit (`make fits`), per corner | about 20 min of wall time for the ring group alone at each corner, 2 runs at once and the three corners side by side (run of b467960) | |
-| jitter bench, per corner | 11.2 to 12.2 min of ngspice | 10.3 to 11.9 min, 2 runs at once |
+| jitter bench, per corner | 13.0 (tt), 13.7 (ss) and 14.6 min (ff) of ngspice (`signoff sim` of 5617ccf) | 10.3 to 11.9 min, 2 runs at once |
 | supply bench, per corner | 15.5 to 16.0 min | 18.2 to 18.4 min, 2 runs at once |
 | spacing bench at tt, 20 seeds | 58.1 min of ngspice, 71 runs | 42.2 min, 4 runs at once |
+| gap bench at tt, 20 seeds | 11.5 min of ngspice (`signoff sim` of 7b54458 at a load near 8) | 5.8 min, 3 runs at once |
 | power-up bench, per corner | 3.1 to 3.8 min of ngspice | 3.2 to 10.6 min, one run |
-| logic bench | 0.8 min, Verilator | 1.5 min |
-| reset bench | 9 s, 22 Icarus runs | 0.3 min |
-| flow bench | 41.8 min (8 threads) | 27.7 min |
-| loop bench at tt | 78.8 min on the committed fit, gear at 3 ps | 37.3 min: 7.3 min of ring, DTC and probe runs, then the three loop runs and a settled ring run side by side |
+| logic bench | 1.3 min for the build and 47 runs, Verilator (`signoff sim` of 5617ccf) | |
+| reset bench | 15 s, 22 Icarus runs (`signoff sim` of 5617ccf) | |
+| flow bench | 46.1 min (8 threads, `signoff sim` of 5617ccf on a loaded machine) | |
+| loop bench at tt | 102.4 min on the committed fit, gear at 3 ps (`signoff sim` of ed3877c, with the trim cell and the ring sampler, beside the three cornerloop corners, the flow and other runs on a machine at a load of 11 to 15) | 48 min, the three loop runs and a settled ring run side by side after 9 min of tuning |
 | `make loop-variants` | 50.5 min (run of b467960) | 2 runs at once |
-| cornerloop bench, per corner | 36.1 (tt), 34.3 (ss) and 47.6 min (ff) of ngspice | 39.1 to 44.3 min, 4 runs at once |
+| cornerloop bench, per corner | 43.6 (tt), 42.1 (ss) and 64.3 min (ff) of ngspice (`signoff sim` of ed3877c, on the same loaded machine) | 47 to 51 min, 4 runs at once |
 | the faults | 33.4 min for the flow's run, and 18.5 min for the dtc, model and logic reruns, apart from the two model runs that stopped and printed none | 9.5 min, after the benches |
 | `pytest`, 583 cases | 1.5 min | |
 | whole `.ci/run` of 7640c8c | | 76 min, of which the benches took 64.8 and the faults 9.5 |
 | whole `.ci/run` of 070f2f2, in a clone under a folder with capitals | | 77 min, 66.3 for the benches and 9.0 for the faults, with every figure equal to that of 7640c8c |
 
-Every bench but the loop bench runs at a lower priority (`nice` in `signoff/nutiq.toml`). The loop bench holds the longest chain of runs that must follow one another, and it starts 16 minutes in, behind the benches of the earlier rows, so at equal priority the load stretched that chain to 60 minutes (run of 5f8d82f, then 86 minutes in all). At the higher priority it took 37.3 minutes and finished 53 minutes in. The cornerloop bench at ff then finished last, 64.8 minutes in, because its own tuning runs follow one another at the lower priority. Its divider and DTC runs do not need the ring's tuning and could go beside it, which would shorten that chain.
+Every bench but the loop bench runs at a lower priority (`nice` in `signoff/nutiq.toml`). The loop bench holds the longest chain of runs that must follow one another, and it starts 16 minutes in, behind the benches of the earlier rows, so at equal priority the load stretched that chain to 60 minutes (run of 5f8d82f, then 86 minutes in all). At the higher priority it took 37.3 minutes and finished 53 minutes in. The cornerloop bench at ff then finished last, 64.8 minutes in, because its own tuning runs follow one another at the lower priority. Its divider, DTC, sampler and trim-table runs, which do not need the ring's tuning, now go beside it.
