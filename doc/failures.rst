@@ -340,6 +340,12 @@ Trim stepped the wrong way after the gear (open)
 Lock misses 4 us (open)
    Schedules tried, each on the model at tt, ss and ff (lock times at N.f = 9.6, 12.8, 16.0 and 12 + 1/64, "none" for no lock within 5 us): 224 gear cycles and a 32-code first step, tt 3.98, 4.09, 3.45 us and late, ss none, none, 3.94, none, ff 4.37, 4.21, 3.39, none (scratch fits); 288 gear cycles and a 16-code first step, tt 4.14, 4.23, 3.69, none, ss none, 4.69, 3.61, none (scratch fits); 224 gear cycles and a 16-code first step, tt 3.86, 4.01, 3.56, 4.61 (scratch fits); the same with 128 cycles of settling before the trim on the committed fits, tt 4.36, 3.99, 3.73, 4.64, ss 4.47, 4.71, 3.93, none, ff none, 4.69, 3.61, none; and 64 cycles of settling with the balanced-window rule above (in use), tt 3.80, 3.75, 3.55, 4.36, ss 4.43, none, 3.51 and 4.43, ff 4.23, 4.09, 3.35, none (``signoff sim`` of 5617ccf). At a fractional N.f the trim counts only the decisions near the middle of the residue, two of five at 12.8 and a quarter at 12 + 1/64, and it starts about 3.1 us after reset at ss, so its search ends after 4 us. Starting the trim sooner needs a gear transient that settles faster, and a search that uses more of the decisions needs a way to remove the DTC error from them.
 
+Logic bench stopped under the planted LMS sign fault
+   The whole sign-off run of b5400c2 ended in SIGNOFF FAIL on its faults. With the LMS sign reversed the gain ran to zero, and the new check of the measured preset divided by the final gain, so the logic bench stopped with a division by zero and gave no value, which is not the failed row that the fault entry asks for. The check now fails such a case with its reason, and a pytest case of known answer drives the gain to zero. On a copy with the patch applied the bench then gave 86 failures in 47 cases, and 0 without it (``signoff sim`` of the logic bench).
+
+Whole sign-off run of 88 minutes (open)
+   The whole ``.ci/run`` of b5400c2 took 88 minutes on 8 cores, against 76 for 7640c8c and the 80 asked. The loop bench started 20 minutes in and took 92.7 CPU minutes (78.8 before), the cornerloop bench 38.0 to 52.4 a corner (34.3 to 47.6), and the faults 12.8 minutes (9.5). The trim cell and the ring sampler add 50 devices to the whole-loop deck, and the ring sampler resolves against phase 2's tap at every fb_clk edge. Its clock could be gated outside the DTC measurement, which was not tried. The gap bench, whose rows come last, started 64 minutes in.
+
 Modulus late at the MMD during a fast band search (open)
    The flow constrains fb_clk at 416.7 MHz, the top of the operating range. During the band search the ring can run in a band above 4.0 GHz (4.27 GHz at ss and 5.88 GHz at ff in the fits' ring tables, which set the divider bench's input) with a count of 9, which takes fb_clk to 474 and 653 MHz. The routed design of the flow bench run (``signoff sim`` on dd5dc5b) was timed again at those rates by ``make flow-rates``. The register paths meet, but div_ratio misses its 0.8 ns allowance for the DTC by 105 ps at the slow corner at 474 MHz and by 159 ps at the fast corner at 653 MHz (pessimistic there, since the allowance is the DTC's delay at ss), so the MMD can sample a modulus that is still changing. No fix has been tried yet.
 

@@ -466,9 +466,12 @@ def calibration_checks(output, case, trace_path):
         if int(preset_range) >= 0:
             # the preset in the codes of the range the LMS ends in
             seen = int(preset) / 64 * fit["dtc_lsb_s"][int(preset_range)] / fit["dtc_lsb_s"][final_range]
-            check("preset", abs(seen / final_gain - 1) <= PRESET_TOLERANCE,
-                  f"preset {int(preset) / 64:.2f} codes in range {preset_range} is {seen / final_gain - 1:+.1%} "
-                  f"of the final {final_gain:.2f} in range {final_range}, allowed {PRESET_TOLERANCE:.0%}")
+            if final_gain <= 0:
+                check("preset", False, f"the final gain is {final_gain:.3f} codes, so the preset cannot be judged")
+            else:
+                check("preset", abs(seen / final_gain - 1) <= PRESET_TOLERANCE,
+                      f"preset {int(preset) / 64:.2f} codes in range {preset_range} is {seen / final_gain - 1:+.1%} "
+                      f"of the final {final_gain:.2f} in range {final_range}, allowed {PRESET_TOLERANCE:.0%}")
         else:
             check("preset", False, "no ALIGN, so no preset handed over")
     if "fine" in case.expect:

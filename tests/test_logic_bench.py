@@ -236,6 +236,17 @@ def test_calibration_checks_pass_and_miss(tmp_path):
     assert logic.calibration_checks("no line", case, trimmed) == ["FAIL calibration: no calibration or summary line"]
 
 
+def test_calibration_checks_fail_on_a_gain_run_to_zero(tmp_path):
+    # an LMS of the wrong sign drives the gain to zero, which must fail the case, not stop the bench
+    fit = small_fit()
+    case = logic.Case("x", nf=12.8, expect={"preset": 1, "final": 1})
+    case.fit_data = fit
+    trace = trim_trace(tmp_path / "trace.txt", 0.0, 0.0)
+    zero = LINE.format(gain=0.0, preset=round(180 * 64), measures=1, restart=0.0)
+    names = {line.split(":")[0] for line in logic.calibration_checks(zero, case, trace)}
+    assert names == {"FAIL preset", "FAIL gain"}
+
+
 def test_a_known_miss_is_printed_but_not_counted():
     known = {"listed": "a reason"}
     assert logic.outcome("listed", ["FAIL a", "FAIL b"], False, known) == ("MISS", 0, "\n      known miss: a reason")

@@ -130,7 +130,7 @@ The model bench takes the block fit of its corner (below), then runs the logic w
 
 The reset bench releases rst_n at -1, 0 and +1 ps from a rising ref_clk edge and from a falling fb_clk edge, the edges that the two reset synchronisers use, and at a falling ref_clk edge. Each domain is out of reset by the third edge of its own clock, and the sequencer leaves its start state by ref_clk edge 54, so the outputs are checked from edge 64 of each clock to ref_clk edge 1024 while the register port reads every address in turn. The bench also prints the count while rst_n is low (`reset.unknown_in_reset`), which has no row of its own, and its pytest case requires it to be 0.
 
-The planted logic fault (`tests/faults/lms_sign.patch`) reverses the LMS sign, a one-character slip in `nutiq_lms`. On a scratch copy of the calibration branch with the patch applied, the logic bench's LMS cases gave 18 failed checks in 9 cases, against 0 failures in the whole bench without it (`signoff sim` of the logic bench on da4bf7c). The whole-run fault entry reruns every case.
+The planted logic fault (`tests/faults/lms_sign.patch`) reverses the LMS sign, a one-character slip in `nutiq_lms`. On a copy with the patch applied, the logic bench gave 86 failures in its 47 cases, against 0 without it (`signoff sim` of the logic bench on both, with the check of the measured preset that now fails a case whose gain has run to zero rather than stopping the bench).
 
 ## Control logic
 
@@ -238,5 +238,6 @@ The CPU times are those of the whole sign-off run of 7640c8c (8 cores, up to abo
 | `pytest`, 583 cases | 1.5 min | |
 | whole `.ci/run` of 7640c8c | | 76 min, of which the benches took 64.8 and the faults 9.5 |
 | whole `.ci/run` of 070f2f2, in a clone under a folder with capitals | | 77 min, 66.3 for the benches and 9.0 for the faults, with every figure equal to that of 7640c8c |
+| whole `.ci/run` of b5400c2, with the trim, the measured preset and the gap bench | | 88 min, of which the benches took 76 and the faults 12.8, so over the 80 asked. It ended in SIGNOFF FAIL, because with the planted LMS sign fault the logic bench stopped on a division by zero in its new preset check and so gave no value in place of a failed row. Every figure equals those of the single-bench runs above. The next commit mends the check, and the fault's own run on it gave 86 failures (no whole run of it yet) |
 
 Every bench but the loop bench runs at a lower priority (`nice` in `signoff/nutiq.toml`). The loop bench holds the longest chain of runs that must follow one another, and it starts 16 minutes in, behind the benches of the earlier rows, so at equal priority the load stretched that chain to 60 minutes (run of 5f8d82f, then 86 minutes in all). At the higher priority it took 37.3 minutes and finished 53 minutes in. The cornerloop bench at ff then finished last, 64.8 minutes in, because its own tuning runs follow one another at the lower priority. Its divider, DTC, sampler and trim-table runs, which do not need the ring's tuning, now go beside it.
