@@ -325,13 +325,19 @@ def read_trace(path):
 
 # figures
 
-def lock_time(trace):
-    """Time from reset release to the first rising edge of lock."""
-    rises = trace.times("lock", 1)
+def first_rise(trace, name, missing):
+    """Time from reset release to the first rise of the traced signal name; missing is the
+    message when it never rises."""
+    rises = trace.times(name, 1)
     rises = rises[rises > trace.reset]
     if rises.size == 0:
-        raise measure.MeasureError("lock was never asserted")
+        raise measure.MeasureError(missing)
     return float(rises[0] - trace.reset)
+
+
+def lock_time(trace):
+    """Time from reset release to the first rising edge of lock."""
+    return first_rise(trace, "lock", "lock was never asserted")
 
 
 def window_after(trace, start_time, cycles):
@@ -454,12 +460,9 @@ def spur_dbc(values, period, carrier_hz, skip_bins=6):
 
 def converged_time(trace):
     """Time from reset release to the first rise of lms_converged."""
-    rises = trace.times("lms_converged", 1)
-    rises = rises[rises > trace.reset]
-    if rises.size == 0:
-        raise measure.MeasureError(f"the LMS never converged in the {(trace.end - trace.reset) * 1e6:.3g} us run, "
-                                   "so there is no spur figure")
-    return float(rises[0] - trace.reset)
+    return first_rise(trace, "lms_converged",
+                      f"the LMS never converged in the {(trace.end - trace.reset) * 1e6:.3g} us run, "
+                      "so there is no spur figure")
 
 
 def spur_figures(trace, cycles=SPUR_CYCLES, settle_cycles=SPUR_SETTLE_CYCLES):
