@@ -453,7 +453,7 @@ Reset
    rst_n clears both domains at once, and each domain leaves reset on the third edge of its own clock. bias_start goes high as soon as rst_n falls, without a clock, and closes the switch across the ring bias's filter resistor, so the bias settles quickly while the IP is held in reset during the supply ramp. rst_n must therefore be held low for at least 3 µs after the supply has settled. The power-up bench ramps the supply from 0 to vdd in 100 ns with the switch closed, and the ring's tail current came within 1 % of its final value 1.20 µs after the ramp at tt, 2.35 µs at ss and 0.61 µs at ff (schematic, ``signoff sim`` of the power-up bench). Opening the switch then moved the tail current by at most 0.15 %. A restart through CTRL or the time-out closes the switch only for the 0.2 µs of the start state, so after a supply dip the IP should be restarted through rst_n. After release the sequencer loads the configuration, computes the gain preset, holds vctrl at vpreset and waits 50 reference cycles with bias_start still high. bias_start falls as the band search begins and rises again at every restart.
 
 Band search
-   The band is found by successive approximation from band 16. Each trial band settles for 4 reference cycles, and fb_clk edges are then counted over 32 reference cycles for bits 4 to 2 and over 64 for bits 1 and 0. A bit is kept when the count is at most the window length. Last, the neighbour of the result is counted over 64 cycles and the band whose count lies nearer 64 is kept (the lower one on a tie). The search takes at most 312 reference cycles (1.25 µs).
+   The band is found by successive approximation from band 16. Each trial band settles for 4 reference cycles, and fb_clk edges are then counted over 32 reference cycles for bits 4 to 2 and over 64 for bits 1 and 0. A bit is kept when the count is at most the window length. Last, the neighbour of the result is counted over 64 cycles and the band whose count lies nearer 64 is kept (the lower one on a tie). The search takes at most 312 reference cycles (1.25 µs). The band is chosen once, at start-up, and nothing follows temperature afterwards. A band found at one end of the temperature range does not hold the output at the other, so a large temperature change after lock drives vctrl to a rail, lock is lost and the loop restarts from the band search, or with restart_hold set stays unlocked. Software that expects such a change should restart the loop.
 
 DTC measurement
    With the preset still on, the logic sweeps the DTC code in the long range from 0 up in steps of two codes while the ring sampler reads phase 2's dummy tap at each fb_clk edge. Because div_clk follows a ring edge, the code distance between two transitions of ring_late in the same direction is one ring period in long-range LSBs, which is the gain the modulator needs, with no division. Where only a rising and a falling transition fit in the span, twice their distance is taken. The sweep stops after the third confirmed transition and takes at most 160 fb_clk cycles. The measured gain, readable in DTC_GAIN, times LONG_OVER_SHORT is the short-range preset, and above 240 short-range codes the loop starts in the long range with the measured gain. A restart keeps the learned gain and range, rescaled by the old N.f over the new, and measures again only after reset or with CTRL.remeasure set.
@@ -511,7 +511,7 @@ Each figure below names its run and its source. The limits are the specification
    * - M1
      - the model bench (``python -m nutiq.model``) on the committed fits of commit 119c9d8, in Verilator, outside sign-off with each corner's settings in the environment. At tt and ss it gives every model row of S1 to within one unit in the last digit shown.
    * - S7
-     - the whole sign-off run (``.ci/run``) on a clean clone of commit 5f8d82f at 8 cores, with the loop deck at a 3 ps step and the ring bias's start-up switch, which gave the loop, logic, flow and power-up figures
+     - the whole sign-off run (``.ci/run``) on a clean clone of commit 5f8d82f at 8 cores, with the loop deck at a 3 ps step and the ring bias's start-up switch, which gave the loop, logic, flow, power-up and spacing figures
    * - L1
      - the logic bench (``python -m nutiq.logic``) on the committed tt and ss fits, outside sign-off, on commit c47448a
    * - S8
@@ -642,27 +642,27 @@ Each figure below names its run and its source. The limits are the specification
    * - jitter for 5 mV supply ripple at 1 to 50 MHz (``model.supply_jitter_pp_ps``)
      - at most 40 ps pk-pk
      - 3.54
-     - 17.2
+     - fails with the running ring's sensitivity (17.2 from the DC figure)
      - 6.30
-     - 22.8 ps (ss)
-     - model with the ring's supply sensitivity
+     - unmet at ss
+     - model with the ring bench's supply sensitivity from DC
      - M2
    * - integrated jitter, 10 kHz to 125 MHz, worst of 2.4, 3.2 and 4.0 GHz (``jitter.rms_ps``)
      - at most 5 ps rms
      - 4.90
-     - 7.57, unmet
+     - 7.58, unmet
      - 3.71
      - 0.10 ps (tt), unmet at ss
      - budget estimate from simulated sensitivities and device noise on the schematic
-     - S1
+     - M2
    * - worst adjacent phase spacing error at 4.0 GHz over 20 mismatch seeds (``spacing.worst_pair_ps``)
      - at most 2.5 ps, tt only
-     - 3.35, unmet
+     - 3.64, unmet
      -
      -
-     - unmet by 0.85 ps
+     - unmet by 1.14 ps
      - schematic
-     - S2
+     - S7
    * - supply power at 3.2 GHz (``loop.power_mw``)
      - at most 32 mW (stretch 20), tt only
      - 1.884
@@ -786,7 +786,7 @@ Each figure below names its run and its source. The limits are the specification
 
 The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter bench takes the ring's impulse sensitivity from charge kicks in a transient, the noise of each device from ``.noise`` at points through the cycle, and the noise of every other block from its own small-signal runs, and the budget shapes each source by the loop's transfer. The ring alone gives 4.15 ps at tt, 6.51 ps at ss and 3.15 ps at ff of the integrated jitter (2 ps in the architecture's budget).
 
-The rows marked unmet stand open in ``signoff/pending`` with their causes. Lock waits for the lock-point trim, which starts 64 cycles after the gear goes off, at a fractional N.f counts only the decisions near the middle of the residue, and at ss is misled by the slow phase transient that the gear leaves, so lock comes after 4 µs at every corner. The gap bench's rows miss because the charge pump's dummy buffer cannot carry the UP and DN difference that 10 mV of threshold offset a device leaves, so under mismatch the PFD and pump balance up to 831 ps from the sampler's zero, far beyond the trim's range. The integrated jitter at ss is set by the ring's own channel noise. The phase spacing is set by the threshold offsets of the phase buffers' first inverters.
+The rows marked unmet stand open in ``signoff/pending`` with their causes. Lock waits for the lock-point trim, which starts 64 cycles after the gear goes off, at a fractional N.f counts only the decisions near the middle of the residue, and at ss is misled by the slow phase transient that the gear leaves, so lock comes after 4 µs at every corner. The gap bench's rows miss because the charge pump's dummy buffer cannot carry the UP and DN difference that 10 mV of threshold offset a device leaves, so under mismatch the PFD and pump balance up to 831 ps from the sampler's zero, far beyond the trim's range. The supply-ripple row fails at ss, because on a running ring the ring bias's filter capacitor to vdd makes the fixed share follow the supply, which raises the ring's supply sensitivity to -0.09 at ss (a 5 mV step on the running ring, schematic, design review DR23) against the -0.0134 from DC that the model takes. The integrated jitter at ss is set by the ring's own channel noise. The phase spacing is set by the threshold offsets of the phase buffers' first inverters.
 
 The following figures have no limit and are given for reference.
 
@@ -804,11 +804,11 @@ The following figures have no limit and are given for reference.
      - 1.34
      - 1.58
      - ring bench, schematic, S1 and S2
-   * - ring supply sensitivity (Δf/f)/(ΔV/V) at 3.2 GHz, 0.04 in the architecture's budget
-     - +0.0063
-     - -0.0126
-     - +0.0234
-     - ring bench, schematic, S1 and S2
+   * - ring supply sensitivity (Δf/f)/(ΔV/V) at 3.2 GHz, 0.04 in the architecture's budget, taken at DC from runs started at three supplies and not on a running ring
+     - +0.0067
+     - -0.0134
+     - +0.0240
+     - ring bench, schematic, S8
    * - DTC INL and its fundamental
      - 1.04 and 0.50 ps
      - 1.54 and 0.89

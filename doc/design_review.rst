@@ -177,7 +177,7 @@ The first transistor loop was then read as a designer would read it (netlists, t
      - The ring's supply sensitivity is taken from runs started at DC at three supplies, where the fixed share's gate follows the reference node. Running, the 20 pF filter capacitor to vdd makes the gate follow vdd, and at tt a 5 mV step on the running ring gave -0.045 against +0.0065 from DC (-0.09 against -0.012 at ss).
      - high
      - The ring bench measures the sensitivity by a step on the running ring, the model takes that figure, and the design holds it at 0.04 or less.
-     - Not built yet. The ring bench still measures from DC, so ``model.supply_jitter_pp_ps`` rests on the DC figure.
+     - Not built yet. The ring bench still measures from DC, so ``model.supply_jitter_pp_ps`` gives 17.2 ps at ss and passes, while the running ring fails the supply-ripple row at ss. The miss stands in ``signoff/pending``.
    * - DR24
      - The loop bench's frequency-step run at tt (gear, 4 ps) stopped at 43.37 ns with a timestep too small, at the identical time with a 3.937 ps step and with every bridge delay moved, with the sampler's ap node 80 mV above vdd and rising while it latched on edges 17 ps apart.
      - high

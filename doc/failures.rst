@@ -125,6 +125,9 @@ Ring bias noise set 13 ps of jitter
 Jitter at ss over the limit (open)
    With the bias mended (entry above), the jitter bench's budget reads 4.90 ps at tt (worst at 4.0 GHz), 7.58 ps at ss (2.4 GHz) and 3.71 ps at ff, against 5 ps. The ring's own device noise sets it, 4.09 ps at tt and 6.51 ps at ss in the loop, and it is white channel noise of the loads, the tails and the input pairs rather than flicker, because the ring's 1/f^3 corner (about 300 kHz) lies far below the loop bandwidth. The bias adds 2.53 ps at tt and 3.73 ps at ss. The bias change is the first attempt on this row. The next is a ring of four times the current at the same swing and frequency (input pairs, loads, tails, fixed and band capacitors all four times), which should halve the ring's share to about 2 ps at tt and 3.3 ps at ss and raise the ring's power from about 1.2 to 5 mW. At ss that still leaves about 5 ps with the bias's share, so the bias noise must come down further as well. Figures from ``signoff sim`` of the jitter bench at tt and standalone runs at ss and ff, schematic, budget estimates.
 
+Supply jitter at ss hidden by the DC sensitivity (open)
+   The ring bench takes the ring's supply sensitivity from runs started at DC at the corner's supply and 5 mV either side (+0.0067 at tt, -0.0134 at ss and +0.0240 at ff), where every slow node settles and the fixed share's gate follows the reference node. The 20 pF filter capacitor added to the fixed share's gate against the bias noise (Ring bias noise set 13 ps of jitter) goes to vdd, so above the filter's pole near 8 kHz the gate follows vdd on a running ring and the cancellation seen at DC is lost. A 5 mV step on the running ring gave -0.045 at tt and about -0.09 at ss (design review DR23). The model bench feeds the DC figure to the loop and prints 17.2 ps at ss against 40, so the supply-ripple row passes in sign-off while the ring as built fails it at ss. No fix is in yet. The ring bench must measure the sensitivity by a step on the running ring, the model must take that figure, and the fixed share's filter must keep the DC cancellation on a running ring.
+
 Ring operating point failed at ff with the filtered fixed share
    In the whole sign-off run the ring bench's preset sweep at ff, the model bench's ring table at ff and the supply bench at ff stopped with no operating point (every stepping method failed). The ring decks give Newton the reference's nodes as nodesets, and the new node behind the fixed share's 1 MOhm filter had none, so it started from zero volts with 31 gates on it. A nodeset on that node at the reference's value fixed the failed deck of the preset sweep at the first attempt, and the ring, model and supply benches were then run again at ff.
 

@@ -88,7 +88,7 @@ The model is set by plusargs. Only the first two are needed for an ordinary run.
      - vctrl and the C1 node at time 0
    * - ``+ripple_amp_v=V``, ``+ripple_freq_hz=F``
      - 0, 1e6
-     - sinusoidal supply ripple, seen by the ring and the DTC through their fitted supply sensitivities
+     - sinusoidal supply ripple, seen by the ring and the DTC through their fitted supply sensitivities (the ring's is taken at DC and is several times smaller than a running ring's at tt and ss)
    * - ``+step_edge=K``, ``+step_s=T``
      - none
      - phase step of the reference from edge K on

@@ -35,7 +35,7 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | highest frequency, fastest band (`ring.f_high_ghz`) | 6.368 GHz | 4.508 | 10.09 | at least 4.0 | ring bench | schematic, phase 0 output |
 | worst adjacent band overlap (`ring.overlap_pct`) | 51.2 % | 22.1 | 69.5 | at least 20 | ring bench | schematic |
 | Kvco at 3.2 GHz | 1.61 GHz/V | 1.34 | 1.58 | | ring bench | schematic |
-| ring supply sensitivity, (Δf/f)/(ΔV/V) at 3.2 GHz | +0.0067 | -0.0134 | +0.0240 | 0.04 (architecture) | ring bench | schematic |
+| ring supply sensitivity, (Δf/f)/(ΔV/V) at 3.2 GHz, from DC | +0.0067 | -0.0134 | +0.0240 | 0.04 (architecture) | ring bench, runs started from DC at three supplies, not a running ring | schematic |
 | phase output and tap, worst distance from a rail | 1.0 % and 3.3 % | 0.7 and 2.8 | 1.3 and 3.3 | at most 10 % | buffer bench, 2.4, 3.2 and 4.0 GHz | schematic |
 | DTC span (`dtc.span_ps`) | 421.7 ps | 749.8 | 488.8 (long range) | at least 417 | dtc bench | schematic |
 | DTC INL, and its fundamental | 1.24 ps, 0.55 | 1.92, 1.02 | 1.82, 0.67 | | dtc bench | schematic |
@@ -47,7 +47,7 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | closed-loop bandwidth (`model.bandwidth_mhz`) | 10.33 MHz | 6.58 | 10.43 | 6 to 15 | model bench, N.f = 12.8 | model |
 | peaking (`model.peaking_db`) | 0.61 dB | 0.90 | 0.71 | at most 1.5 | model bench | model |
 | largest fractional spur (`model.spur_dbc`) | -49.5 dBc | -46.2 | -38.2 (stretch missed) | at most -35 (stretch -42) | model bench, worst of four near-integer N.f, after the LMS has converged | model |
-| jitter for 5 mV supply ripple (`model.supply_jitter_pp_ps`) | 3.54 ps | 17.2 | 6.30 | at most 40 | model bench, 13 frequencies 1 to 50 MHz and the crossover | model |
+| jitter for 5 mV supply ripple (`model.supply_jitter_pp_ps`) | 3.54 ps | fails with the running ring's sensitivity (17.2 from the DC figure) | 6.30 | at most 40 | model bench, 13 frequencies 1 to 50 MHz and the crossover, with the ring bench's DC sensitivity | model |
 | lock window of the detector | ±97.7 ps | ±150.8 | ±64.9 | | model fit, window runs | schematic |
 | integrated jitter, 10 kHz to 125 MHz (`jitter.rms_ps`) | 4.90 ps | 7.58 (missed) | 3.71 | at most 5 | jitter bench, worst of 2.4, 3.2 and 4.0 GHz | schematic, budget estimate from device noise |
 | the ring's share of it | 4.15 ps | 6.51 | 3.15 | 2 (architecture) | jitter bench | same |
@@ -74,7 +74,7 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 
 The figures of the model, logic, reset and flow benches come from `signoff sim` of those benches on commit 5617ccf, those of the loop and cornerloop benches from `signoff sim` on commit ed3877c (the same circuits and decks), the dtc and jitter figures from `signoff sim` on 5617ccf (the jitter bench now carries the trim cell in the PFD's noise and gave the same figures to the digits shown), and the gap bench's from `signoff sim` on 7b54458, whose trim cell and PFD, pump and sampler are those of the present design. Every other figure is from the whole sign-off run of 7640c8c (`.ci/run` on a clean clone, 76 minutes), whose benches have not changed since. The analog top now carries the lock-point trim in front of the PFD and a second sampler on phase 2's dummy tap, which load fb_clk and ref_clk a little more, so the DTC's LSB at tt went from 1.645 to 1.654 ps and the loop bench's figures moved by a few tenths (5.48 ps, 5.44 ppm and 1.869 mW before).
 
-The trim moves the PFD and pump's lock point onto the sampler's zero. At ss the gap at the cornerloop bench's own vctrl was -3.74 ps, and the code that cancels it took the settling error there from 10.01 to 6.01 ps. With the DTC gain measured at start-up in place of a preset for the typical LSB, and the LMS's near-integer rules, the spur now meets -35 dBc at every corner (-25.5 dBc at ss before, and no value at ff). Lock still misses 4 µs. Lock waits for the trim, which starts 64 cycles after the gear goes off, at a fractional N.f counts only the decisions near the middle of the residue, and is misled at ss by the slow phase transient that the gear leaves. The gap bench shows a larger fault, in the charge pump. Under 10 mV of threshold offset a device, the PFD and pump balance up to 831 ps from the sampler's zero, because the pump's dummy buffer cannot carry the UP and DN difference that the offsets leave. These rows stand in `signoff/pending` with their attempts in `doc/failures.rst`.
+The trim moves the PFD and pump's lock point onto the sampler's zero. At ss the gap at the cornerloop bench's own vctrl was -3.74 ps, and the code that cancels it took the settling error there from 10.01 to 6.01 ps. With the DTC gain measured at start-up in place of a preset for the typical LSB, and the LMS's near-integer rules, the spur now meets -35 dBc at every corner (-25.5 dBc at ss before, and no value at ff). Lock still misses 4 µs. Lock waits for the trim, which starts 64 cycles after the gear goes off, at a fractional N.f counts only the decisions near the middle of the residue, and is misled at ss by the slow phase transient that the gear leaves. The gap bench shows a larger fault, in the charge pump. Under 10 mV of threshold offset a device, the PFD and pump balance up to 831 ps from the sampler's zero, because the pump's dummy buffer cannot carry the UP and DN difference that the offsets leave. The supply-ripple row fails at ss. On a running ring the ring bias's filter capacitor to vdd makes the fixed share follow the supply, which raises the ring's supply sensitivity to -0.09 at ss (a 5 mV step on the running ring, schematic, design review DR23), while the ring bench still measures from DC and the model bench takes that figure. These rows stand in `signoff/pending` with their attempts in `doc/failures.rst`.
 
 The lock transient of the loop bench's phase-step run at tt is below.
 
@@ -134,7 +134,7 @@ The planted logic fault (`tests/faults/lms_sign.patch`) reverses the LMS sign, a
 
 ## Control logic
 
-`nutiq_ctrl` runs in two clock domains. The ref_clk domain holds the registers, the sequencer, the band search and the lock detector, and the fb_clk domain, on the falling edge of fb_clk, holds the modulator, the LMS, the DTC measurement and the lock-point trim. From reset the sequencer holds vctrl at the preset and searches the band by successive approximation from band 16, counting fb_clk edges against the reference. With the preset still on it then measures the DTC against the ring (below), waits for a cycle whose edges lie in the lock window, releases the preset and acquires with the gear on (four times the pump current, half the resistor) for 224 reference cycles. After the gear goes off and 64 cycles of settling, the lock-point trim and the LMS start together. Lock is the specification's criterion, 64 reference cycles in a row inside the window after acquisition, with the trim converged, and it does not wait for the LMS. The LMS's own convergence is a status bit and the pin `lms_converged`, and the model bench's spur window waits for it. Loss of lock is 16 cycles in a row outside the window or a count slip, and it restarts the search unless restart_hold is set. An acquisition that has not locked within ACQUIRE's time-out (2048 reference cycles from the alignment) restarts the search too and sets a sticky status bit. bias_start closes the switch across the ring bias's filter resistor while rst_n is low and in the start state, so the bias settles in a fraction of a microsecond in place of the filter's 20 µs. In integer mode the DTC is parked at code 0 and the modulator's fraction is off.
+`nutiq_ctrl` runs in two clock domains. The ref_clk domain holds the registers, the sequencer, the band search and the lock detector, and the fb_clk domain, on the falling edge of fb_clk, holds the modulator, the LMS, the DTC measurement and the lock-point trim. From reset the sequencer holds vctrl at the preset and searches the band by successive approximation from band 16, counting fb_clk edges against the reference. With the preset still on it then measures the DTC against the ring (below), waits for a cycle whose edges lie in the lock window, releases the preset and acquires with the gear on (four times the pump current, half the resistor) for 224 reference cycles. After the gear goes off and 64 cycles of settling, the lock-point trim and the LMS start together. Lock is the specification's criterion, 64 reference cycles in a row inside the window after acquisition, with the trim converged, and it does not wait for the LMS. The LMS's own convergence is a status bit and the pin `lms_converged`, and the model bench's spur window waits for it. Loss of lock is 16 cycles in a row outside the window or a count slip, and it restarts the search unless restart_hold is set. The band is chosen once, at start-up, and does not follow temperature, so a large temperature change after lock can rail vctrl and lose lock (datasheet, Band search). An acquisition that has not locked within ACQUIRE's time-out (2048 reference cycles from the alignment) restarts the search too and sets a sticky status bit. bias_start closes the switch across the ring bias's filter resistor while rst_n is low and in the start state, so the bias settles in a fraction of a microsecond in place of the filter's 20 µs. In integer mode the DTC is parked at code 0 and the modulator's fraction is off.
 
 The DTC gain is measured, not assumed, because the DTC's LSB follows the transistors (0.55 to 1.8 times its typical value over the corners) while the band found follows the passives. A second sampler in the analog top, clocked by fb_clk, samples the dummy tap of phase 2's buffer (`ring_late`). Since div_clk follows a ring edge, sweeping the DTC code in the long range moves the fb_clk edge across the ring's waveform, and the code distance between two transitions of ring_late in the same direction is one ring period in long-range LSBs, which is the gain itself. The sweep runs up in steps of two codes, stops after the third confirmed transition, refines each transition used by one sample between, and takes twice the high or low time where no pair fits in the span. It takes at most 147 fb_clk cycles (unit testbench, ff at 2.4 GHz). The measured gain times LONG_OVER_SHORT gives the short-range preset, and above 240 short-range codes the loop starts in the long range with the measured gain. A restart, the automatic one after loss of lock or a time-out included, keeps the learned gain and range, rescaled by the ratio of the old N.f to the new, and measures again only after reset or with CTRL.remeasure set.
 
