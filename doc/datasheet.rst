@@ -786,7 +786,7 @@ Each figure below names its run and its source. The limits are the specification
 
 The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter bench takes the ring's impulse sensitivity from charge kicks in a transient, the noise of each device from ``.noise`` at points through the cycle, and the noise of every other block from its own small-signal runs, and the budget shapes each source by the loop's transfer. The ring alone gives 4.15 ps at tt, 6.51 ps at ss and 3.15 ps at ff of the integrated jitter (2 ps in the architecture's budget).
 
-The rows marked unmet stand open in ``signoff/pending`` with their causes. Lock waits for the lock-point trim, which starts 64 cycles after the gear goes off, at a fractional N.f counts only the decisions near the middle of the residue, and at ss is misled by the slow phase transient that the gear leaves, so lock comes after 4 µs at every corner. The gap bench's rows miss because the charge pump's dummy buffer cannot carry the UP and DN difference that 10 mV of threshold offset a device leaves, so under mismatch the PFD and pump balance up to 831 ps from the sampler's zero, far beyond the trim's range. The supply-ripple row fails at ss, because on a running ring the ring bias's filter capacitor to vdd makes the fixed share follow the supply, which raises the ring's supply sensitivity to -0.09 at ss (a 5 mV step on the running ring, schematic, design review DR23) against the -0.0134 from DC that the model takes. The integrated jitter at ss is set by the ring's own channel noise. The phase spacing is set by the threshold offsets of the phase buffers' first inverters.
+The rows marked unmet stand open in ``signoff/pending`` with their causes. Lock waits for the lock-point trim, which starts 64 cycles after the gear goes off, at a fractional N.f counts only the decisions near the middle of the residue, and at ss is misled by the slow phase transient that the gear leaves, so lock comes after 4 µs at every corner. The gap bench's rows miss because the charge pump's dummy buffer cannot carry the UP and DN difference that 10 mV of threshold offset a device leaves, so under mismatch the PFD and pump balance up to 831 ps from the sampler's zero, far beyond the trim's range. The supply-ripple row fails at ss, because on a running ring the ring bias's filter capacitor to vdd makes the fixed share follow the supply, which raises the ring's supply sensitivity to -0.09 at ss (a 5 mV step on the running ring, schematic, design review DR23) against -0.0134 from DC in the ring bench (S8), and the model's fit takes its sensitivity at DC in the same way. The integrated jitter at ss is set by the ring's own channel noise. The phase spacing is set by the threshold offsets of the phase buffers' first inverters.
 
 The following figures have no limit and are given for reference.
 
