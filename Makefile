@@ -18,7 +18,9 @@ build/rtl/nutiq_rtl.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
 
-test: pytest signoff
+# pytest goes beside the sign-off run, whose benches keep every core busy for an hour or more
+test:
+	$(MAKE) -j2 --output-sync=target pytest signoff
 
 pytest: setup rtl
 	$(RUN) python -m pytest -q tests

@@ -34,17 +34,26 @@ Nbandp0 band0 vdd vdd vdd pmos_rvt l=20n nfin=6
 Xring vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band4 band3 band2 band1 band0 bias_start vdd 0 ring
 
 * bias_start from a logic output, high with the supply, low at ${open_ns} ns with a 20 ps edge
-Vstart_source start_source 0 pwl(0 0 ${ramp} {vsupply} ${open} {vsupply} ${open_end} 0)
+* The corners after the edge only place time points through the window, the last at its end.
+Vstart_source start_source 0 pwl(0 0 ${ramp} {vsupply} ${open} {vsupply} ${open_end} 0
++ ${window_points})
 Xstart_driver start_source bias_start vdd 0 logic_driver
 Croute bias_start 0 {2f*cap_scale}
 
-.option method=gear maxord=1 reltol=1e-3 vntol=1e-6 abstol=1e-10
-.tran ${step} ${stop} 0 ${step}
+* The .tran line gives no maximum step, so the step is held at ${step} s up to the opening.
+* Setting nostepsizelimit before the resume lifts that cap to a fiftieth of the run, and the
+* window's time points then bound the step. ngspice would also take a minbreak of 35 ps from
+* the new cap, which drops the opening's 20 ps edge, so minbreak is given.
+.option method=gear maxord=1 reltol=1e-3 vntol=1e-6 abstol=1e-10 minbreak=1e-15
+.tran ${step} ${stop}
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(bias_start) v(ph0) v(ph4) v(xring.xbias.refp) v(xring.xbias.refpf) ${tail_devices}
+stop when time = ${open}
 run
+set nostepsizelimit
+resume
 let tail = ${tail_sum}
 wrdata wave.txt v(vdd) v(bias_start) v(ph0) v(ph4) v(xring.xbias.refp) v(xring.xbias.refpf) tail
 .endc

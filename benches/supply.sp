@@ -17,6 +17,8 @@ Nn5 out stage4 vss vss nmos_rvt l=20n nfin=256 ; four times the last stage, as i
 Np5 out stage4 vdd vdd pmos_rvt l=20n nfin=256
 .ends taper
 
+* one die on its package, the aggressors' inputs as ports
+.subckt die pattern0 pattern1 pattern2 pattern3 pattern4 pattern5 pattern6 pattern7 pattern8 pattern9 vdd_die vss_die
 * board supply, stiff behind its own decoupling
 Vboard vdd_board 0 {vsupply}
 
@@ -41,7 +43,8 @@ Lbond_vss vss_wire vss_die 1.5n
 Cbypass vdd_die vss_die {100p*cap_scale}
 
 * aggressors: ten buffers on the ring's pin pair, as in one pin group of the paper's array
-${aggressor_sources}
+* Their sources sit here only in the quiet die's own flat deck, which gives the starting point.
+${flat_sources}
 Xaggressor0 pattern0 drive0 vdd_die vss_die taper
 Xaggressor1 pattern1 drive1 vdd_die vss_die taper
 Xaggressor2 pattern2 drive2 vdd_die vss_die taper
@@ -101,11 +104,19 @@ Ctap6 tap6 vss_die {0.7f*cap_scale}
 Xbuffer7 ph7 ph3 out7 tap7 vdd_die vss_die phase_buffer
 Cload7 out7 vss_die {10f*cap_scale}
 Ctap7 tap7 vss_die {0.7f*cap_scale}
+.ends die
+
+* quiet and aggressor dies side by side
+* Both dies are in one transient, so they take the same time steps and the rings' integration
+* error cancels in their edge difference. As two runs at tt the difference drifted by 0.4 ps
+* over the 80 measured cycles at a 1 ps step and by 1.5 ps at 4 ps, against one run of both
+* at 2 ps, while one run of both at 4 ps stayed within 0.26 ps of it (the bench's deck at
+* the tuning point of the whole sign-off run, run outside the bench).
+${dies}
+${aggressor_sources}
 
 * start state
-.ic v(vctrl)=${vctrl} v(xfilter.vc1)=${vctrl}
-.nodeset v(xring.xbias.refa)=0.26 v(xring.xbias.refb)=0.46 v(xring.xbias.refp)=${refp} v(xring.xbias.refpf)=${refp}
-+ v(xring.xbias.startb)=${vdd}
+${start}
 
 .option method=trap reltol=3e-3 vntol=1e-5 abstol=1e-10
 .tran ${step} ${stop} 0 ${step}
@@ -113,6 +124,6 @@ Ctap7 tap7 vss_die {0.7f*cap_scale}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata wave.txt v(out0) v(ph0) v(ph4) v(vdd_die) v(vss_die) v(vctrl) i(vboard)
+${write}
 .endc
 .end

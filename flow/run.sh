@@ -11,7 +11,17 @@ shift $(( $# > 0 ? 1 : 0 ))
 mkdir -p "$work"
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 
-# eight threads in OpenROAD: the flow and its planted fault run late in sign-off, when most spice benches are done
-make -C "$FLOW_HOME" --no-print-directory \
-    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=8 \
-    "${@:-finish}"
+# idle OpenMP threads sleep rather than spin, leaving the cores to the ngspice runs beside the flow
+export OMP_WAIT_POLICY=PASSIVE
+
+orfs() {
+    make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" "$@"
+}
+
+# Global placement gives the same placement on four threads as on eight, for about half the CPU
+# time on a loaded machine, so the stages up to placement run on four. Routing keeps eight, because
+# the flow and its planted fault run late in sign-off, when most spice benches are done.
+if (( $# == 0 )); then
+    orfs NUM_CORES=4 place
+fi
+orfs NUM_CORES=8 "${@:-finish}"

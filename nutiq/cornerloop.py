@@ -23,22 +23,34 @@ TARGET_HZ = NF * REF_HZ
 # the filter zero's slow tail (about 220 ns at ss) is hardly excited. Run so for 96 cycles with
 # the tuning of the whole run of 5f8d82f, the 16-cycle mean moved less than loop.SETTLED_DRIFT
 # from the one before from cycle 36 at tt, 40 at ss and 33 at ff, and by at most 0.26, 0.65 and
-# 0.33 ps from cycle 48 on, so 64 cycles settle every corner with margin.
+# 0.33 ps from cycle 48 on. In the 64-cycle runs of the whole run of 28af282 it did so from
+# cycle 36, 40 and 34, and by at most 0.26, 0.41 and 0.31 ps from cycle 48 on, where the
+# output frequency over the last 32 cycles was within 1.5 ppm at every corner. So 48 cycles.
 # The window is not a whole number of the 5-cycle fractional pattern of N.f = 12.8, so its mean
 # swings by about 0.3 ps with the cycle count even when settled.
-SETTLE_CYCLES = 64
+SETTLE_CYCLES = 48
 PHASE_CYCLES = 16
 FREQ_CYCLES = 32
 MAX_STEP = 4e-12
 
 # At ff the PFD's and the lock window's 0.12 fF nodes cross their swing inside a 4 ps step
-# and Newton runs away at fb_clk edges, so ff decks and the ring tuned for them use 2 ps.
-MAX_STEP_BY_PROCESS = {"ff": 2e-12}
+# and Newton runs away at fb_clk edges, so ff decks and the ring tuned for them use 3 ps,
+# the loop bench's step, on which every ff run went through. The step moves the ring's
+# tuning, so the two must match: at 3 ps band 10 needs 376.15 mV for 3.2 GHz at ff, and
+# 374.07 mV at 2 ps.
+MAX_STEP_BY_PROCESS = {"ff": 3e-12}
 
-# The settling deck stopped the same way at tt, at an fb_clk edge 35.7 ns in, with the
-# sampler's ap node 74 mV and the PFD's fx node 44 mV above the supply, so it uses 2 ps at
-# every corner. Its ring is a model, so the tuning runs keep the loop deck's step.
-SETTLE_MAX_STEP = 2e-12
+# Under trap at 4 ps the settling deck stopped the same way at tt, at an fb_clk edge 35.7 ns
+# in, with the sampler's ap node 74 mV and the PFD's fx node 44 mV above the supply. It runs
+# the loop deck's gear at 3 ps at every corner instead, which ran through at tt, ss and ff.
+# Note that this puts the phase figure 0.4 to 0.7 ps nearer zero than trap at 2 ps did
+# (3.31 against 4.01 ps at tt, 5.38 against 6.01 ps at ss, 2.09 against 2.48 ps at ff).
+# Its ring is a model, so the tuning runs keep the transistor deck's step.
+SETTLE_METHOD = "gear"
+SETTLE_MAX_STEP = 3e-12
+
+# The settling deck solves with KLU, as the loop deck does (loop.SOLVER).
+SOLVER = loop.SOLVER
 
 # ring fit and divider delay
 # After its kick the transistor ring still slows by about 900 ppm over 40 ns (3.2000 GHz
@@ -46,6 +58,13 @@ SETTLE_MAX_STEP = 2e-12
 # mean over the transistor runs, from the first fb_clk edge near cycle 11 to ten
 # reference periods later.
 TUNE_CYCLES = (11, 128)
+# ring.single stops a run 18 % of its cycles after the last edge it counts at the estimate,
+# so the long runs are given a faster estimate that stops them about 5 % after it at 3.2 GHz
+TUNE_ESTIMATE_HZ = TARGET_HZ * 0.95 / ring.MARGIN
+# The committed fit's slope was within 1.8 % of the long runs' own at every corner in the
+# whole run of 28af282, so one step along it of up to 2 mV lands within 0.04 mV of the
+# target, inside loop.VCTRL_TOLERANCE, and needs no second long run to confirm it.
+TUNE_REACH_V = 2e-3
 KVCO_STEP_V = 0.025
 ROUGH_TOLERANCE_V = 1e-3
 FINISH_STEPS = 4
@@ -242,12 +261,15 @@ def committed_kvco(corner, text, band, vctrl):
 
 
 def fit_ring(text, corner, folder, jobs):
-    """Band and vctrl for 3.2 GHz on the transistor ring with the loop deck's numerics, and Kvco there.
+    """Band and vctrl for 3.2 GHz on the transistor ring with the transistor deck's numerics, and Kvco there.
 
-    Short runs find the band and come within a few mV, and a secant on long runs finishes.
-    Kvco is the committed fit's slope of that band where the fit's ring is the present one.
-    Otherwise two long runs either side of the short runs' point give it, and the secant
-    starts from them.
+    Short runs find the band and come within a few mV, and long runs finish. Kvco is the
+    committed fit's slope of that band where the fit's ring is the present one, and then one
+    long run at the short runs' point and a step along that slope give the vctrl, when the
+    step lies within TUNE_REACH_V. Otherwise a secant on long runs finishes, and where the
+    fit is stale two long runs either side of the short runs' point give Kvco and start it.
+    runs holds every long run's (vctrl, Hz), and hz is the last run's frequency, or the
+    target where stepped says the vctrl is the step's.
     """
     numerics = (loop.METHOD, max_step(corner))
     rough = ring.find_band_vctrl(TARGET_HZ, text, folder / "ring", corner, model.committed_presets(corner, text),
@@ -256,7 +278,8 @@ def fit_ring(text, corner, folder, jobs):
     band, centre = rough["band"], rough["vctrl_v"]
 
     def read(vctrl, name):
-        return ring.single(text, corner, band, vctrl, TARGET_HZ, folder / name, name, numerics, TUNE_CYCLES)[0]
+        return ring.single(text, corner, band, vctrl, TUNE_ESTIMATE_HZ, folder / name, name, numerics,
+                           TUNE_CYCLES)[0]
 
     kvco = committed_kvco(corner, text, band, centre)
     if kvco is None:
@@ -272,6 +295,12 @@ def fit_ring(text, corner, folder, jobs):
     if kvco <= 0:
         raise CornerloopError("ring frequency does not rise with vctrl")
 
+    if len(points) == 1:
+        step = (TARGET_HZ - points[0][1]) / kvco
+        if abs(step) <= TUNE_REACH_V:
+            return {"band": band, "vctrl_v": centre + step, "hz": TARGET_HZ, "kvco": kvco, "kvco_source": source,
+                    "runs": points, "stepped": True}
+
     for step in range(FINISH_STEPS):
         v1, f1 = points[-1]
         if len(points) == 1:
@@ -282,7 +311,8 @@ def fit_ring(text, corner, folder, jobs):
                 raise CornerloopError("long ring runs gave equal frequencies")
             following = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
             if step > 0 and abs(following - v1) < loop.VCTRL_TOLERANCE:
-                return {"band": band, "vctrl_v": v1, "hz": f1, "kvco": kvco, "kvco_source": source}
+                return {"band": band, "vctrl_v": v1, "hz": f1, "kvco": kvco, "kvco_source": source,
+                        "runs": points, "stepped": False}
         points.append((following, read(following, f"tune{step}")))
     raise CornerloopError(f"long ring runs found no vctrl for {TARGET_HZ / 1e9:.3f} GHz in {FINISH_STEPS} steps")
 
@@ -380,7 +410,7 @@ def settle_deck(text, corner, fit, fragment, ref_edge, stop):
         + loop.tie_offs({**band_levels, **loop.CONTROLS, "dtc_range": fit["dtc_range"],
                          **loop.trim_levels(fit["trim_code"])})
         + f"\n.include {fragment}\n"
-        + ".option method=trap rshunt=1e10\n"
+        + f".option method={SETTLE_METHOD} rshunt=1e10\n" + SOLVER
         + ".control\nset wr_singlescale\nset wr_vecnames\n"
         + f"tran 0.5p {spice.stop_time(stop, SETTLE_MAX_STEP):.10e} 0 {SETTLE_MAX_STEP:g}\n"
         + "wrdata settle.txt v(ref_clk) v(fb_clk) v(phase0) v(vctrl) i(vip)\n"
@@ -490,8 +520,14 @@ def main(argv=None):
                   pool.submit(trim_table, text, corner, folder / "trim"),
                   pool.submit(sampler_zero, text, corner, folder / "gap" / "bbpd")]
         fit = fit_ring(text, corner, folder, args.jobs)
-        print(f"ring runs (transistors): band {fit['band']} at vctrl {fit['vctrl_v']:.5f} V gives "
-              f"{fit['hz'] / 1e9:.5f} GHz, Kvco {fit['kvco'] / 1e9:.4f} GHz/V {fit['kvco_source']}")
+        if fit.get("stepped"):
+            (measured_v, measured_hz), = fit["runs"]
+            print(f"ring runs (transistors): band {fit['band']} at vctrl {measured_v:.5f} V gives "
+                  f"{measured_hz / 1e9:.5f} GHz, so {fit['vctrl_v']:.5f} V for {TARGET_HZ / 1e9:g} GHz along "
+                  f"Kvco {fit['kvco'] / 1e9:.4f} GHz/V {fit['kvco_source']}")
+        else:
+            print(f"ring runs (transistors): band {fit['band']} at vctrl {fit['vctrl_v']:.5f} V gives "
+                  f"{fit['hz'] / 1e9:.5f} GHz, Kvco {fit['kvco'] / 1e9:.4f} GHz/V {fit['kvco_source']}")
         fit["vctrl_start"] = fit["vctrl_v"] + (TARGET_HZ - fit["hz"]) / fit["kvco"]
         offset = pump_offset(text, corner, fit["vctrl_start"], folder / "gap" / "pump")
         delay, timing, (shifts, shifts_source), zero = [future.result() for future in beside]

@@ -44,6 +44,10 @@ METHOD = "gear"
 # tuned with the same shunt.
 SHUNT_OHM = 1e9
 NUMERICS = (METHOD, MAX_STEP, SHUNT_OHM)
+# KLU in place of ngspice's default Sparse solver, for CPU alone. It solves the same matrix,
+# and a 6 ns copy of the cornerloop bench's centre run at tt gave the same fb_clk and phase0
+# edges to 2e-16 s and vctrl to 11 nV on both, with about 17 % less CPU on KLU.
+SOLVER = "* matrix solver\n.option klu\n"
 VCTRL_TOLERANCE = 0.1e-3
 RING_CYCLES = (16, 8)
 SETTLED_CYCLES = (144, 32)
@@ -133,6 +137,7 @@ def loop_deck(includes_text, corner, band, vctrl, fragment, ref_edge, stop, rese
         + "* so every node gets a 1 GOhm shunt (0.35 nA at mid-supply). With 10 GOhm the tt probe\n"
         + "* still failed at some vctrl values, on a singular divider latch device.\n"
         + f".option method={METHOD} rshunt={SHUNT_OHM:g}\n"
+        + SOLVER
         + ".control\nset wr_singlescale\nset wr_vecnames\n"
         + f"tran 0.5p {spice.stop_time(stop, lattice or max_step):.10e} 0 {max_step:g}\n"
         + "wrdata loop.txt v(ref_clk) v(fb_clk) v(phase0) v(xnutiq.vctrl) i(vip)\n"

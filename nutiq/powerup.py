@@ -23,7 +23,13 @@ OPEN_WINDOW = 30e-6
 
 # At 1 and 2 ns Newton ran away at ff as the reference started within the ramp. PWL
 # corners that held a finer step through the ramp let the stopped ring grow until it ran.
+# So the step is held at STEP up to the opening. After it only the ring bias's slow drift
+# is left, and the step may grow up to WINDOW_GRID, the spacing of the time points that the
+# start switch's source places through the window. Against STEP all through, open_step_pct
+# moved by +0.3, -0.4 and +0.8 % of itself at tt, ss and ff and settle_us not at all
+# (signoff sim on the schematic, against the whole run of 28af282).
 STEP = 0.5e-9
+WINDOW_GRID = 0.25e-6
 
 SETTLE_SHARE = 0.01
 FINAL_WINDOW = 1e-6
@@ -39,10 +45,12 @@ class PowerupError(RuntimeError):
     pass
 
 
-def deck(includes_text, corner, open_at=OPEN_AT, window=OPEN_WINDOW, step=STEP):
-    if not RAMP < open_at or window <= 0 or step <= 0:
-        raise PowerupError("the switch must open after the ramp, with a positive window and step")
+def deck(includes_text, corner, open_at=OPEN_AT, window=OPEN_WINDOW, step=STEP, grid=WINDOW_GRID):
+    if not RAMP < open_at or window <= 0 or step <= 0 or not step <= grid <= window:
+        raise PowerupError("the switch must open after the ramp, with a positive window, and a step "
+                           "no longer than the window's grid")
     stop = spice.stop_time(open_at + window, step)
+    points = np.linspace(open_at, open_at + window, int(np.ceil(window / grid - 1e-9)) + 1)[1:]
     return string.Template(TEMPLATE.read_text()).substitute(
         includes=includes_text.rstrip("\n"),
         vdd=f"{corner.vdd:g}",
@@ -51,6 +59,7 @@ def deck(includes_text, corner, open_at=OPEN_AT, window=OPEN_WINDOW, step=STEP):
         open=f"{open_at:.6g}",
         open_end=f"{open_at + OPEN_EDGE:.6g}",
         open_ns=f"{open_at * 1e9:g}",
+        window_points=" ".join(f"{point:.9g} 0" for point in points),
         step=f"{step:.4g}",
         stop=f"{stop:.10e}",
         tail_devices=" ".join(TAIL_DEVICES),

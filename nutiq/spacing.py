@@ -19,24 +19,33 @@ PHASES = 8
 SEEDS = tuple(range(1, 21))
 SIGMA_V = 0.01
 STEP = 1e-12
-COUNT_CYCLES = 6
+COUNT_CYCLES = 4
 
-# The pair errors settle with the ring bias and the buffers' self-bias, to 0.01 ps
-# about 24 cycles after the kick, so the settling is given as time (26 cycles).
-SETTLE_TIME = 6.5e-9
-FIND_CYCLES = (16, 8)
+# The pair errors settle with the buffers' self-bias within about 4 ns, then drift with the
+# ring by up to 0.03 ps a nanosecond (seeds 6 and 11). Against six cycles from 6.5 ns in the
+# tt run of 28af282, four cycles from 5.0 ns moved the worst pair by 0.006 ps, the phase
+# sigma by 0.003 ps and no pair of any seed by more than 0.061 ps (seed 6).
+SETTLE_TIME = 5.0e-9
+FIND_CYCLES = (4, 3)
 VCTRL_TOLERANCE = 1e-3
 DEFAULT_JOBS = 2
 
 # per-seed retune
-# Every seed is brought to the target as the loop would bring its part, by a band
-# step from the nominal band table and a secant on vctrl. The short runs read the
-# frequency only, and the last run of every seed is a full measurement that must
-# itself land within TUNE_TOLERANCE.
+# Every seed is brought to the target as the loop would bring its part, by a band step
+# from the nominal band table and a secant on vctrl. The short runs read the frequency
+# only, and the last run of every seed is a full measurement that must itself land within
+# TUNE_TOLERANCE. A full run costs several short ones, so it is made only once the short
+# run before it lies near enough to the target that the slope in hand cannot miss.
 TUNE_TOLERANCE = 2e-3
-TUNE_RUNS = 6
-TUNE_SETTLE = 2e-9
-TUNE_CYCLES = 4
+TUNE_RUNS = 7
+FULL_AFTER_SECANT = 6e-3
+FULL_AFTER_GUESS = 4e-3
+SECANT_SPAN = 2e-3
+
+# From 1 ns after the kick the frequency reads within about 0.15 % of the full run's
+# (seeds 11, 14 and 16 at tt), inside the tolerance, while the pairs need the full settling.
+TUNE_SETTLE = 1e-9
+TUNE_CYCLES = 2
 
 # The short runs read a frequency only, for which 2 ps (125 steps a cycle at 4 GHz) moves
 # it by about 0.02 %, a tenth of the tolerance, and halves their cost.
@@ -44,9 +53,12 @@ TUNE_STEP = 2e-12
 KVCO_NORM = 0.45
 
 # The first run of a seed leaves room for a ring down to SLOWEST times the target. A
-# slower part needs more than the top band's ratio and the vctrl range can give.
+# slower part needs more than the top band's ratio and the vctrl range can give. Later
+# short runs leave room for MARGIN times the target, and a full run, made only near the
+# target, for FULL_MARGIN times it.
 SLOWEST = 0.5
 MARGIN = 0.8
+FULL_MARGIN = 0.93
 
 # device groups for the study of which offsets dominate, as (cell, device name prefix)
 GROUPS = {
@@ -65,6 +77,10 @@ GROUPS = {
 
 WAVES = " ".join(f"v(out{k})" for k in range(PHASES)) + " v(ph0) v(ph4)"
 RING_WRDATA = re.compile(r"^wrdata wave\.txt .*$", re.MULTILINE)
+RING_NODESET = re.compile(r"^\.nodeset .*$", re.MULTILINE)
+
+# nodes a run's own sources set, left out of the guess handed to the next run
+SOURCE_NODES = ("vset", "vctrl")
 
 
 def with_mismatch(text, sigma_v, group=None):
@@ -143,17 +159,53 @@ def cell_text(corner, seed):
     return "\n".join(model) + "\n", rest + "\n" + cells + "\n" + (ROOT / "spice" / "ring.sp").read_text()
 
 
-def deck(corner, seed, band, vctrl, step, stop, group=None):
-    """The ring deck with every output written and every device's offset drawn."""
+def deck(corner, seed, band, vctrl, step, stop, group=None, guess=None):
+    """The ring deck with every output written and every device's offset drawn.
+
+    guess, a {node: volts} operating point of a run close by, replaces the deck's own
+    nodesets.
+    """
     models, cells = cell_text(corner, seed)
     text = ring.deck(cells + "\n.param wire_scale=1\n", corner, vctrl, [(0.0, band)], stop, step)
     text, replaced = RING_WRDATA.subn(f"wrdata wave.txt {WAVES}", text)
     if replaced != 1:
         raise measure.MeasureError("the ring deck must write its waveforms in exactly one wrdata line")
+    if guess:
+        text, replaced = RING_NODESET.subn(lambda match: nodesets(guess), text)
+        if replaced != 1:
+            raise measure.MeasureError("the ring deck must hold exactly one .nodeset line")
     body, count = with_mismatch(text.split("\n", 1)[1], SIGMA_V, group)
     if count == 0:
         raise measure.MeasureError("no device was given an offset")
     return f"* spacing seed {seed}\n" + models + body, count
+
+
+def operating_point(log):
+    """Node voltages of the initial transient solution that ngspice prints in its log."""
+    lines = log.split("\n")
+    try:
+        first = lines.index("Initial Transient Solution")
+    except ValueError:
+        raise measure.MeasureError("the log holds no initial transient solution") from None
+    found = {}
+    for line in lines[first + 5:]:
+        words = line.split()
+        if len(words) != 2:
+            break
+        try:
+            found[words[0]] = float(words[1])
+        except ValueError:
+            raise measure.MeasureError(f"garbled operating point line '{line.strip()}'") from None
+    if not found:
+        raise measure.MeasureError("the initial transient solution is empty")
+    return {node: volts for node, volts in found.items() if "#" not in node and node not in SOURCE_NODES}
+
+
+def nodesets(guess):
+    """.nodeset lines for a {node: volts} guess, eight nodes a line."""
+    items = [f"v({node})={volts:.6g}" for node, volts in guess.items()]
+    return "\n+ ".join([".nodeset " + " ".join(items[:8])]
+                       + [" ".join(items[start:start + 8]) for start in range(8, len(items), 8)])
 
 
 def cycle_edges(edges, start, count):
@@ -249,21 +301,28 @@ def read_seed(folder, vdd, start, count):
 
 
 def run_seed(corner, seed, band, vctrl, folder, step=STEP, settle=SETTLE_TIME, count=COUNT_CYCLES, group=None,
-             slowest_hz=SLOWEST * TARGET_HZ):
-    """One seed's run, measured; returns its edge table and the number of device lines given offsets."""
-    text, devices = deck(corner, seed, band, vctrl, step, settle + (count + 2) / slowest_hz, group)
+             slowest_hz=SLOWEST * TARGET_HZ, guess=None):
+    """One seed's run, measured.
+
+    The run stops once a ring at slowest_hz would have given the count cycles after
+    settle. Returns its edge table, the number of device lines given offsets, and its
+    operating point.
+    """
+    text, devices = deck(corner, seed, band, vctrl, step, settle + (count + 1) / slowest_hz, group, guess)
     # write only the measured stretch, which keeps the waveform files small
     text, found = re.subn(r"^(\.tran \S+ \S+) 0 ", rf"\g<1> {settle - 1 / TARGET_HZ:.4e} ", text, flags=re.MULTILINE)
     if found != 1:
         raise measure.MeasureError("the ring deck must hold exactly one .tran line")
-    spice.run(text, folder, "seed")
-    return read_seed(folder, corner.vdd, settle, count), devices
+    log = spice.run(text, folder, "seed")
+    return read_seed(folder, corner.vdd, settle, count), devices, operating_point(log)
 
 
 def nominal_point(corner, folder, step):
-    """Band table at vpreset and the band and vctrl for 4.0 GHz on the ring without mismatch.
+    """Band table at vpreset, the band and vctrl for 4.0 GHz on the ring without mismatch, and
+    the operating point of its last run.
 
-    The vctrl is tuned with the seeds' numerics. The table holds every band, from the
+    The vctrl is tuned with the short runs' numerics, since every seed is retuned from it
+    and only its start point is taken. The table holds every band, from the
     committed model fit's vpreset column when its stamp is the present one, else from the
     ring bench's coarse sweep, since only its ratios are used.
     """
@@ -275,9 +334,12 @@ def nominal_point(corner, folder, step):
                            folder / "preset", "group")
     check_table(table)
     found = ring.find_band_vctrl(TARGET_HZ, text, folder / "find", corner, preset_hz=table,
-                                 tolerance_v=VCTRL_TOLERANCE, max_steps=8, numerics=("trap", step),
+                                 tolerance_v=VCTRL_TOLERANCE, max_steps=8, numerics=("trap", max(step, TUNE_STEP)),
                                  cycles=FIND_CYCLES)
-    return table, found["band"], found["vctrl_v"]
+    last = folder / "find" / f"vctrl{found['runs'] - 1}" / f"vctrl{found['runs'] - 1}.log"
+    if not last.is_file():
+        raise spice.SpiceError(f"missing {last}")
+    return table, found["band"], found["vctrl_v"], operating_point(last.read_text())
 
 
 def check_table(table):
@@ -297,9 +359,10 @@ def retune(run, table, band, vctrl, target_hz=TARGET_HZ, tolerance=TUNE_TOLERANC
     run(band, vctrl, full, expect_hz) runs the part and returns (frequency, result).
     A part's frequency on another band is taken as its own scaled by the table's ratio,
     and its slope as KVCO_NORM times its frequency until two runs on one band give a
-    secant. A run is full once the next point comes from a secant or the last short
-    run is already within tolerance, and the first full run within tolerance ends the
-    search. Returns (band, vctrl, frequency, result, number of runs).
+    secant. Every run aims at the target along the slope in hand. The next run is full
+    when the last one lies within FULL_AFTER_SECANT of the target on a secant, or within
+    FULL_AFTER_GUESS on the guessed slope, and the first full run within tolerance ends
+    the search. Returns (band, vctrl, frequency, result, number of runs).
     """
     check_table(table)
     low, high = vctrl_range
@@ -314,25 +377,23 @@ def retune(run, table, band, vctrl, target_hz=TARGET_HZ, tolerance=TUNE_TOLERANC
         error = hz / target_hz - 1
         if full and abs(error) <= tolerance:
             return band, vctrl, hz, result, count
-        # a full run at a short run's vctrl replaces its point
         here = points.setdefault(band, [])
         if here and here[-1][0] == vctrl:
             here.pop()
         here.append((vctrl, hz))
 
-        if abs(error) <= tolerance:
-            full = True
-            continue
-        if len(here) >= 2:
+        # two points closer than SECANT_SPAN, such as a full run beside the short run it
+        # followed, give a slope of their offsets rather than of vctrl
+        if len(here) >= 2 and abs(here[-1][0] - here[-2][0]) >= SECANT_SPAN:
             (v0, f0), (v1, f1) = here[-2:]
             if v1 == v0 or (f1 - f0) / (v1 - v0) <= 0:
                 raise measure.MeasureError(f"band {band} does not tune upwards between vctrl {v0:.4f} and {v1:.4f} V")
-            slope = (f1 - f0) / (v1 - v0)
+            slope, reach = (f1 - f0) / (v1 - v0), FULL_AFTER_SECANT
         else:
-            slope = KVCO_NORM * hz
+            slope, reach = KVCO_NORM * hz, FULL_AFTER_GUESS
         aim = vctrl + (target_hz - hz) / slope
         if low <= aim <= high:
-            vctrl, full, expect = aim, len(here) >= 2, target_hz
+            vctrl, full, expect = aim, abs(error) <= reach, target_hz
             continue
 
         # band step, to the nearest band whose predicted vctrl lies in the range
@@ -359,7 +420,7 @@ def retune(run, table, band, vctrl, target_hz=TARGET_HZ, tolerance=TUNE_TOLERANC
 
 
 def tune_seed(corner, seed, table, band, vctrl, folder, step=STEP, settle=SETTLE_TIME, count=COUNT_CYCLES,
-              group=None):
+              group=None, guess=None):
     """Retune one seed to the target and measure it there.
 
     Returns the edge table of its full run, the device lines given offsets, and the
@@ -367,19 +428,28 @@ def tune_seed(corner, seed, table, band, vctrl, folder, step=STEP, settle=SETTLE
     """
     runs = []
 
+    # A run starts its operating point from the run before on the same band, the first from
+    # guess, which is the nominal point's. From the deck's own nodesets Newton needs dynamic
+    # gmin stepping, which took 7 of the 8 CPU seconds of a 20 ps run of seed 14, and 0.7 s
+    # from the run before. A guess from another band sets the band drivers wrong, and Newton
+    # then needed gmin stepping all the same (seed 17 at tt even fell back to true gmin stepping).
+    last = {band: guess}
+
     def run(band, vctrl, full, expect_hz):
         where = Path(folder) / f"run{len(runs) + 1}"
         slowest = expect_hz if not runs else MARGIN * min(expect_hz, TARGET_HZ)
         if full:
-            found = run_seed(corner, seed, band, vctrl, where, step, settle, count, group, slowest)
+            found = run_seed(corner, seed, band, vctrl, where, step, settle, count, group,
+                             FULL_MARGIN * min(expect_hz, TARGET_HZ), last.get(band))
         else:
             found = run_seed(corner, seed, band, vctrl, where, max(step, TUNE_STEP), TUNE_SETTLE, TUNE_CYCLES, group,
-                             slowest)
+                             slowest, last.get(band))
         runs.append((band, vctrl, full))
+        last[band] = found[2]
         return 1 / spacing(found[0])[2], found
 
     try:
-        band, vctrl, _, (edges, devices), count = retune(run, table, band, vctrl)
+        band, vctrl, _, (edges, devices, _), count = retune(run, table, band, vctrl)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"seed {seed}: {error}") from None
     return edges, devices, band, vctrl, count
@@ -406,13 +476,14 @@ def main(argv=None):
     if args.vctrl:
         band, vctrl = int(args.vctrl[0]), args.vctrl[1]
         table = dict(enumerate(ring.nominal_estimate(corner)))
+        guess = None
     else:
-        table, band, vctrl = nominal_point(corner, folder / "nominal", args.step)
+        table, band, vctrl, guess = nominal_point(corner, folder / "nominal", args.step)
     group = GROUPS[args.group] if args.group else None
 
     with ThreadPoolExecutor(args.jobs) as pool:
         jobs = {seed: pool.submit(tune_seed, corner, seed, table, band, vctrl, folder / f"seed{seed:02d}",
-                                  args.step, args.settle, args.count, group)
+                                  args.step, args.settle, args.count, group, guess)
                 for seed in args.seeds}
         results, failures = {}, {}
         for seed, job in jobs.items():

@@ -9,13 +9,16 @@ the bounce lies far above the loop's 10 MHz bandwidth. The bench checks that fro
 bounce's spectrum and fails when the dominant frequency comes too low.
 
 The transistor figure is the peak-to-peak difference between phase 0's output edges with
-the aggressor and without it, from the same start. The budget figure applies the bounce of
-the same run through the ring's normalised supply sensitivity, measured here by the ring
-bench's method, as open-loop excess phase. Both are schematic figures of a noiseless
-transient and estimate deterministic supply-induced jitter, not random jitter.
+the aggressor and without it, from the same start. Both dies run side by side in one
+transient, so they share their time steps and the integration error of the two rings
+cancels in the difference. The budget figure applies the bounce of the same run through
+the ring's normalised supply sensitivity, measured here by the ring bench's method, as
+open-loop excess phase. Both are schematic figures of a noiseless transient and estimate
+deterministic supply-induced jitter, not random jitter.
 """
 
 import argparse
+import re
 import resource
 import string
 import sys
@@ -27,7 +30,6 @@ import numpy as np
 from nutiq import bench, measure, model, ring, spice
 
 TARGET_HZ = 3.2e9
-STEP = 1e-12
 
 AGGRESSORS = 10
 AGGRESSOR_HZ = 1e9
@@ -38,13 +40,15 @@ SEED = 2004
 
 START_CYCLES = 16
 MEASURED_CYCLES = 80
+# the quiet die's own run for the starting point, past the corners of the kick
+START_RUN = 100e-12
 
 LOOP_BANDWIDTH_HZ = 10e6
 OPEN_LOOP_FACTOR = 10
 LOW_BAND_HZ = 5 * LOOP_BANDWIDTH_HZ
 
 TEMPLATE = bench.ROOT / "benches" / "supply.sp"
-WAVES = ("time", "v(out0)", "v(ph0)", "v(ph4)", "v(vdd_die)", "v(vss_die)", "v(vctrl)")
+DIES = ("quiet", "loud")
 
 
 class SupplyError(RuntimeError):
@@ -56,32 +60,41 @@ def cpu_seconds():
                for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
-def aggressor_sources(vdd, cycles, active=True, seed=SEED):
-    """Input sources of the aggressors from a seeded pattern.
+def aggressor_pattern(cycles, seed=SEED):
+    """(skew, first level, toggling cycles) of each aggressor from a seeded pattern.
 
     Each buffer gets a fixed skew inside the aggressor's cycle (its place on the die) and
-    toggles in each cycle with probability TOGGLE_SHARE. The quiet run draws the same numbers
-    and holds every input at its first level, so both runs start from the same state.
+    toggles in each cycle with probability TOGGLE_SHARE.
     """
-    if cycles < 1 or vdd <= 0:
-        raise SupplyError("need one cycle or more and a positive supply")
+    if cycles < 1:
+        raise SupplyError("need one cycle or more")
     rng = np.random.default_rng(seed)
-    period = 1 / AGGRESSOR_HZ
-    lines = []
-    for index in range(AGGRESSORS):
-        skew = rng.uniform(0, period - AGGRESSOR_EDGE)
+    pattern = []
+    for _ in range(AGGRESSORS):
+        skew = rng.uniform(0, 1 / AGGRESSOR_HZ - AGGRESSOR_EDGE)
         level = int(rng.integers(2))
-        toggles = np.nonzero(rng.random(cycles) < TOGGLE_SHARE)[0]
+        pattern.append((skew, level, np.nonzero(rng.random(cycles) < TOGGLE_SHARE)[0]))
+    return pattern
+
+
+def aggressor_sources(vdd, cycles, active=True, seed=SEED, inputs="loud", ground="loud_vss"):
+    """Input sources of one die's aggressors, on nodes inputs0 to inputs9. The quiet die
+    holds every input at its first level, so both dies start from the same state."""
+    if vdd <= 0:
+        raise SupplyError("need a positive supply")
+    lines = []
+    for index, (skew, level, toggles) in enumerate(aggressor_pattern(cycles, seed)):
+        source = f"V{inputs}{index} {inputs}{index} {ground}"
         if not active or toggles.size == 0:
-            lines.append(f"Vpattern{index} pattern{index} vss_die {level * vdd:g}")
+            lines.append(f"{source} {level * vdd:g}")
             continue
         points = [(0.0, level)]
         for cycle in toggles:
-            at = AGGRESSOR_START + cycle * period + skew
+            at = AGGRESSOR_START + cycle / AGGRESSOR_HZ + skew
             points += [(at, level), (at + AGGRESSOR_EDGE, 1 - level)]
             level = 1 - level
         text = " ".join(f"{t:.6e} {value * vdd:g}" for t, value in points)
-        lines.append(f"Vpattern{index} pattern{index} vss_die pwl({text})")
+        lines.append(f"{source} pwl({text})")
     return "\n".join(lines)
 
 
@@ -96,31 +109,119 @@ def stop_for(hz):
     return (START_CYCLES + MEASURED_CYCLES + 2) / hz
 
 
-def deck(includes_text, corner, band, vctrl, active, stop, step=STEP):
-    cycles = int(np.ceil((stop - AGGRESSOR_START) * AGGRESSOR_HZ))
-    return string.Template(TEMPLATE.read_text()).substitute(
+def die_line(die):
+    ports = " ".join(f"{die}{index}" for index in range(AGGRESSORS))
+    return f"X{die} {ports} {die}_vdd {die}_vss die"
+
+
+def initial_solution(log):
+    """Node voltages of the initial transient solution that ngspice prints in its log."""
+    if "Initial Transient Solution" not in log:
+        raise spice.SpiceError("no initial transient solution in the log")
+    solution = {}
+    after = log.split("Initial Transient Solution", 1)[1]
+    table = re.split(r"Node\s+Voltage\s*\n\s*-+\s+-+\s*\n", after, maxsplit=1)[-1]
+    for line in table.splitlines():
+        fields = line.split()
+        if len(fields) != 2:
+            break
+        try:
+            value = float(fields[1])
+        except ValueError:
+            break
+        if "#" not in fields[0]:
+            solution[fields[0]] = value
+    if not solution:
+        raise spice.SpiceError("empty initial transient solution")
+    return solution
+
+
+def start_state(corner, vctrl, dies, solution=None):
+    """Held vctrl and the nodesets of each die; a die None is the quiet die as one flat deck.
+
+    With solution, the flat die's operating point, every node of both dies is set to it, so
+    both dies start from exactly that state. The operating point of the two dies together
+    failed every gmin and source stepping at tt and ff without it, and so did the quiet
+    die alone as a subcircuit at tt.
+    """
+    prefixes = ["" if die is None else f"x{die}." for die in dies]
+    held = [f"v({prefix}{node})={vctrl:.6f}" for prefix in prefixes for node in ("vctrl", "xfilter.vc1")]
+    values = []
+    if solution is None:
+        refp = f"{corner.vdd - 0.25:.3f}"
+        for prefix in prefixes:
+            bias = f"{prefix}xring.xbias"
+            values += [f"v({bias}.refa)=0.26", f"v({bias}.refb)=0.46", f"v({bias}.refp)={refp}",
+                       f"v({bias}.refpf)={refp}", f"v({bias}.startb)={corner.vdd:g}"]
+    else:
+        rails = {"vdd_die": "vdd", "vss_die": "vss"}
+        for node, value in solution.items():
+            if node in ("vctrl", "xfilter.vc1") or re.fullmatch(r"pattern\d+", node):
+                continue
+            for die in dies:
+                name = f"{die}_{rails[node]}" if node in rails else f"x{die}.{node}"
+                values.append(f"v({name})={value:.6g}")
+    lines = [".ic " + " ".join(held), ".nodeset " + " ".join(values[:4])]
+    lines += ["+ " + " ".join(values[index:index + 4]) for index in range(4, len(values), 4)]
+    return "\n".join(lines)
+
+
+def aggressor_cycles(stop):
+    return int(np.ceil((stop - AGGRESSOR_START) * AGGRESSOR_HZ))
+
+
+def deck(includes_text, corner, band, vctrl, stop, step, cycles, solution=None):
+    """Both dies, or with solution None the quiet die alone as a flat deck that writes no
+    waveforms. cycles is the aggressors' pattern length, the same in both, so that the
+    inputs start at the same levels."""
+    template = TEMPLATE.read_text()
+    fields = {"dies": "", "aggressor_sources": "", "flat_sources": "", "write": ""}
+    if solution is None:
+        template = re.sub(r"^\.(subckt|ends) die\b.*\n", "", template, flags=re.MULTILINE)
+        fields["flat_sources"] = aggressor_sources(corner.vdd, cycles, False, inputs="pattern", ground="vss_die")
+        fields["start"] = start_state(corner, vctrl, (None,))
+    else:
+        fields["dies"] = "\n".join(die_line(die) for die in DIES)
+        fields["aggressor_sources"] = "\n".join(aggressor_sources(corner.vdd, cycles, die == "loud", inputs=die,
+                                                                   ground=f"{die}_vss") for die in DIES)
+        fields["start"] = start_state(corner, vctrl, DIES, solution)
+        probes = " ".join(f"v(x{die}.out0) v(x{die}.ph0) v(x{die}.ph4) v({die}_vdd) v({die}_vss) v(x{die}.vctrl)"
+                          for die in DIES)
+        fields["write"] = f"wrdata wave.txt {probes}"
+    return string.Template(template).substitute(
         includes=includes_text.rstrip("\n"),
         vdd=f"{corner.vdd:g}",
-        vctrl=f"{vctrl:.6f}",
-        refp=f"{corner.vdd - 0.25:.3f}",
         band_nodes=band_nodes(band),
-        aggressor_sources=aggressor_sources(corner.vdd, cycles, active),
         step=f"{step:.3e}",
         stop=f"{spice.stop_time(stop, step):.10e}",
+        **fields,
     )
 
 
 def read_run(folder):
-    """Waveforms of one run; a missing file or column fails."""
-    wave = spice.read_wrdata(Path(folder) / "wave.txt")
-    missing = [key for key in WAVES if key not in wave]
-    if missing:
-        raise spice.SpiceError(f"{folder}: {', '.join(missing)} missing from the waveforms")
-    return ring.drop_repeated_times(wave)
+    """Waveforms of the quiet and the aggressor die, under the die's own node names; a
+    missing file or column fails."""
+    wave = ring.drop_repeated_times(spice.read_wrdata(Path(folder) / "wave.txt"))
+    runs = {}
+    for die in DIES:
+        columns = {"time": "time", "v(out0)": f"v(x{die}.out0)", "v(ph0)": f"v(x{die}.ph0)",
+                   "v(ph4)": f"v(x{die}.ph4)", "v(vdd_die)": f"v({die}_vdd)", "v(vss_die)": f"v({die}_vss)",
+                   "v(vctrl)": f"v(x{die}.vctrl)"}
+        missing = [column for column in columns.values() if column not in wave]
+        if missing:
+            raise spice.SpiceError(f"{folder}: {', '.join(missing)} missing from the waveforms")
+        runs[die] = {key: wave[column] for key, column in columns.items()}
+    return runs["quiet"], runs["loud"]
 
 
-def simulate(includes_text, corner, band, vctrl, active, stop, folder):
-    spice.run(deck(includes_text, corner, band, vctrl, active, stop), folder, "supply")
+def simulate(includes_text, corner, band, vctrl, stop, step, folder):
+    """The quiet die alone as a flat deck for a few steps, then both dies from its operating
+    point."""
+    folder = Path(folder)
+    cycles = aggressor_cycles(stop)
+    log = spice.run(deck(includes_text, corner, band, vctrl, START_RUN, step, cycles), folder / "start",
+                    "start")
+    spice.run(deck(includes_text, corner, band, vctrl, stop, step, cycles, initial_solution(log)), folder, "supply")
     return read_run(folder)
 
 
@@ -263,16 +364,16 @@ def main(argv=None):
     found = ring.find_band_vctrl(TARGET_HZ, text, folder / "find", corner, preset_hz=model.committed_presets(corner, text))
     band, vctrl = found["band"], found["vctrl_v"]
     print(f"ring runs: band {band} at vctrl {vctrl:.4f} V gives {found['hz'] / 1e9:.4f} GHz", file=sys.stderr)
-    # quiet and aggressor runs from the same start, and the supply steps at the same point,
-    # two at a time
+    # both dies in one run, and the supply steps at the same point, two runs at a time
+    # The step is the ring decks' own. At 4 ps the ff deck stopped on a timestep too small
+    # 0.8 ns in (the bench's deck run outside the bench), as the taps' edges predict.
     stop = stop_for(found["hz"])
     with ThreadPoolExecutor(2) as pool:
-        runs = [pool.submit(simulate, text, corner, band, vctrl, active, stop, folder / name)
-                for name, active in (("quiet", False), ("aggressor", True))]
+        pair = pool.submit(simulate, text, corner, band, vctrl, stop, ring.max_step_for(corner), folder / "pair")
         steps = {name: pool.submit(ring.single, text, corner, band, vctrl, TARGET_HZ, folder / "sensitivity", name,
                                    cycles=ring.SUPPLY_CYCLES, ring_step=step)
                  for name, step in (("minus", -ring.SUPPLY_STEP_V), ("plus", ring.SUPPLY_STEP_V))}
-        quiet, loud = (run.result() for run in runs)
+        quiet, loud = pair.result()
         steps = {name: job.result()[0] for name, job in steps.items()}
     sensitivity = ring.supply_sensitivity(steps["minus"], steps["plus"], ring.SUPPLY_STEP_V, corner.vdd)
     reference = output_edges(quiet)

@@ -1,7 +1,9 @@
+import re
+
 import numpy as np
 import pytest
 
-from nutiq import buffer
+from nutiq import buffer, ring
 from nutiq.measure import MeasureError
 
 
@@ -116,14 +118,150 @@ def test_input_capacitance_rejects_bad_input(v, current):
         buffer.input_capacitance(t, v, current, 0.1e-9, 0.9e-9)
 
 
-def test_deck_needs_the_probed_buffer(tmp_path, monkeypatch):
+class Corner:
+    name = "tt"
+    process = "tt"
+    vdd = 0.7
+    vpreset = 0.35
+
+
+def fake_ring_load(tmp_path, monkeypatch, text):
     (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "ring_load.sp").write_text("Xbuffer1 ph1 ph5 out1 tap1 vbuffer 0 phase_buffer\n")
+    (tmp_path / "benches" / "ring_load.sp").write_text(text)
+    (tmp_path / "benches" / "buffer_swing.sp").write_text("* probes\nVprobep ph0 probe0p 0\nVproben ph4 probe0n 0\n")
     monkeypatch.setattr(buffer, "ROOT", tmp_path)
+    monkeypatch.setattr(ring, "ROOT", tmp_path)
 
-    class Corner:
-        vdd = 0.7
-        vpreset = 0.35
 
+def test_deck_is_the_ring_deck_with_probes(tmp_path, monkeypatch):
+    fake_ring_load(tmp_path, monkeypatch, ring.RING_SUPPLY + "\nXbuffer0 ph0 ph4 out0 tap0 vbuffer 0 phase_buffer\n")
+    text = buffer.deck("", Corner(), 20, 0.35, 3.2e9)
+    single = ring.deck("", Corner(), 0.35, [(0.0, 20)], 17 / 3.2e9, 1 / (ring.FINE_STEPS * 3.2e9))
+    assert text.startswith("* phase buffer bench\n")
+    assert "Xbuffer0 probe0p probe0n out0" in text and "Xbuffer0 ph0 ph4" not in text
+    assert text.index("Vprobep ph0 probe0p 0") < text.index(".option ")
+    for line in single.splitlines()[1:]:
+        if not line.startswith(("Xbuffer0", "wrdata")):
+            assert line in text.splitlines()
+    written = [line for line in text.splitlines() if line.startswith("wrdata")]
+    assert written == ["wrdata wave.txt " + " ".join(buffer.WAVES)]
+
+
+def test_deck_needs_the_probed_buffer(tmp_path, monkeypatch):
+    fake_ring_load(tmp_path, monkeypatch, ring.RING_SUPPLY + "\nXbuffer1 ph1 ph5 out1 tap1 vbuffer 0 phase_buffer\n")
     with pytest.raises(MeasureError):
         buffer.deck("", Corner(), 20, 0.35, 3.2e9)
+
+
+def ring_wave(hz, cycles=12, points=24000):
+    t = np.linspace(0, cycles / hz, points)
+    ph0 = 0.45 + 0.1 * np.sin(2 * np.pi * hz * t)
+    return {"time": t, "v(ph0)": ph0, "v(ph4)": 0.9 - ph0}
+
+
+def test_tuned_hz_known_answer():
+    assert buffer.tuned_hz(ring_wave(3.2e9)) == pytest.approx(3.2e9, rel=1e-4)
+    assert buffer.tuned_hz(ring_wave(2.4e9)) == pytest.approx(2.4e9, rel=1e-4)
+
+
+def test_tuned_hz_needs_the_first_cycles():
+    with pytest.raises(MeasureError):
+        buffer.tuned_hz(ring_wave(3.2e9, cycles=4))
+
+
+POINTS = np.array([0.2, 0.275, 0.35, 0.425, 0.5])
+
+
+def fitted_table(scale=1.0):
+    """A band table whose bands rise 3 % apart, each tuning 0.5 /V around vpreset."""
+    codes = np.arange(ring.BANDS)[:, None]
+    return scale * 2e9 * 1.03 ** codes * (1 + 0.5 * (POINTS - 0.35))
+
+
+def test_curve_vctrl_known_answer():
+    values = fitted_table()[10]
+    target = 2e9 * 1.03 ** 10 * (1 + 0.5 * 0.04)
+    assert buffer.curve_vctrl(POINTS, values, target, 0.35) == pytest.approx(0.39, abs=1e-6)
+    assert buffer.curve_vctrl(POINTS, values, 2e9 * 1.03 ** 10 * 0.98, 0.35) == pytest.approx(0.31, abs=1e-6)
+
+
+def test_curve_vctrl_rejects_a_flat_curve():
+    with pytest.raises(MeasureError):
+        buffer.curve_vctrl(POINTS, np.full(5, 3e9), 3.2e9, 0.35)
+
+
+def fake_ring(monkeypatch, ratio, slope=0.5, gates=True):
+    """The ring runs ratio times the fitted table with its own slope; returns the runs made.
+
+    A gated run stops at the check time unless the ring's frequency lies inside the gate,
+    or always when gates is False.
+    """
+    runs = []
+
+    def hz_at(band, vctrl):
+        return ratio * 2e9 * 1.03 ** band * (1 + slope * (vctrl - 0.35))
+
+    def run(text, corner, band, vctrl, hz, folder, name, gate=None):
+        whole = gate is None or (gates and gate[0] < hz_at(band, vctrl) < gate[1])
+        runs.append((vctrl, gate is not None, whole))
+        end = 17 / hz if whole else buffer.check_time(hz)
+        return {"band": band, "vctrl": vctrl, "time": np.array([0.0, end])}
+
+    monkeypatch.setattr(buffer, "run", run)
+    monkeypatch.setattr(buffer, "tuned_hz", lambda wave: hz_at(wave["band"], wave["vctrl"]))
+    return runs, hz_at
+
+
+def test_tune_stops_a_run_far_from_the_target_and_keeps_the_next(tmp_path, monkeypatch):
+    runs, hz_at = fake_ring(monkeypatch, 1.015, slope=0.52)
+    band, vctrl, wave, scale = buffer.tune(3.2e9, "", Corner(), (POINTS, fitted_table()), tmp_path)
+    assert band == int(np.argmin(np.abs(fitted_table()[:, 2] - 3.2e9)))
+    assert wave["vctrl"] == vctrl and wave["time"][-1] == pytest.approx(17 / 3.2e9)
+    assert hz_at(band, vctrl) == pytest.approx(3.2e9, rel=2e-3 * 0.52)
+    assert [(gated, whole) for _, gated, whole in runs] == [(True, False), (True, True)]
+    assert scale == pytest.approx(hz_at(band, vctrl) / (2e9 * 1.03 ** band * (1 + 0.5 * (vctrl - 0.35))))
+
+
+@pytest.mark.parametrize("ratio, kept", [(1.0, True), (1.0009, True), (0.9991, True), (1.0011, False),
+                                         (0.9989, False)])
+def test_gate_keeps_a_first_run_within_the_tolerance(tmp_path, monkeypatch, ratio, kept):
+    # at 0.5 /V, 0.1 % of frequency is 2 mV of vctrl
+    runs, _ = fake_ring(monkeypatch, ratio)
+    buffer.tune(3.2e9, "", Corner(), (POINTS, fitted_table()), tmp_path)
+    assert runs[0][2] == kept
+    assert len(runs) == (1 if kept else 2)
+
+
+def test_tune_starts_from_an_earlier_points_ratio(tmp_path, monkeypatch):
+    runs, _ = fake_ring(monkeypatch, 1.015)
+    *_, scale = buffer.tune(4.0e9, "", Corner(), (POINTS, fitted_table()), tmp_path, scale=1.015)
+    assert len(runs) == 1 and runs[0][2]
+    assert scale == pytest.approx(1.015)
+
+
+def test_tune_runs_again_whole_when_a_stopped_run_was_close_enough(tmp_path, monkeypatch):
+    runs, _ = fake_ring(monkeypatch, 1.0, gates=False)
+    band, vctrl, wave, _ = buffer.tune(3.2e9, "", Corner(), (POINTS, fitted_table()), tmp_path)
+    assert runs == [(vctrl, True, False), (vctrl, False, True)]
+    assert wave["time"][-1] == pytest.approx(17 / 3.2e9)
+
+
+def test_tune_fails_on_a_ring_that_does_not_tune(tmp_path, monkeypatch):
+    fake_ring(monkeypatch, 1.015, slope=0.0)
+    with pytest.raises(MeasureError):
+        buffer.tune(3.2e9, "", Corner(), (POINTS, fitted_table()), tmp_path)
+
+
+def test_gated_deck_stops_where_ring_single_stops(tmp_path, monkeypatch):
+    fake_ring_load(tmp_path, monkeypatch, ring.RING_SUPPLY + "\nXbuffer0 ph0 ph4 out0 tap0 vbuffer 0 phase_buffer\n")
+    text = buffer.deck("", Corner(), 20, 0.35, 3.2e9, gate=(3.19e9, 3.21e9))
+    step = 1 / (ring.FINE_STEPS * 3.2e9)
+    single = ring.deck("", Corner(), 0.35, [(0.0, 20)], buffer.check_time(3.2e9), step)
+    single_stop = re.search(r"^\.tran \S+ (\S+)", single, re.MULTILINE).group(1)
+    lines = text.splitlines()
+    start = lines.index(f"stop when time = {single_stop}")
+    assert lines[start + 1] == "run"
+    assert "meas tran first when ring=0.02 rise=4" in lines and "meas tran last when ring=0.02 rise=6" in lines
+    assert "if tuned > 3.190000e+09 and tuned < 3.210000e+09" in lines
+    assert lines[lines.index("resume") - 1].startswith("if tuned") and lines[lines.index("resume") + 1] == "end"
+    assert "run" not in lines[start + 2:]

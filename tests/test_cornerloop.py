@@ -220,7 +220,9 @@ def tran_fit(dtc_range, trim_code=128):
 
 def test_transistor_deck_starts_the_divider_low():
     deck = cornerloop.transistor_deck("", bench.Corner(), tran_fit(0), "dsm.sp", 3e-9, 40e-9)
-    assert ".ic v(xnutiq.xmmd.qs)=0 v(xnutiq.xmmd.qsb)=0.7 v(xnutiq.xmmd.m1)=0\n.control\n" in deck
+    assert ".ic v(xnutiq.xmmd.qs)=0 v(xnutiq.xmmd.qsb)=0.7 v(xnutiq.xmmd.m1)=0\n" in deck
+    assert deck.index(".ic v(xnutiq.xmmd.qs)=0") < deck.index("\n.control\n")
+    assert deck.count(".option klu\n") == 1
     assert "Vtie_dtc_range dtc_range 0 0\n" in deck
 
 
@@ -242,7 +244,7 @@ def test_transistor_deck_step_follows_the_corner():
     assert "tran 0.5p 4.0002001235e-08 0 4e-12\n" in cornerloop.transistor_deck("", corner, tran_fit(0), "dsm.sp", 3e-9, 40e-9)
     corner.process = "ff"
     deck = cornerloop.transistor_deck("", corner, tran_fit(0), "dsm.sp", 3e-9, 40e-9)
-    assert "tran 0.5p 4.0002001235e-08 0 2e-12\n" in deck
+    assert "tran 0.5p 4.0002001235e-08 0 3e-12\n" in deck
     assert " 0 4e-12\n" not in deck
 
 
@@ -252,7 +254,8 @@ def test_settle_deck_step():
     fit = {"band": 22, "hz": 3.2e9, "kvco": 1.6e9, "vctrl_v": 0.35, "div_delay_s": 30e-12,
            "vctrl_start": 0.35, "dtc_range": 0, "trim_code": 200}
     deck = cornerloop.settle_deck("", bench.Corner(), fit, "dsm.sp", 3e-9, 600e-9)
-    assert "tran 0.5p 6.0000100123e-07 0 2e-12\n" in deck
+    assert "tran 0.5p 6.0000150123e-07 0 3e-12\n" in deck
+    assert ".option method=gear rshunt=1e10\n* matrix solver\n.option klu\n.control\n" in deck
     assert "Vtie_lock_trim7 lock_trim7 vip 0\nVtie_lock_trim6 lock_trim6 vip 0\nVtie_lock_trim5 lock_trim5 0 0\n" in deck
 
 
@@ -434,7 +437,30 @@ def test_fit_ring_takes_kvco_from_the_committed_fit_and_finishes_on_long_runs(mo
     names = [name for name, _ in runs]
     assert abs(fit["vctrl_v"] - TARGET_V) < cornerloop.loop.VCTRL_TOLERANCE
     assert fit["kvco"] == 1.4e9 and "committed" in fit["kvco_source"]
-    assert names[0] == "tune_start" and "kvco_below" not in names and len(names) <= 1 + cornerloop.FINISH_STEPS
+    # 3 mV from the target lies beyond one step's reach, so a secant on long runs finishes
+    assert not fit["stepped"] and fit["hz"] == fit["runs"][-1][1]
+    assert names[0] == "tune_start" and "kvco_below" not in names and 2 <= len(names) <= 1 + cornerloop.FINISH_STEPS
+
+
+def test_fit_ring_steps_along_the_committed_kvco_from_one_long_run(monkeypatch, tmp_path):
+    runs = stub_ring(monkeypatch, 1.5e9)
+    rough = TARGET_V + 1.5e-3
+    monkeypatch.setattr(cornerloop.ring, "find_band_vctrl",
+                        lambda *args, **kwargs: {"band": 22, "vctrl_v": rough, "hz": curved_law(rough)})
+    fit = cornerloop.fit_ring("", bench.Corner(), tmp_path, 2)
+    assert runs == [("tune_start", cornerloop.TUNE_CYCLES)]
+    assert fit["stepped"] and fit["runs"] == [(rough, curved_law(rough))]
+    # the step is 2.26 MHz over 1.5 GHz/V down from the long run, 6 uV below the law's own point
+    assert fit["vctrl_v"] == pytest.approx(rough - (curved_law(rough) - cornerloop.TARGET_HZ) / 1.5e9, abs=1e-12)
+    assert abs(fit["vctrl_v"] - TARGET_V) < 0.01e-3
+    assert fit["hz"] == cornerloop.TARGET_HZ
+
+
+def test_long_ring_runs_stop_just_after_their_last_counted_edge():
+    start, count = cornerloop.TUNE_CYCLES
+    stop = (start + count + 1) / (cornerloop.ring.MARGIN * cornerloop.TUNE_ESTIMATE_HZ)
+    assert stop == pytest.approx(46.05e-9, abs=0.01e-9)
+    assert stop > 1.04 * (start + count) / cornerloop.TARGET_HZ
 
 
 def test_fit_ring_refuses_a_ring_that_does_not_tune(monkeypatch, tmp_path):

@@ -1,3 +1,5 @@
+import os
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -67,3 +69,27 @@ def test_route_log_missing_or_unfinished_fails(tmp_path):
                    "    Completing 100% with 821 violations.\n")
     with pytest.raises(flow.FlowError, match="did not finish"):
         flow.read_violations(cut)
+
+
+def run_script(tmp_path, *targets):
+    """flow/run.sh with a make that only logs its arguments, one call a line."""
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    calls = tmp_path / "calls.txt"
+    make = bin_folder / "make"
+    make.write_text(f'#!/usr/bin/env bash\necho "$*" >> {calls}\n')
+    make.chmod(0o755)
+    environment = dict(os.environ, PATH=f"{bin_folder}:{os.environ['PATH']}", FLOW_HOME=str(tmp_path))
+    subprocess.run(["bash", str(flow.SCRIPT), str(tmp_path / "work"), *targets], env=environment, check=True)
+    return [line.split() for line in calls.read_text().splitlines()]
+
+
+def test_placement_on_four_threads_routing_on_eight(tmp_path):
+    place, finish = run_script(tmp_path)
+    assert "NUM_CORES=4" in place and place[-1] == "place"
+    assert "NUM_CORES=8" in finish and finish[-1] == "finish"
+
+
+def test_named_targets_run_alone_on_eight_threads(tmp_path):
+    (only,) = run_script(tmp_path, "5_route")
+    assert "NUM_CORES=8" in only and only[-1] == "5_route"

@@ -231,6 +231,12 @@ def test_loop_deck_starts_the_ring_bias_near_its_running_values():
         assert f"v(xnutiq.xring.xbias.{node})=" in lines[0]
 
 
+def test_loop_deck_solves_with_klu_under_gear():
+    deck = loop.loop_deck("", bench.Corner(), 22, 0.35, "frag.sp", 3e-9, 10e-9)
+    assert deck.count(".option klu\n") == 1
+    assert deck.index(".option method=gear") < deck.index(".option klu\n") < deck.index("\n.control\n")
+
+
 def test_tuning_residual_in_ppm():
     assert loop.tuning_residual(loop.TARGET_HZ * (1 + 2e-6)) == pytest.approx(2.0)
     assert loop.tuning_residual(loop.TARGET_HZ * (1 - 1.4e-6)) == pytest.approx(-1.4)

@@ -144,7 +144,7 @@ def test_deck_is_complete():
     assert text.startswith("* power-up bench")
     assert "$" not in text
     assert "Vsupply vdd 0 pwl(0 0 1e-07 {vsupply})" in text
-    assert "Vstart_source start_source 0 pwl(0 0 1e-07 {vsupply} 5.1e-06 {vsupply} 5.10002e-06 0)" in text
+    assert "Vstart_source start_source 0 pwl(0 0 1e-07 {vsupply} 5.1e-06 {vsupply} 5.10002e-06 0\n+ 5.35e-06 0 " in text
     assert "Xstart_driver start_source bias_start vdd 0 logic_driver" in text
     assert "ph7 band4 band3 band2 band1 band0 bias_start vdd 0 ring" in text
     assert "Xfilter vctrl vdd vpreset 0 vdd 0 loop_filter" in text
@@ -164,9 +164,38 @@ def test_deck_holds_band_16():
 
 def test_deck_runs_past_the_window_at_the_step():
     text = powerup.deck("", bench.Corner())
-    step, stop = re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", text, re.MULTILINE).group(1, 2)
+    # no maximum step on the .tran line, so that nostepsizelimit can lift the cap
+    step, stop = re.search(r"^\.tran (\S+) (\S+)$", text, re.MULTILINE).group(1, 2)
     assert float(step) == powerup.STEP
     assert float(stop) >= powerup.OPEN_AT + powerup.OPEN_WINDOW
+    assert "minbreak=1e-15" in text
+
+
+def test_deck_lifts_the_step_cap_at_the_opening():
+    text = powerup.deck("", bench.Corner())
+    lines = text.splitlines()
+    start = lines.index("stop when time = 5.1e-06")
+    assert lines[start:start + 4] == ["stop when time = 5.1e-06", "run", "set nostepsizelimit", "resume"]
+    assert lines.index("resume") < next(k for k, line in enumerate(lines) if line.startswith("wrdata"))
+
+
+def window_points(text):
+    source = re.search(r"^Vstart_source .*\n\+ (.*)\)$", text, re.MULTILINE).group(1).split()
+    return np.array([float(value) for value in source[0::2]]), source[1::2]
+
+
+@pytest.mark.parametrize("grid", [0.25e-6, 1e-6, 0.7e-6])
+def test_window_points_bound_the_step_up_to_the_window_end(grid):
+    points, levels = window_points(powerup.deck("", bench.Corner(), grid=grid))
+    assert set(levels) == {"0"}
+    assert points[0] > powerup.OPEN_AT + powerup.OPEN_EDGE
+    assert np.all(np.diff(points) <= grid * (1 + 1e-9)) and points[0] - powerup.OPEN_AT <= grid * (1 + 1e-9)
+    assert points[-1] == pytest.approx(powerup.OPEN_AT + powerup.OPEN_WINDOW, abs=1e-15)
+
+
+def test_deck_rejects_a_grid_finer_than_the_step():
+    with pytest.raises(powerup.PowerupError):
+        powerup.deck("", bench.Corner(), grid=powerup.STEP / 2)
 
 
 def test_deck_rejects_an_opening_within_the_ramp():

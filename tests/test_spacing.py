@@ -161,7 +161,7 @@ def test_a_failed_seed_fails_the_bench(tmp_path, monkeypatch, capsys):
         ran.append(seed)
         if seed == 3:
             raise spice.SpiceError("ngspice reported 'timestep too small'")
-        return good, 400
+        return good, 400, {}
 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(spacing, "run_seed", run_seed)
@@ -257,7 +257,7 @@ def test_the_bench_prints_its_figures(tmp_path, monkeypatch, capsys):
     tables = {1: table_for(np.array([0, 0.5, 0, 0, 0, 0, 0, 0]) * 1e-12),
               2: table_for(np.array([0, 0, 0, 0, 0, 0, -1.5, 0]) * 1e-12)}
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(spacing, "run_seed", lambda corner, seed, *args: (tables[seed], 400))
+    monkeypatch.setattr(spacing, "run_seed", lambda corner, seed, *args: (tables[seed], 400, {}))
     assert spacing.main(["--jobs", "2", "--seeds", "1", "2", "--vctrl", "26", "0.30"]) == 0
     printed = spice.read_values(capsys.readouterr().out, ["worst_pair_ps", "sigma_phase_ps", "seeds"])
     assert printed["worst_pair_ps"] == pytest.approx(1.5, abs=1e-5)
@@ -345,3 +345,96 @@ def test_retune_rejects_garbled_input():
 def test_retune_gives_up_after_its_runs():
     with pytest.raises(MeasureError, match="in 2 runs"):
         spacing.retune(part(1.03), TABLE, 26, 0.3019, runs=2)
+
+
+def test_retune_makes_its_full_run_only_near_the_target():
+    for scale in (1.0, 1.03, 0.9, 0.8, 1.15, 1.001):
+        log = []
+        found = spacing.retune(part(scale, log=log), TABLE, 26, 0.3019)
+        assert [full for _, _, full in log].count(True) == 1
+        band, vctrl, _ = log[-2]
+        before = part(scale)(band, vctrl, False, 0)[0] / 4e9 - 1
+        assert abs(before) <= spacing.FULL_AFTER_SECANT
+        assert found[2] == pytest.approx(4e9, rel=5e-4)
+
+
+def test_retune_aims_the_full_run_off_a_close_short_run():
+    # the first run lies within tolerance, and the full run still follows the slope
+    start = exact_vctrl(1.0, 26) - 0.003
+    log = []
+    found = spacing.retune(part(1.0, log=log), TABLE, 26, start)
+    assert [full for _, _, full in log] == [False, True]
+    assert log[1][1] > start
+    assert found[2] == pytest.approx(4e9, rel=2e-4)
+
+
+def test_retune_steps_on_after_a_full_run_reads_slow():
+    # full runs read 0.3 % below short ones, so the first full run misses beside its short run
+    def offset(band, vctrl, full, expect_hz):
+        hz, result = part(1.03, log=log)(band, vctrl, full, expect_hz)
+        return hz * (0.997 if full else 1.0), result
+    log = []
+    found = spacing.retune(offset, TABLE, 26, 0.3019)
+    assert found[2] == pytest.approx(4e9, rel=2e-3)
+    assert [full for _, _, full in log][-2:] == [True, True]
+
+
+# operating point handed from run to run
+
+OP_LOG = """Note: Dynamic gmin stepping completed
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vring                                      0.7
+vset                                   0.44387
+vctrl                                  0.44387
+xbuffer0.gatep                         0.33559
+ph0                                   0.616299
+vring#branch                       -0.00179562
+
+ Reference value :  1.75200e-09
+"""
+
+
+def test_operating_point_reads_the_nodes_and_drops_sources_and_branches():
+    assert spacing.operating_point(OP_LOG) == {"vring": 0.7, "xbuffer0.gatep": 0.33559, "ph0": 0.616299}
+    with pytest.raises(MeasureError, match="no initial transient solution"):
+        spacing.operating_point("Note: Simulation executed from .control section\n")
+    with pytest.raises(MeasureError, match="garbled"):
+        spacing.operating_point(OP_LOG.replace("0.33559", "0.33x59"))
+
+
+def test_nodesets_carry_every_node_eight_a_line():
+    guess = {f"n{k}": 0.1 * k for k in range(19)}
+    lines = spacing.nodesets(guess).split("\n")
+    assert len(lines) == 3 and lines[0].startswith(".nodeset v(n0)=0 v(n1)=0.1 ")
+    assert all(line.startswith("+ ") for line in lines[1:])
+    assert " v(n18)=1.8" in lines[2] and sum(line.count("v(") for line in lines) == 19
+
+
+def test_the_deck_takes_the_guess_in_place_of_its_own_nodesets(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    corner = spacing.bench.Corner()
+    plain = spacing.deck(corner, 3, 26, 0.30, 1e-12, 1e-9)[0]
+    given = spacing.deck(corner, 3, 26, 0.30, 1e-12, 1e-9, guess={"ph0": 0.6, "xring.xbias.refa": 0.27})[0]
+    assert plain.count(".nodeset") == 1 and "xring.xbias.refb" in plain
+    assert ".nodeset v(ph0)=0.6 v(xring.xbias.refa)=0.27\n" in given
+    assert given.count(".nodeset") == 1 and "xring.xbias.refb" not in given
+
+
+def test_tune_seed_hands_the_operating_point_on_within_a_band(tmp_path, monkeypatch):
+    # band 26 runs 20 % slow and every other band at the target, so the seed steps once
+    given = []
+
+    def run_seed(corner, seed, band, vctrl, folder, step, settle, count, group, slowest, guess):
+        given.append((band, guess))
+        stretch = 1.2 if band == 26 else 1.0
+        edges = [phase * stretch for phase in edge_lists(np.zeros(8), cycles=count + 1)]
+        return spacing.cycle_edges(edges, 0.0, count), 400, {"ph0": 0.6 + len(given)}
+
+    monkeypatch.setattr(spacing, "run_seed", run_seed)
+    found = spacing.tune_seed(spacing.bench.Corner(), 5, TABLE, 26, 0.3019, tmp_path, guess={"ph0": 0.5})
+    assert found[2] != 26 and found[4] == 3
+    assert given == [(26, {"ph0": 0.5}), (found[2], None), (found[2], {"ph0": 2.6})]

@@ -221,6 +221,20 @@ def test_read_run_fails_on_a_missing_or_garbled_run(tmp_path, case):
         supply.read_run(tmp_path)
 
 
+def test_read_run_splits_the_dies(tmp_path):
+    # the aggressor die 5 mV low and its ground 1 mV high, one repeated time dropped
+    header = ("time v(xquiet.out0) v(xquiet.ph0) v(xquiet.ph4) v(quiet_vdd) v(quiet_vss) v(xquiet.vctrl) "
+              "v(xloud.out0) v(xloud.ph0) v(xloud.ph4) v(loud_vdd) v(loud_vss) v(xloud.vctrl)")
+    row = "0.1 0.2 0.3 0.70 0 0.34 0.1 0.2 0.3 0.695 0.001 0.34"
+    lines = [header] + [f"{time} {row}" for time in ("0", "1e-12", "1e-12", "2e-12")]
+    (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
+    quiet, loud = supply.read_run(tmp_path)
+    assert quiet["time"] == pytest.approx([0.0, 1e-12, 2e-12])
+    assert set(quiet) == set(loud) == {"time", "v(out0)", "v(ph0)", "v(ph4)", "v(vdd_die)", "v(vss_die)", "v(vctrl)"}
+    _, bounce = supply.supply_difference(loud, quiet)
+    assert bounce == pytest.approx(np.full(3, -6e-3), abs=1e-12)
+
+
 def test_output_edges_use_the_die_rails():
     # Rising through the die's mid-rail at 62.5 ps and every 250 ps after. Half of vdd above
     # the board's ground would give edges 5.7 ps early.
@@ -236,23 +250,82 @@ def test_aggressor_sources_are_seeded_and_start_alike():
     first = supply.aggressor_sources(0.7, 30)
     assert first == supply.aggressor_sources(0.7, 30)
     assert first != supply.aggressor_sources(0.7, 30, seed=supply.SEED + 1)
-    quiet = supply.aggressor_sources(0.7, 30, active=False)
-    for loud_line, quiet_line in zip(first.splitlines(), quiet.splitlines()):
+    quiet = supply.aggressor_sources(0.7, 30, active=False, inputs="quiet", ground="quiet_vss")
+    for index, (loud_line, quiet_line) in enumerate(zip(first.splitlines(), quiet.splitlines())):
         level = quiet_line.split()[-1]
-        assert "pwl" not in quiet_line
+        assert quiet_line.startswith(f"Vquiet{index} quiet{index} quiet_vss ")
+        assert loud_line.startswith(f"Vloud{index} loud{index} loud_vss pwl(")
         assert loud_line.split("pwl(")[1].split()[1] == level
     assert len(first.splitlines()) == supply.AGGRESSORS
 
 
-def test_deck_is_complete():
+SOLUTION_LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd_die                               0.699686
+vss_die                            0.000313623
+pattern0                           0.000313623
+xring.ph0                             0.337408
+vctrl                                 0.345829
+lbond_vss#branch                   -0.00261353
+
+ Reference value :  0.00000e+00
+"""
+
+
+def test_initial_solution_reads_the_node_table():
+    solution = supply.initial_solution("ngspice header\n" + SOLUTION_LOG)
+    assert solution == {"vdd_die": 0.699686, "vss_die": 0.000313623, "pattern0": 0.000313623,
+                        "xring.ph0": 0.337408, "vctrl": 0.345829}
+    with pytest.raises(spice.SpiceError):
+        supply.initial_solution("Error: Transient op failed")
+    with pytest.raises(spice.SpiceError):
+        supply.initial_solution(SOLUTION_LOG.split("vdd_die")[0])
+
+
+def test_start_state_sets_both_dies_to_the_quiet_solution():
     corner = bench.Corner()
-    text = supply.deck("* includes\n", corner, 22, 0.343, True, 10e-9)
+    text = supply.start_state(corner, 0.343, supply.DIES, supply.initial_solution(SOLUTION_LOG))
+    assert text.startswith(".ic v(xquiet.vctrl)=0.343000 v(xquiet.xfilter.vc1)=0.343000 v(xloud.vctrl)=0.343000")
+    for name, value in (("quiet_vdd", "0.699686"), ("loud_vss", "0.000313623"), ("xquiet.xring.ph0", "0.337408"),
+                        ("xloud.xring.ph0", "0.337408")):
+        assert f"v({name})={value}" in text
+    # vctrl stays held, and the aggressor inputs are set by their sources
+    assert "pattern0" not in text and "v(xloud.vctrl)=0.345829" not in text
+
+
+def test_deck_of_both_dies_is_complete():
+    corner = bench.Corner()
+    text = supply.deck("* includes\n", corner, 22, 0.343, 10e-9, 4e-12, 8, supply.initial_solution(SOLUTION_LOG))
     assert "${" not in text and "$" not in text
     assert text.startswith("* supply bench")
     # band 22 is 10110, bit 4 first
     assert "ph7 vdd_die vss_die vdd_die vdd_die vss_die bias_start vdd_die vss_die ring" in text
     assert text.count("Xaggressor") == supply.AGGRESSORS
+    assert [line.split()[-1] for line in text.splitlines() if line.startswith(("Xquiet ", "Xloud "))] == ["die", "die"]
+    assert ".tran 4.000e-12 " in text and "wrdata wave.txt v(xquiet.out0)" in text
     for index in range(supply.AGGRESSORS):
-        assert f"Vpattern{index} pattern{index} " in text
+        assert f"Vquiet{index} quiet{index} quiet_vss " in text
+        assert f"Vloud{index} loud{index} loud_vss pwl(" in text
+    assert not any("pwl" in line for line in text.splitlines() if line.startswith("Vquiet"))
     with pytest.raises(supply.SupplyError):
         supply.band_nodes(32)
+
+
+def test_flat_start_deck_is_the_quiet_die_alone():
+    corner = bench.Corner()
+    text = supply.deck("* includes\n", corner, 22, 0.343, supply.START_RUN, 4e-12, 8)
+    assert "${" not in text and "$" not in text
+    assert ".subckt die" not in text and ".ends die" not in text and "Xquiet" not in text
+    assert "wrdata" not in text
+    for index in range(supply.AGGRESSORS):
+        assert f"Vpattern{index} pattern{index} vss_die " in text
+    assert ".ic v(vctrl)=0.343000 v(xfilter.vc1)=0.343000\n.nodeset v(xring.xbias.refa)=0.26" in text
+    # the inputs start at the levels of the two dies' run
+    both = supply.deck("* includes\n", corner, 22, 0.343, 10e-9, 4e-12, 8, {"vdd_die": 0.7})
+    for index in range(supply.AGGRESSORS):
+        flat = next(line for line in text.splitlines() if line.startswith(f"Vpattern{index} "))
+        quiet = next(line for line in both.splitlines() if line.startswith(f"Vquiet{index} "))
+        assert flat.split()[-1] == quiet.split()[-1]
