@@ -522,6 +522,8 @@ Each figure below names its run and its source. The limits are the specification
      - single-bench ``signoff sim`` runs on commit 5617ccf: the model bench at tt, ss and ff on the committed fits, the logic, reset and flow benches, the dtc bench at every corner and the jitter bench
    * - G1
      - the gap bench under ``signoff sim`` on commit 7b54458, whose trim cell, PFD, pump and sampler are those of the present design
+   * - S10
+     - single-bench ``signoff sim`` runs of the decks of commit d964f3a, which cut the benches' CPU: the buffer, power-up, supply and cornerloop benches at tt, ss and ff and the spacing bench at tt, on a machine loaded with other runs
 
 .. list-table::
    :header-rows: 1
@@ -561,12 +563,12 @@ Each figure below names its run and its source. The limits are the specification
      - S1, S2
    * - phase outputs and divider tap, worst distance from a rail at 2.4, 3.2 and 4.0 GHz (``buffer.*_pct``)
      - at most 10 %
-     - 1.0 and 3.3
-     - 0.7 and 2.8
-     - 1.3 and 3.3
-     - 6.7 points (tt, ff)
+     - 1.0 and 3.4
+     - 0.6 and 2.8
+     - 1.3 and 3.2
+     - 6.6 points (tt)
      - schematic
-     - S1, S2
+     - S10
    * - DTC span (``dtc.span_ps``)
      - at least 417 ps
      - 421.7
@@ -662,7 +664,7 @@ Each figure below names its run and its source. The limits are the specification
      -
      - unmet by 1.14 ps
      - schematic
-     - S7
+     - S10
    * - supply power at 3.2 GHz (``loop.power_mw``)
      - at most 32 mW (stretch 20), tt only
      - 1.884
@@ -705,20 +707,20 @@ Each figure below names its run and its source. The limits are the specification
      - S9
    * - settled phase error with the fitted ring and divider (``cornerloop.settle_phase_error_ps``)
      - at most 10 ps
-     - 4.01
-     - 6.01
-     - 2.48
-     - 3.99 ps (ss)
+     - 3.31
+     - 5.38
+     - 2.09
+     - 4.62 ps (ss)
      - schematic, behavioural ring and divider
-     - S9
+     - S10
    * - settled frequency error, same run (``cornerloop.settle_freq_error_ppm``)
      - at most 100 ppm
-     - 0.14
-     - 0.03
-     - 1.91
-     - 98.1 ppm (ff)
+     - 2.31
+     - 0.12
+     - 2.98
+     - 97.0 ppm (ff)
      - schematic, behavioural ring and divider
-     - S9
+     - S10
    * - ten cycles on transistors, wrong counts and correction sign (``cornerloop.tran_*``)
      - 0 and 1
      - 0, 1
@@ -726,7 +728,7 @@ Each figure below names its run and its source. The limits are the specification
      - 0, 1
      - met
      - schematic, whole loop
-     - S9
+     - S10
    * - lock point against the sampler's zero before the trim, worst of 20 mismatch seeds (``gap.before_ps``)
      - at most 11 ps (the project's own row), tt only
      - 830.5, unmet
@@ -825,10 +827,10 @@ The following figures have no limit and are given for reference.
      - ±64.9
      - block fit of the model bench, schematic, S1 and M1
    * - supply bench, budget beside transistors for the aggressor's bounce
-     - 0.45 and 5.50 ps
-     - 0.02 and 7.53
-     - 1.78 and 8.15
-     - supply bench, schematic, S1 and S2
+     - 0.46 and 6.08 ps
+     - 0.71 and 7.49
+     - 1.80 and 7.51
+     - supply bench, schematic, S10
 
 The supply bench's budget gives a small fraction of what the transistors show, because its aggressor rings near 240 MHz, far above the loop bandwidth, where the supply moves the edges within each cycle and changes the buffers' delay. A static supply sensitivity describes neither. How each row moves when the wire loads on the ring and the DTC double is reported in "Wire loads doubled", and the runs at the crossings of the specification's ranges in "Range crossings".
 

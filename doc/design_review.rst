@@ -48,7 +48,7 @@ The logic is checked in two places. The Icarus testbenches in ``tests/logic`` dr
      - At tt with 5 mV ripple and a ring at normalised sensitivity 0.08, the timing error between the filter zero and the crossover is epsilon/omega_c, which gave 41 ps at tt and about 60 ps at ss.
      - high
      - Ring sensitivity 0.04 or less from 1 to 50 MHz, loop gain held at 0.85 or more by the pump trim, DTC delay capped at 0.8 ns, and the ripple stated as 5 mV amplitude.
-     - The ring bench steps the ring's supply by ±5 mV (figures under DR18), and the dtc bench steps the supply at mid code (0.345, 0.677 and 0.165 ps/mV at tt, ss and ff on the mended bank, dtc bench runs of the design failures). The model bench applies 5 mV of ripple at 13 frequencies from 1 to 50 MHz and at the loop's crossover (6.6 MHz at tt and 4.4 MHz at ss by the budget's loop) at N.f = 12.8 with both fitted sensitivities, and ``model.supply_jitter_pp_ps`` is 3.57 and 16.5 ps at tt and ss (model, whole sign-off run on a clean clone of 033df33; 6.31 ps at ff in the run before, and the ff model bench of 033df33 stopped at an operating point since fixed). The supply bench drives ten tapered buffers into 1 pF through package RLC onto the ring's rails with the loop open, because the bounce peaks near 240 MHz, and gives 5.50 ps peak to peak on transistors against 0.45 ps from the budget at tt for 68 mV of bounce, and 7.53 against 0.02 ps at ss for 52 mV (schematic, the same sign-off run). The budget for the same bounce falls far short because a static sensitivity describes neither the edges' response within a cycle nor the phase buffers' delay. No case checks the loop gain that the pump trim sets at each corner.
+     - The ring bench steps the ring's supply by ±5 mV (figures under DR18), and the dtc bench steps the supply at mid code (0.345, 0.677 and 0.165 ps/mV at tt, ss and ff on the mended bank, dtc bench runs of the design failures). The model bench applies 5 mV of ripple at 13 frequencies from 1 to 50 MHz and at the loop's crossover (6.6 MHz at tt and 4.4 MHz at ss by the budget's loop) at N.f = 12.8 with both fitted sensitivities, and ``model.supply_jitter_pp_ps`` is 3.57 and 16.5 ps at tt and ss (model, whole sign-off run on a clean clone of 033df33; 6.31 ps at ff in the run before, and the ff model bench of 033df33 stopped at an operating point since fixed). The supply bench drives ten tapered buffers into 1 pF through package RLC onto the ring's rails with the loop open, because the bounce peaks near 240 MHz, and gives 6.08 ps peak to peak on transistors against 0.46 ps from the budget at tt for 68 mV of bounce, and 7.49 against 0.71 ps at ss for 51 mV (schematic, supply bench under ``signoff sim`` with the quiet and aggressor dies in one run, S10 of the datasheet). The budget for the same bounce falls far short because a static sensitivity describes neither the edges' response within a cycle nor the phase buffers' delay. No case checks the loop gain that the pump trim sets at each corner.
    * - DR8
      - A buffer input pair with one device a side has 14.1 mV of offset, 1.6 ps of spacing error, and a median worst pair of 6.5 ps over 20 seeds.
      - high
@@ -189,9 +189,9 @@ The first transistor loop was then read as a designer would read it (netlists, t
      - ACQUIRE[15:12] sets a time-out in units of 1024 reference cycles (reset value 4, 16.4 us), counted from the end of the band search. If lock has not come when it expires, the sequencer restarts from its start state and sets the sticky ``acquire_timeout`` bit of STATUS, and with restart_hold set it only sets the bit.
      - ``test_logic.py::test_acquisition_timeout_and_bias_start`` (testbench ``timeout_tb``) checks the expiry at exactly 4096 cycles from reset and 1024 with a field of 1, the search run again, the sticky bit and its clearing, restart_hold, no time-out once locked and none with a field of 0. The logic bench's ``acquire_timeout`` case holds the model's vctrl at 0 V through acquisition with a field of 1 and must end in a restart with the bit set, and ``acquire_timeout_held`` does the same with restart_hold set and must stay in acquisition.
    * - DR26
-     - The whole sign-off run took 79 to 95 minutes on eight cores, so one more long bench or a loaded machine takes CI past its 120 minutes.
-     - medium
-     - CI under 80 minutes, with the power-up bench short. The loop bench takes its start vctrl from a line through two settled ring runs and stops its probe at 5 ns, the cornerloop bench's settling run starts on the first fb_clk edge and lasts 64 cycles in place of 150, and every bench but the loop bench runs at a lower priority, so that the loop bench's chain of runs is not stretched by the load.
+     - The whole sign-off run took 79 to 95 minutes on eight cores, so one more long bench or a loaded machine takes CI past its 120 minutes. On a machine that ran the same decks 1.8 times slower, the run of 28af282 took 146 minutes.
+     - high
+     - CI under 80 minutes, with the power-up bench short. Since d964f3a the cornerloop, spacing, supply, buffer and power-up benches take fewer and shorter runs where their figures do not move, the whole-loop decks solve with KLU, and pytest runs beside the sign-off run. The loop bench takes its start vctrl from a line through two settled ring runs and stops its probe at 5 ns, the cornerloop bench's settling run starts on the first fb_clk edge and lasts 64 cycles in place of 150, and every bench but the loop bench runs at a lower priority, so that the loop bench's chain of runs is not stretched by the load.
      - CI's wall time and the README's CPU table. The whole ``.ci/run`` of 7640c8c took 76 minutes on 8 cores, 64.8 for the benches and 9.5 for the faults (86 minutes for 5f8d82f before these changes). The loop bench took 37.3 minutes in place of 60, and the cornerloop bench 34 to 48 CPU minutes a corner in place of 48 to 59. The power-up bench takes 3.1 to 3.8 CPU minutes a corner. The spacing seeds retuned in one step from the fit's band curves cost more CPU, not less (design failures, Sign-off run time), so the spacing bench keeps its search. The whole run of b5400c2, with the lock-point trim, the ring sampler and the gap bench, took 88 minutes (76 for the benches and 12.8 for the faults), over the 80 asked, so this finding is open again (design failures, Whole sign-off run of 88 minutes).
    * - DR27
      - The preset from the band found measures the passives, not the DTC, so at the crossings it would be 0.65 and 1.64 times the right gain.

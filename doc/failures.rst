@@ -134,6 +134,12 @@ Ring operating point failed at ff with the filtered fixed share
 Supply bench operating point depends on the deck's text (open)
    With the repeated bias devices, the supply bench's quiet run at tt found no operating point when its measured window was cut from 80 to 40 ring cycles in a standalone run of the bench (dynamic and true gmin stepping, source stepping and the transient operating point all failed), while the same bench with 80 cycles under ``signoff sim`` converged by dynamic gmin stepping at tt, ss and ff. Only the length of the aggressor's source tables and the include lines differ, so the operating point of this deck is marginal, as the whole-loop decks were before their loads were set. The bench keeps 80 cycles. The next step is to find the node that Newton loses, as the tool notes describe, and give it its real load or a nodeset. Later runs at tt found the same deck, standalone with 80 cycles at band 22 and vctrl 0.3458 V, failing again, while the whole sign-off runs at 0.345832 V converged by dynamic gmin stepping. ngspice named a singular matrix at the internal drain node of an off band switch (``xring.x2.xbankp.nsw3``), whose bank capacitor has no DC path, and 1 TOhm shunts on every node removed that warning but not the failure of dynamic gmin stepping. The bench is deterministic, so sign-off meets the same converging point each run, but the cause is still open.
 
+Supply bench's two runs drifted apart numerically
+   The bench ran the die with the aggressor and the quiet die as two runs at a 1 ps step and took the difference of their edges. The aggressor run takes about 800 more time points at the pattern's corners, so the two rings' integration errors differ, and the difference carried a straight-line drift of +0.43, -0.71 and -1.06 ps over the window at tt, ss and ff. Two runs at 2 and 4 ps moved the transistor figure by up to 34 %, with a drift that changed sign with the step. The two dies now run side by side in one transient, so both take the same time points and the error cancels, and the step is the ring decks' own (4 ps at tt and ss, 2 ps at ff). One run of both dies gives 6.10 ps at 4 ps and 6.06 ps at 2 ps at tt. The transistor figure moves by the removed drift, to 6.08, 7.49 and 7.51 ps, the budget by at most 0.002 ps, and the bench takes 14.0 to 21.8 CPU minutes a corner against about 25 (S10). At ff a 4 ps step stopped with a timestep too small at 0.787 ns on the taps, whose edges take 3 ps there, so ff keeps 2 ps.
+
+Supply bench's two-die operating point failed
+   The deck with both dies failed every gmin and source stepping at tt and ff, with nodesets on the aggressors' tapers as well. The quiet die alone as one flat deck is node for node the former quiet deck, whose operating point has converged at every corner. The bench now runs that flat deck for 100 ps, reads ngspice's initial transient solution from its log and sets every node of both dies to it, and the two-die operating point then converges with no gmin stepping at every corner.
+
 Repeated time stamps in the waveforms
    An ff sweep failed its edge search with "time must rise strictly". The step had been cut to a few attoseconds at a band edge, and with ten printed digits those points carry the same time. The bench now drops a sample whose time repeats the one before, and a time that falls still fails.
 
@@ -537,10 +543,13 @@ Power-up deck stopped with the phase buffers in it
    The first power-up deck held the ring with its eight phase buffers, as the ring bench loads it, and stopped with a timestep too small at 42 to 54 ns and again near 85 to 95 ns at tt and ff, at every backward-Euler or gear step tried from 0.3 to 2 ns. With the ring stopped, each buffer's self-biased inverters and keeper sit at their trip points, and the keeper resolves at about 0.3 V of supply, where Newton ran away. The buffers share only the ideal supply with the bias, so they were taken out of the deck. In the one run with them that completed (with a charge tolerance too tight to use), the tail current matched the run without them within 0.05 % from 0.2 to 2.9 us.
 
 Power-up deck stopped at ff with a 1 ns step
-   With 1 and 2 ns maximum steps the ff deck stopped at 86.7 and 97.0 ns, where the ring bias's reference starts within the ramp near 0.63 V and refa rises exponentially. The deck now runs a uniform 0.5 ns maximum step. Steps of 0.49 and 0.51 ns complete at every corner with ``settle_us`` equal to five digits, and 0.25 ns at tt and ss moves it by at most 0.05 %.
+   With 1 and 2 ns maximum steps the ff deck stopped at 86.7 and 97.0 ns, where the ring bias's reference starts within the ramp near 0.63 V and refa rises exponentially. The deck now holds a 0.5 ns maximum step up to the switch's opening. Steps of 0.49 and 0.51 ns complete at every corner with ``settle_us`` equal to five digits, and 0.25 ns at tt and ss moves it by at most 0.05 %.
 
 Ring ran from round-off in the power-up deck
    The power-up deck holds the ring stopped, since backward Euler at a 0.5 ns step damps its oscillation and its tails then carry the bias's current at each instant. Kicked and resolved at 4 ps under gear, the running ring's tail current, averaged over its cycles, stayed within 0.15 % of the stopped ring's up to 0.4 us at tt. A version with PWL corners every 0.5 ns, to hold a fine step through the ramp, let ngspice take 10 to 80 ps steps, and the stopped ring grew from round-off to 0.5 V between ph0 and ph4 near 92 ns at tt and ff, which the bench's guard on ph0 - ph4 caught. The supply is now one linear ramp with no extra corners.
+
+Power-up deck stopped at the switch's opening once its step was freed
+   After the opening only the ring bias's slow drift is left, so the deck now stops at the opening, sets ``nostepsizelimit`` and resumes, and a grid of time points every 0.25 µs bounds the step through the 30 µs window. The first version stopped at ff with a timestep too small at 5.10001 µs. On resume ngspice takes a new minbreak from the raised step limit (35 ps), which dropped the opening's 20 ps edge. The deck now gives ``minbreak=1e-15``, and every corner completes. Against the 0.5 ns step all through, ``settle_us`` is unchanged and ``open_step_pct`` moved by +0.3, -0.4 and +0.8 % of itself at tt, ss and ff, for about a fifth of the CPU (S10).
 
 Sign-off run time
 -----------------
@@ -551,5 +560,19 @@ Whole sign-off run over 80 minutes
 Cornerloop settling run took 600 ns
    The settling run started with the reference 60 ps ahead of the first fb_clk edge, which excited the filter zero's slow tail (about 220 ns at ss), so it needed 150 cycles and was the largest CPU user of the bench. It now starts with the reference on the first fb_clk edge at the PFD, as the centre transistor run does. In 96-cycle runs of the settling deck alone, with each corner's tuning from the whole run of 5f8d82f, the 16-cycle mean moved by less than 1 ps from the window before from cycle 36 at tt, 40 at ss and 33 at ff, and by at most 0.26, 0.65 and 0.33 ps from cycle 48 on, so the run lasts 64 cycles. The settling deck then took 9.0 CPU minutes against about 20, and the whole bench at ss 29.1 CPU minutes against 47.8 (``signoff sim`` of 2bc9a7f, on a lighter load than the whole run's).
 
-Spacing seeds retuned in one step from the fit cost more (open)
+Spacing seeds retuned in one step from the fit cost more (closed below)
    Each seed of the spacing bench was retuned from the committed fit's band curves. A short run at the nominal point gave the seed's ratio to the curves, and its full run was made at the band and vctrl where the scaled curves reach 4.0 GHz. In a ``signoff sim`` run of the spacing bench at tt, that first full run landed within 0.2 % for 9 of the 20 seeds. The other 11 missed by 0.30 to 1.59 % and needed one or two more full runs, so the bench made 55 runs (20 short, 35 full) against 71 (50 short, 21 full) in the whole run of 5f8d82f, and took 61.4 CPU minutes against 59.3. The miss grows with the distance in vctrl from the nominal point (1.4 and 1.6 % for seeds 12 and 13, moved by about 0.17 V), because the offsets change each seed's Kvco/f as well as its frequency, and one ratio carries only the frequency. A full run costs about 4.6 short ones, so every miss costs more than the short runs it saves. The bench keeps its search of short runs along a Kvco/f of 0.45 /V. Not yet tried: a short run at the scaled curves' point before the full run, or the band whose vctrl lies nearest the nominal point.
+
+Whole sign-off run of 146 minutes
+   The whole ``.ci/run`` of 28af282 took 146 minutes on eight cores, 118 for the benches and 25 for the faults, with 1033 CPU minutes in all, and the same run in CI was stopped at its 120 minutes. No bench had grown since the 88-minute run of b5400c2. The machine ran the same decks about 1.8 times slower than in the whole run of 7640c8c, so the benches had to cost less. Their CPU went to the cornerloop bench (217 minutes over three corners), the loop bench (136), the spacing bench (96), the flow (66), and the ring, supply, jitter and divider benches (53 to 83 each). A change to the ring, DTC or divider modules would make every committed model fit stale, so commit d964f3a cuts the other benches, each checked by a ``signoff sim`` run at every corner it touches (S10 of the datasheet).
+
+   - The cornerloop bench's settling run lasts 48 cycles in place of 64. A shorter run is a prefix of the same deck, and on the waves of the whole run of 28af282 the settled check passes from cycle 36, 40 and 34 at tt, ss and ff and the 16-cycle mean moves by at most 0.41 ps from cycle 48 on. The settling deck runs gear at 3 ps, as the whole-loop deck does, in place of trap at 2 ps, which halves its time points and moves the phase figure 0.4 to 0.7 ps nearer zero (3.31, 5.38 and 2.09 ps). The ff transistor decks, and the ring tuning that feeds them, run at 3 ps in place of 2 ps, so the ring is tuned at 376.15 mV in place of 374.07 mV. Where the step along the committed fit's Kvco is at most 2 mV, one long tuning run and that step give the vctrl, because in the whole run the second long run only confirmed the step to within 0.022 mV.
+   - The whole-loop and settling decks solve with KLU in place of ngspice's default Sparse solver. On a 6 ns copy of the cornerloop bench's centre deck at tt, KLU gave the same fb_clk and phase0 edges to 2e-16 s and vctrl to 11 nV, with 108 CPU seconds against 129 to 132. KLU prints singular-matrix warnings during the operating point's gmin stepping, before the transient starts.
+   - The spacing bench's full runs count 4 cycles from 5.0 ns in place of 6 from 6.5 ns, which moved no pair of any seed by more than 0.006 ps on the last run's waves, while seeds 6 and 11 still drift by up to 0.03 ps a nanosecond before 5 ns. Its short runs settle for 1 ns and read 2 cycles. Each retune aims along the slope it has measured, a full run is made only within 0.6 % of the target on a same-band secant (0.4 % on the guessed slope), and each run starts from the operating point of the last run on the same band, which took gmin stepping from about 7 CPU seconds a run to 0.7. The bench then made 20 full and 50 short runs with no full run outside the tolerance, and gave 3.644 ps (seed 14) and 0.797 ps sigma against 3.638 and 0.800.
+   - The supply bench runs both dies in one transient (see Ring, bias and buffers), the buffer bench tunes from the committed fit's band curve and its point runs serve as the tuning runs, and the power-up deck frees its step after the switch opens (see Start-up).
+   - The flow places on four threads, which gave the same placement for 199 CPU seconds in place of 510, and its OpenMP threads sleep rather than spin while they wait. Cell padding of one site cut the router's pin access from about 5.5 to 0.75 CPU minutes but raised the wirelength by 13 %, so the router's iterations cost as much and the setup slack fell to 42.1 ps. A core at 30 % utilisation and M5 as the top routing layer left as many violations after the router's first iteration. Those violations are at pins, not from congestion (global route fills M2 to 25 %), and the router's first three iterations rip up every net, so detailed routing stays near 40 to 45 CPU minutes for this netlist.
+
+   The ring, divider and dtc benches (about 160 CPU minutes) and the jitter bench, whose figure at tt lies 0.10 ps under its limit, are unchanged. ``make test`` now runs pytest beside the sign-off run.
+
+Cornerloop ring tuned without the deck's node shunts (open)
+   The cornerloop bench tunes the transistor ring with the whole-loop deck's method and step but without its 1 GOhm node shunts, which make the ring run 0.57 % faster at tt (see the loop bench's tuning). In every centre run vctrl then falls 14 to 15 mV and fb_clk drifts 212 to 287 ps ahead of the reference over the ten cycles (whole run of 28af282). The rows hold, because the sign check compares each offset run with the centre run, but the runs do not start in lock as the method intends. Tuning with the shunts moves every transistor figure of the bench and was not done.

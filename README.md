@@ -36,7 +36,7 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | worst adjacent band overlap (`ring.overlap_pct`) | 51.2 % | 22.1 | 69.5 | at least 20 | ring bench | schematic |
 | Kvco at 3.2 GHz | 1.61 GHz/V | 1.34 | 1.58 | | ring bench | schematic |
 | ring supply sensitivity, (Δf/f)/(ΔV/V) at 3.2 GHz, from DC | +0.0067 | -0.0134 | +0.0240 | 0.04 (architecture) | ring bench, runs started from DC at three supplies, not a running ring | schematic |
-| phase output and tap, worst distance from a rail | 1.0 % and 3.3 % | 0.7 and 2.8 | 1.3 and 3.3 | at most 10 % | buffer bench, 2.4, 3.2 and 4.0 GHz | schematic |
+| phase output and tap, worst distance from a rail | 1.0 % and 3.4 % | 0.6 and 2.8 | 1.3 and 3.2 | at most 10 % | buffer bench, 2.4, 3.2 and 4.0 GHz | schematic |
 | DTC span (`dtc.span_ps`) | 421.7 ps | 749.8 | 488.8 (long range) | at least 417 | dtc bench | schematic |
 | DTC INL, and its fundamental | 1.24 ps, 0.55 | 1.92, 1.02 | 1.82, 0.67 | | dtc bench | schematic |
 | DTC delay change for a supply step, mid code | 0.355 ps/mV | 0.697 | 0.171 | | dtc bench | schematic |
@@ -51,15 +51,15 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | lock window of the detector | ±97.7 ps | ±150.8 | ±64.9 | | model fit, window runs | schematic |
 | integrated jitter, 10 kHz to 125 MHz (`jitter.rms_ps`) | 4.90 ps | 7.58 (missed) | 3.71 | at most 5 | jitter bench, worst of 2.4, 3.2 and 4.0 GHz | schematic, budget estimate from device noise |
 | the ring's share of it | 4.15 ps | 6.51 | 3.15 | 2 (architecture) | jitter bench | same |
-| worst adjacent phase spacing error (`spacing.worst_pair_ps`) | 3.64 ps (missed), 0.80 ps sigma a phase | | | at most 2.5 | spacing bench, 20 seeds at 10 mV an instance, each retuned to 3.992 to 4.005 GHz | schematic |
-| supply bench, budget beside transistors (`supply.budget_pp_ps`, `supply.transistor_pp_ps`) | 0.45 and 5.54 ps | 0.70 and 8.22 | 1.80 and 8.21 | stretch, no limit | supply bench, 68, 51 and 93 mV of bounce | schematic |
+| worst adjacent phase spacing error (`spacing.worst_pair_ps`) | 3.64 ps (missed), 0.80 ps sigma a phase | | | at most 2.5 | spacing bench, 20 seeds at 10 mV an instance, each retuned to 3.996 to 4.006 GHz | schematic |
+| supply bench, budget beside transistors (`supply.budget_pp_ps`, `supply.transistor_pp_ps`) | 0.46 and 6.08 ps | 0.71 and 7.49 | 1.80 and 7.51 | stretch, no limit | supply bench, 68, 51 and 93 mV of bounce | schematic |
 | settled phase error (`loop.phase_error_ps`) | 5.25 ps | | | at most 10 | loop bench, phase-step run, trim at code 128 | schematic, whole loop |
 | settled frequency error (`loop.freq_error_ppm`) | 3.13 ppm | | | at most 100 | same run | schematic, whole loop |
 | supply power at 3.2 GHz (`loop.power_mw`) | 1.884 mW | | | at most 32 (stretch 20) | same run | schematic, whole loop |
 | model against transistors, phase step (`loop.phase_step_error_pct`) | 3.08 % | | | at most 20 | loop bench | schematic and model |
 | model against transistors, frequency step (`loop.freq_step_error_pct`) | 5.08 % | | | at most 20 | loop bench | schematic and model |
-| settling with fitted ring and divider (`cornerloop.settle_phase_error_ps`) | 4.01 ps | 6.01 | 2.48 | at most 10 | cornerloop bench, 64-cycle settling run from the first fb_clk edge, trim at the code that cancels the gap | schematic, behavioural ring and divider |
-| same run, frequency (`cornerloop.settle_freq_error_ppm`) | 0.14 ppm | 0.03 | 1.91 | at most 100 | same | same |
+| settling with fitted ring and divider (`cornerloop.settle_phase_error_ps`) | 3.31 ps | 5.38 | 2.09 | at most 10 | cornerloop bench, 48-cycle settling run from the first fb_clk edge, trim at the code that cancels the gap | schematic, behavioural ring and divider |
+| same run, frequency (`cornerloop.settle_freq_error_ppm`) | 2.31 ppm | 0.12 | 2.98 | at most 100 | same | same |
 | ten cycles on transistors, wrong counts and correction sign | 0, 1 | 0, 1 | 0, 1 | 0 and 1 | cornerloop bench, three runs at +40, 0 and -40 ps | schematic, whole loop |
 | lock point against the sampler's zero before the trim, worst of 20 seeds (`gap.before_ps`) | 830.5 ps (missed) | | | at most 11 (the project's own row) | gap bench, 10 mV a device on the PFD, pump and sampler | schematic |
 | the same after the trim (`gap.after_ps`) | 809.0 ps (missed), 0.20 ps or less for the 5 seeds within the trim's range | | | at most 0.3 (the project's own row) | same | schematic |
@@ -72,7 +72,7 @@ Every analog figure is from the schematic (no analog layout is drawn on ASAP7) o
 | bias settled after a supply ramp (`powerup.settle_us`) | 1.20 µs | 2.35 | 0.61 | at most 3 (the project's own row) | power-up bench | schematic, ring held stopped |
 | tail current change after the start-up switch opens (`powerup.open_step_pct`) | 0.10 % | 0.14 | 0.06 | at most 1 (the project's own row) | power-up bench | schematic |
 
-The figures of the model, logic, reset and flow benches come from `signoff sim` of those benches on commit 5617ccf, those of the loop and cornerloop benches from `signoff sim` on commit ed3877c (the same circuits and decks), the dtc and jitter figures from `signoff sim` on 5617ccf (the jitter bench now carries the trim cell in the PFD's noise and gave the same figures to the digits shown), and the gap bench's from `signoff sim` on 7b54458, whose trim cell and PFD, pump and sampler are those of the present design. Every other figure is from the whole sign-off run of 7640c8c (`.ci/run` on a clean clone, 76 minutes), whose benches have not changed since. The analog top now carries the lock-point trim in front of the PFD and a second sampler on phase 2's dummy tap, which load fb_clk and ref_clk a little more, so the DTC's LSB at tt went from 1.645 to 1.654 ps and the loop bench's figures moved by a few tenths (5.48 ps, 5.44 ppm and 1.869 mW before).
+The figures of the model, logic, reset and flow benches come from `signoff sim` of those benches on commit 5617ccf, those of the loop and cornerloop benches from `signoff sim` on commit ed3877c (the same circuits and decks), the dtc and jitter figures from `signoff sim` on 5617ccf (the jitter bench now carries the trim cell in the PFD's noise and gave the same figures to the digits shown), and the gap bench's from `signoff sim` on 7b54458, whose trim cell and PFD, pump and sampler are those of the present design. The buffer, power-up, supply, spacing and cornerloop figures come from `signoff sim` runs of the decks of d964f3a, which cut those benches' CPU (below). Every other figure is from the whole sign-off run of 7640c8c (`.ci/run` on a clean clone, 76 minutes), whose benches have not changed since. The whole-loop deck now solves with KLU in place of ngspice's default Sparse solver. In a loop bench run on d964f3a its frequency-step and no-step runs gave every cycle's fb_clk - ref_clk within 0.06 ps of the whole run of 28af282 and vctrl within 1 µV, and the phase-step run had passed 190 of its 205 ns without a stop when the bench reached its 110-minute time-out on a machine at a load near 20. The analog top now carries the lock-point trim in front of the PFD and a second sampler on phase 2's dummy tap, which load fb_clk and ref_clk a little more, so the DTC's LSB at tt went from 1.645 to 1.654 ps and the loop bench's figures moved by a few tenths (5.48 ps, 5.44 ppm and 1.869 mW before).
 
 The trim moves the PFD and pump's lock point onto the sampler's zero. At ss the gap at the cornerloop bench's own vctrl was -3.74 ps, and the code that cancels it took the settling error there from 10.01 to 6.01 ps. With the DTC gain measured at start-up in place of a preset for the typical LSB, and the LMS's near-integer rules, the spur now meets -35 dBc at every corner (-25.5 dBc at ss before, and no value at ff). Lock still misses 4 µs. Lock waits for the trim, which starts 64 cycles after the gear goes off, at a fractional N.f counts only the decisions near the middle of the residue, and is misled at ss by the slow phase transient that the gear leaves. The gap bench shows a larger fault, in the charge pump. Under 10 mV of threshold offset a device, the PFD and pump balance up to 831 ps from the sampler's zero, because the pump's dummy buffer cannot carry the UP and DN difference that the offsets leave. The supply-ripple row fails at ss. On a running ring the ring bias's filter capacitor to vdd makes the fixed share follow the supply, which raises the ring's supply sensitivity to -0.09 at ss (a 5 mV step on the running ring, schematic, design review DR23), while the ring bench still measures from DC and the model bench takes that figure. These rows stand in `signoff/pending` with their attempts in `doc/failures.rst`.
 
@@ -116,12 +116,12 @@ make test        # pytest, then signoff run signoff/nutiq.toml
 | `logic` | `nutiq_ctrl` around the model, one run a case: band search, LMS from high and low gain, near-integer N.f, short DTC, range switch, integer mode, loss of lock, vctrl held at a rail through acquisition until the time-out restarts the search, the lock-point trim from a gap of +6 and -6 ps, the measured DTC preset on the ss and ff fits and on the crossings' DTC LSBs at N.f = 12 + 1/64 and 12 + 1/1024, a restart that keeps the learned gain and one that changes N.f |
 | `reset` | `nutiq_ctrl` in Icarus through a power-up and a warm reset, released at offsets from both clocks' synchronising edges, with fb_clk near 250 MHz, at 16/9.6 of ref_clk and stopped, and every output bit checked for X or Z in reset and from 64 edges of each clock after release |
 | `loop` | the whole transistor loop at tt: a 60 ps phase step and a step of N.f from 12.80 to 12.82, a run without a step beside them, and the model on the same start |
-| `cornerloop` | the transistor ring tuned to 3.2 GHz by short runs and a secant on long runs (Kvco from the committed fit), with the divider, DTC, sampler and trim-table runs beside the tuning, the gap on transistors at the start vctrl and the trim code that cancels it, then a 64-cycle settling run with the fitted ring and divider, started with the reference on the first fb_clk edge, and three ten-cycle runs on transistors at +40, 0 and -40 ps |
+| `cornerloop` | the transistor ring tuned to 3.2 GHz by short runs and one long run with a step along the committed fit's Kvco (a secant on long runs where that step exceeds 2 mV), with the divider, DTC, sampler and trim-table runs beside the tuning, the gap on transistors at the start vctrl and the trim code that cancels it, then a 48-cycle settling run with the fitted ring and divider under gear at 3 ps, started with the reference on the first fb_clk edge, and three ten-cycle runs on transistors at +40, 0 and -40 ps (4 ps at tt and ss, 3 ps at ff) |
 | `jitter` | ring phase noise at 2.4, 3.2 and 4.0 GHz from 20 charge kicks and `.noise` of every ring device at 32 points of the cycle, the noise of the DTC, divider, PFD, pump and bias from their own held-node runs, and the loop's budget (`nutiq/budget.py`) |
 | `spacing` | the ring and its eight buffers at 4.0 GHz with a threshold offset drawn on every device (10 mV sigma an instance, 20 fixed seeds), each seed retuned to 4.0 GHz by band and vctrl |
 | `flow` | `nutiq_ctrl` through the stock OpenROAD-flow-scripts on asap7 (`flow/run.sh`), synthesis to detailed routing, then the worst setup and hold slack over the slow and fast corners after extraction and the detailed router's violation count |
 | `gap` | the PFD, pump and sampler at tt over 20 fixed seeds with 10 mV of threshold offset on every device: each seed's balance point less its sampler's zero with the trim at code 128, and again with the code that cancels it |
-| `supply` | ten tapered buffers into 1 pF through package RLC onto the ring's rails, the ring, bias, buffers and filter at 3.2 GHz with the loop open, against the same run without the aggressor, and the budget for the bounce of that run |
+| `supply` | ten tapered buffers into 1 pF through package RLC onto the ring's rails, the ring, bias, buffers and filter at 3.2 GHz with the loop open, beside a copy of the same die without the aggressor in one run, and the budget for the bounce of that run |
 | `powerup` | the ring and its bias from a 100 ns supply ramp with the bias's start-up switch closed, vctrl at the preset and band 16: the time for the tail current to come within 1 % of its final value, and its change over 30 µs after the switch opens |
 
 The loop bench first tunes the transistor ring to 3.2 GHz and measures the DTC's LSB at its corner. Short ring runs find the band and come within a few mV, and the start vctrl is read from a line through two settled runs 2 mV apart, since the band bank's off capacitors slow the ring by about 0.09 % over the first 50 ns. It then builds the whole transistor loop at N.f = 12.8, with vctrl and C1 charged to the tuned voltage and the modulator running in Icarus through `d_cosim`, and runs its three decks side by side. The phase error is the mean of fb_clk minus ref_clk over the last 16 reference cycles, the frequency error that of phase 0 over the last 32, and the power the mean supply power of the IP over the same 32 cycles. The deck runs gear at a 3 ps maximum step, because at 4 ps Newton ran away on the sampler's latch as it resolved near-coincident edges in lock, and the ring is tuned with the same method, step and node shunts. The bench prints what the tuning leaves, from a settled ring run at the start vctrl beside the loop runs (-1.7 ppm at tt in the whole run of 7640c8c), and whether the phase-step and no-step runs have settled from it, their last 16-cycle mean against the 16 before. `make loop-variants` runs eight variants of the deck with other reset and stop times, and all eight completed at the first attempt at 3 ps (50.5 CPU minutes, on b467960).
@@ -160,7 +160,7 @@ The LMS pairs each sampler decision with the sign of the residue that set that e
 | d | DTC_GAIN | 14:0 measured long-range gain, 6 fraction bits, 15 measurement failed, read only |
 | e | LONG_OVER_SHORT | 15:0 long over short LSB, 8 fraction bits (543) |
 
-The block fit of every corner is committed in `model/fit_<corner>.txt`, made by `make fits` from transistor runs of the blocks on the schematic. Its header carries a stamp for each group of entries (ring, pump, sampler, DTC, divider, lock window, filter), a hash of the cells that the group's decks reach, its decks and modules, the fit's own code, the kit's model file and the corner's settings. The model and loop benches take the committed fit when every stamp is that of the present sources, and otherwise measure the stale groups afresh at their corner and take the rest from it. With only the pump group stale the tt fit took 2.6 CPU minutes, against 43 to 51 for a whole fit (loaded machine). A pytest case fails when a committed fit is stale, so CI never measures a group that `make fits` should have. The ring searches of the loop, cornerloop, supply and spacing benches start from the fit's band table at vpreset in place of a bisection over the bands, and still find their band and vctrl on transistors. The logic bench reads the tt and ss fits too.
+The block fit of every corner is committed in `model/fit_<corner>.txt`, made by `make fits` from transistor runs of the blocks on the schematic. Its header carries a stamp for each group of entries (ring, pump, sampler, DTC, divider, lock window, filter), a hash of the cells that the group's decks reach, its decks and modules, the fit's own code, the kit's model file and the corner's settings. The model and loop benches take the committed fit when every stamp is that of the present sources, and otherwise measure the stale groups afresh at their corner and take the rest from it. With only the pump group stale the tt fit took 2.6 CPU minutes, against 43 to 51 for a whole fit (loaded machine). A pytest case fails when a committed fit is stale, so CI never measures a group that `make fits` should have. The ring searches of the loop, cornerloop, supply, spacing and buffer benches start from the fit's band table at vpreset in place of a bisection over the bands, and still find their band and vctrl on transistors. The logic bench reads the tt and ss fits too.
 
 The jitter bench's figure is an estimate from simulated sensitivities and device noise. The ring's phase noise comes from its impulse sensitivity function and the noise of each ring device at points through the cycle (A. Hajimiri and T. H. Lee, "A General Theory of Phase Noise in Electrical Oscillators"), and the noise of every other block from its own small-signal runs. The budget shapes each source by the loop's transfer, built from gains that the bench measures again at its corner, and integrates from 10 kHz to 125 MHz. `scripts/plot_phase_noise.py` draws the phase noise by source from the bench's `sources_<corner>.json`, and `doc/plots/phase_noise_tt.png` is its plot of the tt run at 4.0 GHz (jitter bench under `signoff sim` at tt, before the ring's loads and tails were split into repeated instances, which leaves the circuit unchanged).
 
@@ -213,31 +213,26 @@ The plot shows metals M2 to M6 of the routed GDS from the flow bench run above, 
 
 ## CPU time
 
-The CPU times are those of the whole sign-off run of 7640c8c (8 cores, up to about 24 runs at once), as each bench printed them, and the wall times are from the start of each bench's run folder to its log's last line, unless the row names another run. The single-bench runs named in the rows ran side by side with other work, so their CPU times run high against a whole run's.
+The whole sign-off run of 28af282 (`.ci/run` on a clean clone, 8 cores, up to about 24 runs at once) took 146 minutes, 118 for the benches and 25 for the faults, with 1033 CPU minutes in all, and so missed CI's 120. The machine ran the same decks about 1.8 times slower than in the whole run of 7640c8c (the ring bench took 24.9 to 32.6 CPU minutes a corner against 13.3 to 18.3, and the dtc bench 7.6 alone at tt against 3.5 in a `signoff sim` of 5617ccf), so commit d964f3a cut the benches themselves. The table gives each bench's CPU as it printed it in the whole run of 28af282, and after d964f3a where that commit changed the bench. The later runs are `signoff sim` runs made side by side with other work at a load of 15 to 21, which cost the same work about 1.3 to 1.4 times the CPU of a whole run (the spacing bench's old and new decks of seed 14, run side by side, took 194.7 and 136.5 s for a full run).
 
-| run | CPU time | wall time |
+| run | CPU time, whole run of 28af282 | after d964f3a |
 |---|---|---|
-| ring bench, per corner | 13.3 to 18.3 min of ngspice | 14.7 to 19.0 min, 2 runs at once |
-| buffer bench, per corner | 4.1 to 5.5 min of ngspice | 12.0 to 15.2 min |
-| dtc bench, per corner | 3.5 to 3.6 min of ngspice (`signoff sim` of 5617ccf) | 3.2 to 3.4 min, 4 decks at once |
-| divider bench, per corner | 7.7 to 8.9 min of ngspice | 7.0 to 8.6 min, 2 decks at once |
-| model bench, per corner | 1.0 to 1.1 min on the committed fit, in Verilator (`signoff sim` of 5617ccf) | 2.4 to 2.5 min |
-| model fit (`make fits`), per corner | about 20 min of wall time for the ring group alone at each corner, 2 runs at once and the three corners side by side (run of b467960) | |
-| jitter bench, per corner | 13.0 (tt), 13.7 (ss) and 14.6 min (ff) of ngspice (`signoff sim` of 5617ccf) | 10.3 to 11.9 min, 2 runs at once |
-| supply bench, per corner | 15.5 to 16.0 min | 18.2 to 18.4 min, 2 runs at once |
-| spacing bench at tt, 20 seeds | 58.1 min of ngspice, 71 runs | 42.2 min, 4 runs at once |
-| gap bench at tt, 20 seeds | 11.5 min of ngspice (`signoff sim` of 7b54458 at a load near 8) | 5.8 min, 3 runs at once |
-| power-up bench, per corner | 3.1 to 3.8 min of ngspice | 3.2 to 10.6 min, one run |
-| logic bench | 1.3 min for the build and 47 runs, Verilator (`signoff sim` of 5617ccf) | |
-| reset bench | 15 s, 22 Icarus runs (`signoff sim` of 5617ccf) | |
-| flow bench | 46.1 min (8 threads, `signoff sim` of 5617ccf on a loaded machine) | |
-| loop bench at tt | 102.4 min on the committed fit, gear at 3 ps (`signoff sim` of ed3877c, with the trim cell and the ring sampler, beside the three cornerloop corners, the flow and other runs on a machine at a load of 11 to 15) | 48 min, the three loop runs and a settled ring run side by side after 9 min of tuning |
-| `make loop-variants` | 50.5 min (run of b467960) | 2 runs at once |
-| cornerloop bench, per corner | 43.6 (tt), 42.1 (ss) and 64.3 min (ff) of ngspice (`signoff sim` of ed3877c, on the same loaded machine) | 47 to 51 min, 4 runs at once |
-| the faults | 33.4 min for the flow's run, and 18.5 min for the dtc, model and logic reruns, apart from the two model runs that stopped and printed none | 9.5 min, after the benches |
-| `pytest`, 583 cases | 1.5 min | |
-| whole `.ci/run` of 7640c8c | | 76 min, of which the benches took 64.8 and the faults 9.5 |
-| whole `.ci/run` of 070f2f2, in a clone under a folder with capitals | | 77 min, 66.3 for the benches and 9.0 for the faults, with every figure equal to that of 7640c8c |
-| whole `.ci/run` of b5400c2, with the trim, the measured preset and the gap bench | | 88 min, of which the benches took 76 and the faults 12.8, so over the 80 asked. It ended in SIGNOFF FAIL, because with the planted LMS sign fault the logic bench stopped on a division by zero in its new preset check and so gave no value in place of a failed row. Every figure equals those of the single-bench runs above. The next commit mends the check, and the fault's own run on it gave 86 failures (no whole run of it yet) |
+| ring bench, per corner | 24.9 (tt), 25.8 (ss), 32.6 min (ff) of ngspice | unchanged |
+| buffer bench, per corner | 7.4, 7.1, 9.2 min | 3.7, 3.9, 3.6 min |
+| dtc bench, per corner | 8.0, 8.2, 8.0 min | unchanged |
+| divider bench, per corner | 18.4, 18.6, 15.5 min | unchanged |
+| model bench, per corner | 1.0 to 1.1 min on the committed fit, in Verilator (`signoff sim` of 5617ccf) | unchanged |
+| jitter bench, per corner | 20.8, 20.3, 21.0 min | unchanged |
+| supply bench, per corner | 25.5, 25.1, 24.6 min | 14.0, 14.4, 21.8 min, both dies in one run |
+| spacing bench at tt, 20 seeds | 95.5 min, 73 runs | 72.9 min, 70 runs, shorter runs |
+| gap bench at tt, 20 seeds | 13.8 min | unchanged |
+| power-up bench, per corner | 6.0, 6.3, 6.3 min | 1.2, 1.1, 1.2 min |
+| logic bench | 1.7 min for the build and 47 runs, Verilator | unchanged |
+| reset bench | 21 s, 22 Icarus runs | unchanged |
+| flow bench | 65.6 min (8 threads) | 80.8 min with the same stages and figures, of which placement took 199 s against 510 on four threads |
+| loop bench at tt | 136.4 min | KLU in the whole-loop deck, about 17 % less CPU a time point (a 6 ns copy of the cornerloop bench's centre deck, 108 s against 129 to 132) |
+| cornerloop bench, per corner | 63.2, 60.4, 93.1 min | 64.3, 57.4, 71.6 min, about 45, 45 and 54 at a whole run's cost per time point |
+| the faults | 73.1 min for the flow's run, 18.3 for the dtc reruns and 2.0 for the logic bench's, 24.7 min of wall time after the benches, set by the flow | |
+| `pytest`, 788 cases | 4.1 min (`make test` now runs it beside the sign-off run) | |
 
-Every bench but the loop bench runs at a lower priority (`nice` in `signoff/nutiq.toml`). The loop bench holds the longest chain of runs that must follow one another, and it starts 16 minutes in, behind the benches of the earlier rows, so at equal priority the load stretched that chain to 60 minutes (run of 5f8d82f, then 86 minutes in all). At the higher priority it took 37.3 minutes and finished 53 minutes in. The cornerloop bench at ff then finished last, 64.8 minutes in, because its own tuning runs follow one another at the lower priority. Its divider, DTC, sampler and trim-table runs, which do not need the ring's tuning, now go beside it.
+Every bench but the loop bench runs at a lower priority (`nice` in `signoff/nutiq.toml`), because the loop bench holds the longest chain of runs that must follow one another. The flow's router keeps eight threads, since the planted fault's rerun of the flow runs almost alone after the benches and sets the faults' wall time (22.8 minutes in the whole run of 28af282).
