@@ -25,8 +25,12 @@ test:
 pytest: setup rtl
 	$(RUN) python -m pytest -q tests
 
+# Ten bench runs at once start the loop and cornerloop benches, which come late in the rows'
+# order, sooner than eight would, and give each planted fault's rerun two cores (JOBS / 5),
+# so its corners go two at a time.
+SIGNOFF_JOBS ?= 10
 signoff: setup rtl
-	$(RUN) signoff run signoff/nutiq.toml
+	$(RUN) signoff run -j $(SIGNOFF_JOBS) signoff/nutiq.toml
 
 # committed model fits, model/fit_CORNER.txt, every corner side by side with CORES ngspice runs
 # each; the model and loop benches measure the blocks afresh at a corner whose fit is stale

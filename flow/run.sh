@@ -9,10 +9,12 @@ shift $(( $# > 0 ? 1 : 0 ))
 
 # Make takes any stage result it finds as done, so every run starts from empty stage folders.
 mkdir -p "$work"
-rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/stopped_after_cts"
 
 # idle OpenMP threads sleep rather than spin, leaving the cores to the ngspice runs beside the flow
 export OMP_WAIT_POLICY=PASSIVE
+
+CTS_SLACK_FLOOR_PS=-100
 
 orfs() {
     make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" "$@"
@@ -23,5 +25,18 @@ orfs() {
 # the flow and its planted fault run late in sign-off, when most spice benches are done.
 if (( $# == 0 )); then
     orfs NUM_CORES=4 place
+    orfs NUM_CORES=8 cts
+
+    # Global routing and its repairs took the worst setup slack from 62.9 to 34.4 ps in the
+    # flow of 28af282, so a slack this far below zero after CTS does not come back, and the
+    # flow stops before routing. The bench then reports that slack alone.
+    report="$work/reports/asap7/nutiq_ctrl/base/4_cts_final.rpt"
+    slack=$(awk '/cts final report_worst_slack/ {found = 1} found && /^worst slack max/ {print $4; exit}' "$report")
+    [[ $slack =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || { echo "no worst setup slack read from $report" >&2; exit 1; }
+    if awk -v slack="$slack" -v floor="$CTS_SLACK_FLOOR_PS" 'BEGIN { exit !(slack < floor) }'; then
+        echo "worst setup slack after CTS $slack ps, below $CTS_SLACK_FLOOR_PS ps: no routing"
+        echo "$slack" > "$work/stopped_after_cts"
+        exit 0
+    fi
 fi
 orfs NUM_CORES=8 "${@:-finish}"

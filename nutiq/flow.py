@@ -19,6 +19,9 @@ CHECKS = ("setup", "hold")
 # OpenSTA gives an unconstrained check a slack of about 1e30, never a real one
 LARGEST_SLACK_NS = 1e3
 
+# left by flow/run.sh, with the slack in ps, when a setup failure after CTS ends the flow
+STOPPED_MARK = "stopped_after_cts"
+
 SLACK_LINE = re.compile(r"(setup|hold) (\S+) (-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)")
 VIOLATIONS_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 
@@ -67,6 +70,18 @@ def read_violations(path):
     return int(counts[-1])
 
 
+def read_stopped_slack(path):
+    """Worst setup slack in ns after CTS, from the mark that flow/run.sh leaves when it stops there."""
+    text = Path(path).read_text().strip()
+    try:
+        value = float(text) * 1e-3
+    except ValueError:
+        raise FlowError(f"{path}: cannot read the slack after CTS from {text!r}") from None
+    if not math.isfinite(value) or value >= 0:
+        raise FlowError(f"{path}: the flow stops after CTS only on a negative slack, not {text!r}")
+    return value
+
+
 def run_flow(folder):
     """flow/run.sh into the run folder, its output in flow.log there."""
     log = folder / "flow.log"
@@ -87,6 +102,15 @@ def main(argv=None):
     folder = bench.run_folder("flow", bench.Corner())
     if not options.reports_only:
         run_flow(folder)
+
+    # no routing after a deep setup failure at CTS, so no hold or route figure either
+    stopped = folder / STOPPED_MARK
+    if stopped.exists():
+        setup = read_stopped_slack(stopped)
+        print(f"the flow stopped after CTS with a worst setup slack of {setup:.4f} ns, "
+              "so hold and route violations are not measured", file=sys.stderr)
+        print(f"setup_slack_ns = {setup:.4f}")
+        return 0
 
     slack = read_slack(folder / "reports" / STAGES / "nutiq_slack.rpt")
     violations = read_violations(folder / "logs" / STAGES / "5_2_route.log")

@@ -71,25 +71,77 @@ def test_route_log_missing_or_unfinished_fails(tmp_path):
         flow.read_violations(cut)
 
 
-def run_script(tmp_path, *targets):
-    """flow/run.sh with a make that only logs its arguments, one call a line."""
+CTS_REPORT = """==========================================================================
+cts final report_tns
+--------------------------------------------------------------------------
+tns max {tns}
+
+==========================================================================
+cts final report_worst_slack
+--------------------------------------------------------------------------
+worst slack max {slack}
+"""
+
+
+def run_script(tmp_path, *targets, cts_slack="62.94", check=True):
+    """flow/run.sh with a make that logs its arguments, one call a line, and writes the CTS report."""
     bin_folder = tmp_path / "bin"
     bin_folder.mkdir()
     calls = tmp_path / "calls.txt"
+    reports = tmp_path / "work" / "reports" / "asap7" / "nutiq_ctrl" / "base"
+    (tmp_path / "report.txt").write_text(CTS_REPORT.format(tns="-1.00", slack=cts_slack))
     make = bin_folder / "make"
-    make.write_text(f'#!/usr/bin/env bash\necho "$*" >> {calls}\n')
+    make.write_text(f'#!/usr/bin/env bash\necho "$*" >> {calls}\n'
+                    f'if [[ "${{@: -1}}" == cts ]]; then mkdir -p {reports}; '
+                    f'cp {tmp_path / "report.txt"} {reports / "4_cts_final.rpt"}; fi\n')
     make.chmod(0o755)
     environment = dict(os.environ, PATH=f"{bin_folder}:{os.environ['PATH']}", FLOW_HOME=str(tmp_path))
-    subprocess.run(["bash", str(flow.SCRIPT), str(tmp_path / "work"), *targets], env=environment, check=True)
-    return [line.split() for line in calls.read_text().splitlines()]
+    done = subprocess.run(["bash", str(flow.SCRIPT), str(tmp_path / "work"), *targets], env=environment,
+                          check=check, capture_output=True, text=True)
+    lines = [line.split() for line in calls.read_text().splitlines()] if calls.exists() else []
+    return (lines, done) if not check else lines
 
 
 def test_placement_on_four_threads_routing_on_eight(tmp_path):
-    place, finish = run_script(tmp_path)
+    place, cts, finish = run_script(tmp_path)
     assert "NUM_CORES=4" in place and place[-1] == "place"
+    assert "NUM_CORES=8" in cts and cts[-1] == "cts"
     assert "NUM_CORES=8" in finish and finish[-1] == "finish"
+    assert not (tmp_path / "work" / flow.STOPPED_MARK).exists()
 
 
 def test_named_targets_run_alone_on_eight_threads(tmp_path):
     (only,) = run_script(tmp_path, "5_route")
     assert "NUM_CORES=8" in only and only[-1] == "5_route"
+
+
+def test_deep_setup_failure_after_cts_stops_before_routing(tmp_path):
+    calls = run_script(tmp_path, cts_slack="-645.10")
+    assert [call[-1] for call in calls] == ["place", "cts"]
+    assert (tmp_path / "work" / flow.STOPPED_MARK).read_text().strip() == "-645.10"
+
+
+def test_shallow_setup_failure_after_cts_still_routes(tmp_path):
+    calls = run_script(tmp_path, cts_slack="-99.5")
+    assert [call[-1] for call in calls] == ["place", "cts", "finish"]
+
+
+def test_unread_cts_slack_stops_the_flow(tmp_path):
+    calls, done = run_script(tmp_path, cts_slack="nan", check=False)
+    assert done.returncode != 0 and "no worst setup slack" in done.stderr
+    assert [call[-1] for call in calls] == ["place", "cts"]
+
+
+def test_stopped_slack_read_in_ns(tmp_path):
+    assert flow.read_stopped_slack(write(tmp_path / "mark", ["-645.10"])) == pytest.approx(-0.6451)
+    with pytest.raises(flow.FlowError, match="cannot read"):
+        flow.read_stopped_slack(write(tmp_path / "garbled", ["slack"]))
+    with pytest.raises(flow.FlowError, match="negative"):
+        flow.read_stopped_slack(write(tmp_path / "positive", ["12.5"]))
+
+
+def test_stopped_flow_prints_setup_alone(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(flow.bench, "run_folder", lambda name, corner: tmp_path)
+    monkeypatch.setattr(flow, "run_flow", lambda folder: write(folder / flow.STOPPED_MARK, ["-645.10"]))
+    assert flow.main([]) == 0
+    assert capsys.readouterr().out.splitlines() == ["setup_slack_ns = -0.6451"]

@@ -88,7 +88,7 @@ On a fresh machine of the project's kind (ngspice 45 with its Icarus shim, Icaru
 
 ```
 make lock-plot   # whole transistor loop at tt, writes doc/plots/lock_tt.png
-make test        # pytest, then signoff run signoff/nutiq.toml
+make test        # pytest beside signoff run -j 10 signoff/nutiq.toml
 ```
 
 `signoff` is a tool the project needs, not part of it. It runs the project's benches at the corners of the locked limits and holds each figure to its row. Only a last line of `SIGNOFF PASS` is signed off. While open rows remain it ends in `SIGNOFF OPEN`, and it prints every row of `signoff/pending`.
@@ -205,7 +205,7 @@ One input is asynchronous to its sampling clock without a two-flop synchroniser.
 
 Note that fb_clk runs faster than 416.7 MHz during the band search. The search can apply a band above 4.0 GHz (4.27 GHz at ss and 5.88 GHz at ff in the fits' ring tables, which set the divider bench's input), and the count can be 9, so fb_clk reaches 474 MHz at ss and 653 MHz at ff. The routed design of the same run was timed again at those rates by `make flow-rates` (`flow/fb_rate.tcl`), with a high time of 3.6 ring cycles. The register paths still meet, by 263 ps at the slow corner at 474 MHz and by 320 ps at the fast corner at 653 MHz. The modulus outputs miss their 0.8 ns allowance for the DTC, by 105 ps at the slow corner at 474 MHz and by 159 ps at the fast corner at 653 MHz (pessimistic, since the allowance is the DTC's delay at ss), so during the search a modulus can reach the MMD after its sampling edge. This stands in `signoff/pending` and in the design failures.
 
-The planted layout fault (`tests/faults/fb_clk_high_time.patch`) types fb_clk's high time as 90 ps in place of 900 ps. In a copy of dd5dc5b with the patch applied, the flow bench under `signoff sim` gave a setup slack of -0.3062 ns, on the path from bb_late into the LMS gain register at the slow corner, so the row flow_setup fails.
+The planted layout fault (`tests/faults/fb_clk_high_time.patch`) types fb_clk's high time as 90 ps in place of 900 ps. In a copy of dd5dc5b with the patch applied, the flow bench under `signoff sim` gave a setup slack of -0.3062 ns after routing, on the path from bb_late into the LMS gain register at the slow corner, so the row flow_setup fails. The flow now stops after CTS when the worst setup slack there lies more than 100 ps below zero, since global routing and its repairs took it from 62.9 to 34.4 ps in the flow of 28af282. With the patch, in a copy of the present sources under `signoff sim`, it stopped there at -645.10 ps and the bench printed a setup slack of -0.6451 ns and no hold or route figure, so flow_setup fails and the other two flow rows have no value.
 
 ![Routed layout of nutiq_ctrl](doc/plots/logic_layout.png)
 
@@ -235,4 +235,4 @@ The whole sign-off run of 28af282 (`.ci/run` on a clean clone, 8 cores, up to ab
 | the faults | 73.1 min for the flow's run, 18.3 for the dtc reruns and 2.0 for the logic bench's, 24.7 min of wall time after the benches, set by the flow | |
 | `pytest`, 788 cases | 4.1 min (`make test` now runs it beside the sign-off run) | |
 
-Every bench but the loop bench runs at a lower priority (`nice` in `signoff/nutiq.toml`), because the loop bench holds the longest chain of runs that must follow one another. The flow's router keeps eight threads, since the planted fault's rerun of the flow runs almost alone after the benches and sets the faults' wall time (22.8 minutes in the whole run of 28af282).
+Every bench but the loop bench runs at a lower priority (`nice` in `signoff/nutiq.toml`), because the loop bench holds the longest chain of runs that must follow one another, and the cornerloop bench runs between the two. signoff starts the benches in the order of the rows, which puts the loop and cornerloop benches behind nineteen runs of the ring, dtc, divider, model, jitter, supply and spacing benches. With eight runs at once they started 31 and 36 to 38 minutes in (run of d964f3a), so `make signoff` runs ten at once. The faults come after the benches. In the whole run of 28af282 the flow's rerun took 22.8 minutes and the two model reruns 22 and 24, three corners one after another on the one core that eight runs leave each of five faults. With ten, each fault gets two cores, the model bench measures its four pump decks side by side (`--jobs 4`), and the flow stops after CTS when the setup slack there lies more than 100 ps below zero, which the planted layout fault's does.
