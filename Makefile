@@ -25,10 +25,11 @@ test:
 pytest: setup rtl
 	$(RUN) python -m pytest -q tests
 
-# Ten bench runs at once start the loop and cornerloop benches, which come late in the rows'
-# order, sooner than eight would, and give each planted fault's rerun two cores (JOBS / 5),
-# so its corners go two at a time.
-SIGNOFF_JOBS ?= 10
+# signoff starts the benches in the order of the rows, which puts the loop and cornerloop
+# benches behind nineteen runs of the earlier benches. Sixteen at once start them once the dtc
+# and model benches have ended, and give each planted fault's rerun three cores (JOBS / 5),
+# so its corners run side by side.
+SIGNOFF_JOBS ?= 16
 signoff: setup rtl
 	$(RUN) signoff run -j $(SIGNOFF_JOBS) signoff/nutiq.toml
 

@@ -16,8 +16,12 @@ export OMP_WAIT_POLICY=PASSIVE
 
 CTS_SLACK_FLOOR_PS=-100
 
+# A calling make's flags (make test runs pytest and the sign-off side by side) would run the
+# flow's stages in parallel through its job server, which the flow's rules do not allow: the
+# floorplan then stopped with no rule for 2_1_floorplan.sdc.
 orfs() {
-    make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" "$@"
+    env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+        make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" "$@"
 }
 
 # Global placement gives the same placement on four threads as on eight, for about half the CPU

@@ -91,11 +91,12 @@ def run_script(tmp_path, *targets, cts_slack="62.94", check=True):
     reports = tmp_path / "work" / "reports" / "asap7" / "nutiq_ctrl" / "base"
     (tmp_path / "report.txt").write_text(CTS_REPORT.format(tns="-1.00", slack=cts_slack))
     make = bin_folder / "make"
-    make.write_text(f'#!/usr/bin/env bash\necho "$*" >> {calls}\n'
+    make.write_text(f'#!/usr/bin/env bash\necho "$*" >> {calls}\necho "flags=$MAKEFLAGS" >> {tmp_path / "flags.txt"}\n'
                     f'if [[ "${{@: -1}}" == cts ]]; then mkdir -p {reports}; '
                     f'cp {tmp_path / "report.txt"} {reports / "4_cts_final.rpt"}; fi\n')
     make.chmod(0o755)
-    environment = dict(os.environ, PATH=f"{bin_folder}:{os.environ['PATH']}", FLOW_HOME=str(tmp_path))
+    environment = dict(os.environ, PATH=f"{bin_folder}:{os.environ['PATH']}", FLOW_HOME=str(tmp_path),
+                       MAKEFLAGS=" -j2 --jobserver-auth=fifo:/tmp/none --output-sync=target", MAKELEVEL="1")
     done = subprocess.run(["bash", str(flow.SCRIPT), str(tmp_path / "work"), *targets], env=environment,
                           check=check, capture_output=True, text=True)
     lines = [line.split() for line in calls.read_text().splitlines()] if calls.exists() else []
@@ -145,3 +146,8 @@ def test_stopped_flow_prints_setup_alone(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(flow, "run_flow", lambda folder: write(folder / flow.STOPPED_MARK, ["-645.10"]))
     assert flow.main([]) == 0
     assert capsys.readouterr().out.splitlines() == ["setup_slack_ns = -0.6451"]
+
+
+def test_calling_make_flags_do_not_reach_the_flow(tmp_path):
+    run_script(tmp_path)
+    assert set((tmp_path / "flags.txt").read_text().split("\n")) == {"flags=", ""}

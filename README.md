@@ -88,7 +88,7 @@ On a fresh machine of the project's kind (ngspice 45 with its Icarus shim, Icaru
 
 ```
 make lock-plot   # whole transistor loop at tt, writes doc/plots/lock_tt.png
-make test        # pytest beside signoff run -j 10 signoff/nutiq.toml
+make test        # pytest beside signoff run -j 16 signoff/nutiq.toml
 ```
 
 `signoff` is a tool the project needs, not part of it. It runs the project's benches at the corners of the locked limits and holds each figure to its row. Only a last line of `SIGNOFF PASS` is signed off. While open rows remain it ends in `SIGNOFF OPEN`, and it prints every row of `signoff/pending`.
@@ -235,4 +235,4 @@ The whole sign-off run of 28af282 (`.ci/run` on a clean clone, 8 cores, up to ab
 | the faults | 73.1 min for the flow's run, 18.3 for the dtc reruns and 2.0 for the logic bench's, 24.7 min of wall time after the benches, set by the flow | |
 | `pytest`, 788 cases | 4.1 min (`make test` now runs it beside the sign-off run) | |
 
-Every bench but the loop bench runs at a lower priority (`nice` in `signoff/nutiq.toml`), because the loop bench holds the longest chain of runs that must follow one another, and the cornerloop bench runs between the two. signoff starts the benches in the order of the rows, which puts the loop and cornerloop benches behind nineteen runs of the ring, dtc, divider, model, jitter, supply and spacing benches. With eight runs at once they started 31 and 36 to 38 minutes in (run of d964f3a), so `make signoff` runs ten at once. The faults come after the benches. In the whole run of 28af282 the flow's rerun took 22.8 minutes and the two model reruns 22 and 24, three corners one after another on the one core that eight runs leave each of five faults. With ten, each fault gets two cores, the model bench measures its four pump decks side by side (`--jobs 4`), and the flow stops after CTS when the setup slack there lies more than 100 ps below zero, which the planted layout fault's does.
+Every bench but the loop bench runs at a lower priority (`nice` in `signoff/nutiq.toml`), because the loop bench holds the longest chain of runs that must follow one another. signoff starts the benches in the order of the rows, which puts the loop and cornerloop benches behind nineteen runs of the ring, dtc, divider, model, jitter, supply and spacing benches. With eight runs at once they started 31 and 36 to 38 minutes in, and the loop bench ended the benches' part 107 minutes in (run of d964f3a), so `make signoff` runs sixteen at once, which starts them once the dtc and model benches have ended. The faults come after the benches. In the whole run of 28af282 the flow's rerun took 22.8 minutes and the two model reruns 22 and 24, three corners one after another on the one core that eight runs leave each of five faults. With sixteen, each fault gets three cores, the model bench measures its four pump decks side by side (`--jobs 4`), and the flow stops after CTS when the setup slack there lies more than 100 ps below zero, which the planted layout fault's does.
