@@ -192,7 +192,7 @@ The first transistor loop was then read as a designer would read it (netlists, t
      - The whole sign-off run took 79 to 95 minutes on eight cores, so one more long bench or a loaded machine takes CI past its 120 minutes. On a machine that ran the same decks 1.8 times slower, the run of 28af282 took 146 minutes.
      - high
      - CI under 80 minutes, with the power-up bench short. Since d964f3a the cornerloop, spacing, supply, buffer and power-up benches take fewer and shorter runs where their figures do not move, the whole-loop decks solve with KLU, and pytest runs beside the sign-off run. Sixteen bench runs go at once, so the loop and cornerloop benches start sooner and each planted fault's rerun gets three cores, and the flow stops after CTS on a setup slack more than 100 ps below zero. The loop bench takes its start vctrl from a line through two settled ring runs and stops its probe at 5 ns, the cornerloop bench's settling run starts on the first fb_clk edge and lasts 64 cycles in place of 150, and every bench but the loop bench runs at a lower priority, so that the loop bench's chain of runs is not stretched by the load.
-     - CI's wall time and the README's CPU table. The whole ``.ci/run`` of 7640c8c took 76 minutes on 8 cores, 64.8 for the benches and 9.5 for the faults (86 minutes for 5f8d82f before these changes). The loop bench took 37.3 minutes in place of 60, and the cornerloop bench 34 to 48 CPU minutes a corner in place of 48 to 59. The power-up bench takes 3.1 to 3.8 CPU minutes a corner. The spacing seeds retuned in one step from the fit's band curves cost more CPU, not less (design failures, Sign-off run time), so the spacing bench keeps its search. The whole run of b5400c2, with the lock-point trim, the ring sampler and the gap bench, took 88 minutes (76 for the benches and 12.8 for the faults), over the 80 asked, so this finding is open again (design failures, Whole sign-off run of 88 minutes).
+     - CI's wall time and the README's CPU table. The whole ``.ci/run`` of 7640c8c took 76 minutes on 8 cores, 64.8 for the benches and 9.5 for the faults (86 minutes for 5f8d82f before these changes). The loop bench took 37.3 minutes in place of 60, and the cornerloop bench 34 to 48 CPU minutes a corner in place of 48 to 59. The power-up bench takes 3.1 to 3.8 CPU minutes a corner. The spacing seeds retuned in one step from the fit's band curves cost more CPU, not less (design failures, Sign-off run time), so the spacing bench keeps its search. The whole run of b5400c2, with the lock-point trim, the ring sampler and the gap bench, took 88 minutes (76 for the benches and 12.8 for the faults), over the 80 asked, so this finding is open again (design failures, Whole sign-off run of 88 minutes). The whole run of 28af282 took 146 minutes on a slower machine. A clean-clone ``.ci/run`` of d964f3a, with the cheaper benches, gave the single-bench figures for every bench but the flow, which stopped under the job server of ``make test`` (mended since), and its benches' part took 107 minutes with eight runs at once. No whole run of the present scheduling has been made.
    * - DR27
      - The preset from the band found measures the passives, not the DTC, so at the crossings it would be 0.65 and 1.64 times the right gain.
      - high

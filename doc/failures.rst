@@ -577,7 +577,7 @@ Whole sign-off run of 146 minutes
    A clean-clone ``.ci/run`` of d964f3a showed two more causes, and one fault of its own. signoff starts the benches in the order of the rows, and with eight runs at once the loop and cornerloop benches, whose rows come after nineteen runs of the earlier benches, started 31 and 36 to 38 minutes in, and the loop bench, the last to end, ended the benches' part 107 minutes in. The faults then added the flow's rerun (22.8 minutes in the run of 28af282) and the model reruns of the two circuit faults (22 and 24 minutes), which ran their three corners one after another on the one core that eight runs leave each of five faults. ``make signoff`` now runs sixteen at once, which starts them once the dtc and model benches have ended and gives each fault three cores, with the time-outs of the benches at the lower priority raised to match. The model bench measures its pump decks side by side (``--jobs 4``), and the flow stops after CTS when the worst setup slack there lies more than 100 ps below zero. Global routing and its repairs took that slack from 62.9 to 34.4 ps in the flow of 28af282, so such a slack does not come back. The bench then prints the CTS slack alone, and the hold and route rows have no value.
 
 Flow stopped under make test's job server
-   In the clean-clone ``.ci/run`` of d964f3a the flow bench stopped at once, with make finding no rule for ``2_1_floorplan.sdc``, so the three flow rows had no value. ``make test`` now runs pytest and the sign-off side by side through ``make -j2``, and the job server's flags reached the flow's own make through signoff and the bench, which then ran the flow's stages in parallel, which its rules do not allow. ``flow/run.sh`` now calls the flow's make without the calling make's flags, and a pytest case gives the script such flags and checks that they do not reach it. The flow to its floorplan under a ``make -j2`` of its own then ran through.
+   In the clean-clone ``.ci/run`` of d964f3a the flow bench stopped at once, with make finding no rule for ``2_1_floorplan.sdc``, so the three flow rows had no value. ``make test`` now runs pytest and the sign-off side by side through ``make -j2``, and the job server's flags reached the flow's own make through signoff and the bench, which then ran the flow's stages in parallel, which its rules do not allow. ``flow/run.sh`` now calls the flow's make without the calling make's flags, and a pytest case gives the script such flags and checks that they do not reach it. Under a ``make -j2`` of its own, the script of d964f3a stopped the same way, and the present one ran the flow through its floorplan.
 
 Cornerloop ring tuned without the deck's node shunts (open)
    The cornerloop bench tunes the transistor ring with the whole-loop deck's method and step but without its 1 GOhm node shunts, which make the ring run 0.57 % faster at tt (see the loop bench's tuning). In every centre run vctrl then falls 14 to 15 mV and fb_clk drifts 212 to 287 ps ahead of the reference over the ten cycles (whole run of 28af282). The rows hold, because the sign check compares each offset run with the centre run, but the runs do not start in lock as the method intends. Tuning with the shunts moves every transistor figure of the bench and was not done.
