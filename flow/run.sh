@@ -25,8 +25,7 @@ orfs() {
 }
 
 # Global placement gives the same placement on four threads as on eight, for about half the CPU
-# time on a loaded machine, so the stages up to placement run on four. Routing keeps eight, because
-# the flow and its planted fault run late in sign-off, when most spice benches are done.
+# time on a loaded machine, so the stages up to placement run on four and the later ones on eight.
 if (( $# == 0 )); then
     orfs NUM_CORES=4 place
     orfs NUM_CORES=8 cts
